@@ -1,0 +1,46 @@
+# bodkin-ilcm
+CORNER ?= tt
+PYTHON ?= .venv/bin/python
+CONFIG := signoff/ilcm.toml
+SIGNOFF ?= signoff
+
+.PHONY: venv loop loop-behavioural blocks model budget wires2x flow datasheet rtl-test unit-test signoff test pending plots
+
+venv: .venv/bin/python
+
+.venv/bin/python: requirements.txt
+	/usr/bin/python3 -m venv .venv
+	.venv/bin/pip install --quiet --no-input -r requirements.txt
+	touch $@
+
+loop: venv
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+loop-behavioural: venv
+	$(PYTHON) benches/loop_behavioural.py
+
+blocks: venv
+	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) div --corner $(CORNER)
+
+model budget wires2x flow datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+rtl-test:
+	bash tb/run_track.sh
+
+unit-test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending
+
+plots: venv
+	$(PYTHON) tools/plot_tuning.py
+	$(PYTHON) tools/plot_lock.py
+
+test: unit-test rtl-test signoff pending

@@ -1,0 +1,173 @@
+"""Deck writing, ngspice runs and waveform reading for the block benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7/models/osdi/bsimcmg.osdi")
+ROOT = Path(__file__).resolve().parents[2]
+
+# Wire load on every local net. Not scaled with cscale; make wires2x sets 0.30 fF.
+CWIRE_DEFAULT = "0.15f"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that signoff hands a command bench, read from its environment."""
+
+    def __init__(self, env=None):
+        env = os.environ if env is None else env
+        try:
+            self.header = env["SIGNOFF_HEADER"]
+            self.netlist = env["SIGNOFF_NETLIST"]
+            self.dir = Path(env["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SimulationError(f"not run by signoff: {missing.args[0]} is not set")
+        self.name = env.get("SIGNOFF_CORNER", "")
+        self.process = env.get("SIGNOFF_PROCESS", "")
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.temp = float(env["SIGNOFF_TEMP"])
+        self.rscale = float(env.get("SIGNOFF_RSCALE", "1"))
+        self.cscale = float(env.get("SIGNOFF_CSCALE", "1"))
+        seed = env.get("SIGNOFF_SEED", "")
+        self.seed = int(seed) if seed else None
+        self.cwire = env.get("CWIRE", CWIRE_DEFAULT)
+        for path in (self.header, self.netlist):
+            if not Path(path).is_file():
+                raise SimulationError(f"missing file from signoff: {path}")
+
+
+def write_spiceinit(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+
+
+def deck(corner, title, body, netlist=None):
+    """A whole deck: the corner's header, the cells, the wire load, then the bench body."""
+    netlist = netlist or corner.netlist
+    return (
+        f"* {title}\n"
+        f".include {corner.header}\n"
+        f".include {netlist}\n"
+        f".param cwire={corner.cwire}\n"
+        f"{body.rstrip()}\n"
+        ".end\n"
+    )
+
+
+ERROR_PATTERNS = [
+    re.compile(r"^\s*Error", re.I | re.M),
+    re.compile(r"simulation\(s\) aborted", re.I),
+    re.compile(r"doAnalyses: .*", re.I),
+    re.compile(r"Timestep too small", re.I),
+    re.compile(r"singular matrix", re.I),
+    re.compile(r"could not find a valid modelname", re.I),
+    re.compile(r"unknown subckt", re.I),
+]
+
+
+def run(corner_or_dir, name, text, done_marker="ILCM_RUN_DONE"):
+    """Run one deck in batch mode and return its log text.
+
+    ASAP7 aborts can leave exit code 0, so the deck's control block must echo done_marker as
+    its last step and the log is searched for errors as well.
+    """
+    folder = Path(getattr(corner_or_dir, "dir", corner_or_dir))
+    write_spiceinit(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(text)
+    with open(log_path, "w") as log:
+        code = subprocess.call(
+            ["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT
+        )
+    log_text = log_path.read_text(errors="replace")
+    if code != 0:
+        raise SimulationError(f"ngspice exited {code} on {deck_path}; see {log_path}")
+    for pattern in ERROR_PATTERNS:
+        hit = pattern.search(log_text)
+        if hit:
+            raise SimulationError(f"{deck_path}: '{hit.group(0).strip()}' in {log_path}")
+    if done_marker and done_marker not in log_text:
+        raise SimulationError(f"{deck_path} did not reach its end; see {log_path}")
+    return log_text
+
+
+def control(*lines, done_marker="ILCM_RUN_DONE"):
+    """A .control block that ends by echoing the marker that run() looks for."""
+    body = "\n".join(lines)
+    return f".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n{body}\necho {done_marker}\n.endc\n"
+
+
+def read_wrdata(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames into named arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing waveform file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"waveform file {path} is empty")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as bad:
+        raise SimulationError(f"garbled waveform file {path}: {bad}")
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise SimulationError(f"garbled waveform file {path}: {data.shape} for {len(names)} names")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+# Mismatch: delvtrand on every device, sigma 20 mV / sqrt(nfin); 0.5% sigma on the interpolator resistors.
+VT_SIGMA_ONE_FIN = 0.020
+R_SIGMA = 0.005
+DEVICE_LINE = re.compile(r"^(N\S*\s.*?\bnfin\s*=\s*)(\d+)(.*)$", re.I)
+
+
+def apply_mismatch(netlist_text, seed, resistors=("R1", "R2", "R3", "R4"), in_subckts=None):
+    """Return the netlist with a fixed-seed random threshold shift on every device.
+
+    Resistors whose names are listed (inside any subcircuit, or only in_subckts) get a 0.5%
+    sigma relative error. The same seed always gives the same sample.
+    """
+    rng = np.random.default_rng(seed)
+    out = []
+    current = None
+    for line in netlist_text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            current = line.split()[1]
+        elif low.startswith(".ends"):
+            current = None
+        hit = DEVICE_LINE.match(line)
+        if hit and "delvtrand" not in low:
+            nfin = int(hit.group(2))
+            shift = rng.normal(0.0, VT_SIGMA_ONE_FIN / np.sqrt(nfin))
+            line = f"{line} delvtrand={shift:.6g}"
+        elif line[:1] in "Rr" and (in_subckts is None or current in in_subckts):
+            fields = line.split()
+            if fields[0].upper() in {r.upper() for r in resistors} and len(fields) >= 4:
+                error = rng.normal(0.0, R_SIGMA)
+                fields[3] = f"{{({fields[3].strip('{}')})*{1 + error:.8f}}}"
+                line = " ".join(fields)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def mismatched_netlist(corner, seed, **options):
+    path = corner.dir / f"cells_seed{seed}.spice"
+    path.write_text(apply_mismatch(Path(corner.netlist).read_text(), seed, **options))
+    return str(path)
+
+
+def print_figure(name, value):
+    """signoff reads 'name = number' in the unit its row names."""
+    if value is None or not np.isfinite(value):
+        raise SimulationError(f"figure {name} has no value")
+    print(f"{name} = {value:.6g}", flush=True)
