@@ -119,6 +119,8 @@ def read_wrdata(path):
         data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as bad:
         raise SimulationError(f"garbled waveform file {path}: {bad}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"garbled waveform file {path}: non-finite values")
     if data.ndim != 2 or data.shape[1] != len(names):
         raise SimulationError(f"garbled waveform file {path}: {data.shape} for {len(names)} names")
     return {name: data[:, i] for i, name in enumerate(names)}
@@ -127,7 +129,14 @@ def read_wrdata(path):
 # Mismatch: delvtrand on every device, sigma 20 mV / sqrt(nfin); 0.5% sigma on the interpolator resistors.
 VT_SIGMA_ONE_FIN = 0.020
 R_SIGMA = 0.005
-DEVICE_LINE = re.compile(r"^(N\S*\s.*?\bnfin\s*=\s*)(\d+)(.*)$", re.I)
+DEVICE_LINE = re.compile(r"^([NM]\S*\s.*?\bnfin\s*=\s*)(\d+)(.*)$", re.I)
+RESISTOR_LINE = re.compile(r"^(R\S*)\s+(\S+)\s+(\S+)\s+(.+)$", re.I)
+
+
+def _split_comment(line):
+    """Split ' $ reason' off a device line: ngspice ignores anything written after it."""
+    at = line.find(" $")
+    return (line, "") if at < 0 else (line[:at], line[at:])
 
 
 def apply_mismatch(netlist_text, seed, resistors=("R1", "R2", "R3", "R4"), in_subckts=None):
@@ -137,6 +146,7 @@ def apply_mismatch(netlist_text, seed, resistors=("R1", "R2", "R3", "R4"), in_su
     sigma relative error. The same seed always gives the same sample.
     """
     rng = np.random.default_rng(seed)
+    wanted = {name.upper() for name in resistors}
     out = []
     current = None
     for line in netlist_text.splitlines():
@@ -145,17 +155,20 @@ def apply_mismatch(netlist_text, seed, resistors=("R1", "R2", "R3", "R4"), in_su
             current = line.split()[1]
         elif low.startswith(".ends"):
             current = None
-        hit = DEVICE_LINE.match(line)
-        if hit and "delvtrand" not in low:
-            nfin = int(hit.group(2))
+        body, comment = _split_comment(line)
+        device = DEVICE_LINE.match(body)
+        resistor = RESISTOR_LINE.match(body)
+        if device and "delvtrand" not in low:
+            nfin = int(device.group(2))
             shift = rng.normal(0.0, VT_SIGMA_ONE_FIN / np.sqrt(nfin))
-            line = f"{line} delvtrand={shift:.6g}"
-        elif line[:1] in "Rr" and (in_subckts is None or current in in_subckts):
-            fields = line.split()
-            if fields[0].upper() in {r.upper() for r in resistors} and len(fields) >= 4:
-                error = rng.normal(0.0, R_SIGMA)
-                fields[3] = f"{{({fields[3].strip('{}')})*{1 + error:.8f}}}"
-                line = " ".join(fields)
+            line = f"{body.rstrip()} delvtrand={shift:.6g}{comment}"
+        elif resistor and resistor.group(1).upper() in wanted and (in_subckts is None or current in in_subckts):
+            error = rng.normal(0.0, R_SIGMA)
+            value = resistor.group(4).strip()
+            if value.startswith("{") and value.endswith("}"):
+                value = value[1:-1]
+            line = (f"{resistor.group(1)} {resistor.group(2)} {resistor.group(3)} "
+                    f"{{({value})*{1 + error:.8f}}}{comment}")
         out.append(line)
     return "\n".join(out) + "\n"
 

@@ -1,0 +1,458 @@
+import numpy as np
+import pytest
+
+from ilcm import measure
+from ilcm.measure import MeasurementError
+from ilcm.spice import SimulationError, read_wrdata
+
+VDD = 0.7
+STEP = 1e-12
+EDGE = 10e-12
+FS = 1e-15
+
+
+def clock(rises, falls, t_end, low=0.0, high=VDD):
+    """Trapezoid clock on a 1 ps grid whose mid-swing crossings are exactly at rises and falls."""
+    t = np.arange(0.0, t_end, STEP)
+    corners = [(r - EDGE / 2, low) for r in rises] + [(r + EDGE / 2, high) for r in rises]
+    corners += [(f - EDGE / 2, high) for f in falls] + [(f + EDGE / 2, low) for f in falls]
+    corners.sort()
+    first = low if min(rises, default=np.inf) < min(falls, default=np.inf) else high
+    times = [0.0] + [c[0] for c in corners] + [t_end]
+    values = [first] + [c[1] for c in corners] + [corners[-1][1]]
+    return t, np.interp(t, times, values)
+
+
+def regular_clock(period, duty, cycles, offset=50e-12):
+    rises = offset + period * np.arange(cycles)
+    return clock(rises, rises + duty * period, offset + period * cycles + 30e-12)
+
+
+# crossings
+
+def test_crossings_find_each_edge_where_it_is():
+    rises = [100e-12, 300e-12, 500e-12]
+    falls = [180e-12, 420e-12]
+    t, v = clock(rises, falls, 600e-12)
+    assert measure.crossings(t, v, VDD / 2, "rise") == pytest.approx(rises, abs=FS)
+    assert measure.crossings(t, v, VDD / 2, "fall") == pytest.approx(falls, abs=FS)
+    assert measure.crossings(t, v, VDD / 2, "both") == pytest.approx(sorted(rises + falls), abs=FS)
+    assert measure.crossings(t, v, VDD / 2) == pytest.approx(rises, abs=FS)
+
+
+def test_crossings_interpolate_off_the_middle_of_an_edge():
+    t = np.array([0.0, 10e-12, 20e-12, 30e-12])
+    v = np.array([0.0, 0.7, 0.7, 0.0])
+    assert measure.crossings(t, v, 0.175, "rise") == pytest.approx([2.5e-12], abs=FS)
+    assert measure.crossings(t, v, 0.175, "fall") == pytest.approx([27.5e-12], abs=FS)
+
+
+def test_crossing_on_a_sample_counts_once():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 0.5, 1.0, 0.5, 0.0])
+    assert list(measure.crossings(t, v, 0.5, "rise")) == [1.0]
+    assert list(measure.crossings(t, v, 0.5, "fall")) == [3.0]
+
+
+def test_crossings_of_a_flat_signal_are_empty():
+    t = np.linspace(0.0, 1e-9, 101)
+    assert measure.crossings(t, np.full_like(t, 0.2), 0.35).size == 0
+
+
+@pytest.mark.parametrize(
+    "t, v",
+    [
+        ([0.0, 1.0, 2.0], [0.0, 1.0]),
+        ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+        ([0.0, 1.0, 2.0], [0.0, np.nan, 0.0]),
+        ([0.0, np.inf, 2.0], [0.0, 1.0, 0.0]),
+        ([0.0], [0.0]),
+        ([[0.0, 1.0], [2.0, 3.0]], [[0.0, 1.0], [0.0, 1.0]]),
+    ],
+)
+def test_crossings_reject_garbled_traces(t, v):
+    with pytest.raises(MeasurementError):
+        measure.crossings(t, v, 0.5)
+
+
+def test_crossings_reject_a_level_that_is_not_a_number():
+    with pytest.raises(MeasurementError):
+        measure.crossings([0.0, 1.0], [0.0, 1.0], np.nan)
+
+
+def test_crossings_reject_an_unknown_edge():
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "rising")
+
+
+def test_measurement_error_stops_a_bench():
+    assert issubclass(MeasurementError, SimulationError)
+
+
+def test_difference_crossings_follow_a_minus_b():
+    rises = [100e-12, 300e-12]
+    falls = [200e-12]
+    t, a = clock(rises, falls, 400e-12)
+    b = np.full_like(t, VDD / 2)
+    assert measure.difference_crossings(t, a, b, "rise") == pytest.approx(rises, abs=FS)
+    assert measure.difference_crossings(t, b, a, "rise") == pytest.approx(falls, abs=FS)
+    assert measure.difference_crossings(t, b, a, "fall") == pytest.approx(rises, abs=FS)
+
+
+def test_difference_crossings_reject_unequal_lengths():
+    with pytest.raises(MeasurementError):
+        measure.difference_crossings([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], [0.5, 0.5], "rise")
+
+
+# frequency
+
+def test_frequency_of_a_clock():
+    t, v = regular_clock(1 / 6e9, 0.5, 20)
+    assert measure.frequency(t, v, VDD / 2) == pytest.approx(6e9, rel=1e-9)
+
+
+def test_frequency_skips_the_first_periods():
+    slow = 50e-12 + 200e-12 * np.arange(4)
+    fast = slow[-1] + 160e-12 * np.arange(1, 11)
+    rises = np.concatenate([slow, fast])
+    t, v = clock(rises, rises + 80e-12, rises[-1] + 200e-12)
+    assert measure.frequency(t, v, VDD / 2, skip=3) == pytest.approx(6.25e9, rel=1e-9)
+    assert measure.frequency(t, v, VDD / 2, skip=0) == pytest.approx(13 / (rises[-1] - rises[0]), rel=1e-9)
+    assert measure.frequency(t, v, VDD / 2, skip=0) < 6.25e9
+
+
+def test_frequency_needs_a_whole_period():
+    t, v = regular_clock(200e-12, 0.5, 3)
+    with pytest.raises(MeasurementError):
+        measure.frequency(t, v, VDD / 2, skip=2)
+    with pytest.raises(MeasurementError):
+        measure.frequency(t, np.zeros_like(t), VDD / 2)
+    with pytest.raises(ValueError):
+        measure.frequency(t, v, VDD / 2, skip=-1)
+
+
+def test_frequency_on_an_ngspice_file(cases):
+    wave = read_wrdata(cases / "wrdata_good.txt")
+    assert measure.frequency(wave["time"], wave["v(b)"], 0.35) == pytest.approx(1e9, rel=1e-9)
+
+
+# duty cycle
+
+def test_duty_cycle_of_a_differential_clock():
+    t, vp = regular_clock(1 / 6e9, 0.4, 12)
+    vn = VDD - vp
+    mean, per_cycle = measure.duty_cycle(t, vp, vn)
+    assert mean == pytest.approx(40.0, abs=1e-6)
+    assert per_cycle.shape == (11,)
+    assert per_cycle == pytest.approx(np.full(11, 40.0), abs=1e-6)
+
+    swapped, _ = measure.duty_cycle(t, vn, vp)
+    assert swapped == pytest.approx(60.0, abs=1e-6)
+
+
+def test_duty_cycle_per_period():
+    rises = 50e-12 + 200e-12 * np.arange(5)
+    highs = np.array([90e-12, 110e-12, 94e-12, 106e-12])
+    t, vp = clock(rises, rises[:-1] + highs, rises[-1] + 60e-12)
+    mean, per_cycle = measure.duty_cycle(t, vp, np.full_like(t, VDD / 2))
+    assert per_cycle == pytest.approx([45.0, 55.0, 47.0, 53.0], abs=1e-6)
+    assert mean == pytest.approx(50.0, abs=1e-6)
+
+
+def test_duty_cycle_mean_weights_each_period_by_its_length():
+    rises = np.array([50e-12, 250e-12, 410e-12])
+    falls = np.array([150e-12, 298e-12])
+    t, vp = clock(rises, falls, 460e-12)
+    mean, per_cycle = measure.duty_cycle(t, vp, np.full_like(t, VDD / 2))
+    assert per_cycle == pytest.approx([50.0, 30.0], abs=1e-6)
+    assert mean == pytest.approx(100 * 148 / 360, abs=1e-6)
+
+
+def test_duty_cycle_from_t_start():
+    rises = 50e-12 + 200e-12 * np.arange(6)
+    highs = np.array([40e-12, 160e-12, 100e-12, 100e-12, 100e-12])
+    t, vp = clock(rises, rises[:-1] + highs, rises[-1] + 60e-12)
+    vn = np.full_like(t, VDD / 2)
+    mean, per_cycle = measure.duty_cycle(t, vp, vn, t_start=rises[2])
+    assert per_cycle == pytest.approx([50.0, 50.0, 50.0], abs=1e-6)
+    assert measure.duty_cycle(t, vp, vn)[1][:2] == pytest.approx([20.0, 80.0], abs=1e-6)
+
+
+def test_duty_cycle_rejects_a_glitch():
+    rises = [50e-12, 150e-12, 180e-12, 250e-12]
+    falls = [90e-12, 170e-12, 200e-12]
+    t, vp = clock(rises, falls, 300e-12)
+    with pytest.raises(MeasurementError):
+        measure.duty_cycle(t, vp, np.full_like(t, VDD / 2))
+
+
+def test_duty_cycle_needs_a_whole_period():
+    t, vp = regular_clock(200e-12, 0.5, 1)
+    with pytest.raises(MeasurementError):
+        measure.duty_cycle(t, vp, np.full_like(t, VDD / 2))
+    with pytest.raises(MeasurementError):
+        measure.duty_cycle(t, vp, vp)
+    t, vp = regular_clock(200e-12, 0.5, 6)
+    with pytest.raises(MeasurementError):
+        measure.duty_cycle(t, vp, np.full_like(t, VDD / 2), t_start=t[-1] - 250e-12)
+
+
+# phase error
+
+PERIOD = 1 / 6e9
+CROSS = 40e-12
+
+
+def ring_pair(cycles=12):
+    """p1 and p3 of a ring: p1 rises through p3 at CROSS + k PERIOD, falls through it half a period later."""
+    t = np.arange(0.0, cycles * PERIOD, 0.5e-12)
+    phase = 2 * np.pi * (t - CROSS) / PERIOD
+    p1 = 0.35 + 0.25 * np.sin(phase - np.pi / 6)
+    p3 = 0.35 + 0.25 * np.sin(phase - 5 * np.pi / 6)
+    return t, p1, p3
+
+
+def p1_p3_rise(k):
+    return CROSS + k * PERIOD
+
+
+def test_phase_error_sign_follows_the_ring():
+    t, p1, p3 = ring_pair()
+    offsets = np.array([-20e-12, -3e-12, 0.0, 4e-12, 30e-12])
+    samples = np.array([p1_p3_rise(k) for k in range(3, 8)]) - offsets
+    errors = measure.phase_errors(t, p1, p3, samples)
+    assert errors == pytest.approx(offsets, abs=5e-15)
+
+
+def test_phase_error_never_takes_the_falling_crossing():
+    t, p1, p3 = ring_pair()
+    falling = p1_p3_rise(4) + PERIOD / 2
+    errors = measure.phase_errors(t, p1, p3, [falling + 2e-12, falling - 2e-12])
+    assert errors == pytest.approx([PERIOD / 2 - 2e-12, -(PERIOD / 2 - 2e-12)], abs=5e-15)
+
+
+def test_phase_error_swapped_inputs_take_the_other_crossing():
+    t, p1, p3 = ring_pair()
+    sample = p1_p3_rise(5) - 3e-12
+    assert measure.phase_errors(t, p1, p3, [sample])[0] == pytest.approx(3e-12, abs=5e-15)
+    assert measure.phase_errors(t, p3, p1, [sample])[0] == pytest.approx(3e-12 - PERIOD / 2, abs=5e-15)
+
+
+def test_phase_error_of_one_sample_is_an_array():
+    t, p1, p3 = ring_pair()
+    errors = measure.phase_errors(t, p1, p3, p1_p3_rise(2) - 1e-12)
+    assert errors.shape == (1,)
+
+
+def test_phase_error_fails_without_a_crossing_around_the_sample():
+    t, p1, p3 = ring_pair()
+    with pytest.raises(MeasurementError):
+        measure.phase_errors(t, p1, p3, [p1_p3_rise(0) - 2e-12])
+    with pytest.raises(MeasurementError):
+        measure.phase_errors(t, p1, p3, [t[-1] + 1e-9])
+    with pytest.raises(MeasurementError):
+        measure.phase_errors(t, p1, p1 - 0.1, [t[len(t) // 2]])
+    with pytest.raises(MeasurementError):
+        measure.phase_errors(t, p1, p3, [])
+    with pytest.raises(MeasurementError):
+        measure.phase_errors(t, p1, p3, [np.nan])
+
+
+# reference spur
+
+F_REF = 250e6
+F_OUT = 24 * F_REF
+
+
+def test_spur_of_tones_is_the_larger_sideband_in_amplitude():
+    t = np.arange(0.0, 12 / F_REF, 1e-12)
+    carrier = 0.3 * np.sin(2 * np.pi * F_OUT * t)
+    for near, far in ((0.01, 0.001), (0.001, 0.01)):
+        upper = near * 0.3 * np.sin(2 * np.pi * (F_OUT + 2 * F_REF) * t)
+        lower = far * 0.3 * np.sin(2 * np.pi * (F_OUT - F_REF) * t)
+        assert measure.spur_dbc(t, 0.35 + carrier + upper + lower, F_OUT, F_REF) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_spur_of_a_phase_modulated_square_clock():
+    t = np.arange(0.0, 20 / F_REF, 1e-12)
+    beta = 0.02
+    phase = 2 * np.pi * F_OUT * t + beta * np.sin(2 * np.pi * F_REF * t)
+    v = 0.35 + 0.35 * np.tanh(4 * np.sin(phase))
+    assert measure.spur_dbc(t, v, F_OUT, F_REF) == pytest.approx(20 * np.log10(beta / 2), abs=0.1)
+
+
+def test_spur_counts_harmonics_up_to_the_limit():
+    t = np.arange(0.0, 8 / F_REF, 1e-12)
+    v = np.sin(2 * np.pi * F_OUT * t) + 0.03 * np.sin(2 * np.pi * (F_OUT + 5 * F_REF) * t)
+    v += 0.001 * np.sin(2 * np.pi * (F_OUT - F_REF) * t)
+    assert measure.spur_dbc(t, v, F_OUT, F_REF, harmonics=4) == pytest.approx(-60.0, abs=0.05)
+    assert measure.spur_dbc(t, v, F_OUT, F_REF, harmonics=5) == pytest.approx(20 * np.log10(0.03), abs=0.05)
+
+
+def test_spur_on_an_uneven_time_step():
+    rng = np.random.default_rng(7)
+    t = np.cumsum(rng.uniform(0.3e-12, 1.2e-12, size=40000))
+    t = t[t < 8 / F_REF]
+    v = np.sin(2 * np.pi * F_OUT * t) + 0.01 * np.sin(2 * np.pi * (F_OUT - 3 * F_REF) * t)
+    assert measure.spur_dbc(t, v, F_OUT, F_REF, t_start=t[0]) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_spur_from_t_start():
+    t = np.arange(0.0, 12 / F_REF, 1e-12)
+    spur = np.where(t < 4 / F_REF, 0.1, 0.001) * np.sin(2 * np.pi * (F_OUT + F_REF) * t)
+    v = np.sin(2 * np.pi * F_OUT * t) + spur
+    assert measure.spur_dbc(t, v, F_OUT, F_REF, t_start=4 / F_REF) == pytest.approx(-60.0, abs=0.1)
+    assert measure.spur_dbc(t, v, F_OUT, F_REF) > -40.0
+
+
+def test_spur_needs_four_reference_periods():
+    t = np.arange(0.0, 3.9 / F_REF, 1e-12)
+    with pytest.raises(MeasurementError):
+        measure.spur_dbc(t, np.sin(2 * np.pi * F_OUT * t), F_OUT, F_REF)
+    t = np.arange(0.0, 8 / F_REF, 1e-12)
+    with pytest.raises(MeasurementError):
+        measure.spur_dbc(t, np.sin(2 * np.pi * F_OUT * t), F_OUT, F_REF, t_start=5 / F_REF)
+
+
+def test_spur_fails_without_the_carrier():
+    t = np.arange(0.0, 8 / F_REF, 1e-12)
+    v = np.sin(2 * np.pi * (F_OUT + 0.3 * F_REF) * t)
+    with pytest.raises(MeasurementError):
+        measure.spur_dbc(t, v, F_OUT, F_REF)
+    with pytest.raises(MeasurementError):
+        measure.spur_dbc(t, np.zeros_like(t), F_OUT, F_REF)
+
+
+# held cycles
+
+N = 24
+
+
+def locked_edges(counts, t_ref=1 / F_REF):
+    ref = t_ref * np.arange(len(counts) + 1)
+    out = np.concatenate([start + (np.arange(n) + 0.5) * t_ref / n for start, n in zip(ref, counts)])
+    return ref, out
+
+
+def test_held_cycles_count_back_from_the_last_cycle():
+    counts = [24, 25, 24, 23, 24, 24, 24, 24, 24, 24]
+    ref, out = locked_edges(counts)
+    assert measure.held_cycles(ref, out, N, np.zeros(10)) == 6
+    assert measure.held_cycles(ref, out, N, np.zeros(10)) == measure.held_cycles(ref, out, N, np.zeros(10), 10e-12)
+    assert measure.held_cycles(ref, out, N, np.zeros(10)[::-1]) == 6
+
+
+def test_held_cycles_need_a_small_error_of_either_sign():
+    ref, out = locked_edges([N] * 10)
+    errors = np.full(10, 2e-12)
+    assert measure.held_cycles(ref, out, N, errors) == 10
+    for bad in (12e-12, -12e-12):
+        errors[6] = bad
+        assert measure.held_cycles(ref, out, N, errors) == 3
+        assert measure.held_cycles(ref, out, N, errors, limit=15e-12) == 10
+
+
+def test_held_cycles_are_zero_when_the_last_cycle_slips():
+    ref, out = locked_edges([N] * 9 + [N + 1])
+    assert measure.held_cycles(ref, out, N, np.zeros(10)) == 0
+    assert measure.held_cycles(ref, out, N + 1, np.zeros(10)) == 1
+
+
+def test_held_cycles_count_an_edge_on_a_reference_edge_once():
+    ref = np.array([0.0, 1.0, 2.0, 3.0])
+    out = np.array([0.0, 0.5, 1.0, 1.5, 2.0, 2.5])
+    assert measure.held_cycles(ref, out, 2, np.zeros(3)) == 3
+
+
+@pytest.mark.parametrize(
+    "ref, errors",
+    [
+        ([0.0, 4e-9, 8e-9], [0.0]),
+        ([0.0, 4e-9, 8e-9], [0.0, 0.0, 0.0]),
+        ([0.0, 4e-9, 8e-9], [0.0, np.nan]),
+        ([0.0], []),
+        ([0.0, 8e-9, 4e-9], [0.0, 0.0]),
+    ],
+)
+def test_held_cycles_reject_inconsistent_inputs(ref, errors):
+    with pytest.raises(MeasurementError):
+        measure.held_cycles(ref, np.linspace(0.0, 8e-9, 49), 24, errors)
+
+
+# power
+
+def test_power_from_an_ngspice_supply_current(cases):
+    wave = read_wrdata(cases / "wrdata_good.txt")
+    power = measure.mean_power_mw(wave["time"], wave["i(vdd)"], VDD, 0.2e-9, 1.8e-9)
+    assert power == pytest.approx(0.49, rel=1e-9)
+
+
+def test_power_of_a_flipped_current_fails(cases):
+    wave = read_wrdata(cases / "wrdata_good.txt")
+    with pytest.raises(MeasurementError):
+        measure.mean_power_mw(wave["time"], -wave["i(vdd)"], VDD, 0.2e-9, 1.8e-9)
+
+
+def test_power_averages_over_the_window_only():
+    t = np.linspace(0.0, 10e-9, 11)
+    current = -1e-3 * t / 1e-9
+    assert measure.mean_power_mw(t, current, VDD, 2e-9, 4e-9) == pytest.approx(2.1, rel=1e-9)
+    assert measure.mean_power_mw(t, current, VDD, 2.5e-9, 3.5e-9) == pytest.approx(2.1, rel=1e-9)
+    assert measure.mean_power_mw(t, current, VDD, 0.0, 10e-9) == pytest.approx(3.5, rel=1e-9)
+
+
+def test_power_of_a_switching_current():
+    t = np.arange(0.0, 4e-9, 1e-12)
+    current = -(2e-3 + 1.5e-3 * np.sin(2 * np.pi * 6e9 * t))
+    assert measure.mean_power_mw(t, current, VDD, 1 / 6e9, 19 / 6e9) == pytest.approx(1.4, rel=1e-6)
+
+
+def test_power_with_a_supply_waveform():
+    t = np.linspace(0.0, 1e-9, 3)
+    assert measure.mean_power_mw(t, [-1e-3, -1e-3, -1e-3], [0.6, 0.7, 0.8], 0.0, 1e-9) == pytest.approx(0.7)
+    with pytest.raises(MeasurementError):
+        measure.mean_power_mw(t, [-1e-3, -1e-3, -1e-3], [0.6, 0.7], 0.0, 1e-9)
+
+
+@pytest.mark.parametrize("start, end", [(-1e-9, 2e-9), (2e-9, 11e-9), (4e-9, 2e-9), (3e-9, 3e-9)])
+def test_power_window_must_lie_in_the_record(start, end):
+    t = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(MeasurementError):
+        measure.mean_power_mw(t, np.full(11, -1e-3), VDD, start, end)
+
+
+# worst
+
+@pytest.mark.parametrize(
+    "values, sense, expected",
+    [
+        ([1.0, 5.0, 3.0], "max", 5.0),
+        ([3.0, 5.0, 1.0], "max", 5.0),
+        ([1.0, 5.0, 3.0], "min", 1.0),
+        ([3.0, 5.0, 1.0], "min", 1.0),
+        ([-7.0, 5.0], "abs", -7.0),
+        ([5.0, -7.0], "abs", -7.0),
+        ([7.0, -5.0], "abs", 7.0),
+        ([-5.0, 7.0], "abs", 7.0),
+        ([-2.0, -9.0], "max", -2.0),
+        ([-9.0, -2.0], "max", -2.0),
+    ],
+)
+def test_worst_in_both_orders(values, sense, expected):
+    assert measure.worst(values, sense) == expected
+    assert measure.worst(np.array(values), sense) == expected
+
+
+def test_worst_defaults_to_max():
+    assert measure.worst([48.1, 52.3, 50.0]) == 52.3
+
+
+@pytest.mark.parametrize("values", [[], [1.0, np.nan], [np.inf, 2.0]])
+def test_worst_of_missing_values_fails(values):
+    with pytest.raises(MeasurementError):
+        measure.worst(values)
+
+
+def test_worst_rejects_an_unknown_sense():
+    with pytest.raises(ValueError):
+        measure.worst([1.0, 2.0], "mean")

@@ -1,0 +1,259 @@
+"""Edge, period, duty, phase, spur, lock and power measurements on simulated waveforms."""
+
+import numpy as np
+
+from .spice import SimulationError
+
+EDGES = ("rise", "fall", "both")
+
+# Spur floor for a sideband that comes out numerically zero (ideal synthetic tones).
+SPUR_FLOOR_DBC = -300.0
+
+
+class MeasurementError(SimulationError):
+    """A figure that can't be measured from the waveform it was given."""
+
+
+def _trace(t, *signals):
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise MeasurementError(f"time must be a 1-D array of at least 2 points, got shape {t.shape}")
+    if not np.all(np.isfinite(t)):
+        raise MeasurementError("time has non-finite points")
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time is not monotonic")
+    out = [t]
+    for signal in signals:
+        v = np.asarray(signal, dtype=float)
+        if v.shape != t.shape:
+            raise MeasurementError(f"signal of shape {v.shape} against time of shape {t.shape}")
+        if not np.all(np.isfinite(v)):
+            raise MeasurementError("signal has non-finite points")
+        out.append(v)
+    return out
+
+
+def _check_edge(edge):
+    if edge not in EDGES:
+        raise ValueError(f"edge must be one of {EDGES}, got {edge!r}")
+
+
+def _crossings(t, v, level, edge):
+    above = v >= level
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    falling = np.flatnonzero(above[:-1] & ~above[1:])
+    if edge == "rise":
+        index = rising
+    elif edge == "fall":
+        index = falling
+    else:
+        index = np.sort(np.concatenate([rising, falling]))
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses level, linearly interpolated; an empty array when there are none.
+
+    A sample exactly on the level counts as above it, so a crossing is never counted twice.
+    """
+    _check_edge(edge)
+    t, v = _trace(t, v)
+    if not np.isfinite(level):
+        raise MeasurementError(f"crossing level {level} is not finite")
+    return _crossings(t, v, float(level), edge)
+
+
+def difference_crossings(t, a, b, edge="rise"):
+    """Times where a - b crosses zero; edge is the direction of a - b."""
+    _check_edge(edge)
+    t, a, b = _trace(t, a, b)
+    return _crossings(t, a - b, 0.0, edge)
+
+
+def frequency(t, v, level, skip=0):
+    """Mean frequency over whole periods between rising crossings, after the first skip periods."""
+    if skip < 0:
+        raise ValueError(f"skip must be >= 0, got {skip}")
+    rises = crossings(t, v, level, "rise")[skip:]
+    if rises.size < 2:
+        raise MeasurementError(f"fewer than 2 rising crossings of {level:g} V after skipping {skip} periods")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def duty_cycle(t, vp, vn, t_start=None):
+    """Duty cycle of vp - vn in percent over whole periods from the first rising crossing after t_start.
+
+    Returns (mean, per_cycle). The mean is the total high time over the total time of those periods.
+    A period more than 25% away from the median one raises.
+    """
+    t, vp, vn = _trace(t, vp, vn)
+    difference = vp - vn
+    rises = _crossings(t, difference, 0.0, "rise")
+    falls = _crossings(t, difference, 0.0, "fall")
+    if t_start is not None:
+        rises = rises[rises >= t_start]
+    if rises.size < 2:
+        raise MeasurementError("no whole period of the differential signal")
+
+    # Crossings of one threshold alternate, so every period holds exactly one fall. A runt pulse
+    # shows up instead as a short period, which is refused rather than read as a duty cycle.
+    period = np.diff(rises)
+    typical = np.median(period)
+    irregular = np.flatnonzero(np.abs(period - typical) > 0.25 * typical)
+    if irregular.size:
+        first = int(irregular[0])
+        raise MeasurementError(
+            f"period of {period[first]:.6g} s from {rises[first]:.6g} s against a median of {typical:.6g} s"
+        )
+    high = falls[np.searchsorted(falls, rises[:-1])] - rises[:-1]
+    return 100.0 * high.sum() / period.sum(), 100.0 * high / period
+
+
+def phase_errors(t, p1, p3, sample_times):
+    """For each sample instant, the nearest time where p1 rises through p3, minus that instant.
+
+    A late ring gives a positive error. Only p1 - p3 rising counts, never the other crossing.
+    Every sample must lie between two such crossings, so the nearest one is never cut off by
+    the ends of the record.
+    """
+    rises = difference_crossings(t, p1, p3, "rise")
+    samples = np.atleast_1d(np.asarray(sample_times, dtype=float))
+    if samples.ndim != 1 or samples.size == 0:
+        raise MeasurementError("no sample instants")
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("sample instants have non-finite values")
+    if rises.size < 2:
+        raise MeasurementError("fewer than 2 crossings of p1 rising through p3")
+    outside = (samples < rises[0]) | (samples > rises[-1])
+    if np.any(outside):
+        first = samples[outside][0]
+        raise MeasurementError(
+            f"sample at {first:.6g} s is outside the p1-p3 crossings ({rises[0]:.6g} to {rises[-1]:.6g} s)"
+        )
+
+    after = np.clip(np.searchsorted(rises, samples), 1, rises.size - 1)
+    late = rises[after] - samples
+    early = rises[after - 1] - samples
+    return np.where(np.abs(early) <= np.abs(late), early, late)
+
+
+def spur_dbc(t, v, f_carrier, f_ref, harmonics=4, t_start=None):
+    """Largest sideband at f_carrier +- k f_ref (k = 1..harmonics) relative to the carrier, in dBc.
+
+    The record from t_start is cut to a whole number of reference periods, resampled to a uniform
+    grid near the simulator step (32 to 1000 points a carrier period) and Hann-windowed. Each tone is read as
+    the largest bin within one bin of its frequency, and the carrier must be the largest tone
+    within f_ref/2 of f_carrier.
+    """
+    t, v = _trace(t, v)
+    if f_ref <= 0 or f_carrier <= 0 or harmonics < 1:
+        raise ValueError("f_carrier and f_ref must be positive and harmonics at least 1")
+    if f_carrier - harmonics * f_ref <= 0:
+        raise ValueError(f"lower sideband {harmonics} of {f_carrier:g} Hz is at or below zero")
+    start = t[0] if t_start is None else float(t_start)
+    if start < t[0] or start >= t[-1]:
+        raise MeasurementError(f"t_start {start:.6g} s is outside the record")
+    periods = int(np.floor((t[-1] - start) * f_ref * (1 + 1e-9)))
+    if periods < 4:
+        raise MeasurementError(f"{periods} reference periods after t_start; the spur needs at least 4")
+
+    # uniform grid
+    step = np.clip(np.median(np.diff(t[t >= start])), 1.0 / (1000.0 * f_carrier), 1.0 / (32.0 * f_carrier))
+    per_period = int(np.ceil(1.0 / (f_ref * step)))
+    points = periods * per_period
+    grid = start + np.arange(points) / (per_period * f_ref)
+    samples = np.interp(grid, t, v)
+
+    # spectrum
+    samples = (samples - samples.mean()) * np.hanning(points)
+    spectrum = np.abs(np.fft.rfft(samples))
+    resolution = f_ref / periods
+
+    def tone(frequency, width):
+        center = int(round(frequency / resolution))
+        return spectrum[center - width : center + width + 1].max()
+
+    carrier = tone(f_carrier, 1)
+    near = int(round(f_carrier / resolution))
+    span = spectrum[near - periods // 2 : near + periods // 2 + 1]
+    if carrier <= 0 or carrier < span.max():
+        raise MeasurementError(f"no carrier at {f_carrier:.6g} Hz: the largest tone within f_ref/2 is elsewhere")
+    sidebands = [tone(f_carrier + sign * k * f_ref, 1) for k in range(1, harmonics + 1) for sign in (-1, 1)]
+    ratio = max(sidebands) / carrier
+    return max(20.0 * np.log10(ratio), SPUR_FLOOR_DBC) if ratio > 0 else SPUR_FLOOR_DBC
+
+
+def held_cycles(ref_edges, out_edges, n, errors, limit=10e-12):
+    """Trailing reference cycles, counted back from the last complete one, that are held in lock.
+
+    Cycle k runs from ref_edges[k] up to (not including) ref_edges[k + 1] and is held when exactly
+    n output rising edges fall in it and |errors[k]| < limit.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    out_edges = np.asarray(out_edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if ref_edges.ndim != 1 or ref_edges.size < 2:
+        raise MeasurementError("fewer than 2 reference edges: no complete reference cycle")
+    if out_edges.ndim != 1:
+        raise MeasurementError("output edges must be a 1-D array")
+    if errors.shape != (ref_edges.size - 1,):
+        raise MeasurementError(
+            f"{errors.size} phase errors for {ref_edges.size - 1} reference cycles; give one error a cycle"
+        )
+    for name, values in (("reference edges", ref_edges), ("output edges", out_edges), ("phase errors", errors)):
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{name} have non-finite values")
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(out_edges) < 0):
+        raise MeasurementError("edge times are not increasing")
+
+    counts = np.diff(np.searchsorted(out_edges, ref_edges, side="left"))
+    held = (counts == n) & (np.abs(errors) < limit)
+    failed = np.flatnonzero(~held)
+    return int(held.size if failed.size == 0 else held.size - 1 - failed[-1])
+
+
+def mean_power_mw(t, i_supply, vdd, t_start, t_end):
+    """Mean power delivered by a supply over [t_start, t_end], in mW.
+
+    Pass ngspice's source current as it comes (i(vdd)): it is negative while the source
+    delivers power, so the power is -vdd * i. A negative mean means the sign was flipped
+    before the call, and that raises.
+    """
+    t, i_supply = _trace(t, i_supply)
+    try:
+        voltage = np.broadcast_to(np.asarray(vdd, dtype=float), t.shape)
+    except ValueError:
+        raise MeasurementError(f"supply voltage of shape {np.shape(vdd)} against time of shape {t.shape}")
+    if not np.all(np.isfinite(voltage)):
+        raise MeasurementError("supply voltage has non-finite values")
+    if not t[0] <= t_start < t_end <= t[-1]:
+        raise MeasurementError(
+            f"window {t_start:.6g} to {t_end:.6g} s is empty or outside the record ({t[0]:.6g} to {t[-1]:.6g} s)"
+        )
+
+    inside = (t > t_start) & (t < t_end)
+    times = np.concatenate([[t_start], t[inside], [t_end]])
+    power = -voltage * i_supply
+    watts = np.interp(times, t, power)
+    mean = np.sum(0.5 * (watts[1:] + watts[:-1]) * np.diff(times)) / (t_end - t_start)
+    if mean < 0:
+        raise MeasurementError(f"supply absorbs {-1e3 * mean:.4g} mW on average: pass i(vdd) as ngspice gives it")
+    return 1e3 * mean
+
+
+def worst(values, sense="max"):
+    """The worst of several values: the largest, the smallest, or the one furthest from zero (sign kept)."""
+    if sense not in ("max", "min", "abs"):
+        raise ValueError(f"sense must be max, min or abs, got {sense!r}")
+    array = np.asarray(list(values), dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise MeasurementError("no values to pick the worst from")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError("values have non-finite entries")
+    if sense == "max":
+        return float(array.max())
+    if sense == "min":
+        return float(array.min())
+    return float(array[np.argmax(np.abs(array))])
