@@ -456,3 +456,44 @@ def test_worst_of_missing_values_fails(values):
 def test_worst_rejects_an_unknown_sense():
     with pytest.raises(ValueError):
         measure.worst([1.0, 2.0], "mean")
+
+
+# pre-pulse phase error
+
+def _ring_with_jump(period, offset, jump_at, jump):
+    """p1 and p3 of a three-phase ring whose phase jumps by `jump` seconds at jump_at."""
+    t = np.arange(0.0, 40 * period, period / 400)
+    shift = np.where(t >= jump_at, jump, 0.0)
+    phase = 2 * np.pi * (t - offset - shift) / period
+    p1 = 0.35 + 0.3 * np.sin(phase)
+    p3 = 0.35 + 0.3 * np.sin(phase - 2 * np.pi / 3)
+    return t, p1, p3
+
+
+def test_extrapolated_error_ignores_the_pulse():
+    period = 1 / 6e9
+    t, p1, p3 = _ring_with_jump(period, 0.0, 30.3 * period, -8e-12)
+    rises = measure.difference_crossings(t, p1, p3, "rise")
+    target = rises[np.argmin(np.abs(rises - 30.5 * period))]
+    sample = target - 5e-12
+    pre = measure.extrapolated_phase_errors(t, p1, p3, [sample], guard=0.6 * period)
+    post = measure.phase_errors(t, p1, p3, [sample])
+    assert pre[0] == pytest.approx(13e-12, abs=0.3e-12)
+    assert post[0] == pytest.approx(5e-12, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("error", [12e-12, -7e-12])
+def test_extrapolated_error_sign_follows_the_ring(error):
+    period = 1 / 6e9
+    t, p1, p3 = _ring_with_jump(period, 0.0, 1.0, 0.0)
+    rises = measure.difference_crossings(t, p1, p3, "rise")
+    samples = rises[20:25] - error
+    got = measure.extrapolated_phase_errors(t, p1, p3, samples, guard=0.6 * period)
+    assert got == pytest.approx(np.full(5, error), abs=0.3e-12)
+
+
+def test_extrapolated_error_needs_history():
+    period = 1 / 6e9
+    t, p1, p3 = _ring_with_jump(period, 0.0, 1.0, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.extrapolated_phase_errors(t, p1, p3, [2.2 * period], guard=0.6 * period)

@@ -139,6 +139,39 @@ def phase_errors(t, p1, p3, sample_times):
     return np.where(np.abs(early) <= np.abs(late), early, late)
 
 
+def extrapolated_phase_errors(t, p1, p3, sample_times, guard, history=4):
+    """Phase error as the ring would show it without the pulse at each sample instant.
+
+    The crossings of p1 rising through p3 that end more than guard before the sample are the
+    free-running ring. Their mean period carries the last of them forward to the crossing
+    nearest the sample, and that prediction minus the sample instant is the error. Use a
+    guard of about half a ring period plus the lead of the pulse start on the sample.
+    """
+    if guard <= 0:
+        raise ValueError(f"guard must be positive, got {guard}")
+    if history < 2:
+        raise ValueError(f"history must be at least 2 crossings, got {history}")
+    rises = difference_crossings(t, p1, p3, "rise")
+    samples = np.atleast_1d(np.asarray(sample_times, dtype=float))
+    if samples.ndim != 1 or samples.size == 0:
+        raise MeasurementError("no sample instants")
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("sample instants have non-finite values")
+
+    errors = []
+    for sample in samples:
+        before = rises[rises < sample - guard]
+        if before.size < history:
+            raise MeasurementError(
+                f"fewer than {history} crossings of p1 rising through p3 before {sample:.6g} s - guard"
+            )
+        before = before[-history:]
+        period = (before[-1] - before[0]) / (history - 1)
+        ahead = np.round((sample - before[-1]) / period)
+        errors.append(before[-1] + ahead * period - sample)
+    return np.array(errors)
+
+
 def spur_dbc(t, v, f_carrier, f_ref, harmonics=4, t_start=None):
     """Largest sideband at f_carrier +- k f_ref (k = 1..harmonics) relative to the carrier, in dBc.
 
