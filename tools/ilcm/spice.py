@@ -70,6 +70,8 @@ ERROR_PATTERNS = [
     re.compile(r"singular matrix", re.I),
     re.compile(r"could not find a valid modelname", re.I),
     re.compile(r"unknown subckt", re.I),
+    re.compile(r"Unable to open input file", re.I),
+    re.compile(r"mismatched XSPICE/co-simulator", re.I),
 ]
 
 
