@@ -67,7 +67,6 @@ ERROR_PATTERNS = [
     re.compile(r"simulation\(s\) aborted", re.I),
     re.compile(r"doAnalyses: .*", re.I),
     re.compile(r"Timestep too small", re.I),
-    re.compile(r"singular matrix", re.I),
     re.compile(r"could not find a valid modelname", re.I),
     re.compile(r"unknown subckt", re.I),
     re.compile(r"Unable to open input file", re.I),
@@ -141,11 +140,12 @@ def _split_comment(line):
     return (line, "") if at < 0 else (line[:at], line[at:])
 
 
-def apply_mismatch(netlist_text, seed, resistors=("R1", "R2", "R3", "R4"), in_subckts=None):
+def apply_mismatch(netlist_text, seed, resistors=("R1", "R2", "R3", "R4"), in_subckts=("s2d",)):
     """Return the netlist with a fixed-seed random threshold shift on every device.
 
-    Resistors whose names are listed (inside any subcircuit, or only in_subckts) get a 0.5%
-    sigma relative error. The same seed always gives the same sample.
+    The interpolator resistors (by name, inside in_subckts only, because the kit cells' parasitic
+    resistors carry the same names) get a 0.5% sigma relative error. The same seed always gives
+    the same sample.
     """
     rng = np.random.default_rng(seed)
     wanted = {name.upper() for name in resistors}

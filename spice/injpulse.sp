@@ -1,0 +1,71 @@
+* injection pulse generator
+.subckt injpulse vdd vss ref en s0 s1 s2 samp g0 g1 g2
+
+* delay chain
+Nnd1 d1 ref vss vss nmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-07 pdej=6.24e-07 $ strong first stage, so the samp tap leaves early
+Npd1 d1 ref vdd vdd pmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-07 pdej=6.24e-07 $ as Nnd1
+Nnd2 d2 d1 vss vss nmos_lvt l=35n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ 35 nm length trims the pulse to 25 ps
+Npd2 d2 d1 vdd vdd pmos_lvt l=35n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Nnd2
+Nnd3 d3 d2 vss vss nmos_lvt l=35n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Nnd2
+Npd3 d3 d2 vdd vdd pmos_lvt l=35n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Nnd2
+
+* sample clock
+Nnc samp d1 vss vss nmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ drives two sampler clocks; its load on d1 is part of the pulse timing
+Npc samp d1 vdd vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ sets the samp edge that leads the pulse centre by the aperture
+
+* pulse NAND
+Nnp1 pb ref np vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ ref on top, so the stack node is already low
+Nnp2 np d3 vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ stack of two for a fast pulse start
+Npp1 pb ref vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ off during the pulse
+Npp2 pb d3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ ends the pulse
+
+* segment 0
+Nne0 selb0 en ne0 vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ static select
+Nns0 ne0 s0 vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ static select
+Npe0 selb0 en vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ static select
+Nps0 selb0 s0 vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ static select
+Npg0 g0 pb pg0 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ driver scaled to its 2-fin gate load
+Npq0 pg0 selb0 vdd vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as Npg0
+Nng0 g0 pb vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Npg0
+Nnq0 g0 selb0 vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ holds g0 low when off
+
+* segment 1
+Nne1 selb1 en ne1 vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ static select
+Nns1 ne1 s1 vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ static select
+Npe1 selb1 en vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ static select
+Nps1 selb1 s1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ static select
+Npg1 g1 pb pg1 vdd pmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-07 pdej=6.24e-07 $ driver scaled to its 4-fin gate load
+Npq1 pg1 selb1 vdd vdd pmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-07 pdej=6.24e-07 $ as Npg1
+Nng1 g1 pb vss vss nmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=3.12e-07 pdej=3.12e-07 $ as Npg1
+Nnq1 g1 selb1 vss vss nmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=3.12e-07 pdej=3.12e-07 $ holds g1 low when off
+
+* segment 2
+Nne2 selb2 en ne2 vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ static select
+Nns2 ne2 s2 vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ static select
+Npe2 selb2 en vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ static select
+Nps2 selb2 s2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ static select
+Npg2 g2 pb pg2 vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ driver scaled to its 8-fin gate load
+Npq2 pg2 selb2 vdd vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Npg2
+Nng2 g2 pb vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as Npg2
+Nnq2 g2 selb2 vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ holds g2 low when off
+
+* wire loads
+Cw_d1 d1 vss {cwire}
+Cw_d2 d2 vss {cwire}
+Cw_d3 d3 vss {cwire}
+Cw_samp samp vss {cwire}
+Cw_pb pb vss {cwire}
+Cw_np np vss {cwire}
+Cw_selb0 selb0 vss {cwire}
+Cw_ne0 ne0 vss {cwire}
+Cw_pg0 pg0 vss {cwire}
+Cw_g0 g0 vss {cwire}
+Cw_selb1 selb1 vss {cwire}
+Cw_ne1 ne1 vss {cwire}
+Cw_pg1 pg1 vss {cwire}
+Cw_g1 g1 vss {cwire}
+Cw_selb2 selb2 vss {cwire}
+Cw_ne2 ne2 vss {cwire}
+Cw_pg2 pg2 vss {cwire}
+Cw_g2 g2 vss {cwire}
+.ends injpulse
