@@ -26,3 +26,18 @@ the clock. Run: `make loop-behavioural` (200 cycles).
 With no compiled logic, ivlng printed "Unable to open input file" and d_cosim only warned of mismatched input counts.
 One run ended with every code at 0 and exit code 0, and an identical one hung. Both messages now fail a run, and
 the benches check that the image exists before ngspice starts. Run: `make loop-behavioural` with the build removed.
+
+## Sampler offset search remembered its last decision (sampler)
+Seed 1 read 0 at +0.67 mV above a 1 at -0.22 mV. The search clock was low for only 45 ps, so 2-fin reset devices
+left the pair drains at 0.08-0.13 V from the previous decision. The drains now have 4-fin resets and the search
+runs at a 200 ps period. Run: `python tools/ilcm/sampler_offset.py`, seed 1.
+
+## Sampler offset too large at the lower crossing (sampler)
+The first cut showed 7.7 mV sigma and 19.3 mV worst over 30 seeds, about 1.9 ps at 10 mV/ps. At the 0.17 V common
+mode of the lower crossing the latch PMOS threshold reaches the input at 0.46 times its own mismatch. The input pair
+went from 32 to 64 fins and the latch PMOS from 8 to 16, which gave 5.05 mV sigma. Run: the same, 30 seeds.
+
+## Mismatch ignored on commented devices (benches)
+A 10 mV threshold shift on the commented input device moved the sampler offset by 0.000 mV, because delvtrand was
+appended after the ` $ ` comment, which ngspice ignores. The mismatch writer now puts delvtrand ahead of the comment
+and limits resistor mismatch to the interpolator. Run: single-device sensitivity runs on the sampler.
