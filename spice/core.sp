@@ -1,7 +1,7 @@
 * bodkin-ilcm analog core: leaves wired together, no devices of its own
 .subckt core vdd vss ref_in
 + nb0 nb1 nb2 nb3 nd0 nd1 nd2 nd3 nd4 nd5 nd6 nen ns0 ns1 ns2 np0 np1 np2 np3
-+ outp outn div bb rot
++ outp outn div bb rot ref
 
 * code drivers: the logic sends each bit inverted and one kit inverter restores it
 Xcb0 vss vdd nb0 b0 INVx1_ASAP7_75t_L

@@ -186,3 +186,41 @@ def print_figure(name, value):
     if value is None or not np.isfinite(value):
         raise SimulationError(f"figure {name} has no value")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+KIT_NETLIST = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7/netlist/asap7sc7p5t_28_L.sp")
+
+
+def kit_cells(corner, names):
+    """The kit's own netlists of cells that the parents (core.sp, divider.sp) place directly.
+
+    Cells already in the corner's netlist are left out. Devices are renamed from M to N and lose
+    their W (the fin count sets it) for the OSDI models, as signoff does for the cells it includes.
+    """
+    present = Path(corner.netlist).read_text().lower()
+    wanted = [name for name in names if f".subckt {name.lower()} " not in present]
+    path = corner.dir / "kit_cells.spice"
+    if not wanted:
+        path.write_text("* kit cells: all present in the cell netlist\n")
+        return str(path)
+    blocks, current, lines = {}, None, Path(KIT_NETLIST).read_text().splitlines()
+    for line in lines:
+        low = line.lower()
+        if low.startswith(".subckt"):
+            current = line.split()[1]
+            blocks[current] = [line]
+        elif current:
+            if line[:1] in ("M", "m"):
+                line = "N" + re.sub(r"\s[wW]=\S+", "", line)
+            blocks[current].append(line)
+            if low.startswith(".ends"):
+                current = None
+    out = []
+    for name in wanted:
+        if name not in blocks:
+            raise SimulationError(f"kit cell {name} is not in {KIT_NETLIST}")
+        for part in sorted(block for block in blocks if block.startswith(f"PM_{name}%")):
+            out.extend(blocks[part])
+        out.extend(blocks[name])
+    path.write_text("* kit cells placed by the parents, from the kit netlist\n" + "\n".join(out) + "\n")
+    return str(path)

@@ -1,0 +1,363 @@
+* Current-starved three-stage ring with graded band bank, injection segments and threshold replica
+.subckt ring vdd vss p1 p2 p3 b0 b1 b2 b3 itune g0 g1 g2 vdc
+
+* starving bias
+Nbias itune itune vss vss nmos_lvt l=40n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ diode; starve NMOS run 36x its current
+Nmirror vbp itune vss vss nmos_lvt l=40n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ half of itune to the PMOS diode to save bias power
+Npbias vbp vbp vdd vdd pmos_lvt l=40n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ diode; starve PMOS run 96x its current
+Cw_vbp vbp vss {cwire}
+
+* stage 1
+Nps1 xp1 vbp vdd vdd pmos_lvt l=40n nfin=384 asej=2.592e-13 adej=2.592e-13 psej=3.994e-05 pdej=3.994e-05 $ twice the inverter so the starving is light
+Npi1 p1 p3 xp1 vdd pmos_lvt l=40n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ 4:3 to the NMOS for equal edges; the ring draws about 1.3 mW
+Nni1 p1 p3 xn1 vss nmos_lvt l=40n nfin=144 asej=9.72e-14 adej=9.72e-14 psej=1.498e-05 pdej=1.498e-05 $ l=40n for flicker noise
+Nns1 xn1 itune vss vss nmos_lvt l=40n nfin=288 asej=1.944e-13 adej=1.944e-13 psej=2.995e-05 pdej=2.995e-05
+Cw_xp1 xp1 vss {cwire}
+Cw_xn1 xn1 vss {cwire}
+Cfix1 p1 vss {26f*cscale} $ puts the top of band 0 near 9.1 GHz
+Cw_p1 p1 vss {cwire}
+
+* stage 2
+Nps2 xp2 vbp vdd vdd pmos_lvt l=40n nfin=384 asej=2.592e-13 adej=2.592e-13 psej=3.994e-05 pdej=3.994e-05 $ twice the inverter so the starving is light
+Npi2 p2 p1 xp2 vdd pmos_lvt l=40n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ 4:3 to the NMOS for equal edges; the ring draws about 1.3 mW
+Nni2 p2 p1 xn2 vss nmos_lvt l=40n nfin=144 asej=9.72e-14 adej=9.72e-14 psej=1.498e-05 pdej=1.498e-05 $ l=40n for flicker noise
+Nns2 xn2 itune vss vss nmos_lvt l=40n nfin=288 asej=1.944e-13 adej=1.944e-13 psej=2.995e-05 pdej=2.995e-05
+Cw_xp2 xp2 vss {cwire}
+Cw_xn2 xn2 vss {cwire}
+Cfix2 p2 vss {26f*cscale}
+Cw_p2 p2 vss {cwire}
+
+* stage 3
+Nps3 xp3 vbp vdd vdd pmos_lvt l=40n nfin=384 asej=2.592e-13 adej=2.592e-13 psej=3.994e-05 pdej=3.994e-05 $ twice the inverter so the starving is light
+Npi3 p3 p2 xp3 vdd pmos_lvt l=40n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ 4:3 to the NMOS for equal edges; the ring draws about 1.3 mW
+Nni3 p3 p2 xn3 vss nmos_lvt l=40n nfin=144 asej=9.72e-14 adej=9.72e-14 psej=1.498e-05 pdej=1.498e-05 $ l=40n for flicker noise
+Nns3 xn3 itune vss vss nmos_lvt l=40n nfin=288 asej=1.944e-13 adej=1.944e-13 psej=2.995e-05 pdej=2.995e-05
+Cw_xp3 xp3 vss {cwire}
+Cw_xn3 xn3 vss {cwire}
+Cfix3 p3 vss {26f*cscale}
+Cw_p3 p3 vss {cwire}
+
+* threshold replica
+Nrps xpr vbp vdd vdd pmos_lvt l=40n nfin=48 asej=3.24e-14 adej=3.24e-14 psej=4.992e-06 pdej=4.992e-06 $ 1/8 of a stage
+Nrpi vdc vdc xpr vdd pmos_lvt l=40n nfin=24 asej=1.62e-14 adej=1.62e-14 psej=2.496e-06 pdej=2.496e-06
+Nrni vdc vdc xnr vss nmos_lvt l=40n nfin=18 asej=1.215e-14 adej=1.215e-14 psej=1.872e-06 pdej=1.872e-06
+Nrns xnr itune vss vss nmos_lvt l=40n nfin=36 asej=2.43e-14 adej=2.43e-14 psej=3.744e-06 pdej=3.744e-06
+Cdc vdc vss {100f*cscale} $ holds vdc steady against the converter resistor from vn
+Cw_xpr xpr vss {cwire}
+Cw_xnr xnr vss {cwire}
+Cw_vdc vdc vss {cwire}
+
+* injection segments
+Ninj0 p1 g0 p3 vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ unit of 2 fins gives a slope of about 0.33 at full strength
+Ninj1 p1 g1 p3 vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07
+Ninj2 p1 g2 p3 vss nmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07
+
+* dummies matching the injection load on p2
+Ndum0 p2 vss vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07
+Ndum1 p2 vss vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07
+Ndum2 p2 vss vss vss nmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07
+
+* band decoder to thermometer
+* Code k of b3..b0 sets t1..tk. t4, t8 and t12 are u1, b3 and u3.
+Nna_nu1 nu1 b3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnb_nu1 nu1 b2 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npa_nu1 s_nu1 b3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npb_nu1 nu1 b2 s_nu1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nn_u1 u1 nu1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Np_u1 u1 nu1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nna_nu3 s_nu3 b3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnb_nu3 nu3 b2 s_nu3 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npa_nu3 nu3 b3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npb_nu3 nu3 b2 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nn_u3 u3 nu3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Np_u3 u3 nu3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nna_nl1 nl1 b1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnb_nl1 nl1 b0 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npa_nl1 s_nl1 b1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npb_nl1 nl1 b0 s_nl1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nn_l1 l1 nl1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Np_l1 l1 nl1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nna_nl3 s_nl3 b1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnb_nl3 nl3 b0 s_nl3 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npa_nl3 nl3 b1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npb_nl3 nl3 b0 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nn_l3 l3 nl3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Np_l3 l3 nl3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nna_nt1 nt1 u1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnb_nt1 nt1 l1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npa_nt1 s_nt1 u1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npb_nt1 nt1 l1 s_nt1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nn_t1 t1 nt1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Np_t1 t1 nt1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nna_nt2 nt2 u1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnb_nt2 nt2 b1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npa_nt2 s_nt2 u1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npb_nt2 nt2 b1 s_nt2 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nn_t2 t2 nt2 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Np_t2 t2 nt2 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nna_nt3 nt3 u1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnb_nt3 nt3 l3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npa_nt3 s_nt3 u1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npb_nt3 nt3 l3 s_nt3 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nn_t3 t3 nt3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Np_t3 t3 nt3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nna_nt5 s_nt5 u1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnc_nt5 nt5 l1 s_nt5 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnb_nt5 nt5 b3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npb_nt5 q_nt5 b3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npa_nt5 nt5 u1 q_nt5 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npc_nt5 nt5 l1 q_nt5 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nn_t5 t5 nt5 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Np_t5 t5 nt5 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nna_nt6 s_nt6 u1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnc_nt6 nt6 b1 s_nt6 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnb_nt6 nt6 b3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npb_nt6 q_nt6 b3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npa_nt6 nt6 u1 q_nt6 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npc_nt6 nt6 b1 q_nt6 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nn_t6 t6 nt6 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Np_t6 t6 nt6 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nna_nt7 s_nt7 u1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnc_nt7 nt7 l3 s_nt7 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnb_nt7 nt7 b3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npb_nt7 q_nt7 b3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npa_nt7 nt7 u1 q_nt7 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npc_nt7 nt7 l3 q_nt7 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nn_t7 t7 nt7 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Np_t7 t7 nt7 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nna_nt9 s_nt9 b3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnc_nt9 nt9 l1 s_nt9 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnb_nt9 nt9 u3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npb_nt9 q_nt9 u3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npa_nt9 nt9 b3 q_nt9 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npc_nt9 nt9 l1 q_nt9 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nn_t9 t9 nt9 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Np_t9 t9 nt9 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nna_nt10 s_nt10 b3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnc_nt10 nt10 b1 s_nt10 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnb_nt10 nt10 u3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npb_nt10 q_nt10 u3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npa_nt10 nt10 b3 q_nt10 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npc_nt10 nt10 b1 q_nt10 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nn_t10 t10 nt10 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Np_t10 t10 nt10 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nna_nt11 s_nt11 b3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnc_nt11 nt11 l3 s_nt11 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnb_nt11 nt11 u3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npb_nt11 q_nt11 u3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npa_nt11 nt11 b3 q_nt11 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npc_nt11 nt11 l3 q_nt11 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nn_t11 t11 nt11 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Np_t11 t11 nt11 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nna_nt13 s_nt13 u3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnb_nt13 nt13 l1 s_nt13 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npa_nt13 nt13 u3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npb_nt13 nt13 l1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nn_t13 t13 nt13 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Np_t13 t13 nt13 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nna_nt14 s_nt14 u3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnb_nt14 nt14 b1 s_nt14 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npa_nt14 nt14 u3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npb_nt14 nt14 b1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nn_t14 t14 nt14 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Np_t14 t14 nt14 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nna_nt15 s_nt15 u3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nnb_nt15 nt15 l3 s_nt15 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npa_nt15 nt15 u3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Npb_nt15 nt15 l3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nn_t15 t15 nt15 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Np_t15 t15 nt15 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Cw_l1 l1 vss {cwire}
+Cw_l3 l3 vss {cwire}
+Cw_nl1 nl1 vss {cwire}
+Cw_nl3 nl3 vss {cwire}
+Cw_nt1 nt1 vss {cwire}
+Cw_nt10 nt10 vss {cwire}
+Cw_nt11 nt11 vss {cwire}
+Cw_nt13 nt13 vss {cwire}
+Cw_nt14 nt14 vss {cwire}
+Cw_nt15 nt15 vss {cwire}
+Cw_nt2 nt2 vss {cwire}
+Cw_nt3 nt3 vss {cwire}
+Cw_nt5 nt5 vss {cwire}
+Cw_nt6 nt6 vss {cwire}
+Cw_nt7 nt7 vss {cwire}
+Cw_nt9 nt9 vss {cwire}
+Cw_nu1 nu1 vss {cwire}
+Cw_nu3 nu3 vss {cwire}
+Cw_q_nt10 q_nt10 vss {cwire}
+Cw_q_nt11 q_nt11 vss {cwire}
+Cw_q_nt5 q_nt5 vss {cwire}
+Cw_q_nt6 q_nt6 vss {cwire}
+Cw_q_nt7 q_nt7 vss {cwire}
+Cw_q_nt9 q_nt9 vss {cwire}
+Cw_s_nl1 s_nl1 vss {cwire}
+Cw_s_nl3 s_nl3 vss {cwire}
+Cw_s_nt1 s_nt1 vss {cwire}
+Cw_s_nt10 s_nt10 vss {cwire}
+Cw_s_nt11 s_nt11 vss {cwire}
+Cw_s_nt13 s_nt13 vss {cwire}
+Cw_s_nt14 s_nt14 vss {cwire}
+Cw_s_nt15 s_nt15 vss {cwire}
+Cw_s_nt2 s_nt2 vss {cwire}
+Cw_s_nt3 s_nt3 vss {cwire}
+Cw_s_nt5 s_nt5 vss {cwire}
+Cw_s_nt6 s_nt6 vss {cwire}
+Cw_s_nt7 s_nt7 vss {cwire}
+Cw_s_nt9 s_nt9 vss {cwire}
+Cw_s_nu1 s_nu1 vss {cwire}
+Cw_s_nu3 s_nu3 vss {cwire}
+Cw_t1 t1 vss {cwire}
+Cw_t10 t10 vss {cwire}
+Cw_t11 t11 vss {cwire}
+Cw_t13 t13 vss {cwire}
+Cw_t14 t14 vss {cwire}
+Cw_t15 t15 vss {cwire}
+Cw_t2 t2 vss {cwire}
+Cw_t3 t3 vss {cwire}
+Cw_t5 t5 vss {cwire}
+Cw_t6 t6 vss {cwire}
+Cw_t7 t7 vss {cwire}
+Cw_t9 t9 vss {cwire}
+Cw_u1 u1 vss {cwire}
+Cw_u3 u3 vss {cwire}
+
+* band bank
+* Element k adds C0 (1.06^k - 1.06^(k-1)) so that every band steps the frequency by about 6%.
+* Switch fins follow the capacitor (1.5 per fF) for an RC near 3.5 ps.
+Cb1_p1 p1 bp1_p1 {6.3f*cscale}
+Nsw1_p1 bp1_p1 t1 vss vss nmos_lvt l=20n nfin=9 asej=6.075e-15 adej=6.075e-15 psej=9.36e-07 pdej=9.36e-07
+Cw_bp1_p1 bp1_p1 vss {cwire}
+Cb1_p2 p2 bp1_p2 {6.3f*cscale}
+Nsw1_p2 bp1_p2 t1 vss vss nmos_lvt l=20n nfin=9 asej=6.075e-15 adej=6.075e-15 psej=9.36e-07 pdej=9.36e-07
+Cw_bp1_p2 bp1_p2 vss {cwire}
+Cb1_p3 p3 bp1_p3 {6.3f*cscale}
+Nsw1_p3 bp1_p3 t1 vss vss nmos_lvt l=20n nfin=9 asej=6.075e-15 adej=6.075e-15 psej=9.36e-07 pdej=9.36e-07
+Cw_bp1_p3 bp1_p3 vss {cwire}
+Cb2_p1 p1 bp2_p1 {6.68f*cscale}
+Nsw2_p1 bp2_p1 t2 vss vss nmos_lvt l=20n nfin=10 asej=6.75e-15 adej=6.75e-15 psej=1.04e-06 pdej=1.04e-06
+Cw_bp2_p1 bp2_p1 vss {cwire}
+Cb2_p2 p2 bp2_p2 {6.68f*cscale}
+Nsw2_p2 bp2_p2 t2 vss vss nmos_lvt l=20n nfin=10 asej=6.75e-15 adej=6.75e-15 psej=1.04e-06 pdej=1.04e-06
+Cw_bp2_p2 bp2_p2 vss {cwire}
+Cb2_p3 p3 bp2_p3 {6.68f*cscale}
+Nsw2_p3 bp2_p3 t2 vss vss nmos_lvt l=20n nfin=10 asej=6.75e-15 adej=6.75e-15 psej=1.04e-06 pdej=1.04e-06
+Cw_bp2_p3 bp2_p3 vss {cwire}
+Cb3_p1 p1 bp3_p1 {7.08f*cscale}
+Nsw3_p1 bp3_p1 t3 vss vss nmos_lvt l=20n nfin=11 asej=7.425e-15 adej=7.425e-15 psej=1.144e-06 pdej=1.144e-06
+Cw_bp3_p1 bp3_p1 vss {cwire}
+Cb3_p2 p2 bp3_p2 {7.08f*cscale}
+Nsw3_p2 bp3_p2 t3 vss vss nmos_lvt l=20n nfin=11 asej=7.425e-15 adej=7.425e-15 psej=1.144e-06 pdej=1.144e-06
+Cw_bp3_p2 bp3_p2 vss {cwire}
+Cb3_p3 p3 bp3_p3 {7.08f*cscale}
+Nsw3_p3 bp3_p3 t3 vss vss nmos_lvt l=20n nfin=11 asej=7.425e-15 adej=7.425e-15 psej=1.144e-06 pdej=1.144e-06
+Cw_bp3_p3 bp3_p3 vss {cwire}
+Cb4_p1 p1 bp4_p1 {7.5f*cscale}
+Nsw4_p1 bp4_p1 u1 vss vss nmos_lvt l=20n nfin=11 asej=7.425e-15 adej=7.425e-15 psej=1.144e-06 pdej=1.144e-06
+Cw_bp4_p1 bp4_p1 vss {cwire}
+Cb4_p2 p2 bp4_p2 {7.5f*cscale}
+Nsw4_p2 bp4_p2 u1 vss vss nmos_lvt l=20n nfin=11 asej=7.425e-15 adej=7.425e-15 psej=1.144e-06 pdej=1.144e-06
+Cw_bp4_p2 bp4_p2 vss {cwire}
+Cb4_p3 p3 bp4_p3 {7.5f*cscale}
+Nsw4_p3 bp4_p3 u1 vss vss nmos_lvt l=20n nfin=11 asej=7.425e-15 adej=7.425e-15 psej=1.144e-06 pdej=1.144e-06
+Cw_bp4_p3 bp4_p3 vss {cwire}
+Cb5_p1 p1 bp5_p1 {7.95f*cscale}
+Nsw5_p1 bp5_p1 t5 vss vss nmos_lvt l=20n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=1.248e-06 pdej=1.248e-06
+Cw_bp5_p1 bp5_p1 vss {cwire}
+Cb5_p2 p2 bp5_p2 {7.95f*cscale}
+Nsw5_p2 bp5_p2 t5 vss vss nmos_lvt l=20n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=1.248e-06 pdej=1.248e-06
+Cw_bp5_p2 bp5_p2 vss {cwire}
+Cb5_p3 p3 bp5_p3 {7.95f*cscale}
+Nsw5_p3 bp5_p3 t5 vss vss nmos_lvt l=20n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=1.248e-06 pdej=1.248e-06
+Cw_bp5_p3 bp5_p3 vss {cwire}
+Cb6_p1 p1 bp6_p1 {8.43f*cscale}
+Nsw6_p1 bp6_p1 t6 vss vss nmos_lvt l=20n nfin=13 asej=8.775e-15 adej=8.775e-15 psej=1.352e-06 pdej=1.352e-06
+Cw_bp6_p1 bp6_p1 vss {cwire}
+Cb6_p2 p2 bp6_p2 {8.43f*cscale}
+Nsw6_p2 bp6_p2 t6 vss vss nmos_lvt l=20n nfin=13 asej=8.775e-15 adej=8.775e-15 psej=1.352e-06 pdej=1.352e-06
+Cw_bp6_p2 bp6_p2 vss {cwire}
+Cb6_p3 p3 bp6_p3 {8.43f*cscale}
+Nsw6_p3 bp6_p3 t6 vss vss nmos_lvt l=20n nfin=13 asej=8.775e-15 adej=8.775e-15 psej=1.352e-06 pdej=1.352e-06
+Cw_bp6_p3 bp6_p3 vss {cwire}
+Cb7_p1 p1 bp7_p1 {8.94f*cscale}
+Nsw7_p1 bp7_p1 t7 vss vss nmos_lvt l=20n nfin=13 asej=8.775e-15 adej=8.775e-15 psej=1.352e-06 pdej=1.352e-06
+Cw_bp7_p1 bp7_p1 vss {cwire}
+Cb7_p2 p2 bp7_p2 {8.94f*cscale}
+Nsw7_p2 bp7_p2 t7 vss vss nmos_lvt l=20n nfin=13 asej=8.775e-15 adej=8.775e-15 psej=1.352e-06 pdej=1.352e-06
+Cw_bp7_p2 bp7_p2 vss {cwire}
+Cb7_p3 p3 bp7_p3 {8.94f*cscale}
+Nsw7_p3 bp7_p3 t7 vss vss nmos_lvt l=20n nfin=13 asej=8.775e-15 adej=8.775e-15 psej=1.352e-06 pdej=1.352e-06
+Cw_bp7_p3 bp7_p3 vss {cwire}
+Cb8_p1 p1 bp8_p1 {9.47f*cscale}
+Nsw8_p1 bp8_p1 b3 vss vss nmos_lvt l=20n nfin=14 asej=9.45e-15 adej=9.45e-15 psej=1.456e-06 pdej=1.456e-06
+Cw_bp8_p1 bp8_p1 vss {cwire}
+Cb8_p2 p2 bp8_p2 {9.47f*cscale}
+Nsw8_p2 bp8_p2 b3 vss vss nmos_lvt l=20n nfin=14 asej=9.45e-15 adej=9.45e-15 psej=1.456e-06 pdej=1.456e-06
+Cw_bp8_p2 bp8_p2 vss {cwire}
+Cb8_p3 p3 bp8_p3 {9.47f*cscale}
+Nsw8_p3 bp8_p3 b3 vss vss nmos_lvt l=20n nfin=14 asej=9.45e-15 adej=9.45e-15 psej=1.456e-06 pdej=1.456e-06
+Cw_bp8_p3 bp8_p3 vss {cwire}
+Cb9_p1 p1 bp9_p1 {10f*cscale}
+Nsw9_p1 bp9_p1 t9 vss vss nmos_lvt l=20n nfin=15 asej=1.013e-14 adej=1.013e-14 psej=1.56e-06 pdej=1.56e-06
+Cw_bp9_p1 bp9_p1 vss {cwire}
+Cb9_p2 p2 bp9_p2 {10f*cscale}
+Nsw9_p2 bp9_p2 t9 vss vss nmos_lvt l=20n nfin=15 asej=1.013e-14 adej=1.013e-14 psej=1.56e-06 pdej=1.56e-06
+Cw_bp9_p2 bp9_p2 vss {cwire}
+Cb9_p3 p3 bp9_p3 {10f*cscale}
+Nsw9_p3 bp9_p3 t9 vss vss nmos_lvt l=20n nfin=15 asej=1.013e-14 adej=1.013e-14 psej=1.56e-06 pdej=1.56e-06
+Cw_bp9_p3 bp9_p3 vss {cwire}
+Cb10_p1 p1 bp10_p1 {10.6f*cscale}
+Nsw10_p1 bp10_p1 t10 vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06
+Cw_bp10_p1 bp10_p1 vss {cwire}
+Cb10_p2 p2 bp10_p2 {10.6f*cscale}
+Nsw10_p2 bp10_p2 t10 vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06
+Cw_bp10_p2 bp10_p2 vss {cwire}
+Cb10_p3 p3 bp10_p3 {10.6f*cscale}
+Nsw10_p3 bp10_p3 t10 vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06
+Cw_bp10_p3 bp10_p3 vss {cwire}
+Cb11_p1 p1 bp11_p1 {11.3f*cscale}
+Nsw11_p1 bp11_p1 t11 vss vss nmos_lvt l=20n nfin=17 asej=1.147e-14 adej=1.147e-14 psej=1.768e-06 pdej=1.768e-06
+Cw_bp11_p1 bp11_p1 vss {cwire}
+Cb11_p2 p2 bp11_p2 {11.3f*cscale}
+Nsw11_p2 bp11_p2 t11 vss vss nmos_lvt l=20n nfin=17 asej=1.147e-14 adej=1.147e-14 psej=1.768e-06 pdej=1.768e-06
+Cw_bp11_p2 bp11_p2 vss {cwire}
+Cb11_p3 p3 bp11_p3 {11.3f*cscale}
+Nsw11_p3 bp11_p3 t11 vss vss nmos_lvt l=20n nfin=17 asej=1.147e-14 adej=1.147e-14 psej=1.768e-06 pdej=1.768e-06
+Cw_bp11_p3 bp11_p3 vss {cwire}
+Cb12_p1 p1 bp12_p1 {12f*cscale}
+Nsw12_p1 bp12_p1 u3 vss vss nmos_lvt l=20n nfin=18 asej=1.215e-14 adej=1.215e-14 psej=1.872e-06 pdej=1.872e-06
+Cw_bp12_p1 bp12_p1 vss {cwire}
+Cb12_p2 p2 bp12_p2 {12f*cscale}
+Nsw12_p2 bp12_p2 u3 vss vss nmos_lvt l=20n nfin=18 asej=1.215e-14 adej=1.215e-14 psej=1.872e-06 pdej=1.872e-06
+Cw_bp12_p2 bp12_p2 vss {cwire}
+Cb12_p3 p3 bp12_p3 {12f*cscale}
+Nsw12_p3 bp12_p3 u3 vss vss nmos_lvt l=20n nfin=18 asej=1.215e-14 adej=1.215e-14 psej=1.872e-06 pdej=1.872e-06
+Cw_bp12_p3 bp12_p3 vss {cwire}
+Cb13_p1 p1 bp13_p1 {12.7f*cscale}
+Nsw13_p1 bp13_p1 t13 vss vss nmos_lvt l=20n nfin=19 asej=1.282e-14 adej=1.282e-14 psej=1.976e-06 pdej=1.976e-06
+Cw_bp13_p1 bp13_p1 vss {cwire}
+Cb13_p2 p2 bp13_p2 {12.7f*cscale}
+Nsw13_p2 bp13_p2 t13 vss vss nmos_lvt l=20n nfin=19 asej=1.282e-14 adej=1.282e-14 psej=1.976e-06 pdej=1.976e-06
+Cw_bp13_p2 bp13_p2 vss {cwire}
+Cb13_p3 p3 bp13_p3 {12.7f*cscale}
+Nsw13_p3 bp13_p3 t13 vss vss nmos_lvt l=20n nfin=19 asej=1.282e-14 adej=1.282e-14 psej=1.976e-06 pdej=1.976e-06
+Cw_bp13_p3 bp13_p3 vss {cwire}
+Cb14_p1 p1 bp14_p1 {13.4f*cscale}
+Nsw14_p1 bp14_p1 t14 vss vss nmos_lvt l=20n nfin=20 asej=1.35e-14 adej=1.35e-14 psej=2.08e-06 pdej=2.08e-06
+Cw_bp14_p1 bp14_p1 vss {cwire}
+Cb14_p2 p2 bp14_p2 {13.4f*cscale}
+Nsw14_p2 bp14_p2 t14 vss vss nmos_lvt l=20n nfin=20 asej=1.35e-14 adej=1.35e-14 psej=2.08e-06 pdej=2.08e-06
+Cw_bp14_p2 bp14_p2 vss {cwire}
+Cb14_p3 p3 bp14_p3 {13.4f*cscale}
+Nsw14_p3 bp14_p3 t14 vss vss nmos_lvt l=20n nfin=20 asej=1.35e-14 adej=1.35e-14 psej=2.08e-06 pdej=2.08e-06
+Cw_bp14_p3 bp14_p3 vss {cwire}
+Cb15_p1 p1 bp15_p1 {14.2f*cscale}
+Nsw15_p1 bp15_p1 t15 vss vss nmos_lvt l=20n nfin=21 asej=1.418e-14 adej=1.418e-14 psej=2.184e-06 pdej=2.184e-06
+Cw_bp15_p1 bp15_p1 vss {cwire}
+Cb15_p2 p2 bp15_p2 {14.2f*cscale}
+Nsw15_p2 bp15_p2 t15 vss vss nmos_lvt l=20n nfin=21 asej=1.418e-14 adej=1.418e-14 psej=2.184e-06 pdej=2.184e-06
+Cw_bp15_p2 bp15_p2 vss {cwire}
+Cb15_p3 p3 bp15_p3 {14.2f*cscale}
+Nsw15_p3 bp15_p3 t15 vss vss nmos_lvt l=20n nfin=21 asej=1.418e-14 adej=1.418e-14 psej=2.184e-06 pdej=2.184e-06
+Cw_bp15_p3 bp15_p3 vss {cwire}
+.ends ring
