@@ -41,3 +41,48 @@ went from 32 to 64 fins and the latch PMOS from 8 to 16, which gave 5.05 mV sigm
 A 10 mV threshold shift on the commented input device moved the sampler offset by 0.000 mV, because delvtrand was
 appended after the ` $ ` comment, which ngspice ignores. The mismatch writer now puts delvtrand ahead of the comment
 and limits resistor mismatch to the interpolator. Run: single-device sensitivity runs on the sampler.
+
+## Kit-cell decoder stalled the ring transient (ring)
+300 ps of the first ring took 22 s at femtosecond steps, and the first tuning deck did not finish in 10 minutes. The
+extracted networks of the kit cells in the band decoder forced the tiny steps. The 4-to-15 thermometer decoder is
+now two levels of our own devices. Run: exploration decks of the ring at tt.
+
+## First ring far too fast (ring)
+Band 0 ran at 12.7-14.9 GHz with 80-240 uA of tuning current, because the device load scaled up from a small test
+ring was too light. Every node now carries a fixed load and the bank elements start at 0.06 of it. Run: first
+tuning deck at tt.
+
+## Band steps uneven and band 0 too slow (ring)
+The first ring bench gave band steps from 4.5% to 5.8% and band 0 topped out at 8.67 GHz. The first bank element
+(5.9 fF) was small against about 117 fF of base load, and the 34 fF fixed load was heavy. A 26 fF fixed load and a
+6.3 fF first element give 5.2-6.2% steps and 9.13 GHz. Run: `signoff sim signoff/ilcm.toml ring --corner tt`.
+
+## DAC sweep through the ring failed (ring bench)
+The one-pass .dc over the 128 codes stopped with "timestep too small" at code 13. It now runs on ibias, idac and a
+copy of the ring's own itune diode, which is the DAC's whole DC load. Run: the same.
+
+## Charge sharing flipped the TSPC toggle (divider)
+N = 24 at 10 GHz counted 10. With the clock PMOS at the supply end of the first stack, the charged stack nodes shared
+onto a1 when q1 fell, and the half-on evaluate device pulled b1 down. The clock PMOS now sits next to a1 and a2.
+Run: single-N divider deck at tt, then `signoff sim signoff/ilcm.toml div --corner tt`.
+
+## Dynamic leakage at the divider's low end (divider)
+N = 21 at 5 GHz counted 34 in alternating periods of 13 and 21. In the long clock-high phase the clock edge lifted a
+floating a1 to 0.22 V and the evaluate device leaked b1 down to 0.33 V. Keepers of one fin at l = 40 nm, gated by q1
+and m, now hold b1 and b2. Run: the same; N = 20, 24 and 28 then also counted right at 1.5 and 3 GHz.
+
+## Divider bench stopped on tiny steps (divider bench)
+"Timestep too small" at 3 and 1.5 GHz came from sub-ohm resistors in the extracted networks of the bench's driver
+cells, then from a slow sine through 1 kOhm into a bare gate. The bench drivers use the kit transistors with each
+extracted net merged, and the source is a 20 ps-edge pulse. Run: the same.
+
+## The whole core has no operating point (loop bench)
+Every loop deck stopped with "Transient op failed". Each block alone converges, but the divider only through source
+stepping because its state is free with the clock held, and together they do not. The loop runs start from zero
+with uic, with the bias low-pass (400 ns) preset to its own DC level from an operating point of ibias alone.
+Run: `signoff sim signoff/ilcm.toml loop --corner tt`.
+
+## Logic clock and reset swapped in the loop deck (loop bench)
+The codes never left their reset values and injection never enabled. The bridge into the logic listed the reset
+source first, so the reference clocked the reset input. The bridge now follows the wrapper's order (clock, reset,
+divider, bb, rot). Run: the same, free run.
