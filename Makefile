@@ -29,6 +29,8 @@ model budget wires2x flow datasheet:
 
 rtl-test:
 	bash tb/run_track.sh
+	bash benches/cosim/build.sh
+	ngspice -b benches/cosim/smoke.sp
 
 unit-test: venv
 	$(PYTHON) -m pytest -q tests

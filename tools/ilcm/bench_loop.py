@@ -291,3 +291,22 @@ def evaluate(corner, wave, edges, aperture, offsets_mv):
     # runs B and C: reference steps of +20 ps and -20 ps from lock
     print_figure("tau_step_pos_ns", step_time_constant(errors, CYCLES_A, CYCLES_A + CYCLES_STEP) * 1e9)
     print_figure("tau_step_neg_ns", step_time_constant(errors, CYCLES_A + CYCLES_STEP, None) * 1e9)
+
+    # Where the ring sits against the injection null: the standing correction of each pulse, seen on the
+    # crossing after it, over the pulse's own pull (beta from the first cycle of each step).
+    corrections = pulse_corrections(t, p1, p3, a_samples[settled], period)
+    betas = [1 - (errors[k + 1] - mean_error) / (errors[k] - mean_error)
+             for k in (CYCLES_A, CYCLES_A + CYCLES_STEP)]
+    beta = float(np.mean(betas))
+    print_figure("beta_loop", beta)
+    standing = float(np.mean(corrections))
+    print_figure("pulse_correction_ps", standing * 1e12)
+    print_figure("null_err_ps", standing / beta * 1e12)
+
+
+def pulse_corrections(t, p1, p3, samples, period):
+    """How far each pulse moved the ring: the first crossing a period after the sample, against the
+    crossing predicted from before the pulse. Positive means the ring was pulled earlier."""
+    before = measure.extrapolated_phase_errors(t, p1, p3, samples, guard=0.6 * period)
+    after = measure.phase_errors(t, p1, p3, samples + period)
+    return before - after

@@ -304,6 +304,9 @@ def main():
         print_figure(f"band_step_pct_b{band}", figures["step_pct"][band])
 
     curve = figures["curve"]
+    rows = [(band, code, curve[band, code] / 1e9) for band in range(BANDS) for code in range(CODES)]
+    np.savetxt(corner.dir / "tuning.csv", rows, delimiter=",", header="band,dac,f_ghz", comments="",
+               fmt=["%d", "%d", "%.5f"])
     band, code = setting_for(curve, TARGET_HZ)
     gain = (curve[band, min(code + 8, CODES - 1)] - curve[band, max(code - 8, 0)]) / (
         min(code + 8, CODES - 1) - max(code - 8, 0))
