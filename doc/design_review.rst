@@ -109,3 +109,135 @@ First review
      - high
      - Separate short benches, DAC steps from one .dc, PTC at 3 x 9 points, 30 seeds in CI.
      - The CI time of each bench in runs/ci-times.md.
+
+Second review
+-------------
+
+These cases came from a reading of the plan and the specification, with no simulation. Each was checked against
+the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or finding
+     - Covered by
+   * - S1
+     - The short has two nulls per ring cycle, at the upper and the lower p1-p3 crossing. If the ring settles at
+       the other one, sampler A reads a late ring as early and tracking drives it away.
+     - high
+     - We lock at the lower crossing, where the NMOS conducts, and sampler A takes p3 on its + input so that
+       bb = 1 means late. The measured phase transfer shows no stable null at the upper crossing (under 0.06 ps
+       of correction there at full strength). Lock needs rot = 1 on every cycle of its window. INJECT's check of
+       rot and the model's sweep of the starting phase are not built.
+     - Ring bench PTC (ptc_* figures); loop run A. Pending: the INJECT check and the phase sweep.
+   * - S2
+     - One count in 256 is 6 DAC LSB, and the counters fix the DAC's top bits for good. A code one count off
+       leaves the ring 5 LSB slow, outside the injection's reach, and INJECT sets cal_fail on a good part.
+     - high
+     - Rule for FINE: the rotation search starts at the middle of the chosen quarter and its five decisions
+       add or subtract 16, 8, 4, 2 and 1 LSB, so they can cross the quarter's edges.
+     - Not built (FINE). Pending.
+   * - S3
+     - The binary DAC may not be monotonic under threshold mismatch, and dac_monotonic came from one nominal
+       .dc.
+     - medium
+     - dac_monotonic is now the worst of the nominal .dc and a 30-seed mismatch run.
+     - Ring bench (dac_dnl_min_lsb).
+   * - S4
+     - FINE accepts a code next to a DAC end. A 5 mV supply rise then moves the ring 11 LSB and it slips.
+     - medium
+     - Rule for FINE: the outer 12 codes at each end count as the end, so BAND steps to the neighbour. The loop
+       bench picks its preset codes with the same 12-code margin.
+     - Not built (FINE). Pending.
+   * - S5
+     - The phase error is measured from sampler A's own instant, which tracking balances. A skew between that
+       instant and the injection null never enters the figure.
+     - medium
+     - The loop bench also reports the standing correction of each pulse and, from beta measured on the step
+       responses, the ring's mean distance from the injection null (null_err_ps).
+     - Loop bench (pulse_correction_ps, null_err_ps, beta_loop).
+   * - S6
+     - Sampler A decides at the pulse centre, when the short has been on for 12.5 ps, so part of the error is
+       already gone when it is sampled.
+     - medium
+     - The loop bench measures the error before injection: the crossing is extrapolated from the free-running
+       crossings before each pulse. The circuit change (sample p2 against p3 a sixth of a period early) is not
+       built; with tracking the mean error at the sampler goes to zero either way.
+     - Loop bench (mean_err_ps against mean_err_pulled_ps). Pending: the early sample.
+
+Review of the changed plan
+--------------------------
+
+The plan as built (the lower crossing, the sampler senses, the balance sampler, the graded bank, TRACK only) was
+reviewed again by a reviewer who had only the specification and the design description. The cases were worked by
+hand and in a small behavioural model of the plan's own figures. No circuit was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - R1
+     - Only RESET, strap entry and TRACK work. Nothing starts from reset without straps, so reset_to_lock cannot
+       run, and a write of N from 24 to 25 leaves the codes at 57 in a state that only holds them.
+     - high
+     - Not built: the start-up states come with the model.
+     - Pending: reset_to_lock and the logic bench.
+   * - R2
+     - Lock never looks at the divider, and the sampled ring looks the same at N - 1, N and N + 1. Strapped to
+       N = 25 with the 6.0 GHz codes, the ring locks to the 24th harmonic and lock is declared.
+     - high
+     - Lock also needs exactly 64 divider periods in its 64-cycle window, counted through a synchroniser.
+     - tb/tb_track.sv cases with the divider at 24/25 and 26/25 of the reference.
+   * - R3
+     - One DAC code is 3.54 ps of drift a cycle. Near an integer the first-order dither swings the code over 2
+       LSB and, in the reviewer's model, the error over 6.8 ps peak to peak, with a -28.4 dBc tone at a quarter of
+       the reference that a spur figure taken only at k x 250 MHz does not see.
+     - high
+     - Open. The DAC span (1.85 band steps) could come down towards 1.25, or a finer DAC added. The loop bench
+       measures spurs at k x 250 MHz only.
+     - Pending: a long model run across one code step and a spur search below 125 MHz.
+   * - R4
+     - A gain of 20/256 LSB a decision gives a linearised tracking bandwidth of 4.5-13.5 MHz for 3-1 ps of
+       detector noise, against 2.5 MHz.
+     - medium
+     - Open. tracking_bandwidth is measured on the model, which is not built. The gain register's limit will be
+       set from that run.
+     - Pending: tracking_bandwidth.
+   * - R5
+     - The 12-cycle windows after each 20 ps step are too short to settle (11.7 cycles to 0.5 ps on the early
+       slope alone), so a point-by-point comparison with the model would be taken on an unfinished transient.
+     - medium
+     - The recovery is compared as the 1/e time, which falls well inside the window. Longer windows cost loop
+       run time, and the comparison itself waits for the model.
+     - Pending: model_agreement.
+   * - R6
+     - After a loss of reference, TRACK without injection is two integrators and a relay in one loop, and the
+       error grows past half a period within 1.4 us.
+     - medium
+     - The accumulator now holds while injection is off. Re-entry through the start-up states is not built.
+     - tb/tb_track.sv hold case. Pending: the logic bench's loss-of-reference case.
+   * - R7
+     - A self-biased source has a zero-current state, and power-up from zero is never simulated at ss, -40 C.
+     - medium
+     - ibias has a start-up leg (Nsu0 to Nsu3) that turns off once current flows. The power-up ramp at the
+       crossings is not run.
+     - Pending: the crossings run.
+   * - R8
+     - The accumulator could reach 127 + 255/256, and its carry would wrap the DAC to 0.
+     - medium
+     - Already handled: the accumulator saturates at 127.0.
+     - tb/tb_track.sv saturation case.
+   * - R9
+     - ilo_bw was quoted from the mean of the two slopes (15.6 MHz). The steeper late slope gives 19.0 MHz.
+     - low
+     - ilo_bw_mhz is now taken from the steeper one-sided slope at full strength.
+     - Ring bench (ilo_bw_mhz).

@@ -86,3 +86,16 @@ Run: `signoff sim signoff/ilcm.toml loop --corner tt`.
 The codes never left their reset values and injection never enabled. The bridge into the logic listed the reset
 source first, so the reference clocked the reset input. The bridge now follows the wrapper's order (clock, reset,
 divider, bb, rot). Run: the same, free run.
+
+## DAC not monotonic under threshold mismatch (idac, open)
+With delvtrand on every device, seeds 1 to 5 give a worst step between adjacent codes of -2.2 to -6.8 LSB
+(nominal +0.58). The DAC has one fin per LSB in a 7-bit binary array, so the step from 63 to 64 has a sigma of about
+3.7 LSB. The planned fix is a segmented DAC with 8-fin units (three binary bits of 8, 16 and 32 fins under 15
+thermometer elements of 64 fins), whose worst step would have a sigma of about 0.4 LSB. It is not built. The 30-seed
+figure is not in the ring bench yet because the mismatched DAC solve fails to converge on seed 6 at code 80 (NaN
+node voltages), for a reason not found. Run: DAC mismatch scratch run at tt, on the tuning record of the ring bench.
+
+## DAC sweep needs gmin stepping at every code (ring bench)
+The nominal 128-code .dc takes 12.8 s at about 360 Newton iterations a code. Two inverters in a row (the kit driver,
+then the DAC's own inverter) stop plain Newton iterations from converging with this device model, while one
+inverter alone converges. Run: the DAC .dc of the ring bench at tt.

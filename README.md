@@ -1,0 +1,68 @@
+# bodkin-ilcm
+
+bodkin-ilcm is an injection-locked clock multiplier for the core clock of a many-core accelerator. It takes a
+250 MHz reference to a 5.0-7.0 GHz differential clock (N = 20 to 28, 6.0 GHz nominal) on ASAP7 LVT FinFETs at
+0.7 V, pre-layout. A three-stage current-starved ring is pulled into phase once per reference cycle by a short NMOS
+between two of its nodes. A Toh-McNeill interpolating resistor network turns the single-ended ring into a
+differential pair with constant common mode, and a slow digital loop keeps the ring's free-running frequency at
+N times the reference.
+
+```
+ref_in -> refbuf -> injpulse --g0..g2--> NMOS p1-p3 (1x, 2x, 4x) in the ring
+                      | samp ----------> sampler A (p3 vs p1) -> bb  -> ilcm_ctrl
+                      |                  sampler B (p2 vs p1) -> rot -> ilcm_ctrl
+ibias -> RC low-pass -> idac --itune--> ring (3 starved stages, graded bank) -> p1 p2 p3, vdc
+p1 p2 p3 vdc -> s2d: R1..R4 interpolator -> PMOS pair -> CMOS buffers -> outp, outn (20 fF each)
+s2d div_in -> divider (four TSPC 2/3 cells, N = 16 + p) -> div -> ilcm_ctrl
+ilcm_ctrl -> band[3:0], dac[6:0], inj_en, str[2:0], p[3:0] -> kit inverters -> core
+```
+
+The design is described in doc/design.md, and the review findings with the test that covers each are in
+doc/design_review.rst. Design failures met on the way are in doc/failures.md.
+
+## Results
+
+RESULTS_TABLE
+
+Figures marked schematic come from ngspice on the hand-written netlists with estimated wire loads (0.15 fF a net)
+and junction areas from fin counts. No figure here comes from a layout, and no random jitter has been estimated
+yet. Rows not met or not built are printed by `make test` from signoff/pending with their reasons.
+
+## Using it
+
+| command | what it does |
+|---|---|
+| `make loop` (CORNER=tt by default) | closed loop on transistors with the logic co-simulated: preset codes, run A (40 reference cycles from a 30 ps phase error), then +20 ps and -20 ps reference steps |
+| `make blocks CORNER=ss` | ring, converter and divider benches at one corner |
+| `make loop-behavioural` | the same loop with a behavioural ring and sampler around the real logic, 2000 cycles |
+| `make rtl-test` | the logic's TRACK testbench in Icarus and the d_cosim smoke test |
+| `make unit-test` | the measurement tests (pytest) |
+| `make plots` | doc/tuning_tt.png and doc/lock_transient.png from the last `make test` |
+| `make test` | all of CI: unit tests, logic tests, `signoff run signoff/ilcm.toml` whole, then the pending list |
+
+`make model`, `make budget`, `make wires2x`, `make flow` and `make datasheet` are not built yet and say so.
+
+## Tools
+
+The project needs these on the PATH: `signoff` (the project's sign-off command), ngspice 45 with the ASAP7
+BSIM-CMG OSDI model under $PDK_ROOT, Icarus Verilog 13 (iverilog, vvp, and ngspice's ivlng for d_cosim), Yosys
+with read_slang, and Python 3 with venv. `make venv` installs numpy, matplotlib and pytest at the versions pinned in
+requirements.txt. `.ci/run` installs the rest of what it uses and runs `make test`.
+
+signoff judges every row of the specification in signoff/ilcm.limits.toml, a locked copy that is never edited, at
+the tt, ss and ff corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on signoff/pending.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one subcircuit a block (ring, ibias, idac, refbuf, injpulse, sampler, s2d, tspc23) and the parents divider.sp and core.sp |
+| rtl/ | ilcm_ctrl.sv, the controller |
+| tools/ | characterise.py (every block bench through signoff), the measurement module, plot and report scripts |
+| benches/ | the behavioural loop deck and the d_cosim wrapper |
+| tb/ | the logic testbench |
+| tests/ | pytest tests, with the inputs they write in tests/cases/ |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design description, review table, failures, plots |
+| runs/ | CI times |
