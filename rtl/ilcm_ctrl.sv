@@ -1,7 +1,8 @@
 // The controller sets the band, DAC and injection codes of the injection-locked ring and keeps it on frequency.
 // After reset it steps through RESET, BAND, FINE, INJECT and TRACK, or jumps from RESET to TRACK when strapped.
 // In TRACK an accumulator integrates sampler A's late/early decisions, and a first-order sigma-delta on its
-// fraction bits dithers the DAC LSB so that the mean code equals the accumulator value.
+// fraction bits dithers the DAC LSB so that the mean code equals the accumulator value. Lock also counts divider
+// periods against reference cycles, because the sampled ring looks the same on the neighbouring harmonics.
 
 module ilcm_ctrl #(
     parameter int FRACTION_BITS = 8
@@ -41,6 +42,9 @@ module ilcm_ctrl #(
     localparam int BALANCE_LOW = 20;
     localparam int BALANCE_HIGH = 44;
     localparam int SILENT_PERIODS = 4;
+    localparam int DIVIDER_COUNT_BITS = 4;
+    localparam int PERIODS_LOW = LOCK_WINDOW - 1;
+    localparam int PERIODS_HIGH = LOCK_WINDOW + 1;
 
     // register addresses
     localparam logic [3:0] ADDR_N           = 4'h0;
@@ -92,14 +96,28 @@ module ilcm_ctrl #(
     logic [6:0] late_count;
     logic [6:0] late_total;
     logic       window_done;
+    logic       window_end;
+    logic       window_good;
     logic       balanced;
     logic       slip;
     logic       lock_flag;
     logic       lock_lost;
 
-    logic       ref_toggle;
-    logic       ref_toggle_div;
-    logic       ref_toggle_seen;
+    logic [DIVIDER_COUNT_BITS-1:0] divider_count;
+    logic [DIVIDER_COUNT_BITS-1:0] divider_count_next;
+    logic [DIVIDER_COUNT_BITS-1:0] divider_gray;
+    logic [DIVIDER_COUNT_BITS-1:0] divider_gray_ref;
+    logic [DIVIDER_COUNT_BITS-1:0] divider_count_ref;
+    logic [DIVIDER_COUNT_BITS-1:0] divider_count_last;
+    logic [DIVIDER_COUNT_BITS-1:0] divider_step;
+    logic [6:0]                    period_count;
+    logic [7:0]                    period_sum;
+    logic [6:0]                    period_total;
+    logic                          on_frequency;
+
+    logic [1:0] ref_gray;
+    logic [1:0] ref_gray_div;
+    logic [1:0] ref_gray_seen;
     logic [2:0] silent_count;
     logic       lor_div;
     logic       lor_ref;
@@ -178,12 +196,39 @@ module ilcm_ctrl #(
     // first-order sigma-delta
     assign residue_sum = {1'b0, residue} + {1'b0, accumulator_next[FRACTION_BITS-1:0]};
 
-    // Lock is a window of 64 TRACK cycles with 20 to 44 late decisions and rot = 1 throughout.
+    // divider periods in the reference domain
+    // The window sees 63 to 65 periods at exactly N, not only 64. A divider edge that lands in the synchroniser's
+    // aperture resolves either way at both ends of the window. Neighbouring harmonics give 61 or 62 and 66 or 67
+    // at N = 28, and further out at smaller N.
+    function automatic logic [DIVIDER_COUNT_BITS-1:0] gray_to_binary(input logic [DIVIDER_COUNT_BITS-1:0] gray);
+        logic [DIVIDER_COUNT_BITS-1:0] binary;
+        binary = gray;
+        for (int shift = 1; shift < DIVIDER_COUNT_BITS; shift++)
+            binary = binary ^ (gray >> shift);
+        return binary;
+    endfunction
+
+    assign divider_count_ref = gray_to_binary(divider_gray_ref);
+    assign divider_step      = divider_count_ref - divider_count_last;
+    assign period_sum        = {1'b0, period_count} + 8'(divider_step);
+    assign period_total      = period_sum[7] ? 7'd127 : period_sum[6:0];
+    assign on_frequency      = (period_total >= 7'(PERIODS_LOW)) && (period_total <= 7'(PERIODS_HIGH));
+
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n)
+            divider_count_last <= '0;
+        else
+            divider_count_last <= divider_count_ref;
+    end
+
+    // Lock is a window of 64 TRACK cycles with 20 to 44 late decisions, rot = 1 throughout and the divider on N.
     assign slip        = !rot;
     assign late_total  = late_count + 7'(bb);
     assign window_done = (window_count == 6'(LOCK_WINDOW - 1));
+    assign window_end  = window_done && !lor_ref;
     assign balanced    = (late_total >= 7'(BALANCE_LOW)) && (late_total <= 7'(BALANCE_HIGH));
-    assign lock_lost   = lock_flag && window_done && !balanced;
+    assign window_good = balanced && on_frequency;
+    assign lock_lost   = lock_flag && window_end && !window_good;
 
     // sequencer, tracking and lock
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
@@ -195,11 +240,13 @@ module ilcm_ctrl #(
             dac_code      <= 7'd64;
             window_count  <= '0;
             late_count    <= '0;
+            period_count  <= '0;
             lock_flag     <= 1'b0;
         end else if (restart) begin
             current_state <= RESET;
             window_count  <= '0;
             late_count    <= '0;
+            period_count  <= '0;
             lock_flag     <= 1'b0;
         end else begin
             case (current_state)
@@ -208,6 +255,7 @@ module ilcm_ctrl #(
                     residue      <= '0;
                     window_count <= '0;
                     late_count   <= '0;
+                    period_count <= '0;
                     lock_flag    <= 1'b0;
                     if (strap_track) begin
                         accumulator   <= {strap_dac, FRACTION_BITS'(0)};
@@ -223,21 +271,27 @@ module ilcm_ctrl #(
                 end
 
                 TRACK: begin
-                    accumulator <= accumulator_next;
-                    residue     <= residue_sum[FRACTION_BITS-1:0];
-                    dac_code    <= accumulator_next[ACC_BITS-1:FRACTION_BITS] + 7'(residue_sum[FRACTION_BITS]);
+                    // While injection is off the decisions mean nothing, so the codes hold and the window restarts.
+                    // lor_ref is the synchronised copy of the flag that gates inj_en.
+                    if (!lor_ref) begin
+                        accumulator <= accumulator_next;
+                        residue     <= residue_sum[FRACTION_BITS-1:0];
+                        dac_code    <= accumulator_next[ACC_BITS-1:FRACTION_BITS] + 7'(residue_sum[FRACTION_BITS]);
+                    end
 
-                    if (slip || window_done) begin
+                    if (slip || window_done || lor_ref) begin
                         window_count <= '0;
                         late_count   <= '0;
+                        period_count <= '0;
                     end else begin
                         window_count <= window_count + 6'd1;
                         late_count   <= late_total;
+                        period_count <= period_total;
                     end
                     if (slip)
                         lock_flag <= 1'b0;
-                    else if (window_done)
-                        lock_flag <= balanced;
+                    else if (window_end)
+                        lock_flag <= window_good;
 
                     // A strapped run stays in TRACK, because BAND cannot calibrate yet and would turn injection off.
                     if ((slip || lock_lost || reference_back) && !strap_track)
@@ -247,6 +301,7 @@ module ilcm_ctrl #(
                 default: begin
                     window_count <= '0;
                     late_count   <= '0;
+                    period_count <= '0;
                     lock_flag    <= 1'b0;
                 end
             endcase
@@ -262,23 +317,45 @@ module ilcm_ctrl #(
     end
 
     // reference edges seen from the divider clock
+    // They cross as a two-bit Gray count rather than a toggle. With divider edges inside the synchroniser's
+    // aperture a toggle can look still for several divider periods in a row and raise lor, while the Gray count
+    // looks still for at most one.
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n)
-            ref_toggle <= 1'b0;
+            ref_gray <= 2'b00;
         else
-            ref_toggle <= !ref_toggle;
+            ref_gray <= {ref_gray[0], !ref_gray[1]};
     end
 
-    ilcm_sync sync_ref_toggle (.clk(clk_div), .rst_n(rst_div_n), .d(ref_toggle), .q(ref_toggle_div));
+    ilcm_sync #(.WIDTH(2)) sync_ref_gray (.clk(clk_div), .rst_n(rst_div_n), .d(ref_gray), .q(ref_gray_div));
+
+    // divider period counter
+    // The count crosses in Gray code straight from its own flops, so a sample taken mid-change reads either
+    // neighbour and never a third value.
+    assign divider_count_next = divider_count + 1'b1;
+
+    always_ff @(posedge clk_div or negedge rst_div_n) begin
+        if (!rst_div_n) begin
+            divider_count <= '0;
+            divider_gray  <= '0;
+        end else begin
+            divider_count <= divider_count_next;
+            divider_gray  <= divider_count_next ^ (divider_count_next >> 1);
+        end
+    end
+
+    ilcm_sync #(.WIDTH(DIVIDER_COUNT_BITS)) sync_divider_gray (
+        .clk(clk_ref), .rst_n(rst_ref_n), .d(divider_gray), .q(divider_gray_ref)
+    );
 
     // loss of reference
     always_ff @(posedge clk_div or negedge rst_div_n) begin
         if (!rst_div_n) begin
-            ref_toggle_seen <= 1'b0;
-            silent_count    <= '0;
+            ref_gray_seen <= 2'b00;
+            silent_count  <= '0;
         end else begin
-            ref_toggle_seen <= ref_toggle_div;
-            if (ref_toggle_div != ref_toggle_seen)
+            ref_gray_seen <= ref_gray_div;
+            if (ref_gray_div != ref_gray_seen)
                 silent_count <= '0;
             else if (silent_count != 3'(SILENT_PERIODS))
                 silent_count <= silent_count + 3'd1;
@@ -314,18 +391,20 @@ module ilcm_ctrl #(
 endmodule
 
 // two-flop synchroniser
-module ilcm_sync (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic d,
-    output logic q
+module ilcm_sync #(
+    parameter int WIDTH = 1
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] d,
+    output logic [WIDTH-1:0] q
 );
-    logic meta;
+    logic [WIDTH-1:0] meta;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            meta <= 1'b0;
-            q    <= 1'b0;
+            meta <= '0;
+            q    <= '0;
         end else begin
             meta <= d;
             q    <= meta;

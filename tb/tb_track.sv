@@ -46,18 +46,49 @@ module tb_track;
 
     ilcm_ctrl dut (.*);
 
-    // clocks
+    // reference clock
     logic ref_running = 1'b1;
+    int   ref_half_period = REF_HALF_PERIOD;
 
     always begin
-        #REF_HALF_PERIOD;
+        #ref_half_period;
         clk_ref = ref_running ? !clk_ref : 1'b0;
     end
 
-    initial begin
-        #700;
-        forever #DIV_HALF_PERIOD clk_div = !clk_div;
+    // divider clock
+    // Its edges run from an absolute schedule, so a ratio such as 24/25 keeps its frequency despite the 1 ps grid.
+    // A new schedule starts with a rising edge, and an optional dither moves each edge by up to +-div_dither ps.
+    real div_half_period = DIV_HALF_PERIOD;
+    real div_edge_time = 700.0;
+    real div_wake_time;
+    bit  div_rise_next = 1'b0;
+    int  div_dither = 0;
+    int  div_seed = 11;
+    int  div_schedule = 0;
+    int  div_schedule_seen;
+
+    always begin
+        div_schedule_seen = div_schedule;
+        div_wake_time = div_edge_time;
+        if (div_dither > 0)
+            div_wake_time += real'($random(div_seed) % (div_dither + 1));
+        #(div_wake_time - $realtime);
+        if (div_schedule_seen == div_schedule) begin
+            clk_div = div_rise_next ? 1'b1 : !clk_div;
+            div_rise_next = 1'b0;
+            div_edge_time += div_half_period;
+        end
     end
+
+    // The new schedule's first rising edge comes four reference cycles after a rising reference edge, plus phase.
+    task automatic divider_clock(input real ratio, input real phase, input int dither);
+        @(posedge clk_ref);
+        div_half_period = real'(REF_HALF_PERIOD) / ratio;
+        div_edge_time   = $realtime + 8.0 * REF_HALF_PERIOD + phase;
+        div_dither      = dither;
+        div_rise_next   = 1'b1;
+        div_schedule++;
+    endtask
 
     // checks
     int passed = 0;
@@ -142,8 +173,52 @@ module tb_track;
         end
     end
 
+    // balanced decisions
+    bit alternate_decisions = 1'b0;
+
+    always @(negedge clk_ref) begin
+        if (alternate_decisions)
+            bb = !bb;
+    end
+
+    // divider periods counted by the controller at each window end
+    bit record_periods = 1'b0;
+    int periods_lowest;
+    int periods_highest;
+    int windows_seen;
+
+    always @(negedge clk_ref) begin
+        if (record_periods && dut.window_end) begin
+            windows_seen++;
+            if (int'(dut.period_total) < periods_lowest)
+                periods_lowest = dut.period_total;
+            if (int'(dut.period_total) > periods_highest)
+                periods_highest = dut.period_total;
+        end
+    end
+
+    task automatic start_recording();
+        periods_lowest  = 1000;
+        periods_highest = -1;
+        windows_seen    = 0;
+        record_periods  = 1'b1;
+    endtask
+
+    // Lock must stay as asked, with lor low, on every cycle of the span.
+    task automatic watch_lock(input int count, input bit expected, output bit kept);
+        kept = 1'b1;
+        repeat (count) begin
+            cycles(1);
+            kept &= (lock == expected) && (state == TRACK) && !lor;
+        end
+    endtask
+
     // cases
     logic [15:0] data;
+    real         phases [6] = '{0.0, 1.0, 700.0, 1999.0, 2000.0, 3999.0};
+    int          held_edges;
+    bit          held_first;
+    int          accumulator_before;
     int          late_decisions;
     int          code_before;
     int          code_lowest;
@@ -418,6 +493,97 @@ module tb_track;
         cycles(8);
         check(state == BAND && !lor, "reference return restarts BAND");
         ring_model_on = 1'b0;
+
+        // divider on N at several phases, decisions balanced
+        bus_write(ADDR_GAIN, 16'd4);
+        rot = 1'b1;
+        alternate_decisions = 1'b1;
+        foreach (phases[i]) begin
+            divider_clock(1.0, phases[i], 0);
+            restart_with(4'd5, 7'd64);
+            cycles(64);
+            start_recording();
+            cycles(64);
+            watch_lock(2 * 64, 1'b1, held);
+            record_periods = 1'b0;
+            check(held && periods_lowest == 64 && periods_highest == 64,
+                  $sformatf("divider at f_ref, phase %.0f ps: lock asserts (periods %0d..%0d in %0d windows)",
+                            phases[i], periods_lowest, periods_highest, windows_seen));
+        end
+
+        // divider edges dithered across the reference edge
+        // Either end of a window can read one period more or less, which is why lock accepts 63 to 65.
+        divider_clock(1.0, 0.0, 2);
+        restart_with(4'd5, 7'd64);
+        cycles(64);
+        start_recording();
+        cycles(64);
+        watch_lock(8 * 64, 1'b1, held);
+        record_periods = 1'b0;
+        check(held && periods_lowest >= 63 && periods_highest <= 65 && (periods_lowest != 64 || periods_highest != 64),
+              $sformatf("divider dithered by 2 ps on the reference edge: lock holds (periods %0d..%0d in %0d windows)",
+                        periods_lowest, periods_highest, windows_seen));
+
+        // divider on the harmonic below (24/25 of f_ref)
+        divider_clock(24.0 / 25.0, 700.0, 0);
+        restart_with(4'd5, 7'd64);
+        watch_lock(64, 1'b0, held_first);
+        start_recording();
+        watch_lock(5 * 64, 1'b0, held);
+        record_periods = 1'b0;
+        check(held_first && held && periods_lowest >= 61 && periods_highest <= 62,
+              $sformatf("divider at 24/25 of f_ref: no lock over 6 windows (periods %0d..%0d in %0d windows)",
+                        periods_lowest, periods_highest, windows_seen));
+
+        // divider on the harmonic above (26/25 of f_ref)
+        divider_clock(26.0 / 25.0, 700.0, 0);
+        restart_with(4'd5, 7'd64);
+        watch_lock(64, 1'b0, held_first);
+        start_recording();
+        watch_lock(5 * 64, 1'b0, held);
+        record_periods = 1'b0;
+        check(held_first && held && periods_lowest >= 66 && periods_highest <= 67,
+              $sformatf("divider at 26/25 of f_ref: no lock over 6 windows (periods %0d..%0d in %0d windows)",
+                        periods_lowest, periods_highest, windows_seen));
+
+        // a locked ring that moves to the harmonic below loses lock
+        divider_clock(1.0, 700.0, 0);
+        restart_with(4'd5, 7'd64);
+        cycles(3 * 64);
+        check(lock, "locked on N before the harmonic step");
+        divider_clock(24.0 / 25.0, 700.0, 0);
+        cycles(3 * 64);
+        check(!lock && state == TRACK, "step to 24/25 of f_ref drops lock");
+        divider_clock(1.0, 700.0, 0);
+        alternate_decisions = 1'b0;
+
+        // accumulator holds while injection is off
+        // A reference ten divider periods long lets lor rise before each reference edge, so every decision
+        // arrives with injection off.
+        restart_with(4'd5, 7'd64);
+        bb = 1'b1;
+        cycles(16);
+        ref_half_period = 10 * DIV_HALF_PERIOD;
+        cycles(4);
+        accumulator_before = bus_rdata[14:0];
+        code_before = dac;
+        held = 1'b1;
+        held_edges = 0;
+        repeat (16) begin
+            @(posedge clk_ref);
+            held_edges += !inj_en;
+            @(negedge clk_ref);
+            held &= (int'(bus_rdata[14:0]) == accumulator_before) && (dac == code_before);
+        end
+        check(held && held_edges == 16 && state == TRACK,
+              $sformatf("accumulator holds while inj_en is low (%0d of 16 edges without injection)", held_edges));
+        ref_half_period = REF_HALF_PERIOD;
+        cycles(8);
+        accumulator_before = bus_rdata[14:0];
+        cycles(4);
+        check(inj_en && !lor && int'(bus_rdata[14:0]) > accumulator_before,
+              "tracking resumes with the reference");
+        bb = 1'b0;
 
         // summary
         check(unknown_samples == 0, $sformatf("no unknown output after reset (%0d samples)", unknown_samples));

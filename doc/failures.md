@@ -99,3 +99,14 @@ node voltages), for a reason not found. Run: DAC mismatch scratch run at tt, on 
 The nominal 128-code .dc takes 12.8 s at about 360 Newton iterations a code. Two inverters in a row (the kit driver,
 then the DAC's own inverter) stop plain Newton iterations from converging with this device model, while one
 inverter alone converges. Run: the DAC .dc of the ring bench at tt.
+
+## Lock declared on the wrong harmonic (logic)
+Strapped to N = 25 with the 6.0 GHz codes, a ring on the 24th harmonic still declared lock, because lock never
+looked at the divider. The divider periods are now counted as a Gray code through a synchroniser, and lock needs 63
+to 65 of them in its 64-cycle window. A single toggle would not serve: with the divider edge in the synchroniser's
+aperture it resolves at random and reads about 32. Run: `bash tb/run_track.sh`, divider at 24/25 of the reference.
+
+## False loss of reference at the synchroniser's aperture (logic)
+With divider edges within 2 ps of the reference edge, the reference toggle looked still for several divider periods
+now and then, lor pulsed and injection dropped. The reference now crosses as a 2-bit Gray count. Run: the same,
+divider dithered by 2 ps on the reference edge.
