@@ -97,6 +97,9 @@ Xload 0 vdrv div div_b INVx2_ASAP7_75t_L
 """
 
 
+MIN_COUNTED = 4
+
+
 def count_periods(t, fin, div, n, period, vdd):
     """Output periods after start-up, and how many of them do not hold exactly n input rising edges."""
     level = vdd / 2
@@ -107,6 +110,8 @@ def count_periods(t, fin, div, n, period, vdd):
     expected = int(np.floor((t[-1] - start) / (n * period) + 1e-6)) - 1
     if ins.size < 2:
         raise SimulationError(f"the input did not toggle (N = {n})")
+    if expected < MIN_COUNTED:
+        raise SimulationError(f"the record holds {expected} output periods after start-up, too few to count (N = {n})")
     counts = np.diff(np.searchsorted(ins, outs)) if outs.size >= 2 else np.array([], dtype=int)
     wrong = int(np.count_nonzero(counts != n)) + max(0, expected - counts.size)
     return counts, wrong

@@ -24,6 +24,7 @@ FIRST_EDGE = 4.3e-9
 SETTLE_FREE = 3.0e-9
 BAND_GUESS = 7
 DAC_MARGIN = 12
+PRESET_STEPS = 3
 SAMPLER_SEEDS = 30
 LOCK_LIMIT = 10e-12
 SETTLED_MIN = 25
@@ -176,7 +177,11 @@ def free_run(corner, vvp, band, dac):
 
 
 def preset_codes(corner, vvp):
-    """Band and DAC code nearest N f_ref, from free runs of the core at this corner."""
+    """Band and DAC code nearest N f_ref, from free runs of the core at this corner.
+
+    Two codes bracket the band, then secant steps on the ring's own curve settle the code, because
+    the ring is not linear in the DAC code.
+    """
     band, tried = BAND_GUESS, {}
     for _ in range(6):
         low = free_run(corner, vvp, band, 32)[1]
@@ -187,21 +192,39 @@ def preset_codes(corner, vvp):
             raise SimulationError(f"the DAC does not speed the ring up at band {band}")
         code = 32 + (F_TARGET - low) / per_code
         if DAC_MARGIN <= code <= 127 - DAC_MARGIN:
-            return band, int(round(code)), per_code
+            break
         step = 1 if code < DAC_MARGIN else -1
         if band + step not in range(16) or band + step in tried:
-            break
+            raise SimulationError(f"no band reaches {F_TARGET / 1e9:.3f} GHz with DAC margin: {tried}")
         band += step
-    raise SimulationError(f"no band reaches {F_TARGET / 1e9:.3f} GHz with DAC margin: {tried}")
+    else:
+        raise SimulationError(f"no band reaches {F_TARGET / 1e9:.3f} GHz with DAC margin: {tried}")
+
+    points = {32: low, 96: high}
+    for _ in range(PRESET_STEPS):
+        dac = int(round(code))
+        if dac not in points:
+            points[dac] = free_run(corner, vvp, band, dac)[1]
+        near = sorted(points, key=lambda c: abs(c - dac))[:2]
+        per_code = (points[near[0]] - points[near[1]]) / (near[0] - near[1])
+        code = dac + (F_TARGET - points[dac]) / per_code
+        if abs(code - dac) < 0.5:
+            break
+    return band, int(round(code)), per_code
 
 
-def step_time_constant(errors, start, stop):
-    """Cycles for the error after a step to fall to 1/e of its first value, as time."""
-    track = errors[start:stop]
-    initial = track[0] - track[-1]
+def step_time_constant(errors, start, stop, baseline_cycles=5):
+    """Time for the error after a step to fall to 1/e of its first value, measured against the mean
+    error of the cycles just before the step, so that a window too short to settle does not read short."""
+    track = np.asarray(errors[start:stop], dtype=float)
+    before = np.asarray(errors[max(0, start - baseline_cycles):start], dtype=float)
+    if track.size < 2 or before.size == 0 or not np.all(np.isfinite(track)) or not np.all(np.isfinite(before)):
+        raise SimulationError("no usable error record around the step")
+    baseline = float(np.mean(before))
+    initial = track[0] - baseline
     if abs(initial) < 1e-13:
         raise SimulationError("no phase step seen")
-    left = (track - track[-1]) / initial
+    left = (track - baseline) / initial
     below = np.flatnonzero(left <= math.exp(-1))
     if below.size == 0:
         raise SimulationError("the phase step did not recover")

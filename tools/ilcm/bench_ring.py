@@ -177,6 +177,8 @@ def ring_diode(corner):
 
 def tuning_figures(frequency, current):
     """Range, overlap, span, LSB and monotonicity from the tuning grid and the DAC currents."""
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(current))):
+        raise SimulationError("a band or DAC code gave no frequency or current (a ring that did not oscillate)")
     codes = np.array(TUNING_CODES)
     curve = np.zeros((BANDS, CODES))
     for band in range(BANDS):

@@ -1,0 +1,198 @@
+import numpy as np
+import pytest
+
+from ilcm.bench_div import COUNTED_PERIODS, STARTUP_PERIODS, count_periods, kit_cells
+from ilcm.spice import SimulationError
+
+VDD = 0.7
+PERIOD = 200e-12
+EDGE = 20e-12
+DELAY = 30e-12
+STEP = 1e-12
+
+# Output cycles of divided() that end before 1.5 output periods, for N = 20 to 28.
+STARTUP_CYCLES = 2
+
+
+def record(n, output_periods=STARTUP_PERIODS + COUNTED_PERIODS + 1):
+    # ngspice ends a transient exactly on its stop time, so the grid does too
+    stop = output_periods * n * PERIOD
+    return np.linspace(0.0, stop, int(round(stop / STEP)) + 1)
+
+
+def clock(t, rises):
+    """Rail-to-rail clock with 20 ps edges, mid-swing exactly at each rise, falling halfway to the next."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.size == 0:
+        return np.zeros_like(t)
+    gaps = np.append(np.diff(rises), rises[-1] - rises[-2] if rises.size > 1 else PERIOD)
+    times, values = [t[0]], [0.0]
+    for rise, gap in zip(rises, gaps):
+        fall = rise + gap / 2
+        times += [rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
+        values += [0.0, VDD, VDD, 0.0]
+    times.append(max(t[-1], times[-1] + STEP))
+    values.append(values[-1])
+    return np.interp(t, times, values)
+
+
+def input_rises(t):
+    return np.arange(PERIOD / 4, t[-1] - EDGE, PERIOD)
+
+
+def divided(t, cycles, first=3):
+    """Output rises a gate delay after the input rises picked by a list of cycle lengths."""
+    ins = input_rises(t)
+    picks = first + np.concatenate([[0], np.cumsum(cycles)])
+    picks = picks[picks < ins.size]
+    return clock(t, ins[picks] + DELAY)
+
+
+def regular(t, n, ratio=None):
+    ratio = n if ratio is None else ratio
+    return [ratio] * int(t[-1] / (ratio * PERIOD) + 2)
+
+
+# counting
+
+@pytest.mark.parametrize("n", [20, 28])
+def test_a_good_divider_counts_n_every_period(n):
+    t = record(n)
+    fin = clock(t, input_rises(t))
+    counts, wrong = count_periods(t, fin, divided(t, regular(t, n)), n, PERIOD, VDD)
+    assert counts.tolist() == [n] * COUNTED_PERIODS
+    assert wrong == 0
+
+
+@pytest.mark.parametrize("n, ratio", [(20, 21), (28, 27), (20, 10), (28, 56)])
+def test_a_divider_on_the_wrong_ratio_misses_every_period(n, ratio):
+    t = record(n)
+    fin = clock(t, input_rises(t))
+    counts, wrong = count_periods(t, fin, divided(t, regular(t, n, ratio)), n, PERIOD, VDD)
+    assert counts.size > 0
+    assert set(counts.tolist()) == {ratio}
+    assert wrong >= COUNTED_PERIODS
+
+
+@pytest.mark.parametrize("n", [20, 28])
+@pytest.mark.parametrize("which", [0, COUNTED_PERIODS - 1])
+@pytest.mark.parametrize("slip", [1, -1])
+def test_one_wrong_period_is_one_miss(n, which, slip):
+    t = record(n)
+    fin = clock(t, input_rises(t))
+    cycles = regular(t, n)
+    cycles[STARTUP_CYCLES + which] += slip
+    counts, wrong = count_periods(t, fin, divided(t, cycles), n, PERIOD, VDD)
+    expected = [n] * COUNTED_PERIODS
+    expected[which] = n + slip
+    assert counts.tolist()[:COUNTED_PERIODS] == expected
+    assert wrong == 1
+
+
+def test_a_missing_output_edge_is_a_miss():
+    n = 20
+    t = record(n)
+    fin = clock(t, input_rises(t))
+    cycles = regular(t, n)
+    cycles[STARTUP_CYCLES + 1] += cycles.pop(STARTUP_CYCLES + 2)
+    counts, wrong = count_periods(t, fin, divided(t, cycles), n, PERIOD, VDD)
+    assert 2 * n in counts.tolist()
+    assert wrong >= 1
+
+
+def test_an_output_that_stops_counts_the_lost_periods():
+    n = 24
+    t = record(n)
+    fin = clock(t, input_rises(t))
+    # start-up edges, then two edges one period apart, then nothing
+    counts, wrong = count_periods(t, fin, divided(t, [n] * (STARTUP_CYCLES + 1)), n, PERIOD, VDD)
+    assert counts.tolist() == [n]
+    assert wrong == COUNTED_PERIODS - 1
+
+
+def test_a_dead_output_misses_every_period():
+    n = 24
+    t = record(n)
+    fin = clock(t, input_rises(t))
+    counts, wrong = count_periods(t, fin, np.zeros_like(t), n, PERIOD, VDD)
+    assert counts.size == 0
+    assert wrong == COUNTED_PERIODS
+
+
+def test_start_up_periods_are_not_counted():
+    n = 20
+    t = record(n)
+    fin = clock(t, input_rises(t))
+    # a runt of 5 cycles, then an odd 13, all before 1.5 output periods
+    cycles = [5, 13] + regular(t, n)
+    counts, wrong = count_periods(t, fin, divided(t, cycles), n, PERIOD, VDD)
+    assert counts.tolist() == [n] * COUNTED_PERIODS
+    assert wrong == 0
+
+
+def test_a_swapped_input_and_output_is_caught():
+    n = 20
+    t = record(n)
+    fin = clock(t, input_rises(t))
+    div = divided(t, regular(t, n))
+    _, wrong = count_periods(t, div, fin, n, PERIOD, VDD)
+    assert wrong > 0
+
+
+# bad records
+
+def test_an_input_that_does_not_toggle_raises():
+    n = 20
+    t = record(n)
+    with pytest.raises(SimulationError):
+        count_periods(t, np.zeros_like(t), divided(t, regular(t, n)), n, PERIOD, VDD)
+
+
+def test_a_garbled_output_raises():
+    n = 20
+    t = record(n)
+    fin = clock(t, input_rises(t))
+    div = divided(t, regular(t, n))
+    div[len(div) // 2] = np.nan
+    with pytest.raises(SimulationError):
+        count_periods(t, fin, div, n, PERIOD, VDD)
+
+
+def test_traces_of_unequal_length_raise():
+    n = 20
+    t = record(n)
+    fin = clock(t, input_rises(t))
+    div = divided(t, regular(t, n))
+    with pytest.raises(SimulationError):
+        count_periods(t, fin, div[:-10], n, PERIOD, VDD)
+
+
+def test_a_record_too_short_to_count_is_not_a_pass():
+    n = 20
+    t = record(n, output_periods=3.0)
+    fin = clock(t, input_rises(t))
+    try:
+        _, wrong = count_periods(t, fin, np.zeros_like(t), n, PERIOD, VDD)
+    except SimulationError:
+        return
+    assert wrong > 0
+
+
+# kit cells as schematics
+
+def test_kit_cells_merge_the_extracted_nets():
+    text = kit_cells(["INVx1_ASAP7_75t_L"])
+    lines = text.splitlines()
+    assert lines[0].split() == [".subckt", "INVx1_ASAP7_75t_L", "VSS", "VDD", "A", "Y"]
+    assert lines[-1] == ".ends INVx1_ASAP7_75t_L"
+    devices = {line.split()[0]: line.split() for line in lines[1:-1]}
+    assert set(devices) == {"NM0", "NM1"}
+    assert devices["NM0"][1:5] == ["Y", "A", "VSS", "VSS"]
+    assert devices["NM1"][1:5] == ["Y", "A", "VDD", "VDD"]
+    assert "nmos_lvt" in devices["NM0"] and "pmos_lvt" in devices["NM1"]
+    assert not any(word.lower().startswith("w=") for line in lines for word in line.split())
+
+
+def test_kit_cells_raise_on_an_unknown_cell():
+    with pytest.raises(SimulationError):
+        kit_cells(["nokit_INVx1"])

@@ -1,0 +1,248 @@
+import numpy as np
+import pytest
+
+from ilcm.bench_loop import (CYCLES_STEP, FIRST_EDGE, PREAMBLE, T_REF, dac_codes, pulse_corrections,
+                             pwl_from_edges, reference_edges, step_time_constant, wrap)
+from ilcm.spice import SimulationError
+
+VDD = 0.7
+RING = 1 / 6.0e9
+
+
+class FakeCorner:
+    vdd = VDD
+
+
+# wrap
+
+@pytest.mark.parametrize("delay, wrapped", [
+    (0.3, 0.3), (-0.3, -0.3), (0.7, -0.3), (-0.7, 0.3), (1.3, 0.3), (-1.3, -0.3), (2.0, 0.0), (0.5, -0.5),
+])
+def test_wrap_folds_into_half_a_period_either_side(delay, wrapped):
+    assert wrap(delay * RING, RING) == pytest.approx(wrapped * RING, abs=1e-18)
+
+
+# reference edges
+
+def test_reference_edges_are_the_preamble_then_regular_edges():
+    edges = reference_edges(4, ())
+    assert edges[: len(PREAMBLE)].tolist() == list(PREAMBLE)
+    assert edges[len(PREAMBLE):] == pytest.approx(FIRST_EDGE + T_REF * np.arange(4), abs=1e-18)
+
+
+def test_shifts_apply_from_their_own_cycle_on():
+    edges = reference_edges(7, [(0, 13e-12), (3, 20e-12), (5, -20e-12)])[len(PREAMBLE):]
+    offsets = [13, 13, 13, 33, 33, 13, 13]
+    expected = FIRST_EDGE + T_REF * np.arange(7) + 1e-12 * np.array(offsets)
+    assert edges == pytest.approx(expected, abs=1e-18)
+
+
+def test_the_shift_order_does_not_matter():
+    shifts = [(0, -40e-12), (2, 20e-12), (4, -20e-12)]
+    assert reference_edges(6, shifts) == pytest.approx(reference_edges(6, shifts[::-1]), abs=1e-18)
+
+
+def test_the_preamble_is_never_shifted():
+    edges = reference_edges(3, [(0, 50e-12)])
+    assert edges[: len(PREAMBLE)].tolist() == list(PREAMBLE)
+
+
+# reference PWL
+
+def pwl_points(text):
+    words = text.split()
+    assert len(words) % 2 == 0
+    times = np.array([float(w) for w in words[0::2]])
+    values = [w for w in words[1::2]]
+    return times, values
+
+
+def test_pwl_times_rise_throughout():
+    edges = reference_edges(20, [(0, -60e-12), (8, 20e-12), (14, -20e-12)])
+    times, values = pwl_points(pwl_from_edges(edges))
+    assert times[0] == 0.0
+    assert np.all(np.diff(times) > 0)
+    assert set(values) == {"0", "{vdd}"}
+
+
+def test_pwl_rises_at_each_edge_and_falls_halfway_to_the_next():
+    edges = reference_edges(3, [(1, 20e-12)])
+    times, values = pwl_points(pwl_from_edges(edges))
+    # after the start point, four corners a cycle: low, high, high, low
+    corners = times[1:].reshape(-1, 4)
+    assert values[1:] == ["0", "{vdd}", "{vdd}", "0"] * len(edges)
+    assert corners[:, 0] == pytest.approx(edges, abs=1e-18)
+    assert corners[:, 1] - corners[:, 0] == pytest.approx(np.full(len(edges), 20e-12), abs=1e-18)
+    gaps = np.append(np.diff(edges), T_REF)
+    assert corners[:, 2] == pytest.approx(edges + gaps / 2, abs=1e-18)
+    assert corners[:, 3] - corners[:, 2] == pytest.approx(np.full(len(edges), 20e-12), abs=1e-18)
+
+
+def test_pwl_mid_swing_sits_10_ps_after_each_edge():
+    edges = reference_edges(5, [(2, 20e-12)])
+    times, values = pwl_points(pwl_from_edges(edges))
+    level = np.array([0.0 if v == "0" else VDD for v in values])
+    t = np.linspace(0.0, times[-1], 200001)
+    wave = np.interp(t, times, level)
+    above = wave >= VDD / 2
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    rises = t[index] + (VDD / 2 - wave[index]) * (t[index + 1] - t[index]) / (wave[index + 1] - wave[index])
+    assert rises == pytest.approx(edges + 10e-12, abs=1e-15)
+
+
+# step time constant
+
+def step_track(tau, cycles, size=20e-12, lock=3e-12, before=5):
+    k = np.arange(cycles)
+    return np.concatenate([np.full(before, lock), lock + size * np.exp(-k / tau)])
+
+
+@pytest.mark.parametrize("tau", [1.0, 2.0, 2.5, 4.0])
+@pytest.mark.parametrize("size", [20e-12, -20e-12])
+def test_step_time_constant_of_a_known_decay(tau, size):
+    errors = step_track(tau, 40, size)
+    assert step_time_constant(errors, 5, None) == pytest.approx(tau * T_REF, rel=0.03)
+
+
+def test_step_time_constant_reads_only_its_own_window():
+    # a +20 ps step with tau 2, then a -20 ps step with tau 4, as runs B and C
+    first = step_track(2.0, 30, 20e-12, before=0)
+    second = first[-1] - 20e-12 * np.exp(-np.arange(40) / 4.0)
+    errors = np.concatenate([np.full(5, 3e-12), first, second])
+    assert step_time_constant(errors, 5, 35) == pytest.approx(2.0 * T_REF, rel=0.03)
+    assert step_time_constant(errors, 35, None) == pytest.approx(4.0 * T_REF, rel=0.03)
+
+
+def test_step_time_constant_is_a_time_not_a_cycle_count():
+    assert step_time_constant(step_track(2.0, 40), 5, None) == pytest.approx(8e-9, rel=0.03)
+
+
+def test_step_time_constant_raises_without_a_step():
+    with pytest.raises(SimulationError):
+        step_time_constant(np.full(20, 3e-12), 5, None)
+
+
+def test_step_time_constant_raises_on_a_garbled_track():
+    errors = step_track(2.0, 20)
+    errors[-1] = np.nan
+    with pytest.raises(SimulationError):
+        step_time_constant(errors, 5, None)
+
+
+def test_step_time_constant_refuses_an_error_that_runs_away():
+    errors = np.concatenate([np.zeros(5), 20e-12 * np.exp(np.arange(CYCLES_STEP) / 4.0)])
+    with pytest.raises(SimulationError):
+        step_time_constant(errors, 5, None)
+
+
+def test_step_time_constant_in_a_window_too_short_to_settle():
+    errors = step_track(6.0, CYCLES_STEP)
+    try:
+        tau = step_time_constant(errors, 5, None)
+    except SimulationError:
+        return
+    assert tau == pytest.approx(6.0 * T_REF, rel=0.1)
+
+
+# DAC codes read back
+
+def code_wave(codes, changes, stop=40e-9, inverted=True, edge=15e-12):
+    """Bit lines nd0..nd6 carrying codes[k] from changes[k] on; the logic sends each bit inverted."""
+    t = np.linspace(0.0, stop, 4001)
+    wave = {"time": t}
+    for i in range(7):
+        times, values = [0.0], []
+        for k, code in enumerate(codes):
+            bit = (code >> i) & 1
+            level = (1 - bit if inverted else bit) * VDD
+            if k:
+                times += [changes[k] - edge / 2, changes[k] + edge / 2]
+                values.append(values[-1])
+            values.append(level)
+        times.append(stop)
+        values.append(values[-1])
+        wave[f"v(nd{i})"] = np.interp(t, times, values)
+    return wave
+
+
+def test_dac_codes_decode_the_inverted_bits():
+    wave = code_wave([0b1011001, 0b0100110, 127, 0], [0.0, 10e-9, 20e-9, 30e-9])
+    instants = [5e-9, 15e-9, 25e-9, 35e-9]
+    assert dac_codes(wave, instants, FakeCorner()).tolist() == [0b1011001, 0b0100110, 127, 0]
+
+
+def test_dac_codes_catch_a_swapped_polarity():
+    wave = code_wave([0b1011001, 37], [0.0, 10e-9], inverted=False)
+    assert dac_codes(wave, [5e-9, 15e-9], FakeCorner()).tolist() == [127 - 0b1011001, 127 - 37]
+
+
+def test_dac_codes_follow_each_instant_either_side_of_a_change():
+    wave = code_wave([64, 63], [0.0, 10e-9])
+    assert dac_codes(wave, [9.9e-9, 10.1e-9], FakeCorner()).tolist() == [64, 63]
+
+
+def test_dac_codes_raise_on_a_missing_bit():
+    wave = code_wave([5], [0.0])
+    del wave["v(nd3)"]
+    with pytest.raises(KeyError):
+        dac_codes(wave, [5e-9], FakeCorner())
+
+
+# pulse corrections on a three-phase ring
+
+def ring(jumps, stop, ramp=20e-12, step=0.5e-12):
+    """Three sine phases 120 degrees apart; each jump (instant, advance) moves the ring earlier by advance
+    over a ramp, so its crossings after the jump come that much sooner."""
+    t = np.arange(0.0, stop, step)
+    advance = np.zeros_like(t)
+    for instant, size in jumps:
+        advance += size * np.clip((t - instant) / ramp, 0.0, 1.0)
+    phase = 2 * np.pi * (t + advance) / RING
+    p1, p2, p3 = (0.35 + 0.3 * np.sin(phase - 2 * np.pi * k / 3) for k in range(3))
+    return t, p1, p2, p3
+
+
+def crossing(m):
+    # p1 rises through p3 at a ring phase of 30 degrees
+    return (m + 1 / 12) * RING
+
+
+def samples_and_jumps(advances, error=4e-12, spacing=24):
+    samples = np.array([crossing(10 + spacing * k) - error for k in range(len(advances))])
+    jumps = [(s + RING / 4, a) for s, a in zip(samples, advances)]
+    return samples, jumps
+
+
+def test_pulse_corrections_read_each_jump_with_its_sign():
+    advances = [3e-12, -2e-12, 0.0, 5e-12, -4.5e-12]
+    samples, jumps = samples_and_jumps(advances)
+    t, p1, _, p3 = ring(jumps, samples[-1] + 3 * RING)
+    corrections = pulse_corrections(t, p1, p3, samples, RING)
+    assert corrections == pytest.approx(advances, abs=0.02e-12)
+
+
+def test_pulse_corrections_of_a_free_ring_are_zero_at_any_error():
+    for error in (-30e-12, 0.0, 25e-12):
+        samples, _ = samples_and_jumps([0.0] * 3, error=error)
+        t, p1, _, p3 = ring([], samples[-1] + 3 * RING)
+        assert pulse_corrections(t, p1, p3, samples, RING) == pytest.approx(np.zeros(3), abs=0.02e-12)
+
+
+def test_pulse_corrections_need_history_before_the_first_sample():
+    t, p1, _, p3 = ring([], 20 * RING)
+    with pytest.raises(SimulationError):
+        pulse_corrections(t, p1, p3, np.array([crossing(2)]), RING)
+
+
+def test_pulse_corrections_need_a_crossing_after_the_last_sample():
+    t, p1, _, p3 = ring([], 20 * RING)
+    with pytest.raises(SimulationError):
+        pulse_corrections(t, p1, p3, np.array([crossing(19)]), RING)
+
+
+def test_pulse_corrections_refuse_a_garbled_phase():
+    samples, jumps = samples_and_jumps([3e-12])
+    t, p1, _, p3 = ring(jumps, samples[-1] + 3 * RING)
+    p1[len(p1) // 3] = np.nan
+    with pytest.raises(SimulationError):
+        pulse_corrections(t, p1, p3, samples, RING)
