@@ -110,3 +110,24 @@ aperture it resolves at random and reads about 32. Run: `bash tb/run_track.sh`, 
 With divider edges within 2 ps of the reference edge, the reference toggle looked still for several divider periods
 now and then, lor pulsed and injection dropped. The reference now crosses as a 2-bit Gray count. Run: the same,
 divider dithered by 2 ps on the reference edge.
+
+## Converter buffers did not switch (s2d)
+With ideal three-phase sines at 6 GHz, outp sat between 0.40 and 0.70 V. The diode and cross-coupled loads held the
+pair outputs at 0-0.40 V, while the first inverter (2 n : 3 p fins) switched near 0.33 V. The first inverter is now
+NMOS-heavy. Run: converter scratch deck with ideal sines at tt.
+
+## Converter duty spread too wide (s2d)
+Over 20 seeds at 5.8 GHz the duty ran from 47.5% to 52.8% (sigma 1.38%). The load devices' threshold mismatch, a
+1-fin PMOS in the first inverter and a 32-fin pair contributed 0.8%, 0.9% and 0.55%. Resistor loads, a 96-fin pair
+and first and second inverters of 24:8 and 12:16 fins give sigma 0.42-0.54%. Run: `signoff sim signoff/ilcm.toml
+conv --corner tt`.
+
+## Converter bias off its design point (s2d)
+The iconv node sat at 0.18 V with 288 uA in the tail instead of about 190 uA, because the diode was sized for 20 uA
+while ibias sinks about 57 uA. The diode is now 12 fins. Run: the same, operating point.
+
+## One mismatch seed starved the converter (ibias, s2d)
+Seed 10 at 5 GHz gave no output edges. In that seed ibias sinks only 18 uA at iconv and 9.8 uA at iref (57 and 30 uA
+nominal, 48-74 uA over the other 29 seeds), so the pair outputs peaked at 0.31 V. 4 kOhm loads now carry the pair
+through (seed 10 reads 49.7%), but the bias itself is open: that seed looks like a second operating point or a very
+sensitive one-fin core, and the ring's tuning current falls with it (42 uA against 105 uA). Run: the same, 30 seeds.
