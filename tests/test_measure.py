@@ -497,3 +497,51 @@ def test_extrapolated_error_needs_history():
     t, p1, p3 = _ring_with_jump(period, 0.0, 1.0, 0.0)
     with pytest.raises(measure.MeasurementError):
         measure.extrapolated_phase_errors(t, p1, p3, [2.2 * period], guard=0.6 * period)
+
+
+# tones between the carrier and half the reference
+
+def _carrier_with_tone(level_dbc, offset, f0=6e9, periods=25, fref=250e6):
+    t = np.arange(0.0, periods / fref, 1 / (200 * f0))
+    amplitude = 10 ** (level_dbc / 20)
+    v = np.sin(2 * np.pi * f0 * t) + amplitude * np.sin(2 * np.pi * (f0 + offset) * t)
+    return t, v
+
+
+@pytest.mark.parametrize("offset", [62.5e6, -62.5e6, 100e6])
+def test_inband_tone_finds_a_quarter_reference_tone(offset):
+    t, v = _carrier_with_tone(-35.0, offset)
+    level, where = measure.inband_tone_dbc(t, v, 6e9, 250e6)
+    assert level == pytest.approx(-35.0, abs=1.6)
+    assert where == pytest.approx(abs(offset), abs=10e6)
+
+
+def test_inband_tone_tells_a_factor_of_two():
+    t, v = _carrier_with_tone(-30.0, 62.5e6)
+    louder, _ = measure.inband_tone_dbc(t, v, 6e9, 250e6)
+    t, v = _carrier_with_tone(-36.0, 62.5e6)
+    softer, _ = measure.inband_tone_dbc(t, v, 6e9, 250e6)
+    assert louder - softer == pytest.approx(6.0, abs=0.5)
+
+
+def test_inband_tone_ignores_the_reference_spur():
+    t, v = _carrier_with_tone(-20.0, 250e6)
+    level, _ = measure.inband_tone_dbc(t, v, 6e9, 250e6)
+    assert level < -60.0
+
+
+def test_inband_tone_picks_the_larger_of_two_in_both_orders():
+    f0 = 6e9
+    t = np.arange(0.0, 25 / 250e6, 1 / (200 * f0))
+    for first, second in [(-30.0, -40.0), (-40.0, -30.0)]:
+        v = (np.sin(2 * np.pi * f0 * t) + 10 ** (first / 20) * np.sin(2 * np.pi * (f0 - 50e6) * t)
+             + 10 ** (second / 20) * np.sin(2 * np.pi * (f0 + 100e6) * t))
+        level, where = measure.inband_tone_dbc(t, v, f0, 250e6)
+        assert level == pytest.approx(-30.0, abs=1.6)
+        assert where == pytest.approx(50e6 if first > second else 100e6, abs=10e6)
+
+
+def test_inband_tone_needs_enough_record():
+    t, v = _carrier_with_tone(-35.0, 62.5e6, periods=5)
+    with pytest.raises(measure.MeasurementError):
+        measure.inband_tone_dbc(t, v, 6e9, 250e6)

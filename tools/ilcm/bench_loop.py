@@ -193,10 +193,13 @@ def preset_codes(corner, vvp):
         code = 32 + (F_TARGET - low) / per_code
         if DAC_MARGIN <= code <= 127 - DAC_MARGIN:
             break
-        step = 1 if code < DAC_MARGIN else -1
-        if band + step not in range(16) or band + step in tried:
+        # Jump by the band steps the miss needs (about 6% a band), at least one.
+        middle = 0.5 * (low + high)
+        jump = int(round(math.log(middle / F_TARGET) / math.log(1.06)))
+        jump = jump or (1 if code < DAC_MARGIN else -1)
+        if band + jump not in range(16) or band + jump in tried:
             raise SimulationError(f"no band reaches {F_TARGET / 1e9:.3f} GHz with DAC margin: {tried}")
-        band += step
+        band += jump
     else:
         raise SimulationError(f"no band reaches {F_TARGET / 1e9:.3f} GHz with DAC margin: {tried}")
 
@@ -307,8 +310,11 @@ def evaluate(corner, wave, edges, aperture, offsets_mv):
 
     start, end = a_samples[CYCLES_A - SETTLED_MIN], a_samples[CYCLES_A]
     window = (t >= start) & (t <= end)
-    print_figure("spur_dbc", measure.spur_dbc(t[window], (wave["v(outp)"] - wave["v(outn)"])[window],
-                                              F_TARGET, F_REF))
+    differential = (wave["v(outp)"] - wave["v(outn)"])[window]
+    print_figure("spur_dbc", measure.spur_dbc(t[window], differential, F_TARGET, F_REF))
+    tone, offset = measure.inband_tone_dbc(t[window], differential, F_TARGET, F_REF)
+    print_figure("inband_tone_dbc", tone)
+    print_figure("inband_tone_offset_mhz", offset / 1e6)
     print_figure("power_mw", measure.mean_power_mw(t, wave["i(vsupply)"], corner.vdd, start, end))
 
     # runs B and C: reference steps of +20 ps and -20 ps from lock

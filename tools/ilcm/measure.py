@@ -172,50 +172,78 @@ def extrapolated_phase_errors(t, p1, p3, sample_times, guard, history=4):
     return np.array(errors)
 
 
-def spur_dbc(t, v, f_carrier, f_ref, harmonics=4, t_start=None):
-    """Largest sideband at f_carrier +- k f_ref (k = 1..harmonics) relative to the carrier, in dBc.
+def _spectrum(t, v, f_carrier, f_ref, t_start):
+    """Hann-windowed magnitude spectrum over a whole number of reference periods from t_start.
 
-    The record from t_start is cut to a whole number of reference periods, resampled to a uniform
-    grid near the simulator step (32 to 1000 points a carrier period) and Hann-windowed. Each tone is read as
-    the largest bin within one bin of its frequency, and the carrier must be the largest tone
-    within f_ref/2 of f_carrier.
+    The record is resampled to a uniform grid near the simulator step (32 to 1000 points a carrier
+    period). Returns the spectrum, its resolution, the number of periods and the carrier's
+    magnitude; the carrier must be the largest tone within f_ref/2 of f_carrier.
     """
     t, v = _trace(t, v)
-    if f_ref <= 0 or f_carrier <= 0 or harmonics < 1:
-        raise ValueError("f_carrier and f_ref must be positive and harmonics at least 1")
-    if f_carrier - harmonics * f_ref <= 0:
-        raise ValueError(f"lower sideband {harmonics} of {f_carrier:g} Hz is at or below zero")
     start = t[0] if t_start is None else float(t_start)
     if start < t[0] or start >= t[-1]:
         raise MeasurementError(f"t_start {start:.6g} s is outside the record")
     periods = int(np.floor((t[-1] - start) * f_ref * (1 + 1e-9)))
     if periods < 4:
-        raise MeasurementError(f"{periods} reference periods after t_start; the spur needs at least 4")
+        raise MeasurementError(f"{periods} reference periods after t_start; the spectrum needs at least 4")
 
-    # uniform grid
     step = np.clip(np.median(np.diff(t[t >= start])), 1.0 / (1000.0 * f_carrier), 1.0 / (32.0 * f_carrier))
     per_period = int(np.ceil(1.0 / (f_ref * step)))
     points = periods * per_period
     grid = start + np.arange(points) / (per_period * f_ref)
     samples = np.interp(grid, t, v)
 
-    # spectrum
     samples = (samples - samples.mean()) * np.hanning(points)
     spectrum = np.abs(np.fft.rfft(samples))
     resolution = f_ref / periods
-
-    def tone(frequency, width):
-        center = int(round(frequency / resolution))
-        return spectrum[center - width : center + width + 1].max()
-
-    carrier = tone(f_carrier, 1)
     near = int(round(f_carrier / resolution))
+    carrier = spectrum[near - 1 : near + 2].max()
     span = spectrum[near - periods // 2 : near + periods // 2 + 1]
     if carrier <= 0 or carrier < span.max():
         raise MeasurementError(f"no carrier at {f_carrier:.6g} Hz: the largest tone within f_ref/2 is elsewhere")
-    sidebands = [tone(f_carrier + sign * k * f_ref, 1) for k in range(1, harmonics + 1) for sign in (-1, 1)]
-    ratio = max(sidebands) / carrier
+    return spectrum, resolution, periods, carrier
+
+
+def _dbc(ratio):
     return max(20.0 * np.log10(ratio), SPUR_FLOOR_DBC) if ratio > 0 else SPUR_FLOOR_DBC
+
+
+def spur_dbc(t, v, f_carrier, f_ref, harmonics=4, t_start=None):
+    """Largest sideband at f_carrier +- k f_ref (k = 1..harmonics) relative to the carrier, in dBc.
+
+    Each tone is read as the largest bin within one bin of its frequency.
+    """
+    if f_ref <= 0 or f_carrier <= 0 or harmonics < 1:
+        raise ValueError("f_carrier and f_ref must be positive and harmonics at least 1")
+    if f_carrier - harmonics * f_ref <= 0:
+        raise ValueError(f"lower sideband {harmonics} of {f_carrier:g} Hz is at or below zero")
+    spectrum, resolution, _, carrier = _spectrum(t, v, f_carrier, f_ref, t_start)
+
+    def tone(frequency):
+        center = int(round(frequency / resolution))
+        return spectrum[center - 1 : center + 2].max()
+
+    sidebands = [tone(f_carrier + sign * k * f_ref) for k in range(1, harmonics + 1) for sign in (-1, 1)]
+    return _dbc(max(sidebands) / carrier)
+
+
+def inband_tone_dbc(t, v, f_carrier, f_ref, t_start=None, guard_bins=3):
+    """Largest tone between the carrier and half the reference on either side, in dBc, with its offset.
+
+    This is where a limit cycle of the tracking loop or the DAC dither shows (a pattern of four
+    reference cycles sits at f_ref/4). Bins within guard_bins of the carrier are its own skirt.
+    """
+    if f_ref <= 0 or f_carrier <= f_ref:
+        raise ValueError("f_carrier must exceed f_ref, and both must be positive")
+    spectrum, resolution, periods, carrier = _spectrum(t, v, f_carrier, f_ref, t_start)
+    near = int(round(f_carrier / resolution))
+    half = periods // 2
+    if half <= guard_bins:
+        raise MeasurementError(f"{periods} reference periods leave no bins between the carrier skirt and f_ref/2")
+    offsets = np.concatenate([np.arange(-half, -guard_bins), np.arange(guard_bins + 1, half + 1)])
+    levels = spectrum[near + offsets]
+    worst = int(np.argmax(levels))
+    return _dbc(levels[worst] / carrier), abs(offsets[worst]) * resolution
 
 
 def held_cycles(ref_edges, out_edges, n, errors, limit=10e-12):
