@@ -57,6 +57,9 @@ def deck(corner, title, body, netlist=None):
         f".include {corner.header}\n"
         f".include {netlist}\n"
         f".param cwire={corner.cwire}\n"
+        # 1 GOhm from every node to ground. At ff and -40 C no operating point is found without it
+        # (the divider's free state, the kit cells' extracted networks); it draws under 1 nA a node.
+        ".option rshunt=1e9\n"
         f"{body.rstrip()}\n"
         ".end\n"
     )

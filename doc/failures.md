@@ -131,3 +131,9 @@ Seed 10 at 5 GHz gave no output edges. In that seed ibias sinks only 18 uA at ic
 nominal, 48-74 uA over the other 29 seeds), so the pair outputs peaked at 0.31 V. 4 kOhm loads now carry the pair
 through (seed 10 reads 49.7%), but the bias itself is open: that seed looks like a second operating point or a very
 sensitive one-fin core, and the ring's tuning current falls with it (42 uA against 105 uA). Run: the same, 30 seeds.
+
+## No operating point at ff, -40 C (all benches)
+At the ff corner (0.735 V, -40 C) the ring, converter and divider benches stopped with "Transient op failed", at
+b0, vdd and the divider's input edge. A lone kit inverter solves there. gmin, iteration limits, gear and a 1 C
+shift did not help, and 1 GOhm from every node to ground did, so every deck now carries `.option rshunt=1e9` (under
+1 nA a node). Run: the divider bench's first transient at ff, then the ring and converter decks at ff.
