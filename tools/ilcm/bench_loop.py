@@ -163,16 +163,21 @@ def pwl_from_edges(edges):
 
 
 def free_run(corner, vvp, band, dac):
-    """The core with injection held off, up to just after the first regular edge: ring frequency, and the
-    crossings and sample instants that the loop run will see before its first pulse."""
-    edges = reference_edges(1, ())
+    """The core with injection held off through one whole reference period: the ring's mean frequency,
+    and the crossings and sample instants that the loop run will see before its first pulse.
+
+    The ring runs about 2% slower while the sample clock is high, because the samplers' input pairs
+    then load it harder, so its frequency is taken over exactly one reference period.
+    """
+    edges = reference_edges(2, ())
     wave = loop_run(corner, vvp, band, dac, pwl_from_edges(edges), edges[-1] + 0.35e-9, False,
                     f"free_b{band}_d{dac}")
     crossings = measure.difference_crossings(wave["time"], wave["v(xcore.p1)"], wave["v(xcore.p3)"], "rise")
-    settled = crossings[crossings > SETTLE_FREE]
-    if settled.size < 5:
+    if crossings[crossings > SETTLE_FREE].size < 5:
         raise SimulationError(f"the ring did not oscillate at band {band}, dac {dac}")
-    frequency = (settled.size - 1) / (settled[-1] - settled[0])
+    start, stop = edges[-2], edges[-1]
+    phase = np.interp([start, stop], crossings, np.arange(crossings.size))
+    frequency = (phase[1] - phase[0]) / (stop - start)
     return wave, frequency
 
 

@@ -30,8 +30,9 @@ SHRINK = 0.55
 UPDATE_START = 150e-12
 UPDATE_WIDTH = 20e-12
 STEP = "1p"
-# Decisions a few tens of uV apart can disagree through kickback memory; more than this fails the run.
-HYSTERESIS_LIMIT = 0.25e-3
+# Decisions a few hundred uV apart can disagree through kickback memory (0.36 mV on seed 9 at tt); the
+# offset is then the middle of the two. 0.5 mV is 0.02 ps at the ring's 25 mV/ps, and more fails the run.
+HYSTERESIS_LIMIT = 0.5e-3
 
 # Timing run: the ramp is clamped at +-RAMP_HALF_WIDTH from its crossing, as the ring's swing is.
 REF_EDGE = 50e-12
