@@ -10,8 +10,25 @@ Nnd3 d3 d2 vss vss nmos_lvt l=35n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-
 Npd3 d3 d2 vdd vdd pmos_lvt l=35n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Nnd2
 
 * sample clock
-Nnc samp d1 vss vss nmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ drives two sampler clocks; its load on d1 is part of the pulse timing
-Npc samp d1 vdd vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ sets the samp edge that leads the pulse centre by the aperture
+* Keep samp a short pulse rather than a copy of ref. The sampler input pairs load the ring harder while
+* their tails conduct, and a 2 ns clock slowed the ring by 1.8% for half of every reference period
+* (core schematic at tt, injection off).
+Npx sx x vdd vdd pmos_lvt l=20n nfin=32 asej=2.16e-14 adej=2.16e-14 psej=3.328e-06 pdej=3.328e-06 $ wide for a fast samp edge through the stack
+Npc samp d1 sx vdd pmos_lvt l=20n nfin=11 asej=7.425e-15 adej=7.425e-15 psej=1.144e-06 pdej=1.144e-06 $ sets the samp edge that leads the pulse centre by the aperture
+Nnc samp d1 vss vss nmos_lvt l=20n nfin=5 asej=3.375e-15 adej=3.375e-15 psej=5.2e-07 pdej=5.2e-07 $ holds samp low after ref falls, and its load on d1 is part of the pulse timing
+Nnx samp x vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ ends the sample clock about 120 ps after it starts
+
+* sample clock width
+Nnw1 w1 d1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ smallest load on d1
+Npw1 w1 d1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnw1
+Nnw2 w2 w1 vss vss nmos_lvt l=120n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ long and narrow for delay
+Npw2 w2 w1 vdd vdd pmos_lvt l=120n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnw2
+Nnw3 w3 w2 vss vss nmos_lvt l=120n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnw2
+Npw3 w3 w2 vdd vdd pmos_lvt l=120n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnw2
+Nnw4 w4 w3 vss vss nmos_lvt l=120n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnw2
+Npw4 w4 w3 vdd vdd pmos_lvt l=120n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnw2
+Nnw5 x w4 vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ sharp end of the sample clock
+Npw5 x w4 vdd vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as Nnw5
 
 * pulse NAND
 Nnp1 pb ref np vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ ref on top, so the stack node is already low
@@ -54,6 +71,12 @@ Cw_d1 d1 vss {cwire}
 Cw_d2 d2 vss {cwire}
 Cw_d3 d3 vss {cwire}
 Cw_samp samp vss {cwire}
+Cw_sx sx vss {cwire}
+Cw_w1 w1 vss {cwire}
+Cw_w2 w2 vss {cwire}
+Cw_w3 w3 vss {cwire}
+Cw_w4 w4 vss {cwire}
+Cw_x x vss {cwire}
 Cw_pb pb vss {cwire}
 Cw_np np vss {cwire}
 Cw_selb0 selb0 vss {cwire}

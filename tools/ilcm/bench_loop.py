@@ -166,8 +166,8 @@ def free_run(corner, vvp, band, dac):
     """The core with injection held off through one whole reference period: the ring's mean frequency,
     and the crossings and sample instants that the loop run will see before its first pulse.
 
-    The ring runs about 2% slower while the sample clock is high, because the samplers' input pairs
-    then load it harder, so its frequency is taken over exactly one reference period.
+    The samplers' input pairs load the ring harder while their clock is high, so its frequency is
+    taken over exactly one reference period.
     """
     edges = reference_edges(2, ())
     wave = loop_run(corner, vvp, band, dac, pwl_from_edges(edges), edges[-1] + 0.35e-9, False,

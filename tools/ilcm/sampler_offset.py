@@ -119,18 +119,31 @@ def _search_offset(corner, netlist, name, vcm):
 
 
 def _mismatched_netlist(corner, seed):
-    """The corner's cells with mismatch on every device.
+    """The corner's cells with mismatch on every device of the sampler.
 
-    Inline comments are cut from device lines first, because a delvtrand written after a '$'
-    would be read as part of the comment and the device would keep its nominal threshold.
+    Only the sampler is drawn, so that a seed gives the same sample whatever the other cells hold
+    (the draws are taken in netlist order, and a device added to any cell ahead of the sampler would
+    otherwise shift them all). Inline comments are cut from device lines first, because a delvtrand
+    written after a '$' would be read as part of the comment and the device would keep its nominal
+    threshold.
     """
-    lines = []
+    before, sampler, after, inside = [], [], [], False
     for line in Path(corner.netlist).read_text().splitlines():
-        if spice.DEVICE_LINE.match(line):
-            line = line.split("$", 1)[0].rstrip()
-        lines.append(line)
+        words = line.split()
+        if words[:2] == [".subckt", "sampler"]:
+            inside = True
+        if inside:
+            if spice.DEVICE_LINE.match(line):
+                line = line.split("$", 1)[0].rstrip()
+            sampler.append(line)
+            inside = words[:2] != [".ends", "sampler"]
+        else:
+            (after if sampler else before).append(line)
+    if not sampler:
+        raise spice.SimulationError("no sampler subcircuit in the cells")
+    drawn = spice.apply_mismatch("\n".join(sampler) + "\n", seed, in_subckts=())
     path = corner.dir / f"cells_seed{seed}.spice"
-    path.write_text(spice.apply_mismatch("\n".join(lines) + "\n", seed, in_subckts=("s2d",)))
+    path.write_text("\n".join(before) + "\n" + drawn + "\n".join(after) + "\n")
     return str(path)
 
 

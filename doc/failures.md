@@ -137,3 +137,22 @@ At the ff corner (0.735 V, -40 C) the ring, converter and divider benches stoppe
 b0, vdd and the divider's input edge. A lone kit inverter solves there. gmin, iteration limits, gear and a 1 C
 shift did not help, and 1 GOhm from every node to ground did, so every deck now carries `.option rshunt=1e9` (under
 1 nA a node). Run: the divider bench's first transient at ff, then the ring and converter decks at ff.
+
+## Ring frequency modulated at the reference rate (injpulse, sampler)
+In the first closed-loop run at tt the ring never locked. Its period was 168.4 ps for about 2 ns after each rising
+reference edge and 165.5 ps for the next 2 ns, 15.6 ps of phase wander a reference period with injection held off.
+samp followed the reference, so for 2 ns the StrongARM tails conducted and the 64-fin PMOS pairs loaded p1, p2 and
+p3 harder. The preset codes, taken while the reference was low, also came out about 8 ps a cycle slow. samp is now
+a 120 ps pulse (a NOR of the first tap and a delayed copy), the wander is 1.13 ps, and the decision instant stays
+within 0.2 ps of the pulse centre. The loop bench takes the free-running frequency over a whole reference period.
+Run: `signoff sim signoff/ilcm.toml loop --corner tt`, then the core free run with injection held off.
+
+## samp rose late once the pulse was shaped (injpulse)
+The first shaped samp came 2.0 ps late against the pulse centre. The series PMOS slowed its edge, and a wider
+device or a long first stage on the first tap loaded it and moved the injection pulse. A 1-fin first stage on the
+width chain, a 32-fin top PMOS and 11/5-fin edge devices keep the load on the tap near its old value (skew
+-0.13 ps). Run: the sampler timing run at tt.
+
+## Offset figure moved with no change to the sampler (sampler offset run)
+The 30-seed sigma went from 4.49 to 4.20 mV after devices were added to injpulse only, because the mismatch draws
+run in netlist order over every block. The offset run now draws on the sampler's own devices only. Run: the same.
