@@ -34,8 +34,12 @@ fast ring drifts early. Sampler A compares p3 (its + input) with p1 at the pulse
 the DAC steps up. Sampler B compares p2 with p1. At the lower crossing p2 is high, so rot = 1 marks the intended
 crossing and rot = 0 the other one. p1 carries the - inputs of both samplers, so a third sampler, held in reset,
 puts one more input on p2 and p3 and every ring node sees the same sampler load. The samplers have PMOS input
-pairs (64 fins) because an NMOS pair is nearly off at 0.17 V. The sample instant falls 0.07-0.24 ps before the pulse
-centre, and the 30-seed offset sigma is 5.05 mV (sampler offset run, tt).
+pairs (64 fins) because an NMOS pair is nearly off at 0.17 V. Their clock, samp, is a 120 ps pulse that starts 17 ps
+(the aperture) before the pulse centre. A clock that followed the reference kept the tails on for 2 ns, and the
+conducting input pairs then slowed the ring by 1.8% for half of every reference period. With the short pulse the
+ring's phase wanders 1.1 ps within a reference period with injection held off, and the balance sampler, whose
+clock is tied low, matches the others for 97% of the cycle. The sample instant falls 0.02-0.19 ps before the pulse
+centre, and the 30-seed offset sigma is 4.70 mV, worst 12.6 mV (sampler offset run, tt).
 
 Because the samplers decide during the pulse, the loop bench reports the phase error as the ring would show it
 without the pulse: the crossing is extrapolated from the four free-running crossings before the pulse.
@@ -63,7 +67,10 @@ ring from band[3:0] by our own devices. Higher band codes add capacitance, and h
 ilcm_ctrl runs on the reference clock. In TRACK an accumulator of 7 + 8 bits adds the gain (at most 20/256 LSB) for
 each bb = 1 and subtracts it for each bb = 0, saturating at the code ends. A first-order sigma-delta on the eight
 fraction bits dithers the DAC by one LSB, so the mean code equals the accumulator. Lock is declared at the end of a
-64-cycle window with 20 to 44 late decisions and rot = 1 throughout, and any rot = 0 clears it. Straps start the
+64-cycle window with 20 to 44 late decisions, rot = 1 throughout and 63 to 65 divider periods, so that a ring on
+the wrong harmonic (N - 1 or N + 1 reads 61-62 or 66-67) never shows lock. Any rot = 0 clears it. The divider
+periods and the reference cross their domains as Gray counts, because a single toggle with its edge in the
+synchroniser's aperture resolves at random. While injection is off the accumulator holds. Straps start the
 logic in TRACK with given band and DAC codes and injection on. In this build only RESET, strap entry and TRACK
 work. BAND, FINE, INJECT and FLL are named and hold the codes. Any write of N, mode or strength restarts from
 RESET. Loss of reference counts four divider periods without a reference edge and turns injection off.
