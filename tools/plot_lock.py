@@ -17,6 +17,7 @@ RUN = "build/signoff/ilcm/spec/loop/tt"
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default=RUN, help="loop bench folder holding loop_errors.csv")
+    parser.add_argument("--label", default="loop bench of make test", help="the run, as the plot names it")
     parser.add_argument("--out", default="doc/lock_transient.png")
     args = parser.parse_args()
     record = Path(args.run) / "loop_errors.csv"
@@ -38,7 +39,7 @@ def main():
     bottom.set_ylabel("DAC code")
     bottom.set_xlabel("reference cycle (4 ns)")
     top.set_title("Loop on transistors, tt, 6.0 GHz: run A, then +20 ps and -20 ps steps\n"
-                  f"(schematic, loop bench of signoff run; {record})", fontsize=8)
+                  f"(schematic, {args.label})", fontsize=8)
     figure.tight_layout()
     figure.savefig(args.out)
     print(f"wrote {args.out}")
