@@ -22,11 +22,20 @@ doc/design_review.rst. Design failures met on the way are in doc/failures.md.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `bash .ci/run` on a clean clone (RUN_NAME), as the benches printed it at
+each corner. The table is generated from that run's logs by tools/results_table.py. "schematic" means ngspice on the
+hand-written netlists, with estimated wire loads (0.15 fF a net) and junction areas from fin counts. "void" marks a
+run that stopped, whose figures signoff discards. "no bench" marks a row whose bench is not built. No figure here
+comes from a layout or from the model, and no random jitter has been estimated yet.
 
-Figures marked schematic come from ngspice on the hand-written netlists with estimated wire loads (0.15 fF a net)
-and junction areas from fin counts. No figure here comes from a layout, and no random jitter has been estimated
-yet. Rows not met or not built are printed by `make test` from signoff/pending with their reasons.
+<!-- RESULTS BEGIN -->
+<!-- RESULTS END -->
+
+At tt the closed loop on transistors, with the logic co-simulated, pulls in from a 30 ps phase error within about
+four reference cycles and holds lock to the end of run A. The ring reaches 6.0 GHz only at tt: at ss its top band
+tops out at 6.06 GHz and at ff its bottom band starts at 6.08 GHz, so the loop bench stops at its preset search
+there. Closing the corners means a wider bank or a bias that tracks the process, and is the next piece of work.
+Rows not met or not built are printed by `make test` from signoff/pending, each with its reason.
 
 ## Using it
 
