@@ -10,6 +10,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from matplotlib.ticker import MaxNLocator  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ilcm.bench_loop import CYCLES_A, CYCLES_STEP  # noqa: E402
 
 RUN = "build/signoff/ilcm/spec/loop/tt"
 
@@ -33,10 +37,11 @@ def main():
     top.plot(data["cycle"], data["error_ps"], ".-", lw=0.8, ms=3)
     top.axhspan(-10, 10, color="0.9", zorder=0)
     top.set_ylabel("phase error (ps)")
-    top.axvline(40, color="0.5", ls=":")
-    top.axvline(60, color="0.5", ls=":")
+    for step in (CYCLES_A, CYCLES_A + CYCLES_STEP):
+        top.axvline(step, color="0.5", ls=":")
     bottom.step(data["cycle"], data["dac"], where="post")
     bottom.set_ylabel("DAC code")
+    bottom.yaxis.set_major_locator(MaxNLocator(integer=True))
     bottom.set_xlabel("reference cycle (4 ns)")
     top.set_title("Loop on transistors, tt, 6.0 GHz: run A, then +20 ps and -20 ps steps\n"
                   f"(schematic, {args.label})", fontsize=8)
