@@ -6,7 +6,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-RUN = "build/signoff/ilcm/spec"
+RUN = "build/signoff/ilcm"
 
 
 def main():
@@ -16,7 +16,8 @@ def main():
     parser.add_argument("--total-minutes", type=float, required=True,
                         help="wall time of the whole .ci/run, in minutes")
     args = parser.parse_args()
-    folders = sorted(Path(args.run).glob("*/*/command.log"))
+    folders = sorted(Path(args.run).glob("spec/*/*/command.log"))
+    folders += sorted(Path(args.run).glob("faults/*/run/spec/*/*/command.log"))
     if not folders:
         print(f"ci_times: no bench runs under {args.run}", file=sys.stderr)
         return 1
@@ -24,7 +25,9 @@ def main():
     for log in folders:
         start = (log.parent / "command.log.cmd").stat().st_mtime
         minutes = (log.stat().st_mtime - start) / 60
-        rows.append((log.parent.parent.name, log.parent.name, minutes))
+        fault = log.parts[-6] if "faults" in log.parts else None
+        bench = log.parent.parent.name + (f" (fault {fault})" if fault else "")
+        rows.append((bench, log.parent.name, minutes))
     stamp = datetime.fromtimestamp(max(f.stat().st_mtime for f in folders), timezone.utc)
     lines = [
         "# CI time of each bench",
