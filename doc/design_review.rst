@@ -157,9 +157,12 @@ the shortest run that shows it.
      - The phase error is measured from sampler A's own instant, which tracking balances. A skew between that
        instant and the injection null never enters the figure.
      - medium
-     - The loop bench also reports the standing correction of each pulse and, from beta measured on the step
-       responses, the ring's mean distance from the injection null (null_err_ps).
-     - Loop bench (pulse_correction_ps, null_err_ps, beta_loop).
+     - The case holds. The loop bench now reports the standing correction of each pulse and, from beta measured on
+       the step responses, the ring's mean distance from the injection null. At tt each pulse moves the ring by
+       -1.02 ps on average and it sits 3.2 ps from the null (beta 0.32), while its error at the sample instant
+       averages 1.1 ps. The reference spur is still -42.3 dBc. Trimming the sample instant onto the null is open.
+     - Loop bench (pulse_correction_ps, null_err_ps, beta_loop), `signoff sim signoff/ilcm.toml loop --corner tt`.
+       Pending: review_S5_null_skew.
    * - S6
      - Sampler A decides at the pulse centre, when the short has been on for 12.5 ps, so part of the error is
        already gone when it is sampled.
@@ -167,7 +170,8 @@ the shortest run that shows it.
      - The loop bench measures the error before injection: the crossing is extrapolated from the free-running
        crossings before each pulse. The circuit change (sample p2 against p3 a sixth of a period early) is not
        built; with tracking the mean error at the sampler goes to zero either way.
-     - Loop bench (mean_err_ps against mean_err_pulled_ps). Pending: the early sample.
+     - Loop bench: mean_err_ps (before the pulse, 1.1 ps at tt) against mean_err_pulled_ps (the crossing as
+       pulled, -0.6 ps), same run as S5. Pending: review_S6_early_sample.
 
 Review of the changed plan
 --------------------------
