@@ -159,7 +159,7 @@ def toh_mcneill(corner, netlist_text):
     lines = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
              f"wrdata sines.txt {vectors} v(outp_nominal) v(outn_nominal)"]
     body = sine_body(corner, s2d_text) + control(*lines)
-    run_recovered(corner, "conv_sines", deck(corner, "converter on ideal three-phase sines", body))
+    run_recovered(corner, "conv_sines", deck(corner, "converter on ideal three-phase sines", body, shunt=False))
     wave = read_wrdata(corner.dir / "sines.txt")
 
     start = SINE_SETTLE * period
@@ -246,7 +246,7 @@ def ring_run(corner, include, name, band, dac, stop, step, start=None, netlist=N
     if keep_state:
         lines.append(f"wrnodev {name}.ic")
     body = ring_body(corner, band, dac, include) + start + "\n" + control(*lines)
-    run_recovered(corner, name, deck(corner, f"converter on the ring, band {band}, DAC {dac}", body, netlist=netlist))
+    run_recovered(corner, name, deck(corner, f"converter on the ring, band {band}, DAC {dac}", body, netlist=netlist, shunt=False))
     return read_wrdata(corner.dir / f"{name}.txt")
 
 

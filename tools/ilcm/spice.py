@@ -49,7 +49,7 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
 
 
-def deck(corner, title, body, netlist=None):
+def deck(corner, title, body, netlist=None, shunt=True):
     """A whole deck: the corner's header, the cells, the wire load, then the bench body."""
     netlist = netlist or corner.netlist
     return (
@@ -57,10 +57,10 @@ def deck(corner, title, body, netlist=None):
         f".include {corner.header}\n"
         f".include {netlist}\n"
         f".param cwire={corner.cwire}\n"
-        # 1 GOhm from every node to ground. At ff and -40 C no operating point is found without it
-        # (the divider's free state, the kit cells' extracted networks); it draws under 1 nA a node.
-        ".option rshunt=1e9\n"
-        f"{body.rstrip()}\n"
+        # 1 GOhm from every node to ground (under 1 nA a node). At ff and -40 C the divider's operating
+        # point is not found without it, but the converter's ring decks at tt lose theirs with it.
+        + (".option rshunt=1e9\n" if shunt else "")
+        + f"{body.rstrip()}\n"
         ".end\n"
     )
 

@@ -156,3 +156,9 @@ width chain, a 32-fin top PMOS and 11/5-fin edge devices keep the load on the ta
 ## Offset figure moved with no change to the sampler (sampler offset run)
 The 30-seed sigma went from 4.49 to 4.20 mV after devices were added to injpulse only, because the mismatch draws
 run in netlist order over every block. The offset run now draws on the sampler's own devices only. Run: the same.
+
+## The shunt that mends ff breaks the converter at tt (converter bench)
+With `.option rshunt=1e9` the converter bench's band search at tt lost its operating point at code_0 (band 5,
+code 0), where it had passed without the shunt; without it the same deck runs. The converter's decks now go
+without the shunt, and the ring, divider and loop decks keep it. The converter at ff fails either way and stays
+open. Run: the clean-clone `bash .ci/run` of this session, converter bench at tt.
