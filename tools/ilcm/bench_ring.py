@@ -332,8 +332,10 @@ def main():
         print_figure(f"ptc_null_ps_s{strength}", moves[null] * 1e12)
         for k in range(len(PHASES)):
             print(f"# ptc s{strength} e = {errors[k] * 1e12:.2f} ps, move = {moves[k] * 1e12:.3f} ps", flush=True)
+    # The row is judged on the steeper side of the null, not on the mean of the two.
     errors, moves = ptc[max(STRENGTHS)]
-    beta = (moves[null + 1] - moves[null - 1]) / (errors[null + 1] - errors[null - 1])
+    beta = max((moves[null + 1] - moves[null]) / (errors[null + 1] - errors[null]),
+               (moves[null] - moves[null - 1]) / (errors[null] - errors[null - 1]))
     if not 0 < beta < 1:
         raise SimulationError(f"phase-transfer slope at the null is {beta:.3f}, outside (0, 1)")
     print_figure("ptc_beta", beta)
