@@ -154,10 +154,10 @@ def power(corner):
     run(corner, "div_power", deck(corner, "divider power at 6 GHz, N = 24", body + control(*lines)))
     wave = read_wrdata(corner.dir / "power.txt")
     counts, wrong = count_periods(wave["time"], wave["v(fin)"], wave["v(div)"], N_POWER, period, corner.vdd)
-    if wrong:
-        raise SimulationError(f"the power run miscounted: {counts.tolist()}")
+    print(f"# power run at {F_POWER / 1e9:g} GHz N = {N_POWER}: counts {counts.tolist()}", flush=True)
     start = STARTUP_PERIODS * output
-    return 1e3 * measure.mean_power_mw(wave["time"], wave["i(vdiv)"], corner.vdd, start, start + COUNTED_PERIODS * output)
+    used = 1e3 * measure.mean_power_mw(wave["time"], wave["i(vdiv)"], corner.vdd, start, start + COUNTED_PERIODS * output)
+    return used, wrong
 
 
 def main():
@@ -170,7 +170,10 @@ def main():
         for n, counts in seen.items():
             print(f"# {frequency / 1e9:g} GHz N = {n}: counts {counts.tolist()}", flush=True)
         miscounts += wrong
+    # A miscount in the power run counts too, so that a wrong divider shows as a figure and never as a crash.
+    used, wrong = power(corner)
+    miscounts += wrong
     print_figure("div_ftop_ghz", F_TOP / 1e9)
     print_figure("miscounts", miscounts)
-    print_figure("div_power_uw", power(corner))
+    print_figure("div_power_uw", used)
     return 0
