@@ -158,11 +158,13 @@ the shortest run that shows it.
        instant and the injection null never enters the figure.
      - medium
      - The case holds. The loop bench now reports the standing correction of each pulse and, from beta measured on
-       the step responses, the ring's mean distance from the injection null. At tt each pulse moves the ring by
-       -1.02 ps on average and it sits 3.2 ps from the null (beta 0.32), while its error at the sample instant
-       averages 1.1 ps. The reference spur is still -42.3 dBc. Trimming the sample instant onto the null is open.
-     - Loop bench (pulse_correction_ps, null_err_ps, beta_loop), `signoff sim signoff/ilcm.toml loop --corner tt`.
-       Pending: review_S5_null_skew.
+       the first cycle of each step response, the ring's mean distance from the injection null. At tt each pulse
+       moves the ring by -1.0 to -1.4 ps on average, which puts it 3.2 to 6.1 ps from the null (beta 0.32 and
+       0.24 in two runs, so the single-cycle beta is a rough figure), while its error at the sample instant
+       averages 0.06 to 1.1 ps. The reference spur is still -40.0 to -42.3 dBc. Trimming the sample instant onto
+       the null is open.
+     - Loop bench (pulse_correction_ps, null_err_ps, beta_loop): `signoff sim signoff/ilcm.toml loop --corner tt`
+       and the clean-clone CI run. Pending: review_S5_null_skew.
    * - S6
      - Sampler A decides at the pulse centre, when the short has been on for 12.5 ps, so part of the error is
        already gone when it is sampled.
@@ -170,8 +172,8 @@ the shortest run that shows it.
      - The loop bench measures the error before injection: the crossing is extrapolated from the free-running
        crossings before each pulse. The circuit change (sample p2 against p3 a sixth of a period early) is not
        built; with tracking the mean error at the sampler goes to zero either way.
-     - Loop bench: mean_err_ps (before the pulse, 1.1 ps at tt) against mean_err_pulled_ps (the crossing as
-       pulled, -0.6 ps), same run as S5. Pending: review_S6_early_sample.
+     - Loop bench: mean_err_ps (before the pulse, 0.06 ps at tt in the CI run) against mean_err_pulled_ps (the
+       crossing as pulled, -1.39 ps). Pending: review_S6_early_sample.
 
 Review of the changed plan
 --------------------------

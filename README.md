@@ -22,14 +22,53 @@ doc/design_review.rst. Design failures met on the way are in doc/failures.md.
 
 ## Results
 
-Every figure below comes from one whole `bash .ci/run` on a clean clone (RUN_NAME), as the benches printed it at
-each corner. The table is generated from that run's logs by tools/results_table.py. "schematic" means ngspice on the
+Every figure below comes from one whole `bash .ci/run` on a clean clone, the run recorded in runs/ci-times.md, as the
+benches printed it at each corner. The table is generated from that run's logs by tools/results_table.py. "schematic" means ngspice on the
 hand-written netlists, with estimated wire loads (0.15 fF a net) and junction areas from fin counts. "void" marks a
 run that stopped, whose figures signoff discards. "no bench" marks a row whose bench is not built. No figure here
 comes from a layout or from the model, and no random jitter has been estimated yet.
 
 <!-- RESULTS BEGIN -->
+| row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| range_low | <= 5 GHz | 3.495 | 2.071 | void (6.081 printed before the bench stopped) | schematic |
+| range_high | >= 7 GHz | 9.127 | 6.062 (missed) | void (13.64 printed before the bench stopped) | schematic |
+| band_overlap | >= 20 % | 47.63 | 36.05 | void (54.81 printed before the bench stopped) | schematic |
+| dac_span | >= 1.2 band steps | 1.854 | 1.522 | void (2.139 printed before the bench stopped) | schematic |
+| dac_monotonic | >= -0.5 LSB | 0.5719 | 0.5784 | void (0.5449 printed before the bench stopped) | schematic |
+| duty_low | >= 47 % | 48.89 | 48.11 | void (bench stopped) | schematic |
+| duty_high | <= 53 % | 51.37 | 51.37 | void (bench stopped) | schematic |
+| divider_counts | <= 0 periods | 0 | 0 | 0 | schematic |
+| ilo_bandwidth | <= 25 MHz | 15.72 | 17.95 | void (bench stopped) | schematic |
+| reset_to_lock | <= 10 us | no bench | no bench | no bench | model |
+| tracking_bandwidth | <= 2.5 MHz | no bench | no bench | no bench | model |
+| lock_typical | >= 10 reference cycles | 27 |  |  | schematic |
+| lock | >= 10 reference cycles | 27 | void (bench stopped) | void (bench stopped) | schematic |
+| phase_error | <= 4 ps | 0.6613 | void (bench stopped) | void (bench stopped) | schematic |
+| reference_spur | <= -30 dBc | -40.01 | void (bench stopped) | void (bench stopped) | schematic |
+| power | <= 12 mW | 1.799 |  |  | schematic |
+| model_agreement | <= 20 % | no value | void (bench stopped) | void (bench stopped) | model and schematic |
+| random_jitter | <= 3 ps | no bench |  |  | estimate |
+| random_jitter_7g (stretch) | <= 2.5 ps | no bench |  |  | estimate |
+| supply_jitter (stretch) | <= 8 ps | no bench | no bench | no bench | schematic |
+| logic_failures | <= 0 failures | no bench |  |  | model |
+| logic_cases | >= 6 cases | no bench |  |  | model |
+| reset_known | <= 0 outputs | no bench |  |  | RTL |
+| flow_routed | <= 0 violations | no bench |  |  | layout |
+| flow_setup | >= 0 ps | no bench |  |  | layout |
+| flow_hold | >= 0 ps | no bench |  |  | layout |
 <!-- RESULTS END -->
+
+That run ended in SIGNOFF FAIL on its one fault: the planted divider slip made the divider bench stop on a
+miscount in its power run instead of printing it. The bench now counts that run's periods into its miscounts, and
+`signoff run signoff/ilcm.toml --only faults` was run on the mend. The loop at tt took 30.6 minutes there, just over
+the 30 minutes a corner that the specification allows before the split run; the split run is not built.
+
+In that run ilo_bandwidth was taken from the mean of the two phase-transfer slopes at the null. The ring bench now
+takes the steeper side, which gives 19.2 MHz at tt and 20.4 MHz at ss (`signoff sim signoff/ilcm.toml ring` at each
+corner, beta 0.38 and 0.40). The loop's other figures at tt in that run: mean phase error 0.06 ps before the pulse
+plus a worst sampler offset of 0.60 ps, largest tone below 125 MHz -38.4 dBc at 50 MHz, step recovery 11.0 ns
+(+20 ps) and 8.6 ns (-20 ps) to 1/e.
 
 At tt the closed loop on transistors, with the logic co-simulated, pulls in from a 30 ps phase error within about
 four reference cycles and holds lock to the end of run A. The ring reaches 6.0 GHz only at tt: at ss its top band
