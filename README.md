@@ -60,8 +60,10 @@ comes from a layout or from the model, and no random jitter has been estimated y
 <!-- RESULTS END -->
 
 That run ended in SIGNOFF FAIL on its one fault: the planted divider slip made the divider bench stop on a
-miscount in its power run instead of printing it. The bench now counts that run's periods into its miscounts, and
-`signoff run signoff/ilcm.toml --only faults` was run on the mend. The loop at tt took 30.6 minutes there, just over
+miscount in its power run instead of printing it. The bench now counts that run's periods into its miscounts. On the
+mend, `signoff run signoff/ilcm.toml --only faults` showed the faulted divider bench printing miscounts = 58 at
+tt, ss and ff, where the clean divider prints 0. That run was stopped before its own clean pass of every bench
+finished, so its verdict was not read. The loop at tt took 30.6 minutes there, just over
 the 30 minutes a corner that the specification allows before the split run; the split run is not built.
 
 In that run ilo_bandwidth was taken from the mean of the two phase-transfer slopes at the null. The ring bench now
@@ -70,8 +72,9 @@ corner, beta 0.38 and 0.40). The loop's other figures at tt in that run: mean ph
 plus a worst sampler offset of 0.60 ps, largest tone below 125 MHz -38.4 dBc at 50 MHz, step recovery 11.0 ns
 (+20 ps) and 8.6 ns (-20 ps) to 1/e.
 
-At tt the closed loop on transistors, with the logic co-simulated, pulls in from a 30 ps phase error within about
-four reference cycles and holds lock to the end of run A. The ring reaches 6.0 GHz only at tt: at ss its top band
+At tt the closed loop on transistors, with the logic co-simulated, brings a 30 ps phase error through zero within
+three reference cycles, overshoots to -15 ps while tracking catches up, and holds the error under 10 ps from cycle
+13 to the end of run A (doc/lock_transient.png). The ring reaches 6.0 GHz only at tt: at ss its top band
 tops out at 6.06 GHz and at ff its bottom band starts at 6.08 GHz, so the loop bench stops at its preset search
 there. Closing the corners means a wider bank or a bias that tracks the process, and is the next piece of work.
 Rows not met or not built are printed by `make test` from signoff/pending, each with its reason.
