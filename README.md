@@ -63,7 +63,8 @@ That run ended in SIGNOFF FAIL on its one fault: the planted divider slip made t
 miscount in its power run instead of printing it. The bench now counts that run's periods into its miscounts. On the
 mend, `signoff run signoff/ilcm.toml --only faults` showed the faulted divider bench printing miscounts = 58 at
 tt, ss and ff, where the clean divider prints 0. That run was stopped before its own clean pass of every bench
-finished, so its verdict was not read. The loop at tt took 30.6 minutes there, just over
+finished. A later whole `bash .ci/run` on a clean clone of the mended code took 42 minutes, gave the same loop
+figures to the last digit, caught the fault (faults PASS) and ended in SIGNOFF OPEN. The loop at tt took 30.6 minutes there, just over
 the 30 minutes a corner that the specification allows before the split run; the split run is not built.
 
 In that run ilo_bandwidth was taken from the mean of the two phase-transfer slopes at the null. The ring bench now
