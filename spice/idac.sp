@@ -1,12 +1,27 @@
-* Seven-bit binary current DAC on a base current
-.subckt idac vdd vss iref d0 d1 d2 d3 d4 d5 d6 itune
+* Seven-bit binary current DAC on a base current with a two-bit coarse range
+.subckt idac vdd vss iref r0 r1 d0 d1 d2 d3 d4 d5 d6 itune
 
 * reference
 Nref iref iref vdd vdd pmos_lvt l=40n nfin=90 asej=6.075e-14 adej=6.075e-14 psej=9.36e-06 pdej=9.36e-06 $ near weak inversion, so a source needs only ~0.1 V across it
 Cw_iref iref vss {cwire}
 
-* base
-Nbase itune iref vdd vdd pmos_lvt l=40n nfin=214 asej=1.445e-13 adej=1.445e-13 psej=2.226e-05 pdej=2.226e-05 $ DAC code 0 runs the ring at the bottom of its band
+* base and coarse range
+* Range r = 0..3 gives 0.5, 0.75, 1.0 and 1.25 of the base; r = 2 is the base alone.
+Nbase itune iref vdd vdd pmos_lvt l=40n nfin=107 asej=7.223e-14 adej=7.223e-14 psej=1.113e-05 pdej=1.113e-05 $ half the base stays on at every range
+Nsrcr0 xr0 iref vdd vdd pmos_lvt l=40n nfin=54 asej=3.645e-14 adej=3.645e-14 psej=5.616e-06 pdej=5.616e-06 $ a quarter of the base
+Nonr0 itune nr0 xr0 vdd pmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-07 pdej=6.24e-07 $ steered like the DAC bits
+Noffr0 vss r0 xr0 vdd pmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-07 pdej=6.24e-07
+Ninvnr0 nr0 r0 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Ninvpr0 nr0 r0 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Nsrcr1 xr1 iref vdd vdd pmos_lvt l=40n nfin=107 asej=7.223e-14 adej=7.223e-14 psej=1.113e-05 pdej=1.113e-05 $ half of the base
+Nonr1 itune nr1 xr1 vdd pmos_lvt l=20n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=1.248e-06 pdej=1.248e-06 $ steered like the DAC bits
+Noffr1 vss r1 xr1 vdd pmos_lvt l=20n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=1.248e-06 pdej=1.248e-06
+Ninvnr1 nr1 r1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Ninvpr1 nr1 r1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
+Cw_xr0 xr0 vss {cwire}
+Cw_nr0 nr0 vss {cwire}
+Cw_xr1 xr1 vss {cwire}
+Cw_nr1 nr1 vss {cwire}
 
 * bit 0
 Nsrc0 x0 iref vdd vdd pmos_lvt l=40n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ one fin is the LSB

@@ -25,7 +25,8 @@ def test_read_wrdata_of_an_ngspice_file(cases):
 
 @pytest.mark.parametrize(
     "name",
-    ["wrdata_missing.txt", "wrdata_empty.txt", "wrdata_header_only.txt", "wrdata_truncated.txt", "wrdata_text.txt"],
+    ["wrdata_missing.txt", "wrdata_empty.txt", "wrdata_header_only.txt", "wrdata_truncated.txt", "wrdata_text.txt",
+     "wrdata_no_names.txt"],
 )
 def test_read_wrdata_fails_on_a_bad_file(cases, name):
     with pytest.raises(SimulationError):

@@ -211,7 +211,8 @@ def code_nets(band, dac):
 
 
 def ring_body(corner, band, dac, include):
-    """One converter on the ring with its bias and DAC; codes from two kit inverters held at 0 and 1."""
+    """One converter on the ring with its bias and DAC; codes from two kit inverters held at 0 and 1.
+    The DAC runs at range 2, its base current alone."""
     b = code_nets(band, dac)
     return f"""{include}
 {OPTIONS} klu
@@ -227,7 +228,7 @@ Xcode_0 0 vdd level_high code_0 {DRIVER}
 Xcode_1 0 vdd level_low code_1 {DRIVER}
 
 Xbias vdd 0 iref iconv ibias
-Xdac vdd 0 iref {' '.join(b[4:])} itune idac
+Xdac vdd 0 iref code_0 code_1 {' '.join(b[4:])} itune idac
 Xring vdd 0 p1 p2 p3 {' '.join(b[:4])} itune code_0 code_0 code_0 vdc ring
 Xs2d vdd_s2d 0 p1 p2 p3 vdc iconv outp outn div_in s2d
 

@@ -45,7 +45,7 @@ def reference_source(pwl):
             "Rref ref_src ref_in 200\n")
 
 
-CORE_INSTANCE = ("Xcore vdd vss ref_in nb0 nb1 nb2 nb3 nd0 nd1 nd2 nd3 nd4 nd5 nd6 nen ns0 ns1 ns2 "
+CORE_INSTANCE = ("Xcore vdd vss ref_in nb0 nb1 nb2 nb3 nr0 nr1 nd0 nd1 nd2 nd3 nd4 nd5 nd6 nen ns0 ns1 ns2 "
                  "np0 np1 np2 np3 outp outn div bb rot ref core\n")
 
 LOADS = ("Cloadp outp 0 20f\n"
@@ -78,6 +78,8 @@ def logic(corner, vvp, band, dac, inject=True):
         f".model logic_out dac_bridge out_low=0 out_high={corner.vdd} out_undef={corner.vdd / 2} "
         "t_rise=15p t_fall=15p",
     ]
+    # The range bits are held at range 2 (the base current alone) from bench sources, inverted like the rest.
+    lines.append(f"Vnr0 nr0_src 0 {corner.vdd}\nRnr0 nr0_src nr0 1k\nVnr1 nr1_src 0 0\nRnr1 nr1_src nr1 1k")
     for name in outputs[:-1]:
         if name == "en" and not inject:
             lines.append(f"Vnen nen_src 0 {corner.vdd}\nRnen nen_src nen 1k\nAnot_en l_en nl_en logic_not")

@@ -15,6 +15,7 @@ TUNING_CODES = (0, 32, 64, 96, 127)
 TARGET_HZ = 6.0e9
 REF_HZ = 250e6
 STRENGTHS = (1, 3, 7)
+RANGE_NOMINAL = 2
 
 # Phases of the pulse against the ring, as fractions of its period. Closer near the null for the slopes.
 PHASES = (-0.5, -0.25, -0.125, -0.0625, 0.0, 0.0625, 0.125, 0.25, 0.5)
@@ -40,7 +41,7 @@ def bench_body(corner, include):
     band = " ".join(f"b{i}" for i in range(4))
     dac = " ".join(f"d{i}" for i in range(7))
     drivers = []
-    for name in [f"b{i}" for i in range(4)] + [f"d{i}" for i in range(7)] + ["en", "s0", "s1", "s2"]:
+    for name in [f"b{i}" for i in range(4)] + ["r0", "r1"] + [f"d{i}" for i in range(7)] + ["en", "s0", "s1", "s2"]:
         drivers.append(f"Vlevel_{name} level_{name} 0 dc 0")
         drivers.append(f"Xdrive_{name} 0 vdd level_{name} {name} {DRIVER}")
     drivers = "\n".join(drivers)
@@ -59,7 +60,7 @@ Vref ref_source 0 pulse(0 {vdd} 1 20p 20p 1 2)
 Rref ref_source ref_in {{1k*rscale}}
 
 Xbias vdd 0 iref iconv ibias
-Xdac vdd 0 iref {dac} itune idac
+Xdac vdd 0 iref r0 r1 {dac} itune idac
 Xring vdd_ring 0 p1 p2 p3 {band} itune g0 g1 g2 vdc ring
 Xrefbuf vdd 0 ref_in ref refbuf
 Xpulse vdd 0 ref en s0 s1 s2 samp g0 g1 g2 injpulse
@@ -88,9 +89,10 @@ def level_lines(values):
     return [f"alter vlevel_{name} dc={0.0 if bit else value}" for name, bit, value in values]
 
 
-def code_levels(corner, band, dac, strength=0, enable=0):
+def code_levels(corner, band, dac, strength=0, enable=0, range_code=RANGE_NOMINAL):
     vdd = corner.vdd
     values = [(f"b{i}", b, vdd) for i, b in enumerate(bits(band, 4))]
+    values += [(f"r{i}", b, vdd) for i, b in enumerate(bits(range_code, 2))]
     values += [(f"d{i}", b, vdd) for i, b in enumerate(bits(dac, 7))]
     values += [(f"s{i}", b, vdd) for i, b in enumerate(bits(strength, 3))]
     values.append(("en", enable, vdd))
@@ -138,6 +140,8 @@ def dac_currents(corner, include):
     # The DAC's DC load is the ring's own bias diode, copied from the ring under test. A .dc through the
     # whole ring stalled on its oscillating operating point.
     drivers = "\n".join(f"Xdrive_d{i} 0 vdd level_d{i} d{i} {DRIVER}" for i in range(7))
+    for i, bit in enumerate(bits(RANGE_NOMINAL, 2)):
+        drivers += f"\nVlevel_r{i} level_r{i} 0 dc {0.0 if bit else vdd}\nXdrive_r{i} 0 vdd level_r{i} r{i} {DRIVER}"
     dac = " ".join(f"d{i}" for i in range(7))
     body = f"""{include}
 
@@ -147,7 +151,7 @@ Vcode vcode 0 dc 0
 {drivers}
 
 Xbias vdd 0 iref iconv ibias
-Xdac vdd 0 iref {dac} itune idac
+Xdac vdd 0 iref r0 r1 {dac} itune idac
 Vsense itune itune_load dc 0
 {ring_diode(corner)}
 Nload_conv iconv iconv vdd vdd pmos_lvt l=40n nfin=8

@@ -110,6 +110,14 @@ def control(*lines, done_marker="ILCM_RUN_DONE"):
     return f".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n{body}\necho {done_marker}\n.endc\n"
 
 
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
 def read_wrdata(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames into named arrays."""
     path = Path(path)
@@ -119,6 +127,8 @@ def read_wrdata(path):
     if len(lines) < 3:
         raise SimulationError(f"waveform file {path} is empty")
     names = lines[0].split()
+    if any(_is_number(name) for name in names):
+        raise SimulationError(f"garbled waveform file {path}: its first line holds numbers, not vector names")
     try:
         data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as bad:
