@@ -1,11 +1,13 @@
-// The controller sets the band, DAC and injection codes of the injection-locked ring and keeps it on frequency.
-// After reset it steps through RESET, BAND, FINE, INJECT and TRACK, or jumps from RESET to TRACK when strapped.
-// In TRACK an accumulator integrates sampler A's late/early decisions, and a first-order sigma-delta on its
-// fraction bits dithers the DAC LSB so that the mean code equals the accumulator value. Lock also counts divider
-// periods against reference cycles, because the sampled ring looks the same on the neighbouring harmonics.
+// The controller calibrates the injection-locked ring and keeps it on frequency. With injection off it picks the
+// current range and band from counts of divider edges, then the DAC code from two counts and a search on the
+// rotation of the sampler pair, and only then turns injection on and tracks sampler A with an accumulator whose
+// fraction bits dither the DAC LSB. The divider clock is a second domain that counts its own periods and watches
+// for a lost reference. bb and rot must be driven to known levels from the first reference edge after reset,
+// because an unknown decision would stay in the accumulator for good.
 
 module ilcm_ctrl #(
-    parameter int FRACTION_BITS = 8
+    parameter int FRACTION_BITS = 8,
+    parameter int SETTLE_CYCLES = 30
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -19,9 +21,11 @@ module ilcm_ctrl #(
     output logic [15:0] bus_rdata,
 
     input  logic        strap_track,
+    input  logic [1:0]  strap_range,
     input  logic [3:0]  strap_band,
     input  logic [6:0]  strap_dac,
 
+    output logic [1:0]  range_code,
     output logic [3:0]  band,
     output logic [6:0]  dac,
     output logic        inj_en,
@@ -32,19 +36,54 @@ module ilcm_ctrl #(
     output logic        lor,
     output logic        cal_fail,
     output logic        err,
-    output logic [2:0]  state
+    output logic [3:0]  state
 );
 
+    // tracking loop
     localparam int ACC_BITS = 7 + FRACTION_BITS;
     localparam logic [ACC_BITS-1:0] ACC_MAX = ACC_BITS'(127) << FRACTION_BITS;
-    localparam logic [4:0] GAIN_MAX = 5'd20;
+    localparam int GAIN_MAX = (79 * (2 ** FRACTION_BITS)) / 1000;
+    localparam int GAIN_RESET = (FRACTION_BITS >= 6) ? (2 ** FRACTION_BITS) / 64 : 1;
+    localparam int GAIN_BITS = $clog2(GAIN_MAX + 1);
+
+    // Lock accepts 16 to 48 late decisions of 64, because a 2-LSB frequency step reads 45 to 48 while tracking
+    // catches up and must not drop lock.
     localparam int LOCK_WINDOW = 64;
-    localparam int BALANCE_LOW = 20;
-    localparam int BALANCE_HIGH = 44;
-    localparam int SILENT_PERIODS = 4;
-    localparam int DIVIDER_COUNT_BITS = 4;
+    localparam int BALANCE_LOW = 16;
+    localparam int BALANCE_HIGH = 48;
     localparam int PERIODS_LOW = LOCK_WINDOW - 1;
     localparam int PERIODS_HIGH = LOCK_WINDOW + 1;
+    localparam int UNBALANCED_LIMIT = 16;
+
+    // start-up windows in reference cycles
+    localparam int RANGE_WINDOW = 128;
+    localparam int BAND_WINDOW = 128;
+    localparam int FINE_WINDOW = 256;
+    localparam int ROTATION_WINDOW = 32;
+    localparam int CAPTURE_WINDOW = 16;
+    localparam int INJECT_WINDOW = 64;
+    localparam int RELEASE_WINDOW = 16;
+    localparam int FLL_WINDOW = 256;
+
+    // Range from the count at band 8, DAC 64 and r = 2. The steps of 0.5, 0.75, 1.0 and 1.25 of the base current
+    // are split at their geometric means, so a count above 209 (of 128) wants r = 0.
+    localparam int RANGE_LIMIT_0 = 209;
+    localparam int RANGE_LIMIT_1 = 148;
+    localparam int RANGE_LIMIT_3 = 115;
+
+    // The band search runs at DAC 96, so the target in the chosen band lies at most one band step (about 69
+    // codes at tt) below it and lands near the middle of the DAC.
+    localparam logic [6:0] BAND_DAC = 7'd96;
+    localparam logic [6:0] FINE_LOW_DAC = 7'd32;
+    localparam logic [6:0] END_MARGIN = 7'd12;
+    localparam int BAND_STEP_CODES = 69;
+    localparam int INJECT_RETRIES = 3;
+
+    // Counters hold 3.6 divider periods a reference cycle over a FINE window, plus 10%.
+    localparam int COUNT_BITS = 10;
+    localparam int DIVIDER_COUNT_BITS = 4;
+    localparam int SILENT_PERIODS = 8;
+    localparam int SETTLE_BITS = $clog2(SETTLE_CYCLES + 1);
 
     // register addresses
     localparam logic [3:0] ADDR_N           = 4'h0;
@@ -55,54 +94,125 @@ module ilcm_ctrl #(
     localparam logic [3:0] ADDR_RESTART     = 4'h5;
     localparam logic [3:0] ADDR_STATUS      = 4'h6;
     localparam logic [3:0] ADDR_DAC         = 4'h7;
-    localparam logic [3:0] ADDR_ACCUMULATOR = 4'h8;
+    localparam logic [3:0] ADDR_ACC_LOW     = 4'h8;
+    localparam logic [3:0] ADDR_ACC_HIGH    = 4'h9;
+    localparam logic [3:0] ADDR_COUNT       = 4'hA;
 
-    // BAND, FINE, INJECT and FLL are not built yet. Entered, they hold the codes and wait.
-    typedef enum logic [2:0] {
-        RESET  = 3'd0,
-        BAND   = 3'd1,
-        FINE   = 3'd2,
-        INJECT = 3'd3,
-        TRACK  = 3'd4,
-        FLL    = 3'd5
+    typedef enum logic [3:0] {
+        RESET  = 4'd0,
+        BAND   = 4'd1,
+        FINE   = 4'd2,
+        INJECT = 4'd3,
+        TRACK  = 4'd4,
+        FLL    = 4'd5,
+        FAIL   = 4'd6
     } state_t;
 
+    // steps inside BAND, FINE and INJECT
+    localparam logic [2:0] STEP_RANGE   = 3'd0;
+    localparam logic [2:0] STEP_SEARCH  = 3'd1;
+    localparam logic [2:0] STEP_LOW     = 3'd0;
+    localparam logic [2:0] STEP_HIGH    = 3'd1;
+    localparam logic [2:0] STEP_DIVIDE  = 3'd2;
+    localparam logic [2:0] STEP_ROTATE  = 3'd3;
+    localparam logic [2:0] STEP_FINAL   = 3'd4;
+    localparam logic [2:0] STEP_CAPTURE = 3'd0;
+    localparam logic [2:0] STEP_WINDOW  = 3'd1;
+    localparam logic [2:0] STEP_RELEASE = 3'd2;
+
     state_t current_state;
+    logic [2:0] step;
 
     logic rst_ref_n;
     logic rst_div_n;
 
-    logic [4:0] divide_ratio;
-    logic       mode_fll;
-    logic [2:0] strength;
-    logic [4:0] gain;
-    logic [3:0] preset_band;
-    logic [6:0] preset_dac;
-    logic       preset_override;
-    logic       n_valid;
-    logic       restart;
-    logic       error_flag;
+    // registers
+    logic [4:0]           divide_ratio;
+    logic                 mode_fll;
+    logic [2:0]           strength;
+    logic [GAIN_BITS-1:0] gain;
+    logic [1:0]           preset_range;
+    logic [3:0]           preset_band;
+    logic [6:0]           preset_dac;
+    logic                 preset_override;
+    logic                 n_valid;
+    logic                 restart;
+    logic                 error_flag;
 
+    // codes and tracking
     logic [ACC_BITS-1:0]      accumulator;
     logic [ACC_BITS:0]        accumulator_up;
     logic [ACC_BITS-1:0]      accumulator_down;
     logic [ACC_BITS-1:0]      accumulator_next;
+    logic [6:0]               accumulator_code;
     logic [FRACTION_BITS-1:0] residue;
     logic [FRACTION_BITS:0]   residue_sum;
+    logic [1:0]               range_value;
     logic [3:0]               band_code;
     logic [6:0]               dac_code;
+    logic                     inject_flag;
+    logic                     lock_flag;
+    logic                     cal_fail_flag;
 
-    logic [5:0] window_count;
+    // windows
+    logic [SETTLE_BITS-1:0] settle_count;
+    logic [7:0]             window_count;
+    logic [7:0]             window_last_index;
+    logic                   window_last;
+    logic [COUNT_BITS-1:0]  edge_count;
+    logic [COUNT_BITS:0]    edge_sum;
+    logic [COUNT_BITS-1:0]  edge_total;
+    logic [COUNT_BITS-1:0]  last_count;
+    logic signed [6:0]      rotation_sum;
+    logic signed [6:0]      rotation_total;
+    logic signed [6:0]      rotation_step;
+    logic [1:0]             quadrant;
+    logic [1:0]             quadrant_last;
+    logic [1:0]             quadrant_change;
+
+    // start-up search
+    logic [3:0]            band_bit;
+    logic [4:0]            search_step;
+    logic [COUNT_BITS-1:0] count_low;
+    logic                  end_retried;
+    logic [3:0]            previous_band;
+    logic [6:0]            previous_dac;
+    logic [1:0]            inject_retries;
+    logic [1:0]            failures;
+
+    // start code from the two FINE counts
+    logic                  fast_at_low;
+    logic [COUNT_BITS-1:0] offset_counts;
+    logic [15:0]           divide_numerator;
+    logic [COUNT_BITS-1:0] divide_divisor;
+    logic [COUNT_BITS:0]   divide_remainder;
+    logic [COUNT_BITS:0]   divide_shifted;
+    logic [15:0]           divide_quotient;
+    logic [4:0]            divide_count;
+    logic                  divide_negative;
+    logic [6:0]            interpolated_code;
+
+    // FINE result
+    logic [6:0] search_next;
+    logic [6:0] margin_now;
+    logic [6:0] margin_previous;
+    logic       at_low_end;
+    logic       at_high_end;
+
+    // TRACK windows
     logic [6:0] late_count;
     logic [6:0] late_total;
-    logic       window_done;
-    logic       window_end;
-    logic       window_good;
     logic       balanced;
+    logic       on_frequency;
+    logic       on_rail;
+    logic       rail_window;
+    logic       rail_total;
+    logic       window_good;
+    logic [1:0] bad_windows;
+    logic [4:0] unbalanced_windows;
     logic       slip;
-    logic       lock_flag;
-    logic       lock_lost;
 
+    // divider domain
     logic [DIVIDER_COUNT_BITS-1:0] divider_count;
     logic [DIVIDER_COUNT_BITS-1:0] divider_count_next;
     logic [DIVIDER_COUNT_BITS-1:0] divider_gray;
@@ -110,18 +220,20 @@ module ilcm_ctrl #(
     logic [DIVIDER_COUNT_BITS-1:0] divider_count_ref;
     logic [DIVIDER_COUNT_BITS-1:0] divider_count_last;
     logic [DIVIDER_COUNT_BITS-1:0] divider_step;
-    logic [6:0]                    period_count;
-    logic [7:0]                    period_sum;
-    logic [6:0]                    period_total;
-    logic                          on_frequency;
 
-    logic [1:0] ref_gray;
-    logic [1:0] ref_gray_div;
-    logic [1:0] ref_gray_seen;
-    logic [2:0] silent_count;
+    // loss of reference
+    logic [2:0] reference_count;
+    logic [2:0] reference_gray;
+    logic [2:0] reference_gray_div;
+    logic [2:0] reference_gray_seen;
+    logic [3:0] silent_count;
+    logic       reference_moved;
+    logic       silent;
     logic       lor_div;
     logic       lor_ref;
     logic       lor_ref_last;
+    logic       lor_ack_ref;
+    logic       lor_ack_div;
     logic       reference_back;
 
     // reset release per domain
@@ -138,51 +250,61 @@ module ilcm_ctrl #(
             divide_ratio    <= 5'd24;
             mode_fll        <= 1'b0;
             strength        <= 3'b111;
-            gain            <= 5'd16;
+            gain            <= GAIN_BITS'(GAIN_RESET);
+            preset_range    <= 2'd2;
             preset_band     <= 4'd8;
             preset_dac      <= 7'd64;
             preset_override <= 1'b0;
             error_flag      <= 1'b0;
-        end else begin
-            if (bus_we) begin
-                case (bus_addr)
-                    ADDR_N: begin
-                        if (n_valid)
-                            divide_ratio <= bus_wdata[4:0];
-                        else
-                            error_flag <= 1'b1;
-                    end
-                    ADDR_MODE:     mode_fll <= bus_wdata[0];
-                    ADDR_STRENGTH: strength <= bus_wdata[2:0];
-                    ADDR_GAIN:     gain <= (bus_wdata > 16'(GAIN_MAX)) ? GAIN_MAX : bus_wdata[4:0];
-                    ADDR_PRESET: begin
-                        preset_band     <= bus_wdata[3:0];
-                        preset_dac      <= bus_wdata[10:4];
-                        preset_override <= bus_wdata[15];
-                    end
-                    ADDR_RESTART: begin
-                        if (bus_wdata[0])
-                            error_flag <= 1'b0;
-                    end
-                    default: ;
-                endcase
-            end
+        end else if (bus_we) begin
+            case (bus_addr)
+                ADDR_N: begin
+                    if (n_valid)
+                        divide_ratio <= bus_wdata[4:0];
+                    else
+                        error_flag <= 1'b1;
+                end
+                ADDR_MODE:     mode_fll <= bus_wdata[0];
+                ADDR_STRENGTH: strength <= bus_wdata[2:0];
+                ADDR_GAIN:     gain <= (bus_wdata > 16'(GAIN_MAX)) ? GAIN_BITS'(GAIN_MAX) : bus_wdata[GAIN_BITS-1:0];
+                ADDR_PRESET: begin
+                    preset_band     <= bus_wdata[3:0];
+                    preset_dac      <= bus_wdata[10:4];
+                    preset_range    <= bus_wdata[12:11];
+                    preset_override <= bus_wdata[15];
+                end
+                ADDR_RESTART: begin
+                    if (bus_wdata[0])
+                        error_flag <= 1'b0;
+                end
+                default: ;
+            endcase
         end
     end
 
     // register reads
+    logic [31:0] accumulator_word;
+    logic [15:0] accumulator_low;
+    logic [15:0] accumulator_high;
+
+    assign accumulator_word = 32'(accumulator);
+    assign accumulator_low  = accumulator_word[15:0];
+    assign accumulator_high = accumulator_word[31:16];
+
     always_comb begin
-        bus_rdata = 16'h0000;
         case (bus_addr)
-            ADDR_N:           bus_rdata = {11'd0, divide_ratio};
-            ADDR_MODE:        bus_rdata = {15'd0, mode_fll};
-            ADDR_STRENGTH:    bus_rdata = {13'd0, strength};
-            ADDR_GAIN:        bus_rdata = {11'd0, gain};
-            ADDR_PRESET:      bus_rdata = {preset_override, 4'd0, preset_dac, preset_band};
-            ADDR_STATUS:      bus_rdata = {band_code, 5'd0, error_flag, cal_fail, lor_ref, lock_flag, current_state};
-            ADDR_DAC:         bus_rdata = {9'd0, dac_code};
-            ADDR_ACCUMULATOR: bus_rdata = {1'b0, accumulator};
-            default:          bus_rdata = 16'h0000;
+            ADDR_N:        bus_rdata = {11'd0, divide_ratio};
+            ADDR_MODE:     bus_rdata = {15'd0, mode_fll};
+            ADDR_STRENGTH: bus_rdata = {13'd0, strength};
+            ADDR_GAIN:     bus_rdata = 16'(gain);
+            ADDR_PRESET:   bus_rdata = {preset_override, 2'd0, preset_range, preset_dac, preset_band};
+            ADDR_STATUS:   bus_rdata = {band_code, 2'd0, range_value, error_flag, cal_fail_flag, lor_ref, lock_flag,
+                                        current_state};
+            ADDR_DAC:      bus_rdata = {9'd0, dac_code};
+            ADDR_ACC_LOW:  bus_rdata = accumulator_low;
+            ADDR_ACC_HIGH: bus_rdata = accumulator_high;
+            ADDR_COUNT:    bus_rdata = 16'(last_count);
+            default:       bus_rdata = 16'h0000;
         endcase
     end
 
@@ -192,14 +314,14 @@ module ilcm_ctrl #(
     assign accumulator_down = (accumulator < ACC_BITS'(gain)) ? '0 : accumulator - ACC_BITS'(gain);
     assign accumulator_next = !bb ? accumulator_down
                             : (accumulator_up > {1'b0, ACC_MAX}) ? ACC_MAX : accumulator_up[ACC_BITS-1:0];
+    assign accumulator_code = accumulator_next[ACC_BITS-1:FRACTION_BITS];
 
     // first-order sigma-delta
     assign residue_sum = {1'b0, residue} + {1'b0, accumulator_next[FRACTION_BITS-1:0]};
 
     // divider periods in the reference domain
-    // The window sees 63 to 65 periods at exactly N, not only 64. A divider edge that lands in the synchroniser's
-    // aperture resolves either way at both ends of the window. Neighbouring harmonics give 61 or 62 and 66 or 67
-    // at N = 28, and further out at smaller N.
+    // A divider edge that lands in the synchroniser's aperture resolves either way, so a 64-cycle window on N
+    // reads 63 to 65. Neighbouring harmonics read 61 or 62 and 66 or 67 at N = 28, and further out at smaller N.
     function automatic logic [DIVIDER_COUNT_BITS-1:0] gray_to_binary(input logic [DIVIDER_COUNT_BITS-1:0] gray);
         logic [DIVIDER_COUNT_BITS-1:0] binary;
         binary = gray;
@@ -210,9 +332,6 @@ module ilcm_ctrl #(
 
     assign divider_count_ref = gray_to_binary(divider_gray_ref);
     assign divider_step      = divider_count_ref - divider_count_last;
-    assign period_sum        = {1'b0, period_count} + 8'(divider_step);
-    assign period_total      = period_sum[7] ? 7'd127 : period_sum[6:0];
-    assign on_frequency      = (period_total >= 7'(PERIODS_LOW)) && (period_total <= 7'(PERIODS_HIGH));
 
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n)
@@ -221,88 +340,486 @@ module ilcm_ctrl #(
             divider_count_last <= divider_count_ref;
     end
 
-    // Lock is a window of 64 TRACK cycles with 20 to 44 late decisions, rot = 1 throughout and the divider on N.
-    assign slip        = !rot;
-    assign late_total  = late_count + 7'(bb);
-    assign window_done = (window_count == 6'(LOCK_WINDOW - 1));
-    assign window_end  = window_done && !lor_ref;
-    assign balanced    = (late_total >= 7'(BALANCE_LOW)) && (late_total <= 7'(BALANCE_HIGH));
-    assign window_good = balanced && on_frequency;
-    assign lock_lost   = lock_flag && window_end && !window_good;
+    // window sums
+    assign edge_sum   = {1'b0, edge_count} + (COUNT_BITS + 1)'(divider_step);
+    assign edge_total = edge_sum[COUNT_BITS] ? '1 : edge_sum[COUNT_BITS-1:0];
 
-    // sequencer, tracking and lock
+    // rotation of (bb, rot) with injection off
+    // The pair steps through 00, 10, 11, 01 as the ring's phase at the sample advances, so a fast ring counts up
+    // and a slow one down. A jump of two quadrants has no sign and counts as nothing.
+    assign quadrant        = {rot, bb ^ rot};
+    assign quadrant_change = quadrant - quadrant_last;
+    assign rotation_step   = (quadrant_change == 2'd1) ? 7'sd1 : (quadrant_change == 2'd3) ? -7'sd1 : 7'sd0;
+    assign rotation_total  = rotation_sum + rotation_step;
+
+    always_comb begin
+        case (current_state)
+            BAND:    window_last_index = 8'((step == STEP_RANGE ? RANGE_WINDOW : BAND_WINDOW) - 1);
+            FINE:    window_last_index = (step == STEP_ROTATE) ? 8'(ROTATION_WINDOW - 1) : 8'(FINE_WINDOW - 1);
+            INJECT:  window_last_index = (step == STEP_CAPTURE) ? 8'(CAPTURE_WINDOW - 1)
+                                       : (step == STEP_RELEASE) ? 8'(RELEASE_WINDOW - 1) : 8'(INJECT_WINDOW - 1);
+            TRACK:   window_last_index = 8'(LOCK_WINDOW - 1);
+            FLL:     window_last_index = 8'(FLL_WINDOW - 1);
+            default: window_last_index = 8'd0;
+        endcase
+    end
+
+    assign window_last = (settle_count == '0) && (window_count == window_last_index);
+
+    // FINE start code
+    // The two counts at DAC 32 and 96 give the divider edges per 64 codes, and the target of 256 edges is
+    // interpolated from them by a serial divide.
+    assign fast_at_low   = (edge_total > COUNT_BITS'(FINE_WINDOW));
+    assign offset_counts = fast_at_low ? edge_total - COUNT_BITS'(FINE_WINDOW) : COUNT_BITS'(FINE_WINDOW) - edge_total;
+    assign divide_shifted = {divide_remainder[COUNT_BITS-1:0], divide_numerator[15]};
+
+    always_comb begin
+        if (divide_negative)
+            interpolated_code = (divide_quotient > 16'(FINE_LOW_DAC)) ? 7'd0 : FINE_LOW_DAC - 7'(divide_quotient);
+        else
+            interpolated_code = (divide_quotient > 16'(127 - FINE_LOW_DAC)) ? 7'd127
+                              : FINE_LOW_DAC + 7'(divide_quotient);
+    end
+
+    // rotation search step, clamped to the DAC
+    always_comb begin
+        if (rotation_total > 0)
+            search_next = (dac_code < 7'(search_step)) ? 7'd0 : dac_code - 7'(search_step);
+        else if (rotation_total < 0)
+            search_next = (dac_code > 7'd127 - 7'(search_step)) ? 7'd127 : dac_code + 7'(search_step);
+        else
+            search_next = dac_code;
+    end
+
+    assign at_low_end      = (search_next < END_MARGIN);
+    assign at_high_end     = (search_next > 7'd127 - END_MARGIN);
+    assign margin_now      = (search_next < 7'd64) ? search_next : 7'd127 - search_next;
+    assign margin_previous = (previous_dac < 7'd64) ? previous_dac : 7'd127 - previous_dac;
+
+    // TRACK window
+    assign slip         = !rot;
+    assign late_total   = late_count + 7'(bb);
+    assign balanced     = (late_total >= 7'(BALANCE_LOW)) && (late_total <= 7'(BALANCE_HIGH));
+    assign on_frequency = (edge_total >= COUNT_BITS'(PERIODS_LOW)) && (edge_total <= COUNT_BITS'(PERIODS_HIGH));
+    assign on_rail      = (accumulator_code == 7'd0) || (accumulator_code == 7'd127);
+    assign rail_total   = rail_window && on_rail;
+    assign window_good  = balanced && on_frequency && !rail_total;
+
+    // sequencer
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
-            current_state <= RESET;
-            accumulator   <= {7'd64, FRACTION_BITS'(0)};
-            residue       <= '0;
-            band_code     <= 4'd8;
-            dac_code      <= 7'd64;
-            window_count  <= '0;
-            late_count    <= '0;
-            period_count  <= '0;
-            lock_flag     <= 1'b0;
+            current_state      <= RESET;
+            step               <= '0;
+            accumulator        <= {7'd64, FRACTION_BITS'(0)};
+            residue            <= '0;
+            range_value        <= 2'd2;
+            band_code          <= 4'd8;
+            dac_code           <= 7'd64;
+            inject_flag        <= 1'b0;
+            lock_flag          <= 1'b0;
+            cal_fail_flag      <= 1'b0;
+            settle_count       <= '0;
+            window_count       <= '0;
+            edge_count         <= '0;
+            last_count         <= '0;
+            rotation_sum       <= '0;
+            quadrant_last      <= '0;
+            band_bit           <= '0;
+            search_step        <= '0;
+            count_low          <= '0;
+            end_retried        <= 1'b0;
+            previous_band      <= '0;
+            previous_dac       <= '0;
+            inject_retries     <= '0;
+            failures           <= '0;
+            divide_numerator   <= '0;
+            divide_divisor     <= '0;
+            divide_remainder   <= '0;
+            divide_quotient    <= '0;
+            divide_count       <= '0;
+            divide_negative    <= 1'b0;
+            late_count         <= '0;
+            rail_window        <= 1'b1;
+            bad_windows        <= '0;
+            unbalanced_windows <= '0;
         end else if (restart) begin
             current_state <= RESET;
-            window_count  <= '0;
-            late_count    <= '0;
-            period_count  <= '0;
+            inject_flag   <= 1'b0;
             lock_flag     <= 1'b0;
+        end else if (lor_ref) begin
+            // Hold every code with injection off until the divider domain has seen the reference return.
+            inject_flag  <= 1'b0;
+            lock_flag    <= 1'b0;
+            window_count <= '0;
+            edge_count   <= '0;
+            late_count   <= '0;
+            rail_window  <= 1'b1;
+        end else if (reference_back && !(strap_track && current_state == TRACK) && current_state != RESET) begin
+            current_state <= BAND;
+            step          <= STEP_RANGE;
+            range_value   <= 2'd2;
+            band_code     <= 4'd8;
+            dac_code      <= 7'd64;
+            settle_count  <= SETTLE_BITS'(SETTLE_CYCLES);
+            cal_fail_flag <= 1'b0;
+            failures      <= '0;
         end else begin
+            quadrant_last <= quadrant;
+
+            // window bookkeeping
+            if (settle_count != '0) begin
+                settle_count <= settle_count - 1'b1;
+                window_count <= '0;
+                edge_count   <= '0;
+                rotation_sum <= '0;
+            end else if (window_last) begin
+                window_count <= '0;
+                edge_count   <= '0;
+                rotation_sum <= '0;
+                last_count   <= edge_total;
+            end else begin
+                window_count <= window_count + 8'd1;
+                edge_count   <= edge_total;
+                rotation_sum <= rotation_total;
+            end
+
             case (current_state)
                 // Straps are static pins, so they are read here without a synchroniser.
                 RESET: begin
-                    residue      <= '0;
-                    window_count <= '0;
-                    late_count   <= '0;
-                    period_count <= '0;
-                    lock_flag    <= 1'b0;
+                    residue        <= '0;
+                    lock_flag      <= 1'b0;
+                    cal_fail_flag  <= 1'b0;
+                    failures       <= '0;
+                    late_count     <= '0;
+                    rail_window    <= 1'b1;
+                    bad_windows    <= '0;
+                    unbalanced_windows <= '0;
+                    window_count   <= '0;
+                    edge_count     <= '0;
                     if (strap_track) begin
                         accumulator   <= {strap_dac, FRACTION_BITS'(0)};
+                        range_value   <= strap_range;
                         band_code     <= strap_band;
                         dac_code      <= strap_dac;
+                        inject_flag   <= 1'b1;
+                        settle_count  <= '0;
                         current_state <= TRACK;
                     end else begin
-                        accumulator   <= {preset_dac, FRACTION_BITS'(0)};
-                        band_code     <= preset_band;
-                        dac_code      <= preset_dac;
+                        range_value   <= 2'd2;
+                        band_code     <= 4'd8;
+                        dac_code      <= 7'd64;
+                        inject_flag   <= 1'b0;
+                        settle_count  <= SETTLE_BITS'(SETTLE_CYCLES);
+                        step          <= STEP_RANGE;
                         current_state <= BAND;
                     end
+                end
+
+                // range from one count, then four binary decisions on the band
+                BAND: begin
+                    inject_flag <= 1'b0;
+                    end_retried <= 1'b0;
+                    if (window_last) begin
+                        if (step == STEP_RANGE) begin
+                            if (edge_total > COUNT_BITS'(RANGE_LIMIT_0))
+                                range_value <= 2'd0;
+                            else if (edge_total > COUNT_BITS'(RANGE_LIMIT_1))
+                                range_value <= 2'd1;
+                            else if (edge_total >= COUNT_BITS'(RANGE_LIMIT_3))
+                                range_value <= 2'd2;
+                            else
+                                range_value <= 2'd3;
+                            band_code    <= 4'b1000;
+                            band_bit     <= 4'b1000;
+                            dac_code     <= BAND_DAC;
+                            settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+                            step         <= STEP_SEARCH;
+                        end else begin
+                            // a fast ring keeps the trial bit, since higher band codes are slower
+                            if (edge_total <= COUNT_BITS'(BAND_WINDOW))
+                                band_code <= (band_code & ~band_bit) | (band_bit >> 1);
+                            else
+                                band_code <= band_code | (band_bit >> 1);
+                            band_bit     <= band_bit >> 1;
+                            settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+                            if (band_bit == 4'b0001) begin
+                                dac_code      <= FINE_LOW_DAC;
+                                step          <= STEP_LOW;
+                                current_state <= FINE;
+                            end
+                        end
+                    end
+                end
+
+                // two counts, the interpolated start, then the rotation search
+                FINE: begin
+                    inject_flag <= 1'b0;
+                    case (step)
+                        STEP_LOW: begin
+                            if (window_last) begin
+                                count_low    <= edge_total;
+                                dac_code     <= FINE_LOW_DAC + 7'd64;
+                                settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+                                step         <= STEP_HIGH;
+                            end
+                        end
+
+                        STEP_HIGH: begin
+                            if (window_last) begin
+                                divide_negative  <= (count_low > COUNT_BITS'(FINE_WINDOW));
+                                divide_numerator <= 16'((count_low > COUNT_BITS'(FINE_WINDOW))
+                                                        ? count_low - COUNT_BITS'(FINE_WINDOW)
+                                                        : COUNT_BITS'(FINE_WINDOW) - count_low) << 6;
+                                divide_divisor   <= edge_total - count_low;
+                                divide_remainder <= '0;
+                                divide_quotient  <= '0;
+                                divide_count     <= 5'd16;
+                                step             <= STEP_DIVIDE;
+                                // a ring that does not speed up with the code gets the middle code
+                                if (edge_total <= count_low) begin
+                                    dac_code     <= 7'd64;
+                                    search_step  <= 5'd16;
+                                    settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+                                    step         <= STEP_ROTATE;
+                                end
+                            end
+                        end
+
+                        STEP_DIVIDE: begin
+                            if (divide_count != 5'd0) begin
+                                if (divide_shifted >= {1'b0, divide_divisor}) begin
+                                    divide_remainder <= divide_shifted - {1'b0, divide_divisor};
+                                    divide_quotient  <= {divide_quotient[14:0], 1'b1};
+                                end else begin
+                                    divide_remainder <= divide_shifted;
+                                    divide_quotient  <= {divide_quotient[14:0], 1'b0};
+                                end
+                                divide_numerator <= divide_numerator << 1;
+                                divide_count     <= divide_count - 5'd1;
+                            end else begin
+                                dac_code     <= interpolated_code;
+                                search_step  <= 5'd16;
+                                settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+                                step         <= STEP_ROTATE;
+                            end
+                        end
+
+                        STEP_ROTATE: begin
+                            if (window_last) begin
+                                settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+                                if (search_step != 5'd1) begin
+                                    dac_code    <= search_next;
+                                    search_step <= search_step >> 1;
+                                end else if ((at_low_end && band_code != 4'd15 || at_high_end && band_code != 4'd0)
+                                             && !end_retried) begin
+                                    // DAC end: search the next band from the overlap codes
+                                    end_retried   <= 1'b1;
+                                    previous_band <= band_code;
+                                    previous_dac  <= search_next;
+                                    search_step   <= 5'd16;
+                                    if (at_low_end) begin
+                                        band_code <= band_code + 4'd1;
+                                        dac_code  <= 7'(search_next + 7'(BAND_STEP_CODES));
+                                    end else begin
+                                        band_code <= band_code - 4'd1;
+                                        dac_code  <= 7'(search_next - 7'(BAND_STEP_CODES));
+                                    end
+                                end else begin
+                                    // keep whichever result has more room on the DAC
+                                    if (end_retried && (at_low_end || at_high_end) && margin_previous > margin_now) begin
+                                        band_code <= previous_band;
+                                        dac_code  <= previous_dac;
+                                    end else begin
+                                        dac_code <= search_next;
+                                    end
+                                    step <= STEP_FINAL;
+                                end
+                            end
+                        end
+
+                        default: begin
+                            if (settle_count == '0) begin
+                                step           <= STEP_CAPTURE;
+                                window_count   <= '0;
+                                edge_count     <= '0;
+                                inject_retries <= '0;
+                                if (mode_fll) begin
+                                    current_state <= FLL;
+                                end else begin
+                                    inject_flag   <= 1'b1;
+                                    current_state <= INJECT;
+                                end
+                            end
+                        end
+                    endcase
+                end
+
+                // injection on: a capture wait, then 64 cycles with rot = 1 and the divider on N
+                INJECT: begin
+                    case (step)
+                        STEP_CAPTURE: begin
+                            inject_flag <= 1'b1;
+                            if (window_last)
+                                step <= STEP_WINDOW;
+                        end
+
+                        STEP_WINDOW: begin
+                            if (slip) begin
+                                // upper crossing: release and try again, at most three times
+                                window_count <= '0;
+                                edge_count   <= '0;
+                                inject_flag  <= 1'b0;
+                                if (inject_retries != 2'(INJECT_RETRIES)) begin
+                                    inject_retries <= inject_retries + 2'd1;
+                                    step           <= STEP_RELEASE;
+                                end else if (failures != 2'd0) begin
+                                    cal_fail_flag <= 1'b1;
+                                    current_state <= FAIL;
+                                end else begin
+                                    failures      <= failures + 2'd1;
+                                    settle_count  <= SETTLE_BITS'(SETTLE_CYCLES);
+                                    range_value   <= 2'd2;
+                                    band_code     <= 4'd8;
+                                    dac_code      <= 7'd64;
+                                    step          <= STEP_RANGE;
+                                    current_state <= BAND;
+                                end
+                            end else if (window_last) begin
+                                if (on_frequency) begin
+                                    accumulator   <= {dac_code, FRACTION_BITS'(0)};
+                                    residue       <= '0;
+                                    late_count    <= '0;
+                                    rail_window   <= 1'b1;
+                                    bad_windows   <= '0;
+                                    unbalanced_windows <= '0;
+                                    current_state <= TRACK;
+                                end else if (failures != 2'd0) begin
+                                    inject_flag   <= 1'b0;
+                                    cal_fail_flag <= 1'b1;
+                                    current_state <= FAIL;
+                                end else begin
+                                    inject_flag   <= 1'b0;
+                                    failures      <= failures + 2'd1;
+                                    settle_count  <= SETTLE_BITS'(SETTLE_CYCLES);
+                                    range_value   <= 2'd2;
+                                    band_code     <= 4'd8;
+                                    dac_code      <= 7'd64;
+                                    step          <= STEP_RANGE;
+                                    current_state <= BAND;
+                                end
+                            end
+                        end
+
+                        default: begin
+                            inject_flag <= 1'b0;
+                            if (window_last) begin
+                                inject_flag <= 1'b1;
+                                step        <= STEP_CAPTURE;
+                            end
+                        end
+                    endcase
                 end
 
                 TRACK: begin
-                    // While injection is off the decisions mean nothing, so the codes hold and the window restarts.
-                    // lor_ref is the synchronised copy of the flag that gates inj_en.
-                    if (!lor_ref) begin
-                        accumulator <= accumulator_next;
-                        residue     <= residue_sum[FRACTION_BITS-1:0];
-                        dac_code    <= accumulator_next[ACC_BITS-1:FRACTION_BITS] + 7'(residue_sum[FRACTION_BITS]);
-                    end
+                    accumulator <= accumulator_next;
+                    residue     <= residue_sum[FRACTION_BITS-1:0];
+                    dac_code    <= accumulator_code + 7'(residue_sum[FRACTION_BITS]);
+                    inject_flag <= 1'b1;
 
-                    if (slip || window_done || lor_ref) begin
-                        window_count <= '0;
-                        late_count   <= '0;
-                        period_count <= '0;
+                    if (slip || window_last) begin
+                        late_count  <= '0;
+                        rail_window <= 1'b1;
                     end else begin
-                        window_count <= window_count + 6'd1;
-                        late_count   <= late_total;
-                        period_count <= period_total;
+                        late_count  <= late_total;
+                        rail_window <= rail_total;
                     end
-                    if (slip)
-                        lock_flag <= 1'b0;
-                    else if (window_end)
-                        lock_flag <= window_good;
+                    if (slip) begin
+                        window_count <= '0;
+                        edge_count   <= '0;
+                    end
 
-                    // A strapped run stays in TRACK, because BAND cannot calibrate yet and would turn injection off.
-                    if ((slip || lock_lost || reference_back) && !strap_track)
-                        current_state <= BAND;
+                    if (slip) begin
+                        lock_flag   <= 1'b0;
+                        bad_windows <= '0;
+                    end else if (window_last) begin
+                        if (window_good) begin
+                            lock_flag   <= 1'b1;
+                            bad_windows <= '0;
+                            failures    <= '0;
+                        end else begin
+                            if (bad_windows != 2'd0)
+                                lock_flag <= 1'b0;
+                            if (bad_windows != 2'd3)
+                                bad_windows <= bad_windows + 2'd1;
+                        end
+                        if (balanced)
+                            unbalanced_windows <= '0;
+                        else if (unbalanced_windows != 5'(UNBALANCED_LIMIT))
+                            unbalanced_windows <= unbalanced_windows + 5'd1;
+                    end
+
+                    // A strapped run stays in TRACK, because the transistor deck that uses straps is far shorter
+                    // than a calibration.
+                    if (!strap_track) begin
+                        if (slip || window_last && (!on_frequency || rail_total)) begin
+                            lock_flag     <= 1'b0;
+                            inject_flag   <= 1'b0;
+                            settle_count  <= SETTLE_BITS'(SETTLE_CYCLES);
+                            range_value   <= 2'd2;
+                            band_code     <= 4'd8;
+                            dac_code      <= 7'd64;
+                            step          <= STEP_RANGE;
+                            current_state <= BAND;
+                        end else if (window_last && !balanced
+                                     && unbalanced_windows == 5'(UNBALANCED_LIMIT - 1)) begin
+                            // a TRACK that never balances is a failed attempt
+                            lock_flag   <= 1'b0;
+                            inject_flag <= 1'b0;
+                            if (failures != 2'd0) begin
+                                cal_fail_flag <= 1'b1;
+                                current_state <= FAIL;
+                            end else begin
+                                failures      <= failures + 2'd1;
+                                settle_count  <= SETTLE_BITS'(SETTLE_CYCLES);
+                                range_value   <= 2'd2;
+                                band_code     <= 4'd8;
+                                dac_code      <= 7'd64;
+                                step          <= STEP_RANGE;
+                                current_state <= BAND;
+                            end
+                        end
+                    end
                 end
 
+                // counter loop on the DAC with injection off
+                FLL: begin
+                    inject_flag <= 1'b0;
+                    if (window_last) begin
+                        if (edge_total == COUNT_BITS'(FLL_WINDOW + 1)) begin
+                            if (dac_code != 7'd0)
+                                dac_code <= dac_code - 7'd1;
+                            settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+                        end else if (edge_total == COUNT_BITS'(FLL_WINDOW - 1)) begin
+                            if (dac_code != 7'd127)
+                                dac_code <= dac_code + 7'd1;
+                            settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+                        end else if (edge_total != COUNT_BITS'(FLL_WINDOW)) begin
+                            settle_count  <= SETTLE_BITS'(SETTLE_CYCLES);
+                            range_value   <= 2'd2;
+                            band_code     <= 4'd8;
+                            dac_code      <= 7'd64;
+                            step          <= STEP_RANGE;
+                            current_state <= BAND;
+                        end
+                    end
+                end
+
+                // two failed attempts: injection stays off until a restart
                 default: begin
+                    inject_flag  <= 1'b0;
+                    settle_count <= '0;
                     window_count <= '0;
-                    late_count   <= '0;
-                    period_count <= '0;
-                    lock_flag    <= 1'b0;
+                    edge_count   <= '0;
                 end
             endcase
 
@@ -310,24 +827,27 @@ module ilcm_ctrl #(
             if (preset_override) begin
                 accumulator <= {preset_dac, FRACTION_BITS'(0)};
                 residue     <= '0;
+                range_value <= preset_range;
                 band_code   <= preset_band;
                 dac_code    <= preset_dac;
             end
         end
     end
 
-    // reference edges seen from the divider clock
-    // They cross as a two-bit Gray count rather than a toggle. With divider edges inside the synchroniser's
-    // aperture a toggle can look still for several divider periods in a row and raise lor, while the Gray count
-    // looks still for at most one.
+    // reference count for the divider domain
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
-        if (!rst_ref_n)
-            ref_gray <= 2'b00;
-        else
-            ref_gray <= {ref_gray[0], !ref_gray[1]};
+        if (!rst_ref_n) begin
+            reference_count <= '0;
+            reference_gray  <= '0;
+        end else begin
+            reference_count <= reference_count + 3'd1;
+            reference_gray  <= (reference_count + 3'd1) ^ ((reference_count + 3'd1) >> 1);
+        end
     end
 
-    ilcm_sync #(.WIDTH(2)) sync_ref_gray (.clk(clk_div), .rst_n(rst_div_n), .d(ref_gray), .q(ref_gray_div));
+    ilcm_sync #(.WIDTH(3)) sync_reference_gray (
+        .clk(clk_div), .rst_n(rst_div_n), .d(reference_gray), .q(reference_gray_div)
+    );
 
     // divider period counter
     // The count crosses in Gray code straight from its own flops, so a sample taken mid-change reads either
@@ -349,44 +869,61 @@ module ilcm_ctrl #(
     );
 
     // loss of reference
+    // lor_div is set after eight silent divider periods and held until the reference domain has acknowledged it
+    // and the reference is moving again. The reference domain turns injection off before it acknowledges, so
+    // inj_en can only rise again from its own flop.
+    assign reference_moved = (reference_gray_div != reference_gray_seen);
+    assign silent          = (silent_count == 4'(SILENT_PERIODS));
+
     always_ff @(posedge clk_div or negedge rst_div_n) begin
         if (!rst_div_n) begin
-            ref_gray_seen <= 2'b00;
-            silent_count  <= '0;
+            reference_gray_seen <= '0;
+            silent_count        <= '0;
+            lor_div             <= 1'b0;
         end else begin
-            ref_gray_seen <= ref_gray_div;
-            if (ref_gray_div != ref_gray_seen)
+            reference_gray_seen <= reference_gray_div;
+            if (reference_moved)
                 silent_count <= '0;
-            else if (silent_count != 3'(SILENT_PERIODS))
-                silent_count <= silent_count + 3'd1;
+            else if (!silent)
+                silent_count <= silent_count + 4'd1;
+
+            if (!reference_moved && silent_count == 4'(SILENT_PERIODS - 1))
+                lor_div <= 1'b1;
+            else if (lor_ack_div && !silent)
+                lor_div <= 1'b0;
         end
     end
-
-    assign lor_div = (silent_count == 3'(SILENT_PERIODS));
 
     ilcm_sync sync_lor (.clk(clk_ref), .rst_n(rst_ref_n), .d(lor_div), .q(lor_ref));
 
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
-        if (!rst_ref_n)
+        if (!rst_ref_n) begin
             lor_ref_last <= 1'b0;
-        else
+            lor_ack_ref  <= 1'b0;
+        end else begin
             lor_ref_last <= lor_ref;
+            lor_ack_ref  <= lor_ref;
+        end
     end
+
+    ilcm_sync sync_lor_ack (.clk(clk_div), .rst_n(rst_div_n), .d(lor_ack_ref), .q(lor_ack_div));
 
     assign reference_back = lor_ref_last && !lor_ref;
 
     // outputs
-    // Injection is gated by the divider-domain flag directly, because clk_ref is gone when that flag rises.
-    assign band     = band_code;
-    assign dac      = dac_code;
-    assign inj_en   = ((current_state == INJECT) || (current_state == TRACK)) && !lor_div;
-    assign str      = strength;
-    assign p        = 4'(divide_ratio - 5'd16);
-    assign lock     = lock_flag;
-    assign lor      = lor_div;
-    assign cal_fail = 1'b0;  // only INJECT can fail a calibration
-    assign err      = error_flag;
-    assign state    = current_state;
+    // lor_div clears only after the reference domain has dropped inject_flag and lock_flag, so the gating below
+    // can end injection and lock without a reference edge but never start them.
+    assign range_code = range_value;
+    assign band       = band_code;
+    assign dac        = dac_code;
+    assign inj_en     = inject_flag && !lor_div;
+    assign str        = strength;
+    assign p          = 4'(divide_ratio - 5'd16);
+    assign lock       = lock_flag && !lor_div;
+    assign lor        = lor_div;
+    assign cal_fail   = cal_fail_flag;
+    assign err        = error_flag;
+    assign state      = current_state;
 
 endmodule
 
