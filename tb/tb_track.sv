@@ -17,9 +17,9 @@ module tb_track;
     localparam logic [3:0] ADDR_DAC         = 4'h7;
     localparam logic [3:0] ADDR_ACCUMULATOR = 4'h8;
 
-    localparam logic [2:0] RESET  = 3'd0;
-    localparam logic [2:0] BAND   = 3'd1;
-    localparam logic [2:0] TRACK  = 3'd4;
+    localparam logic [3:0] RESET  = 4'd0;
+    localparam logic [3:0] BAND   = 4'd1;
+    localparam logic [3:0] TRACK  = 4'd4;
 
     logic        clk_ref = 1'b0;
     logic        clk_div = 1'b0;
@@ -31,8 +31,10 @@ module tb_track;
     logic [15:0] bus_wdata = 16'd0;
     logic [15:0] bus_rdata;
     logic        strap_track = 1'b0;
+    logic [1:0]  strap_range = 2'd0;
     logic [3:0]  strap_band = 4'd0;
     logic [6:0]  strap_dac = 7'd0;
+    logic [1:0]  range_code;
     logic [3:0]  band;
     logic [6:0]  dac;
     logic        inj_en;
@@ -42,7 +44,7 @@ module tb_track;
     logic        lor;
     logic        cal_fail;
     logic        err;
-    logic [2:0]  state;
+    logic [3:0]  state;
 
     ilcm_ctrl dut (.*);
 
@@ -105,9 +107,9 @@ module tb_track;
     endtask
 
     // Icarus 13 reports a concatenation of nets as unknown inside $isunknown, so the outputs are gathered first.
-    logic [41:0] all_outputs;
+    logic [44:0] all_outputs;
 
-    assign all_outputs = {band, dac, inj_en, str, p, lock, lor, cal_fail, err, state, bus_rdata};
+    assign all_outputs = {range_code, band, dac, inj_en, str, p, lock, lor, cal_fail, err, state, bus_rdata};
 
     function automatic bit outputs_known();
         return !$isunknown(all_outputs);
@@ -158,6 +160,18 @@ module tb_track;
         return real'(bus_rdata[14:0]) / real'(1 << FRACTION_BITS);
     endfunction
 
+    // inj_en and lock may rise only from reference-clock flops
+    realtime ref_rise_time = -1.0;
+    int      foreign_rises = 0;
+
+    always @(posedge clk_ref)
+        ref_rise_time = $realtime;
+
+    always @(posedge inj_en or posedge lock) begin
+        if ($realtime != ref_rise_time)
+            foreign_rises++;
+    end
+
     // ring phase model
     // e[k+1] = (1 - beta) e[k] - d, with d = drift_per_lsb (dac - target); a fast ring (d > 0) drifts early.
     bit  ring_model_on = 1'b0;
@@ -188,12 +202,12 @@ module tb_track;
     int windows_seen;
 
     always @(negedge clk_ref) begin
-        if (record_periods && dut.window_end) begin
+        if (record_periods && dut.window_last && !dut.lor_ref && dut.current_state == TRACK) begin
             windows_seen++;
-            if (int'(dut.period_total) < periods_lowest)
-                periods_lowest = dut.period_total;
-            if (int'(dut.period_total) > periods_highest)
-                periods_highest = dut.period_total;
+            if (int'(dut.edge_total) < periods_lowest)
+                periods_lowest = dut.edge_total;
+            if (int'(dut.edge_total) > periods_highest)
+                periods_highest = dut.edge_total;
         end
     end
 
@@ -236,17 +250,20 @@ module tb_track;
         #1;
         watch_unknown = 1'b1;
         check(outputs_known(), "outputs known in reset");
-        check(band == 4'd8 && dac == 7'd64 && !inj_en && str == 3'b111 && p == 4'd8 && !lock && !lor && !err
-              && state == RESET, "reset values");
+        check(range_code == 2'd2 && band == 4'd8 && dac == 7'd64 && !inj_en && str == 3'b111 && p == 4'd8 && !lock
+              && !lor && !err && !cal_fail && state == RESET, "reset values");
         cycles(4);
         rst_n = 1'b1;
         cycles(8);
         check(outputs_known(), "outputs known after reset");
-        check(state == BAND && !inj_en && band == 4'd8 && dac == 7'd64, "unstrapped start holds in BAND");
+        check(state == BAND && !inj_en && band == 4'd8 && dac == 7'd64, "unstrapped start enters BAND");
+        bus_read(ADDR_GAIN, data);
+        check(data == 16'd4, $sformatf("reset gain is 4/256 (%0d)", data));
 
         // reset, straps on
         rst_n = 1'b0;
         strap_track = 1'b1;
+        strap_range = 2'd1;
         strap_band  = 4'd5;
         strap_dac   = 7'd100;
         #1;
@@ -255,8 +272,11 @@ module tb_track;
         rst_n = 1'b1;
         cycles(4);
         check(outputs_known(), "outputs known after strapped reset");
-        check(state == TRACK && inj_en && band == 4'd5 && (dac == 7'd100 || dac == 7'd99),
+        check(state == TRACK && inj_en && range_code == 2'd1 && band == 4'd5 && (dac == 7'd100 || dac == 7'd99),
               "strapped start enters TRACK with its codes");
+
+        // The cases below run at 16/256, four times the reset gain, to keep them short.
+        bus_write(ADDR_GAIN, 16'd16);
 
         // fast ring: early, bb = 0, DAC down
         restart_with(4'd5, 7'd80);
@@ -420,7 +440,8 @@ module tb_track;
         cycles(1);
         check(p == 4'd9 && err, "N = 19 refused with err");
         bus_read(ADDR_STATUS, data);
-        check(data[6] && data[2:0] == TRACK && data[15:12] == band, "status word shows err, state and band");
+        check(data[7] && data[3:0] == TRACK && data[15:12] == band && data[9:8] == range_code,
+              "status word shows err, state, range and band");
         bus_read(ADDR_DAC, data);
         check(data == {9'd0, dac}, "DAC register shows the DAC code");
         bus_write(ADDR_RESTART, 16'd1);
@@ -451,13 +472,13 @@ module tb_track;
         cycles(1);
         code_before = dac;
         ref_running = 1'b0;
-        #(2 * DIV_HALF_PERIOD * 10);
+        #(2 * DIV_HALF_PERIOD * 16);
         check(lor && !inj_en && dac == code_before, "lost reference sets lor, stops injection, holds codes");
         ref_running = 1'b1;
-        cycles(8);
+        cycles(12);
         check(!lor && inj_en && state == TRACK, "reference return clears lor");
         bus_read(ADDR_STATUS, data);
-        check(!data[4], "status lor clears");
+        check(!data[5], "status lor clears");
 
         // unstrapped TRACK: a slip restarts BAND
         restart_with(4'd5, 7'd64);
@@ -473,24 +494,82 @@ module tb_track;
         rot = 1'b1;
         check(state == BAND && !inj_en && !lock, "unstrapped slip restarts BAND");
 
-        // unstrapped TRACK: lost lock restarts BAND
+        // unstrapped TRACK: a 2-LSB frequency step at the reset gain stays in TRACK
+        bus_write(ADDR_GAIN, 16'd4);
         restart_with(4'd5, 7'd64);
         cycles(300);
-        check(lock && state == TRACK, "locked again");
+        check(lock && state == TRACK, "locked before the 2-LSB step");
         strap_track = 1'b0;
+        target_code = 66.4;
+        held = 1'b1;
+        repeat (20 * 64) begin
+            cycles(1);
+            held &= (state == TRACK);
+        end
+        check(held && lock, "2-LSB step stays in TRACK and is locked after 20 windows");
+
+        // unstrapped TRACK: lock clears at once on a lost reference and waits for a window after its return
+        restart_with(4'd5, 7'd64);
+        target_code = 64.4;
+        cycles(300);
+        check(lock, "locked before the reference stops");
+        ref_running = 1'b0;
+        #(2 * DIV_HALF_PERIOD * 16);
+        check(lor && !lock && !inj_en, "lost reference clears lock and injection");
+        strap_track = 1'b0;
+        ref_running = 1'b1;
+        held = 1'b1;
+        repeat (64) begin
+            cycles(1);
+            held &= !lock;
+        end
+        check(held && state == BAND, "no lock after the reference returns, BAND restarted");
         ring_model_on = 1'b0;
+
+        // unstrapped TRACK: DAC pinned at the top rail for a whole window restarts BAND
+        bus_write(ADDR_GAIN, 16'd20);
+        restart_with(4'd5, 7'd64);
+        strap_track = 1'b0;
         bb = 1'b1;
+        held = 1'b1;
+        repeat (13 * 64) begin
+            cycles(1);
+            if (dac != 7'd127)
+                held &= (state == TRACK);
+        end
+        cycles(64);
+        check(held && state == BAND && dut.failures == 2'd0, "pinned DAC restarts BAND, not counted as a failure");
+
+        // unstrapped TRACK: windows that never balance make a failed attempt after 16 windows
+        bus_write(ADDR_GAIN, 16'd1);
+        restart_with(4'd5, 7'd64);
+        strap_track = 1'b0;
+        bb = 1'b1;
+        cycles(15 * 64 - 4);
+        check(state == TRACK && !lock, "15 unbalanced windows stay in TRACK");
         cycles(2 * 64);
-        check(state == BAND && !lock, "unbalanced window restarts BAND");
+        check(state == BAND && dut.failures == 2'd1 && !cal_fail, "16 unbalanced windows are a failed attempt");
+        bb = 1'b0;
+
+        // unstrapped TRACK: a window off N restarts BAND
+        bus_write(ADDR_GAIN, 16'd4);
+        alternate_decisions = 1'b1;
+        divider_clock(24.0 / 25.0, 700.0, 0);
+        restart_with(4'd5, 7'd64);
+        strap_track = 1'b0;
+        cycles(63);
+        check(state == BAND && dut.failures == 2'd0, "a window off N restarts BAND at its end");
+        alternate_decisions = 1'b0;
+        divider_clock(1.0, 700.0, 0);
 
         // unstrapped TRACK: reference return restarts BAND
         bb = 1'b0;
         restart_with(4'd5, 7'd64);
         strap_track = 1'b0;
         ref_running = 1'b0;
-        #(2 * DIV_HALF_PERIOD * 10);
+        #(2 * DIV_HALF_PERIOD * 16);
         ref_running = 1'b1;
-        cycles(8);
+        cycles(12);
         check(state == BAND && !lor, "reference return restarts BAND");
         ring_model_on = 1'b0;
 
@@ -558,12 +637,12 @@ module tb_track;
         alternate_decisions = 1'b0;
 
         // accumulator holds while injection is off
-        // A reference ten divider periods long lets lor rise before each reference edge, so every decision
+        // A reference twenty divider periods long lets lor rise before each reference edge, so every decision
         // arrives with injection off.
         restart_with(4'd5, 7'd64);
         bb = 1'b1;
         cycles(16);
-        ref_half_period = 10 * DIV_HALF_PERIOD;
+        ref_half_period = 20 * DIV_HALF_PERIOD;
         cycles(4);
         accumulator_before = bus_rdata[14:0];
         code_before = dac;
@@ -578,7 +657,7 @@ module tb_track;
         check(held && held_edges == 16 && state == TRACK,
               $sformatf("accumulator holds while inj_en is low (%0d of 16 edges without injection)", held_edges));
         ref_half_period = REF_HALF_PERIOD;
-        cycles(8);
+        cycles(12);
         accumulator_before = bus_rdata[14:0];
         cycles(4);
         check(inj_en && !lor && int'(bus_rdata[14:0]) > accumulator_before,
@@ -586,6 +665,8 @@ module tb_track;
         bb = 1'b0;
 
         // summary
+        check(foreign_rises == 0, $sformatf("inj_en and lock rise only on reference edges (%0d other rises)",
+                                            foreign_rises));
         check(unknown_samples == 0, $sformatf("no unknown output after reset (%0d samples)", unknown_samples));
         // $stop under vvp -N exits with code 1 and prints nothing more, so the summary stays the last line.
         $display("%0d passed, %0d failed", passed, failed);
