@@ -4,10 +4,10 @@
 // One input and one output vector, because vlnggen reorders separate ports. d_cosim maps the first node of
 // each bracketed list to the vector's MSB, so the node lists read in the order of the concatenations below:
 //   [clk_ref rst_n clk_div bb rot]
-//   [band3 band2 band1 band0 dac6 dac5 dac4 dac3 dac2 dac1 dac0 inj_en str2 str1 str0 p3 p2 p1 p0 lock]
+//   [band3 band2 band1 band0 range1 range0 dac6 dac5 dac4 dac3 dac2 dac1 dac0 inj_en str2 str1 str0 p3 p2 p1 p0 lock]
 module ilcm_cosim (
     input  wire [4:0]  digital_in,
-    output wire [19:0] digital_out
+    output wire [21:0] digital_out
 );
     // bb and rot are read at the clk_ref edge, so they must not change in the same SPICE step as clk_ref.
     // The samplers decide after the reference edge, which gives the loop one cycle of latency.
@@ -17,6 +17,7 @@ module ilcm_cosim (
     wire bb      = digital_in[1];
     wire rot     = digital_in[0];
 
+    wire [1:0]  range_code;
     wire [3:0]  band;
     wire [6:0]  dac;
     wire        inj_en;
@@ -26,13 +27,14 @@ module ilcm_cosim (
     wire        lor;
     wire        cal_fail;
     wire        err;
-    wire [2:0]  state;
+    wire [3:0]  state;
     wire [15:0] bus_rdata;
 
-    assign digital_out = {band, dac, inj_en, str, p, lock};
+    assign digital_out = {band, range_code, dac, inj_en, str, p, lock};
 
     // straps and start-up writes from plusargs
     reg       strap_track = 1'b0;
+    reg [1:0] strap_range = 2'd0;
     reg [3:0] strap_band  = 4'd0;
     reg [6:0] strap_dac   = 7'd0;
     integer   value;
@@ -42,13 +44,14 @@ module ilcm_cosim (
 
     initial begin
         if ($value$plusargs("strap_track=%d", value)) strap_track = (value != 0);
+        if ($value$plusargs("strap_range=%d", value)) strap_range = value[1:0];
         if ($value$plusargs("strap_band=%d", value))  strap_band  = value[3:0];
         if ($value$plusargs("strap_dac=%d", value))   strap_dac   = value[6:0];
         if ($value$plusargs("n=%d", value))           write_n        = value;
         if ($value$plusargs("strength=%d", value))    write_strength = value;
         if ($value$plusargs("gain=%d", value))        write_gain     = value;
-        $display("ilcm_cosim: strap_track=%0d strap_band=%0d strap_dac=%0d n=%0d strength=%0d gain=%0d",
-                 strap_track, strap_band, strap_dac, write_n, write_strength, write_gain);
+        $display("ilcm_cosim: strap_track=%0d strap_range=%0d strap_band=%0d strap_dac=%0d n=%0d strength=%0d gain=%0d",
+                 strap_track, strap_range, strap_band, strap_dac, write_n, write_strength, write_gain);
     end
 
     // The writes wait until the controller's own reset release (two clk_ref edges) has passed. Gain goes first
@@ -84,8 +87,8 @@ module ilcm_cosim (
     ilcm_ctrl ctrl (
         .clk_ref, .rst_n, .clk_div, .bb, .rot,
         .bus_we, .bus_addr, .bus_wdata, .bus_rdata,
-        .strap_track, .strap_band, .strap_dac,
-        .band, .dac, .inj_en, .str, .p,
+        .strap_track, .strap_range, .strap_band, .strap_dac,
+        .range_code, .band, .dac, .inj_en, .str, .p,
         .lock, .lor, .cal_fail, .err, .state
     );
 endmodule
