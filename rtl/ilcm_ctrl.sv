@@ -77,6 +77,7 @@ module ilcm_ctrl #(
     localparam logic [6:0] FINE_LOW_DAC = 7'd32;
     localparam logic [6:0] END_MARGIN = 7'd12;
     localparam int BAND_STEP_CODES = 69;
+    localparam int ALIAS_LIMIT = 6144;
     localparam int INJECT_RETRIES = 3;
 
     // Counters hold 3.6 divider periods a reference cycle over a FINE window, plus 10%.
@@ -116,6 +117,7 @@ module ilcm_ctrl #(
     localparam logic [2:0] STEP_DIVIDE  = 3'd2;
     localparam logic [2:0] STEP_ROTATE  = 3'd3;
     localparam logic [2:0] STEP_FINAL   = 3'd4;
+    localparam logic [2:0] STEP_RECOUNT = 3'd5;
     localparam logic [2:0] STEP_CAPTURE = 3'd0;
     localparam logic [2:0] STEP_WINDOW  = 3'd1;
     localparam logic [2:0] STEP_RELEASE = 3'd2;
@@ -191,6 +193,9 @@ module ilcm_ctrl #(
     logic [4:0]            divide_count;
     logic                  divide_negative;
     logic [6:0]            interpolated_code;
+    logic [6:0]            fine_base;
+    logic [14:0]           slope_ratio;
+    logic [4:0]            first_step;
 
     // FINE result
     logic [6:0] search_next;
@@ -375,10 +380,29 @@ module ilcm_ctrl #(
 
     always_comb begin
         if (divide_negative)
-            interpolated_code = (divide_quotient > 16'(FINE_LOW_DAC)) ? 7'd0 : FINE_LOW_DAC - 7'(divide_quotient);
+            interpolated_code = (divide_quotient > 16'(fine_base)) ? 7'd0 : fine_base - 7'(divide_quotient);
         else
-            interpolated_code = (divide_quotient > 16'(127 - FINE_LOW_DAC)) ? 7'd127
-                              : FINE_LOW_DAC + 7'(divide_quotient);
+            interpolated_code = (divide_quotient > 16'(7'd127 - fine_base)) ? 7'd127
+                              : fine_base + 7'(divide_quotient);
+    end
+
+    // first rotation step
+    // A ring more than 1/(2N) off the target turns the rotation backwards, so the search starts with the
+    // largest of 16, 8, 4, 2 and 1 codes that stays within three quarters of that, from the measured edges
+    // per 64 codes: step x slope x N <= 0.75 x 64 x 256 / 2. At tt with N = 24 this is 16, at ff 8 or 4.
+    assign slope_ratio = 15'(divide_divisor) * 15'(divide_ratio);
+
+    always_comb begin
+        if ({slope_ratio, 4'd0} <= 19'(ALIAS_LIMIT))
+            first_step = 5'd16;
+        else if ({slope_ratio, 3'd0} <= 18'(ALIAS_LIMIT))
+            first_step = 5'd8;
+        else if ({slope_ratio, 2'd0} <= 17'(ALIAS_LIMIT))
+            first_step = 5'd4;
+        else if ({slope_ratio, 1'd0} <= 16'(ALIAS_LIMIT))
+            first_step = 5'd2;
+        else
+            first_step = 5'd1;
     end
 
     // rotation search step, clamped to the DAC
@@ -438,6 +462,7 @@ module ilcm_ctrl #(
             divide_quotient    <= '0;
             divide_count       <= '0;
             divide_negative    <= 1'b0;
+            fine_base          <= FINE_LOW_DAC;
             late_count         <= '0;
             rail_window        <= 1'b1;
             bad_windows        <= '0;
@@ -544,6 +569,7 @@ module ilcm_ctrl #(
                             settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
                             if (band_bit == 4'b0001) begin
                                 dac_code      <= FINE_LOW_DAC;
+                                fine_base     <= FINE_LOW_DAC;
                                 step          <= STEP_LOW;
                                 current_state <= FINE;
                             end
@@ -577,6 +603,7 @@ module ilcm_ctrl #(
                                 step             <= STEP_DIVIDE;
                                 // a ring that does not speed up with the code gets the middle code
                                 if (edge_total <= count_low) begin
+                                    divide_divisor <= '0;
                                     dac_code     <= 7'd64;
                                     search_step  <= 5'd16;
                                     settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
@@ -598,7 +625,7 @@ module ilcm_ctrl #(
                                 divide_count     <= divide_count - 5'd1;
                             end else begin
                                 dac_code     <= interpolated_code;
-                                search_step  <= 5'd16;
+                                search_step  <= first_step;
                                 settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
                                 step         <= STEP_ROTATE;
                             end
@@ -616,7 +643,7 @@ module ilcm_ctrl #(
                                     end_retried   <= 1'b1;
                                     previous_band <= band_code;
                                     previous_dac  <= search_next;
-                                    search_step   <= 5'd16;
+                                    step          <= STEP_RECOUNT;
                                     if (at_low_end) begin
                                         band_code <= band_code + 4'd1;
                                         dac_code  <= 7'(search_next + 7'(BAND_STEP_CODES));
@@ -634,6 +661,23 @@ module ilcm_ctrl #(
                                     end
                                     step <= STEP_FINAL;
                                 end
+                            end
+                        end
+
+                        // one count in the new band, interpolated with the slope already measured
+                        STEP_RECOUNT: begin
+                            if (window_last && divide_divisor == '0) begin
+                                search_step  <= 5'd16;
+                                settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+                                step         <= STEP_ROTATE;
+                            end else if (window_last) begin
+                                fine_base        <= dac_code;
+                                divide_negative  <= fast_at_low;
+                                divide_numerator <= 16'(offset_counts) << 6;
+                                divide_remainder <= '0;
+                                divide_quotient  <= '0;
+                                divide_count     <= 5'd16;
+                                step             <= STEP_DIVIDE;
                             end
                         end
 
