@@ -162,3 +162,17 @@ With `.option rshunt=1e9` the converter bench's band search at tt lost its opera
 code 0), where it had passed without the shunt; without it the same deck runs. The converter's decks now go
 without the shunt, and the ring, divider and loop decks keep it. The converter at ff fails either way and stays
 open. Run: the clean-clone `bash .ci/run` of this session, converter bench at tt.
+
+## Rotation search read backwards at a large LSB (logic)
+With a behavioural ring of 0.17% a code (the ff low bands) and N = 24, FINE ended at code 54 with the ring 4% slow,
+INJECT failed twice and cal_fail was set on a reachable target. The interpolated start was within two codes, but the
+first step of 16 codes put the ring 2.7% off, past 1/(2N) = 2.1%, so the next rotation decision had the wrong sign
+and the search walked away. The first step is now the largest of 16, 8, 4, 2 and 1 codes for which step x slope x N
+stays within three quarters of the alias limit, with the slope from the two FINE counts. Run: a behavioural start-up
+run in Icarus (linear ring, scale 0.6 to 2.0 of the nominal frequency, 0.06% to 0.17% a code), every case locked.
+
+## Loss-of-reference cases timed for four divider periods (logic bench)
+After loss of reference moved to eight silent divider periods and a handshake, three TRACK bench cases failed: lor
+was checked ten periods after the reference stopped, the return was checked eight cycles after it, and a reference
+ten divider periods long let lor rise right at each reference edge. The cases now wait sixteen periods and twelve
+cycles, and the slow reference is twenty periods long. Run: `bash tb/run_track.sh`.
