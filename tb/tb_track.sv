@@ -48,6 +48,18 @@ module tb_track;
 
     ilcm_ctrl dut (.*);
 
+    // A second controller with ten fraction bits checks that the gain limits scale. It shares the bus but
+    // is read on its own data port.
+    logic [15:0] wide_rdata;
+
+    ilcm_ctrl #(.FRACTION_BITS(10)) wide (
+        .clk_ref, .rst_n, .clk_div, .bb, .rot,
+        .bus_we, .bus_addr, .bus_wdata, .bus_rdata(wide_rdata),
+        .strap_track, .strap_range, .strap_band, .strap_dac,
+        .range_code(), .band(), .dac(), .inj_en(), .str(), .p(),
+        .lock(), .lor(), .cal_fail(), .err(), .state()
+    );
+
     // reference clock
     logic ref_running = 1'b1;
     int   ref_half_period = REF_HALF_PERIOD;
@@ -334,6 +346,29 @@ module tb_track;
         cycles(200);
         check(lock, "lock returns after slip");
         ring_model_on = 1'b0;
+
+        // gain limits at ten fraction bits: reset 16/1024, clip at floor(0.079 x 1024) = 80
+        @(negedge clk_ref);
+        bus_addr = ADDR_GAIN;
+        #1;
+        data = wide_rdata;
+        bus_addr = ADDR_ACCUMULATOR;
+        check(data == 16'd16, $sformatf("reset gain is 16/1024 at ten fraction bits (%0d)", data));
+        bus_write(ADDR_GAIN, 16'd81);
+        @(negedge clk_ref);
+        bus_addr = ADDR_GAIN;
+        #1;
+        data = wide_rdata;
+        bus_addr = 4'h9;
+        #1;
+        check(data == 16'd80, $sformatf("gain 81 clipped to 80 at ten fraction bits (%0d)", data));
+        code_before = wide_rdata;
+        bus_addr = ADDR_ACCUMULATOR;
+        #1;
+        check({code_before[0], wide_rdata} == wide.accumulator && code_before[15:1] == 0,
+              $sformatf("17-bit accumulator reads as two words (%0h %0h)", code_before, wide_rdata));
+        bus_addr = ADDR_ACCUMULATOR;
+        bus_write(ADDR_GAIN, 16'd16);
 
         // gain register clips at 20
         bus_write(ADDR_GAIN, 16'd20);
