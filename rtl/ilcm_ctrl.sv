@@ -59,6 +59,7 @@ module ilcm_ctrl #(
     localparam int RANGE_WINDOW = 128;
     localparam int BAND_WINDOW = 128;
     localparam int FINE_WINDOW = 256;
+    localparam int RECOUNT_WINDOW = 128;
     localparam int ROTATION_WINDOW = 32;
     localparam int CAPTURE_WINDOW = 16;
     localparam int INJECT_WINDOW = 64;
@@ -360,7 +361,8 @@ module ilcm_ctrl #(
     always_comb begin
         case (current_state)
             BAND:    window_last_index = 8'((step == STEP_RANGE ? RANGE_WINDOW : BAND_WINDOW) - 1);
-            FINE:    window_last_index = (step == STEP_ROTATE) ? 8'(ROTATION_WINDOW - 1) : 8'(FINE_WINDOW - 1);
+            FINE:    window_last_index = (step == STEP_ROTATE) ? 8'(ROTATION_WINDOW - 1)
+                                       : (step == STEP_RECOUNT) ? 8'(RECOUNT_WINDOW - 1) : 8'(FINE_WINDOW - 1);
             INJECT:  window_last_index = (step == STEP_CAPTURE) ? 8'(CAPTURE_WINDOW - 1)
                                        : (step == STEP_RELEASE) ? 8'(RELEASE_WINDOW - 1) : 8'(INJECT_WINDOW - 1);
             TRACK:   window_last_index = 8'(LOCK_WINDOW - 1);
@@ -374,8 +376,10 @@ module ilcm_ctrl #(
     // FINE start code
     // The two counts at DAC 32 and 96 give the divider edges per 64 codes, and the target of 256 edges is
     // interpolated from them by a serial divide.
-    assign fast_at_low   = (edge_total > COUNT_BITS'(FINE_WINDOW));
-    assign offset_counts = fast_at_low ? edge_total - COUNT_BITS'(FINE_WINDOW) : COUNT_BITS'(FINE_WINDOW) - edge_total;
+    // The recount after a band step is half as long, so its offset counts twice.
+    assign fast_at_low   = (edge_total > COUNT_BITS'(RECOUNT_WINDOW));
+    assign offset_counts = fast_at_low ? edge_total - COUNT_BITS'(RECOUNT_WINDOW)
+                                       : COUNT_BITS'(RECOUNT_WINDOW) - edge_total;
     assign divide_shifted = {divide_remainder[COUNT_BITS-1:0], divide_numerator[15]};
 
     always_comb begin
@@ -673,7 +677,8 @@ module ilcm_ctrl #(
                             end else if (window_last) begin
                                 fine_base        <= dac_code;
                                 divide_negative  <= fast_at_low;
-                                divide_numerator <= 16'(offset_counts) << 6;
+                                divide_numerator <= (offset_counts > COUNT_BITS'(511)) ? 16'hff80
+                                                                                      : 16'(offset_counts) << 7;
                                 divide_remainder <= '0;
                                 divide_quotient  <= '0;
                                 divide_count     <= 5'd16;
