@@ -46,8 +46,13 @@ module ilcm_ctrl #(
     localparam int GAIN_RESET = (FRACTION_BITS >= 6) ? (2 ** FRACTION_BITS) / 64 : 1;
     localparam int GAIN_BITS = $clog2(GAIN_MAX + 1);
 
-    // Lock accepts 16 to 48 late decisions of 64, because a 2-LSB frequency step reads 45 to 48 while tracking
-    // catches up and must not drop lock.
+    // The gain field and the two-word accumulator read are sized for 6 to 16 fraction bits.
+    if (FRACTION_BITS < 6 || FRACTION_BITS > 16) begin : fraction_bits_check
+        $error("FRACTION_BITS must be 6 to 16");
+    end
+
+    // Lock accepts 16 to 48 late decisions of 64, so that the 45 to 48 that a 2-LSB frequency step reads while
+    // tracking catches up still count as balanced.
     localparam int LOCK_WINDOW = 64;
     localparam int BALANCE_LOW = 16;
     localparam int BALANCE_HIGH = 48;
