@@ -33,8 +33,9 @@ module ilcm_cosim (
     assign digital_out = {band, range_code, dac, inj_en, str, p, lock};
 
     // straps and start-up writes from plusargs
+    // The range strap defaults to 2, the base current alone, which decks without +strap_range had before.
     reg       strap_track = 1'b0;
-    reg [1:0] strap_range = 2'd0;
+    reg [1:0] strap_range = 2'd2;
     reg [3:0] strap_band  = 4'd0;
     reg [6:0] strap_dac   = 7'd0;
     integer   value;
