@@ -33,7 +33,7 @@ module ilcm_cosim (
     assign digital_out = {band, range_code, dac, inj_en, str, p, lock};
 
     // straps and start-up writes from plusargs
-    // The range strap defaults to 2, the base current alone, which decks without +strap_range had before.
+    // The range strap defaults to 2, the base current alone, as decks without +strap_range expect.
     reg       strap_track = 1'b0;
     reg [1:0] strap_range = 2'd2;
     reg [3:0] strap_band  = 4'd0;
