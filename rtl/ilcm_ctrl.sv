@@ -380,8 +380,8 @@ module ilcm_ctrl #(
 
     // FINE start code
     // The two counts at DAC 32 and 96 give the divider edges per 64 codes, and the target of 256 edges is
-    // interpolated from them by a serial divide.
-    // The recount after a band step is half as long, so its offset counts twice.
+    // interpolated from them by a serial divide. The recount after a band step is half as long, so its offset
+    // is scaled by 128 rather than 64.
     assign fast_at_low   = (edge_total > COUNT_BITS'(RECOUNT_WINDOW));
     assign offset_counts = fast_at_low ? edge_total - COUNT_BITS'(RECOUNT_WINDOW)
                                        : COUNT_BITS'(RECOUNT_WINDOW) - edge_total;
@@ -398,7 +398,8 @@ module ilcm_ctrl #(
     // first rotation step
     // A ring more than 1/(2N) off the target turns the rotation backwards, so the search starts with the
     // largest of 16, 8, 4, 2 and 1 codes that stays within three quarters of that, from the measured edges
-    // per 64 codes: step x slope x N <= 0.75 x 64 x 256 / 2. At tt with N = 24 this is 16, at ff 8 or 4.
+    // per 64 codes: step x slope x N <= 0.75 x 64 x 256 / 2. At 0.085% a code and N = 24 this is 16, and at
+    // 0.17% a code 8 or 4.
     assign slope_ratio = 15'(divide_divisor) * 15'(divide_ratio);
 
     always_comb begin
@@ -520,16 +521,16 @@ module ilcm_ctrl #(
             case (current_state)
                 // Straps are static pins, so they are read here without a synchroniser.
                 RESET: begin
-                    residue        <= '0;
-                    lock_flag      <= 1'b0;
-                    cal_fail_flag  <= 1'b0;
-                    failures       <= '0;
-                    late_count     <= '0;
-                    rail_window    <= 1'b1;
-                    bad_windows    <= '0;
+                    residue            <= '0;
+                    lock_flag          <= 1'b0;
+                    cal_fail_flag      <= 1'b0;
+                    failures           <= '0;
+                    late_count         <= '0;
+                    rail_window        <= 1'b1;
+                    bad_windows        <= '0;
                     unbalanced_windows <= '0;
-                    window_count   <= '0;
-                    edge_count     <= '0;
+                    window_count       <= '0;
+                    edge_count         <= '0;
                     if (strap_track) begin
                         accumulator   <= {strap_dac, FRACTION_BITS'(0)};
                         range_value   <= strap_range;
@@ -613,9 +614,9 @@ module ilcm_ctrl #(
                                 // a ring that does not speed up with the code gets the middle code
                                 if (edge_total <= count_low) begin
                                     divide_divisor <= '0;
-                                    dac_code     <= 7'd64;
-                                    search_step  <= 5'd16;
-                                    settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+                                    dac_code       <= 7'd64;
+                                    search_step    <= 5'd16;
+                                    settle_count   <= SETTLE_BITS'(SETTLE_CYCLES);
                                     step         <= STEP_ROTATE;
                                 end
                             end
@@ -740,13 +741,13 @@ module ilcm_ctrl #(
                                 end
                             end else if (window_last) begin
                                 if (on_frequency) begin
-                                    accumulator   <= {dac_code, FRACTION_BITS'(0)};
-                                    residue       <= '0;
-                                    late_count    <= '0;
-                                    rail_window   <= 1'b1;
-                                    bad_windows   <= '0;
+                                    accumulator        <= {dac_code, FRACTION_BITS'(0)};
+                                    residue            <= '0;
+                                    late_count         <= '0;
+                                    rail_window        <= 1'b1;
+                                    bad_windows        <= '0;
                                     unbalanced_windows <= '0;
-                                    current_state <= TRACK;
+                                    current_state      <= TRACK;
                                 end else if (failures != 2'd0) begin
                                     inject_flag   <= 1'b0;
                                     cal_fail_flag <= 1'b1;
