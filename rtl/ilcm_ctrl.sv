@@ -617,7 +617,7 @@ module ilcm_ctrl #(
                                     dac_code       <= 7'd64;
                                     search_step    <= 5'd16;
                                     settle_count   <= SETTLE_BITS'(SETTLE_CYCLES);
-                                    step         <= STEP_ROTATE;
+                                    step           <= STEP_ROTATE;
                                 end
                             end
                         end
