@@ -64,16 +64,182 @@ ring from band[3:0] by our own devices. Higher band codes add capacitance, and h
 
 ## Logic
 
-ilcm_ctrl runs on the reference clock. In TRACK an accumulator of 7 + 8 bits adds the gain (at most 20/256 LSB) for
-each bb = 1 and subtracts it for each bb = 0, saturating at the code ends. A first-order sigma-delta on the eight
-fraction bits dithers the DAC by one LSB, so the mean code equals the accumulator. Lock is declared at the end of a
-64-cycle window with 20 to 44 late decisions, rot = 1 throughout and 63 to 65 divider periods, so that a ring on
-the wrong harmonic (N - 1 or N + 1 reads 61-62 or 66-67) never shows lock. Any rot = 0 clears it. The divider
-periods and the reference cross their domains as Gray counts, because a single toggle with its edge in the
-synchroniser's aperture resolves at random. While injection is off the accumulator holds. Straps start the
-logic in TRACK with given band and DAC codes and injection on. In this build only RESET, strap entry and TRACK
-work. BAND, FINE, INJECT and FLL are named and hold the codes. Any write of N, mode or strength restarts from
-RESET. Loss of reference counts four divider periods without a reference edge and turns injection off.
+ilcm_ctrl calibrates the ring with injection off, then turns injection on and keeps the ring's free-running
+frequency on N times the reference. Every decision is taken on the reference clock (clk_ref, 4 ns). The divider
+output (clk_div) is a second clock domain that only counts its own periods and watches for a lost reference. Each
+domain has its own reset synchroniser, asserted at once and released after two edges of its own clock.
+
+### Clock crossings
+
+Every signal that changes domain goes through a named two-flop synchroniser (ilcm_sync):
+
+- sync_divider_gray carries a 4-bit Gray count of divider periods into the reference domain, where it is turned
+  back into binary and differenced every cycle. A window's count is therefore the difference of two samples.
+- sync_reference_gray carries a 3-bit Gray count of reference cycles into the divider domain. A change between
+  divider edges means the reference is moving.
+- sync_lor and sync_lor_ack carry the loss-of-reference flag and its acknowledgement.
+
+Both Gray counts are registered straight from their own flops, so a sample taken mid-change reads one neighbour
+or the other and never a third value. A single toggle would not do, because a divider edge that keeps landing in
+the synchroniser's aperture resolves at random. Such an edge can still fall on either side of a window's ends, so
+a 64-cycle window with the ring on N reads 63 to 65. The 10-bit window count holds the fastest ring the search can
+reach (3.6 divider periods a reference cycle) over a 256-cycle window with 10% to spare.
+
+### Start-up
+
+Reset leaves range code 2 (the base current), band 8, DAC 64 and injection off. RESET lasts one cycle and goes to
+BAND, or to TRACK when strapped. After every code change we wait SETTLE_CYCLES = 30 reference cycles, sized from
+the starver RC, before a window starts counting.
+
+BAND first picks the current range from one 128-cycle count of divider periods at band 8 and DAC 64. A ring on N
+gives 128. Range codes 0 to 3 give 0.5, 0.75, 1.0 and 1.25 times the base current, and the count is split at
+their geometric means, so more than 209 selects code 0, more than 148 code 1, 115 or more code 2 and less than 115
+code 3. Four binary decisions on the band follow at DAC 96, each a 128-cycle count. Higher band codes are slower,
+so a count above 128 keeps the trial bit. The search ends on the slowest band that is still fast at DAC 96, which
+puts the target at most one band step (about 69 codes at tt) below 96, near the middle of the DAC.
+
+FINE counts 256 cycles at DAC 32 and again at DAC 96. The two counts give the divider periods per 64 codes, and a
+16-cycle serial divide interpolates the code that would give 256. For example, counts of 250 and 264 (14 periods per
+64 codes, about 0.085% a code) give 32 + 6 x 64 / 14, rounded down to code 59. The rotation search then runs from
+that code, still with injection off. As the ring's phase at the sample advances, the pair (bb, rot) steps through
+00, 10, 11 and 01, so over a 32-cycle window a fast ring's rotation counts up and a slow one's counts down. Each
+decision moves the DAC against the rotation by 16, 8, 4, 2 and finally 1 code, which reaches 31 codes either side of
+the start. A ring more than 1/(2N) off the target turns the rotation backwards, so the first step is cut to 8, 4, 2
+or 1 whenever step x slope x N would pass three quarters of that limit. At 0.085% a code and N = 24 it stays at 16,
+and at 0.17% a code (the ff low bands) it becomes 8 or 4.
+
+A result within 12 codes of either DAC end counts as an end. The band then steps once toward the target (up at the
+low end, down at the high end) and the DAC moves by 69 codes (one band step at tt) to the same frequency in the new
+band. A 128-cycle recount, the same interpolation with the slope already measured, and a new rotation search follow.
+If that result is also at an end, whichever result has more room on the DAC is kept. One band step is allowed per
+calibration.
+
+INJECT turns injection on (in FLL-only mode FINE goes to FLL instead). After a 16-cycle capture wait it needs a
+64-cycle window with rot = 1 on every cycle and 63 to 65 divider periods. A cycle with rot = 0 means the ring was
+captured at the upper crossing, so injection is released for 16 cycles and tried again. Three such retries are
+free. A fourth upper-crossing capture, or a window off N, is a failed attempt. The first failed attempt restarts
+BAND, and the second sets cal_fail and parks the controller in FAIL with injection off until a restart.
+
+The start-up times below follow from the RTL's constants (FRACTION_BITS = 8, SETTLE_CYCLES = 30). They are
+arithmetic, not a run.
+
+| step | codes | reference cycles |
+|---|---|---|
+| reset release and RESET | range 2, band 8, DAC 64 | 3 |
+| range count | band 8, DAC 64 | 30 + 128 |
+| band search | four decisions at DAC 96 | 4 x (30 + 128) |
+| FINE counts | DAC 32, then DAC 96 | 2 x (30 + 256) |
+| start code | serial divide | 17 |
+| rotation search | steps of 16, 8, 4, 2 and 1 | 5 x (30 + 32) |
+| last settling wait | | 31 |
+| INJECT | capture wait, then check window | 16 + 64 |
+| first lock window | | 64 |
+| total | | 1,867 (7.47 us) |
+
+A FINE end adds the recount, the divide and a second rotation search, 485 cycles (1.94 us). An upper-crossing
+retry adds 33 to 96 cycles, depending on where in the check window the slip comes. A start with one of each takes
+2,385 to 2,448 cycles (9.54 to 9.79 us), close to the specification's 10 us for reset to lock, and a FINE end with
+all three retries can reach 2,640 cycles (10.56 us). That row therefore rests on the model's reset_to_lock run.
+Where the first rotation step is 8 or 4, each search is one or two decisions (62 cycles each) shorter.
+
+### Tracking and lock
+
+On entry to TRACK the accumulator (7 + F bits, F = FRACTION_BITS = 8) is loaded with the DAC code. Every late
+decision (bb = 1) adds the gain and every early one subtracts it. The accumulator saturates at 0 and at 127.0
+rather than 127 + 255/256, so the dither never carries past the top code. The gain register resets to 2^F / 64
+(4/256 LSB a decision) and clips writes at floor(0.079 x 2^F), which is 20 at F = 8. A first-order sigma-delta
+adds the fraction bits into a residue every cycle and puts the carry on the DAC, so the DAC alternates between two
+neighbouring codes and its mean equals the accumulator. An accumulator held at 64.355, for example, drives code 65
+on about 36% of cycles.
+
+Lock is judged on 64-cycle windows. A window is good when it has 16 to 48 late decisions, rot = 1 on every cycle,
+63 to 65 divider periods, and the accumulator off the rails for at least one cycle. The balance bounds are wide
+because a 2-LSB frequency step reads 45 to 48 late decisions while tracking catches up. lock rises at the end of a
+good window, falls at the second bad window in a row, and falls at once on a slip (rot = 0) or a lost reference. A
+ring on a neighbouring harmonic reads 61 to 62 or 66 to 67 periods at N = 28, and further out at smaller N, so it
+never shows lock.
+
+An unstrapped TRACK restarts BAND on a slip, on a window off N, and on a window with the accumulator at a rail
+throughout. Sixteen unbalanced windows in a row count as a failed attempt, as in INJECT, and a good window clears
+the failure count. While injection is off for a lost reference the accumulator holds.
+
+FLL-only mode (MODE = 1) runs BAND and FINE as above, then counts 256-cycle windows with injection off. A count of
+257 moves the DAC down one code, 255 moves it up, 256 leaves it, and anything else restarts BAND. lock stays low
+in this mode.
+
+### Loss of reference
+
+lor_div is set in the divider domain after eight divider periods with no change in the reference count. Eight
+leaves room for the fastest ring, whose divider gives up to 3.6 periods a reference cycle. The flag stays set
+until the reference is moving again and the reference domain has acknowledged it. When the reference returns, the
+reference domain sees the synchronised flag (lor_ref), clears its injection and lock flops, holds every code and
+window, and only then sends the acknowledgement back. With the divider near the reference rate the handshake
+takes about nine reference cycles from the first returning edge.
+
+inj_en and lock are the reference-domain flops gated by lor_div. The gate ends injection and lock without a
+reference edge, which matters because there may be none, but it can never start them, since both flops are
+already low when lor_div clears. When lor_ref falls the controller restarts BAND from every state except RESET and
+a strapped TRACK, and clears cal_fail and the failure count.
+
+Any write of N, MODE or STRENGTH, or a 1 written to RESTART, returns to RESET from every state. A value of N
+outside 20 to 28 is refused and sets err.
+
+### Straps
+
+strap_track, strap_range, strap_band and strap_dac let the transistor loop deck start in TRACK with given codes
+and injection on, because that deck is far shorter than a calibration. They are tied off in the product
+(strap_track = 0). They are read without a synchroniser in RESET, and strap_track also in TRACK, so they must be
+static. A strapped TRACK never leaves on its own. Slips, windows off N and the reference's return only affect
+lock.
+
+Before strap entry rst_n, the four strap inputs and bus_we must be held at known levels (and bus_addr and
+bus_wdata whenever bus_we is high). bb and rot must be known from the first reference edge after reset release,
+because an unknown decision stays in the accumulator for good. In the co-simulated deck the samplers' outputs must
+therefore be clear of the bridge's unknown band at every reference edge.
+
+### Registers
+
+The registers sit on a synchronous bus in the reference domain. Writes take effect on the clk_ref edge with
+bus_we high, and bus_rdata follows bus_addr combinationally. Addresses 0xB to 0xF read 0.
+
+| address | name | bits | reset | function |
+|---|---|---|---|---|
+| 0x0 | N | [4:0] | 24 | Divide ratio, driven as p = N - 16. A write of 20 to 28 restarts, and any other value is refused and sets err. |
+| 0x1 | MODE | [0] | 0 | 1 selects FLL-only. Every write restarts. |
+| 0x2 | STRENGTH | [2:0] | 7 | Injection strength, driven on str. Every write restarts. |
+| 0x3 | GAIN | [4:0] at F = 8 | 4 | Tracking gain in 1/256 LSB a decision. Writes above 20 read back as 20. |
+| 0x4 | PRESET | [3:0] band, [10:4] DAC, [12:11] range, [15] override | 8, 64, 2, 0 | With override set, the preset codes replace the codes and the accumulator on every cycle in every state. |
+| 0x5 | RESTART | [0] | 0 | Writing 1 restarts and clears err. Reads 0. |
+| 0x6 | STATUS | [3:0] state, [4] lock, [5] lor, [6] cal_fail, [7] err, [9:8] range, [15:12] band | 0x8200 | Read only. lock is the flop before the lor gate, and lor is lor_ref. |
+| 0x7 | DAC | [6:0] | 64 | DAC code, read only. |
+| 0x8 | ACC_LOW | [15:0] | 0x4000 | Accumulator bits 15 to 0, with the integer part at [14:8]. |
+| 0x9 | ACC_HIGH | [15:0] | 0 | Accumulator bits above 15, zero at F = 8. |
+| 0xA | COUNT | [9:0] | 0 | Divider periods in the last complete window. |
+
+GAIN and the accumulator words scale with FRACTION_BITS, which elaboration accepts from 6 to 16. At ten fraction
+bits, for example, the gain resets to 16/1024 and clips at 80.
+
+### States
+
+| code | state | injection | what it does | leaves for |
+|---|---|---|---|---|
+| 0 | RESET | off | loads the reset codes or the straps, one cycle | BAND, or TRACK when strapped |
+| 1 | BAND | off | range count, four band decisions | FINE |
+| 2 | FINE | off | two counts, interpolation, rotation search, one band step at a DAC end | INJECT, or FLL in FLL-only mode |
+| 3 | INJECT | on | capture wait and check window, up to three upper-crossing retries | TRACK, or BAND or FAIL on a failed attempt |
+| 4 | TRACK | on | accumulator, sigma-delta, lock windows | BAND on a slip, a count off N or a rail, and BAND or FAIL after 16 unbalanced windows |
+| 5 | FLL | off | counter loop on the DAC | BAND on a count off by more than one |
+| 6 | FAIL | off | cal_fail set, codes held | RESET on a restart, BAND on the reference's return |
+
+### Verification
+
+tb/tb_track.sv drives the controller in TRACK and in its unstrapped exits with a behavioural phase model and a
+scheduled divider clock. `bash tb/run_track.sh` prints 75 passed, 0 failed. tb/tb_reset.sv runs an unstrapped and
+a strapped controller through reset, an unstrapped start-up, a stopped divider, a stopped reference and a reset in
+mid-run, and counts unknown output bits on every edge of both clocks. `bash tb/run_reset.sh` prints unknown_outputs = 0
+over 17,077 sampled edges. Start-up through BAND, FINE and INJECT, FLL-only mode and cal_fail are not checked by
+either bench yet. Yosys maps the module to 2,771 generic cells, 275 of them flip-flops (`yosys -p "read_slang
+rtl/ilcm_ctrl.sv; synth -top ilcm_ctrl; stat"`).
 
 ## Closed loop on transistors
 
