@@ -247,3 +247,101 @@ hand and in a small behavioural model of the plan's own figures. No circuit was 
      - low
      - ilo_bw_mhz is now taken from the steeper one-sided slope at full strength.
      - Ring bench (ilo_bw_mhz).
+
+Review of the built design
+--------------------------
+
+Three independent passes read what was built (the netlists and benches with short single-block simulations, the
+controller RTL with small scratch benches, and the measurement code with held-out synthetic signals), and one fresh
+pass read the revised plan against the specification. No requirement was eased. Ids are C for circuits and
+benches, F for the logic, M for measurements and P for the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - F1
+     - Strapped in TRACK with the reference stopped, lock and lor were both high for 178 of 200 ns. lock was still
+       high after the reference came back, because it came from a reference-clock flop that stops with its clock.
+     - high
+     - lock is the reference-domain flop gated by lor_div, the divider-domain flag, so it falls without a
+       reference edge. The reference domain clears the flop as soon as it sees the synchronised flag, so lock
+       returns only after a new good window.
+     - tb/tb_track.sv: "lost reference clears lock and injection" and "no lock after the reference returns, BAND
+       restarted".
+   * - F2
+     - Leaving TRACK needed lock first, so a TRACK that never locked never left. With the DAC pinned at 127, or a
+       ring on the 24/25 harmonic with balanced decisions, the state stayed in TRACK with lock low for 20 windows.
+     - high
+     - An unstrapped TRACK restarts BAND at the end of a window with a count outside 63 to 65 or with the
+       accumulator at a rail throughout. Sixteen unbalanced windows in a row are a failed attempt, which restarts
+       BAND the first time and sets cal_fail the second.
+     - tb/tb_track.sv: "a window off N restarts BAND at its end", "pinned DAC restarts BAND, not counted as a
+       failure", "15 unbalanced windows stay in TRACK" and "16 unbalanced windows are a failed attempt".
+   * - F3
+     - A 2-LSB frequency step, the stimulus of tracking_bandwidth, reads 45 to 48 late decisions of 64 at every
+       gain. One such window dropped lock and restarted BAND, which left injection off for about 5 us.
+     - high
+     - A window counts as balanced at 16 to 48 late decisions. lock falls after two bad windows in a row, and at
+       once on a slip. An unstrapped TRACK restarts BAND only on a slip, a count off N or a whole window at a
+       rail.
+     - tb/tb_track.sv: "2-LSB step stays in TRACK and is locked after 20 windows" (at the reset gain of 4/256),
+       "step to 24/25 of f_ref drops lock" and "unstrapped slip restarts BAND".
+   * - F4
+     - lor_div, decoded in the divider domain, was combined with the reference-domain state to make inj_en. When
+       the reference returned, injection could restart at an arbitrary phase, a truncated pulse about once in 160
+       returns.
+     - medium
+     - lor_div is a sticky flag set after eight silent divider periods. The reference domain sees it through
+       sync_lor, clears its injection and lock flops, and then acknowledges through sync_lor_ack. lor_div clears
+       only on the acknowledgement with the reference moving, so the gate on inj_en can end injection without a
+       reference edge but never start it.
+     - tb/tb_track.sv: "inj_en and lock rise only on reference edges (0 other rises)", "lost reference sets lor,
+       stops injection, holds codes" and "reference return clears lor". The reset test (tb/tb_reset.sv) stops
+       and restarts the reference in mid-run with no unknown output.
+   * - F5
+     - One unknown bb or rot left the accumulator, and the DAC 100 cycles later, unknown for good. Silicon never
+       sees this, but the co-simulated deck's adc_bridge reports unknown between its thresholds.
+     - low
+     - The rule is stated in the controller's header and in the design description (Logic, Straps). bb and rot
+       must be known from the first reference edge after reset release, and rst_n, the straps and bus_we before
+       strap entry.
+     - The reset test (tb/tb_reset.sv), which holds bb and rot unknown through reset, drives them from release
+       and counts unknown output bits on every edge of both clocks. tb/tb_track.sv: "no unknown output after reset
+       (0 samples)".
+   * - F6
+     - The gain limit was the count 20 and the accumulator read was 16 bits, so a wider fraction silently cut
+       both.
+     - medium
+     - The limit is floor(0.079 x 2^F) and the reset gain 2^F / 64, the gain field is sized from the limit, and
+       the accumulator reads as two 16-bit words. Elaboration refuses fewer than 6 or more than 16 fraction bits.
+     - tb/tb_track.sv, with a second controller at ten fraction bits: "reset gain is 16/1024 at ten fraction
+       bits", "gain 81 clipped to 80 at ten fraction bits" and "17-bit accumulator reads as two words"; at eight
+       bits "gain 21 clipped to 20". The refusal outside 6 to 16 bits has no case.
+   * - F7
+     - The reference's return restarted BAND only from TRACK, and cal_fail was tied to 0.
+     - medium
+     - The return restarts BAND from every state except RESET and a strapped TRACK, and clears cal_fail and the
+       failure count. cal_fail is set on the second failed attempt (an INJECT window off N, a fourth
+       upper-crossing capture, or sixteen unbalanced TRACK windows), and the controller then waits in FAIL with
+       injection off.
+     - tb/tb_track.sv: "reference return restarts BAND" and "no lock after the reference returns, BAND
+       restarted", both from TRACK. Not covered yet: the return from BAND, FINE, INJECT, FLL and FAIL, and
+       cal_fail being set. A loss-of-reference case in BAND and a calibration-fail case in the logic bench around
+       the model would cover them.
+   * - M1
+     - A waveform file without its names line had its first row of numbers taken as vector names. That row was
+       lost and the read ended in a KeyError instead of a SimulationError, so the bench stopped with a traceback.
+       It was the one miss among 93 synthetic measurement cases.
+     - low
+     - read_wrdata refuses a first line with any field that reads as a number, with a SimulationError.
+     - tests/test_spice_io.py: test_read_wrdata_fails_on_a_bad_file[wrdata_no_names.txt], on
+       tests/cases/wrdata_no_names.txt.
+
+At this revision `bash tb/run_track.sh` prints 75 passed, 0 failed, `bash tb/run_reset.sh` prints
+unknown_outputs = 0 over 17,077 sampled edges, and the M1 case passes under pytest.
