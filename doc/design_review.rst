@@ -321,8 +321,8 @@ benches, F for the logic, M for measurements and P for the revised plan.
      - The limit is floor(0.079 x 2^F) and the reset gain 2^F / 64, the gain field is sized from the limit, and
        the accumulator reads as two 16-bit words. Elaboration refuses fewer than 6 or more than 16 fraction bits.
      - tb/tb_track.sv, with a second controller at ten fraction bits: "reset gain is 16/1024 at ten fraction
-       bits", "gain 81 clipped to 80 at ten fraction bits" and "17-bit accumulator reads as two words"; at eight
-       bits "gain 21 clipped to 20". The refusal outside 6 to 16 bits has no case.
+       bits", "gain 81 clipped to 80 at ten fraction bits" and "17-bit accumulator reads as two words". At eight
+       bits, "gain 21 clipped to 20". The refusal outside 6 to 16 bits has no case.
    * - F7
      - The reference's return restarted BAND only from TRACK, and cal_fail was tied to 0.
      - medium
