@@ -109,8 +109,7 @@ aperture it resolves at random and reads about 32. Run: `bash tb/run_track.sh`, 
 ## False loss of reference at the synchroniser's aperture (logic)
 With divider edges within 2 ps of the reference edge, the reference toggle looked still for several divider periods
 now and then, lor pulsed and injection dropped. The reference then crossed as a 2-bit Gray count, and now crosses as a
-3-bit one. Run: the same,
-divider dithered by 2 ps on the reference edge.
+3-bit one. Run: the same, divider dithered by 2 ps on the reference edge.
 
 ## Converter buffers did not switch (s2d)
 With ideal three-phase sines at 6 GHz, outp sat between 0.40 and 0.70 V. The diode and cross-coupled loads held the
