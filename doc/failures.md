@@ -162,3 +162,32 @@ With `.option rshunt=1e9` the converter bench's band search at tt lost its opera
 code 0), where it had passed without the shunt; without it the same deck runs. The converter's decks now go
 without the shunt, and the ring, divider and loop decks keep it. The converter at ff fails either way and stays
 open. Run: the clean-clone `bash .ci/run` of this session, converter bench at tt.
+
+## Bias current followed the devices (ibias)
+With idac at r = 2 and code 0, the ring's bias diode and the s2d bias diode as loads, the old bias sank 19.3, 30.3
+and 47.3 uA at iref and 36.2, 56.9 and 89.3 uA at iconv at ss, tt and ff (x0.64 and x1.56 of tt), against x0.83 to
+x1.25 for an ideal resistor. Its triode resistor had its gate at vdd, so the current followed device strength.
+The core is now a weak-inversion pair at 8:1 over a resistor, kT/q ln(8) / R, which gives x1.11 and x0.98 of
+iref at ss and ff. Run: scratch bias deck with those loads, schematic, each corner.
+
+## Old bias needed gmin stepping (ibias)
+With `.option gminsteps=0 srcsteps=0` the old bias gave "DC solution failed" at tt. Those options alone do not
+prove plain Newton iterations, because ngspice then falls back to a transient operating point and only notes
+"Transient op started" on stderr. The first PTAT cuts converged only that way, whether the start-up sensed the
+mirror diode or the core with other sizes, and which corners failed moved with sizes in no pattern we found. The
+kept sizes, with the start-up sensing gn, converge by plain Newton iterations in 11 to 22 iterations at the three
+corners and the four crossings and in all 30 mismatch seeds. The bias bench refuses any stepping note. Run: scratch
+operating-point decks of ibias with idac's reference diode and the s2d bias diode, each corner and crossing.
+
+## First PTAT bias spread 17% over mismatch seeds (ibias)
+Seeds 1 to 30 gave 17.5% sigma on iref. The 64:512-fin pair, an undegenerated 32-fin PMOS mirror and a 32-fin
+output mirror near weak inversion each moved the 55 mV across the resistor by several mV. A 256:2048-fin pair,
+96-fin PMOS mirrors at l = 320 nm over 24 kOhm, and output mirrors at l = 160 nm over 0.1 V of degeneration give
+3.7% (iref) and 3.3% (iconv). Run: the bias bench's mismatch loop at tt.
+
+## PTAT bias at the temperature-against-resistor crossings (ibias, open)
+The bias follows T / R, so the crossings move it well outside the passives' spread: x0.64 at ss, -40 C and x0.66
+at ff, -40 C with rscale 1.2, x1.68 at ff, 125 C and 0.665 V, and x1.62 at ss, 125 C with rscale 0.8. In the last
+case iconv also compresses (84.6 uA against 92.7 uA in proportion), because only 65 mV is left across Nconv. The
+slow cold and fast hot crossings are where a PTAT current moves against the devices. Run: scratch bias deck at the
+crossings, schematic.
