@@ -188,6 +188,6 @@ output mirror near weak inversion each moved the 55 mV across the resistor by se
 ## PTAT bias at the temperature-against-resistor crossings (ibias, open)
 The bias follows T / R, so the crossings move it well outside the passives' spread: x0.64 at ss, -40 C and x0.66
 at ff, -40 C with rscale 1.2, x1.68 at ff, 125 C and 0.665 V, and x1.62 at ss, 125 C with rscale 0.8. In the last
-case iconv also compresses (84.6 uA against 92.7 uA in proportion), because only 65 mV is left across Nconv. The
+case iconv also compresses (84.6 uA against 91.7 uA in proportion), because only 66 mV is left across Nconv. The
 slow cold and fast hot crossings are where a PTAT current moves against the devices. Run: scratch bias deck at the
 crossings, schematic.
