@@ -30,8 +30,8 @@ Nmir gm gm sm vss nmos_lvt l=160n nfin=64 asej=4.32e-14 adej=4.32e-14 psej=6.656
 Rmir sm vss {10k*rscale}
 
 * low-pass, 0.40 MHz at tt (0.28 MHz at ss, 0.62 MHz at ff)
-Rf gm gf {400k*rscale}
-Cf gf vss {1p*cscale}
+Rf gm gf {100k*rscale}
+Cf gf vss {4p*cscale} $ large against the output gates: from a uic start with gf preset, 1 pF let gf jump 14 mV
 
 * outputs
 Nref iref gf sr vss nmos_lvt l=160n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ 3 times Nmir for the 30 uA idac reference

@@ -191,3 +191,11 @@ at ff, -40 C with rscale 1.2, x1.68 at ff, 125 C and 0.665 V, and x1.62 at ss, 1
 case iconv also compresses (84.6 uA against 91.7 uA in proportion), because only 66 mV is left across Nconv. The
 slow cold and fast hot crossings are where a PTAT current moves against the devices. Run: scratch bias deck at the
 crossings, schematic.
+
+## Bias low-pass kicked at a uic start (ibias)
+Started as the loop bench starts it, from zero with uic and only gf preset to its DC level, the new bias gave
+iconv 62.8 uA at 20 ns against 56.5 uA settled, and took about 1 us to return at tt. gf jumped 14 mV in the first
+nanosecond, and presetting every other node of the bias and its loads did not change it. The large output gates
+(552 fins at l = 160 nm) against 1 pF set the jump, so the low-pass is now 100 kOhm and 4 pF at the same 0.40 MHz,
+which gives 58.7 uA at 20 ns (ff 59.6 against 55.9). Run: scratch uic start of ibias with its diode loads, tt, ss
+and ff.
