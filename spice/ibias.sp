@@ -17,8 +17,9 @@ Rptat xs vss {10.9k*rscale}
 
 * start-up
 * Rsu holds sx high while the core is off, so Nsu3 pushes current from gp into gn. The running core pulls
-* sx to 20-30 mV and Nsu3 sits at -0.1 V gate-source or below. Sensing gn here rather than gm lets ngspice find the
-* operating point by plain Newton iterations at every corner.
+* sx to 20-30 mV and Nsu3 sits at -0.1 V gate-source or below. Sensing gn here rather than gm lets ngspice
+* find the operating point by plain Newton iterations at every corner. Note that in these models the core also
+* leaves the off state without Nsu3, because the 8:1 pair has a loop gain above one at leakage currents.
 Rsu vdd sx {2Meg*rscale}
 Nsu2 sx gn vss vss nmos_lvt l=80n nfin=32 asej=2.16e-14 adej=2.16e-14 psej=3.328e-06 pdej=3.328e-06 $ holds sx under 30 mV at every corner, with gn down to 0.13 V
 Nsu3 gp sx gn vss nmos_lvt l=80n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ small, its leakage when off is under 1 nA
@@ -26,7 +27,7 @@ Nsu3 gp sx gn vss nmos_lvt l=80n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 
 * mirror leg, 10 uA
 Npc gm gp sc vdd pmos_lvt l=320n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ twice Npa with half its source resistor
 Rpc vdd sc {12k*rscale}
-Nmir gm gm sm vss nmos_lvt l=160n nfin=64 asej=4.32e-14 adej=4.32e-14 psej=6.656e-06 pdej=6.656e-06 $ strong inversion and 0.1 V of degeneration, so the outputs copy it at under 2% sigma
+Nmir gm gm sm vss nmos_lvt l=160n nfin=64 asej=4.32e-14 adej=4.32e-14 psej=6.656e-06 pdej=6.656e-06 $ 0.1 V of degeneration, so the outputs copy it at under 2% sigma
 Rmir sm vss {10k*rscale}
 
 * low-pass, 0.40 MHz at tt (0.28 MHz at ss, 0.62 MHz at ff)
