@@ -19,7 +19,7 @@ Rptat xs vss {10.9k*rscale}
 * Rsu holds sx high while the core is off, so Nsu3 pushes current from gp into gn. The running core pulls
 * sx to 20-30 mV and Nsu3 sits at -0.1 V gate-source or below. Sensing gn here rather than gm lets ngspice
 * find the operating point by plain Newton iterations at every corner. Note that in these models the core also
-* leaves the off state without Nsu3, because the 8:1 pair has a loop gain above one at leakage currents.
+* leaves a held-off state without Nsu3, so a supply-ramp run alone does not show that the start-up works.
 Rsu vdd sx {2Meg*rscale}
 Nsu2 sx gn vss vss nmos_lvt l=80n nfin=32 asej=2.16e-14 adej=2.16e-14 psej=3.328e-06 pdej=3.328e-06 $ holds sx under 30 mV at every corner, with gn down to 0.13 V
 Nsu3 gp sx gn vss nmos_lvt l=80n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ small, its leakage when off is under 1 nA
