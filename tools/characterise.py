@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ilcm.spice import SimulationError  # noqa: E402
 
 MODES = {
+    "bias": "ilcm.bench_bias",
     "ring": "ilcm.bench_ring",
     "conv": "ilcm.bench_conv",
     "div": "ilcm.bench_div",
