@@ -7,7 +7,7 @@
 
 module ilcm_ctrl #(
     parameter int FRACTION_BITS = 8,
-    parameter int SETTLE_CYCLES = 30
+    parameter int SETTLE_TAU = 8
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -85,12 +85,22 @@ module ilcm_ctrl #(
     localparam int BAND_STEP_CODES = 69;
     localparam int ALIAS_LIMIT = 6144;
     localparam int INJECT_RETRIES = 3;
+    localparam int RESTART_LIMIT = 2;
 
     // Counters hold 3.6 divider periods a reference cycle over a FINE window, plus 10%.
     localparam int COUNT_BITS = 10;
     localparam int DIVIDER_COUNT_BITS = 4;
     localparam int SILENT_PERIODS = 8;
-    localparam int SETTLE_BITS = $clog2(SETTLE_CYCLES + 1);
+
+    // settling waits
+    // The starver RC sits at 5 to 10 MHz, a time constant of 4 to 8 reference cycles, and SETTLE_TAU takes the slow
+    // end. A count window of 128 or 256 cycles averages the tail of a change, so two time constants do before a
+    // count, and three after a range change, which can halve the current. A 32-cycle rotation window averages far
+    // less, so a move of S codes waits tau x ln(S), leaving a mean error of tau / 32 = 1/4 code over the window.
+    localparam int SETTLE_COUNT = 2 * SETTLE_TAU;
+    localparam int SETTLE_RANGE = 3 * SETTLE_TAU;
+    localparam int SETTLE_LONGEST = (SETTLE_TAU * 485) / 100;
+    localparam int SETTLE_BITS = $clog2(SETTLE_LONGEST + SETTLE_RANGE + 1);
 
     // register addresses
     localparam logic [3:0] ADDR_N           = 4'h0;
@@ -187,6 +197,7 @@ module ilcm_ctrl #(
     logic [6:0]            previous_dac;
     logic [1:0]            inject_retries;
     logic [1:0]            failures;
+    logic [1:0]            track_restarts;
 
     // start code from the two FINE counts
     logic                  fast_at_low;
@@ -202,6 +213,7 @@ module ilcm_ctrl #(
     logic [6:0]            fine_base;
     logic [14:0]           slope_ratio;
     logic [4:0]            first_step;
+    logic [4:0]            recount_step;
 
     // FINE result
     logic [6:0] search_next;
@@ -309,7 +321,8 @@ module ilcm_ctrl #(
             ADDR_STRENGTH: bus_rdata = {13'd0, strength};
             ADDR_GAIN:     bus_rdata = 16'(gain);
             ADDR_PRESET:   bus_rdata = {preset_override, 2'd0, preset_range, preset_dac, preset_band};
-            ADDR_STATUS:   bus_rdata = {band_code, 2'd0, range_value, error_flag, cal_fail_flag, lor_ref, lock_flag,
+            // lock after the lor gate, as on the pin
+            ADDR_STATUS:   bus_rdata = {band_code, 2'd0, range_value, error_flag, cal_fail_flag, lor_ref, lock,
                                         current_state};
             ADDR_DAC:      bus_rdata = {9'd0, dac_code};
             ADDR_ACC_LOW:  bus_rdata = accumulator_low;
@@ -415,6 +428,41 @@ module ilcm_ctrl #(
             first_step = 5'd1;
     end
 
+    // A recount of 128 cycles puts the start within one count, 128 / slope codes, so the second search needs only
+    // the smallest first step whose reach of 2 x step - 1 codes covers that.
+    always_comb begin
+        if (16'(divide_divisor) * 16'd3 >= 16'(RECOUNT_WINDOW))
+            recount_step = 5'd2;
+        else if (16'(divide_divisor) * 16'd7 >= 16'(RECOUNT_WINDOW))
+            recount_step = 5'd4;
+        else if (16'(divide_divisor) * 16'd15 >= 16'(RECOUNT_WINDOW))
+            recount_step = 5'd8;
+        else
+            recount_step = 5'd16;
+    end
+
+    // wait before a rotation window, tau x ln(codes moved) rounded up to the next power of two
+    function automatic logic [SETTLE_BITS-1:0] settle_after(input logic [6:0] from_code, input logic [6:0] to_code);
+        logic [6:0] moved;
+        moved = (to_code > from_code) ? to_code - from_code : from_code - to_code;
+        if (moved <= 7'd1)
+            return '0;
+        else if (moved <= 7'd2)
+            return SETTLE_BITS'((SETTLE_TAU * 69) / 100);
+        else if (moved <= 7'd4)
+            return SETTLE_BITS'((SETTLE_TAU * 139) / 100);
+        else if (moved <= 7'd8)
+            return SETTLE_BITS'((SETTLE_TAU * 208) / 100);
+        else if (moved <= 7'd16)
+            return SETTLE_BITS'((SETTLE_TAU * 277) / 100);
+        else if (moved <= 7'd32)
+            return SETTLE_BITS'((SETTLE_TAU * 347) / 100);
+        else if (moved <= 7'd64)
+            return SETTLE_BITS'((SETTLE_TAU * 416) / 100);
+        else
+            return SETTLE_BITS'(SETTLE_LONGEST);
+    endfunction
+
     // rotation search step, clamped to the DAC
     always_comb begin
         if (rotation_total > 0)
@@ -466,6 +514,7 @@ module ilcm_ctrl #(
             previous_dac       <= '0;
             inject_retries     <= '0;
             failures           <= '0;
+            track_restarts     <= '0;
             divide_numerator   <= '0;
             divide_divisor     <= '0;
             divide_remainder   <= '0;
@@ -489,15 +538,18 @@ module ilcm_ctrl #(
             edge_count   <= '0;
             late_count   <= '0;
             rail_window  <= 1'b1;
-        end else if (reference_back && !(strap_track && current_state == TRACK) && current_state != RESET) begin
-            current_state <= BAND;
-            step          <= STEP_RANGE;
-            range_value   <= 2'd2;
-            band_code     <= 4'd8;
-            dac_code      <= 7'd64;
-            settle_count  <= SETTLE_BITS'(SETTLE_CYCLES);
-            cal_fail_flag <= 1'b0;
-            failures      <= '0;
+        end else if (reference_back && !(strap_track && current_state == TRACK) && current_state != RESET
+                     && current_state != FAIL) begin
+            // FAIL stays put. Its cause was found with the reference running, so a dropout does not cure it, and
+            // cal_fail must last until the host has read it and written a restart.
+            current_state  <= BAND;
+            step           <= STEP_RANGE;
+            range_value    <= 2'd2;
+            band_code      <= 4'd8;
+            dac_code       <= 7'd64;
+            settle_count   <= SETTLE_BITS'(SETTLE_RANGE);
+            failures       <= '0;
+            track_restarts <= '0;
         end else begin
             quadrant_last <= quadrant;
 
@@ -525,6 +577,7 @@ module ilcm_ctrl #(
                     lock_flag          <= 1'b0;
                     cal_fail_flag      <= 1'b0;
                     failures           <= '0;
+                    track_restarts     <= '0;
                     late_count         <= '0;
                     rail_window        <= 1'b1;
                     bad_windows        <= '0;
@@ -544,7 +597,7 @@ module ilcm_ctrl #(
                         band_code     <= 4'd8;
                         dac_code      <= 7'd64;
                         inject_flag   <= 1'b0;
-                        settle_count  <= SETTLE_BITS'(SETTLE_CYCLES);
+                        settle_count  <= SETTLE_BITS'(SETTLE_RANGE);
                         step          <= STEP_RANGE;
                         current_state <= BAND;
                     end
@@ -567,7 +620,7 @@ module ilcm_ctrl #(
                             band_code    <= 4'b1000;
                             band_bit     <= 4'b1000;
                             dac_code     <= BAND_DAC;
-                            settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+                            settle_count <= SETTLE_BITS'(SETTLE_RANGE);
                             step         <= STEP_SEARCH;
                         end else begin
                             // a fast ring keeps the trial bit, since higher band codes are slower
@@ -576,7 +629,7 @@ module ilcm_ctrl #(
                             else
                                 band_code <= band_code | (band_bit >> 1);
                             band_bit     <= band_bit >> 1;
-                            settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+                            settle_count <= SETTLE_BITS'(SETTLE_COUNT);
                             if (band_bit == 4'b0001) begin
                                 dac_code      <= FINE_LOW_DAC;
                                 fine_base     <= FINE_LOW_DAC;
@@ -595,7 +648,7 @@ module ilcm_ctrl #(
                             if (window_last) begin
                                 count_low    <= edge_total;
                                 dac_code     <= FINE_LOW_DAC + 7'd64;
-                                settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+                                settle_count <= SETTLE_BITS'(SETTLE_COUNT);
                                 step         <= STEP_HIGH;
                             end
                         end
@@ -616,7 +669,7 @@ module ilcm_ctrl #(
                                     divide_divisor <= '0;
                                     dac_code       <= 7'd64;
                                     search_step    <= 5'd16;
-                                    settle_count   <= SETTLE_BITS'(SETTLE_CYCLES);
+                                    settle_count   <= settle_after(dac_code, 7'd64);
                                     step           <= STEP_ROTATE;
                                 end
                             end
@@ -635,15 +688,16 @@ module ilcm_ctrl #(
                                 divide_count     <= divide_count - 5'd1;
                             end else begin
                                 dac_code     <= interpolated_code;
-                                search_step  <= first_step;
-                                settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+                                search_step  <= (end_retried && recount_step < first_step) ? recount_step
+                                                                                            : first_step;
+                                settle_count <= settle_after(dac_code, interpolated_code);
                                 step         <= STEP_ROTATE;
                             end
                         end
 
                         STEP_ROTATE: begin
                             if (window_last) begin
-                                settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+                                settle_count <= settle_after(dac_code, search_next);
                                 if (search_step != 5'd1) begin
                                     dac_code    <= search_next;
                                     search_step <= search_step >> 1;
@@ -651,6 +705,7 @@ module ilcm_ctrl #(
                                              && !end_retried) begin
                                     // DAC end: search the next band from the overlap codes
                                     end_retried   <= 1'b1;
+                                    settle_count  <= SETTLE_BITS'(SETTLE_COUNT);
                                     previous_band <= band_code;
                                     previous_dac  <= search_next;
                                     step          <= STEP_RECOUNT;
@@ -664,8 +719,9 @@ module ilcm_ctrl #(
                                 end else begin
                                     // keep whichever result has more room on the DAC
                                     if (end_retried && (at_low_end || at_high_end) && margin_previous > margin_now) begin
-                                        band_code <= previous_band;
-                                        dac_code  <= previous_dac;
+                                        band_code    <= previous_band;
+                                        dac_code     <= previous_dac;
+                                        settle_count <= SETTLE_BITS'(SETTLE_COUNT);
                                     end else begin
                                         dac_code <= search_next;
                                     end
@@ -678,7 +734,6 @@ module ilcm_ctrl #(
                         STEP_RECOUNT: begin
                             if (window_last && divide_divisor == '0) begin
                                 search_step  <= 5'd16;
-                                settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
                                 step         <= STEP_ROTATE;
                             end else if (window_last) begin
                                 fine_base        <= dac_code;
@@ -732,7 +787,7 @@ module ilcm_ctrl #(
                                     current_state <= FAIL;
                                 end else begin
                                     failures      <= failures + 2'd1;
-                                    settle_count  <= SETTLE_BITS'(SETTLE_CYCLES);
+                                    settle_count  <= SETTLE_BITS'(SETTLE_RANGE);
                                     range_value   <= 2'd2;
                                     band_code     <= 4'd8;
                                     dac_code      <= 7'd64;
@@ -755,7 +810,7 @@ module ilcm_ctrl #(
                                 end else begin
                                     inject_flag   <= 1'b0;
                                     failures      <= failures + 2'd1;
-                                    settle_count  <= SETTLE_BITS'(SETTLE_CYCLES);
+                                    settle_count  <= SETTLE_BITS'(SETTLE_RANGE);
                                     range_value   <= 2'd2;
                                     band_code     <= 4'd8;
                                     dac_code      <= 7'd64;
@@ -798,9 +853,10 @@ module ilcm_ctrl #(
                         bad_windows <= '0;
                     end else if (window_last) begin
                         if (window_good) begin
-                            lock_flag   <= 1'b1;
-                            bad_windows <= '0;
-                            failures    <= '0;
+                            lock_flag      <= 1'b1;
+                            bad_windows    <= '0;
+                            failures       <= '0;
+                            track_restarts <= '0;
                         end else begin
                             if (bad_windows != 2'd0)
                                 lock_flag <= 1'b0;
@@ -816,15 +872,23 @@ module ilcm_ctrl #(
                     // A strapped run stays in TRACK, because the transistor deck that uses straps is far shorter
                     // than a calibration.
                     if (!strap_track) begin
+                        // A ring with a dead DAC inside the lock range would go round INJECT, TRACK and a rail for
+                        // ever, so restarts with no good window between them are counted, and the third is a fail.
                         if (slip || window_last && (!on_frequency || rail_total)) begin
-                            lock_flag     <= 1'b0;
-                            inject_flag   <= 1'b0;
-                            settle_count  <= SETTLE_BITS'(SETTLE_CYCLES);
-                            range_value   <= 2'd2;
-                            band_code     <= 4'd8;
-                            dac_code      <= 7'd64;
-                            step          <= STEP_RANGE;
-                            current_state <= BAND;
+                            lock_flag   <= 1'b0;
+                            inject_flag <= 1'b0;
+                            if (track_restarts == 2'(RESTART_LIMIT)) begin
+                                cal_fail_flag <= 1'b1;
+                                current_state <= FAIL;
+                            end else begin
+                                track_restarts <= track_restarts + 2'd1;
+                                settle_count   <= SETTLE_BITS'(SETTLE_RANGE);
+                                range_value    <= 2'd2;
+                                band_code      <= 4'd8;
+                                dac_code       <= 7'd64;
+                                step           <= STEP_RANGE;
+                                current_state  <= BAND;
+                            end
                         end else if (window_last && !balanced
                                      && unbalanced_windows == 5'(UNBALANCED_LIMIT - 1)) begin
                             // a TRACK that never balances is a failed attempt
@@ -835,7 +899,7 @@ module ilcm_ctrl #(
                                 current_state <= FAIL;
                             end else begin
                                 failures      <= failures + 2'd1;
-                                settle_count  <= SETTLE_BITS'(SETTLE_CYCLES);
+                                settle_count  <= SETTLE_BITS'(SETTLE_RANGE);
                                 range_value   <= 2'd2;
                                 band_code     <= 4'd8;
                                 dac_code      <= 7'd64;
@@ -853,13 +917,13 @@ module ilcm_ctrl #(
                         if (edge_total == COUNT_BITS'(FLL_WINDOW + 1)) begin
                             if (dac_code != 7'd0)
                                 dac_code <= dac_code - 7'd1;
-                            settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+                            settle_count <= SETTLE_BITS'(SETTLE_COUNT);
                         end else if (edge_total == COUNT_BITS'(FLL_WINDOW - 1)) begin
                             if (dac_code != 7'd127)
                                 dac_code <= dac_code + 7'd1;
-                            settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+                            settle_count <= SETTLE_BITS'(SETTLE_COUNT);
                         end else if (edge_total != COUNT_BITS'(FLL_WINDOW)) begin
-                            settle_count  <= SETTLE_BITS'(SETTLE_CYCLES);
+                            settle_count  <= SETTLE_BITS'(SETTLE_RANGE);
                             range_value   <= 2'd2;
                             band_code     <= 4'd8;
                             dac_code      <= 7'd64;
