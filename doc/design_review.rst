@@ -322,18 +322,65 @@ benches, F for the logic, M for measurements and P for the revised plan.
        the accumulator reads as two 16-bit words. Elaboration refuses fewer than 6 or more than 16 fraction bits.
      - tb/tb_track.sv, with a second controller at ten fraction bits: "reset gain is 16/1024 at ten fraction
        bits", "gain 81 clipped to 80 at ten fraction bits" and "17-bit accumulator reads as two words". At eight
-       bits, "gain 21 clipped to 20". The refusal outside 6 to 16 bits has no case.
+       bits, "gain 21 clipped to 20". tb/run_track.sh with tb/tb_fraction.sv: "fraction width 5 is refused",
+       "fraction width 17 is refused", and 6 and 16 elaborate.
    * - F7
      - The reference's return restarted BAND only from TRACK, and cal_fail was tied to 0.
      - medium
-     - The return restarts BAND from every state except RESET and a strapped TRACK, and clears cal_fail and the
-       failure count. cal_fail is set on the second failed attempt (an INJECT window off N, a fourth
-       upper-crossing capture, or sixteen unbalanced TRACK windows), and the controller then waits in FAIL with
-       injection off.
+     - The return restarts BAND from every state except RESET, FAIL and a strapped TRACK, and clears the failure
+       and restart counts. cal_fail is set on the second failed attempt (an INJECT window off N, a fourth
+       upper-crossing capture, or sixteen unbalanced TRACK windows) or on the third TRACK restart with no good
+       window between (F9), and the controller then waits in FAIL with injection off. FAIL and cal_fail hold
+       through the return (F10).
      - tb/tb_track.sv: "reference return restarts BAND" and "no lock after the reference returns, BAND
-       restarted", both from TRACK. Not covered yet: the return from BAND, FINE, INJECT, FLL and FAIL, and
-       cal_fail being set. A loss-of-reference case in BAND and a calibration-fail case in the logic bench around
-       the model would cover them.
+       restarted", both from TRACK. tb/tb_start.sv: "reference return from state 1 (2, 3) restarts BAND and
+       locks" for BAND, FINE and INJECT, "reference return from TRACK restarts BAND and locks again", "reference
+       return from FLL restarts BAND and reaches FLL again", "reference return from FAIL keeps cal_fail and
+       FAIL", and "dead DAC at the reset gain sets cal_fail after two failed attempts". The INJECT failure paths
+       have no case yet.
+   * - F8
+     - Reset to lock could pass 10 us. After a band step at a DAC end, FINE recounted and ran a whole second
+       search of five decisions, with a 30-cycle wait after every code change (13 waits, 390 cycles): 485 cycles
+       (1.94 us) against the 0.7 us allowed. A FINE end with three late upper-crossing captures reached 2,640
+       cycles (10.56 us) from the constants.
+     - high
+     - The waits come from SETTLE_TAU = 8 cycles, the starver RC's slow end: 3 tau after a range change, 2 tau
+       before a count, tau x ln(codes moved) before a rotation window, and none where nothing moved. The second
+       search starts from the recount with the smallest step that covers one count (8 at tt). From the
+       constants the same case is 2,344 cycles (9.38 us), and a FINE end with one retry 2,152 cycles (8.61 us),
+       still above the 8.2 us the architecture allows for it.
+     - tb/tb_start.sv: "DAC end and three retries lock within 10 us" (2,382 cycles, 9.53 us) and the +sweep run,
+       longest 2,392 cycles (9.57 us). The controller before the fix took 2,705 cycles (10.82 us) on the same
+       bench.
+   * - F9
+     - Restarts from TRACK on a slip, a count off N or a rail were not failed attempts, so a ring with a dead DAC
+       inside the lock range went round INJECT, TRACK, a rail and BAND for ever with lock and cal_fail low.
+     - high
+     - Such restarts are counted, a good window clears the count, and the third with no good window between
+       sets cal_fail and parks in FAIL with injection off.
+     - tb/tb_start.sv: "dead DAC at a rail sets cal_fail" (gain 20/256). The controller before the fix had no
+       cal_fail after 100,000 cycles.
+   * - F10
+     - The reference's return moved FAIL to BAND and cleared cal_fail, so a short dropout after a failed
+       calibration erased the flag before a host could read it.
+     - medium
+     - FAIL ignores the return, and cal_fail clears only on a write of RESTART, N, MODE or STRENGTH.
+     - tb/tb_start.sv: "reference return from FAIL keeps cal_fail and FAIL", "restart clears cal_fail" and
+       "write of N clears cal_fail".
+   * - F11
+     - The architecture allows one band step at a DAC end in each direction, and the RTL allowed one in total.
+     - low
+     - Kept at one in total. The band search leaves the target below DAC 96 in the chosen band and above it in
+       the next slower band, so a second step could only return to the band already searched. The reason is
+       given in the design description (Logic, Start-up).
+     - tb/tb_start.sv: "DAC end and three retries lock within 10 us".
+   * - F12
+     - The STATUS lock bit read the flop before the loss-of-reference gate, so with the reference slow or stopped
+       it could read 1 while the lock pin was 0.
+     - low
+     - STATUS reads the gated lock, the same signal as the pin.
+     - tb/tb_start.sv: "status lock bit equals the lock pin" over every edge of both clocks. The controller before
+       the fix differed on 16 to 20 samples of the same bench.
    * - M1
      - A waveform file without its names line had its first row of numbers taken as vector names. That row was
        lost and the read ended in a KeyError instead of a SimulationError, so the bench stopped with a traceback.
@@ -343,5 +390,6 @@ benches, F for the logic, M for measurements and P for the revised plan.
      - tests/test_spice_io.py: test_read_wrdata_fails_on_a_bad_file[wrdata_no_names.txt], on
        tests/cases/wrdata_no_names.txt.
 
-At this revision `bash tb/run_track.sh` prints 75 passed, 0 failed, `bash tb/run_reset.sh` prints
-unknown_outputs = 0 over 17,077 sampled edges, and the M1 case passes under pytest.
+F8 to F12 were found by a later reading of the rebuilt controller. At this revision `bash tb/run_track.sh` prints
+75 passed, 0 failed and fraction widths 4 passed, 0 failed, `bash tb/run_start.sh` prints 14 passed, 0 failed,
+`bash tb/run_reset.sh` prints unknown_outputs = 0 over 17,077 sampled edges, and the M1 case passes under pytest.

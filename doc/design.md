@@ -88,8 +88,24 @@ reach (3.6 divider periods a reference cycle) over a 256-cycle window with 10% t
 ### Start-up
 
 Reset leaves range code 2 (the base current), band 8, DAC 64 and injection off. RESET lasts one cycle and goes to
-BAND, or to TRACK when strapped. After every code change we wait SETTLE_CYCLES = 30 reference cycles, sized from
-the starver RC, before a window starts counting.
+BAND, or to TRACK when strapped.
+
+Every window that follows a code change waits for the starver RC first. The RC sits at 5 to 10 MHz, a time
+constant of 4 to 8 reference cycles, and the parameter SETTLE_TAU = 8 takes the slow end. The wait depends on the
+window that follows:
+
+| change | next window | wait (reference cycles) |
+|---|---|---|
+| range (reset, a restart, the range decision) | count | 3 tau = 24 |
+| band, or a DAC jump before a count | count | 2 tau = 16 |
+| DAC move of S codes | rotation | tau x ln(S), S rounded up to a power of two: 0, 5, 11, 16, 22, 27, 33 and 38 for S up to 1, 2, 4, ... 128 |
+| none | any | 0 |
+
+A count window of 128 or 256 cycles averages the tail of the change, so a short wait does. Halving the current
+leaves 50% x e^-3 at the start of the next count, which is 0.2% averaged over its 128 cycles, below one count. A
+32-cycle rotation window averages far less, and tau x ln(S) leaves a mean error of tau / 32 = 1/4 code over it,
+whatever the step. A move of one code therefore gets no wait, and neither does a decision that did not move the
+DAC.
 
 BAND first picks the current range from one 128-cycle count of divider periods at band 8 and DAC 64. A ring on N
 gives 128. Range codes 0 to 3 give 0.5, 0.75, 1.0 and 1.25 times the base current, and the count is split at
@@ -110,9 +126,16 @@ and at 0.17% a code (the ff low bands) it becomes 8 or 4.
 
 A result within 12 codes of either DAC end counts as an end. The band then steps once toward the target (up at the
 low end, down at the high end) and the DAC moves by 69 codes (one band step at tt) to the same frequency in the new
-band. A 128-cycle recount, the same interpolation with the slope already measured, and a new rotation search follow.
-If that result is also at an end, whichever result has more room on the DAC is kept. One band step is allowed per
-calibration.
+band. We keep a 128-cycle recount there, with the same interpolation and the slope already measured, because a band
+step is 55 to 110 codes across the graded bank and the fixed 69 alone can miss by more than a search reaches. The
+recount puts the start within one count, which is 128 / slope codes (9 at tt), so the second search starts with the
+smallest step whose reach of 2 x step - 1 codes covers that, 8 at tt and 4 at the ff low bands. If the second result
+is also at an end, whichever result has more room on the DAC is kept.
+
+One band step is allowed per calibration, in either direction, where the architecture (How the loop works) allows
+one in each direction. The band search leaves the target below DAC 96 in the chosen band and above it in the next slower band, so after one step
+the target cannot lie at the same end again. A step the other way would only return to the band already searched,
+whose result is kept anyway, and it would add another 1.4 us to the start.
 
 INJECT turns injection on (in FLL-only mode FINE goes to FLL instead). After a 16-cycle capture wait it needs a
 64-cycle window with rot = 1 on every cycle and 63 to 65 divider periods. A cycle with rot = 0 means the ring was
@@ -120,27 +143,33 @@ captured at the upper crossing, so injection is released for 16 cycles and tried
 free. A fourth upper-crossing capture, or a window off N, is a failed attempt. The first failed attempt restarts
 BAND, and the second sets cal_fail and parks the controller in FAIL with injection off until a restart.
 
-The start-up times below follow from the RTL's constants (FRACTION_BITS = 8, SETTLE_CYCLES = 30). They are
-arithmetic, not a run.
+The start-up times below follow from the RTL's constants (FRACTION_BITS = 8, SETTLE_TAU = 8), with the longest
+wait wherever it depends on the codes.
 
 | step | codes | reference cycles |
 |---|---|---|
 | reset release and RESET | range 2, band 8, DAC 64 | 3 |
-| range count | band 8, DAC 64 | 30 + 128 |
-| band search | four decisions at DAC 96 | 4 x (30 + 128) |
-| FINE counts | DAC 32, then DAC 96 | 2 x (30 + 256) |
+| range count | band 8, DAC 64 | 24 + 128 |
+| band search | four decisions at DAC 96 | (24 + 128) + 3 x (16 + 128) |
+| FINE counts | DAC 32, then DAC 96 | 2 x (16 + 256) |
 | start code | serial divide | 17 |
-| rotation search | steps of 16, 8, 4, 2 and 1 | 5 x (30 + 32) |
-| last settling wait | | 31 |
+| rotation search | steps of 16, 8, 4, 2 and 1 | 38 + 5 x 32 + 22 + 16 + 11 + 5 |
+| last move | one code | 1 |
 | INJECT | capture wait, then check window | 16 + 64 |
 | first lock window | | 64 |
-| total | | 1,867 (7.47 us) |
+| total | | 1,697 (6.79 us) |
 
-A FINE end adds the recount, the divide and a second rotation search, 485 cycles (1.94 us). An upper-crossing
-retry adds 33 to 96 cycles, depending on where in the check window the slip comes. A start with one of each takes
-2,385 to 2,448 cycles (9.54 to 9.79 us), close to the specification's 10 us for reset to lock, and a FINE end with
-all three retries can reach 2,640 cycles (10.56 us). That row therefore rests on the model's reset_to_lock run.
-Where the first rotation step is 8 or 4, each search is one or two decisions (62 cycles each) shorter.
+A FINE end adds the band step's wait, the recount, the divide and a second search of four decisions, 16 + 128 + 17
++ 38 + 4 x 32 + 16 + 11 + 5 = 359 cycles (1.44 us). An upper-crossing retry adds 33 to 96 cycles, depending on
+where in the check window the slip comes. A FINE end with one retry takes up to 2,152 cycles (8.61 us), and with
+all three retries 2,344 cycles (9.38 us). With the 30-cycle waits after every change and a five-decision second
+search the same two cases came to 2,448 and 2,640 cycles (9.79 and 10.56 us). Where the first rotation step is 8
+or 4, each search is one or two decisions shorter.
+
+tb/tb_start.sv measures the same path on a behavioural ring (below). The longest start over its sweep is 2,392
+cycles (9.57 us), a FINE end and three retries placed on the last cycle of the check window. Its first TRACK
+window was not yet balanced, so lock came one window later than the table assumes. The controller as it was before
+these waits took 2,705 cycles (10.82 us) on the same bench and 1,868 for the nominal start (1,633 now).
 
 ### Tracking and lock
 
@@ -160,8 +189,11 @@ ring on a neighbouring harmonic reads 61 to 62 or 66 to 67 periods at N = 28, an
 never shows lock.
 
 An unstrapped TRACK restarts BAND on a slip, on a window off N, and on a window with the accumulator at a rail
-throughout. Sixteen unbalanced windows in a row count as a failed attempt, as in INJECT, and a good window clears
-the failure count. While injection is off for a lost reference the accumulator holds.
+throughout. Sixteen unbalanced windows in a row count as a failed attempt, as in INJECT. A restart is not a failed
+attempt, but the controller counts them, and the third restart with no good window since the last one sets cal_fail
+and parks in FAIL with injection off. Without that bound a ring with a dead DAC that still falls inside the lock
+range would go round INJECT, TRACK, a rail and BAND for ever with lock and cal_fail both low. A good window clears
+both counts. While injection is off for a lost reference the accumulator holds.
 
 FLL-only mode (MODE = 1) runs BAND and FINE as above, then counts 256-cycle windows with injection off. A count of
 257 moves the DAC down one code, 255 moves it up, 256 leaves it, and anything else restarts BAND. lock stays low
@@ -178,8 +210,10 @@ takes about nine reference cycles from the first returning edge.
 
 inj_en and lock are the reference-domain flops gated by lor_div. The gate ends injection and lock without a
 reference edge, which matters because there may be none, but it can never start them, since both flops are
-already low when lor_div clears. When lor_ref falls the controller restarts BAND from every state except RESET and
-a strapped TRACK, and clears cal_fail and the failure count.
+already low when lor_div clears. When lor_ref falls the controller restarts BAND from every state except RESET,
+FAIL and a strapped TRACK, and clears the failure and restart counts. FAIL stays where it is, with cal_fail set.
+Its cause was found with the reference running, so a dropout does not cure it, and a host that polls STATUS must
+still see the flag after a short dropout. cal_fail clears only on a write of RESTART, N, MODE or STRENGTH.
 
 Any write of N, MODE or STRENGTH, or a 1 written to RESTART, returns to RESET from every state. A value of N
 outside 20 to 28 is refused and sets err.
@@ -210,7 +244,7 @@ bus_we high, and bus_rdata follows bus_addr combinationally. Addresses 0xB to 0x
 | 0x3 | GAIN | [4:0] at F = 8 | 4 | Tracking gain in 1/256 LSB a decision. Writes above 20 read back as 20. |
 | 0x4 | PRESET | [3:0] band, [10:4] DAC, [12:11] range, [15] override | 8, 64, 2, 0 | With override set, the preset codes replace the codes and the accumulator on every cycle in every state. |
 | 0x5 | RESTART | [0] | 0 | Writing 1 restarts and clears err. Reads 0. |
-| 0x6 | STATUS | [3:0] state, [4] lock, [5] lor, [6] cal_fail, [7] err, [9:8] range, [15:12] band | 0x8200 | Read only. lock is the flop before the lor gate, and lor is lor_ref. |
+| 0x6 | STATUS | [3:0] state, [4] lock, [5] lor, [6] cal_fail, [7] err, [9:8] range, [15:12] band | 0x8200 | Read only. lock reads the lock pin, after the lor gate, and lor is lor_ref. |
 | 0x7 | DAC | [6:0] | 64 | DAC code, read only. |
 | 0x8 | ACC_LOW | [15:0] | 0x4000 | Accumulator bits 15 to 0, with the integer part at [14:8]. |
 | 0x9 | ACC_HIGH | [15:0] | 0 | Accumulator bits above 15, zero at F = 8. |
@@ -227,19 +261,38 @@ bits, for example, the gain resets to 16/1024 and clips at 80.
 | 1 | BAND | off | range count, four band decisions | FINE |
 | 2 | FINE | off | two counts, interpolation, rotation search, one band step at a DAC end | INJECT, or FLL in FLL-only mode |
 | 3 | INJECT | on | capture wait and check window, up to three upper-crossing retries | TRACK, or BAND or FAIL on a failed attempt |
-| 4 | TRACK | on | accumulator, sigma-delta, lock windows | BAND on a slip, a count off N or a rail, and BAND or FAIL after 16 unbalanced windows |
+| 4 | TRACK | on | accumulator, sigma-delta, lock windows | BAND on a slip, a count off N or a rail (FAIL on the third with no good window between), and BAND or FAIL after 16 unbalanced windows |
 | 5 | FLL | off | counter loop on the DAC | BAND on a count off by more than one |
-| 6 | FAIL | off | cal_fail set, codes held | RESET on a restart, BAND on the reference's return |
+| 6 | FAIL | off | cal_fail set, codes held | RESET on a write of RESTART, N, MODE or STRENGTH |
 
 ### Verification
 
 tb/tb_track.sv drives the controller in TRACK and in its unstrapped exits with a behavioural phase model and a
-scheduled divider clock. `bash tb/run_track.sh` prints 75 passed, 0 failed. tb/tb_reset.sv runs an unstrapped and
-a strapped controller through reset, an unstrapped start-up, a stopped divider, a stopped reference and a reset in
-mid-run, and counts unknown output bits on every edge of both clocks. `bash tb/run_reset.sh` prints unknown_outputs = 0
-over 17,077 sampled edges. Start-up through BAND, FINE and INJECT, FLL-only mode and cal_fail are not checked by
-either bench yet. Yosys maps the module to 2,771 generic cells, 275 of them flip-flops (`yosys -p "read_slang
-rtl/ilcm_ctrl.sv; synth -top ilcm_ctrl; stat"`).
+scheduled divider clock. tb/run_track.sh first elaborates the controller at 5, 6, 16 and 17 fraction bits through
+tb/tb_fraction.sv, and 5 and 17 must stop with the width message. tb/tb_reset.sv runs an unstrapped and a strapped
+controller through reset, an unstrapped start-up, a stopped divider, a stopped reference and a reset in mid-run,
+and counts unknown output bits on every edge of both clocks.
+
+tb/tb_start.sv runs whole calibrations on a behavioural ring. Its frequency is a base times the range current
+(0.5 to 1.25), a band factor with steps graded from 5% at band 0 to 9% at band 15, and 1 + 0.085% x (DAC - 64).
+With injection off, (bb, rot) follow the ring's phase at the sample through the four quadrants. With injection on
+and the ring within 0.4% of N f_ref, the phase follows e[k+1] = (1 - beta) e[k] - d with beta = 0.3 and the divider
+runs on N. An upper-crossing capture is forced on the last cycle of the check window, its costliest place. The
+bench sweeps the ring from 0.75 to 1.15 of N f_ref with three such captures in every start, runs a target at a DAC
+end, a ring whose DAC stops acting once injection is on (at gains 20/256 and 4/256), the reference's return in
+BAND, FINE, INJECT, TRACK, FLL and FAIL, and compares the STATUS lock bit with the lock pin on every edge of both
+clocks.
+
+| bench | command | result |
+|---|---|---|
+| TRACK | `bash tb/run_track.sh` | 75 passed, 0 failed, and fraction widths 4 passed, 0 failed |
+| reset | `bash tb/run_reset.sh` | unknown_outputs = 0 over 17,077 sampled edges |
+| start-up | `bash tb/run_start.sh` | 14 passed, 0 failed, nominal start 1,633 cycles |
+| start-up sweep | `bash tb/run_start.sh build/tb_start +sweep` | 14 passed, 0 failed, longest start 2,392 cycles (9.57 us) over 201 ring scales |
+
+The INJECT failure paths (a check window off N, a fourth upper-crossing capture) have no case yet. Yosys maps the
+module to 3,156 generic cells, 278 of them flip-flops, with no latch, and `check -assert` passes (`yosys -p
+"read_slang rtl/ilcm_ctrl.sv; synth -top ilcm_ctrl; check -assert; stat"`).
 
 ## Closed loop on transistors
 

@@ -176,3 +176,18 @@ After loss of reference moved to eight silent divider periods and a handshake, t
 was checked ten periods after the reference stopped, the return was checked eight cycles after it, and a reference
 ten divider periods long let lor rise right at each reference edge. The cases now wait sixteen periods and twelve
 cycles, and the slow reference is twenty periods long. Run: `bash tb/run_track.sh`.
+
+## Reset to lock past 10 us at a DAC end (logic)
+A FINE end with three upper-crossing captures late in the check window came to 2,640 cycles (10.56 us) from the
+controller's constants, and to 2,705 cycles (10.82 us) on a behavioural ring. Every code change waited 30 cycles,
+and the search in the next band ran all five decisions again. The waits now come from the starver RC's time
+constant (SETTLE_TAU = 8 cycles) and the size of the move, with none where nothing moved, and the second search
+starts with the smallest step that covers one recount. The same start takes 2,382 cycles (9.53 us) and the longest
+over the sweep 2,392 cycles (9.57 us). Run: `bash tb/run_start.sh build/tb_start +sweep`, and the same bench on the
+controller before the change.
+
+## Calibration that never ends with a dead DAC (logic)
+With the DAC held once injection came on and the ring inside the lock range, the controller went round INJECT,
+TRACK, a rail and BAND with lock and cal_fail both low, and had no cal_fail after 100,000 cycles. Restarts from
+TRACK were not failed attempts. They are now counted, a good window clears the count, and the third sets cal_fail.
+Run: `bash tb/run_start.sh`, "dead DAC at a rail sets cal_fail".
