@@ -336,8 +336,8 @@ benches, F for the logic, M for measurements and P for the revised plan.
        restarted", both from TRACK. tb/tb_start.sv: "reference return from state 1 (2, 3) restarts BAND and
        locks" for BAND, FINE and INJECT, "reference return from TRACK restarts BAND and locks again", "reference
        return from FLL restarts BAND and reaches FLL again", "reference return from FAIL keeps cal_fail and
-       FAIL", and "dead DAC at the reset gain sets cal_fail after two failed attempts". The INJECT failure paths
-       have no case yet.
+       FAIL", "dead DAC at the reset gain sets cal_fail after two failed attempts" and "a fourth upper-crossing
+       capture twice sets cal_fail". An INJECT window off N has no case yet.
    * - F8
      - Reset to lock could pass 10 us. After a band step at a DAC end, FINE recounted and ran a whole second
        search of five decisions, with a 30-cycle wait after every code change (13 waits, 390 cycles): 485 cycles
@@ -391,5 +391,5 @@ benches, F for the logic, M for measurements and P for the revised plan.
        tests/cases/wrdata_no_names.txt.
 
 F8 to F12 were found by a later reading of the rebuilt controller. At this revision `bash tb/run_track.sh` prints
-75 passed, 0 failed and fraction widths 4 passed, 0 failed, `bash tb/run_start.sh` prints 14 passed, 0 failed,
+75 passed, 0 failed and fraction widths 4 passed, 0 failed, `bash tb/run_start.sh` prints 15 passed, 0 failed,
 `bash tb/run_reset.sh` prints unknown_outputs = 0 over 17,077 sampled edges, and the M1 case passes under pytest.

@@ -296,6 +296,14 @@ module tb_start;
         check(!cal_fail && state == BAND, "write of N clears cal_fail");
         dac_dead = 1'b0;
 
+        // four upper-crossing captures in each of two attempts
+        set_ring(1.0, 0.00085);
+        upper_captures = 8;
+        start(4 * LIMIT_CYCLES, taken);
+        check(cal_fail && !lock && !inj_en && state == FAIL && upper_captures == 0,
+              $sformatf("a fourth upper-crossing capture twice sets cal_fail (%0d cycles)", taken));
+        upper_captures = 0;
+
         // reference return in each calibration state
         set_ring(1.0, 0.00085);
         for (int index = 0; index < 3; index++) begin

@@ -279,7 +279,8 @@ With injection off, (bb, rot) follow the ring's phase at the sample through the 
 and the ring within 0.4% of N f_ref, the phase follows e[k+1] = (1 - beta) e[k] - d with beta = 0.3 and the divider
 runs on N. An upper-crossing capture is forced on the last cycle of the check window, its costliest place. The
 bench sweeps the ring from 0.75 to 1.15 of N f_ref with three such captures in every start, runs a target at a DAC
-end, a ring whose DAC stops acting once injection is on (at gains 20/256 and 4/256), the reference's return in
+end, a ring whose DAC stops acting once injection is on (at gains 20/256 and 4/256), four upper-crossing
+captures in each of two attempts, the reference's return in
 BAND, FINE, INJECT, TRACK, FLL and FAIL, and compares the STATUS lock bit with the lock pin on every edge of both
 clocks.
 
@@ -287,10 +288,10 @@ clocks.
 |---|---|---|
 | TRACK | `bash tb/run_track.sh` | 75 passed, 0 failed, and fraction widths 4 passed, 0 failed |
 | reset | `bash tb/run_reset.sh` | unknown_outputs = 0 over 17,077 sampled edges |
-| start-up | `bash tb/run_start.sh` | 14 passed, 0 failed, nominal start 1,633 cycles |
-| start-up sweep | `bash tb/run_start.sh build/tb_start +sweep` | 14 passed, 0 failed, longest start 2,392 cycles (9.57 us) over 201 ring scales |
+| start-up | `bash tb/run_start.sh` | 15 passed, 0 failed, nominal start 1,633 cycles |
+| start-up sweep | `bash tb/run_start.sh build/tb_start +sweep` | 15 passed, 0 failed, longest start 2,392 cycles (9.57 us) over 201 ring scales |
 
-The INJECT failure paths (a check window off N, a fourth upper-crossing capture) have no case yet. Yosys maps the
+The INJECT check window off N has no case yet. Yosys maps the
 module to 3,156 generic cells, 278 of them flip-flops, with no latch, and `check -assert` passes (`yosys -p
 "read_slang rtl/ilcm_ctrl.sv; synth -top ilcm_ctrl; check -assert; stat"`).
 
