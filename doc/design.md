@@ -291,9 +291,9 @@ clocks.
 | start-up | `bash tb/run_start.sh` | 15 passed, 0 failed, nominal start 1,633 cycles |
 | start-up sweep | `bash tb/run_start.sh build/tb_start +sweep` | 15 passed, 0 failed, longest start 2,392 cycles (9.57 us) over 201 ring scales |
 
-The INJECT check window off N has no case yet. Yosys maps the
-module to 3,156 generic cells, 278 of them flip-flops, with no latch, and `check -assert` passes (`yosys -p
-"read_slang rtl/ilcm_ctrl.sv; synth -top ilcm_ctrl; check -assert; stat"`).
+The INJECT check window off N has no case yet. Yosys maps the module to 3,156 generic cells, 278 of them
+flip-flops, with no latch, and `check -assert` passes (`yosys -p "read_slang rtl/ilcm_ctrl.sv; synth -top
+ilcm_ctrl; check -assert; stat"`).
 
 ## Closed loop on transistors
 
