@@ -213,3 +213,18 @@ nanosecond, and presetting every other node of the bias and its loads did not ch
 (552 fins at l = 160 nm) against 1 pF set the jump, so the low-pass is now 100 kOhm and 4 pF at the same 0.40 MHz,
 which gives 58.7 uA at 20 ns (ff 59.6 against 55.9). Run: scratch uic start of ibias with its diode loads, tt, ss
 and ff.
+
+## Reset to lock past 10 us at a DAC end (logic)
+A FINE end with three upper-crossing captures late in the check window came to 2,640 cycles (10.56 us) from the
+controller's constants, and to 2,705 cycles (10.82 us) on a behavioural ring. Every code change waited 30 cycles,
+and the search in the next band ran all five decisions again. The waits now come from the starver RC's time
+constant (SETTLE_TAU = 8 cycles) and the size of the move, with none where nothing moved, and the second search
+starts with the smallest step that covers one recount. The same start takes 2,382 cycles (9.53 us) and the longest
+over the sweep 2,392 cycles (9.57 us). Run: `bash tb/run_start.sh build/tb_start +sweep`, and the same bench on the
+controller before the change.
+
+## Calibration that never ends with a dead DAC (logic)
+With the DAC held once injection came on and the ring inside the lock range, the controller went round INJECT,
+TRACK, a rail and BAND with lock and cal_fail both low, and had no cal_fail after 100,000 cycles. Restarts from
+TRACK were not failed attempts. They are now counted, a good window clears the count, and the third sets cal_fail.
+Run: `bash tb/run_start.sh`, "dead DAC at a rail sets cal_fail".
