@@ -30,6 +30,7 @@ model budget wires2x flow datasheet:
 rtl-test:
 	bash tb/run_track.sh
 	bash tb/run_reset.sh
+	bash tb/run_start.sh
 	bash benches/cosim/build.sh
 	ngspice -b benches/cosim/smoke.sp
 
