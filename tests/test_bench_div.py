@@ -1,7 +1,10 @@
 import numpy as np
 import pytest
 
-from ilcm.bench_div import COUNTED_PERIODS, STARTUP_PERIODS, count_periods, kit_cells
+import math
+
+from ilcm.bench_div import (COUNTED_PERIODS, STARTUP_PERIODS, count_periods, highest_counting, kit_cells,
+                             ring_frequency)
 from ilcm.spice import SimulationError
 
 VDD = 0.7
@@ -94,7 +97,7 @@ def test_a_missing_output_edge_is_a_miss():
     t = record(n)
     fin = clock(t, input_rises(t))
     cycles = regular(t, n)
-    cycles[STARTUP_CYCLES + 1] += cycles.pop(STARTUP_CYCLES + 2)
+    cycles[STARTUP_CYCLES] += cycles.pop(STARTUP_CYCLES + 1)
     counts, wrong = count_periods(t, fin, divided(t, cycles), n, PERIOD, VDD)
     assert 2 * n in counts.tolist()
     assert wrong >= 1
@@ -196,3 +199,118 @@ def test_kit_cells_merge_the_extracted_nets():
 def test_kit_cells_raise_on_an_unknown_cell():
     with pytest.raises(SimulationError):
         kit_cells(["nokit_INVx1"])
+
+
+# fastest ring
+
+RING_STEP = 1e-12
+SETTLE = 1e-9
+
+
+def ring(frequency, stop=2e-9, start_frequency=None, stop_at=None):
+    """Three-phase ring nodes around 0.35 V; the frequency may start elsewhere and move to its own by 0.5 ns."""
+    t = np.arange(0.0, stop + RING_STEP / 2, RING_STEP)
+    start_frequency = frequency if start_frequency is None else start_frequency
+    f = np.where(t < 0.5e-9, start_frequency + (frequency - start_frequency) * t / 0.5e-9, frequency)
+    phase = 2 * np.pi * np.cumsum(f) * RING_STEP
+    amplitude = np.ones_like(t) if stop_at is None else (t < stop_at).astype(float)
+    p1 = 0.35 + 0.3 * amplitude * np.sin(phase)
+    p3 = 0.35 + 0.3 * amplitude * np.sin(phase - 2 * np.pi / 3)
+    return t, p1, p3
+
+
+@pytest.mark.parametrize("frequency", [9.0e9, 16.5e9])
+def test_ring_frequency_known(frequency):
+    t, p1, p3 = ring(frequency)
+    assert ring_frequency(t, p1, p3, SETTLE) == pytest.approx(frequency, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, final", [(6.0e9, 12.0e9), (12.0e9, 6.0e9)])
+def test_ring_frequency_skips_the_start(start, final):
+    t, p1, p3 = ring(final, start_frequency=start)
+    assert ring_frequency(t, p1, p3, SETTLE) == pytest.approx(final, rel=1e-3)
+
+
+def test_ring_frequency_does_not_depend_on_which_node_leads():
+    t, p1, p3 = ring(10.0e9)
+    assert ring_frequency(t, p3, p1, SETTLE) == pytest.approx(10.0e9, rel=1e-3)
+
+
+def test_a_ring_still_moving_is_refused():
+    t = np.arange(0.0, 2e-9, RING_STEP)
+    f = 8.0e9 + 2.0e9 * t / 2e-9
+    phase = 2 * np.pi * np.cumsum(f) * RING_STEP
+    with pytest.raises(SimulationError):
+        ring_frequency(t, 0.35 + 0.3 * np.sin(phase), 0.35 + 0.3 * np.sin(phase - 2 * np.pi / 3), SETTLE)
+
+
+def test_a_ring_that_stops_is_refused():
+    t, p1, p3 = ring(9.0e9, stop_at=1.3e-9)
+    with pytest.raises(SimulationError):
+        ring_frequency(t, p1, p3, SETTLE)
+
+
+def test_a_ring_record_that_ends_before_settling_is_refused():
+    t, p1, p3 = ring(9.0e9, stop=0.9e-9)
+    with pytest.raises(SimulationError):
+        ring_frequency(t, p1, p3, SETTLE)
+
+
+def test_a_garbled_ring_record_is_refused():
+    t, p1, p3 = ring(9.0e9)
+    p1[100] = np.nan
+    with pytest.raises(SimulationError):
+        ring_frequency(t, p1, p3, SETTLE)
+    t, p1, p3 = ring(9.0e9)
+    with pytest.raises(SimulationError):
+        ring_frequency(t, p1[:-5], p3, SETTLE)
+
+
+# highest counting frequency
+
+def divider_counting_to(fmax):
+    probes = []
+
+    def counts_at(frequency):
+        probes.append(frequency)
+        return frequency <= fmax
+
+    return counts_at, probes
+
+
+@pytest.mark.parametrize("fmax", [14.0e9, 27.0e9])
+def test_the_search_brackets_the_highest_counting_frequency(fmax):
+    counts_at, probes = divider_counting_to(fmax)
+    low, high = highest_counting(counts_at, 11.0e9, ratio=1.3, splits=2)
+    assert low <= fmax < high
+    assert high / low == pytest.approx(1.3 ** 0.25, rel=1e-9)
+    assert low in probes and high in probes
+
+
+def test_the_search_from_a_bracket_stays_inside_it():
+    counts_at, probes = divider_counting_to(8.0e9)
+    low, high = highest_counting(counts_at, 5.0e9, 11.0e9, splits=3)
+    assert low <= 8.0e9 < high
+    assert all(5.0e9 < probe < 11.0e9 for probe in probes)
+    assert high / low == pytest.approx((11.0 / 5.0) ** (1 / 8), rel=1e-9)
+
+
+def test_a_divider_that_never_misses_stops_at_the_ceiling():
+    counts_at, probes = divider_counting_to(math.inf)
+    low, high = highest_counting(counts_at, 10.0e9, ratio=1.3, ceiling=30.0e9)
+    assert high is None
+    assert low == pytest.approx(10.0e9 * 1.3 ** 4)
+    assert max(probes) <= 30.0e9
+
+
+def test_a_divider_that_misses_at_the_first_probe_keeps_the_start():
+    counts_at, _ = divider_counting_to(10.5e9)
+    low, high = highest_counting(counts_at, 10.0e9, ratio=1.3, splits=0)
+    assert (low, high) == (10.0e9, 13.0e9)
+
+
+@pytest.mark.parametrize("low, high", [(11.0e9, 5.0e9), (0.0, None), (5.0e9, 5.0e9)])
+def test_a_bad_bracket_raises(low, high):
+    counts_at, _ = divider_counting_to(8.0e9)
+    with pytest.raises(ValueError):
+        highest_counting(counts_at, low, high)

@@ -162,3 +162,20 @@ With `.option rshunt=1e9` the converter bench's band search at tt lost its opera
 code 0), where it had passed without the shunt; without it the same deck runs. The converter's decks now go
 without the shunt, and the ring, divider and loop decks keep it. The converter at ff fails either way and stays
 open. Run: the clean-clone `bash .ci/run` of this session, converter bench at tt.
+
+## Divider records refused above 10 GHz (divider bench)
+At 18 and 22 GHz at ff and 11 GHz at ss the bench stopped with "the record holds 3 output periods after start-up,
+too few to count" where it had asked for 4. The stop time was written with six significant digits, which could
+fall a hair short of the whole number of output periods, and the count was rounded down. The stop time now has
+nine digits and a count within 0.001 of a whole number is taken as whole. Run: the divider sweep at N = 21 and 27,
+18 and 22 GHz at ff, scratch copy of the divider bench.
+
+## Timestep too small at the divider's source node (divider bench)
+With the largest step at a 25th of the input period (8 ps at 5 GHz) every corner stopped on "timestep too small"
+at the source node, with 1 fF or 4 fF on it, with a sine source and with 40 ps edges. At 4 ps, once the converter's
+divider tap was copied in front of the divider, ff stopped there too, and damping the trapezoidal rule (xmu = 0.4)
+or more charge on the source node only moved the failure to another edge. The tap's input was driven by a kit
+inverter with nothing else on it, so its edges were much faster than firstp in the converter. The second buffer's
+gates (12 and 16 fins) now load that node as in the converter, and no step is longer than 4 ps, the step that the
+5 GHz runs had always used. Run: the first 5 GHz transient of the divider bench at ff (N = 20) with each variant,
+then the divider bench at tt and ff.
