@@ -2,9 +2,11 @@ import numpy as np
 import pytest
 
 import math
+import types
 
+from ilcm import bench_div
 from ilcm.bench_div import (COUNTED_PERIODS, STARTUP_PERIODS, count_periods, highest_counting, kit_cells,
-                             ring_frequency)
+                             ring_frequency, transients)
 from ilcm.spice import SimulationError
 
 VDD = 0.7
@@ -314,3 +316,84 @@ def test_a_bad_bracket_raises(low, high):
     counts_at, _ = divider_counting_to(8.0e9)
     with pytest.raises(ValueError):
         highest_counting(counts_at, low, high)
+
+
+# reruns of a stopped transient
+
+STOP = 1e-9
+
+
+def fake_session(tmp_path, monkeypatch, ends, log="", fail_again=False):
+    """A stand-in for ngspice: each session writes its records, ending where ends says, and its log."""
+    sessions = []
+
+    def fake_run(corner, name, text, **_):
+        sessions.append((name, text))
+        (tmp_path / f"{name}.log").write_text(log if name == "div_test" else "")
+        files = [line.split()[1] for line in text.splitlines() if line.startswith("wrdata")]
+        again = name != "div_test"
+        for file in files:
+            end = STOP if again else ends[file]
+            if again and fail_again:
+                raise bench_div.SimulationError("stopped again")
+            if end is None:
+                continue
+            t = np.linspace(0.0, end, 11)
+            (tmp_path / file).write_text("time v(fin)\n" + "\n".join(f"{x:.9e} 0.1" for x in t) + "\n")
+        if log and not again:
+            raise bench_div.SimulationError("timestep")
+        return log
+
+    monkeypatch.setattr(bench_div, "run", fake_run)
+    monkeypatch.setattr(bench_div, "deck", lambda corner, title, body, **_: body)
+    return types.SimpleNamespace(dir=tmp_path), sessions
+
+
+def cases(names):
+    return [([f"alter vnp0 dc = {k}"], STOP, name, "v(fin)") for k, name in enumerate(names)]
+
+
+def test_complete_records_need_no_rerun(tmp_path, monkeypatch):
+    corner, sessions = fake_session(tmp_path, monkeypatch, {"a.txt": STOP, "b.txt": STOP})
+    waves = transients(corner, "div_test", "test", "", cases(["a.txt", "b.txt"]), 4e-12)
+    assert set(waves) == {"a.txt", "b.txt"}
+    assert len(sessions) == 1
+
+
+@pytest.mark.parametrize("short", ["a.txt", "b.txt"])
+def test_only_the_stopped_case_is_run_again_at_one_ps(tmp_path, monkeypatch, short):
+    ends = {"a.txt": STOP, "b.txt": STOP, short: STOP / 3}
+    corner, sessions = fake_session(tmp_path, monkeypatch, ends, log="Timestep too small; trouble with node edge")
+    waves = transients(corner, "div_test", "test", "", cases(["a.txt", "b.txt"]), 4e-12)
+    assert waves[short]["time"][-1] == pytest.approx(STOP)
+    assert len(sessions) == 2
+    rerun = sessions[1][1]
+    assert f"wrdata {short}" in rerun and rerun.count("wrdata") == 1
+    assert "tran 1e-12" in rerun
+    assert f"alter vnp0 dc = {['a.txt', 'b.txt'].index(short)}" in rerun
+
+
+def test_a_missing_record_is_run_again(tmp_path, monkeypatch):
+    corner, sessions = fake_session(tmp_path, monkeypatch, {"a.txt": None}, log="Timestep too small")
+    waves = transients(corner, "div_test", "test", "", cases(["a.txt"]), 4e-12)
+    assert waves["a.txt"]["time"][-1] == pytest.approx(STOP)
+    assert len(sessions) == 2
+
+
+def test_another_failure_is_not_rerun(tmp_path, monkeypatch):
+    corner, _ = fake_session(tmp_path, monkeypatch, {"a.txt": STOP / 2}, log="Error: unknown subckt")
+    with pytest.raises(bench_div.SimulationError):
+        transients(corner, "div_test", "test", "", cases(["a.txt"]), 4e-12)
+
+
+def test_a_second_stop_fails(tmp_path, monkeypatch):
+    corner, _ = fake_session(tmp_path, monkeypatch, {"a.txt": STOP / 2}, log="Timestep too small", fail_again=True)
+    with pytest.raises(bench_div.SimulationError):
+        transients(corner, "div_test", "test", "", cases(["a.txt"]), 4e-12)
+
+
+def test_a_stale_record_is_not_taken(tmp_path, monkeypatch):
+    (tmp_path / "a.txt").write_text("time v(fin)\n0 0.1\n1e-9 0.1\n")
+    corner, sessions = fake_session(tmp_path, monkeypatch, {"a.txt": None}, log="Timestep too small")
+    transients(corner, "div_test", "test", "", cases(["a.txt"]), 4e-12)
+    assert len(sessions) == 2
