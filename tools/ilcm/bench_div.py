@@ -40,8 +40,9 @@ FMAX_CEILING = 3.0
 # cells from random states), so counting starts after 1.5.
 STARTUP_PERIODS = 1.5
 COUNTED_PERIODS = 2
-# At 8 ps steps (5 GHz) ngspice stopped on "timestep too small" at the source node, so no step is longer
-# than 4 ps, the step that the 5 GHz runs have always used.
+
+# 25 steps a cycle, never over 4 ps. At 8 ps (5 GHz) ngspice stopped on "timestep too small" at the source
+# node, and 4 ps is the step that the 5 and 6 GHz runs have always used.
 STEPS_PER_CYCLE = 25
 MAX_STEP = 4e-12
 RETRY_STEP = 1e-12
