@@ -177,5 +177,7 @@ divider tap was copied in front of the divider, ff stopped there too, and dampin
 or more charge on the source node only moved the failure to another edge. The tap's input was driven by a kit
 inverter with nothing else on it, so its edges were much faster than firstp in the converter. The second buffer's
 gates (12 and 16 fins) now load that node as in the converter, and no step is longer than 4 ps, the step that the
-5 GHz runs had always used. Run: the first 5 GHz transient of the divider bench at ff (N = 20) with each variant,
-then the divider bench at tt and ff.
+5 GHz runs had always used. Even so the whole bench at ff stopped once more (5 GHz, N = 21, at fin_b), so a case
+that stops on "timestep too small" is now run again alone at 1 ps, and any other failure still fails the bench.
+Run: the first 5 GHz transient of the divider bench at ff (N = 20) with each variant, then the divider bench at tt
+and ff.
