@@ -1,90 +1,323 @@
-* Seven-bit binary current DAC on a base current with a two-bit coarse range
+* Current DAC for the ring's tuning: a coarse range r[1:0], then 15 thermometer elements over three binary bits
 .subckt idac vdd vss iref r0 r1 d0 d1 d2 d3 d4 d5 d6 itune
 
-* reference
-Nref iref iref vdd vdd pmos_lvt l=40n nfin=90 asej=6.075e-14 adej=6.075e-14 psej=9.36e-06 pdej=9.36e-06 $ near weak inversion, so a source needs only ~0.1 V across it
+* Range codes (r1 r0 as a number; u is the current of one source fin, itune at DAC code c is u (B + 24 c)):
+*   r = 0: diode 4730 fins, base B = 12192 fins, about 0.5 of r = 2 at mid-code; DAC span 0.25 of B
+*   r = 1: diode 2473, B = 9236, about 0.75
+*   r = 2: diode 1430, B = 6773, 1.0
+*   r = 3: diode 657, B = 3810, about 1.4; DAC span 0.8 of B
+* A higher range shrinks the reference diode, so every source carries more, and drops base fins, so the DAC's
+* share grows. The ring's current authority falls as the current rises, and the share keeps its LSB near 0.09%.
+
+* range decode
+Nnan_a sa r1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Nnbn_a na r0 sa vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnan_a
+Npa_a na r1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnan_a
+Npb_a na r0 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnan_a
+Nni_a aa na vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnan_a
+Npi_a aa na vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnan_a
+Nni_r1 nr1 r1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnan_a
+Npi_r1 nr1 r1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnan_a
+Nna_c nc r1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnan_a
+Nnb_c nc r0 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnan_a
+Npa_c sc r1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnan_a
+Npb_c nc r0 sc vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnan_a
+Nni_c oc nc vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnan_a
+Npi_c oc nc vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnan_a
+
+* reference diode
+Nref iref iref vdd vdd pmos_lvt l=80n nfin=657 asej=4.435e-13 adej=4.435e-13 psej=6.833e-05 pdej=6.833e-05 $ weak inversion at every range, so a source needs about 0.1 V
+* A diode segment is switched at its gate, never in its drain, so that no node floats when it is off.
+Nrefa iref gra vdd vdd pmos_lvt l=80n nfin=773 asej=5.218e-13 adej=5.218e-13 psej=8.039e-05 pdej=8.039e-05 $ switched diode segment
+Ntgna gra na iref vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ gate only, so a minimum transmission gate
+Ntgpa gra aa iref vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Ntgna
+Nupa gra na vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ holds the segment off
+Nrefb iref grb vdd vdd pmos_lvt l=80n nfin=1043 asej=7.04e-13 adej=7.04e-13 psej=0.0001085 pdej=0.0001085 $ switched diode segment
+Ntgnb grb nr1 iref vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ gate only, so a minimum transmission gate
+Ntgpb grb r1 iref vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Ntgnb
+Nupb grb nr1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ holds the segment off
+Nrefc iref grc vdd vdd pmos_lvt l=80n nfin=2257 asej=1.523e-12 adej=1.523e-12 psej=0.0002347 pdej=0.0002347 $ switched diode segment
+Ntgnc grc nc iref vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ gate only, so a minimum transmission gate
+Ntgpc grc oc iref vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Ntgnc
+Nupc grc nc vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ holds the segment off
+
+* base
+Nbase itune iref vdd vdd pmos_lvt l=80n nfin=3810 asej=2.572e-12 adej=2.572e-12 psej=0.0003962 pdej=0.0003962 $ on at every range
+Nbasea xba iref vdd vdd pmos_lvt l=80n nfin=2963 asej=2e-12 adej=2e-12 psej=0.0003082 pdej=0.0003082 $ switched base segment
+Nbona itune aa xba vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ steered, not switched, so the source stays saturated
+Nboffa vss na xba vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Nbona
+Nbaseb xbb iref vdd vdd pmos_lvt l=80n nfin=2463 asej=1.663e-12 adej=1.663e-12 psej=0.0002562 pdej=0.0002562 $ switched base segment
+Nbonb itune r1 xbb vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ steered, not switched, so the source stays saturated
+Nboffb vss nr1 xbb vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Nbonb
+Nbasec xbc iref vdd vdd pmos_lvt l=80n nfin=2956 asej=1.995e-12 adej=1.995e-12 psej=0.0003074 pdej=0.0003074 $ switched base segment
+Nbonc itune oc xbc vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ steered, not switched, so the source stays saturated
+Nboffc vss nc xbc vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Nbonc
+
+* binary bits
+Nsrc0 x0 iref vdd vdd pmos_lvt l=80n nfin=24 asej=1.62e-14 adej=1.62e-14 psej=2.496e-06 pdej=2.496e-06 $ 24 fins an LSB for matching
+Non0 itune n0 x0 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ steered, carries under 2 uA
+Noff0 vss d0 x0 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
+Ninvn0 n0 d0 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
+Ninvp0 n0 d0 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
+Nsrc1 x1 iref vdd vdd pmos_lvt l=80n nfin=48 asej=3.24e-14 adej=3.24e-14 psej=4.992e-06 pdej=4.992e-06 $ as the first of its group
+Non1 itune n1 x1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
+Noff1 vss d1 x1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
+Ninvn1 n1 d1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
+Ninvp1 n1 d1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
+Nsrc2 x2 iref vdd vdd pmos_lvt l=80n nfin=96 asej=6.48e-14 adej=6.48e-14 psej=9.984e-06 pdej=9.984e-06 $ as the first of its group
+Non2 itune n2 x2 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
+Noff2 vss d2 x2 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
+Ninvn2 n2 d2 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
+Ninvp2 n2 d2 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
+
+* thermometer decoder, d6..d3 as a code k sets e1..ek
+Ndnb_nu1 enu1 d5 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpa_nu1 es_nu1 d6 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpb_nu1 enu1 d5 es_nu1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndn_u1 eu1 enu1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndp_u1 eu1 enu1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndna_nu3 es_nu3 d6 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnb_nu3 enu3 d5 es_nu3 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpa_nu3 enu3 d6 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpb_nu3 enu3 d5 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndn_u3 eu3 enu3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndp_u3 eu3 enu3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndna_nl1 enl1 d4 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnb_nl1 enl1 d3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpa_nl1 es_nl1 d4 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpb_nl1 enl1 d3 es_nl1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndn_l1 el1 enl1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndp_l1 el1 enl1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndna_nl3 es_nl3 d4 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnb_nl3 enl3 d3 es_nl3 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpa_nl3 enl3 d4 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpb_nl3 enl3 d3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndn_l3 el3 enl3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndp_l3 el3 enl3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndna_nt1 ent1 eu1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnb_nt1 ent1 el1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpa_nt1 es_nt1 eu1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpb_nt1 ent1 el1 es_nt1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndn_t1 et1 ent1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndp_t1 et1 ent1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndna_nt2 ent2 eu1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnb_nt2 ent2 d4 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpa_nt2 es_nt2 eu1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpb_nt2 ent2 d4 es_nt2 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndn_t2 et2 ent2 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndp_t2 et2 ent2 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndna_nt3 ent3 eu1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnb_nt3 ent3 el3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpa_nt3 es_nt3 eu1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpb_nt3 ent3 el3 es_nt3 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndn_t3 et3 ent3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndp_t3 et3 ent3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndna_nt5 es_nt5 eu1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnc_nt5 ent5 el1 es_nt5 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnb_nt5 ent5 d6 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpb_nt5 eq_nt5 d6 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpa_nt5 ent5 eu1 eq_nt5 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpc_nt5 ent5 el1 eq_nt5 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndn_t5 et5 ent5 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndp_t5 et5 ent5 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndna_nt6 es_nt6 eu1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnc_nt6 ent6 d4 es_nt6 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnb_nt6 ent6 d6 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpb_nt6 eq_nt6 d6 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpa_nt6 ent6 eu1 eq_nt6 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpc_nt6 ent6 d4 eq_nt6 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndn_t6 et6 ent6 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndp_t6 et6 ent6 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndna_nt7 es_nt7 eu1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnc_nt7 ent7 el3 es_nt7 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnb_nt7 ent7 d6 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpb_nt7 eq_nt7 d6 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpa_nt7 ent7 eu1 eq_nt7 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpc_nt7 ent7 el3 eq_nt7 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndn_t7 et7 ent7 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndp_t7 et7 ent7 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndna_nt9 es_nt9 d6 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnc_nt9 ent9 el1 es_nt9 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnb_nt9 ent9 eu3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpb_nt9 eq_nt9 eu3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpa_nt9 ent9 d6 eq_nt9 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpc_nt9 ent9 el1 eq_nt9 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndn_t9 et9 ent9 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndp_t9 et9 ent9 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndna_nt10 es_nt10 d6 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnc_nt10 ent10 d4 es_nt10 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnb_nt10 ent10 eu3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpb_nt10 eq_nt10 eu3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpa_nt10 ent10 d6 eq_nt10 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpc_nt10 ent10 d4 eq_nt10 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndn_t10 et10 ent10 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndp_t10 et10 ent10 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndna_nt11 es_nt11 d6 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnc_nt11 ent11 el3 es_nt11 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnb_nt11 ent11 eu3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpb_nt11 eq_nt11 eu3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpa_nt11 ent11 d6 eq_nt11 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpc_nt11 ent11 el3 eq_nt11 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndn_t11 et11 ent11 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndp_t11 et11 ent11 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndna_nt13 es_nt13 eu3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnb_nt13 ent13 el1 es_nt13 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpa_nt13 ent13 eu3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpb_nt13 ent13 el1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndn_t13 et13 ent13 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndp_t13 et13 ent13 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndna_nt14 es_nt14 eu3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnb_nt14 ent14 d4 es_nt14 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpa_nt14 ent14 eu3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpb_nt14 ent14 d4 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndn_t14 et14 ent14 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndp_t14 et14 ent14 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndna_nt15 es_nt15 eu3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndnb_nt15 ent15 el3 es_nt15 vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpa_nt15 ent15 eu3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndpb_nt15 ent15 el3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndn_t15 et15 ent15 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Ndp_t15 et15 ent15 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only
+Nd_ni8 nd6 d6 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
+Nd_pi8 nd6 d6 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
+
+* thermometer elements of 8 LSB
+Nsrc_e1 xe1 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ eight LSB
+Non_e1 itune ent1 xe1 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ steered
+Noff_e1 vss et1 xe1 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Non_e1
+Nsrc_e2 xe2 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Non_e2 itune ent2 xe2 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Noff_e2 vss et2 xe2 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Nsrc_e3 xe3 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Non_e3 itune ent3 xe3 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Noff_e3 vss et3 xe3 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Nsrc_e4 xe4 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Non_e4 itune enu1 xe4 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Noff_e4 vss eu1 xe4 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Nsrc_e5 xe5 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Non_e5 itune ent5 xe5 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Noff_e5 vss et5 xe5 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Nsrc_e6 xe6 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Non_e6 itune ent6 xe6 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Noff_e6 vss et6 xe6 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Nsrc_e7 xe7 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Non_e7 itune ent7 xe7 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Noff_e7 vss et7 xe7 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Nsrc_e8 xe8 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Non_e8 itune nd6 xe8 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Noff_e8 vss d6 xe8 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Nsrc_e9 xe9 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Non_e9 itune ent9 xe9 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Noff_e9 vss et9 xe9 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Nsrc_e10 xe10 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Non_e10 itune ent10 xe10 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Noff_e10 vss et10 xe10 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Nsrc_e11 xe11 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Non_e11 itune ent11 xe11 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Noff_e11 vss et11 xe11 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Nsrc_e12 xe12 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Non_e12 itune enu3 xe12 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Noff_e12 vss eu3 xe12 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Nsrc_e13 xe13 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Non_e13 itune ent13 xe13 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Noff_e13 vss et13 xe13 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Nsrc_e14 xe14 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Non_e14 itune ent14 xe14 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Noff_e14 vss et14 xe14 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Nsrc_e15 xe15 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Non_e15 itune ent15 xe15 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Noff_e15 vss et15 xe15 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+
+* wire loads
+Cw_aa aa vss {cwire}
+Cw_el1 el1 vss {cwire}
+Cw_el3 el3 vss {cwire}
+Cw_enl1 enl1 vss {cwire}
+Cw_enl3 enl3 vss {cwire}
+Cw_ent1 ent1 vss {cwire}
+Cw_ent10 ent10 vss {cwire}
+Cw_ent11 ent11 vss {cwire}
+Cw_ent13 ent13 vss {cwire}
+Cw_ent14 ent14 vss {cwire}
+Cw_ent15 ent15 vss {cwire}
+Cw_ent2 ent2 vss {cwire}
+Cw_ent3 ent3 vss {cwire}
+Cw_ent5 ent5 vss {cwire}
+Cw_ent6 ent6 vss {cwire}
+Cw_ent7 ent7 vss {cwire}
+Cw_ent9 ent9 vss {cwire}
+Cw_enu1 enu1 vss {cwire}
+Cw_enu3 enu3 vss {cwire}
+Cw_eq_nt10 eq_nt10 vss {cwire}
+Cw_eq_nt11 eq_nt11 vss {cwire}
+Cw_eq_nt5 eq_nt5 vss {cwire}
+Cw_eq_nt6 eq_nt6 vss {cwire}
+Cw_eq_nt7 eq_nt7 vss {cwire}
+Cw_eq_nt9 eq_nt9 vss {cwire}
+Cw_es_nl1 es_nl1 vss {cwire}
+Cw_es_nl3 es_nl3 vss {cwire}
+Cw_es_nt1 es_nt1 vss {cwire}
+Cw_es_nt10 es_nt10 vss {cwire}
+Cw_es_nt11 es_nt11 vss {cwire}
+Cw_es_nt13 es_nt13 vss {cwire}
+Cw_es_nt14 es_nt14 vss {cwire}
+Cw_es_nt15 es_nt15 vss {cwire}
+Cw_es_nt2 es_nt2 vss {cwire}
+Cw_es_nt3 es_nt3 vss {cwire}
+Cw_es_nt5 es_nt5 vss {cwire}
+Cw_es_nt6 es_nt6 vss {cwire}
+Cw_es_nt7 es_nt7 vss {cwire}
+Cw_es_nt9 es_nt9 vss {cwire}
+Cw_es_nu1 es_nu1 vss {cwire}
+Cw_es_nu3 es_nu3 vss {cwire}
+Cw_et1 et1 vss {cwire}
+Cw_et10 et10 vss {cwire}
+Cw_et11 et11 vss {cwire}
+Cw_et13 et13 vss {cwire}
+Cw_et14 et14 vss {cwire}
+Cw_et15 et15 vss {cwire}
+Cw_et2 et2 vss {cwire}
+Cw_et3 et3 vss {cwire}
+Cw_et5 et5 vss {cwire}
+Cw_et6 et6 vss {cwire}
+Cw_et7 et7 vss {cwire}
+Cw_et9 et9 vss {cwire}
+Cw_eu1 eu1 vss {cwire}
+Cw_eu3 eu3 vss {cwire}
+Cw_gra gra vss {cwire}
+Cw_grb grb vss {cwire}
+Cw_grc grc vss {cwire}
 Cw_iref iref vss {cwire}
-
-* base and coarse range
-* Range r = 0..3 gives 0.5, 0.75, 1.0 and 1.25 of the base; r = 2 is the base alone.
-Nbase itune iref vdd vdd pmos_lvt l=40n nfin=107 asej=7.223e-14 adej=7.223e-14 psej=1.113e-05 pdej=1.113e-05 $ half the base stays on at every range
-Nsrcr0 xr0 iref vdd vdd pmos_lvt l=40n nfin=54 asej=3.645e-14 adej=3.645e-14 psej=5.616e-06 pdej=5.616e-06 $ a quarter of the base
-Nonr0 itune nr0 xr0 vdd pmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-07 pdej=6.24e-07 $ steered like the DAC bits
-Noffr0 vss r0 xr0 vdd pmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-07 pdej=6.24e-07
-Ninvnr0 nr0 r0 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Ninvpr0 nr0 r0 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Nsrcr1 xr1 iref vdd vdd pmos_lvt l=40n nfin=107 asej=7.223e-14 adej=7.223e-14 psej=1.113e-05 pdej=1.113e-05 $ half of the base
-Nonr1 itune nr1 xr1 vdd pmos_lvt l=20n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=1.248e-06 pdej=1.248e-06 $ steered like the DAC bits
-Noffr1 vss r1 xr1 vdd pmos_lvt l=20n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=1.248e-06 pdej=1.248e-06
-Ninvnr1 nr1 r1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Ninvpr1 nr1 r1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Cw_xr0 xr0 vss {cwire}
-Cw_nr0 nr0 vss {cwire}
-Cw_xr1 xr1 vss {cwire}
-Cw_nr1 nr1 vss {cwire}
-
-* bit 0
-Nsrc0 x0 iref vdd vdd pmos_lvt l=40n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ one fin is the LSB
-Non0 itune n0 x0 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ steered, not switched, so the source never leaves saturation
-Noff0 vss d0 x0 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Ninvn0 n0 d0 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Ninvp0 n0 d0 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Cw_x0 x0 vss {cwire}
-Cw_n0 n0 vss {cwire}
-
-* bit 1
-Nsrc1 x1 iref vdd vdd pmos_lvt l=40n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07
-Non1 itune n1 x1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Noff1 vss d1 x1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Ninvn1 n1 d1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Ninvp1 n1 d1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Cw_x1 x1 vss {cwire}
-Cw_n1 n1 vss {cwire}
-
-* bit 2
-Nsrc2 x2 iref vdd vdd pmos_lvt l=40n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07
-Non2 itune n2 x2 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Noff2 vss d2 x2 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Ninvn2 n2 d2 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Ninvp2 n2 d2 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Cw_x2 x2 vss {cwire}
-Cw_n2 n2 vss {cwire}
-
-* bit 3
-Nsrc3 x3 iref vdd vdd pmos_lvt l=40n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07
-Non3 itune n3 x3 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Noff3 vss d3 x3 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Ninvn3 n3 d3 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Ninvp3 n3 d3 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Cw_x3 x3 vss {cwire}
-Cw_n3 n3 vss {cwire}
-
-* bit 4
-Nsrc4 x4 iref vdd vdd pmos_lvt l=40n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06
-Non4 itune n4 x4 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07
-Noff4 vss d4 x4 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07
-Ninvn4 n4 d4 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Ninvp4 n4 d4 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Cw_x4 x4 vss {cwire}
-Cw_n4 n4 vss {cwire}
-
-* bit 5
-Nsrc5 x5 iref vdd vdd pmos_lvt l=40n nfin=32 asej=2.16e-14 adej=2.16e-14 psej=3.328e-06 pdej=3.328e-06
-Non5 itune n5 x5 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07
-Noff5 vss d5 x5 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07
-Ninvn5 n5 d5 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Ninvp5 n5 d5 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Cw_x5 x5 vss {cwire}
-Cw_n5 n5 vss {cwire}
-
-* bit 6
-Nsrc6 x6 iref vdd vdd pmos_lvt l=40n nfin=64 asej=4.32e-14 adej=4.32e-14 psej=6.656e-06 pdej=6.656e-06
-Non6 itune n6 x6 vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07
-Noff6 vss d6 x6 vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07
-Ninvn6 n6 d6 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Ninvp6 n6 d6 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07
-Cw_x6 x6 vss {cwire}
-Cw_n6 n6 vss {cwire}
-
 Cw_itune itune vss {cwire}
+Cw_n0 n0 vss {cwire}
+Cw_n1 n1 vss {cwire}
+Cw_n2 n2 vss {cwire}
+Cw_na na vss {cwire}
+Cw_nc nc vss {cwire}
+Cw_nd6 nd6 vss {cwire}
+Cw_nr1 nr1 vss {cwire}
+Cw_oc oc vss {cwire}
+Cw_sa sa vss {cwire}
+Cw_sc sc vss {cwire}
+Cw_x0 x0 vss {cwire}
+Cw_x1 x1 vss {cwire}
+Cw_x2 x2 vss {cwire}
+Cw_xba xba vss {cwire}
+Cw_xbb xbb vss {cwire}
+Cw_xbc xbc vss {cwire}
+Cw_xe1 xe1 vss {cwire}
+Cw_xe10 xe10 vss {cwire}
+Cw_xe11 xe11 vss {cwire}
+Cw_xe12 xe12 vss {cwire}
+Cw_xe13 xe13 vss {cwire}
+Cw_xe14 xe14 vss {cwire}
+Cw_xe15 xe15 vss {cwire}
+Cw_xe2 xe2 vss {cwire}
+Cw_xe3 xe3 vss {cwire}
+Cw_xe4 xe4 vss {cwire}
+Cw_xe5 xe5 vss {cwire}
+Cw_xe6 xe6 vss {cwire}
+Cw_xe7 xe7 vss {cwire}
+Cw_xe8 xe8 vss {cwire}
+Cw_xe9 xe9 vss {cwire}
 .ends idac

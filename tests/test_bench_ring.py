@@ -3,7 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from ilcm.bench_ring import BANDS, CODES, TUNING_CODES, bits, code_levels, pulse_centre, setting_for, tuning_figures
+from ilcm.bench_ring import (BANDS, CODES, RANGES, TUNING_CODES, bits, code_levels, free_frequency, load_includes,
+                             mismatched_idac, nearest_setting, pick_range, ptc_null, ptc_peaks, ptc_slopes, pulse_centre,
+                             setting_for, tuning_figures, worst_step)
 from ilcm.spice import SimulationError
 
 VDD = 0.7
@@ -235,6 +237,13 @@ def test_an_asserted_bit_drives_its_inverter_low():
     assert levels["vlevel_en"] == 0.0
 
 
+@pytest.mark.parametrize("range_code, expected", [(0, [VDD, VDD]), (1, [0.0, VDD]), (2, [VDD, 0.0]), (3, [0.0, 0.0])])
+def test_range_bits_are_asserted_like_the_others(range_code, expected):
+    levels = {line.split()[1]: float(line.split()[2][3:])
+              for line in code_levels(FakeCorner(), band=0, dac=0, range_code=range_code)}
+    assert [levels["vlevel_r0"], levels["vlevel_r1"]] == expected
+
+
 # injection pulse
 
 def gate_wave(pulses, stop=1e-9, edge=10e-12):
@@ -265,3 +274,197 @@ def test_pulse_centre_refuses_a_garbled_gate():
     wave["v(g_all)"][500] = np.nan
     with pytest.raises(SimulationError):
         pulse_centre(wave, VDD)
+
+
+# free-running frequency
+
+def test_free_frequency_of_a_known_ring():
+    t = np.linspace(0.0, 2e-9, 20001)
+    p1 = 0.35 + 0.3 * np.sin(2 * np.pi * 6.0e9 * t)
+    p3 = 0.35 + 0.3 * np.sin(2 * np.pi * 6.0e9 * t - 2 * np.pi / 3)
+    assert free_frequency(t, p1, p3, 0.5e-9) == pytest.approx(6.0e9, rel=1e-4)
+
+
+def test_free_frequency_needs_whole_periods():
+    t = np.linspace(0.0, 2e-9, 20001)
+    p1 = 0.35 + 0.3 * np.sin(2 * np.pi * 1.0e9 * t)
+    p3 = 0.35 + 0.3 * np.sin(2 * np.pi * 1.0e9 * t - 2 * np.pi / 3)
+    with pytest.raises(SimulationError):
+        free_frequency(t, p1, p3, 0.5e-9)
+
+
+# range search
+
+@pytest.mark.parametrize("low, high", [(5.5e9, 6.8e9), (6.8e9, 5.5e9)])
+def test_pick_range_takes_the_nearest_in_ratio(low, high):
+    # 5.5 GHz is 8.3% low and 6.8 GHz 13.3% high, so 5.5 GHz wins wherever it sits
+    middle = {0: 3.0e9, 1: low, 2: high, 3: 11.0e9}
+    assert pick_range(middle) == (1 if low == 5.5e9 else 2)
+
+
+def test_pick_range_ratio_not_difference():
+    # 4.3 GHz is 1.7 GHz away and 7.9 GHz 1.9 GHz away, but 7.9 GHz is the nearer in ratio
+    assert pick_range({0: 2.0e9, 1: 4.3e9, 2: 7.9e9, 3: 12.0e9}) == 2
+
+
+@pytest.mark.parametrize("middle", [{0: 5e9, 1: 6e9, 2: 7e9}, {0: 5e9, 1: np.nan, 2: 7e9, 3: 8e9}])
+def test_pick_range_refuses_a_missing_or_garbled_range(middle):
+    with pytest.raises(SimulationError):
+        pick_range(middle)
+
+
+def test_there_are_four_ranges():
+    assert RANGES == 4
+
+
+# nearest setting for an unreachable target
+
+@pytest.mark.parametrize("above", [True, False])
+def test_nearest_setting_when_no_band_reaches(above):
+    band_index = np.arange(BANDS)[:, None]
+    if above:
+        # every band above 6.0 GHz: band 0's code 0 at 6.2 GHz is the nearest
+        curve = np.linspace(6.2e9, 7.0e9, CODES)[None, :] + 0.1e9 * band_index
+        expected = (0, 0)
+    else:
+        # every band below: band 9's top at 5.9 GHz is the nearest
+        curve = np.linspace(4.0e9, 5.0e9, CODES)[None, :] + 0.1e9 * np.where(band_index == 9, 9, 0)
+        expected = (9, CODES - 1)
+    assert nearest_setting(curve, 6.0e9) == expected
+    with pytest.raises(SimulationError):
+        setting_for(curve, 6.0e9)
+
+
+def test_nearest_setting_refuses_gaps():
+    curve = np.tile(np.linspace(6.5e9, 7.5e9, CODES), (BANDS, 1))
+    curve[4, 9] = np.nan
+    with pytest.raises(SimulationError):
+        nearest_setting(curve, 6.0e9)
+
+
+# DAC steps over mismatch seeds
+
+def gain_fit():
+    # 6 GHz at 100 uA, 1 MHz a uA, no curvature
+    return np.array([0.0, 1e6 / 1e-6, 6.0e9 - 100e-6 * 1e6 / 1e-6])
+
+
+def sweep(glitch_at=None, glitch=0.0):
+    return dac(glitch_at, glitch, unit=0.5e-6, offset=80e-6)
+
+
+def test_worst_step_of_a_clean_sweep_is_one_lsb():
+    assert worst_step(gain_fit(), [sweep()]) == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_step_is_the_most_negative_over_seeds(order):
+    seeds = [sweep(64, -1.5), sweep(40, -1.2)]
+    if order:
+        seeds.reverse()
+    # -0.5 units against a (127 - 1.5)/127 unit LSB, and -0.2 against (127 - 1.2)/127
+    assert worst_step(gain_fit(), seeds) == pytest.approx(-0.5 * 127 / 125.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("bad", [[], [np.arange(100) * 1e-6], [np.full(CODES, np.nan)]])
+def test_worst_step_refuses_missing_or_garbled_sweeps(bad):
+    with pytest.raises(SimulationError):
+        worst_step(gain_fit(), bad)
+
+
+# phase transfer: null, slopes and peaks
+
+ERRORS = np.array([-40, -20, -10, -5, 0, 5, 10, 20, 40]) * 1e-12
+
+
+def test_null_is_interpolated_where_the_transfer_rises_through_zero():
+    # a transfer of slope 0.3 through +2 ps
+    moves = 0.3 * (ERRORS - 2e-12)
+    assert ptc_null(ERRORS, moves) == pytest.approx(2e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("near, far", [(-3, 15), (3, -15)])
+def test_null_takes_the_rising_crossing_nearest_zero(near, far):
+    # rising through near and through far, falling through zero between them
+    errors = np.arange(-40, 41) * 1e-12
+    low, high = sorted((near, far))
+    knots = [-40, low, low + 3, high - 3, high, 40]
+    values = [-5, 0, 4, -4, 0, 5]
+    moves = np.interp(errors, np.array(knots) * 1e-12, np.array(values) * 1e-12)
+    assert ptc_null(errors, moves) == pytest.approx(near * 1e-12, abs=1e-18)
+
+
+def test_null_needs_a_rising_crossing():
+    with pytest.raises(SimulationError):
+        ptc_null(ERRORS, -0.3 * ERRORS)
+
+
+@pytest.mark.parametrize("errors, moves", [(ERRORS, ERRORS[:-1]), (ERRORS[::-1], 0.3 * ERRORS[::-1]),
+                                           (ERRORS, np.where(ERRORS == 0, np.nan, 0.3 * ERRORS))])
+def test_null_refuses_a_garbled_transfer(errors, moves):
+    with pytest.raises(SimulationError):
+        ptc_null(errors, moves)
+
+
+def test_slopes_either_side_of_the_centre():
+    moves = np.where(ERRORS < 0, 0.27 * ERRORS, 0.38 * ERRORS)
+    early, late = ptc_slopes(ERRORS, moves, 4)
+    assert early == pytest.approx(0.27, rel=1e-9)
+    assert late == pytest.approx(0.38, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_peaks_on_each_side(sign):
+    # early peak 7 ps, late peak 11 ps; then the same shape mirrored, so the two swap
+    moves = np.array([-2, -7, -4, -1.5, 0, 2, 5, 11, 3]) * 1e-12
+    if sign < 0:
+        moves = -moves[::-1]
+    early, late = ptc_peaks(ERRORS, moves, ptc_null(ERRORS, moves))
+    assert (early, late) == pytest.approx((7e-12, 11e-12) if sign > 0 else (11e-12, 7e-12), abs=1e-18)
+
+
+def test_peaks_need_both_sides():
+    with pytest.raises(SimulationError):
+        ptc_peaks(ERRORS, 0.3 * ERRORS, 50e-12)
+
+
+# netlists
+
+class NetlistCorner:
+    def __init__(self, folder, text):
+        self.dir = folder
+        self.netlist = str(folder / "cells.spice")
+        (folder / "cells.spice").write_text(text)
+
+
+CELLS = """.subckt ring vdd vss a
+Nr a a vss vss nmos_lvt l=40n nfin=4 $ reason
+.ends ring
+.subckt idac vdd vss b
+Ns b b vdd vdd pmos_lvt l=80n nfin=24 $ reason
+Nt b b vdd vdd pmos_lvt l=80n nfin=1
+.ends idac
+.subckt s2d vdd vss c
+R1 c vss {5k*rscale}
+.ends s2d
+"""
+
+
+def test_mismatch_lands_on_the_dac_only(tmp_path):
+    corner = NetlistCorner(tmp_path, CELLS)
+    text = open(mismatched_idac(corner, 3)).read()
+    lines = {line.split()[0]: line for line in text.splitlines() if line and line[0] in "NR"}
+    assert "delvtrand" in lines["Ns"] and "delvtrand" in lines["Nt"]
+    assert lines["Ns"].index("delvtrand") < lines["Ns"].index("$")
+    assert "delvtrand" not in lines["Nr"] and lines["R1"] == "R1 c vss {5k*rscale}"
+    assert open(mismatched_idac(corner, 3)).read() == text
+
+
+def test_mismatch_without_a_dac_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        mismatched_idac(NetlistCorner(tmp_path, CELLS.split(".subckt idac")[0]), 1)
+
+
+def test_load_cells_come_from_the_netlist_when_there(tmp_path):
+    lines = load_includes(NetlistCorner(tmp_path, CELLS)).splitlines()
+    assert [line.rsplit("/", 1)[1] for line in lines] == ["sampler.sp"]

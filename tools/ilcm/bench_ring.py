@@ -1,28 +1,38 @@
-"""Ring bench: tuning over bands and DAC codes, DAC steps, and the phase transfer of one injection."""
+"""Ring bench: tuning over ranges, bands and DAC codes, DAC steps under mismatch, and the phase transfer of one injection."""
 
+import re
+import time
 from pathlib import Path
 
 import numpy as np
 
 from . import measure
 from .bench_div import kit_cells
-from .spice import Corner, SimulationError, control, deck, print_figure, read_wrdata, run
+from .spice import ROOT, Corner, SimulationError, apply_mismatch, control, deck, print_figure, read_wrdata, run
 
 DRIVER = "INVx1_ASAP7_75t_L"
+RANGES = 4
 BANDS = 16
 CODES = 128
 TUNING_CODES = (0, 32, 64, 96, 127)
+MIDDLE_BAND = 7
+MIDDLE_CODE = 64
 TARGET_HZ = 6.0e9
 REF_HZ = 250e6
 STRENGTHS = (1, 3, 7)
-RANGE_NOMINAL = 2
+
+# Mismatch seeds of the DAC steps, and the sigma rule of the mismatch run.
+DAC_SEEDS = tuple(range(1, 11))
+
+# The next stages on the ring, placed as the core places them.
+LOAD_CELLS = ("s2d", "sampler")
 
 # Phases of the pulse against the ring, as fractions of its period. Closer near the null for the slopes.
 PHASES = (-0.5, -0.25, -0.125, -0.0625, 0.0, 0.0625, 0.125, 0.25, 0.5)
 
 # Tuning runs: a kicked start, then whole periods.
-TUNING_SETTLE_PERIODS = 1.5
-TUNING_PERIODS = 3
+TUNING_SETTLE_PERIODS = 1.0
+TUNING_PERIODS = 2
 STEPS_PER_PERIOD = 50
 
 # PTC runs: the pulse after the ring settles, the phase read after the disturbance dies out.
@@ -35,8 +45,41 @@ def bits(code, width):
     return [(code >> i) & 1 for i in range(width)]
 
 
+def load_includes(corner):
+    """The load cells that the corner's netlist lacks, from their own schematics."""
+    present = Path(corner.netlist).read_text().lower()
+    return "\n".join(f".include {ROOT / 'spice' / f'{cell}.sp'}" for cell in LOAD_CELLS
+                     if not re.search(rf"(?m)^\.subckt\s+{cell}\s", present))
+
+
+def divider_clock_load(corner):
+    """The clock-input gates of one tspc23 on div_in, each with its channel tied to its own rail.
+
+    A whole cell holds a free state while its clock stands still, and with it the bench's operating point was
+    not found at ss. The gates are taken from the cell's own netlist, so the load follows the cell.
+    """
+    text = Path(corner.netlist).read_text()
+    found = re.search(r"(?ims)^\.subckt\s+tspc23\s+(.*?)$(.*?)^\.ends\b", text)
+    if not found:
+        text = (ROOT / "spice" / "tspc23.sp").read_text()
+        found = re.search(r"(?ims)^\.subckt\s+tspc23\s+(.*?)$(.*?)^\.ends\b", text)
+    if not found:
+        raise SimulationError("no subcircuit tspc23 to take the divider's clock load from")
+    ports = found.group(1).split()
+    clock = ports[2]
+    lines = []
+    for line in found.group(2).splitlines():
+        words = line.split("$")[0].split()
+        if len(words) > 5 and words[0][0] in "Nn" and words[2] == clock:
+            rail = "vdd" if "pmos" in words[5] else "0"
+            lines.append(" ".join([f"Ndivload_{words[0]}", rail, "div_in", rail, rail, *words[5:]]))
+    if not lines:
+        raise SimulationError("tspc23 has no device on its clock input")
+    return "\n".join(lines)
+
+
 def bench_body(corner, include):
-    """Bias, DAC and ring with their loads; code levels and the reference come from bench sources."""
+    """Bias, DAC and ring with the core's own loads; code levels and the reference come from bench sources."""
     vdd = corner.vdd
     band = " ".join(f"b{i}" for i in range(4))
     dac = " ".join(f"d{i}" for i in range(7))
@@ -46,6 +89,7 @@ def bench_body(corner, include):
         drivers.append(f"Xdrive_{name} 0 vdd level_{name} {name} {DRIVER}")
     drivers = "\n".join(drivers)
     return f"""{include}
+{load_includes(corner)}
 .option method=trap
 
 * supplies
@@ -65,22 +109,16 @@ Xring vdd_ring 0 p1 p2 p3 {band} itune g0 g1 g2 vdc ring
 Xrefbuf vdd 0 ref_in ref refbuf
 Xpulse vdd 0 ref en s0 s1 s2 samp g0 g1 g2 injpulse
 
-* converter interpolator and pair gates
-Rs2d1 p1 vp {{4k*rscale}}
-Rs2d2 p3 vp {{4k*rscale}}
-Rs2d3 p2 vn {{4k*rscale}}
-Rs2d4 vdc vn {{4k*rscale}}
-Nload_vp vdd vp vdd vdd pmos_lvt l=20n nfin=8
-Nload_vn vdd vn vdd vdd pmos_lvt l=20n nfin=8
-Nload_conv iconv iconv vdd vdd pmos_lvt l=40n nfin=8
+* samplers as the core wires them; the spare one is held in reset
+XsampA vdd 0 samp p3 p1 bb sampler
+XsampB vdd 0 samp p2 p1 rot sampler
+XsampD vdd 0 0 p3 p2 spare sampler
 
-* sampler inputs: A on p3 and p1, B on p2 and p1, and both clocks
-Nload_a_inp vdd p3 vdd vdd pmos_lvt l=20n nfin=64
-Nload_a_inn vdd p1 vdd vdd pmos_lvt l=20n nfin=64
-Nload_b_inp vdd p2 vdd vdd pmos_lvt l=20n nfin=64
-Nload_b_inn vdd p1 vdd vdd pmos_lvt l=20n nfin=64
-Nload_samp_a 0 samp 0 0 nmos_lvt l=20n nfin=16
-Nload_samp_b 0 samp 0 0 nmos_lvt l=20n nfin=16
+* converter, its outputs loaded as the core's clock tree, and one divider cell on its tap
+Xs2d vdd 0 p1 p2 p3 vdc iconv outp outn div_in s2d
+Cload_outp outp 0 {{20f*cscale}}
+Cload_outn outn 0 {{20f*cscale}}
+{divider_clock_load(corner)}
 """
 
 
@@ -89,7 +127,7 @@ def level_lines(values):
     return [f"alter vlevel_{name} dc={0.0 if bit else value}" for name, bit, value in values]
 
 
-def code_levels(corner, band, dac, strength=0, enable=0, range_code=RANGE_NOMINAL):
+def code_levels(corner, band, dac, strength=0, enable=0, range_code=2):
     vdd = corner.vdd
     values = [(f"b{i}", b, vdd) for i, b in enumerate(bits(band, 4))]
     values += [(f"r{i}", b, vdd) for i, b in enumerate(bits(range_code, 2))]
@@ -101,35 +139,51 @@ def code_levels(corner, band, dac, strength=0, enable=0, range_code=RANGE_NOMINA
 
 # tuning
 
-def tuning(corner, include, guess):
-    """Free-running frequency at every band and the tuning codes, all in one session."""
-    lines = []
-    files = {}
-    for band in range(BANDS):
-        period = 1.0 / guess(band)
-        stop = (TUNING_SETTLE_PERIODS + TUNING_PERIODS + 1) * period
-        step = period / STEPS_PER_PERIOD
-        for code in TUNING_CODES:
-            name = f"tune_b{band}_d{code}.txt"
-            files[band, code] = (name, TUNING_SETTLE_PERIODS * period)
-            lines += code_levels(corner, band, code)
-            lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {name} v(p1) v(p3) i(vring)"]
+def free_frequency(t, p1, p3, settle):
+    """Mean frequency of the lower p1-p3 crossings after settle; two whole periods at least."""
+    kept = t >= settle
+    edges = measure.difference_crossings(t[kept], p1[kept], p3[kept], "rise")
+    if edges.size < 3:
+        raise SimulationError(f"the ring gave {edges.size} crossings after {settle * 1e9:.2f} ns, too few for a frequency")
+    return 1.0 / float(np.mean(np.diff(edges)))
+
+
+def tuning_session(corner, include, name, points, guess):
+    """Free-running frequency and ring power at each (range, band, code), all in one session."""
+    lines, files = [], {}
+    for index, (range_code, band, code) in enumerate(points):
+        # the slowest the ring may run sets the length, the fastest the step
+        slow, fast = guess(range_code, band, code)
+        period = 1.0 / slow
+        stop = (TUNING_SETTLE_PERIODS + TUNING_PERIODS + 0.5) * period
+        step = 1.0 / fast / STEPS_PER_PERIOD
+        wave = f"{name}_{index}.txt"
+        files[range_code, band, code] = (wave, TUNING_SETTLE_PERIODS * period)
+        lines += code_levels(corner, band, code, range_code=range_code)
+        lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {wave} v(p1) v(p3) i(vring)"]
     kick = f".ic v(p1)=0 v(p2)={corner.vdd} v(p3)=0\n"
     body = bench_body(corner, include) + kick + control(*lines)
-    run(corner, "tuning", deck(corner, "ring tuning over bands and DAC codes", body))
-    frequency = np.zeros((BANDS, len(TUNING_CODES)))
-    power = np.zeros_like(frequency)
-    for (band, code), (name, settle) in files.items():
-        wave = read_wrdata(corner.dir / name)
-        t = wave["time"]
-        kept = t >= settle
-        frequency[band, TUNING_CODES.index(code)] = 1.0 / np.mean(np.diff(
-            measure.difference_crossings(t[kept], wave["v(p1)"][kept], wave["v(p3)"][kept], "rise")))
-        power[band, TUNING_CODES.index(code)] = corner.vdd * np.mean(wave["i(vring)"][kept]) * 1e3
+    run(corner, name, deck(corner, "ring tuning over ranges, bands and DAC codes", body))
+    frequency, power = {}, {}
+    for point, (wave_name, settle) in files.items():
+        wave = read_wrdata(corner.dir / wave_name)
+        frequency[point] = free_frequency(wave["time"], wave["v(p1)"], wave["v(p3)"], settle)
+        kept = wave["time"] >= settle
+        power[point] = corner.vdd * float(np.mean(wave["i(vring)"][kept])) * 1e3
     return frequency, power
 
 
-def dac_currents(corner, include):
+def pick_range(middle):
+    """The range whose middle band at the middle code runs nearest the target, in ratio."""
+    if sorted(middle) != list(range(RANGES)):
+        raise SimulationError(f"range search has ranges {sorted(middle)}, not 0..{RANGES - 1}")
+    values = np.array([middle[r] for r in range(RANGES)], dtype=float)
+    if not np.all(np.isfinite(values) & (values > 0)):
+        raise SimulationError("a range gave no frequency at the middle band")
+    return int(np.argmin(np.abs(np.log(values / TARGET_HZ))))
+
+
+def dac_deck(corner, include, range_code, netlist=None, tag="dac_dc"):
     """itune over all 128 codes from one .dc: a swept voltage decoded to the seven bit levels."""
     vdd = corner.vdd
     decode = []
@@ -140,10 +194,11 @@ def dac_currents(corner, include):
     # The DAC's DC load is the ring's own bias diode, copied from the ring under test. A .dc through the
     # whole ring stalled on its oscillating operating point.
     drivers = "\n".join(f"Xdrive_d{i} 0 vdd level_d{i} d{i} {DRIVER}" for i in range(7))
-    for i, bit in enumerate(bits(RANGE_NOMINAL, 2)):
+    for i, bit in enumerate(bits(range_code, 2)):
         drivers += f"\nVlevel_r{i} level_r{i} 0 dc {0.0 if bit else vdd}\nXdrive_r{i} 0 vdd level_r{i} r{i} {DRIVER}"
     dac = " ".join(f"d{i}" for i in range(7))
     body = f"""{include}
+{load_includes(corner)}
 
 Vdd vdd 0 dc {vdd}
 Vcode vcode 0 dc 0
@@ -154,14 +209,14 @@ Xbias vdd 0 iref iconv ibias
 Xdac vdd 0 iref r0 r1 {dac} itune idac
 Vsense itune itune_load dc 0
 {ring_diode(corner)}
-Nload_conv iconv iconv vdd vdd pmos_lvt l=40n nfin=8
+Nload_conv iconv iconv vdd vdd pmos_lvt l=40n nfin=12
 """
-    lines = [f"dc vcode 0 {CODES - 1} 1", "wrdata dac_dc.txt i(vsense)"]
-    run(corner, "dac_dc", deck(corner, "DAC current over all codes", body + control(*lines)))
-    wave = read_wrdata(corner.dir / "dac_dc.txt")
+    lines = [f"dc vcode 0 {CODES - 1} 1", f"wrdata {tag}.txt i(vsense)"]
+    run(corner, tag, deck(corner, "DAC current over all codes", body + control(*lines), netlist=netlist))
+    wave = read_wrdata(corner.dir / f"{tag}.txt")
     current = wave["i(vsense)"]
     if current.size != CODES:
-        raise SimulationError(f"DAC sweep gave {current.size} points, not {CODES}")
+        raise SimulationError(f"DAC sweep {tag} gave {current.size} points, not {CODES}")
     return current
 
 
@@ -179,15 +234,29 @@ def ring_diode(corner):
     raise SimulationError("the ring has no device Nbias to load the DAC with")
 
 
+def mismatched_idac(corner, seed):
+    """The corner's netlist with a fixed-seed threshold shift on every device of idac, and on nothing else."""
+    text = Path(corner.netlist).read_text()
+    found = re.search(r"(?ims)^\.subckt\s+idac\s.*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise SimulationError("the netlist has no subcircuit idac")
+    shifted = apply_mismatch(found.group(0), seed, resistors=())
+    path = corner.dir / f"cells_dac_seed{seed}.spice"
+    path.write_text(text[:found.start()] + shifted + text[found.end():])
+    return str(path)
+
+
 def tuning_figures(frequency, current):
     """Range, overlap, span, LSB and monotonicity from the tuning grid and the DAC currents."""
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(current))):
         raise SimulationError("a band or DAC code gave no frequency or current (a ring that did not oscillate)")
     codes = np.array(TUNING_CODES)
     curve = np.zeros((BANDS, CODES))
+    fits = []
     for band in range(BANDS):
         # the ring's gain df/dI: a quadratic in the DAC current through the five tuned codes
         fit = np.polyfit(current[codes], frequency[band], 2)
+        fits.append(fit)
         curve[band] = np.polyval(fit, current)
     bottom, top = frequency[:, 0], frequency[:, -1]
     steps = np.log(bottom[:-1] / bottom[1:])
@@ -206,7 +275,26 @@ def tuning_figures(frequency, current):
         "lsb_pct": 100 * lsb / np.sqrt(top * bottom),
         "step_pct": 100 * (np.exp(steps) - 1),
         "curve": curve,
+        "fits": fits,
     }
+
+
+def worst_step(fit, currents):
+    """Most negative code step of the ring frequency, in the mean LSB of its own curve, over every current sweep.
+
+    fit is the band's quadratic of frequency in itune; currents holds one 128-code sweep a seed.
+    """
+    if len(currents) == 0:
+        raise SimulationError("no DAC sweep to take the worst step from")
+    worst = np.inf
+    for current in currents:
+        current = np.asarray(current, dtype=float)
+        if current.shape != (CODES,) or not np.all(np.isfinite(current)):
+            raise SimulationError(f"a DAC sweep of {current.shape} points, or one with gaps, for {CODES} codes")
+        curve = np.polyval(fit, current)
+        lsb = (curve[-1] - curve[0]) / (CODES - 1)
+        worst = min(worst, float(np.min(np.diff(curve)) / lsb))
+    return worst
 
 
 def setting_for(curve, target):
@@ -220,6 +308,15 @@ def setting_for(curve, target):
     if best is None:
         raise SimulationError(f"no band reaches {target / 1e9:.2f} GHz")
     return best
+
+
+def nearest_setting(curve, target):
+    """Band and code whose frequency lies nearest target in ratio, for a corner where no band reaches it."""
+    if not np.all(np.isfinite(curve) & (curve > 0)):
+        raise SimulationError("the tuning curve has gaps")
+    distance = np.abs(np.log(curve / target))
+    band, code = np.unravel_index(int(np.argmin(distance)), curve.shape)
+    return int(band), int(code)
 
 
 # phase transfer
@@ -237,10 +334,46 @@ def pulse_centre(wave, vdd):
     return 0.5 * (rise[0] + fall[0]), fall[0] - rise[0]
 
 
-def ptc_session(corner, include, band, code, runs, stop):
+def ptc_null(errors, moves):
+    """The error at which the phase transfer gives no correction: the rising zero crossing nearest e = 0.
+
+    A late ring (e > 0) is pulled forward (move > 0), so a stable null has the transfer rising through zero.
+    """
+    errors, moves = np.asarray(errors, dtype=float), np.asarray(moves, dtype=float)
+    if errors.shape != moves.shape or errors.size < 2 or not np.all(np.isfinite(errors) & np.isfinite(moves)):
+        raise SimulationError("the phase transfer has missing or unequal points")
+    if np.any(np.diff(errors) <= 0):
+        raise SimulationError("the phase transfer's errors do not rise")
+    nulls = []
+    for k in range(errors.size - 1):
+        if moves[k] <= 0 < moves[k + 1] or moves[k] < 0 <= moves[k + 1]:
+            nulls.append(errors[k] - moves[k] * (errors[k + 1] - errors[k]) / (moves[k + 1] - moves[k]))
+    if not nulls:
+        raise SimulationError("the phase transfer never rises through zero: no stable null")
+    return min(nulls, key=abs)
+
+
+def ptc_peaks(errors, moves, null):
+    """Largest correction on the early side of the null (as a positive pull back) and on the late side."""
+    errors, moves = np.asarray(errors, dtype=float), np.asarray(moves, dtype=float)
+    early, late = moves[errors < null], moves[errors > null]
+    if early.size == 0 or late.size == 0:
+        raise SimulationError("the phase transfer has no point on one side of its null")
+    return float(max(0.0, -early.min())), float(max(0.0, late.max()))
+
+
+def ptc_slopes(errors, moves, null_index):
+    """Slopes of the segments on either side of the point at index null_index (the pulse on the crossing)."""
+    early = (moves[null_index] - moves[null_index - 1]) / (errors[null_index] - errors[null_index - 1])
+    late = (moves[null_index + 1] - moves[null_index]) / (errors[null_index + 1] - errors[null_index])
+    return early, late
+
+
+def ptc_session(corner, include, setting, runs, stop):
     """Transients that differ only in the reference edge time and strength. runs: (name, strength, edge)."""
     vdd = corner.vdd
-    lines = code_levels(corner, band, code, strength=7, enable=1)
+    range_code, band, code = setting
+    lines = code_levels(corner, band, code, strength=7, enable=1, range_code=range_code)
     step = 1.0 / TARGET_HZ / STEPS_PER_PERIOD
     for name, strength, edge in runs:
         lines += [line for line in code_levels(corner, band, code, strength=strength, enable=1)
@@ -256,11 +389,11 @@ def ptc_session(corner, include, band, code, runs, stop):
     return {name: read_wrdata(corner.dir / f"{name}.txt") for name, _, _ in runs}
 
 
-def phase_transfer(corner, include, band, code):
+def phase_transfer(corner, include, setting):
     """PTC(e) in seconds for each strength: how far one pulse at error e moves the ring forward."""
     stop = PTC_PULSE_AT + PTC_AFTER
     late = stop + 1e-9
-    first = ptc_session(corner, include, band, code, [("free_none", 7, late), ("free_probe", 7, PTC_PULSE_AT)], stop)
+    first = ptc_session(corner, include, setting, [("free_none", 7, late), ("free_probe", 7, PTC_PULSE_AT)], stop)
     free = lower_crossings(first["free_none"])
     centre, width = pulse_centre(first["free_probe"], corner.vdd)
     delay = centre - PTC_PULSE_AT
@@ -273,7 +406,7 @@ def phase_transfer(corner, include, band, code):
             # e = crossing - pulse centre, so the pulse goes at the crossing minus e
             edge = anchor - phase * period - delay
             runs.append((f"ptc_s{strength}_p{k}", strength, edge))
-    waves = ptc_session(corner, include, band, code, runs, stop)
+    waves = ptc_session(corner, include, setting, runs, stop)
 
     read = free[free > stop - PTC_READ * period - 1e-12][-PTC_READ:]
     ptc = {}
@@ -293,55 +426,114 @@ def phase_transfer(corner, include, band, code):
     return ptc, period, width
 
 
+# the bench
+
 def main():
+    started = time.monotonic()
     corner = Corner()
     (corner.dir / "kit_cells.sp").write_text(kit_cells([DRIVER]))
     include = f".include {corner.dir / 'kit_cells.sp'}"
 
-    # band 0 near 9 GHz and about 6% a band, only to size each run
-    frequency, power = tuning(corner, include, lambda band: 9.0e9 / 1.06 ** band)
-    current = dac_currents(corner, include)
-    figures = tuning_figures(frequency, current)
-    for name in ("fmin_ghz", "fmax_ghz", "overlap_min_pct", "dac_span_bands", "dac_dnl_min_lsb"):
+    # Range search and the two ends, with room for every corner
+    def guess(range_code, band, code):
+        if band == MIDDLE_BAND:
+            return 3.5e9, 12.0e9
+        return (1.8e9, 6.0e9) if band == BANDS - 1 else (6.0e9, 17.0e9)
+
+    ends = [(r, MIDDLE_BAND, MIDDLE_CODE) for r in range(RANGES)]
+    ends += [(0, BANDS - 1, 0), (RANGES - 1, 0, CODES - 1)]
+    frequency, _ = tuning_session(corner, include, "ends", ends, guess)
+    chosen = pick_range({r: frequency[r, MIDDLE_BAND, MIDDLE_CODE] for r in range(RANGES)})
+    slowest, fastest = frequency[0, BANDS - 1, 0], frequency[RANGES - 1, 0, CODES - 1]
+    middle = frequency[chosen, MIDDLE_BAND, MIDDLE_CODE]
+
+    # every band and tuning code at the chosen range
+    grid_points = [(chosen, band, code) for band in range(BANDS) for code in TUNING_CODES]
+    # About 4% a band from the middle band, within 25% either way
+    def near(range_code, band, code):
+        frequency = middle * 1.04 ** (MIDDLE_BAND - band) * (1 + 0.1 * (code - 64) / 127)
+        return frequency / 1.25, frequency * 1.25
+
+    grid, power = tuning_session(corner, include, "tune", grid_points, near)
+    frequency_grid = np.array([[grid[chosen, band, code] for code in TUNING_CODES] for band in range(BANDS)])
+    current = dac_deck(corner, include, chosen)
+    figures = tuning_figures(frequency_grid, current)
+
+    print_figure("fmin_ghz", min(slowest, frequency_grid.min()) / 1e9)
+    print_figure("fmax_ghz", max(fastest, frequency_grid.max()) / 1e9)
+    print_figure("ftop_ghz", max(fastest, frequency_grid.max()) / 1e9)
+    for name in ("overlap_min_pct", "dac_span_bands"):
         print_figure(name, figures[name])
+    print_figure("dac_dnl_nominal_lsb", figures["dac_dnl_min_lsb"])
+    for range_code in range(RANGES):
+        print_figure(f"fmid_r{range_code}_ghz", frequency[range_code, MIDDLE_BAND, MIDDLE_CODE] / 1e9)
+    print_figure("range_6g", chosen)
     for band in range(BANDS):
         print_figure(f"lsb_pct_b{band}", figures["lsb_pct"][band])
     for band in range(BANDS - 1):
         print_figure(f"band_step_pct_b{band}", figures["step_pct"][band])
+    print_figure("lsb_pct_min", figures["lsb_pct"].min())
+    print_figure("lsb_pct_max", figures["lsb_pct"].max())
 
     curve = figures["curve"]
-    rows = [(band, code, curve[band, code] / 1e9) for band in range(BANDS) for code in range(CODES)]
-    np.savetxt(corner.dir / "tuning.csv", rows, delimiter=",", header="band,dac,f_ghz", comments="",
-               fmt=["%d", "%d", "%.5f"])
-    band, code = setting_for(curve, TARGET_HZ)
-    gain = (curve[band, min(code + 8, CODES - 1)] - curve[band, max(code - 8, 0)]) / (
-        min(code + 8, CODES - 1) - max(code - 8, 0))
+    rows = [(chosen, band, code, curve[band, code] / 1e9) for band in range(BANDS) for code in range(CODES)]
+    np.savetxt(corner.dir / "tuning.csv", rows, delimiter=",", header="range,band,dac,f_ghz", comments="",
+               fmt=["%d", "%d", "%d", "%.5f"])
+    try:
+        band, code = setting_for(curve, TARGET_HZ)
+        reached = 1
+    except SimulationError as missed:
+        # Only the range rows fail here. The rest of the bench runs at the nearest band.
+        print(f"# {missed}; the phase transfer runs at the nearest band", flush=True)
+        band, code = nearest_setting(curve, TARGET_HZ)
+        reached = 0
+    print_figure("reached_6g", reached)
     print_figure("band_6g", band)
     print_figure("dac_6g", code)
+    print_figure("f_6g_ghz", curve[band, code] / 1e9)
+    gain = (curve[band, min(code + 8, CODES - 1)] - curve[band, max(code - 8, 0)]) / (
+        min(code + 8, CODES - 1) - max(code - 8, 0))
     print_figure("kdco_6g_mhz_per_code", gain / 1e6)
-    print_figure("ring_power_6g_mw", float(np.interp(code, TUNING_CODES, power[band])))
+    print_figure("ring_power_6g_mw", float(np.interp(code, TUNING_CODES, [power[chosen, band, c] for c in TUNING_CODES])))
     print_figure("itune_code0_ua", current[0] * 1e6)
     print_figure("itune_code127_ua", current[-1] * 1e6)
+    print_figure("tuning_runs", len(ends) + len(grid_points))
 
-    ptc, period, width = phase_transfer(corner, include, band, code)
+    # DAC steps under threshold mismatch, at the band used for 6 GHz
+    sweeps = [dac_deck(corner, include, chosen, netlist=mismatched_idac(corner, seed), tag=f"dac_seed{seed}")
+              for seed in DAC_SEEDS]
+    print_figure("dac_seeds", len(sweeps))
+    print_figure("dac_dnl_min_lsb", worst_step(figures["fits"][band], sweeps))
+
+    ptc, period, width = phase_transfer(corner, include, (chosen, band, code))
     print_figure("ptc_period_ps", period * 1e12)
     print_figure("pulse_width_ps", width * 1e12)
-    null = PHASES.index(0.0)
+    centre = PHASES.index(0.0)
     for strength in STRENGTHS:
         errors, moves = ptc[strength]
-        early = (moves[null] - moves[null - 1]) / (errors[null] - errors[null - 1])
-        late = (moves[null + 1] - moves[null]) / (errors[null + 1] - errors[null])
+        early, late = ptc_slopes(errors, moves, centre)
+        null = ptc_null(errors, moves)
+        peak_early, peak_late = ptc_peaks(errors, moves, null)
         print_figure(f"ptc_slope_early_s{strength}", early)
         print_figure(f"ptc_slope_late_s{strength}", late)
-        print_figure(f"ptc_null_ps_s{strength}", moves[null] * 1e12)
+        print_figure(f"null_ps_s{strength}", null * 1e12)
+        print_figure(f"ptc_peak_early_ps_s{strength}", peak_early * 1e12)
+        print_figure(f"ptc_peak_late_ps_s{strength}", peak_late * 1e12)
         for k in range(len(PHASES)):
             print(f"# ptc s{strength} e = {errors[k] * 1e12:.2f} ps, move = {moves[k] * 1e12:.3f} ps", flush=True)
-    # The row is judged on the steeper side of the null, not on the mean of the two.
+    print_figure("ptc_runs", len(STRENGTHS) * len(PHASES) + 2)
+
+    # The row is judged on the steeper side of the null, at the strongest setting.
     errors, moves = ptc[max(STRENGTHS)]
-    beta = max((moves[null + 1] - moves[null]) / (errors[null + 1] - errors[null]),
-               (moves[null] - moves[null - 1]) / (errors[null] - errors[null - 1]))
+    null = ptc_null(errors, moves)
+    peak_early, peak_late = ptc_peaks(errors, moves, null)
+    print_figure("null_ps", null * 1e12)
+    print_figure("ptc_peak_early_ps", peak_early * 1e12)
+    print_figure("ptc_peak_late_ps", peak_late * 1e12)
+    beta = max(ptc_slopes(errors, moves, centre))
     if not 0 < beta < 1:
         raise SimulationError(f"phase-transfer slope at the null is {beta:.3f}, outside (0, 1)")
     print_figure("ptc_beta", beta)
     print_figure("ilo_bw_mhz", -np.log(1 - beta) * REF_HZ / (2 * np.pi) / 1e6)
+    print_figure("bench_minutes", (time.monotonic() - started) / 60)
     return 0
