@@ -1,6 +1,7 @@
 """Ring bench: tuning over ranges, bands and DAC codes, DAC steps under mismatch, and the phase transfer of one injection."""
 
 import re
+import resource
 import time
 from pathlib import Path
 
@@ -536,4 +537,7 @@ def main():
     print_figure("ptc_beta", beta)
     print_figure("ilo_bw_mhz", -np.log(1 - beta) * REF_HZ / (2 * np.pi) / 1e6)
     print_figure("bench_minutes", (time.monotonic() - started) / 60)
+    # the simulators' own CPU time, near what the bench takes on an idle machine
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print_figure("bench_cpu_minutes", (used.ru_utime + used.ru_stime) / 60)
     return 0
