@@ -1,13 +1,15 @@
 * Current DAC for the ring's tuning: a coarse range r[1:0], then 15 thermometer elements over three binary bits
 .subckt idac vdd vss iref r0 r1 d0 d1 d2 d3 d4 d5 d6 itune
 
-* Range codes (r1 r0 as a number; u is the current of one source fin, itune at DAC code c is u (B + 24 c)):
-*   r = 0: diode 4730 fins, base B = 12192 fins, about 0.5 of r = 2 at mid-code; DAC span 0.25 of B
-*   r = 1: diode 2473, B = 9236, about 0.75
-*   r = 2: diode 1430, B = 6773, 1.0
-*   r = 3: diode 657, B = 3810, about 1.4; DAC span 0.8 of B
-* A higher range shrinks the reference diode, so every source carries more, and drops base fins, so the DAC's
-* share grows. The ring's current authority falls as the current rises, and the share keeps its LSB near 0.09%.
+* Range code r = 2 r1 + r0. The reference diode and the base are switched together. At DAC code c, itune is
+* about iref (B + 24 c) / D by fin ratios, where D is the diode's fins and B the base's.
+*   r   D      B      itune at code 64, of r = 2   DAC full scale, of B
+*   0   4730   12192  0.50                         0.25
+*   1   2473   9236   0.75                         0.33
+*   2   1430   6773   1.00                         0.45
+*   3   657    3810   1.40                         0.80
+* A higher range shrinks the diode, so every source carries more, and drops base fins, so the DAC's share
+* grows. The ring's current authority falls as its current rises, and the growing share holds its LSB.
 
 * range decode
 Nnan_a sa r1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum, drives switch gates only

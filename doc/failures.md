@@ -213,3 +213,23 @@ nanosecond, and presetting every other node of the bias and its loads did not ch
 (552 fins at l = 160 nm) against 1 pF set the jump, so the low-pass is now 100 kOhm and 4 pF at the same 0.40 MHz,
 which gives 58.7 uA at 20 ns (ff 59.6 against 55.9). Run: scratch uic start of ibias with its diode loads, tt, ss
 and ff.
+
+## A whole divider cell on the tap stopped the ring deck (ring bench)
+With the converter, the three samplers and one tspc23 on the ring as the core places them, the tuning deck at ss
+stopped with "Transient op failed" (trouble with node iref) at range 3, band 0, code 127 and at range 2, band 7,
+code 64, after gmin and source stepping. The old ring failed the same way in that deck, and the new one ran
+without the divider cell (7.64 GHz at range 3, band 0, code 127). A TSPC cell holds a free state while its clock
+stands still. The bench now puts the clock-input gates of one tspc23 on div_in, copied from the cell's netlist.
+Run: scratch tuning decks at ss, idac on a bench reference current of 25 uA.
+
+## The old bias stopped the ring deck at iconv (ring bench)
+With the real converter on the ring and the device-referenced bias, the tuning deck at tt stopped with
+"Timestep too small ... trouble with node iconv", with or without the node shunt. With iconv from a bench current
+source the same deck ran at tt and ff. The PTAT bias, which converges by plain Newton iterations, now feeds the
+bench. Run: scratch tuning decks at tt and ff.
+
+## Thermometer decoder lost a pull-down (idac)
+Codes 32 and 64 gave the same ring frequency in every band (7.588 GHz at band 0, ss). The decoder copied from the
+band bank had lost the NOR's pull-down on d6, so with d6 alone the first four elements stayed off (their select
+sat at 0.42 V). With it restored, codes 0, 32 and 64 give 82.2, 87.3 and 92.4 uA at range 0 (tt, 30 uA reference).
+Run: `signoff sim signoff/ilcm.toml ring --corner ss`, then a DC deck of idac.
