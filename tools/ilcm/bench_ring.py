@@ -156,7 +156,7 @@ def tuning_session(corner, include, name, points, guess):
         # the slowest the ring may run sets the length, the fastest the step
         slow, fast = guess(range_code, band, code)
         period = 1.0 / slow
-        stop = (TUNING_SETTLE_PERIODS + TUNING_PERIODS + 0.5) * period
+        stop = (TUNING_SETTLE_PERIODS + TUNING_PERIODS + 1) * period
         step = 1.0 / fast / STEPS_PER_PERIOD
         wave = f"{name}_{index}.txt"
         files[range_code, band, code] = (wave, TUNING_SETTLE_PERIODS * period)
@@ -450,10 +450,14 @@ def main():
 
     # every band and tuning code at the chosen range
     grid_points = [(chosen, band, code) for band in range(BANDS) for code in TUNING_CODES]
-    # About 4% a band from the middle band, within 25% either way
+    # Band ratios from the two ends, each range's middle band as the anchor, and 30% either way
+    upper = (fastest / frequency[RANGES - 1, MIDDLE_BAND, MIDDLE_CODE] / 1.05) ** (1 / MIDDLE_BAND)
+    lower = (frequency[0, MIDDLE_BAND, MIDDLE_CODE] / slowest / 1.05) ** (1 / (BANDS - 1 - MIDDLE_BAND))
+
     def near(range_code, band, code):
-        frequency = middle * 1.04 ** (MIDDLE_BAND - band) * (1 + 0.1 * (code - 64) / 127)
-        return frequency / 1.25, frequency * 1.25
+        ratio = upper if band < MIDDLE_BAND else lower
+        frequency = middle * ratio ** (MIDDLE_BAND - band) * (1 + 0.1 * (code - MIDDLE_CODE) / (CODES - 1))
+        return frequency / 1.3, frequency * 1.3
 
     grid, power = tuning_session(corner, include, "tune", grid_points, near)
     frequency_grid = np.array([[grid[chosen, band, code] for code in TUNING_CODES] for band in range(BANDS)])
