@@ -2,12 +2,12 @@
 .subckt idac vdd vss iref r0 r1 d0 d1 d2 d3 d4 d5 d6 itune
 
 * Range code r = 2 r1 + r0. The reference diode and the base are switched together. At DAC code c, itune is
-* about iref (B + 24 c) / D by fin ratios, where D is the diode's fins and B the base's.
-*   r   D      B      itune at code 64, of r = 2   DAC full scale, of B
-*   0   4730   12192  0.50                         0.25
-*   1   2473   9236   0.75                         0.33
-*   2   1430   6773   1.00                         0.45
-*   3   657    3810   1.40                         0.80
+* about iref (B + 96 c) / D by fin ratios, where D is the diode's fins and B the base's.
+*   r   D       B      itune at code 64, of r = 2   DAC full scale, of B
+*   0   18920   48768  0.50                         0.25
+*   1   9892    36944  0.75                         0.33
+*   2   5720    27092  1.00                         0.45
+*   3   2628    15240  1.40                         0.80
 * A higher range shrinks the diode, so every source carries more, and drops base fins, so the DAC's share
 * grows. The ring's current authority falls as its current rises, and the growing share holds its LSB.
 
@@ -28,45 +28,45 @@ Nni_c oc nc vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e
 Npi_c oc nc vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnan_a
 
 * reference diode
-Nref iref iref vdd vdd pmos_lvt l=80n nfin=657 asej=4.435e-13 adej=4.435e-13 psej=6.833e-05 pdej=6.833e-05 $ weak inversion at every range, so a source needs about 0.1 V
+Nref iref iref vdd vdd pmos_lvt l=80n nfin=2628 asej=1.774e-12 adej=1.774e-12 psej=0.0002733 pdej=0.0002733 $ weak inversion at every range, so a source needs about 0.1 V
 * A diode segment is switched at its gate, never in its drain, so that no node floats when it is off.
-Nrefa iref gra vdd vdd pmos_lvt l=80n nfin=773 asej=5.218e-13 adej=5.218e-13 psej=8.039e-05 pdej=8.039e-05 $ switched diode segment
+Nrefa iref gra vdd vdd pmos_lvt l=80n nfin=3092 asej=2.087e-12 adej=2.087e-12 psej=0.0003216 pdej=0.0003216 $ switched diode segment
 Ntgna gra na iref vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ gate only, so a minimum transmission gate
 Ntgpa gra aa iref vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Ntgna
 Nupa gra na vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ holds the segment off
-Nrefb iref grb vdd vdd pmos_lvt l=80n nfin=1043 asej=7.04e-13 adej=7.04e-13 psej=0.0001085 pdej=0.0001085 $ switched diode segment
+Nrefb iref grb vdd vdd pmos_lvt l=80n nfin=4172 asej=2.816e-12 adej=2.816e-12 psej=0.0004339 pdej=0.0004339 $ switched diode segment
 Ntgnb grb nr1 iref vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ gate only, so a minimum transmission gate
 Ntgpb grb r1 iref vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Ntgnb
 Nupb grb nr1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ holds the segment off
-Nrefc iref grc vdd vdd pmos_lvt l=80n nfin=2257 asej=1.523e-12 adej=1.523e-12 psej=0.0002347 pdej=0.0002347 $ switched diode segment
+Nrefc iref grc vdd vdd pmos_lvt l=80n nfin=9028 asej=6.094e-12 adej=6.094e-12 psej=0.0009389 pdej=0.0009389 $ switched diode segment
 Ntgnc grc nc iref vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ gate only, so a minimum transmission gate
 Ntgpc grc oc iref vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Ntgnc
 Nupc grc nc vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ holds the segment off
 
 * base
-Nbase itune iref vdd vdd pmos_lvt l=80n nfin=3810 asej=2.572e-12 adej=2.572e-12 psej=0.0003962 pdej=0.0003962 $ on at every range
-Nbasea xba iref vdd vdd pmos_lvt l=80n nfin=2963 asej=2e-12 adej=2e-12 psej=0.0003082 pdej=0.0003082 $ switched base segment
+Nbase itune iref vdd vdd pmos_lvt l=80n nfin=15240 asej=1.029e-11 adej=1.029e-11 psej=0.001585 pdej=0.001585 $ on at every range
+Nbasea xba iref vdd vdd pmos_lvt l=80n nfin=11852 asej=8e-12 adej=8e-12 psej=0.001233 pdej=0.001233 $ switched base segment
 Nbona itune aa xba vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ steered, not switched, so the source stays saturated
 Nboffa vss na xba vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Nbona
-Nbaseb xbb iref vdd vdd pmos_lvt l=80n nfin=2463 asej=1.663e-12 adej=1.663e-12 psej=0.0002562 pdej=0.0002562 $ switched base segment
+Nbaseb xbb iref vdd vdd pmos_lvt l=80n nfin=9852 asej=6.65e-12 adej=6.65e-12 psej=0.001025 pdej=0.001025 $ switched base segment
 Nbonb itune r1 xbb vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ steered, not switched, so the source stays saturated
 Nboffb vss nr1 xbb vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Nbonb
-Nbasec xbc iref vdd vdd pmos_lvt l=80n nfin=2956 asej=1.995e-12 adej=1.995e-12 psej=0.0003074 pdej=0.0003074 $ switched base segment
+Nbasec xbc iref vdd vdd pmos_lvt l=80n nfin=11824 asej=7.981e-12 adej=7.981e-12 psej=0.00123 pdej=0.00123 $ switched base segment
 Nbonc itune oc xbc vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ steered, not switched, so the source stays saturated
 Nboffc vss nc xbc vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Nbonc
 
 * binary bits
-Nsrc0 x0 iref vdd vdd pmos_lvt l=80n nfin=24 asej=1.62e-14 adej=1.62e-14 psej=2.496e-06 pdej=2.496e-06 $ 24 fins an LSB for matching
+Nsrc0 x0 iref vdd vdd pmos_lvt l=80n nfin=96 asej=6.48e-14 adej=6.48e-14 psej=9.984e-06 pdej=9.984e-06 $ 96 fins an LSB, so the worst code step under mismatch stays near +0.1 LSB
 Non0 itune n0 x0 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ steered, carries under 2 uA
 Noff0 vss d0 x0 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
 Ninvn0 n0 d0 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
 Ninvp0 n0 d0 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
-Nsrc1 x1 iref vdd vdd pmos_lvt l=80n nfin=48 asej=3.24e-14 adej=3.24e-14 psej=4.992e-06 pdej=4.992e-06 $ as the first of its group
+Nsrc1 x1 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
 Non1 itune n1 x1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
 Noff1 vss d1 x1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
 Ninvn1 n1 d1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
 Ninvp1 n1 d1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
-Nsrc2 x2 iref vdd vdd pmos_lvt l=80n nfin=96 asej=6.48e-14 adej=6.48e-14 psej=9.984e-06 pdej=9.984e-06 $ as the first of its group
+Nsrc2 x2 iref vdd vdd pmos_lvt l=80n nfin=384 asej=2.592e-13 adej=2.592e-13 psej=3.994e-05 pdej=3.994e-05 $ as the first of its group
 Non2 itune n2 x2 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
 Noff2 vss d2 x2 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
 Ninvn2 n2 d2 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
@@ -185,49 +185,49 @@ Nd_ni8 nd6 d6 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.0
 Nd_pi8 nd6 d6 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
 
 * thermometer elements of 8 LSB
-Nsrc_e1 xe1 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ eight LSB
+Nsrc_e1 xe1 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ eight LSB
 Non_e1 itune ent1 xe1 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ steered
 Noff_e1 vss et1 xe1 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Non_e1
-Nsrc_e2 xe2 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Nsrc_e2 xe2 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
 Non_e2 itune ent2 xe2 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
 Noff_e2 vss et2 xe2 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Nsrc_e3 xe3 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Nsrc_e3 xe3 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
 Non_e3 itune ent3 xe3 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
 Noff_e3 vss et3 xe3 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Nsrc_e4 xe4 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Nsrc_e4 xe4 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
 Non_e4 itune enu1 xe4 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
 Noff_e4 vss eu1 xe4 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Nsrc_e5 xe5 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Nsrc_e5 xe5 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
 Non_e5 itune ent5 xe5 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
 Noff_e5 vss et5 xe5 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Nsrc_e6 xe6 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Nsrc_e6 xe6 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
 Non_e6 itune ent6 xe6 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
 Noff_e6 vss et6 xe6 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Nsrc_e7 xe7 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Nsrc_e7 xe7 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
 Non_e7 itune ent7 xe7 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
 Noff_e7 vss et7 xe7 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Nsrc_e8 xe8 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Nsrc_e8 xe8 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
 Non_e8 itune nd6 xe8 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
 Noff_e8 vss d6 xe8 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Nsrc_e9 xe9 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Nsrc_e9 xe9 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
 Non_e9 itune ent9 xe9 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
 Noff_e9 vss et9 xe9 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Nsrc_e10 xe10 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Nsrc_e10 xe10 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
 Non_e10 itune ent10 xe10 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
 Noff_e10 vss et10 xe10 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Nsrc_e11 xe11 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Nsrc_e11 xe11 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
 Non_e11 itune ent11 xe11 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
 Noff_e11 vss et11 xe11 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Nsrc_e12 xe12 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Nsrc_e12 xe12 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
 Non_e12 itune enu3 xe12 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
 Noff_e12 vss eu3 xe12 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Nsrc_e13 xe13 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Nsrc_e13 xe13 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
 Non_e13 itune ent13 xe13 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
 Noff_e13 vss et13 xe13 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Nsrc_e14 xe14 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Nsrc_e14 xe14 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
 Non_e14 itune ent14 xe14 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
 Noff_e14 vss et14 xe14 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Nsrc_e15 xe15 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
+Nsrc_e15 xe15 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
 Non_e15 itune ent15 xe15 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
 Noff_e15 vss et15 xe15 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ilcm.bench_ring import (BANDS, CODES, RANGES, TUNING_CODES, bits, code_levels, free_frequency, load_includes,
-                             mismatched_idac, nearest_setting, pick_range, ptc_null, ptc_peaks, ptc_slopes, pulse_centre,
+                             DAC_SOURCES, code_currents, dac_copies, nearest_setting, sensed_idac, source_on, pick_range, ptc_null, ptc_peaks, ptc_slopes, pulse_centre,
                              setting_for, tuning_figures, worst_step)
 from ilcm.spice import SimulationError
 
@@ -437,32 +437,70 @@ class NetlistCorner:
         (folder / "cells.spice").write_text(text)
 
 
-CELLS = """.subckt ring vdd vss a
+SOURCE_LINES = "\n".join(f"{name} x_{name} iref vdd vdd pmos_lvt l=80n nfin=96 $ reason" for name in DAC_SOURCES)
+CELLS = f""".subckt ring vdd vss a
 Nr a a vss vss nmos_lvt l=40n nfin=4 $ reason
 .ends ring
-.subckt idac vdd vss b
-Ns b b vdd vdd pmos_lvt l=80n nfin=24 $ reason
-Nt b b vdd vdd pmos_lvt l=80n nfin=1
+.subckt idac vdd vss iref itune
+Nref iref iref vdd vdd pmos_lvt l=80n nfin=24 $ reason
+{SOURCE_LINES}
 .ends idac
 .subckt s2d vdd vss c
-R1 c vss {5k*rscale}
+R1 c vss {{5k*rscale}}
 .ends s2d
 """
 
 
-def test_mismatch_lands_on_the_dac_only(tmp_path):
-    corner = NetlistCorner(tmp_path, CELLS)
-    text = open(mismatched_idac(corner, 3)).read()
-    lines = {line.split()[0]: line for line in text.splitlines() if line and line[0] in "NR"}
-    assert "delvtrand" in lines["Ns"] and "delvtrand" in lines["Nt"]
-    assert lines["Ns"].index("delvtrand") < lines["Ns"].index("$")
-    assert "delvtrand" not in lines["Nr"] and lines["R1"] == "R1 c vss {5k*rscale}"
-    assert open(mismatched_idac(corner, 3)).read() == text
+def test_mismatch_lands_on_the_dac_copies_only():
+    text = dac_copies(CELLS, [3, 4])
+    for name in ("idac_nominal", "idac_seed3", "idac_seed4"):
+        assert text.count(f".subckt {name} ") == 1
+    assert ".subckt ring" not in text and ".subckt s2d" not in text
+    nominal, seed3, seed4 = text.split(".ends idac")[:3]
+    assert "delvtrand" not in nominal
+    for copy in (seed3, seed4):
+        devices = [line for line in copy.splitlines() if line.startswith("N")]
+        assert len(devices) == 1 + len(DAC_SOURCES) and all("delvtrand" in line for line in devices)
+        assert devices[0].index("delvtrand") < devices[0].index("$")
+    assert seed3.split("\n", 1)[1] != seed4.split("\n", 1)[1]
+    assert dac_copies(CELLS, [3, 4]) == text
 
 
-def test_mismatch_without_a_dac_fails(tmp_path):
+def test_every_source_gets_a_sense():
+    text = sensed_idac(CELLS.split(".subckt idac")[1].join([".subckt idac", ""]).split(".subckt s2d")[0], "idac_x")
+    for name in DAC_SOURCES:
+        assert f"Vsense_{name} x_{name}_sensed x_{name} dc 0" in text
+        assert f"{name} x_{name}_sensed iref vdd vdd" in text
+
+
+def test_a_dac_without_a_source_fails():
     with pytest.raises(SimulationError):
-        mismatched_idac(NetlistCorner(tmp_path, CELLS.split(".subckt idac")[0]), 1)
+        dac_copies(CELLS.replace("Nsrc_e7 ", "Nother "), [1])
+    with pytest.raises(SimulationError):
+        dac_copies(CELLS.split(".subckt idac")[0], [1])
+
+
+def test_codes_are_three_binary_bits_under_a_thermometer():
+    assert source_on(0) == [0] * 18
+    assert source_on(127) == [1] * 18
+    assert source_on(0b0101011) == [1, 1, 0] + [1] * 5 + [0] * 10
+    assert sum(source_on(8)) == 1 and source_on(8)[3] == 1
+
+
+def test_code_currents_take_off_the_sources_a_code_steers_away():
+    # 1, 2 and 4 LSB bits and 8 LSB elements of 0.5 uA an LSB on 80 uA; element 5 is 0.7 uA heavy
+    sources = np.array([1, 2, 4] + [8] * 15) * 0.5e-6
+    sources[3 + 4] += 0.7e-6
+    full = 80e-6 + sources.sum()
+    current = code_currents(full, sources)
+    expected = 80e-6 + 0.5e-6 * CODE + 0.7e-6 * (CODE >= 40)
+    assert current == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("sources", [np.ones(17) * 1e-6, np.where(np.arange(18) == 4, np.nan, 1e-6)])
+def test_code_currents_refuse_missing_or_garbled_sources(sources):
+    with pytest.raises(SimulationError):
+        code_currents(100e-6, sources)
 
 
 def test_load_cells_come_from_the_netlist_when_there(tmp_path):

@@ -15,14 +15,14 @@ DRIVER = "INVx1_ASAP7_75t_L"
 RANGES = 4
 BANDS = 16
 CODES = 128
-TUNING_CODES = (0, 32, 64, 96, 127)
+TUNING_CODES = (0, 64, 127)
 MIDDLE_BAND = 7
 MIDDLE_CODE = 64
 TARGET_HZ = 6.0e9
 REF_HZ = 250e6
 STRENGTHS = (1, 3, 7)
 
-# Mismatch seeds of the DAC steps, and the sigma rule of the mismatch run.
+# Mismatch seeds of the DAC steps
 DAC_SEEDS = tuple(range(1, 11))
 
 # The next stages on the ring, placed as the core places them.
@@ -38,7 +38,7 @@ STEPS_PER_PERIOD = 50
 
 # PTC runs: the pulse after the ring settles, the phase read after the disturbance dies out.
 PTC_PULSE_AT = 0.7e-9
-PTC_AFTER = 1.0e-9
+PTC_AFTER = 0.8e-9
 PTC_READ = 4
 
 
@@ -184,45 +184,116 @@ def pick_range(middle):
     return int(np.argmin(np.abs(np.log(values / TARGET_HZ))))
 
 
-def dac_deck(corner, include, range_code, netlist=None, tag="dac_dc"):
-    """itune over all 128 codes from one .dc: a swept voltage decoded to the seven bit levels."""
+# The DAC's switched sources: three binary bits and 15 thermometer elements of 8 LSB
+DAC_SOURCES = [f"Nsrc{i}" for i in range(3)] + [f"Nsrc_e{k}" for k in range(1, 16)]
+
+
+def source_on(code):
+    """Which of DAC_SOURCES a code steers to itune."""
+    return [(code >> i) & 1 for i in range(3)] + [int((code >> 3) >= k) for k in range(1, 16)]
+
+
+def sensed_idac(subckt_text, name):
+    """idac renamed, with a 0 V source in the drain of every switched source so that its current can be read."""
+    out = []
+    for line in subckt_text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            line = " ".join([words[0], name, *words[2:]])
+        elif words and words[0] in DAC_SOURCES:
+            out.append(f"Vsense_{words[0]} {words[1]}_sensed {words[1]} dc 0")
+            line = " ".join([words[0], f"{words[1]}_sensed", *words[2:]])
+        out.append(line)
+    text = "\n".join(out) + "\n"
+    missing = [source for source in DAC_SOURCES if f"Vsense_{source} " not in text]
+    if missing:
+        raise SimulationError(f"idac has no source {missing[0]}")
+    return text
+
+
+def dac_copies(netlist_text, seeds):
+    """Sensed copies of idac: idac_nominal, then idac_seedN with a fixed-seed threshold shift on every device."""
+    found = re.search(r"(?ims)^\.subckt\s+idac\s.*?^\.ends\b[^\n]*", netlist_text)
+    if not found:
+        raise SimulationError("the netlist has no subcircuit idac")
+    copies = [sensed_idac(found.group(0), "idac_nominal")]
+    for seed in seeds:
+        copies.append(sensed_idac(apply_mismatch(found.group(0), seed, resistors=()), f"idac_seed{seed}"))
+    return "\n".join(copies)
+
+
+def dac_sweeps(corner, include, range_code, seeds):
+    """itune at every code for the nominal DAC and for each mismatch seed, from one operating point.
+
+    Each copy sits at code 127 with its own bias and its own copy of the ring's bias diode as its load, and the
+    current of every switched source is read. A code's itune is the full-scale current less the sources that it
+    steers away. A .dc over the codes took 600 Newton iterations a code, and a transient count of the codes
+    stopped at code 16.
+    """
     vdd = corner.vdd
-    decode = []
+    (corner.dir / "dac_copies.spice").write_text(dac_copies(Path(corner.netlist).read_text(), seeds))
+    drivers = []
     for i in range(7):
-        # level of driver i: 0 V when bit i of round(vcode) is 1, so the inverter asserts it
-        decode.append(f"Bdecode{i} level_d{i} 0 v = {vdd} * (1 - floor(floor(v(vcode) + 0.5) / {2 ** i}) "
-                      f"+ 2 * floor(floor(v(vcode) + 0.5) / {2 ** (i + 1)}))")
-    # The DAC's DC load is the ring's own bias diode, copied from the ring under test. A .dc through the
-    # whole ring stalled on its oscillating operating point.
-    drivers = "\n".join(f"Xdrive_d{i} 0 vdd level_d{i} d{i} {DRIVER}" for i in range(7))
+        drivers.append(f"Vlevel_d{i} level_d{i} 0 dc 0")
+        drivers.append(f"Xdrive_d{i} 0 vdd level_d{i} d{i} {DRIVER}")
     for i, bit in enumerate(bits(range_code, 2)):
-        drivers += f"\nVlevel_r{i} level_r{i} 0 dc {0.0 if bit else vdd}\nXdrive_r{i} 0 vdd level_r{i} r{i} {DRIVER}"
+        drivers.append(f"Vlevel_r{i} level_r{i} 0 dc {0.0 if bit else vdd}")
+        drivers.append(f"Xdrive_r{i} 0 vdd level_r{i} r{i} {DRIVER}")
     dac = " ".join(f"d{i}" for i in range(7))
+    names = ["nominal"] + [f"seed{seed}" for seed in seeds]
+    blocks = []
+    for name in names:
+        blocks.append(f"""Xbias_{name} vdd 0 iref_{name} iconv_{name} ibias
+Nload_conv_{name} iconv_{name} iconv_{name} vdd vdd pmos_lvt l=40n nfin=12
+Xdac_{name} vdd 0 iref_{name} r0 r1 {dac} itune_{name} idac_{name}
+Vtotal_{name} itune_{name} load_{name} dc 0
+{ring_diode(corner, f"Nbias_load_{name}", f"load_{name}")}""")
     body = f"""{include}
-{load_includes(corner)}
+.include {corner.dir / "dac_copies.spice"}
 
 Vdd vdd 0 dc {vdd}
-Vcode vcode 0 dc 0
-{chr(10).join(decode)}
-{drivers}
+{chr(10).join(drivers)}
 
-Xbias vdd 0 iref iconv ibias
-Xdac vdd 0 iref r0 r1 {dac} itune idac
-Vsense itune itune_load dc 0
-{ring_diode(corner)}
-Nload_conv iconv iconv vdd vdd pmos_lvt l=40n nfin=12
+{chr(10).join(blocks)}
 """
-    lines = [f"dc vcode 0 {CODES - 1} 1", f"wrdata {tag}.txt i(vsense)"]
-    run(corner, tag, deck(corner, "DAC current over all codes", body + control(*lines), netlist=netlist))
-    wave = read_wrdata(corner.dir / f"{tag}.txt")
-    current = wave["i(vsense)"]
-    if current.size != CODES:
-        raise SimulationError(f"DAC sweep {tag} gave {current.size} points, not {CODES}")
-    return current
+    lines = ["op"]
+    for name in names:
+        lines.append(f"print i(vtotal_{name})")
+        lines += [f"print i(v.xdac_{name}.vsense_{source.lower()})" for source in DAC_SOURCES]
+    log = run(corner, "dac_sources", deck(corner, "DAC sources, nominal and under mismatch", body + control(*lines)))
+    currents = {}
+    for name in names:
+        total = read_printed(log, f"i(vtotal_{name})")
+        sources = [read_printed(log, f"i(v.xdac_{name}.vsense_{source.lower()})") for source in DAC_SOURCES]
+        currents[name] = code_currents(total, sources)
+    return currents
 
 
-def ring_diode(corner):
-    """The ring's bias diode (device Nbias of subcircuit ring) as a bench load on itune_load."""
+def read_printed(log, name):
+    """A value that ngspice printed as 'name = number'."""
+    hit = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M | re.I)
+    if not hit:
+        raise SimulationError(f"the log holds no value for {name}")
+    try:
+        value = float(hit.group(1))
+    except ValueError:
+        raise SimulationError(f"garbled value for {name}: {hit.group(1)}")
+    if not np.isfinite(value):
+        raise SimulationError(f"{name} is {value}")
+    return value
+
+
+def code_currents(full_scale, sources):
+    """itune at each of the 128 codes from itune at code 127 and the current of each switched source there."""
+    sources = np.asarray(sources, dtype=float)
+    if sources.shape != (len(DAC_SOURCES),) or not np.all(np.isfinite(sources)) or not np.isfinite(full_scale):
+        raise SimulationError(f"{sources.size} source currents for {len(DAC_SOURCES)} sources, or a gap")
+    on = np.array([source_on(code) for code in range(CODES)])
+    return full_scale - (1 - on) @ sources
+
+
+def ring_diode(corner, name="Nbias_load", node="itune_load"):
+    """The ring's bias diode (device Nbias of subcircuit ring) as a bench load on node."""
     inside = False
     for line in Path(corner.netlist).read_text().splitlines():
         words = line.split()
@@ -231,20 +302,8 @@ def ring_diode(corner):
         elif words[:1] == [".ends"]:
             inside = False
         elif inside and words and words[0].lower() == "nbias":
-            return " ".join(["Nbias_load", "itune_load", "itune_load", "0", "0", *words[5:]])
+            return " ".join([name, node, node, "0", "0", *words[5:]])
     raise SimulationError("the ring has no device Nbias to load the DAC with")
-
-
-def mismatched_idac(corner, seed):
-    """The corner's netlist with a fixed-seed threshold shift on every device of idac, and on nothing else."""
-    text = Path(corner.netlist).read_text()
-    found = re.search(r"(?ims)^\.subckt\s+idac\s.*?^\.ends\b[^\n]*", text)
-    if not found:
-        raise SimulationError("the netlist has no subcircuit idac")
-    shifted = apply_mismatch(found.group(0), seed, resistors=())
-    path = corner.dir / f"cells_dac_seed{seed}.spice"
-    path.write_text(text[:found.start()] + shifted + text[found.end():])
-    return str(path)
 
 
 def tuning_figures(frequency, current):
@@ -461,7 +520,8 @@ def main():
 
     grid, power = tuning_session(corner, include, "tune", grid_points, near)
     frequency_grid = np.array([[grid[chosen, band, code] for code in TUNING_CODES] for band in range(BANDS)])
-    current = dac_deck(corner, include, chosen)
+    sweeps = dac_sweeps(corner, include, chosen, DAC_SEEDS)
+    current = sweeps["nominal"]
     figures = tuning_figures(frequency_grid, current)
 
     print_figure("fmin_ghz", min(slowest, frequency_grid.min()) / 1e9)
@@ -505,10 +565,9 @@ def main():
     print_figure("tuning_runs", len(ends) + len(grid_points))
 
     # DAC steps under threshold mismatch, at the band used for 6 GHz
-    sweeps = [dac_deck(corner, include, chosen, netlist=mismatched_idac(corner, seed), tag=f"dac_seed{seed}")
-              for seed in DAC_SEEDS]
-    print_figure("dac_seeds", len(sweeps))
-    print_figure("dac_dnl_min_lsb", worst_step(figures["fits"][band], sweeps))
+    seeds = [sweeps[f"seed{seed}"] for seed in DAC_SEEDS]
+    print_figure("dac_seeds", len(seeds))
+    print_figure("dac_dnl_min_lsb", worst_step(figures["fits"][band], seeds))
 
     ptc, period, width = phase_transfer(corner, include, (chosen, band, code))
     print_figure("ptc_period_ps", period * 1e12)
