@@ -233,3 +233,24 @@ Codes 32 and 64 gave the same ring frequency in every band (7.588 GHz at band 0,
 band bank had lost the NOR's pull-down on d6, so with d6 alone the first four elements stayed off (their select
 sat at 0.42 V). With it restored, codes 0, 32 and 64 give 82.2, 87.3 and 92.4 uA at range 0 (tt, 30 uA reference).
 Run: `signoff sim signoff/ilcm.toml ring --corner ss`, then a DC deck of idac.
+
+## DAC sweep through the drivers too slow to run (ring bench)
+The segmented DAC's 128-code .dc through the kit drivers stopped at code 36 ("trouble with node d0") on the real
+bias. With the reference from a bench current source it ran, but at about 600 Newton iterations a code (72 s at
+tt). A transient that counted the codes through the drivers stopped at code 16 after 49 s. The bench now reads, at
+one operating point at code 127, the current of every switched source in each copy of the DAC (nominal and ten
+mismatch seeds, each on its own bias and ring diode), and builds each code's current from them. It takes 11 to
+14 s for all eleven copies. Run: scratch DAC decks at tt on the cells of `signoff sim signoff/ilcm.toml ring`.
+
+## DAC steps under mismatch at 24 fins an LSB (idac)
+With 24 fins an LSB in weak inversion, seeds 1 to 10 gave worst code steps from -0.73 to +0.84 LSB, seed 9 under the
+-0.5 LSB limit. A fin in weak inversion carries about 55% current sigma at 20 mV, more than the first estimate.
+At 96 fins an LSB, with the diode and the base scaled with it, the worst over the same seeds is +0.11 LSB (seed 9).
+Run: the DAC source deck at tt, range 0.
+
+## Ring bench over its 10 minutes (ring bench)
+The first full ring bench, at 16 bands by 5 codes with all three corners side by side on a loaded machine, was
+stopped by signoff at 10 minutes after 65 of its 86 tuning runs. Each run spends about 60% of its time on the
+operating point, which needs gmin stepping. The bench now tunes at codes 0, 64 and 127 (the quadratic gain curve
+passes through all three), sizes each run from the band ratios of its first six, and reads the PTC 0.8 ns after
+the pulse. Run: `signoff sim signoff/ilcm.toml ring --corner tt`.
