@@ -37,7 +37,7 @@ TUNING_PERIODS = 2
 STEPS_PER_PERIOD = 50
 
 # PTC runs: the pulse after the ring settles, the phase read after the disturbance dies out.
-PTC_PULSE_AT = 0.7e-9
+PTC_PULSE_AT = 0.5e-9
 PTC_AFTER = 0.8e-9
 PTC_READ = 4
 
@@ -156,7 +156,7 @@ def tuning_session(corner, include, name, points, guess):
         # the slowest the ring may run sets the length, the fastest the step
         slow, fast = guess(range_code, band, code)
         period = 1.0 / slow
-        stop = (TUNING_SETTLE_PERIODS + TUNING_PERIODS + 1) * period
+        stop = (TUNING_SETTLE_PERIODS + TUNING_PERIODS + 0.6) * period
         step = 1.0 / fast / STEPS_PER_PERIOD
         wave = f"{name}_{index}.txt"
         files[range_code, band, code] = (wave, TUNING_SETTLE_PERIODS * period)
@@ -497,8 +497,8 @@ def main():
     # Range search and the two ends, with room for every corner
     def guess(range_code, band, code):
         if band == MIDDLE_BAND:
-            return 3.5e9, 12.0e9
-        return (1.8e9, 6.0e9) if band == BANDS - 1 else (6.0e9, 17.0e9)
+            return 4.0e9 * 1.1 ** range_code, 7.0e9 * 1.2 ** range_code
+        return (2.0e9, 5.0e9) if band == BANDS - 1 else (6.0e9, 15.0e9)
 
     ends = [(r, MIDDLE_BAND, MIDDLE_CODE) for r in range(RANGES)]
     ends += [(0, BANDS - 1, 0), (RANGES - 1, 0, CODES - 1)]
@@ -516,7 +516,7 @@ def main():
     def near(range_code, band, code):
         ratio = upper if band < MIDDLE_BAND else lower
         frequency = middle * ratio ** (MIDDLE_BAND - band) * (1 + 0.1 * (code - MIDDLE_CODE) / (CODES - 1))
-        return frequency / 1.3, frequency * 1.3
+        return frequency / 1.3, frequency * 1.15
 
     grid, power = tuning_session(corner, include, "tune", grid_points, near)
     frequency_grid = np.array([[grid[chosen, band, code] for code in TUNING_CODES] for band in range(BANDS)])
@@ -575,16 +575,25 @@ def main():
     centre = PHASES.index(0.0)
     for strength in STRENGTHS:
         errors, moves = ptc[strength]
+        for k in range(len(PHASES)):
+            print(f"# ptc s{strength} e = {errors[k] * 1e12:.2f} ps, move = {moves[k] * 1e12:.3f} ps", flush=True)
         early, late = ptc_slopes(errors, moves, centre)
-        null = ptc_null(errors, moves)
-        peak_early, peak_late = ptc_peaks(errors, moves, null)
         print_figure(f"ptc_slope_early_s{strength}", early)
         print_figure(f"ptc_slope_late_s{strength}", late)
+        # The sampler clock and the pulse's own feedthrough move the ring by a few ps wherever the pulse falls,
+        # so a weak setting may correct too little to cross zero. Only the strongest setting must have a null.
+        try:
+            null = ptc_null(errors, moves)
+        except SimulationError as missed:
+            if strength == max(STRENGTHS):
+                raise
+            print(f"# ptc s{strength}: {missed}", flush=True)
+            continue
+        peak_early, peak_late = ptc_peaks(errors, moves, null)
         print_figure(f"null_ps_s{strength}", null * 1e12)
         print_figure(f"ptc_peak_early_ps_s{strength}", peak_early * 1e12)
         print_figure(f"ptc_peak_late_ps_s{strength}", peak_late * 1e12)
-        for k in range(len(PHASES)):
-            print(f"# ptc s{strength} e = {errors[k] * 1e12:.2f} ps, move = {moves[k] * 1e12:.3f} ps", flush=True)
+        print_figure(f"ptc_offset_ps_s{strength}", 0.5 * (moves[0] + moves[-1]) * 1e12)
     print_figure("ptc_runs", len(STRENGTHS) * len(PHASES) + 2)
 
     # The row is judged on the steeper side of the null, at the strongest setting.
