@@ -254,3 +254,13 @@ stopped by signoff at 10 minutes after 65 of its 86 tuning runs. Each run spends
 operating point, which needs gmin stepping. The bench now tunes at codes 0, 64 and 127 (the quadratic gain curve
 passes through all three), sizes each run from the band ratios of its first six, and reads the PTC 0.8 ns after
 the pulse. Run: `signoff sim signoff/ilcm.toml ring --corner tt`.
+
+## Coarse range collapses at ss (idac, open)
+At ss the four ranges put band 7, code 64 at 5.47, 5.51, 5.54 and 5.63 GHz, against 5.75 to 8.39 GHz at tt. An
+operating point of idac alone at ss on a 33.6 uA reference and the ring's diode gives 124.9 uA at range 3, code 0
+and 138.4 uA at range 0, where the fin ratios ask for 195 and 87 uA. The sources carry 1.8 to 13 nA a fin in weak
+inversion at l = 80 nm, and at 125 C the leakage of the idle fins (the switched-off diode segments at a gate-source
+voltage of zero, and the sources' drains) is of that order. The rows still hold at ss because range 3 reaches
+7.65 GHz and 6.0 GHz sits at band 6, but the range does not move the current there. Longer sources with fewer fins,
+in moderate inversion, are the likely mend and are not yet tried. Run: `signoff sim signoff/ilcm.toml ring
+--corner ss`, then a DC deck of idac at ss.
