@@ -37,11 +37,11 @@ def read_record(path):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--run", help="ring bench folder holding tuning.csv (default: that of signoff sim)")
-    parser.add_argument("--label", default="signoff sim signoff/ilcm.toml ring", help="the run, as the plot names it")
+    parser.add_argument("--run", help="ring bench folder holding tuning.csv (default: that of make test)")
+    parser.add_argument("--label", default="ring bench of make test", help="the run, as the plot names it")
     parser.add_argument("--out", help="default doc/tuning_CORNER.png")
     args = parser.parse_args()
-    run = Path(args.run or f"build/signoff/ilcm.sim.ring/spec/ring/{args.corner}")
+    run = Path(args.run or f"build/signoff/ilcm/spec/ring/{args.corner}")
     out = args.out or f"doc/tuning_{args.corner}.png"
     try:
         range_code, data = read_record(run / "tuning.csv")
@@ -61,7 +61,7 @@ def main():
     axes.set_ylabel("ring frequency (GHz)")
     axes.set_xlim(0, CODES - 1)
     axes.legend(title="band", fontsize=7, title_fontsize=7, ncol=2, loc="upper left")
-    axes.set_title(f"Ring tuning at {args.corner}, range {range_code}, 16 bands (schematic, {args.label})", fontsize=8)
+    axes.set_title(f"Ring tuning at {args.corner}, range {range_code}, 16 bands (schematic)\n{args.label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
     print(f"wrote {out}")
