@@ -37,7 +37,7 @@ TUNING_PERIODS = 2
 STEPS_PER_PERIOD = 50
 
 # PTC runs: the pulse after the ring settles, the phase read after the disturbance dies out.
-PTC_PULSE_AT = 0.5e-9
+PTC_PULSE_AT = 0.7e-9
 PTC_AFTER = 0.8e-9
 PTC_READ = 4
 
