@@ -264,3 +264,13 @@ voltage of zero, and the sources' drains) is of that order. The rows still hold 
 7.65 GHz and 6.0 GHz sits at band 6, but the range does not move the current there. Longer sources with fewer fins,
 in moderate inversion, are the likely mend and are not yet tried. Run: `signoff sim signoff/ilcm.toml ring
 --corner ss`, then a DC deck of idac at ss.
+
+## Injection too strong for the lighter ring (ring, open)
+At ss the full-strength phase transfer at 6.0 GHz (range 3, band 6, code 80) has slopes of 0.36 early and 0.41 late,
+21.2 MHz. The same bench code run alone at tt (range 0, band 6, code 58) and ff (range 0, band 10, code 73), with
+the pulse at 0.5 ns, gave 0.66 and 0.78 at tt and 0.77 and 0.97 at ff, far over the 0.47 that 25 MHz allows. The
+node now carries 12 fF of fixed load instead of 26 fF, and at tt and ff 6.0 GHz sits in a lighter band, while the
+injection segments kept their 2, 4 and 8 fins. In those runs the point half a period late was read as half a
+period early, so no null was located there. The segments must shrink, and the ring bench's tt and ff phase
+transfer must be rerun. Run: the ring bench's phase transfer on the cells of `signoff sim signoff/ilcm.toml ring`
+at tt and ff, outside signoff.
