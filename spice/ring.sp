@@ -57,14 +57,14 @@ Cw_xnr xnr vss {cwire}
 Cw_vdc vdc vss {cwire}
 
 * injection segments
-Ninj0 p1 g0 p3 vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ unit of 2 fins gives a slope of about 0.33 at full strength
-Ninj1 p1 g1 p3 vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ binary steps of the unit
-Ninj2 p1 g2 p3 vss nmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ binary steps of the unit
+Ninj0 p1 g0 p3 vss nmos_lvt l=40n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ one fin at 40n, so full strength stays near a slope of 0.42 at ff and keeps about 0.2 at ss
+Ninj1 p1 g1 p3 vss nmos_lvt l=40n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ binary steps of the unit
+Ninj2 p1 g2 p3 vss nmos_lvt l=40n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ binary steps of the unit
 
 * dummies matching the injection load on p2
-Ndum0 p2 vss vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the injection segment it copies
-Ndum1 p2 vss vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the injection segment it copies
-Ndum2 p2 vss vss vss nmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as the injection segment it copies
+Ndum0 p2 vss vss vss nmos_lvt l=40n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as the injection segment it copies
+Ndum1 p2 vss vss vss nmos_lvt l=40n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the injection segment it copies
+Ndum2 p2 vss vss vss nmos_lvt l=40n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the injection segment it copies
 
 * band decoder to thermometer
 * Code k of b3..b0 sets t1..tk. t4, t8 and t12 are u1, b3 and u3.

@@ -308,3 +308,21 @@ injection segments kept their 2, 4 and 8 fins. In those runs the point half a pe
 period early, so no null was located there. The segments must shrink, and the ring bench's tt and ff phase
 transfer must be rerun. Run: the ring bench's phase transfer on the cells of `signoff sim signoff/ilcm.toml ring`
 at tt and ff, outside signoff.
+
+## Injection segments shrunk for the lighter ring (ring)
+The segments of 2, 4 and 8 fins at l = 20n gave full-strength slopes of 0.78 at tt and 0.97 at ff (see the note on
+the injection for the lighter ring). At 1, 2 and 4 fins with l = 30n the late slope was 0.45 at ff (24.1 MHz) and
+0.19 at ss. At 1, 2 and 4 fins with l = 40n, and the dummies on p2 changed with them, the full-strength phase
+transfer gives:
+
+| corner | setting (range, band, code) | early | late | null | early peak | late peak |
+|---|---|---|---|---|---|---|
+| tt | 0, 6, 58 | 0.29 | 0.31 (14.6 MHz) | 5.2 ps | 5.2 ps | 2.4 ps |
+| ss | 3, 6, 80 | 0.17 | 0.17 (7.4 MHz) | 17.4 ps | 4.1 ps | 0.21 ps |
+| ff | 0, 10, 73 | 0.37 | 0.42 (21.5 MHz) | | | |
+
+At ss the sampler clock and the pulse's feedthrough still move the ring about 3 ps later wherever the pulse falls,
+so the null sits 17 ps late and the late side corrects at most 0.21 ps a cycle. The same runs read the point half a
+period late as half a period early at tt and ff, so no null was found there. The bench now takes the crossing
+on the side of the intended error. Run: the ring bench's phase transfer alone at the settings above, on the cells
+of `signoff sim signoff/ilcm.toml ring`, one corner a run.
