@@ -1,14 +1,18 @@
 """Converter bench: the interpolator against Toh and McNeill on ideal sines, then output duty on the ring over seeds."""
 
+import queue
 import re
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
 from . import measure
 from . import toh_mcneill as tm
 from .bench_div import kit_cells
-from .spice import (ERROR_PATTERNS, Corner, SimulationError, control, deck, mismatched_netlist, print_figure,
-                    read_wrdata, run)
+from .spice import (ROOT, Corner, SimulationError, apply_mismatch, control, deck, print_figure, read_wrdata,
+                    run)
 
 # ideal three-phase sines
 SINE_FREQUENCY = 6.0e9
@@ -22,12 +26,18 @@ SINE_PERIODS = 6
 # ring runs
 TARGETS = ((5.0e9, "5g"), (6.0e9, "6g"), (7.0e9, "7g"))
 POWER_TAG = "6g"
+RANGES = 4
+RANGE_NOMINAL = 2
 BANDS = 16
 DAC_MID = 64
 DAC_TOP = 127
+# A code is taken once its search run is this close to the target, and the nominal run must agree.
+SEARCH_TOLERANCE = 0.005
+NOMINAL_TOLERANCE = 0.01
+REFINEMENTS = 6
 SEEDS = range(1, 31)
-SEARCH_STOP = 1.6e-9
-SEARCH_SETTLE = 0.8e-9
+SEARCH_STOP = 1.2e-9
+SEARCH_SETTLE = 0.6e-9
 SEARCH_STEP = 2e-12
 NOMINAL_PERIODS = 12
 SEED_SETTLE = 1.0
@@ -38,35 +48,29 @@ STEPS_PER_CYCLE = 60
 # nets inside kit cells, which are static and slow the operating point down threefold when held.
 FREE_NODES = re.compile(r"v\((vdc|itune|iconv|iref|xbias\.[^)]*|xdac\.[^)]*|[^).]*\.[^).]*\.[^)]*)\)", re.I)
 
+# Two ngspice runs at a time, one thread each, each in its own folder.
+WORKERS = 2
+
 LOAD = "20f"
-# One tspc23 clock input (13 fins of gate) and its wire.
-DIVIDER_LOAD = "1f"
 # The pair's load resistors are the interpolator's kind of resistor, so they get its 0.5% too.
 MISMATCHED_RESISTORS = ("R1", "R2", "R3", "R4", "Rloadp", "Rloadn")
 DRIVER = "INVx1_ASAP7_75t_L"
+# Leaves that the decks place: the ring's loads are the samplers and the divider's first cell, as in the core.
+LEAVES = ("ring", "ibias", "idac", "s2d", "sampler", "tspc23")
 
-OPTIONS = ".option method=trap"
-RECOVERED = re.compile(r"(gmin|source) stepping completed", re.I)
+# The ring decks have no operating point that one solver finds at every code and corner: with KLU and the
+# node shunt ff fails at band 0, code 0, and without the shunt at band 11, code 64. Each deck tries these in
+# turn and takes the first that converges. Each solves the same circuit; the shunt passes under 1 nA a node.
+SOLVERS = (".option method=trap klu rshunt=1e9", ".option method=trap klu", ".option method=trap rshunt=1e9",
+           ".option method=trap")
+OPERATING_POINT_FAILED = re.compile(r"Transient op failed|operating point could not|stepping failed", re.I)
 
 
-def run_recovered(corner, name, text):
-    """run(), except that a singular matrix met on the way to an operating point that gmin or source stepping
-    then found is not a failure.
+class Unreachable(SimulationError):
+    """A target frequency that no range, band and DAC code reaches."""
 
-    The ring's idle injection devices and thermal nodes make the first Newton step singular on some decks.
-    """
-    try:
-        return run(corner, name, text)
-    except SimulationError as failure:
-        log_path = corner.dir / f"{name}.log"
-        if "singular matrix" not in str(failure) or not log_path.is_file():
-            raise
-        log = log_path.read_text(errors="replace")
-        others = [p for p in ERROR_PATTERNS if "singular" not in p.pattern and p.search(log)]
-        if others or not RECOVERED.search(log) or "ILCM_RUN_DONE" not in log:
-            raise
-        return log
 
+# cells
 
 def spice_number(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -81,6 +85,32 @@ def subckt_text(netlist_text, name):
     if not hit:
         raise SimulationError(f"the netlist has no subcircuit {name}")
     return hit.group(0)
+
+
+def has_subckt(netlist_text, name):
+    return re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s", netlist_text) is not None
+
+
+def bench_cells(corner):
+    """The corner's cells, completed with the leaves and the kit inverter that the decks place.
+
+    A leaf missing from the corner's cells is taken from spice/ and named on stdout. Everything sits in one
+    netlist so that the mismatch runs reach every device.
+    """
+    text = Path(corner.netlist).read_text()
+    added = []
+    for leaf in LEAVES:
+        if not has_subckt(text, leaf):
+            path = ROOT / "spice" / f"{leaf}.sp"
+            if not path.is_file():
+                raise SimulationError(f"the cells hold no {leaf} and {path} is missing")
+            text += "\n" + path.read_text()
+            added.append(leaf)
+    if added:
+        print(f"# not in the corner's cells, taken from spice/: {', '.join(added)}", flush=True)
+    if not has_subckt(text, DRIVER):
+        text += "\n" + kit_cells([DRIVER])
+    return text
 
 
 def interpolator_ohms(s2d_text, rscale):
@@ -107,6 +137,55 @@ def variant(s2d_text, name, scales):
     return "\n".join(lines) + "\n"
 
 
+# runs
+
+class Runner:
+    """Decks from several threads, at most WORKERS ngspice runs at once, each in its own folder."""
+
+    def __init__(self, corner, workers=WORKERS):
+        self.corner = corner
+        self.folders = queue.Queue()
+        for k in range(workers):
+            folder = corner.dir / f"worker{k}"
+            folder.mkdir(parents=True, exist_ok=True)
+            self.folders.put(folder)
+        self.fallbacks = []
+        self.lock = threading.Lock()
+
+    def waves(self, name, title, body_for, netlist, outputs):
+        """Run the deck that body_for(solver) writes and read its waveform file, named outputs."""
+        folder = self.folders.get()
+        try:
+            for solver in SOLVERS:
+                # A run that fails can still write its files, and they must not pass for the next run's.
+                for stale in (folder / outputs, folder / f"{name}.ic"):
+                    stale.unlink(missing_ok=True)
+                text = deck(self.corner, title, body_for(solver), netlist=netlist, shunt=False)
+                try:
+                    run(folder, name, text)
+                    break
+                except SimulationError:
+                    log = folder / f"{name}.log"
+                    if not log.is_file() or not OPERATING_POINT_FAILED.search(log.read_text(errors="replace")):
+                        raise
+                    if solver == SOLVERS[-1]:
+                        raise SimulationError(f"{name}: no operating point with any solver setting; see {log}")
+                    with self.lock:
+                        self.fallbacks.append(name)
+            wave = read_wrdata(folder / outputs)
+            state = folder / f"{name}.ic"
+            return wave, (state.read_text() if state.is_file() else None)
+        finally:
+            self.folders.put(folder)
+
+
+def run_all(jobs):
+    """Call every job, WORKERS at a time, and return their results in order; the first failure is raised."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
 # Toh-McNeill on ideal sines
 
 SINE_CASES = {
@@ -118,29 +197,34 @@ SINE_CASES = {
 }
 
 
-def sine_body(corner, s2d_text):
+def sine_body(corner, s2d_text, case, solver):
+    """One converter on ideal sines through the ring's impedance, its outputs and divider tap loaded."""
     vdc = corner.vdd / 2
-    amplitude = SINE_AMPLITUDE
     f = SINE_FREQUENCY
-    cells, parts = [], []
-    for case, scales in SINE_CASES.items():
-        cells.append(variant(s2d_text, f"s2d_{case}", scales))
-        parts.append(f"""
-* {case}
-Vs1_{case} s1_{case} 0 sin({vdc} {amplitude} {f:.6g} 0 0 0)
-Vs2_{case} s2_{case} 0 sin({vdc} {amplitude} {f:.6g} 0 0 120)
-Vs3_{case} s3_{case} 0 sin({vdc} {amplitude} {f:.6g} 0 0 -120)
-Vsdc_{case} sdc_{case} 0 dc {vdc}
-Rs1_{case} s1_{case} p1_{case} {RING_OHMS:g}
-Rs2_{case} s2_{case} p2_{case} {RING_OHMS:g}
-Rs3_{case} s3_{case} p3_{case} {RING_OHMS:g}
-Rsdc_{case} sdc_{case} vdc_{case} {RING_OHMS:g}
-Xbias_{case} vdd 0 vdd iconv_{case} ibias
-Xs2d_{case} vdd 0 p1_{case} p2_{case} p3_{case} vdc_{case} iconv_{case} outp_{case} outn_{case} div_{case} s2d_{case}
-Cp_{case} outp_{case} 0 {{{LOAD}*cscale}}
-Cn_{case} outn_{case} 0 {{{LOAD}*cscale}}
-Cd_{case} div_{case} 0 {{{DIVIDER_LOAD}*cscale}}""")
-    return "".join(cells) + f"\nVdd vdd 0 dc {corner.vdd}\n{OPTIONS}\n" + "\n".join(parts) + "\n"
+    return variant(s2d_text, f"s2d_{case}", SINE_CASES[case]) + f"""
+{solver}
+Vdd vdd 0 dc {corner.vdd}
+
+* ideal ring through its output impedance
+Vs1 s1 0 sin({vdc} {SINE_AMPLITUDE} {f:.6g} 0 0 0)
+Vs2 s2 0 sin({vdc} {SINE_AMPLITUDE} {f:.6g} 0 0 120)
+Vs3 s3 0 sin({vdc} {SINE_AMPLITUDE} {f:.6g} 0 0 -120)
+Vsdc sdc 0 dc {vdc}
+Rs1 s1 p1 {RING_OHMS:g}
+Rs2 s2 p2 {RING_OHMS:g}
+Rs3 s3 p3 {RING_OHMS:g}
+Rsdc sdc vdc {RING_OHMS:g}
+
+Xbias vdd 0 vdd iconv ibias
+Xs2d vdd 0 p1 p2 p3 vdc iconv outp outn div_in s2d_{case}
+
+* loads
+Cp outp 0 {{{LOAD}*cscale}}
+Cn outn 0 {{{LOAD}*cscale}}
+Xdiv vdd 0 div_in 0 0 fo modout tspc23
+Cw_fo fo 0 {{cwire}}
+Cw_modout modout 0 {{cwire}}
+"""
 
 
 def fit_window(wave, name, start, periods):
@@ -149,33 +233,47 @@ def fit_window(wave, name, start, periods):
     return tm.fit_tone(t[inside], wave[name][inside], SINE_FREQUENCY)
 
 
-def toh_mcneill(corner, netlist_text):
-    s2d_text = subckt_text(netlist_text, "s2d")
-    r = interpolator_ohms(s2d_text, corner.rscale)
+def sine_runs(corner, runner, cells_path, cells_text):
+    s2d_text = subckt_text(cells_text, "s2d")
     period = 1.0 / SINE_FREQUENCY
     step = period / 200
     stop = (SINE_SETTLE + SINE_PERIODS + 0.5) * period
-    vectors = " ".join(f"v(xs2d_{case}.vp) v(xs2d_{case}.vn)" for case in SINE_CASES)
-    lines = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-             f"wrdata sines.txt {vectors} v(outp_nominal) v(outn_nominal)"]
-    body = sine_body(corner, s2d_text) + control(*lines)
-    run_recovered(corner, "conv_sines", deck(corner, "converter on ideal three-phase sines", body, shunt=False))
-    wave = read_wrdata(corner.dir / "sines.txt")
 
+    def job(case):
+        def body(solver):
+            lines = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                     f"wrdata sine_{case}.txt v(xs2d.vp) v(xs2d.vn) v(outp) v(outn)"]
+            return sine_body(corner, s2d_text, case, solver) + control(*lines)
+        return lambda: runner.waves(f"sine_{case}", f"converter on ideal three-phase sines, {case}", body,
+                                    cells_path, f"sine_{case}.txt")[0]
+
+    waves = run_all([job(case) for case in SINE_CASES])
+    return dict(zip(SINE_CASES, waves)), interpolator_ohms(s2d_text, corner.rscale)
+
+
+def toh_mcneill_figures(waves, r):
+    """The converter's pair against the relations of Toh and McNeill, from one wave a case."""
+    period = 1.0 / SINE_FREQUENCY
     start = SINE_SETTLE * period
-    fits = {}
     for case in SINE_CASES:
+        names = ("time", "v(xs2d.vp)", "v(xs2d.vn)") + (("v(outp)", "v(outn)") if case == "nominal" else ())
+        missing = [name for name in names if name not in waves.get(case, {})]
+        if missing:
+            raise SimulationError(f"sine case {case} lacks {', '.join(missing)}")
+    fits = {}
+    for case, wave in waves.items():
         for side in ("vp", "vn"):
-            fits[case, side] = fit_window(wave, f"v(xs2d_{case}.{side})", start, SINE_PERIODS)
+            fits[case, side] = fit_window(wave, f"v(xs2d.{side})", start, SINE_PERIODS)
 
     # nominal pair
+    wave = waves["nominal"]
     t = wave["time"]
     inside = (t >= start) & (t <= start + SINE_PERIODS * period)
-    vp, vn = wave["v(xs2d_nominal.vp)"], wave["v(xs2d_nominal.vn)"]
+    vp, vn = wave["v(xs2d.vp)"], wave["v(xs2d.vn)"]
     common = (vp[inside] + vn[inside]) / 2
     _, differential, _ = tm.fit_tone(t[inside], vp[inside] - vn[inside], SINE_FREQUENCY)
     opposition = tm.wrap(fits["nominal", "vp"][2] - fits["nominal", "vn"][2] - np.pi)
-    duty, _ = measure.duty_cycle(t, wave["v(outp_nominal)"], wave["v(outn_nominal)"], start)
+    duty, _ = measure.duty_cycle(t, wave["v(outp)"], wave["v(outn)"], start)
 
     # mismatch slopes against the relations, each resistor in series with the ring's impedance
     def lag(case):
@@ -190,32 +288,135 @@ def toh_mcneill(corner, netlist_text):
     phase_predicted = (tm.phase_error(plus) - tm.phase_error(minus)) / (2 * MISMATCH)
     amplitude_predicted = (tm.amplitude_error(plus) - tm.amplitude_error(minus)) / (2 * MISMATCH)
 
+    return {
+        "conv_cm_ripple_mv": 1e3 * np.ptp(common),
+        "conv_amp_ratio": differential / SINE_AMPLITUDE,
+        "conv_vp_amp_ratio": 2 * fits["nominal", "vp"][1] / SINE_AMPLITUDE,
+        "conv_vn_amp_ratio": 2 * fits["nominal", "vn"][1] / SINE_AMPLITUDE,
+        "conv_pn_phase_deg": np.degrees(opposition),
+        "conv_phase_slope_ratio": phase_slope / phase_predicted,
+        "conv_amp_slope_ratio": amplitude_slope / amplitude_predicted,
+        "conv_sine_duty_pct": duty,
+    }
+
+
+def toh_mcneill(corner, runner, cells_path, cells_text):
+    waves, r = sine_runs(corner, runner, cells_path, cells_text)
     print(f"# interpolator R = {r:g} ohm, ring impedance {RING_OHMS:g} ohm, A = {SINE_AMPLITUDE} V at "
-          f"{SINE_FREQUENCY / 1e9:g} GHz, mismatch +-{MISMATCH:g}", flush=True)
-    print_figure("conv_cm_ripple_mv", 1e3 * np.ptp(common))
-    print_figure("conv_amp_ratio", differential / SINE_AMPLITUDE)
-    print_figure("conv_vp_amp_ratio", 2 * fits["nominal", "vp"][1] / SINE_AMPLITUDE)
-    print_figure("conv_vn_amp_ratio", 2 * fits["nominal", "vn"][1] / SINE_AMPLITUDE)
-    print_figure("conv_pn_phase_deg", np.degrees(opposition))
-    print_figure("conv_phase_slope_ratio", phase_slope / phase_predicted)
-    print_figure("conv_amp_slope_ratio", amplitude_slope / amplitude_predicted)
-    print_figure("conv_sine_duty_pct", duty)
+          f"{SINE_FREQUENCY / 1e9:g} GHz, mismatch +-{MISMATCH:g}, one case a deck", flush=True)
+    for name, value in toh_mcneill_figures(waves, r).items():
+        print_figure(name, value)
 
 
-# ring, bias, DAC and converter
+# code search
 
-def code_nets(band, dac):
-    nets = [f"code_{(band >> i) & 1}" for i in range(4)]
-    nets += [f"code_{(dac >> i) & 1}" for i in range(7)]
-    return nets
+def dac_code(frequency_of, target, low_code, high_code, low, high, tolerance=SEARCH_TOLERANCE,
+             refinements=REFINEMENTS):
+    """The DAC code whose frequency is within tolerance of target, by false position inside a bracket.
+
+    frequency_of(code) gives Hz; low and high are its values at low_code and high_code, which bracket target.
+    Returns (code, frequency). Raises Unreachable when no code in the bracket comes within tolerance.
+    """
+    tried = {low_code: low, high_code: high}
+    for _ in range(refinements):
+        best = min(tried, key=lambda c: abs(tried[c] / target - 1))
+        if abs(tried[best] / target - 1) <= tolerance:
+            return best, tried[best]
+        if high_code - low_code <= 1:
+            break
+        code = low_code + (target - low) / (high - low) * (high_code - low_code)
+        code = int(min(max(round(code), low_code + 1), high_code - 1))
+        tried[code] = frequency_of(code)
+        if tried[code] < target:
+            low_code, low = code, tried[code]
+        else:
+            high_code, high = code, tried[code]
+    best = min(tried, key=lambda c: abs(tried[c] / target - 1))
+    if abs(tried[best] / target - 1) <= tolerance:
+        return best, tried[best]
+    raise Unreachable(f"{target / 1e9:g} GHz: the nearest DAC code {best} gives {tried[best] / 1e9:.4g} GHz")
 
 
-def ring_body(corner, band, dac, include):
-    """One converter on the ring with its bias and DAC; codes from two kit inverters held at 0 and 1.
-    The DAC runs at range 2, its base current alone."""
-    b = code_nets(band, dac)
-    return f"""{include}
-{OPTIONS} klu
+def band_at_mid(frequency_of, target, bands=BANDS, mid=DAC_MID):
+    """The band whose mid-DAC frequency is nearest target, by bisection; frequency falls as the band rises."""
+    low, high = 0, bands - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency_of(middle, mid) > target:
+            low = middle
+        else:
+            high = middle
+    return min((low, high), key=lambda b: abs(np.log(frequency_of(b, mid) / target)))
+
+
+def codes_in_range(frequency_of, target, bands=BANDS, top=DAC_TOP, mid=DAC_MID, tolerance=SEARCH_TOLERANCE):
+    """(band, dac, frequency) in one range, or ("above" or "below", None, None) when the range can't reach.
+
+    frequency_of(band, dac) gives Hz. From the band nearest at mid DAC we run the DAC end on the target's side,
+    and step one band toward the target while that end falls short of it.
+    """
+    band = band_at_mid(frequency_of, target, bands, mid)
+    direction = 0
+    while 0 <= band < bands:
+        middle = frequency_of(band, mid)
+        if abs(middle / target - 1) <= tolerance:
+            return band, mid, middle
+        end = top if target > middle else 0
+        edge = frequency_of(band, end)
+        if (edge - middle) * (end - mid) <= 0:
+            raise SimulationError(f"band {band}: the DAC does not raise the frequency ({middle:.6g} Hz at code "
+                                  f"{mid}, {edge:.6g} Hz at code {end})")
+        if min(middle, edge) <= target <= max(middle, edge):
+            if end == top:
+                code, frequency = dac_code(lambda c: frequency_of(band, c), target, mid, top, middle, edge,
+                                           tolerance)
+            else:
+                code, frequency = dac_code(lambda c: frequency_of(band, c), target, 0, mid, edge, middle,
+                                           tolerance)
+            return band, code, frequency
+        step = -1 if target > edge else 1
+        if direction and step != direction:
+            raise Unreachable(f"{target / 1e9:g} GHz falls in the gap between bands {band} and {band - step}")
+        direction = step
+        band += step
+    return ("above" if direction < 0 else "below"), None, None
+
+
+def search_codes(frequency_of, target, ranges=RANGES, nominal=RANGE_NOMINAL, bands=BANDS, top=DAC_TOP,
+                 mid=DAC_MID, tolerance=SEARCH_TOLERANCE):
+    """(range, band, dac, frequency) for target, never clamped: a target that no code reaches raises Unreachable.
+
+    frequency_of(range, band, dac) gives Hz, and rises with the range and the DAC code and falls with the band.
+    The search starts at the nominal range and moves toward the target when a range can't reach it.
+    """
+    range_code, direction = nominal, 0
+    while 0 <= range_code < ranges:
+        band, code, frequency = codes_in_range(lambda b, c: frequency_of(range_code, b, c), target, bands, top,
+                                               mid, tolerance)
+        if code is not None:
+            return range_code, band, code, frequency
+        step = 1 if band == "above" else -1
+        if direction and step != direction:
+            raise Unreachable(f"{target / 1e9:g} GHz falls between ranges {range_code - step} and {range_code}")
+        direction = step
+        range_code += step
+    extreme = "highest" if direction > 0 else "lowest"
+    raise Unreachable(f"{target / 1e9:g} GHz is beyond the {extreme} range; no code reaches it")
+
+
+# ring, bias, DAC, converter and their loads
+
+def code_nets(range_code, band, dac):
+    def bits(value, width):
+        return [f"code_{(value >> i) & 1}" for i in range(width)]
+    return bits(range_code, 2), bits(band, 4), bits(dac, 7)
+
+
+def ring_body(corner, codes, solver):
+    """The ring with its bias and DAC, loaded as in the core: converter, the three samplers with their clock held
+    low as between reference pulses, and the divider's first cell. Codes come from two kit inverters."""
+    ranges, band, dac = code_nets(*codes)
+    return f"""{solver}
 
 * supplies
 Vdd vdd 0 dc {corner.vdd}
@@ -228,63 +429,104 @@ Xcode_0 0 vdd level_high code_0 {DRIVER}
 Xcode_1 0 vdd level_low code_1 {DRIVER}
 
 Xbias vdd 0 iref iconv ibias
-Xdac vdd 0 iref code_0 code_1 {' '.join(b[4:])} itune idac
-Xring vdd 0 p1 p2 p3 {' '.join(b[:4])} itune code_0 code_0 code_0 vdc ring
+Xdac vdd 0 iref {' '.join(ranges)} {' '.join(dac)} itune idac
+Xring vdd 0 p1 p2 p3 {' '.join(band)} itune code_0 code_0 code_0 vdc ring
 Xs2d vdd_s2d 0 p1 p2 p3 vdc iconv outp outn div_in s2d
 
-* loads
+* ring loads as in the core
+XsampA vdd 0 code_0 p3 p1 bb sampler
+XsampB vdd 0 code_0 p2 p1 rot sampler
+XsampD vdd 0 0 p3 p2 spare sampler
+Xdiv vdd 0 div_in code_0 code_0 fo modout tspc23
+Cw_fo fo 0 {{cwire}}
+Cw_modout modout 0 {{cwire}}
+
+* converter loads
 Cp outp 0 {{{LOAD}*cscale}}
 Cn outn 0 {{{LOAD}*cscale}}
-Cd div_in 0 {{{DIVIDER_LOAD}*cscale}}
 """
 
 
-def ring_run(corner, include, name, band, dac, stop, step, start=None, netlist=None, keep_state=False):
-    """A transient from start (.ic lines; by default p1 low, p2 high, p3 low), optionally saving the end state."""
+def ring_waves(corner, runner, name, codes, stop, step, netlist, start=None, keep_state=False, uic=False):
+    """A transient from start (.ic lines; by default p1 low, p2 high, p3 low), optionally saving the end state.
+    With uic the start must hold every node, because no operating point is taken."""
     start = start or f".ic v(p1)=0 v(p2)={corner.vdd} v(p3)=0"
-    lines = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+    lines = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}{' uic' if uic else ''}",
              f"wrdata {name}.txt v(p1) v(p2) v(p3) v(outp) v(outn) i(vs2d)"]
     if keep_state:
         lines.append(f"wrnodev {name}.ic")
-    body = ring_body(corner, band, dac, include) + start + "\n" + control(*lines)
-    run_recovered(corner, name, deck(corner, f"converter on the ring, band {band}, DAC {dac}", body, netlist=netlist, shunt=False))
-    return read_wrdata(corner.dir / f"{name}.txt")
+
+    def body(solver):
+        return ring_body(corner, codes, solver) + start + "\n" + control(*lines)
+
+    title = "converter on the ring, range {}, band {}, DAC {}".format(*codes)
+    return runner.waves(name, title, body, netlist, f"{name}.txt")
 
 
-def saved_state(path):
-    """The .ic lines of a saved state, less the bias nodes, which each seed's own operating point sets."""
-    if not path.is_file():
-        raise SimulationError(f"missing saved state {path}")
-    lines = [line for line in path.read_text().splitlines() if line.startswith(".ic") and not FREE_NODES.search(line)]
+def ring_frequency(wave, settle):
+    t = wave["time"]
+    kept = t >= settle
+    rises = measure.difference_crossings(t[kept], wave["v(p1)"][kept], wave["v(p3)"][kept], "rise")
+    if rises.size < 3:
+        raise SimulationError(f"the ring made {rises.size} crossings after {settle:g} s")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+class SearchCache:
+    """Free-running frequency of each code, run once however many searches ask for it."""
+
+    def __init__(self, corner, runner, netlist):
+        self.corner, self.runner, self.netlist = corner, runner, netlist
+        self.results = {}
+        self.lock = threading.Lock()
+
+    def __call__(self, range_code, band, dac):
+        key = (range_code, band, dac)
+        with self.lock:
+            entry = self.results.get(key)
+            if entry is None:
+                entry = self.results[key] = {"done": threading.Event()}
+                owner = True
+            else:
+                owner = False
+        if owner:
+            try:
+                name = "search_r{}_b{}_d{}".format(*key)
+                wave, state = ring_waves(self.corner, self.runner, name, key, SEARCH_STOP, SEARCH_STEP,
+                                         self.netlist, keep_state=True)
+                entry["value"] = ring_frequency(wave, SEARCH_SETTLE)
+                entry["state"] = saved_state(state, name, free=None)
+            except SimulationError as failure:
+                entry["error"] = failure
+            finally:
+                entry["done"].set()
+        entry["done"].wait()
+        if "error" in entry:
+            raise entry["error"]
+        return entry["value"]
+
+    def state(self, codes):
+        """The end state of the search run at codes, every node."""
+        entry = self.results.get(tuple(codes))
+        if entry is None or "state" not in entry:
+            raise SimulationError("no search run at range {}, band {}, DAC {}".format(*codes))
+        return entry["state"]
+
+
+# duty
+
+def saved_state(text, name, free=FREE_NODES):
+    """The .ic lines of a saved state, less the nodes that free matches (by default the bias nodes, which each
+    seed's own operating point sets)."""
+    if not text:
+        raise SimulationError(f"missing saved state of {name}")
+    lines = [line for line in text.splitlines()
+             if line.startswith(".ic") and not (free is not None and free.search(line))]
     if not any("v(p1)" in line for line in lines):
-        raise SimulationError(f"saved state {path} holds no ring node")
+        raise SimulationError(f"saved state of {name} holds no ring node")
+    if any("nan" in line.split("=")[-1].lower() for line in lines):
+        raise SimulationError(f"saved state of {name} holds values that are not numbers")
     return "\n".join(lines)
-
-
-def free_frequency(corner, include, band, dac, cache):
-    if (band, dac) not in cache:
-        wave = ring_run(corner, include, f"search_b{band}_d{dac}", band, dac, SEARCH_STOP, SEARCH_STEP)
-        settled = wave["time"] >= SEARCH_SETTLE
-        cache[band, dac] = measure.frequency(wave["time"][settled], wave["v(outp)"][settled], corner.vdd / 2)
-    return cache[band, dac]
-
-
-def codes_for(corner, include, target, cache):
-    """Band by bisection at mid DAC, then the DAC code by interpolation between codes 0, mid and top."""
-    low, high = 0, BANDS - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if free_frequency(corner, include, middle, DAC_MID, cache) > target:
-            low = middle
-        else:
-            high = middle
-    distance = {b: abs(np.log(free_frequency(corner, include, b, DAC_MID, cache) / target)) for b in (low, high)}
-    band = min(distance, key=distance.get)
-    points = (0, DAC_MID, DAC_TOP)
-    frequencies = [free_frequency(corner, include, band, code, cache) for code in points]
-    if np.any(np.diff(frequencies) <= 0):
-        raise SimulationError(f"band {band}: frequency does not rise with DAC codes {points}: {frequencies}")
-    return band, int(round(np.interp(target, frequencies, points)))
 
 
 def duty_of(wave, period, settle):
@@ -293,64 +535,104 @@ def duty_of(wave, period, settle):
     return duty
 
 
-def duty_runs(corner, include):
-    cache = {}
+def duty_extremes(samples):
+    """Lowest and highest duty over every target's seeds; every target must hold samples."""
+    if not samples or any(len(values) == 0 for values in samples.values()):
+        raise SimulationError("a target has no duty samples")
+    every = np.concatenate([np.asarray(values, dtype=float) for values in samples.values()])
+    return measure.worst(every, "min"), measure.worst(every, "max")
+
+
+def nominal_run(corner, runner, netlist, tag, codes, target, start):
+    """The sample without mismatch, from the end of the search run at its codes."""
+    period = 1.0 / target
+    wave, state = ring_waves(corner, runner, f"nominal_{tag}", codes, NOMINAL_PERIODS * period,
+                             period / STEPS_PER_CYCLE, netlist, start, keep_state=True, uic=True)
+    t = wave["time"]
+    frequency = ring_frequency(wave, NOMINAL_PERIODS / 2 * period)
+    period = 1.0 / frequency
+    duty = duty_of(wave, period, NOMINAL_PERIODS / 2)
+    tail = t >= NOMINAL_PERIODS / 2 * period
+    rises = measure.crossings(t[tail], wave["v(outp)"][tail], corner.vdd / 2, "rise")
+    power = measure.mean_power_mw(t, wave["i(vs2d)"], corner.vdd, rises[0], rises[-1])
+    return frequency, duty, power, saved_state(state, f"nominal_{tag}")
+
+
+def duty_runs(corner, runner, cells_path, cells_text):
+    frequency_of = SearchCache(corner, runner, cells_path)
+
+    def search(target):
+        return lambda: search_codes(frequency_of, target)
+
+    found = run_all([search(target) for target, _ in TARGETS])
     codes = {}
-    for target, tag in TARGETS:
-        codes[tag] = codes_for(corner, include, target, cache)
-        print(f"# {target / 1e9:g} GHz: band {codes[tag][0]}, DAC {codes[tag][1]}", flush=True)
+    for (target, tag), (range_code, band, dac, frequency) in zip(TARGETS, found):
+        codes[tag] = (range_code, band, dac)
+        print(f"# {target / 1e9:g} GHz: range {range_code}, band {band}, DAC {dac}, search run "
+              f"{frequency / 1e9:.4g} GHz", flush=True)
+    print(f"# code search: {len(frequency_of.results)} runs", flush=True)
 
     # nominal sample, long enough to settle and hand its state to the seeds
-    nominal, states, frequencies = {}, {}, {}
+    nominal = dict(zip([tag for _, tag in TARGETS], run_all(
+        [lambda target=target, tag=tag: nominal_run(corner, runner, cells_path, tag, codes[tag], target,
+                                                    frequency_of.state(codes[tag]))
+         for target, tag in TARGETS])))
     for target, tag in TARGETS:
-        band, dac = codes[tag]
-        period = 1.0 / target
-        wave = ring_run(corner, include, f"nominal_{tag}", band, dac, NOMINAL_PERIODS * period,
-                        period / STEPS_PER_CYCLE, keep_state=True)
-        t = wave["time"]
-        frequencies[tag] = measure.frequency(t, wave["v(outp)"], corner.vdd / 2, skip=NOMINAL_PERIODS // 2)
-        period = 1.0 / frequencies[tag]
-        nominal[tag] = duty_of(wave, period, NOMINAL_PERIODS / 2)
-        states[tag] = saved_state(corner.dir / f"nominal_{tag}.ic")
-        if tag == POWER_TAG:
-            tail = t >= NOMINAL_PERIODS / 2 * period
-            first = measure.crossings(t[tail], wave["v(outp)"][tail], corner.vdd / 2, "rise")
-            power = measure.mean_power_mw(t, wave["i(vs2d)"], corner.vdd, first[0], first[-1])
-        print(f"# nominal {tag}: {frequencies[tag] / 1e9:.4g} GHz, duty {nominal[tag]:.3f}%", flush=True)
+        frequency, duty, _, _ = nominal[tag]
+        print(f"# nominal {tag}: {frequency / 1e9:.4g} GHz, duty {duty:.3f}%", flush=True)
+        print_figure(f"conv_freq_{tag}_ghz", frequency / 1e9)
+        for name, value in zip(("range", "band", "dac"), codes[tag]):
+            print_figure(f"conv_{name}_{tag}", value)
+        if abs(frequency / target - 1) > NOMINAL_TOLERANCE:
+            raise Unreachable(f"the nominal run for {target / 1e9:g} GHz ran at {frequency / 1e9:.4g} GHz")
 
     # mismatch seeds, every device and the converter's resistors
-    samples = {tag: [] for _, tag in TARGETS}
+    def seed_job(seed, target, tag):
+        def job():
+            netlist = corner.dir / f"cells_seed{seed}.spice"
+            period = 1.0 / nominal[tag][0]
+            wave, _ = ring_waves(corner, runner, f"seed{seed}_{tag}", codes[tag], SEED_PERIODS * period,
+                                 period / STEPS_PER_CYCLE, str(netlist), nominal[tag][3])
+            return duty_of(wave, period, SEED_SETTLE), ring_frequency(wave, SEED_SETTLE * period)
+        return job
+
     for seed in SEEDS:
-        netlist = mismatched_netlist(corner, seed, resistors=MISMATCHED_RESISTORS, in_subckts=("s2d",))
-        for target, tag in TARGETS:
-            band, dac = codes[tag]
-            period = 1.0 / frequencies[tag]
-            wave = ring_run(corner, include, f"seed{seed}_{tag}", band, dac, SEED_PERIODS * period,
-                            period / STEPS_PER_CYCLE, states[tag], netlist)
-            samples[tag].append(duty_of(wave, period, SEED_SETTLE))
+        (corner.dir / f"cells_seed{seed}.spice").write_text(
+            apply_mismatch(cells_text, seed, resistors=MISMATCHED_RESISTORS, in_subckts=("s2d",)))
+    jobs = [seed_job(seed, target, tag) for seed in SEEDS for target, tag in TARGETS]
+    results = iter(run_all(jobs))
+    samples = {tag: [] for _, tag in TARGETS}
+    spread = {tag: [] for _, tag in TARGETS}
+    for seed in SEEDS:
+        for _, tag in TARGETS:
+            duty, frequency = next(results)
+            samples[tag].append(duty)
+            spread[tag].append(frequency)
         print(f"# seed {seed}: " + ", ".join(f"{tag} {samples[tag][-1]:.3f}%" for _, tag in TARGETS), flush=True)
 
-    every = np.concatenate([samples[tag] for _, tag in TARGETS])
     for _, tag in TARGETS:
-        print_figure(f"conv_freq_{tag}_ghz", frequencies[tag] / 1e9)
-        print_figure(f"conv_duty_nominal_{tag}_pct", nominal[tag])
+        print(f"# seeds at {tag}: {min(spread[tag]) / 1e9:.4g} to {max(spread[tag]) / 1e9:.4g} GHz", flush=True)
+        print_figure(f"conv_duty_nominal_{tag}_pct", nominal[tag][1])
         print_figure(f"conv_duty_sigma_{tag}_pct", float(np.std(samples[tag], ddof=1)))
-    print_figure("conv_power_mw", power)
-    print_figure("duty_min_pct", measure.worst(every, "min"))
-    print_figure("duty_max_pct", measure.worst(every, "max"))
+    if runner.fallbacks:
+        print(f"# {len(runner.fallbacks)} decks needed a later solver setting: {' '.join(runner.fallbacks)}",
+              flush=True)
+    lowest, highest = duty_extremes(samples)
+    print_figure("conv_seeds", len(SEEDS))
+    print_figure("conv_power_mw", nominal[POWER_TAG][2])
+    print_figure("duty_min_pct", lowest)
+    print_figure("duty_max_pct", highest)
 
 
 def main():
     corner = Corner()
     corner.dir.mkdir(parents=True, exist_ok=True)
-    netlist_text = open(corner.netlist).read()
+    cells_text = bench_cells(corner)
+    cells_path = corner.dir / "conv_cells.spice"
+    cells_path.write_text(cells_text)
+    runner = Runner(corner)
+    print(f"# {WORKERS} ngspice runs at a time", flush=True)
 
-    # code drivers, unless the cells already pull the kit inverter in
-    include = ""
-    if not re.search(rf"(?im)^\.subckt\s+{DRIVER}\s", netlist_text):
-        (corner.dir / "kit_cells.sp").write_text(kit_cells([DRIVER]))
-        include = f".include {corner.dir / 'kit_cells.sp'}"
-
-    toh_mcneill(corner, netlist_text)
-    duty_runs(corner, include)
+    toh_mcneill(corner, runner, str(cells_path), cells_text)
+    duty_runs(corner, runner, str(cells_path), cells_text)
     return 0

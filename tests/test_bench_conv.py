@@ -1,0 +1,361 @@
+import numpy as np
+import pytest
+
+from ilcm import bench_conv as bc
+from ilcm import toh_mcneill as tm
+from ilcm.bench_conv import Unreachable
+from ilcm.spice import SimulationError
+
+# a ring whose frequency rises 25% a range, falls 6% a band, and rises 1.5 band steps over the DAC
+F0 = 4.0e9
+RANGE_STEP = 1.25
+BAND_RATIO = 1.06
+SPAN = 1.5
+
+
+def ring(range_code, band, dac, span=SPAN, curve=0.0):
+    share = dac / bc.DAC_TOP
+    share = share + curve * share * (1 - share)
+    return F0 * RANGE_STEP ** (range_code - bc.RANGE_NOMINAL) * BAND_RATIO ** (span * share - band)
+
+
+class Counted:
+    def __init__(self, model):
+        self.model = model
+        self.calls = []
+
+    def __call__(self, *codes):
+        self.calls.append(codes)
+        return self.model(*codes)
+
+
+# code search
+
+@pytest.mark.parametrize("target", [3.0e9, 4.0e9, 4.3e9])
+def test_reachable_target_in_the_nominal_range(target):
+    frequency_of = Counted(ring)
+    range_code, band, dac, frequency = bc.search_codes(frequency_of, target)
+    assert range_code == bc.RANGE_NOMINAL
+    assert frequency == pytest.approx(ring(range_code, band, dac))
+    assert abs(frequency / target - 1) <= bc.SEARCH_TOLERANCE
+    assert 0 <= dac <= bc.DAC_TOP
+    # the code returned is one that was run, so the nominal run can start from its state
+    assert (range_code, band, dac) in frequency_of.calls
+    assert len(frequency_of.calls) < 12
+
+
+def test_curved_dac_still_lands_within_tolerance():
+    def frequency_of(r, b, d):
+        return ring(r, b, d, curve=0.8)
+    range_code, band, dac, frequency = bc.search_codes(frequency_of, 3.9e9)
+    assert abs(frequency / 3.9e9 - 1) <= bc.SEARCH_TOLERANCE
+
+
+def test_target_above_the_nominal_range_moves_up_a_range():
+    top = ring(bc.RANGE_NOMINAL, 0, bc.DAC_TOP)
+    target = top * 1.1
+    range_code, band, dac, frequency = bc.search_codes(ring, target)
+    assert range_code == bc.RANGE_NOMINAL + 1
+    assert abs(frequency / target - 1) <= bc.SEARCH_TOLERANCE
+
+
+def test_target_below_the_nominal_range_moves_down():
+    bottom = ring(bc.RANGE_NOMINAL, bc.BANDS - 1, 0)
+    target = bottom * 0.8
+    range_code, _, _, frequency = bc.search_codes(ring, target)
+    assert range_code < bc.RANGE_NOMINAL
+    assert abs(frequency / target - 1) <= bc.SEARCH_TOLERANCE
+
+
+def test_unreachable_target_fails_instead_of_clamping():
+    top = ring(bc.RANGES - 1, 0, bc.DAC_TOP)
+    with pytest.raises(Unreachable, match="highest range"):
+        bc.search_codes(ring, top * 1.02)
+    bottom = ring(0, bc.BANDS - 1, 0)
+    with pytest.raises(Unreachable, match="lowest range"):
+        bc.search_codes(ring, bottom * 0.98)
+
+
+def test_one_range_ring_fails_above_its_top_code():
+    # As the old bench met at ss: the top code runs 6.23 GHz and 7 GHz is asked for.
+    def frequency_of(r, b, d):
+        return 6.23e9 * BAND_RATIO ** (SPAN * (d / bc.DAC_TOP - 1) - b)
+    assert frequency_of(0, 0, bc.DAC_TOP) == pytest.approx(6.23e9)
+    with pytest.raises(Unreachable):
+        bc.search_codes(frequency_of, 7.0e9, ranges=1, nominal=0)
+
+
+def test_gap_between_bands_fails():
+    def frequency_of(r, b, d):
+        return ring(r, b, d, span=0.5)
+    # halfway between the top of band 5 and the bottom of band 4 in the log
+    target = np.sqrt(frequency_of(2, 5, bc.DAC_TOP) * frequency_of(2, 4, 0))
+    with pytest.raises(Unreachable, match="gap"):
+        bc.search_codes(frequency_of, target)
+
+
+def test_dac_that_does_not_raise_frequency_fails():
+    def frequency_of(r, b, d):
+        return ring(r, b, bc.DAC_TOP - d)
+    with pytest.raises(SimulationError, match="does not raise"):
+        bc.search_codes(frequency_of, 4.0e9)
+
+
+def test_dac_code_on_a_linear_curve():
+    def frequency_of(code):
+        return 1e9 + 1e7 * code
+    code, frequency = bc.dac_code(frequency_of, 1.5e9, 0, 127, 1e9, 1e9 + 127e7, tolerance=1e-4)
+    assert code == 50
+    assert frequency == pytest.approx(1.5e9)
+
+
+def test_dac_code_too_coarse_fails():
+    # one code is 10% of the frequency, far beyond the tolerance
+    def frequency_of(code):
+        return 1e9 * (1 + 0.1 * code)
+    with pytest.raises(Unreachable, match="nearest DAC code"):
+        bc.dac_code(frequency_of, 1.05e9, 0, 1, 1e9, 1.1e9)
+
+
+def test_band_at_mid_picks_the_nearest_in_log():
+    def frequency_of(band, dac):
+        return 8e9 * 0.9 ** band
+    assert bc.band_at_mid(frequency_of, 8e9 * 0.9 ** 6.4) == 6
+    assert bc.band_at_mid(frequency_of, 8e9 * 0.9 ** 6.6) == 7
+    assert bc.band_at_mid(frequency_of, 9e9) == 0
+    assert bc.band_at_mid(frequency_of, 1e9) == bc.BANDS - 1
+
+
+def outputs(t, f, duty):
+    """A differential pair whose difference is a sine shifted so that it is high for duty of each period."""
+    shift = np.sin(np.pi * (duty - 0.5))
+    difference = 0.3 * (np.sin(2 * np.pi * f * t) + shift)
+    return 0.35 + difference, 0.35 - difference
+
+
+# Toh-McNeill figures from waves of the ideal network
+
+def sine_waves(source_ohms=bc.RING_OHMS, r=5e3, swap=False, duty=0.5):
+    f = bc.SINE_FREQUENCY
+    t = np.linspace(0, (bc.SINE_SETTLE + bc.SINE_PERIODS + 0.5) / f, 6000)
+    vdc = 0.35
+    p1, p2, p3 = tm.ring_phases(t, vdc, bc.SINE_AMPLITUDE, 2 * np.pi * f)
+    waves = {}
+    for case, scales in bc.SINE_CASES.items():
+        if swap and case.startswith("phase"):
+            scales = bc.SINE_CASES["phase_minus" if case == "phase_plus" else "phase_plus"]
+        values = {name: r * scales.get(name, 1.0) + source_ohms for name in ("R1", "R2", "R3", "R4")}
+        vp, vn = tm.interpolate(p1, p2, p3, vdc, values["R1"], values["R2"], values["R3"], values["R4"])
+        wave = {"time": t, "v(xs2d.vp)": vp, "v(xs2d.vn)": vn}
+        if case == "nominal":
+            wave["v(outp)"], wave["v(outn)"] = outputs(t, f, duty)
+        waves[case] = wave
+    return waves
+
+
+def test_ideal_network_meets_the_relations():
+    figures = bc.toh_mcneill_figures(sine_waves(), 5e3)
+    assert figures["conv_cm_ripple_mv"] < 1e-6
+    assert figures["conv_amp_ratio"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["conv_vp_amp_ratio"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["conv_vn_amp_ratio"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["conv_pn_phase_deg"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["conv_phase_slope_ratio"] == pytest.approx(1.0, abs=2e-3)
+    assert figures["conv_amp_slope_ratio"] == pytest.approx(1.0, abs=2e-3)
+    assert figures["conv_sine_duty_pct"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_swapped_phase_cases_give_a_negative_slope():
+    figures = bc.toh_mcneill_figures(sine_waves(swap=True), 5e3)
+    assert figures["conv_phase_slope_ratio"] == pytest.approx(-1.0, abs=2e-3)
+
+
+def test_source_impedance_left_out_of_the_prediction_reads_high():
+    # the waves carry 300 ohm in series, the prediction is told 0 ohm: the slope reads R / (R + Rs) of it
+    waves = sine_waves()
+    saved = bc.RING_OHMS
+    try:
+        bc.RING_OHMS = 0.0
+        figures = bc.toh_mcneill_figures(waves, 5e3)
+    finally:
+        bc.RING_OHMS = saved
+    assert figures["conv_phase_slope_ratio"] == pytest.approx(5e3 / 5.3e3, abs=3e-3)
+
+
+@pytest.mark.parametrize("duty", [0.46, 0.55])
+def test_sine_duty_known_answer(duty):
+    figures = bc.toh_mcneill_figures(sine_waves(duty=duty), 5e3)
+    assert figures["conv_sine_duty_pct"] == pytest.approx(100 * duty, abs=0.1)
+
+
+def test_missing_case_or_vector_fails():
+    waves = sine_waves()
+    del waves["amplitude_minus"]
+    with pytest.raises(SimulationError, match="amplitude_minus"):
+        bc.toh_mcneill_figures(waves, 5e3)
+    waves = sine_waves()
+    del waves["nominal"]["v(outn)"]
+    with pytest.raises(SimulationError, match="outn"):
+        bc.toh_mcneill_figures(waves, 5e3)
+
+
+def test_garbled_sine_wave_fails():
+    waves = sine_waves()
+    waves["phase_plus"]["v(xs2d.vp)"] = waves["phase_plus"]["v(xs2d.vp)"].copy()
+    waves["phase_plus"]["v(xs2d.vp)"][3000] = np.nan
+    with pytest.raises(SimulationError):
+        bc.toh_mcneill_figures(waves, 5e3)
+
+
+# ring waves
+
+def ring_wave(f=6e9, duty=0.5, periods=8, points_per_period=200):
+    t = np.arange(periods * points_per_period) / (f * points_per_period)
+    p1, _, p3 = tm.ring_phases(t, 0.35, 0.3, 2 * np.pi * f)
+    outp, outn = outputs(t, f, duty)
+    return {"time": t, "v(p1)": p1, "v(p3)": p3, "v(outp)": outp, "v(outn)": outn}
+
+
+@pytest.mark.parametrize("f", [5e9, 7e9])
+def test_ring_frequency_known_answer(f):
+    assert bc.ring_frequency(ring_wave(f), 1 / f) == pytest.approx(f, rel=1e-4)
+
+
+def test_ring_frequency_with_too_few_crossings_fails():
+    with pytest.raises(SimulationError, match="crossings"):
+        bc.ring_frequency(ring_wave(periods=8), 7 / 6e9)
+
+
+@pytest.mark.parametrize("duty", [0.47, 0.531])
+def test_duty_known_answer(duty):
+    assert bc.duty_of(ring_wave(duty=duty), 1 / 6e9, 1.0) == pytest.approx(100 * duty, abs=0.02)
+
+
+def test_duty_extremes_in_both_orders():
+    low_first = {"5g": [47.5, 50.0], "6g": [50.2], "7g": [52.9, 49.0]}
+    low_last = {"5g": [52.9, 50.0], "6g": [50.2], "7g": [49.0, 47.5]}
+    assert bc.duty_extremes(low_first) == (47.5, 52.9)
+    assert bc.duty_extremes(low_last) == (47.5, 52.9)
+
+
+def test_duty_extremes_refuse_empty_or_garbled():
+    with pytest.raises(SimulationError):
+        bc.duty_extremes({"5g": [50.0], "6g": []})
+    with pytest.raises(SimulationError):
+        bc.duty_extremes({})
+    with pytest.raises(SimulationError):
+        bc.duty_extremes({"5g": [50.0, float("nan")]})
+
+
+# saved states
+
+def test_saved_state_drops_the_bias_nodes():
+    text = ".ic v(p1)=0.1 v(p2)=0.6\n.ic v(itune)=0.3\n.ic v(xbias.gf)=0.2\n.ic v(xs2d.vp)=0.35\n* comment\n"
+    state = bc.saved_state(text, "nominal_6g")
+    assert "v(p1)" in state and "xs2d.vp" in state
+    assert "itune" not in state and "xbias" not in state
+
+
+@pytest.mark.parametrize("text", [None, "", ".ic v(itune)=0.3\n", "garbage\n", ".ic v(p1) = nan\n",
+                                  ".ic v(p1) = 0.1\n.ic v(xs2d.vp) = -nan\n"])
+def test_saved_state_missing_or_garbled_fails(text):
+    with pytest.raises(SimulationError):
+        bc.saved_state(text, "nominal_6g")
+
+
+# solver fallback
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.dir = folder
+        self.header = str(folder / "header.spice")
+        self.netlist = str(folder / "cells.spice")
+        self.cwire = "0.15f"
+
+
+def fake_run(outcomes, seen):
+    """A stand-in for run(): each call takes the next outcome, 'ok', 'op' or 'other'."""
+    def run(folder, name, text):
+        seen.append(text)
+        outcome = outcomes.pop(0)
+        if outcome == "op":
+            (folder / f"{name}.log").write_text("Warning: source stepping failed\nError: Transient op failed\n")
+            raise SimulationError("ngspice exited 1")
+        if outcome == "other":
+            (folder / f"{name}.log").write_text("Error: unknown subckt\n")
+            raise SimulationError("unknown subckt")
+        (folder / f"{name}.txt").write_text("time v(p1)\n0 0\n1e-12 0.1\n2e-12 0.2\n")
+        return "ILCM_RUN_DONE"
+    return run
+
+
+def test_runner_moves_to_the_next_solver_on_a_failed_operating_point(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(bc, "run", fake_run(["op", "ok"], seen))
+    runner = bc.Runner(FakeCorner(tmp_path))
+    wave, state = runner.waves("deck", "title", lambda solver: solver + "\n", None, "deck.txt")
+    assert list(wave["v(p1)"]) == [0, 0.1, 0.2]
+    assert state is None
+    assert bc.SOLVERS[0] in seen[0] and bc.SOLVERS[1] in seen[1]
+    assert runner.fallbacks == ["deck"]
+
+
+def test_runner_raises_other_failures_at_once(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(bc, "run", fake_run(["other", "ok"], seen))
+    runner = bc.Runner(FakeCorner(tmp_path))
+    with pytest.raises(SimulationError, match="unknown subckt"):
+        runner.waves("deck", "title", lambda solver: solver + "\n", None, "deck.txt")
+    assert len(seen) == 1
+
+
+def test_runner_fails_when_no_solver_converges(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(bc, "run", fake_run(["op"] * len(bc.SOLVERS), seen))
+    runner = bc.Runner(FakeCorner(tmp_path))
+    with pytest.raises(SimulationError, match="no operating point"):
+        runner.waves("deck", "title", lambda solver: solver + "\n", None, "deck.txt")
+    assert len(seen) == len(bc.SOLVERS)
+
+
+def test_runner_refuses_a_missing_waveform(tmp_path, monkeypatch):
+    def run(folder, name, text):
+        return "ILCM_RUN_DONE"
+    monkeypatch.setattr(bc, "run", run)
+    runner = bc.Runner(FakeCorner(tmp_path))
+    with pytest.raises(SimulationError, match="missing waveform"):
+        runner.waves("deck", "title", lambda solver: solver + "\n", None, "deck.txt")
+
+
+# cells
+
+def test_missing_leaves_come_from_spice(tmp_path, capsys):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt ring vdd vss\n.ends ring\n")
+    corner = FakeCorner(tmp_path)
+    text = bc.bench_cells(corner)
+    for leaf in bc.LEAVES:
+        assert bc.has_subckt(text, leaf)
+    assert bc.has_subckt(text, bc.DRIVER)
+    assert "sampler" in capsys.readouterr().out
+
+
+def test_every_device_of_the_bench_cells_gets_mismatch(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("")
+    text = bc.apply_mismatch(bc.bench_cells(FakeCorner(tmp_path)), 3, resistors=bc.MISMATCHED_RESISTORS)
+    devices = [line for line in text.splitlines() if line[:1] in "NM" and "nfin" in line.lower()]
+    assert devices and all("delvtrand" in line for line in devices)
+
+
+def test_ring_deck_loads_the_ring_as_the_core_does():
+    class Level:
+        vdd = 0.7
+    body = bc.ring_body(Level(), (2, 5, 77), ".option method=trap")
+    assert "XsampA vdd 0 code_0 p3 p1 bb sampler" in body
+    assert "XsampB vdd 0 code_0 p2 p1 rot sampler" in body
+    assert "XsampD vdd 0 0 p3 p2 spare sampler" in body
+    assert "Xdiv vdd 0 div_in" in body and "tspc23" in body
+    # range 2 is r0 = 0, r1 = 1; band 5 is 1010 from b0; DAC 77 is 1011001 from d0
+    assert "Xdac vdd 0 iref code_0 code_1 code_1 code_0 code_1 code_1 code_0 code_0 code_1 itune idac" in body
+    assert "Xring vdd 0 p1 p2 p3 code_1 code_0 code_1 code_0 itune" in body
