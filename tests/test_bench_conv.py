@@ -273,49 +273,99 @@ class FakeCorner:
         self.cwire = "0.15f"
 
 
-def fake_run(outcomes, seen):
-    """A stand-in for run(): each call takes the next outcome, 'ok', 'op' or 'other'."""
+def fake_run(outcomes, seen, point=".ic v(p1) = 0.35\n.ic v(itune) = 0.3\n"):
+    """A stand-in for run(): each deck takes the next outcome, 'ok', 'op' (no operating point) or 'other'."""
     def run(folder, name, text):
-        seen.append(text)
+        seen.append((name, text))
         outcome = outcomes.pop(0)
         if outcome == "op":
-            (folder / f"{name}.log").write_text("Warning: source stepping failed\nError: Transient op failed\n")
+            (folder / f"{name}.log").write_text("Warning: source stepping failed\nDC solution failed\n")
             raise SimulationError("ngspice exited 1")
         if outcome == "other":
             (folder / f"{name}.log").write_text("Error: unknown subckt\n")
             raise SimulationError("unknown subckt")
-        (folder / f"{name}.txt").write_text("time v(p1)\n0 0\n1e-12 0.1\n2e-12 0.2\n")
+        if name.endswith("_op"):
+            (folder / f"{name}.ic").write_text("* Intermediate Transient Solution\n" + point)
+        else:
+            (folder / f"{name}.txt").write_text("time v(p1)\n0 0\n1e-12 0.1\n2e-12 0.2\n")
         return "ILCM_RUN_DONE"
     return run
 
 
-def test_runner_moves_to_the_next_solver_on_a_failed_operating_point(tmp_path, monkeypatch):
+def circuit(solver, divider):
+    return solver + "\n" + ("Xdiv\n" if divider else "")
+
+
+def waves(runner, start=".ic v(p1)=0 v(p2)=0.7 v(p3)=0", begin="held"):
+    return runner.waves("deck", "title", circuit, start, "tran 1p 2p", ["wrdata deck.txt v(p1)"], None,
+                        "deck.txt", begin=begin)
+
+
+def test_runner_holds_the_start_in_the_transient_operating_point(tmp_path, monkeypatch):
     seen = []
-    monkeypatch.setattr(bc, "run", fake_run(["op", "ok"], seen))
+    monkeypatch.setattr(bc, "run", fake_run(["ok"], seen))
     runner = bc.Runner(FakeCorner(tmp_path))
-    wave, state = runner.waves("deck", "title", lambda solver: solver + "\n", None, "deck.txt")
+    wave, state = waves(runner)
     assert list(wave["v(p1)"]) == [0, 0.1, 0.2]
     assert state is None
-    assert bc.SOLVERS[0] in seen[0] and bc.SOLVERS[1] in seen[1]
-    assert runner.fallbacks == ["deck"]
+    [(name, text)] = seen
+    assert name == "deck" and bc.SOLVERS[0] in text and "Xdiv" in text
+    assert "tran 1p 2p\n" in text and ".ic v(p1)=0 v(p2)=0.7 v(p3)=0" in text
+    assert runner.fallbacks == []
+
+
+def test_runner_tries_each_solver_then_the_op_analysis(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(bc, "run", fake_run(["op"] * len(bc.SOLVERS) + ["op", "ok", "ok"], seen))
+    runner = bc.Runner(FakeCorner(tmp_path))
+    waves(runner)
+    names = [name for name, _ in seen]
+    assert names == ["deck"] * len(bc.SOLVERS) + ["deck_op", "deck_op", "deck"]
+    for solver, (_, text) in zip(bc.SOLVERS, seen):
+        assert solver in text
+    assert bc.SOLVERS[1] in seen[-1][1] and "tran 1p 2p uic" in seen[-1][1]
+    assert runner.fallbacks == ["deck"] * (len(bc.SOLVERS) + 1)
+
+
+def test_runner_starts_from_the_op_analysis_with_the_start_over_it(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(bc, "run", fake_run(["ok", "ok"], seen))
+    runner = bc.Runner(FakeCorner(tmp_path))
+    waves(runner, begin="op")
+    (op_name, op_text), (name, text) = seen
+    assert op_name == "deck_op" and "Xdiv" not in op_text and "\nop\n" in op_text
+    assert "Xdiv" in text and "tran 1p 2p uic" in text
+    # the operating point's p1 gives way to the start's, its itune stays
+    assert ".ic v(p1) = 0.35" not in text and ".ic v(itune) = 0.3" in text
+    assert ".ic v(p1)=0 v(p2)=0.7 v(p3)=0" in text
 
 
 def test_runner_raises_other_failures_at_once(tmp_path, monkeypatch):
-    seen = []
-    monkeypatch.setattr(bc, "run", fake_run(["other", "ok"], seen))
-    runner = bc.Runner(FakeCorner(tmp_path))
-    with pytest.raises(SimulationError, match="unknown subckt"):
-        runner.waves("deck", "title", lambda solver: solver + "\n", None, "deck.txt")
-    assert len(seen) == 1
+    for begin in ("held", "op"):
+        seen = []
+        monkeypatch.setattr(bc, "run", fake_run(["other", "ok", "ok"], seen))
+        runner = bc.Runner(FakeCorner(tmp_path))
+        with pytest.raises(SimulationError, match="unknown subckt"):
+            waves(runner, begin=begin)
+        assert len(seen) == 1
 
 
 def test_runner_fails_when_no_solver_converges(tmp_path, monkeypatch):
     seen = []
-    monkeypatch.setattr(bc, "run", fake_run(["op"] * len(bc.SOLVERS), seen))
+    monkeypatch.setattr(bc, "run", fake_run(["op"] * (2 * len(bc.SOLVERS)), seen))
     runner = bc.Runner(FakeCorner(tmp_path))
     with pytest.raises(SimulationError, match="no operating point"):
-        runner.waves("deck", "title", lambda solver: solver + "\n", None, "deck.txt")
-    assert len(seen) == len(bc.SOLVERS)
+        waves(runner)
+    assert len(seen) == 2 * len(bc.SOLVERS)
+
+
+@pytest.mark.parametrize("point", ["", ".ic v(p1) = nan\n", ".ic v(p1) = -nan\n.ic v(p2) = 0.1\n",
+                                   ".ic v(p1) = 0.1\n.ic garbage\n"])
+def test_runner_refuses_a_missing_or_garbled_operating_point(tmp_path, monkeypatch, point):
+    monkeypatch.setattr(bc, "run", fake_run(["ok", "ok"], [], point))
+    runner = bc.Runner(FakeCorner(tmp_path))
+    with pytest.raises(SimulationError):
+        waves(runner, begin="op")
 
 
 def test_runner_refuses_a_missing_waveform(tmp_path, monkeypatch):
@@ -324,7 +374,7 @@ def test_runner_refuses_a_missing_waveform(tmp_path, monkeypatch):
     monkeypatch.setattr(bc, "run", run)
     runner = bc.Runner(FakeCorner(tmp_path))
     with pytest.raises(SimulationError, match="missing waveform"):
-        runner.waves("deck", "title", lambda solver: solver + "\n", None, "deck.txt")
+        waves(runner)
 
 
 # cells
@@ -352,6 +402,7 @@ def test_ring_deck_loads_the_ring_as_the_core_does():
     class Level:
         vdd = 0.7
     body = bc.ring_body(Level(), (2, 5, 77), ".option method=trap")
+    assert "tspc23" not in bc.ring_body(Level(), (2, 5, 77), ".option method=trap", divider=False)
     assert "XsampA vdd 0 code_0 p3 p1 bb sampler" in body
     assert "XsampB vdd 0 code_0 p2 p1 rot sampler" in body
     assert "XsampD vdd 0 0 p3 p2 spare sampler" in body
@@ -359,3 +410,22 @@ def test_ring_deck_loads_the_ring_as_the_core_does():
     # range 2 is r0 = 0, r1 = 1; band 5 is 1010 from b0; DAC 77 is 1011001 from d0
     assert "Xdac vdd 0 iref code_0 code_1 code_1 code_0 code_1 code_1 code_0 code_0 code_1 itune idac" in body
     assert "Xring vdd 0 p1 p2 p3 code_1 code_0 code_1 code_0 itune" in body
+
+
+def test_seed_sample_with_a_regular_output():
+    duty, frequency, miss = bc.seed_sample(ring_wave(f=7e9, duty=0.48), 1 / 7e9)
+    assert duty == pytest.approx(48.0, abs=0.02)
+    assert frequency == pytest.approx(7e9, rel=1e-4)
+    assert miss is None
+
+
+def test_seed_sample_with_a_double_edge_is_a_miss():
+    # a runt pulse in every other period, as a starved pair gives
+    wave = ring_wave(f=7e9)
+    t = wave["time"]
+    runt = (np.mod(7e9 * t, 2.0) > 1.70) & (np.mod(7e9 * t, 2.0) < 1.75)
+    wave["v(outp)"] = np.where(runt, 0.7, wave["v(outp)"])
+    wave["v(outn)"] = np.where(runt, 0.0, wave["v(outn)"])
+    duty, frequency, miss = bc.seed_sample(wave, 1 / 7e9)
+    assert duty is None and "period" in miss
+    assert frequency == pytest.approx(7e9, rel=1e-4)

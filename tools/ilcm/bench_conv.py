@@ -52,18 +52,22 @@ FREE_NODES = re.compile(r"v\((vdc|itune|iconv|iref|xbias\.[^)]*|xdac\.[^)]*|[^).
 WORKERS = 2
 
 LOAD = "20f"
+DIVIDER_LOAD = """Xdiv vdd 0 div_in {low} {low} fo modout tspc23
+Cw_fo fo 0 {{cwire}}
+Cw_modout modout 0 {{cwire}}
+"""
 # The pair's load resistors are the interpolator's kind of resistor, so they get its 0.5% too.
 MISMATCHED_RESISTORS = ("R1", "R2", "R3", "R4", "Rloadp", "Rloadn")
 DRIVER = "INVx1_ASAP7_75t_L"
 # Leaves that the decks place: the ring's loads are the samplers and the divider's first cell, as in the core.
 LEAVES = ("ring", "ibias", "idac", "s2d", "sampler", "tspc23")
 
-# The ring decks have no operating point that one solver finds at every code and corner: with KLU and the
-# node shunt ff fails at band 0, code 0, and without the shunt at band 11, code 64. Each deck tries these in
-# turn and takes the first that converges. Each solves the same circuit; the shunt passes under 1 nA a node.
+# The decks have no operating point that one solver finds at every code and corner: with KLU and the node shunt
+# ff fails at band 0, code 0, and without the shunt tt fails at band 11, code 64. Each deck tries these in turn
+# and takes the first that converges. Each solves the same circuit; the shunt passes under 1 nA a node.
 SOLVERS = (".option method=trap klu rshunt=1e9", ".option method=trap klu", ".option method=trap rshunt=1e9",
            ".option method=trap")
-OPERATING_POINT_FAILED = re.compile(r"Transient op failed|operating point could not|stepping failed", re.I)
+OPERATING_POINT_FAILED = re.compile(r"op failed|DC solution failed|operating point could not|stepping failed", re.I)
 
 
 class Unreachable(SimulationError):
@@ -152,31 +156,90 @@ class Runner:
         self.fallbacks = []
         self.lock = threading.Lock()
 
-    def waves(self, name, title, body_for, netlist, outputs):
-        """Run the deck that body_for(solver) writes and read its waveform file, named outputs."""
+    def waves(self, name, title, circuit_for, start, tran, writes, netlist, outputs, begin="held"):
+        """Run a transient of the circuit that circuit_for(solver, divider) writes and read its waveform file.
+
+        start holds .ic lines and writes the control lines after the transient. begin says how it starts:
+        "held": the transient's own operating point with the start's nodes held, by each solver setting in
+        turn, and if none converges, as "op".
+        "op": an op analysis of the circuit without its divider cell, then the transient from that operating
+        point with start written over it. The divider cell starts from 0 V and settles within the first periods,
+        which no measurement uses.
+        Returns the waveforms and the text of wrnodev's file, if one was written.
+        """
         folder = self.folders.get()
         try:
-            for solver in SOLVERS:
-                # A run that fails can still write its files, and they must not pass for the next run's.
-                for stale in (folder / outputs, folder / f"{name}.ic"):
-                    stale.unlink(missing_ok=True)
-                text = deck(self.corner, title, body_for(solver), netlist=netlist, shunt=False)
-                try:
-                    run(folder, name, text)
-                    break
-                except SimulationError:
-                    log = folder / f"{name}.log"
-                    if not log.is_file() or not OPERATING_POINT_FAILED.search(log.read_text(errors="replace")):
-                        raise
-                    if solver == SOLVERS[-1]:
-                        raise SimulationError(f"{name}: no operating point with any solver setting; see {log}")
-                    with self.lock:
-                        self.fallbacks.append(name)
+            for stale in (folder / outputs, folder / f"{name}.ic", folder / f"{name}_op.ic"):
+                stale.unlink(missing_ok=True)
+            if begin == "held" and self.held(folder, name, title, circuit_for, start, tran, writes, netlist, outputs):
+                pass
+            else:
+                solver, point = self.operating_point(folder, name, title, circuit_for, netlist)
+                held = {node.lower() for node in re.findall(r"v\(([^)]+)\)", start)}
+                kept = [line for line in point if ic_node(line) not in held]
+                body = (circuit_for(solver, True) + "\n".join(kept + [start]) + "\n"
+                        + control(f"{tran} uic", *writes))
+                run(folder, name, deck(self.corner, title, body, netlist=netlist, shunt=False))
             wave = read_wrdata(folder / outputs)
             state = folder / f"{name}.ic"
             return wave, (state.read_text() if state.is_file() else None)
         finally:
             self.folders.put(folder)
+
+    def held(self, folder, name, title, circuit_for, start, tran, writes, netlist, outputs):
+        """The transient from its own operating point by each solver setting in turn; False if none converges."""
+        for solver in SOLVERS:
+            for stale in (folder / outputs, folder / f"{name}.ic"):
+                stale.unlink(missing_ok=True)
+            body = circuit_for(solver, True) + start + "\n" + control(tran, *writes)
+            try:
+                run(folder, name, deck(self.corner, title, body, netlist=netlist, shunt=False))
+                return True
+            except SimulationError:
+                log = folder / f"{name}.log"
+                if not log.is_file() or not OPERATING_POINT_FAILED.search(log.read_text(errors="replace")):
+                    raise
+                with self.lock:
+                    self.fallbacks.append(name)
+        return False
+
+    def operating_point(self, folder, name, title, circuit_for, netlist):
+        """The first solver setting whose op analysis converges, and that operating point as .ic lines."""
+        for solver in SOLVERS:
+            path = folder / f"{name}_op.ic"
+            path.unlink(missing_ok=True)
+            body = circuit_for(solver, False) + control("op", f"wrnodev {path.name}")
+            try:
+                run(folder, f"{name}_op", deck(self.corner, f"{title}, operating point", body, netlist=netlist,
+                                               shunt=False))
+            except SimulationError:
+                log = folder / f"{name}_op.log"
+                if not log.is_file() or not OPERATING_POINT_FAILED.search(log.read_text(errors="replace")):
+                    raise
+                with self.lock:
+                    self.fallbacks.append(name)
+                continue
+            if not path.is_file():
+                raise SimulationError(f"{name}: the op analysis wrote no operating point")
+            lines = [line for line in path.read_text().splitlines() if line.startswith(".ic")]
+            if not lines or any(not np.isfinite(ic_value(line)) for line in lines):
+                raise SimulationError(f"{name}: the operating point in {path} holds values that are not numbers")
+            return solver, lines
+        raise SimulationError(f"{name}: no operating point with any solver setting; see {folder / name}_op.log")
+
+
+def ic_node(line):
+    hit = re.match(r"\.ic\s+v\(([^)]+)\)", line.strip(), re.I)
+    if not hit:
+        raise SimulationError(f"can't read the state line {line!r}")
+    return hit.group(1).lower()
+
+
+def ic_value(line):
+    try:
+        return float(line.split("=")[-1])
+    except ValueError:
+        return float("nan")
 
 
 def run_all(jobs):
@@ -197,7 +260,7 @@ SINE_CASES = {
 }
 
 
-def sine_body(corner, s2d_text, case, solver):
+def sine_body(corner, s2d_text, case, solver, divider=True):
     """One converter on ideal sines through the ring's impedance, its outputs and divider tap loaded."""
     vdc = corner.vdd / 2
     f = SINE_FREQUENCY
@@ -221,10 +284,7 @@ Xs2d vdd 0 p1 p2 p3 vdc iconv outp outn div_in s2d_{case}
 * loads
 Cp outp 0 {{{LOAD}*cscale}}
 Cn outn 0 {{{LOAD}*cscale}}
-Xdiv vdd 0 div_in 0 0 fo modout tspc23
-Cw_fo fo 0 {{cwire}}
-Cw_modout modout 0 {{cwire}}
-"""
+""" + (DIVIDER_LOAD.format(low="0") if divider else "")
 
 
 def fit_window(wave, name, start, periods):
@@ -240,12 +300,12 @@ def sine_runs(corner, runner, cells_path, cells_text):
     stop = (SINE_SETTLE + SINE_PERIODS + 0.5) * period
 
     def job(case):
-        def body(solver):
-            lines = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-                     f"wrdata sine_{case}.txt v(xs2d.vp) v(xs2d.vn) v(outp) v(outn)"]
-            return sine_body(corner, s2d_text, case, solver) + control(*lines)
-        return lambda: runner.waves(f"sine_{case}", f"converter on ideal three-phase sines, {case}", body,
-                                    cells_path, f"sine_{case}.txt")[0]
+        def circuit(solver, divider):
+            return sine_body(corner, s2d_text, case, solver, divider)
+        writes = [f"wrdata sine_{case}.txt v(xs2d.vp) v(xs2d.vn) v(outp) v(outn)"]
+        return lambda: runner.waves(f"sine_{case}", f"converter on ideal three-phase sines, {case}", circuit, "",
+                                    f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", writes, cells_path,
+                                    f"sine_{case}.txt", begin="op")[0]
 
     waves = run_all([job(case) for case in SINE_CASES])
     return dict(zip(SINE_CASES, waves)), interpolator_ohms(s2d_text, corner.rscale)
@@ -412,7 +472,7 @@ def code_nets(range_code, band, dac):
     return bits(range_code, 2), bits(band, 4), bits(dac, 7)
 
 
-def ring_body(corner, codes, solver):
+def ring_body(corner, codes, solver, divider=True):
     """The ring with its bias and DAC, loaded as in the core: converter, the three samplers with their clock held
     low as between reference pulses, and the divider's first cell. Codes come from two kit inverters."""
     ranges, band, dac = code_nets(*codes)
@@ -437,30 +497,26 @@ Xs2d vdd_s2d 0 p1 p2 p3 vdc iconv outp outn div_in s2d
 XsampA vdd 0 code_0 p3 p1 bb sampler
 XsampB vdd 0 code_0 p2 p1 rot sampler
 XsampD vdd 0 0 p3 p2 spare sampler
-Xdiv vdd 0 div_in code_0 code_0 fo modout tspc23
-Cw_fo fo 0 {{cwire}}
-Cw_modout modout 0 {{cwire}}
 
 * converter loads
 Cp outp 0 {{{LOAD}*cscale}}
 Cn outn 0 {{{LOAD}*cscale}}
-"""
+""" + (DIVIDER_LOAD.format(low="code_0") if divider else "")
 
 
-def ring_waves(corner, runner, name, codes, stop, step, netlist, start=None, keep_state=False, uic=False):
-    """A transient from start (.ic lines; by default p1 low, p2 high, p3 low), optionally saving the end state.
-    With uic the start must hold every node, because no operating point is taken."""
+def ring_waves(corner, runner, name, codes, stop, step, netlist, start=None, keep_state=False):
+    """A transient from start (.ic lines; by default p1 low, p2 high, p3 low), optionally saving the end state."""
     start = start or f".ic v(p1)=0 v(p2)={corner.vdd} v(p3)=0"
-    lines = [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}{' uic' if uic else ''}",
-             f"wrdata {name}.txt v(p1) v(p2) v(p3) v(outp) v(outn) i(vs2d)"]
+    writes = [f"wrdata {name}.txt v(p1) v(p2) v(p3) v(outp) v(outn) i(vs2d)"]
     if keep_state:
-        lines.append(f"wrnodev {name}.ic")
+        writes.append(f"wrnodev {name}.ic")
 
-    def body(solver):
-        return ring_body(corner, codes, solver) + start + "\n" + control(*lines)
+    def circuit(solver, divider):
+        return ring_body(corner, codes, solver, divider)
 
     title = "converter on the ring, range {}, band {}, DAC {}".format(*codes)
-    return runner.waves(name, title, body, netlist, f"{name}.txt")
+    return runner.waves(name, title, circuit, start, f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", writes, netlist,
+                        f"{name}.txt")
 
 
 def ring_frequency(wave, settle):
@@ -495,7 +551,7 @@ class SearchCache:
                 wave, state = ring_waves(self.corner, self.runner, name, key, SEARCH_STOP, SEARCH_STEP,
                                          self.netlist, keep_state=True)
                 entry["value"] = ring_frequency(wave, SEARCH_SETTLE)
-                entry["state"] = saved_state(state, name, free=None)
+                entry["state"] = saved_state(state, name)
             except SimulationError as failure:
                 entry["error"] = failure
             finally:
@@ -506,7 +562,7 @@ class SearchCache:
         return entry["value"]
 
     def state(self, codes):
-        """The end state of the search run at codes, every node."""
+        """The end state of the search run at codes, less the bias nodes."""
         entry = self.results.get(tuple(codes))
         if entry is None or "state" not in entry:
             raise SimulationError("no search run at range {}, band {}, DAC {}".format(*codes))
@@ -547,7 +603,7 @@ def nominal_run(corner, runner, netlist, tag, codes, target, start):
     """The sample without mismatch, from the end of the search run at its codes."""
     period = 1.0 / target
     wave, state = ring_waves(corner, runner, f"nominal_{tag}", codes, NOMINAL_PERIODS * period,
-                             period / STEPS_PER_CYCLE, netlist, start, keep_state=True, uic=True)
+                             period / STEPS_PER_CYCLE, netlist, start, keep_state=True)
     t = wave["time"]
     frequency = ring_frequency(wave, NOMINAL_PERIODS / 2 * period)
     period = 1.0 / frequency
@@ -593,7 +649,7 @@ def duty_runs(corner, runner, cells_path, cells_text):
             period = 1.0 / nominal[tag][0]
             wave, _ = ring_waves(corner, runner, f"seed{seed}_{tag}", codes[tag], SEED_PERIODS * period,
                                  period / STEPS_PER_CYCLE, str(netlist), nominal[tag][3])
-            return duty_of(wave, period, SEED_SETTLE), ring_frequency(wave, SEED_SETTLE * period)
+            return seed_sample(wave, period)
         return job
 
     for seed in SEEDS:
@@ -603,25 +659,45 @@ def duty_runs(corner, runner, cells_path, cells_text):
     results = iter(run_all(jobs))
     samples = {tag: [] for _, tag in TARGETS}
     spread = {tag: [] for _, tag in TARGETS}
+    misses = []
     for seed in SEEDS:
+        words = []
         for _, tag in TARGETS:
-            duty, frequency = next(results)
-            samples[tag].append(duty)
+            duty, frequency, miss = next(results)
             spread[tag].append(frequency)
-        print(f"# seed {seed}: " + ", ".join(f"{tag} {samples[tag][-1]:.3f}%" for _, tag in TARGETS), flush=True)
+            if miss:
+                misses.append(f"seed {seed} at {tag}: {miss}")
+                words.append(f"{tag} no duty")
+            else:
+                samples[tag].append(duty)
+                words.append(f"{tag} {duty:.3f}% at {frequency / 1e9:.4g} GHz")
+        print(f"# seed {seed}: " + ", ".join(words), flush=True)
 
     for _, tag in TARGETS:
         print(f"# seeds at {tag}: {min(spread[tag]) / 1e9:.4g} to {max(spread[tag]) / 1e9:.4g} GHz", flush=True)
         print_figure(f"conv_duty_nominal_{tag}_pct", nominal[tag][1])
-        print_figure(f"conv_duty_sigma_{tag}_pct", float(np.std(samples[tag], ddof=1)))
     if runner.fallbacks:
         print(f"# {len(runner.fallbacks)} decks needed a later solver setting: {' '.join(runner.fallbacks)}",
               flush=True)
-    lowest, highest = duty_extremes(samples)
     print_figure("conv_seeds", len(SEEDS))
     print_figure("conv_power_mw", nominal[POWER_TAG][2])
+    if misses:
+        raise SimulationError(f"{len(misses)} mismatch samples have no duty cycle: " + "; ".join(misses))
+    for _, tag in TARGETS:
+        print_figure(f"conv_duty_sigma_{tag}_pct", float(np.std(samples[tag], ddof=1)))
+    lowest, highest = duty_extremes(samples)
     print_figure("duty_min_pct", lowest)
     print_figure("duty_max_pct", highest)
+
+
+def seed_sample(wave, period):
+    """(duty, ring frequency, None) of one mismatch sample, or (None, frequency, reason) when its output has no
+    regular period to take a duty cycle over."""
+    frequency = ring_frequency(wave, SEED_SETTLE * period)
+    try:
+        return duty_of(wave, period, SEED_SETTLE), frequency, None
+    except measure.MeasurementError as failure:
+        return None, frequency, str(failure)
 
 
 def main():
