@@ -287,7 +287,10 @@ def fake_run(outcomes, seen, point=".ic v(p1) = 0.35\n.ic v(itune) = 0.3\n"):
         if name.endswith("_op"):
             (folder / f"{name}.ic").write_text("* Intermediate Transient Solution\n" + point)
         else:
-            (folder / f"{name}.txt").write_text("time v(p1)\n0 0\n1e-12 0.1\n2e-12 0.2\n")
+            # a transient after an op analysis keeps its points from START_DELAY on
+            first = bc.START_DELAY if " uic" in text else 0.0
+            (folder / f"{name}.txt").write_text(
+                "time v(p1)\n" + "".join(f"{first + k * 1e-12:.12g} {0.1 * k:g}\n" for k in range(3)))
         return "ILCM_RUN_DONE"
     return run
 
@@ -296,58 +299,61 @@ def circuit(solver, divider):
     return solver + "\n" + ("Xdiv\n" if divider else "")
 
 
-def waves(runner, start=".ic v(p1)=0 v(p2)=0.7 v(p3)=0", begin="held"):
-    return runner.waves("deck", "title", circuit, start, "tran 1p 2p", ["wrdata deck.txt v(p1)"], None,
-                        "deck.txt", begin=begin)
-
-
-def test_runner_holds_the_start_in_the_transient_operating_point(tmp_path, monkeypatch):
-    seen = []
-    monkeypatch.setattr(bc, "run", fake_run(["ok"], seen))
-    runner = bc.Runner(FakeCorner(tmp_path))
-    wave, state = waves(runner)
-    assert list(wave["v(p1)"]) == [0, 0.1, 0.2]
-    assert state is None
-    [(name, text)] = seen
-    assert name == "deck" and bc.SOLVERS[0] in text and "Xdiv" in text
-    assert "tran 1p 2p\n" in text and ".ic v(p1)=0 v(p2)=0.7 v(p3)=0" in text
-    assert runner.fallbacks == []
-
-
-def test_runner_tries_each_solver_then_the_op_analysis(tmp_path, monkeypatch):
-    seen = []
-    monkeypatch.setattr(bc, "run", fake_run(["op"] * len(bc.SOLVERS) + ["op", "ok", "ok"], seen))
-    runner = bc.Runner(FakeCorner(tmp_path))
-    waves(runner)
-    names = [name for name, _ in seen]
-    assert names == ["deck"] * len(bc.SOLVERS) + ["deck_op", "deck_op", "deck"]
-    for solver, (_, text) in zip(bc.SOLVERS, seen):
-        assert solver in text
-    assert bc.SOLVERS[1] in seen[-1][1] and "tran 1p 2p uic" in seen[-1][1]
-    assert runner.fallbacks == ["deck"] * (len(bc.SOLVERS) + 1)
+def waves(runner, start=".ic v(p1)=0 v(p2)=0.7 v(p3)=0"):
+    return runner.waves("deck", "title", circuit, start, 1e-12, 2e-12, ["wrdata deck.txt v(p1)"], None,
+                        "deck.txt")
 
 
 def test_runner_starts_from_the_op_analysis_with_the_start_over_it(tmp_path, monkeypatch):
     seen = []
     monkeypatch.setattr(bc, "run", fake_run(["ok", "ok"], seen))
     runner = bc.Runner(FakeCorner(tmp_path))
-    waves(runner, begin="op")
+    wave, state = waves(runner)
+    assert wave["time"] == pytest.approx([0, 1e-12, 2e-12], abs=1e-18)
+    assert list(wave["v(p1)"]) == [0, 0.1, 0.2]
+    assert state is None
     (op_name, op_text), (name, text) = seen
     assert op_name == "deck_op" and "Xdiv" not in op_text and "\nop\n" in op_text
-    assert "Xdiv" in text and "tran 1p 2p uic" in text
+    # the ring nodes are held at their start values while the op analysis runs
+    assert "Vhold_p1 p1 0 dc 0\n" in op_text and "Vhold_p2 p2 0 dc 0.7\n" in op_text
+    assert "Vhold" not in text
+    assert "Xdiv" in text and bc.SOLVERS[0] in text
+    assert f"tran 1e-12 {2e-12 + bc.START_DELAY:.6g} {bc.START_DELAY:.6g} 1e-12 uic" in text
     # the operating point's p1 gives way to the start's, its itune stays
     assert ".ic v(p1) = 0.35" not in text and ".ic v(itune) = 0.3" in text
     assert ".ic v(p1)=0 v(p2)=0.7 v(p3)=0" in text
+    assert runner.fallbacks == []
+
+
+def test_runner_moves_to_the_next_solver_on_a_failed_operating_point(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(bc, "run", fake_run(["op", "ok", "ok"], seen))
+    runner = bc.Runner(FakeCorner(tmp_path))
+    waves(runner)
+    assert [name for name, _ in seen] == ["deck_op", "deck_op", "deck"]
+    assert bc.SOLVERS[0] in seen[0][1] and bc.SOLVERS[1] in seen[1][1] and bc.SOLVERS[1] in seen[2][1]
+    assert runner.fallbacks == ["deck"]
+
+
+def test_runner_falls_back_on_the_transient_operating_point(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(bc, "run", fake_run(["op"] * len(bc.SOLVERS) + ["op", "ok"], seen))
+    runner = bc.Runner(FakeCorner(tmp_path))
+    waves(runner)
+    names = [name for name, _ in seen]
+    assert names == ["deck_op"] * len(bc.SOLVERS) + ["deck", "deck"]
+    assert bc.SOLVERS[1] in seen[-1][1] and "tran 1e-12 2e-12 0 1e-12\n" in seen[-1][1]
+    assert ".ic v(p1)=0 v(p2)=0.7 v(p3)=0" in seen[-1][1]
+    assert runner.fallbacks == ["deck"] * (len(bc.SOLVERS) + 1)
 
 
 def test_runner_raises_other_failures_at_once(tmp_path, monkeypatch):
-    for begin in ("held", "op"):
-        seen = []
-        monkeypatch.setattr(bc, "run", fake_run(["other", "ok", "ok"], seen))
-        runner = bc.Runner(FakeCorner(tmp_path))
-        with pytest.raises(SimulationError, match="unknown subckt"):
-            waves(runner, begin=begin)
-        assert len(seen) == 1
+    seen = []
+    monkeypatch.setattr(bc, "run", fake_run(["other", "ok", "ok"], seen))
+    runner = bc.Runner(FakeCorner(tmp_path))
+    with pytest.raises(SimulationError, match="unknown subckt"):
+        waves(runner)
+    assert len(seen) == 1
 
 
 def test_runner_fails_when_no_solver_converges(tmp_path, monkeypatch):
@@ -365,11 +371,30 @@ def test_runner_refuses_a_missing_or_garbled_operating_point(tmp_path, monkeypat
     monkeypatch.setattr(bc, "run", fake_run(["ok", "ok"], [], point))
     runner = bc.Runner(FakeCorner(tmp_path))
     with pytest.raises(SimulationError):
-        waves(runner, begin="op")
+        waves(runner)
+
+
+def test_delayed_drops_the_start_and_moves_time_back():
+    wave = {"time": np.array([0.0, 1e-9, 1.2e-9, 1.3e-9]), "v(p1)": np.array([9.0, 9.0, 0.1, 0.2])}
+    moved = bc.delayed(wave, 1.2e-9)
+    assert moved["time"] == pytest.approx([0.0, 0.1e-9], abs=1e-18)
+    assert list(moved["v(p1)"]) == [0.1, 0.2]
+    with pytest.raises(SimulationError):
+        bc.delayed(wave, 2e-9)
+
+
+def test_ring_holds_read_either_spelling():
+    assert bc.ring_holds(".ic v(p1)=0 v(p2)=0.7\n.ic v(p3) = 0.25\n.ic v(xs2d.vp) = 0.3") == (
+        "Vhold_p1 p1 0 dc 0\nVhold_p2 p2 0 dc 0.7\nVhold_p3 p3 0 dc 0.25\n")
+    assert bc.ring_holds("") == ""
+    with pytest.raises(SimulationError):
+        bc.ring_holds(".ic v(p1) = garbage")
 
 
 def test_runner_refuses_a_missing_waveform(tmp_path, monkeypatch):
     def run(folder, name, text):
+        if name.endswith("_op"):
+            (folder / f"{name}.ic").write_text(".ic v(p1) = 0.1\n")
         return "ILCM_RUN_DONE"
     monkeypatch.setattr(bc, "run", run)
     runner = bc.Runner(FakeCorner(tmp_path))
@@ -429,3 +454,20 @@ def test_seed_sample_with_a_double_edge_is_a_miss():
     duty, frequency, miss = bc.seed_sample(wave, 1 / 7e9)
     assert duty is None and "period" in miss
     assert frequency == pytest.approx(7e9, rel=1e-4)
+
+
+def test_search_runs_a_slow_ring_again_for_longer(monkeypatch):
+    calls = []
+
+    def ring_waves(corner, runner, name, codes, stop, step, netlist, start=None, keep_state=False):
+        calls.append((name, stop))
+        wave = ring_wave(f=1.6e9, periods=stop * 1.6e9, points_per_period=100)
+        return wave, ".ic v(p1) = 0.1\n.ic v(xs2d.vp) = 0.3\n"
+
+    monkeypatch.setattr(bc, "ring_waves", ring_waves)
+    cache = bc.SearchCache(None, None, None)
+    assert cache(2, 15, 0) == pytest.approx(1.6e9, rel=1e-3)
+    assert calls == [("search_r2_b15_d0", bc.SEARCH_STOP), ("search_r2_b15_d0_long", bc.SEARCH_LONG_STOP)]
+    assert cache(2, 15, 0) == pytest.approx(1.6e9, rel=1e-3)
+    assert len(calls) == 2
+    assert "v(p1)" in cache.state((2, 15, 0))

@@ -37,7 +37,9 @@ NOMINAL_TOLERANCE = 0.01
 REFINEMENTS = 6
 SEEDS = range(1, 31)
 SEARCH_STOP = 1.2e-9
-SEARCH_SETTLE = 0.6e-9
+SEARCH_SETTLE = 0.3e-9
+# A search run too short for three crossings after the settle (under about 3.7 GHz) is run again this long.
+SEARCH_LONG_STOP = 3.6e-9
 SEARCH_STEP = 2e-12
 NOMINAL_PERIODS = 12
 SEED_SETTLE = 1.0
@@ -47,6 +49,9 @@ STEPS_PER_CYCLE = 60
 # vdc and the bias filter (a microsecond time constant) so that they start from the seed's own devices, and the
 # nets inside kit cells, which are static and slow the operating point down threefold when held.
 FREE_NODES = re.compile(r"v\((vdc|itune|iconv|iref|xbias\.[^)]*|xdac\.[^)]*|[^).]*\.[^).]*\.[^)]*)\)", re.I)
+
+# Settling time in front of every transient that starts from an op analysis (see Runner.waves).
+START_DELAY = 1.2e-9
 
 # Two ngspice runs at a time, one thread each, each in its own folder.
 WORKERS = 2
@@ -59,6 +64,7 @@ Cw_modout modout 0 {{cwire}}
 # The pair's load resistors are the interpolator's kind of resistor, so they get its 0.5% too.
 MISMATCHED_RESISTORS = ("R1", "R2", "R3", "R4", "Rloadp", "Rloadn")
 DRIVER = "INVx1_ASAP7_75t_L"
+RING_NODES = ("p1", "p2", "p3")
 # Leaves that the decks place: the ring's loads are the samplers and the divider's first cell, as in the core.
 LEAVES = ("ring", "ibias", "idac", "s2d", "sampler", "tspc23")
 
@@ -156,31 +162,36 @@ class Runner:
         self.fallbacks = []
         self.lock = threading.Lock()
 
-    def waves(self, name, title, circuit_for, start, tran, writes, netlist, outputs, begin="held"):
+    def waves(self, name, title, circuit_for, start, step, stop, writes, netlist, outputs):
         """Run a transient of the circuit that circuit_for(solver, divider) writes and read its waveform file.
 
-        start holds .ic lines and writes the control lines after the transient. begin says how it starts:
-        "held": the transient's own operating point with the start's nodes held, by each solver setting in
-        turn, and if none converges, as "op".
-        "op": an op analysis of the circuit without its divider cell, then the transient from that operating
-        point with start written over it. The divider cell starts from 0 V and settles within the first periods,
-        which no measurement uses.
+        start holds .ic lines and writes the control lines after the transient. An op analysis of the circuit
+        without its divider cell, with the start's ring nodes held by sources, comes first, and the transient
+        begins from that operating point with start written over it. That start leaves the devices' inner
+        nodes at 0 V, and the ring then takes up to 0.9 ns (ss) to swing, so the transient runs START_DELAY
+        longer and its first START_DELAY is dropped, with the time axis moved back to 0. The divider cell
+        starts from 0 V and settles within that time too. Where no solver setting finds the operating point,
+        the transient takes its own with the start's nodes held and runs from 0.
         Returns the waveforms and the text of wrnodev's file, if one was written.
         """
         folder = self.folders.get()
         try:
             for stale in (folder / outputs, folder / f"{name}.ic", folder / f"{name}_op.ic"):
                 stale.unlink(missing_ok=True)
-            if begin == "held" and self.held(folder, name, title, circuit_for, start, tran, writes, netlist, outputs):
-                pass
-            else:
-                solver, point = self.operating_point(folder, name, title, circuit_for, netlist)
+            found = self.operating_point(folder, name, title, circuit_for, netlist, ring_holds(start))
+            if found:
+                solver, point = found
                 held = {node.lower() for node in re.findall(r"v\(([^)]+)\)", start)}
                 kept = [line for line in point if ic_node(line) not in held]
-                body = (circuit_for(solver, True) + "\n".join(kept + [start]) + "\n"
-                        + control(f"{tran} uic", *writes))
+                tran = f"tran {step:.4g} {stop + START_DELAY:.6g} {START_DELAY:.6g} {step:.4g} uic"
+                body = circuit_for(solver, True) + "\n".join(kept + [start]) + "\n" + control(tran, *writes)
                 run(folder, name, deck(self.corner, title, body, netlist=netlist, shunt=False))
-            wave = read_wrdata(folder / outputs)
+                wave = delayed(read_wrdata(folder / outputs), START_DELAY)
+            elif self.held(folder, name, title, circuit_for, start, f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                           writes, netlist, outputs):
+                wave = read_wrdata(folder / outputs)
+            else:
+                raise SimulationError(f"{name}: no operating point with any solver setting; see {folder / name}.log")
             state = folder / f"{name}.ic"
             return wave, (state.read_text() if state.is_file() else None)
         finally:
@@ -203,12 +214,12 @@ class Runner:
                     self.fallbacks.append(name)
         return False
 
-    def operating_point(self, folder, name, title, circuit_for, netlist):
-        """The first solver setting whose op analysis converges, and that operating point as .ic lines."""
+    def operating_point(self, folder, name, title, circuit_for, netlist, holds):
+        """The first solver setting whose op analysis converges and that operating point as .ic lines, or None."""
         for solver in SOLVERS:
             path = folder / f"{name}_op.ic"
             path.unlink(missing_ok=True)
-            body = circuit_for(solver, False) + control("op", f"wrnodev {path.name}")
+            body = circuit_for(solver, False) + holds + control("op", f"wrnodev {path.name}")
             try:
                 run(folder, f"{name}_op", deck(self.corner, f"{title}, operating point", body, netlist=netlist,
                                                shunt=False))
@@ -225,7 +236,31 @@ class Runner:
             if not lines or any(not np.isfinite(ic_value(line)) for line in lines):
                 raise SimulationError(f"{name}: the operating point in {path} holds values that are not numbers")
             return solver, lines
-        raise SimulationError(f"{name}: no operating point with any solver setting; see {folder / name}_op.log")
+        return None
+
+
+def ring_holds(start):
+    """Sources that hold the ring nodes at their start values during the op analysis, so that the stages'
+    inner nodes agree with them when the transient begins."""
+    lines = []
+    for node in RING_NODES:
+        hit = re.search(rf"v\({node}\)\s*=\s*(\S+)", start, re.I)
+        if hit:
+            value = ic_value(hit.group(1))
+            if not np.isfinite(value):
+                raise SimulationError(f"can't read the start value of {node} in {hit.group(0)!r}")
+            lines.append(f"Vhold_{node} {node} 0 dc {value:.9g}")
+    return "".join(line + "\n" for line in lines)
+
+
+def delayed(wave, delay):
+    """The waveforms from delay on, with time moved back by delay."""
+    kept = wave["time"] >= delay * (1 - 1e-9)
+    if np.count_nonzero(kept) < 2:
+        raise SimulationError(f"the waveforms end before {delay:g} s")
+    moved = {name: values[kept] for name, values in wave.items()}
+    moved["time"] = np.maximum(moved["time"] - delay, 0.0)
+    return moved
 
 
 def ic_node(line):
@@ -304,8 +339,8 @@ def sine_runs(corner, runner, cells_path, cells_text):
             return sine_body(corner, s2d_text, case, solver, divider)
         writes = [f"wrdata sine_{case}.txt v(xs2d.vp) v(xs2d.vn) v(outp) v(outn)"]
         return lambda: runner.waves(f"sine_{case}", f"converter on ideal three-phase sines, {case}", circuit, "",
-                                    f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", writes, cells_path,
-                                    f"sine_{case}.txt", begin="op")[0]
+                                    step, stop, writes, cells_path,
+                                    f"sine_{case}.txt")[0]
 
     waves = run_all([job(case) for case in SINE_CASES])
     return dict(zip(SINE_CASES, waves)), interpolator_ohms(s2d_text, corner.rscale)
@@ -515,14 +550,22 @@ def ring_waves(corner, runner, name, codes, stop, step, netlist, start=None, kee
         return ring_body(corner, codes, solver, divider)
 
     title = "converter on the ring, range {}, band {}, DAC {}".format(*codes)
-    return runner.waves(name, title, circuit, start, f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", writes, netlist,
+    return runner.waves(name, title, circuit, start, step, stop, writes, netlist,
                         f"{name}.txt")
 
 
-def ring_frequency(wave, settle):
+def ring_rises(wave, settle):
     t = wave["time"]
     kept = t >= settle
-    rises = measure.difference_crossings(t[kept], wave["v(p1)"][kept], wave["v(p3)"][kept], "rise")
+    return measure.difference_crossings(t[kept], wave["v(p1)"][kept], wave["v(p3)"][kept], "rise")
+
+
+def crossing_count(wave, settle):
+    return ring_rises(wave, settle).size
+
+
+def ring_frequency(wave, settle):
+    rises = ring_rises(wave, settle)
     if rises.size < 3:
         raise SimulationError(f"the ring made {rises.size} crossings after {settle:g} s")
     return (rises.size - 1) / (rises[-1] - rises[0])
@@ -550,6 +593,10 @@ class SearchCache:
                 name = "search_r{}_b{}_d{}".format(*key)
                 wave, state = ring_waves(self.corner, self.runner, name, key, SEARCH_STOP, SEARCH_STEP,
                                          self.netlist, keep_state=True)
+                if crossing_count(wave, SEARCH_SETTLE) < 3:
+                    name += "_long"
+                    wave, state = ring_waves(self.corner, self.runner, name, key, SEARCH_LONG_STOP, SEARCH_STEP,
+                                             self.netlist, keep_state=True)
                 entry["value"] = ring_frequency(wave, SEARCH_SETTLE)
                 entry["state"] = saved_state(state, name)
             except SimulationError as failure:
