@@ -471,3 +471,62 @@ def test_search_runs_a_slow_ring_again_for_longer(monkeypatch):
     assert cache(2, 15, 0) == pytest.approx(1.6e9, rel=1e-3)
     assert len(calls) == 2
     assert "v(p1)" in cache.state((2, 15, 0))
+
+
+# the duty runs on a synthetic ring
+
+class Corner:
+    def __init__(self, folder):
+        self.dir = folder
+        self.vdd = 0.7
+
+
+class Runner:
+    fallbacks = []
+
+
+def synthetic_ring_waves(top_range_factor=1.0, seed_duty=None):
+    """A stand-in for ring_waves: sines at the ring model's frequency for the codes, outputs at 50% duty, or at
+    seed_duty(seed) for a mismatch sample."""
+    def ring_waves(corner, runner, name, codes, stop, step, netlist, start=None, keep_state=False):
+        f = ring(*codes) * (top_range_factor if codes[0] == bc.RANGES - 1 else 1.0)
+        t = np.arange(0.0, stop, 1 / (f * 100))
+        duty = 0.5
+        if name.startswith("seed"):
+            duty = seed_duty(int(name[4:].split("_")[0]), name.split("_")[1]) / 100
+        wave = ring_wave(f=f, duty=duty, periods=t.size / 100, points_per_period=100)
+        wave["i(vs2d)"] = np.full(wave["time"].size, -1e-3)
+        return wave, ".ic v(p1) = 0.1\n.ic v(xs2d.vp) = 0.3\n"
+    return ring_waves
+
+
+def test_duty_runs_print_the_worst_sample(tmp_path, monkeypatch, capsys):
+    # one low sample at 5 GHz and one high at 7 GHz, in other seeds
+    def seed_duty(seed, tag):
+        return {(2, "5g"): 47.6, (3, "7g"): 52.4}.get((seed, tag), 50.0 + 0.1 * seed)
+    monkeypatch.setattr(bc, "ring_waves", synthetic_ring_waves(seed_duty=seed_duty))
+    monkeypatch.setattr(bc, "SEEDS", range(1, 5))
+    monkeypatch.setattr(bc, "TARGETS", ((3.0e9, "5g"), (3.6e9, "6g"), (4.2e9, "7g")))
+    monkeypatch.setattr(bc, "POWER_TAG", "6g")
+    bc.duty_runs(Corner(tmp_path), Runner(), "cells.spice", "")
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if not line.startswith("#"))
+    assert float(figures["duty_min_pct"]) == pytest.approx(47.6, abs=0.02)
+    assert float(figures["duty_max_pct"]) == pytest.approx(52.4, abs=0.02)
+    assert "conv_seeds = 4\n" in out
+    assert float(figures["conv_freq_7g_ghz"]) == pytest.approx(4.2, rel=bc.SEARCH_TOLERANCE)
+
+
+def test_duty_runs_with_an_unreachable_target_print_no_duty(tmp_path, monkeypatch, capsys):
+    # the top range runs no faster than range 2, so 4.8 GHz is out of reach
+    monkeypatch.setattr(bc, "ring_waves", synthetic_ring_waves(top_range_factor=1 / RANGE_STEP,
+                                                               seed_duty=lambda seed, tag: 50.0))
+    monkeypatch.setattr(bc, "SEEDS", range(1, 3))
+    monkeypatch.setattr(bc, "TARGETS", ((3.0e9, "5g"), (3.6e9, "6g"), (4.8e9, "7g")))
+    monkeypatch.setattr(bc, "POWER_TAG", "6g")
+    with pytest.raises(SimulationError, match="4.8 GHz is beyond the highest range"):
+        bc.duty_runs(Corner(tmp_path), Runner(), "cells.spice", "")
+    out = capsys.readouterr().out
+    assert "duty_min_pct" not in out and "duty_max_pct" not in out
+    # the reachable targets are still measured and printed
+    assert "conv_duty_nominal_5g_pct" in out and "conv_freq_6g_ghz" in out

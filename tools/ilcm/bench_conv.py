@@ -495,8 +495,12 @@ def search_codes(frequency_of, target, ranges=RANGES, nominal=RANGE_NOMINAL, ban
             raise Unreachable(f"{target / 1e9:g} GHz falls between ranges {range_code - step} and {range_code}")
         direction = step
         range_code += step
-    extreme = "highest" if direction > 0 else "lowest"
-    raise Unreachable(f"{target / 1e9:g} GHz is beyond the {extreme} range; no code reaches it")
+    if direction > 0:
+        reach = frequency_of(ranges - 1, 0, top)
+        raise Unreachable(f"{target / 1e9:g} GHz is beyond the highest range, whose top code runs "
+                          f"{reach / 1e9:.4g} GHz")
+    reach = frequency_of(0, bands - 1, 0)
+    raise Unreachable(f"{target / 1e9:g} GHz is beyond the lowest range, whose bottom code runs {reach / 1e9:.4g} GHz")
 
 
 # ring, bias, DAC, converter and their loads
@@ -665,29 +669,41 @@ def duty_runs(corner, runner, cells_path, cells_text):
     frequency_of = SearchCache(corner, runner, cells_path)
 
     def search(target):
-        return lambda: search_codes(frequency_of, target)
+        def job():
+            try:
+                return search_codes(frequency_of, target)
+            except Unreachable as failure:
+                return failure
+        return job
 
     found = run_all([search(target) for target, _ in TARGETS])
-    codes = {}
-    for (target, tag), (range_code, band, dac, frequency) in zip(TARGETS, found):
+    codes, unreached = {}, []
+    for (target, tag), result in zip(TARGETS, found):
+        if isinstance(result, Unreachable):
+            print(f"# {target / 1e9:g} GHz: {result}", flush=True)
+            unreached.append(str(result))
+            continue
+        range_code, band, dac, frequency = result
         codes[tag] = (range_code, band, dac)
         print(f"# {target / 1e9:g} GHz: range {range_code}, band {band}, DAC {dac}, search run "
               f"{frequency / 1e9:.4g} GHz", flush=True)
     print(f"# code search: {len(frequency_of.results)} runs", flush=True)
+    reached = [(target, tag) for target, tag in TARGETS if tag in codes]
 
     # nominal sample, long enough to settle and hand its state to the seeds
-    nominal = dict(zip([tag for _, tag in TARGETS], run_all(
+    nominal = dict(zip([tag for _, tag in reached], run_all(
         [lambda target=target, tag=tag: nominal_run(corner, runner, cells_path, tag, codes[tag], target,
                                                     frequency_of.state(codes[tag]))
-         for target, tag in TARGETS])))
-    for target, tag in TARGETS:
+         for target, tag in reached])))
+    for target, tag in list(reached):
         frequency, duty, _, _ = nominal[tag]
         print(f"# nominal {tag}: {frequency / 1e9:.4g} GHz, duty {duty:.3f}%", flush=True)
         print_figure(f"conv_freq_{tag}_ghz", frequency / 1e9)
         for name, value in zip(("range", "band", "dac"), codes[tag]):
             print_figure(f"conv_{name}_{tag}", value)
         if abs(frequency / target - 1) > NOMINAL_TOLERANCE:
-            raise Unreachable(f"the nominal run for {target / 1e9:g} GHz ran at {frequency / 1e9:.4g} GHz")
+            unreached.append(f"the nominal run for {target / 1e9:g} GHz ran at {frequency / 1e9:.4g} GHz")
+            reached.remove((target, tag))
 
     # mismatch seeds, every device and the converter's resistors
     def seed_job(seed, target, tag):
@@ -702,14 +718,14 @@ def duty_runs(corner, runner, cells_path, cells_text):
     for seed in SEEDS:
         (corner.dir / f"cells_seed{seed}.spice").write_text(
             apply_mismatch(cells_text, seed, resistors=MISMATCHED_RESISTORS, in_subckts=("s2d",)))
-    jobs = [seed_job(seed, target, tag) for seed in SEEDS for target, tag in TARGETS]
+    jobs = [seed_job(seed, target, tag) for seed in SEEDS for target, tag in reached]
     results = iter(run_all(jobs))
-    samples = {tag: [] for _, tag in TARGETS}
-    spread = {tag: [] for _, tag in TARGETS}
+    samples = {tag: [] for _, tag in reached}
+    spread = {tag: [] for _, tag in reached}
     misses = []
     for seed in SEEDS:
         words = []
-        for _, tag in TARGETS:
+        for _, tag in reached:
             duty, frequency, miss = next(results)
             spread[tag].append(frequency)
             if miss:
@@ -720,18 +736,22 @@ def duty_runs(corner, runner, cells_path, cells_text):
                 words.append(f"{tag} {duty:.3f}% at {frequency / 1e9:.4g} GHz")
         print(f"# seed {seed}: " + ", ".join(words), flush=True)
 
-    for _, tag in TARGETS:
+    for _, tag in reached:
         print(f"# seeds at {tag}: {min(spread[tag]) / 1e9:.4g} to {max(spread[tag]) / 1e9:.4g} GHz", flush=True)
         print_figure(f"conv_duty_nominal_{tag}_pct", nominal[tag][1])
     if runner.fallbacks:
         print(f"# {len(runner.fallbacks)} decks needed a later solver setting: {' '.join(runner.fallbacks)}",
               flush=True)
     print_figure("conv_seeds", len(SEEDS))
-    print_figure("conv_power_mw", nominal[POWER_TAG][2])
-    if misses:
-        raise SimulationError(f"{len(misses)} mismatch samples have no duty cycle: " + "; ".join(misses))
-    for _, tag in TARGETS:
-        print_figure(f"conv_duty_sigma_{tag}_pct", float(np.std(samples[tag], ddof=1)))
+    if POWER_TAG in nominal:
+        print_figure("conv_power_mw", nominal[POWER_TAG][2])
+    for _, tag in reached:
+        if len(samples[tag]) > 1:
+            print_figure(f"conv_duty_sigma_{tag}_pct", float(np.std(samples[tag], ddof=1)))
+            print(f"# duty at {tag}: {min(samples[tag]):.3f} to {max(samples[tag]):.3f}% over "
+                  f"{len(samples[tag])} samples", flush=True)
+    if unreached or misses:
+        raise SimulationError("no duty figure: " + "; ".join(unreached + misses))
     lowest, highest = duty_extremes(samples)
     print_figure("duty_min_pct", lowest)
     print_figure("duty_max_pct", highest)
