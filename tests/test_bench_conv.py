@@ -304,56 +304,60 @@ def waves(runner, start=".ic v(p1)=0 v(p2)=0.7 v(p3)=0"):
                         "deck.txt")
 
 
-def test_runner_starts_from_the_op_analysis_with_the_start_over_it(tmp_path, monkeypatch):
+def test_runner_holds_the_start_in_the_transient_operating_point(tmp_path, monkeypatch):
     seen = []
-    monkeypatch.setattr(bc, "run", fake_run(["ok", "ok"], seen))
+    monkeypatch.setattr(bc, "run", fake_run(["ok"], seen))
     runner = bc.Runner(FakeCorner(tmp_path))
     wave, state = waves(runner)
-    assert wave["time"] == pytest.approx([0, 1e-12, 2e-12], abs=1e-18)
     assert list(wave["v(p1)"]) == [0, 0.1, 0.2]
     assert state is None
-    (op_name, op_text), (name, text) = seen
-    assert op_name == "deck_op" and "Xdiv" not in op_text and "\nop\n" in op_text
-    # the ring nodes are held at their start values while the op analysis runs
-    assert "Vhold_p1 p1 0 dc 0\n" in op_text and "Vhold_p2 p2 0 dc 0.7\n" in op_text
-    assert "Vhold" not in text
-    assert "Xdiv" in text and bc.SOLVERS[0] in text
-    assert f"tran 1e-12 {2e-12 + bc.START_DELAY:.6g} {bc.START_DELAY:.6g} 1e-12 uic" in text
-    # the operating point's p1 gives way to the start's, its itune stays
-    assert ".ic v(p1) = 0.35" not in text and ".ic v(itune) = 0.3" in text
-    assert ".ic v(p1)=0 v(p2)=0.7 v(p3)=0" in text
+    [(name, text)] = seen
+    assert name == "deck" and bc.SOLVERS[0] in text and "Xdiv" in text
+    assert "tran 1e-12 2e-12 0 1e-12\n" in text and ".ic v(p1)=0 v(p2)=0.7 v(p3)=0" in text
     assert runner.fallbacks == []
 
 
 def test_runner_moves_to_the_next_solver_on_a_failed_operating_point(tmp_path, monkeypatch):
     seen = []
-    monkeypatch.setattr(bc, "run", fake_run(["op", "ok", "ok"], seen))
+    monkeypatch.setattr(bc, "run", fake_run(["op", "ok"], seen))
     runner = bc.Runner(FakeCorner(tmp_path))
     waves(runner)
-    assert [name for name, _ in seen] == ["deck_op", "deck_op", "deck"]
-    assert bc.SOLVERS[0] in seen[0][1] and bc.SOLVERS[1] in seen[1][1] and bc.SOLVERS[1] in seen[2][1]
+    assert [name for name, _ in seen] == ["deck", "deck"]
+    assert bc.SOLVERS[0] in seen[0][1] and bc.SOLVERS[1] in seen[1][1]
     assert runner.fallbacks == ["deck"]
 
 
-def test_runner_falls_back_on_the_transient_operating_point(tmp_path, monkeypatch):
+def test_runner_falls_back_on_the_op_analysis_with_the_start_over_it(tmp_path, monkeypatch):
     seen = []
-    monkeypatch.setattr(bc, "run", fake_run(["op"] * len(bc.SOLVERS) + ["op", "ok"], seen))
+    monkeypatch.setattr(bc, "run", fake_run(["op"] * len(bc.SOLVERS) + ["op", "ok", "ok"], seen))
     runner = bc.Runner(FakeCorner(tmp_path))
-    waves(runner)
+    wave, _ = waves(runner)
     names = [name for name, _ in seen]
-    assert names == ["deck_op"] * len(bc.SOLVERS) + ["deck", "deck"]
-    assert bc.SOLVERS[1] in seen[-1][1] and "tran 1e-12 2e-12 0 1e-12\n" in seen[-1][1]
-    assert ".ic v(p1)=0 v(p2)=0.7 v(p3)=0" in seen[-1][1]
+    assert names == ["deck"] * len(bc.SOLVERS) + ["deck_op", "deck_op", "deck"]
+    for solver, (_, text) in zip(bc.SOLVERS, seen):
+        assert solver in text
+    (_, op_text), (_, text) = seen[-2:]
+    assert "Xdiv" not in op_text and "\nop\n" in op_text and bc.SOLVERS[1] in op_text
+    # the ring nodes are held at their start values while the op analysis runs
+    assert "Vhold_p1 p1 0 dc 0\n" in op_text and "Vhold_p2 p2 0 dc 0.7\n" in op_text
+    assert "Vhold" not in text and "Xdiv" in text and bc.SOLVERS[1] in text
+    assert f"tran 1e-12 {2e-12 + bc.START_DELAY:.6g} {bc.START_DELAY:.6g} 1e-12 uic" in text
+    # the operating point's p1 gives way to the start's, its itune stays
+    assert ".ic v(p1) = 0.35" not in text and ".ic v(itune) = 0.3" in text
+    assert ".ic v(p1)=0 v(p2)=0.7 v(p3)=0" in text
+    # the settling time is dropped
+    assert wave["time"] == pytest.approx([0, 1e-12, 2e-12], abs=1e-18)
     assert runner.fallbacks == ["deck"] * (len(bc.SOLVERS) + 1)
 
 
 def test_runner_raises_other_failures_at_once(tmp_path, monkeypatch):
-    seen = []
-    monkeypatch.setattr(bc, "run", fake_run(["other", "ok", "ok"], seen))
-    runner = bc.Runner(FakeCorner(tmp_path))
-    with pytest.raises(SimulationError, match="unknown subckt"):
-        waves(runner)
-    assert len(seen) == 1
+    for prefix in ([], ["op"] * len(bc.SOLVERS)):
+        seen = []
+        monkeypatch.setattr(bc, "run", fake_run(prefix + ["other", "ok", "ok"], seen))
+        runner = bc.Runner(FakeCorner(tmp_path))
+        with pytest.raises(SimulationError, match="unknown subckt"):
+            waves(runner)
+        assert len(seen) == len(prefix) + 1
 
 
 def test_runner_fails_when_no_solver_converges(tmp_path, monkeypatch):
@@ -368,7 +372,7 @@ def test_runner_fails_when_no_solver_converges(tmp_path, monkeypatch):
 @pytest.mark.parametrize("point", ["", ".ic v(p1) = nan\n", ".ic v(p1) = -nan\n.ic v(p2) = 0.1\n",
                                    ".ic v(p1) = 0.1\n.ic garbage\n"])
 def test_runner_refuses_a_missing_or_garbled_operating_point(tmp_path, monkeypatch, point):
-    monkeypatch.setattr(bc, "run", fake_run(["ok", "ok"], [], point))
+    monkeypatch.setattr(bc, "run", fake_run(["op"] * len(bc.SOLVERS) + ["ok", "ok"], [], point))
     runner = bc.Runner(FakeCorner(tmp_path))
     with pytest.raises(SimulationError):
         waves(runner)
@@ -393,8 +397,6 @@ def test_ring_holds_read_either_spelling():
 
 def test_runner_refuses_a_missing_waveform(tmp_path, monkeypatch):
     def run(folder, name, text):
-        if name.endswith("_op"):
-            (folder / f"{name}.ic").write_text(".ic v(p1) = 0.1\n")
         return "ILCM_RUN_DONE"
     monkeypatch.setattr(bc, "run", run)
     runner = bc.Runner(FakeCorner(tmp_path))
@@ -530,3 +532,13 @@ def test_duty_runs_with_an_unreachable_target_print_no_duty(tmp_path, monkeypatc
     assert "duty_min_pct" not in out and "duty_max_pct" not in out
     # the reachable targets are still measured and printed
     assert "conv_duty_nominal_5g_pct" in out and "conv_freq_6g_ghz" in out
+
+
+def test_runner_can_start_from_the_op_analysis_first(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(bc, "run", fake_run(["op"] * len(bc.SOLVERS) + ["ok"], seen))
+    runner = bc.Runner(FakeCorner(tmp_path))
+    runner.waves("deck", "title", circuit, ".ic v(p1)=0 v(p2)=0.7 v(p3)=0", 1e-12, 2e-12,
+                 ["wrdata deck.txt v(p1)"], None, "deck.txt", first="op")
+    assert [name for name, _ in seen] == ["deck_op"] * len(bc.SOLVERS) + ["deck"]
+    assert "tran 1e-12 2e-12 0 1e-12\n" in seen[-1][1]

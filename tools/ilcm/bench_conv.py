@@ -36,9 +36,9 @@ SEARCH_TOLERANCE = 0.005
 NOMINAL_TOLERANCE = 0.01
 REFINEMENTS = 6
 SEEDS = range(1, 31)
-SEARCH_STOP = 1.2e-9
-SEARCH_SETTLE = 0.3e-9
-# A search run too short for three crossings after the settle (under about 3.7 GHz) is run again this long.
+SEARCH_STOP = 1.4e-9
+SEARCH_SETTLE = 0.5e-9
+# A search run too short for three crossings after the settle (under about 3.3 GHz) is run again this long.
 SEARCH_LONG_STOP = 3.6e-9
 SEARCH_STEP = 2e-12
 NOMINAL_PERIODS = 12
@@ -50,8 +50,8 @@ STEPS_PER_CYCLE = 60
 # nets inside kit cells, which are static and slow the operating point down threefold when held.
 FREE_NODES = re.compile(r"v\((vdc|itune|iconv|iref|xbias\.[^)]*|xdac\.[^)]*|[^).]*\.[^).]*\.[^)]*)\)", re.I)
 
-# Settling time in front of every transient that starts from an op analysis (see Runner.waves).
-START_DELAY = 1.2e-9
+# Settling time in front of a transient that starts from an op analysis (see Runner.waves).
+START_DELAY = 3.0e-9
 
 # Two ngspice runs at a time, one thread each, each in its own folder.
 WORKERS = 2
@@ -70,9 +70,9 @@ LEAVES = ("ring", "ibias", "idac", "s2d", "sampler", "tspc23")
 
 # The decks have no operating point that one solver finds at every code and corner: with KLU and the node shunt
 # ff fails at band 0, code 0, and without the shunt tt fails at band 11, code 64. Each deck tries these in turn
-# and takes the first that converges. Each solves the same circuit; the shunt passes under 1 nA a node.
-SOLVERS = (".option method=trap klu rshunt=1e9", ".option method=trap klu", ".option method=trap rshunt=1e9",
-           ".option method=trap")
+# and takes the first that converges. Each solves the same circuit; the shunt passes under 10 nA a node.
+SOLVERS = (".option method=trap klu rshunt=1e9", ".option method=trap klu rshunt=1e8", ".option method=trap klu",
+           ".option method=trap rshunt=1e9", ".option method=trap")
 OPERATING_POINT_FAILED = re.compile(r"op failed|DC solution failed|operating point could not|stepping failed", re.I)
 
 
@@ -162,34 +162,32 @@ class Runner:
         self.fallbacks = []
         self.lock = threading.Lock()
 
-    def waves(self, name, title, circuit_for, start, step, stop, writes, netlist, outputs):
+    def waves(self, name, title, circuit_for, start, step, stop, writes, netlist, outputs, first="held"):
         """Run a transient of the circuit that circuit_for(solver, divider) writes and read its waveform file.
 
-        start holds .ic lines and writes the control lines after the transient. An op analysis of the circuit
-        without its divider cell, with the start's ring nodes held by sources, comes first, and the transient
-        begins from that operating point with start written over it. That start leaves the devices' inner
-        nodes at 0 V, and the ring then takes up to 0.9 ns (ss) to swing, so the transient runs START_DELAY
-        longer and its first START_DELAY is dropped, with the time axis moved back to 0. The divider cell
-        starts from 0 V and settles within that time too. Where no solver setting finds the operating point,
-        the transient takes its own with the start's nodes held and runs from 0.
+        start holds .ic lines and writes the control lines after the transient. There are two ways to start,
+        each tried with every solver setting in turn, first as first says and then the other.
+        "held": the transient takes its own operating point with the start's nodes held. It converges readily
+        when start holds most nodes, as a saved state does, and seldom at ss from a bare kick of the ring.
+        "op": an op analysis of the circuit without its divider cell and with the ring nodes held by sources,
+        then the transient from there with start written over it. That start leaves the devices' inner nodes at
+        0 V, and the ring's period then drifts for about 2 ns (7% at ss), so the transient runs START_DELAY
+        longer and its first START_DELAY is dropped, with the time axis moved back to 0.
         Returns the waveforms and the text of wrnodev's file, if one was written.
         """
         folder = self.folders.get()
         try:
             for stale in (folder / outputs, folder / f"{name}.ic", folder / f"{name}_op.ic"):
                 stale.unlink(missing_ok=True)
-            found = self.operating_point(folder, name, title, circuit_for, netlist, ring_holds(start))
-            if found:
-                solver, point = found
-                held = {node.lower() for node in re.findall(r"v\(([^)]+)\)", start)}
-                kept = [line for line in point if ic_node(line) not in held]
-                tran = f"tran {step:.4g} {stop + START_DELAY:.6g} {START_DELAY:.6g} {step:.4g} uic"
-                body = circuit_for(solver, True) + "\n".join(kept + [start]) + "\n" + control(tran, *writes)
-                run(folder, name, deck(self.corner, title, body, netlist=netlist, shunt=False))
-                wave = delayed(read_wrdata(folder / outputs), START_DELAY)
-            elif self.held(folder, name, title, circuit_for, start, f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-                           writes, netlist, outputs):
-                wave = read_wrdata(folder / outputs)
+            ways = ("held", "op") if first == "held" else ("op", "held")
+            for way in ways:
+                if way == "held":
+                    wave = self.held(folder, name, title, circuit_for, start, step, stop, writes, netlist, outputs)
+                else:
+                    wave = self.from_op(folder, name, title, circuit_for, start, step, stop, writes, netlist,
+                                        outputs)
+                if wave is not None:
+                    break
             else:
                 raise SimulationError(f"{name}: no operating point with any solver setting; see {folder / name}.log")
             state = folder / f"{name}.ic"
@@ -197,22 +195,39 @@ class Runner:
         finally:
             self.folders.put(folder)
 
-    def held(self, folder, name, title, circuit_for, start, tran, writes, netlist, outputs):
-        """The transient from its own operating point by each solver setting in turn; False if none converges."""
+    def held(self, folder, name, title, circuit_for, start, step, stop, writes, netlist, outputs):
+        """The transient from its own operating point with start held, or None if no solver setting finds it."""
+        tran = f"tran {step:.4g} {stop:.6g} 0 {step:.4g}"
         for solver in SOLVERS:
             for stale in (folder / outputs, folder / f"{name}.ic"):
                 stale.unlink(missing_ok=True)
             body = circuit_for(solver, True) + start + "\n" + control(tran, *writes)
             try:
                 run(folder, name, deck(self.corner, title, body, netlist=netlist, shunt=False))
-                return True
+                return read_wrdata(folder / outputs)
             except SimulationError:
                 log = folder / f"{name}.log"
                 if not log.is_file() or not OPERATING_POINT_FAILED.search(log.read_text(errors="replace")):
                     raise
                 with self.lock:
                     self.fallbacks.append(name)
-        return False
+        return None
+
+    def from_op(self, folder, name, title, circuit_for, start, step, stop, writes, netlist, outputs):
+        """The transient from an op analysis with start written over it, less START_DELAY, or None if no solver
+        setting finds the operating point."""
+        found = self.operating_point(folder, name, title, circuit_for, netlist, ring_holds(start))
+        if not found:
+            return None
+        solver, point = found
+        held = {node.lower() for node in re.findall(r"v\(([^)]+)\)", start)}
+        kept = [line for line in point if ic_node(line) not in held]
+        tran = f"tran {step:.4g} {stop + START_DELAY:.6g} {START_DELAY:.6g} {step:.4g} uic"
+        body = circuit_for(solver, True) + "\n".join(kept + [start]) + "\n" + control(tran, *writes)
+        for stale in (folder / outputs, folder / f"{name}.ic"):
+            stale.unlink(missing_ok=True)
+        run(folder, name, deck(self.corner, title, body, netlist=netlist, shunt=False))
+        return delayed(read_wrdata(folder / outputs), START_DELAY)
 
     def operating_point(self, folder, name, title, circuit_for, netlist, holds):
         """The first solver setting whose op analysis converges and that operating point as .ic lines, or None."""
@@ -339,8 +354,7 @@ def sine_runs(corner, runner, cells_path, cells_text):
             return sine_body(corner, s2d_text, case, solver, divider)
         writes = [f"wrdata sine_{case}.txt v(xs2d.vp) v(xs2d.vn) v(outp) v(outn)"]
         return lambda: runner.waves(f"sine_{case}", f"converter on ideal three-phase sines, {case}", circuit, "",
-                                    step, stop, writes, cells_path,
-                                    f"sine_{case}.txt")[0]
+                                    step, stop, writes, cells_path, f"sine_{case}.txt", first="op")[0]
 
     waves = run_all([job(case) for case in SINE_CASES])
     return dict(zip(SINE_CASES, waves)), interpolator_ohms(s2d_text, corner.rscale)
@@ -544,7 +558,9 @@ Cn outn 0 {{{LOAD}*cscale}}
 
 
 def ring_waves(corner, runner, name, codes, stop, step, netlist, start=None, keep_state=False):
-    """A transient from start (.ic lines; by default p1 low, p2 high, p3 low), optionally saving the end state."""
+    """A transient from start (.ic lines of a saved state), or without one from a kick (p1 low, p2 high, p3 low),
+    optionally saving the end state."""
+    first = "held" if start else "op"
     start = start or f".ic v(p1)=0 v(p2)={corner.vdd} v(p3)=0"
     writes = [f"wrdata {name}.txt v(p1) v(p2) v(p3) v(outp) v(outn) i(vs2d)"]
     if keep_state:
@@ -554,8 +570,7 @@ def ring_waves(corner, runner, name, codes, stop, step, netlist, start=None, kee
         return ring_body(corner, codes, solver, divider)
 
     title = "converter on the ring, range {}, band {}, DAC {}".format(*codes)
-    return runner.waves(name, title, circuit, start, step, stop, writes, netlist,
-                        f"{name}.txt")
+    return runner.waves(name, title, circuit, start, step, stop, writes, netlist, f"{name}.txt", first=first)
 
 
 def ring_rises(wave, settle):
