@@ -247,3 +247,149 @@ hand and in a small behavioural model of the plan's own figures. No circuit was 
      - low
      - ilo_bw_mhz is now taken from the steeper one-sided slope at full strength.
      - Ring bench (ilo_bw_mhz).
+
+Review of the built design
+--------------------------
+
+Three independent passes read what was built (the netlists and benches with short single-block simulations, the
+controller RTL with small scratch benches, and the measurement code with held-out synthetic signals), and one fresh
+pass read the revised plan against the specification. No requirement was eased. Ids are C for circuits and
+benches, F for the logic, M for measurements and P for the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - F1
+     - Strapped in TRACK with the reference stopped, lock and lor were both high for 178 of 200 ns. lock was still
+       high after the reference came back, because it came from a reference-clock flop that stops with its clock.
+     - high
+     - lock is the reference-domain flop gated by lor_div, the divider-domain flag, so it falls without a
+       reference edge. The reference domain clears the flop as soon as it sees the synchronised flag, so lock
+       returns only after a new good window.
+     - tb/tb_track.sv: "lost reference clears lock and injection" and "no lock after the reference returns, BAND
+       restarted".
+   * - F2
+     - Leaving TRACK needed lock first, so a TRACK that never locked never left. With the DAC pinned at 127, or a
+       ring on the 24/25 harmonic with balanced decisions, the state stayed in TRACK with lock low for 20 windows.
+     - high
+     - An unstrapped TRACK restarts BAND at the end of a window with a count outside 63 to 65 or with the
+       accumulator at a rail throughout. Sixteen unbalanced windows in a row are a failed attempt, which restarts
+       BAND the first time and sets cal_fail the second.
+     - tb/tb_track.sv: "a window off N restarts BAND at its end", "pinned DAC restarts BAND, not counted as a
+       failure", "15 unbalanced windows stay in TRACK" and "16 unbalanced windows are a failed attempt".
+   * - F3
+     - A 2-LSB frequency step, the stimulus of tracking_bandwidth, reads 45 to 48 late decisions of 64 at every
+       gain. One such window dropped lock and restarted BAND, which left injection off for about 5 us.
+     - high
+     - A window counts as balanced at 16 to 48 late decisions. lock falls after two bad windows in a row, and at
+       once on a slip. An unstrapped TRACK restarts BAND only on a slip, a count off N or a whole window at a
+       rail.
+     - tb/tb_track.sv: "2-LSB step stays in TRACK and is locked after 20 windows" (at the reset gain of 4/256),
+       "step to 24/25 of f_ref drops lock" and "unstrapped slip restarts BAND".
+   * - F4
+     - lor_div, decoded in the divider domain, was combined with the reference-domain state to make inj_en. When
+       the reference returned, injection could restart at an arbitrary phase, a truncated pulse about once in 160
+       returns.
+     - medium
+     - lor_div is a sticky flag set after eight silent divider periods. The reference domain sees it through
+       sync_lor, clears its injection and lock flops, and then acknowledges through sync_lor_ack. lor_div clears
+       only on the acknowledgement with the reference moving, so the gate on inj_en can end injection without a
+       reference edge but never start it.
+     - tb/tb_track.sv: "inj_en and lock rise only on reference edges (0 other rises)", "lost reference sets lor,
+       stops injection, holds codes" and "reference return clears lor". The reset test (tb/tb_reset.sv) stops
+       and restarts the reference in mid-run with no unknown output.
+   * - F5
+     - One unknown bb or rot left the accumulator, and the DAC 100 cycles later, unknown for good. Silicon never
+       sees this, but the co-simulated deck's adc_bridge reports unknown between its thresholds.
+     - low
+     - The rule is stated in the controller's header and in the design description (Logic, Straps). bb and rot
+       must be known from the first reference edge after reset release, and rst_n, the straps and bus_we before
+       strap entry.
+     - The reset test (tb/tb_reset.sv), which holds bb and rot unknown through reset, drives them from release
+       and counts unknown output bits on every edge of both clocks. tb/tb_track.sv: "no unknown output after reset
+       (0 samples)".
+   * - F6
+     - The gain limit was the count 20 and the accumulator read was 16 bits, so a wider fraction silently cut
+       both.
+     - medium
+     - The limit is floor(0.079 x 2^F) and the reset gain 2^F / 64, the gain field is sized from the limit, and
+       the accumulator reads as two 16-bit words. Elaboration refuses fewer than 6 or more than 16 fraction bits.
+     - tb/tb_track.sv, with a second controller at ten fraction bits: "reset gain is 16/1024 at ten fraction
+       bits", "gain 81 clipped to 80 at ten fraction bits" and "17-bit accumulator reads as two words". At eight
+       bits, "gain 21 clipped to 20". tb/run_track.sh with tb/tb_fraction.sv: "fraction width 5 is refused",
+       "fraction width 17 is refused", and 6 and 16 elaborate.
+   * - F7
+     - The reference's return restarted BAND only from TRACK, and cal_fail was tied to 0.
+     - medium
+     - The return restarts BAND from every state except RESET, FAIL and a strapped TRACK, and clears the failure
+       and restart counts. cal_fail is set on the second failed attempt (an INJECT window off N, a fourth
+       upper-crossing capture, or sixteen unbalanced TRACK windows) or on the third TRACK restart with no good
+       window between (F9), and the controller then waits in FAIL with injection off. FAIL and cal_fail hold
+       through the return (F10).
+     - tb/tb_track.sv: "reference return restarts BAND" and "no lock after the reference returns, BAND
+       restarted", both from TRACK. tb/tb_start.sv: "reference return from state 1 (2, 3) restarts BAND and
+       locks" for BAND, FINE and INJECT, "reference return from TRACK restarts BAND and locks again", "reference
+       return from FLL restarts BAND and reaches FLL again", "reference return from FAIL keeps cal_fail and
+       FAIL", "dead DAC at the reset gain sets cal_fail after two failed attempts" and "a fourth upper-crossing
+       capture twice sets cal_fail". An INJECT window off N has no case yet.
+   * - F8
+     - Reset to lock could pass 10 us. After a band step at a DAC end, FINE recounted and ran a whole second
+       search of five decisions, with a 30-cycle wait after every code change (13 waits, 390 cycles): 485 cycles
+       (1.94 us) against the 0.7 us allowed. A FINE end with three late upper-crossing captures reached 2,640
+       cycles (10.56 us) from the constants.
+     - high
+     - The waits come from SETTLE_TAU = 8 cycles, the starver RC's slow end: 3 tau after a range change, 2 tau
+       before a count, tau x ln(codes moved) before a rotation window, and none where nothing moved. The second
+       search starts from the recount with the smallest step that covers one count (8 at tt). From the
+       constants the same case is 2,344 cycles (9.38 us), and a FINE end with one retry 2,152 cycles (8.61 us),
+       still above the 8.2 us the architecture allows for it.
+     - tb/tb_start.sv: "DAC end and three retries lock within 10 us" (2,382 cycles, 9.53 us) and the +sweep run,
+       longest 2,392 cycles (9.57 us). The controller before the fix took 2,705 cycles (10.82 us) on the same
+       bench.
+   * - F9
+     - Restarts from TRACK on a slip, a count off N or a rail were not failed attempts, so a ring with a dead DAC
+       inside the lock range went round INJECT, TRACK, a rail and BAND for ever with lock and cal_fail low.
+     - high
+     - Such restarts are counted, a good window clears the count, and the third with no good window between
+       sets cal_fail and parks in FAIL with injection off.
+     - tb/tb_start.sv: "dead DAC at a rail sets cal_fail" (gain 20/256). The controller before the fix had no
+       cal_fail after 100,000 cycles.
+   * - F10
+     - The reference's return moved FAIL to BAND and cleared cal_fail, so a short dropout after a failed
+       calibration erased the flag before a host could read it.
+     - medium
+     - FAIL ignores the return, and cal_fail clears only on a write of RESTART, N, MODE or STRENGTH.
+     - tb/tb_start.sv: "reference return from FAIL keeps cal_fail and FAIL", "restart clears cal_fail" and
+       "write of N clears cal_fail".
+   * - F11
+     - The architecture allows one band step at a DAC end in each direction, and the RTL allowed one in total.
+     - low
+     - Kept at one in total. The band search leaves the target below DAC 96 in the chosen band and above it in
+       the next slower band, so a second step could only return to the band already searched. The reason is
+       given in the design description (Logic, Start-up).
+     - tb/tb_start.sv: "DAC end and three retries lock within 10 us".
+   * - F12
+     - The STATUS lock bit read the flop before the loss-of-reference gate, so with the reference slow or stopped
+       it could read 1 while the lock pin was 0.
+     - low
+     - STATUS reads the gated lock, the same signal as the pin.
+     - tb/tb_start.sv: "status lock bit equals the lock pin" over every edge of both clocks. The controller before
+       the fix differed on 16 to 20 samples of the same bench.
+   * - M1
+     - A waveform file without its names line had its first row of numbers taken as vector names. That row was
+       lost and the read ended in a KeyError instead of a SimulationError, so the bench stopped with a traceback.
+       It was the one miss among 93 synthetic measurement cases.
+     - low
+     - read_wrdata refuses a first line with any field that reads as a number, with a SimulationError.
+     - tests/test_spice_io.py: test_read_wrdata_fails_on_a_bad_file[wrdata_no_names.txt], on
+       tests/cases/wrdata_no_names.txt.
+
+F8 to F12 were found by a later reading of the rebuilt controller. At this revision `bash tb/run_track.sh` prints
+75 passed, 0 failed and fraction widths 4 passed, 0 failed, `bash tb/run_start.sh` prints 15 passed, 0 failed,
+`bash tb/run_reset.sh` prints unknown_outputs = 0 over 17,077 sampled edges, and the M1 case passes under pytest.
