@@ -542,3 +542,63 @@ def test_runner_can_start_from_the_op_analysis_first(tmp_path, monkeypatch):
                  ["wrdata deck.txt v(p1)"], None, "deck.txt", first="op")
     assert [name for name, _ in seen] == ["deck_op"] * len(bc.SOLVERS) + ["deck"]
     assert "tran 1e-12 2e-12 0 1e-12\n" in seen[-1][1]
+
+
+# nominal code steps
+
+def test_nominal_code_moves_when_the_run_lands_off_target():
+    # the nominal runs land 2.8% below the search, whose slope was 10 MHz a code
+    runs = []
+
+    def run_at(code):
+        runs.append(code)
+        return (4.86e9 + 1e7 * (code - 37), "state")
+    result, codes = bc.nominal_codes(run_at, 5.0e9, (1, 15, 37), lambda: 1e7)
+    assert runs == [37, 51]
+    assert codes == (1, 15, 51)
+    assert result[0] == pytest.approx(5.0e9)
+
+
+def test_nominal_code_on_target_runs_once():
+    runs = []
+    result, codes = bc.nominal_codes(lambda code: runs.append(code) or (6.01e9,), 6.0e9, (2, 7, 54), None)
+    assert runs == [54] and codes == (2, 7, 54)
+
+
+def test_nominal_code_keeps_the_nearest_when_it_never_lands():
+    # half the slope the search saw: each step goes half way, and three steps leave it 0.25% off, then 0.12%
+    def run_at(code):
+        return (7.0e9 * (1 - 0.02 * 0.5 ** ((code - 80) / 10)),)
+    result, codes = bc.nominal_codes(run_at, 7.0e9, (2, 4, 80), lambda: 7e9 * 0.02 / 10, tolerance=1e-4)
+    assert codes[2] > 80
+    assert abs(result[0] / 7e9 - 1) < 0.02
+
+
+def test_nominal_code_stops_at_the_dac_end():
+    runs = []
+
+    def run_at(code):
+        runs.append(code)
+        return (6.5e9,)
+    result, codes = bc.nominal_codes(run_at, 7.0e9, (2, 0, 120), lambda: 5e6)
+    assert runs == [120, 127]
+    assert codes == (2, 0, 120)
+
+
+def test_per_code_runs_the_far_end_when_the_band_has_one_code(monkeypatch):
+    def ring_waves(corner, runner, name, codes, stop, step, netlist, start=None, keep_state=False):
+        return ring_wave(f=ring(*codes), periods=stop * ring(*codes), points_per_period=100), ".ic v(p1) = 0\n"
+    monkeypatch.setattr(bc, "ring_waves", ring_waves)
+    cache = bc.SearchCache(None, None, None)
+    cache(2, 3, 70)
+    assert cache.per_code(2, 3) == pytest.approx((ring(2, 3, 70) - ring(2, 3, 0)) / 70, rel=2e-3)
+    assert (2, 3, 0) in cache.results
+
+
+def test_per_code_from_the_codes_furthest_apart():
+    cache = bc.SearchCache(None, None, None)
+    for dac, f in ((0, 5.0e9), (64, 5.3e9), (127, 5.7e9)):
+        cache.results[2, 7, dac] = {"value": f}
+    assert cache.per_code(2, 7) == pytest.approx(0.7e9 / 127)
+    with pytest.raises(SimulationError):
+        cache.per_code(2, 8)

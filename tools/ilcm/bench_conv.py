@@ -34,6 +34,8 @@ DAC_TOP = 127
 # A code is taken once its search run is this close to the target, and the nominal run must agree.
 SEARCH_TOLERANCE = 0.005
 NOMINAL_TOLERANCE = 0.01
+# The nominal run can land off its search run's frequency (2.8% at ff): the DAC code is then moved this often.
+NOMINAL_STEPS = 3
 REFINEMENTS = 6
 SEEDS = range(1, 31)
 SEARCH_STOP = 1.4e-9
@@ -627,6 +629,20 @@ class SearchCache:
             raise entry["error"]
         return entry["value"]
 
+    def per_code(self, range_code, band):
+        """Hz a DAC code in one band, from the two codes furthest apart that the search ran there, with a run at
+        the far end of the DAC if it ran only one."""
+        codes = sorted(dac for (r, b, dac), entry in self.results.items()
+                       if (r, b) == (range_code, band) and "value" in entry)
+        if not codes:
+            raise SimulationError(f"the search ran no code at range {range_code}, band {band}")
+        if len(codes) == 1:
+            self(range_code, band, 0 if codes[0] >= DAC_MID else DAC_TOP)
+            return self.per_code(range_code, band)
+        low, high = codes[0], codes[-1]
+        return (self.results[range_code, band, high]["value"] - self.results[range_code, band, low]["value"]) / (
+            high - low)
+
     def state(self, codes):
         """The end state of the search run at codes, less the bias nodes."""
         entry = self.results.get(tuple(codes))
@@ -663,6 +679,25 @@ def duty_extremes(samples):
         raise SimulationError("a target has no duty samples")
     every = np.concatenate([np.asarray(values, dtype=float) for values in samples.values()])
     return measure.worst(every, "min"), measure.worst(every, "max")
+
+
+def nominal_codes(run_at, target, codes, per_code, tolerance=NOMINAL_TOLERANCE, steps=NOMINAL_STEPS):
+    """The nominal run nearest target and its codes, moving the DAC code by per_code() Hz a code while the run
+    misses target by more than tolerance, at most steps times. run_at(code) gives (frequency, ...)."""
+    code = codes[2]
+    tried = {}
+    for _ in range(steps):
+        tried[code] = run_at(code)
+        frequency = tried[code][0]
+        if abs(frequency / target - 1) <= tolerance:
+            break
+        following = int(round(code + (target - frequency) / per_code()))
+        following = min(max(following, 0), DAC_TOP)
+        if following in tried:
+            break
+        code = following
+    best = min(tried, key=lambda c: abs(tried[c][0] / target - 1))
+    return tried[best], codes[:2] + (best,)
 
 
 def nominal_run(corner, runner, netlist, tag, codes, target, start):
@@ -706,10 +741,16 @@ def duty_runs(corner, runner, cells_path, cells_text):
     reached = [(target, tag) for target, tag in TARGETS if tag in codes]
 
     # nominal sample, long enough to settle and hand its state to the seeds
-    nominal = dict(zip([tag for _, tag in reached], run_all(
-        [lambda target=target, tag=tag: nominal_run(corner, runner, cells_path, tag, codes[tag], target,
-                                                    frequency_of.state(codes[tag]))
-         for target, tag in reached])))
+    def settled(target, tag):
+        def job():
+            result, codes[tag] = nominal_codes(
+                lambda code: nominal_run(corner, runner, cells_path, f"{tag}_d{code}", codes[tag][:2] + (code,),
+                                         target, frequency_of.state(codes[tag])),
+                target, codes[tag], lambda: frequency_of.per_code(*codes[tag][:2]))
+            return result
+        return job
+
+    nominal = dict(zip([tag for _, tag in reached], run_all([settled(target, tag) for target, tag in reached])))
     for target, tag in list(reached):
         frequency, duty, _, _ = nominal[tag]
         print(f"# nominal {tag}: {frequency / 1e9:.4g} GHz, duty {duty:.3f}%", flush=True)
