@@ -602,3 +602,13 @@ def test_per_code_from_the_codes_furthest_apart():
     assert cache.per_code(2, 7) == pytest.approx(0.7e9 / 127)
     with pytest.raises(SimulationError):
         cache.per_code(2, 8)
+
+
+def test_output_swing_takes_the_smaller_side():
+    wave = ring_wave()
+    wave["v(outn)"] = 0.35 + 0.5 * (wave["v(outn)"] - 0.35)
+    assert bc.output_swing(wave, 1e-10) == pytest.approx(0.3, rel=2e-3)
+    wave["v(outp)"], wave["v(outn)"] = wave["v(outn)"], wave["v(outp)"]
+    assert bc.output_swing(wave, 1e-10) == pytest.approx(0.3, rel=2e-3)
+    with pytest.raises(SimulationError):
+        bc.output_swing(wave, 1.0)

@@ -712,7 +712,15 @@ def nominal_run(corner, runner, netlist, tag, codes, target, start):
     tail = t >= NOMINAL_PERIODS / 2 * period
     rises = measure.crossings(t[tail], wave["v(outp)"][tail], corner.vdd / 2, "rise")
     power = measure.mean_power_mw(t, wave["i(vs2d)"], corner.vdd, rises[0], rises[-1])
-    return frequency, duty, power, saved_state(state, f"nominal_{tag}")
+    return frequency, duty, power, saved_state(state, f"nominal_{tag}"), output_swing(wave, t[tail][0])
+
+
+def output_swing(wave, start):
+    """The smaller of outp's and outn's peak-to-peak swing from start on, in volts."""
+    kept = wave["time"] >= start
+    if np.count_nonzero(kept) < 2:
+        raise SimulationError(f"no output points after {start:g} s")
+    return float(min(np.ptp(wave["v(outp)"][kept]), np.ptp(wave["v(outn)"][kept])))
 
 
 def duty_runs(corner, runner, cells_path, cells_text):
@@ -752,9 +760,10 @@ def duty_runs(corner, runner, cells_path, cells_text):
 
     nominal = dict(zip([tag for _, tag in reached], run_all([settled(target, tag) for target, tag in reached])))
     for target, tag in list(reached):
-        frequency, duty, _, _ = nominal[tag]
+        frequency, duty, _, _, swing = nominal[tag]
         print(f"# nominal {tag}: {frequency / 1e9:.4g} GHz, duty {duty:.3f}%", flush=True)
         print_figure(f"conv_freq_{tag}_ghz", frequency / 1e9)
+        print_figure(f"conv_swing_{tag}_mv", 1e3 * swing)
         for name, value in zip(("range", "band", "dac"), codes[tag]):
             print_figure(f"conv_{name}_{tag}", value)
         if abs(frequency / target - 1) > NOMINAL_TOLERANCE:
