@@ -612,3 +612,16 @@ def test_output_swing_takes_the_smaller_side():
     assert bc.output_swing(wave, 1e-10) == pytest.approx(0.3, rel=2e-3)
     with pytest.raises(SimulationError):
         bc.output_swing(wave, 1.0)
+
+
+def test_nominal_run_with_outputs_short_of_mid_rail_fails(tmp_path, monkeypatch):
+    # as the converter gave at ss with too much tail current: outp peaks at 0.21 V, outn at 0.37 V
+    def ring_waves(corner, runner, name, codes, stop, step, netlist, start=None, keep_state=False):
+        wave = ring_wave(f=6e9, periods=stop * 6e9, points_per_period=100)
+        wave["v(outp)"] = 0.105 + 0.35 * (wave["v(outp)"] - 0.35)
+        wave["v(outn)"] = 0.185 + 0.6 * (wave["v(outn)"] - 0.35)
+        wave["i(vs2d)"] = np.full(wave["time"].size, -1e-3)
+        return wave, ".ic v(p1) = 0.1\n"
+    monkeypatch.setattr(bc, "ring_waves", ring_waves)
+    with pytest.raises(SimulationError, match="mid-rail"):
+        bc.nominal_run(Corner(tmp_path), None, None, "6g", (2, 1, 83), 6e9, "")

@@ -711,6 +711,9 @@ def nominal_run(corner, runner, netlist, tag, codes, target, start):
     duty = duty_of(wave, period, NOMINAL_PERIODS / 2)
     tail = t >= NOMINAL_PERIODS / 2 * period
     rises = measure.crossings(t[tail], wave["v(outp)"][tail], corner.vdd / 2, "rise")
+    if rises.size < 2:
+        raise SimulationError(f"outp of the nominal run for {target / 1e9:g} GHz crosses mid-rail {rises.size} "
+                              "times rising in its second half")
     power = measure.mean_power_mw(t, wave["i(vs2d)"], corner.vdd, rises[0], rises[-1])
     return frequency, duty, power, saved_state(state, f"nominal_{tag}"), output_swing(wave, t[tail][0])
 
