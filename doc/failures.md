@@ -228,3 +228,55 @@ With the DAC held once injection came on and the ring inside the lock range, the
 TRACK, a rail and BAND with lock and cal_fail both low, and had no cal_fail after 100,000 cycles. Restarts from
 TRACK were not failed attempts. They are now counted, a good window clears the count, and the third sets cal_fail.
 Run: `bash tb/run_start.sh`, "dead DAC at a rail sets cal_fail".
+
+## Converter bench lost its operating point at ff (converter bench)
+At ff the sine deck gave NaN at every node, with or without the node shunt. It held five copies of ibias and s2d
+in one matrix, one for each resistor case. One case a deck converges, so the bench now writes one deck for each
+case and runs two at a time. Run: `signoff sim signoff/ilcm.toml conv --corner ff`.
+
+## Duty at "7 GHz" ran at 6.23 GHz (converter bench)
+At ss the converter bench took its 7 GHz duty point at 6.23 GHz and passed. It interpolated the DAC code between
+codes 0, 64 and 127 with np.interp, which stops at code 127 without a word. The code search now runs over range,
+band and DAC code, takes only a code whose run lands within 0.5% of the target, and stops the bench when no code
+reaches it, so the duty rows print no figure. The nominal run at each target must land within 1%. Run:
+`.venv/bin/python -m pytest tests/test_bench_conv.py` (a ring that tops out at 6.23 GHz against a 7 GHz target).
+
+## Converter bench ring was not loaded as in the core (converter bench)
+The bench's ring drove s2d alone, with 1 fF on div_in and no sampler inputs, and ran 6.23 GHz at ss where the
+core ran 6.06 GHz. The bench now places the three samplers as the core does, with their clock held low as between
+reference pulses, and one tspc23 on div_in. At tt, range 2, band 7, DAC 54, the bench's ring runs 6.006 GHz and the
+core with injection held off runs 6.004 GHz over a whole reference period (6.009 GHz between sample pulses). Run:
+`signoff sim signoff/ilcm.toml conv --corner tt`, and a scratch deck of core.sp with static codes.
+
+## Ring decks without an operating point at some codes (converter bench)
+After idac took its range bits, the search deck at tt, band 11, code 64 ended with "Transient op failed" and NaN
+at every node. With the samplers and the divider cell on the ring, the transient's operating point from a kick of
+the ring (p1 and p3 low, p2 high) failed in 19 of 45 decks (bands 0, 3, 7, 11 and 15, codes 0, 64 and 127, at
+tt, ss and ff) with KLU and the node shunt, 13 of 15 at ss. The first Newton step is singular at the idle
+injection devices' inner nodes, the sampler tails and the devices' thermal nodes, which carry no conductance
+because the model card turns self-heating off. An op analysis of the same circuit without the divider cell, with
+the ring nodes held by sources, converges where the transient's does not. Starting the transient from it with
+uic leaves the devices' inner nodes at 0 V, though, and the ring's period then drifts by 7% over about 2 ns at ss
+(208 to 195 ps, band 2, code 57). The bench now starts a kick from the op analysis and drops the first 3 ns, and
+starts a saved state, which holds nearly every node, from the transient's own operating point. Each tries KLU
+with a 1 GOhm shunt, KLU with 100 MOhm, KLU, the shunt alone and neither, and then the other way. Run: scratch
+decks of the bench's ring deck at tt, ss and ff over those codes, and `signoff sim signoff/ilcm.toml conv --corner
+ss`.
+
+## Sine decks failed every solver once the divider cell was added (converter bench)
+With one tspc23 on div_in and the sines' unbalanced start (p2 at 0.61 V, p3 at 0.09 V), the transient's operating
+point failed with every solver setting at tt, while the same deck without the cell converged. The sine decks now
+start from the op analysis without the cell, with the cell at 0 V, and the fit skips the first 3 ns and three sine
+periods. Run: `signoff sim signoff/ilcm.toml conv --corner tt`.
+
+## Converter tail current follows the supply (s2d, open)
+The tail PMOS keeps 86 mV at tt, 102 mV at ss and 79 mV at ff (vdd less the tail node, .dc of ibias and s2d with
+every ring input at vdd/2), because the pair's gates sit at the ring's mid-rail. Its diode has the whole supply
+less iconv across it, so the mirror ratio moves with vdd: the tail current rises 2.9% for 10 mV of vdd at tt
+(2.6% at ss, 2.9% at ff) with the inputs at vdd/2, and 5.4% with them held at 0.35 V. We tried putting the diode
+(18 fins) under a replica pair device (48 fins) on vdc, so that both see the same drop. The mirror's share then
+fell to -0.6 to +0.3% for 10 mV, but the tail current rose from 179 to 196 uA at ss, the drains sat above the
+first inverter's threshold, and at 6 GHz outp peaked at 0.21 V. Earlier, with the old ibias, the same change lost
+the output of seed 10 at the 7 GHz point, which ran at 5.3 GHz on 18 uA from ibias. The change is withdrawn, and
+the tail stays as it was. Run: scratch .dc of ibias and s2d over vdd +-10 mV at tt, ss and ff, and `signoff sim
+signoff/ilcm.toml conv --corner ss` with the replica (the nominal run for 6 GHz).
