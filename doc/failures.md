@@ -273,10 +273,10 @@ periods. Run: `signoff sim signoff/ilcm.toml conv --corner tt`.
 The tail PMOS keeps 86 mV at tt, 102 mV at ss and 79 mV at ff (vdd less the tail node, .dc of ibias and s2d with
 every ring input at vdd/2), because the pair's gates sit at the ring's mid-rail. Its diode has the whole supply
 less iconv across it, so the mirror ratio moves with vdd: the tail current rises 2.9% for 10 mV of vdd at tt
-(2.6% at ss, 2.9% at ff) with the inputs at vdd/2, and 5.4% with them held at 0.35 V. We tried putting the diode
+(2.6% at ss, 2.9% at ff) with the inputs at vdd/2, and 5.4% at tt with them held at 0.35 V. We tried putting the diode
 (18 fins) under a replica pair device (48 fins) on vdc, so that both see the same drop. The mirror's share then
-fell to -0.6 to +0.3% for 10 mV, but the tail current rose from 179 to 196 uA at ss, the drains sat above the
-first inverter's threshold, and at 6 GHz outp peaked at 0.21 V. Earlier, with the old ibias, the same change lost
+fell to -0.6 to +0.3% for 10 mV, but the tail current rose from 179 to 196 uA at ss, and in the nominal run at
+6 GHz there outp peaked at 0.21 V and outn at 0.37 V. Earlier, with the old ibias, the same change lost
 the output of seed 10 at the 7 GHz point, which ran at 5.3 GHz on 18 uA from ibias. The change is withdrawn, and
 the tail stays as it was. Run: scratch .dc of ibias and s2d over vdd +-10 mV at tt, ss and ff, and `signoff sim
 signoff/ilcm.toml conv --corner ss` with the replica (the nominal run for 6 GHz).
