@@ -360,3 +360,12 @@ injection segments kept their 2, 4 and 8 fins. In those runs the point half a pe
 period early, so no null was located there. The segments must shrink, and the ring bench's tt and ff phase
 transfer must be rerun. Run: the ring bench's phase transfer on the cells of `signoff sim signoff/ilcm.toml ring`
 at tt and ff, outside signoff.
+
+## Converter outputs stop at ss, 6 GHz, on the ranged ring (s2d, open)
+With the ring and idac that carry a coarse range and the PTAT bias, the converter bench at ss found 5.0 GHz at
+range 2, band 5 and 6.0 GHz at range 2, band 1, code 82. In the nominal run at 6 GHz the ring swung 0.02 to 0.60 V
+and outp stayed under 4 mV, with outn peaking at 0.35 V, so the run has no output period. At 5 GHz outp peaked at
+0.43 V of 0.665 V. On the earlier ring with the same bias, ss at 6 GHz already swung only 522 mV at the outputs.
+The pair's drains are not recorded by the bench, so the cause is not yet shown. 7 GHz is out of reach in this
+bench at ss (range 3, band 0, code 127 runs 6.70 GHz with the converter, samplers and divider cell on the ring).
+Run: `signoff sim signoff/ilcm.toml conv --corner ss`.
