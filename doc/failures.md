@@ -369,3 +369,9 @@ and outp stayed under 4 mV, with outn peaking at 0.35 V, so the run has no outpu
 The pair's drains are not recorded by the bench, so the cause is not yet shown. 7 GHz is out of reach in this
 bench at ss (range 3, band 0, code 127 runs 6.70 GHz with the converter, samplers and divider cell on the ring).
 Run: `signoff sim signoff/ilcm.toml conv --corner ss`.
+
+## Converter duty at 43.4-43.8% at ff on the ranged ring (s2d, open)
+On the same ring and bias the converter bench at ff found all three targets, but the nominal runs without mismatch
+gave 43.8% at 5.07 GHz, 43.6% at 6.04 GHz and 43.4% at 7.00 GHz, against 50.3-50.4% on the earlier ring. The 5 GHz
+point also stayed 1.4% off its target after three DAC steps. The cause is not yet shown. Run: `signoff sim
+signoff/ilcm.toml conv --corner ff`.
