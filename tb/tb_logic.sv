@@ -1,0 +1,419 @@
+// Self-checking testbench of ilcm_ctrl closed around the loop model
+`timescale 1ps/1fs
+
+module tb_logic;
+    localparam logic [3:0] ADDR_N           = 4'h0;
+    localparam logic [3:0] ADDR_MODE        = 4'h1;
+    localparam logic [3:0] ADDR_ACCUMULATOR = 4'h8;
+
+    localparam logic [3:0] STATE_BAND  = 4'd1;
+    localparam logic [3:0] STATE_TRACK = 4'd4;
+
+    localparam real REF_HZ = 250.0e6;
+    localparam real LOCK_LIMIT_US = 10.0;
+    localparam real SEARCH_LIMIT_US = 20.0;
+    localparam real CAL_FAIL_LIMIT_US = 40.0;
+
+    logic        clk_ref, clk_div, bb, rot;
+    logic        rst_n = 1'b0;
+    logic        bus_we = 1'b0;
+    logic [3:0]  bus_addr = ADDR_ACCUMULATOR;
+    logic [15:0] bus_wdata = '0;
+    logic [15:0] bus_rdata;
+    logic        strap_track = 1'b0;
+    logic [1:0]  strap_range = 2'd2;
+    logic [3:0]  strap_band = 4'd8;
+    logic [6:0]  strap_dac = 7'd64;
+    logic [1:0]  range_code;
+    logic [3:0]  band;
+    logic [6:0]  dac;
+    logic        inj_en;
+    logic [2:0]  str;
+    logic [3:0]  p;
+    logic        lock, lor, cal_fail, err;
+    logic [3:0]  state;
+
+    ilcm_ctrl dut (.*);
+    ilcm_model ring (.range_code, .band, .dac, .inj_en, .str, .p, .clk_ref, .clk_div, .bb, .rot);
+
+    // case bookkeeping
+    string cases_dir = "tests/cases";
+    string case_name;
+    int    failures = 0;
+    int    cases = 0;
+    int    case_failures;
+    int    n_target = 24;
+
+    task automatic check(input bit condition, input string what);
+        if (!condition) begin
+            failures++;
+            case_failures++;
+            $display("  FAIL %s: %s (t = %.3f us)", case_name, what, $realtime * 1.0e-6);
+        end else begin
+            $display("  ok   %s", what);
+        end
+    endtask
+
+    task automatic begin_case(input string name, input string corner, input real start_error);
+        case_name = name;
+        case_failures = 0;
+        $display("case %s at %s", name, corner);
+        rst_n = 1'b0;
+        strap_track = 1'b0;
+        bus_we = 1'b0;
+        bus_addr = ADDR_ACCUMULATOR;
+        ring.load({cases_dir, "/model_", corner, ".txt"});
+        ring.frequency_scale = 1.0;
+        ring.injection_scale = 1.0;
+        ring.frequency_offset_hz = 0.0;
+        ring.reference_running = 1'b1;
+        n_target = 24;
+        wait_ns(20.0);
+        ring.align_next_edge(start_error);
+    endtask
+
+    task automatic end_case();
+        cases++;
+        $display("case %s: %s", case_name, (case_failures == 0) ? "pass" : "FAIL");
+    endtask
+
+    // time and bus
+    task automatic wait_ns(input real ns);
+        #(ns * 1.0e3);
+    endtask
+
+    task automatic bus_write(input logic [3:0] address, input logic [15:0] data);
+        @(negedge clk_ref);
+        bus_addr  = address;
+        bus_wdata = data;
+        bus_we    = 1'b1;
+        @(negedge clk_ref);
+        bus_we   = 1'b0;
+        bus_addr = ADDR_ACCUMULATOR;
+    endtask
+
+    // Polled every nanosecond, so a stopped reference cannot stall a wait.
+    task automatic wait_lock(input real limit_us, output real taken_us, output bit locked);
+        real start;
+        start = $realtime;
+        while (!lock && ($realtime - start) < limit_us * 1.0e6)
+            wait_ns(1.0);
+        locked = lock;
+        taken_us = ($realtime - start) * 1.0e-6;
+    endtask
+
+    task automatic wait_cal_fail(input real limit_us, output real taken_us, output bit failed);
+        real start;
+        start = $realtime;
+        while (!cal_fail && ($realtime - start) < limit_us * 1.0e6)
+            wait_ns(1.0);
+        failed = cal_fail;
+        taken_us = ($realtime - start) * 1.0e-6;
+    endtask
+
+    task automatic wait_state(input logic [3:0] wanted, input real limit_us, output bit reached);
+        real start;
+        start = $realtime;
+        while (state != wanted && ($realtime - start) < limit_us * 1.0e6)
+            wait_ns(1.0);
+        reached = (state == wanted);
+    endtask
+
+    // The ring is on frequency when its free-running frequency is within the injection's reach of N f_ref.
+    function automatic bit ring_on(input int n, input real tolerance);
+        real ratio;
+        ratio = ring.frequency / (n * REF_HZ);
+        return (ratio > 1.0 - tolerance) && (ratio < 1.0 + tolerance);
+    endfunction
+
+    // Lock must hold, in TRACK and on N, over every reference edge of the span; the mean error is returned.
+    task automatic hold_lock(input int edges, output bit held, output real mean_error);
+        real sum;
+        held = 1'b1;
+        sum = 0.0;
+        repeat (edges) begin
+            @(ring.reference_edge);
+            held &= lock && !lor && inj_en && (state == STATE_TRACK) && ring_on(n_target, 0.002);
+            sum += ring.error_s;
+        end
+        mean_error = sum / edges;
+    endtask
+
+    // Band and code at range 2 nearest a frequency, from the loaded fit.
+    task automatic nearest_setting(input real target, output int best_band, output int best_code);
+        real miss, best_miss;
+        best_miss = 1.0e30;
+        for (int b = 0; b < 16; b++)
+            for (int c = 8; c < 120; c++) begin
+                miss = ring.frequency_at(2, b, c) - target;
+                miss = (miss < 0.0) ? -miss : miss;
+                if (miss < best_miss) begin
+                    best_miss = miss;
+                    best_band = b;
+                    best_code = c;
+                end
+            end
+    endtask
+
+    // a ring must never show lock away from N
+    bit harmonic_watch = 1'b0;
+    int harmonic_locks = 0;
+
+    always @(ring.reference_edge)
+        if (harmonic_watch && lock && !ring_on(n_target, 0.01))
+            harmonic_locks++;
+
+    // unknown output bits at every edge of both clocks once reset has been asserted
+    logic [41:0] all_outputs;
+    int unknown_outputs = 0;
+    bit unknown_watch = 1'b0;
+
+    assign all_outputs = {range_code, band, dac, inj_en, str, p, lock, lor, cal_fail, err, state, bus_rdata};
+
+    always @(posedge clk_ref or posedge clk_div)
+        if (unknown_watch)
+            for (int i = 0; i < $bits(all_outputs); i++)
+                if ($isunknown(all_outputs[i])) begin
+                    if (unknown_outputs == 0)
+                        $display("  first unknown output bit %0d at %.3f ns", i, $realtime * 1.0e-3);
+                    unknown_outputs++;
+                end
+
+    // case bodies
+    real taken, mean_error, fast_hz, return_time;
+    bit  reached, held, locked, failed, stayed;
+    int  best_band, best_code, decisions_late, code_before, edges;
+    string corner_names [3] = '{"tt", "ss", "ff"};
+    int    n_values [3] = '{20, 24, 28};
+
+    task automatic cold_start(input int n, output bit got, output real time_us);
+        @(negedge clk_ref);
+        rst_n = 1'b1;
+        if (n != 24)
+            bus_write(ADDR_N, 16'(n));
+        n_target = n;
+        wait_lock(SEARCH_LIMIT_US, time_us, got);
+    endtask
+
+    initial begin
+        void'($value$plusargs("cases=%s", cases_dir));
+        wait_ns(1.0);
+        unknown_watch = 1'b1;
+
+        // cold start at each corner and N
+        foreach (corner_names[c])
+            foreach (n_values[k]) begin
+                begin_case($sformatf("cold_start_%s_n%0d", corner_names[c], n_values[k]), corner_names[c], 0.0);
+                cold_start(n_values[k], locked, taken);
+                check(locked, $sformatf("locks (%.2f us)", taken));
+                check(taken <= LOCK_LIMIT_US, $sformatf("locks within %.0f us (%.2f us)", LOCK_LIMIT_US, taken));
+                hold_lock(256, held, mean_error);
+                check(held, "holds lock in TRACK on N for four windows");
+                check(mean_error < 4.0e-12 && mean_error > -4.0e-12,
+                      $sformatf("mean error within 4 ps (%.2f ps)", mean_error * 1.0e12));
+                end_case();
+            end
+
+        // starting phase swept over one ring period
+        for (int k = 0; k < 8; k++) begin
+            begin_case($sformatf("phase_sweep_%0d", k), "tt", (real'(k) / 8.0 - 0.5) / (24.0 * REF_HZ));
+            cold_start(24, locked, taken);
+            check(locked && taken <= LOCK_LIMIT_US, $sformatf("locks within %.0f us (%.2f us)", LOCK_LIMIT_US, taken));
+            hold_lock(128, held, mean_error);
+            check(held, "holds lock for two windows");
+            end_case();
+        end
+
+        // target at the bottom and top of a band
+        for (int k = 0; k < 2; k++) begin
+            begin_case((k == 0) ? "band_edge_bottom" : "band_edge_top", "tt", 0.0);
+            ring.frequency_scale = 24.0 * REF_HZ / ring.frequency_at(2, 8, (k == 0) ? 3 : 124);
+            cold_start(24, locked, taken);
+            check(locked && taken <= LOCK_LIMIT_US, $sformatf("locks within %.0f us (%.2f us)", LOCK_LIMIT_US, taken));
+            hold_lock(128, held, mean_error);
+            check(held, "holds lock for two windows");
+            end_case();
+        end
+
+        // calibration that cannot succeed: a ring too slow for N f_ref at every code
+        begin_case("cal_fail_unreachable", "tt", 0.0);
+        ring.frequency_scale = 0.5;
+        harmonic_watch = 1'b1;
+        rst_n = 1'b1;
+        wait_cal_fail(CAL_FAIL_LIMIT_US, taken, failed);
+        check(failed, $sformatf("cal_fail within %.0f us (%.2f us)", CAL_FAIL_LIMIT_US, taken));
+        stayed = 1'b1;
+        repeat (500) begin
+            @(ring.reference_edge);
+            stayed &= cal_fail && !inj_en && !lock;
+        end
+        check(stayed, "cal_fail holds with injection off and no lock");
+        check(harmonic_locks == 0, "no lock off frequency");
+        harmonic_watch = 1'b0;
+        end_case();
+
+        // calibration that cannot succeed: a pulse that does not pull the ring
+        begin_case("cal_fail_no_injection", "tt", 0.0);
+        ring.injection_scale = 0.0;
+        rst_n = 1'b1;
+        wait_cal_fail(CAL_FAIL_LIMIT_US, taken, failed);
+        check(failed, $sformatf("cal_fail within %.0f us (%.2f us)", CAL_FAIL_LIMIT_US, taken));
+        repeat (8) @(ring.reference_edge);
+        check(!inj_en && !lock, "injection off and no lock after cal_fail");
+        end_case();
+
+        // tracking direction: a ring 1 LSB fast drifts early, so bb = 0 and the DAC comes down
+        begin_case("track_direction_fast_ring", "tt", 0.0);
+        nearest_setting(24.0 * REF_HZ, best_band, best_code);
+        strap_track = 1'b1;
+        strap_band = 4'(best_band);
+        strap_dac = 7'(best_code);
+        ring.frequency_offset_hz = 24.0 * REF_HZ - ring.frequency_at(2, best_band, best_code);
+        ring.frequency_offset_hz += 1.0 * (ring.frequency_at(2, best_band, best_code + 1)
+                                           - ring.frequency_at(2, best_band, best_code));
+        rst_n = 1'b1;
+        wait_state(STATE_TRACK, 1.0, reached);
+        check(reached, "strapped start reaches TRACK");
+        code_before = dac;
+        decisions_late = 0;
+        repeat (16) begin
+            @(ring.reference_edge);
+            decisions_late += bb;
+        end
+        check(decisions_late <= 2, $sformatf("early decisions (%0d of 16 late)", decisions_late));
+        repeat (16) @(ring.reference_edge);
+        check(int'(dac) < code_before, $sformatf("DAC moves down (%0d to %0d)", code_before, dac));
+        end_case();
+
+        // loss and return of the reference during BAND
+        begin_case("lor_in_band", "tt", 0.0);
+        rst_n = 1'b1;
+        wait_state(STATE_BAND, 2.0, reached);
+        check(reached, "BAND reached");
+        ring.reference_running = 1'b0;
+        wait_ns(200.0);
+        check(lor && !inj_en && !lock, "lor set, injection off, no lock");
+        ring.reference_running = 1'b1;
+        wait_ns(100.0);
+        check(!lor, "lor clears after the return");
+        wait_lock(SEARCH_LIMIT_US, taken, locked);
+        check(locked && taken <= LOCK_LIMIT_US, $sformatf("locks after the return (%.2f us)", taken));
+        end_case();
+
+        // loss and return of the reference during TRACK
+        begin_case("lor_in_track", "tt", 0.0);
+        cold_start(24, locked, taken);
+        check(locked, "locks before the loss");
+        ring.reference_running = 1'b0;
+        wait_ns(60.0);
+        check(lor && !lock && !inj_en, "lor set, lock cleared, injection off");
+        wait_ns(140.0);
+        check(lor && !lock, "lock stays cleared while the reference is gone");
+        ring.reference_running = 1'b1;
+        wait_ns(100.0);
+        check(!lor, "lor clears after the return");
+        wait_lock(SEARCH_LIMIT_US, taken, locked);
+        check(locked && taken <= LOCK_LIMIT_US, $sformatf("locks again after the return (%.2f us)", taken));
+        end_case();
+
+        // a write of N while locked
+        begin_case("write_n_while_locked", "tt", 0.0);
+        cold_start(24, locked, taken);
+        check(locked, "locks at N 24");
+        bus_write(ADDR_N, 16'd25);
+        n_target = 25;
+        repeat (2) @(ring.reference_edge);
+        check(!lock, "lock drops on the write");
+        harmonic_watch = 1'b1;
+        wait_lock(SEARCH_LIMIT_US, taken, locked);
+        check(locked && taken <= LOCK_LIMIT_US, $sformatf("locks at N 25 (%.2f us)", taken));
+        hold_lock(128, held, mean_error);
+        check(held, "holds lock on 25 f_ref");
+        check(harmonic_locks == 0, "no lock off frequency");
+        harmonic_watch = 1'b0;
+        end_case();
+
+        // N outside 20..28 refused
+        begin_case("n_out_of_range", "tt", 0.0);
+        cold_start(24, locked, taken);
+        check(locked, "locks at N 24");
+        bus_write(ADDR_N, 16'd29);
+        repeat (2) @(ring.reference_edge);
+        check(err && p == 4'd8 && lock, "N of 29 sets err, keeps p and lock");
+        bus_write(ADDR_N, 16'd19);
+        repeat (2) @(ring.reference_edge);
+        check(err && p == 4'd8 && lock, "N of 19 sets err, keeps p and lock");
+        end_case();
+
+        // FLL-only and back
+        begin_case("fll_only_both_ways", "tt", 0.0);
+        cold_start(24, locked, taken);
+        check(locked, "locks in ILCM mode");
+        bus_write(ADDR_MODE, 16'd1);
+        wait_ns(SEARCH_LIMIT_US * 1.0e3);
+        stayed = 1'b1;
+        repeat (256) begin
+            @(ring.reference_edge);
+            stayed &= !inj_en && ring_on(24, 0.002);
+        end
+        check(stayed, $sformatf("FLL-only holds the ring within 0.2%% of N f_ref with injection off (%.4f)",
+                                ring.frequency / (24.0 * REF_HZ)));
+        bus_write(ADDR_MODE, 16'd0);
+        wait_lock(SEARCH_LIMIT_US, taken, locked);
+        check(locked && taken <= LOCK_LIMIT_US, $sformatf("locks again in ILCM mode (%.2f us)", taken));
+        end_case();
+
+        // 2-LSB free-running frequency steps of both signs stay in TRACK
+        begin_case("step_2lsb_stays_in_track", "tt", 0.0);
+        cold_start(24, locked, taken);
+        check(locked, "locks before the steps");
+        ring.frequency_offset_hz = 2.0 * ring.lsb_hz();
+        stayed = 1'b1;
+        repeat (1000) begin
+            @(ring.reference_edge);
+            stayed &= (state == STATE_TRACK) && inj_en;
+        end
+        check(stayed && lock, "stays in TRACK and locked after +2 LSB");
+        ring.frequency_offset_hz = -2.0 * ring.lsb_hz();
+        stayed = 1'b1;
+        repeat (1000) begin
+            @(ring.reference_edge);
+            stayed &= (state == STATE_TRACK) && inj_en;
+        end
+        check(stayed && lock, "stays in TRACK and locked after -4 LSB back to -2 LSB");
+        end_case();
+
+        // the ring injection-locked on the wrong harmonic (25 f_ref at N = 24)
+        begin_case("wrong_harmonic", "tt", 0.0);
+        nearest_setting(25.0 * REF_HZ, best_band, best_code);
+        strap_track = 1'b1;
+        strap_band = 4'(best_band);
+        strap_dac = 7'(best_code);
+        rst_n = 1'b1;
+        wait_state(STATE_TRACK, 1.0, reached);
+        check(reached, "strapped start on 25 f_ref reaches TRACK");
+        strap_track = 1'b0;
+        harmonic_watch = 1'b1;
+        wait_lock(SEARCH_LIMIT_US, taken, locked);
+        check(locked && ring_on(24, 0.002), $sformatf("leaves the harmonic and locks on N (%.2f us, %.4f)",
+                                                      taken, ring.frequency / (24.0 * REF_HZ)));
+        check(harmonic_locks == 0, $sformatf("no lock on the harmonic (%0d edges)", harmonic_locks));
+        harmonic_watch = 1'b0;
+        end_case();
+
+        // a long locked run for the dither's mean error
+        begin_case("long_run_10000_cycles", "tt", 0.0);
+        cold_start(24, locked, taken);
+        check(locked, "locks");
+        hold_lock(10000, held, mean_error);
+        check(held, "lock holds for 10000 cycles");
+        check(mean_error < 1.3e-12 && mean_error > -1.3e-12,
+              $sformatf("mean error within 1.3 ps (%.3f ps)", mean_error * 1.0e12));
+        end_case();
+
+        $display("failures = %0d", failures);
+        $display("cases = %0d", cases);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish(0);
+    end
+endmodule

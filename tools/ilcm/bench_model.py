@@ -1,0 +1,131 @@
+"""Model bench: the ring's tuning, DAC currents and phase transfer on transistors, the fit, and the model run."""
+
+import numpy as np
+
+from . import bench_ring, measure, model_fit, model_run
+from .bench_div import kit_cells
+from .spice import Corner, SimulationError, control, deck, print_figure, read_wrdata, run
+
+N = 24
+REF_HZ = 250e6
+TARGET_HZ = N * REF_HZ
+RANGE_NOMINAL = bench_ring.RANGE_NOMINAL
+
+# Tuning points a band: five codes at the nominal range, and both DAC ends at the lowest and highest range,
+# so that one curve in the tuning current covers every range.
+TUNING_POINTS = ([(RANGE_NOMINAL, code) for code in (0, 32, 64, 96, 127)]
+                 + [(range_code, code) for range_code in (0, 3) for code in (0, 127)])
+
+# Rough speed of each range against the nominal one, only to size the runs; set low so that a run always
+# holds enough periods.
+RANGE_SPEED = (0.5, 0.7, 1.0, 1.2)
+GUESS_MARGIN = 0.75
+
+LOCK_CYCLES = 5000
+TRACK_CYCLES = 1200
+STEP_SIGNS = (1, -1)
+
+
+def tuning_points(corner, include):
+    """Free-running frequency at every band and tuning point, in one session: (band, range, code, Hz)."""
+    lines, files = [], {}
+    for band in range(bench_ring.BANDS):
+        for range_code, code in TUNING_POINTS:
+            guess = GUESS_MARGIN * RANGE_SPEED[range_code] * 9.0e9 / 1.06 ** band
+            period = 1.0 / guess
+            stop = (bench_ring.TUNING_SETTLE_PERIODS + bench_ring.TUNING_PERIODS + 1) * period
+            step = period / bench_ring.STEPS_PER_PERIOD
+            name = f"model_tune_b{band}_r{range_code}_d{code}.txt"
+            files[band, range_code, code] = (name, bench_ring.TUNING_SETTLE_PERIODS * period)
+            lines += bench_ring.code_levels(corner, band, code, range_code=range_code)
+            lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {name} v(p1) v(p3)"]
+    kick = f".ic v(p1)=0 v(p2)={corner.vdd} v(p3)=0\n"
+    body = bench_ring.bench_body(corner, include) + kick + control(*lines)
+    run(corner, "model_tuning", deck(corner, "ring tuning for the model over bands, ranges and codes", body))
+    points = []
+    for (band, range_code, code), (name, settle) in files.items():
+        wave = read_wrdata(corner.dir / name)
+        kept = wave["time"] >= settle
+        crossings = measure.difference_crossings(wave["time"][kept], wave["v(p1)"][kept], wave["v(p3)"][kept],
+                                                 "rise")
+        if crossings.size < 3:
+            raise SimulationError(f"band {band}, range {range_code}, code {code}: the ring did not oscillate")
+        points.append((band, range_code, code, 1.0 / float(np.mean(np.diff(crossings)))))
+    return points
+
+
+def tuning_currents(corner, include):
+    """itune over every DAC code at each range, from the ring bench's DAC sweep (RANGES x CODES, in uA)."""
+    currents = np.zeros((model_fit.RANGES, model_fit.CODES))
+    saved = bench_ring.RANGE_NOMINAL
+    try:
+        for range_code in range(model_fit.RANGES):
+            # The sweep reads its range from the module, so it is set for each call.
+            bench_ring.RANGE_NOMINAL = range_code
+            currents[range_code] = bench_ring.dac_currents(corner, include) * 1e6
+    finally:
+        bench_ring.RANGE_NOMINAL = saved
+    if np.any(currents <= 0):
+        raise SimulationError("the DAC sweep gave a tuning current that is not positive")
+    if np.any(np.diff(currents, axis=0) <= 0):
+        raise SimulationError("the tuning current does not rise with the range at every code")
+    return currents
+
+
+def fit(corner, include):
+    points = tuning_points(corner, include)
+    currents = tuning_currents(corner, include)
+    rows = [(band, currents[range_code, code], hz) for band, range_code, code, hz in points]
+    curves = model_fit.fit_curves(rows)
+    print_figure("model_fit_err_pct", 100 * model_fit.fit_residual(curves, rows))
+    probe = {"curve": curves, "current": currents}
+    band, code = model_fit.setting_for(probe, TARGET_HZ, RANGE_NOMINAL)
+    print_figure("model_band_6g", band)
+    print_figure("model_dac_6g", code)
+    lsb = model_fit.frequency(probe, RANGE_NOMINAL, band, min(code + 1, 127)) - model_fit.frequency(
+        probe, RANGE_NOMINAL, band, min(code + 1, 127) - 1)
+    print_figure("model_lsb_6g_pct", 100 * lsb / TARGET_HZ)
+
+    ptc, period, _ = bench_ring.phase_transfer(corner, include, band, code)
+    tables = {strength: model_fit.ptc_table(errors, moves, period) for strength, (errors, moves) in ptc.items()}
+    scalars = {"ref_hz": REF_HZ, "sampler_offset_s": 0.0, "sample_skew_s": 0.0, "rot_window": 0.25,
+               "settle_s": 0.0}
+    title = (f"model parameters fitted by tools/ilcm/bench_model.py at corner {corner.name or corner.process} "
+             f"({corner.process}, {corner.vdd} V, {corner.temp} C), schematic")
+    path = corner.dir / "model_parameters.txt"
+    model_fit.write_parameters(path, title, scalars, curves, currents, tables)
+    return path, band, code
+
+
+def model_figures(corner, parameters, band, code, rtl=model_run.RTL_SOURCES):
+    vvp = model_run.build(corner.dir / "model_build", rtl)
+    folder = corner.dir
+
+    # free-running frequency steps of 2 and 0.5 LSB, both signs, the worse (wider) bandwidth kept
+    for name, lsb in (("track_bw_mhz", 2.0), ("track_bw_half_lsb_mhz", 0.5)):
+        widest = None
+        for sign in STEP_SIGNS:
+            record = folder / f"model_track_{lsb:g}_{'up' if sign > 0 else 'down'}.txt"
+            model_run.run(vvp, parameters, "track_step", record, strap_range=RANGE_NOMINAL, strap_band=band,
+                          strap_dac=code, step_lsb=sign * lsb, cycles=TRACK_CYCLES)
+            data = model_run.read_record(record)
+            start = int(np.flatnonzero(data["cycle"] == 0)[0])
+            tau = model_run.settling_tau(data["time_s"], data["accumulator"], start, data["time_s"][start - 1])
+            bandwidth = model_run.bandwidth_hz(tau)
+            print(f"# {lsb:g}-LSB step {'up' if sign > 0 else 'down'}: tau {tau * 1e9:.2f} ns", flush=True)
+            widest = bandwidth if widest is None else max(widest, bandwidth)
+        print_figure(name, widest / 1e6)
+
+    # reset to lock, N = 24, ILCM mode
+    record = folder / "model_lock.txt"
+    text = model_run.run(vvp, parameters, "lock_time", record, n=N, cycles=LOCK_CYCLES)
+    print_figure("lock_time_us", model_run.lock_time(text) * 1e6)
+
+
+def main():
+    corner = Corner()
+    (corner.dir / "kit_cells.sp").write_text(kit_cells([bench_ring.DRIVER]))
+    include = f".include {corner.dir / 'kit_cells.sp'}"
+    parameters, band, code = fit(corner, include)
+    model_figures(corner, parameters, band, code)
+    return 0
