@@ -1,8 +1,8 @@
 // Real-number model of the ring, injection, samplers, divider and reference around ilcm_ctrl.
-// The ring is a phase accumulator whose phase is whole at every lower p1-p3 crossing. Between reference edges it
-// runs freely at f(range, band, code), so the model moves from event to event: reference edges, divider edges and
-// the code read just after each reference edge. At a reference edge the error e is the time from the injection
-// null to the nearest lower crossing, the samplers decide on it, and with inj_en the pulse moves the ring by PTC(e).
+// The ring is a phase accumulator whose phase is whole at every lower p1-p3 crossing, running freely between
+// reference edges at f(range, band, code), so the model moves from event to event. At each reference edge the
+// error e is the time from the injection null to the nearest lower crossing, and with inj_en the pulse pulls the
+// ring by PTC(e). Over one cycle this is e[k+1] = e[k] - PTC(e[k]) - d, d = T_ref (f - N f_ref) / f.
 `timescale 1ps/1fs
 
 module ilcm_model (

@@ -7,7 +7,7 @@ module tb_model;
     localparam int FRACTION_BITS = 8;
 
     logic        clk_ref, clk_div, bb, rot;
-    logic        rst_n = 1'b0;
+    logic        rst_n;
     logic        bus_we = 1'b0;
     logic [3:0]  bus_addr = ADDR_ACCUMULATOR;
     logic [15:0] bus_wdata = '0;
@@ -64,6 +64,7 @@ module tb_model;
     end
 
     initial begin
+        rst_n = 1'b0;
         if (!$value$plusargs("figure=%s", figure)) $fatal(1, "no +figure");
         if (!$value$plusargs("record=%s", record_path)) $fatal(1, "no +record");
         void'($value$plusargs("n=%d", n));

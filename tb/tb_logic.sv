@@ -15,7 +15,7 @@ module tb_logic;
     localparam real CAL_FAIL_LIMIT_US = 40.0;
 
     logic        clk_ref, clk_div, bb, rot;
-    logic        rst_n = 1'b0;
+    logic        rst_n;
     logic        bus_we = 1'b0;
     logic [3:0]  bus_addr = ADDR_ACCUMULATOR;
     logic [15:0] bus_wdata = '0;
@@ -48,7 +48,7 @@ module tb_logic;
         if (!condition) begin
             failures++;
             case_failures++;
-            $display("  FAIL %s: %s (t = %.3f us)", case_name, what, $realtime * 1.0e-6);
+            $display("  FAIL %s: %s (at %.3f us)", case_name, what, $realtime * 1.0e-6);
         end else begin
             $display("  ok   %s", what);
         end
@@ -196,6 +196,7 @@ module tb_logic;
     endtask
 
     initial begin
+        rst_n = 1'b0;
         void'($value$plusargs("cases=%s", cases_dir));
         wait_ns(1.0);
         unknown_watch = 1'b1;
