@@ -92,26 +92,39 @@ def test_fit_curves_refuses_too_few_or_garbled_points():
         model_fit.fit_curves(bad)
 
 
-def test_ptc_table_sorts_and_normalises_by_the_period():
+def test_ptc_table_sorts_normalises_and_wraps():
     period = 1 / 6e9
     errors = PHASES[::-1] * period
-    moves = 0.3 * errors
+    moves = 3e-12 * np.sin(2 * np.pi * PHASES[::-1])
     phases, sorted_moves = model_fit.ptc_table(errors, moves, period)
-    assert np.allclose(phases, PHASES)
-    assert np.allclose(sorted_moves, 0.3 * PHASES * period)
+    # +1/2 and -1/2 are one point; the ends repeat one period away
+    inside = PHASES[:-1]
+    assert np.allclose(phases[1:-1], inside)
+    assert phases[0] == pytest.approx(inside[-1] - 1) and phases[-1] == pytest.approx(inside[0] + 1)
+    assert np.allclose(sorted_moves[1:-1], 3e-12 * np.sin(2 * np.pi * inside), atol=1e-20)
     half, _ = model_fit.ptc_table(errors, moves, 2 * period)
-    assert np.allclose(half, PHASES / 2)
+    assert np.allclose(half[1:-1], np.sort(PHASES / 2))
+
+
+def test_ptc_table_wraps_and_merges_points():
+    period = 1e-10
+    phases, moves = model_fit.ptc_table(np.array([0.6, 0.0, 0.2, 0.2005]) * period,
+                                        [1e-12, 0.0, 2e-12, 4e-12], period)
+    assert np.allclose(phases[1:-1], [-0.4, 0.0, 0.20025])
+    assert np.allclose(moves[1:-1], [1e-12, 0.0, 3e-12])
 
 
 def test_ptc_table_refuses_bad_input():
     with pytest.raises(SimulationError):
         model_fit.ptc_table([0.0, 1e-12], [0.0, 1e-13], 1e-10)
-    with pytest.raises(SimulationError, match="one phase"):
-        model_fit.ptc_table([0.0, 1e-12, 1e-12], [0.0, 1e-13, 2e-13], 1e-10)
+    with pytest.raises(SimulationError, match="distinct"):
+        model_fit.ptc_table([0.0, 1e-14, 1e-12], [0.0, 1e-13, 2e-13], 1e-10)
     with pytest.raises(SimulationError):
         model_fit.ptc_table([0.0, 1e-12, 2e-12], [0.0, 1e-13], 1e-10)
     with pytest.raises(SimulationError):
         model_fit.ptc_table([0.0, 1e-12, 2e-12], [0.0, 1e-13, 2e-13], 0.0)
+    with pytest.raises(SimulationError):
+        model_fit.ptc_table([0.0, float("nan"), 2e-12], [0.0, 1e-13, 2e-13], 1e-10)
 
 
 # parameter file

@@ -18,8 +18,11 @@ TUNING_POINTS = ([(RANGE_NOMINAL, code) for code in (0, 32, 64, 96, 127)]
 
 # Rough speed of each range against the nominal one, only to size the runs; set low so that a run always
 # holds enough periods.
-RANGE_SPEED = (0.5, 0.7, 1.0, 1.2)
-GUESS_MARGIN = 0.75
+RANGE_SPEED = (0.5, 0.7, 1.0, 1.1)
+GUESS_MARGIN = 0.55
+
+# The DAC's DC load settles within a few 10 ps; a code is read at the end of its hold.
+CODE_HOLD = 0.5e-9
 
 LOCK_CYCLES = 5000
 TRACK_CYCLES = 1200
@@ -54,17 +57,47 @@ def tuning_points(corner, include):
     return points
 
 
+def range_currents(corner, include, range_code):
+    """itune in uA over every DAC code at one range, loaded by the ring's bias diode.
+
+    The codes are stepped in one transient, each held for CODE_HOLD, and read at the end of each hold. A .dc
+    sweep of the decoded codes lost its operating point part way at ranges 0 and 3, in either direction.
+    """
+    vdd = corner.vdd
+    edge = 20e-12
+    sources = []
+    for name, value in [(f"d{i}", None) for i in range(7)] + [(f"r{i}", range_code) for i in range(2)]:
+        bit = int(name[1:])
+        if value is None:
+            points = []
+            for code in range(model_fit.CODES):
+                level = 0.0 if (code >> bit) & 1 else vdd
+                points += [f"{code * CODE_HOLD + edge:.4e} {level}", f"{(code + 1) * CODE_HOLD:.4e} {level}"]
+            sources.append(f"Vlevel_{name} level_{name} 0 pwl(0 {vdd} " + " ".join(points) + ")")
+        else:
+            sources.append(f"Vlevel_{name} level_{name} 0 dc {0.0 if (value >> bit) & 1 else vdd}")
+        sources.append(f"Xdrive_{name} 0 vdd level_{name} {name} {bench_ring.DRIVER}")
+    dac = " ".join(f"d{i}" for i in range(7))
+    body = "\n".join([include, ".option method=trap", "", f"Vdd vdd 0 dc {vdd}", *sources, "",
+                      "Xbias vdd 0 iref iconv ibias", f"Xdac vdd 0 iref r0 r1 {dac} itune idac",
+                      "Vsense itune itune_load dc 0", bench_ring.ring_diode(corner),
+                      "Nload_conv iconv iconv vdd vdd pmos_lvt l=40n nfin=8", ""])
+    name = f"model_dac_r{range_code}"
+    stop = model_fit.CODES * CODE_HOLD
+    lines = [f"tran 5p {stop:.4e}", f"wrdata {name}.txt i(vsense)"]
+    run(corner, name, deck(corner, f"DAC current over all codes at range {range_code}", body + control(*lines)))
+    wave = read_wrdata(corner.dir / f"{name}.txt")
+    ends = (np.arange(model_fit.CODES) + 1) * CODE_HOLD - 50e-12
+    current = np.interp(ends, wave["time"], wave["i(vsense)"])
+    earlier = np.interp(ends - CODE_HOLD / 4, wave["time"], wave["i(vsense)"])
+    if np.max(np.abs(earlier / current - 1)) > 1e-3:
+        raise SimulationError(f"DAC current at range {range_code} still settling at the end of a code")
+    return current * 1e6
+
+
 def tuning_currents(corner, include):
-    """itune over every DAC code at each range, from the ring bench's DAC sweep (RANGES x CODES, in uA)."""
-    currents = np.zeros((model_fit.RANGES, model_fit.CODES))
-    saved = bench_ring.RANGE_NOMINAL
-    try:
-        for range_code in range(model_fit.RANGES):
-            # The sweep reads its range from the module, so it is set for each call.
-            bench_ring.RANGE_NOMINAL = range_code
-            currents[range_code] = bench_ring.dac_currents(corner, include) * 1e6
-    finally:
-        bench_ring.RANGE_NOMINAL = saved
+    """itune in uA at every range and DAC code (RANGES x CODES)."""
+    currents = np.array([range_currents(corner, include, r) for r in range(model_fit.RANGES)])
     if np.any(currents <= 0):
         raise SimulationError("the DAC sweep gave a tuning current that is not positive")
     if np.any(np.diff(currents, axis=0) <= 0):
@@ -112,7 +145,9 @@ def model_figures(corner, parameters, band, code, rtl=model_run.RTL_SOURCES):
             start = int(np.flatnonzero(data["cycle"] == 0)[0])
             tau = model_run.settling_tau(data["time_s"], data["accumulator"], start, data["time_s"][start - 1])
             bandwidth = model_run.bandwidth_hz(tau)
-            print(f"# {lsb:g}-LSB step {'up' if sign > 0 else 'down'}: tau {tau * 1e9:.2f} ns", flush=True)
+            unlocked = int(np.sum(data["lock"][start:] == 0))
+            print(f"# {lsb:g}-LSB step {'up' if sign > 0 else 'down'}: tau {tau * 1e9:.2f} ns, "
+                  f"{unlocked} of {data['lock'].size - start} cycles after it without lock", flush=True)
             widest = bandwidth if widest is None else max(widest, bandwidth)
         print_figure(name, widest / 1e6)
 

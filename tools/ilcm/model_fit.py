@@ -48,8 +48,13 @@ def fit_residual(curves, points):
                for band, current, measured in points)
 
 
-def ptc_table(errors, moves, period):
-    """The phase transfer as (e over the period, move in seconds), sorted by e, with no repeated phase."""
+def ptc_table(errors, moves, period, merge=0.002):
+    """The phase transfer as (e over the period, move in seconds), one period of a periodic curve.
+
+    e is wrapped into [-1/2, 1/2), because a pulse half a period from the crossing can be measured against
+    either neighbour. Points closer than merge are averaged, and the ends are repeated one period away, so
+    that the model interpolates across the wrap.
+    """
     errors = np.asarray(errors, dtype=float)
     moves = np.asarray(moves, dtype=float)
     if errors.shape != moves.shape or errors.size < 3 or not (np.all(np.isfinite(errors))
@@ -57,11 +62,27 @@ def ptc_table(errors, moves, period):
         raise SimulationError("phase transfer needs three or more finite (error, move) pairs")
     if not period > 0:
         raise SimulationError("phase transfer needs a positive period")
-    order = np.argsort(errors)
-    phases = errors[order] / period
-    if np.any(np.diff(phases) <= 0):
-        raise SimulationError("phase transfer has two points at one phase")
-    return phases, moves[order]
+    phases = (errors / period + 0.5) % 1.0 - 0.5
+    order = np.argsort(phases)
+    phases, moves = phases[order], moves[order]
+    groups = [[0]]
+    for k in range(1, phases.size):
+        if phases[k] - phases[groups[-1][0]] < merge:
+            groups[-1].append(k)
+        else:
+            groups.append([k])
+    if phases[-1] - phases[0] > 1 - merge and len(groups) > 1:
+        groups[0] = groups[-1] + groups[0]
+        groups.pop()
+        first = [(phases[k] + (1.0 if phases[k] < 0 else 0.0)) for k in groups[0]]
+        phases[groups[0]] = np.mean(first) - (1.0 if np.mean(first) >= 0.5 else 0.0)
+    merged = sorted((float(np.mean(phases[g])), float(np.mean(moves[g]))) for g in groups)
+    if len(merged) < 3:
+        raise SimulationError("phase transfer has fewer than three distinct phases")
+    phases = np.array([p for p, _ in merged])
+    moves = np.array([m for _, m in merged])
+    return (np.concatenate([[phases[-1] - 1.0], phases, [phases[0] + 1.0]]),
+            np.concatenate([[moves[-1]], moves, [moves[0]]]))
 
 
 def write_parameters(path, title, scalars, curves, currents, ptc):
