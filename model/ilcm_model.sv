@@ -33,7 +33,8 @@ module ilcm_model (
     real ptc_move [STRENGTHS][PTC_POINTS_MAX];  // seconds the pulse pulls the crossing earlier
     real sampler_offset_s;
     real sample_skew_s;
-    real rot_window;
+    real rot_early;                          // rot = 1 while -rot_early < e / T < rot_late
+    real rot_late;
     real settle_s;
     string source;
     bit  loaded = 1'b0;
@@ -85,7 +86,8 @@ module ilcm_model (
         ref_hz = 0.0;
         sampler_offset_s = 0.0;
         sample_skew_s = 0.0;
-        rot_window = 0.25;
+        rot_early = 1.0 / 6.0;
+        rot_late = 1.0 / 3.0;
         settle_s = 0.0;
         foreach (ptc_points[i]) ptc_points[i] = 0;
         foreach (seen_curve[i]) seen_curve[i] = 1'b0;
@@ -111,9 +113,12 @@ module ilcm_model (
             end else if (key == "sample_skew_s") begin
                 if ($sscanf(line, "%s %f", key, v0) != 2) fail({"bad line: ", line});
                 sample_skew_s = v0;
-            end else if (key == "rot_window") begin
+            end else if (key == "rot_early") begin
                 if ($sscanf(line, "%s %f", key, v0) != 2) fail({"bad line: ", line});
-                rot_window = v0;
+                rot_early = v0;
+            end else if (key == "rot_late") begin
+                if ($sscanf(line, "%s %f", key, v0) != 2) fail({"bad line: ", line});
+                rot_late = v0;
             end else if (key == "settle_s") begin
                 if ($sscanf(line, "%s %f", key, v0) != 2) fail({"bad line: ", line});
                 settle_s = v0;
@@ -261,7 +266,7 @@ module ilcm_model (
         // The samplers decide after the edge, so the logic takes this decision on the next edge.
         clk_ref = 1'b1;
         bb  <= (sample > 0.0);
-        rot <= (fraction < rot_window) && (fraction > -rot_window);
+        rot <= (fraction < rot_early) && (fraction > -rot_late);
     endtask
 
     // scheduler

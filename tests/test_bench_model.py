@@ -38,7 +38,8 @@ def synthetic_ptc(early=0.30, late=0.35, period=1 / 6e9):
     return {7: (PHASES.copy(), moves)}
 
 
-SCALARS = {"ref_hz": REF_HZ, "sampler_offset_s": 0.0, "sample_skew_s": 0.0, "rot_window": 0.25, "settle_s": 0.0}
+SCALARS = {"ref_hz": REF_HZ, "sampler_offset_s": 0.0, "sample_skew_s": 0.0, "rot_early": 1 / 6, "rot_late": 1 / 3,
+           "settle_s": 0.0}
 
 
 def write_synthetic(path, curves=None, ptc=None):

@@ -121,8 +121,10 @@ def fit(corner, include):
 
     ptc, period, _ = bench_ring.phase_transfer(corner, include, band, code)
     tables = {strength: model_fit.ptc_table(errors, moves, period) for strength, (errors, moves) in ptc.items()}
-    scalars = {"ref_hz": REF_HZ, "sampler_offset_s": 0.0, "sample_skew_s": 0.0, "rot_window": 0.25,
-               "settle_s": 0.0}
+    # Sampler B sees p2 above p1 from a third of a period before the lower crossing to a sixth after it, for
+    # three equal phases. The samplers are taken as ideal at the pulse centre, and codes settle at once.
+    scalars = {"ref_hz": REF_HZ, "sampler_offset_s": 0.0, "sample_skew_s": 0.0, "rot_early": 1 / 6,
+               "rot_late": 1 / 3, "settle_s": 0.0}
     title = (f"model parameters fitted by tools/ilcm/bench_model.py at corner {corner.name or corner.process} "
              f"({corner.process}, {corner.vdd} V, {corner.temp} C), schematic")
     path = corner.dir / "model_parameters.txt"

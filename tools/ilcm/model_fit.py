@@ -12,7 +12,7 @@ BANDS = 16
 CODES = 128
 CURVE_ORDER = 3
 STRENGTHS = range(1, 8)
-SCALARS = ("ref_hz", "sampler_offset_s", "sample_skew_s", "rot_window", "settle_s")
+SCALARS = ("ref_hz", "sampler_offset_s", "sample_skew_s", "rot_early", "rot_late", "settle_s")
 
 
 def fit_curves(points):
@@ -147,7 +147,7 @@ def read_parameters(path):
         raise SimulationError(f"{path}: tuning table incomplete")
     if not ptc or any(len(p) < 3 or np.any(np.diff(p) <= 0) for p, _ in ptc.values()):
         raise SimulationError(f"{path}: phase transfer missing or not ascending")
-    parameters = {"scalars": {**dict.fromkeys(SCALARS, 0.0), "rot_window": 0.25, **scalars},
+    parameters = {"scalars": {**dict.fromkeys(SCALARS, 0.0), "rot_early": 1 / 6, "rot_late": 1 / 3, **scalars},
                   "curve": curves, "current": currents,
                   "ptc": {s: (np.array(p), np.array(m)) for s, (p, m) in ptc.items()}}
     for r in range(RANGES):
