@@ -111,6 +111,8 @@ def fit(corner, include):
     rows = [(band, currents[range_code, code], hz) for band, range_code, code, hz in points]
     curves = model_fit.fit_curves(rows)
     print_figure("model_fit_err_pct", 100 * model_fit.fit_residual(curves, rows))
+    nominal = [row for row, point in zip(rows, points) if point[1] == RANGE_NOMINAL]
+    print_figure("model_fit_err_nominal_pct", 100 * model_fit.fit_residual(curves, nominal))
     probe = {"curve": curves, "current": currents}
     band, code = model_fit.setting_for(probe, TARGET_HZ, RANGE_NOMINAL)
     print_figure("model_band_6g", band)
