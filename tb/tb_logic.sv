@@ -4,7 +4,7 @@
 module tb_logic;
     localparam logic [3:0] ADDR_N           = 4'h0;
     localparam logic [3:0] ADDR_MODE        = 4'h1;
-    localparam logic [3:0] ADDR_ACCUMULATOR = 4'h8;
+    localparam logic [3:0] ADDR_ACCUMULATOR = 4'h8;    // low word, the whole accumulator at 8 fraction bits
 
     localparam logic [3:0] STATE_BAND  = 4'd1;
     localparam logic [3:0] STATE_TRACK = 4'd4;
@@ -129,11 +129,16 @@ module tb_logic;
     // Lock must hold, in TRACK and on N, over every reference edge of the span; the mean error is returned.
     task automatic hold_lock(input int edges, output bit held, output real mean_error);
         real sum;
+        bit  good;
         held = 1'b1;
         sum = 0.0;
         repeat (edges) begin
             @(ring.reference_edge);
-            held &= lock && !lor && inj_en && (state == STATE_TRACK) && ring_on(n_target, 0.002);
+            good = lock && !lor && inj_en && (state == STATE_TRACK) && ring_on(n_target, 0.002);
+            if (held && !good)
+                $display("  %s: first edge off lock: lock %b lor %b inj_en %b state %0d ring at %.5f of N f_ref",
+                         case_name, lock, lor, inj_en, state, ring.frequency / (n_target * REF_HZ));
+            held &= good;
             sum += ring.error_s;
         end
         mean_error = sum / edges;
@@ -189,8 +194,12 @@ module tb_logic;
     task automatic cold_start(input int n, output bit got, output real time_us);
         @(negedge clk_ref);
         rst_n = 1'b1;
-        if (n != 24)
+        // The register bank leaves reset two reference edges after rst_n, through its synchroniser.
+        if (n != 24) begin
+            repeat (4) @(negedge clk_ref);
             bus_write(ADDR_N, 16'(n));
+        end
+        check(p == 4'(n - 16), $sformatf("divider programmed for N %0d (p %0d)", n, p));
         n_target = n;
         wait_lock(SEARCH_LIMIT_US, time_us, got);
     endtask
@@ -275,15 +284,15 @@ module tb_logic;
         rst_n = 1'b1;
         wait_state(STATE_TRACK, 1.0, reached);
         check(reached, "strapped start reaches TRACK");
-        code_before = dac;
+        code_before = bus_rdata;
         decisions_late = 0;
         repeat (16) begin
             @(ring.reference_edge);
             decisions_late += bb;
         end
         check(decisions_late <= 2, $sformatf("early decisions (%0d of 16 late)", decisions_late));
-        repeat (16) @(ring.reference_edge);
-        check(int'(dac) < code_before, $sformatf("DAC moves down (%0d to %0d)", code_before, dac));
+        check(int'(bus_rdata) < code_before, $sformatf("accumulator moves down (%.3f to %.3f)",
+                                                       code_before / 256.0, bus_rdata / 256.0));
         end_case();
 
         // loss and return of the reference during BAND
