@@ -176,3 +176,16 @@ After loss of reference moved to eight silent divider periods and a handshake, t
 was checked ten periods after the reference stopped, the return was checked eight cycles after it, and a reference
 ten divider periods long let lor rise right at each reference edge. The cases now wait sixteen periods and twelve
 cycles, and the slow reference is twenty periods long. Run: `bash tb/run_track.sh`.
+
+## The DAC's .dc sweep loses its operating point away from range 2 (model bench)
+The model needs the tuning current at every code of every range. The ring bench's sweep, a .dc over one source
+decoded into the seven bit levels, stopped at code 92 at range 3 ("Timestep too small", trouble with node d0), and
+swept downward it stopped at code 54 at range 0. Each code is a jump of every bit level, and the solver's
+continuation from the previous point fails. The model bench now steps the codes in one transient, 0.5 ns a code,
+and reads the current at the end of each hold, with a check that it has settled. Run: the model bench at tt on the
+ring of commit c1ee311.
+
+## Tuning runs at ss too short for the range-3 points (model bench)
+At ss band 8, range 3, code 127 gave only three crossings, because the run length came from a guess of the
+frequency that was 1.4 times the real one. The guess now starts at 0.55 of the nominal-range estimate, which costs
+nothing in steps because a run's step follows its guessed period. Run: the model bench at ss.
