@@ -11,18 +11,21 @@ REF_HZ = 250e6
 TARGET_HZ = N * REF_HZ
 RANGE_NOMINAL = bench_ring.RANGE_NOMINAL
 
-# Tuning points a band: five codes at the nominal range, and both DAC ends at the lowest and highest range,
-# so that one curve in the tuning current covers every range.
-TUNING_POINTS = ([(RANGE_NOMINAL, code) for code in (0, 32, 64, 96, 127)]
-                 + [(range_code, code) for range_code in (0, 3) for code in (0, 127)])
+# Tuning points a band: five codes at the nominal range, code 0 at the lowest range and code 127 at the highest,
+# so that one curve in the tuning current spans every range.
+TUNING_POINTS = ([(RANGE_NOMINAL, code) for code in (0, 32, 64, 96, 127)] + [(0, 0), (3, 127)])
 
-# Rough speed of each range against the nominal one, only to size the runs; set low so that a run always
-# holds enough periods.
+# Rough speed of each range against the nominal one. The time step is 1/50 of the guessed period, and the run is
+# long enough for a ring at 0.55 of the guess, which slow corners reach.
 RANGE_SPEED = (0.5, 0.7, 1.0, 1.1)
-GUESS_MARGIN = 0.55
+SLOWEST = 0.55
 
-# The DAC's DC load settles within a few 10 ps; a code is read at the end of its hold.
-CODE_HOLD = 0.5e-9
+# A code is read at the end of its hold, after the glitch of the bits that change (0.3 ns at ss, range 0).
+CODE_HOLD = 1.0e-9
+
+# DAC step for the settling of the tuning current: the step, and the run after it
+SETTLE_STEP_AT = 3e-9
+SETTLE_AFTER = 120e-9
 
 LOCK_CYCLES = 5000
 TRACK_CYCLES = 1200
@@ -34,12 +37,11 @@ def tuning_points(corner, include):
     lines, files = [], {}
     for band in range(bench_ring.BANDS):
         for range_code, code in TUNING_POINTS:
-            guess = GUESS_MARGIN * RANGE_SPEED[range_code] * 9.0e9 / 1.06 ** band
-            period = 1.0 / guess
-            stop = (bench_ring.TUNING_SETTLE_PERIODS + bench_ring.TUNING_PERIODS + 1) * period
+            period = 1.0 / (RANGE_SPEED[range_code] * 9.0e9 / 1.06 ** band)
+            stop = (bench_ring.TUNING_SETTLE_PERIODS + bench_ring.TUNING_PERIODS + 1) * period / SLOWEST
             step = period / bench_ring.STEPS_PER_PERIOD
             name = f"model_tune_b{band}_r{range_code}_d{code}.txt"
-            files[band, range_code, code] = (name, bench_ring.TUNING_SETTLE_PERIODS * period)
+            files[band, range_code, code] = (name, bench_ring.TUNING_SETTLE_PERIODS * period / SLOWEST)
             lines += bench_ring.code_levels(corner, band, code, range_code=range_code)
             lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {name} v(p1) v(p3)"]
     kick = f".ic v(p1)=0 v(p2)={corner.vdd} v(p3)=0\n"
@@ -90,7 +92,8 @@ def range_currents(corner, include, range_code):
     ends = (np.arange(model_fit.CODES) + 1) * CODE_HOLD - 50e-12
     current = np.interp(ends, wave["time"], wave["i(vsense)"])
     earlier = np.interp(ends - CODE_HOLD / 4, wave["time"], wave["i(vsense)"])
-    if np.max(np.abs(earlier / current - 1)) > 1e-3:
+    lsb = (current[-1] - current[0]) / (model_fit.CODES - 1)
+    if np.max(np.abs(earlier - current)) > 0.05 * abs(lsb):
         raise SimulationError(f"DAC current at range {range_code} still settling at the end of a code")
     return current * 1e6
 
@@ -103,6 +106,41 @@ def tuning_currents(corner, include):
     if np.any(np.diff(currents, axis=0) <= 0):
         raise SimulationError("the tuning current does not rise with the range at every code")
     return currents
+
+
+def settling(corner, include, band, before=32, after=96):
+    """Time constant of the ring's frequency after a DAC step from code before to code after (which differ in
+    bit 6 only), at band. Read from the period-by-period frequency; a step that is done within one period
+    gives 0."""
+    if before ^ after != 64:
+        raise SimulationError("the settling step must change DAC bit 6 alone")
+    vdd = corner.vdd
+    step = 1.06 ** band / 9.0e9 / 20
+    body = bench_ring.bench_body(corner, include)
+    level = f"Vlevel_d6 level_d6 0 dc 0"
+    if level not in body:
+        raise SimulationError("the ring bench has no level source for DAC bit 6")
+    high, low = (vdd, 0.0) if after & 64 else (0.0, vdd)
+    body = body.replace(level, f"Vlevel_d6 level_d6 0 pwl(0 {high} {SETTLE_STEP_AT:.4e} {high} "
+                               f"{SETTLE_STEP_AT + 20e-12:.4e} {low})")
+    lines = [line for line in bench_ring.code_levels(corner, band, before) if "vlevel_d6 " not in line]
+    lines += [f"tran {step:.4g} {SETTLE_STEP_AT + SETTLE_AFTER:.4g} 0 {step:.4g}", "wrdata model_settle.txt v(p1) v(p3)"]
+    kick = f".ic v(p1)=0 v(p2)={vdd} v(p3)=0\n"
+    run(corner, "model_settle", deck(corner, "ring frequency after a DAC step", body + kick + control(*lines)))
+    wave = read_wrdata(corner.dir / "model_settle.txt")
+    crossings = measure.difference_crossings(wave["time"], wave["v(p1)"], wave["v(p3)"], "rise")
+    crossings = crossings[crossings > 1.0e-9]
+    times = 0.5 * (crossings[1:] + crossings[:-1])
+    frequency = 1.0 / np.diff(crossings)
+    start = int(np.searchsorted(times, SETTLE_STEP_AT))
+    baseline = np.mean(frequency[:start - 1])
+    final = np.mean(frequency[-50:])
+    if start < 5 or final <= baseline:
+        raise SimulationError("the DAC step did not speed the ring up")
+    if (frequency[start] - baseline) / (final - baseline) >= 1 - np.exp(-1):
+        return 0.0
+    return model_run.settling_tau(times, frequency, start, SETTLE_STEP_AT, baseline_cycles=start - 1,
+                                  final_cycles=50)
 
 
 def fit(corner, include):
@@ -121,12 +159,15 @@ def fit(corner, include):
         probe, RANGE_NOMINAL, band, min(code + 1, 127) - 1)
     print_figure("model_lsb_6g_pct", 100 * lsb / TARGET_HZ)
 
+    settle = settling(corner, include, band)
+    print_figure("model_settle_ns", settle * 1e9)
+
     ptc, period, _ = bench_ring.phase_transfer(corner, include, band, code)
     tables = {strength: model_fit.ptc_table(errors, moves, period) for strength, (errors, moves) in ptc.items()}
     # Sampler B sees p2 above p1 from a third of a period before the lower crossing to a sixth after it, for
-    # three equal phases. The samplers are taken as ideal at the pulse centre, and codes settle at once.
+    # three equal phases. The samplers are taken as ideal at the pulse centre.
     scalars = {"ref_hz": REF_HZ, "sampler_offset_s": 0.0, "sample_skew_s": 0.0, "rot_early": 1 / 6,
-               "rot_late": 1 / 3, "settle_s": 0.0}
+               "rot_late": 1 / 3, "settle_s": settle}
     title = (f"model parameters fitted by tools/ilcm/bench_model.py at corner {corner.name or corner.process} "
              f"({corner.process}, {corner.vdd} V, {corner.temp} C), schematic")
     path = corner.dir / "model_parameters.txt"
