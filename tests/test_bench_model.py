@@ -352,3 +352,33 @@ def test_phase_steps_recover_both_ways(tmp_path):
     assert errors[52] - errors[51] == pytest.approx(20e-12, abs=6e-12)
     rising, falling = model_step.step_taus(tmp_path / "p.txt", 20e-12, tmp_path)
     assert 0 < rising < 40e-9 and 0 < falling < 40e-9
+
+
+# settling of the ring after a DAC step
+
+def ring_after_step(tau, f0=6.0e9, step=0.03, step_at=3e-9, stop=123e-9, dt=2e-12):
+    t = np.arange(0, stop, dt)
+    f = np.full_like(t, f0)
+    after = t > step_at
+    if tau > 0:
+        f[after] += f0 * step * (1 - np.exp(-(t[after] - step_at) / tau))
+    else:
+        f[after] += f0 * step
+    phase = np.concatenate([[0.0], np.cumsum(f[:-1] * dt)])
+    return t, np.sin(2 * np.pi * phase), np.sin(2 * np.pi * phase - 2 * np.pi / 3)
+
+
+@pytest.mark.parametrize("tau", [10e-9, 25e-9])
+def test_frequency_settling_known_answer(tau):
+    from ilcm import bench_model
+    t, p1, p3 = ring_after_step(tau)
+    assert bench_model.frequency_settling(t, p1, p3, 3e-9) == pytest.approx(tau, rel=0.05)
+
+
+def test_frequency_settling_of_an_immediate_step_is_zero_and_a_fall_fails():
+    from ilcm import bench_model
+    t, p1, p3 = ring_after_step(0.0)
+    assert bench_model.frequency_settling(t, p1, p3, 3e-9) == 0.0
+    t, p1, p3 = ring_after_step(10e-9, step=-0.03)
+    with pytest.raises(SimulationError, match="did not speed"):
+        bench_model.frequency_settling(t, p1, p3, 3e-9)

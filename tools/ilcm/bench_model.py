@@ -128,19 +128,27 @@ def settling(corner, include, band, before=32, after=96):
     kick = f".ic v(p1)=0 v(p2)={vdd} v(p3)=0\n"
     run(corner, "model_settle", deck(corner, "ring frequency after a DAC step", body + kick + control(*lines)))
     wave = read_wrdata(corner.dir / "model_settle.txt")
-    crossings = measure.difference_crossings(wave["time"], wave["v(p1)"], wave["v(p3)"], "rise")
-    crossings = crossings[crossings > 1.0e-9]
+    return frequency_settling(wave["time"], wave["v(p1)"], wave["v(p3)"], SETTLE_STEP_AT)
+
+
+def frequency_settling(t, p1, p3, step_at, skip=1.0e-9, final_periods=50):
+    """Time constant of the period-by-period frequency after a step at step_at, 0 when the first period after
+    the step has already made 63% of the move. The frequency must rise."""
+    crossings = measure.difference_crossings(t, p1, p3, "rise")
+    crossings = crossings[crossings > skip]
     times = 0.5 * (crossings[1:] + crossings[:-1])
     frequency = 1.0 / np.diff(crossings)
-    start = int(np.searchsorted(times, SETTLE_STEP_AT))
+    start = int(np.searchsorted(times, step_at))
+    if start < 5 or frequency.size < start + final_periods + 2:
+        raise SimulationError("too few ring periods around the DAC step")
     baseline = np.mean(frequency[:start - 1])
-    final = np.mean(frequency[-50:])
-    if start < 5 or final <= baseline:
+    final = np.mean(frequency[-final_periods:])
+    if final <= baseline:
         raise SimulationError("the DAC step did not speed the ring up")
     if (frequency[start] - baseline) / (final - baseline) >= 1 - np.exp(-1):
         return 0.0
-    return model_run.settling_tau(times, frequency, start, SETTLE_STEP_AT, baseline_cycles=start - 1,
-                                  final_cycles=50)
+    return model_run.settling_tau(times, frequency, start, step_at, baseline_cycles=start - 1,
+                                  final_cycles=final_periods)
 
 
 def fit(corner, include):
