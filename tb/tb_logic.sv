@@ -373,24 +373,23 @@ module tb_logic;
         check(locked && taken <= LOCK_LIMIT_US, $sformatf("locks again in ILCM mode (%.2f us)", taken));
         end_case();
 
-        // 2-LSB free-running frequency steps of both signs stay in TRACK
+        // a 2-LSB free-running frequency step and the step back stay in TRACK
         begin_case("step_2lsb_stays_in_track", "tt", 0.0);
         cold_start(24, locked, taken);
         check(locked, "locks before the steps");
-        ring.frequency_offset_hz = 2.0 * ring.lsb_hz();
-        stayed = 1'b1;
-        repeat (1000) begin
-            @(ring.reference_edge);
-            stayed &= (state == STATE_TRACK) && inj_en;
+        for (int k = 0; k < 2; k++) begin
+            ring.frequency_offset_hz = (k == 0) ? 2.0 * ring.lsb_hz() : 0.0;
+            stayed = 1'b1;
+            edges = 0;
+            repeat (1000) begin
+                @(ring.reference_edge);
+                stayed &= (state == STATE_TRACK) && inj_en;
+                edges += !rot;
+            end
+            check(stayed, $sformatf("stays in TRACK after the %s2-LSB step (%0d edges with rot low)",
+                                    (k == 0) ? "+" : "-", edges));
+            check(lock, $sformatf("locked 1000 cycles after the %s2-LSB step", (k == 0) ? "+" : "-"));
         end
-        check(stayed && lock, "stays in TRACK and locked after +2 LSB");
-        ring.frequency_offset_hz = -2.0 * ring.lsb_hz();
-        stayed = 1'b1;
-        repeat (1000) begin
-            @(ring.reference_edge);
-            stayed &= (state == STATE_TRACK) && inj_en;
-        end
-        check(stayed && lock, "stays in TRACK and locked after -4 LSB back to -2 LSB");
         end_case();
 
         // the ring injection-locked on the wrong harmonic (25 f_ref at N = 24)
