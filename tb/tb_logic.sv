@@ -144,6 +144,13 @@ module tb_logic;
         mean_error = sum / edges;
     endtask
 
+    // The next reference edge sees the error asked for. The codes are read 2 ps after an edge, so this waits 3.
+    task automatic align(input real error);
+        @(ring.reference_edge);
+        #3;
+        ring.align_next_edge(error);
+    endtask
+
     // Band and code at range 2 nearest a frequency, from the loaded fit.
     task automatic nearest_setting(input real target, output int best_band, output int best_code);
         real miss, best_miss;
@@ -167,6 +174,14 @@ module tb_logic;
     always @(ring.reference_edge)
         if (harmonic_watch && lock && !ring_on(n_target, 0.01))
             harmonic_locks++;
+
+    // state changes, with +trace_states
+    bit trace_states = 1'b0;
+
+    always @(state)
+        if (trace_states)
+            $display("  %.3f us: state %0d, range %0d band %0d dac %0d, ring at %.5f of N f_ref", $realtime * 1.0e-6,
+                     state, range_code, band, dac, ring.frequency / (n_target * REF_HZ));
 
     // unknown output bits at every edge of both clocks once reset has been asserted
     logic [41:0] all_outputs;
@@ -207,6 +222,7 @@ module tb_logic;
     initial begin
         rst_n = 1'b0;
         void'($value$plusargs("cases=%s", cases_dir));
+        trace_states = $test$plusargs("trace_states");
         wait_ns(1.0);
         unknown_watch = 1'b1;
 
@@ -272,18 +288,19 @@ module tb_logic;
         check(!inj_en && !lock, "injection off and no lock after cal_fail");
         end_case();
 
-        // tracking direction: a ring 1 LSB fast drifts early, so bb = 0 and the DAC comes down
+        // tracking direction: a ring half an LSB fast drifts early, so bb = 0 and the DAC comes down
         begin_case("track_direction_fast_ring", "tt", 0.0);
         nearest_setting(24.0 * REF_HZ, best_band, best_code);
         strap_track = 1'b1;
         strap_band = 4'(best_band);
         strap_dac = 7'(best_code);
         ring.frequency_offset_hz = 24.0 * REF_HZ - ring.frequency_at(2, best_band, best_code);
-        ring.frequency_offset_hz += 1.0 * (ring.frequency_at(2, best_band, best_code + 1)
+        ring.frequency_offset_hz += 0.5 * (ring.frequency_at(2, best_band, best_code + 1)
                                            - ring.frequency_at(2, best_band, best_code));
         rst_n = 1'b1;
         wait_state(STATE_TRACK, 1.0, reached);
         check(reached, "strapped start reaches TRACK");
+        align(0.0);
         code_before = bus_rdata;
         decisions_late = 0;
         repeat (16) begin
