@@ -189,3 +189,25 @@ ring of commit c1ee311.
 At ss band 8, range 3, code 127 gave only three crossings, because the run length came from a guess of the
 frequency that was 1.4 times the real one. The guess now starts at 0.55 of the nominal-range estimate, which costs
 nothing in steps because a run's step follows its guessed period. Run: the model bench at ss.
+
+## Tuning runs with a coarse step read the ring 0.3% off (model bench)
+With the run length and the time step both taken from a guess of 0.55 of the expected frequency, a period had
+about 27 steps, and the ring read 0.3% away from the same point at 50 steps a period (code 64 against 60 for
+6.0 GHz at tt, fit error 0.95% against 0.12%). The step is now 1/50 of the guessed period at the nominal speed,
+and only the run is stretched for slow corners. Run: the model bench at tt, before and after.
+
+## Early side of the phase transfer holds under one DAC LSB at tt (model, ring of commit c1ee311)
+On the model fitted at tt, a ring 2 LSB fast (6.9 ps of drift a cycle) slips at once, 423 of the 1200 cycles after
+the step have no lock, and the logic testbench's 2-LSB step leaves TRACK at both signs. The measured phase transfer
+at strength 7 corrects at most 2.8 ps on the early side (at e = -10.7 ps, 2.3 ps at -21 ps), against 6.5 ps on the
+late side, so the injection holds a ring at most about 0.07% fast, under one LSB (0.085%). A FINE result one LSB
+fast then fails INJECT (cold start at N = 20 on the tt fit: 15.0 us with one full restart). Not fixed here: it
+asks for the early side raised toward the late one in the ring. Run: the model bench and the logic testbench at tt.
+
+## INJECT can stall at the upper crossing when the ring is on frequency (model)
+In the band-edge case with the target at code 124 of band 8, FINE left the ring 0.003% slow and INJECT turned
+injection on at e = -48 ps, past the unstable null (about -30 ps). The pulse then pushed the ring to the upper
+crossing near -81 ps, where the phase transfer is 0.2-0.4 ps a cycle, and each 16-cycle release undid the
+progress of the 16 injected cycles because the drift nearly cancels it. Both INJECT attempts failed and cal_fail
+was set on a reachable target. Not fixed here: the release could step the DAC by a few LSB so that the phase
+rotates away from the upper crossing. Run: the logic testbench on the tt fit, case band_edge_top.
