@@ -221,6 +221,14 @@ module ilcm_model (
         phase += ($floor(ahead + 0.5) - error * frequency) - ahead;
     endtask
 
+    // The divider's next rising edge half a ring period from now, so that a case does not inherit the count of
+    // the one before.
+    task automatic restart_divider();
+        advance($realtime * 1.0e-12);
+        clk_div = 1'b0;
+        next_divide_phase = phase + 0.5;
+    endtask
+
     // ring between events
     task automatic advance(input real t);
         phase += frequency * (t - t_phase);

@@ -85,6 +85,9 @@ module tb_model;
         if (figure == "lock_time") begin
                 record = $fopen(record_path, "w");
                 @(ring.reference_edge);
+                #3;
+                ring.restart_divider();
+                ring.align_next_edge(start_error_s);
                 start_cycle = ring.cycle;
                 rst_n = 1'b1;
                 released = $realtime;

@@ -69,7 +69,8 @@ module tb_logic;
         ring.reference_running = 1'b1;
         n_target = 24;
         wait_ns(20.0);
-        ring.align_next_edge(start_error);
+        ring.restart_divider();
+        align(start_error);
     endtask
 
     task automatic end_case();

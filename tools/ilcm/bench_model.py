@@ -28,6 +28,7 @@ SETTLE_STEP_AT = 3e-9
 SETTLE_AFTER = 120e-9
 
 LOCK_CYCLES = 5000
+START_PHASES = 8
 TRACK_CYCLES = 1200
 STEP_SIGNS = (1, -1)
 
@@ -204,10 +205,15 @@ def model_figures(corner, parameters, band, code, rtl=model_run.RTL_SOURCES):
             widest = bandwidth if widest is None else max(widest, bandwidth)
         print_figure(name, widest / 1e6)
 
-    # reset to lock, N = 24, ILCM mode
-    record = folder / "model_lock.txt"
-    text = model_run.run(vvp, parameters, "lock_time", record, n=N, cycles=LOCK_CYCLES)
-    print_figure("lock_time_us", model_run.lock_time(text) * 1e6)
+    # reset to lock, N = 24, ILCM mode, the worst of the ring's starting phases
+    times = []
+    for k in range(START_PHASES):
+        start = (k / START_PHASES - 0.5) / TARGET_HZ
+        record = folder / f"model_lock_{k}.txt"
+        text = model_run.run(vvp, parameters, "lock_time", record, n=N, cycles=LOCK_CYCLES, start_error_s=start)
+        times.append(model_run.lock_time(text))
+        print(f"# reset to lock from {start * 1e12:.1f} ps: {times[-1] * 1e6:.3f} us", flush=True)
+    print_figure("lock_time_us", max(times) * 1e6)
 
 
 def main():
