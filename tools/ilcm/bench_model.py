@@ -90,13 +90,21 @@ def range_currents(corner, include, range_code):
     lines = [f"tran 5p {stop:.4e}", f"wrdata {name}.txt i(vsense)"]
     run(corner, name, deck(corner, f"DAC current over all codes at range {range_code}", body + control(*lines)))
     wave = read_wrdata(corner.dir / f"{name}.txt")
-    ends = (np.arange(model_fit.CODES) + 1) * CODE_HOLD - 50e-12
-    current = np.interp(ends, wave["time"], wave["i(vsense)"])
-    earlier = np.interp(ends - CODE_HOLD / 4, wave["time"], wave["i(vsense)"])
-    lsb = (current[-1] - current[0]) / (model_fit.CODES - 1)
-    if np.max(np.abs(earlier - current)) > 0.05 * abs(lsb):
-        raise SimulationError(f"DAC current at range {range_code} still settling at the end of a code")
-    return current * 1e6
+    return code_currents(wave["time"], wave["i(vsense)"], CODE_HOLD, model_fit.CODES) * 1e6
+
+
+def code_currents(t, current, hold, codes):
+    """The current at the end of each code's hold, checked to have settled within 0.05 LSB a quarter hold
+    before."""
+    if t.size < 2 or t[-1] < codes * hold - 50e-12:
+        raise SimulationError("the DAC run ends before its last code")
+    ends = (np.arange(codes) + 1) * hold - 50e-12
+    values = np.interp(ends, t, current)
+    earlier = np.interp(ends - hold / 4, t, current)
+    lsb = (values[-1] - values[0]) / (codes - 1)
+    if np.max(np.abs(earlier - values)) > 0.05 * abs(lsb):
+        raise SimulationError("DAC current still settling at the end of a code")
+    return values
 
 
 def tuning_currents(corner, include):
