@@ -13,8 +13,8 @@ vvp -N "$out/tb_logic.vvp" +cases="$root/tests/cases" +model_parameters="$root/t
     > "$out/tb_logic.log" 2>&1 || true
 
 # Every case line and miss goes to the log signoff keeps; a run without its summary could not run.
-grep -E '^case [a-z0-9_]+: |^  FAIL ' "$out/tb_logic.log" || true
-for name in failures cases unknown_outputs; do
+grep -E '^case [a-z0-9_]+: |^  FAIL |^unknown_output_bits = ' "$out/tb_logic.log" || true
+for name in failures cases; do
     if ! grep -E "^$name = [0-9]+$" "$out/tb_logic.log"; then
         echo "run_logic: no '$name' line; see $out/tb_logic.log" >&2
         tail -n 20 "$out/tb_logic.log" >&2

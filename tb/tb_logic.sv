@@ -438,9 +438,14 @@ module tb_logic;
               $sformatf("mean error within 1.3 ps (%.3f ps)", mean_error * 1.0e12));
         end_case();
 
+        // Unknown output bits seen in any case count as one failure of the whole run.
+        if (unknown_outputs != 0) begin
+            failures++;
+            $display("  FAIL unknown output bits at clock edges: %0d", unknown_outputs);
+        end
+        $display("unknown_output_bits = %0d", unknown_outputs);
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);
-        $display("unknown_outputs = %0d", unknown_outputs);
         $finish(0);
     end
 endmodule

@@ -410,3 +410,17 @@ def test_code_currents_refuses_a_slow_or_short_run():
     t, current = staircase(30e-12)
     with pytest.raises(SimulationError, match="ends before"):
         bench_model.code_currents(t[: t.size // 2], current[: t.size // 2], 1e-9, 128)
+
+
+def test_best_setting_moves_to_the_range_that_reaches(tmp_path):
+    parameters = write_synthetic(tmp_path / "p.txt")
+    assert model_fit.best_setting(parameters, 6.0e9)[0] == 2
+    range_code, band, code = model_fit.best_setting(parameters, 7.3e9)
+    assert range_code == 3
+    assert abs(model_fit.frequency(parameters, 3, band, code) / 7.3e9 - 1) < 0.001
+    with pytest.raises(SimulationError):
+        model_fit.setting_for(parameters, 7.3e9, 2)
+    band, code = model_fit.setting_for(parameters, 7.3e9, 2, tolerance=None)
+    assert (band, code) == (0, 127)
+    with pytest.raises(SimulationError, match="no range"):
+        model_fit.best_setting(parameters, 20e9)

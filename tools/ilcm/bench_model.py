@@ -169,13 +169,18 @@ def fit(corner, include):
     nominal = [row for row, point in zip(rows, points) if point[1] == RANGE_NOMINAL]
     print_figure("model_fit_err_nominal_pct", 100 * model_fit.fit_residual(curves, nominal))
     probe = {"curve": curves, "current": currents}
-    band, code = model_fit.setting_for(probe, TARGET_HZ, RANGE_NOMINAL)
+    range_code, band, code = model_fit.best_setting(probe, TARGET_HZ)
+    print_figure("model_range_6g", range_code)
     print_figure("model_band_6g", band)
     print_figure("model_dac_6g", code)
-    lsb = model_fit.frequency(probe, RANGE_NOMINAL, band, min(code + 1, 127)) - model_fit.frequency(
-        probe, RANGE_NOMINAL, band, min(code + 1, 127) - 1)
+    lsb = model_fit.frequency(probe, range_code, band, min(code + 1, 127)) - model_fit.frequency(
+        probe, range_code, band, min(code + 1, 127) - 1)
     print_figure("model_lsb_6g_pct", 100 * lsb / TARGET_HZ)
 
+    # The ring bench's phase transfer runs at the nominal range, so it is taken at the band and code there
+    # nearest 6.0 GHz, which at a fast corner can be above it.
+    band, code = model_fit.setting_for(probe, TARGET_HZ, RANGE_NOMINAL, tolerance=None)
+    print_figure("model_ptc_ghz", model_fit.frequency(probe, RANGE_NOMINAL, band, code) / 1e9)
     settle = settling(corner, include, band)
     print_figure("model_settle_ns", settle * 1e9)
 
@@ -189,10 +194,11 @@ def fit(corner, include):
              f"({corner.process}, {corner.vdd} V, {corner.temp} C), schematic")
     path = corner.dir / "model_parameters.txt"
     model_fit.write_parameters(path, title, scalars, curves, currents, tables)
-    return path, band, code
+    return path, (range_code, *model_fit.setting_for(probe, TARGET_HZ, range_code))
 
 
-def model_figures(corner, parameters, band, code, rtl=model_run.RTL_SOURCES):
+def model_figures(corner, parameters, setting, rtl=model_run.RTL_SOURCES):
+    range_code, band, code = setting
     vvp = model_run.build(corner.dir / "model_build", rtl)
     folder = corner.dir
 
@@ -201,7 +207,7 @@ def model_figures(corner, parameters, band, code, rtl=model_run.RTL_SOURCES):
         widest = None
         for sign in STEP_SIGNS:
             record = folder / f"model_track_{lsb:g}_{'up' if sign > 0 else 'down'}.txt"
-            model_run.run(vvp, parameters, "track_step", record, strap_range=RANGE_NOMINAL, strap_band=band,
+            model_run.run(vvp, parameters, "track_step", record, strap_range=range_code, strap_band=band,
                           strap_dac=code, step_lsb=sign * lsb, cycles=TRACK_CYCLES)
             data = model_run.read_record(record)
             start = int(np.flatnonzero(data["cycle"] == 0)[0])
@@ -228,6 +234,6 @@ def main():
     corner = Corner()
     (corner.dir / "kit_cells.sp").write_text(kit_cells([bench_ring.DRIVER]))
     include = f".include {corner.dir / 'kit_cells.sp'}"
-    parameters, band, code = fit(corner, include)
-    model_figures(corner, parameters, band, code)
+    parameters, setting = fit(corner, include)
+    model_figures(corner, parameters, setting)
     return 0

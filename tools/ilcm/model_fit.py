@@ -159,20 +159,33 @@ def read_parameters(path):
     return parameters
 
 
-def setting_for(parameters, target, range_code=2, margin=12):
-    """Band and code whose fitted frequency is nearest target, preferring a code away from the DAC ends."""
+def setting_for(parameters, target, range_code=2, margin=12, tolerance=0.005):
+    """Band and code at one range whose fitted frequency is nearest target, preferring a code away from the DAC
+    ends. With tolerance None the nearest is returned however far it is."""
     best = None
     for band in range(BANDS):
         table = [frequency(parameters, range_code, band, code) for code in range(CODES)]
         code = int(np.argmin(np.abs(np.array(table) - target)))
         miss = abs(table[code] / target - 1)
         inside = margin <= code <= CODES - 1 - margin
-        key = (not inside, miss, abs(code - CODES // 2))
+        key = (tolerance is not None and not inside, miss, abs(code - CODES // 2))
         if best is None or key < best[0]:
             best = (key, band, code)
-    if best[0][1] > 0.005:
-        raise SimulationError(f"no band and code within 0.5% of {target / 1e9:.3f} GHz at range {range_code}")
+    if tolerance is not None and best[0][1] > tolerance:
+        raise SimulationError(f"no band and code within {100 * tolerance:g}% of {target / 1e9:.3f} GHz "
+                              f"at range {range_code}")
     return best[1], best[2]
+
+
+def best_setting(parameters, target, preferred=2, tolerance=0.005):
+    """(range, band, code) for target: the preferred range if it reaches, else the nearest range that does."""
+    order = sorted(range(RANGES), key=lambda r: abs(r - preferred))
+    for range_code in order:
+        try:
+            return (range_code, *setting_for(parameters, target, range_code, tolerance=tolerance))
+        except SimulationError:
+            continue
+    raise SimulationError(f"no range, band and code within {100 * tolerance:g}% of {target / 1e9:.3f} GHz")
 
 
 def drift_per_cycle(f_free, n, ref_hz):

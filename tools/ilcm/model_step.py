@@ -15,18 +15,17 @@ CYCLES_STEP = 12
 START_ERROR = 30e-12
 
 
-def step_errors(parameters, step_s, folder=None, band=None, code=None, start_error_s=START_ERROR,
+def step_errors(parameters, step_s, folder=None, setting=None, start_error_s=START_ERROR,
                 rtl=model_run.RTL_SOURCES):
     """Phase error a reference cycle: CYCLES_BEFORE cycles from start_error_s, a reference step of step_s for
     CYCLES_STEP cycles, then the step back for CYCLES_STEP + 1 cycles. The logic is strapped into TRACK at
-    band and code, by default the fitted setting nearest N f_ref at the nominal range."""
+    setting (range, band, code), by default the fitted setting nearest N f_ref."""
     fitted = model_fit.read_parameters(parameters)
-    if band is None or code is None:
-        band, code = model_fit.setting_for(fitted, N * REF_HZ)
+    range_code, band, code = setting or model_fit.best_setting(fitted, N * REF_HZ)
     folder = Path(folder or tempfile.mkdtemp(prefix="model_step_", dir=ROOT / "build"))
     vvp = model_run.build(folder, rtl)
     record = folder / f"model_phase_step_{'up' if step_s > 0 else 'down'}.txt"
-    model_run.run(vvp, parameters, "phase_step", record, strap_range=2, strap_band=band, strap_dac=code,
+    model_run.run(vvp, parameters, "phase_step", record, strap_range=range_code, strap_band=band, strap_dac=code,
                   step_s=step_s, start_error_s=start_error_s, step_at=CYCLES_BEFORE, step_cycles=CYCLES_STEP)
     data = model_run.read_record(record)
     errors = data["error_s"][data["cycle"] >= 0]
