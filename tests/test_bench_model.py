@@ -424,3 +424,13 @@ def test_best_setting_moves_to_the_range_that_reaches(tmp_path):
     assert (band, code) == (0, 127)
     with pytest.raises(SimulationError, match="no range"):
         model_fit.best_setting(parameters, 20e9)
+
+
+def test_slips_counts_wraps_of_the_error():
+    period = 1 / 6e9
+    errors = np.array([0.0, -20e-12, -50e-12, -80e-12, 80e-12, 60e-12, 30e-12, 0.0])
+    assert model_run.slips(errors, period) == 1
+    assert model_run.slips(errors[:4], period) == 0
+    assert model_run.slips(-errors, period) == 1
+    with pytest.raises(SimulationError):
+        model_run.slips([0.0], period)

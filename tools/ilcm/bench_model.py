@@ -198,36 +198,57 @@ def fit(corner, include):
 
 
 def model_figures(corner, parameters, setting, rtl=model_run.RTL_SOURCES):
+    """Tracking bandwidth and reset to lock on the model with the real logic. A figure whose run fails is left
+    out and named in the error raised at the end, after the others are printed."""
     range_code, band, code = setting
     vvp = model_run.build(corner.dir / "model_build", rtl)
     folder = corner.dir
+    failures = []
 
     # free-running frequency steps of 2 and 0.5 LSB, both signs, the worse (wider) bandwidth kept
     for name, lsb in (("track_bw_mhz", 2.0), ("track_bw_half_lsb_mhz", 0.5)):
-        widest = None
+        bandwidths = []
         for sign in STEP_SIGNS:
-            record = folder / f"model_track_{lsb:g}_{'up' if sign > 0 else 'down'}.txt"
-            model_run.run(vvp, parameters, "track_step", record, strap_range=range_code, strap_band=band,
-                          strap_dac=code, step_lsb=sign * lsb, cycles=TRACK_CYCLES)
-            data = model_run.read_record(record)
-            start = int(np.flatnonzero(data["cycle"] == 0)[0])
-            tau = model_run.settling_tau(data["time_s"], data["accumulator"], start, data["time_s"][start - 1])
-            bandwidth = model_run.bandwidth_hz(tau)
-            unlocked = int(np.sum(data["lock"][start:] == 0))
-            print(f"# {lsb:g}-LSB step {'up' if sign > 0 else 'down'}: tau {tau * 1e9:.2f} ns, "
-                  f"{unlocked} of {data['lock'].size - start} cycles after it without lock", flush=True)
-            widest = bandwidth if widest is None else max(widest, bandwidth)
-        print_figure(name, widest / 1e6)
+            way = "up" if sign > 0 else "down"
+            record = folder / f"model_track_{lsb:g}_{way}.txt"
+            try:
+                model_run.run(vvp, parameters, "track_step", record, strap_range=range_code, strap_band=band,
+                              strap_dac=code, step_lsb=sign * lsb, cycles=TRACK_CYCLES)
+                data = model_run.read_record(record)
+                start = int(np.flatnonzero(data["cycle"] == 0)[0])
+                tau = model_run.settling_tau(data["time_s"], data["accumulator"], start,
+                                             data["time_s"][start - 1])
+                slipped = model_run.slips(data["error_s"][start:], 1 / TARGET_HZ)
+                unlocked = int(np.sum(data["lock"][start:] == 0))
+                print(f"# {lsb:g}-LSB step {way}: tau {tau * 1e9:.2f} ns, {slipped} slips, {unlocked} of "
+                      f"{data['lock'].size - start} cycles after it without lock", flush=True)
+                # A step that slips is not tracked, so it gives no bandwidth.
+                if slipped:
+                    raise SimulationError(f"the ring slipped {slipped} times after the {lsb:g}-LSB step {way}")
+                bandwidths.append(model_run.bandwidth_hz(tau))
+            except SimulationError as failure:
+                failures.append(f"{name}: {failure}")
+        if len(bandwidths) == len(STEP_SIGNS):
+            print_figure(name, max(bandwidths) / 1e6)
 
     # reset to lock, N = 24, ILCM mode, the worst of the ring's starting phases
     times = []
     for k in range(START_PHASES):
         start = (k / START_PHASES - 0.5) / TARGET_HZ
         record = folder / f"model_lock_{k}.txt"
-        text = model_run.run(vvp, parameters, "lock_time", record, n=N, cycles=LOCK_CYCLES, start_error_s=start)
-        times.append(model_run.lock_time(text))
-        print(f"# reset to lock from {start * 1e12:.1f} ps: {times[-1] * 1e6:.3f} us", flush=True)
-    print_figure("lock_time_us", max(times) * 1e6)
+        try:
+            text = model_run.run(vvp, parameters, "lock_time", record, n=N, cycles=LOCK_CYCLES,
+                                 start_error_s=start)
+            times.append(model_run.lock_time(text))
+            print(f"# reset to lock from {start * 1e12:.1f} ps: {times[-1] * 1e6:.3f} us", flush=True)
+        except SimulationError as failure:
+            print(f"# reset to lock from {start * 1e12:.1f} ps: {failure}", flush=True)
+            failures.append(f"lock_time_us from {start * 1e12:.1f} ps: {failure}")
+    if len(times) == START_PHASES:
+        print_figure("lock_time_us", max(times) * 1e6)
+
+    if failures:
+        raise SimulationError("; ".join(failures))
 
 
 def main():

@@ -102,6 +102,15 @@ def settling_tau(times, values, start, step_time, baseline_cycles=32, final_cycl
     return crossing - step_time
 
 
+def slips(errors, period):
+    """Cycle slips in a record of phase errors: steps between adjacent cycles of more than half a period, where the
+    nearest crossing has changed."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)) or not period > 0:
+        raise SimulationError("no usable error record for slips")
+    return int(np.sum(np.abs(np.diff(errors)) > period / 2))
+
+
 def bandwidth_hz(tau):
     if not tau > 0:
         raise SimulationError(f"time constant {tau} is not positive")
