@@ -211,3 +211,18 @@ crossing near -81 ps, where the phase transfer is 0.2-0.4 ps a cycle, and each 1
 progress of the 16 injected cycles because the drift nearly cancels it. Both INJECT attempts failed and cal_fail
 was set on a reachable target. Not fixed here: the release could step the DAC by a few LSB so that the phase
 rotates away from the upper crossing. Run: the logic testbench on the tt fit, case band_edge_top.
+
+## At ff one DAC LSB is more than the early side holds (model, ring of commit c1ee311)
+At ff the 6.0 GHz setting is range 1, band 15, code 47, where an LSB is 0.164% (6.6 ps of drift a cycle), and the
+early side holds about 0.07%. Of eight starting phases of the ring, one never locks in 20 us (INJECT fails twice
+and cal_fail is set), three lock in 14.5-14.6 us after a full restart, and four in 7.2-7.4 us. A 2-LSB step slips
+45 to 68 times. Not fixed here: it needs the nearly constant LSB and the raised early side of the ring's
+redesign. Run: the model bench's figures on tests/cases/model_ff.txt.
+
+## Model recovers from the 20 ps phase steps about half as fast as the transistors (model against schematic, tt)
+On tests/cases/model_tt.txt the model's time constants are 21.2 ns for the +20 ps reference step and 14.2 ns for
+-20 ps. The transistor loop's runs B and C in the clean-clone CI run gave 11.0 and 8.6 ns, 93% and 65% apart.
+The model's phase transfer corrects 2.3 ps a cycle at -21 ps (11%), where 11.0 ns implies about 30%. The ring
+bench's transfer with the pulse at 3 ns instead of 0.7 ns after the ring's start came out within 0.1 ps of the
+first, so the ring's start-up is not the cause. Open: the pulse's pull inside the loop (the loop bench's
+pulse_correction_ps and beta_loop) against the ring bench's transfer at the same error.
