@@ -198,57 +198,61 @@ def fit(corner, include):
 
 
 def model_figures(corner, parameters, setting, rtl=model_run.RTL_SOURCES):
-    """Tracking bandwidth and reset to lock on the model with the real logic. A figure whose run fails is left
-    out and named in the error raised at the end, after the others are printed."""
+    """Tracking bandwidth and reset to lock on the model with the real logic.
+
+    A model run that fails raises. A run that ends but gives no figure (a step after which the ring slips, a
+    start that never locks) leaves its figure out with a line saying why, so that signoff fails that row as
+    not measured and still judges the others.
+    """
     range_code, band, code = setting
     vvp = model_run.build(corner.dir / "model_build", rtl)
     folder = corner.dir
-    failures = []
 
     # free-running frequency steps of 2 and 0.5 LSB, both signs, the worse (wider) bandwidth kept
     for name, lsb in (("track_bw_mhz", 2.0), ("track_bw_half_lsb_mhz", 0.5)):
-        bandwidths = []
+        bandwidths, missing = [], []
         for sign in STEP_SIGNS:
             way = "up" if sign > 0 else "down"
             record = folder / f"model_track_{lsb:g}_{way}.txt"
+            model_run.run(vvp, parameters, "track_step", record, strap_range=range_code, strap_band=band,
+                          strap_dac=code, step_lsb=sign * lsb, cycles=TRACK_CYCLES)
+            data = model_run.read_record(record)
+            start = int(np.flatnonzero(data["cycle"] == 0)[0])
+            slipped = model_run.slips(data["error_s"][start:], 1 / TARGET_HZ)
+            unlocked = int(np.sum(data["lock"][start:] == 0))
             try:
-                model_run.run(vvp, parameters, "track_step", record, strap_range=range_code, strap_band=band,
-                              strap_dac=code, step_lsb=sign * lsb, cycles=TRACK_CYCLES)
-                data = model_run.read_record(record)
-                start = int(np.flatnonzero(data["cycle"] == 0)[0])
-                tau = model_run.settling_tau(data["time_s"], data["accumulator"], start,
-                                             data["time_s"][start - 1])
-                slipped = model_run.slips(data["error_s"][start:], 1 / TARGET_HZ)
-                unlocked = int(np.sum(data["lock"][start:] == 0))
-                print(f"# {lsb:g}-LSB step {way}: tau {tau * 1e9:.2f} ns, {slipped} slips, {unlocked} of "
-                      f"{data['lock'].size - start} cycles after it without lock", flush=True)
-                # A step that slips is not tracked, so it gives no bandwidth.
-                if slipped:
-                    raise SimulationError(f"the ring slipped {slipped} times after the {lsb:g}-LSB step {way}")
-                bandwidths.append(model_run.bandwidth_hz(tau))
+                tau = model_run.settling_tau(data["time_s"], data["accumulator"], start, data["time_s"][start - 1])
             except SimulationError as failure:
-                failures.append(f"{name}: {failure}")
-        if len(bandwidths) == len(STEP_SIGNS):
+                missing.append(f"{lsb:g}-LSB step {way}: {failure}")
+                continue
+            print(f"# {lsb:g}-LSB step {way}: tau {tau * 1e9:.2f} ns, {slipped} slips, {unlocked} of "
+                  f"{data['lock'].size - start} cycles after it without lock", flush=True)
+            # A step that slips is not tracked, so it gives no bandwidth.
+            if slipped:
+                missing.append(f"the ring slipped {slipped} times after the {lsb:g}-LSB step {way}")
+            else:
+                bandwidths.append(model_run.bandwidth_hz(tau))
+        if missing:
+            print(f"# no {name}: {'; '.join(missing)}", flush=True)
+        else:
             print_figure(name, max(bandwidths) / 1e6)
 
     # reset to lock, N = 24, ILCM mode, the worst of the ring's starting phases
-    times = []
+    times, missing = [], []
     for k in range(START_PHASES):
         start = (k / START_PHASES - 0.5) / TARGET_HZ
         record = folder / f"model_lock_{k}.txt"
+        text = model_run.run(vvp, parameters, "lock_time", record, n=N, cycles=LOCK_CYCLES, start_error_s=start)
         try:
-            text = model_run.run(vvp, parameters, "lock_time", record, n=N, cycles=LOCK_CYCLES,
-                                 start_error_s=start)
             times.append(model_run.lock_time(text))
-            print(f"# reset to lock from {start * 1e12:.1f} ps: {times[-1] * 1e6:.3f} us", flush=True)
         except SimulationError as failure:
-            print(f"# reset to lock from {start * 1e12:.1f} ps: {failure}", flush=True)
-            failures.append(f"lock_time_us from {start * 1e12:.1f} ps: {failure}")
-    if len(times) == START_PHASES:
+            missing.append(f"from {start * 1e12:.1f} ps: {failure}")
+            continue
+        print(f"# reset to lock from {start * 1e12:.1f} ps: {times[-1] * 1e6:.3f} us", flush=True)
+    if missing:
+        print(f"# no lock_time_us: {'; '.join(missing)}", flush=True)
+    else:
         print_figure("lock_time_us", max(times) * 1e6)
-
-    if failures:
-        raise SimulationError("; ".join(failures))
 
 
 def main():
