@@ -9,16 +9,17 @@ from .spice import Corner, SimulationError, control, deck, print_figure, read_wr
 N = 24
 REF_HZ = 250e6
 TARGET_HZ = N * REF_HZ
-RANGE_NOMINAL = bench_ring.RANGE_NOMINAL
+RANGE_NOMINAL = 2
 
-# Tuning points a band: five codes at the nominal range, code 0 at the lowest range and code 127 at the highest,
+# Tuning points a band: three codes at the nominal range, code 0 at the lowest range and code 127 at the highest,
 # so that one curve in the tuning current spans every range.
-TUNING_POINTS = ([(RANGE_NOMINAL, code) for code in (0, 32, 64, 96, 127)] + [(0, 0), (3, 127)])
+TUNING_POINTS = ([(RANGE_NOMINAL, code) for code in (0, 64, 127)] + [(0, 0), (3, 127)])
 
-# Rough speed of each range against the nominal one. The time step is 1/50 of the guessed period, and the run is
-# long enough for a ring at 0.55 of the guess, which slow corners reach.
+# Rough speed of each range against the nominal one, and how far a corner can take the ring either way: the
+# run is long enough for the slowest, and its step is 1/50 of the fastest period.
 RANGE_SPEED = (0.5, 0.7, 1.0, 1.1)
-SLOWEST = 0.55
+SLOWEST = 0.6
+FASTEST = 1.4
 
 # A code is read at the end of its hold, after the glitch of the bits that change (0.3 ns at ss, range 0).
 CODE_HOLD = 1.0e-9
@@ -35,29 +36,14 @@ STEP_SIGNS = (1, -1)
 
 def tuning_points(corner, include):
     """Free-running frequency at every band and tuning point, in one session: (band, range, code, Hz)."""
-    lines, files = [], {}
-    for band in range(bench_ring.BANDS):
-        for range_code, code in TUNING_POINTS:
-            period = 1.0 / (RANGE_SPEED[range_code] * 9.0e9 / 1.06 ** band)
-            stop = (bench_ring.TUNING_SETTLE_PERIODS + bench_ring.TUNING_PERIODS + 1) * period / SLOWEST
-            step = period / bench_ring.STEPS_PER_PERIOD
-            name = f"model_tune_b{band}_r{range_code}_d{code}.txt"
-            files[band, range_code, code] = (name, bench_ring.TUNING_SETTLE_PERIODS * period / SLOWEST)
-            lines += bench_ring.code_levels(corner, band, code, range_code=range_code)
-            lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {name} v(p1) v(p3)"]
-    kick = f".ic v(p1)=0 v(p2)={corner.vdd} v(p3)=0\n"
-    body = bench_ring.bench_body(corner, include) + kick + control(*lines)
-    run(corner, "model_tuning", deck(corner, "ring tuning for the model over bands, ranges and codes", body))
-    points = []
-    for (band, range_code, code), (name, settle) in files.items():
-        wave = read_wrdata(corner.dir / name)
-        kept = wave["time"] >= settle
-        crossings = measure.difference_crossings(wave["time"][kept], wave["v(p1)"][kept], wave["v(p3)"][kept],
-                                                 "rise")
-        if crossings.size < 3:
-            raise SimulationError(f"band {band}, range {range_code}, code {code}: the ring did not oscillate")
-        points.append((band, range_code, code, 1.0 / float(np.mean(np.diff(crossings)))))
-    return points
+    points = [(range_code, band, code) for band in range(bench_ring.BANDS) for range_code, code in TUNING_POINTS]
+
+    def guess(range_code, band, code):
+        nominal = RANGE_SPEED[range_code] * 9.0e9 / 1.06 ** band
+        return SLOWEST * nominal, FASTEST * nominal
+
+    frequency, _ = bench_ring.tuning_session(corner, include, "model_tune", points, guess)
+    return [(band, range_code, code, frequency[range_code, band, code]) for range_code, band, code in points]
 
 
 def range_currents(corner, include, range_code):
@@ -117,12 +103,13 @@ def tuning_currents(corner, include):
     return currents
 
 
-def settling(corner, include, band, before=32, after=96):
+def settling(corner, include, setting, before=32, after=96):
     """Time constant of the ring's frequency after a DAC step from code before to code after (which differ in
-    bit 6 only), at band. Read from the period-by-period frequency; a step that is done within one period
+    bit 6 only), at the setting's range and band. Read from the period-by-period frequency; a step that is done within one period
     gives 0."""
     if before ^ after != 64:
         raise SimulationError("the settling step must change DAC bit 6 alone")
+    range_code, band, _ = setting
     vdd = corner.vdd
     step = 1.06 ** band / 9.0e9 / 20
     body = bench_ring.bench_body(corner, include)
@@ -132,7 +119,8 @@ def settling(corner, include, band, before=32, after=96):
     high, low = (vdd, 0.0) if after & 64 else (0.0, vdd)
     body = body.replace(level, f"Vlevel_d6 level_d6 0 pwl(0 {high} {SETTLE_STEP_AT:.4e} {high} "
                                f"{SETTLE_STEP_AT + 20e-12:.4e} {low})")
-    lines = [line for line in bench_ring.code_levels(corner, band, before) if "vlevel_d6 " not in line]
+    lines = [line for line in bench_ring.code_levels(corner, band, before, range_code=range_code)
+             if "vlevel_d6 " not in line]
     lines += [f"tran {step:.4g} {SETTLE_STEP_AT + SETTLE_AFTER:.4g} 0 {step:.4g}", "wrdata model_settle.txt v(p1) v(p3)"]
     kick = f".ic v(p1)=0 v(p2)={vdd} v(p3)=0\n"
     run(corner, "model_settle", deck(corner, "ring frequency after a DAC step", body + kick + control(*lines)))
@@ -177,14 +165,10 @@ def fit(corner, include):
         probe, range_code, band, min(code + 1, 127) - 1)
     print_figure("model_lsb_6g_pct", 100 * lsb / TARGET_HZ)
 
-    # The ring bench's phase transfer runs at the nominal range, so it is taken at the band and code there
-    # nearest 6.0 GHz, which at a fast corner can be above it.
-    band, code = model_fit.setting_for(probe, TARGET_HZ, RANGE_NOMINAL, tolerance=None)
-    print_figure("model_ptc_ghz", model_fit.frequency(probe, RANGE_NOMINAL, band, code) / 1e9)
-    settle = settling(corner, include, band)
+    settle = settling(corner, include, (range_code, band, code))
     print_figure("model_settle_ns", settle * 1e9)
 
-    ptc, period, _ = bench_ring.phase_transfer(corner, include, band, code)
+    ptc, period, _ = bench_ring.phase_transfer(corner, include, (range_code, band, code))
     tables = {strength: model_fit.ptc_table(errors, moves, period) for strength, (errors, moves) in ptc.items()}
     # Sampler B sees p2 above p1 from a third of a period before the lower crossing to a sixth after it, for
     # three equal phases. The samplers are taken as ideal at the pulse centre.
@@ -194,7 +178,7 @@ def fit(corner, include):
              f"({corner.process}, {corner.vdd} V, {corner.temp} C), schematic")
     path = corner.dir / "model_parameters.txt"
     model_fit.write_parameters(path, title, scalars, curves, currents, tables)
-    return path, (range_code, *model_fit.setting_for(probe, TARGET_HZ, range_code))
+    return path, (range_code, band, code)
 
 
 def model_figures(corner, parameters, setting, rtl=model_run.RTL_SOURCES):
