@@ -384,34 +384,6 @@ def test_frequency_settling_of_an_immediate_step_is_zero_and_a_fall_fails():
         bench_model.frequency_settling(t, p1, p3, 3e-9)
 
 
-# DAC current read from a stepped transient
-
-def staircase(settle, hold=1e-9, codes=128, dt=5e-12):
-    t = np.arange(0, codes * hold + dt, dt)
-    code = np.minimum((t // hold).astype(int), codes - 1)
-    start = code * hold
-    target = 50e-6 + 0.2e-6 * code
-    previous = 50e-6 + 0.2e-6 * np.maximum(code - 1, 0)
-    return t, target + (previous - target) * np.exp(-(t - start) / settle)
-
-
-def test_code_currents_reads_each_plateau():
-    from ilcm import bench_model
-    t, current = staircase(30e-12)
-    values = bench_model.code_currents(t, current, 1e-9, 128)
-    assert np.allclose(values, 50e-6 + 0.2e-6 * np.arange(128), rtol=1e-6)
-
-
-def test_code_currents_refuses_a_slow_or_short_run():
-    from ilcm import bench_model
-    t, current = staircase(300e-12)
-    with pytest.raises(SimulationError, match="settling"):
-        bench_model.code_currents(t, current, 1e-9, 128)
-    t, current = staircase(30e-12)
-    with pytest.raises(SimulationError, match="ends before"):
-        bench_model.code_currents(t[: t.size // 2], current[: t.size // 2], 1e-9, 128)
-
-
 def test_best_setting_moves_to_the_range_that_reaches(tmp_path):
     parameters = write_synthetic(tmp_path / "p.txt")
     assert model_fit.best_setting(parameters, 6.0e9)[0] == 2

@@ -21,9 +21,6 @@ RANGE_SPEED = (0.5, 0.7, 1.0, 1.1)
 SLOWEST = 0.6
 FASTEST = 1.4
 
-# A code is read at the end of its hold, after the glitch of the bits that change (0.3 ns at ss, range 0).
-CODE_HOLD = 1.0e-9
-
 # DAC step for the settling of the tuning current: the step, and the run after it
 SETTLE_STEP_AT = 3e-9
 SETTLE_AFTER = 120e-9
@@ -46,58 +43,12 @@ def tuning_points(corner, include):
     return [(band, range_code, code, frequency[range_code, band, code]) for range_code, band, code in points]
 
 
-def range_currents(corner, include, range_code):
-    """itune in uA over every DAC code at one range, loaded by the ring's bias diode.
-
-    The codes are stepped in one transient, each held for CODE_HOLD, and read at the end of each hold. A .dc
-    sweep of the decoded codes lost its operating point part way at ranges 0 and 3, in either direction.
-    """
-    vdd = corner.vdd
-    edge = 20e-12
-    sources = []
-    for name, value in [(f"d{i}", None) for i in range(7)] + [(f"r{i}", range_code) for i in range(2)]:
-        bit = int(name[1:])
-        if value is None:
-            points = []
-            for code in range(model_fit.CODES):
-                level = 0.0 if (code >> bit) & 1 else vdd
-                points += [f"{code * CODE_HOLD + edge:.4e} {level}", f"{(code + 1) * CODE_HOLD:.4e} {level}"]
-            sources.append(f"Vlevel_{name} level_{name} 0 pwl(0 {vdd} " + " ".join(points) + ")")
-        else:
-            sources.append(f"Vlevel_{name} level_{name} 0 dc {0.0 if (value >> bit) & 1 else vdd}")
-        sources.append(f"Xdrive_{name} 0 vdd level_{name} {name} {bench_ring.DRIVER}")
-    dac = " ".join(f"d{i}" for i in range(7))
-    body = "\n".join([include, ".option method=trap", "", f"Vdd vdd 0 dc {vdd}", *sources, "",
-                      "Xbias vdd 0 iref iconv ibias", f"Xdac vdd 0 iref r0 r1 {dac} itune idac",
-                      "Vsense itune itune_load dc 0", bench_ring.ring_diode(corner),
-                      "Nload_conv iconv iconv vdd vdd pmos_lvt l=40n nfin=8", ""])
-    name = f"model_dac_r{range_code}"
-    stop = model_fit.CODES * CODE_HOLD
-    lines = [f"tran 5p {stop:.4e}", f"wrdata {name}.txt i(vsense)"]
-    run(corner, name, deck(corner, f"DAC current over all codes at range {range_code}", body + control(*lines)))
-    wave = read_wrdata(corner.dir / f"{name}.txt")
-    return code_currents(wave["time"], wave["i(vsense)"], CODE_HOLD, model_fit.CODES) * 1e6
-
-
-def code_currents(t, current, hold, codes):
-    """The current at the end of each code's hold, checked to have settled within 0.05 LSB a quarter hold
-    before."""
-    if t.size < 2 or t[-1] < codes * hold - 50e-12:
-        raise SimulationError("the DAC run ends before its last code")
-    ends = (np.arange(codes) + 1) * hold - 50e-12
-    values = np.interp(ends, t, current)
-    earlier = np.interp(ends - hold / 4, t, current)
-    lsb = (values[-1] - values[0]) / (codes - 1)
-    if np.max(np.abs(earlier - values)) > 0.05 * abs(lsb):
-        raise SimulationError("DAC current still settling at the end of a code")
-    return values
-
-
 def tuning_currents(corner, include):
-    """itune in uA at every range and DAC code (RANGES x CODES)."""
-    currents = np.array([range_currents(corner, include, r) for r in range(model_fit.RANGES)])
-    if np.any(currents <= 0):
-        raise SimulationError("the DAC sweep gave a tuning current that is not positive")
+    """itune in uA at every range and DAC code (RANGES x CODES), from the ring bench's DAC operating point."""
+    currents = np.array([bench_ring.dac_sweeps(corner, include, r, ())["nominal"] * 1e6
+                         for r in range(model_fit.RANGES)])
+    if currents.shape != (model_fit.RANGES, model_fit.CODES) or np.any(currents <= 0):
+        raise SimulationError("the DAC operating point gave a tuning current that is missing or not positive")
     if np.any(np.diff(currents, axis=0) <= 0):
         raise SimulationError("the tuning current does not rise with the range at every code")
     return currents
