@@ -313,9 +313,12 @@ at tt and ff, outside signoff.
 The model needs the tuning current at every code of every range. The ring bench's sweep, a .dc over one source
 decoded into the seven bit levels, stopped at code 92 at range 3 ("Timestep too small", trouble with node d0), and
 swept downward it stopped at code 54 at range 0. Each code is a jump of every bit level, and the solver's
-continuation from the previous point fails. The model bench now steps the codes in one transient, 0.5 ns a code,
-and reads the current at the end of each hold, with a check that it has settled. Run: the model bench at tt on the
-ring of commit c1ee311.
+continuation from the previous point fails. The model bench then stepped the codes in one transient and read the
+current at the end of each 1 ns hold. On the segmented DAC of the redesigned ring that no longer settled: at every
+thermometer step (codes 32, 64, 96) the current was still moving by 3 LSB at the end of its hold. The model bench
+now takes the ring bench's own operating point of the switched sources at each range, and every code's current
+follows from the sources it steers. Run: the model bench at tt, on the ring of commit c1ee311 and on the
+redesigned ring.
 
 ## Tuning runs at ss too short for the range-3 points (model bench)
 At ss band 8, range 3, code 127 gave only three crossings, because the run length came from a guess of the
