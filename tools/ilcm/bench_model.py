@@ -56,13 +56,12 @@ def tuning_currents(corner, include):
 
 def settling(corner, include, setting, before=32, after=96):
     """Time constant of the ring's frequency after a DAC step from code before to code after (which differ in
-    bit 6 only), at the setting's range and band. Read from the period-by-period frequency; a step that is done within one period
-    gives 0."""
+    bit 6 only), at the setting's range and band, read from the period-by-period frequency."""
     if before ^ after != 64:
         raise SimulationError("the settling step must change DAC bit 6 alone")
     range_code, band, _ = setting
     vdd = corner.vdd
-    step = 1.06 ** band / 9.0e9 / 20
+    step = 1.06 ** band / (FASTEST * RANGE_SPEED[range_code] * 9.0e9) / bench_ring.STEPS_PER_PERIOD
     body = bench_ring.bench_body(corner, include)
     level = f"Vlevel_d6 level_d6 0 dc 0"
     if level not in body:
