@@ -71,7 +71,8 @@ def settling(corner, include, setting, before=32, after=96):
                                f"{SETTLE_STEP_AT + 20e-12:.4e} {low})")
     lines = [line for line in bench_ring.code_levels(corner, band, before, range_code=range_code)
              if "vlevel_d6 " not in line]
-    lines += [f"tran {step:.4g} {SETTLE_STEP_AT + SETTLE_AFTER:.4g} 0 {step:.4g}", "wrdata model_settle.txt v(p1) v(p3)"]
+    lines += [f"tran {step:.4g} {SETTLE_STEP_AT + SETTLE_AFTER:.4g} 0 {step:.4g}",
+              "wrdata model_settle.txt v(p1) v(p3)"]
     kick = f".ic v(p1)=0 v(p2)={vdd} v(p3)=0\n"
     run(corner, "model_settle", deck(corner, "ring frequency after a DAC step", body + kick + control(*lines)))
     wave = read_wrdata(corner.dir / "model_settle.txt")
