@@ -393,3 +393,56 @@ On the same ring and bias the converter bench at ff found all three targets, but
 gave 43.8% at 5.07 GHz, 43.6% at 6.04 GHz and 43.4% at 7.00 GHz, against 50.3-50.4% on the earlier ring. The 5 GHz
 point also stayed 1.4% off its target after three DAC steps. The cause is not yet shown. Run: `signoff sim
 signoff/ilcm.toml conv --corner ff`.
+
+## The DAC's .dc sweep loses its operating point away from range 2 (model bench)
+The model needs the tuning current at every code of every range. The ring bench's sweep, a .dc over one source
+decoded into the seven bit levels, stopped at code 92 at range 3 ("Timestep too small", trouble with node d0), and
+swept downward it stopped at code 54 at range 0. Each code is a jump of every bit level, and the solver's
+continuation from the previous point fails. The model bench then stepped the codes in one transient and read the
+current at the end of each 1 ns hold. On the segmented DAC of the redesigned ring that no longer settled: at every
+thermometer step (codes 32, 64, 96) the current was still moving by 3 LSB at the end of its hold. The model bench
+now takes the ring bench's own operating point of the switched sources at each range, and every code's current
+follows from the sources it steers. Run: the model bench at tt, on the ring of commit c1ee311 and on the
+redesigned ring.
+
+## Tuning runs at ss too short for the range-3 points (model bench)
+At ss band 8, range 3, code 127 gave only three crossings, because the run length came from a guess of the
+frequency that was 1.4 times the real one. The guess now starts at 0.55 of the nominal-range estimate, which costs
+nothing in steps because a run's step follows its guessed period. Run: the model bench at ss.
+
+## Tuning runs with a coarse step read the ring 0.3% off (model bench)
+With the run length and the time step both taken from a guess of 0.55 of the expected frequency, a period had
+about 27 steps, and the ring read 0.3% away from the same point at 50 steps a period (code 64 against 60 for
+6.0 GHz at tt, fit error 0.95% against 0.12%). The step is now 1/50 of the guessed period at the nominal speed,
+and only the run is stretched for slow corners. Run: the model bench at tt, before and after.
+
+## Early side of the phase transfer holds under one DAC LSB at tt (model, ring of commit c1ee311)
+On the model fitted at tt, a ring 2 LSB fast (6.9 ps of drift a cycle) slips at once, 423 of the 1200 cycles after
+the step have no lock, and the logic testbench's 2-LSB step leaves TRACK at both signs. The measured phase transfer
+at strength 7 corrects at most 2.8 ps on the early side (at e = -10.7 ps, 2.3 ps at -21 ps), against 6.5 ps on the
+late side, so the injection holds a ring at most about 0.07% fast, under one LSB (0.085%). A FINE result one LSB
+fast then fails INJECT (cold start at N = 20 on the tt fit: 15.0 us with one full restart). Not fixed here: it
+asks for the early side raised toward the late one in the ring. Run: the model bench and the logic testbench at tt.
+
+## INJECT can stall at the upper crossing when the ring is on frequency (model)
+In the band-edge case with the target at code 124 of band 8, FINE left the ring 0.003% slow and INJECT turned
+injection on at e = -48 ps, past the unstable null (about -30 ps). The pulse then pushed the ring to the upper
+crossing near -81 ps, where the phase transfer is 0.2-0.4 ps a cycle, and each 16-cycle release undid the
+progress of the 16 injected cycles because the drift nearly cancels it. Both INJECT attempts failed and cal_fail
+was set on a reachable target. Not fixed here: the release could step the DAC by a few LSB so that the phase
+rotates away from the upper crossing. Run: the logic testbench on the tt fit, case band_edge_top.
+
+## At ff one DAC LSB is more than the early side holds (model, ring of commit c1ee311)
+At ff the 6.0 GHz setting is range 1, band 15, code 47, where an LSB is 0.164% (6.6 ps of drift a cycle), and the
+early side holds about 0.07%. Of eight starting phases of the ring, one never locks in 20 us (INJECT fails twice
+and cal_fail is set), three lock in 14.5-14.6 us after a full restart, and four in 7.2-7.4 us. A 2-LSB step slips
+45 to 68 times. Not fixed here: it needs the nearly constant LSB and the raised early side of the ring's
+redesign. Run: the model bench's figures on tests/cases/model_ff.txt.
+
+## Model recovers from the 20 ps phase steps about half as fast as the transistors (model against schematic, tt)
+On tests/cases/model_tt.txt the model's time constants are 21.2 ns for the +20 ps reference step and 14.2 ns for
+-20 ps. The transistor loop's runs B and C in the clean-clone CI run gave 11.0 and 8.6 ns, 93% and 65% apart.
+The model's phase transfer corrects 2.3 ps a cycle at -21 ps (11%), where 11.0 ns implies about 30%. The ring
+bench's transfer with the pulse at 3 ns instead of 0.7 ns after the ring's start came out within 0.1 ps of the
+first, so the ring's start-up is not the cause. Open: the pulse's pull inside the loop (the loop bench's
+pulse_correction_ps and beta_loop) against the ring bench's transfer at the same error.
