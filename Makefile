@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 CONFIG := signoff/ilcm.toml
 SIGNOFF ?= signoff
 
-.PHONY: venv loop loop-behavioural blocks model budget wires2x flow datasheet rtl-test unit-test signoff test pending plots
+.PHONY: venv loop loop-behavioural blocks model crossings budget wires2x flow datasheet rtl-test unit-test signoff test pending plots
 
 venv: .venv/bin/python
 
@@ -20,11 +20,19 @@ loop-behavioural: venv
 	$(PYTHON) benches/loop_behavioural.py
 
 blocks: venv
+	$(SIGNOFF) sim $(CONFIG) bias --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) div --corner $(CORNER)
 
-model budget wires2x flow datasheet:
+model: venv
+	bash tb/run_logic.sh
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+crossings: venv
+	$(PYTHON) tools/crossings.py
+
+budget wires2x flow datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 rtl-test:
