@@ -4,34 +4,38 @@
 module tb_reset;
     localparam int REF_HALF_PERIOD = 2000;
 
-    // Two controllers share every input except the strap, one unstrapped and one strapped into TRACK.
+    // Units 0 and 1 share every input except the strap, one unstrapped and one strapped into TRACK. Units 2 and 3
+    // are the same pair held in reset from time zero, so a flop that leaves reset without a value shows at once.
     logic       clk_ref = 1'b0;
     logic       clk_div = 1'b0;
     logic       rst_n;
+    logic       rst_cold_n;
     logic       bb;
     logic       rot;
     logic       bus_we = 1'b0;
     logic [3:0] bus_addr = 4'h6;
     logic [15:0] bus_wdata = 16'd0;
 
-    logic [15:0] bus_rdata  [2];
-    logic [1:0]  range_code [2];
-    logic [3:0]  band       [2];
-    logic [6:0]  dac        [2];
-    logic        inj_en     [2];
-    logic [2:0]  str        [2];
-    logic [3:0]  p          [2];
-    logic        lock       [2];
-    logic        lor        [2];
-    logic        cal_fail   [2];
-    logic        err        [2];
-    logic [3:0]  state      [2];
+    logic [15:0] bus_rdata  [4];
+    logic [1:0]  range_code [4];
+    logic [3:0]  band       [4];
+    logic [6:0]  dac        [4];
+    logic        inj_en     [4];
+    logic [2:0]  str        [4];
+    logic [3:0]  p          [4];
+    logic        lock       [4];
+    logic        lor        [4];
+    logic        cal_fail   [4];
+    logic        err        [4];
+    logic [3:0]  state      [4];
 
-    for (genvar unit = 0; unit < 2; unit++) begin : units
+    wire [3:0] unit_rst_n = {rst_cold_n, rst_cold_n, rst_n, rst_n};
+
+    for (genvar unit = 0; unit < 4; unit++) begin : units
         ilcm_ctrl dut (
-            .clk_ref, .rst_n, .clk_div, .bb, .rot,
+            .clk_ref, .rst_n(unit_rst_n[unit]), .clk_div, .bb, .rot,
             .bus_we, .bus_addr, .bus_wdata, .bus_rdata(bus_rdata[unit]),
-            .strap_track(1'(unit)), .strap_range(2'd1), .strap_band(4'd6), .strap_dac(7'd57),
+            .strap_track(1'(unit % 2)), .strap_range(2'd1), .strap_band(4'd6), .strap_dac(7'd57),
             .range_code(range_code[unit]), .band(band[unit]), .dac(dac[unit]), .inj_en(inj_en[unit]),
             .str(str[unit]), .p(p[unit]), .lock(lock[unit]), .lor(lor[unit]), .cal_fail(cal_fail[unit]),
             .err(err[unit]), .state(state[unit])
@@ -39,9 +43,9 @@ module tb_reset;
     end
 
     // Icarus 13 reports a concatenation of nets as unknown inside $isunknown, so the outputs are gathered first.
-    logic [44:0] outputs [2];
+    logic [44:0] outputs [4];
 
-    for (genvar unit = 0; unit < 2; unit++) begin : gather
+    for (genvar unit = 0; unit < 4; unit++) begin : gather
         assign outputs[unit] = {range_code[unit], band[unit], dac[unit], inj_en[unit], str[unit], p[unit],
                                 lock[unit], lor[unit], cal_fail[unit], err[unit], state[unit], bus_rdata[unit]};
     end
@@ -69,9 +73,13 @@ module tb_reset;
     int unknown_before_reset = 0;
     int edges = 0;
 
-    function automatic int unknown_count();
+    // cold pair: reset asserted from time zero, then as rst_n
+    initial rst_cold_n = 1'b0;
+    always @(rst_n) rst_cold_n = (rst_n === 1'b1);
+
+    function automatic int unknown_count(input int first, input int last);
         int total = 0;
-        for (int unit = 0; unit < 2; unit++)
+        for (int unit = first; unit <= last; unit++)
             for (int bit_index = 0; bit_index < 45; bit_index++)
                 if (outputs[unit][bit_index] !== 1'b0 && outputs[unit][bit_index] !== 1'b1)
                     total++;
@@ -80,12 +88,12 @@ module tb_reset;
 
     task automatic sample_edge();
         #1;
-        if (counting) begin
-            unknown_bits += unknown_count();
-            edges++;
-        end else begin
-            unknown_before_reset += unknown_count();
-        end
+        unknown_bits += unknown_count(2, 3);
+        edges++;
+        if (counting)
+            unknown_bits += unknown_count(0, 1);
+        else
+            unknown_before_reset += unknown_count(0, 1);
     endtask
 
     always @(posedge clk_ref or negedge clk_ref) sample_edge();
