@@ -32,16 +32,16 @@ Xdac vdd vss iref r0 r1 d0 d1 d2 d3 d4 d5 d6 itune idac
 
 * reference path and injection
 Xrefbuf vdd vss ref_in ref refbuf
-Xpulse vdd vss ref en s0 s1 s2 samp g0 g1 g2 injpulse
+Xpulse vdd vss ref en s0 s1 s2 sampb g0 g1 g2 injpulse
 
 * oscillator
 Xring vdd vss p1 p2 p3 b0 b1 b2 b3 itune g0 g1 g2 vdc ring
 
 * detectors: A decides late/early at the null, B marks which crossing
-XsampA vdd vss samp p3 p1 bb sampler
-XsampB vdd vss samp p2 p1 rot sampler
-* Held in reset so that p2 and p3 carry the same sampler input load as p1.
-XsampD vdd vss vss p3 p2 spare sampler
+XsampA vdd vss sampb p3 p1 bb sampler
+XsampB vdd vss sampb p2 p1 rot sampler
+* Held in reset (clock high) so that p2 and p3 carry the same sampler input load as p1.
+XsampD vdd vss vdd p3 p2 spare sampler
 
 * differential output and divider
 Xs2d vdd vss p1 p2 p3 vdc iconv outp outn div_in s2d

@@ -1,22 +1,17 @@
 * injection pulse generator
-.subckt injpulse vdd vss ref en s0 s1 s2 samp g0 g1 g2
+.subckt injpulse vdd vss ref en s0 s1 s2 sampb g0 g1 g2
 
 * delay chain
-Nnd1 d1 ref vss vss nmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-07 pdej=6.24e-07 $ strong first stage, so the samp tap leaves early
+* Gate loads rather than long devices set the chain's delay. A chain of 42 nm devices stretched the
+* pulse 1.50x at ss against 1.21x for the sampler's aperture, and the sample fell 2.5 ps early.
+Nnd1 d1 ref vss vss nmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-07 pdej=6.24e-07 $ strong first stage for a sharp d1
 Npd1 d1 ref vdd vdd pmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-07 pdej=6.24e-07 $ as Nnd1
-Nnd2 d2 d1 vss vss nmos_lvt l=35n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ 35 nm length trims the pulse to 25 ps
-Npd2 d2 d1 vdd vdd pmos_lvt l=35n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Nnd2
-Nnd3 d3 d2 vss vss nmos_lvt l=35n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Nnd2
-Npd3 d3 d2 vdd vdd pmos_lvt l=35n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Nnd2
-
-* sample clock
-* Keep samp a short pulse rather than a copy of ref. The sampler input pairs load the ring harder while
-* their tails conduct, and a 2 ns clock slowed the ring by 1.8% for half of every reference period
-* (core schematic at tt, injection off).
-Npx sx x vdd vdd pmos_lvt l=20n nfin=32 asej=2.16e-14 adej=2.16e-14 psej=3.328e-06 pdej=3.328e-06 $ wide for a fast samp edge through the stack
-Npc samp d1 sx vdd pmos_lvt l=20n nfin=11 asej=7.425e-15 adej=7.425e-15 psej=1.144e-06 pdej=1.144e-06 $ sets the samp edge that leads the pulse centre by the aperture
-Nnc samp d1 vss vss nmos_lvt l=20n nfin=5 asej=3.375e-15 adej=3.375e-15 psej=5.2e-07 pdej=5.2e-07 $ holds samp low after ref falls, and its load on d1 is part of the pulse timing
-Nnx samp x vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ ends the sample clock about 120 ps after it starts
+Nnd2 d2 d1 vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ with the gate loads below, sets the pulse to 25 ps
+Npd2 d2 d1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Nnd2
+Nnd3 d3 d2 vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Nnd2
+Npd3 d3 d2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Nnd2
+Ncd2 vss d2 vss vss nmos_lvt l=20n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=1.248e-06 pdej=1.248e-06 $ gate load; keeps the pulse width from growing faster than the sampler's aperture at ss
+Ncd3 vss d3 vss vss nmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Ncd2
 
 * sample clock width
 Nnw1 w1 d1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ smallest load on d1
@@ -27,8 +22,20 @@ Nnw3 w3 w2 vss vss nmos_lvt l=120n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e
 Npw3 w3 w2 vdd vdd pmos_lvt l=120n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnw2
 Nnw4 w4 w3 vss vss nmos_lvt l=120n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnw2
 Npw4 w4 w3 vdd vdd pmos_lvt l=120n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnw2
-Nnw5 x w4 vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ sharp end of the sample clock
-Npw5 x w4 vdd vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as Nnw5
+Nnw5 x w4 vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ sharpens the slow w4
+Npw5 x w4 vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Nnw5
+Nnw6 xb x vss vss nmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-07 pdej=6.24e-07 $ drives the sample NAND
+Npw6 xb x vdd vdd pmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-07 pdej=6.24e-07 $ as Nnw6
+
+* sample clock, active low
+* sampb is a copy of the pulse NAND with the 120 ps tap in place of d3, so its falling edge, which opens
+* the samplers' tails directly, follows pb and the g drivers over the corners. Keep samp short rather
+* than a copy of ref: the sampler input pairs load the ring harder while their tails conduct, and a 2 ns
+* clock slowed the ring by 1.8% for half of every reference period (core schematic at tt, injection off).
+Nsn1 sampb ref ns vss nmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-07 pdej=6.24e-07 $ the pulse NAND's stack, sized so the sample lands on the null at tt
+Nsn2 ns xb vss vss nmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-07 pdej=6.24e-07 $ as Nsn1
+Nsp1 sampb ref vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=3.12e-07 pdej=3.12e-07 $ as Nsn1
+Nsp2 sampb xb vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=3.12e-07 pdej=3.12e-07 $ ends the sample clock about 120 ps after it starts
 
 * pulse NAND
 Nnp1 pb ref np vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ ref on top, so the stack node is already low
@@ -70,13 +77,14 @@ Nnq2 g2 selb2 vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e
 Cw_d1 d1 vss {cwire}
 Cw_d2 d2 vss {cwire}
 Cw_d3 d3 vss {cwire}
-Cw_samp samp vss {cwire}
-Cw_sx sx vss {cwire}
+Cw_sampb sampb vss {cwire}
+Cw_ns ns vss {cwire}
 Cw_w1 w1 vss {cwire}
 Cw_w2 w2 vss {cwire}
 Cw_w3 w3 vss {cwire}
 Cw_w4 w4 vss {cwire}
 Cw_x x vss {cwire}
+Cw_xb xb vss {cwire}
 Cw_pb pb vss {cwire}
 Cw_np np vss {cwire}
 Cw_selb0 selb0 vss {cwire}

@@ -1,12 +1,8 @@
 * StrongARM sampler with NAND SR latch
-.subckt sampler vdd vss clk inp inn q
-
-* clock inverter
-Nnk ckb clk vss vss nmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ turns the tail on within a few ps
-Npk ckb clk vdd vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Nnk
+.subckt sampler vdd vss clkb inp inn q
 
 * input pair
-Npt tail ckb vdd vdd pmos_lvt l=20n nfin=32 asej=2.16e-14 adej=2.16e-14 psej=3.328e-06 pdej=3.328e-06 $ half the pair, for a short aperture
+Npt tail clkb vdd vdd pmos_lvt l=20n nfin=32 asej=2.16e-14 adej=2.16e-14 psej=3.328e-06 pdej=3.328e-06 $ half the pair, for a short aperture
 Np1 dp inp tail vdd pmos_lvt l=20n nfin=64 asej=4.32e-14 adej=4.32e-14 psej=6.656e-06 pdej=6.656e-06 $ PMOS because the lower crossing sits near 0.17 V; 64 fins for 3.5 mV pair sigma
 Np2 dn inn tail vdd pmos_lvt l=20n nfin=64 asej=4.32e-14 adej=4.32e-14 psej=6.656e-06 pdej=6.656e-06 $ as Np1
 
@@ -17,10 +13,10 @@ Nn3 op on vss vss nmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 
 Nn4 on op vss vss nmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Nn3
 
 * reset
-Nr1 op ckb vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ small node
-Nr2 on ckb vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Nr1
-Nr3 dp ckb vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ clears the pair drains within 50 ps, so no decision leaks into the next
-Nr4 dn ckb vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as Nr3
+Nr1 op clkb vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ small node
+Nr2 on clkb vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Nr1
+Nr3 dp clkb vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ clears the pair drains within 50 ps, so no decision leaks into the next
+Nr4 dn clkb vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as Nr3
 
 * output inverters
 Nni1 onb on vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ light equal loads on the latch
@@ -39,7 +35,6 @@ Npb1 qb opb vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e
 Npb2 qb q vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Nnq1
 
 * wire loads
-Cw_ckb ckb vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_dp dp vss {cwire}
 Cw_dn dn vss {cwire}

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from ilcm.bench_loop import (CYCLES_STEP, FIRST_EDGE, PREAMBLE, T_REF, dac_codes, pulse_corrections,
+from ilcm.bench_loop import (CYCLES_STEP, FIRST_EDGE, PREAMBLE, T_REF, code_bits, code_for, code_sources, dac_codes,
+                             next_setting, pulse_corrections,
                              pwl_from_edges, reference_edges, step_time_constant, wrap)
 from ilcm.spice import SimulationError
 
@@ -246,3 +247,69 @@ def test_pulse_corrections_refuse_a_garbled_phase():
     p1[len(p1) // 3] = np.nan
     with pytest.raises(SimulationError):
         pulse_corrections(t, p1, p3, samples, RING)
+
+
+# code bits and bench sources
+
+def test_code_bits_spell_out_every_input():
+    values = code_bits(3, 0b1010, 0b1100101, enable=1, strength=5, n=24)
+    assert [values[f"b{i}"] for i in range(4)] == [0, 1, 0, 1]
+    assert [values[f"r{i}"] for i in range(2)] == [1, 1]
+    assert [values[f"d{i}"] for i in range(7)] == [1, 0, 1, 0, 0, 1, 1]
+    assert [values[f"s{i}"] for i in range(3)] == [1, 0, 1]
+    assert [values[f"p{i}"] for i in range(4)] == [0, 0, 0, 1]
+    assert values["en"] == 1
+    assert len(values) == 4 + 2 + 7 + 3 + 4 + 1
+
+
+def test_code_sources_invert_each_bit_as_the_logic_does():
+    text = code_sources(FakeCorner(), {"b0": 1, "d6": 0})
+    assert "Vnb0 nb0_src 0 0.0\n" in text
+    assert f"Vnd6 nd6_src 0 {VDD}\n" in text
+    assert "Rnb0 nb0_src nb0 1k\n" in text
+
+
+# preset search steps
+
+def test_code_for_interpolates_between_the_two_codes():
+    code, per_code = code_for(6.0e9, 5.8e9, 6.12e9)
+    assert per_code == pytest.approx(5e6)
+    assert code == pytest.approx(72.0)
+
+
+def test_code_for_refuses_a_dac_that_slows_the_ring():
+    code, _ = code_for(6.0e9, 6.12e9, 5.8e9)
+    assert code is None
+
+
+def test_a_slow_band_steps_to_a_faster_one():
+    # about 12% slow: two bands up in speed, so two band codes down
+    assert next_setting(2, 7, 5.2e9, 5.4e9, 180.0, {}) == (2, 5)
+
+
+def test_a_fast_band_steps_to_a_slower_one():
+    assert next_setting(2, 7, 6.4e9, 6.7e9, -40.0, {}) == (2, 9)
+
+
+def test_a_near_miss_still_moves_one_band():
+    assert next_setting(2, 7, 5.90e9, 5.95e9, 120.0, {}) == (2, 6)
+    assert next_setting(2, 7, 6.05e9, 6.10e9, 5.0, {}) == (2, 8)
+
+
+def test_past_band_0_the_search_takes_the_next_range_up():
+    setting = next_setting(2, 0, 5.2e9, 5.4e9, 180.0, {})
+    assert setting[0] == 3
+
+
+def test_past_band_15_the_search_takes_the_next_range_down():
+    setting = next_setting(1, 15, 6.4e9, 6.7e9, -40.0, {})
+    assert setting[0] == 0
+
+
+def test_no_range_left_ends_the_search():
+    assert next_setting(3, 0, 5.2e9, 5.4e9, 180.0, {}) is None
+    assert next_setting(0, 15, 6.4e9, 6.7e9, -40.0, {}) is None
+
+
+def test_a_setting_already_tried_ends_the_search():
+    assert next_setting(2, 7, 5.90e9, 5.95e9, 120.0, {(2, 6): (6.0, 6.1)}) is None

@@ -545,3 +545,107 @@ def test_inband_tone_needs_enough_record():
     t, v = _carrier_with_tone(-35.0, 62.5e6, periods=5)
     with pytest.raises(measure.MeasurementError):
         measure.inband_tone_dbc(t, v, 6e9, 250e6)
+
+
+# pulse centres
+
+def test_pulse_centres_find_each_pulse_after_its_start():
+    rises = [200e-12, 4200e-12, 8230e-12]
+    falls = [225e-12, 4221e-12, 8258e-12]
+    t, v = clock(rises, falls, 9000e-12)
+    centres, widths = measure.pulse_centres(t, v, VDD / 2, [150e-12, 4150e-12, 8150e-12], 300e-12)
+    assert centres == pytest.approx([212.5e-12, 4210.5e-12, 8244e-12], abs=FS)
+    assert widths == pytest.approx([25e-12, 21e-12, 28e-12], abs=FS)
+
+
+def test_pulse_centres_take_the_rising_edge_not_the_falling_one():
+    # a pulse whose fall lands in the next window must not be read as a pulse there
+    t, v = clock([100e-12, 600e-12], [420e-12, 640e-12], 1000e-12)
+    centres, widths = measure.pulse_centres(t, v, VDD / 2, [400e-12], 300e-12)
+    assert centres == pytest.approx([620e-12], abs=FS)
+    assert widths == pytest.approx([40e-12], abs=FS)
+
+
+def test_pulse_centres_refuse_a_missing_pulse():
+    t, v = clock([200e-12], [225e-12], 1000e-12)
+    with pytest.raises(MeasurementError):
+        measure.pulse_centres(t, v, VDD / 2, [150e-12, 600e-12], 300e-12)
+
+
+def test_pulse_centres_refuse_a_pulse_cut_off_by_the_record():
+    t, v = clock([900e-12], [], 1000e-12)
+    with pytest.raises(MeasurementError):
+        measure.pulse_centres(t, v, VDD / 2, [850e-12], 300e-12)
+
+
+def test_pulse_centres_refuse_a_garbled_gate():
+    t, v = clock([200e-12], [225e-12], 1000e-12)
+    v[300] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.pulse_centres(t, v, VDD / 2, [150e-12], 300e-12)
+
+
+# stable null of a phase transfer
+
+def ptc(errors, null, early=0.27, late=0.38):
+    """A kinked phase transfer with its stable null at null and a different slope on each side."""
+    errors = np.asarray(errors)
+    return np.where(errors < null, early * (errors - null), late * (errors - null))
+
+
+def test_stable_null_of_a_kinked_transfer():
+    errors = np.array([-4, 0, 4, 8, 12]) * 1e-12
+    for null in (2.5e-12, 4.0e-12, 6.1e-12, -1.3e-12):
+        moves = ptc(errors, null)
+        bracket = np.searchsorted(errors, null)
+        # between the two points either side the line joins one point on each slope
+        e0, e1 = errors[bracket - 1], errors[bracket]
+        m0, m1 = moves[bracket - 1], moves[bracket]
+        expected = e0 - m0 * (e1 - e0) / (m1 - m0)
+        assert measure.stable_null(errors, moves) == pytest.approx(expected, abs=1e-18)
+        assert abs(measure.stable_null(errors, moves) - null) < 0.5e-12
+
+
+def test_stable_null_on_a_point_is_exact():
+    errors = np.array([-4, 0, 4, 8]) * 1e-12
+    assert measure.stable_null(errors, 0.3 * (errors - 4e-12)) == pytest.approx(4e-12, abs=1e-18)
+
+
+def test_stable_null_does_not_depend_on_the_order_of_the_points():
+    errors = np.array([12, -4, 8, 0, 4]) * 1e-12
+    moves = ptc(errors, 5e-12)
+    forward = measure.stable_null(errors, moves)
+    backward = measure.stable_null(errors[::-1], moves[::-1])
+    assert forward == pytest.approx(backward, abs=1e-18)
+    assert forward == pytest.approx(5e-12, abs=0.3e-12)
+
+
+def test_stable_null_ignores_the_unstable_one():
+    # a falling zero (early ring pulled earlier) is the unstable null, never the answer
+    errors = np.array([-40, -30, -20, -10, 0, 10]) * 1e-12
+    moves = np.array([0.5, -0.5, -3.0, -2.0, 1.0, 3.0]) * 1e-12
+    assert measure.stable_null(errors, moves) == pytest.approx(-10e-12 + 2.0 * 10e-12 / 3.0, abs=1e-18)
+
+
+def test_stable_null_catches_a_swapped_sign():
+    errors = np.array([-4, 0, 4, 8]) * 1e-12
+    with pytest.raises(MeasurementError):
+        measure.stable_null(errors, -0.3 * (errors - 2e-12))
+
+
+def test_stable_null_refuses_points_that_miss_it():
+    errors = np.array([-4, 0, 4]) * 1e-12
+    with pytest.raises(MeasurementError):
+        measure.stable_null(errors, 0.3 * (errors - 9e-12))
+
+
+def test_stable_null_refuses_garbled_points():
+    errors = np.array([-4, 0, 4, 8]) * 1e-12
+    moves = 0.3 * (errors - 2e-12)
+    with pytest.raises(MeasurementError):
+        measure.stable_null(errors, np.append(moves, 0.0))
+    moves[1] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.stable_null(errors, moves)
+    with pytest.raises(MeasurementError):
+        measure.stable_null([1e-12, 1e-12], [-1e-12, 1e-12])

@@ -1,7 +1,10 @@
 """Closed loop on transistors with the logic co-simulated: preset codes, run A, steps B and C."""
 
+import copy
 import math
+import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,15 +16,21 @@ N = 24
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 F_TARGET = N * F_REF
+STRENGTH = 7
 
 CYCLES_A = 40
 CYCLES_STEP = 12
+# Runs B and C start from the null and settle for this many cycles before the +20 ps step.
+CYCLES_LOCK = 8
 STEP = 20e-12
 START_ERROR = 30e-12
 # Five fast edges take the logic out of reset and load the strapped codes; pulses start at FIRST_EDGE.
 PREAMBLE = (0.3e-9, 0.8e-9, 1.3e-9, 1.8e-9, 2.3e-9)
 FIRST_EDGE = 4.3e-9
 SETTLE_FREE = 3.0e-9
+RANGE_NOMINAL = 2
+RANGES = 4
+BANDS = 16
 BAND_GUESS = 7
 DAC_MARGIN = 12
 PRESET_STEPS = 3
@@ -29,6 +38,18 @@ SAMPLER_SEEDS = 30
 LOCK_LIMIT = 10e-12
 SETTLED_MIN = 25
 TSTEP = "3p"
+
+# Free runs for the preset search: two reference edges one period apart, after the ring has settled.
+TUNE_EDGE = 1.5e-9
+
+# Null runs: one reference edge after the ring settles, read after the disturbance dies out.
+NULL_EDGE = 3.0e-9
+NULL_AFTER = 1.4e-9
+NULL_READ = 4
+NULL_ERRORS = (-4e-12, 0.0, 4e-12, 8e-12, 12e-12)
+
+# Runs B and C go side by side with run A, and the sampler offsets beside them.
+WORKERS = int(os.environ.get("ILCM_LOOP_WORKERS", "2"))
 
 KIT_CELLS = ["INVx1_ASAP7_75t_L"]
 
@@ -52,7 +73,7 @@ LOADS = ("Cloadp outp 0 20f\n"
          "Cloadn outn 0 20f\n"
          "Cloaddiv div 0 1f\n")
 
-PROBES = ("v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.samp) v(xcore.g2) v(outp) v(outn) v(div) v(bb) "
+PROBES = ("v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.sampb) v(xcore.g2) v(outp) v(outn) v(div) v(bb) "
           "v(rot) v(ref) v(en_logic) i(vsupply) " + " ".join(f"v(nd{i})" for i in range(7)))
 
 
@@ -61,25 +82,60 @@ def supply(corner):
             "Vground vss 0 0\n")
 
 
-def logic(corner, vvp, band, dac, inject=True):
+def bits(code, width):
+    return [(code >> i) & 1 for i in range(width)]
+
+
+def code_bits(range_code, band, dac, enable=1, strength=STRENGTH, n=N):
+    """Every code input of the core by name, before the inversion that the logic applies."""
+    values = {f"b{i}": b for i, b in enumerate(bits(band, 4))}
+    values.update({f"r{i}": b for i, b in enumerate(bits(range_code, 2))})
+    values.update({f"d{i}": b for i, b in enumerate(bits(dac, 7))})
+    values.update({f"s{i}": b for i, b in enumerate(bits(strength, 3))})
+    values.update({f"p{i}": b for i, b in enumerate(bits(n - 16, 4))})
+    values["en"] = enable
+    return values
+
+
+def code_sources(corner, values):
+    """Bench sources for the code inputs, each inverted as the logic sends it, through 1 kOhm."""
+    return "".join(f"Vn{name} n{name}_src 0 {0.0 if bit else corner.vdd}\nRn{name} n{name}_src n{name} 1k\n"
+                   for name, bit in values.items())
+
+
+def code_alters(corner, values):
+    return [f"alter vn{name} dc={0.0 if bit else corner.vdd}" for name, bit in values.items()]
+
+
+def logic_has_range():
+    """The wrapper drives the range bits once the controller owns them."""
+    return "strap_range" in (ROOT / "benches" / "cosim" / "ilcm_cosim.sv").read_text()
+
+
+def logic(corner, vvp, range_code, band, dac, inject=True):
     """The controller through d_cosim, strapped into TRACK. Each code bit leaves it inverted, so the core's
     own kit inverter restores it; with inject=False the enable is held off at the core's input instead."""
     low, high = 0.4 * corner.vdd, 0.6 * corner.vdd
-    outputs = ["b3", "b2", "b1", "b0", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "en", "s2", "s1", "s0",
-               "p3", "p2", "p1", "p0", "lock"]
+    with_range = logic_has_range()
+    outputs = (["b3", "b2", "b1", "b0"] + (["r1", "r0"] if with_range else [])
+               + ["d6", "d5", "d4", "d3", "d2", "d1", "d0", "en", "s2", "s1", "s0", "p3", "p2", "p1", "p0", "lock"])
+    straps = f'"+strap_track=1" "+strap_band={band}" "+strap_dac={dac}"'
+    if with_range:
+        straps += f' "+strap_range={range_code}"'
     lines = [
         f"Vrst rst_src 0 PWL(0 0 0.2n 0 0.22n {corner.vdd})",
         "Alogic_in [ref rst_src div bb rot] [dclk drst ddiv dbb drot] logic_in",
         f".model logic_in adc_bridge in_low={low:.4f} in_high={high:.4f} rise_delay=1p fall_delay=1p",
         "Alogic [dclk drst ddiv dbb drot] [" + " ".join(f"l_{name}" for name in outputs) + "] ilcm",
-        f'.model ilcm d_cosim simulation="ivlng" delay=1p sim_args=["{vvp}" "+strap_track=1" '
-        f'"+strap_band={band}" "+strap_dac={dac}"]',
+        f'.model ilcm d_cosim simulation="ivlng" delay=1p sim_args=["{vvp}" {straps}]',
         ".model logic_not d_inverter rise_delay=1p fall_delay=1p",
         f".model logic_out dac_bridge out_low=0 out_high={corner.vdd} out_undef={corner.vdd / 2} "
         "t_rise=15p t_fall=15p",
     ]
-    # The range bits are held at range 2 (the base current alone) from bench sources, inverted like the rest.
-    lines.append(f"Vnr0 nr0_src 0 {corner.vdd}\nRnr0 nr0_src nr0 1k\nVnr1 nr1_src 0 0\nRnr1 nr1_src nr1 1k")
+    if not with_range:
+        # Until the controller owns the range, its bits come from bench sources, inverted like the rest.
+        values = code_bits(range_code, band, dac)
+        lines.append(code_sources(corner, {"r0": values["r0"], "r1": values["r1"]}).rstrip())
     for name in outputs[:-1]:
         if name == "en" and not inject:
             lines.append(f"Vnen nen_src 0 {corner.vdd}\nRnen nen_src nen 1k\nAnot_en l_en nl_en logic_not")
@@ -122,36 +178,33 @@ def initial_state(corner, filter_level):
             f"v(xcore.p1)=0 v(xcore.p2)={corner.vdd} v(xcore.p3)=0\n")
 
 
-def loop_run(corner, vvp, band, dac, pwl, tstop, inject, tag):
+def loop_run(corner, vvp, codes, pwl, tstop, inject, tag):
+    range_code, band, dac = codes
     body = (supply(corner)
-            + logic(corner, vvp, band, dac, inject)
+            + logic(corner, vvp, range_code, band, dac, inject)
             + CORE_INSTANCE + LOADS
             + reference_source(pwl)
             + initial_state(corner, corner.filter_level)
             + ".option method=trap\n"
             + control(f"tran {TSTEP} {tstop:.6e} uic", f"wrdata {tag}.dat {PROBES}"))
-    title = f"ilcm loop {tag}: band {band} dac {dac}, injection {'on' if inject else 'held off'}"
+    title = f"ilcm loop {tag}: range {range_code} band {band} dac {dac}, injection {'on' if inject else 'held off'}"
     run(corner, tag, deck(corner, title, core_includes(corner) + body))
     return read_wrdata(corner.dir / f"{tag}.dat")
-
 
 
 def wrap(delay, period):
     return (delay + period / 2) % period - period / 2
 
 
-def rises(wave, name, corner):
-    return measure.crossings(wave["time"], wave[name], corner.vdd / 2, "rise")
-
-
 def sample_instants(wave, corner, aperture):
-    return rises(wave, "v(xcore.samp)", corner) + aperture
+    """The samplers decide an aperture after the falling edge of their active-low clock."""
+    return measure.crossings(wave["time"], wave["v(xcore.sampb)"], corner.vdd / 2, "fall") + aperture
 
 
-def reference_edges(count, shifts):
+def reference_edges(count, shifts, first=FIRST_EDGE, preamble=PREAMBLE):
     """Edges of the reference: the preamble, then count regular edges; shifts are (cycle, delay) pairs."""
-    regular = [FIRST_EDGE + k * T_REF + sum(d for start, d in shifts if k >= start) for k in range(count)]
-    return np.array(list(PREAMBLE) + regular)
+    regular = [first + k * T_REF + sum(d for start, d in shifts if k >= start) for k in range(count)]
+    return np.array(list(preamble) + regular)
 
 
 def pwl_from_edges(edges):
@@ -164,63 +217,161 @@ def pwl_from_edges(edges):
     return " ".join(points)
 
 
-def free_run(corner, vvp, band, dac):
-    """The core with injection held off through one whole reference period: the ring's mean frequency,
-    and the crossings and sample instants that the loop run will see before its first pulse.
-
-    The samplers' input pairs load the ring harder while their clock is high, so its frequency is
-    taken over exactly one reference period.
-    """
-    edges = reference_edges(2, ())
-    wave = loop_run(corner, vvp, band, dac, pwl_from_edges(edges), edges[-1] + 0.35e-9, False,
-                    f"free_b{band}_d{dac}")
+def frequency_over(wave, start, stop):
+    """Mean frequency of the ring between two instants, from its lower crossings around them."""
     crossings = measure.difference_crossings(wave["time"], wave["v(xcore.p1)"], wave["v(xcore.p3)"], "rise")
-    if crossings[crossings > SETTLE_FREE].size < 5:
-        raise SimulationError(f"the ring did not oscillate at band {band}, dac {dac}")
-    start, stop = edges[-2], edges[-1]
+    if crossings.size < 5 or crossings[0] > start or crossings[-1] < stop:
+        raise SimulationError(f"the ring did not oscillate through {start:.3e} to {stop:.3e} s")
     phase = np.interp([start, stop], crossings, np.arange(crossings.size))
-    frequency = (phase[1] - phase[0]) / (stop - start)
-    return wave, frequency
+    return (phase[1] - phase[0]) / (stop - start)
 
 
-def preset_codes(corner, vvp):
-    """Band and DAC code nearest N f_ref, from free runs of the core at this corner.
+# core runs from bench sources: the preset search and the null
 
-    Two codes bracket the band, then secant steps on the ring's own curve settle the code, because
-    the ring is not linear in the DAC code.
+def source_session(corner, tag, runs, stop, period):
+    """Transients of the core with its codes from bench sources, one ngspice session.
+
+    runs: (name, values, first_edge) with values from code_bits. The reference rises at first_edge and
+    then every period. Returns the waveforms by name.
     """
-    band, tried = BAND_GUESS, {}
-    for _ in range(6):
-        low = free_run(corner, vvp, band, 32)[1]
-        high = free_run(corner, vvp, band, 96)[1]
-        tried[band] = (low, high)
-        per_code = (high - low) / 64
-        if per_code <= 0:
-            raise SimulationError(f"the DAC does not speed the ring up at band {band}")
-        code = 32 + (F_TARGET - low) / per_code
+    values = runs[0][1]
+    body = (supply(corner)
+            + code_sources(corner, values)
+            + CORE_INSTANCE + LOADS
+            + f"Vref ref_src 0 pulse(0 {corner.vdd} {runs[0][2]:.6e} 20p 20p {period / 2:.6e} {period:.6e})\n"
+            + "Rref ref_src ref_in 200\n"
+            + initial_state(corner, corner.filter_level)
+            + ".option method=trap\n")
+    lines = []
+    for name, values, first_edge in runs:
+        lines += code_alters(corner, values)
+        lines += [f"alter @vref[pulse] = [ 0 {corner.vdd} {first_edge:.6e} 20p 20p {period / 2:.6e} {period:.6e} ]",
+                  f"tran {TSTEP} {stop:.6e} uic",
+                  f"wrdata {name}.dat v(xcore.p1) v(xcore.p3) v(xcore.sampb) v(xcore.g2)"]
+    run(corner, tag, deck(corner, f"ilcm core from bench codes: {tag}", core_includes(corner) + body
+                          + control(*lines)))
+    return {name: read_wrdata(corner.dir / f"{name}.dat") for name, _, _ in runs}
+
+
+def free_frequencies(corner, points):
+    """Free-running frequency at each (range, band, dac), taken over exactly one reference period.
+
+    The samplers' input pairs load the ring harder while their clock is high, so the reference runs
+    and the period holds one sample clock, as in the loop.
+    """
+    runs = [(f"tune_r{r}_b{b}_d{d}", code_bits(r, b, d, enable=0), TUNE_EDGE) for r, b, d in points]
+    tag = f"tune_{len(list(corner.dir.glob('tune_*.sp')))}"
+    waves = source_session(corner, tag, runs, TUNE_EDGE + T_REF + 0.35e-9, T_REF)
+    return [frequency_over(waves[name], TUNE_EDGE, TUNE_EDGE + T_REF) for name, _, _ in runs]
+
+
+def code_for(target, low, high, codes=(32, 96)):
+    per_code = (high - low) / (codes[1] - codes[0])
+    if not per_code > 0:
+        return None, per_code
+    return codes[0] + (target - low) / per_code, per_code
+
+
+def next_setting(range_code, band, low, high, code, tried, step=1.06):
+    """The range and band to try after a miss: jump by the band steps that the miss needs (about 6% a
+    band), and past the last band move to the next current range, where the bands start over."""
+    middle = 0.5 * (low + high)
+    jump = int(round(math.log(middle / F_TARGET) / math.log(step))) or (1 if code < DAC_MARGIN else -1)
+    band += jump
+    if band < 0:
+        range_code, band = range_code + 1, BANDS - 1 - BAND_GUESS
+    elif band >= BANDS:
+        range_code, band = range_code - 1, BAND_GUESS
+    if range_code not in range(RANGES) or (range_code, band) in tried:
+        return None
+    return range_code, band
+
+
+def preset_codes(corner):
+    """Range, band and DAC code nearest N f_ref, from free runs of the core at this corner.
+
+    Codes 32 and 96 bracket each band tried; a miss jumps bands and then ranges. A target that no range
+    and band reach with DAC margin fails the run. Secant steps on the ring's own curve then settle the
+    code, because the ring is not linear in the DAC code.
+    """
+    range_code, band, tried = RANGE_NOMINAL, BAND_GUESS, {}
+    while True:
+        low, high = free_frequencies(corner, [(range_code, band, 32), (range_code, band, 96)])
+        tried[range_code, band] = (round(low / 1e9, 4), round(high / 1e9, 4))
+        code, per_code = code_for(F_TARGET, low, high)
+        if code is None:
+            raise SimulationError(f"the DAC does not speed the ring up at range {range_code}, band {band}")
         if DAC_MARGIN <= code <= 127 - DAC_MARGIN:
             break
-        # Jump by the band steps the miss needs (about 6% a band), at least one.
-        middle = 0.5 * (low + high)
-        jump = int(round(math.log(middle / F_TARGET) / math.log(1.06)))
-        jump = jump or (1 if code < DAC_MARGIN else -1)
-        if band + jump not in range(16) or band + jump in tried:
-            raise SimulationError(f"no band reaches {F_TARGET / 1e9:.3f} GHz with DAC margin: {tried}")
-        band += jump
-    else:
-        raise SimulationError(f"no band reaches {F_TARGET / 1e9:.3f} GHz with DAC margin: {tried}")
+        setting = next_setting(range_code, band, low, high, code, tried)
+        if setting is None:
+            raise SimulationError(f"no range and band reach {F_TARGET / 1e9:.3f} GHz with {DAC_MARGIN} codes "
+                                  f"of DAC margin (GHz at codes 32 and 96: {tried})")
+        range_code, band = setting
 
     points = {32: low, 96: high}
     for _ in range(PRESET_STEPS):
         dac = int(round(code))
         if dac not in points:
-            points[dac] = free_run(corner, vvp, band, dac)[1]
+            points[dac] = free_frequencies(corner, [(range_code, band, dac)])[0]
         near = sorted(points, key=lambda c: abs(c - dac))[:2]
         per_code = (points[near[0]] - points[near[1]]) / (near[0] - near[1])
         code = dac + (F_TARGET - points[dac]) / per_code
         if abs(code - dac) < 0.5:
             break
-    return band, int(round(code)), per_code
+    return (range_code, band, int(round(code))), per_code
+
+
+def locate_null(corner, codes):
+    """The injection null of the core at these codes: the pulse position against the ring's lower
+    crossing at which one pulse leaves the ring's phase where it was.
+
+    Each run holds one reference edge. The free run has injection held off but the same sample
+    clock, so the samplers' load on the ring cancels. e is the free crossing minus the pulse centre
+    (g2), and the move is how far the pulse pulled the ring earlier once the disturbance has died out.
+    Returns the null (s, as e), the phase transfer, and the delays of the pulse centre and of the
+    falling sampb edge from the reference source's edge.
+    """
+    stop = NULL_EDGE + NULL_AFTER
+    values_off, values_on = code_bits(*codes, enable=0), code_bits(*codes, enable=1)
+    first = source_session(corner, "null_probe", [("null_free", values_off, 2 * stop),
+                                                  ("null_at_edge", values_on, NULL_EDGE)], stop, 4 * stop)
+    free_wave, probe = first["null_free"], first["null_at_edge"]
+    level = corner.vdd / 2
+    centre = measure.pulse_centres(probe["time"], probe["v(xcore.g2)"], level, [NULL_EDGE], 0.3e-9)[0][0]
+    samp = measure.crossings(probe["time"], probe["v(xcore.sampb)"], level, "fall")
+    samp = samp[samp > NULL_EDGE]
+    if samp.size == 0:
+        raise SimulationError("no sample clock after the null run's reference edge")
+    free = measure.difference_crossings(free_wave["time"], free_wave["v(xcore.p1)"], free_wave["v(xcore.p3)"],
+                                        "rise")
+    delay = centre - NULL_EDGE
+    period = float(np.mean(np.diff(free[(free > NULL_EDGE - 0.6e-9) & (free < NULL_EDGE)])))
+    anchor = free[np.searchsorted(free, NULL_EDGE + delay + max(NULL_ERRORS))]
+
+    # The reference run has the sample clock of the middle point with injection held off, so that the
+    # samplers' load on the ring, which the free run lacks, is the same in every run.
+    middle = anchor - float(np.median(NULL_ERRORS)) - delay
+    runs = [("null_samp_only", values_off, middle)]
+    runs += [(f"null_e{k}", values_on, anchor - error - delay) for k, error in enumerate(NULL_ERRORS)]
+    waves = source_session(corner, "null_ptc", runs, stop, 4 * stop)
+    reference = waves["null_samp_only"]
+    reference = measure.difference_crossings(reference["time"], reference["v(xcore.p1)"], reference["v(xcore.p3)"],
+                                             "rise")
+    read = reference[reference > stop - NULL_READ * period - 1e-12][-NULL_READ:]
+    if read.size < NULL_READ or read[0] < anchor + 0.3e-9:
+        raise SimulationError("the null runs end before the ring has settled after the pulse")
+    errors, moves = [], []
+    for name, _, edge in runs[1:]:
+        wave = waves[name]
+        centre_k = measure.pulse_centres(wave["time"], wave["v(xcore.g2)"], level, [edge], 0.3e-9)[0][0]
+        errors.append(free[np.argmin(np.abs(free - centre_k))] - centre_k)
+        shifted = measure.difference_crossings(wave["time"], wave["v(xcore.p1)"], wave["v(xcore.p3)"], "rise")
+        shift = np.mean([shifted[np.argmin(np.abs(shifted - t))] - t for t in read])
+        moves.append(-wrap(shift, period))
+    null = measure.stable_null(errors, moves)
+    return {"null": null, "errors": np.array(errors), "moves": np.array(moves), "delay": delay,
+            "samp_delay": samp[0] - NULL_EDGE}
 
 
 def step_time_constant(errors, start, stop, baseline_cycles=5):
@@ -245,33 +396,69 @@ def step_time_constant(errors, start, stop, baseline_cycles=5):
     return (k - 1 + fraction) * T_REF
 
 
+def in_folder(corner, name):
+    """The corner with its own run folder, for runs that go side by side."""
+    other = copy.copy(corner)
+    other.dir = corner.dir / name
+    other.dir.mkdir(parents=True, exist_ok=True)
+    return other
+
+
+def first_error(corner, vvp, codes, null):
+    """Phase error at the first regular edge against the null, from a free run of the loop's own deck."""
+    edges = reference_edges(1, ())
+    wave = loop_run(corner, vvp, codes, pwl_from_edges(edges), edges[-1] + 0.5e-9, False, "free")
+    enable = measure.crossings(wave["time"], wave["v(en_logic)"], corner.vdd / 2, "rise")
+    if enable.size == 0 or enable[0] > FIRST_EDGE - 0.5e-9:
+        raise SimulationError("the logic did not enable injection before the first regular edge")
+    t, p1, p3 = wave["time"], wave["v(xcore.p1)"], wave["v(xcore.p3)"]
+    centre = FIRST_EDGE + null["delay"]
+    crossings = measure.difference_crossings(t, p1, p3, "rise")
+    if crossings[crossings > SETTLE_FREE].size < 5:
+        raise SimulationError("the ring did not oscillate in the free run of the loop deck")
+    period = float(np.mean(np.diff(crossings[crossings > SETTLE_FREE])))
+    return measure.phase_errors(t, p1, p3, [centre])[0] - null["null"], period
+
+
 def main():
-    from .sampler_offset import aperture_ps, offsets_mv
+    from .sampler_offset import offsets_mv, timing
 
     corner = Corner()
     corner.filter_level = bias_filter_point(corner)
     vvp = build_logic(corner)
-    band, dac, per_code = preset_codes(corner, vvp)
-    print_figure("preset_band", band)
-    print_figure("preset_dac", dac)
-    aperture = aperture_ps(corner) * 1e-12
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        sampler = in_folder(corner, "sampler")
+        sampler_timing = pool.submit(timing, sampler)
+        codes, per_code = preset_codes(corner)
+        for name, value in zip(("preset_range", "preset_band", "preset_dac"), codes):
+            print_figure(name, value)
+        print_figure("kdco_mhz_per_code", per_code / 1e6)
 
-    # Align the reference so that the first pulse meets the ring 30 ps late.
-    free, frequency = free_run(corner, vvp, band, dac)
-    print_figure("free_ghz", frequency / 1e9)
-    enable = measure.crossings(free["time"], free["v(en_logic)"], corner.vdd / 2, "rise")
-    if enable.size == 0 or enable[0] > FIRST_EDGE - 0.5e-9:
-        raise SimulationError("the logic did not enable injection before the first regular edge")
-    samples = sample_instants(free, corner, aperture)
-    sample = samples[np.argmin(np.abs(samples - FIRST_EDGE))]
-    error = measure.phase_errors(free["time"], free["v(xcore.p1)"], free["v(xcore.p3)"], [sample])[0]
-    shift = wrap(error - START_ERROR, 1.0 / frequency)
+        null = locate_null(corner, codes)
+        for error, move in zip(null["errors"], null["moves"]):
+            print(f"# null run: e = {error * 1e12:.2f} ps, move = {move * 1e12:.3f} ps", flush=True)
+        print_figure("null_ps", null["null"] * 1e12)
+        print_figure("pulse_delay_ps", null["delay"] * 1e12)
+        aperture = sampler_timing.result()["aperture"]
+        print_figure("aperture_ps", aperture * 1e12)
+        # sample instant against the null, both from the reference edge of the null run
+        print_figure("null_skew_ps", (null["samp_delay"] + aperture - null["delay"] - null["null"]) * 1e12)
 
-    count = CYCLES_A + 2 * CYCLES_STEP + 1
-    shifts = [(0, shift), (CYCLES_A, STEP), (CYCLES_A + CYCLES_STEP, -STEP)]
-    edges = reference_edges(count, shifts)
-    wave = loop_run(corner, vvp, band, dac, pwl_from_edges(edges), edges[-1] + 0.3e-9, True, "loop")
-    evaluate(corner, wave, edges[len(PREAMBLE):], aperture, offsets_mv)
+        error, period = first_error(corner, vvp, codes, null)
+        print_figure("free_ghz", 1e-9 / period)
+        count = CYCLES_A + 1
+        edges_a = reference_edges(count, [(0, wrap(error - START_ERROR, period))])
+        count = CYCLES_LOCK + 2 * CYCLES_STEP + 1
+        edges_steps = reference_edges(count, [(0, wrap(error, period)), (CYCLES_LOCK, STEP),
+                                              (CYCLES_LOCK + CYCLES_STEP, -STEP)])
+        steps_corner = in_folder(corner, "steps")
+        run_a = pool.submit(loop_run, corner, vvp, codes, pwl_from_edges(edges_a), edges_a[-1] + 0.3e-9, True, "loop")
+        run_steps = pool.submit(loop_run, steps_corner, vvp, codes, pwl_from_edges(edges_steps),
+                                edges_steps[-1] + 0.3e-9, True, "steps")
+        offsets = pool.submit(offsets_mv, sampler, range(SAMPLER_SEEDS))
+
+        steps = evaluate_steps(steps_corner, run_steps.result(), edges_steps[len(PREAMBLE):], null, aperture)
+        evaluate(corner, run_a.result(), edges_a[len(PREAMBLE):], null, aperture, offsets.result(), steps)
     return 0
 
 
@@ -284,38 +471,65 @@ def dac_codes(wave, instants, corner):
     return code
 
 
-def evaluate(corner, wave, edges, aperture, offsets_mv):
-    t = wave["time"]
-    p1, p3 = wave["v(xcore.p1)"], wave["v(xcore.p3)"]
+def cycle_record(corner, wave, edges, null, aperture):
+    """Per reference cycle: the pulse centre, the sample instant, the error against the null and the DAC code.
+
+    The error is the ring's lower crossing as it would fall without the pulse, extrapolated from the
+    crossings before it, minus the null's position against the pulse centre.
+    """
+    t, p1, p3 = wave["time"], wave["v(xcore.p1)"], wave["v(xcore.p3)"]
+    centres, _ = measure.pulse_centres(t, wave["v(xcore.g2)"], corner.vdd / 2, edges, 0.3e-9)
     samples = sample_instants(wave, corner, aperture)
-    samples = np.array([samples[np.argmin(np.abs(samples - edge))] for edge in edges])
-    period = 1.0 / F_TARGET
-    errors = measure.extrapolated_phase_errors(t, p1, p3, samples, guard=0.6 * period)
-    pulled = measure.phase_errors(t, p1, p3, samples[:-1])
+    samples = np.array([samples[np.argmin(np.abs(samples - centre))] for centre in centres])
+    errors = measure.extrapolated_phase_errors(t, p1, p3, centres, guard=0.6 / F_TARGET) - null["null"]
     codes = dac_codes(wave, samples, corner)
-    np.savetxt(corner.dir / "loop_errors.csv",
-               np.column_stack([np.arange(errors.size), errors * 1e12, codes]),
+    return centres, samples, errors, codes
+
+
+def write_record(corner, name, errors, codes):
+    np.savetxt(corner.dir / name, np.column_stack([np.arange(errors.size), errors * 1e12, codes]),
                delimiter=",", header="cycle,error_ps,dac", comments="", fmt=["%d", "%.4f", "%d"])
 
-    # run A: the first 40 cycles
-    a_samples = samples[: CYCLES_A + 1]
+
+def evaluate_steps(corner, wave, edges, null, aperture):
+    """Runs B and C: time constants of the +20 ps and -20 ps reference steps, and the pulse's own pull
+    (beta) from the first cycle of each."""
+    _, _, errors, codes = cycle_record(corner, wave, edges, null, aperture)
+    write_record(corner, "steps_errors.csv", errors, codes)
+    first, second = CYCLES_LOCK, CYCLES_LOCK + CYCLES_STEP
+    taus = {"pos": step_time_constant(errors, first, second), "neg": step_time_constant(errors, second, None)}
+    betas = []
+    for k in (first, second):
+        before = float(np.mean(errors[k - 3:k]))
+        betas.append(1 - (errors[k + 1] - before) / (errors[k] - before))
+    return {"tau": taus, "beta": float(np.mean(betas)), "errors": errors}
+
+
+def evaluate(corner, wave, edges, null, aperture, offsets_mv, steps):
+    t, p1, p3 = wave["time"], wave["v(xcore.p1)"], wave["v(xcore.p3)"]
+    centres, samples, errors, codes = cycle_record(corner, wave, edges, null, aperture)
+    write_record(corner, "loop_errors.csv", errors, codes)
+    period = 1.0 / F_TARGET
+
+    # run A: lock, then the phase error over the settled cycles
     outputs = measure.difference_crossings(t, wave["v(outp)"], wave["v(outn)"], "rise")
-    held = measure.held_cycles(a_samples, outputs, N, errors[:CYCLES_A], LOCK_LIMIT)
+    held = measure.held_cycles(samples, outputs, N, errors[:CYCLES_A], LOCK_LIMIT)
     print_figure("held_cycles", held)
     settled = slice(CYCLES_A - SETTLED_MIN, CYCLES_A)
     mean_error = float(np.mean(errors[settled]))
     print_figure("mean_err_ps", mean_error * 1e12)
-    print_figure("mean_err_pulled_ps", float(np.mean(pulled[settled])) * 1e12)
+    at_sample = measure.extrapolated_phase_errors(t, p1, p3, samples[settled], guard=0.6 * period)
+    print_figure("mean_err_sample_ps", float(np.mean(at_sample)) * 1e12)
 
     # sampler offset as time, from the slew of p3 - p1 at the sample
     slew = np.array([abs(np.interp(s + 1e-12, t, p3 - p1) - np.interp(s - 1e-12, t, p3 - p1)) / 2e-12
-                     for s in a_samples[settled]])
-    offsets = np.array(offsets_mv(corner, range(SAMPLER_SEEDS))) * 1e-3
-    worst_offset = float(np.max(np.abs(offsets)) / np.mean(slew))
+                     for s in samples[settled]])
+    print_figure("sampler_seeds", len(offsets_mv))
+    worst_offset = abs(measure.worst(offsets_mv, "abs")) * 1e-3 / float(np.mean(slew))
     print_figure("sampler_offset_worst_ps", worst_offset * 1e12)
     print_figure("phase_err_ps", (abs(mean_error) + worst_offset) * 1e12)
 
-    start, end = a_samples[CYCLES_A - SETTLED_MIN], a_samples[CYCLES_A]
+    start, end = samples[CYCLES_A - SETTLED_MIN], samples[CYCLES_A]
     window = (t >= start) & (t <= end)
     differential = (wave["v(outp)"] - wave["v(outn)"])[window]
     print_figure("spur_dbc", measure.spur_dbc(t[window], differential, F_TARGET, F_REF))
@@ -324,20 +538,17 @@ def evaluate(corner, wave, edges, aperture, offsets_mv):
     print_figure("inband_tone_offset_mhz", offset / 1e6)
     print_figure("power_mw", measure.mean_power_mw(t, wave["i(vsupply)"], corner.vdd, start, end))
 
-    # runs B and C: reference steps of +20 ps and -20 ps from lock
-    print_figure("tau_step_pos_ns", step_time_constant(errors, CYCLES_A, CYCLES_A + CYCLES_STEP) * 1e9)
-    print_figure("tau_step_neg_ns", step_time_constant(errors, CYCLES_A + CYCLES_STEP, None) * 1e9)
+    # runs B and C
+    print_figure("tau_step_pos_ns", steps["tau"]["pos"] * 1e9)
+    print_figure("tau_step_neg_ns", steps["tau"]["neg"] * 1e9)
 
-    # Where the ring sits against the injection null: the standing correction of each pulse, seen on the
-    # crossing after it, over the pulse's own pull (beta from the first cycle of each step).
-    corrections = pulse_corrections(t, p1, p3, a_samples[settled], period)
-    betas = [1 - (errors[k + 1] - mean_error) / (errors[k] - mean_error)
-             for k in (CYCLES_A, CYCLES_A + CYCLES_STEP)]
-    beta = float(np.mean(betas))
-    print_figure("beta_loop", beta)
+    # Where the ring sits against the null, seen from the pulses themselves: the standing correction
+    # of each pulse over its own pull.
+    corrections = pulse_corrections(t, p1, p3, centres[settled], period)
+    print_figure("beta_loop", steps["beta"])
     standing = float(np.mean(corrections))
     print_figure("pulse_correction_ps", standing * 1e12)
-    print_figure("null_err_ps", standing / beta * 1e12)
+    print_figure("null_err_ps", standing / steps["beta"] * 1e12)
 
 
 def pulse_corrections(t, p1, p3, samples, period):

@@ -318,3 +318,56 @@ def worst(values, sense="max"):
     if sense == "min":
         return float(array.min())
     return float(array[np.argmax(np.abs(array))])
+
+
+def pulse_centres(t, gate, level, starts, window):
+    """Centre of the first whole pulse of gate that rises within window after each start time.
+
+    Returns (centres, widths). A start with no rising edge in its window, or a pulse that has not
+    fallen by the end of the record, raises.
+    """
+    t, gate = _trace(t, gate)
+    starts = np.atleast_1d(np.asarray(starts, dtype=float))
+    if starts.ndim != 1 or starts.size == 0 or not np.all(np.isfinite(starts)):
+        raise MeasurementError("no usable start times for the pulses")
+    if not window > 0:
+        raise ValueError(f"window must be positive, got {window}")
+    rises = _crossings(t, gate, float(level), "rise")
+    falls = _crossings(t, gate, float(level), "fall")
+    centres, widths = [], []
+    for start in starts:
+        inside = rises[(rises >= start) & (rises < start + window)]
+        if inside.size == 0:
+            raise MeasurementError(f"no pulse rises within {window:.3g} s after {start:.6g} s")
+        after = falls[falls > inside[0]]
+        if after.size == 0:
+            raise MeasurementError(f"the pulse rising at {inside[0]:.6g} s never falls")
+        centres.append(0.5 * (inside[0] + after[0]))
+        widths.append(after[0] - inside[0])
+    return np.array(centres), np.array(widths)
+
+
+def stable_null(errors, moves):
+    """Error at which a phase transfer crosses zero with a positive slope, linearly interpolated.
+
+    errors are the pulse positions against the ring (crossing minus pulse), moves the corrections
+    they gave (positive pulls the ring earlier). A stable null pulls a late ring earlier and an early
+    one later, so the moves must rise through zero. Exactly one such crossing must lie inside the
+    points given.
+    """
+    errors = np.asarray(errors, dtype=float)
+    moves = np.asarray(moves, dtype=float)
+    if errors.ndim != 1 or errors.shape != moves.shape or errors.size < 2:
+        raise MeasurementError("the phase transfer needs at least 2 points of error and move")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(moves))):
+        raise MeasurementError("the phase transfer has non-finite points")
+    order = np.argsort(errors)
+    errors, moves = errors[order], moves[order]
+    if np.any(np.diff(errors) <= 0):
+        raise MeasurementError("two phase-transfer points at the same error")
+    rising = np.flatnonzero((moves[:-1] < 0) & (moves[1:] >= 0))
+    if rising.size != 1:
+        raise MeasurementError(
+            f"{rising.size} stable nulls among errors {errors[0]:.4g} to {errors[-1]:.4g} s; expected exactly one")
+    k = int(rising[0])
+    return float(errors[k] - moves[k] * (errors[k + 1] - errors[k]) / (moves[k + 1] - moves[k]))

@@ -78,6 +78,7 @@ def _search_offset(corner, netlist, name, vcm):
         f"Vck ck_src 0 pulse(0 {{vdd}} {CLOCK_DELAY:.6g} 20p 20p {CLOCK_HIGH:.6g} {CLOCK_PERIOD:.6g})\n"
         "Rck ck_src ck_in {1k*rscale}\n"
         "Xclock vdd 0 ck_in clk refbuf\n"
+        "Xclockb vdd 0 clk clkb bench_inverter\n"
         f"Vupdate update 0 pulse(0 1 {first_update:.6g} 1p 1p {UPDATE_WIDTH:.6g} {CLOCK_PERIOD:.6g})\n"
         f"Bstep 0 diff I = 1e-12 * {rate:.6g} * exp(-{decay:.6g} * (time - {first_update:.6g})) * v(update)"
         f" * tanh(40 * ({level:.6g} - v(q)))\n"
@@ -89,7 +90,7 @@ def _search_offset(corner, netlist, name, vcm):
         f"Rn sn inn {{{SOURCE_R:g}*rscale}}\n"
         f"Cp inp 0 {{{NODE_C:g}*cscale}}\n"
         f"Cn inn 0 {{{NODE_C:g}*cscale}}\n"
-        "Xsampler vdd 0 clk inp inn q sampler\n"
+        "Xsampler vdd 0 clkb inp inn q sampler\n"
         "Xload vdd 0 q q_load bench_inverter\n"
         + BENCH_INVERTER
         + ".option method=trap\n"
@@ -173,21 +174,21 @@ def _timing_run(corner, name, crossing, vcm):
         "Xs0 vdd 0 low s0 bench_inverter\n"
         "Xs1 vdd 0 low s1 bench_inverter\n"
         "Xs2 vdd 0 low s2 bench_inverter\n"
-        "Xpulse vdd 0 ref en s0 s1 s2 samp g0 g1 g2 injpulse\n"
+        "Xpulse vdd 0 ref en s0 s1 s2 sampb g0 g1 g2 injpulse\n"
         f"Vnear near 0 {vcm + 0.05:.6g}\n"
         f"Vfar far 0 {vcm - 0.05:.6g}\n"
         + loads
         + _inputs(vcm, ramp)
-        + "Xsampler vdd 0 samp inp inn q sampler\n"
+        + "Xsampler vdd 0 sampb inp inn q sampler\n"
         "Xload vdd 0 q q_load bench_inverter\n"
         f"Vhigh p2 0 {vcm + 0.3:.6g}\n"
-        "Xsecond vdd 0 samp p2 inn rot sampler\n"
+        "Xsecond vdd 0 sampb p2 inn rot sampler\n"
         "Xload2 vdd 0 rot rot_load bench_inverter\n"
         + BENCH_INVERTER
         + ".option method=trap\n"
         + spice.control(
             f"tran {STEP} {t_end:.6g}",
-            f"wrdata {name}.txt v(ref_in) v(samp) v(g0) v(g1) v(g2) v(inp) v(inn) v(q)",
+            f"wrdata {name}.txt v(ref_in) v(sampb) v(g0) v(g1) v(g2) v(inp) v(inn) v(q)",
         )
     )
     spice.run(corner, name, spice.deck(corner, f"sampler timing {name}", body))
@@ -225,9 +226,9 @@ def timing(corner, vcm=COMMON_MODE, resolution=0.05e-12):
 
     t = wave["time"]
     ref_in = crossings(t, wave["v(ref_in)"], level, "rise")
-    samp = crossings(t, wave["v(samp)"], level, "rise")
+    samp = crossings(t, wave["v(sampb)"], level, "fall")
     if len(ref_in) != 1 or len(samp) != 1:
-        raise spice.SimulationError(f"timing run: {len(ref_in)} ref_in and {len(samp)} samp edges")
+        raise spice.SimulationError(f"timing run: {len(ref_in)} ref_in and {len(samp)} falling sampb edges")
     figures = {"aperture": sample_instant - samp[0]}
     centres = []
     for k in range(len(SEGMENT_LOADS)):
@@ -246,7 +247,7 @@ def timing(corner, vcm=COMMON_MODE, resolution=0.05e-12):
 
 
 def aperture_ps(corner, vcm=COMMON_MODE):
-    """Delay from the rising samp edge to the sampler's sample instant, in ps."""
+    """Delay from the falling sampb edge to the sampler's sample instant, in ps."""
     return timing(corner, vcm)["aperture"] * 1e12
 
 
