@@ -162,3 +162,27 @@ With `.option rshunt=1e9` the converter bench's band search at tt lost its opera
 code 0), where it had passed without the shunt; without it the same deck runs. The converter's decks now go
 without the shunt, and the ring, divider and loop decks keep it. The converter at ff fails either way and stays
 open. Run: the clean-clone `bash .ci/run` of this session, converter bench at tt.
+
+## The pulses' standing correction was not the distance from the null (loop bench)
+The loop bench put the ring 3.2 to 6.1 ps from the injection null, reading the mean correction of each pulse over
+beta. The phase transfer of the core itself, one pulse at a time against a run with the same sample clock and
+injection held off, puts the null within 0.1 ps of the g2 pulse centre at tt. The old reading took in the samplers'
+load on the ring while their clock is high, which moves the ring whether or not a pulse is there. The bench now
+locates the null on the core at its preset codes and measures the phase error from it. Run: the null runs of the
+loop bench at tt, scratch.
+
+## Sample clock through a stage like the g drivers sampled 8.8 ps late (injpulse, sampler)
+With samp driven from pb by a PMOS stack like the g drivers, the samp edge came within 0.8 ps of the g2 edge, but
+the sample instant fell 8.8 ps after the null at tt. The sampler's own clock inverter adds a stage that the pulse
+does not have, and its aperture (18.3 ps) is longer than half the pulse. The sample clock is now active low: a copy of
+the pulse NAND, with the 120 ps tap in place of d3, drives the samplers' tails directly, and the sampler has no clock
+inverter. Run: the sampler timing run and the core null runs at tt, scratch.
+
+## Sample instant did not track the null over the corners (injpulse)
+With the chain of 42 nm devices that set the pulse width, the sample instant against the pulse centre was +1.0 ps
+at tt, -2.5 ps at ss and +1.9 ps at ff (timing run). The pulse width grew 1.50x at ss while the sampler's aperture
+grew 1.21x, because part of the aperture is the input pair integrating a ring slope that is the same at every
+corner. A chain of 20 nm devices loaded by gate capacitance stretches 1.40x at ss and 0.75x at ff. A larger tail
+(48 fins) made the spread worse (-5.1 ps at ss). With the present sizes the core null runs give +0.39 ps at tt,
+-1.15 ps at ss and +0.99 ps at ff; ss misses the 1 ps aimed for. Run: the sampler timing run at each corner and the
+core null runs, scratch.
