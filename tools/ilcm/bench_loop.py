@@ -405,19 +405,25 @@ def in_folder(corner, name):
 
 
 def first_error(corner, vvp, codes, null):
-    """Phase error at the first regular edge against the null, from a free run of the loop's own deck."""
+    """Phase error at the first regular edge against the null, from a run of the loop's own deck.
+
+    The logic enables injection during the preamble, so its last edges pulse the ring too; this run keeps
+    them, and the crossing at the first regular pulse is extrapolated from the crossings before it.
+    """
     edges = reference_edges(1, ())
-    wave = loop_run(corner, vvp, codes, pwl_from_edges(edges), edges[-1] + 0.5e-9, False, "free")
+    wave = loop_run(corner, vvp, codes, pwl_from_edges(edges), edges[-1] + 0.5e-9, True, "free")
     enable = measure.crossings(wave["time"], wave["v(en_logic)"], corner.vdd / 2, "rise")
     if enable.size == 0 or enable[0] > FIRST_EDGE - 0.5e-9:
         raise SimulationError("the logic did not enable injection before the first regular edge")
     t, p1, p3 = wave["time"], wave["v(xcore.p1)"], wave["v(xcore.p3)"]
-    centre = FIRST_EDGE + null["delay"]
+    centre = measure.pulse_centres(t, wave["v(xcore.g2)"], corner.vdd / 2, [FIRST_EDGE], 0.3e-9)[0]
     crossings = measure.difference_crossings(t, p1, p3, "rise")
-    if crossings[crossings > SETTLE_FREE].size < 5:
-        raise SimulationError("the ring did not oscillate in the free run of the loop deck")
-    period = float(np.mean(np.diff(crossings[crossings > SETTLE_FREE])))
-    return measure.phase_errors(t, p1, p3, [centre])[0] - null["null"], period
+    settled = crossings[(crossings > SETTLE_FREE) & (crossings < centre[0] - 0.6 / F_TARGET)]
+    if settled.size < 4:
+        raise SimulationError("the ring did not oscillate before the first regular edge")
+    period = float(np.mean(np.diff(settled)))
+    error = measure.extrapolated_phase_errors(t, p1, p3, centre, guard=0.6 / F_TARGET)[0]
+    return error - null["null"], period
 
 
 def main():
