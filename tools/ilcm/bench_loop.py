@@ -157,25 +157,66 @@ def build_logic(corner):
     return vvp
 
 
-def bias_filter_point(corner):
-    """The DC level of the bias low-pass, from an operating point of the bias generator alone."""
-    body = (supply(corner)
-            + "Xbias vdd vss iref iconv ibias\nVref_load vdd iref 0\nVconv_load vdd iconv 0\n"
-            + control("op", "print v(xbias.gf)"))
-    log = run(corner, "bias_point", deck(corner, "ilcm bias operating point", body))
+BIAS_NODES = ("itune", "vbn", "vbp", "vbpf")
+
+
+def ring_bias_devices(corner):
+    """The ring's own bias devices (those on itune and the starver gate nets alone), renamed for a bench."""
+    inside, lines = False, []
+    for line in Path(corner.netlist).read_text().splitlines():
+        words = line.split("$", 1)[0].split()
+        if words[:2] == [".subckt", "ring"]:
+            inside = True
+            continue
+        if inside and words[:1] == [".ends"]:
+            break
+        if not inside or not words or words[0][0].upper() not in "NRC":
+            continue
+        terminals = words[1:5] if words[0][0].upper() == "N" else words[1:3]
+        if set(terminals) <= set(BIAS_NODES) | {"vdd", "vss"} and set(terminals) & set(BIAS_NODES):
+            renamed = [node if node in ("vdd", "vss", "itune") else f"ring_{node}" for node in terminals]
+            lines.append(" ".join([f"{words[0]}_bench"] + renamed + words[len(terminals) + 1:]))
+    if not lines:
+        raise SimulationError("no bias devices on itune in the ring")
+    return "\n".join(lines) + "\n"
+
+
+def bias_point(corner, codes):
+    """DC levels of the bias low-pass and the ring's starver bias at these codes, from an operating point
+    of the bias generator, the DAC and the ring's bias devices alone."""
+    values = code_bits(*codes)
+    levels = "".join(f"V{name} {name} 0 {corner.vdd if values[name] else 0.0}\n"
+                     for name in ("r0", "r1") + tuple(f"d{i}" for i in range(7)))
+    body = (supply(corner) + levels
+            + "Xbias vdd vss iref iconv ibias\nVconv_load vdd iconv 0\n"
+            + "Xdac vdd vss iref r0 r1 d0 d1 d2 d3 d4 d5 d6 itune idac\n"
+            + ring_bias_devices(corner))
+    devices = body.split()
+    probes = ["v(xbias.gf)"] + [f"v({node if node == 'itune' else 'ring_' + node})" for node in BIAS_NODES
+                                if (node if node == "itune" else f"ring_{node}") in devices]
+    log = run(corner, "bias_point", deck(corner, "ilcm bias operating point", body
+                                          + control("op", "print " + " ".join(probes))))
+    found = {}
     for line in log.splitlines():
-        if line.strip().startswith("v(xbias.gf)"):
-            return float(line.split("=")[1])
-    raise SimulationError("no bias low-pass level in the operating point")
+        words = line.replace("=", " ").split()
+        if len(words) == 2 and words[0] in probes:
+            found[words[0]] = float(words[1])
+    if set(found) != set(probes):
+        raise SimulationError(f"the bias operating point lacks {sorted(set(probes) - set(found))}")
+    return found
 
 
-def initial_state(corner, filter_level):
+def initial_state(corner, codes):
     # The whole core has no DC solution that ngspice finds (the divider's state is free with its clock
-    # held), so the run starts from zero with uic. The bias low-pass (about 400 ns) starts at its DC level
-    # and the ring from a defined state, so that the free run and the loop run share its phase until the
-    # first pulse.
-    return (f".ic v(xcore.xbias.gf)={filter_level:.6f} "
-            f"v(xcore.p1)=0 v(xcore.p2)={corner.vdd} v(xcore.p3)=0\n")
+    # held), so the run starts from zero with uic. The bias low-pass (about 400 ns) and the starver RC
+    # (about 20 ns) start at their DC levels for these codes, and the ring from a defined state, so that
+    # every run at these codes shares its phase until the first pulse.
+    levels = bias_point(corner, codes)
+    nodes = []
+    for probe, value in levels.items():
+        net = probe[2:-1].replace("ring_", "xring.")
+        nodes.append(f"v(xcore.{net})={value:.6f}")
+    return (".ic " + " ".join(nodes) + f" v(xcore.p1)=0 v(xcore.p2)={corner.vdd} v(xcore.p3)=0\n")
 
 
 def loop_run(corner, vvp, codes, pwl, tstop, inject, tag):
@@ -184,7 +225,7 @@ def loop_run(corner, vvp, codes, pwl, tstop, inject, tag):
             + logic(corner, vvp, range_code, band, dac, inject)
             + CORE_INSTANCE + LOADS
             + reference_source(pwl)
-            + initial_state(corner, corner.filter_level)
+            + initial_state(corner, codes)
             + ".option method=trap\n"
             + control(f"tran {TSTEP} {tstop:.6e} uic", f"wrdata {tag}.dat {PROBES}"))
     title = f"ilcm loop {tag}: range {range_code} band {band} dac {dac}, injection {'on' if inject else 'held off'}"
@@ -228,10 +269,11 @@ def frequency_over(wave, start, stop):
 
 # core runs from bench sources: the preset search and the null
 
-def source_session(corner, tag, runs, stop, period):
+def source_session(corner, tag, codes, runs, stop, period):
     """Transients of the core with its codes from bench sources, one ngspice session.
 
-    runs: (name, values, first_edge) with values from code_bits. The reference rises at first_edge and
+    runs: (name, values, first_edge) with values from code_bits, which may differ from codes in the
+    enable only, because the initial state is set for codes. The reference rises at first_edge and
     then every period. Returns the waveforms by name.
     """
     values = runs[0][1]
@@ -240,7 +282,7 @@ def source_session(corner, tag, runs, stop, period):
             + CORE_INSTANCE + LOADS
             + f"Vref ref_src 0 pulse(0 {corner.vdd} {runs[0][2]:.6e} 20p 20p {period / 2:.6e} {period:.6e})\n"
             + "Rref ref_src ref_in 200\n"
-            + initial_state(corner, corner.filter_level)
+            + initial_state(corner, codes)
             + ".option method=trap\n")
     lines = []
     for name, values, first_edge in runs:
@@ -259,10 +301,13 @@ def free_frequencies(corner, points):
     The samplers' input pairs load the ring harder while their clock is high, so the reference runs
     and the period holds one sample clock, as in the loop.
     """
-    runs = [(f"tune_r{r}_b{b}_d{d}", code_bits(r, b, d, enable=0), TUNE_EDGE) for r, b, d in points]
-    tag = f"tune_{len(list(corner.dir.glob('tune_*.sp')))}"
-    waves = source_session(corner, tag, runs, TUNE_EDGE + T_REF + 0.35e-9, T_REF)
-    return [frequency_over(waves[name], TUNE_EDGE, TUNE_EDGE + T_REF) for name, _, _ in runs]
+    frequencies = []
+    for codes in points:
+        name = "tune_r{}_b{}_d{}".format(*codes)
+        wave = source_session(corner, name, codes, [(name, code_bits(*codes, enable=0), TUNE_EDGE)],
+                              TUNE_EDGE + T_REF + 0.35e-9, T_REF)[name]
+        frequencies.append(frequency_over(wave, TUNE_EDGE, TUNE_EDGE + T_REF))
+    return frequencies
 
 
 def code_for(target, low, high, codes=(32, 96)):
@@ -334,7 +379,7 @@ def locate_null(corner, codes):
     """
     stop = NULL_EDGE + NULL_AFTER
     values_off, values_on = code_bits(*codes, enable=0), code_bits(*codes, enable=1)
-    first = source_session(corner, "null_probe", [("null_free", values_off, 2 * stop),
+    first = source_session(corner, "null_probe", codes, [("null_free", values_off, 2 * stop),
                                                   ("null_at_edge", values_on, NULL_EDGE)], stop, 4 * stop)
     free_wave, probe = first["null_free"], first["null_at_edge"]
     level = corner.vdd / 2
@@ -354,7 +399,7 @@ def locate_null(corner, codes):
     middle = anchor - float(np.median(NULL_ERRORS)) - delay
     runs = [("null_samp_only", values_off, middle)]
     runs += [(f"null_e{k}", values_on, anchor - error - delay) for k, error in enumerate(NULL_ERRORS)]
-    waves = source_session(corner, "null_ptc", runs, stop, 4 * stop)
+    waves = source_session(corner, "null_ptc", codes, runs, stop, 4 * stop)
     reference = waves["null_samp_only"]
     reference = measure.difference_crossings(reference["time"], reference["v(xcore.p1)"], reference["v(xcore.p3)"],
                                              "rise")
@@ -430,7 +475,6 @@ def main():
     from .sampler_offset import offsets_mv, timing
 
     corner = Corner()
-    corner.filter_level = bias_filter_point(corner)
     vvp = build_logic(corner)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         sampler = in_folder(corner, "sampler")
