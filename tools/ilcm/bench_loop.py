@@ -471,6 +471,22 @@ def first_error(corner, vvp, codes, null):
     return error - null["null"], period
 
 
+def model_taus(corner):
+    """The model's time constants for the +20 ps and -20 ps reference steps, from parameters fitted to
+    block runs at this corner in the bench's own folder."""
+    from . import bench_model, bench_ring, model_step
+    from .bench_div import kit_cells as kit_cell_text
+
+    folder = in_folder(corner, "model")
+    (folder.dir / "kit_cells.sp").write_text(kit_cell_text([bench_ring.DRIVER]))
+    parameters, band, code = bench_model.fit(folder, f".include {folder.dir / 'kit_cells.sp'}")
+    return model_step.step_taus(parameters, STEP, folder=folder.dir / "steps", band=band, code=code)
+
+
+def model_available():
+    return all((Path(__file__).parent / f"{name}.py").is_file() for name in ("bench_model", "model_step"))
+
+
 def main():
     from .sampler_offset import offsets_mv, timing
 
@@ -506,9 +522,18 @@ def main():
         run_steps = pool.submit(loop_run, steps_corner, vvp, codes, pwl_from_edges(edges_steps),
                                 edges_steps[-1] + 0.3e-9, True, "steps")
         offsets = pool.submit(offsets_mv, sampler, range(SAMPLER_SEEDS))
+        model = pool.submit(model_taus, corner) if model_available() else None
 
         steps = evaluate_steps(steps_corner, run_steps.result(), edges_steps[len(PREAMBLE):], null, aperture)
         evaluate(corner, run_a.result(), edges_a[len(PREAMBLE):], null, aperture, offsets.result(), steps)
+        if model is None:
+            print("# model_err_pct not printed: the model is not built", flush=True)
+        else:
+            taus = model.result()
+            print_figure("tau_model_pos_ns", taus[0] * 1e9)
+            print_figure("tau_model_neg_ns", taus[1] * 1e9)
+            from .model_step import model_error_pct
+            print_figure("model_err_pct", model_error_pct(taus, [steps["tau"]["pos"], steps["tau"]["neg"]]))
     return 0
 
 
