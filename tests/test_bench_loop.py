@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from ilcm.bench_loop import (CYCLES_STEP, FIRST_EDGE, PREAMBLE, T_REF, code_bits, code_for, code_sources, dac_codes,
-                             next_setting, pulse_corrections,
+                             next_setting, pulse_corrections, ring_bias_devices,
                              pwl_from_edges, reference_edges, step_time_constant, wrap)
 from ilcm.spice import SimulationError
 
@@ -313,3 +313,44 @@ def test_no_range_left_ends_the_search():
 
 def test_a_setting_already_tried_ends_the_search():
     assert next_setting(2, 7, 5.90e9, 5.95e9, 120.0, {(2, 6): (6.0, 6.1)}) is None
+
+
+# the ring's bias devices for the operating point
+
+RING_TEXT = """* cells
+.subckt ring vdd vss p1 p2 p3 b0 b1 b2 b3 itune g0 g1 g2 vdc
+Nbias itune itune vss vss nmos_lvt l=80n nfin=28 $ diode
+Nmirror vbp vbn vss vss nmos_lvt l=80n nfin=14
+Npbias vbp vbp vdd vdd pmos_lvt l=80n nfin=36
+Rfn itune vbn {80k*rscale}
+Cfn vbn vss {250f*cscale}
+Nns1 xn1 vbn vss vss nmos_lvt l=40n nfin=288
+Cfix1 p1 vss {12f*cscale}
+.ends ring
+.subckt other vdd vss itune
+Nbias itune itune vss vss nmos_lvt l=80n nfin=2
+.ends other
+"""
+
+
+class NetlistCorner:
+    def __init__(self, path):
+        self.netlist = str(path)
+
+
+def test_ring_bias_devices_take_only_the_bias_nets(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(RING_TEXT)
+    lines = ring_bias_devices(NetlistCorner(path)).splitlines()
+    assert [line.split()[0] for line in lines] == ["Nbias_bench", "Nmirror_bench", "Npbias_bench", "Rfn_bench",
+                                                   "Cfn_bench"]
+    assert lines[0].split()[1:5] == ["itune", "itune", "vss", "vss"]
+    assert lines[1].split()[1:5] == ["ring_vbp", "ring_vbn", "vss", "vss"]
+    assert "$" not in " ".join(lines)
+
+
+def test_ring_bias_devices_refuse_a_ring_without_them(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt ring vdd vss p1\nCfix1 p1 vss 1f\n.ends ring\n")
+    with pytest.raises(SimulationError):
+        ring_bias_devices(NetlistCorner(path))
