@@ -43,7 +43,7 @@ TSTEP = "3p"
 TUNE_EDGE = 1.5e-9
 
 # Null runs: one reference edge after the ring settles, read after the disturbance dies out.
-NULL_EDGE = 3.0e-9
+NULL_EDGE = 1.5e-9
 NULL_AFTER = 1.4e-9
 NULL_READ = 4
 NULL_ERRORS = (-4e-12, 0.0, 4e-12, 8e-12, 12e-12)
@@ -182,8 +182,8 @@ def ring_bias_devices(corner):
 
 
 def bias_point(corner, codes):
-    """DC levels of the bias low-pass and the ring's starver bias at these codes, from an operating point
-    of the bias generator, the DAC and the ring's bias devices alone."""
+    """DC levels of every node of the bias generator, the DAC and the ring's bias devices at these codes,
+    from an operating point of those alone, named as in the core."""
     values = code_bits(*codes)
     levels = "".join(f"V{name} {name} 0 {corner.vdd if values[name] else 0.0}\n"
                      for name in ("r0", "r1") + tuple(f"d{i}" for i in range(7)))
@@ -191,32 +191,37 @@ def bias_point(corner, codes):
             + "Xbias vdd vss iref iconv ibias\nVconv_load vdd iconv 0\n"
             + "Xdac vdd vss iref r0 r1 d0 d1 d2 d3 d4 d5 d6 itune idac\n"
             + ring_bias_devices(corner))
-    devices = body.split()
-    probes = ["v(xbias.gf)"] + [f"v({node if node == 'itune' else 'ring_' + node})" for node in BIAS_NODES
-                                if (node if node == "itune" else f"ring_{node}") in devices]
-    log = run(corner, "bias_point", deck(corner, "ilcm bias operating point", body
-                                          + control("op", "print " + " ".join(probes))))
+    log = run(corner, "bias_point", deck(corner, "ilcm bias operating point", body + control("op", "print all")))
     found = {}
     for line in log.splitlines():
         words = line.replace("=", " ").split()
-        if len(words) == 2 and words[0] in probes:
-            found[words[0]] = float(words[1])
-    if set(found) != set(probes):
-        raise SimulationError(f"the bias operating point lacks {sorted(set(probes) - set(found))}")
+        if len(words) != 2:
+            continue
+        name = words[0].lower()
+        if name.startswith(("xbias.", "xdac.")) or name in ("iref", "itune"):
+            net = f"xcore.{name}"
+        elif name.startswith("ring_"):
+            net = f"xcore.xring.{name[5:]}"
+        else:
+            continue
+        try:
+            found[net] = float(words[1])
+        except ValueError:
+            continue
+    needed = {"xcore.xbias.gf", "xcore.itune", "xcore.iref"}
+    if not needed <= set(found):
+        raise SimulationError(f"the bias operating point lacks {sorted(needed - set(found))}")
     return found
 
 
 def initial_state(corner, codes):
-    # The whole core has no DC solution that ngspice finds (the divider's state is free with its clock
-    # held), so the run starts from zero with uic. The bias low-pass (about 400 ns) and the starver RC
-    # (about 20 ns) start at their DC levels for these codes, and the ring from a defined state, so that
-    # every run at these codes shares its phase until the first pulse.
+    # The whole core finds no operating point alone (the divider's state is free with its clock held). With
+    # the bias generator, the DAC, the ring's starver bias and the ring's nodes held at their levels for
+    # these codes it does, and every run starts from that point. A start from zero with uic left the bias
+    # core and the bank's floating plates settling for tens of ns, and the ring ran 0.9% fast at 12 ns.
     levels = bias_point(corner, codes)
-    nodes = []
-    for probe, value in levels.items():
-        net = probe[2:-1].replace("ring_", "xring.")
-        nodes.append(f"v(xcore.{net})={value:.6f}")
-    return (".ic " + " ".join(nodes) + f" v(xcore.p1)=0 v(xcore.p2)={corner.vdd} v(xcore.p3)=0\n")
+    nodes = " ".join(f"v({net})={value:.6f}" for net, value in sorted(levels.items()))
+    return f".ic {nodes} v(xcore.p1)=0 v(xcore.p2)={corner.vdd} v(xcore.p3)=0\n"
 
 
 def loop_run(corner, vvp, codes, pwl, tstop, inject, tag):
@@ -227,7 +232,7 @@ def loop_run(corner, vvp, codes, pwl, tstop, inject, tag):
             + reference_source(pwl)
             + initial_state(corner, codes)
             + ".option method=trap\n"
-            + control(f"tran {TSTEP} {tstop:.6e} uic", f"wrdata {tag}.dat {PROBES}"))
+            + control(f"tran {TSTEP} {tstop:.6e}", f"wrdata {tag}.dat {PROBES}"))
     title = f"ilcm loop {tag}: range {range_code} band {band} dac {dac}, injection {'on' if inject else 'held off'}"
     run(corner, tag, deck(corner, title, core_includes(corner) + body))
     return read_wrdata(corner.dir / f"{tag}.dat")
@@ -288,7 +293,7 @@ def source_session(corner, tag, codes, runs, stop, period):
     for name, values, first_edge in runs:
         lines += code_alters(corner, values)
         lines += [f"alter @vref[pulse] = [ 0 {corner.vdd} {first_edge:.6e} 20p 20p {period / 2:.6e} {period:.6e} ]",
-                  f"tran {TSTEP} {stop:.6e} uic",
+                  f"tran {TSTEP} {stop:.6e}",
                   f"wrdata {name}.dat v(xcore.p1) v(xcore.p3) v(xcore.sampb) v(xcore.g2)"]
     run(corner, tag, deck(corner, f"ilcm core from bench codes: {tag}", core_includes(corner) + body
                           + control(*lines)))
