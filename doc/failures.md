@@ -237,3 +237,12 @@ corner. A chain of 20 nm devices loaded by gate capacitance stretches 1.40x at s
 (48 fins) made the spread worse (-5.1 ps at ss). With the present sizes the core null runs give +0.39 ps at tt,
 -1.15 ps at ss and +0.99 ps at ff; ss misses the 1 ps aimed for. Run: the sampler timing run at each corner and the
 core null runs, scratch.
+
+## Loop runs from zero drifted for tens of ns (loop bench)
+The first loop run on the new bias never held lock at tt: the ring slid about 10 ps early every reference cycle and
+the tracking loop, at its reset gain of 4/256 LSB, could not follow. The preset codes came from free runs started
+from zero with uic, in which the ring's frequency was still rising (6.004 GHz at 2.5 ns, 6.021 GHz at 12 ns at band
+7, code 44) while the bias generator's core and the bank's floating plates settled. Started from an operating
+point, with the bias, DAC and ring nodes held by .ic, the same codes run at a flat 5.966 GHz from the first ns. The
+whole core finds that operating point, with the logic co-simulated too, so every loop deck now starts from it.
+Run: `signoff sim signoff/ilcm.toml loop --corner tt`, then scratch free runs at tt.
