@@ -17,6 +17,9 @@ F_REF = 250e6
 T_REF = 1.0 / F_REF
 F_TARGET = N * F_REF
 STRENGTH = 7
+# Tracking gain written for the transistor runs, in 1/256 LSB a decision. At the reset gain (4/256) a preset
+# 0.4 LSB off moves less than 0.6 LSB in run A's 40 cycles, so tracking never settles inside the run.
+TRACK_GAIN = 16
 
 CYCLES_A = 40
 CYCLES_STEP = 12
@@ -119,7 +122,7 @@ def logic(corner, vvp, range_code, band, dac, inject=True):
     with_range = logic_has_range()
     outputs = (["b3", "b2", "b1", "b0"] + (["r1", "r0"] if with_range else [])
                + ["d6", "d5", "d4", "d3", "d2", "d1", "d0", "en", "s2", "s1", "s0", "p3", "p2", "p1", "p0", "lock"])
-    straps = f'"+strap_track=1" "+strap_band={band}" "+strap_dac={dac}"'
+    straps = f'"+strap_track=1" "+strap_band={band}" "+strap_dac={dac}" "+gain={TRACK_GAIN}"'
     if with_range:
         straps += f' "+strap_range={range_code}"'
     lines = [
@@ -504,6 +507,7 @@ def main():
         for name, value in zip(("preset_range", "preset_band", "preset_dac"), codes):
             print_figure(name, value)
         print_figure("kdco_mhz_per_code", per_code / 1e6)
+        print_figure("track_gain_256", TRACK_GAIN)
 
         null = locate_null(corner, codes)
         for error, move in zip(null["errors"], null["moves"]):
