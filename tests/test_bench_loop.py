@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from ilcm.bench_loop import (CYCLES_STEP, FIRST_EDGE, PREAMBLE, T_REF, code_bits, code_for, code_sources, dac_codes,
-                             next_setting, pulse_corrections, ring_bias_devices,
+                             frequency_over, next_setting, pulse_corrections, ring_bias_devices, sample_instants,
                              pwl_from_edges, reference_edges, step_time_constant, wrap)
 from ilcm.spice import SimulationError
 
@@ -354,3 +354,37 @@ def test_ring_bias_devices_refuse_a_ring_without_them(tmp_path):
     path.write_text(".subckt ring vdd vss p1\nCfix1 p1 vss 1f\n.ends ring\n")
     with pytest.raises(SimulationError):
         ring_bias_devices(NetlistCorner(path))
+
+
+# free-running frequency over a window, and the sample instants
+
+def test_frequency_over_a_window_of_a_three_phase_ring():
+    t, p1, _, p3 = ring([], 40 * RING)
+    wave = {"time": t, "v(xcore.p1)": p1, "v(xcore.p3)": p3}
+    assert frequency_over(wave, 5.3 * RING, 29.9 * RING) == pytest.approx(1 / RING, rel=1e-4)
+
+
+def test_frequency_over_sees_a_ring_that_slips_in_the_window():
+    # a ring pulled 5 ps later inside the window reads slower by 5 ps over the window
+    t, p1, _, p3 = ring([(20 * RING, -5e-12)], 40 * RING)
+    wave = {"time": t, "v(xcore.p1)": p1, "v(xcore.p3)": p3}
+    window = 24 * RING
+    expected = (window / RING - 5e-12 / RING) / window
+    assert frequency_over(wave, 10 * RING, 10 * RING + window) == pytest.approx(expected, rel=2e-4)
+
+
+def test_frequency_over_refuses_a_window_outside_the_crossings():
+    t, p1, _, p3 = ring([], 10 * RING)
+    wave = {"time": t, "v(xcore.p1)": p1, "v(xcore.p3)": p3}
+    with pytest.raises(SimulationError):
+        frequency_over(wave, 0.0, 9.5 * RING)
+
+
+def test_sample_instants_follow_the_falling_clock_edge():
+    t = np.arange(0.0, 1e-9, 0.5e-12)
+    falls = [200e-12, 600e-12]
+    sampb = np.full_like(t, VDD)
+    for fall in falls:
+        sampb = np.minimum(sampb, np.clip(VDD * (np.abs(t - fall - 60e-12) - 60e-12) / 10e-12 + VDD / 2, 0, VDD))
+    wave = {"time": t, "v(xcore.sampb)": sampb}
+    assert sample_instants(wave, FakeCorner(), 16e-12) == pytest.approx([216e-12, 616e-12], abs=0.05e-12)
