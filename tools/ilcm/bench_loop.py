@@ -44,9 +44,13 @@ TSTEP = "3p"
 
 # Free runs for the preset search: two reference edges one period apart, after the ring has settled.
 TUNE_EDGE = 1.5e-9
+# Where the core finds no operating point, runs start from zero (uic) and the bias core and the bank's
+# floating plates settle for tens of ns, so the free runs measure later.
+TUNE_EDGE_UIC = 6.0e-9
 
 # Null runs: one reference edge after the ring settles, read after the disturbance dies out.
 NULL_EDGE = 1.5e-9
+NULL_EDGE_UIC = 3.0e-9
 NULL_AFTER = 1.4e-9
 NULL_READ = 4
 NULL_ERRORS = (-4e-12, 0.0, 4e-12, 8e-12, 12e-12)
@@ -217,11 +221,30 @@ def bias_point(corner, codes):
     return found
 
 
+def start_option(corner):
+    return " uic" if getattr(corner, "uic", False) else ""
+
+
+def choose_start(corner):
+    """Start every run from an operating point where the core finds one at this corner, else from zero."""
+    codes = (RANGE_NOMINAL, BAND_GUESS, 64)
+    corner.uic = False
+    try:
+        source_session(corner, "start_check", codes, [("start_check", code_bits(*codes, enable=0), 1e-6)],
+                       0.3e-9, 2e-6)
+    except SimulationError as failure:
+        if "Transient op failed" not in (corner.dir / "start_check.log").read_text(errors="replace"):
+            raise failure
+        corner.uic = True
+    print_figure("op_start", 0 if corner.uic else 1)
+
+
 def initial_state(corner, codes):
     # The whole core finds no operating point alone (the divider's state is free with its clock held). With
     # the bias generator, the DAC, the ring's starver bias and the ring's nodes held at their levels for
-    # these codes it does, and every run starts from that point. A start from zero with uic left the bias
-    # core and the bank's floating plates settling for tens of ns, and the ring ran 0.9% fast at 12 ns.
+    # these codes it does at tt, and every run starts from that point. A start from zero with uic left the
+    # bias core and the bank's floating plates settling for tens of ns, and the ring ran 0.9% fast at 12 ns.
+    # At ss that operating point is not found either (singular matrix), and the runs start from zero.
     levels = bias_point(corner, codes)
     nodes = " ".join(f"v({net})={value:.6f}" for net, value in sorted(levels.items()))
     return f".ic {nodes} v(xcore.p1)=0 v(xcore.p2)={corner.vdd} v(xcore.p3)=0\n"
@@ -235,7 +258,7 @@ def loop_run(corner, vvp, codes, pwl, tstop, inject, tag):
             + reference_source(pwl)
             + initial_state(corner, codes)
             + ".option method=trap\n"
-            + control(f"tran {TSTEP} {tstop:.6e}", f"wrdata {tag}.dat {PROBES}"))
+            + control(f"tran {TSTEP} {tstop:.6e}{start_option(corner)}", f"wrdata {tag}.dat {PROBES}"))
     title = f"ilcm loop {tag}: range {range_code} band {band} dac {dac}, injection {'on' if inject else 'held off'}"
     run(corner, tag, deck(corner, title, core_includes(corner) + body))
     return read_wrdata(corner.dir / f"{tag}.dat")
@@ -296,7 +319,7 @@ def source_session(corner, tag, codes, runs, stop, period):
     for name, values, first_edge in runs:
         lines += code_alters(corner, values)
         lines += [f"alter @vref[pulse] = [ 0 {corner.vdd} {first_edge:.6e} 20p 20p {period / 2:.6e} {period:.6e} ]",
-                  f"tran {TSTEP} {stop:.6e}",
+                  f"tran {TSTEP} {stop:.6e}{start_option(corner)}",
                   f"wrdata {name}.dat v(xcore.p1) v(xcore.p3) v(xcore.sampb) v(xcore.g2)"]
     run(corner, tag, deck(corner, f"ilcm core from bench codes: {tag}", core_includes(corner) + body
                           + control(*lines)))
@@ -309,12 +332,13 @@ def free_frequencies(corner, points):
     The samplers' input pairs load the ring harder while their clock is high, so the reference runs
     and the period holds one sample clock, as in the loop.
     """
+    edge = TUNE_EDGE_UIC if corner.uic else TUNE_EDGE
     frequencies = []
     for codes in points:
         name = "tune_r{}_b{}_d{}".format(*codes)
-        wave = source_session(corner, name, codes, [(name, code_bits(*codes, enable=0), TUNE_EDGE)],
-                              TUNE_EDGE + T_REF + 0.35e-9, T_REF)[name]
-        frequencies.append(frequency_over(wave, TUNE_EDGE, TUNE_EDGE + T_REF))
+        wave = source_session(corner, name, codes, [(name, code_bits(*codes, enable=0), edge)],
+                              edge + T_REF + 0.35e-9, T_REF)[name]
+        frequencies.append(frequency_over(wave, edge, edge + T_REF))
     return frequencies
 
 
@@ -385,22 +409,23 @@ def locate_null(corner, codes):
     Returns the null (s, as e), the phase transfer, and the delays of the pulse centre and of the
     falling sampb edge from the reference source's edge.
     """
-    stop = NULL_EDGE + NULL_AFTER
+    edge = NULL_EDGE_UIC if corner.uic else NULL_EDGE
+    stop = edge + NULL_AFTER
     values_off, values_on = code_bits(*codes, enable=0), code_bits(*codes, enable=1)
     first = source_session(corner, "null_probe", codes, [("null_free", values_off, 2 * stop),
-                                                  ("null_at_edge", values_on, NULL_EDGE)], stop, 4 * stop)
+                                                  ("null_at_edge", values_on, edge)], stop, 4 * stop)
     free_wave, probe = first["null_free"], first["null_at_edge"]
     level = corner.vdd / 2
-    centre = measure.pulse_centres(probe["time"], probe["v(xcore.g2)"], level, [NULL_EDGE], 0.3e-9)[0][0]
+    centre = measure.pulse_centres(probe["time"], probe["v(xcore.g2)"], level, [edge], 0.3e-9)[0][0]
     samp = measure.crossings(probe["time"], probe["v(xcore.sampb)"], level, "fall")
-    samp = samp[samp > NULL_EDGE]
+    samp = samp[samp > edge]
     if samp.size == 0:
         raise SimulationError("no sample clock after the null run's reference edge")
     free = measure.difference_crossings(free_wave["time"], free_wave["v(xcore.p1)"], free_wave["v(xcore.p3)"],
                                         "rise")
-    delay = centre - NULL_EDGE
-    period = float(np.mean(np.diff(free[(free > NULL_EDGE - 0.6e-9) & (free < NULL_EDGE)])))
-    anchor = free[np.searchsorted(free, NULL_EDGE + delay + max(NULL_ERRORS))]
+    delay = centre - edge
+    period = float(np.mean(np.diff(free[(free > edge - 0.6e-9) & (free < edge)])))
+    anchor = free[np.searchsorted(free, edge + delay + max(NULL_ERRORS))]
 
     # The reference run has the sample clock of the middle point with injection held off, so that the
     # samplers' load on the ring, which the free run lacks, is the same in every run.
@@ -424,7 +449,7 @@ def locate_null(corner, codes):
         moves.append(-wrap(shift, period))
     null = measure.stable_null(errors, moves)
     return {"null": null, "errors": np.array(errors), "moves": np.array(moves), "delay": delay,
-            "samp_delay": samp[0] - NULL_EDGE}
+            "samp_delay": samp[0] - edge}
 
 
 def step_time_constant(errors, start, stop, baseline_cycles=5):
@@ -500,6 +525,7 @@ def main():
 
     corner = Corner()
     vvp = build_logic(corner)
+    choose_start(corner)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         sampler = in_folder(corner, "sampler")
         sampler_timing = pool.submit(timing, sampler)
