@@ -246,3 +246,11 @@ from zero with uic, in which the ring's frequency was still rising (6.004 GHz at
 point, with the bias, DAC and ring nodes held by .ic, the same codes run at a flat 5.966 GHz from the first ns. The
 whole core finds that operating point, with the logic co-simulated too, so every loop deck now starts from it.
 Run: `signoff sim signoff/ilcm.toml loop --corner tt`, then scratch free runs at tt.
+
+## No operating point of the core at ss (loop bench)
+The start from an operating point that serves at tt fails at ss: gmin and source stepping end on a singular matrix
+(first at an injection device of the ring, and with other .ic sets at a gate-load device of the pulse chain) and
+every node is NaN. Dummy inverters in place of the chain's gate loads, a clamped ring at mid-swing, .nodeset in
+place of .ic and longer stepping did not help. The bench now tries the operating point once at each corner and
+falls back to a start from zero (op_start = 0), with the bias nodes preset and the free runs taken from 6 ns on.
+Run: `signoff sim signoff/ilcm.toml loop --corner ss`, then scratch decks at ss.
