@@ -440,9 +440,9 @@ def locate_null(corner, codes):
     if read.size < NULL_READ or read[0] < anchor + 0.3e-9:
         raise SimulationError("the null runs end before the ring has settled after the pulse")
     errors, moves = [], []
-    for name, _, edge in runs[1:]:
+    for name, _, edge_k in runs[1:]:
         wave = waves[name]
-        centre_k = measure.pulse_centres(wave["time"], wave["v(xcore.g2)"], level, [edge], 0.3e-9)[0][0]
+        centre_k = measure.pulse_centres(wave["time"], wave["v(xcore.g2)"], level, [edge_k], 0.3e-9)[0][0]
         errors.append(free[np.argmin(np.abs(free - centre_k))] - centre_k)
         shifted = measure.difference_crossings(wave["time"], wave["v(xcore.p1)"], wave["v(xcore.p3)"], "rise")
         shift = np.mean([shifted[np.argmin(np.abs(shifted - t))] - t for t in read])
