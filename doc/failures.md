@@ -254,3 +254,8 @@ every node is NaN. Dummy inverters in place of the chain's gate loads, a clamped
 place of .ic and longer stepping did not help. The bench now tries the operating point once at each corner and
 falls back to a start from zero (op_start = 0), with the bias nodes preset and the free runs taken from 6 ns on.
 Run: `signoff sim signoff/ilcm.toml loop --corner ss`, then scratch decks at ss.
+
+## Null skew printed 21 ps off at ss (loop bench)
+The ss run printed null_skew_ps = -22.1 while its own waveforms give -1.34 ps. The loop over the null runs reused
+the name of the probe run's reference edge, so the sample clock's delay was taken from the last null run's edge. At
+tt that edge happened to lie within 0.1 ps of the probe's. Run: `signoff sim signoff/ilcm.toml loop --corner ss`.
