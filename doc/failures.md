@@ -214,6 +214,101 @@ nanosecond, and presetting every other node of the bias and its loads did not ch
 which gives 58.7 uA at 20 ns (ff 59.6 against 55.9). Run: scratch uic start of ibias with its diode loads, tt, ss
 and ff.
 
+## Reset to lock past 10 us at a DAC end (logic)
+A FINE end with three upper-crossing captures late in the check window came to 2,640 cycles (10.56 us) from the
+controller's constants, and to 2,705 cycles (10.82 us) on a behavioural ring. Every code change waited 30 cycles,
+and the search in the next band ran all five decisions again. The waits now come from the starver RC's time
+constant (SETTLE_TAU = 8 cycles) and the size of the move, with none where nothing moved, and the second search
+starts with the smallest step that covers one recount. The same start takes 2,382 cycles (9.53 us) and the longest
+over the sweep 2,392 cycles (9.57 us). Run: `bash tb/run_start.sh build/tb_start +sweep`, and the same bench on the
+controller before the change.
+
+## Calibration that never ends with a dead DAC (logic)
+With the DAC held once injection came on and the ring inside the lock range, the controller went round INJECT,
+TRACK, a rail and BAND with lock and cal_fail both low, and had no cal_fail after 100,000 cycles. Restarts from
+TRACK were not failed attempts. They are now counted, a good window clears the count, and the third sets cal_fail.
+Run: `bash tb/run_start.sh`, "dead DAC at a rail sets cal_fail".
+
+## Divider records refused above 10 GHz (divider bench)
+At 18 and 22 GHz at ff and 11 GHz at ss the bench stopped with "the record holds 3 output periods after start-up,
+too few to count" where it had asked for 4. The stop time was written with six significant digits, which could
+fall a hair short of the whole number of output periods, and the count was rounded down. The stop time now has
+nine digits and a count within 0.001 of a whole number is taken as whole. Run: the divider sweep at N = 21 and 27,
+18 and 22 GHz at ff, scratch copy of the divider bench.
+
+## Timestep too small at the divider's source node (divider bench)
+With the largest step at a 25th of the input period (8 ps at 5 GHz) every corner stopped on "timestep too small"
+at the source node, with 1 fF or 4 fF on it, with a sine source and with 40 ps edges. At 4 ps, once the converter's
+divider tap was copied in front of the divider, ff stopped there too, and damping the trapezoidal rule (xmu = 0.4)
+or more charge on the source node only moved the failure to another edge. The tap's input was driven by a kit
+inverter with nothing else on it, so its edges were much faster than firstp in the converter. The second buffer's
+gates (12 and 16 fins) now load that node as in the converter, and no step is longer than 4 ps, the step that the
+5 GHz runs had always used. Even so the whole bench at ff stopped once more (5 GHz, N = 21, at fin_b), so a case
+that stops on "timestep too small" is now run again alone at 1 ps, and any other failure still fails the bench.
+Run: the first 5 GHz transient of the divider bench at ff (N = 20) with each variant, then the divider bench at tt
+and ff.
+
+## A whole divider cell on the tap stopped the ring deck (ring bench)
+With the converter, the three samplers and one tspc23 on the ring as the core places them, the tuning deck at ss
+stopped with "Transient op failed" (trouble with node iref) at range 3, band 0, code 127 and at range 2, band 7,
+code 64, after gmin and source stepping. The old ring failed the same way in that deck, and the new one ran
+without the divider cell (7.64 GHz at range 3, band 0, code 127). A TSPC cell holds a free state while its clock
+stands still. The bench now puts the clock-input gates of one tspc23 on div_in, copied from the cell's netlist.
+Run: scratch tuning decks at ss, idac on a bench reference current of 25 uA.
+
+## The old bias stopped the ring deck at iconv (ring bench)
+With the real converter on the ring and the device-referenced bias, the tuning deck at tt stopped with
+"Timestep too small ... trouble with node iconv", with or without the node shunt. With iconv from a bench current
+source the same deck ran at tt and ff. The PTAT bias, which converges by plain Newton iterations, now feeds the
+bench. Run: scratch tuning decks at tt and ff.
+
+## Thermometer decoder lost a pull-down (idac)
+Codes 32 and 64 gave the same ring frequency in every band (7.588 GHz at band 0, ss). The decoder copied from the
+band bank had lost the NOR's pull-down on d6, so with d6 alone the first four elements stayed off (their select
+sat at 0.42 V). With it restored, codes 0, 32 and 64 give 82.2, 87.3 and 92.4 uA at range 0 (tt, 30 uA reference).
+Run: `signoff sim signoff/ilcm.toml ring --corner ss`, then a DC deck of idac.
+
+## DAC sweep through the drivers too slow to run (ring bench)
+The segmented DAC's 128-code .dc through the kit drivers stopped at code 36 ("trouble with node d0") on the real
+bias. With the reference from a bench current source it ran, but at about 600 Newton iterations a code (72 s at
+tt). A transient that counted the codes through the drivers stopped at code 16 after 49 s. The bench now reads, at
+one operating point at code 127, the current of every switched source in each copy of the DAC (nominal and ten
+mismatch seeds, each on its own bias and ring diode), and builds each code's current from them. It takes 11 to
+14 s for all eleven copies. Run: scratch DAC decks at tt on the cells of `signoff sim signoff/ilcm.toml ring`.
+
+## DAC steps under mismatch at 24 fins an LSB (idac)
+With 24 fins an LSB in weak inversion, seeds 1 to 10 gave worst code steps from -0.73 to +0.84 LSB, seed 9 under the
+-0.5 LSB limit. A fin in weak inversion carries about 55% current sigma at 20 mV, more than the first estimate.
+At 96 fins an LSB, with the diode and the base scaled with it, the worst over the same seeds is +0.11 LSB (seed 9).
+Run: the DAC source deck at tt, range 0.
+
+## Ring bench over its 10 minutes (ring bench)
+The first full ring bench, at 16 bands by 5 codes with all three corners side by side on a loaded machine, was
+stopped by signoff at 10 minutes after 65 of its 86 tuning runs. Each run spends about 60% of its time on the
+operating point, which needs gmin stepping. The bench now tunes at codes 0, 64 and 127 (the quadratic gain curve
+passes through all three), sizes each run from the band ratios of its first six, and reads the PTC 0.8 ns after
+the pulse. Run: `signoff sim signoff/ilcm.toml ring --corner tt`.
+
+## Coarse range collapses at ss (idac, open)
+At ss the four ranges put band 7, code 64 at 5.47, 5.51, 5.54 and 5.63 GHz, against 5.75 to 8.39 GHz at tt. An
+operating point of idac alone at ss on a 33.6 uA reference and the ring's diode gives 124.9 uA at range 3, code 0
+and 138.4 uA at range 0, where the fin ratios ask for 195 and 87 uA. The sources carry 1.8 to 13 nA a fin in weak
+inversion at l = 80 nm, and at 125 C the leakage of the idle fins (the switched-off diode segments at a gate-source
+voltage of zero, and the sources' drains) is of that order. The rows still hold at ss because range 3 reaches
+7.65 GHz and 6.0 GHz sits at band 6, but the range does not move the current there. Longer sources with fewer fins,
+in moderate inversion, are the likely mend and are not yet tried. Run: `signoff sim signoff/ilcm.toml ring
+--corner ss`, then a DC deck of idac at ss.
+
+## Injection too strong for the lighter ring (ring, open)
+At ss the full-strength phase transfer at 6.0 GHz (range 3, band 6, code 80) has slopes of 0.36 early and 0.41 late,
+21.2 MHz. The same bench code run alone at tt (range 0, band 6, code 58) and ff (range 0, band 10, code 73), with
+the pulse at 0.5 ns, gave 0.66 and 0.78 at tt and 0.77 and 0.97 at ff, far over the 0.47 that 25 MHz allows. The
+node now carries 12 fF of fixed load instead of 26 fF, and at tt and ff 6.0 GHz sits in a lighter band, while the
+injection segments kept their 2, 4 and 8 fins. In those runs the point half a period late was read as half a
+period early, so no null was located there. The segments must shrink, and the ring bench's tt and ff phase
+transfer must be rerun. Run: the ring bench's phase transfer on the cells of `signoff sim signoff/ilcm.toml ring`
+at tt and ff, outside signoff.
+
 ## The pulses' standing correction was not the distance from the null (loop bench)
 The loop bench put the ring 3.2 to 6.1 ps from the injection null, reading the mean correction of each pulse over
 beta. The phase transfer of the core itself, one pulse at a time against a run with the same sample clock and
