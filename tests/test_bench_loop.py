@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from ilcm.bench_loop import (CYCLES_STEP, FIRST_EDGE, PREAMBLE, T_REF, code_bits, code_for, code_sources, dac_codes,
-                             frequency_over, next_setting, pulse_corrections, ring_bias_devices, sample_instants,
+                             cycle_record, frequency_over, next_setting, pulse_corrections, ring_bias_devices, sample_instants,
                              pwl_from_edges, reference_edges, step_time_constant, wrap)
 from ilcm.spice import SimulationError
 
@@ -388,3 +388,43 @@ def test_sample_instants_follow_the_falling_clock_edge():
         sampb = np.minimum(sampb, np.clip(VDD * (np.abs(t - fall - 60e-12) - 60e-12) / 10e-12 + VDD / 2, 0, VDD))
     wave = {"time": t, "v(xcore.sampb)": sampb}
     assert sample_instants(wave, FakeCorner(), 16e-12) == pytest.approx([216e-12, 616e-12], abs=0.05e-12)
+
+
+# per-cycle record: the error against the null
+
+def pulse_train(t, centres, width=25e-12, edge=8e-12):
+    """A gate line with one pulse of width (at mid-swing) centred on each centre."""
+    v = np.zeros_like(t)
+    for centre in centres:
+        rise, fall = centre - width / 2, centre + width / 2
+        v = np.maximum(v, np.clip(np.minimum(t - rise, fall - t) / edge + 0.5, 0.0, 1.0) * VDD)
+    return v
+
+
+def cycle_wave(errors, null, spacing=24, delay=60e-12):
+    """A free ring with each pulse placed so that its crossing minus the pulse centre minus null is errors[k]."""
+    centres = np.array([crossing(10 + spacing * k) - e - null for k, e in enumerate(errors)])
+    edges = centres - delay
+    t, p1, _, p3 = ring([], centres[-1] + 3 * RING)
+    wave = {"time": t, "v(xcore.p1)": p1, "v(xcore.p3)": p3, "v(xcore.g2)": pulse_train(t, centres),
+            "v(xcore.sampb)": VDD - pulse_train(t, centres - 10e-12, width=100e-12)}
+    wave.update({f"v(nd{i})": np.full_like(t, (1 - ((37 >> i) & 1)) * VDD) for i in range(7)})
+    return wave, edges
+
+
+@pytest.mark.parametrize("null", [0.0, 0.7e-12, -1.3e-12])
+def test_cycle_record_reads_the_error_against_the_null(null):
+    errors = np.array([12e-12, -3e-12, 0.5e-12, -20e-12])
+    wave, edges = cycle_wave(errors, null)
+    _, samples, measured, codes = cycle_record(FakeCorner(), wave, edges, {"null": null}, 16e-12)
+    assert measured == pytest.approx(errors, abs=0.05e-12)
+    assert codes.tolist() == [37] * 4
+    # sampb falls 60 ps before each pulse centre, at the edge, and the sample is an aperture later
+    assert samples == pytest.approx(edges + 16e-12, abs=0.1e-12)
+
+
+def test_cycle_record_refuses_a_missing_pulse():
+    wave, edges = cycle_wave(np.array([1e-12, 2e-12, 3e-12]), 0.0)
+    wave["v(xcore.g2)"][wave["time"] > edges[1]] = 0.0
+    with pytest.raises(SimulationError):
+        cycle_record(FakeCorner(), wave, edges, {"null": 0.0}, 16e-12)
