@@ -245,9 +245,17 @@ def initial_state(corner, codes):
     # these codes it does at tt, and every run starts from that point. A start from zero with uic left the
     # bias core and the bank's floating plates settling for tens of ns, and the ring ran 0.9% fast at 12 ns.
     # At ss that operating point is not found either (singular matrix), and the runs start from zero.
+    # From zero, the supply and the code bits must start at their levels too: a starver filter capacitor
+    # returned to vdd otherwise starts with the supply's full step across it and holds the ring off for
+    # tens of ns.
     levels = bias_point(corner, codes)
     nodes = " ".join(f"v({net})={value:.6f}" for net, value in sorted(levels.items()))
-    return f".ic {nodes} v(xcore.p1)=0 v(xcore.p2)={corner.vdd} v(xcore.p3)=0\n"
+    bits = code_bits(*codes)
+    inside = {"p1": "p1c", "p2": "p2c", "p3": "p3c"}
+    rails = " ".join(f"v(n{name})={0.0 if bit else corner.vdd} v(xcore.{inside.get(name, name)})="
+                     f"{corner.vdd if bit else 0.0}" for name, bit in bits.items())
+    return (f".ic {nodes} v(vdd)={corner.vdd} {rails} "
+            f"v(xcore.p1)=0 v(xcore.p2)={corner.vdd} v(xcore.p3)=0\n")
 
 
 def loop_run(corner, vvp, codes, pwl, tstop, inject, tag):
