@@ -354,3 +354,11 @@ Run: `signoff sim signoff/ilcm.toml loop --corner ss`, then scratch decks at ss.
 The ss run printed null_skew_ps = -22.1 while its own waveforms give -1.34 ps. The loop over the null runs reused
 the name of the probe run's reference edge, so the sample clock's delay was taken from the last null run's edge. At
 tt that edge happened to lie within 0.1 ps of the probe's. Run: `signoff sim signoff/ilcm.toml loop --corner ss`.
+
+## No lock at ss and ff on the new ring (loop bench, open)
+On the ring with the 20 ns starver filter, run A did not hold lock at ss or ff. At ss the core starts from zero (no
+operating point), the ring was still 1.1% slow at the first pulse (5.933 GHz against the 6.0 GHz that the preset
+search read from 6 ns on) and it slipped every cycle. At ff the core starts from an operating point, but the error
+ran early at 12 to 15 ps a cycle and settled 69 to 75 ps from the null, where the injection, which is too strong for
+the lighter ring at ff, holds it (DAC 44 to 46). Run A of `signoff sim signoff/ilcm.toml loop --corner ss` and
+`--corner ff`, read from their waveforms after the benches were stopped in runs B and C.
