@@ -446,3 +446,57 @@ The model's phase transfer corrects 2.3 ps a cycle at -21 ps (11%), where 11.0 n
 bench's transfer with the pulse at 3 ns instead of 0.7 ns after the ring's start came out within 0.1 ps of the
 first, so the ring's start-up is not the cause. Open: the pulse's pull inside the loop (the loop bench's
 pulse_correction_ps and beta_loop) against the ring bench's transfer at the same error.
+
+## The pulses' standing correction was not the distance from the null (loop bench)
+The loop bench put the ring 3.2 to 6.1 ps from the injection null, reading the mean correction of each pulse over
+beta. The phase transfer of the core itself, one pulse at a time against a run with the same sample clock and
+injection held off, puts the null within 0.1 ps of the g2 pulse centre at tt. The old reading took in the samplers'
+load on the ring while their clock is high, which moves the ring whether or not a pulse is there. The bench now
+locates the null on the core at its preset codes and measures the phase error from it. Run: the null runs of the
+loop bench at tt, scratch.
+
+## Sample clock through a stage like the g drivers sampled 8.8 ps late (injpulse, sampler)
+With samp driven from pb by a PMOS stack like the g drivers, the samp edge came within 0.8 ps of the g2 edge, but
+the sample instant fell 8.8 ps after the null at tt. The sampler's own clock inverter adds a stage that the pulse
+does not have, and its aperture (18.3 ps) is longer than half the pulse. The sample clock is now active low: a copy of
+the pulse NAND, with the 120 ps tap in place of d3, drives the samplers' tails directly, and the sampler has no clock
+inverter. Run: the sampler timing run and the core null runs at tt, scratch.
+
+## Sample instant did not track the null over the corners (injpulse)
+With the chain of 42 nm devices that set the pulse width, the sample instant against the pulse centre was +1.0 ps
+at tt, -2.5 ps at ss and +1.9 ps at ff (timing run). The pulse width grew 1.50x at ss while the sampler's aperture
+grew 1.21x, because part of the aperture is the input pair integrating a ring slope that is the same at every
+corner. A chain of 20 nm devices loaded by gate capacitance stretches 1.40x at ss and 0.75x at ff. A larger tail
+(48 fins) made the spread worse (-5.1 ps at ss). With the present sizes the core null runs give +0.39 ps at tt,
+-1.15 ps at ss and +0.99 ps at ff; ss misses the 1 ps aimed for. Run: the sampler timing run at each corner and the
+core null runs, scratch.
+
+## Loop runs from zero drifted for tens of ns (loop bench)
+The first loop run on the new bias never held lock at tt: the ring slid about 10 ps early every reference cycle and
+the tracking loop, at its reset gain of 4/256 LSB, could not follow. The preset codes came from free runs started
+from zero with uic, in which the ring's frequency was still rising (6.004 GHz at 2.5 ns, 6.021 GHz at 12 ns at band
+7, code 44) while the bias generator's core and the bank's floating plates settled. Started from an operating
+point, with the bias, DAC and ring nodes held by .ic, the same codes run at a flat 5.966 GHz from the first ns. The
+whole core finds that operating point, with the logic co-simulated too, so every loop deck now starts from it.
+Run: `signoff sim signoff/ilcm.toml loop --corner tt`, then scratch free runs at tt.
+
+## No operating point of the core at ss (loop bench)
+The start from an operating point that serves at tt fails at ss: gmin and source stepping end on a singular matrix
+(first at an injection device of the ring, and with other .ic sets at a gate-load device of the pulse chain) and
+every node is NaN. Dummy inverters in place of the chain's gate loads, a clamped ring at mid-swing, .nodeset in
+place of .ic and longer stepping did not help. The bench now tries the operating point once at each corner and
+falls back to a start from zero (op_start = 0), with the bias nodes preset and the free runs taken from 6 ns on.
+Run: `signoff sim signoff/ilcm.toml loop --corner ss`, then scratch decks at ss.
+
+## Null skew printed 21 ps off at ss (loop bench)
+The ss run printed null_skew_ps = -22.1 while its own waveforms give -1.34 ps. The loop over the null runs reused
+the name of the probe run's reference edge, so the sample clock's delay was taken from the last null run's edge. At
+tt that edge happened to lie within 0.1 ps of the probe's. Run: `signoff sim signoff/ilcm.toml loop --corner ss`.
+
+## No lock at ss and ff on the new ring (loop bench, open)
+On the ring with the 20 ns starver filter, run A did not hold lock at ss or ff. At ss the core starts from zero (no
+operating point), the ring was still 1.1% slow at the first pulse (5.933 GHz against the 6.0 GHz that the preset
+search read from 6 ns on) and it slipped every cycle. At ff the core starts from an operating point, but the error
+ran early at 12 to 15 ps a cycle and settled 69 to 75 ps from the null, where the injection, which is too strong for
+the lighter ring at ff, holds it (DAC 44 to 46). Run A of `signoff sim signoff/ilcm.toml loop --corner ss` and
+`--corner ff`, read from their waveforms after the benches were stopped in runs B and C.
