@@ -3,6 +3,7 @@
 
 module tb_model;
     localparam logic [3:0] ADDR_N           = 4'h0;
+    localparam logic [3:0] ADDR_GAIN        = 4'h3;
     localparam logic [3:0] ADDR_ACCUMULATOR = 4'h8;
     localparam int FRACTION_BITS = 8;
 
@@ -37,6 +38,7 @@ module tb_model;
     int    step_at;
     int    value;
     real   step_lsb = 2.0;
+    int    gain = 0;
     real   step_s = 20.0e-12;
     real   start_error_s = 30.0e-12;
     real   released;
@@ -68,6 +70,7 @@ module tb_model;
         if (!$value$plusargs("figure=%s", figure)) $fatal(1, "no +figure");
         if (!$value$plusargs("record=%s", record_path)) $fatal(1, "no +record");
         void'($value$plusargs("n=%d", n));
+        void'($value$plusargs("gain=%d", gain));
         if ($value$plusargs("strap_range=%d", value)) strap_range = 2'(value);
         if ($value$plusargs("strap_band=%d", value)) strap_band = 4'(value);
         if ($value$plusargs("strap_dac=%d", value)) strap_dac = 7'(value);
@@ -129,6 +132,11 @@ module tb_model;
                 @(ring.reference_edge);
                 rst_n = 1'b1;
                 repeat (4) @(ring.reference_edge);
+                // tracking gain as the transistor loop writes it
+                if (gain > 0) begin
+                    bus_write(ADDR_GAIN, 16'(gain));
+                    @(ring.reference_edge);
+                end
                 // after the code read that follows the edge, so the next edge sees exactly the start error
                 #3;
                 start_cycle = ring.cycle + 1;

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
+from .model_step import model_error_pct
 from .spice import ROOT, Corner, SimulationError, control, deck, kit_cells, print_figure, read_wrdata, run
 
 N = 24
@@ -520,12 +521,8 @@ def model_taus(corner):
 
     folder = in_folder(corner, "model")
     (folder.dir / "kit_cells.sp").write_text(kit_cell_text([bench_ring.DRIVER]))
-    parameters, band, code = bench_model.fit(folder, f".include {folder.dir / 'kit_cells.sp'}")
-    return model_step.step_taus(parameters, STEP, folder=folder.dir / "steps", band=band, code=code)
-
-
-def model_available():
-    return all((Path(__file__).parent / f"{name}.py").is_file() for name in ("bench_model", "model_step"))
+    parameters, setting = bench_model.fit(folder, f".include {folder.dir / 'kit_cells.sp'}")
+    return model_step.step_taus(parameters, STEP, folder=folder.dir / "steps", setting=setting, gain=TRACK_GAIN)
 
 
 def main():
@@ -565,18 +562,14 @@ def main():
         run_steps = pool.submit(loop_run, steps_corner, vvp, codes, pwl_from_edges(edges_steps),
                                 edges_steps[-1] + 0.3e-9, True, "steps")
         offsets = pool.submit(offsets_mv, sampler, range(SAMPLER_SEEDS))
-        model = pool.submit(model_taus, corner) if model_available() else None
+        model = pool.submit(model_taus, corner)
 
         steps = evaluate_steps(steps_corner, run_steps.result(), edges_steps[len(PREAMBLE):], null, aperture)
         evaluate(corner, run_a.result(), edges_a[len(PREAMBLE):], null, aperture, offsets.result(), steps)
-        if model is None:
-            print("# model_err_pct not printed: the model is not built", flush=True)
-        else:
-            taus = model.result()
-            print_figure("tau_model_pos_ns", taus[0] * 1e9)
-            print_figure("tau_model_neg_ns", taus[1] * 1e9)
-            from .model_step import model_error_pct
-            print_figure("model_err_pct", model_error_pct(taus, [steps["tau"]["pos"], steps["tau"]["neg"]]))
+        taus = model.result()
+        print_figure("tau_model_pos_ns", taus[0] * 1e9)
+        print_figure("tau_model_neg_ns", taus[1] * 1e9)
+        print_figure("model_err_pct", model_error_pct(taus, [steps["tau"]["pos"], steps["tau"]["neg"]]))
     return 0
 
 

@@ -110,10 +110,10 @@ Xring vdd_ring 0 p1 p2 p3 {band} itune g0 g1 g2 vdc ring
 Xrefbuf vdd 0 ref_in ref refbuf
 Xpulse vdd 0 ref en s0 s1 s2 samp g0 g1 g2 injpulse
 
-* samplers as the core wires them; the spare one is held in reset
+* samplers as the core wires them; the spare one is held in reset (clock high)
 XsampA vdd 0 samp p3 p1 bb sampler
 XsampB vdd 0 samp p2 p1 rot sampler
-XsampD vdd 0 0 p3 p2 spare sampler
+XsampD vdd 0 vdd p3 p2 spare sampler
 
 * converter, its outputs loaded as the core's clock tree, and one divider cell on its tap
 Xs2d vdd 0 p1 p2 p3 vdc iconv outp outn div_in s2d
