@@ -295,6 +295,54 @@ The INJECT check window off N has no case yet. Yosys maps the module to 3,156 ge
 flip-flops, with no latch, and `check -assert` passes (`yosys -p "read_slang rtl/ilcm_ctrl.sv; synth -top
 ilcm_ctrl; check -assert; stat"`).
 
+## Loop model
+
+Start-up, calibration, tracking and long runs are checked on a real-number model of the ring, injection, samplers,
+divider and reference (model/ilcm_model.sv), run in Icarus around the real ilcm_ctrl. The model bench fits it at each
+corner from transistor runs of the blocks, so one model serves tt, ss and ff.
+
+The ring is a phase accumulator whose phase is a whole number at every lower p1-p3 crossing. Between reference edges
+it runs freely at f = F_band(I(range, code)), where I is the tuning current that idac sends into the ring's bias
+diode and F_band is a cubic in that current, one for each band. At each reference edge the error e is the time
+from the pulse centre to the nearest lower crossing. With inj_en set, the pulse moves the ring earlier by PTC(e).
+Over one cycle this is
+
+    e[k+1] = e[k] - PTC(e[k]) - d,   d = T_ref (f - N f_ref) / f
+
+so a ring 0.1% fast at N = 24 comes 4 ps earlier each cycle. Sampler A gives bb = 1 when e - skew + offset > 0,
+and the logic takes that decision on the next edge. Sampler B gives rot = 1 while -T/6 < e < T/3, the window in
+which p2 is above p1 for three equal phases. The divider gives one rising edge every N ring periods. The reference
+can take phase steps, a change of period or a stop. Codes reach the frequency through a first-order lag at the
+measured settling time.
+
+| parameter | measured by the model bench |
+|---|---|
+| F_band, 16 cubics | free-running frequency at every band: codes 0, 64 and 127 at range 2, code 0 at range 0, code 127 at range 3 |
+| I(range, code), 4 x 128 | the operating point of the DAC's switched sources at each range |
+| PTC(e), strengths 1, 3 and 7 | the phase transfer at the 6.0 GHz setting, nine phases wrapped onto one period |
+| settling | period-by-period frequency after a 64-code DAC step |
+| sampler offset and skew | zero |
+
+The parameters are written to a text file, one entry a line, which the model reads through +model_parameters; it
+stops on a garbled line or an incomplete table. A strength without its own table scales the nearest measured one
+below it. The model leaves out every noise source, the ring's amplitude and supply, any change of the phase
+transfer with band, range or frequency (it is measured near 6.0 GHz only), sampler offset and metastability, and
+the divider's delay.
+
+| figure | definition |
+|---|---|
+| lock_time_us | reset to lock at N = 24 in ILCM mode, the worst of eight starting phases over one ring period |
+| track_bw_mhz | 1/(2 pi tau), tau the time for the accumulator to make 63% of its move after a 2-LSB step of the free-running frequency; the wider of both signs, and no figure when the ring slips |
+| track_bw_half_lsb_mhz | the same for a 0.5-LSB step |
+
+tools/ilcm/model_step.py repeats the loop bench's step runs on the model. It straps the logic into TRACK at the
+fitted 6.0 GHz setting, writes the loop bench's tracking gain, runs 40 cycles from a 30 ps error, applies a +20 ps
+reference step for 12 cycles and then the step back. Both recoveries are timed with the loop bench's own
+step_time_constant, and the loop bench prints model_err_pct from the worse sign.
+
+The logic testbench (tb/tb_logic.sv) closes the real RTL around the model at the committed tt, ss and ff fits
+(tests/cases/model_*.txt) and prints each case with its checks, then failures and cases.
+
 ## Closed loop on transistors
 
 The loop bench runs the whole core (every block on transistors, kit inverters as code drivers) with the logic
