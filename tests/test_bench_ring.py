@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ilcm.bench_ring import (BANDS, CODES, RANGES, TUNING_CODES, bits, code_levels, free_frequency, load_includes,
-                             DAC_SOURCES, code_currents, dac_copies, nearest_setting, sensed_idac, source_on, pick_range, ptc_null, ptc_peaks, ptc_slopes, pulse_centre,
+                             DAC_SOURCES, code_currents, dac_copies, nearest_setting, sensed_idac, source_on, pick_range, ptc_null, pulse_error, ptc_peaks, ptc_slopes, pulse_centre,
                              setting_for, tuning_figures, worst_step)
 from ilcm.spice import SimulationError
 
@@ -375,6 +375,18 @@ def test_worst_step_refuses_missing_or_garbled_sweeps(bad):
 # phase transfer: null, slopes and peaks
 
 ERRORS = np.array([-40, -20, -10, -5, 0, 5, 10, 20, 40]) * 1e-12
+
+
+@pytest.mark.parametrize("intended, expected", [(83e-12, 83e-12), (-83e-12, -84e-12)])
+def test_pulse_error_takes_the_crossing_on_the_intended_side(intended, expected):
+    # the pulse centre at 184 ps lies 84 ps after one crossing and 83 ps before the next
+    crossings = np.array([100e-12, 267e-12, 434e-12])
+    assert pulse_error(crossings, 184e-12, intended) == pytest.approx(expected)
+
+
+def test_pulse_error_without_crossings_fails():
+    with pytest.raises(SimulationError):
+        pulse_error([], 1e-9, 0.0)
 
 
 def test_null_is_interpolated_where_the_transfer_rises_through_zero():

@@ -394,6 +394,18 @@ def pulse_centre(wave, vdd):
     return 0.5 * (rise[0] + fall[0]), fall[0] - rise[0]
 
 
+def pulse_error(crossings, centre, intended):
+    """The error e = crossing - pulse centre, at the free crossing nearest the intended error.
+
+    A pulse half a period from the crossing lies as near the next one, and the nearest crossing alone read the
+    last point of the transfer as half a period early.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.size == 0 or not np.all(np.isfinite(crossings)):
+        raise SimulationError("no free-running crossings to take the pulse error from")
+    return float(crossings[np.argmin(np.abs(crossings - centre - intended))] - centre)
+
+
 def ptc_null(errors, moves):
     """The error at which the phase transfer gives no correction: the rising zero crossing nearest e = 0.
 
@@ -475,8 +487,7 @@ def phase_transfer(corner, include, setting):
         for k, phase in enumerate(PHASES):
             wave = waves[f"ptc_s{strength}_p{k}"]
             centre_k, _ = pulse_centre(wave, corner.vdd)
-            crossing = free[np.argmin(np.abs(free - centre_k))]
-            errors.append(crossing - centre_k)
+            errors.append(pulse_error(free, centre_k, phase * period))
             shifted = lower_crossings(wave)
             shift = np.mean([shifted[np.argmin(np.abs(shifted - t))] - t for t in read])
             # a shift past half a period is the neighbouring edge

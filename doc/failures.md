@@ -326,3 +326,23 @@ so the null sits 17 ps late and the late side corrects at most 0.21 ps a cycle. 
 period late as half a period early at tt and ff, so no null was found there. The bench now takes the crossing
 on the side of the intended error. Run: the ring bench's phase transfer alone at the settings above, on the cells
 of `signoff sim signoff/ilcm.toml ring`, one corner a run.
+
+## Coarse range at ss: the reference diode sits at 33 to 70 mV (idac, open)
+An operating point of idac alone at ss (0.665 V, 125 C) on a 33.6 uA reference and the ring's diode gives v(iref)
+of 0.632, 0.622, 0.612 and 0.595 V at ranges 0 to 3, so the reference diode has only 33 to 70 mV of gate drive, and
+itune is 138, 138, 133 and 125 uA. At range 0 the diode's drain is within one thermal voltage of its source while
+the base sees about 0.23 V, so the base carries 1.6 times its fin ratio. At range 3 the 16,292 fins of the
+switched-off diode segments, at zero gate drive, leak a current of the same order as the 2,628 on fins carry.
+We estimate from the subthreshold slope that a gate drive of 0.25 V at the same fin counts would need sources
+about 200 times longer, so longer sources alone are not the mend. Cutting the idle segments off in their sources,
+or a larger reference with fewer fins and the DAC elements sized again for mismatch, are still to be tried. Run: a DC deck of idac at ss, every range at code 0, on the schematic.
+
+## One transient over the bands was not cheaper (ring bench)
+To find the operating point once a DAC code instead of once a band, the tuning runs of one code were joined into
+one transient that stepped the band code through a PWL level source. At tt, code 64, the 16 bands took 71 s of CPU,
+and the frequencies read 0.37% lower (band 1) to 0.44% higher (band 15) than single runs, which start from the
+operating point and end before the 20 ns bias filter and the 1 MOhm plate resistors settle. In the whole bench at
+ss the three joined decks took longer than the 48 single runs had, and the bench used 8.5 CPU minutes against 7.1,
+because the step of the fastest band held over all 16 bands. The single runs were kept. Run: `signoff sim
+signoff/ilcm.toml ring --corner ss` with the joined decks, and a scratch sweep at tt against the tuning waves of
+an earlier tt run.
