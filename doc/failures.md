@@ -346,3 +346,15 @@ ss the three joined decks took longer than the 48 single runs had, and the bench
 because the step of the fastest band held over all 16 bands. The single runs were kept. Run: `signoff sim
 signoff/ilcm.toml ring --corner ss` with the joined decks, and a scratch sweep at tt against the tuning waves of
 an earlier tt run.
+
+## Injection at 40n over the limit at ff in the whole bench, and no null at ss at 50n (ring, open)
+In `signoff sim signoff/ilcm.toml ring` with the 40n segments, ff put 6.0 GHz at range 0, band 10, code 67 and
+gave slopes of 0.47 early and 0.49 late (26.8 MHz, over the 25 MHz limit), against 0.42 at code 73 in the phase
+transfer alone. tt gave 0.29 and 0.31 (14.6 MHz) and ss 0.17 and 0.17 (7.4 MHz, null 17.3 ps, late peak 0.23 ps).
+Those runs tuned with the joined decks of the note on one transient over the bands. At 50n, ss (range 3, band 6,
+code 74) gave slopes of 0.15 and 0.15 but no stable null, because every move was negative (the largest -0.17 ps
+at 20.7 ps late). The sampler clock and the pulse's feedthrough move the ring about 3.5 ps later at every phase at
+ss, and a weaker injection no longer outweighs that on the late side. The segments stay at 40n. The spread of the
+slope between ff and ss (2.9 times) is wider than the window between the limit at ff and a working null at ss, so
+sizing alone does not close this; the constant shift at ss must come down first. Run: `signoff sim
+signoff/ilcm.toml ring --corner ss` with the 50n segments, and the 40n runs above.
