@@ -57,7 +57,7 @@ Cw_xnr xnr vss {cwire}
 Cw_vdc vdc vss {cwire}
 
 * injection segments
-Ninj0 p1 g0 p3 vss nmos_lvt l=40n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ one fin at 40n, so full strength stays near a slope of 0.42 at ff and keeps about 0.2 at ss
+Ninj0 p1 g0 p3 vss nmos_lvt l=40n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ one fin at 40n, the weakest unit that still leaves a stable null at ss
 Ninj1 p1 g1 p3 vss nmos_lvt l=40n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ binary steps of the unit
 Ninj2 p1 g2 p3 vss nmos_lvt l=40n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ binary steps of the unit
 
