@@ -358,3 +358,6 @@ ss, and a weaker injection no longer outweighs that on the late side. The segmen
 slope between ff and ss (2.9 times) is wider than the window between the limit at ff and a working null at ss, so
 sizing alone does not close this; the constant shift at ss must come down first. Run: `signoff sim
 signoff/ilcm.toml ring --corner ss` with the 50n segments, and the 40n runs above.
+At 50n with the single tuning runs, ff (range 0, band 10, code 67) gave slopes of 0.44 and 0.45 (23.7 MHz, null
+1.9 ps), so 50n meets the limit at ff but leaves ss without a null. Run: `signoff sim signoff/ilcm.toml ring
+--corner ff` with the 50n segments.
