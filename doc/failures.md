@@ -500,3 +500,38 @@ search read from 6 ns on) and it slipped every cycle. At ff the core starts from
 ran early at 12 to 15 ps a cycle and settled 69 to 75 ps from the null, where the injection, which is too strong for
 the lighter ring at ff, holds it (DAC 44 to 46). Run A of `signoff sim signoff/ilcm.toml loop --corner ss` and
 `--corner ff`, read from their waveforms after the benches were stopped in runs B and C.
+
+## Coarse range at ss: the reference diode sits at 33 to 70 mV (idac, open)
+An operating point of idac alone at ss (0.665 V, 125 C) on a 33.6 uA reference and the ring's diode gives v(iref)
+of 0.632, 0.622, 0.612 and 0.595 V at ranges 0 to 3, so the reference diode has only 33 to 70 mV of gate drive, and
+itune is 138, 138, 133 and 125 uA. At range 0 the diode's drain is within one thermal voltage of its source while
+the base sees about 0.23 V, so the base carries 1.6 times its fin ratio. At range 3 the 16,292 fins of the
+switched-off diode segments, at zero gate drive, leak a current of the same order as the 2,628 on fins carry.
+We estimate from the subthreshold slope that a gate drive of 0.25 V at the same fin counts would need sources
+about 200 times longer, so longer sources alone are not the mend. Cutting the idle segments off in their sources,
+or a larger reference with fewer fins and the DAC elements sized again for mismatch, are still to be tried. Run: a DC deck of idac at ss, every range at code 0, on the schematic.
+
+## One transient over the bands was not cheaper (ring bench)
+To find the operating point once a DAC code instead of once a band, the tuning runs of one code were joined into
+one transient that stepped the band code through a PWL level source. At tt, code 64, the 16 bands took 71 s of CPU,
+and the frequencies read 0.37% lower (band 1) to 0.44% higher (band 15) than single runs, which start from the
+operating point and end before the 20 ns bias filter and the 1 MOhm plate resistors settle. In the whole bench at
+ss the three joined decks took longer than the 48 single runs had, and the bench used 8.5 CPU minutes against 7.1,
+because the step of the fastest band held over all 16 bands. The single runs were kept. Run: `signoff sim
+signoff/ilcm.toml ring --corner ss` with the joined decks, and a scratch sweep at tt against the tuning waves of
+an earlier tt run.
+
+## Injection at 40n over the limit at ff in the whole bench, and no null at ss at 50n (ring, open)
+In `signoff sim signoff/ilcm.toml ring` with the 40n segments, ff put 6.0 GHz at range 0, band 10, code 67 and
+gave slopes of 0.47 early and 0.49 late (26.8 MHz, over the 25 MHz limit), against 0.42 at code 73 in the phase
+transfer alone. tt gave 0.29 and 0.31 (14.6 MHz) and ss 0.17 and 0.17 (7.4 MHz, null 17.3 ps, late peak 0.23 ps).
+Those runs tuned with the joined decks of the note on one transient over the bands. At 50n, ss (range 3, band 6,
+code 74) gave slopes of 0.15 and 0.15 but no stable null, because every move was negative (the largest -0.17 ps
+at 20.7 ps late). The sampler clock and the pulse's feedthrough move the ring about 3.5 ps later at every phase at
+ss, and a weaker injection no longer outweighs that on the late side. The segments stay at 40n. The spread of the
+slope between ff and ss (2.9 times) is wider than the window between the limit at ff and a working null at ss, so
+sizing alone does not close this; the constant shift at ss must come down first. Run: `signoff sim
+signoff/ilcm.toml ring --corner ss` with the 50n segments, and the 40n runs above.
+At 50n with the single tuning runs, ff (range 0, band 10, code 67) gave slopes of 0.44 and 0.45 (23.7 MHz, null
+1.9 ps), so 50n meets the limit at ff but leaves ss without a null. Run: `signoff sim signoff/ilcm.toml ring
+--corner ff` with the 50n segments.
