@@ -10,57 +10,89 @@ ASAP7 LVT at 0.7 V, pre-layout. Figures below are from the schematic at tt unles
 
 ```
 ref_in -> refbuf -> injpulse --g0..g2--> NMOS p1-p3 (1x, 2x, 4x) in the ring
-                      | samp ----------> sampler A (p3 vs p1) -> bb  -> ilcm_ctrl
+                      | sampb ---------> sampler A (p3 vs p1) -> bb  -> ilcm_ctrl
                       |                  sampler B (p2 vs p1) -> rot -> ilcm_ctrl
-                      |                  balance sampler (clock held low; loads p2 and p3)
-ibias -> RC low-pass -> idac --itune--> ring (3 starved stages, 15-step graded bank) -> p1 p2 p3, vdc
+                      |                  balance sampler (clock held high; loads p2 and p3)
+ibias (PTAT, RC low-pass) -> idac (range r, segmented DAC) --itune--> ring (3 starved stages, graded bank)
 p1 p2 p3 vdc -> s2d: R1..R4 interpolator -> PMOS pair -> CMOS buffers -> outp, outn (20 fF each); div_in
 div_in -> divider (four TSPC 2/3 cells, N = 16 + p) -> div -> ilcm_ctrl (second clock domain)
-ilcm_ctrl -> band[3:0], dac[6:0], inj_en, str[2:0], p[3:0] -> one kit inverter a bit -> core
+ilcm_ctrl -> range[1:0], band[3:0], dac[6:0], inj_en, str[2:0], p[3:0] -> one kit inverter a bit -> core
 ```
 
 ## Injection and the detector
 
 Stage 1 of the ring takes p3 and drives p1. Once per reference cycle a 25 ps pulse turns on an NMOS between them.
-p1 and p3 cross twice per ring period. We lock at the lower crossing (p1 rising, p3 falling, near 0.17 V), where the
-NMOS has about 0.5 V of gate drive. At the upper crossing the nodes sit near 0.5 V and the device is almost off, so
-the correction there is under 0.06 ps at full strength (ring bench PTC at +-83 ps). The measured phase transfer at
-full strength has a stable null at the lower crossing with a slope of 0.27 on the early side and 0.38 on the late
-side (beta = 0.325, injection-locked bandwidth 15.6 MHz), and an unstable null about 30 ps early. The early capture
-range is therefore about 30 ps, and the late side captures up to about half a period.
+p1 and p3 cross twice per ring period. We lock at the lower crossing (p1 rising, p3 falling), where the NMOS has
+about 0.5 V of gate drive. At the upper crossing the device is almost off and there is no stable null. The
+segments are 1, 2 and 4 fins at l = 40 nm, with matching dummies on p2. The ring with its real loads is light
+(12 fF of fixed load a node), so shorter segments gave a phase-transfer slope near 0.8 at tt and 0.97 at ff at full
+strength. At 40 nm the slope at full strength is 0.29 early and 0.31 late at tt, 0.17 and 0.17 at ss, and 0.47 and
+0.49 at ff, so the two sides now match (ring bench on the ring branch, second attempt). The injection-locked
+bandwidth at full strength is 14.6, 7.5 and 26.8 MHz, so ff is still over the 25 MHz limit (see doc/failures.md).
 
-The phase error e is the time of the lower p1-p3 crossing minus the sample instant. A late ring has e > 0 and a
-fast ring drifts early. Sampler A compares p3 (its + input) with p1 at the pulse centre, so bb = 1 means late and
-the DAC steps up. Sampler B compares p2 with p1. At the lower crossing p2 is high, so rot = 1 marks the intended
-crossing and rot = 0 the other one. p1 carries the - inputs of both samplers, so a third sampler, held in reset,
-puts one more input on p2 and p3 and every ring node sees the same sampler load. The samplers have PMOS input
-pairs (64 fins) because an NMOS pair is nearly off at 0.17 V. Their clock, samp, is a 120 ps pulse that starts 17 ps
-(the aperture) before the pulse centre. A clock that followed the reference kept the tails on for 2 ns, and the
-conducting input pairs then slowed the ring by 1.8% for half of every reference period. With the short pulse the
-ring's phase wanders 1.1 ps within a reference period with injection held off, and the balance sampler, whose
-clock is tied low, matches the others for 97% of the cycle. The sample instant falls 0.02-0.19 ps before the pulse
-centre, and the 30-seed offset sigma is 4.70 mV, worst 12.6 mV (sampler offset run, tt).
+The phase error e is the ring's free-running lower crossing, extrapolated from the crossings before the pulse,
+minus the injection null: the pulse position at which the measured phase transfer gives no correction. The loop
+bench locates that null itself, with a short phase transfer of the whole core at its preset codes. A late ring has
+e > 0 and a fast ring drifts early. Sampler A compares p3 (its + input) with p1, so bb = 1 means late and the DAC
+steps up. Sampler B compares p2 with p1. At the lower crossing p2 is high, so rot = 1 marks the intended crossing.
+A third sampler, held in reset, puts one more input on p2 and p3, so every ring node sees the same sampler load.
+The samplers have PMOS input pairs (64 fins) because an NMOS pair is nearly off near the lower crossing.
 
-Because the samplers decide during the pulse, the loop bench reports the phase error as the ring would show it
-without the pulse: the crossing is extrapolated from the four free-running crossings before the pulse.
+The samplers are clocked by sampb, an active-low copy of the pulse from a second NAND fed like the one that drives
+the segments, straight into the samplers' tails. The sample instant then follows the pulse over corners and only
+the sampler's aperture has to track the null. A stage matched to the segment drivers instead sampled 8.8 ps late.
+The sample instant sits +0.25 ps from the null at tt and ff and -1.99 ps at ss (loop bench, null_skew_ps).
 
 ## Tuning
 
-The ring's starving current comes from idac, a PMOS base current plus a 7-bit binary DAC, fed by ibias. ibias is a
-self-biased source whose resistor is an NMOS in triode, so its current is set by devices. A 400 kOhm, 1 pF
-low-pass (about 0.4 MHz) sits between its core and the output mirrors. Each ring node has a 26 fF fixed load and a
-bank of 15 thermometer elements graded by 1.06 (6.3 fF first), switched at the bottom plate and decoded inside the
-ring from band[3:0] by our own devices. Higher band codes add capacitance, and higher DAC codes add current.
+The ring's starving current comes from idac, fed by ibias. ibias is a PTAT source: a weak-inversion pair at 8:1
+(256 and 2048 fins, l = 80 nm) over a resistor, giving kT/q ln 8 / R. The signoff corners pair 125 C with resistors
+20% high and -40 C with resistors 20% low, so T/R stays nearly flat over them and rises at ss, where the ring needs
+current. A 100 kOhm, 4 pF low-pass (0.4 MHz at tt) sits before the output mirrors. ngspice finds its operating point
+by plain Newton with gmin and source stepping off.
 
-| figure (ring bench, tt) | value |
-|---|---|
-| band 15, code 0 | 3.50 GHz |
-| band 0, code 127 | 9.13 GHz |
-| band steps | 5.2% to 6.2% |
-| DAC span | 1.85 band steps (smallest) |
-| smallest band overlap | 47.6% |
-| DAC LSB | 0.080-0.089% |
-| 6.0 GHz | band 7, code 57, 5.31 MHz a code |
+| bias (bias bench and scratch load deck) | tt | ss | ff |
+|---|---|---|---|
+| iref | 30.6 uA | 33.8 uA (x1.11) | 30.1 uA (x0.98) |
+| iconv | 56.5 uA | 61.1 uA (x1.08) | 55.9 uA (x0.99) |
+
+At tt the 30-seed mismatch sigma is 3.7% on iref and 3.3% on iconv. The current follows T/R, so at the crossings
+that pair a hot corner with low resistors it moves further (x0.64 at ss and -40 C, x1.68 at ff, 0.665 V and 125 C).
+
+idac sets a coarse range r[1:0] and a 7-bit DAC. A higher range shrinks the reference diode and drops base fins,
+so the DAC's share of the current grows where the ring's current authority falls. The DAC is three binary bits
+under 15 equal thermometer elements of 8 LSB, decoded inside idac, with 96 fins an LSB at l = 80 nm so that a
+fin's weak-inversion mismatch does not break monotonicity.
+
+| r | itune at code 64, against r = 2 | DAC full scale, share of the base |
+|---|---|---|
+| 0 | x0.50 | 0.25 |
+| 1 | x0.75 | 0.33 |
+| 2 | x1.00 | 0.45 |
+| 3 | x1.40 | 0.80 |
+
+At ss the ranges barely move the current: the reference diode has only 33-70 mV of gate drive at 0.665 V and the
+idle fins leak about as much as the active ones carry. The range rows still hold there because band 6 reaches
+6.0 GHz, but the range is not yet doing its job at ss (see doc/failures.md).
+
+Each ring node has a 12 fF fixed load and a bank of 15 thermometer elements, graded from about 3.2% a step at band
+0 to about 9% at band 14, switched at the bottom plate and decoded inside the ring. Every bottom plate has a
+1 MOhm path to ground. The starver gates are driven from diodes a tenth the size of the starvers at l = 80 nm
+through an 80 kOhm, 250 fF low-pass (8 MHz). Higher band codes add capacitance; higher ranges and DAC codes add
+current.
+
+| ring bench (second attempt) | tt | ss | ff |
+|---|---|---|---|
+| slowest setting | 3.15 GHz | 2.94 GHz | 3.91 GHz |
+| fastest setting | 11.08 GHz | 7.70 GHz | 14.18 GHz |
+| smallest band overlap | 34.3% | 43.8% | 43.5% |
+| smallest DAC span | 1.47 band steps | 1.71 band steps | 1.68 band steps |
+| worst DAC step, 10 mismatch seeds | +0.11 LSB | +0.31 LSB | -0.14 LSB |
+| DAC LSB over the bands | 0.072-0.101% | 0.100-0.122% | 0.066-0.112% |
+| 6.0 GHz at range, band, code | 0, 6, 53 | 3, 6, 74 | 0, 10, 67 |
+
+These come from `signoff sim signoff/ilcm.toml ring` at each corner; ss ran the committed bench, and tt and ff ran
+a version that tuned all bands in one transient and was reverted. The CI run's figures are in the README.
 
 ## Logic
 
