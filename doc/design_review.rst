@@ -393,3 +393,86 @@ benches, F for the logic, M for measurements and P for the revised plan.
 F8 to F12 were found by a later reading of the rebuilt controller. At this revision `bash tb/run_track.sh` prints
 75 passed, 0 failed and fraction widths 4 passed, 0 failed, `bash tb/run_start.sh` prints 15 passed, 0 failed,
 `bash tb/run_reset.sh` prints unknown_outputs = 0 over 17,077 sampled edges, and the M1 case passes under pytest.
+   * - C1
+     - ibias followed device strength: its resistor was an NMOS in triode with the gate at vdd, so itune at code
+       0 was x0.66 of tt at ss and x1.55 at ff, on one- and two-fin devices, and it solved only with gmin stepping.
+     - high
+     - A PTAT source, a weak-inversion pair at 8:1 over a resistor, devices of 96 fins and more at l >= 80 nm.
+       iref is x1.11 of tt at ss and x0.98 at ff, and the operating point is found by plain Newton.
+     - Bias bench (iref_ua, iconv_ua and bias_op_iterations at every corner, 30-seed mismatch at tt).
+   * - C2
+     - The top band was limited by inverter drive, not by the starving current: at ss band 0 the current's
+       authority was 0.13, so doubling the current moved 6.03 GHz only to 6.56 GHz.
+     - high
+     - Fixed load from 26 to 12 fF, a coarse current range r[1:0] in idac and a regraded bank.
+     - range_low, range_high, band_overlap and dac_span at every corner (ring bench).
+   * - C3
+     - Five copies of ibias and s2d in one converter deck found no operating point at ff.
+     - high
+     - One case a deck, each starting from an operating point with the ring nodes held.
+     - duty_low and duty_high at ff (converter bench).
+   * - C4
+     - The ring bench stopped at a corner where no band reached 6.0 GHz, voiding every ring figure there.
+     - medium
+     - The phase transfer runs at the nearest band and only the range rows fail; reached_6g is printed.
+     - Ring bench at every corner; tests/test_bench_ring.py.
+   * - C5
+     - The converter bench clamped the DAC code, so the 7 GHz point at ss ran at 6.23 GHz and passed.
+     - high
+     - The code search walks range, band and code and never clamps. A target it can't reach prints no duty,
+       so the row fails, and the nominal run must land within 1% of its target.
+     - tests/test_bench_conv.py (unreachable target); duty at 7.0 GHz at ss.
+   * - C6
+     - Bench loads were stubs: 4 kOhm where s2d has 5 kOhm, an 8-fin gate where the pair has 96, no balance
+       sampler.
+     - medium
+     - The ring and converter benches place s2d, the three samplers and the divider's first cell as core.sp does.
+     - Ring and converter benches; the converter's free run matched a core free run to 0.05% at tt and ss.
+   * - C7
+     - The starver bias had 4- and 8-fin diodes mirrored 36x and 96x, with 8-9 mV of ripple at the ring rate.
+     - medium
+     - Diodes about a tenth of the starvers at l = 80 nm and an 80 kOhm, 250 fF low-pass (8 MHz) on both
+       starver gates.
+     - Not covered yet: the noise budget by source comes with the budget bench.
+   * - C8
+     - Smaller breaches: s2d's tail has 68-90 mV of headroom, core.sp's own nets carried no wire load, the bank's
+       off plates had no DC path, ibias and the starvers had no size reasons.
+     - low
+     - core.sp loads its code nets with {cwire}; every bottom plate has 1 MOhm to ground; sizes carry reasons.
+       The tail keeps about 80-100 mV, because the pair's gates sit at the ring's mid-rail; a replica-biased
+       tail raised the ss tail current until the outputs stopped crossing mid-rail, so it is not used.
+     - Pending: the supply-ripple run (psij) for the tail; wires2x for the nets.
+   * - P1
+     - At the ss top the DAC spanned under 1.2 band steps, so FINE could bounce between two bands.
+     - high
+     - The DAC's share of the current grows with the range; top steps about 3.2%.
+     - dac_span and band_overlap at ss (ring bench); the logic bench's band-edge cases.
+   * - P2
+     - At ff FINE's rotation search started outside its capture range, so cal_fail followed on a reachable target.
+     - high
+     - The search starts from the code interpolated from FINE's two counts, and its first step is limited from
+       the measured edges per code and N.
+     - tb/tb_start.sv; the logic bench's cold starts at N = 20, 24 and 28 on the ff fit.
+   * - P3
+     - At ff a 2-LSB step slipped: 12-14 ps of drift a cycle against 7.2 ps that an early slope of 0.27 corrects.
+     - high
+     - The early and late slopes now match at every corner. The LSB still reaches 0.11% at ff.
+     - tracking_bandwidth at ff (model bench); the ring bench's ptc_peak_early_ps and ptc_peak_late_ps.
+   * - P4
+     - Phase error exceeded 4 ps at ss and ff with no trim: the dither mean and a fixed tap that scaled with
+       corner while the null did not.
+     - high
+     - The samplers are clocked by sampb from a copy of the pulse NAND; the error is measured from the null.
+     - phase_error at every corner (loop bench, null_skew_ps).
+   * - P5
+     - The reset-to-lock budget left out the range decision and the settling waits.
+     - high
+     - Range from one count; settling waits sized from the starver RC and skipped where nothing moved; a worst
+       case of 9.38 us from the constants.
+     - reset_to_lock at every corner (model bench); tb/tb_start.sv's 10 us checks.
+   * - P6
+     - The divider and loss of reference were sized for the first ring's top.
+     - medium
+     - Loss of reference after 8 silent divider periods; the divider bench drives each corner's fastest ring
+       +10%, which it measures itself, and finds the highest frequency that still counts.
+     - divider_counts at every corner (f_top_ghz, fmax_count_ghz).
