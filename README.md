@@ -9,12 +9,12 @@ N times the reference.
 
 ```
 ref_in -> refbuf -> injpulse --g0..g2--> NMOS p1-p3 (1x, 2x, 4x) in the ring
-                      | samp ----------> sampler A (p3 vs p1) -> bb  -> ilcm_ctrl
+                      | sampb ---------> sampler A (p3 vs p1) -> bb  -> ilcm_ctrl
                       |                  sampler B (p2 vs p1) -> rot -> ilcm_ctrl
-ibias -> RC low-pass -> idac --itune--> ring (3 starved stages, graded bank) -> p1 p2 p3, vdc
+ibias (PTAT) -> RC low-pass -> idac (range, DAC) --itune--> ring (3 starved stages, graded bank) -> p1 p2 p3, vdc
 p1 p2 p3 vdc -> s2d: R1..R4 interpolator -> PMOS pair -> CMOS buffers -> outp, outn (20 fF each)
 s2d div_in -> divider (four TSPC 2/3 cells, N = 16 + p) -> div -> ilcm_ctrl
-ilcm_ctrl -> band[3:0], dac[6:0], inj_en, str[2:0], p[3:0] -> kit inverters -> core
+ilcm_ctrl -> range[1:0], band[3:0], dac[6:0], inj_en, str[2:0], p[3:0] -> kit inverters -> core
 ```
 
 The design is described in doc/design.md, and the review findings with the test that covers each are in
@@ -84,15 +84,17 @@ Rows not met or not built are printed by `make test` from signoff/pending, each 
 
 | command | what it does |
 |---|---|
-| `make loop` (CORNER=tt by default) | closed loop on transistors with the logic co-simulated: preset codes, run A (40 reference cycles from a 30 ps phase error), then +20 ps and -20 ps reference steps |
-| `make blocks CORNER=ss` | ring, converter and divider benches at one corner |
-| `make loop-behavioural` | the same loop with a behavioural ring and sampler around the real logic, 2000 cycles |
-| `make rtl-test` | the logic's TRACK testbench in Icarus and the d_cosim smoke test |
+| `make loop` (CORNER=tt by default) | closed loop on transistors with the logic co-simulated: preset codes, run A (40 reference cycles from a 30 ps phase error), and beside it a run that starts locked and takes +20 ps and -20 ps reference steps; the model repeats the steps |
+| `make blocks CORNER=ss` | bias, ring, converter and divider benches at one corner |
+| `make model CORNER=tt` | the logic testbench around the real-number model, then the model bench: fits the model to block runs at that corner and prints reset to lock and tracking bandwidth |
+| `make loop-behavioural` | the loop with a behavioural ring and sampler around the real logic, 2000 cycles |
+| `make rtl-test` | the logic's TRACK, start-up and reset testbenches in Icarus and the d_cosim smoke test |
 | `make unit-test` | the measurement tests (pytest) |
-| `make plots` | doc/tuning_tt.png and doc/lock_transient.png from the last `make test` |
+| `make crossings` | each block's short bench at slow-cold, fast-hot at low supply and passives against transistors; writes runs/crossings.md (outside CI) |
+| `make plots` | tuning curves and the lock transient from the last `make test` |
 | `make test` | all of CI: unit tests, logic tests, `signoff run signoff/ilcm.toml` whole, then the pending list |
 
-`make model`, `make budget`, `make wires2x`, `make flow` and `make datasheet` are not built yet and say so.
+`make budget`, `make wires2x`, `make flow` and `make datasheet` are not built yet and say so.
 
 ## Tools
 
@@ -111,10 +113,11 @@ everything that failed is on signoff/pending.
 |---|---|
 | spice/ | one subcircuit a block (ring, ibias, idac, refbuf, injpulse, sampler, s2d, tspc23) and the parents divider.sp and core.sp |
 | rtl/ | ilcm_ctrl.sv, the controller |
+| model/ | the real-number loop model and the testbench that times its figures |
 | tools/ | characterise.py (every block bench through signoff), the measurement module, plot and report scripts |
 | benches/ | the behavioural loop deck and the d_cosim wrapper |
-| tb/ | the logic testbench |
-| tests/ | pytest tests, with the inputs they write in tests/cases/ |
+| tb/ | the logic testbenches: TRACK, start-up, reset and the testbench around the model |
+| tests/ | pytest tests, with the inputs they write and the model's committed fits in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design description, review table, failures, plots |
-| runs/ | CI times |
+| runs/ | CI times and the crossings |
