@@ -52,7 +52,7 @@ pending:
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending
 
 plots: venv
-	$(PYTHON) tools/plot_tuning.py
+	for corner in tt ss ff; do $(PYTHON) tools/plot_tuning.py --corner $$corner || exit 1; done
 	$(PYTHON) tools/plot_lock.py
 
 test: unit-test rtl-test signoff pending
