@@ -2,34 +2,47 @@
 .subckt s2d vdd vss p1 p2 p3 vdc iconv outp outn div_in
 
 * interpolator
-R1 p1 vp {5k*rscale} $ light on the ring's milliamp stages; with the pair's input capacitance it sets vp's pole, equal on vn
+R1 p1 vp {5k*rscale} $ light on the ring's milliamp stages; equal on vn, so the pair sees equal poles
 R2 p3 vp {5k*rscale}
 R3 p2 vn {5k*rscale}
-R4 vdc vn {5k*rscale}
+R4 mean vn {5k*rscale}
+
+* The fourth input is the ring's own mean rather than the replica's vdc. The starved ring runs 20-60 mV under the
+* replica's threshold at ss and ff, and half of that reached the pair as offset. vdc stays a port only for the
+* core's wiring.
+Rmean1 p1 mean {40k*rscale} $ the phases cancel at the fundamental, so a light load and a 1 GHz pole suffice
+Rmean2 p2 mean {40k*rscale}
+Rmean3 p3 mean {40k*rscale}
+Cmean mean vss {50f*cscale}
+
+* The ring's edges are unequal, so each node carries 8-13% second harmonic, which the network passes into vp - vn
+* at full strength. A pole near 2.5 GHz halves it against the fundamental; the pair still switches fully.
+Cvp vp vss {20f*cscale}
+Cvn vn vss {20f*cscale}
 
 * pair bias
 Nbias iconv iconv vdd vdd pmos_lvt l=40n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=1.248e-06 pdej=1.248e-06 $ diode for the ~55 uA that ibias sinks, leaving its mirror 0.3 V
-Ntail tail iconv vdd vdd pmos_lvt l=40n nfin=64 asej=4.32e-14 adej=4.32e-14 psej=6.656e-06 pdej=6.656e-06 $ wide, so that it carries about 190 uA with under 0.1 V across it
+Ntail tail iconv vdd vdd pmos_lvt l=40n nfin=96 asej=6.48e-14 adej=6.48e-14 psej=9.984e-06 pdej=9.984e-06 $ wide, so that it carries about 250 uA with about 0.1 V across it
 
-* Only about 90 mV is left for the tail because the pair's gates sit at the ring's mid-rail, so the tail runs
-* near triode and its current follows iconv less closely than the fin ratio says.
+* Only about 0.1 V is left for the tail because the pair's gates sit at the ring's mean, so the tail runs near
+* triode and its current follows iconv less closely than the fin ratio says.
 
 * pair
 Npairp drainp vp tail vdd pmos_lvt l=20n nfin=96 asej=6.48e-14 adej=6.48e-14 psej=9.984e-06 pdej=9.984e-06 $ offset sets the duty spread: 2.9 mV sigma across the pair
 Npairn drainn vn tail vdd pmos_lvt l=20n nfin=96 asej=6.48e-14 adej=6.48e-14 psej=9.984e-06 pdej=9.984e-06 $ as Npairp
-Rloadp drainp vss {4k*rscale} $ drains centre near 0.38 V and still cross the first inverter's 0.25 V threshold at 40% of the tail current
-Rloadn drainn vss {4k*rscale}
+Rloadp drainp vss {2k*rscale} $ centres the drains near 0.32 V, on the first inverter's threshold, with their pole well above 7 GHz
+Rloadn drainn vss {2k*rscale}
 
 * buffers, outp in phase with vp
-Nbuf1pn firstp drainp vss vss nmos_lvt l=20n nfin=24 asej=1.62e-14 adej=1.62e-14 psej=2.496e-06 pdej=2.496e-06 $ 3:1 puts its threshold low in the drains' swing
-Nbuf1pp firstp drainp vdd vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ large, its threshold mismatch is the next term after the pair
+Nbuf1pn firstp drainp vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ 4:3 puts its threshold at 0.31-0.34 V over the corners, at the drains' centre
+Nbuf1pp firstp drainp vdd vdd pmos_lvt l=20n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=1.248e-06 pdej=1.248e-06 $ large, its threshold mismatch is the next term after the pair
 Nbuf2pn secondp firstp vss vss nmos_lvt l=20n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=1.248e-06 pdej=1.248e-06
 Nbuf2pp secondp firstp vdd vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06
 Nbuf3pn outp secondp vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ drives the 20 fF output load
 Nbuf3pp outp secondp vdd vdd pmos_lvt l=20n nfin=24 asej=1.62e-14 adej=1.62e-14 psej=2.496e-06 pdej=2.496e-06 $ as Nbuf3pn
 
-Nbuf1nn firstn drainn vss vss nmos_lvt l=20n nfin=24 asej=1.62e-14 adej=1.62e-14 psej=2.496e-06 pdej=2.496e-06 $ as the outp side
-Nbuf1np firstn drainn vdd vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07
+Nbuf1nn firstn drainn vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as the outp side
+Nbuf1np firstn drainn vdd vdd pmos_lvt l=20n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=1.248e-06 pdej=1.248e-06
 Nbuf2nn secondn firstn vss vss nmos_lvt l=20n nfin=12 asej=8.1e-15 adej=8.1e-15 psej=1.248e-06 pdej=1.248e-06
 Nbuf2np secondn firstn vdd vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06
 Nbuf3nn outn secondn vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06
@@ -45,6 +58,7 @@ Ndummyp dummy firstn vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15
 Cw_iconv iconv vss {cwire}
 Cw_vp vp vss {cwire}
 Cw_vn vn vss {cwire}
+Cw_mean mean vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_drainp drainp vss {cwire}
 Cw_drainn drainn vss {cwire}

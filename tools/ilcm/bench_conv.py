@@ -2,6 +2,7 @@
 
 import queue
 import re
+import resource
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -63,8 +64,8 @@ DIVIDER_LOAD = """Xdiv vdd 0 div_in {low} {low} fo modout tspc23
 Cw_fo fo 0 {{cwire}}
 Cw_modout modout 0 {{cwire}}
 """
-# The pair's load resistors are the interpolator's kind of resistor, so they get its 0.5% too.
-MISMATCHED_RESISTORS = ("R1", "R2", "R3", "R4", "Rloadp", "Rloadn")
+# The mean network and the pair's loads are the interpolator's kind of resistor, so they get its 0.5% too.
+MISMATCHED_RESISTORS = ("R1", "R2", "R3", "R4", "Rmean1", "Rmean2", "Rmean3", "Rloadp", "Rloadn")
 DRIVER = "INVx1_ASAP7_75t_L"
 RING_NODES = ("p1", "p2", "p3")
 # Leaves that the decks place: the ring's loads are the samplers and the divider's first cell, as in the core.
@@ -844,6 +845,16 @@ def main():
     runner = Runner(corner)
     print(f"# {WORKERS} ngspice runs at a time", flush=True)
 
-    toh_mcneill(corner, runner, str(cells_path), cells_text)
-    duty_runs(corner, runner, str(cells_path), cells_text)
+    try:
+        toh_mcneill(corner, runner, str(cells_path), cells_text)
+        duty_runs(corner, runner, str(cells_path), cells_text)
+    finally:
+        print(f"# ngspice CPU time: {simulator_minutes():.1f} min", flush=True)
+    print_figure("conv_cpu_min", simulator_minutes())
     return 0
+
+
+def simulator_minutes():
+    """CPU minutes of the ngspice runs so far, user and system."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
