@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from ilcm.bench_loop import (CYCLES_STEP, FIRST_EDGE, PREAMBLE, T_REF, dac_codes, pulse_corrections,
+from ilcm.bench_loop import (CYCLES_STEP, FIRST_EDGE, PREAMBLE, T_REF, code_bits, code_for, code_sources, dac_codes,
+                             cycle_record, frequency_over, next_setting, pulse_corrections, ring_bias_devices, sample_instants,
                              pwl_from_edges, reference_edges, step_time_constant, wrap)
 from ilcm.spice import SimulationError
 
@@ -246,3 +247,184 @@ def test_pulse_corrections_refuse_a_garbled_phase():
     p1[len(p1) // 3] = np.nan
     with pytest.raises(SimulationError):
         pulse_corrections(t, p1, p3, samples, RING)
+
+
+# code bits and bench sources
+
+def test_code_bits_spell_out_every_input():
+    values = code_bits(3, 0b1010, 0b1100101, enable=1, strength=5, n=24)
+    assert [values[f"b{i}"] for i in range(4)] == [0, 1, 0, 1]
+    assert [values[f"r{i}"] for i in range(2)] == [1, 1]
+    assert [values[f"d{i}"] for i in range(7)] == [1, 0, 1, 0, 0, 1, 1]
+    assert [values[f"s{i}"] for i in range(3)] == [1, 0, 1]
+    assert [values[f"p{i}"] for i in range(4)] == [0, 0, 0, 1]
+    assert values["en"] == 1
+    assert len(values) == 4 + 2 + 7 + 3 + 4 + 1
+
+
+def test_code_sources_invert_each_bit_as_the_logic_does():
+    text = code_sources(FakeCorner(), {"b0": 1, "d6": 0})
+    assert "Vnb0 nb0_src 0 0.0\n" in text
+    assert f"Vnd6 nd6_src 0 {VDD}\n" in text
+    assert "Rnb0 nb0_src nb0 1k\n" in text
+
+
+# preset search steps
+
+def test_code_for_interpolates_between_the_two_codes():
+    code, per_code = code_for(6.0e9, 5.8e9, 6.12e9)
+    assert per_code == pytest.approx(5e6)
+    assert code == pytest.approx(72.0)
+
+
+def test_code_for_refuses_a_dac_that_slows_the_ring():
+    code, _ = code_for(6.0e9, 6.12e9, 5.8e9)
+    assert code is None
+
+
+def test_a_slow_band_steps_to_a_faster_one():
+    # about 12% slow: two bands up in speed, so two band codes down
+    assert next_setting(2, 7, 5.2e9, 5.4e9, 180.0, {}) == (2, 5)
+
+
+def test_a_fast_band_steps_to_a_slower_one():
+    assert next_setting(2, 7, 6.4e9, 6.7e9, -40.0, {}) == (2, 9)
+
+
+def test_a_near_miss_still_moves_one_band():
+    assert next_setting(2, 7, 5.90e9, 5.95e9, 120.0, {}) == (2, 6)
+    assert next_setting(2, 7, 6.05e9, 6.10e9, 5.0, {}) == (2, 8)
+
+
+def test_past_band_0_the_search_takes_the_next_range_up():
+    setting = next_setting(2, 0, 5.2e9, 5.4e9, 180.0, {})
+    assert setting[0] == 3
+
+
+def test_past_band_15_the_search_takes_the_next_range_down():
+    setting = next_setting(1, 15, 6.4e9, 6.7e9, -40.0, {})
+    assert setting[0] == 0
+
+
+def test_no_range_left_ends_the_search():
+    assert next_setting(3, 0, 5.2e9, 5.4e9, 180.0, {}) is None
+    assert next_setting(0, 15, 6.4e9, 6.7e9, -40.0, {}) is None
+
+
+def test_a_setting_already_tried_ends_the_search():
+    assert next_setting(2, 7, 5.90e9, 5.95e9, 120.0, {(2, 6): (6.0, 6.1)}) is None
+
+
+# the ring's bias devices for the operating point
+
+RING_TEXT = """* cells
+.subckt ring vdd vss p1 p2 p3 b0 b1 b2 b3 itune g0 g1 g2 vdc
+Nbias itune itune vss vss nmos_lvt l=80n nfin=28 $ diode
+Nmirror vbp vbn vss vss nmos_lvt l=80n nfin=14
+Npbias vbp vbp vdd vdd pmos_lvt l=80n nfin=36
+Rfn itune vbn {80k*rscale}
+Cfn vbn vss {250f*cscale}
+Nns1 xn1 vbn vss vss nmos_lvt l=40n nfin=288
+Cfix1 p1 vss {12f*cscale}
+.ends ring
+.subckt other vdd vss itune
+Nbias itune itune vss vss nmos_lvt l=80n nfin=2
+.ends other
+"""
+
+
+class NetlistCorner:
+    def __init__(self, path):
+        self.netlist = str(path)
+
+
+def test_ring_bias_devices_take_only_the_bias_nets(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(RING_TEXT)
+    lines = ring_bias_devices(NetlistCorner(path)).splitlines()
+    assert [line.split()[0] for line in lines] == ["Nbias_bench", "Nmirror_bench", "Npbias_bench", "Rfn_bench",
+                                                   "Cfn_bench"]
+    assert lines[0].split()[1:5] == ["itune", "itune", "vss", "vss"]
+    assert lines[1].split()[1:5] == ["ring_vbp", "ring_vbn", "vss", "vss"]
+    assert "$" not in " ".join(lines)
+
+
+def test_ring_bias_devices_refuse_a_ring_without_them(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt ring vdd vss p1\nCfix1 p1 vss 1f\n.ends ring\n")
+    with pytest.raises(SimulationError):
+        ring_bias_devices(NetlistCorner(path))
+
+
+# free-running frequency over a window, and the sample instants
+
+def test_frequency_over_a_window_of_a_three_phase_ring():
+    t, p1, _, p3 = ring([], 40 * RING)
+    wave = {"time": t, "v(xcore.p1)": p1, "v(xcore.p3)": p3}
+    assert frequency_over(wave, 5.3 * RING, 29.9 * RING) == pytest.approx(1 / RING, rel=1e-4)
+
+
+def test_frequency_over_sees_a_ring_that_slips_in_the_window():
+    # a ring pulled 5 ps later inside the window reads slower by 5 ps over the window
+    t, p1, _, p3 = ring([(20 * RING, -5e-12)], 40 * RING)
+    wave = {"time": t, "v(xcore.p1)": p1, "v(xcore.p3)": p3}
+    window = 24 * RING
+    expected = (window / RING - 5e-12 / RING) / window
+    assert frequency_over(wave, 10 * RING, 10 * RING + window) == pytest.approx(expected, rel=2e-4)
+
+
+def test_frequency_over_refuses_a_window_outside_the_crossings():
+    t, p1, _, p3 = ring([], 10 * RING)
+    wave = {"time": t, "v(xcore.p1)": p1, "v(xcore.p3)": p3}
+    with pytest.raises(SimulationError):
+        frequency_over(wave, 0.0, 9.5 * RING)
+
+
+def test_sample_instants_follow_the_falling_clock_edge():
+    t = np.arange(0.0, 1e-9, 0.5e-12)
+    falls = [200e-12, 600e-12]
+    sampb = np.full_like(t, VDD)
+    for fall in falls:
+        sampb = np.minimum(sampb, np.clip(VDD * (np.abs(t - fall - 60e-12) - 60e-12) / 10e-12 + VDD / 2, 0, VDD))
+    wave = {"time": t, "v(xcore.sampb)": sampb}
+    assert sample_instants(wave, FakeCorner(), 16e-12) == pytest.approx([216e-12, 616e-12], abs=0.05e-12)
+
+
+# per-cycle record: the error against the null
+
+def pulse_train(t, centres, width=25e-12, edge=8e-12):
+    """A gate line with one pulse of width (at mid-swing) centred on each centre."""
+    v = np.zeros_like(t)
+    for centre in centres:
+        rise, fall = centre - width / 2, centre + width / 2
+        v = np.maximum(v, np.clip(np.minimum(t - rise, fall - t) / edge + 0.5, 0.0, 1.0) * VDD)
+    return v
+
+
+def cycle_wave(errors, null, spacing=24, delay=60e-12):
+    """A free ring with each pulse placed so that its crossing minus the pulse centre minus null is errors[k]."""
+    centres = np.array([crossing(10 + spacing * k) - e - null for k, e in enumerate(errors)])
+    edges = centres - delay
+    t, p1, _, p3 = ring([], centres[-1] + 3 * RING)
+    wave = {"time": t, "v(xcore.p1)": p1, "v(xcore.p3)": p3, "v(xcore.g2)": pulse_train(t, centres),
+            "v(xcore.sampb)": VDD - pulse_train(t, centres - 10e-12, width=100e-12)}
+    wave.update({f"v(nd{i})": np.full_like(t, (1 - ((37 >> i) & 1)) * VDD) for i in range(7)})
+    return wave, edges
+
+
+@pytest.mark.parametrize("null", [0.0, 0.7e-12, -1.3e-12])
+def test_cycle_record_reads_the_error_against_the_null(null):
+    errors = np.array([12e-12, -3e-12, 0.5e-12, -20e-12])
+    wave, edges = cycle_wave(errors, null)
+    _, samples, measured, codes = cycle_record(FakeCorner(), wave, edges, {"null": null}, 16e-12)
+    assert measured == pytest.approx(errors, abs=0.05e-12)
+    assert codes.tolist() == [37] * 4
+    # sampb falls 60 ps before each pulse centre, at the edge, and the sample is an aperture later
+    assert samples == pytest.approx(edges + 16e-12, abs=0.1e-12)
+
+
+def test_cycle_record_refuses_a_missing_pulse():
+    wave, edges = cycle_wave(np.array([1e-12, 2e-12, 3e-12]), 0.0)
+    wave["v(xcore.g2)"][wave["time"] > edges[1]] = 0.0
+    with pytest.raises(SimulationError):
+        cycle_record(FakeCorner(), wave, edges, {"null": 0.0}, 16e-12)

@@ -110,10 +110,10 @@ Xring vdd_ring 0 p1 p2 p3 {band} itune g0 g1 g2 vdc ring
 Xrefbuf vdd 0 ref_in ref refbuf
 Xpulse vdd 0 ref en s0 s1 s2 samp g0 g1 g2 injpulse
 
-* samplers as the core wires them; the spare one is held in reset
+* samplers as the core wires them; the spare one is held in reset (clock high)
 XsampA vdd 0 samp p3 p1 bb sampler
 XsampB vdd 0 samp p2 p1 rot sampler
-XsampD vdd 0 0 p3 p2 spare sampler
+XsampD vdd 0 vdd p3 p2 spare sampler
 
 * converter, its outputs loaded as the core's clock tree, and one divider cell on its tap
 Xs2d vdd 0 p1 p2 p3 vdc iconv outp outn div_in s2d
@@ -394,6 +394,18 @@ def pulse_centre(wave, vdd):
     return 0.5 * (rise[0] + fall[0]), fall[0] - rise[0]
 
 
+def pulse_error(crossings, centre, intended):
+    """The error e = crossing - pulse centre, at the free crossing nearest the intended error.
+
+    A pulse half a period from the crossing lies as near the next one, and the nearest crossing alone read the
+    last point of the transfer as half a period early.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.size == 0 or not np.all(np.isfinite(crossings)):
+        raise SimulationError("no free-running crossings to take the pulse error from")
+    return float(crossings[np.argmin(np.abs(crossings - centre - intended))] - centre)
+
+
 def ptc_null(errors, moves):
     """The error at which the phase transfer gives no correction: the rising zero crossing nearest e = 0.
 
@@ -475,8 +487,7 @@ def phase_transfer(corner, include, setting):
         for k, phase in enumerate(PHASES):
             wave = waves[f"ptc_s{strength}_p{k}"]
             centre_k, _ = pulse_centre(wave, corner.vdd)
-            crossing = free[np.argmin(np.abs(free - centre_k))]
-            errors.append(crossing - centre_k)
+            errors.append(pulse_error(free, centre_k, phase * period))
             shifted = lower_crossings(wave)
             shift = np.mean([shifted[np.argmin(np.abs(shifted - t))] - t for t in read])
             # a shift past half a period is the neighbouring edge

@@ -393,3 +393,145 @@ On the same ring and bias the converter bench at ff found all three targets, but
 gave 43.8% at 5.07 GHz, 43.6% at 6.04 GHz and 43.4% at 7.00 GHz, against 50.3-50.4% on the earlier ring. The 5 GHz
 point also stayed 1.4% off its target after three DAC steps. The cause is not yet shown. Run: `signoff sim
 signoff/ilcm.toml conv --corner ff`.
+
+## The DAC's .dc sweep loses its operating point away from range 2 (model bench)
+The model needs the tuning current at every code of every range. The ring bench's sweep, a .dc over one source
+decoded into the seven bit levels, stopped at code 92 at range 3 ("Timestep too small", trouble with node d0), and
+swept downward it stopped at code 54 at range 0. Each code is a jump of every bit level, and the solver's
+continuation from the previous point fails. The model bench then stepped the codes in one transient and read the
+current at the end of each 1 ns hold. On the segmented DAC of the redesigned ring that no longer settled: at every
+thermometer step (codes 32, 64, 96) the current was still moving by 3 LSB at the end of its hold. The model bench
+now takes the ring bench's own operating point of the switched sources at each range, and every code's current
+follows from the sources it steers. Run: the model bench at tt, on the ring of commit c1ee311 and on the
+redesigned ring.
+
+## Tuning runs at ss too short for the range-3 points (model bench)
+At ss band 8, range 3, code 127 gave only three crossings, because the run length came from a guess of the
+frequency that was 1.4 times the real one. The guess now starts at 0.55 of the nominal-range estimate, which costs
+nothing in steps because a run's step follows its guessed period. Run: the model bench at ss.
+
+## Tuning runs with a coarse step read the ring 0.3% off (model bench)
+With the run length and the time step both taken from a guess of 0.55 of the expected frequency, a period had
+about 27 steps, and the ring read 0.3% away from the same point at 50 steps a period (code 64 against 60 for
+6.0 GHz at tt, fit error 0.95% against 0.12%). The step is now 1/50 of the guessed period at the nominal speed,
+and only the run is stretched for slow corners. Run: the model bench at tt, before and after.
+
+## Early side of the phase transfer holds under one DAC LSB at tt (model, ring of commit c1ee311)
+On the model fitted at tt, a ring 2 LSB fast (6.9 ps of drift a cycle) slips at once, 423 of the 1200 cycles after
+the step have no lock, and the logic testbench's 2-LSB step leaves TRACK at both signs. The measured phase transfer
+at strength 7 corrects at most 2.8 ps on the early side (at e = -10.7 ps, 2.3 ps at -21 ps), against 6.5 ps on the
+late side, so the injection holds a ring at most about 0.07% fast, under one LSB (0.085%). A FINE result one LSB
+fast then fails INJECT (cold start at N = 20 on the tt fit: 15.0 us with one full restart). Not fixed here: it
+asks for the early side raised toward the late one in the ring. Run: the model bench and the logic testbench at tt.
+
+## INJECT can stall at the upper crossing when the ring is on frequency (model)
+In the band-edge case with the target at code 124 of band 8, FINE left the ring 0.003% slow and INJECT turned
+injection on at e = -48 ps, past the unstable null (about -30 ps). The pulse then pushed the ring to the upper
+crossing near -81 ps, where the phase transfer is 0.2-0.4 ps a cycle, and each 16-cycle release undid the
+progress of the 16 injected cycles because the drift nearly cancels it. Both INJECT attempts failed and cal_fail
+was set on a reachable target. Not fixed here: the release could step the DAC by a few LSB so that the phase
+rotates away from the upper crossing. Run: the logic testbench on the tt fit, case band_edge_top.
+
+## At ff one DAC LSB is more than the early side holds (model, ring of commit c1ee311)
+At ff the 6.0 GHz setting is range 1, band 15, code 47, where an LSB is 0.164% (6.6 ps of drift a cycle), and the
+early side holds about 0.07%. Of eight starting phases of the ring, one never locks in 20 us (INJECT fails twice
+and cal_fail is set), three lock in 14.5-14.6 us after a full restart, and four in 7.2-7.4 us. A 2-LSB step slips
+45 to 68 times. Not fixed here: it needs the nearly constant LSB and the raised early side of the ring's
+redesign. Run: the model bench's figures on tests/cases/model_ff.txt.
+
+## Model recovers from the 20 ps phase steps about half as fast as the transistors (model against schematic, tt)
+On tests/cases/model_tt.txt the model's time constants are 21.2 ns for the +20 ps reference step and 14.2 ns for
+-20 ps. The transistor loop's runs B and C in the clean-clone CI run gave 11.0 and 8.6 ns, 93% and 65% apart.
+The model's phase transfer corrects 2.3 ps a cycle at -21 ps (11%), where 11.0 ns implies about 30%. The ring
+bench's transfer with the pulse at 3 ns instead of 0.7 ns after the ring's start came out within 0.1 ps of the
+first, so the ring's start-up is not the cause. Open: the pulse's pull inside the loop (the loop bench's
+pulse_correction_ps and beta_loop) against the ring bench's transfer at the same error.
+
+## The pulses' standing correction was not the distance from the null (loop bench)
+The loop bench put the ring 3.2 to 6.1 ps from the injection null, reading the mean correction of each pulse over
+beta. The phase transfer of the core itself, one pulse at a time against a run with the same sample clock and
+injection held off, puts the null within 0.1 ps of the g2 pulse centre at tt. The old reading took in the samplers'
+load on the ring while their clock is high, which moves the ring whether or not a pulse is there. The bench now
+locates the null on the core at its preset codes and measures the phase error from it. Run: the null runs of the
+loop bench at tt, scratch.
+
+## Sample clock through a stage like the g drivers sampled 8.8 ps late (injpulse, sampler)
+With samp driven from pb by a PMOS stack like the g drivers, the samp edge came within 0.8 ps of the g2 edge, but
+the sample instant fell 8.8 ps after the null at tt. The sampler's own clock inverter adds a stage that the pulse
+does not have, and its aperture (18.3 ps) is longer than half the pulse. The sample clock is now active low: a copy of
+the pulse NAND, with the 120 ps tap in place of d3, drives the samplers' tails directly, and the sampler has no clock
+inverter. Run: the sampler timing run and the core null runs at tt, scratch.
+
+## Sample instant did not track the null over the corners (injpulse)
+With the chain of 42 nm devices that set the pulse width, the sample instant against the pulse centre was +1.0 ps
+at tt, -2.5 ps at ss and +1.9 ps at ff (timing run). The pulse width grew 1.50x at ss while the sampler's aperture
+grew 1.21x, because part of the aperture is the input pair integrating a ring slope that is the same at every
+corner. A chain of 20 nm devices loaded by gate capacitance stretches 1.40x at ss and 0.75x at ff. A larger tail
+(48 fins) made the spread worse (-5.1 ps at ss). With the present sizes the core null runs give +0.39 ps at tt,
+-1.15 ps at ss and +0.99 ps at ff; ss misses the 1 ps aimed for. Run: the sampler timing run at each corner and the
+core null runs, scratch.
+
+## Loop runs from zero drifted for tens of ns (loop bench)
+The first loop run on the new bias never held lock at tt: the ring slid about 10 ps early every reference cycle and
+the tracking loop, at its reset gain of 4/256 LSB, could not follow. The preset codes came from free runs started
+from zero with uic, in which the ring's frequency was still rising (6.004 GHz at 2.5 ns, 6.021 GHz at 12 ns at band
+7, code 44) while the bias generator's core and the bank's floating plates settled. Started from an operating
+point, with the bias, DAC and ring nodes held by .ic, the same codes run at a flat 5.966 GHz from the first ns. The
+whole core finds that operating point, with the logic co-simulated too, so every loop deck now starts from it.
+Run: `signoff sim signoff/ilcm.toml loop --corner tt`, then scratch free runs at tt.
+
+## No operating point of the core at ss (loop bench)
+The start from an operating point that serves at tt fails at ss: gmin and source stepping end on a singular matrix
+(first at an injection device of the ring, and with other .ic sets at a gate-load device of the pulse chain) and
+every node is NaN. Dummy inverters in place of the chain's gate loads, a clamped ring at mid-swing, .nodeset in
+place of .ic and longer stepping did not help. The bench now tries the operating point once at each corner and
+falls back to a start from zero (op_start = 0), with the bias nodes preset and the free runs taken from 6 ns on.
+Run: `signoff sim signoff/ilcm.toml loop --corner ss`, then scratch decks at ss.
+
+## Null skew printed 21 ps off at ss (loop bench)
+The ss run printed null_skew_ps = -22.1 while its own waveforms give -1.34 ps. The loop over the null runs reused
+the name of the probe run's reference edge, so the sample clock's delay was taken from the last null run's edge. At
+tt that edge happened to lie within 0.1 ps of the probe's. Run: `signoff sim signoff/ilcm.toml loop --corner ss`.
+
+## No lock at ss and ff on the new ring (loop bench, open)
+On the ring with the 20 ns starver filter, run A did not hold lock at ss or ff. At ss the core starts from zero (no
+operating point), the ring was still 1.1% slow at the first pulse (5.933 GHz against the 6.0 GHz that the preset
+search read from 6 ns on) and it slipped every cycle. At ff the core starts from an operating point, but the error
+ran early at 12 to 15 ps a cycle and settled 69 to 75 ps from the null, where the injection, which is too strong for
+the lighter ring at ff, holds it (DAC 44 to 46). Run A of `signoff sim signoff/ilcm.toml loop --corner ss` and
+`--corner ff`, read from their waveforms after the benches were stopped in runs B and C.
+
+## Coarse range at ss: the reference diode sits at 33 to 70 mV (idac, open)
+An operating point of idac alone at ss (0.665 V, 125 C) on a 33.6 uA reference and the ring's diode gives v(iref)
+of 0.632, 0.622, 0.612 and 0.595 V at ranges 0 to 3, so the reference diode has only 33 to 70 mV of gate drive, and
+itune is 138, 138, 133 and 125 uA. At range 0 the diode's drain is within one thermal voltage of its source while
+the base sees about 0.23 V, so the base carries 1.6 times its fin ratio. At range 3 the 16,292 fins of the
+switched-off diode segments, at zero gate drive, leak a current of the same order as the 2,628 on fins carry.
+We estimate from the subthreshold slope that a gate drive of 0.25 V at the same fin counts would need sources
+about 200 times longer, so longer sources alone are not the mend. Cutting the idle segments off in their sources,
+or a larger reference with fewer fins and the DAC elements sized again for mismatch, are still to be tried. Run: a DC deck of idac at ss, every range at code 0, on the schematic.
+
+## One transient over the bands was not cheaper (ring bench)
+To find the operating point once a DAC code instead of once a band, the tuning runs of one code were joined into
+one transient that stepped the band code through a PWL level source. At tt, code 64, the 16 bands took 71 s of CPU,
+and the frequencies read 0.37% lower (band 1) to 0.44% higher (band 15) than single runs, which start from the
+operating point and end before the 20 ns bias filter and the 1 MOhm plate resistors settle. In the whole bench at
+ss the three joined decks took longer than the 48 single runs had, and the bench used 8.5 CPU minutes against 7.1,
+because the step of the fastest band held over all 16 bands. The single runs were kept. Run: `signoff sim
+signoff/ilcm.toml ring --corner ss` with the joined decks, and a scratch sweep at tt against the tuning waves of
+an earlier tt run.
+
+## Injection at 40n over the limit at ff in the whole bench, and no null at ss at 50n (ring, open)
+In `signoff sim signoff/ilcm.toml ring` with the 40n segments, ff put 6.0 GHz at range 0, band 10, code 67 and
+gave slopes of 0.47 early and 0.49 late (26.8 MHz, over the 25 MHz limit), against 0.42 at code 73 in the phase
+transfer alone. tt gave 0.29 and 0.31 (14.6 MHz) and ss 0.17 and 0.17 (7.4 MHz, null 17.3 ps, late peak 0.23 ps).
+Those runs tuned with the joined decks of the note on one transient over the bands. At 50n, ss (range 3, band 6,
+code 74) gave slopes of 0.15 and 0.15 but no stable null, because every move was negative (the largest -0.17 ps
+at 20.7 ps late). The sampler clock and the pulse's feedthrough move the ring about 3.5 ps later at every phase at
+ss, and a weaker injection no longer outweighs that on the late side. The segments stay at 40n. The spread of the
+slope between ff and ss (2.9 times) is wider than the window between the limit at ff and a working null at ss, so
+sizing alone does not close this; the constant shift at ss must come down first. Run: `signoff sim
+signoff/ilcm.toml ring --corner ss` with the 50n segments, and the 40n runs above.
+At 50n with the single tuning runs, ff (range 0, band 10, code 67) gave slopes of 0.44 and 0.45 (23.7 MHz, null
+1.9 ps), so 50n meets the limit at ff but leaves ss without a null. Run: `signoff sim signoff/ilcm.toml ring
+--corner ff` with the 50n segments.
