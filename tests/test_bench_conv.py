@@ -250,11 +250,10 @@ def test_duty_extremes_refuse_empty_or_garbled():
 # saved states
 
 def test_saved_state_drops_the_bias_nodes():
-    text = (".ic v(p1)=0.1 v(p2)=0.6\n.ic v(itune)=0.3\n.ic v(xbias.gf)=0.2\n.ic v(xs2d.vp)=0.35\n"
-            ".ic v(xring.vbn)=0.4\n.ic v(xring.vbpf)=0.3\n.ic v(xring.xp1)=0.6\n.ic v(xs2d.mean)=0.3\n* comment\n")
+    text = ".ic v(p1)=0.1 v(p2)=0.6\n.ic v(itune)=0.3\n.ic v(xbias.gf)=0.2\n.ic v(xs2d.vp)=0.35\n* comment\n"
     state = bc.saved_state(text, "nominal_6g")
-    assert "v(p1)" in state and "xs2d.vp" in state and "xring.xp1" in state and "xs2d.mean" in state
-    assert "itune" not in state and "xbias" not in state and "vbn" not in state and "vbpf" not in state
+    assert "v(p1)" in state and "xs2d.vp" in state
+    assert "itune" not in state and "xbias" not in state
 
 
 @pytest.mark.parametrize("text", [None, "", ".ic v(itune)=0.3\n", "garbage\n", ".ic v(p1) = nan\n",

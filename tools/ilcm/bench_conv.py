@@ -49,11 +49,9 @@ SEED_SETTLE = 1.0
 SEED_PERIODS = 5.5
 STEPS_PER_CYCLE = 60
 # Seeds start from the nominal sample's end state, except the nodes below, which each seed's operating point sets:
-# vdc, the bias filter (a microsecond time constant) and the starver gates behind the ring's RC (about 20 ns), so
-# that they start from the seed's own devices and the run's own DAC code, and the nets inside kit cells, which are
-# static and slow the operating point down threefold when held.
-FREE_NODES = re.compile(r"v\((vdc|itune|iconv|iref|xbias\.[^)]*|xdac\.[^)]*|xring\.vb(n|p|pf)|"
-                        r"[^).]*\.[^).]*\.[^)]*)\)", re.I)
+# vdc and the bias filter (a microsecond time constant) so that they start from the seed's own devices, and the
+# nets inside kit cells, which are static and slow the operating point down threefold when held.
+FREE_NODES = re.compile(r"v\((vdc|itune|iconv|iref|xbias\.[^)]*|xdac\.[^)]*|[^).]*\.[^).]*\.[^)]*)\)", re.I)
 
 # Settling time in front of a transient that starts from an op analysis (see Runner.waves).
 START_DELAY = 3.0e-9
