@@ -535,3 +535,49 @@ signoff/ilcm.toml ring --corner ss` with the 50n segments, and the 40n runs abov
 At 50n with the single tuning runs, ff (range 0, band 10, code 67) gave slopes of 0.44 and 0.45 (23.7 MHz, null
 1.9 ps), so 50n meets the limit at ff but leaves ss without a null. Run: `signoff sim signoff/ilcm.toml ring
 --corner ff` with the 50n segments.
+
+## Converter offset from the replica's vdc on the ranged ring (s2d)
+The converter's fourth input was the ring's replica threshold vdc. The ranged ring does not swing about it: at ff
+(range 2, band 6, code 81) the phases ran 0.02-0.51 V with a mean of 0.275 V against vdc at 0.325 V, and at ss
+(range 2, band 1, code 82) 0.02-0.60 V with the mean 19 mV under vdc. Since vn = (p2 + vdc)/2, half of that reached
+the pair: vp - vn averaged -24 mV at ff and -14 mV at ss, and the ff duty was 44.4%. R4 now takes a mean of the three
+phases (three 40 kOhm resistors and 50 fF), so both inputs of the pair rest at the ring's own mean. With a 10 kOhm
+network the same ff deck gave 49.7%. Run: scratch decks of the conv bench's ring deck with the pair's nodes written,
+tt, ss and ff, schematic.
+
+## Mean network of 10 kOhm loaded the ring (s2d)
+With 10 kOhm from each phase to the mean node, the starved ring at ff lost swing (0.04-0.48 V) and ran 12% faster at
+range 2, band 6, code 81 (6.40 GHz against 5.70 GHz in the same scratch deck). The conv bench then found a gap between
+bands 6 and 7 at 7 GHz. A resistive load makes the starved stage's delay follow R C instead of its current, so the
+DAC loses authority. At 40 kOhm and 50 fF the same deck runs 5.87 GHz. Run: scratch ring decks at ff, and
+`signoff sim signoff/ilcm.toml conv --corner ff` with the 10 kOhm network, stopped after the code search.
+
+## Converter drains above the first inverter at ss (s2d)
+At ss, 6 GHz, the pair's drains swung 0.23-0.56 V about 0.43 V, while the first inverter (24:8 fins) switches at
+0.276 V (a .dc of the inverter alone at ss; 0.296 V at tt, 0.312 V at ff). firstp peaked at 0.35 V and outp stayed
+flat. The 4.8 kOhm loads also put the drains' pole near the ring frequency. The loads are now 2 kOhm on a 96-fin tail
+(drains 0.09-0.51 V at ss, outputs 0-0.66 V) and the first inverter is 16:12 (0.312, 0.326 and 0.339 V). Run:
+scratch decks at ss, range 2, band 1, code 82, and the inverter .dc at tt, ss and ff.
+
+## Ring second harmonic in the converter's input (s2d, open)
+With the offset gone, ff still gave 48.1%. The ranged ring's edges are unequal (20-80% rise 35 ps against fall
+28 ps at ff, 36 against 24 ps at ss), so each phase carries 8-13% second harmonic (13% at ff, 8% at ss, 10% at tt),
+and every phase sits above its own mean 52-55% of the time. The network passes the second harmonic into vp - vn at
+the same strength as the fundamental. 20 fF on vp and on vn (a pole near 2.5 GHz) brought the nominal ff run to
+50.0% (ss 51.1%), and the bench's nominal runs at ff to 50.07, 50.15 and 50.27% at 5, 6 and 7 GHz. It also halves
+vp - vn, so the pair's offset counts twice as much: the ff seeds spread 45.5-53.4% (sigma 1.8% at 6 GHz, 2.0% at
+7 GHz). Regressed over the seeds, the pair's threshold difference moves the duty by about 0.4% a millivolt (3.3 mV
+sigma) and the stage 1 PMOS starver by 0.8% a millivolt (1.0 mV sigma), so the ring's own mismatch is as large a term
+as the pair. Run: `signoff sim signoff/ilcm.toml conv --corner ff`.
+
+## Converter bench's search ran on a kicked bias (converter bench, open)
+At ss, range 3, band 0, code 127, the conv bench's search gave 6.70 GHz where the ring bench gave 7.65 GHz. Both
+decks were run at those codes with the same converter. The ring bench's deck takes its own operating point with the
+kick held and sits at itune 0.502 V, 7.66-7.69 GHz from the first nanosecond to the eighth. The conv bench's search
+starts with uic from an op analysis, and the start kicks the bias. itune begins at 0.397 V and climbs at the bias
+low-pass's pace, so the ring runs 6.42 GHz 3-4 ns after the start and 6.55 GHz at 11 ns (the bench's own run gave
+6.70 GHz before the samplers last changed; the 0.3 GHz between the two is not explained). Every search frequency of
+the conv bench is therefore low, by about 16% at the ss top. The nominal and seed runs keep the search's starver gates
+(xring.vbn, vbpf) from its saved state, so they run near the search's frequency on a bias that is still moving. Freeing
+those nodes alone made the nominal run leave the search's frequency, so that change is held back until the search
+also starts from the settled bias. Run: scratch copies of both benches' ring decks at ss, 8 ns each.
