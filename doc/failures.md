@@ -581,3 +581,10 @@ the conv bench is therefore low, by about 16% at the ss top. The nominal and see
 (xring.vbn, vbpf) from its saved state, so they run near the search's frequency on a bias that is still moving. Freeing
 those nodes alone made the nominal run leave the search's frequency, so that change is held back until the search
 also starts from the settled bias. Run: scratch copies of both benches' ring decks at ss, 8 ns each.
+
+## Converter seeds spread 45.8-54.3% at ss with the input low-pass (s2d, open)
+With the mean network, the 2 kOhm loads and 20 fF on vp and vn, the outputs swing 656-668 mV at ss and the nominal
+runs give 51.2% at 5 GHz and 51.1% at 6 GHz (tt 51.4-51.5%, ff 50.1-50.3%). The 30 seeds at ss, 6 GHz, spread
+45.8-54.3% (sigma 2.1%), against 1.8-2.0% at ff. The low-pass halves vp - vn, so the pair's offset and the ring's
+own stage mismatch count twice as much as before. The spread has to come down by half, from a larger vp - vn at the
+pair or a ring whose edges need no low-pass. Run: `signoff sim signoff/ilcm.toml conv --corner ss` and `--corner ff`.
