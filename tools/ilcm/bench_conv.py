@@ -529,8 +529,9 @@ def code_nets(range_code, band, dac):
 
 
 def ring_body(corner, codes, solver, divider=True):
-    """The ring with its bias and DAC, loaded as in the core: converter, the three samplers with their clock held
-    low as between reference pulses, and the divider's first cell. Codes come from two kit inverters."""
+    """The ring with its bias and DAC, loaded as in the core: converter, the three samplers with their active-low
+    clock held high (in reset) as between reference pulses, and the divider's first cell. Codes come from two kit
+    inverters."""
     ranges, band, dac = code_nets(*codes)
     return f"""{solver}
 
@@ -550,9 +551,9 @@ Xring vdd 0 p1 p2 p3 {' '.join(band)} itune code_0 code_0 code_0 vdc ring
 Xs2d vdd_s2d 0 p1 p2 p3 vdc iconv outp outn div_in s2d
 
 * ring loads as in the core
-XsampA vdd 0 code_0 p3 p1 bb sampler
-XsampB vdd 0 code_0 p2 p1 rot sampler
-XsampD vdd 0 0 p3 p2 spare sampler
+XsampA vdd 0 vdd p3 p1 bb sampler
+XsampB vdd 0 vdd p2 p1 rot sampler
+XsampD vdd 0 vdd p3 p2 spare sampler
 
 * converter loads
 Cp outp 0 {{{LOAD}*cscale}}
