@@ -430,9 +430,10 @@ def test_ring_deck_loads_the_ring_as_the_core_does():
         vdd = 0.7
     body = bc.ring_body(Level(), (2, 5, 77), ".option method=trap")
     assert "tspc23" not in bc.ring_body(Level(), (2, 5, 77), ".option method=trap", divider=False)
-    assert "XsampA vdd 0 code_0 p3 p1 bb sampler" in body
-    assert "XsampB vdd 0 code_0 p2 p1 rot sampler" in body
-    assert "XsampD vdd 0 0 p3 p2 spare sampler" in body
+    # the samplers' clocks are active low, so all three are held in reset with the clock high
+    assert "XsampA vdd 0 vdd p3 p1 bb sampler" in body
+    assert "XsampB vdd 0 vdd p2 p1 rot sampler" in body
+    assert "XsampD vdd 0 vdd p3 p2 spare sampler" in body
     assert "Xdiv vdd 0 div_in" in body and "tspc23" in body
     # range 2 is r0 = 0, r1 = 1; band 5 is 1010 from b0; DAC 77 is 1011001 from d0
     assert "Xdac vdd 0 iref code_0 code_1 code_1 code_0 code_1 code_1 code_0 code_0 code_1 itune idac" in body
