@@ -43,6 +43,35 @@ the segments, straight into the samplers' tails. The sample instant then follows
 the sampler's aperture has to track the null. A stage matched to the segment drivers instead sampled 8.8 ps late.
 The sample instant sits +0.25 ps from the null at tt and ff and -1.99 ps at ss (loop bench, null_skew_ps).
 
+## Converter
+
+s2d turns the three ring phases into a differential pair with the interpolating network of Toh and McNeill
+(Sections III-IV). With p1 = Vdc + A sin(wt), p2 = Vdc + A sin(wt + 2pi/3) and p3 = Vdc + A sin(wt - 2pi/3), the
+equal resistors give vp = (p1 + p3)/2 = Vdc + (A/2) sin(wt - pi/3) and vn = (p2 + Vdc)/2 = Vdc - (A/2) sin(wt -
+pi/3). The two are in exact opposition with a constant common mode. A mismatch e between R1 and R2 moves vp's phase
+by (sqrt 3 / 2) e rad, and the same e on R3 and R4 moves vn's amplitude by e/2. The converter bench checks these
+with ideal three-phase sines through the ring's output impedance; measured over predicted, the phase slope is
+1.05-1.09 and the amplitude slope 1.07-1.21 over the corners, because the prediction leaves out the mean node's
+own impedance.
+
+The fourth input, Vdc, is the ring's own mean from three 40 kOhm resistors and 50 fF, not the replica's vdc. The
+ranged ring is starved hard at ff and swings 0.02-0.51 V with a mean of 0.275 V while vdc sits at 0.325 V, and half
+of that gap reached the pair as offset (duty 44.4% at ff). 20 fF on vp and on vn puts a pole near 2.5 GHz that halves
+the 8-13% second harmonic that the ring's unequal edges leave on each phase. The pair is 96-fin PMOS with 2 kOhm
+loads, so its drains centre near 0.32 V, on the threshold of a 4:3 first inverter.
+
+The tail is a 96-fin PMOS mirrored from the 12-fin diode on iconv. Its gates sit at the ring's mean (about 0.30 V at
+tt and ss, 0.27 V at ff), which leaves the tail 110, 110 and 149 mV and a current of 314, 283 and 385 uA at tt, ss
+and ff (a .dc of ibias and s2d with the ring inputs held). It runs near triode, so its current rises 3.8% for 10 mV
+of vdd at tt. Sizing buys little here: the input common mode is the ring's, and an NMOS pair meets the same limit
+at the bottom rail. A replica pair device under the diode removed the supply dependence but raised the ss tail
+current until the outputs no longer crossed mid-rail at 6 GHz, so it is not used.
+
+The nominal duty is 50.1-51.5% at 5, 6 and 7 GHz at every corner, but the 30-seed spread is 45.8-54.3% at ss and
+45.5-53.4% at ff, against 47-53% (converter bench, second attempt). The input low-pass halves vp - vn, so the pair's
+offset counts twice, and the ring's own starver mismatch moves the duty about as much as the pair does. A ring with
+equal edges would let the low-pass go. This is open and on the pending list.
+
 ## Tuning
 
 The ring's starving current comes from idac, fed by ibias. ibias is a PTAT source: a weak-inversion pair at 8:1
