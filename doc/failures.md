@@ -588,3 +588,14 @@ runs give 51.2% at 5 GHz and 51.1% at 6 GHz (tt 51.4-51.5%, ff 50.1-50.3%). The 
 45.8-54.3% (sigma 2.1%), against 1.8-2.0% at ff. The low-pass halves vp - vn, so the pair's offset and the ring's
 own stage mismatch count twice as much as before. The spread has to come down by half, from a larger vp - vn at the
 pair or a ring whose edges need no low-pass. Run: `signoff sim signoff/ilcm.toml conv --corner ss` and `--corner ff`.
+
+## Loop at tt no longer holds on the ranged ring (loop bench, open)
+In the whole CI run on the ranged ring, run A at tt passes through zero error in cycle 4 and then drifts early by
+10-13 ps a cycle, slipping every 12-14 cycles (held_cycles = 0), while the DAC dithers between codes 25 and 26 at
+range 2, band 11. The preset free run had read 6.001 GHz there. The free run lasts about 8 ns from an operating point
+taken with the logic's outputs before its first clock, while the new starver low-pass (80 kOhm, 250 fF, about
+20 ns) is still settling towards the preset code, so the search reads a ring that is still slow and picks a code
+that runs about 0.25% fast once settled. That drift is more than the early side of the phase transfer corrects
+(4.8 ps a cycle at its peak). The mend, not yet made, is to preset the starver filter nodes from an operating point
+at the preset codes, as the bias low-pass node is preset, so the free run and the loop start settled. Run: `bash
+.ci/run` on a clean clone, loop bench at tt.
