@@ -26,7 +26,8 @@ Every figure below comes from one whole `bash .ci/run` on a clean clone, the run
 benches printed it at each corner. The table is generated from that run's logs by tools/results_table.py. "schematic" means ngspice on the
 hand-written netlists, with estimated wire loads (0.15 fF a net) and junction areas from fin counts. "void" marks a
 run that stopped, whose figures signoff discards. "no bench" marks a row whose bench is not built. No figure here
-comes from a layout or from the model, and no random jitter has been estimated yet.
+comes from a layout, and no random jitter has been estimated yet. The model rows come from the model fitted at
+that corner.
 
 <!-- RESULTS BEGIN -->
 | row | limit | tt | ss | ff | source |
@@ -59,26 +60,20 @@ comes from a layout or from the model, and no random jitter has been estimated y
 | flow_hold | >= 0 ps | no bench |  |  | layout |
 <!-- RESULTS END -->
 
-That run ended in SIGNOFF FAIL on its one fault: the planted divider slip made the divider bench stop on a
-miscount in its power run instead of printing it. The bench now counts that run's periods into its miscounts. On the
-mend, `signoff run signoff/ilcm.toml --only faults` showed the faulted divider bench printing miscounts = 58 at
-tt, ss and ff, where the clean divider prints 0. That run was stopped before its own clean pass of every bench
-finished. A later whole `bash .ci/run` on a clean clone of the mended code took 42 minutes, gave the same loop
-figures to the last digit, caught the fault (faults PASS) and ended in SIGNOFF OPEN. The loop at tt took 30.6 minutes there, just over
-the 30 minutes a corner that the specification allows before the split run; the split run is not built.
+The run took 68.8 minutes and ended with faults PASS (the divider slip and the logic slip were both caught) and every
+failing row on signoff/pending. The ring now reaches 5.0-7.0 GHz with margin at every corner: its coarse range,
+lighter nodes and regraded bank give 3.20-11.20 GHz at tt, 2.97-7.81 at ss and 3.98-14.34 at ff, with at least 32%
+band overlap, 1.42 band steps of DAC span and a worst DAC step of -0.14 LSB over 10 mismatch seeds. The divider
+counts right to 1.1 times each corner's fastest ring (12.4, 8.6 and 15.9 GHz). The logic passes its reset test and
+runs 30 cases around the model, 13 checks of which fail.
 
-In that run ilo_bandwidth was taken from the mean of the two phase-transfer slopes at the null. The ring bench now
-takes the steeper side, which gives 19.2 MHz at tt and 20.4 MHz at ss (`signoff sim signoff/ilcm.toml ring` at each
-corner, beta 0.38 and 0.40). The loop's other figures at tt in that run: mean phase error 0.06 ps before the pulse
-plus a worst sampler offset of 0.60 ps, largest tone below 125 MHz -38.4 dBc at 50 MHz, step recovery 11.0 ns
-(+20 ps) and 8.6 ns (-20 ps) to 1/e.
-
-At tt the closed loop on transistors, with the logic co-simulated, brings a 30 ps phase error through zero within
-three reference cycles, overshoots to -15 ps while tracking catches up, and holds the error under 10 ps from cycle
-13 to the end of run A (doc/lock_transient.png). The ring reaches 6.0 GHz only at tt: at ss its top band
-tops out at 6.06 GHz and at ff its bottom band starts at 6.08 GHz, so the loop bench stops at its preset search
-there. Closing the corners means a wider bank or a bias that tracks the process, and is the next piece of work.
-Rows not met or not built are printed by `make test` from signoff/pending, each with its reason.
+The closed loop does not lock on this ring at any corner. At tt the preset search reads the ring before the new
+starver low-pass has settled, so the loop starts about 0.25% fast and slips every 12-14 cycles
+(doc/lock_transient.png); the loop bench then stops on a spectrum with no carrier, which voids lock_typical and
+power at tt, both met on the first ring (37 cycles held, 1.79 mW). The injection is over its bandwidth limit at ff
+(30.9 MHz), the converter's 30-seed duty spread is wider than 47-53%, and the model locks at tt (6.79 us) but not
+from every starting phase at ff. doc/failures.md has each of these with its cause, and signoff/pending has the next
+step for each.
 
 ## Using it
 
