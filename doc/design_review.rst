@@ -399,7 +399,8 @@ F8 to F12 were found by a later reading of the rebuilt controller. At this revis
      - high
      - A PTAT source, a weak-inversion pair at 8:1 over a resistor, devices of 96 fins and more at l >= 80 nm.
        iref is x1.11 of tt at ss and x0.98 at ff, and the operating point is found by plain Newton.
-     - Bias bench (iref_ua, iconv_ua and bias_op_iterations at every corner, 30-seed mismatch at tt).
+     - Bias bench (iref_ua, iconv_ua and bias_op_iterations at every corner, 30-seed mismatch at tt), run by
+       make blocks; signoff run leaves it out because no row reads it.
    * - C2
      - The top band was limited by inverter drive, not by the starving current: at ss band 0 the current's
        authority was 0.13, so doubling the current moved 6.03 GHz only to 6.56 GHz.

@@ -26,9 +26,9 @@ p1 and p3 cross twice per ring period. We lock at the lower crossing (p1 rising,
 about 0.5 V of gate drive. At the upper crossing the device is almost off and there is no stable null. The
 segments are 1, 2 and 4 fins at l = 40 nm, with matching dummies on p2. The ring with its real loads is light
 (12 fF of fixed load a node), so shorter segments gave a phase-transfer slope near 0.8 at tt and 0.97 at ff at full
-strength. At 40 nm the slope at full strength is 0.29 early and 0.31 late at tt, 0.17 and 0.17 at ss, and 0.47 and
-0.49 at ff, so the two sides now match (ring bench on the ring branch, second attempt). The injection-locked
-bandwidth at full strength is 14.6, 7.5 and 26.8 MHz, so ff is still over the 25 MHz limit (see doc/failures.md).
+strength. At 40 nm the slope at full strength is 0.27 early and 0.31 late at tt, 0.16 and 0.18 at ss, and 0.49 and 0.54
+at ff, so the two sides now nearly match. The injection-locked bandwidth at full strength is 14.9, 7.8 and 30.9 MHz
+(ring bench, CI run recorded in runs/ci-times.md), so ff is still over the 25 MHz limit (see doc/failures.md).
 
 The phase error e is the ring's free-running lower crossing, extrapolated from the crossings before the pulse,
 minus the injection null: the pulse position at which the measured phase transfer gives no correction. The loop
@@ -41,7 +41,7 @@ The samplers have PMOS input pairs (64 fins) because an NMOS pair is nearly off 
 The samplers are clocked by sampb, an active-low copy of the pulse from a second NAND fed like the one that drives
 the segments, straight into the samplers' tails. The sample instant then follows the pulse over corners and only
 the sampler's aperture has to track the null. A stage matched to the segment drivers instead sampled 8.8 ps late.
-The sample instant sits +0.25 ps from the null at tt and ff and -1.99 ps at ss (loop bench, null_skew_ps).
+The sample instant sits +0.37, -0.59 and +0.49 ps from the null at tt, ss and ff (loop bench, null_skew_ps, CI run).
 
 ## Converter
 
@@ -110,18 +110,17 @@ Each ring node has a 12 fF fixed load and a bank of 15 thermometer elements, gra
 through an 80 kOhm, 250 fF low-pass (8 MHz). Higher band codes add capacitance; higher ranges and DAC codes add
 current.
 
-| ring bench (second attempt) | tt | ss | ff |
+| ring bench (CI run) | tt | ss | ff |
 |---|---|---|---|
-| slowest setting | 3.15 GHz | 2.94 GHz | 3.91 GHz |
-| fastest setting | 11.08 GHz | 7.70 GHz | 14.18 GHz |
-| smallest band overlap | 34.3% | 43.8% | 43.5% |
-| smallest DAC span | 1.47 band steps | 1.71 band steps | 1.68 band steps |
+| slowest setting | 3.20 GHz | 2.97 GHz | 3.98 GHz |
+| fastest setting | 11.20 GHz | 7.81 GHz | 14.34 GHz |
+| smallest band overlap | 32.1% | 42.6% | 40.1% |
+| smallest DAC span | 1.42 band steps | 1.68 band steps | 1.58 band steps |
 | worst DAC step, 10 mismatch seeds | +0.11 LSB | +0.31 LSB | -0.14 LSB |
-| DAC LSB over the bands | 0.072-0.101% | 0.100-0.122% | 0.066-0.112% |
-| 6.0 GHz at range, band, code | 0, 6, 53 | 3, 6, 74 | 0, 10, 67 |
+| 6.0 GHz at range, band, code | 0, 7, 83 | 3, 6, 59 | 0, 10, 41 |
 
-These come from `signoff sim signoff/ilcm.toml ring` at each corner; ss ran the committed bench, and tt and ff ran
-a version that tuned all bands in one transient and was reverted. The CI run's figures are in the README.
+The DAC LSB runs 0.072-0.101% over the bands at tt; at ss band 15 it reaches 0.122% (ring bench runs before the
+CI run).
 
 ## Logic
 
