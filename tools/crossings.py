@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Runs each block's short bench once at the crossings of the specification's ranges and writes runs/crossings.md."""
 
-import csv
 import datetime
 import subprocess
 import sys
@@ -21,25 +20,22 @@ CROSSINGS = [
 BENCHES = ["ring", "conv", "div"]
 
 
-def run_bench(bench, results):
-    """One bench at every crossing in turn; signoff empties the bench's folder on each run."""
-    for name, corner, settings in CROSSINGS:
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
-        for setting in settings:
-            command += ["--at", setting]
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        values = ROOT / "build" / "signoff" / f"ilcm.sim.{bench}" / "spec" / "values.csv"
-        rows = []
-        if values.is_file():
-            with open(values) as handle:
-                rows = list(csv.DictReader(handle))
-        summary = [line for line in done.stdout.splitlines() if line.startswith("row ")]
-        results[bench, name] = (done.returncode, rows, summary)
+def run_point(bench, index, results):
+    """One bench at one crossing, in a run folder of its own so that every point can run side by side."""
+    name, corner, settings = CROSSINGS[index]
+    out = Path("build") / "crossings" / f"{bench}_{index}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
+    for setting in settings:
+        command += ["--at", setting]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    summary = [line for line in done.stdout.splitlines() if line.startswith("row ")]
+    results[bench, name] = (done.returncode, summary)
 
 
 def main():
     results = {}
-    threads = [threading.Thread(target=run_bench, args=(bench, results)) for bench in BENCHES]
+    threads = [threading.Thread(target=run_point, args=(bench, index, results))
+               for bench in BENCHES for index in range(len(CROSSINGS))]
     for thread in threads:
         thread.start()
     for thread in threads:
@@ -57,7 +53,7 @@ def main():
     for name, corner, settings in CROSSINGS:
         lines += [f"## {name} ({corner}, {', '.join(settings)})", ""]
         for bench in BENCHES:
-            code, rows, summary = results[bench, name]
+            code, summary = results[bench, name]
             lines.append(f"{bench}: signoff sim exit {code}")
             lines.append("")
             for row in summary:
