@@ -599,3 +599,11 @@ that runs about 0.25% fast once settled. That drift is more than the early side 
 (4.8 ps a cycle at its peak). The mend, not yet made, is to preset the starver filter nodes from an operating point
 at the preset codes, as the bias low-pass node is preset, so the free run and the loop start settled. Run: `bash
 .ci/run` on a clean clone, loop bench at tt.
+
+## Ring range lost at two crossings (ring, open)
+At ff with 0.665 V and 125 C the slowest setting runs 5.91 GHz and adjacent bands no longer overlap (-5.0%, DAC span
+0.94 band steps); at ss with passives 20% low the overlap is -62.5% (span 0.62). The bias follows T/R, so at the
+crossings that pair a hot corner with low resistors (or the reverse) it moves against the devices (x1.68 and x0.64)
+where the bank and DAC were sized for the signoff corners. The ring bench also stops at ss with -40 C and at ff with
+passives 20% high, on an ngspice error in its tuning deck. Not mended; a bias that tracks the devices as well as
+T/R, or more DAC span, is the next step. Run: `make crossings` (runs/crossings.md).
