@@ -30,8 +30,6 @@ module ilcm_cosim (
     wire [3:0]  state;
     wire [15:0] bus_rdata;
 
-    assign digital_out = {band, range_code, dac, inj_en, str, p, lock};
-
     // straps and start-up writes from plusargs
     // The range strap defaults to 2, the base current alone, as decks without +strap_range expect.
     reg       strap_track = 1'b0;
@@ -84,6 +82,18 @@ module ilcm_cosim (
             endcase
         end
     end
+
+    // A strapped deck starts from an operating point at the strapped codes, so the codes leave at their strapped
+    // values from time zero until the controller has loaded them. Its reset values would otherwise reach the
+    // DAC and the bank for the first reference edges and kick the starver low-pass and the bank's plates, which
+    // take tens of ns to settle.
+    reg started = 1'b0;
+    always @(posedge clk_ref)
+        if (state === 4'd4) started <= 1'b1;
+    wire hold = strap_track && !started;
+
+    assign digital_out = hold ? {strap_band, strap_range, strap_dac, inj_en, str, p, lock}
+                              : {band, range_code, dac, inj_en, str, p, lock};
 
     ilcm_ctrl ctrl (
         .clk_ref, .rst_n, .clk_div, .bb, .rot,

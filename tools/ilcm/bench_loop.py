@@ -32,6 +32,9 @@ START_ERROR = 30e-12
 PREAMBLE = (0.3e-9, 0.8e-9, 1.3e-9, 1.8e-9, 2.3e-9)
 FIRST_EDGE = 4.3e-9
 SETTLE_FREE = 3.0e-9
+# From zero (uic), the tuning current is still settling 25 ns after the start, so pulses start later.
+FIRST_EDGE_UIC = 24.3e-9
+SETTLE_FREE_UIC = 22.0e-9
 RANGE_NOMINAL = 2
 RANGES = 4
 BANDS = 16
@@ -47,19 +50,24 @@ TSTEP = "3p"
 TUNE_EDGE = 1.5e-9
 # Where the core finds no operating point, runs start from zero (uic) and the bias core and the bank's
 # floating plates settle for tens of ns, so the free runs measure later.
-TUNE_EDGE_UIC = 6.0e-9
+TUNE_EDGE_UIC = 24.0e-9
 
 # Null runs: one reference edge after the ring settles, read after the disturbance dies out.
 NULL_EDGE = 1.5e-9
-NULL_EDGE_UIC = 3.0e-9
+NULL_EDGE_UIC = 24.0e-9
 NULL_AFTER = 1.4e-9
 NULL_READ = 4
 NULL_ERRORS = (-4e-12, 0.0, 4e-12, 8e-12, 12e-12)
 
-# Runs B and C go side by side with run A, and the sampler offsets beside them.
-WORKERS = int(os.environ.get("ILCM_LOOP_WORKERS", "2"))
+# The model fit, run A, and runs B and C go side by side; the sampler runs fill in.
+WORKERS = int(os.environ.get("ILCM_LOOP_WORKERS", "3"))
 
 KIT_CELLS = ["INVx1_ASAP7_75t_L"]
+
+# Every core run starts with the starver low-pass resistors shorted for this long (see start_bypass()).
+BYPASS_OHMS = 100
+START_BYPASS = 1.0e-9
+UIC_BYPASS = (8.0e-9, 9.0e-9)
 
 
 def core_includes(corner):
@@ -226,6 +234,28 @@ def start_option(corner):
     return " uic" if getattr(corner, "uic", False) else ""
 
 
+def start_bypass(corner):
+    """Bench switches that short the ring's starver low-pass resistors for the first START_BYPASS seconds.
+
+    The ring's first swings pull charge through the starver gates' capacitance, and through 80 kOhm that
+    kick takes tens of ns to leave the starver gates, while the ring runs slow (0.3% at tt, band 7, 3 ns
+    after the start, settling over about 40 ns). Shorted, the kick is gone within a nanosecond. The
+    switches reach the ring's nets by their flattened names, so the cells stay as drawn.
+    """
+    # From zero (uic), the tuning current itself takes about 10 ns to come near its level, and shorting the
+    # starver gates to it earlier stalls the ring, so there the switches close later.
+    on = corner.vdd
+    if corner.uic:
+        start, end = UIC_BYPASS
+        wave = f"PWL(0 0 {start:.4e} 0 {start + 50e-12:.4e} {on} {end:.4e} {on} {end + 50e-12:.4e} 0)"
+    else:
+        wave = f"PWL(0 {on} {START_BYPASS:.4e} {on} {START_BYPASS + 50e-12:.4e} 0)"
+    return (f"Vbypass bypass 0 {wave}\n"
+            "Sbypass_n xcore.itune xcore.xring.vbn bypass 0 bypass_switch\n"
+            "Sbypass_p xcore.xring.vbp xcore.xring.vbpf bypass 0 bypass_switch\n"
+            f".model bypass_switch sw vt={on / 2:.4f} vh=0 ron={BYPASS_OHMS} roff=1e12\n")
+
+
 def choose_start(corner):
     """Start every run from an operating point where the core finds one at this corner, else from zero."""
     codes = (RANGE_NOMINAL, BAND_GUESS, 64)
@@ -267,6 +297,7 @@ def loop_run(corner, vvp, codes, pwl, tstop, inject, tag):
             + reference_source(pwl)
             + initial_state(corner, codes)
             + ".option method=trap\n"
+            + start_bypass(corner)
             + control(f"tran {TSTEP} {tstop:.6e}{start_option(corner)}", f"wrdata {tag}.dat {PROBES}"))
     title = f"ilcm loop {tag}: range {range_code} band {band} dac {dac}, injection {'on' if inject else 'held off'}"
     run(corner, tag, deck(corner, title, core_includes(corner) + body))
@@ -280,6 +311,10 @@ def wrap(delay, period):
 def sample_instants(wave, corner, aperture):
     """The samplers decide an aperture after the falling edge of their active-low clock."""
     return measure.crossings(wave["time"], wave["v(xcore.sampb)"], corner.vdd / 2, "fall") + aperture
+
+
+def first_edge(corner):
+    return FIRST_EDGE_UIC if corner.uic else FIRST_EDGE
 
 
 def reference_edges(count, shifts, first=FIRST_EDGE, preamble=PREAMBLE):
@@ -323,6 +358,7 @@ def source_session(corner, tag, codes, runs, stop, period):
             + f"Vref ref_src 0 pulse(0 {corner.vdd} {runs[0][2]:.6e} 20p 20p {period / 2:.6e} {period:.6e})\n"
             + "Rref ref_src ref_in 200\n"
             + initial_state(corner, codes)
+            + start_bypass(corner)
             + ".option method=trap\n")
     lines = []
     for name, values, first_edge in runs:
@@ -497,15 +533,17 @@ def first_error(corner, vvp, codes, null):
     The logic enables injection during the preamble, so its last edges pulse the ring too; this run keeps
     them, and the crossing at the first regular pulse is extrapolated from the crossings before it.
     """
-    edges = reference_edges(1, ())
+    first = first_edge(corner)
+    edges = reference_edges(1, (), first)
     wave = loop_run(corner, vvp, codes, pwl_from_edges(edges), edges[-1] + 0.5e-9, True, "free")
     enable = measure.crossings(wave["time"], wave["v(en_logic)"], corner.vdd / 2, "rise")
-    if enable.size == 0 or enable[0] > FIRST_EDGE - 0.5e-9:
+    if enable.size == 0 or enable[0] > first - 0.5e-9:
         raise SimulationError("the logic did not enable injection before the first regular edge")
     t, p1, p3 = wave["time"], wave["v(xcore.p1)"], wave["v(xcore.p3)"]
-    centre = measure.pulse_centres(t, wave["v(xcore.g2)"], corner.vdd / 2, [FIRST_EDGE], 0.3e-9)[0]
+    centre = measure.pulse_centres(t, wave["v(xcore.g2)"], corner.vdd / 2, [first], 0.3e-9)[0]
     crossings = measure.difference_crossings(t, p1, p3, "rise")
-    settled = crossings[(crossings > SETTLE_FREE) & (crossings < centre[0] - 0.6 / F_TARGET)]
+    settle = SETTLE_FREE_UIC if corner.uic else SETTLE_FREE
+    settled = crossings[(crossings > settle) & (crossings < centre[0] - 0.6 / F_TARGET)]
     if settled.size < 4:
         raise SimulationError("the ring did not oscillate before the first regular edge")
     period = float(np.mean(np.diff(settled)))
@@ -513,16 +551,24 @@ def first_error(corner, vvp, codes, null):
     return error - null["null"], period
 
 
-def model_taus(corner):
-    """The model's time constants for the +20 ps and -20 ps reference steps, from parameters fitted to
-    block runs at this corner in the bench's own folder."""
-    from . import bench_model, bench_ring, model_step
+def model_fit(corner):
+    """Model parameters fitted to block runs at this corner, in the bench's own folder."""
+    from . import bench_model, bench_ring
     from .bench_div import kit_cells as kit_cell_text
 
     folder = in_folder(corner, "model")
     (folder.dir / "kit_cells.sp").write_text(kit_cell_text([bench_ring.DRIVER]))
-    parameters, setting = bench_model.fit(folder, f".include {folder.dir / 'kit_cells.sp'}")
-    return model_step.step_taus(parameters, STEP, folder=folder.dir / "steps", setting=setting, gain=TRACK_GAIN)
+    parameters, _ = bench_model.fit(folder, f".include {folder.dir / 'kit_cells.sp'}")
+    return parameters
+
+
+def model_taus(corner, parameters, codes):
+    """The model's time constants for the +20 ps and -20 ps reference steps, strapped at the transistor
+    runs' own codes."""
+    from . import model_step
+
+    return model_step.step_taus(parameters, STEP, folder=corner.dir / "model" / "steps", setting=codes,
+                                gain=TRACK_GAIN)
 
 
 def main():
@@ -532,6 +578,8 @@ def main():
     vvp = build_logic(corner)
     choose_start(corner)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # The fit needs no preset, so it starts first and runs beside the preset search and run A.
+        fitted = pool.submit(model_fit, corner)
         sampler = in_folder(corner, "sampler")
         sampler_timing = pool.submit(timing, sampler)
         codes, per_code = preset_codes(corner)
@@ -553,20 +601,19 @@ def main():
         error, period = first_error(corner, vvp, codes, null)
         print_figure("free_ghz", 1e-9 / period)
         count = CYCLES_A + 1
-        edges_a = reference_edges(count, [(0, wrap(error - START_ERROR, period))])
+        edges_a = reference_edges(count, [(0, wrap(error - START_ERROR, period))], first_edge(corner))
         count = CYCLES_LOCK + 2 * CYCLES_STEP + 1
         edges_steps = reference_edges(count, [(0, wrap(error, period)), (CYCLES_LOCK, STEP),
-                                              (CYCLES_LOCK + CYCLES_STEP, -STEP)])
+                                              (CYCLES_LOCK + CYCLES_STEP, -STEP)], first_edge(corner))
         steps_corner = in_folder(corner, "steps")
         run_a = pool.submit(loop_run, corner, vvp, codes, pwl_from_edges(edges_a), edges_a[-1] + 0.3e-9, True, "loop")
         run_steps = pool.submit(loop_run, steps_corner, vvp, codes, pwl_from_edges(edges_steps),
                                 edges_steps[-1] + 0.3e-9, True, "steps")
         offsets = pool.submit(offsets_mv, sampler, range(SAMPLER_SEEDS))
-        model = pool.submit(model_taus, corner)
 
         steps = evaluate_steps(steps_corner, run_steps.result(), edges_steps[len(PREAMBLE):], null, aperture)
         evaluate(corner, run_a.result(), edges_a[len(PREAMBLE):], null, aperture, offsets.result(), steps)
-        taus = model.result()
+        taus = model_taus(corner, fitted.result(), codes)
         print_figure("tau_model_pos_ns", taus[0] * 1e9)
         print_figure("tau_model_neg_ns", taus[1] * 1e9)
         print_figure("model_err_pct", model_error_pct(taus, [steps["tau"]["pos"], steps["tau"]["neg"]]))

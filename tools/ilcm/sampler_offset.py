@@ -21,10 +21,12 @@ NODE_C = 20e-15
 
 # Offset search: each decision steps the input against itself, by a step that shrinks every cycle.
 # The clock stays high long enough for a decision from a few uV, and the input settles before the next.
+# The rest between decisions is long enough for the latch to clear at ss: at 200 ps a period, decisions at ss
+# remembered the one before by more than 5 mV.
 CLOCK_DELAY = 40e-12
-CLOCK_PERIOD = 200e-12
+CLOCK_PERIOD = 400e-12
 CLOCK_HIGH = 95e-12
-SEARCH_CYCLES = 12
+SEARCH_CYCLES = 13
 FIRST_STEP = 0.024
 SHRINK = 0.55
 UPDATE_START = 150e-12
@@ -69,7 +71,9 @@ def _search_offset(corner, netlist, name, vcm):
     low, so the input is still during each decision. Its reach is FIRST_STEP / (1 - SHRINK).
     """
     t_end = CLOCK_DELAY + SEARCH_CYCLES * CLOCK_PERIOD
-    first_update = CLOCK_DELAY + UPDATE_START
+    # The first decision is taken at exactly zero input and may not resolve, so it steps nothing. Stepping on it
+    # once gave the search a reach of 53 mV on one side and 5.4 mV on the other (seed 0 at ss).
+    first_update = CLOCK_DELAY + CLOCK_PERIOD + UPDATE_START
     rate = FIRST_STEP / UPDATE_WIDTH
     decay = np.log(1 / SHRINK) / CLOCK_PERIOD
     level = corner.vdd / 2
