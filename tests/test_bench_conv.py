@@ -1,3 +1,4 @@
+import re
 import numpy as np
 import pytest
 
@@ -287,8 +288,8 @@ def fake_run(outcomes, seen, point=".ic v(p1) = 0.35\n.ic v(itune) = 0.3\n"):
         if name.endswith("_op"):
             (folder / f"{name}.ic").write_text("* Intermediate Transient Solution\n" + point)
         else:
-            # a transient after an op analysis keeps its points from START_DELAY on
-            first = bc.START_DELAY if " uic" in text else 0.0
+            # a transient keeps its points from its start time on
+            first = float(re.search(r"^tran \S+ \S+ (\S+)", text, re.M).group(1))
             (folder / f"{name}.txt").write_text(
                 "time v(p1)\n" + "".join(f"{first + k * 1e-12:.12g} {0.1 * k:g}\n" for k in range(3)))
         return "ILCM_RUN_DONE"
@@ -327,7 +328,7 @@ def test_runner_moves_to_the_next_solver_on_a_failed_operating_point(tmp_path, m
     assert runner.fallbacks == ["deck"]
 
 
-def test_runner_falls_back_on_the_op_analysis_with_the_start_over_it(tmp_path, monkeypatch):
+def test_runner_falls_back_on_a_settled_start_from_the_op_analysis(tmp_path, monkeypatch):
     seen = []
     monkeypatch.setattr(bc, "run", fake_run(["op"] * len(bc.SOLVERS) + ["op", "ok", "ok"], seen))
     runner = bc.Runner(FakeCorner(tmp_path))
@@ -341,13 +342,42 @@ def test_runner_falls_back_on_the_op_analysis_with_the_start_over_it(tmp_path, m
     # the ring nodes are held at their start values while the op analysis runs
     assert "Vhold_p1 p1 0 dc 0\n" in op_text and "Vhold_p2 p2 0 dc 0.7\n" in op_text
     assert "Vhold" not in text and "Xdiv" in text and bc.SOLVERS[1] in text
-    assert f"tran 1e-12 {2e-12 + bc.START_DELAY:.6g} {bc.START_DELAY:.6g} 1e-12 uic" in text
+    # the transient takes its own operating point from the op analysis's nodes, with no uic
+    assert "tran 1e-12 2e-12 0 1e-12\n" in text and " uic" not in text
     # the operating point's p1 gives way to the start's, its itune stays
+    assert ".ic v(p1) = 0.35" not in text and ".ic v(itune) = 0.3" in text
+    assert ".ic v(p1)=0 v(p2)=0.7 v(p3)=0" in text
+    assert wave["time"] == pytest.approx([0, 1e-12, 2e-12], abs=1e-18)
+    assert runner.fallbacks == ["deck"] * (len(bc.SOLVERS) + 1)
+
+
+def test_runner_drops_the_delay_of_a_settled_start(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(bc, "run", fake_run(["ok", "ok"], seen))
+    runner = bc.Runner(FakeCorner(tmp_path))
+    wave, _ = runner.waves("deck", "title", circuit, "", 1e-12, 2e-12, ["wrdata deck.txt v(p1)"], None,
+                           "deck.txt", first="op", delay=5e-12)
+    (_, text) = seen[-1]
+    assert "tran 1e-12 7e-12 5e-12 1e-12\n" in text and " uic" not in text
+    assert wave["time"] == pytest.approx([0, 1e-12, 2e-12], abs=1e-18)
+
+
+def test_runner_falls_back_on_uic_when_the_settled_start_fails(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(bc, "run", fake_run(["op"] * len(bc.SOLVERS) + ["op", "ok", "op", "ok"], seen))
+    runner = bc.Runner(FakeCorner(tmp_path))
+    wave, _ = waves(runner)
+    names = [name for name, _ in seen]
+    assert names == ["deck"] * len(bc.SOLVERS) + ["deck_op", "deck_op", "deck", "deck"]
+    (_, settled), (_, text) = seen[-2:]
+    assert " uic" not in settled
+    assert "Vhold" not in text and "Xdiv" in text and bc.SOLVERS[1] in text
+    assert f"tran 1e-12 {2e-12 + bc.START_DELAY:.6g} {bc.START_DELAY:.6g} 1e-12 uic" in text
     assert ".ic v(p1) = 0.35" not in text and ".ic v(itune) = 0.3" in text
     assert ".ic v(p1)=0 v(p2)=0.7 v(p3)=0" in text
     # the settling time is dropped
     assert wave["time"] == pytest.approx([0, 1e-12, 2e-12], abs=1e-18)
-    assert runner.fallbacks == ["deck"] * (len(bc.SOLVERS) + 1)
+    assert runner.fallbacks == ["deck"] * (len(bc.SOLVERS) + 2)
 
 
 def test_runner_raises_other_failures_at_once(tmp_path, monkeypatch):

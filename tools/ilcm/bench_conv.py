@@ -165,7 +165,8 @@ class Runner:
         self.fallbacks = []
         self.lock = threading.Lock()
 
-    def waves(self, name, title, circuit_for, start, step, stop, writes, netlist, outputs, first="held"):
+    def waves(self, name, title, circuit_for, start, step, stop, writes, netlist, outputs, first="held",
+              delay=0.0):
         """Run a transient of the circuit that circuit_for(solver, divider) writes and read its waveform file.
 
         start holds .ic lines and writes the control lines after the transient. There are two ways to start,
@@ -173,9 +174,12 @@ class Runner:
         "held": the transient takes its own operating point with the start's nodes held. It converges readily
         when start holds most nodes, as a saved state does, and seldom at ss from a bare kick of the ring.
         "op": an op analysis of the circuit without its divider cell and with the ring nodes held by sources,
-        then the transient from there with start written over it. That start leaves the devices' inner nodes at
-        0 V, and the ring's period then drifts for about 2 ns (7% at ss), so the transient runs START_DELAY
-        longer and its first START_DELAY is dropped, with the time axis moved back to 0.
+        then the transient from its own operating point with every node of that analysis held and start written
+        over it, so that the bias and the starver gates begin settled. Where that operating point fails too, the
+        transient starts from the op analysis with uic. That start leaves the devices' inner nodes at 0 V and
+        kicks the bias, and the ring's period then drifts for about 2 ns (7% at ss), so the transient runs
+        START_DELAY longer and its first START_DELAY is dropped, with the time axis moved back to 0. A settled
+        start drops delay the same way.
         Returns the waveforms and the text of wrnodev's file, if one was written.
         """
         folder = self.folders.get()
@@ -188,7 +192,7 @@ class Runner:
                     wave = self.held(folder, name, title, circuit_for, start, step, stop, writes, netlist, outputs)
                 else:
                     wave = self.from_op(folder, name, title, circuit_for, start, step, stop, writes, netlist,
-                                        outputs)
+                                        outputs, delay)
                 if wave is not None:
                     break
             else:
@@ -216,7 +220,7 @@ class Runner:
                     self.fallbacks.append(name)
         return None
 
-    def from_op(self, folder, name, title, circuit_for, start, step, stop, writes, netlist, outputs):
+    def from_op(self, folder, name, title, circuit_for, start, step, stop, writes, netlist, outputs, delay=0.0):
         """The transient from an op analysis with start written over it, less START_DELAY, or None if no solver
         setting finds the operating point."""
         found = self.operating_point(folder, name, title, circuit_for, netlist, ring_holds(start))
@@ -225,8 +229,26 @@ class Runner:
         solver, point = found
         held = {node.lower() for node in re.findall(r"v\(([^)]+)\)", start)}
         kept = [line for line in point if ic_node(line) not in held]
+        state = "\n".join(kept + [start])
+
+        # settled start
+        tran = f"tran {step:.4g} {stop + delay:.6g} {delay:.6g} {step:.4g}"
+        for stale in (folder / outputs, folder / f"{name}.ic"):
+            stale.unlink(missing_ok=True)
+        try:
+            run(folder, name, deck(self.corner, title, circuit_for(solver, True) + state + "\n"
+                                   + control(tran, *writes), netlist=netlist, shunt=False))
+            return delayed(read_wrdata(folder / outputs), delay) if delay else read_wrdata(folder / outputs)
+        except SimulationError:
+            log = folder / f"{name}.log"
+            if not log.is_file() or not OPERATING_POINT_FAILED.search(log.read_text(errors="replace")):
+                raise
+            with self.lock:
+                self.fallbacks.append(name)
+
+        # uic start, with the bias kicked
         tran = f"tran {step:.4g} {stop + START_DELAY:.6g} {START_DELAY:.6g} {step:.4g} uic"
-        body = circuit_for(solver, True) + "\n".join(kept + [start]) + "\n" + control(tran, *writes)
+        body = circuit_for(solver, True) + state + "\n" + control(tran, *writes)
         for stale in (folder / outputs, folder / f"{name}.ic"):
             stale.unlink(missing_ok=True)
         run(folder, name, deck(self.corner, title, body, netlist=netlist, shunt=False))
@@ -357,7 +379,8 @@ def sine_runs(corner, runner, cells_path, cells_text):
             return sine_body(corner, s2d_text, case, solver, divider)
         writes = [f"wrdata sine_{case}.txt v(xs2d.vp) v(xs2d.vn) v(outp) v(outn)"]
         return lambda: runner.waves(f"sine_{case}", f"converter on ideal three-phase sines, {case}", circuit, "",
-                                    step, stop, writes, cells_path, f"sine_{case}.txt", first="op")[0]
+                                    step, stop, writes, cells_path, f"sine_{case}.txt", first="op",
+                                    delay=START_DELAY)[0]
 
     waves = run_all([job(case) for case in SINE_CASES])
     return dict(zip(SINE_CASES, waves)), interpolator_ohms(s2d_text, corner.rscale)
