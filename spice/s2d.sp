@@ -1,4 +1,4 @@
-* Toh-McNeill single-ended to differential converter with PMOS pair level shifter and output buffers
+* Toh-McNeill single-ended to differential converter with PMOS pair level shifter, output buffers and duty correction
 .subckt s2d vdd vss p1 p2 p3 vdc iconv outp outn div_in
 
 * interpolator
@@ -28,10 +28,10 @@ Ntail tail iconv vdd vdd pmos_lvt l=40n nfin=96 asej=6.48e-14 adej=6.48e-14 psej
 * triode and its current follows iconv less closely than the fin ratio says.
 
 * pair
-Npairp drainp vp tail vdd pmos_lvt l=20n nfin=96 asej=6.48e-14 adej=6.48e-14 psej=9.984e-06 pdej=9.984e-06 $ offset sets the duty spread: 2.9 mV sigma across the pair
+Npairp drainp vp tail vdd pmos_lvt l=20n nfin=96 asej=6.48e-14 adej=6.48e-14 psej=9.984e-06 pdej=9.984e-06 $ 2.9 mV sigma across the pair, which the duty loop takes out
 Npairn drainn vn tail vdd pmos_lvt l=20n nfin=96 asej=6.48e-14 adej=6.48e-14 psej=9.984e-06 pdej=9.984e-06 $ as Npairp
-Rloadp drainp vss {2k*rscale} $ centres the drains near 0.32 V, on the first inverter's threshold, with their pole well above 7 GHz
-Rloadn drainn vss {2k*rscale}
+Rloadp drainp vss {2.3k*rscale} $ centres the drains near 0.32 V, on the first inverter's threshold, less the correction pair's current, with their pole well above 7 GHz
+Rloadn drainn vss {2.3k*rscale}
 
 * buffers, outp in phase with vp
 Nbuf1pn firstp drainp vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ 4:3 puts its threshold at 0.31-0.34 V over the corners, at the drains' centre
@@ -54,6 +54,31 @@ Ntapp div_in firstp vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 
 Ndummyn dummy firstn vss vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ same load on firstn as the tap puts on firstp
 Ndummyp dummy firstn vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=3.12e-07 pdej=3.12e-07
 
+* duty correction
+* The low-pass on vp and vn halves vp - vn, so the pair's offset and the ring's own stage mismatch spread the duty
+* by about 2% sigma. The loop compares the mean of outp with that of outn and steers current out of the drains
+* until the two agree, which takes out every error before the outputs, the buffers' own included.
+Ravgp outp avgp {50k*rscale} $ with Cavgp about 1 ns, so the ripple at 5 GHz stays inside the error pair's linear range
+Ravgn outn avgn {50k*rscale}
+Cavgp avgp vss {20f*cscale}
+Cavgn avgn vss {20f*cscale}
+
+Nfixref fixref iconv vdd vdd pmos_lvt l=40n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ a third of the converter's diode, about 18 uA
+Nfixdiode fixref fixref vss vss nmos_lvt l=40n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07
+
+* error pair
+* NMOS, because a PMOS pair with its gates at mid-rail leaves its tail in triode at ss.
+Nerrtail errtail fixref vss vss nmos_lvt l=40n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07
+Nerrp errp avgp errtail vss nmos_lvt l=40n nfin=96 asej=6.48e-14 adej=6.48e-14 psej=9.984e-06 pdej=9.984e-06 $ its offset over twice vdd is the loop's own duty error, 0.2% sigma
+Nerrn errn avgn errtail vss nmos_lvt l=40n nfin=96 asej=6.48e-14 adej=6.48e-14 psej=9.984e-06 pdej=9.984e-06 $ as Nerrp
+Rerrp vdd errp {30k*rscale} $ drops about 0.3 V, enough gate for the correction pair and 4 kT/q for the error pair
+Rerrn vdd errn {30k*rscale}
+
+* correction pair
+Nfixtail fixtail fixref vss vss nmos_lvt l=40n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ about 40 uA, a range of several percent of duty
+Nfixp drainp errp fixtail vss nmos_lvt l=40n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06
+Nfixn drainn errn fixtail vss nmos_lvt l=40n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06
+
 * wire loads
 Cw_iconv iconv vss {cwire}
 Cw_vp vp vss {cwire}
@@ -70,4 +95,11 @@ Cw_outp outp vss {cwire}
 Cw_outn outn vss {cwire}
 Cw_div_in div_in vss {cwire}
 Cw_dummy dummy vss {cwire}
+Cw_avgp avgp vss {cwire}
+Cw_avgn avgn vss {cwire}
+Cw_fixref fixref vss {cwire}
+Cw_errtail errtail vss {cwire}
+Cw_errp errp vss {cwire}
+Cw_errn errn vss {cwire}
+Cw_fixtail fixtail vss {cwire}
 .ends s2d

@@ -471,15 +471,25 @@ def test_ring_deck_loads_the_ring_as_the_core_does():
 
 
 def test_seed_sample_with_a_regular_output():
-    duty, frequency, miss = bc.seed_sample(ring_wave(f=7e9, duty=0.48), 1 / 7e9)
+    duty, frequency, miss = bc.seed_sample(ring_wave(f=7e9, duty=0.48, periods=bc.SEED_PERIODS), 1 / 7e9)
     assert duty == pytest.approx(48.0, abs=0.02)
     assert frequency == pytest.approx(7e9, rel=1e-4)
     assert miss is None
 
 
+def test_balanced_start_frees_the_duty_loop_and_sets_its_means_to_mid_rail():
+    state = ".ic v(p1) = 0.1\n.ic v(xs2d.avgp) = 0.7\n.ic v(xs2d.avgn) = 0\n.ic v(xs2d.errp) = 0.2\n.ic v(xs2d.vp) = 0.3"
+    lines = bc.balanced(state, 0.7).splitlines()
+    assert ".ic v(p1) = 0.1" in lines and ".ic v(xs2d.vp) = 0.3" in lines
+    assert not any("avgp) =" in line or "errp" in line or "avgn) =" in line for line in lines)
+    assert lines[-1] == ".ic v(xs2d.avgp)=0.35 v(xs2d.avgn)=0.35"
+    # a converter without the loop keeps its state
+    assert bc.balanced(".ic v(p1) = 0.1", 0.7) == ".ic v(p1) = 0.1"
+
+
 def test_seed_sample_with_a_double_edge_is_a_miss():
     # a runt pulse in every other period, as a starved pair gives
-    wave = ring_wave(f=7e9)
+    wave = ring_wave(f=7e9, periods=bc.SEED_PERIODS)
     t = wave["time"]
     runt = (np.mod(7e9 * t, 2.0) > 1.70) & (np.mod(7e9 * t, 2.0) < 1.75)
     wave["v(outp)"] = np.where(runt, 0.7, wave["v(outp)"])

@@ -44,9 +44,11 @@ SEARCH_SETTLE = 0.5e-9
 # A search run too short for three crossings after the settle (under about 3.3 GHz) is run again this long.
 SEARCH_LONG_STOP = 3.6e-9
 SEARCH_STEP = 2e-12
-NOMINAL_PERIODS = 12
-SEED_SETTLE = 1.0
-SEED_PERIODS = 5.5
+# The converter's duty loop settles in about 2 ns (14 periods at 7 GHz, ss), from the nominal run's state in a
+# seed and from balanced means in the nominal run, so both settle before they measure.
+NOMINAL_PERIODS = 60
+SEED_SETTLE = 16.0
+SEED_PERIODS = 22.0
 STEPS_PER_CYCLE = 60
 # Seeds start from the nominal sample's end state, except the nodes below, which each seed's operating point sets:
 # vdc and the bias filter (a microsecond time constant) so that they start from the seed's own devices, and the
@@ -65,7 +67,11 @@ Cw_fo fo 0 {{cwire}}
 Cw_modout modout 0 {{cwire}}
 """
 # The mean network and the pair's loads are the interpolator's kind of resistor, so they get its 0.5% too.
-MISMATCHED_RESISTORS = ("R1", "R2", "R3", "R4", "Rmean1", "Rmean2", "Rmean3", "Rloadp", "Rloadn")
+MISMATCHED_RESISTORS = ("R1", "R2", "R3", "R4", "Rmean1", "Rmean2", "Rmean3", "Rloadp", "Rloadn", "Ravgp", "Ravgn",
+                        "Rerrp", "Rerrn")
+# The duty loop's means and amplifier, which a search run leaves at a rail: the nominal run starts them balanced.
+DUTY_LOOP_NODES = re.compile(r"v\(xs2d\.(avgp|avgn|errp|errn|errtail|fixtail)\)", re.I)
+MEANS = ("xs2d.avgp", "xs2d.avgn")
 DRIVER = "INVx1_ASAP7_75t_L"
 RING_NODES = ("p1", "p2", "p3")
 # Leaves that the decks place: the ring's loads are the samplers and the divider's first cell, as in the core.
@@ -692,6 +698,14 @@ def saved_state(text, name, free=FREE_NODES):
     return "\n".join(lines)
 
 
+def balanced(state, vdd):
+    """A saved state with the duty loop's nodes freed and its means at mid-rail, where a 50% duty holds them."""
+    if not any(f"v({node})" in state.lower() for node in MEANS):
+        return state
+    lines = [line for line in state.splitlines() if not DUTY_LOOP_NODES.search(line)]
+    return "\n".join(lines + [".ic " + " ".join(f"v({node})={vdd / 2:.6g}" for node in MEANS)])
+
+
 def duty_of(wave, period, settle):
     t = wave["time"]
     duty, _ = measure.duty_cycle(t, wave["v(outp)"], wave["v(outn)"], settle * period)
@@ -781,7 +795,7 @@ def duty_runs(corner, runner, cells_path, cells_text):
         def job():
             result, codes[tag] = nominal_codes(
                 lambda code: nominal_run(corner, runner, cells_path, f"{tag}_d{code}", codes[tag][:2] + (code,),
-                                         target, frequency_of.state(codes[tag])),
+                                         target, balanced(frequency_of.state(codes[tag]), corner.vdd)),
                 target, codes[tag], lambda: frequency_of.per_code(*codes[tag][:2]))
             return result
         return job
