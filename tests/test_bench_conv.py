@@ -487,6 +487,25 @@ def test_balanced_start_frees_the_duty_loop_and_sets_its_means_to_mid_rail():
     assert bc.balanced(".ic v(p1) = 0.1", 0.7) == ".ic v(p1) = 0.1"
 
 
+def test_mean_holds_only_for_a_converter_with_the_duty_loop():
+    loop = ".subckt s2d vdd vss outp outn\nRavgp outp avgp 50k\nRavgn outn avgn 50k\n.ends s2d\n"
+    assert bc.mean_holds(loop, 0.7) == "Vhold_avgp xs2d.avgp 0 dc 0.35\nVhold_avgn xs2d.avgn 0 dc 0.35\n"
+    assert bc.mean_holds(".subckt s2d vdd vss outp outn\nR1 p1 vp 5k\n.ends s2d\n", 0.7) == ""
+    with pytest.raises(SimulationError):
+        bc.mean_holds("R1 p1 vp 5k\n", 0.7)
+
+
+def test_runner_holds_the_means_in_the_op_analysis(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(bc, "run", fake_run(["ok", "ok"], seen))
+    runner = bc.Runner(FakeCorner(tmp_path), holds="Vhold_avgp xs2d.avgp 0 dc 0.35\n")
+    runner.waves("deck", "title", circuit, ".ic v(p1)=0", 1e-12, 2e-12, ["wrdata deck.txt v(p1)"], None,
+                 "deck.txt", first="op")
+    (_, op_text), (_, text) = seen
+    assert "Vhold_avgp xs2d.avgp 0 dc 0.35\n" in op_text and "Vhold_p1 p1 0 dc 0\n" in op_text
+    assert "Vhold" not in text
+
+
 def test_seed_sample_with_a_double_edge_is_a_miss():
     # a runt pulse in every other period, as a starved pair gives
     wave = ring_wave(f=7e9, periods=bc.SEED_PERIODS)

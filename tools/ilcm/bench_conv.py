@@ -161,8 +161,9 @@ def variant(s2d_text, name, scales):
 class Runner:
     """Decks from several threads, at most WORKERS ngspice runs at once, each in its own folder."""
 
-    def __init__(self, corner, workers=WORKERS):
+    def __init__(self, corner, workers=WORKERS, holds=""):
         self.corner = corner
+        self.holds = holds
         self.folders = queue.Queue()
         for k in range(workers):
             folder = corner.dir / f"worker{k}"
@@ -229,7 +230,7 @@ class Runner:
     def from_op(self, folder, name, title, circuit_for, start, step, stop, writes, netlist, outputs, delay=0.0):
         """The transient from an op analysis with start written over it, less START_DELAY, or None if no solver
         setting finds the operating point."""
-        found = self.operating_point(folder, name, title, circuit_for, netlist, ring_holds(start))
+        found = self.operating_point(folder, name, title, circuit_for, netlist, ring_holds(start) + self.holds)
         if not found:
             return None
         solver, point = found
@@ -297,6 +298,20 @@ def ring_holds(start):
                 raise SimulationError(f"can't read the start value of {node} in {hit.group(0)!r}")
             lines.append(f"Vhold_{node} {node} 0 dc {value:.9g}")
     return "".join(line + "\n" for line in lines)
+
+
+def mean_holds(cells_text, vdd):
+    """Sources that hold the duty loop's means at mid-rail during an op analysis, or nothing for a converter
+    without the loop.
+
+    With the ring held, the outputs are static and the loop has nothing to settle to, and with the loop closed
+    the op analysis fails at tt with every solver setting (it converges in 4 s with the means held). The
+    transient then starts from these means and holds them in its own operating point, so its loop is open there
+    too.
+    """
+    if not re.search(r"(?im)^Ravgp\s", subckt_text(cells_text, "s2d")):
+        return ""
+    return "".join(f"Vhold_{node.split('.')[-1]} {node} 0 dc {vdd / 2:.6g}\n" for node in MEANS)
 
 
 def delayed(wave, delay):
@@ -880,7 +895,7 @@ def main():
     cells_text = bench_cells(corner)
     cells_path = corner.dir / "conv_cells.spice"
     cells_path.write_text(cells_text)
-    runner = Runner(corner)
+    runner = Runner(corner, holds=mean_holds(cells_text, corner.vdd))
     print(f"# {WORKERS} ngspice runs at a time", flush=True)
 
     try:
