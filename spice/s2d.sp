@@ -63,6 +63,10 @@ Ravgn outn avgn {50k*rscale}
 Cavgp avgp vss {20f*cscale}
 Cavgn avgn vss {20f*cscale}
 
+* A transient starts the means at mid-rail and holds them there in its own operating point, where the outputs
+* are static and no solver setting finds the closed loop's solution. A saved state's own .ic lines take over.
+.ic v(avgp)={vdd/2} v(avgn)={vdd/2}
+
 Nfixref fixref iconv vdd vdd pmos_lvt l=40n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ a third of the converter's diode, about 18 uA
 Nfixdiode fixref fixref vss vss nmos_lvt l=40n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07
 
