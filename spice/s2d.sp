@@ -79,7 +79,7 @@ Rerrp vdd errp {30k*rscale} $ drops about 0.3 V, enough gate for the correction 
 Rerrn vdd errn {30k*rscale}
 
 * correction pair
-Nfixtail fixtail fixref vss vss nmos_lvt l=40n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ about 40 uA, a range of several percent of duty
+Nfixtail fixtail fixref vss vss nmos_lvt l=40n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ about 35 uA, a range of several percent of duty
 Nfixp drainp errp fixtail vss nmos_lvt l=40n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06
 Nfixn drainn errn fixtail vss nmos_lvt l=40n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06
 

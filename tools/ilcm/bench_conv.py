@@ -228,8 +228,8 @@ class Runner:
         return None
 
     def from_op(self, folder, name, title, circuit_for, start, step, stop, writes, netlist, outputs, delay=0.0):
-        """The transient from an op analysis with start written over it, less START_DELAY, or None if no solver
-        setting finds the operating point."""
+        """The transient from an op analysis with start written over it, from its own operating point with those
+        nodes held or else with uic, less its delay, or None if no solver setting finds the op analysis."""
         found = self.operating_point(folder, name, title, circuit_for, netlist, ring_holds(start) + self.holds)
         if not found:
             return None

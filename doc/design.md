@@ -15,6 +15,7 @@ ref_in -> refbuf -> injpulse --g0..g2--> NMOS p1-p3 (1x, 2x, 4x) in the ring
                       |                  balance sampler (clock held high; loads p2 and p3)
 ibias (PTAT, RC low-pass) -> idac (range r, segmented DAC) --itune--> ring (3 starved stages, graded bank)
 p1 p2 p3 vdc -> s2d: R1..R4 interpolator -> PMOS pair -> CMOS buffers -> outp, outn (20 fF each); div_in
+                      outp, outn means -> duty loop -> PMOS pair's drains
 div_in -> divider (four TSPC 2/3 cells, N = 16 + p) -> div -> ilcm_ctrl (second clock domain)
 ilcm_ctrl -> range[1:0], band[3:0], dac[6:0], inj_en, str[2:0], p[3:0] -> one kit inverter a bit -> core
 ```
@@ -57,7 +58,7 @@ own impedance.
 The fourth input, Vdc, is the ring's own mean from three 40 kOhm resistors and 50 fF, not the replica's vdc. The
 ranged ring is starved hard at ff and swings 0.02-0.51 V with a mean of 0.275 V while vdc sits at 0.325 V, and half
 of that gap reached the pair as offset (duty 44.4% at ff). 20 fF on vp and on vn puts a pole near 2.5 GHz that halves
-the 8-13% second harmonic that the ring's unequal edges leave on each phase. The pair is 96-fin PMOS with 2 kOhm
+the 8-13% second harmonic that the ring's unequal edges leave on each phase. The pair is 96-fin PMOS with 2.3 kOhm
 loads, so its drains centre near 0.32 V, on the threshold of a 4:3 first inverter.
 
 The tail is a 96-fin PMOS mirrored from the 12-fin diode on iconv. Its gates sit at the ring's mean (about 0.30 V at
@@ -67,10 +68,28 @@ of vdd at tt. Sizing buys little here: the input common mode is the ring's, and 
 at the bottom rail. A replica pair device under the diode removed the supply dependence but raised the ss tail
 current until the outputs no longer crossed mid-rail at 6 GHz, so it is not used.
 
-The nominal duty is 50.1-51.5% at 5, 6 and 7 GHz at every corner, but the 30-seed spread is 45.8-54.3% at ss and
-45.5-53.4% at ff, against 47-53% (converter bench, second attempt). The input low-pass halves vp - vn, so the pair's
-offset counts twice, and the ring's own starver mismatch moves the duty about as much as the pair does. A ring with
-equal edges would let the low-pass go. This is open and on the pending list.
+The input low-pass halves vp - vn, so the pair's offset counts twice, and the ring's own stage mismatch moves the
+crossings of vp - vn in time. Without correction the 30-seed spread was 44.0-54.5% at ss (sigma 1.5-2.5%), against
+47-53%. A duty-correction loop takes both out, along with the buffers' own mismatch. Each output feeds a 50 kOhm,
+20 fF low-pass, so avgp and avgn carry its mean, which is vdd times its duty. An NMOS error pair (96 fins, 30 kOhm
+loads to vdd) compares the two means and drives a 16-fin NMOS correction pair on about 35 uA, which steers current
+out of the PMOS pair's drains. When outp's duty is high, avgp rises, errp falls, and less current is taken from
+drainp, so drainp rises and outp's high time shrinks. The loop's own error is the error pair's offset over twice vdd,
+0.2% sigma. It settles in about 2 ns. Its bias (fixref) is a 4-fin copy of the converter's 12-fin diode.
+
+A PMOS error pair would have its gates at mid-rail and too little headroom at ss. Its tail sat at 0.47 V and its
+drains at 0.43 V, and the loop gain fell to about 2. With the ring held in an op analysis the outputs are static and
+the closed loop has no balanced solution, so s2d starts both means at mid-rail with an .ic, and every transient takes
+its operating point with the loop open. The converter bench also holds the means in its op analyses.
+
+| corner | nominal duty at 5, 6, 7 GHz | 30 seeds, every target | sigma | conv_power_mw |
+|---|---|---|---|---|
+| tt | 50.06, 50.03, 50.03% | 49.49-50.37% | 0.24-0.26% | 0.47 |
+| ss | SSNOM | SSSEEDS | SSSIGMA | SSPOWER |
+| ff | FFNOM | FFSEEDS | FFSIGMA | FFPOWER |
+
+The figures are from the schematic (converter bench, `signoff sim signoff/ilcm.toml conv --corner tt`, and the same
+at ss and ff). conv_power_mw is the converter's supply at 6 GHz.
 
 ## Tuning
 

@@ -570,7 +570,7 @@ vp - vn, so the pair's offset counts twice as much: the ff seeds spread 45.5-53.
 sigma) and the stage 1 PMOS starver by 0.8% a millivolt (1.0 mV sigma), so the ring's own mismatch is as large a term
 as the pair. Run: `signoff sim signoff/ilcm.toml conv --corner ff`.
 
-## Converter bench's search ran on a kicked bias (converter bench, open)
+## Converter bench's search ran on a kicked bias (converter bench)
 At ss, range 3, band 0, code 127, the conv bench's search gave 6.70 GHz where the ring bench gave 7.65 GHz. Both
 decks were run at those codes with the same converter. The ring bench's deck takes its own operating point with the
 kick held and sits at itune 0.502 V, 7.66-7.69 GHz from the first nanosecond to the eighth. The conv bench's search
@@ -582,12 +582,55 @@ the conv bench is therefore low, by about 16% at the ss top. The nominal and see
 those nodes alone made the nominal run leave the search's frequency, so that change is held back until the search
 also starts from the settled bias. Run: scratch copies of both benches' ring decks at ss, 8 ns each.
 
-## Converter seeds spread 45.8-54.3% at ss with the input low-pass (s2d, open)
+The search's transient now takes its own operating point with every node of the op analysis held and the kick
+written over the ring nodes, so the bias and the starver gates begin where the op analysis left them. A uic start is
+kept only for a deck whose held operating point fails, and it is then named on the bench's fallback line. At ss,
+range 3, band 0, code 127, the ring now runs 7.80 GHz 0.4 ns after the start and 7.76 GHz at 2.7 ns. The bench
+found all three targets at ss in range 2 (bands 9, 6 and 2) and every nominal run landed within 0.2% of its target,
+so the bench ran to the end for the first time: 44.0-54.5% over 30 seeds, sigma 1.5, 1.9 and 2.5% at 5, 6 and
+7 GHz. Run: a scratch search deck at ss, and `signoff sim signoff/ilcm.toml conv --corner ss --out
+/tmp/conv/conv_ss_a1`.
+
+## Sine decks read 38% duty from the settled start (converter bench)
+Moved to the settled start, the sine decks at ss gave conv_sine_duty_pct = 38.09 where the uic start had given
+49.97. The mean of vp - vn started at -166 mV and decayed over about 3 ns, because the op analysis sees the sines'
+values at 0 s and the input network and mean node take that long to forget them. The uic start hid this by dropping
+its first 3 ns. The sine decks now drop START_DELAY from the settled start as well (49.66% at tt). Run: `signoff
+sim signoff/ilcm.toml conv --corner ss --out /tmp/conv/conv_ss_a1`, and the same at tt (conv_tt_b2).
+
+## Converter seeds spread 45.8-54.3% at ss with the input low-pass (s2d)
 With the mean network, the 2 kOhm loads and 20 fF on vp and vn, the outputs swing 656-668 mV at ss and the nominal
 runs give 51.2% at 5 GHz and 51.1% at 6 GHz (tt 51.4-51.5%, ff 50.1-50.3%). The 30 seeds at ss, 6 GHz, spread
 45.8-54.3% (sigma 2.1%), against 1.8-2.0% at ff. The low-pass halves vp - vn, so the pair's offset and the ring's
 own stage mismatch count twice as much as before. The spread has to come down by half, from a larger vp - vn at the
 pair or a ring whose edges need no low-pass. Run: `signoff sim signoff/ilcm.toml conv --corner ss` and `--corner ff`.
+
+A larger vp - vn alone would not do it, because the ring's own mismatch moves the crossings of vp - vn in time
+rather than adding an offset. The converter now has a duty-correction loop. Two 50 kOhm, 20 fF low-passes take the
+means of outp and outn, an NMOS error pair with 30 kOhm loads compares them, and a 16-fin NMOS pair steers about
+35 uA out of the pair's drains until the means agree. The loads went from 2 to 2.3 kOhm to keep the drains centred.
+The loop's own error is the error pair's offset over twice vdd (0.2% sigma). In scratch runs at ss, 7 GHz, the seed
+that read 53.2% open reads 50.5% closed, and ten seeds spread 49.7-50.5%. The loop settles in about 2 ns, so the
+nominal run now lasts 60 periods and starts with the means at mid-rail, and a seed settles 16 periods before its
+duty is taken over 6. Run: scratch decks of the bench's ring deck at ss, range 2, band 2, code 89, ten seeds.
+
+## Duty loop with a PMOS error pair corrected a third of the error (s2d)
+The first duty loop compared the means with a PMOS pair loaded by 27-44 kOhm to ground and steered a PMOS or NMOS
+correction pair. At ss the seed that read 53.2% open still read 51.3% closed, and the loop gain came out near 2.
+With its gates at mid-rail, the pair's tail sat at 0.47 V and its drains at 0.43 V, so the pair ran with 44 mV
+across it, in triode. The error pair is now NMOS with its loads to vdd, where it has about 0.2 V across it. Run:
+the same scratch decks at ss.
+
+## Closed duty loop had no operating point (s2d, converter bench)
+With the loop in place the conv bench at tt stopped in the search: "search_r2_b14_d64: no operating point with any
+solver setting". Each op analysis took 60-90 s through gmin and source stepping, and at band 14 every solver failed.
+The ring is held in an op analysis, so the outputs are static and the loop is closed through three inverters with no
+balanced solution, and Newton does not find the saturated one. The same deck converged in 3.7 s without the
+correction pair or with the means held. The bench now holds the means at mid-rail with sources in its op analyses,
+and s2d carries an .ic at mid-rail on both means, so that every transient, in every bench, takes its operating point
+with the loop open (4.6 s against a failure without it). A saved state's own .ic lines take over from it. Run:
+`signoff sim signoff/ilcm.toml conv --corner tt --out /tmp/conv/conv_tt_b1`, and scratch op and transient decks of
+its band 14 search at tt.
 
 ## Loop at tt no longer holds on the ranged ring (loop bench, open)
 In the whole CI run on the ranged ring, run A at tt passes through zero error in cycle 4 and then drifts early by
