@@ -85,8 +85,8 @@ its operating point with the loop open. The converter bench also holds the means
 | corner | nominal duty at 5, 6, 7 GHz | 30 seeds, every target | sigma | conv_power_mw |
 |---|---|---|---|---|
 | tt | 50.06, 50.03, 50.03% | 49.49-50.37% | 0.24-0.26% | 0.47 |
-| ss | SSNOM | SSSEEDS | SSSIGMA | SSPOWER |
-| ff | FFNOM | FFSEEDS | FFSIGMA | FFPOWER |
+| ss | 50.13, 50.09, 50.06% | 49.52-50.62% | 0.27-0.29% | 0.46 |
+| ff | 50.12, 50.01, 50.00% | 49.47-51.22% | 0.27-0.35% | 0.53 |
 
 The figures are from the schematic (converter bench, `signoff sim signoff/ilcm.toml conv --corner tt`, and the same
 at ss and ff). conv_power_mw is the converter's supply at 6 GHz.

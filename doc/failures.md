@@ -612,7 +612,11 @@ means of outp and outn, an NMOS error pair with 30 kOhm loads compares them, and
 The loop's own error is the error pair's offset over twice vdd (0.2% sigma). In scratch runs at ss, 7 GHz, the seed
 that read 53.2% open reads 50.5% closed, and ten seeds spread 49.7-50.5%. The loop settles in about 2 ns, so the
 nominal run now lasts 60 periods and starts with the means at mid-rail, and a seed settles 16 periods before its
-duty is taken over 6. Run: scratch decks of the bench's ring deck at ss, range 2, band 2, code 89, ten seeds.
+duty is taken over 6. The bench then gave 49.49-50.37% at tt, 49.52-50.62% at ss and 49.47-51.22% at ff over 30
+seeds at 5, 6 and 7 GHz (sigma 0.24-0.35%), with the converter at 0.46-0.53 mW. At ff, seed 4 at 7 GHz was still
+moving by 0.04% every two periods at the end of its run. Run: scratch decks of the bench's ring deck at ss, range
+2, band 2, code 89, ten seeds, and `signoff sim signoff/ilcm.toml conv --corner tt --out /tmp/conv/conv_tt_b2`
+(and ss, conv_ss_b4, and ff, conv_ff_b3).
 
 ## Duty loop with a PMOS error pair corrected a third of the error (s2d)
 The first duty loop compared the means with a PMOS pair loaded by 27-44 kOhm to ground and steered a PMOS or NMOS
