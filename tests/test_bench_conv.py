@@ -1,3 +1,4 @@
+import re
 import numpy as np
 import pytest
 
@@ -287,8 +288,8 @@ def fake_run(outcomes, seen, point=".ic v(p1) = 0.35\n.ic v(itune) = 0.3\n"):
         if name.endswith("_op"):
             (folder / f"{name}.ic").write_text("* Intermediate Transient Solution\n" + point)
         else:
-            # a transient after an op analysis keeps its points from START_DELAY on
-            first = bc.START_DELAY if " uic" in text else 0.0
+            # a transient keeps its points from its start time on
+            first = float(re.search(r"^tran \S+ \S+ (\S+)", text, re.M).group(1))
             (folder / f"{name}.txt").write_text(
                 "time v(p1)\n" + "".join(f"{first + k * 1e-12:.12g} {0.1 * k:g}\n" for k in range(3)))
         return "ILCM_RUN_DONE"
@@ -327,7 +328,7 @@ def test_runner_moves_to_the_next_solver_on_a_failed_operating_point(tmp_path, m
     assert runner.fallbacks == ["deck"]
 
 
-def test_runner_falls_back_on_the_op_analysis_with_the_start_over_it(tmp_path, monkeypatch):
+def test_runner_falls_back_on_a_settled_start_from_the_op_analysis(tmp_path, monkeypatch):
     seen = []
     monkeypatch.setattr(bc, "run", fake_run(["op"] * len(bc.SOLVERS) + ["op", "ok", "ok"], seen))
     runner = bc.Runner(FakeCorner(tmp_path))
@@ -341,13 +342,42 @@ def test_runner_falls_back_on_the_op_analysis_with_the_start_over_it(tmp_path, m
     # the ring nodes are held at their start values while the op analysis runs
     assert "Vhold_p1 p1 0 dc 0\n" in op_text and "Vhold_p2 p2 0 dc 0.7\n" in op_text
     assert "Vhold" not in text and "Xdiv" in text and bc.SOLVERS[1] in text
-    assert f"tran 1e-12 {2e-12 + bc.START_DELAY:.6g} {bc.START_DELAY:.6g} 1e-12 uic" in text
+    # the transient takes its own operating point from the op analysis's nodes, with no uic
+    assert "tran 1e-12 2e-12 0 1e-12\n" in text and " uic" not in text
     # the operating point's p1 gives way to the start's, its itune stays
+    assert ".ic v(p1) = 0.35" not in text and ".ic v(itune) = 0.3" in text
+    assert ".ic v(p1)=0 v(p2)=0.7 v(p3)=0" in text
+    assert wave["time"] == pytest.approx([0, 1e-12, 2e-12], abs=1e-18)
+    assert runner.fallbacks == ["deck"] * (len(bc.SOLVERS) + 1)
+
+
+def test_runner_drops_the_delay_of_a_settled_start(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(bc, "run", fake_run(["ok", "ok"], seen))
+    runner = bc.Runner(FakeCorner(tmp_path))
+    wave, _ = runner.waves("deck", "title", circuit, "", 1e-12, 2e-12, ["wrdata deck.txt v(p1)"], None,
+                           "deck.txt", first="op", delay=5e-12)
+    (_, text) = seen[-1]
+    assert "tran 1e-12 7e-12 5e-12 1e-12\n" in text and " uic" not in text
+    assert wave["time"] == pytest.approx([0, 1e-12, 2e-12], abs=1e-18)
+
+
+def test_runner_falls_back_on_uic_when_the_settled_start_fails(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(bc, "run", fake_run(["op"] * len(bc.SOLVERS) + ["op", "ok", "op", "ok"], seen))
+    runner = bc.Runner(FakeCorner(tmp_path))
+    wave, _ = waves(runner)
+    names = [name for name, _ in seen]
+    assert names == ["deck"] * len(bc.SOLVERS) + ["deck_op", "deck_op", "deck", "deck"]
+    (_, settled), (_, text) = seen[-2:]
+    assert " uic" not in settled
+    assert "Vhold" not in text and "Xdiv" in text and bc.SOLVERS[1] in text
+    assert f"tran 1e-12 {2e-12 + bc.START_DELAY:.6g} {bc.START_DELAY:.6g} 1e-12 uic" in text
     assert ".ic v(p1) = 0.35" not in text and ".ic v(itune) = 0.3" in text
     assert ".ic v(p1)=0 v(p2)=0.7 v(p3)=0" in text
     # the settling time is dropped
     assert wave["time"] == pytest.approx([0, 1e-12, 2e-12], abs=1e-18)
-    assert runner.fallbacks == ["deck"] * (len(bc.SOLVERS) + 1)
+    assert runner.fallbacks == ["deck"] * (len(bc.SOLVERS) + 2)
 
 
 def test_runner_raises_other_failures_at_once(tmp_path, monkeypatch):
@@ -441,15 +471,44 @@ def test_ring_deck_loads_the_ring_as_the_core_does():
 
 
 def test_seed_sample_with_a_regular_output():
-    duty, frequency, miss = bc.seed_sample(ring_wave(f=7e9, duty=0.48), 1 / 7e9)
+    duty, frequency, miss = bc.seed_sample(ring_wave(f=7e9, duty=0.48, periods=bc.SEED_PERIODS), 1 / 7e9)
     assert duty == pytest.approx(48.0, abs=0.02)
     assert frequency == pytest.approx(7e9, rel=1e-4)
     assert miss is None
 
 
+def test_balanced_start_frees_the_duty_loop_and_sets_its_means_to_mid_rail():
+    state = ".ic v(p1) = 0.1\n.ic v(xs2d.avgp) = 0.7\n.ic v(xs2d.avgn) = 0\n.ic v(xs2d.errp) = 0.2\n.ic v(xs2d.vp) = 0.3"
+    lines = bc.balanced(state, 0.7).splitlines()
+    assert ".ic v(p1) = 0.1" in lines and ".ic v(xs2d.vp) = 0.3" in lines
+    assert not any("avgp) =" in line or "errp" in line or "avgn) =" in line for line in lines)
+    assert lines[-1] == ".ic v(xs2d.avgp)=0.35 v(xs2d.avgn)=0.35"
+    # a converter without the loop keeps its state
+    assert bc.balanced(".ic v(p1) = 0.1", 0.7) == ".ic v(p1) = 0.1"
+
+
+def test_mean_holds_only_for_a_converter_with_the_duty_loop():
+    loop = ".subckt s2d vdd vss outp outn\nRavgp outp avgp 50k\nRavgn outn avgn 50k\n.ends s2d\n"
+    assert bc.mean_holds(loop, 0.7) == "Vhold_avgp xs2d.avgp 0 dc 0.35\nVhold_avgn xs2d.avgn 0 dc 0.35\n"
+    assert bc.mean_holds(".subckt s2d vdd vss outp outn\nR1 p1 vp 5k\n.ends s2d\n", 0.7) == ""
+    with pytest.raises(SimulationError):
+        bc.mean_holds("R1 p1 vp 5k\n", 0.7)
+
+
+def test_runner_holds_the_means_in_the_op_analysis(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(bc, "run", fake_run(["ok", "ok"], seen))
+    runner = bc.Runner(FakeCorner(tmp_path), holds="Vhold_avgp xs2d.avgp 0 dc 0.35\n")
+    runner.waves("deck", "title", circuit, ".ic v(p1)=0", 1e-12, 2e-12, ["wrdata deck.txt v(p1)"], None,
+                 "deck.txt", first="op")
+    (_, op_text), (_, text) = seen
+    assert "Vhold_avgp xs2d.avgp 0 dc 0.35\n" in op_text and "Vhold_p1 p1 0 dc 0\n" in op_text
+    assert "Vhold" not in text
+
+
 def test_seed_sample_with_a_double_edge_is_a_miss():
     # a runt pulse in every other period, as a starved pair gives
-    wave = ring_wave(f=7e9)
+    wave = ring_wave(f=7e9, periods=bc.SEED_PERIODS)
     t = wave["time"]
     runt = (np.mod(7e9 * t, 2.0) > 1.70) & (np.mod(7e9 * t, 2.0) < 1.75)
     wave["v(outp)"] = np.where(runt, 0.7, wave["v(outp)"])

@@ -44,9 +44,11 @@ SEARCH_SETTLE = 0.5e-9
 # A search run too short for three crossings after the settle (under about 3.3 GHz) is run again this long.
 SEARCH_LONG_STOP = 3.6e-9
 SEARCH_STEP = 2e-12
-NOMINAL_PERIODS = 12
-SEED_SETTLE = 1.0
-SEED_PERIODS = 5.5
+# The converter's duty loop settles in about 2 ns (14 periods at 7 GHz, ss), from the nominal run's state in a
+# seed and from balanced means in the nominal run, so both settle before they measure.
+NOMINAL_PERIODS = 60
+SEED_SETTLE = 16.0
+SEED_PERIODS = 22.0
 STEPS_PER_CYCLE = 60
 # Seeds start from the nominal sample's end state, except the nodes below, which each seed's operating point sets:
 # vdc and the bias filter (a microsecond time constant) so that they start from the seed's own devices, and the
@@ -65,7 +67,11 @@ Cw_fo fo 0 {{cwire}}
 Cw_modout modout 0 {{cwire}}
 """
 # The mean network and the pair's loads are the interpolator's kind of resistor, so they get its 0.5% too.
-MISMATCHED_RESISTORS = ("R1", "R2", "R3", "R4", "Rmean1", "Rmean2", "Rmean3", "Rloadp", "Rloadn")
+MISMATCHED_RESISTORS = ("R1", "R2", "R3", "R4", "Rmean1", "Rmean2", "Rmean3", "Rloadp", "Rloadn", "Ravgp", "Ravgn",
+                        "Rerrp", "Rerrn")
+# The duty loop's means and amplifier, which a search run leaves at a rail: the nominal run starts them balanced.
+DUTY_LOOP_NODES = re.compile(r"v\(xs2d\.(avgp|avgn|errp|errn|errtail|fixtail)\)", re.I)
+MEANS = ("xs2d.avgp", "xs2d.avgn")
 DRIVER = "INVx1_ASAP7_75t_L"
 RING_NODES = ("p1", "p2", "p3")
 # Leaves that the decks place: the ring's loads are the samplers and the divider's first cell, as in the core.
@@ -155,8 +161,9 @@ def variant(s2d_text, name, scales):
 class Runner:
     """Decks from several threads, at most WORKERS ngspice runs at once, each in its own folder."""
 
-    def __init__(self, corner, workers=WORKERS):
+    def __init__(self, corner, workers=WORKERS, holds=""):
         self.corner = corner
+        self.holds = holds
         self.folders = queue.Queue()
         for k in range(workers):
             folder = corner.dir / f"worker{k}"
@@ -165,7 +172,8 @@ class Runner:
         self.fallbacks = []
         self.lock = threading.Lock()
 
-    def waves(self, name, title, circuit_for, start, step, stop, writes, netlist, outputs, first="held"):
+    def waves(self, name, title, circuit_for, start, step, stop, writes, netlist, outputs, first="held",
+              delay=0.0):
         """Run a transient of the circuit that circuit_for(solver, divider) writes and read its waveform file.
 
         start holds .ic lines and writes the control lines after the transient. There are two ways to start,
@@ -173,9 +181,12 @@ class Runner:
         "held": the transient takes its own operating point with the start's nodes held. It converges readily
         when start holds most nodes, as a saved state does, and seldom at ss from a bare kick of the ring.
         "op": an op analysis of the circuit without its divider cell and with the ring nodes held by sources,
-        then the transient from there with start written over it. That start leaves the devices' inner nodes at
-        0 V, and the ring's period then drifts for about 2 ns (7% at ss), so the transient runs START_DELAY
-        longer and its first START_DELAY is dropped, with the time axis moved back to 0.
+        then the transient from its own operating point with every node of that analysis held and start written
+        over it, so that the bias and the starver gates begin settled. Where that operating point fails too, the
+        transient starts from the op analysis with uic. That start leaves the devices' inner nodes at 0 V and
+        kicks the bias, and the ring's period then drifts for about 2 ns (7% at ss), so the transient runs
+        START_DELAY longer and its first START_DELAY is dropped, with the time axis moved back to 0. A settled
+        start drops delay the same way.
         Returns the waveforms and the text of wrnodev's file, if one was written.
         """
         folder = self.folders.get()
@@ -188,7 +199,7 @@ class Runner:
                     wave = self.held(folder, name, title, circuit_for, start, step, stop, writes, netlist, outputs)
                 else:
                     wave = self.from_op(folder, name, title, circuit_for, start, step, stop, writes, netlist,
-                                        outputs)
+                                        outputs, delay)
                 if wave is not None:
                     break
             else:
@@ -216,17 +227,35 @@ class Runner:
                     self.fallbacks.append(name)
         return None
 
-    def from_op(self, folder, name, title, circuit_for, start, step, stop, writes, netlist, outputs):
-        """The transient from an op analysis with start written over it, less START_DELAY, or None if no solver
-        setting finds the operating point."""
-        found = self.operating_point(folder, name, title, circuit_for, netlist, ring_holds(start))
+    def from_op(self, folder, name, title, circuit_for, start, step, stop, writes, netlist, outputs, delay=0.0):
+        """The transient from an op analysis with start written over it, from its own operating point with those
+        nodes held or else with uic, less its delay, or None if no solver setting finds the op analysis."""
+        found = self.operating_point(folder, name, title, circuit_for, netlist, ring_holds(start) + self.holds)
         if not found:
             return None
         solver, point = found
         held = {node.lower() for node in re.findall(r"v\(([^)]+)\)", start)}
         kept = [line for line in point if ic_node(line) not in held]
+        state = "\n".join(kept + [start])
+
+        # settled start
+        tran = f"tran {step:.4g} {stop + delay:.6g} {delay:.6g} {step:.4g}"
+        for stale in (folder / outputs, folder / f"{name}.ic"):
+            stale.unlink(missing_ok=True)
+        try:
+            run(folder, name, deck(self.corner, title, circuit_for(solver, True) + state + "\n"
+                                   + control(tran, *writes), netlist=netlist, shunt=False))
+            return delayed(read_wrdata(folder / outputs), delay) if delay else read_wrdata(folder / outputs)
+        except SimulationError:
+            log = folder / f"{name}.log"
+            if not log.is_file() or not OPERATING_POINT_FAILED.search(log.read_text(errors="replace")):
+                raise
+            with self.lock:
+                self.fallbacks.append(name)
+
+        # uic start, with the bias kicked
         tran = f"tran {step:.4g} {stop + START_DELAY:.6g} {START_DELAY:.6g} {step:.4g} uic"
-        body = circuit_for(solver, True) + "\n".join(kept + [start]) + "\n" + control(tran, *writes)
+        body = circuit_for(solver, True) + state + "\n" + control(tran, *writes)
         for stale in (folder / outputs, folder / f"{name}.ic"):
             stale.unlink(missing_ok=True)
         run(folder, name, deck(self.corner, title, body, netlist=netlist, shunt=False))
@@ -269,6 +298,20 @@ def ring_holds(start):
                 raise SimulationError(f"can't read the start value of {node} in {hit.group(0)!r}")
             lines.append(f"Vhold_{node} {node} 0 dc {value:.9g}")
     return "".join(line + "\n" for line in lines)
+
+
+def mean_holds(cells_text, vdd):
+    """Sources that hold the duty loop's means at mid-rail during an op analysis, or nothing for a converter
+    without the loop.
+
+    With the ring held, the outputs are static and the loop has nothing to settle to, and with the loop closed
+    the op analysis fails at tt with every solver setting (it converges in 4 s with the means held). The
+    transient then starts from these means and holds them in its own operating point, so its loop is open there
+    too.
+    """
+    if not re.search(r"(?im)^Ravgp\s", subckt_text(cells_text, "s2d")):
+        return ""
+    return "".join(f"Vhold_{node.split('.')[-1]} {node} 0 dc {vdd / 2:.6g}\n" for node in MEANS)
 
 
 def delayed(wave, delay):
@@ -357,7 +400,8 @@ def sine_runs(corner, runner, cells_path, cells_text):
             return sine_body(corner, s2d_text, case, solver, divider)
         writes = [f"wrdata sine_{case}.txt v(xs2d.vp) v(xs2d.vn) v(outp) v(outn)"]
         return lambda: runner.waves(f"sine_{case}", f"converter on ideal three-phase sines, {case}", circuit, "",
-                                    step, stop, writes, cells_path, f"sine_{case}.txt", first="op")[0]
+                                    step, stop, writes, cells_path, f"sine_{case}.txt", first="op",
+                                    delay=START_DELAY)[0]
 
     waves = run_all([job(case) for case in SINE_CASES])
     return dict(zip(SINE_CASES, waves)), interpolator_ohms(s2d_text, corner.rscale)
@@ -669,6 +713,14 @@ def saved_state(text, name, free=FREE_NODES):
     return "\n".join(lines)
 
 
+def balanced(state, vdd):
+    """A saved state with the duty loop's nodes freed and its means at mid-rail, where a 50% duty holds them."""
+    if not any(f"v({node})" in state.lower() for node in MEANS):
+        return state
+    lines = [line for line in state.splitlines() if not DUTY_LOOP_NODES.search(line)]
+    return "\n".join(lines + [".ic " + " ".join(f"v({node})={vdd / 2:.6g}" for node in MEANS)])
+
+
 def duty_of(wave, period, settle):
     t = wave["time"]
     duty, _ = measure.duty_cycle(t, wave["v(outp)"], wave["v(outn)"], settle * period)
@@ -758,7 +810,7 @@ def duty_runs(corner, runner, cells_path, cells_text):
         def job():
             result, codes[tag] = nominal_codes(
                 lambda code: nominal_run(corner, runner, cells_path, f"{tag}_d{code}", codes[tag][:2] + (code,),
-                                         target, frequency_of.state(codes[tag])),
+                                         target, balanced(frequency_of.state(codes[tag]), corner.vdd)),
                 target, codes[tag], lambda: frequency_of.per_code(*codes[tag][:2]))
             return result
         return job
@@ -843,7 +895,7 @@ def main():
     cells_text = bench_cells(corner)
     cells_path = corner.dir / "conv_cells.spice"
     cells_path.write_text(cells_text)
-    runner = Runner(corner)
+    runner = Runner(corner, holds=mean_holds(cells_text, corner.vdd))
     print(f"# {WORKERS} ngspice runs at a time", flush=True)
 
     try:
