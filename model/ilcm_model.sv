@@ -221,6 +221,12 @@ module ilcm_model (
         phase += ($floor(ahead + 0.5) - error * frequency) - ahead;
     endtask
 
+    // The starver RC settled at the present codes, as a deck started from its preset voltages would be.
+    task automatic settle_codes();
+        advance($realtime * 1.0e-12);
+        frequency = free_frequency();
+    endtask
+
     // The divider's next rising edge half a ring period from now, so that a case does not inherit the count of
     // the one before.
     task automatic restart_divider();

@@ -7,7 +7,7 @@
 
 module ilcm_ctrl #(
     parameter int FRACTION_BITS = 8,
-    parameter int SETTLE_TAU = 8
+    parameter int SETTLE_TAU = 12
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -69,6 +69,7 @@ module ilcm_ctrl #(
     localparam int CAPTURE_WINDOW = 16;
     localparam int INJECT_WINDOW = 64;
     localparam int RELEASE_WINDOW = 16;
+    localparam int ALIGN_WINDOW = 128;
     localparam int FLL_WINDOW = 256;
 
     // Range from the count at band 8, DAC 64 and r = 2. The steps of 0.5, 0.75, 1.0 and 1.25 of the base current
@@ -93,13 +94,15 @@ module ilcm_ctrl #(
     localparam int SILENT_PERIODS = 8;
 
     // settling waits
-    // The starver RC sits at 5 to 10 MHz, a time constant of 4 to 8 reference cycles, and SETTLE_TAU takes the slow
-    // end. A count window of 128 or 256 cycles averages the tail of a change, so two time constants do before a
-    // count, and three after a range change, which can halve the current. A 32-cycle rotation window averages far
-    // less, so a move of S codes waits tau x ln(S), leaving a mean error of tau / 32 = 1/4 code over the window.
+    // The ring's frequency follows a code step with a time constant of 40 to 45 ns (the starver RC behind the bias
+    // mirrors, measured at tt and ff), about 11 reference cycles, and SETTLE_TAU takes 12. A count window of 128
+    // or 256 cycles averages the tail of a change, so two time constants do before a count, and three after a
+    // range change, which can halve the current. A 32-cycle rotation window averages far less, so a move of S
+    // codes waits tau x (ln(S) + 1). That leaves 0.37 code at the window's start and a mean error near 1/8 code,
+    // small enough for the last decision, which picks the side of the target the ring ends on.
     localparam int SETTLE_COUNT = 2 * SETTLE_TAU;
     localparam int SETTLE_RANGE = 3 * SETTLE_TAU;
-    localparam int SETTLE_LONGEST = (SETTLE_TAU * 485) / 100;
+    localparam int SETTLE_LONGEST = (SETTLE_TAU * 585) / 100;
     localparam int SETTLE_BITS = $clog2(SETTLE_LONGEST + SETTLE_RANGE + 1);
 
     // register addresses
@@ -137,6 +140,7 @@ module ilcm_ctrl #(
     localparam logic [2:0] STEP_CAPTURE = 3'd0;
     localparam logic [2:0] STEP_WINDOW  = 3'd1;
     localparam logic [2:0] STEP_RELEASE = 3'd2;
+    localparam logic [2:0] STEP_ALIGN   = 3'd3;
 
     state_t current_state;
     logic [2:0] step;
@@ -196,6 +200,8 @@ module ilcm_ctrl #(
     logic [3:0]            previous_band;
     logic [6:0]            previous_dac;
     logic [1:0]            inject_retries;
+    logic                  align_nudged;
+    logic                  centre_crossing;
     logic [1:0]            failures;
     logic [1:0]            track_restarts;
 
@@ -373,6 +379,7 @@ module ilcm_ctrl #(
     // and a slow one down. A jump of two quadrants has no sign and counts as nothing.
     assign quadrant        = {rot, bb ^ rot};
     assign quadrant_change = quadrant - quadrant_last;
+    assign centre_crossing = quadrant[1] && quadrant_last[1] && (quadrant[0] != quadrant_last[0]);
     assign rotation_step   = (quadrant_change == 2'd1) ? 7'sd1 : (quadrant_change == 2'd3) ? -7'sd1 : 7'sd0;
     assign rotation_total  = rotation_sum + rotation_step;
 
@@ -382,7 +389,8 @@ module ilcm_ctrl #(
             FINE:    window_last_index = (step == STEP_ROTATE) ? 8'(ROTATION_WINDOW - 1)
                                        : (step == STEP_RECOUNT) ? 8'(RECOUNT_WINDOW - 1) : 8'(FINE_WINDOW - 1);
             INJECT:  window_last_index = (step == STEP_CAPTURE) ? 8'(CAPTURE_WINDOW - 1)
-                                       : (step == STEP_RELEASE) ? 8'(RELEASE_WINDOW - 1) : 8'(INJECT_WINDOW - 1);
+                                       : (step == STEP_RELEASE) ? 8'(RELEASE_WINDOW - 1)
+                                       : (step == STEP_ALIGN) ? 8'(ALIGN_WINDOW - 1) : 8'(INJECT_WINDOW - 1);
             TRACK:   window_last_index = 8'(LOCK_WINDOW - 1);
             FLL:     window_last_index = 8'(FLL_WINDOW - 1);
             default: window_last_index = 8'd0;
@@ -441,31 +449,38 @@ module ilcm_ctrl #(
             recount_step = 5'd16;
     end
 
-    // wait before a rotation window, tau x ln(codes moved) rounded up to the next power of two
+    // wait before a rotation window, tau x (ln(codes moved) + 1) with the move rounded up to a power of two
     function automatic logic [SETTLE_BITS-1:0] settle_after(input logic [6:0] from_code, input logic [6:0] to_code);
         logic [6:0] moved;
         moved = (to_code > from_code) ? to_code - from_code : from_code - to_code;
-        if (moved <= 7'd1)
+        if (moved == 7'd0)
             return '0;
+        else if (moved <= 7'd1)
+            return SETTLE_BITS'(SETTLE_TAU);
         else if (moved <= 7'd2)
-            return SETTLE_BITS'((SETTLE_TAU * 69) / 100);
+            return SETTLE_BITS'((SETTLE_TAU * 169) / 100);
         else if (moved <= 7'd4)
-            return SETTLE_BITS'((SETTLE_TAU * 139) / 100);
+            return SETTLE_BITS'((SETTLE_TAU * 239) / 100);
         else if (moved <= 7'd8)
-            return SETTLE_BITS'((SETTLE_TAU * 208) / 100);
+            return SETTLE_BITS'((SETTLE_TAU * 308) / 100);
         else if (moved <= 7'd16)
-            return SETTLE_BITS'((SETTLE_TAU * 277) / 100);
+            return SETTLE_BITS'((SETTLE_TAU * 377) / 100);
         else if (moved <= 7'd32)
-            return SETTLE_BITS'((SETTLE_TAU * 347) / 100);
+            return SETTLE_BITS'((SETTLE_TAU * 447) / 100);
         else if (moved <= 7'd64)
-            return SETTLE_BITS'((SETTLE_TAU * 416) / 100);
+            return SETTLE_BITS'((SETTLE_TAU * 516) / 100);
         else
             return SETTLE_BITS'(SETTLE_LONGEST);
     endfunction
 
     // rotation search step, clamped to the DAC
+    // After the step of one code a last decision moves down on a fast ring and stays on a slow one, so the result
+    // is up to one code slow. The phase transfer's late side is the stronger at every corner, so INJECT captures
+    // a slow ring more surely.
     always_comb begin
-        if (rotation_total > 0)
+        if (rotation_total > 0 && search_step == 5'd0)
+            search_next = (dac_code == 7'd0) ? 7'd0 : dac_code - 7'd1;
+        else if (rotation_total > 0)
             search_next = (dac_code < 7'(search_step)) ? 7'd0 : dac_code - 7'(search_step);
         else if (rotation_total < 0)
             search_next = (dac_code > 7'd127 - 7'(search_step)) ? 7'd127 : dac_code + 7'(search_step);
@@ -513,6 +528,7 @@ module ilcm_ctrl #(
             previous_band      <= '0;
             previous_dac       <= '0;
             inject_retries     <= '0;
+            align_nudged       <= 1'b0;
             failures           <= '0;
             track_restarts     <= '0;
             divide_numerator   <= '0;
@@ -698,7 +714,7 @@ module ilcm_ctrl #(
                         STEP_ROTATE: begin
                             if (window_last) begin
                                 settle_count <= settle_after(dac_code, search_next);
-                                if (search_step != 5'd1) begin
+                                if (search_step != 5'd0) begin
                                     dac_code    <= search_next;
                                     search_step <= search_step >> 1;
                                 end else if ((at_low_end && band_code != 4'd15 || at_high_end && band_code != 4'd0)
@@ -749,24 +765,43 @@ module ilcm_ctrl #(
 
                         default: begin
                             if (settle_count == '0) begin
-                                step           <= STEP_CAPTURE;
+                                step           <= STEP_ALIGN;
                                 window_count   <= '0;
                                 edge_count     <= '0;
                                 inject_retries <= '0;
-                                if (mode_fll) begin
+                                align_nudged   <= 1'b0;
+                                if (mode_fll)
                                     current_state <= FLL;
-                                end else begin
-                                    inject_flag   <= 1'b1;
+                                else
                                     current_state <= INJECT;
-                                end
                             end
                         end
                     endcase
                 end
 
-                // injection on: a capture wait, then 64 cycles with rot = 1 and the divider on N
+                // injection on at the lower crossing, a capture wait, then 64 cycles with rot = 1 and the divider
+                // on N
                 INJECT: begin
                     case (step)
+                        // The phase transfer has a second stable point early of the lower crossing, where rot = 0,
+                        // and a ring within a code of the target drifts too little for a release to leave it. So
+                        // injection starts only once sampler A has changed sides with rot = 1 on both decisions,
+                        // which puts the first pulse within three cycles of drift of the null. A ring that shows no
+                        // such crossing in a window is moved one code slower, and after a second window injection
+                        // starts anyway and the capture window judges it.
+                        STEP_ALIGN: begin
+                            inject_flag <= 1'b0;
+                            if (centre_crossing || window_last && align_nudged) begin
+                                inject_flag  <= 1'b1;
+                                window_count <= '0;
+                                edge_count   <= '0;
+                                step         <= STEP_CAPTURE;
+                            end else if (window_last) begin
+                                align_nudged <= 1'b1;
+                                dac_code     <= (dac_code == 7'd0) ? 7'd1 : dac_code - 7'd1;
+                            end
+                        end
+
                         STEP_CAPTURE: begin
                             inject_flag <= 1'b1;
                             if (window_last)
@@ -822,10 +857,8 @@ module ilcm_ctrl #(
 
                         default: begin
                             inject_flag <= 1'b0;
-                            if (window_last) begin
-                                inject_flag <= 1'b1;
-                                step        <= STEP_CAPTURE;
-                            end
+                            if (window_last)
+                                step <= STEP_ALIGN;
                         end
                     endcase
                 end

@@ -301,6 +301,10 @@ module tb_logic;
         rst_n = 1'b1;
         wait_state(STATE_TRACK, 1.0, reached);
         check(reached, "strapped start reaches TRACK");
+        // The ring would otherwise still be settling from the reset codes, several LSB fast.
+        @(ring.reference_edge);
+        #3;
+        ring.settle_codes();
         align(0.0);
         code_before = bus_rdata;
         decisions_late = 0;
