@@ -116,6 +116,10 @@ module tb_model;
                 @(ring.reference_edge);
                 rst_n = 1'b1;
                 repeat (4) @(ring.reference_edge);
+                if (gain > 0) begin
+                    bus_write(ADDR_GAIN, 16'(gain));
+                    @(ring.reference_edge);
+                end
                 ring.align_next_edge(0.0);
                 repeat (settle_cycles) @(ring.reference_edge);
                 $display("locked before the step: %0d", lock);

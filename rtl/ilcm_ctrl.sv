@@ -68,7 +68,6 @@ module ilcm_ctrl #(
     localparam int ROTATION_WINDOW = 32;
     localparam int CAPTURE_WINDOW = 16;
     localparam int INJECT_WINDOW = 64;
-    localparam int RELEASE_WINDOW = 16;
     localparam int ALIGN_WINDOW = 128;
     localparam int FLL_WINDOW = 256;
 
@@ -139,8 +138,7 @@ module ilcm_ctrl #(
     localparam logic [2:0] STEP_RECOUNT = 3'd5;
     localparam logic [2:0] STEP_CAPTURE = 3'd0;
     localparam logic [2:0] STEP_WINDOW  = 3'd1;
-    localparam logic [2:0] STEP_RELEASE = 3'd2;
-    localparam logic [2:0] STEP_ALIGN   = 3'd3;
+    localparam logic [2:0] STEP_ALIGN   = 3'd2;
 
     state_t current_state;
     logic [2:0] step;
@@ -201,7 +199,7 @@ module ilcm_ctrl #(
     logic [6:0]            previous_dac;
     logic [1:0]            inject_retries;
     logic                  align_nudged;
-    logic                  centre_crossing;
+    logic                  near_null;
     logic [1:0]            failures;
     logic [1:0]            track_restarts;
 
@@ -379,7 +377,7 @@ module ilcm_ctrl #(
     // and a slow one down. A jump of two quadrants has no sign and counts as nothing.
     assign quadrant        = {rot, bb ^ rot};
     assign quadrant_change = quadrant - quadrant_last;
-    assign centre_crossing = quadrant[1] && quadrant_last[1] && (quadrant[0] != quadrant_last[0]);
+    assign near_null       = (quadrant == 2'd3) || quadrant[1] && quadrant_last[1] && (quadrant[0] != quadrant_last[0]);
     assign rotation_step   = (quadrant_change == 2'd1) ? 7'sd1 : (quadrant_change == 2'd3) ? -7'sd1 : 7'sd0;
     assign rotation_total  = rotation_sum + rotation_step;
 
@@ -389,7 +387,6 @@ module ilcm_ctrl #(
             FINE:    window_last_index = (step == STEP_ROTATE) ? 8'(ROTATION_WINDOW - 1)
                                        : (step == STEP_RECOUNT) ? 8'(RECOUNT_WINDOW - 1) : 8'(FINE_WINDOW - 1);
             INJECT:  window_last_index = (step == STEP_CAPTURE) ? 8'(CAPTURE_WINDOW - 1)
-                                       : (step == STEP_RELEASE) ? 8'(RELEASE_WINDOW - 1)
                                        : (step == STEP_ALIGN) ? 8'(ALIGN_WINDOW - 1) : 8'(INJECT_WINDOW - 1);
             TRACK:   window_last_index = 8'(LOCK_WINDOW - 1);
             FLL:     window_last_index = 8'(FLL_WINDOW - 1);
@@ -704,8 +701,7 @@ module ilcm_ctrl #(
                                 divide_count     <= divide_count - 5'd1;
                             end else begin
                                 dac_code     <= interpolated_code;
-                                search_step  <= (end_retried && recount_step < first_step) ? recount_step
-                                                                                            : first_step;
+                                search_step  <= (recount_step < first_step) ? recount_step : first_step;
                                 settle_count <= settle_after(dac_code, interpolated_code);
                                 step         <= STEP_ROTATE;
                             end
@@ -785,13 +781,13 @@ module ilcm_ctrl #(
                     case (step)
                         // The phase transfer has a second stable point early of the lower crossing, where rot = 0,
                         // and a ring within a code of the target drifts too little for a release to leave it. So
-                        // injection starts only once sampler A has changed sides with rot = 1 on both decisions,
-                        // which puts the first pulse within three cycles of drift of the null. A ring that shows no
-                        // such crossing in a window is moved one code slower, and after a second window injection
-                        // starts anyway and the capture window judges it.
+                        // injection starts only once the pair shows the ring in the sixth of a period just early of
+                        // the null (rot = 1, bb = 0) or crossing the null, which puts the first pulse inside the
+                        // lower crossing's pull-in range. A ring that shows neither in a window is moved one code
+                        // slower, and after a second window injection starts anyway and the capture window judges it.
                         STEP_ALIGN: begin
                             inject_flag <= 1'b0;
-                            if (centre_crossing || window_last && align_nudged) begin
+                            if (near_null || window_last && align_nudged) begin
                                 inject_flag  <= 1'b1;
                                 window_count <= '0;
                                 edge_count   <= '0;
@@ -816,7 +812,7 @@ module ilcm_ctrl #(
                                 inject_flag  <= 1'b0;
                                 if (inject_retries != 2'(INJECT_RETRIES)) begin
                                     inject_retries <= inject_retries + 2'd1;
-                                    step           <= STEP_RELEASE;
+                                    step           <= STEP_ALIGN;
                                 end else if (failures != 2'd0) begin
                                     cal_fail_flag <= 1'b1;
                                     current_state <= FAIL;
@@ -857,8 +853,7 @@ module ilcm_ctrl #(
 
                         default: begin
                             inject_flag <= 1'b0;
-                            if (window_last)
-                                step <= STEP_ALIGN;
+                            step        <= STEP_ALIGN;
                         end
                     endcase
                 end

@@ -232,7 +232,8 @@ module tb_start;
         sweep = $test$plusargs("sweep");
 
         // a target at a DAC end, three upper-crossing retries
-        set_ring(1.05, 0.00085);
+        // At 1.048 the search ends at the DAC's top in band 8 from this first start, so the band step is taken.
+        set_ring(1.048, 0.00085);
         upper_captures = 3;
         start(4 * LIMIT_CYCLES, taken);
         check(lock && dut.end_retried && taken <= LIMIT_CYCLES,
