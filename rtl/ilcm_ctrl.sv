@@ -199,6 +199,7 @@ module ilcm_ctrl #(
     logic [6:0]            previous_dac;
     logic [1:0]            inject_retries;
     logic                  align_nudged;
+    logic [6:0]            align_code;
     logic                  near_null;
     logic [1:0]            failures;
     logic [1:0]            track_restarts;
@@ -526,6 +527,7 @@ module ilcm_ctrl #(
             previous_dac       <= '0;
             inject_retries     <= '0;
             align_nudged       <= 1'b0;
+            align_code         <= '0;
             failures           <= '0;
             track_restarts     <= '0;
             divide_numerator   <= '0;
@@ -784,7 +786,9 @@ module ilcm_ctrl #(
                         // injection starts only once the pair shows the ring in the sixth of a period just early of
                         // the null (rot = 1, bb = 0) or crossing the null, which puts the first pulse inside the
                         // lower crossing's pull-in range. A ring that shows neither in a window is moved one code
-                        // slower, and after a second window injection starts anyway and the capture window judges it.
+                        // slower, so that it drifts into view, and gets its code back as injection starts. Once
+                        // nudged, every retry waits at the slower code from its start, and after one window
+                        // injection starts anyway and the capture window judges it.
                         STEP_ALIGN: begin
                             inject_flag <= 1'b0;
                             if (near_null || window_last && align_nudged) begin
@@ -792,8 +796,11 @@ module ilcm_ctrl #(
                                 window_count <= '0;
                                 edge_count   <= '0;
                                 step         <= STEP_CAPTURE;
+                                if (align_nudged)
+                                    dac_code <= align_code;
                             end else if (window_last) begin
                                 align_nudged <= 1'b1;
+                                align_code   <= dac_code;
                                 dac_code     <= (dac_code == 7'd0) ? 7'd1 : dac_code - 7'd1;
                             end
                         end
@@ -813,6 +820,8 @@ module ilcm_ctrl #(
                                 if (inject_retries != 2'(INJECT_RETRIES)) begin
                                     inject_retries <= inject_retries + 2'd1;
                                     step           <= STEP_ALIGN;
+                                    if (align_nudged)
+                                        dac_code <= (align_code == 7'd0) ? 7'd1 : align_code - 7'd1;
                                 end else if (failures != 2'd0) begin
                                     cal_fail_flag <= 1'b1;
                                     current_state <= FAIL;
