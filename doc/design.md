@@ -150,22 +150,23 @@ reach (3.6 divider periods a reference cycle) over a 256-cycle window with 10% t
 Reset leaves range code 2 (the base current), band 8, DAC 64 and injection off. RESET lasts one cycle and goes to
 BAND, or to TRACK when strapped.
 
-Every window that follows a code change waits for the starver RC first. The RC sits at 5 to 10 MHz, a time
-constant of 4 to 8 reference cycles, and the parameter SETTLE_TAU = 8 takes the slow end. The wait depends on the
+Every window that follows a code change waits for the ring to settle first. The model bench measures the ring's
+frequency after a DAC step settling with a time constant of 45 ns at tt and 40 ns at ff (the starver RC behind the
+bias mirrors), about 11 reference cycles, and the parameter SETTLE_TAU = 12 covers both. The wait depends on the
 window that follows:
 
 | change | next window | wait (reference cycles) |
 |---|---|---|
-| range (reset, a restart, the range decision) | count | 3 tau = 24 |
-| band, or a DAC jump before a count | count | 2 tau = 16 |
-| DAC move of S codes | rotation | tau x ln(S), S rounded up to a power of two: 0, 5, 11, 16, 22, 27, 33 and 38 for S up to 1, 2, 4, ... 128 |
+| range (reset, a restart, the range decision) | count | 3 tau = 36 |
+| band, or a DAC jump before a count | count | 2 tau = 24 |
+| DAC move of S codes | rotation | tau x (ln(S) + 1), S rounded up to a power of two: 12, 20, 28, 36, 45, 53, 61 and 70 for S up to 1, 2, 4, ... 128 |
 | none | any | 0 |
 
 A count window of 128 or 256 cycles averages the tail of the change, so a short wait does. Halving the current
 leaves 50% x e^-3 at the start of the next count, which is 0.2% averaged over its 128 cycles, below one count. A
-32-cycle rotation window averages far less, and tau x ln(S) leaves a mean error of tau / 32 = 1/4 code over it,
-whatever the step. A move of one code therefore gets no wait, and neither does a decision that did not move the
-DAC.
+32-cycle rotation window averages far less. A wait of tau x (ln(S) + 1) leaves 0.37 code at the window's start and
+a mean error near 1/8 code over the window, whatever the step, which the last two decisions need. A decision that
+did not move the DAC gets no wait.
 
 BAND first picks the current range from one 128-cycle count of divider periods at band 8 and DAC 64. A ring on N
 gives 128. Range codes 0 to 3 give 0.5, 0.75, 1.0 and 1.25 times the base current, and the count is split at
@@ -179,12 +180,20 @@ FINE counts 256 cycles at DAC 32 and again at DAC 96. The two counts give the di
 64 codes, about 0.085% a code) give 32 + 6 x 64 / 14, rounded down to code 59. The rotation search then runs from
 that code, still with injection off. As the ring's phase at the sample advances, the pair (bb, rot) steps through
 00, 10, 11 and 01, so over a 32-cycle window a fast ring's rotation counts up and a slow one's counts down. Each
-decision moves the DAC against the rotation by 16, 8, 4, 2 and finally 1 code, which reaches 31 codes either side of
-the start. A ring more than 1/(2N) off the target turns the rotation backwards, so the first step is cut to 8, 4, 2
-or 1 whenever step x slope x N would pass three quarters of that limit. At 0.085% a code and N = 24 it stays at 16,
-and at 0.17% a code (the ff low bands) it becomes 8 or 4.
+decision moves the DAC against the rotation by 16, 8, 4, 2 and 1 code, which reaches 31 codes either side of the
+start. A ring more than 1/(2N) off the target turns the rotation backwards, so the first step is cut to 8, 4, 2 or 1
+whenever step x slope x N would pass three quarters of that limit. The start is within one count of 256 cycles, so
+the first step is also cut to the smallest whose reach of 2 x step - 1 codes covers two such counts (128 / slope
+codes), the rule the recount after a band step uses. At 0.09% a code and N = 24 the first step is 8, and at 0.13% a
+code (ff) it is 4.
 
-A result within 12 codes of either DAC end counts as an end. The band then steps once toward the target (up at the
+After the step of one code a last decision moves the DAC down one code on a fast ring and leaves it on a slow one, so
+the result is up to one code slow. The phase transfer's late side is the stronger at every corner (6.1 ps against
+5.2 ps at tt, 7.2 against 4.7 ps at ff on the committed fits), and a slow ring is what INJECT captures more surely.
+Over 81 cold starts each on the tt and ff fits with the ring scaled 0.8 to 1.2, the result lay -1.03 to +0.40 LSB
+from the target.
+
+A result of the last decision within 12 codes of either DAC end counts as an end. The band then steps once toward the target (up at the
 low end, down at the high end) and the DAC moves by 69 codes (one band step at tt) to the same frequency in the new
 band. We keep a 128-cycle recount there, with the same interpolation and the slope already measured, because a band
 step is 55 to 110 codes across the graded bank and the fixed 69 alone can miss by more than a search reaches. The
@@ -197,39 +206,50 @@ one in each direction. The band search leaves the target below DAC 96 in the cho
 the target cannot lie at the same end again. A step the other way would only return to the band already searched,
 whose result is kept anyway, and it would add another 1.4 us to the start.
 
-INJECT turns injection on (in FLL-only mode FINE goes to FLL instead). After a 16-cycle capture wait it needs a
-64-cycle window with rot = 1 on every cycle and 63 to 65 divider periods. A cycle with rot = 0 means the ring was
-captured at the upper crossing, so injection is released for 16 cycles and tried again. Three such retries are
-free. A fourth upper-crossing capture, or a window off N, is a failed attempt. The first failed attempt restarts
-BAND, and the second sets cal_fail and parks the controller in FAIL with injection off until a restart.
+INJECT (in FLL-only mode FINE goes to FLL instead) first waits with injection off for the right moment to turn it
+on. The measured phase transfer has a second stable point about a third of a period early of the lower crossing
+(-0.33 of a period at tt, -0.35 at ff), where rot = 0, and a ring that FINE left within a fraction of a code of the
+target drifts too slowly to leave it once captured there. Injection therefore starts only when the pair shows the
+ring in the sixth of a period just early of the null (rot = 1, bb = 0) or crossing the null with rot = 1 on both
+decisions. Both lie inside the lower crossing's pull-in range, -0.23 to +0.34 of a period at tt. A ring that shows
+neither within 128 cycles is moved one code slower so that it drifts into view, and gets its code back as injection
+starts. A second window at the slower code ends the wait in any case.
 
-The start-up times below follow from the RTL's constants (FRACTION_BITS = 8, SETTLE_TAU = 8), with the longest
-wait wherever it depends on the codes.
+After a 16-cycle capture wait INJECT needs a 64-cycle window with rot = 1 on every cycle and 63 to 65 divider
+periods. A cycle with rot = 0 means the ring was captured away from the lower crossing, so injection goes off and
+the alignment wait starts again, at the slower code from its start if the ring was nudged. Three such retries are
+free. A fourth such capture, or a window off N, is a failed attempt. The first failed attempt restarts BAND, and the
+second sets cal_fail and parks the controller in FAIL with injection off until a restart.
+
+The start-up times below follow from the RTL's constants (FRACTION_BITS = 8, SETTLE_TAU = 12) at tt, where the
+first rotation step is 8, with the longest wait wherever it depends on the codes.
 
 | step | codes | reference cycles |
 |---|---|---|
 | reset release and RESET | range 2, band 8, DAC 64 | 3 |
-| range count | band 8, DAC 64 | 24 + 128 |
-| band search | four decisions at DAC 96 | (24 + 128) + 3 x (16 + 128) |
-| FINE counts | DAC 32, then DAC 96 | 2 x (16 + 256) |
+| range count | band 8, DAC 64 | 36 + 128 |
+| band search | four decisions at DAC 96 | (36 + 128) + 3 x (24 + 128) |
+| FINE counts | DAC 32, then DAC 96 | 2 x (24 + 256) |
 | start code | serial divide | 17 |
-| rotation search | steps of 16, 8, 4, 2 and 1 | 38 + 5 x 32 + 22 + 16 + 11 + 5 |
-| last move | one code | 1 |
-| INJECT | capture wait, then check window | 16 + 64 |
+| rotation search | steps of 8, 4, 2 and 1, and the last decision | 70 + 5 x 32 + 36 + 28 + 20 + 12 |
+| last move | one code | 12 |
+| INJECT | alignment wait, capture wait, check window | 0 to 256 + 16 + 64 |
 | first lock window | | 64 |
-| total | | 1,697 (6.79 us) |
+| total | | 1,846 to 2,102 (7.38 to 8.41 us) |
 
-A FINE end adds the band step's wait, the recount, the divide and a second search of four decisions, 16 + 128 + 17
-+ 38 + 4 x 32 + 16 + 11 + 5 = 359 cycles (1.44 us). An upper-crossing retry adds 33 to 96 cycles, depending on
-where in the check window the slip comes. A FINE end with one retry takes up to 2,152 cycles (8.61 us), and with
-all three retries 2,344 cycles (9.38 us). With the 30-cycle waits after every change and a five-decision second
-search the same two cases came to 2,448 and 2,640 cycles (9.79 and 10.56 us). Where the first rotation step is 8
-or 4, each search is one or two decisions shorter.
+The alignment wait is short when FINE leaves the ring a fraction of a code slow, since the ring then drifts through
+a period in 50 to 200 cycles. Over the 162 scaled cold starts on the fitted model the whole start took 7.1 to
+8.0 us. A FINE end adds the band step's wait, the recount, the divide and a second search of five decisions, 24 +
+128 + 17 + 36 + 5 x 32 + 36 + 28 + 20 + 12 = 461 cycles (1.84 us). A capture away from the lower crossing costs up
+to the rest of the check window, an alignment wait and the capture wait again, 81 to 336 cycles.
 
-tb/tb_start.sv measures the same path on a behavioural ring (below). The longest start over its sweep is 2,392
-cycles (9.57 us), a FINE end and three retries placed on the last cycle of the check window. Its first TRACK
-window was not yet balanced, so lock came one window later than the table assumes. The controller as it was before
-these waits took 2,705 cycles (10.82 us) on the same bench and 1,868 for the nominal start (1,633 now).
+tb/tb_start.sv measures the same path on a behavioural ring (below). Its nominal start takes 1,874 cycles
+(7.50 us). A FINE end with three captures forced on the last cycle of the check window takes 2,667 cycles
+(10.67 us), and the longest over its sweep 2,677 cycles (10.71 us), over the 10 us of the specification's reset to
+lock row, which is measured on the model with no forced captures. Before the alignment wait and the longer
+settling these were 1,633 and 2,392 cycles (6.53 and 9.57 us), but on the fitted model that controller failed 16 of
+81 scaled starts at tt and 7 at ff, through captures at the second stable point and FINE results more than a code
+fast.
 
 ### Tracking and lock
 
@@ -320,7 +340,7 @@ bits, for example, the gain resets to 16/1024 and clips at 80.
 | 0 | RESET | off | loads the reset codes or the straps, one cycle | BAND, or TRACK when strapped |
 | 1 | BAND | off | range count, four band decisions | FINE |
 | 2 | FINE | off | two counts, interpolation, rotation search, one band step at a DAC end | INJECT, or FLL in FLL-only mode |
-| 3 | INJECT | on | capture wait and check window, up to three upper-crossing retries | TRACK, or BAND or FAIL on a failed attempt |
+| 3 | INJECT | off, then on | alignment wait, capture wait and check window, up to three retries | TRACK, or BAND or FAIL on a failed attempt |
 | 4 | TRACK | on | accumulator, sigma-delta, lock windows | BAND on a slip, a count off N or a rail (FAIL on the third with no good window between), and BAND or FAIL after 16 unbalanced windows |
 | 5 | FLL | off | counter loop on the DAC | BAND on a count off by more than one |
 | 6 | FAIL | off | cal_fail set, codes held | RESET on a write of RESTART, N, MODE or STRENGTH |
@@ -344,14 +364,20 @@ captures in each of two attempts, the reference's return in
 BAND, FINE, INJECT, TRACK, FLL and FAIL, and compares the STATUS lock bit with the lock pin on every edge of both
 clocks.
 
+tb/tb_scale.sv closes the controller around the loop model (below) and makes 81 cold starts at N = 24 on each of
+the committed tt and ff fits, with the ring's frequency scaled from 0.8 to 1.2 of its fit and the starting phase
+stepped by an eighth of a period. Every start must lock within 10 us. The ss fit is left out because it is still
+the first ring's, which cannot reach most of that span.
+
 | bench | command | result |
 |---|---|---|
 | TRACK | `bash tb/run_track.sh` | 75 passed, 0 failed, and fraction widths 4 passed, 0 failed |
-| reset | `bash tb/run_reset.sh` | unknown_outputs = 0 over 17,077 sampled edges |
-| start-up | `bash tb/run_start.sh` | 15 passed, 0 failed, nominal start 1,633 cycles |
-| start-up sweep | `bash tb/run_start.sh build/tb_start +sweep` | 15 passed, 0 failed, longest start 2,392 cycles (9.57 us) over 201 ring scales |
+| reset | `bash tb/run_reset.sh` | unknown_outputs = 0 over 17,096 sampled edges |
+| start-up | `bash tb/run_start.sh` | 13 passed, 2 failed: a DAC end with three forced captures, 2,667 cycles (10.67 us), and the sweep's longest, 2,677 cycles (10.71 us); nominal start 1,874 cycles |
+| ring scales | `bash tb/run_scale.sh` | 0 failures in 81 starts at tt (longest 8.02 us) and 81 at ff (7.92 us) |
+| logic (model) | `bash tb/run_logic.sh` | 6 failed checks in 2 of 30 cases (below) |
 
-The INJECT check window off N has no case yet. Yosys maps the module to 3,156 generic cells, 278 of them
+The INJECT check window off N has no case yet. Yosys maps the module to 3,298 generic cells, 287 of them
 flip-flops, with no latch, and `check -assert` passes (`yosys -p "read_slang rtl/ilcm_ctrl.sv; synth -top
 ilcm_ctrl; check -assert; stat"`).
 
@@ -401,7 +427,37 @@ reference step for 12 cycles and then the step back. Both recoveries are timed w
 step_time_constant, and the loop bench prints model_err_pct from the worse sign.
 
 The logic testbench (tb/tb_logic.sv) closes the real RTL around the model at the committed tt, ss and ff fits
-(tests/cases/model_*.txt) and prints each case with its checks, then failures and cases.
+(tests/cases/model_*.txt) and prints each case with its checks, then failures and cases. A strapped case starts the
+model's ring settled at the strap codes (settle_codes), as the transistor deck starts from its preset voltages;
+otherwise the ring would still be running off the reset codes for several time constants.
+
+### Phase transfer and capture
+
+The fitted phase transfer at strength 7 (committed tt fit, moves in ps, positive pulls the crossing earlier) reads:
+
+| e / T | -0.5 | -0.25 | -0.125 | -0.0625 | 0 | 0.0625 | 0.125 | 0.25 |
+|---|---|---|---|---|---|---|---|---|
+| tt | -2.75 | +1.24 | -5.21 | -4.81 | -1.16 | +3.49 | +6.08 | +1.67 |
+| ff | -3.26 | +2.33 | -4.69 | -4.28 | -0.41 | +5.02 | +7.19 | +1.67 |
+
+Besides the lower crossing's null near e = 0 and the unstable point past the upper edge of rot (+0.34 of a period at
+tt), it crosses zero twice more between -0.5 and -0.125: an unstable point near -0.23 and a stable one near -0.33
+(tt) or -0.35 (ff). A pulse train that starts between -0.5 and -0.23 of a period therefore holds the ring about a
+third of a period early, with rot = 0 throughout. That is why INJECT aligns its start to the pair's decisions, and
+why a ring that FINE left almost exactly on frequency must be nudged before it can be aligned. The table has only
+eight phases, so the two extra zeros are placed by linear interpolation, but their signs are measured.
+
+The peak corrections set what a frequency step the injection holds while tracking catches up. At the reset gain of
+4/256 the accumulator needs 128 cycles to follow a 2-LSB step, so the drift of 2 LSB, T_ref x 2 x LSB, must stay
+under the peak on the side the step pushes toward. On the committed tt fit (model bench setting range 2, band 12,
+code 98, LSB 0.090%, 7.2 ps for 2 LSB) the late side holds the slow step and the early side, at 5.2 ps, does not
+hold the fast one. Scaling the early moves in the model shows that a peak of 6.8 ps holds both steps, with
+track_bw_mhz near 0.49 MHz. At ff the model bench's setting is range 2, band 15, code 45, with an LSB of 0.162% (12.9 ps
+for 2 LSB), and both sides fall short: the early side needs about 11.7 ps and the late side about 10.8 ps. At range 1,
+band 13, code 44 (0.133%), the setting that the controller's calibration picks for 6.0 GHz, 9.4 and 9.0 ps would do.
+Raising the tracking gain inside its limit (20/256) does not make the step safe, because the DAC's step still reaches
+the ring through the 45 ns settling: at tt gains of 8, 16 and 20 held the +2-LSB step and 12 slipped once. These are
+model figures from scratch runs of model/tb_model.sv's track_step on the committed fits.
 
 ## Closed loop on transistors
 

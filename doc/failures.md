@@ -429,8 +429,8 @@ In the band-edge case with the target at code 124 of band 8, FINE left the ring 
 injection on at e = -48 ps, past the unstable null (about -30 ps). The pulse then pushed the ring to the upper
 crossing near -81 ps, where the phase transfer is 0.2-0.4 ps a cycle, and each 16-cycle release undid the
 progress of the 16 injected cycles because the drift nearly cancels it. Both INJECT attempts failed and cal_fail
-was set on a reachable target. Not fixed here: the release could step the DAC by a few LSB so that the phase
-rotates away from the upper crossing. Run: the logic testbench on the tt fit, case band_edge_top.
+was set on a reachable target. Mended later by the alignment wait of the note on the second stable point below.
+Run: the logic testbench on the tt fit, case band_edge_top.
 
 ## At ff one DAC LSB is more than the early side holds (model, ring of commit c1ee311)
 At ff the 6.0 GHz setting is range 1, band 15, code 47, where an LSB is 0.164% (6.6 ps of drift a cycle), and the
@@ -607,3 +607,67 @@ crossings that pair a hot corner with low resistors (or the reverse) it moves ag
 where the bank and DAC were sized for the signoff corners. The ring bench also stops at ss with -40 C and at ff with
 passives 20% high, on an ngspice error in its tuning deck. Not mended; a bias that tracks the devices as well as
 T/R, or more DAC span, is the next step. Run: `make crossings` (runs/crossings.md).
+
+## INJECT captured the phase transfer's second stable point (logic)
+In the logic testbench's cold start at tt, N = 20, FINE left the ring 0.013% fast and INJECT turned injection on at
+e = -82 ps (0.41 of a period early). There the fitted phase transfer has a second stable point: at strength 7 it
+moves the ring -2.75 ps at -0.5 of a period and +1.24 ps at -0.25, so it crosses zero with a positive slope near
+-0.33 (tt) and -0.35 (ff), where rot = 0. The ring settled toward it, INJECT saw rot = 0, released it for 16 cycles
+and captured it again at the same phase, because 16 cycles of a 0.5 ps drift do not leave that basin. Three retries
+and two attempts later the case had no lock in 20 us. INJECT now waits with injection off until the pair shows the
+ring in the sixth of a period just early of the null (rot = 1, bb = 0) or crossing it, which lies inside the lower
+crossing's pull-in range (-0.23 to +0.34 of a period at tt). A ring that shows neither within 128 cycles is moved one
+code slower so that it drifts into view, and gets its code back when injection starts. A retry goes straight to
+this wait, so the 16-cycle release is gone. Run: `bash tb/run_logic.sh`, case cold_start_tt_n20, before and after.
+
+## Settling waits sized for a starver RC twice as fast as the ring settles (logic)
+After a write of N = 25 while locked, FINE ended at code 76 of band 11, 1.4 LSB fast, and INJECT could not hold it
+(the early side corrects at most 5.2 ps a cycle at tt, 1.4 LSB is 5.6 ps). The last decision, at code 75, had read
+slow. The waits before rotation decisions assumed a starver RC of 5 to 10 MHz (SETTLE_TAU = 8 cycles), but the model
+bench measures the ring's frequency settling with 45 ns at tt and 40 ns at ff, about 11 cycles. After the 2-code
+move the ring was still 1.3 codes behind when the window opened, and a move of one code had no wait at all, so the
+decision saw the code before. The final one-code move was also never checked. SETTLE_TAU is now 12, a rotation
+decision waits tau x (ln S + 1) after a move of S codes (tau after one code), and a last decision after the step of
+one code moves down on a fast ring and stays on a slow one, so the result is up to one code slow, on the stronger
+side of the phase transfer. Over 81 cold starts with the ring scaled 0.8 to 1.2 on each of the tt and ff fits, the
+FINE result lies -1.03 to +0.40 LSB from the target and every start locks in 7.1-8.0 us with no retry. The
+controller before these changes failed 16 starts at tt and 7 at ff (4 and 3 without lock, the rest over 10 us),
+needed retries in 20 and 30, and took up to 13.7 us. Run: `bash tb/run_logic.sh`, case write_n_while_locked, and `bash tb/run_scale.sh` on the controller
+before and after.
+
+## Fast-ring case read the ring before it left the reset codes (logic testbench)
+The case track_direction_fast_ring straps TRACK at the code nearest 6.0 GHz with the ring half an LSB fast and
+expects early decisions. It counted them at once, while the model's ring was still settling from the reset codes
+(range 2, band 8, code 64, about 7.3 GHz) with its 45 ns time constant, so the ring slipped every cycle and 10 of 16
+decisions were late. The case now starts the model's ring settled at the strap codes, as the transistor deck starts
+from its preset voltages, and reads 0 of 16 late with the accumulator moving from 98.000 to 97.766. Run: `bash
+tb/run_logic.sh`.
+
+## Cold start at ss, N = 28, on the first ring's fit (model, open)
+tests/cases/model_ss.txt is still the fit of the ring of commit c1ee311, whose fastest setting at ss runs
+6.16 GHz (range 3, band 0, code 127), so 7.0 GHz cannot be reached. The controller searches, fails INJECT twice and
+sets cal_fail, which is the right answer for that ring, and the case fails its lock checks. The case stays in as a
+miss until the ss model bench runs on the present ring, which waits for idac's coarse range at ss. Run: `bash
+tb/run_logic.sh`, case cold_start_ss_n28.
+
+## A 2-LSB step slips the ring at the reset gain (model, open)
+On the committed tt fit the model bench's 6.0 GHz setting (range 2, band 12, code 98) has an LSB of 0.090%, so 2 LSB
+is 7.2 ps of drift a cycle, against an early-side peak of 5.2 ps at strength 7. At the reset gain of 4/256 the +2-LSB
+step slips 3 times. Gains inside the limit do not make it safe: 8, 16 and 20 held it (0.5 to 2.1 MHz) but 12 slipped
+once. With the early moves scaled by 1.3 (peak 6.8 ps) both steps hold and the bandwidth is 0.45-0.49 MHz. At ff the
+model bench's setting is range 2, band 15, code 45, where an LSB is 0.162% (12.9 ps for 2 LSB), and both steps slip
+with the present 4.7 ps early and 7.2 ps late peaks. There the early side needs about 11.7 ps and the late side
+about 10.8 ps, or 9.4 and 9.0 ps at range 1, band 13, code 44 (0.133%), the setting the controller's own calibration
+picks. An unstrapped TRACK restarts BAND on the slip, so the logic testbench's 2-LSB case leaves TRACK. With the
+restart on a slip removed (a scratch copy), the same case stayed in TRACK and locked again, 71 cycles with rot = 0
+after the +2-LSB step, and every other case passed, but that changes the architecture's restart rule and the TRACK
+bench's case that checks it. Run: scratch runs of model/tb_model.sv's track_step on the committed fits, with the
+phase transfer's early and late moves scaled.
+
+## Reset to lock past 10 us with three forced retries (logic, open)
+The alignment wait and the longer settling waits lengthen the start. On the behavioural ring of tb/tb_start.sv the
+nominal start takes 1,874 cycles (7.50 us, 1,633 before), and a DAC end with three upper-crossing captures forced on
+the last cycle of the check window 2,667 cycles (10.67 us, 9.53 us before); the longest over the sweep is 2,677
+cycles (10.71 us). Every forced capture costs a check window, an alignment wait and a capture wait. On the fitted
+models none of 162 scaled cold starts needed a retry (`bash tb/run_scale.sh`). Run: `bash tb/run_start.sh
+build/tb_start +sweep`.
