@@ -66,6 +66,7 @@ module ilcm_ctrl #(
     localparam int FINE_WINDOW = 256;
     localparam int RECOUNT_WINDOW = 128;
     localparam int ROTATION_WINDOW = 32;
+    localparam int HALF_WINDOW = 128;
     localparam int CAPTURE_WINDOW = 16;
     localparam int INJECT_WINDOW = 64;
     localparam int ALIGN_WINDOW = 128;
@@ -222,6 +223,9 @@ module ilcm_ctrl #(
 
     // FINE result
     logic [6:0] search_next;
+    logic       half_next;
+    logic       half_step;
+    logic [6:0] half_base;
     logic [6:0] margin_now;
     logic [6:0] margin_previous;
     logic       at_low_end;
@@ -385,7 +389,7 @@ module ilcm_ctrl #(
     always_comb begin
         case (current_state)
             BAND:    window_last_index = 8'((step == STEP_RANGE ? RANGE_WINDOW : BAND_WINDOW) - 1);
-            FINE:    window_last_index = (step == STEP_ROTATE) ? 8'(ROTATION_WINDOW - 1)
+            FINE:    window_last_index = (step == STEP_ROTATE) ? ((half_step ? 8'(HALF_WINDOW - 1) : 8'(ROTATION_WINDOW - 1)))
                                        : (step == STEP_RECOUNT) ? 8'(RECOUNT_WINDOW - 1) : 8'(FINE_WINDOW - 1);
             INJECT:  window_last_index = (step == STEP_CAPTURE) ? 8'(CAPTURE_WINDOW - 1)
                                        : (step == STEP_ALIGN) ? 8'(ALIGN_WINDOW - 1) : 8'(INJECT_WINDOW - 1);
@@ -472,12 +476,17 @@ module ilcm_ctrl #(
     endfunction
 
     // rotation search step, clamped to the DAC
-    // After the step of one code a last decision moves down on a fast ring and stays on a slow one, so the result
-    // is up to one code slow. The phase transfer's late side is the stronger at every corner, so INJECT captures
-    // a slow ring more surely.
+    // After the step of one code a decision tells which side of the code the target lies, and a last decision at
+    // the half code on that side picks the nearer code. The DAC alternates between the two codes every cycle for
+    // that, and the ring's settling averages them. A ring that shows no rotation at the whole code stays there. The
+    // injection holds little more than half an LSB of drift at ff (2.7 ps early and 3.0 ps late a cycle against
+    // 4.7 ps an LSB), so the search must end on the nearer code, and the half-code decision takes 128 cycles
+    // because 32 see no rotation within a third of an LSB.
     always_comb begin
-        if (rotation_total > 0 && search_step == 5'd0)
-            search_next = (dac_code == 7'd0) ? 7'd0 : dac_code - 7'd1;
+        if (search_step == 5'd0 && half_step)
+            search_next = (rotation_total < 0) ? half_base + 7'd1 : half_base;
+        else if (search_step == 5'd0)
+            search_next = dac_code;
         else if (rotation_total > 0)
             search_next = (dac_code < 7'(search_step)) ? 7'd0 : dac_code - 7'(search_step);
         else if (rotation_total < 0)
@@ -486,6 +495,8 @@ module ilcm_ctrl #(
             search_next = dac_code;
     end
 
+    assign half_next       = (search_step == 5'd0) && !half_step
+                             && (rotation_total > 0 && dac_code != 7'd0 || rotation_total < 0 && dac_code != 7'd127);
     assign at_low_end      = (search_next < END_MARGIN);
     assign at_high_end     = (search_next > 7'd127 - END_MARGIN);
     assign margin_now      = (search_next < 7'd64) ? search_next : 7'd127 - search_next;
@@ -521,6 +532,8 @@ module ilcm_ctrl #(
             quadrant_last      <= '0;
             band_bit           <= '0;
             search_step        <= '0;
+            half_step          <= 1'b0;
+            half_base          <= '0;
             count_low          <= '0;
             end_retried        <= 1'b0;
             previous_band      <= '0;
@@ -684,6 +697,7 @@ module ilcm_ctrl #(
                                     divide_divisor <= '0;
                                     dac_code       <= 7'd64;
                                     search_step    <= 5'd16;
+                                    half_step      <= 1'b0;
                                     settle_count   <= settle_after(dac_code, 7'd64);
                                     step           <= STEP_ROTATE;
                                 end
@@ -704,20 +718,30 @@ module ilcm_ctrl #(
                             end else begin
                                 dac_code     <= interpolated_code;
                                 search_step  <= (recount_step < first_step) ? recount_step : first_step;
+                                half_step    <= 1'b0;
                                 settle_count <= settle_after(dac_code, interpolated_code);
                                 step         <= STEP_ROTATE;
                             end
                         end
 
                         STEP_ROTATE: begin
+                            if (half_step)
+                                dac_code <= (dac_code == half_base) ? half_base + 7'd1 : half_base;
+
                             if (window_last) begin
                                 settle_count <= settle_after(dac_code, search_next);
                                 if (search_step != 5'd0) begin
                                     dac_code    <= search_next;
                                     search_step <= search_step >> 1;
+                                end else if (half_next) begin
+                                    half_step    <= 1'b1;
+                                    half_base    <= (rotation_total > 0) ? dac_code - 7'd1 : dac_code;
+                                    dac_code     <= (rotation_total > 0) ? dac_code - 7'd1 : dac_code + 7'd1;
+                                    settle_count <= SETTLE_BITS'(SETTLE_TAU);
                                 end else if ((at_low_end && band_code != 4'd15 || at_high_end && band_code != 4'd0)
                                              && !end_retried) begin
                                     // DAC end: search the next band from the overlap codes
+                                    half_step     <= 1'b0;
                                     end_retried   <= 1'b1;
                                     settle_count  <= SETTLE_BITS'(SETTLE_COUNT);
                                     previous_band <= band_code;
@@ -732,6 +756,7 @@ module ilcm_ctrl #(
                                     end
                                 end else begin
                                     // keep whichever result has more room on the DAC
+                                    half_step <= 1'b0;
                                     if (end_retried && (at_low_end || at_high_end) && margin_previous > margin_now) begin
                                         band_code    <= previous_band;
                                         dac_code     <= previous_dac;
@@ -748,6 +773,7 @@ module ilcm_ctrl #(
                         STEP_RECOUNT: begin
                             if (window_last && divide_divisor == '0) begin
                                 search_step  <= 5'd16;
+                                half_step    <= 1'b0;
                                 step         <= STEP_ROTATE;
                             end else if (window_last) begin
                                 fine_base        <= dac_code;

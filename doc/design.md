@@ -166,7 +166,9 @@ A count window of 128 or 256 cycles averages the tail of the change, so a short 
 leaves 50% x e^-3 at the start of the next count, which is 0.2% averaged over its 128 cycles, below one count. A
 32-cycle rotation window averages far less. A wait of tau x (ln(S) + 1) leaves 0.37 code at the window's start and
 a mean error near 1/8 code over the window, whatever the step, which the last two decisions need. A decision that
-did not move the DAC gets no wait.
+did not move the DAC gets no wait. The settling at ss is not measured on the present ring yet, because the model
+bench stops there. With its resistors and capacitors both 20% high it may reach 60 ns, where the same waits leave
+about a fifth of a code of mean error.
 
 BAND first picks the current range from one 128-cycle count of divider periods at band 8 and DAC 64. A ring on N
 gives 128. Range codes 0 to 3 give 0.5, 0.75, 1.0 and 1.25 times the base current, and the count is split at
@@ -187,11 +189,14 @@ the first step is also cut to the smallest whose reach of 2 x step - 1 codes cov
 codes), the rule the recount after a band step uses. At 0.09% a code and N = 24 the first step is 8, and at 0.13% a
 code (ff) it is 4.
 
-After the step of one code a last decision moves the DAC down one code on a fast ring and leaves it on a slow one, so
-the result is up to one code slow. The phase transfer's late side is the stronger at every corner (6.1 ps against
-5.2 ps at tt, 7.2 against 4.7 ps at ff on the committed fits), and a slow ring is what INJECT captures more surely.
-Over 81 cold starts each on the tt and ff fits with the ring scaled 0.8 to 1.2, the result lay -1.03 to +0.40 LSB
-from the target.
+After the step of one code, one more 32-cycle decision tells on which side of the code the target lies. A ring that
+shows no rotation there is within about a third of an LSB and stays. Otherwise the DAC alternates every cycle
+between the code and its neighbour on that side, the ring's settling averages the two into a half code, and a
+128-cycle decision there picks the nearer code. The window is long because 32 cycles see no rotation within a third
+of an LSB at ff. This matters because the injection on the present ring holds little more than half an LSB: the
+model bench's ff fit corrects at most 2.7 ps a cycle early and 3.0 ps late, against 4.7 ps of drift for an LSB of
+0.117%. Over 81 cold starts each on the committed tt and ff fits and on that ff fit, with the ring scaled 0.8 to 1.2,
+the result lay -0.60 to +0.46 LSB from the target.
 
 A result of the last decision within 12 codes of either DAC end counts as an end. The band then steps once toward the target (up at the
 low end, down at the high end) and the DAC moves by 69 codes (one band step at tt) to the same frequency in the new
@@ -231,21 +236,21 @@ first rotation step is 8, with the longest wait wherever it depends on the codes
 | band search | four decisions at DAC 96 | (36 + 128) + 3 x (24 + 128) |
 | FINE counts | DAC 32, then DAC 96 | 2 x (24 + 256) |
 | start code | serial divide | 17 |
-| rotation search | steps of 8, 4, 2 and 1, and the last decision | 70 + 5 x 32 + 36 + 28 + 20 + 12 |
+| rotation search | steps of 8, 4, 2 and 1, the side and the half-code decisions | 70 + 5 x 32 + 36 + 28 + 20 + 12 + 12 + 128 |
 | last move | one code | 12 |
 | INJECT | alignment wait, capture wait, check window | 0 to 256 + 16 + 64 |
 | first lock window | | 64 |
-| total | | 1,846 to 2,102 (7.38 to 8.41 us) |
+| total | | 1,986 to 2,242 (7.94 to 8.97 us) |
 
 The alignment wait is short when FINE leaves the ring a fraction of a code slow, since the ring then drifts through
-a period in 50 to 200 cycles. Over the 162 scaled cold starts on the fitted model the whole start took 7.1 to
-8.0 us. A FINE end adds the band step's wait, the recount, the divide and a second search of five decisions, 24 +
-128 + 17 + 36 + 5 x 32 + 36 + 28 + 20 + 12 = 461 cycles (1.84 us). A capture away from the lower crossing costs up
-to the rest of the check window, an alignment wait and the capture wait again, 81 to 336 cycles.
+a period in 50 to 200 cycles. Over the 243 scaled cold starts on the fitted models the whole start took 7.0 to
+8.6 us. A FINE end adds the band step's wait, the recount, the divide and a second search, 24 + 128 + 17 + 36 + 5 x
+32 + 36 + 28 + 20 + 12 + 12 + 128 = 601 cycles (2.40 us). A capture away from the lower crossing costs up to the rest
+of the check window, an alignment wait and the capture wait again, 81 to 336 cycles.
 
-tb/tb_start.sv measures the same path on a behavioural ring (below). Its nominal start takes 1,874 cycles
-(7.50 us). A FINE end with three captures forced on the last cycle of the check window takes 2,667 cycles
-(10.67 us), and the longest over its sweep 2,677 cycles (10.71 us), over the 10 us of the specification's reset to
+tb/tb_start.sv measures the same path on a behavioural ring (below). Its nominal start takes 1,877 cycles
+(7.51 us). A FINE end with three captures forced on the last cycle of the check window takes 2,816 cycles
+(11.26 us), and the longest over its sweep 2,925 cycles (11.70 us), over the 10 us of the specification's reset to
 lock row, which is measured on the model with no forced captures. Before the alignment wait and the longer
 settling these were 1,633 and 2,392 cycles (6.53 and 9.57 us), but on the fitted model that controller failed 16 of
 81 scaled starts at tt and 7 at ff, through captures at the second stable point and FINE results more than a code
@@ -373,11 +378,11 @@ the first ring's, which cannot reach most of that span.
 |---|---|---|
 | TRACK | `bash tb/run_track.sh` | 75 passed, 0 failed, and fraction widths 4 passed, 0 failed |
 | reset | `bash tb/run_reset.sh` | unknown_outputs = 0 over 17,096 sampled edges |
-| start-up | `bash tb/run_start.sh` | 13 passed, 2 failed: a DAC end with three forced captures, 2,667 cycles (10.67 us), and the sweep's longest, 2,677 cycles (10.71 us); nominal start 1,874 cycles |
-| ring scales | `bash tb/run_scale.sh` | 0 failures in 81 starts at tt (longest 8.02 us) and 81 at ff (7.92 us) |
-| logic (model) | `bash tb/run_logic.sh` | 6 failed checks in 2 of 30 cases (below) |
+| start-up | `bash tb/run_start.sh` | 13 passed, 2 failed: a DAC end with three forced captures, 2,816 cycles (11.26 us), and the sweep's longest, 2,925 cycles (11.70 us); nominal start 1,877 cycles |
+| ring scales | `bash tb/run_scale.sh` | 0 failures in 81 starts at tt (longest 8.59 us) and 81 at ff (8.55 us) |
+| logic (model) | `bash tb/run_logic.sh` | 7 failed checks in 2 of 30 cases (Loop model, below) |
 
-The INJECT check window off N has no case yet. Yosys maps the module to 3,298 generic cells, 287 of them
+The INJECT check window off N has no case yet. Yosys maps the module to 3,451 generic cells, 295 of them
 flip-flops, with no latch, and `check -assert` passes (`yosys -p "read_slang rtl/ilcm_ctrl.sv; synth -top
 ilcm_ctrl; check -assert; stat"`).
 
@@ -429,7 +434,10 @@ step_time_constant, and the loop bench prints model_err_pct from the worse sign.
 The logic testbench (tb/tb_logic.sv) closes the real RTL around the model at the committed tt, ss and ff fits
 (tests/cases/model_*.txt) and prints each case with its checks, then failures and cases. A strapped case starts the
 model's ring settled at the strap codes (settle_codes), as the transistor deck starts from its preset voltages;
-otherwise the ring would still be running off the reset codes for several time constants.
+otherwise the ring would still be running off the reset codes for several time constants. Two cases fail and stay
+in as misses. cold_start_ss_n28 runs on the ss fit of the first ring, whose fastest setting is 6.16 GHz, so the
+controller rightly ends in cal_fail. step_2lsb_stays_in_track slips the ring on the +2-LSB step (see the next
+section), and the unstrapped TRACK restarts BAND on the slip.
 
 ### Phase transfer and capture
 

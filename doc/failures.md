@@ -627,10 +627,10 @@ slow. The waits before rotation decisions assumed a starver RC of 5 to 10 MHz (S
 bench measures the ring's frequency settling with 45 ns at tt and 40 ns at ff, about 11 cycles. After the 2-code
 move the ring was still 1.3 codes behind when the window opened, and a move of one code had no wait at all, so the
 decision saw the code before. The final one-code move was also never checked. SETTLE_TAU is now 12, a rotation
-decision waits tau x (ln S + 1) after a move of S codes (tau after one code), and a last decision after the step of
-one code moves down on a fast ring and stays on a slow one, so the result is up to one code slow, on the stronger
-side of the phase transfer. Over 81 cold starts with the ring scaled 0.8 to 1.2 on each of the tt and ff fits, the
-FINE result lies -1.03 to +0.40 LSB from the target and every start locks in 7.1-8.0 us with no retry. The
+decision waits tau x (ln S + 1) after a move of S codes (tau after one code), and the search ends with two more
+decisions that put it on the nearer code (see the note on ff below). Over 81 cold starts with the ring scaled 0.8
+to 1.2 on each of the tt and ff fits, the FINE result lies -0.60 to +0.46 LSB from the target and every start locks
+in 7.0-8.6 us with no retry. The
 controller before these changes failed 16 starts at tt and 7 at ff (4 and 3 without lock, the rest over 10 us),
 needed retries in 20 and 30, and took up to 13.7 us. Run: `bash tb/run_logic.sh`, case write_n_while_locked, and `bash tb/run_scale.sh` on the controller
 before and after.
@@ -665,9 +665,24 @@ bench's case that checks it. Run: scratch runs of model/tb_model.sv's track_step
 phase transfer's early and late moves scaled.
 
 ## Reset to lock past 10 us with three forced retries (logic, open)
-The alignment wait and the longer settling waits lengthen the start. On the behavioural ring of tb/tb_start.sv the
-nominal start takes 1,874 cycles (7.50 us, 1,633 before), and a DAC end with three upper-crossing captures forced on
-the last cycle of the check window 2,667 cycles (10.67 us, 9.53 us before); the longest over the sweep is 2,677
-cycles (10.71 us). Every forced capture costs a check window, an alignment wait and a capture wait. On the fitted
-models none of 162 scaled cold starts needed a retry (`bash tb/run_scale.sh`). Run: `bash tb/run_start.sh
+The alignment wait, the longer settling waits and the half-code decision lengthen the start. On the behavioural
+ring of tb/tb_start.sv the nominal start takes 1,877 cycles (7.51 us, 1,633 before), and a DAC end with three
+upper-crossing captures forced on the last cycle of the check window 2,816 cycles (11.26 us, 9.53 us before); the
+longest over the sweep is 2,925 cycles (11.70 us). Every forced capture costs a check window, an alignment wait and a capture wait. On the fitted
+models none of 243 scaled cold starts needed a retry (`bash tb/run_scale.sh`). Run: `bash tb/run_start.sh
 build/tb_start +sweep`.
+
+## Reset to lock at ff from one of eight phases (logic, model bench at ff)
+On the model bench's own ff fit of the present ring, the controller before the alignment wait locked from one of
+the eight starting phases (6.51 us) and from none of the others in 5,000 cycles, which is what the CI run printed.
+The shrunk injection segments leave a weak phase transfer at ff: 2.73 ps early and 2.96 ps late at its peaks at
+strength 7, against 4.7 ps of drift for an LSB of 0.117% at range 1, band 14. FINE stepped from code 84
+(0.22 LSB slow) to 85 (0.78 LSB fast) on its last, unchecked move, and no injection could hold 3.7 ps a cycle of
+early drift. With the alignment wait and the last decision of the settling note the controller locked from all
+eight phases (6.97-7.48 us, the bench's lock_time_us = 7.48), but a sweep of the ring from 0.8 to 1.2 of that fit
+still failed 6 of 81 starts, where FINE left the ring 0.6-0.9 LSB slow, past the late peak. FINE now ends on the
+nearer code: a decision at the code tells the side of the target, and a 128-cycle decision at the half code on
+that side, with the DAC alternating between the two codes, picks the nearer one. The sweep then locks in all 81
+starts within 8.60 us, and the eight phases in 7.08-8.07 us. Run: `signoff sim signoff/ilcm.toml model --corner
+ff`, then tools/ilcm/model_run.py runs and `bash tb/run_scale.sh` on its model_parameters.txt with the controller
+before and after.
