@@ -1,8 +1,8 @@
 // The controller calibrates the injection-locked ring and keeps it on frequency. With injection off it picks the
 // current range and band from counts of divider edges, then the DAC code from two counts and a search on the
-// rotation of the sampler pair, and only then turns injection on and tracks sampler A with an accumulator whose
-// fraction bits dither the DAC LSB. The divider clock is a second domain that counts its own periods and watches
-// for a lost reference. bb and rot must be driven to known levels from the first reference edge after reset,
+// rotation of the sampler pair. It turns injection on at a cycle when the pair shows the ring near the injection
+// null, and then tracks sampler A with an accumulator whose fraction bits dither the DAC LSB. The divider clock is
+// a second domain that counts its own periods and watches for a lost reference. bb and rot must be driven to known levels from the first reference edge after reset,
 // because an unknown decision would stay in the accumulator for good.
 
 module ilcm_ctrl #(
@@ -99,7 +99,7 @@ module ilcm_ctrl #(
     // or 256 cycles averages the tail of a change, so two time constants do before a count, and three after a
     // range change, which can halve the current. A 32-cycle rotation window averages far less, so a move of S
     // codes waits tau x (ln(S) + 1). That leaves 0.37 code at the window's start and a mean error near 1/8 code,
-    // small enough for the last decision, which picks the side of the target the ring ends on.
+    // small enough for the last two decisions, which pick the nearer code.
     localparam int SETTLE_COUNT = 2 * SETTLE_TAU;
     localparam int SETTLE_RANGE = 3 * SETTLE_TAU;
     localparam int SETTLE_LONGEST = (SETTLE_TAU * 585) / 100;
@@ -382,14 +382,16 @@ module ilcm_ctrl #(
     // and a slow one down. A jump of two quadrants has no sign and counts as nothing.
     assign quadrant        = {rot, bb ^ rot};
     assign quadrant_change = quadrant - quadrant_last;
-    assign near_null       = (quadrant == 2'd3) || quadrant[1] && quadrant_last[1] && (quadrant[0] != quadrant_last[0]);
+    assign near_null       = (quadrant == 2'd3)
+                             || quadrant[1] && quadrant_last[1] && (quadrant[0] != quadrant_last[0]);
     assign rotation_step   = (quadrant_change == 2'd1) ? 7'sd1 : (quadrant_change == 2'd3) ? -7'sd1 : 7'sd0;
     assign rotation_total  = rotation_sum + rotation_step;
 
     always_comb begin
         case (current_state)
             BAND:    window_last_index = 8'((step == STEP_RANGE ? RANGE_WINDOW : BAND_WINDOW) - 1);
-            FINE:    window_last_index = (step == STEP_ROTATE) ? ((half_step ? 8'(HALF_WINDOW - 1) : 8'(ROTATION_WINDOW - 1)))
+            FINE:    window_last_index = (step == STEP_ROTATE && half_step) ? 8'(HALF_WINDOW - 1)
+                                       : (step == STEP_ROTATE) ? 8'(ROTATION_WINDOW - 1)
                                        : (step == STEP_RECOUNT) ? 8'(RECOUNT_WINDOW - 1) : 8'(FINE_WINDOW - 1);
             INJECT:  window_last_index = (step == STEP_CAPTURE) ? 8'(CAPTURE_WINDOW - 1)
                                        : (step == STEP_ALIGN) ? 8'(ALIGN_WINDOW - 1) : 8'(INJECT_WINDOW - 1);
@@ -839,7 +841,7 @@ module ilcm_ctrl #(
 
                         STEP_WINDOW: begin
                             if (slip) begin
-                                // upper crossing: release and try again, at most three times
+                                // captured away from the lower crossing: align again, at most three times
                                 window_count <= '0;
                                 edge_count   <= '0;
                                 inject_flag  <= 1'b0;

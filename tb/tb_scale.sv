@@ -79,8 +79,8 @@ module tb_scale;
 
             if (!lock || taken > LOCK_LIMIT_US) begin
                 failures++;
-                $display("  FAIL scale %.4f: %s after %.2f us", scale, lock ? "lock" : cal_fail ? "cal_fail" : "no lock",
-                         taken);
+                $display("  FAIL scale %.4f: %s after %.2f us", scale,
+                         lock ? "lock" : cal_fail ? "cal_fail" : "no lock", taken);
             end
             if (lock && taken > longest)
                 longest = taken;

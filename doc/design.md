@@ -198,13 +198,13 @@ model bench's ff fit corrects at most 2.7 ps a cycle early and 3.0 ps late, agai
 0.117%. Over 81 cold starts each on the committed tt and ff fits and on that ff fit, with the ring scaled 0.8 to 1.2,
 the result lay -0.60 to +0.46 LSB from the target.
 
-A result of the last decision within 12 codes of either DAC end counts as an end. The band then steps once toward the target (up at the
-low end, down at the high end) and the DAC moves by 69 codes (one band step at tt) to the same frequency in the new
-band. We keep a 128-cycle recount there, with the same interpolation and the slope already measured, because a band
-step is 55 to 110 codes across the graded bank and the fixed 69 alone can miss by more than a search reaches. The
-recount puts the start within one count, which is 128 / slope codes (9 at tt), so the second search starts with the
-smallest step whose reach of 2 x step - 1 codes covers that, 8 at tt and 4 at the ff low bands. If the second result
-is also at an end, whichever result has more room on the DAC is kept.
+A result of the last decision within 12 codes of either DAC end counts as an end. The band then steps once toward
+the target (up at the low end, down at the high end) and the DAC moves by 69 codes (one band step at tt) to the same
+frequency in the new band. We keep a 128-cycle recount there, with the same interpolation and the slope already
+measured, because a band step is 55 to 110 codes across the graded bank and the fixed 69 alone can miss by more than
+a search reaches. The recount puts the start within one count, which is 128 / slope codes (9 at tt), so the second
+search starts with the smallest step whose reach of 2 x step - 1 codes covers that, 8 at tt and 4 at the ff low
+bands. If the second result is also at an end, whichever result has more room on the DAC is kept.
 
 One band step is allowed per calibration, in either direction, where the architecture (How the loop works) allows
 one in each direction. The band search leaves the target below DAC 96 in the chosen band and above it in the next slower band, so after one step
