@@ -224,6 +224,7 @@ module ilcm_ctrl #(
     // FINE result
     logic [6:0] search_next;
     logic       half_next;
+    logic       end_next;
     logic       half_step;
     logic [6:0] half_base;
     logic [6:0] margin_now;
@@ -497,10 +498,12 @@ module ilcm_ctrl #(
             search_next = dac_code;
     end
 
-    assign half_next       = (search_step == 5'd0) && !half_step
-                             && (rotation_total > 0 && dac_code != 7'd0 || rotation_total < 0 && dac_code != 7'd127);
+    // A code at a DAC end goes to the next band without the half-code decision.
     assign at_low_end      = (search_next < END_MARGIN);
     assign at_high_end     = (search_next > 7'd127 - END_MARGIN);
+    assign end_next        = (at_low_end && band_code != 4'd15 || at_high_end && band_code != 4'd0) && !end_retried;
+    assign half_next       = (search_step == 5'd0) && !half_step && !end_next
+                             && (rotation_total > 0 && dac_code != 7'd0 || rotation_total < 0 && dac_code != 7'd127);
     assign margin_now      = (search_next < 7'd64) ? search_next : 7'd127 - search_next;
     assign margin_previous = (previous_dac < 7'd64) ? previous_dac : 7'd127 - previous_dac;
 
@@ -740,8 +743,7 @@ module ilcm_ctrl #(
                                     half_base    <= (rotation_total > 0) ? dac_code - 7'd1 : dac_code;
                                     dac_code     <= (rotation_total > 0) ? dac_code - 7'd1 : dac_code + 7'd1;
                                     settle_count <= SETTLE_BITS'(SETTLE_TAU);
-                                end else if ((at_low_end && band_code != 4'd15 || at_high_end && band_code != 4'd0)
-                                             && !end_retried) begin
+                                end else if (end_next) begin
                                     // DAC end: search the next band from the overlap codes
                                     half_step     <= 1'b0;
                                     end_retried   <= 1'b1;

@@ -193,10 +193,11 @@ After the step of one code, one more 32-cycle decision tells on which side of th
 shows no rotation there is within about a third of an LSB and stays. Otherwise the DAC alternates every cycle
 between the code and its neighbour on that side, the ring's settling averages the two into a half code, and a
 128-cycle decision there picks the nearer code. The window is long because 32 cycles see no rotation within a third
-of an LSB at ff. This matters because the injection on the present ring holds little more than half an LSB: the
-model bench's ff fit corrects at most 2.7 ps a cycle early and 3.0 ps late, against 4.7 ps of drift for an LSB of
-0.117%. Over 81 cold starts each on the committed tt and ff fits and on that ff fit, with the ring scaled 0.8 to 1.2,
-the result lay -0.60 to +0.46 LSB from the target.
+of an LSB at ff. A code at a DAC end skips the half-code decision and goes to the next band. This matters because
+the injection on the present ring holds little more than half an LSB: the model bench's ff fit corrects at most 2.7
+ps a cycle early and 3.0 ps late, against 4.7 ps of drift for an LSB of 0.117%. Over 81 cold starts each on the
+committed tt and ff fits and on that ff fit, with the ring scaled 0.8 to 1.2, the result lay -0.60 to +0.46 LSB from
+the target.
 
 A result of the last decision within 12 codes of either DAC end counts as an end. The band then steps once toward
 the target (up at the low end, down at the high end) and the DAC moves by 69 codes (one band step at tt) to the same
@@ -248,9 +249,9 @@ a period in 50 to 200 cycles. Over the 243 scaled cold starts on the fitted mode
 32 + 36 + 28 + 20 + 12 + 12 + 128 = 601 cycles (2.40 us). A capture away from the lower crossing costs up to the rest
 of the check window, an alignment wait and the capture wait again, 81 to 336 cycles.
 
-tb/tb_start.sv measures the same path on a behavioural ring (below). Its nominal start takes 1,877 cycles
-(7.51 us). A FINE end with three captures forced on the last cycle of the check window takes 2,816 cycles
-(11.26 us), and the longest over its sweep 2,925 cycles (11.70 us), over the 10 us of the specification's reset to
+tb/tb_start.sv measures the same path on a behavioural ring (below). Its nominal start takes 1,874 cycles
+(7.50 us). A FINE end with three captures forced on the last cycle of the check window takes 2,534 cycles
+(10.14 us), and the longest over its sweep 2,710 cycles (10.84 us), over the 10 us of the specification's reset to
 lock row, which is measured on the model with no forced captures. Before the alignment wait and the longer
 settling these were 1,633 and 2,392 cycles (6.53 and 9.57 us), but on the fitted model that controller failed 16 of
 81 scaled starts at tt and 7 at ff, through captures at the second stable point and FINE results more than a code
@@ -378,11 +379,11 @@ the first ring's, which cannot reach most of that span.
 |---|---|---|
 | TRACK | `bash tb/run_track.sh` | 75 passed, 0 failed, and fraction widths 4 passed, 0 failed |
 | reset | `bash tb/run_reset.sh` | unknown_outputs = 0 over 17,096 sampled edges |
-| start-up | `bash tb/run_start.sh` | 13 passed, 2 failed: a DAC end with three forced captures, 2,816 cycles (11.26 us), and the sweep's longest, 2,925 cycles (11.70 us); nominal start 1,877 cycles |
+| start-up | `bash tb/run_start.sh` | 13 passed, 2 failed: a DAC end with three forced captures, 2,534 cycles (10.14 us), and the sweep's longest, 2,710 cycles (10.84 us); nominal start 1,874 cycles |
 | ring scales | `bash tb/run_scale.sh` | 0 failures in 81 starts at tt (longest 8.59 us) and 81 at ff (8.55 us) |
 | logic (model) | `bash tb/run_logic.sh` | 7 failed checks in 2 of 30 cases (Loop model, below) |
 
-The INJECT check window off N has no case yet. Yosys maps the module to 3,451 generic cells, 295 of them
+The INJECT check window off N has no case yet. Yosys maps the module to 3,475 generic cells, 295 of them
 flip-flops, with no latch, and `check -assert` passes (`yosys -p "read_slang rtl/ilcm_ctrl.sv; synth -top
 ilcm_ctrl; check -assert; stat"`).
 

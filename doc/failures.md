@@ -666,9 +666,9 @@ phase transfer's early and late moves scaled.
 
 ## Reset to lock past 10 us with three forced retries (logic, open)
 The alignment wait, the longer settling waits and the half-code decision lengthen the start. On the behavioural
-ring of tb/tb_start.sv the nominal start takes 1,877 cycles (7.51 us, 1,633 before), and a DAC end with three
-upper-crossing captures forced on the last cycle of the check window 2,816 cycles (11.26 us, 9.53 us before); the
-longest over the sweep is 2,925 cycles (11.70 us). Every forced capture costs a check window, an alignment wait and a capture wait. On the fitted
+ring of tb/tb_start.sv the nominal start takes 1,874 cycles (7.50 us, 1,633 before), and a DAC end with three
+upper-crossing captures forced on the last cycle of the check window 2,534 cycles (10.14 us, 9.53 us before); the
+longest over the sweep is 2,710 cycles (10.84 us), a band step and three forced captures. Every forced capture costs a check window, an alignment wait and a capture wait. On the fitted
 models none of 243 scaled cold starts needed a retry (`bash tb/run_scale.sh`). Run: `bash tb/run_start.sh
 build/tb_start +sweep`.
 
