@@ -221,10 +221,11 @@ module ilcm_model (
         phase += ($floor(ahead + 0.5) - error * frequency) - ahead;
     endtask
 
-    // The starver RC settled at the present codes, as a deck started from its preset voltages would be.
-    task automatic settle_codes();
+    // The starver RC settled at a DAC code with the present range and band, as a deck started from its preset
+    // voltages would be. The code is given, because the DAC output may already be dithering about it.
+    task automatic settle_codes(input int code);
         advance($realtime * 1.0e-12);
-        frequency = free_frequency();
+        frequency = frequency_scale * frequency_at(range_code, band, code) + frequency_offset_hz;
     endtask
 
     // The divider's next rising edge half a ring period from now, so that a case does not inherit the count of

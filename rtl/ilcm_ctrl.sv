@@ -201,6 +201,7 @@ module ilcm_ctrl #(
     logic [1:0]            inject_retries;
     logic                  align_nudged;
     logic [6:0]            align_code;
+    logic [6:0]            fine_code;
     logic                  near_null;
     logic [1:0]            failures;
     logic [1:0]            track_restarts;
@@ -546,6 +547,7 @@ module ilcm_ctrl #(
             inject_retries     <= '0;
             align_nudged       <= 1'b0;
             align_code         <= '0;
+            fine_code          <= '0;
             failures           <= '0;
             track_restarts     <= '0;
             divide_numerator   <= '0;
@@ -798,6 +800,7 @@ module ilcm_ctrl #(
                                 edge_count     <= '0;
                                 inject_retries <= '0;
                                 align_nudged   <= 1'b0;
+                                fine_code      <= dac_code;
                                 if (mode_fll)
                                     current_state <= FLL;
                                 else
@@ -816,9 +819,8 @@ module ilcm_ctrl #(
                         // injection starts only once the pair shows the ring in the sixth of a period just early of
                         // the null (rot = 1, bb = 0) or crossing the null, which puts the first pulse inside the
                         // lower crossing's pull-in range. A ring that shows neither in a window is moved one code
-                        // slower, so that it drifts into view, and gets its code back as injection starts. Once
-                        // nudged, every retry waits at the slower code from its start, and after one window
-                        // injection starts anyway and the capture window judges it.
+                        // slower, so that it drifts into view, and gets its code back as injection starts. After a
+                        // second window injection starts anyway and the capture window judges it.
                         STEP_ALIGN: begin
                             inject_flag <= 1'b0;
                             if (near_null || window_last && align_nudged) begin
@@ -843,15 +845,22 @@ module ilcm_ctrl #(
 
                         STEP_WINDOW: begin
                             if (slip) begin
-                                // captured away from the lower crossing: align again, at most three times
+                                // A slip past the late edge of rot shows bb = 1 and one past the early edge bb = 0.
+                                // FINE's code is the nearer one, but the phase transfer can hold less than half an
+                                // LSB on one side (1.95 ps late against 3.9 ps an LSB on the tt fit), so each of
+                                // the three retries aligns again one code from FINE's toward the target.
                                 window_count <= '0;
                                 edge_count   <= '0;
                                 inject_flag  <= 1'b0;
                                 if (inject_retries != 2'(INJECT_RETRIES)) begin
                                     inject_retries <= inject_retries + 2'd1;
+                                    align_nudged   <= 1'b0;
+                                    settle_count   <= SETTLE_BITS'(SETTLE_TAU);
                                     step           <= STEP_ALIGN;
-                                    if (align_nudged)
-                                        dac_code <= (align_code == 7'd0) ? 7'd1 : align_code - 7'd1;
+                                    if (bb)
+                                        dac_code <= (fine_code == 7'd127) ? 7'd127 : fine_code + 7'd1;
+                                    else
+                                        dac_code <= (fine_code == 7'd0) ? 7'd0 : fine_code - 7'd1;
                                 end else if (failures != 2'd0) begin
                                     cal_fail_flag <= 1'b1;
                                     current_state <= FAIL;

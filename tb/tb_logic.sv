@@ -304,7 +304,7 @@ module tb_logic;
         // The ring would otherwise still be settling from the reset codes, several LSB fast.
         @(ring.reference_edge);
         #3;
-        ring.settle_codes();
+        ring.settle_codes(best_code);
         align(0.0);
         code_before = bus_rdata;
         decisions_late = 0;
