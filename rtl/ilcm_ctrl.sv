@@ -94,8 +94,8 @@ module ilcm_ctrl #(
     localparam int SILENT_PERIODS = 8;
 
     // settling waits
-    // The ring's frequency follows a code step with a time constant of 40 to 45 ns (the starver RC behind the bias
-    // mirrors, measured at tt and ff), about 11 reference cycles, and SETTLE_TAU takes 12. A count window of 128
+    // The ring's frequency follows a code step with a time constant of 38 to 48 ns (the starver RC behind the bias
+    // mirrors, measured at ff and tt), 10 to 12 reference cycles, and SETTLE_TAU takes 12. A count window of 128
     // or 256 cycles averages the tail of a change, so two time constants do before a count, and three after a
     // range change, which can halve the current. A 32-cycle rotation window averages far less, so a move of S
     // codes waits tau x (ln(S) + 1). That leaves 0.37 code at the window's start and a mean error near 1/8 code,

@@ -151,8 +151,8 @@ Reset leaves range code 2 (the base current), band 8, DAC 64 and injection off. 
 BAND, or to TRACK when strapped.
 
 Every window that follows a code change waits for the ring to settle first. The model bench measures the ring's
-frequency after a DAC step settling with a time constant of 45 ns at tt and 40 ns at ff (the starver RC behind the
-bias mirrors), about 11 reference cycles, and the parameter SETTLE_TAU = 12 covers both. The wait depends on the
+frequency after a DAC step settling with a time constant of 48 ns at tt and 38 ns at ff (the starver RC behind the
+bias mirrors), 10 to 12 reference cycles, and the parameter SETTLE_TAU = 12 covers both. The wait depends on the
 window that follows:
 
 | change | next window | wait (reference cycles) |
@@ -195,9 +195,8 @@ between the code and its neighbour on that side, the ring's settling averages th
 128-cycle decision there picks the nearer code. The window is long because 32 cycles see no rotation within a third
 of an LSB at ff. A code at a DAC end skips the half-code decision and goes to the next band. This matters because
 the injection on the present ring holds little more than half an LSB: the model bench's ff fit corrects at most 2.7
-ps a cycle early and 3.0 ps late, against 4.7 ps of drift for an LSB of 0.117%. Over 81 cold starts each on the
-committed tt and ff fits and on that ff fit, with the ring scaled 0.8 to 1.2, the result lay -0.60 to +0.46 LSB from
-the target.
+ps a cycle early and 3.0 ps late, against 4.7 ps of drift for an LSB of 0.117%. Over 81 cold starts each on the tt
+and ff fits with the ring scaled 0.8 to 1.2, the result lay -0.57 to +0.47 LSB from the target.
 
 A result of the last decision within 12 codes of either DAC end counts as an end. The band then steps once toward
 the target (up at the low end, down at the high end) and the DAC moves by 69 codes (one band step at tt) to the same
@@ -217,13 +216,16 @@ on. The measured phase transfer has a second stable point about a third of a per
 (-0.33 of a period at tt, -0.35 at ff), where rot = 0, and a ring that FINE left within a fraction of a code of the
 target drifts too slowly to leave it once captured there. Injection therefore starts only when the pair shows the
 ring in the sixth of a period just early of the null (rot = 1, bb = 0) or crossing the null with rot = 1 on both
-decisions. Both lie inside the lower crossing's pull-in range, -0.23 to +0.34 of a period at tt. A ring that shows
-neither within 128 cycles is moved one code slower so that it drifts into view, and gets its code back as injection
-starts. A second window at the slower code ends the wait in any case.
+decisions. Both lie inside the lower crossing's pull-in range, -0.24 to +0.24 of a period on the ff fit. A ring that
+shows neither within 128 cycles is moved one code slower so that it drifts into view, and gets its code back as
+injection starts. A second window at the slower code ends the wait in any case.
 
 After a 16-cycle capture wait INJECT needs a 64-cycle window with rot = 1 on every cycle and 63 to 65 divider
-periods. A cycle with rot = 0 means the ring was captured away from the lower crossing, so injection goes off and
-the alignment wait starts again, at the slower code from its start if the ring was nudged. Three such retries are
+periods. A cycle with rot = 0 means the ring slipped or was captured away from the lower crossing, so injection
+goes off and the alignment wait starts again. The slip shows which way the ring ran: rot falls with bb = 1 past the
+late edge of the rot window and with bb = 0 past the early one. FINE's code is the nearer one, but the phase
+transfer can hold less than half an LSB on one side (1.95 ps late against 3.9 ps an LSB on the tt fit), so each
+retry starts one code from FINE's toward the target, after one time constant of settling. Three such retries are
 free. A fourth such capture, or a window off N, is a failed attempt. The first failed attempt restarts BAND, and the
 second sets cal_fail and parks the controller in FAIL with injection off until a restart.
 
@@ -243,19 +245,20 @@ first rotation step is 8, with the longest wait wherever it depends on the codes
 | first lock window | | 64 |
 | total | | 1,986 to 2,242 (7.94 to 8.97 us) |
 
-The alignment wait is short when FINE leaves the ring a fraction of a code slow, since the ring then drifts through
-a period in 50 to 200 cycles. Over the 243 scaled cold starts on the fitted models the whole start took 7.0 to
-8.6 us. A FINE end adds the band step's wait, the recount, the divide and a second search, 24 + 128 + 17 + 36 + 5 x
-32 + 36 + 28 + 20 + 12 + 12 + 128 = 601 cycles (2.40 us). A capture away from the lower crossing costs up to the rest
-of the check window, an alignment wait and the capture wait again, 81 to 336 cycles.
+The alignment wait is short when FINE leaves the ring a few tenths of a code off, since the ring then drifts through
+a period in 50 to 200 cycles. Over the 162 scaled cold starts on the tt and ff fits the whole start took 7.0 to 8.7
+us. A FINE end adds the band step's wait, the recount, the divide and a second search, 24 + 128 + 17 + 36 + 5 x 32 +
+36 + 28 + 20 + 12 + 12 + 128 = 601 cycles (2.40 us). A capture away from the lower crossing costs up to the rest of
+the check window, a settling wait for the neighbouring code, an alignment wait and the capture wait again, 93 to 348
+cycles.
 
-tb/tb_start.sv measures the same path on a behavioural ring (below). Its nominal start takes 1,874 cycles
-(7.50 us). A FINE end with three captures forced on the last cycle of the check window takes 2,534 cycles
-(10.14 us), and the longest over its sweep 2,710 cycles (10.84 us), over the 10 us of the specification's reset to
-lock row, which is measured on the model with no forced captures. Before the alignment wait and the longer
-settling these were 1,633 and 2,392 cycles (6.53 and 9.57 us), but on the fitted model that controller failed 16 of
-81 scaled starts at tt and 7 at ff, through captures at the second stable point and FINE results more than a code
-fast.
+tb/tb_start.sv measures the same path on a behavioural ring (below). Its nominal start takes 1,866 cycles (7.46 us).
+A FINE end with three captures forced on the last cycle of the check window takes 2,715 cycles (10.86 us), and the
+longest over its sweep 2,943 cycles (11.77 us), over the 10 us of the specification's reset to lock row, which is
+measured on the model with no forced captures. Before the alignment wait and the longer settling these were 1,633
+and 2,392 cycles (6.53 and 9.57 us), but on the fits of the ring with larger injection segments that controller
+failed 16 of 81 scaled starts at tt and 7 at ff, through captures at the second stable point and FINE results more
+than a code fast.
 
 ### Tracking and lock
 
@@ -379,11 +382,11 @@ the first ring's, which cannot reach most of that span.
 |---|---|---|
 | TRACK | `bash tb/run_track.sh` | 75 passed, 0 failed, and fraction widths 4 passed, 0 failed |
 | reset | `bash tb/run_reset.sh` | unknown_outputs = 0 over 17,096 sampled edges |
-| start-up | `bash tb/run_start.sh` | 13 passed, 2 failed: a DAC end with three forced captures, 2,534 cycles (10.14 us), and the sweep's longest, 2,710 cycles (10.84 us); nominal start 1,874 cycles |
-| ring scales | `bash tb/run_scale.sh` | 0 failures in 81 starts at tt (longest 8.59 us) and 81 at ff (8.55 us) |
+| start-up | `bash tb/run_start.sh` | 13 passed, 2 failed: a DAC end with three forced captures, 2,715 cycles (10.86 us), and the sweep's longest, 2,943 cycles (11.77 us); nominal start 1,866 cycles |
+| ring scales | `bash tb/run_scale.sh` | 0 failures in 81 starts at tt (longest 8.67 us, 5 with a retry) and 81 at ff (8.60 us) |
 | logic (model) | `bash tb/run_logic.sh` | 7 failed checks in 2 of 30 cases (Loop model, below) |
 
-The INJECT check window off N has no case yet. Yosys maps the module to 3,475 generic cells, 295 of them
+The INJECT check window off N has no case yet. Yosys maps the module to 3,495 generic cells, 302 of them
 flip-flops, with no latch, and `check -assert` passes (`yosys -p "read_slang rtl/ilcm_ctrl.sv; synth -top
 ilcm_ctrl; check -assert; stat"`).
 
@@ -442,31 +445,39 @@ section), and the unstrapped TRACK restarts BAND on the slip.
 
 ### Phase transfer and capture
 
-The fitted phase transfer at strength 7 (committed tt fit, moves in ps, positive pulls the crossing earlier) reads:
+The fitted phase transfer at strength 7 (moves in ps, positive pulls the crossing earlier) reads, on the present
+ring's tt and ff fits and on the earlier ff fit taken before the injection segments were shrunk:
 
 | e / T | -0.5 | -0.25 | -0.125 | -0.0625 | 0 | 0.0625 | 0.125 | 0.25 |
 |---|---|---|---|---|---|---|---|---|
-| tt | -2.75 | +1.24 | -5.21 | -4.81 | -1.16 | +3.49 | +6.08 | +1.67 |
-| ff | -3.26 | +2.33 | -4.69 | -4.28 | -0.41 | +5.02 | +7.19 | +1.67 |
+| tt | -2.74 | -0.78 | -3.38 | -3.11 | -1.18 | +1.10 | +1.95 | -0.37 |
+| ff | -3.23 | +0.19 | -2.73 | -2.60 | -0.27 | +2.55 | +2.96 | -0.26 |
+| ff, larger segments | -3.26 | +2.33 | -4.69 | -4.28 | -0.41 | +5.02 | +7.19 | +1.67 |
 
-Besides the lower crossing's null near e = 0 and the unstable point past the upper edge of rot (+0.34 of a period at
-tt), it crosses zero twice more between -0.5 and -0.125: an unstable point near -0.23 and a stable one near -0.33
-(tt) or -0.35 (ff). A pulse train that starts between -0.5 and -0.23 of a period therefore holds the ring about a
-third of a period early, with rot = 0 throughout. That is why INJECT aligns its start to the pair's decisions, and
-why a ring that FINE left almost exactly on frequency must be nudged before it can be aligned. The table has only
-eight phases, so the two extra zeros are placed by linear interpolation, but their signs are measured.
+Besides the lower crossing's null near e = 0 and the unstable point beyond +0.125 of a period, the ff transfer
+crosses zero twice more between -0.5 and -0.125 of a period: an unstable point near -0.24 and a stable one near
+-0.26 (near -0.23 and -0.35 with the larger segments, and near -0.23 and -0.33 on the tt fit of that ring). A pulse
+train that starts there holds the ring about a quarter to a third of a period early, with rot = 0 throughout. That is
+why INJECT aligns its start to the pair's decisions, and why a ring that FINE left almost exactly on frequency must
+be nudged before it can be aligned. The table has only eight phases, so the extra zeros are placed by linear
+interpolation, but their signs are measured.
 
-The peak corrections set what a frequency step the injection holds while tracking catches up. At the reset gain of
-4/256 the accumulator needs 128 cycles to follow a 2-LSB step, so the drift of 2 LSB, T_ref x 2 x LSB, must stay
-under the peak on the side the step pushes toward. On the committed tt fit (model bench setting range 2, band 12,
-code 98, LSB 0.090%, 7.2 ps for 2 LSB) the late side holds the slow step and the early side, at 5.2 ps, does not
-hold the fast one. Scaling the early moves in the model shows that a peak of 6.8 ps holds both steps, with
-track_bw_mhz near 0.49 MHz. At ff the model bench's setting is range 2, band 15, code 45, with an LSB of 0.162% (12.9 ps
-for 2 LSB), and both sides fall short: the early side needs about 11.7 ps and the late side about 10.8 ps. At range 1,
-band 13, code 44 (0.133%), the setting that the controller's calibration picks for 6.0 GHz, 9.4 and 9.0 ps would do.
-Raising the tracking gain inside its limit (20/256) does not make the step safe, because the DAC's step still reaches
-the ring through the 45 ns settling: at tt gains of 8, 16 and 20 held the +2-LSB step and 12 slipped once. These are
-model figures from scratch runs of model/tb_model.sv's track_step on the committed fits.
+The present injection holds little drift. At tt the null sits 5 ps late (the transfer is -1.18 ps at e = 0), the
+early side corrects at most 3.38 ps a cycle and the late side 1.95 ps, against 3.9 ps for an LSB of 0.097%. At ff
+the sides give 2.73 and 2.96 ps against 4.7 ps for an LSB of 0.118%. FINE's nearer code and the retry one code toward
+the target are what keep every start inside that range.
+
+The peak corrections also set what a frequency step the injection holds while tracking catches up. At the reset
+gain of 4/256 the accumulator needs 128 cycles to follow a 2-LSB step, so the drift of 2 LSB, T_ref x 2 x LSB, must
+stay near or under the peak on the side the step pushes toward. On the tt fit the model bench's setting is range 2,
+band 12, code 81 (LSB 0.097%, 7.8 ps for 2 LSB), and both steps slip (18 and 7 times). With the early and late moves
+scaled 2.5 times (peaks of 8.4 and 4.9 ps) both steps hold and the bandwidth is 0.46-0.49 MHz. At ff the model
+bench's setting is range 2, band 15, code 35, with an LSB of 0.165% (13.2 ps for 2 LSB), and the peaks need about 12.3
+ps early and 10.4 ps late. At range 1, band 14, code 84 (0.118%), the setting that the controller's own calibration
+picks for 6.0 GHz, 8.2 and 7.4 ps would do. Raising the tracking gain inside its limit (20/256) does not make the
+step safe, because the DAC's step reaches the ring only through its 40-50 ns settling: at gain 20 the tt steps
+still slip 26 and 32 times. These are model figures from scratch runs of model/tb_model.sv's track_step on the
+committed fits with the transfer's moves scaled.
 
 ## Closed loop on transistors
 

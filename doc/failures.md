@@ -686,3 +686,21 @@ that side, with the DAC alternating between the two codes, picks the nearer one.
 starts within 8.60 us, and the eight phases in 7.08-8.07 us. Run: `signoff sim signoff/ilcm.toml model --corner
 ff`, then tools/ilcm/model_run.py runs and `bash tb/run_scale.sh` on its model_parameters.txt with the controller
 before and after.
+
+## A half-LSB slow ring slips at tt on the present ring's fit (logic)
+The model bench's tt fit of the present ring corrects at most 1.95 ps a cycle on the late side, with the null 5 ps
+late, against 3.9 ps for an LSB of 0.097%. In a sweep of 81 cold starts with the ring scaled 0.8 to 1.2 of that fit,
+5 failed (4 with cal_fail, one locked at 17.0 us), each with FINE's nearer code 0.47-0.53 LSB slow, and the logic
+testbench's cold start at N = 20 locked only after a full restart (16.9 us). Retrying at the same code could not
+help. A slip in INJECT now shows its direction (rot falls with bb = 1 past the late edge and with bb = 0 past the
+early one), and each retry aligns again one code from FINE's toward the target after one time constant of settling.
+All 81 starts then lock within 8.67 us, 5 of them after one retry, and the ff fit's 81 within 8.60 us. The model
+bench's eight starting phases lock in 8.09-8.62 us at tt and 7.08-8.07 us at ff. Run: `bash tb/run_scale.sh` and
+`bash tb/run_logic.sh` on the fits of `signoff sim signoff/ilcm.toml model --corner tt` and `--corner ff`, now
+tests/cases/model_tt.txt and model_ff.txt, and tools/ilcm/model_run.py runs on them.
+
+## Fast-ring case settled the model at a dithered code (logic testbench)
+On the new tt fit the case track_direction_fast_ring read 15 of 16 decisions late again. The model's ring was
+settled at the DAC's present output, which the sigma-delta had already moved to code 80, one below the strap, so
+the ring ran half an LSB slow instead of half an LSB fast. The model's settle_codes now takes the code to settle at,
+and the case passes the strap code (0 of 16 late). Run: `bash tb/run_logic.sh`.
