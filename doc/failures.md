@@ -663,14 +663,21 @@ restart on a slip removed (a scratch copy), the same case stayed in TRACK and lo
 after the +2-LSB step, and every other case passed, but that changes the architecture's restart rule and the TRACK
 bench's case that checks it. Run: scratch runs of model/tb_model.sv's track_step on the committed fits, with the
 phase transfer's early and late moves scaled.
+On the present ring's fits (tests/cases/model_tt.txt and model_ff.txt) the steps slip at both corners (tt 18 and 7
+times, ff 73 and 33). There the peaks need to rise to about 8.4 ps early and 4.9 ps late at tt, and 12.3 and 10.4 ps
+at the ff bench setting (range 2, band 15, code 35, 0.165%) or 8.2 and 7.4 ps at the ff calibration setting (range
+1, band 14, code 84, 0.118%), against 3.38 and 1.95 ps (tt) and 2.73 and 2.96 ps (ff) now. Gain 20 still slips 26
+and 32 times at tt. The scratch copy without the restart on a slip kept the logic case in TRACK on these fits too
+(357 and 159 cycles with rot = 0, locked again within 1000 cycles).
 
 ## Reset to lock past 10 us with three forced retries (logic, open)
-The alignment wait, the longer settling waits and the half-code decision lengthen the start. On the behavioural
-ring of tb/tb_start.sv the nominal start takes 1,874 cycles (7.50 us, 1,633 before), and a DAC end with three
-upper-crossing captures forced on the last cycle of the check window 2,534 cycles (10.14 us, 9.53 us before); the
-longest over the sweep is 2,710 cycles (10.84 us), a band step and three forced captures. Every forced capture costs a check window, an alignment wait and a capture wait. On the fitted
-models none of 243 scaled cold starts needed a retry (`bash tb/run_scale.sh`). Run: `bash tb/run_start.sh
-build/tb_start +sweep`.
+The alignment wait, the longer settling waits, the half-code decision and the retry's settling lengthen the start.
+On the behavioural ring of tb/tb_start.sv the nominal start takes 1,866 cycles (7.46 us, 1,633 before), and a DAC
+end with three upper-crossing captures forced on the last cycle of the check window 2,715 cycles (10.86 us, 9.53 us
+before); the longest over the sweep is 2,943 cycles (11.77 us), a band step and three forced captures. Every forced
+capture costs a check window, a settling wait at the neighbouring code, an alignment wait and a capture wait. On the
+fitted models only 5 of 162 scaled cold starts needed a retry, and none more than one (`bash tb/run_scale.sh`). Run:
+`bash tb/run_start.sh build/tb_start +sweep`.
 
 ## Reset to lock at ff from one of eight phases (logic, model bench at ff)
 On the model bench's own ff fit of the present ring, the controller before the alignment wait locked from one of
