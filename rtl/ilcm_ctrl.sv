@@ -2,8 +2,9 @@
 // current range and band from counts of divider edges, then the DAC code from two counts and a search on the
 // rotation of the sampler pair. It turns injection on at a cycle when the pair shows the ring near the injection
 // null, and then tracks sampler A with an accumulator whose fraction bits dither the DAC LSB. The divider clock is
-// a second domain that counts its own periods and watches for a lost reference. bb and rot must be driven to known levels from the first reference edge after reset,
-// because an unknown decision would stay in the accumulator for good.
+// a second domain that counts its own periods and watches for a lost reference. bb and rot must be driven to known
+// levels from the first reference edge after reset, because an unknown decision would stay in the accumulator for
+// good.
 
 module ilcm_ctrl #(
     parameter int FRACTION_BITS = 8,

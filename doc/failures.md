@@ -628,12 +628,11 @@ bench measures the ring's frequency settling with 45 ns at tt and 40 ns at ff, a
 move the ring was still 1.3 codes behind when the window opened, and a move of one code had no wait at all, so the
 decision saw the code before. The final one-code move was also never checked. SETTLE_TAU is now 12, a rotation
 decision waits tau x (ln S + 1) after a move of S codes (tau after one code), and the search ends with two more
-decisions that put it on the nearer code (see the note on ff below). Over 81 cold starts with the ring scaled 0.8
-to 1.2 on each of the tt and ff fits, the FINE result lies -0.60 to +0.46 LSB from the target and every start locks
-in 7.0-8.6 us with no retry. The
-controller before these changes failed 16 starts at tt and 7 at ff (4 and 3 without lock, the rest over 10 us),
-needed retries in 20 and 30, and took up to 13.7 us. Run: `bash tb/run_logic.sh`, case write_n_while_locked, and `bash tb/run_scale.sh` on the controller
-before and after.
+decisions that put it on the nearer code (see the note on ff below). Over 81 cold starts with the ring scaled 0.8 to
+1.2 on each of the tt and ff fits, the FINE result lies -0.60 to +0.46 LSB from the target and every start locks in
+7.0-8.6 us with no retry. The controller before these changes failed 16 starts at tt and 7 at ff (4 and 3 without
+lock, the rest over 10 us), needed retries in 20 and 30, and took up to 13.7 us. Run: `bash tb/run_logic.sh`, case
+write_n_while_locked, and `bash tb/run_scale.sh` on the controller before and after.
 
 ## Fast-ring case read the ring before it left the reset codes (logic testbench)
 The case track_direction_fast_ring straps TRACK at the code nearest 6.0 GHz with the ring half an LSB fast and
@@ -651,24 +650,24 @@ miss until the ss model bench runs on the present ring, which waits for idac's c
 tb/run_logic.sh`, case cold_start_ss_n28.
 
 ## A 2-LSB step slips the ring at the reset gain (model, open)
-On the committed tt fit the model bench's 6.0 GHz setting (range 2, band 12, code 98) has an LSB of 0.090%, so 2 LSB
-is 7.2 ps of drift a cycle, against an early-side peak of 5.2 ps at strength 7. At the reset gain of 4/256 the +2-LSB
-step slips 3 times. Gains inside the limit do not make it safe: 8, 16 and 20 held it (0.5 to 2.1 MHz) but 12 slipped
-once. With the early moves scaled by 1.3 (peak 6.8 ps) both steps hold and the bandwidth is 0.45-0.49 MHz. At ff the
-model bench's setting is range 2, band 15, code 45, where an LSB is 0.162% (12.9 ps for 2 LSB), and both steps slip
-with the present 4.7 ps early and 7.2 ps late peaks. There the early side needs about 11.7 ps and the late side
-about 10.8 ps, or 9.4 and 9.0 ps at range 1, band 13, code 44 (0.133%), the setting the controller's own calibration
-picks. An unstrapped TRACK restarts BAND on the slip, so the logic testbench's 2-LSB case leaves TRACK. With the
-restart on a slip removed (a scratch copy), the same case stayed in TRACK and locked again, 71 cycles with rot = 0
-after the +2-LSB step, and every other case passed, but that changes the architecture's restart rule and the TRACK
-bench's case that checks it. Run: scratch runs of model/tb_model.sv's track_step on the committed fits, with the
-phase transfer's early and late moves scaled.
-On the present ring's fits (tests/cases/model_tt.txt and model_ff.txt) the steps slip at both corners (tt 18 and 7
-times, ff 73 and 33). There the peaks need to rise to about 8.4 ps early and 4.9 ps late at tt, and 12.3 and 10.4 ps
-at the ff bench setting (range 2, band 15, code 35, 0.165%) or 8.2 and 7.4 ps at the ff calibration setting (range
-1, band 14, code 84, 0.118%), against 3.38 and 1.95 ps (tt) and 2.73 and 2.96 ps (ff) now. Gain 20 still slips 26
-and 32 times at tt. The scratch copy without the restart on a slip kept the logic case in TRACK on these fits too
-(357 and 159 cycles with rot = 0, locked again within 1000 cycles).
+On the earlier tt fit (larger injection segments) the model bench's 6.0 GHz setting (range 2, band 12, code 98) has
+an LSB of 0.090%, so 2 LSB is 7.2 ps of drift a cycle, against an early-side peak of 5.2 ps at strength 7. At the
+reset gain of 4/256 the +2-LSB step slips 3 times. Gains inside the limit do not make it safe: 8, 16 and 20 held it
+(0.5 to 2.1 MHz) but 12 slipped once. With the early moves scaled by 1.3 (peak 6.8 ps) both steps hold and the
+bandwidth is 0.45-0.49 MHz. At ff the model bench's setting is range 2, band 15, code 45, where an LSB is 0.162%
+(12.9 ps for 2 LSB), and both steps slip with the present 4.7 ps early and 7.2 ps late peaks. There the early side
+needs about 11.7 ps and the late side about 10.8 ps, or 9.4 and 9.0 ps at range 1, band 13, code 44 (0.133%), the
+setting the controller's own calibration picks. An unstrapped TRACK restarts BAND on the slip, so the logic
+testbench's 2-LSB case leaves TRACK. With the restart on a slip removed (a scratch copy), the same case stayed in
+TRACK and locked again, 71 cycles with rot = 0 after the +2-LSB step, and every other case passed, but that changes
+the architecture's restart rule and the TRACK bench's case that checks it. Run: scratch runs of model/tb_model.sv's
+track_step on the committed fits, with the phase transfer's early and late moves scaled. On the present ring's fits
+(tests/cases/model_tt.txt and model_ff.txt) the steps slip at both corners (tt 18 and 7 times, ff 73 and 33). There
+the peaks need to rise to about 8.4 ps early and 4.9 ps late at tt, and 12.3 and 10.4 ps at the ff bench setting
+(range 2, band 15, code 35, 0.165%) or 8.2 and 7.4 ps at the ff calibration setting (range 1, band 14, code 84,
+0.118%), against 3.38 and 1.95 ps (tt) and 2.73 and 2.96 ps (ff) now. Gain 20 still slips 26 and 32 times at tt. The
+scratch copy without the restart on a slip kept the logic case in TRACK on these fits too (357 and 159 cycles with
+rot = 0, locked again within 1000 cycles).
 
 ## Reset to lock past 10 us with three forced retries (logic, open)
 The alignment wait, the longer settling waits, the half-code decision and the retry's settling lengthen the start.
