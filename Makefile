@@ -27,6 +27,7 @@ blocks: venv
 
 model: venv
 	bash tb/run_logic.sh
+	bash tb/run_scale.sh
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 crossings: venv
