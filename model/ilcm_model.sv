@@ -221,6 +221,13 @@ module ilcm_model (
         phase += ($floor(ahead + 0.5) - error * frequency) - ahead;
     endtask
 
+    // The starver RC settled at a DAC code with the present range and band, as a deck started from its preset
+    // voltages would be. The code is given, because the DAC output may already be dithering about it.
+    task automatic settle_codes(input int code);
+        advance($realtime * 1.0e-12);
+        frequency = frequency_scale * frequency_at(range_code, band, code) + frequency_offset_hz;
+    endtask
+
     // The divider's next rising edge half a ring period from now, so that a case does not inherit the count of
     // the one before.
     task automatic restart_divider();

@@ -1,13 +1,14 @@
 // The controller calibrates the injection-locked ring and keeps it on frequency. With injection off it picks the
 // current range and band from counts of divider edges, then the DAC code from two counts and a search on the
-// rotation of the sampler pair, and only then turns injection on and tracks sampler A with an accumulator whose
-// fraction bits dither the DAC LSB. The divider clock is a second domain that counts its own periods and watches
-// for a lost reference. bb and rot must be driven to known levels from the first reference edge after reset,
-// because an unknown decision would stay in the accumulator for good.
+// rotation of the sampler pair. It turns injection on at a cycle when the pair shows the ring near the injection
+// null, and then tracks sampler A with an accumulator whose fraction bits dither the DAC LSB. The divider clock is
+// a second domain that counts its own periods and watches for a lost reference. bb and rot must be driven to known
+// levels from the first reference edge after reset, because an unknown decision would stay in the accumulator for
+// good.
 
 module ilcm_ctrl #(
     parameter int FRACTION_BITS = 8,
-    parameter int SETTLE_TAU = 8
+    parameter int SETTLE_TAU = 12
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -66,9 +67,10 @@ module ilcm_ctrl #(
     localparam int FINE_WINDOW = 256;
     localparam int RECOUNT_WINDOW = 128;
     localparam int ROTATION_WINDOW = 32;
+    localparam int HALF_WINDOW = 128;
     localparam int CAPTURE_WINDOW = 16;
     localparam int INJECT_WINDOW = 64;
-    localparam int RELEASE_WINDOW = 16;
+    localparam int ALIGN_WINDOW = 128;
     localparam int FLL_WINDOW = 256;
 
     // Range from the count at band 8, DAC 64 and r = 2. The steps of 0.5, 0.75, 1.0 and 1.25 of the base current
@@ -93,13 +95,15 @@ module ilcm_ctrl #(
     localparam int SILENT_PERIODS = 8;
 
     // settling waits
-    // The starver RC sits at 5 to 10 MHz, a time constant of 4 to 8 reference cycles, and SETTLE_TAU takes the slow
-    // end. A count window of 128 or 256 cycles averages the tail of a change, so two time constants do before a
-    // count, and three after a range change, which can halve the current. A 32-cycle rotation window averages far
-    // less, so a move of S codes waits tau x ln(S), leaving a mean error of tau / 32 = 1/4 code over the window.
+    // The ring's frequency follows a code step with a time constant of 38 to 48 ns (the starver RC behind the bias
+    // mirrors, measured at ff and tt), 10 to 12 reference cycles, and SETTLE_TAU takes 12. A count window of 128
+    // or 256 cycles averages the tail of a change, so two time constants do before a count, and three after a
+    // range change, which can halve the current. A 32-cycle rotation window averages far less, so a move of S
+    // codes waits tau x (ln(S) + 1). That leaves 0.37 code at the window's start and a mean error near 1/8 code,
+    // small enough for the last two decisions, which pick the nearer code.
     localparam int SETTLE_COUNT = 2 * SETTLE_TAU;
     localparam int SETTLE_RANGE = 3 * SETTLE_TAU;
-    localparam int SETTLE_LONGEST = (SETTLE_TAU * 485) / 100;
+    localparam int SETTLE_LONGEST = (SETTLE_TAU * 585) / 100;
     localparam int SETTLE_BITS = $clog2(SETTLE_LONGEST + SETTLE_RANGE + 1);
 
     // register addresses
@@ -136,7 +140,7 @@ module ilcm_ctrl #(
     localparam logic [2:0] STEP_RECOUNT = 3'd5;
     localparam logic [2:0] STEP_CAPTURE = 3'd0;
     localparam logic [2:0] STEP_WINDOW  = 3'd1;
-    localparam logic [2:0] STEP_RELEASE = 3'd2;
+    localparam logic [2:0] STEP_ALIGN   = 3'd2;
 
     state_t current_state;
     logic [2:0] step;
@@ -196,6 +200,10 @@ module ilcm_ctrl #(
     logic [3:0]            previous_band;
     logic [6:0]            previous_dac;
     logic [1:0]            inject_retries;
+    logic                  align_nudged;
+    logic [6:0]            align_code;
+    logic [6:0]            fine_code;
+    logic                  near_null;
     logic [1:0]            failures;
     logic [1:0]            track_restarts;
 
@@ -217,6 +225,10 @@ module ilcm_ctrl #(
 
     // FINE result
     logic [6:0] search_next;
+    logic       half_next;
+    logic       end_next;
+    logic       half_step;
+    logic [6:0] half_base;
     logic [6:0] margin_now;
     logic [6:0] margin_previous;
     logic       at_low_end;
@@ -373,16 +385,19 @@ module ilcm_ctrl #(
     // and a slow one down. A jump of two quadrants has no sign and counts as nothing.
     assign quadrant        = {rot, bb ^ rot};
     assign quadrant_change = quadrant - quadrant_last;
+    assign near_null       = (quadrant == 2'd3)
+                             || quadrant[1] && quadrant_last[1] && (quadrant[0] != quadrant_last[0]);
     assign rotation_step   = (quadrant_change == 2'd1) ? 7'sd1 : (quadrant_change == 2'd3) ? -7'sd1 : 7'sd0;
     assign rotation_total  = rotation_sum + rotation_step;
 
     always_comb begin
         case (current_state)
             BAND:    window_last_index = 8'((step == STEP_RANGE ? RANGE_WINDOW : BAND_WINDOW) - 1);
-            FINE:    window_last_index = (step == STEP_ROTATE) ? 8'(ROTATION_WINDOW - 1)
+            FINE:    window_last_index = (step == STEP_ROTATE && half_step) ? 8'(HALF_WINDOW - 1)
+                                       : (step == STEP_ROTATE) ? 8'(ROTATION_WINDOW - 1)
                                        : (step == STEP_RECOUNT) ? 8'(RECOUNT_WINDOW - 1) : 8'(FINE_WINDOW - 1);
             INJECT:  window_last_index = (step == STEP_CAPTURE) ? 8'(CAPTURE_WINDOW - 1)
-                                       : (step == STEP_RELEASE) ? 8'(RELEASE_WINDOW - 1) : 8'(INJECT_WINDOW - 1);
+                                       : (step == STEP_ALIGN) ? 8'(ALIGN_WINDOW - 1) : 8'(INJECT_WINDOW - 1);
             TRACK:   window_last_index = 8'(LOCK_WINDOW - 1);
             FLL:     window_last_index = 8'(FLL_WINDOW - 1);
             default: window_last_index = 8'd0;
@@ -441,31 +456,43 @@ module ilcm_ctrl #(
             recount_step = 5'd16;
     end
 
-    // wait before a rotation window, tau x ln(codes moved) rounded up to the next power of two
+    // wait before a rotation window, tau x (ln(codes moved) + 1) with the move rounded up to a power of two
     function automatic logic [SETTLE_BITS-1:0] settle_after(input logic [6:0] from_code, input logic [6:0] to_code);
         logic [6:0] moved;
         moved = (to_code > from_code) ? to_code - from_code : from_code - to_code;
-        if (moved <= 7'd1)
+        if (moved == 7'd0)
             return '0;
+        else if (moved <= 7'd1)
+            return SETTLE_BITS'(SETTLE_TAU);
         else if (moved <= 7'd2)
-            return SETTLE_BITS'((SETTLE_TAU * 69) / 100);
+            return SETTLE_BITS'((SETTLE_TAU * 169) / 100);
         else if (moved <= 7'd4)
-            return SETTLE_BITS'((SETTLE_TAU * 139) / 100);
+            return SETTLE_BITS'((SETTLE_TAU * 239) / 100);
         else if (moved <= 7'd8)
-            return SETTLE_BITS'((SETTLE_TAU * 208) / 100);
+            return SETTLE_BITS'((SETTLE_TAU * 308) / 100);
         else if (moved <= 7'd16)
-            return SETTLE_BITS'((SETTLE_TAU * 277) / 100);
+            return SETTLE_BITS'((SETTLE_TAU * 377) / 100);
         else if (moved <= 7'd32)
-            return SETTLE_BITS'((SETTLE_TAU * 347) / 100);
+            return SETTLE_BITS'((SETTLE_TAU * 447) / 100);
         else if (moved <= 7'd64)
-            return SETTLE_BITS'((SETTLE_TAU * 416) / 100);
+            return SETTLE_BITS'((SETTLE_TAU * 516) / 100);
         else
             return SETTLE_BITS'(SETTLE_LONGEST);
     endfunction
 
     // rotation search step, clamped to the DAC
+    // After the step of one code a decision tells which side of the code the target lies, and a last decision at
+    // the half code on that side picks the nearer code. The DAC alternates between the two codes every cycle for
+    // that, and the ring's settling averages them. A ring that shows no rotation at the whole code stays there. The
+    // injection holds little more than half an LSB of drift at ff (2.7 ps early and 3.0 ps late a cycle against
+    // 4.7 ps an LSB), so the search must end on the nearer code, and the half-code decision takes 128 cycles
+    // because 32 see no rotation within a third of an LSB.
     always_comb begin
-        if (rotation_total > 0)
+        if (search_step == 5'd0 && half_step)
+            search_next = (rotation_total < 0) ? half_base + 7'd1 : half_base;
+        else if (search_step == 5'd0)
+            search_next = dac_code;
+        else if (rotation_total > 0)
             search_next = (dac_code < 7'(search_step)) ? 7'd0 : dac_code - 7'(search_step);
         else if (rotation_total < 0)
             search_next = (dac_code > 7'd127 - 7'(search_step)) ? 7'd127 : dac_code + 7'(search_step);
@@ -473,8 +500,12 @@ module ilcm_ctrl #(
             search_next = dac_code;
     end
 
+    // A code at a DAC end goes to the next band without the half-code decision.
     assign at_low_end      = (search_next < END_MARGIN);
     assign at_high_end     = (search_next > 7'd127 - END_MARGIN);
+    assign end_next        = (at_low_end && band_code != 4'd15 || at_high_end && band_code != 4'd0) && !end_retried;
+    assign half_next       = (search_step == 5'd0) && !half_step && !end_next
+                             && (rotation_total > 0 && dac_code != 7'd0 || rotation_total < 0 && dac_code != 7'd127);
     assign margin_now      = (search_next < 7'd64) ? search_next : 7'd127 - search_next;
     assign margin_previous = (previous_dac < 7'd64) ? previous_dac : 7'd127 - previous_dac;
 
@@ -508,11 +539,16 @@ module ilcm_ctrl #(
             quadrant_last      <= '0;
             band_bit           <= '0;
             search_step        <= '0;
+            half_step          <= 1'b0;
+            half_base          <= '0;
             count_low          <= '0;
             end_retried        <= 1'b0;
             previous_band      <= '0;
             previous_dac       <= '0;
             inject_retries     <= '0;
+            align_nudged       <= 1'b0;
+            align_code         <= '0;
+            fine_code          <= '0;
             failures           <= '0;
             track_restarts     <= '0;
             divide_numerator   <= '0;
@@ -669,6 +705,7 @@ module ilcm_ctrl #(
                                     divide_divisor <= '0;
                                     dac_code       <= 7'd64;
                                     search_step    <= 5'd16;
+                                    half_step      <= 1'b0;
                                     settle_count   <= settle_after(dac_code, 7'd64);
                                     step           <= STEP_ROTATE;
                                 end
@@ -688,22 +725,30 @@ module ilcm_ctrl #(
                                 divide_count     <= divide_count - 5'd1;
                             end else begin
                                 dac_code     <= interpolated_code;
-                                search_step  <= (end_retried && recount_step < first_step) ? recount_step
-                                                                                            : first_step;
+                                search_step  <= (recount_step < first_step) ? recount_step : first_step;
+                                half_step    <= 1'b0;
                                 settle_count <= settle_after(dac_code, interpolated_code);
                                 step         <= STEP_ROTATE;
                             end
                         end
 
                         STEP_ROTATE: begin
+                            if (half_step)
+                                dac_code <= (dac_code == half_base) ? half_base + 7'd1 : half_base;
+
                             if (window_last) begin
                                 settle_count <= settle_after(dac_code, search_next);
-                                if (search_step != 5'd1) begin
+                                if (search_step != 5'd0) begin
                                     dac_code    <= search_next;
                                     search_step <= search_step >> 1;
-                                end else if ((at_low_end && band_code != 4'd15 || at_high_end && band_code != 4'd0)
-                                             && !end_retried) begin
+                                end else if (half_next) begin
+                                    half_step    <= 1'b1;
+                                    half_base    <= (rotation_total > 0) ? dac_code - 7'd1 : dac_code;
+                                    dac_code     <= (rotation_total > 0) ? dac_code - 7'd1 : dac_code + 7'd1;
+                                    settle_count <= SETTLE_BITS'(SETTLE_TAU);
+                                end else if (end_next) begin
                                     // DAC end: search the next band from the overlap codes
+                                    half_step     <= 1'b0;
                                     end_retried   <= 1'b1;
                                     settle_count  <= SETTLE_BITS'(SETTLE_COUNT);
                                     previous_band <= band_code;
@@ -718,6 +763,7 @@ module ilcm_ctrl #(
                                     end
                                 end else begin
                                     // keep whichever result has more room on the DAC
+                                    half_step <= 1'b0;
                                     if (end_retried && (at_low_end || at_high_end) && margin_previous > margin_now) begin
                                         band_code    <= previous_band;
                                         dac_code     <= previous_dac;
@@ -734,6 +780,7 @@ module ilcm_ctrl #(
                         STEP_RECOUNT: begin
                             if (window_last && divide_divisor == '0) begin
                                 search_step  <= 5'd16;
+                                half_step    <= 1'b0;
                                 step         <= STEP_ROTATE;
                             end else if (window_last) begin
                                 fine_base        <= dac_code;
@@ -749,24 +796,48 @@ module ilcm_ctrl #(
 
                         default: begin
                             if (settle_count == '0) begin
-                                step           <= STEP_CAPTURE;
+                                step           <= STEP_ALIGN;
                                 window_count   <= '0;
                                 edge_count     <= '0;
                                 inject_retries <= '0;
-                                if (mode_fll) begin
+                                align_nudged   <= 1'b0;
+                                fine_code      <= dac_code;
+                                if (mode_fll)
                                     current_state <= FLL;
-                                end else begin
-                                    inject_flag   <= 1'b1;
+                                else
                                     current_state <= INJECT;
-                                end
                             end
                         end
                     endcase
                 end
 
-                // injection on: a capture wait, then 64 cycles with rot = 1 and the divider on N
+                // injection on at the lower crossing, a capture wait, then 64 cycles with rot = 1 and the divider
+                // on N
                 INJECT: begin
                     case (step)
+                        // The phase transfer has a second stable point early of the lower crossing, where rot = 0,
+                        // and a ring within a code of the target drifts too little for a release to leave it. So
+                        // injection starts only once the pair shows the ring in the sixth of a period just early of
+                        // the null (rot = 1, bb = 0) or crossing the null, which puts the first pulse inside the
+                        // lower crossing's pull-in range. A ring that shows neither in a window is moved one code
+                        // slower, so that it drifts into view, and gets its code back as injection starts. After a
+                        // second window injection starts anyway and the capture window judges it.
+                        STEP_ALIGN: begin
+                            inject_flag <= 1'b0;
+                            if (near_null || window_last && align_nudged) begin
+                                inject_flag  <= 1'b1;
+                                window_count <= '0;
+                                edge_count   <= '0;
+                                step         <= STEP_CAPTURE;
+                                if (align_nudged)
+                                    dac_code <= align_code;
+                            end else if (window_last) begin
+                                align_nudged <= 1'b1;
+                                align_code   <= dac_code;
+                                dac_code     <= (dac_code == 7'd0) ? 7'd1 : dac_code - 7'd1;
+                            end
+                        end
+
                         STEP_CAPTURE: begin
                             inject_flag <= 1'b1;
                             if (window_last)
@@ -775,13 +846,22 @@ module ilcm_ctrl #(
 
                         STEP_WINDOW: begin
                             if (slip) begin
-                                // upper crossing: release and try again, at most three times
+                                // A slip past the late edge of rot shows bb = 1 and one past the early edge bb = 0.
+                                // FINE's code is the nearer one, but the phase transfer can hold less than half an
+                                // LSB on one side (1.95 ps late against 3.9 ps an LSB on the tt fit), so each of
+                                // the three retries aligns again one code from FINE's toward the target.
                                 window_count <= '0;
                                 edge_count   <= '0;
                                 inject_flag  <= 1'b0;
                                 if (inject_retries != 2'(INJECT_RETRIES)) begin
                                     inject_retries <= inject_retries + 2'd1;
-                                    step           <= STEP_RELEASE;
+                                    align_nudged   <= 1'b0;
+                                    settle_count   <= SETTLE_BITS'(SETTLE_TAU);
+                                    step           <= STEP_ALIGN;
+                                    if (bb)
+                                        dac_code <= (fine_code == 7'd127) ? 7'd127 : fine_code + 7'd1;
+                                    else
+                                        dac_code <= (fine_code == 7'd0) ? 7'd0 : fine_code - 7'd1;
                                 end else if (failures != 2'd0) begin
                                     cal_fail_flag <= 1'b1;
                                     current_state <= FAIL;
@@ -822,10 +902,7 @@ module ilcm_ctrl #(
 
                         default: begin
                             inject_flag <= 1'b0;
-                            if (window_last) begin
-                                inject_flag <= 1'b1;
-                                step        <= STEP_CAPTURE;
-                            end
+                            step        <= STEP_ALIGN;
                         end
                     endcase
                 end

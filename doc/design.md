@@ -169,22 +169,25 @@ reach (3.6 divider periods a reference cycle) over a 256-cycle window with 10% t
 Reset leaves range code 2 (the base current), band 8, DAC 64 and injection off. RESET lasts one cycle and goes to
 BAND, or to TRACK when strapped.
 
-Every window that follows a code change waits for the starver RC first. The RC sits at 5 to 10 MHz, a time
-constant of 4 to 8 reference cycles, and the parameter SETTLE_TAU = 8 takes the slow end. The wait depends on the
+Every window that follows a code change waits for the ring to settle first. The model bench measures the ring's
+frequency after a DAC step settling with a time constant of 48 ns at tt and 38 ns at ff (the starver RC behind the
+bias mirrors), 10 to 12 reference cycles, and the parameter SETTLE_TAU = 12 covers both. The wait depends on the
 window that follows:
 
 | change | next window | wait (reference cycles) |
 |---|---|---|
-| range (reset, a restart, the range decision) | count | 3 tau = 24 |
-| band, or a DAC jump before a count | count | 2 tau = 16 |
-| DAC move of S codes | rotation | tau x ln(S), S rounded up to a power of two: 0, 5, 11, 16, 22, 27, 33 and 38 for S up to 1, 2, 4, ... 128 |
+| range (reset, a restart, the range decision) | count | 3 tau = 36 |
+| band, or a DAC jump before a count | count | 2 tau = 24 |
+| DAC move of S codes | rotation | tau x (ln(S) + 1), S rounded up to a power of two: 12, 20, 28, 36, 45, 53, 61 and 70 for S up to 1, 2, 4, ... 128 |
 | none | any | 0 |
 
 A count window of 128 or 256 cycles averages the tail of the change, so a short wait does. Halving the current
 leaves 50% x e^-3 at the start of the next count, which is 0.2% averaged over its 128 cycles, below one count. A
-32-cycle rotation window averages far less, and tau x ln(S) leaves a mean error of tau / 32 = 1/4 code over it,
-whatever the step. A move of one code therefore gets no wait, and neither does a decision that did not move the
-DAC.
+32-cycle rotation window averages far less. A wait of tau x (ln(S) + 1) leaves 0.37 code at the window's start and
+a mean error near 1/8 code over the window, whatever the step, which the last two decisions need. A decision that
+did not move the DAC gets no wait. The settling at ss is not measured on the present ring yet, because the model
+bench stops there. With its resistors and capacitors both 20% high it may reach 60 ns, where the same waits leave
+about a fifth of a code of mean error.
 
 BAND first picks the current range from one 128-cycle count of divider periods at band 8 and DAC 64. A ring on N
 gives 128. Range codes 0 to 3 give 0.5, 0.75, 1.0 and 1.25 times the base current, and the count is split at
@@ -198,57 +201,83 @@ FINE counts 256 cycles at DAC 32 and again at DAC 96. The two counts give the di
 64 codes, about 0.085% a code) give 32 + 6 x 64 / 14, rounded down to code 59. The rotation search then runs from
 that code, still with injection off. As the ring's phase at the sample advances, the pair (bb, rot) steps through
 00, 10, 11 and 01, so over a 32-cycle window a fast ring's rotation counts up and a slow one's counts down. Each
-decision moves the DAC against the rotation by 16, 8, 4, 2 and finally 1 code, which reaches 31 codes either side of
-the start. A ring more than 1/(2N) off the target turns the rotation backwards, so the first step is cut to 8, 4, 2
-or 1 whenever step x slope x N would pass three quarters of that limit. At 0.085% a code and N = 24 it stays at 16,
-and at 0.17% a code (the ff low bands) it becomes 8 or 4.
+decision moves the DAC against the rotation by 16, 8, 4, 2 and 1 code, which reaches 31 codes either side of the
+start. A ring more than 1/(2N) off the target turns the rotation backwards, so the first step is cut to 8, 4, 2 or 1
+whenever step x slope x N would pass three quarters of that limit. The start is within one count of 256 cycles, so
+the first step is also cut to the smallest whose reach of 2 x step - 1 codes covers two such counts (128 / slope
+codes), the rule the recount after a band step uses. At 0.09% a code and N = 24 the first step is 8, and at 0.13% a
+code (ff) it is 4.
 
-A result within 12 codes of either DAC end counts as an end. The band then steps once toward the target (up at the
-low end, down at the high end) and the DAC moves by 69 codes (one band step at tt) to the same frequency in the new
-band. We keep a 128-cycle recount there, with the same interpolation and the slope already measured, because a band
-step is 55 to 110 codes across the graded bank and the fixed 69 alone can miss by more than a search reaches. The
-recount puts the start within one count, which is 128 / slope codes (9 at tt), so the second search starts with the
-smallest step whose reach of 2 x step - 1 codes covers that, 8 at tt and 4 at the ff low bands. If the second result
-is also at an end, whichever result has more room on the DAC is kept.
+After the step of one code, one more 32-cycle decision tells on which side of the code the target lies. A ring that
+shows no rotation there is within about a third of an LSB and stays. Otherwise the DAC alternates every cycle
+between the code and its neighbour on that side, the ring's settling averages the two into a half code, and a
+128-cycle decision there picks the nearer code. The window is long because 32 cycles see no rotation within a third
+of an LSB at ff. A code at a DAC end skips the half-code decision and goes to the next band. This matters because
+the injection on the present ring holds little more than half an LSB: the model bench's ff fit corrects at most 2.7
+ps a cycle early and 3.0 ps late, against 4.7 ps of drift for an LSB of 0.117%. Over 81 cold starts each on the tt
+and ff fits with the ring scaled 0.8 to 1.2, the result lay -0.57 to +0.47 LSB from the target.
+
+A result of the last decision within 12 codes of either DAC end counts as an end. The band then steps once toward
+the target (up at the low end, down at the high end) and the DAC moves by 69 codes (one band step at tt) to the same
+frequency in the new band. We keep a 128-cycle recount there, with the same interpolation and the slope already
+measured, because a band step is 55 to 110 codes across the graded bank and the fixed 69 alone can miss by more than
+a search reaches. The recount puts the start within one count, which is 128 / slope codes (9 at tt), so the second
+search starts with the smallest step whose reach of 2 x step - 1 codes covers that, 8 at tt and 4 at the ff low
+bands. If the second result is also at an end, whichever result has more room on the DAC is kept.
 
 One band step is allowed per calibration, in either direction, where the architecture (How the loop works) allows
 one in each direction. The band search leaves the target below DAC 96 in the chosen band and above it in the next slower band, so after one step
 the target cannot lie at the same end again. A step the other way would only return to the band already searched,
 whose result is kept anyway, and it would add another 1.4 us to the start.
 
-INJECT turns injection on (in FLL-only mode FINE goes to FLL instead). After a 16-cycle capture wait it needs a
-64-cycle window with rot = 1 on every cycle and 63 to 65 divider periods. A cycle with rot = 0 means the ring was
-captured at the upper crossing, so injection is released for 16 cycles and tried again. Three such retries are
-free. A fourth upper-crossing capture, or a window off N, is a failed attempt. The first failed attempt restarts
-BAND, and the second sets cal_fail and parks the controller in FAIL with injection off until a restart.
+INJECT (in FLL-only mode FINE goes to FLL instead) first waits with injection off for the right moment to turn it
+on. The measured phase transfer has a second stable point about a third of a period early of the lower crossing
+(-0.33 of a period at tt, -0.35 at ff), where rot = 0, and a ring that FINE left within a fraction of a code of the
+target drifts too slowly to leave it once captured there. Injection therefore starts only when the pair shows the
+ring in the sixth of a period just early of the null (rot = 1, bb = 0) or crossing the null with rot = 1 on both
+decisions. Both lie inside the lower crossing's pull-in range, -0.24 to +0.24 of a period on the ff fit. A ring that
+shows neither within 128 cycles is moved one code slower so that it drifts into view, and gets its code back as
+injection starts. A second window at the slower code ends the wait in any case.
 
-The start-up times below follow from the RTL's constants (FRACTION_BITS = 8, SETTLE_TAU = 8), with the longest
-wait wherever it depends on the codes.
+After a 16-cycle capture wait INJECT needs a 64-cycle window with rot = 1 on every cycle and 63 to 65 divider
+periods. A cycle with rot = 0 means the ring slipped or was captured away from the lower crossing, so injection
+goes off and the alignment wait starts again. The slip shows which way the ring ran: rot falls with bb = 1 past the
+late edge of the rot window and with bb = 0 past the early one. FINE's code is the nearer one, but the phase
+transfer can hold less than half an LSB on one side (1.95 ps late against 3.9 ps an LSB on the tt fit), so each
+retry starts one code from FINE's toward the target, after one time constant of settling. Three such retries are
+free. A fourth such capture, or a window off N, is a failed attempt. The first failed attempt restarts BAND, and the
+second sets cal_fail and parks the controller in FAIL with injection off until a restart.
+
+The start-up times below follow from the RTL's constants (FRACTION_BITS = 8, SETTLE_TAU = 12) at tt, where the
+first rotation step is 8, with the longest wait wherever it depends on the codes.
 
 | step | codes | reference cycles |
 |---|---|---|
 | reset release and RESET | range 2, band 8, DAC 64 | 3 |
-| range count | band 8, DAC 64 | 24 + 128 |
-| band search | four decisions at DAC 96 | (24 + 128) + 3 x (16 + 128) |
-| FINE counts | DAC 32, then DAC 96 | 2 x (16 + 256) |
+| range count | band 8, DAC 64 | 36 + 128 |
+| band search | four decisions at DAC 96 | (36 + 128) + 3 x (24 + 128) |
+| FINE counts | DAC 32, then DAC 96 | 2 x (24 + 256) |
 | start code | serial divide | 17 |
-| rotation search | steps of 16, 8, 4, 2 and 1 | 38 + 5 x 32 + 22 + 16 + 11 + 5 |
-| last move | one code | 1 |
-| INJECT | capture wait, then check window | 16 + 64 |
+| rotation search | steps of 8, 4, 2 and 1, the side and the half-code decisions | 70 + 5 x 32 + 36 + 28 + 20 + 12 + 12 + 128 |
+| last move | one code | 12 |
+| INJECT | alignment wait, capture wait, check window | 0 to 256 + 16 + 64 |
 | first lock window | | 64 |
-| total | | 1,697 (6.79 us) |
+| total | | 1,986 to 2,242 (7.94 to 8.97 us) |
 
-A FINE end adds the band step's wait, the recount, the divide and a second search of four decisions, 16 + 128 + 17
-+ 38 + 4 x 32 + 16 + 11 + 5 = 359 cycles (1.44 us). An upper-crossing retry adds 33 to 96 cycles, depending on
-where in the check window the slip comes. A FINE end with one retry takes up to 2,152 cycles (8.61 us), and with
-all three retries 2,344 cycles (9.38 us). With the 30-cycle waits after every change and a five-decision second
-search the same two cases came to 2,448 and 2,640 cycles (9.79 and 10.56 us). Where the first rotation step is 8
-or 4, each search is one or two decisions shorter.
+The alignment wait is short when FINE leaves the ring a few tenths of a code off, since the ring then drifts through
+a period in 50 to 200 cycles. Over the 162 scaled cold starts on the tt and ff fits the whole start took 7.0 to 8.7
+us. A FINE end adds the band step's wait, the recount, the divide and a second search, 24 + 128 + 17 + 36 + 5 x 32 +
+36 + 28 + 20 + 12 + 12 + 128 = 601 cycles (2.40 us). A capture away from the lower crossing costs up to the rest of
+the check window, a settling wait for the neighbouring code, an alignment wait and the capture wait again, 93 to 348
+cycles.
 
-tb/tb_start.sv measures the same path on a behavioural ring (below). The longest start over its sweep is 2,392
-cycles (9.57 us), a FINE end and three retries placed on the last cycle of the check window. Its first TRACK
-window was not yet balanced, so lock came one window later than the table assumes. The controller as it was before
-these waits took 2,705 cycles (10.82 us) on the same bench and 1,868 for the nominal start (1,633 now).
+tb/tb_start.sv measures the same path on a behavioural ring (below). Its nominal start takes 1,866 cycles (7.46 us).
+A FINE end with three captures forced on the last cycle of the check window takes 2,715 cycles (10.86 us), and the
+longest over its sweep 2,943 cycles (11.77 us), over the 10 us of the specification's reset to lock row, which is
+measured on the model with no forced captures. Before the alignment wait and the longer settling these were 1,633
+and 2,392 cycles (6.53 and 9.57 us), but on the fits of the ring with larger injection segments that controller
+failed 16 of 81 scaled starts at tt and 7 at ff, through captures at the second stable point and FINE results more
+than a code fast.
 
 ### Tracking and lock
 
@@ -339,7 +368,7 @@ bits, for example, the gain resets to 16/1024 and clips at 80.
 | 0 | RESET | off | loads the reset codes or the straps, one cycle | BAND, or TRACK when strapped |
 | 1 | BAND | off | range count, four band decisions | FINE |
 | 2 | FINE | off | two counts, interpolation, rotation search, one band step at a DAC end | INJECT, or FLL in FLL-only mode |
-| 3 | INJECT | on | capture wait and check window, up to three upper-crossing retries | TRACK, or BAND or FAIL on a failed attempt |
+| 3 | INJECT | off, then on | alignment wait, capture wait and check window, up to three retries | TRACK, or BAND or FAIL on a failed attempt |
 | 4 | TRACK | on | accumulator, sigma-delta, lock windows | BAND on a slip, a count off N or a rail (FAIL on the third with no good window between), and BAND or FAIL after 16 unbalanced windows |
 | 5 | FLL | off | counter loop on the DAC | BAND on a count off by more than one |
 | 6 | FAIL | off | cal_fail set, codes held | RESET on a write of RESTART, N, MODE or STRENGTH |
@@ -363,14 +392,20 @@ captures in each of two attempts, the reference's return in
 BAND, FINE, INJECT, TRACK, FLL and FAIL, and compares the STATUS lock bit with the lock pin on every edge of both
 clocks.
 
+tb/tb_scale.sv closes the controller around the loop model (below) and makes 81 cold starts at N = 24 on each of
+the committed tt and ff fits, with the ring's frequency scaled from 0.8 to 1.2 of its fit and the starting phase
+stepped by an eighth of a period. Every start must lock within 10 us. The ss fit is left out because it is still
+the first ring's, which cannot reach most of that span.
+
 | bench | command | result |
 |---|---|---|
 | TRACK | `bash tb/run_track.sh` | 75 passed, 0 failed, and fraction widths 4 passed, 0 failed |
-| reset | `bash tb/run_reset.sh` | unknown_outputs = 0 over 17,077 sampled edges |
-| start-up | `bash tb/run_start.sh` | 15 passed, 0 failed, nominal start 1,633 cycles |
-| start-up sweep | `bash tb/run_start.sh build/tb_start +sweep` | 15 passed, 0 failed, longest start 2,392 cycles (9.57 us) over 201 ring scales |
+| reset | `bash tb/run_reset.sh` | unknown_outputs = 0 over 17,096 sampled edges |
+| start-up | `bash tb/run_start.sh` | 13 passed, 2 failed: a DAC end with three forced captures, 2,715 cycles (10.86 us), and the sweep's longest, 2,943 cycles (11.77 us); nominal start 1,866 cycles |
+| ring scales | `bash tb/run_scale.sh` | 0 failures in 81 starts at tt (longest 8.67 us, 5 with a retry) and 81 at ff (8.60 us) |
+| logic (model) | `bash tb/run_logic.sh` | 7 failed checks in 2 of 30 cases (Loop model, below) |
 
-The INJECT check window off N has no case yet. Yosys maps the module to 3,156 generic cells, 278 of them
+The INJECT check window off N has no case yet. Yosys maps the module to 3,495 generic cells, 302 of them
 flip-flops, with no latch, and `check -assert` passes (`yosys -p "read_slang rtl/ilcm_ctrl.sv; synth -top
 ilcm_ctrl; check -assert; stat"`).
 
@@ -420,7 +455,48 @@ reference step for 12 cycles and then the step back. Both recoveries are timed w
 step_time_constant, and the loop bench prints model_err_pct from the worse sign.
 
 The logic testbench (tb/tb_logic.sv) closes the real RTL around the model at the committed tt, ss and ff fits
-(tests/cases/model_*.txt) and prints each case with its checks, then failures and cases.
+(tests/cases/model_*.txt) and prints each case with its checks, then failures and cases. A strapped case starts the
+model's ring settled at the strap codes (settle_codes), as the transistor deck starts from its preset voltages;
+otherwise the ring would still be running off the reset codes for several time constants. Two cases fail and stay
+in as misses. cold_start_ss_n28 runs on the ss fit of the first ring, whose fastest setting is 6.16 GHz, so the
+controller rightly ends in cal_fail. step_2lsb_stays_in_track slips the ring on the +2-LSB step (see the next
+section), and the unstrapped TRACK restarts BAND on the slip.
+
+### Phase transfer and capture
+
+The fitted phase transfer at strength 7 (moves in ps, positive pulls the crossing earlier) reads, on the present
+ring's tt and ff fits and on the earlier ff fit taken before the injection segments were shrunk:
+
+| e / T | -0.5 | -0.25 | -0.125 | -0.0625 | 0 | 0.0625 | 0.125 | 0.25 |
+|---|---|---|---|---|---|---|---|---|
+| tt | -2.74 | -0.78 | -3.38 | -3.11 | -1.18 | +1.10 | +1.95 | -0.37 |
+| ff | -3.23 | +0.19 | -2.73 | -2.60 | -0.27 | +2.55 | +2.96 | -0.26 |
+| ff, larger segments | -3.26 | +2.33 | -4.69 | -4.28 | -0.41 | +5.02 | +7.19 | +1.67 |
+
+Besides the lower crossing's null near e = 0 and the unstable point beyond +0.125 of a period, the ff transfer
+crosses zero twice more between -0.5 and -0.125 of a period: an unstable point near -0.24 and a stable one near
+-0.26 (near -0.23 and -0.35 with the larger segments, and near -0.23 and -0.33 on the tt fit of that ring). A pulse
+train that starts there holds the ring about a quarter to a third of a period early, with rot = 0 throughout. That is
+why INJECT aligns its start to the pair's decisions, and why a ring that FINE left almost exactly on frequency must
+be nudged before it can be aligned. The table has only eight phases, so the extra zeros are placed by linear
+interpolation, but their signs are measured.
+
+The present injection holds little drift. At tt the null sits 5 ps late (the transfer is -1.18 ps at e = 0), the
+early side corrects at most 3.38 ps a cycle and the late side 1.95 ps, against 3.9 ps for an LSB of 0.097%. At ff
+the sides give 2.73 and 2.96 ps against 4.7 ps for an LSB of 0.118%. FINE's nearer code and the retry one code toward
+the target are what keep every start inside that range.
+
+The peak corrections also set what a frequency step the injection holds while tracking catches up. At the reset
+gain of 4/256 the accumulator needs 128 cycles to follow a 2-LSB step, so the drift of 2 LSB, T_ref x 2 x LSB, must
+stay near or under the peak on the side the step pushes toward. On the tt fit the model bench's setting is range 2,
+band 12, code 81 (LSB 0.097%, 7.8 ps for 2 LSB), and both steps slip (18 and 7 times). With the early and late moves
+scaled 2.5 times (peaks of 8.4 and 4.9 ps) both steps hold and the bandwidth is 0.46-0.49 MHz. At ff the model
+bench's setting is range 2, band 15, code 35, with an LSB of 0.165% (13.2 ps for 2 LSB), and the peaks need about 12.3
+ps early and 10.4 ps late. At range 1, band 14, code 84 (0.118%), the setting that the controller's own calibration
+picks for 6.0 GHz, 8.2 and 7.4 ps would do. Raising the tracking gain inside its limit (20/256) does not make the
+step safe, because the DAC's step reaches the ring only through its 40-50 ns settling: at gain 20 the tt steps
+still slip 26 and 32 times. These are model figures from scratch runs of model/tb_model.sv's track_step on the
+committed fits with the transfer's moves scaled.
 
 ## Closed loop on transistors
 

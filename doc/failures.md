@@ -429,8 +429,8 @@ In the band-edge case with the target at code 124 of band 8, FINE left the ring 
 injection on at e = -48 ps, past the unstable null (about -30 ps). The pulse then pushed the ring to the upper
 crossing near -81 ps, where the phase transfer is 0.2-0.4 ps a cycle, and each 16-cycle release undid the
 progress of the 16 injected cycles because the drift nearly cancels it. Both INJECT attempts failed and cal_fail
-was set on a reachable target. Not fixed here: the release could step the DAC by a few LSB so that the phase
-rotates away from the upper crossing. Run: the logic testbench on the tt fit, case band_edge_top.
+was set on a reachable target. Mended later by the alignment wait of the note on the second stable point below.
+Run: the logic testbench on the tt fit, case band_edge_top.
 
 ## At ff one DAC LSB is more than the early side holds (model, ring of commit c1ee311)
 At ff the 6.0 GHz setting is range 1, band 15, code 47, where an LSB is 0.164% (6.6 ps of drift a cycle), and the
@@ -654,3 +654,106 @@ crossings that pair a hot corner with low resistors (or the reverse) it moves ag
 where the bank and DAC were sized for the signoff corners. The ring bench also stops at ss with -40 C and at ff with
 passives 20% high, on an ngspice error in its tuning deck. Not mended; a bias that tracks the devices as well as
 T/R, or more DAC span, is the next step. Run: `make crossings` (runs/crossings.md).
+
+## INJECT captured the phase transfer's second stable point (logic)
+In the logic testbench's cold start at tt, N = 20, FINE left the ring 0.013% fast and INJECT turned injection on at
+e = -82 ps (0.41 of a period early). There the fitted phase transfer has a second stable point: at strength 7 it
+moves the ring -2.75 ps at -0.5 of a period and +1.24 ps at -0.25, so it crosses zero with a positive slope near
+-0.33 (tt) and -0.35 (ff), where rot = 0. The ring settled toward it, INJECT saw rot = 0, released it for 16 cycles
+and captured it again at the same phase, because 16 cycles of a 0.5 ps drift do not leave that basin. Three retries
+and two attempts later the case had no lock in 20 us. INJECT now waits with injection off until the pair shows the
+ring in the sixth of a period just early of the null (rot = 1, bb = 0) or crossing it, which lies inside the lower
+crossing's pull-in range (-0.23 to +0.34 of a period at tt). A ring that shows neither within 128 cycles is moved one
+code slower so that it drifts into view, and gets its code back when injection starts. A retry goes straight to
+this wait, so the 16-cycle release is gone. Run: `bash tb/run_logic.sh`, case cold_start_tt_n20, before and after.
+
+## Settling waits sized for a starver RC twice as fast as the ring settles (logic)
+After a write of N = 25 while locked, FINE ended at code 76 of band 11, 1.4 LSB fast, and INJECT could not hold it
+(the early side corrects at most 5.2 ps a cycle at tt, 1.4 LSB is 5.6 ps). The last decision, at code 75, had read
+slow. The waits before rotation decisions assumed a starver RC of 5 to 10 MHz (SETTLE_TAU = 8 cycles), but the model
+bench measures the ring's frequency settling with 45 ns at tt and 40 ns at ff, about 11 cycles. After the 2-code
+move the ring was still 1.3 codes behind when the window opened, and a move of one code had no wait at all, so the
+decision saw the code before. The final one-code move was also never checked. SETTLE_TAU is now 12, a rotation
+decision waits tau x (ln S + 1) after a move of S codes (tau after one code), and the search ends with two more
+decisions that put it on the nearer code (see the note on ff below). Over 81 cold starts with the ring scaled 0.8 to
+1.2 on each of the tt and ff fits, the FINE result lies -0.60 to +0.46 LSB from the target and every start locks in
+7.0-8.6 us with no retry. The controller before these changes failed 16 starts at tt and 7 at ff (4 and 3 without
+lock, the rest over 10 us), needed retries in 20 and 30, and took up to 13.7 us. Run: `bash tb/run_logic.sh`, case
+write_n_while_locked, and `bash tb/run_scale.sh` on the controller before and after.
+
+## Fast-ring case read the ring before it left the reset codes (logic testbench)
+The case track_direction_fast_ring straps TRACK at the code nearest 6.0 GHz with the ring half an LSB fast and
+expects early decisions. It counted them at once, while the model's ring was still settling from the reset codes
+(range 2, band 8, code 64, about 7.3 GHz) with its 45 ns time constant, so the ring slipped every cycle and 10 of 16
+decisions were late. The case now starts the model's ring settled at the strap codes, as the transistor deck starts
+from its preset voltages, and reads 0 of 16 late with the accumulator moving from 98.000 to 97.766. Run: `bash
+tb/run_logic.sh`.
+
+## Cold start at ss, N = 28, on the first ring's fit (model, open)
+tests/cases/model_ss.txt is still the fit of the ring of commit c1ee311, whose fastest setting at ss runs
+6.16 GHz (range 3, band 0, code 127), so 7.0 GHz cannot be reached. The controller searches, fails INJECT twice and
+sets cal_fail, which is the right answer for that ring, and the case fails its lock checks. The case stays in as a
+miss until the ss model bench runs on the present ring, which waits for idac's coarse range at ss. Run: `bash
+tb/run_logic.sh`, case cold_start_ss_n28.
+
+## A 2-LSB step slips the ring at the reset gain (model, open)
+On the earlier tt fit (larger injection segments) the model bench's 6.0 GHz setting (range 2, band 12, code 98) has
+an LSB of 0.090%, so 2 LSB is 7.2 ps of drift a cycle, against an early-side peak of 5.2 ps at strength 7. At the
+reset gain of 4/256 the +2-LSB step slips 3 times. Gains inside the limit do not make it safe: 8, 16 and 20 held it
+(0.5 to 2.1 MHz) but 12 slipped once. With the early moves scaled by 1.3 (peak 6.8 ps) both steps hold and the
+bandwidth is 0.45-0.49 MHz. At ff the model bench's setting is range 2, band 15, code 45, where an LSB is 0.162%
+(12.9 ps for 2 LSB), and both steps slip with the present 4.7 ps early and 7.2 ps late peaks. There the early side
+needs about 11.7 ps and the late side about 10.8 ps, or 9.4 and 9.0 ps at range 1, band 13, code 44 (0.133%), the
+setting the controller's own calibration picks. An unstrapped TRACK restarts BAND on the slip, so the logic
+testbench's 2-LSB case leaves TRACK. With the restart on a slip removed (a scratch copy), the same case stayed in
+TRACK and locked again, 71 cycles with rot = 0 after the +2-LSB step, and every other case passed, but that changes
+the architecture's restart rule and the TRACK bench's case that checks it. Run: scratch runs of model/tb_model.sv's
+track_step on the committed fits, with the phase transfer's early and late moves scaled. On the present ring's fits
+(tests/cases/model_tt.txt and model_ff.txt) the steps slip at both corners (tt 18 and 7 times, ff 73 and 33). There
+the peaks need to rise to about 8.4 ps early and 4.9 ps late at tt, and 12.3 and 10.4 ps at the ff bench setting
+(range 2, band 15, code 35, 0.165%) or 8.2 and 7.4 ps at the ff calibration setting (range 1, band 14, code 84,
+0.118%), against 3.38 and 1.95 ps (tt) and 2.73 and 2.96 ps (ff) now. Gain 20 still slips 26 and 32 times at tt. The
+scratch copy without the restart on a slip kept the logic case in TRACK on these fits too (357 and 159 cycles with
+rot = 0, locked again within 1000 cycles).
+
+## Reset to lock past 10 us with three forced retries (logic, open)
+The alignment wait, the longer settling waits, the half-code decision and the retry's settling lengthen the start.
+On the behavioural ring of tb/tb_start.sv the nominal start takes 1,866 cycles (7.46 us, 1,633 before), and a DAC
+end with three upper-crossing captures forced on the last cycle of the check window 2,715 cycles (10.86 us, 9.53 us
+before); the longest over the sweep is 2,943 cycles (11.77 us), a band step and three forced captures. Every forced
+capture costs a check window, a settling wait at the neighbouring code, an alignment wait and a capture wait. On the
+fitted models only 5 of 162 scaled cold starts needed a retry, and none more than one (`bash tb/run_scale.sh`). Run:
+`bash tb/run_start.sh build/tb_start +sweep`.
+
+## Reset to lock at ff from one of eight phases (logic, model bench at ff)
+On the model bench's own ff fit of the present ring, the controller before the alignment wait locked from one of
+the eight starting phases (6.51 us) and from none of the others in 5,000 cycles, which is what the CI run printed.
+The shrunk injection segments leave a weak phase transfer at ff: 2.73 ps early and 2.96 ps late at its peaks at
+strength 7, against 4.7 ps of drift for an LSB of 0.117% at range 1, band 14. FINE stepped from code 84
+(0.22 LSB slow) to 85 (0.78 LSB fast) on its last, unchecked move, and no injection could hold 3.7 ps a cycle of
+early drift. With the alignment wait and the last decision of the settling note the controller locked from all
+eight phases (6.97-7.48 us, the bench's lock_time_us = 7.48), but a sweep of the ring from 0.8 to 1.2 of that fit
+still failed 6 of 81 starts, where FINE left the ring 0.6-0.9 LSB slow, past the late peak. FINE now ends on the
+nearer code: a decision at the code tells the side of the target, and a 128-cycle decision at the half code on
+that side, with the DAC alternating between the two codes, picks the nearer one. The sweep then locks in all 81
+starts within 8.60 us, and the eight phases in 7.08-8.07 us. Run: `signoff sim signoff/ilcm.toml model --corner
+ff`, then tools/ilcm/model_run.py runs and `bash tb/run_scale.sh` on its model_parameters.txt with the controller
+before and after.
+
+## A half-LSB slow ring slips at tt on the present ring's fit (logic)
+The model bench's tt fit of the present ring corrects at most 1.95 ps a cycle on the late side, with the null 5 ps
+late, against 3.9 ps for an LSB of 0.097%. In a sweep of 81 cold starts with the ring scaled 0.8 to 1.2 of that fit,
+5 failed (4 with cal_fail, one locked at 17.0 us), each with FINE's nearer code 0.47-0.53 LSB slow, and the logic
+testbench's cold start at N = 20 locked only after a full restart (16.9 us). Retrying at the same code could not
+help. A slip in INJECT now shows its direction (rot falls with bb = 1 past the late edge and with bb = 0 past the
+early one), and each retry aligns again one code from FINE's toward the target after one time constant of settling.
+All 81 starts then lock within 8.67 us, 5 of them after one retry, and the ff fit's 81 within 8.60 us. The model
+bench's eight starting phases lock in 8.09-8.62 us at tt and 7.08-8.07 us at ff. Run: `bash tb/run_scale.sh` and
+`bash tb/run_logic.sh` on the fits of `signoff sim signoff/ilcm.toml model --corner tt` and `--corner ff`, now
+tests/cases/model_tt.txt and model_ff.txt, and tools/ilcm/model_run.py runs on them.
+
+## Fast-ring case settled the model at a dithered code (logic testbench)
+On the new tt fit the case track_direction_fast_ring read 15 of 16 decisions late again. The model's ring was
+settled at the DAC's present output, which the sigma-delta had already moved to code 80, one below the strap, so
+the ring ran half an LSB slow instead of half an LSB fast. The model's settle_codes now takes the code to settle at,
+and the case passes the strap code (0 of 16 late). Run: `bash tb/run_logic.sh`.
