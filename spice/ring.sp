@@ -23,7 +23,7 @@ Nni1 p1 p3 xn1 vss nmos_lvt l=40n nfin=144 asej=9.72e-14 adej=9.72e-14 psej=1.49
 Nns1 xn1 vbn vss vss nmos_lvt l=40n nfin=288 asej=1.944e-13 adej=1.944e-13 psej=2.995e-05 pdej=2.995e-05 $ twice the inverter, as Nps1
 Cw_xp1 xp1 vss {cwire}
 Cw_xn1 xn1 vss {cwire}
-Cfix1 p1 vss {12f*cscale} $ light, because the top band is set by drive into the fixed load
+Cfix1 p1 vss {7f*cscale} $ light, because the top band is set by drive into the fixed load; 5 fF went to the limiters and the samplers' balance devices
 Cw_p1 p1 vss {cwire}
 
 * stage 2
@@ -33,7 +33,7 @@ Nni2 p2 p1 xn2 vss nmos_lvt l=40n nfin=144 asej=9.72e-14 adej=9.72e-14 psej=1.49
 Nns2 xn2 vbn vss vss nmos_lvt l=40n nfin=288 asej=1.944e-13 adej=1.944e-13 psej=2.995e-05 pdej=2.995e-05 $ twice the inverter, as Nps2
 Cw_xp2 xp2 vss {cwire}
 Cw_xn2 xn2 vss {cwire}
-Cfix2 p2 vss {12f*cscale}
+Cfix2 p2 vss {7f*cscale}
 Cw_p2 p2 vss {cwire}
 
 * stage 3
@@ -43,7 +43,7 @@ Nni3 p3 p2 xn3 vss nmos_lvt l=40n nfin=144 asej=9.72e-14 adej=9.72e-14 psej=1.49
 Nns3 xn3 vbn vss vss nmos_lvt l=40n nfin=288 asej=1.944e-13 adej=1.944e-13 psej=2.995e-05 pdej=2.995e-05 $ twice the inverter, as Nps3
 Cw_xp3 xp3 vss {cwire}
 Cw_xn3 xn3 vss {cwire}
-Cfix3 p3 vss {12f*cscale}
+Cfix3 p3 vss {7f*cscale}
 Cw_p3 p3 vss {cwire}
 
 * threshold replica
@@ -56,15 +56,33 @@ Cw_xpr xpr vss {cwire}
 Cw_xnr xnr vss {cwire}
 Cw_vdc vdc vss {cwire}
 
-* injection segments
-Ninj0 p1 g0 p3 vss nmos_lvt l=40n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ one fin at 40n, the weakest unit that still leaves a stable null at ss
-Ninj1 p1 g1 p3 vss nmos_lvt l=40n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ binary steps of the unit
-Ninj2 p1 g2 p3 vss nmos_lvt l=40n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ binary steps of the unit
+* injection strength
+* The segments conduct through limiters whose gate sits at vinj instead of the supply. vinj is a 1-fin diode fed
+* from a copy of the starver current, which puts it near 0.46, 0.50 and 0.56 V at ff, tt and ss. There a 20 nm
+* device conducts about alike at every corner, so the injection follows the ring's own current and not raw drive.
+Ninjb vpi vbn vss vss nmos_lvt l=40n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ a 72nd of a starver at its length, so it copies the starving current
+Npinj vpi vpi vdd vdd pmos_lvt l=40n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ unit mirror
+Npinj2 vinj vpi vdd vdd pmos_lvt l=40n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Npinj
+Nrep vinj vinj vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ one fin for the corner tilt of vinj that evens beta; more fins lower vinj and level it
+Cinj vinj vss {100f*cscale} $ holds vinj while the segments switch
+Cw_vpi vpi vss {cwire}
+Cw_vinj vinj vss {cwire}
 
-* dummies matching the injection load on p2
-Ndum0 p2 vss vss vss nmos_lvt l=40n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as the injection segment it copies
-Ndum1 p2 vss vss vss nmos_lvt l=40n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the injection segment it copies
-Ndum2 p2 vss vss vss nmos_lvt l=40n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the injection segment it copies
+* injection segments
+Ninj0 p1 g0 mi0 vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ switch, the gate load of the old 1-fin 40n segment, so the driver is unchanged
+Nlim0 mi0 vinj p3 vss nmos_lvt l=20n nfin=5 asej=3.375e-15 adej=3.375e-15 psej=5.2e-07 pdej=5.2e-07 $ sets the strength; 35 fins in all give beta 0.39-0.44 at the three corners
+Ninj1 p1 g1 mi1 vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ binary steps of the unit
+Nlim1 mi1 vinj p3 vss nmos_lvt l=20n nfin=10 asej=6.75e-15 adej=6.75e-15 psej=1.04e-06 pdej=1.04e-06 $ binary steps of the unit
+Ninj2 p1 g2 mi2 vss nmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ binary steps of the unit
+Nlim2 mi2 vinj p3 vss nmos_lvt l=20n nfin=20 asej=1.35e-14 adej=1.35e-14 psej=2.08e-06 pdej=2.08e-06 $ binary steps of the unit
+Cw_mi0 mi0 vss {cwire}
+Cw_mi1 mi1 vss {cwire}
+Cw_mi2 mi2 vss {cwire}
+
+* dummies matching the limiters' load on p2
+Ndum0 p2 vss vss vss nmos_lvt l=20n nfin=5 asej=3.375e-15 adej=3.375e-15 psej=5.2e-07 pdej=5.2e-07 $ as the limiter it copies
+Ndum1 p2 vss vss vss nmos_lvt l=20n nfin=10 asej=6.75e-15 adej=6.75e-15 psej=1.04e-06 pdej=1.04e-06 $ as the limiter it copies
+Ndum2 p2 vss vss vss nmos_lvt l=20n nfin=20 asej=1.35e-14 adej=1.35e-14 psej=2.08e-06 pdej=2.08e-06 $ as the limiter it copies
 
 * band decoder to thermometer
 * Code k of b3..b0 sets t1..tk. t4, t8 and t12 are u1, b3 and u3.

@@ -6,6 +6,18 @@ Npt tail clkb vdd vdd pmos_lvt l=20n nfin=32 asej=2.16e-14 adej=2.16e-14 psej=3.
 Np1 dp inp tail vdd pmos_lvt l=20n nfin=64 asej=4.32e-14 adej=4.32e-14 psej=6.656e-06 pdej=6.656e-06 $ PMOS because the lower crossing sits near 0.17 V; 64 fins for 3.5 mV pair sigma
 Np2 dn inn tail vdd pmos_lvt l=20n nfin=64 asej=4.32e-14 adej=4.32e-14 psej=6.656e-06 pdej=6.656e-06 $ as Np1
 
+* input charge balance
+* While the tail conducts, the input pair takes channel charge from the ring and kicks it, which moved the ring
+* 4.3 ps later a reference cycle at ss and 7.5 ps at ff whether or not a pulse came. Ndm1 and Ndm2 hold an
+* inverted channel under each input only while the sampler is in reset, so the ring sees nearly the same
+* gate charge in both phases. They are driven through their own buffer because on sampb they slowed its edge 35 ps.
+Nnk1 clkx clkb vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ small, it loads the sample clock
+Npk1 clkx clkb vdd vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as Nnk1
+Nnk2 clkd clkx vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ drives the balance devices' channels
+Npk2 clkd clkx vdd vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Nnk2
+Ndm1 clkd inp clkd vdd pmos_lvt l=20n nfin=45 asej=3.038e-14 adej=3.038e-14 psej=4.68e-06 pdej=4.68e-06 $ sized for a shift under 1 ps at tt, ss and ff
+Ndm2 clkd inn clkd vdd pmos_lvt l=20n nfin=45 asej=3.038e-14 adej=3.038e-14 psej=4.68e-06 pdej=4.68e-06 $ as Ndm1
+
 * latch
 Np3 op on dp vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ its threshold reaches the input at 0.4x, so 16 fins
 Np4 on op dn vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Np3
@@ -46,4 +58,6 @@ Cw_q q vss {cwire}
 Cw_nq nq vss {cwire}
 Cw_qb qb vss {cwire}
 Cw_nb nb vss {cwire}
+Cw_clkx clkx vss {cwire}
+Cw_clkd clkd vss {cwire}
 .ends sampler
