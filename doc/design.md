@@ -21,14 +21,43 @@ ilcm_ctrl -> range[1:0], band[3:0], dac[6:0], inj_en, str[2:0], p[3:0] -> one ki
 
 ## Injection and the detector
 
-Stage 1 of the ring takes p3 and drives p1. Once per reference cycle a 25 ps pulse turns on an NMOS between them.
-p1 and p3 cross twice per ring period. We lock at the lower crossing (p1 rising, p3 falling), where the NMOS has
-about 0.5 V of gate drive. At the upper crossing the device is almost off and there is no stable null. The
-segments are 1, 2 and 4 fins at l = 40 nm, with matching dummies on p2. The ring with its real loads is light
-(12 fF of fixed load a node), so shorter segments gave a phase-transfer slope near 0.8 at tt and 0.97 at ff at full
-strength. At 40 nm the slope at full strength is 0.27 early and 0.31 late at tt, 0.16 and 0.18 at ss, and 0.49 and 0.54
-at ff, so the two sides now nearly match. The injection-locked bandwidth at full strength is 14.9, 7.8 and 30.9 MHz
-(ring bench, CI run recorded in runs/ci-times.md), so ff is still over the 25 MHz limit (see doc/failures.md).
+Stage 1 of the ring takes p3 and drives p1. Once per reference cycle a 25 ps pulse turns on a switch between them,
+in series with a limiter. p1 and p3 cross twice per ring period. We lock at the lower crossing (p1 rising, p3
+falling), near 0.16 V. At the upper crossing the limiter is off and there is no stable null.
+
+The limiter's gate sits at vinj, not at the supply, because at full gate drive the injection followed raw device
+drive and the phase-transfer slope spread 2.9 times from ss to ff. vinj is a 1-fin diode fed from a copy of the
+starver current (a 72nd of one starver). At the 6.0 GHz settings it sits near 0.46 V at ff, 0.50 V at tt and
+0.56 V at ss. Around 0.45 V a 20 nm NMOS conducts about the same at all three corners, and the rise of vinj toward
+ss makes up for the slower devices and heavier nodes there. vinj moves with the DAC and range codes, because they
+set the starver current, so the injection scales with the ring's own current.
+
+| segment | switch (gate g) | limiter (gate vinj) | dummy on p2 |
+|---|---|---|---|
+| 0 | 2 fins | 5 fins | 5 fins |
+| 1 | 4 fins | 10 fins | 10 fins |
+| 2 | 8 fins | 20 fins | 20 fins |
+
+All are at l = 20 nm. The switches load the g drivers as the old 40 nm segments did, so injpulse is unchanged.
+
+The samplers used to move the ring 4.3 ps later at ss and 7.5 ps at ff every reference cycle, wherever the pulse
+fell, because their input pairs take channel charge from the ring while the tails conduct. Each sampler now has a
+45-fin PMOS under each input whose channel is inverted only in reset, driven from its own buffer of the clock.
+The balance sampler's clock is held high, so its devices stay on and p2 and p3 see the same load as p1. The
+balance devices and limiters add about 5 fF a node, and the fixed load fell from 12 to 7 fF to keep the tuning.
+
+| ring bench, strength 7 | tt | ss | ff |
+|---|---|---|---|
+| 6.0 GHz at range, band, code | 0, 6, 53 | 3, 6, 61 | 0, 9, 39 |
+| slope early, late | 0.33, 0.37 | 0.27, 0.29 | 0.40, 0.36 |
+| injection-locked bandwidth | 18.5 MHz | 13.5 MHz | 20.2 MHz |
+| null against the pulse centre | 0.84 ps | -0.42 ps | 0.20 ps |
+| early peak, late peak | 3.8, 5.6 ps | 3.0, 5.0 ps | 4.2, 4.8 ps |
+| shift at half a period (offset) | -0.60 ps | -0.67 ps | -1.08 ps |
+
+These come from `signoff sim signoff/ilcm.toml ring` at each corner on commit 880c22c. The early side still
+corrects less than the 7.8 ps a reference cycle that a 2-LSB step needs, and strengths 1 and 3 are far weaker
+than 1/7 and 3/7 of strength 7 (see doc/failures.md).
 
 The phase error e is the ring's free-running lower crossing, extrapolated from the crossings before the pulse,
 minus the injection null: the pulse position at which the measured phase transfer gives no correction. The loop
@@ -42,6 +71,11 @@ The samplers are clocked by sampb, an active-low copy of the pulse from a second
 the segments, straight into the samplers' tails. The sample instant then follows the pulse over corners and only
 the sampler's aperture has to track the null. A stage matched to the segment drivers instead sampled 8.8 ps late.
 The sample instant sits +0.37, -0.59 and +0.49 ps from the null at tt, ss and ff (loop bench, null_skew_ps, CI run).
+The balance devices' buffers add 8 fins to each sampler's clock input. In timing runs on the ring bench's deck, the
+tail's rise moved 1.7, 2.5 and 2.2 ps later against the pulse centre at ff, tt and ss, while the ring bench's null
+moved from -0.06 to +0.20 ps at ff, from -1.78 to +0.84 ps at tt and from about -2.1 to -0.42 ps at ss (old
+nulls from runs with the sample clock held in reset, at the old settings). We estimate the sample instant now
+sits about 1.4 ps later against the null at ff than before, and within 0.5 ps of where it was at tt and ss. The loop bench has not been rerun on these circuits, so null_skew_ps is not yet measured.
 
 ## Converter
 
@@ -104,7 +138,7 @@ At ss the ranges barely move the current: the reference diode has only 33-70 mV 
 idle fins leak about as much as the active ones carry. The range rows still hold there because band 6 reaches
 6.0 GHz, but the range is not yet doing its job at ss (see doc/failures.md).
 
-Each ring node has a 12 fF fixed load and a bank of 15 thermometer elements, graded from about 3.2% a step at band
+Each ring node has a 7 fF fixed load and a bank of 15 thermometer elements, graded from about 3.2% a step at band
 0 to about 9% at band 14, switched at the bottom plate and decoded inside the ring. Every bottom plate has a
 1 MOhm path to ground. The starver gates are driven from diodes a tenth the size of the starvers at l = 80 nm
 through an 80 kOhm, 250 fF low-pass (8 MHz). Higher band codes add capacitance; higher ranges and DAC codes add

@@ -521,7 +521,7 @@ because the step of the fastest band held over all 16 bands. The single runs wer
 signoff/ilcm.toml ring --corner ss` with the joined decks, and a scratch sweep at tt against the tuning waves of
 an earlier tt run.
 
-## Injection at 40n over the limit at ff in the whole bench, and no null at ss at 50n (ring, open)
+## Injection at 40n over the limit at ff in the whole bench, and no null at ss at 50n (ring)
 In `signoff sim signoff/ilcm.toml ring` with the 40n segments, ff put 6.0 GHz at range 0, band 10, code 67 and
 gave slopes of 0.47 early and 0.49 late (26.8 MHz, over the 25 MHz limit), against 0.42 at code 73 in the phase
 transfer alone. tt gave 0.29 and 0.31 (14.6 MHz) and ss 0.17 and 0.17 (7.4 MHz, null 17.3 ps, late peak 0.23 ps).
@@ -535,6 +535,54 @@ signoff/ilcm.toml ring --corner ss` with the 50n segments, and the 40n runs abov
 At 50n with the single tuning runs, ff (range 0, band 10, code 67) gave slopes of 0.44 and 0.45 (23.7 MHz, null
 1.9 ps), so 50n meets the limit at ff but leaves ss without a null. Run: `signoff sim signoff/ilcm.toml ring
 --corner ff` with the 50n segments.
+Closed by the limited segments and the samplers' charge balance in the two notes below.
+
+## Sample clock moved the ring at every phase (sampler, ring bench)
+The ring bench's phase transfer at ss (range 3, band 6, code 80) had no stable null at 40n: every move lay between
+-0.8 and -5.5 ps, an offset of -4.3 ps. At ff (range 0, band 10, code 41) the offset was -7.5 ps, so the early
+peak of 6.9 ps there was mostly this shift. With the samplers' clock held in reset the same ss run gave an offset
+of +0.1 ps and a null at -2.1 ps, so the shift is the samplers' input pairs, which take channel charge from the
+ring while their tails conduct. A sample pulse cut from 120 to about 60 ps left -2.9 ps (ss, code 59), so most of
+it is the charge at the edges. Each sampler now has a PMOS of 45 fins under each input, its source and drain on a
+buffered copy of the clock, so its channel is inverted only in reset. On sampb itself, 35 fins moved the tail's
+rise 36 ps later at ff and 60 ps at ss; through the buffer (4 and 16 fins) it moves 1.7 to 2.5 ps. The offset is
+now -1.1 ps at ff and -0.7 ps at ss in the ring bench. The balance devices load every ring node, and with the
+limiters below the ring ran 9% slower (ss top 7.12 GHz), so the fixed node load went from 12 to 7 fF, which gives
+the ss top back (7.81 GHz). Runs: the ring bench's phase transfer alone on scratch copies of the cells, at the
+settings above, with the sample clock held high, with a shorter sample pulse, and with the balance devices; the
+timing run (pulse centre, sampb and tail edges) at tt, ss and ff.
+
+## Injection strength followed raw device drive (ring)
+With the segments' gates at the supply, a 40n NMOS between p1 and p3 conducts about 174 uS a fin at ff and 70 uS
+at ss (a DC run at 0.16 V source, 50 mV drain), and the slope spread 2.9 times. A limiter in series, with its gate
+at a bias, was tried first with vinj from a diode on top of a second diode (vinj 0.54 V at ff and ss): the slopes
+were 0.26 and 0.11, still 2.4 times apart, because 0.54 V is above the point where the devices conduct alike. Near
+0.45 V a 20 nm NMOS gives 28-29 uS a fin at all three corners. A single 1-fin diode fed from a copy of the starver
+current puts vinj at 0.46, 0.50 and 0.56 V at ff, tt and ss, and with 6-fin limiter units the late slopes were
+0.43, 0.45 and 0.37 (scratch runs at the old 6.0 GHz settings). The limiter units are now 5 fins, behind 2-fin
+switches at 20 nm that load the g drivers as the old segments did. The whole ring bench gives:
+
+| corner | 6.0 GHz at | early, late slope | ilo_bw | null | early peak | late peak |
+|---|---|---|---|---|---|---|
+| tt | 0, 6, 53 | 0.33, 0.37 | 18.5 MHz | 0.84 ps | 3.8 ps | 5.6 ps |
+| ss | 3, 6, 61 | 0.27, 0.29 | 13.5 MHz | -0.42 ps | 3.0 ps | 5.0 ps |
+| ff | 0, 9, 39 | 0.40, 0.36 | 20.2 MHz | 0.20 ps | 4.2 ps | 4.8 ps |
+
+Runs: `signoff sim signoff/ilcm.toml ring --corner tt` (and `ss`, `ff`) on commit 880c22c, each in its own folder.
+
+## Early side of the phase transfer still short of 2 LSB (ring, open)
+The early peak at strength 7 is 4.2 ps at ff, 3.8 ps at tt and 3.0 ps at ss, against about 7.8 ps of drift a
+reference cycle for 2 LSB. The shift from the sample clock used to add to the early side (6.9 ps at ff and 4.8 ps
+at tt before); without it the early side turns over between -22 and -44 ps (at -44 ps the pulse moves the ring forward by 2.5 to 8 ps).
+At ss it rose from 1.4 ps (balance devices alone) to 3.0 ps. A stronger injection would raise the peak only in
+step with beta, and ff is already at 20.2 MHz against the 22 MHz aim. Not mended: the 2-LSB step needs a different shape of the early side (a longer pulse at a lower
+strength, or a second pulse), not more strength. Run: the ring bench runs above.
+
+## Strength 1 barely moves the ring (ring, open)
+With the limited segments, strength 1 gives slopes of 0.02 and -0.03 at ff and 0.06 and 0.04 at ss, and strength 3
+gives 0.16 and 0.12 at ff, against 0.40 and 0.36 at strength 7. With the segments at the supply, strength 1 gave
+0.23 and 0.12 at ff. The lowest setting is nearly off and the strength register is far from linear. The logic
+uses strength 7 from reset. Not mended. Run: the ring bench runs above.
 
 ## Converter offset from the replica's vdc on the ranged ring (s2d)
 The converter's fourth input was the ring's replica threshold vdc. The ranged ring does not swing about it: at ff
