@@ -63,14 +63,14 @@ Cw_vdc vdc vss {cwire}
 Ninjb vpi vbn vss vss nmos_lvt l=40n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ a 72nd of a starver at its length, so it copies the starving current
 Npinj vpi vpi vdd vdd pmos_lvt l=40n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ unit mirror
 Npinj2 vinj vpi vdd vdd pmos_lvt l=40n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Npinj
-Nrep vinj vinj vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ one fin for the corner tilt of vinj that evens beta; more fins lower vinj and level it
+Nrep vinj vinj vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ one fin, so vinj rises toward ss by about what evens beta; more fins flatten it
 Cinj vinj vss {100f*cscale} $ holds vinj while the segments switch
 Cw_vpi vpi vss {cwire}
 Cw_vinj vinj vss {cwire}
 
 * injection segments
 Ninj0 p1 g0 mi0 vss nmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ switch, the gate load of the old 1-fin 40n segment, so the driver is unchanged
-Nlim0 mi0 vinj p3 vss nmos_lvt l=20n nfin=5 asej=3.375e-15 adej=3.375e-15 psej=5.2e-07 pdej=5.2e-07 $ sets the strength; 35 fins in all give beta 0.39-0.44 at the three corners
+Nlim0 mi0 vinj p3 vss nmos_lvt l=20n nfin=5 asej=3.375e-15 adej=3.375e-15 psej=5.2e-07 pdej=5.2e-07 $ sets the strength; 35 fins in all give beta 0.29 to 0.40 over the corners
 Ninj1 p1 g1 mi1 vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ binary steps of the unit
 Nlim1 mi1 vinj p3 vss nmos_lvt l=20n nfin=10 asej=6.75e-15 adej=6.75e-15 psej=1.04e-06 pdej=1.04e-06 $ binary steps of the unit
 Ninj2 p1 g2 mi2 vss nmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ binary steps of the unit

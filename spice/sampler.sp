@@ -10,12 +10,12 @@ Np2 dn inn tail vdd pmos_lvt l=20n nfin=64 asej=4.32e-14 adej=4.32e-14 psej=6.65
 * While the tail conducts, the input pair takes channel charge from the ring and kicks it, which moved the ring
 * 4.3 ps later a reference cycle at ss and 7.5 ps at ff whether or not a pulse came. Ndm1 and Ndm2 hold an
 * inverted channel under each input only while the sampler is in reset, so the ring sees nearly the same
-* gate charge in both phases. They are driven through their own buffer because on sampb they slowed its edge 35 ps.
+* gate charge in both phases. They have their own buffer because on sampb they delayed the tails 36 ps at ff.
 Nnk1 clkx clkb vss vss nmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ small, it loads the sample clock
 Npk1 clkx clkb vdd vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as Nnk1
 Nnk2 clkd clkx vss vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ drives the balance devices' channels
 Npk2 clkd clkx vdd vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Nnk2
-Ndm1 clkd inp clkd vdd pmos_lvt l=20n nfin=45 asej=3.038e-14 adej=3.038e-14 psej=4.68e-06 pdej=4.68e-06 $ sized for a shift under 1 ps at tt, ss and ff
+Ndm1 clkd inp clkd vdd pmos_lvt l=20n nfin=45 asej=3.038e-14 adej=3.038e-14 psej=4.68e-06 pdej=4.68e-06 $ leaves -0.6 to -1.1 ps of shift at tt, ss and ff; more fins slow the ring
 Ndm2 clkd inn clkd vdd pmos_lvt l=20n nfin=45 asej=3.038e-14 adej=3.038e-14 psej=4.68e-06 pdej=4.68e-06 $ as Ndm1
 
 * latch
