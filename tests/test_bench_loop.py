@@ -48,6 +48,13 @@ def test_the_preamble_is_never_shifted():
     assert edges[: len(PREAMBLE)].tolist() == list(PREAMBLE)
 
 
+def test_a_later_first_edge_takes_the_preamble_along():
+    later = FIRST_EDGE + 20e-9
+    edges = reference_edges(2, [(0, 50e-12)], later)
+    assert edges[: len(PREAMBLE)] == pytest.approx(np.array(PREAMBLE) + 20e-9, abs=1e-18)
+    assert edges[len(PREAMBLE)] - edges[len(PREAMBLE) - 1] == pytest.approx(FIRST_EDGE - PREAMBLE[-1] + 50e-12)
+
+
 # reference PWL
 
 def pwl_points(text):

@@ -317,8 +317,14 @@ def first_edge(corner):
     return FIRST_EDGE_UIC if corner.uic else FIRST_EDGE
 
 
-def reference_edges(count, shifts, first=FIRST_EDGE, preamble=PREAMBLE):
-    """Edges of the reference: the preamble, then count regular edges; shifts are (cycle, delay) pairs."""
+def reference_edges(count, shifts, first=FIRST_EDGE):
+    """Edges of the reference: the preamble, then count regular edges; shifts are (cycle, delay) pairs.
+
+    The preamble keeps its distance to the first regular edge, so a later first edge (uic) moves it too:
+    a gap of many reference periods after it would read as a lost reference to the logic.
+    """
+    shift = first - FIRST_EDGE
+    preamble = [edge + shift for edge in PREAMBLE] if shift else list(PREAMBLE)
     regular = [first + k * T_REF + sum(d for start, d in shifts if k >= start) for k in range(count)]
     return np.array(list(preamble) + regular)
 

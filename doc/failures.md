@@ -695,6 +695,35 @@ that runs about 0.25% fast once settled. That drift is more than the early side 
 at the preset codes, as the bias low-pass node is preset, so the free run and the loop start settled. Run: `bash
 .ci/run` on a clean clone, loop bench at tt.
 
+## The ring speeds up 0.8% after the start, and the bypass left a slower drift (loop bench, open)
+The preset mend above was tried first and ran into a different cause. In a 45 ns free run of the loop's own deck at
+tt, range 2, band 11, code 25 (the CI run's preset), the ring ran 5.974 GHz over 1-3 ns and 6.024 GHz at 41 ns, so
+it gains 0.8% after the start whatever the preset. The ring's first swings pull about 2 mV onto vbn and vbpf through
+the starvers' gate capacitance, and that kick leaves only through 80 kOhm and 250 fF. The bench now shorts both
+filter resistors for the first nanosecond (100 Ohm switches on the flattened nets, start_bypass() in the loop
+bench), which removes the kick. A slower drift is left: 0.12% over 30 ns (vbpf falls 0.4 mV and vbn rises 0.2 mV
+in 36 ns, still moving after 150 ns), and neither the bank plates nor gate leakage (0.05 mV) explain it. With the
+bypass, run A at tt (preset 2, 11, 24, free run 5.9975 GHz) held +30 to +37 ps for 10 cycles and then slipped at
+cycle 36. TRACK's gain of 16/256 moves the DAC one LSB (0.134% at tt) in about 16 cycles, which is slower than the
+drift, and the 30 ps start error first pushes the DAC the wrong way. Not yet tried: starting the starver gates at
+their settled offsets from a long settle run, and a lock judged on the trailing cycles of a longer run A. Runs:
+scratch run A decks of the loop bench at tt in /tmp (preset, null and run A only) and a 150 ns settle deck.
+
+## Sampler offset search reached one side only (loop bench)
+At ss the offset search returned +53 mV on one side and 5.4 mV on the other for the same seed. Its first decision
+came before any step had been applied, so the 12 steps covered one side short, and with a 200 ps clock at ss each
+decision still remembered the previous one by more than 5 mV. The search now makes 13 decisions, starts stepping a
+clock period later and clocks at 400 ps. Seeds 0-2 at ss then give 0.31, -4.70 and -11.26 mV. Run: scratch runs of
+tools/ilcm/sampler_offset.py at ss.
+
+## First pulse missing at uic corners after the later start (loop bench)
+Moving the first regular reference edge to 24.3 ns at uic corners (the tuning current still settles for 25 ns from
+zero) left the preamble at 0.3-2.3 ns, a gap of five reference periods that the controller reads as a lost
+reference, so injection was off at the first regular edge and first_error stopped ("no pulse rises within 0.3 ns").
+The preamble now keeps its distance to the first regular edge. A 1 ns bypass at the start of a uic run stalls the
+ring while the tuning current is still near zero, so there the filter resistors are shorted from 8 to 9 ns.
+Run: scratch run A at ss (preset 2, 5, 108, null -1.33 ps).
+
 ## Ring range lost at two crossings (ring, open)
 At ff with 0.665 V and 125 C the slowest setting runs 5.91 GHz and adjacent bands no longer overlap (-5.0%, DAC span
 0.94 band steps); at ss with passives 20% low the overlap is -62.5% (span 0.62). The bias follows T/R, so at the
