@@ -477,3 +477,52 @@ F8 to F12 were found by a later reading of the rebuilt controller. At this revis
      - Loss of reference after 8 silent divider periods; the divider bench drives each corner's fastest ring
        +10%, which it measures itself, and finds the highest frequency that still counts.
      - divider_counts at every corner (f_top_ghz, fmax_count_ghz).
+   * - R3-1
+     - The duty loop's correction pair always sinks its whole tail current (about 35 uA) from the converter's
+       drains, and nothing holds the drains' common level. At ss, -40 C and 0.665 V, with three-phase sines of
+       0.30 V around 0.30 V through 300 Ohm, the drains swing 0.10 to 0.34 V around 0.21 V and never reach the
+       first inverter's threshold. outp and outn both sit at 0.665 V. Both means are then at the supply, which is
+       the loop's own null, so the loop holds the dead state and reports nothing. The same deck with only the
+       correction pair's tail removed toggles, with a duty of 50.3 to 51.1%.
+     - high
+     - open: the converter bench at the slow and cold crossing, on the ring, with a row that fails when either
+       output stops toggling or its swing falls short. A start from both means at the supply belongs in the same
+       bench.
+     - Scratch decks in this review only (duty loop at ss and -40 C, with and without the correction tail). No
+       bench covers it.
+   * - R3-2
+     - The duty loop settles more slowly than the converter bench's mismatch window assumes at ss. After a
+       15 mV input step its duty comes within 10% of the final value in 1.1 ns at tt, 0.9 ns at ff and 2.3 ns at
+       ss (125 C, 0.665 V). A mismatch seed at 7.0 GHz is measured from its 16th period, 2.3 ns after a start
+       from the nominal sample's state, so a seed with a few percent of its own offset can still be settling
+       inside the measured window. From the means preset at mid-rail the duty overshoots to 55.1% at tt and
+       needs about 2.6 ns, so the .ic also hides how long a real start takes.
+     - medium
+     - open: the converter bench checks that each seed's duty has settled, for example that the first and
+       second halves of its window agree within 0.1%, and lengthens the run where they do not.
+     - Not covered. Loop gain from the same decks is 6.7 at tt, 11 at ss and 5.3 at ff, with little ringing.
+   * - R3-3
+     - The limiter's diode tracks process but not temperature or supply. At about 6.0 GHz and strength 7 the
+       early-side slope falls from 0.40 at tt and -40 C to 0.36 at 25 C and 0.26 at 125 C. At ff it is 0.43
+       at -40 C and 0.735 V but 0.22 at 125 C and 0.665 V, where the late side stays at 0.35. The early and late
+       slopes no longer match at the crossings, and the early side, which already slips on a 2-LSB step at
+       nominal, corrects about half as much when hot. The null stays put (the move with the pulse on the
+       crossing is -0.49 to +0.43 ps everywhere) and the bandwidth stays under the specification's 25 MHz.
+     - medium
+     - open: the ring bench's phase transfer at the crossings (fast and hot at low supply, slow and cold) and
+       at the 5.0 and 7.0 GHz settings, where the starvers leave saturation and the 1/72 copy no longer equals
+       the ring's current. The model then needs a fit at those points.
+     - Scratch injection decks in this review only. The ring bench covers tt, ss and ff at the paired
+       temperatures.
+   * - R3-4
+     - The balance devices switch two inverter delays after the samplers' tails, and their buffer drives two
+       45-fin channels, so their charge is released inside the aperture rather than at the tail's edge. p1
+       carries two switching balance devices (samplers A and B) and p3 one (A), because those of the held
+       sampler do not switch. Sampler A therefore sees one device's release as a differential kick while it
+       decides, and the size and timing of that kick follow the buffer's delay over corners. The plan's own
+       estimate moves the sample about 1.4 ps later against the null at ff, inside the specification's 4 ps
+       phase error budget, but unmeasured.
+     - medium
+     - open: null_skew_ps and phase_error from the loop bench at tt, ss and ff and at both crossings, on the
+       present samplers.
+     - Not covered, and not run in this review. The loop bench has not been rerun on these samplers.
