@@ -525,4 +525,6 @@ F8 to F12 were found by a later reading of the rebuilt controller. At this revis
      - medium
      - open: null_skew_ps and phase_error from the loop bench at tt, ss and ff and at both crossings, on the
        present samplers.
-     - Not covered, and not run in this review. The loop bench has not been rerun on these samplers.
+     - Not run in this review. The CI run of c5fdf12 printed null_skew_ps of +3.11, +2.87 and +3.30 ps at tt,
+       ss and ff on these samplers, over the 1.0 ps allowance (review_S5_null_skew on the pending list). The
+       crossings were not run.

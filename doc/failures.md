@@ -708,6 +708,8 @@ cycle 36. TRACK's gain of 16/256 moves the DAC one LSB (0.134% at tt) in about 1
 drift, and the 30 ps start error first pushes the DAC the wrong way. Not yet tried: starting the starver gates at
 their settled offsets from a long settle run, and a lock judged on the trailing cycles of a longer run A. Runs:
 scratch run A decks of the loop bench at tt in /tmp (preset, null and run A only) and a 150 ns settle deck.
+In the CI run of c5fdf12 (with the limited injection and the bypass) run A at tt held 32 cycles; see the phase step
+note below.
 
 ## Sampler offset search reached one side only (loop bench)
 At ss the offset search returned +53 mV on one side and 5.4 mV on the other for the same seed. Its first decision
@@ -722,7 +724,24 @@ zero) left the preamble at 0.3-2.3 ns, a gap of five reference periods that the 
 reference, so injection was off at the first regular edge and first_error stopped ("no pulse rises within 0.3 ns").
 The preamble now keeps its distance to the first regular edge. A 1 ns bypass at the start of a uic run stalls the
 ring while the tuning current is still near zero, so there the filter resistors are shorted from 8 to 9 ns.
-Run: scratch run A at ss (preset 2, 5, 108, null -1.33 ps).
+Run: scratch run A at ss (preset 2, 5, 108, null -1.33 ps). This did not mend it: the CI run of c5fdf12 stopped at
+ss with the same message after the null search (preset 2, 5, 109, null -1.84 ps). The cause is not found yet. Not
+yet checked: whether the controller enables injection at all at that edge (en_logic), and whether the pulse chain
+fires at that corner from a start at zero.
+
+## Phase step of runs B and C did not recover at tt (loop bench, open)
+In the CI run of c5fdf12 run A at tt held lock for 32 cycles (preset 2, 11, 37, free run 5.9956 GHz, phase error
+3.76 ps, spur -37.1 dBc, 1.90 mW), the first hold since the ranged ring, but the bench then stopped with "the phase
+step did not recover" in runs B and C, which voids every loop row at tt. The transistor step time constants were
+19.8 ns (+20 ps) and 8.0 ns (-20 ps), so one side recovered and the other was slow or slipped. Not yet read from
+the waveforms. Run: `bash .ci/run` on a clean clone of c5fdf12, loop bench at tt.
+
+## No operating point for one converter seed at ff (converter bench, open)
+In the CI run of c5fdf12 the converter bench at ff stopped on seed 4 at 5 GHz: ngspice found a singular matrix
+(at idac's off devices and the converter's tail node) and ran no analysis, so duty is void at ff while tt and ss
+met the limits over 30 seeds (49.61-51.03% and 49.61-51.29%). The bench's fallback to a start from zero covers the
+code search but not the seed runs. Not mended. Run: `bash .ci/run` on a clean clone of c5fdf12, converter bench
+at ff.
 
 ## Ring range lost at two crossings (ring, open)
 At ff with 0.665 V and 125 C the slowest setting runs 5.91 GHz and adjacent bands no longer overlap (-5.0%, DAC span
