@@ -3,7 +3,7 @@ import pytest
 
 from ilcm.bench_loop import (CYCLES_STEP, FIRST_EDGE, PREAMBLE, T_REF, code_bits, code_for, code_sources, dac_codes,
                              cycle_record, frequency_over, next_setting, pulse_corrections, ring_bias_devices, sample_instants,
-                             pwl_from_edges, reference_edges, step_time_constant, wrap)
+                             pwl_from_edges, reference_edges, step_time_constant, wrap, StepNotRecovered)
 from ilcm.spice import SimulationError
 
 VDD = 0.7
@@ -128,6 +128,13 @@ def test_step_time_constant_is_a_time_not_a_cycle_count():
 def test_step_time_constant_raises_without_a_step():
     with pytest.raises(SimulationError):
         step_time_constant(np.full(20, 3e-12), 5, None)
+
+
+def test_step_that_slips_is_told_apart():
+    # the error runs away after the step instead of decaying
+    errors = np.concatenate([np.full(5, 3e-12), 3e-12 + 20e-12 * (1 + 0.2 * np.arange(12))])
+    with pytest.raises(StepNotRecovered):
+        step_time_constant(errors, 5, None)
 
 
 def test_step_time_constant_raises_on_a_garbled_track():

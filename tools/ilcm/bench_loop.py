@@ -503,6 +503,10 @@ def locate_null(corner, codes):
             "samp_delay": samp[0] - edge}
 
 
+class StepNotRecovered(SimulationError):
+    """A phase step after which the error never fell to 1/e of its first value."""
+
+
 def step_time_constant(errors, start, stop, baseline_cycles=5):
     """Time for the error after a step to fall to 1/e of its first value, measured against the mean
     error of the cycles just before the step, so that a window too short to settle does not read short."""
@@ -517,7 +521,7 @@ def step_time_constant(errors, start, stop, baseline_cycles=5):
     left = (track - baseline) / initial
     below = np.flatnonzero(left <= math.exp(-1))
     if below.size == 0:
-        raise SimulationError("the phase step did not recover")
+        raise StepNotRecovered("the phase step did not recover")
     k = below[0]
     if k == 0:
         return 0.0
@@ -619,7 +623,16 @@ def main():
 
         steps = evaluate_steps(steps_corner, run_steps.result(), edges_steps[len(PREAMBLE):], null, aperture)
         evaluate(corner, run_a.result(), edges_a[len(PREAMBLE):], null, aperture, offsets.result(), steps)
-        taus = model_taus(corner, fitted.result(), codes)
+        # A step that does not recover, on the transistors or on the model, gives no time constant; the row
+        # then fails as not measured and the rows of run A still stand.
+        if len(steps["tau"]) < 2:
+            print("# no model_err_pct: a transistor step did not recover", flush=True)
+            return 0
+        try:
+            taus = model_taus(corner, fitted.result(), codes)
+        except StepNotRecovered as failure:
+            print(f"# no model_err_pct: the model's steps: {failure}", flush=True)
+            return 0
         print_figure("tau_model_pos_ns", taus[0] * 1e9)
         print_figure("tau_model_neg_ns", taus[1] * 1e9)
         print_figure("model_err_pct", model_error_pct(taus, [steps["tau"]["pos"], steps["tau"]["neg"]]))
@@ -661,7 +674,12 @@ def evaluate_steps(corner, wave, edges, null, aperture):
     _, _, errors, codes = cycle_record(corner, wave, edges, null, aperture)
     write_record(corner, "steps_errors.csv", errors, codes)
     first, second = CYCLES_LOCK, CYCLES_LOCK + CYCLES_STEP
-    taus = {"pos": step_time_constant(errors, first, second), "neg": step_time_constant(errors, second, None)}
+    taus = {}
+    for sign, start, stop in (("pos", first, second), ("neg", second, None)):
+        try:
+            taus[sign] = step_time_constant(errors, start, stop)
+        except StepNotRecovered as failure:
+            print(f"# no tau_step_{sign}_ns: {failure}", flush=True)
     betas = []
     for k in (first, second):
         before = float(np.mean(errors[k - 3:k]))
@@ -703,8 +721,8 @@ def evaluate(corner, wave, edges, null, aperture, offsets_mv, steps):
     print_figure("power_mw", measure.mean_power_mw(t, wave["i(vsupply)"], corner.vdd, start, end))
 
     # runs B and C
-    print_figure("tau_step_pos_ns", steps["tau"]["pos"] * 1e9)
-    print_figure("tau_step_neg_ns", steps["tau"]["neg"] * 1e9)
+    for sign, tau in steps["tau"].items():
+        print_figure(f"tau_step_{sign}_ns", tau * 1e9)
 
     # Where the ring sits against the null, seen from the pulses themselves: the standing correction
     # of each pulse over its own pull.
