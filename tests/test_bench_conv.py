@@ -274,14 +274,45 @@ class FakeCorner:
         self.cwire = "0.15f"
 
 
+# ngspice 45 at ff, seed 4 at 5 GHz: the held start's operating point converges and its first step does not
+FIRST_STEP_LOG = """Warning: singular matrix:  check node n.xdac.noff_e13#t
+
+Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node iconv
+
+Note: Dynamic gmin stepping completed
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+ Reference value :  0.00000e+00doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "code_0"
+tran simulation(s) aborted
+Error: incomplete or empty netlist
+no simulations run!
+"""
+
+# gmin stepping failed on the way to the operating point, and the run failed much later
+LATE_LOG = """Warning: Dynamic gmin stepping failed
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+Initial Transient Solution
+doAnalyses: TRAN:  Timestep too small; time = 2.1e-09, timestep = 1.25e-22: trouble with node "outp"
+tran simulation(s) aborted
+"""
+
+
 def fake_run(outcomes, seen, point=".ic v(p1) = 0.35\n.ic v(itune) = 0.3\n"):
-    """A stand-in for run(): each deck takes the next outcome, 'ok', 'op' (no operating point) or 'other'."""
+    """A stand-in for run(): each deck takes the next outcome, 'ok', 'op' (no operating point), 'step' (no first
+    step from the operating point), 'late' (a failure later in the run) or 'other'."""
     def run(folder, name, text):
         seen.append((name, text))
         outcome = outcomes.pop(0)
         if outcome == "op":
             (folder / f"{name}.log").write_text("Warning: source stepping failed\nDC solution failed\n")
             raise SimulationError("ngspice exited 1")
+        if outcome in ("step", "late"):
+            (folder / f"{name}.log").write_text(FIRST_STEP_LOG if outcome == "step" else LATE_LOG)
+            raise SimulationError("'doAnalyses: TRAN:  Timestep too small'")
         if outcome == "other":
             (folder / f"{name}.log").write_text("Error: unknown subckt\n")
             raise SimulationError("unknown subckt")
@@ -388,6 +419,42 @@ def test_runner_raises_other_failures_at_once(tmp_path, monkeypatch):
         with pytest.raises(SimulationError, match="unknown subckt"):
             waves(runner)
         assert len(seen) == len(prefix) + 1
+
+
+def test_runner_falls_back_when_the_first_step_fails(tmp_path, monkeypatch):
+    # every held start and the settled start stop at their first step, and the start from zero runs
+    seen = []
+    outcomes = ["step"] * len(bc.SOLVERS) + ["ok", "step", "ok"]
+    monkeypatch.setattr(bc, "run", fake_run(outcomes, seen))
+    runner = bc.Runner(FakeCorner(tmp_path))
+    wave, _ = waves(runner)
+    assert [name for name, _ in seen] == ["deck"] * len(bc.SOLVERS) + ["deck_op", "deck", "deck"]
+    for solver, (_, text) in zip(bc.SOLVERS, seen):
+        assert solver in text
+    assert f"tran 1e-12 {2e-12 + bc.START_DELAY:.6g} {bc.START_DELAY:.6g} 1e-12 uic" in seen[-1][1]
+    assert wave["time"] == pytest.approx([0, 1e-12, 2e-12], abs=1e-18)
+    assert runner.fallbacks == ["deck"] * (len(bc.SOLVERS) + 1)
+
+
+def test_runner_raises_a_failure_later_in_the_run(tmp_path, monkeypatch):
+    for prefix in ([], ["step"]):
+        seen = []
+        monkeypatch.setattr(bc, "run", fake_run(prefix + ["late", "ok"], seen))
+        runner = bc.Runner(FakeCorner(tmp_path))
+        with pytest.raises(SimulationError, match="Timestep too small"):
+            waves(runner)
+        assert len(seen) == len(prefix) + 1
+
+
+def test_start_failed_reads_the_failure_not_the_warnings(tmp_path):
+    log = tmp_path / "deck.log"
+    assert not bc.start_failed(log)
+    for text, failed in ((FIRST_STEP_LOG, True), (LATE_LOG, False),
+                         ("Warning: source stepping failed\nDC solution failed\n", True),
+                         ("Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\n", False),
+                         ("Error: unknown subckt\n", False)):
+        log.write_text(text)
+        assert bc.start_failed(log) is failed
 
 
 def test_runner_fails_when_no_solver_converges(tmp_path, monkeypatch):
@@ -592,6 +659,22 @@ def test_duty_runs_with_an_unreachable_target_print_no_duty(tmp_path, monkeypatc
     assert "duty_min_pct" not in out and "duty_max_pct" not in out
     # the reachable targets are still measured and printed
     assert "conv_duty_nominal_5g_pct" in out and "conv_freq_6g_ghz" in out
+
+
+def test_duty_runs_end_with_an_error_when_a_seed_fails(tmp_path, monkeypatch, capsys):
+    ring_waves = synthetic_ring_waves(seed_duty=lambda seed, tag: 50.0)
+
+    def failing(corner, runner, name, *args, **options):
+        if name == "seed2_5g":
+            raise SimulationError("seed2_5g: no operating point with any solver setting")
+        return ring_waves(corner, runner, name, *args, **options)
+    monkeypatch.setattr(bc, "ring_waves", failing)
+    monkeypatch.setattr(bc, "SEEDS", range(1, 4))
+    monkeypatch.setattr(bc, "TARGETS", ((3.0e9, "5g"), (3.6e9, "6g"), (4.2e9, "7g")))
+    with pytest.raises(SimulationError, match="seed2_5g"):
+        bc.duty_runs(Corner(tmp_path), Runner(), "cells.spice", "")
+    out = capsys.readouterr().out
+    assert "duty_min_pct" not in out and "duty_max_pct" not in out
 
 
 def test_runner_can_start_from_the_op_analysis_first(tmp_path, monkeypatch):

@@ -82,7 +82,13 @@ LEAVES = ("ring", "ibias", "idac", "s2d", "sampler", "tspc23")
 # and takes the first that converges. Each solves the same circuit; the shunt passes under 10 nA a node.
 SOLVERS = (".option method=trap klu rshunt=1e9", ".option method=trap klu rshunt=1e8", ".option method=trap klu",
            ".option method=trap rshunt=1e9", ".option method=trap")
-OPERATING_POINT_FAILED = re.compile(r"op failed|DC solution failed|operating point could not|stepping failed", re.I)
+# A start fails when ngspice finds no operating point, or finds one and then can't take the transient's first
+# step from it, as a seed's held start at ff does. Gmin stepping fails on the way to many good operating points,
+# so only source stepping's failure counts. A log that also shows a timestep failure later in the run is no
+# start failure, and raises.
+START_FAILED = re.compile(r"op failed|(DC|Transient) solution failed|operating point could not|"
+                          r"source stepping failed|initial timepoint", re.I)
+RUN_FAILED = re.compile(r"timestep too small; time\s*=", re.I)
 
 
 class Unreachable(SimulationError):
@@ -220,8 +226,7 @@ class Runner:
                 run(folder, name, deck(self.corner, title, body, netlist=netlist, shunt=False))
                 return read_wrdata(folder / outputs)
             except SimulationError:
-                log = folder / f"{name}.log"
-                if not log.is_file() or not OPERATING_POINT_FAILED.search(log.read_text(errors="replace")):
+                if not start_failed(folder / f"{name}.log"):
                     raise
                 with self.lock:
                     self.fallbacks.append(name)
@@ -247,8 +252,7 @@ class Runner:
                                    + control(tran, *writes), netlist=netlist, shunt=False))
             return delayed(read_wrdata(folder / outputs), delay) if delay else read_wrdata(folder / outputs)
         except SimulationError:
-            log = folder / f"{name}.log"
-            if not log.is_file() or not OPERATING_POINT_FAILED.search(log.read_text(errors="replace")):
+            if not start_failed(folder / f"{name}.log"):
                 raise
             with self.lock:
                 self.fallbacks.append(name)
@@ -271,8 +275,7 @@ class Runner:
                 run(folder, f"{name}_op", deck(self.corner, f"{title}, operating point", body, netlist=netlist,
                                                shunt=False))
             except SimulationError:
-                log = folder / f"{name}_op.log"
-                if not log.is_file() or not OPERATING_POINT_FAILED.search(log.read_text(errors="replace")):
+                if not start_failed(folder / f"{name}_op.log"):
                     raise
                 with self.lock:
                     self.fallbacks.append(name)
@@ -284,6 +287,14 @@ class Runner:
                 raise SimulationError(f"{name}: the operating point in {path} holds values that are not numbers")
             return solver, lines
         return None
+
+
+def start_failed(log):
+    """Whether the log of a failed deck shows a failed start rather than a failure of the run itself."""
+    if not log.is_file():
+        return False
+    text = log.read_text(errors="replace")
+    return START_FAILED.search(text) is not None and RUN_FAILED.search(text) is None
 
 
 def ring_holds(start):
@@ -862,8 +873,9 @@ def duty_runs(corner, runner, cells_path, cells_text):
         print(f"# seeds at {tag}: {min(spread[tag]) / 1e9:.4g} to {max(spread[tag]) / 1e9:.4g} GHz", flush=True)
         print_figure(f"conv_duty_nominal_{tag}_pct", nominal[tag][1])
     if runner.fallbacks:
-        print(f"# {len(runner.fallbacks)} decks needed a later solver setting: {' '.join(runner.fallbacks)}",
-              flush=True)
+        decks = sorted(set(runner.fallbacks))
+        print(f"# {len(decks)} decks needed a fallback, {len(runner.fallbacks)} failed starts in all: "
+              f"{' '.join(decks)}", flush=True)
     print_figure("conv_seeds", len(SEEDS))
     if POWER_TAG in nominal:
         print_figure("conv_power_mw", nominal[POWER_TAG][2])

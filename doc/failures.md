@@ -853,3 +853,16 @@ On the new tt fit the case track_direction_fast_ring read 15 of 16 decisions lat
 settled at the DAC's present output, which the sigma-delta had already moved to code 80, one below the strap, so
 the ring ran half an LSB slow instead of half an LSB fast. The model's settle_codes now takes the code to settle at,
 and the case passes the strap code (0 of 16 late). Run: `bash tb/run_logic.sh`.
+
+## A seed's start at ff stopped at its first time step (converter bench)
+At ff the held start of seed 4 at 5 GHz found its operating point after gmin stepping, with the usual singular
+matrix warnings at idac's off devices and iconv. The transient then failed at its first step with "Timestep too
+small; initial timepoint: trouble with node code_0" and ran no analysis. The bench took a fallback only when the log
+matched its list of operating point failures, and this message was not on it, so the bench raised on the first
+solver setting. That list also counted any failed gmin stepping, which is printed on the way to many good operating
+points, so a timestep failure later in such a run would have been taken for a failed start. A failed start is now no
+operating point after source stepping, or a transient that can't take its first step. A log that shows a timestep
+failure later in the run still raises. Seed 4 and seed 5 at 5 GHz now both run on the second solver setting. Seed
+5's operating point fails outright on the first, which the old list already caught. Over 30 seeds at ff the duty
+spans 49.60-50.82%, with a sigma of 0.26, 0.23 and 0.24% at 5, 6 and 7 GHz (schematic). The bench took 31.5 minutes
+on a shared machine. Run: `signoff sim signoff/ilcm.toml conv --corner ff --out /work/runs/h_conv/ff`.
