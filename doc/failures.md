@@ -736,11 +736,11 @@ step did not recover" in runs B and C, which voids every loop row at tt. The tra
 19.8 ns (+20 ps) and 8.0 ns (-20 ps), so one side recovered and the other was slow or slipped. Not yet read from
 the waveforms. Run: `bash .ci/run` on a clean clone of c5fdf12, loop bench at tt.
 
-## No operating point for one converter seed at ff (converter bench, open)
+## No operating point for one converter seed at ff (converter bench)
 In the CI run of c5fdf12 the converter bench at ff stopped on seed 4 at 5 GHz: ngspice found a singular matrix
 (at idac's off devices and the converter's tail node) and ran no analysis, so duty is void at ff while tt and ss
 met the limits over 30 seeds (49.61-51.03% and 49.61-51.29%). The bench's fallback to a start from zero covers the
-code search but not the seed runs. Not mended. Run: `bash .ci/run` on a clean clone of c5fdf12, converter bench
+code search but not the seed runs. Mended in "A seed's start at ff stopped at its first time step" below. Run: `bash .ci/run` on a clean clone of c5fdf12, converter bench
 at ff.
 
 ## Ring range lost at two crossings (ring, open)
