@@ -143,6 +143,9 @@ module tb_model;
                 end
                 // after the code read that follows the edge, so the next edge sees exactly the start error
                 #3;
+                // Settle the ring at the strap now, as the transistor deck starts from its preset voltages.
+                // Left to the starver RC, it runs off the reset codes for several time constants and slips.
+                ring.settle_codes(strap_dac);
                 start_cycle = ring.cycle + 1;
                 ring.align_next_edge(start_error_s);
                 record = $fopen(record_path, "w");

@@ -93,6 +93,28 @@ def test_fit_curves_refuses_too_few_or_garbled_points():
         model_fit.fit_curves(bad)
 
 
+def test_flat_ranges_names_the_codes_a_range_adds_nothing():
+    currents = synthetic_currents()
+    assert model_fit.flat_ranges(currents) == {}
+    currents[1, :10] = currents[0, :10]
+    currents[3, 100:] = currents[2, 100:] - 0.5
+    flat = model_fit.flat_ranges(currents)
+    assert flat == {1: list(range(10)), 3: list(range(100, 128))}
+    assert model_fit.code_spans(flat[1] + [40, 42, 43]) == "0-9, 40, 42-43"
+    with pytest.raises(SimulationError):
+        model_fit.flat_ranges(currents[:3])
+
+
+def test_parameter_file_keeps_ranges_that_do_not_rise(tmp_path):
+    # the circuit as measured at ss, where the coarse range barely moves the current
+    currents = synthetic_currents()
+    currents[1] = currents[0] + 0.01
+    currents[3] = currents[2]
+    parameters = model_fit.write_parameters(tmp_path / "p.txt", "flat ranges", SCALARS, synthetic_curves(),
+                                            currents, synthetic_ptc())
+    assert model_fit.frequency(parameters, 3, 5, 64) == model_fit.frequency(parameters, 2, 5, 64)
+
+
 def test_ptc_table_sorts_normalises_and_wraps():
     period = 1 / 6e9
     errors = PHASES[::-1] * period
@@ -345,12 +367,32 @@ def test_model_refuses_missing_or_garbled_parameters(tmp_path):
 def test_phase_steps_recover_both_ways(tmp_path):
     write_synthetic(tmp_path / "p.txt")
     errors = model_step.step_errors(tmp_path / "p.txt", 20e-12, tmp_path)
-    assert errors.size == 65
-    assert errors[0] == pytest.approx(30e-12, abs=0.5e-12)
+    assert errors.size == 33
+    assert errors[0] == pytest.approx(0.0, abs=0.5e-12)
     # the +20 ps reference step makes the ring 20 ps early against it, and the way back 20 ps late
-    assert errors[40] - errors[39] == pytest.approx(-20e-12, abs=6e-12)
-    assert errors[52] - errors[51] == pytest.approx(20e-12, abs=6e-12)
+    assert errors[8] - errors[7] == pytest.approx(-20e-12, abs=6e-12)
+    assert errors[20] - errors[19] == pytest.approx(20e-12, abs=6e-12)
     rising, falling = model_step.step_taus(tmp_path / "p.txt", 20e-12, tmp_path)
+    assert 0 < rising < 40e-9 and 0 < falling < 40e-9
+
+
+def test_phase_step_run_is_laid_out_as_runs_b_and_c():
+    from ilcm import bench_loop
+    assert model_step.CYCLES_BEFORE == bench_loop.CYCLES_LOCK
+    assert model_step.CYCLES_STEP == bench_loop.CYCLES_STEP
+    assert model_step.START_ERROR == 0.0
+
+
+def test_phase_step_starts_settled_at_the_strap(tmp_path):
+    # A starver RC of 50 ns would leave the ring running off the reset codes, several LSB away, for tens of
+    # cycles; strapped at a code far from them, the error must still move no more than the pull allows.
+    model_fit.write_parameters(tmp_path / "p.txt", "slow starver", {**SCALARS, "settle_s": 50e-9},
+                               synthetic_curves(), synthetic_currents(), synthetic_ptc())
+    parameters = model_fit.read_parameters(tmp_path / "p.txt")
+    band, code = model_fit.setting_for(parameters, 24 * REF_HZ)
+    errors = model_step.step_errors(tmp_path / "p.txt", 20e-12, tmp_path, setting=(2, band, code))
+    assert np.all(np.abs(np.diff(errors[:8])) < 8e-12)
+    rising, falling = model_step.step_taus(tmp_path / "p.txt", 20e-12, tmp_path, setting=(2, band, code))
     assert 0 < rising < 40e-9 and 0 < falling < 40e-9
 
 

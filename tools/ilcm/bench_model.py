@@ -49,8 +49,11 @@ def tuning_currents(corner, include):
                          for r in range(model_fit.RANGES)])
     if currents.shape != (model_fit.RANGES, model_fit.CODES) or np.any(currents <= 0):
         raise SimulationError("the DAC operating point gave a tuning current that is missing or not positive")
-    if np.any(np.diff(currents, axis=0) <= 0):
-        raise SimulationError("the tuning current does not rise with the range at every code")
+
+    # A range that adds no current is the circuit as measured, so the model keeps it and says where.
+    for range_code, codes in model_fit.flat_ranges(currents).items():
+        print(f"# range {range_code} gives no more current than range {range_code - 1} at codes "
+              f"{model_fit.code_spans(codes)}", flush=True)
     return currents
 
 

@@ -42,6 +42,26 @@ def frequency(parameters, range_code, band, code):
     return float(np.polynomial.polynomial.polyval(current, parameters["curve"][band]))
 
 
+def flat_ranges(currents):
+    """Range -> DAC codes at which that range gives no more tuning current than the range below it."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (RANGES, CODES):
+        raise SimulationError(f"tuning current table has shape {currents.shape}")
+    flat = np.diff(currents, axis=0) <= 0
+    return {r + 1: [int(c) for c in np.flatnonzero(flat[r])] for r in range(RANGES - 1) if np.any(flat[r])}
+
+
+def code_spans(codes):
+    """Codes as runs, such as '0-5, 9, 12-14'."""
+    spans = []
+    for code in sorted(codes):
+        if spans and code == spans[-1][1] + 1:
+            spans[-1][1] = code
+        else:
+            spans.append([code, code])
+    return ", ".join(f"{a}" if a == b else f"{a}-{b}" for a, b in spans)
+
+
 def fit_residual(curves, points):
     """Largest relative error of the fitted curves against the measured (band, current, frequency) points."""
     return max(abs(np.polynomial.polynomial.polyval(current, curves[int(band)]) / measured - 1)

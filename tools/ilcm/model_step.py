@@ -10,9 +10,12 @@ from .spice import ROOT, SimulationError
 
 N = 24
 REF_HZ = 250e6
-CYCLES_BEFORE = 40
+# Runs B and C start from the null and settle 8 cycles before the +20 ps step, and so does this run. From a
+# 30 ps start the model's slow ring sits where the late pull only just matches its drift, and is still moving
+# when the step comes.
+CYCLES_BEFORE = 8
 CYCLES_STEP = 12
-START_ERROR = 30e-12
+START_ERROR = 0.0
 
 
 def step_errors(parameters, step_s, folder=None, setting=None, start_error_s=START_ERROR,
@@ -20,7 +23,7 @@ def step_errors(parameters, step_s, folder=None, setting=None, start_error_s=STA
     """Phase error a reference cycle: CYCLES_BEFORE cycles from start_error_s, a reference step of step_s for
     CYCLES_STEP cycles, then the step back for CYCLES_STEP + 1 cycles. The logic is strapped into TRACK at
     setting (range, band, code), by default the fitted setting nearest N f_ref, and a gain above zero is
-    written to the gain register first, as the transistor loop does."""
+    written to the gain register first, as the transistor loop does. The ring starts settled at the strap."""
     fitted = model_fit.read_parameters(parameters)
     range_code, band, code = setting or model_fit.best_setting(fitted, N * REF_HZ)
     folder = Path(folder or tempfile.mkdtemp(prefix="model_step_", dir=ROOT / "build"))

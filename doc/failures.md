@@ -853,3 +853,33 @@ On the new tt fit the case track_direction_fast_ring read 15 of 16 decisions lat
 settled at the DAC's present output, which the sigma-delta had already moved to code 80, one below the strap, so
 the ring ran half an LSB slow instead of half an LSB fast. The model's settle_codes now takes the code to settle at,
 and the case passes the strap code (0 of 16 late). Run: `bash tb/run_logic.sh`.
+
+## Model bench stopped at ss on coarse ranges that add no current (model bench at ss)
+The model bench at ss stopped in the fit with "the tuning current does not rise with the range at every code". At
+ss the DAC's coarse range barely moves the tuning current (open item idac_range_ss). Range 1 gives no more current
+than range 0 at codes 0-14, range 2 no more than range 1 at codes 0-49, and range 3 no more than range 2 at codes
+0-26. The model looks up the current at each range and code and never assumes their order, so the check refused a
+table that the model and the logic run on. The fit now keeps the measured table, prints those codes as '#' lines,
+and keeps its own checks of positive currents and of each band's frequency rising with current. The bench then ran
+to the end at ss on the schematic fit (range 2, band 6, DAC 85, LSB 0.068%). Reset to lock took 7.77-8.44 us over
+the eight phases (lock_time_us = 8.44) and track_bw_half_lsb_mhz = 2.17. No track_bw_mhz was printed, because the
+ring slipped twice after the +2-LSB step, whose 5.4 ps a cycle of early drift is more than the 3.0 ps early peak of
+the ss phase transfer until tracking catches up. Run: `signoff sim signoff/ilcm.toml model --corner ss --out
+/work/runs/h_model/ss`.
+
+## The model's phase step did not recover at tt (loop bench at tt)
+After transistor runs B and C recovered (tau 19.8 and 8.0 ns), the model's run of the same steps raised "the phase
+step did not recover" and stopped the loop bench. The recursion was right, but the step run had two faults. It
+strapped the logic at the transistor codes (range 2, band 11, DAC 37) and left the model's ring to settle from the
+reset codes through the starver RC (48.8 ns at tt), so the error swung by 30-70 ps a cycle and wrapped. It also kept
+the old layout of 40 cycles from a 30 ps error, which runs B and C left in ff56388 for 8 cycles from the null. From
+30 ps the model's ring, drifting 3.7 ps a cycle late at those codes, sits where the late pull just matches the
+drift, so it was still moving at the step. The -20 ps step then came while the first recovery was still under way, so
+its baseline read -13 ps, and the ring settled 6 ps late, never within 1/e of the move from that baseline. The phase
+step run now settles the ring at the strap code, as the logic testbench does, and starts from the null 8 cycles
+before the step. On the loop bench's tt fit the model gives 11.55 ns for +20 ps and 14.48 ns for -20 ps, against
+19.77 and 7.97 ns on the transistors (model_err_pct 81.6, limit 20). After the +20 ps step the transistor ring
+settles near -1 ps where the model returns to +7 ps. The model's pull near the null is 0.32 against 0.42 in the
+loop bench's null runs, and its samplers decide at the null where the loop bench puts the sample 3.1 ps from it.
+Run: tools/ilcm/model_step.py step_taus on /work/runs/loop_tt/spec/loop/tt/model/model_parameters.txt at (2, 11,
+37) with gain 16, records in /work/runs/h_model/tt_steps.
