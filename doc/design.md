@@ -484,8 +484,8 @@ the divider's delay.
 | track_bw_half_lsb_mhz | the same for a 0.5-LSB step |
 
 tools/ilcm/model_step.py repeats the loop bench's step runs on the model. It straps the logic into TRACK at the
-fitted 6.0 GHz setting, writes the loop bench's tracking gain, runs 40 cycles from a 30 ps error, applies a +20 ps
-reference step for 12 cycles and then the step back. Both recoveries are timed with the loop bench's own
+transistor runs' preset codes with the model's ring settled there, writes the loop bench's tracking gain, runs 8
+cycles from the null, applies a +20 ps reference step for 12 cycles and then the step back. Both recoveries are timed with the loop bench's own
 step_time_constant, and the loop bench prints model_err_pct from the worse sign.
 
 The logic testbench (tb/tb_logic.sv) closes the real RTL around the model at the committed tt, ss and ff fits
