@@ -785,12 +785,14 @@ decisions were late. The case now starts the model's ring settled at the strap c
 from its preset voltages, and reads 0 of 16 late with the accumulator moving from 98.000 to 97.766. Run: `bash
 tb/run_logic.sh`.
 
-## Cold start at ss, N = 28, on the first ring's fit (model, open)
+## Cold start at ss, N = 28, on the first ring's fit (model)
 tests/cases/model_ss.txt is still the fit of the ring of commit c1ee311, whose fastest setting at ss runs
 6.16 GHz (range 3, band 0, code 127), so 7.0 GHz cannot be reached. The controller searches, fails INJECT twice and
 sets cal_fail, which is the right answer for that ring, and the case fails its lock checks. The case stays in as a
 miss until the ss model bench runs on the present ring, which waits for idac's coarse range at ss. Run: `bash
-tb/run_logic.sh`, case cold_start_ss_n28.
+tb/run_logic.sh`, case cold_start_ss_n28. Once the model bench ran at ss on the present ring (the fit now keeps coarse
+ranges that add no current), the three committed fits were replaced by the present ring's, and the case passes.
+Run: `bash tb/run_logic.sh` on the fits of the loop bench at tt and ff and of the model bench at ss.
 
 ## A 2-LSB step slips the ring at the reset gain (model, open)
 On the earlier tt fit (larger injection segments) the model bench's 6.0 GHz setting (range 2, band 12, code 98) has
