@@ -442,3 +442,19 @@ def test_cycle_record_refuses_a_missing_pulse():
     wave["v(xcore.g2)"][wave["time"] > edges[1]] = 0.0
     with pytest.raises(SimulationError):
         cycle_record(FakeCorner(), wave, edges, {"null": 0.0}, 16e-12)
+
+
+# reset release against the preamble
+
+@pytest.mark.parametrize("uic", [False, True])
+def test_reset_lets_go_just_before_the_preamble(uic):
+    from types import SimpleNamespace
+
+    from ilcm.bench_loop import first_edge, logic
+
+    corner = SimpleNamespace(vdd=VDD, uic=uic)
+    line = next(line for line in logic(corner, "x.vvp", 2, 7, 64).splitlines() if line.startswith("Vrst"))
+    points = [float(word) for word in line.split("PWL(")[1].rstrip(")").split()]
+    release = points[-2]
+    preamble = reference_edges(1, (), first_edge(corner))[0]
+    assert 0 < preamble - release < 0.2e-9

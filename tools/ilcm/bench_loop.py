@@ -138,8 +138,12 @@ def logic(corner, vvp, range_code, band, dac, inject=True):
     straps = f'"+strap_track=1" "+strap_band={band}" "+strap_dac={dac}" "+gain={TRACK_GAIN}"'
     if with_range:
         straps += f' "+strap_range={range_code}"'
+    # Reset lets go just before the preamble. From zero (uic) the preamble comes 20 ns later, and a controller
+    # already running would read those 20 ns without a reference as a lost reference and restart BAND on its
+    # return, dropping the strapped TRACK and the injection with it.
+    release = 0.2e-9 + first_edge(corner) - FIRST_EDGE
     lines = [
-        f"Vrst rst_src 0 PWL(0 0 0.2n 0 0.22n {corner.vdd})",
+        f"Vrst rst_src 0 PWL(0 0 {release:.4e} 0 {release + 20e-12:.4e} {corner.vdd})",
         "Alogic_in [ref rst_src div bb rot] [dclk drst ddiv dbb drot] logic_in",
         f".model logic_in adc_bridge in_low={low:.4f} in_high={high:.4f} rise_delay=1p fall_delay=1p",
         "Alogic [dclk drst ddiv dbb drot] [" + " ".join(f"l_{name}" for name in outputs) + "] ilcm",
