@@ -727,7 +727,7 @@ ring while the tuning current is still near zero, so there the filter resistors 
 Run: scratch run A at ss (preset 2, 5, 108, null -1.33 ps). This did not mend it: the CI run of c5fdf12 stopped at
 ss with the same message after the null search (preset 2, 5, 109, null -1.84 ps). The cause is not found yet. Not
 yet checked: whether the controller enables injection at all at that edge (en_logic), and whether the pulse chain
-fires at that corner from a start at zero.
+fires at that corner from a start at zero. The cause is in "The controller restarted BAND at the preamble of a start from zero" below.
 
 ## Phase step of runs B and C did not recover at tt (loop bench, open)
 In the CI run of c5fdf12 run A at tt held lock for 32 cycles (preset 2, 11, 37, free run 5.9956 GHz, phase error
@@ -898,3 +898,14 @@ settles near -1 ps where the model returns to +7 ps. The model's pull near the n
 loop bench's null runs, and its samplers decide at the null where the loop bench puts the sample 3.1 ps from it.
 Run: tools/ilcm/model_step.py step_taus on /work/runs/loop_tt/spec/loop/tt/model/model_parameters.txt at (2, 11,
 37) with gain 16, records in /work/runs/h_model/tt_steps.
+
+## The controller restarted BAND at the preamble of a start from zero (loop bench at ss)
+The first pulse at ss was still missing after the preamble moved with the later first edge. In the run's own deck
+the controller raised inj_en at 20.85 ns, at the second preamble edge, and dropped it again at 21.34 ns, so no pulse
+came at 24.3 ns. Its reset let go at 0.22 ns as in a start from an operating point, and it then counted clk_div for
+20 ns without a reference edge. It took that as a lost reference and restarted BAND on the reference's return, as
+the plan asks, which dropped the strapped TRACK and the injection. The deck now holds reset until just before the
+preamble, wherever the preamble sits, and the wrapper keeps the strapped codes on the core while reset is held. The
+same deck then kept inj_en high from 20.85 ns and pulsed at every edge from 21.36 ns, the first regular one at
+24.36 ns. Runs: the ss loop bench run up to first_error (`signoff sim signoff/ilcm.toml loop --corner ss`, preset
+2, 5, 109, null -1.84 ps), and its free.sp with the later reset run by hand.
