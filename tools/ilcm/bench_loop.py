@@ -64,6 +64,17 @@ WORKERS = int(os.environ.get("ILCM_LOOP_WORKERS", "3"))
 
 KIT_CELLS = ["INVx1_ASAP7_75t_L"]
 
+# Settled start. Once the ring swings, its bias moves by about a millivolt (the starvers' gate leakage through the
+# 80 kOhm low-pass and the diodes' rectified ripple) and the ring speeds up for well over 100 ns: 0.7% at ff from an
+# operating point and 5% at ss from zero. Every run after the preset search therefore starts from the end state of
+# a long free run at the preset codes. A filter sped up for the settle run does not serve, because the ripple it
+# lets through moves the very levels it should settle to.
+SETTLE_FIRST = 150e-9
+SETTLE_NEXT = 100e-9
+# From zero, the starver low-pass resistors stay shorted while the tuning current comes up.
+SETTLE_BYPASS_UIC = (8.0e-9, 40.0e-9)
+STATE_NETS = ("outp", "outn", "div", "bb", "rot", "ref", "ref_in")
+
 # Every core run starts with the starver low-pass resistors shorted for this long (see start_bypass()).
 BYPASS_OHMS = 100
 START_BYPASS = 1.0e-9
@@ -248,9 +259,11 @@ def start_bypass(corner):
     """
     # From zero (uic), the tuning current itself takes about 10 ns to come near its level, and shorting the
     # starver gates to it earlier stalls the ring, so there the switches close later.
+    if getattr(corner, "state", None):
+        return ""
     on = corner.vdd
     if corner.uic:
-        start, end = UIC_BYPASS
+        start, end = SETTLE_BYPASS_UIC if getattr(corner, "settling", False) else UIC_BYPASS
         wave = f"PWL(0 0 {start:.4e} 0 {start + 50e-12:.4e} {on} {end:.4e} {on} {end + 50e-12:.4e} 0)"
     else:
         wave = f"PWL(0 {on} {START_BYPASS:.4e} {on} {START_BYPASS + 50e-12:.4e} 0)"
@@ -284,11 +297,22 @@ def initial_state(corner, codes):
     # returned to vdd otherwise starts with the supply's full step across it and holds the ring off for
     # tens of ns.
     levels = bias_point(corner, codes)
-    nodes = " ".join(f"v({net})={value:.6f}" for net, value in sorted(levels.items()))
     bits = code_bits(*codes)
     inside = {"p1": "p1c", "p2": "p2c", "p3": "p3c"}
-    rails = " ".join(f"v(n{name})={0.0 if bit else corner.vdd} v(xcore.{inside.get(name, name)})="
-                     f"{corner.vdd if bit else 0.0}" for name, bit in bits.items())
+    rail_levels = {}
+    for name, bit in bits.items():
+        rail_levels[f"n{name}"] = 0.0 if bit else corner.vdd
+        rail_levels[f"xcore.{inside.get(name, name)}"] = corner.vdd if bit else 0.0
+    rails = " ".join(f"v({net})={value}" for net, value in rail_levels.items())
+    state = getattr(corner, "state", None)
+    if state:
+        # The settled state at its own codes, with the bias nodes moved by what the DC operating point moves
+        # between those codes and these.
+        moved = {net: value + levels[net] - state["levels"][net] for net, value in state["nodes"].items()
+                 if net in levels and net in state["levels"]}
+        nodes = {**state["nodes"], **moved, **rail_levels, "vdd": corner.vdd}
+        return ".ic " + " ".join(f"v({net})={value:.6g}" for net, value in sorted(nodes.items())) + "\n"
+    nodes = " ".join(f"v({net})={value:.6f}" for net, value in sorted(levels.items()))
     return (f".ic {nodes} v(vdd)={corner.vdd} {rails} "
             f"v(xcore.p1)=0 v(xcore.p2)={corner.vdd} v(xcore.p3)=0\n")
 
@@ -354,7 +378,7 @@ def frequency_over(wave, start, stop):
 
 # core runs from bench sources: the preset search and the null
 
-def source_session(corner, tag, codes, runs, stop, period):
+def source_session(corner, tag, codes, runs, stop, period, before=(), after=()):
     """Transients of the core with its codes from bench sources, one ngspice session.
 
     runs: (name, values, first_edge) with values from code_bits, which may differ from codes in the
@@ -370,12 +394,13 @@ def source_session(corner, tag, codes, runs, stop, period):
             + initial_state(corner, codes)
             + start_bypass(corner)
             + ".option method=trap\n")
-    lines = []
+    lines = list(before)
     for name, values, first_edge in runs:
         lines += code_alters(corner, values)
         lines += [f"alter @vref[pulse] = [ 0 {corner.vdd} {first_edge:.6e} 20p 20p {period / 2:.6e} {period:.6e} ]",
                   f"tran {TSTEP} {stop:.6e}{start_option(corner)}",
                   f"wrdata {name}.dat v(xcore.p1) v(xcore.p3) v(xcore.sampb) v(xcore.g2)"]
+    lines += list(after)
     run(corner, tag, deck(corner, f"ilcm core from bench codes: {tag}", core_includes(corner) + body
                           + control(*lines)))
     return {name: read_wrdata(corner.dir / f"{name}.dat") for name, _, _ in runs}
@@ -395,6 +420,47 @@ def free_frequencies(corner, points):
                               edge + T_REF + 0.35e-9, T_REF)[name]
         frequencies.append(frequency_over(wave, edge, edge + T_REF))
     return frequencies
+
+
+def read_state(path):
+    """Node voltages of a saved transient state (wrnodev), the core's own nets and its outputs only."""
+    if not path.is_file():
+        raise SimulationError(f"the settle run wrote no state ({path.name})")
+    nodes = {}
+    for line in path.read_text().splitlines():
+        if not line.startswith(".ic"):
+            continue
+        net, _, value = line[len(".ic"):].partition("=")
+        net = net.strip()[2:-1].lower()
+        if net.startswith("xcore.") or net in STATE_NETS:
+            nodes[net] = float(value)
+    if not any(net.startswith("xcore.xring.") for net in nodes):
+        raise SimulationError(f"the saved state {path.name} holds no ring node")
+    if not all(np.isfinite(list(nodes.values()))):
+        raise SimulationError(f"the saved state {path.name} holds values that are not numbers")
+    return nodes
+
+
+def settle(corner, codes, stop, tag):
+    """Run the core free at codes (injection held off, the reference clocking the samplers as in the loop), keep
+    its end state as the start of every later run, and return the ring's frequency over the last reference
+    period."""
+    name = f"settle_r{codes[0]}_b{codes[1]}_d{codes[2]}"
+    path = corner.dir / f"{name}.ic"
+    path.unlink(missing_ok=True)
+    edge = (TUNE_EDGE_UIC if corner.uic else TUNE_EDGE)
+    corner.settling = True
+    try:
+        wave = source_session(corner, name, codes, [(name, code_bits(*codes, enable=0), edge)], stop, T_REF,
+                              after=[f"wrnodev {path.name}"])[name]
+    finally:
+        corner.settling = False
+    frequency = frequency_over(wave, stop - T_REF - 0.3e-9, stop - 0.3e-9)
+    corner.state = {"nodes": read_state(path), "levels": bias_point(corner, codes), "codes": tuple(codes)}
+    corner.uic = False
+    print(f"# {tag}: settled at range {codes[0]}, band {codes[1]}, DAC {codes[2]}: {frequency / 1e9:.5f} GHz",
+          flush=True)
+    return frequency
 
 
 def code_for(target, low, high, codes=(32, 96)):
@@ -452,6 +518,28 @@ def preset_codes(corner):
         if abs(code - dac) < 0.5:
             break
     return (range_code, band, int(round(code))), per_code
+
+
+def settled_preset(corner):
+    """The preset search on a settled ring: search, settle at the codes found, and move the code once more by
+    what the settled ring still needs. From zero (uic) the search itself starts from a ring settled at the guess
+    codes, since every run from zero would otherwise spend 24 ns coming up."""
+    if corner.uic:
+        settle(corner, (RANGE_NOMINAL, BAND_GUESS, 64), SETTLE_FIRST, "first settle")
+        codes, per_code = preset_codes(corner)
+        settle(corner, codes, SETTLE_NEXT, "preset settle")
+    else:
+        codes, per_code = preset_codes(corner)
+        settle(corner, codes, SETTLE_FIRST, "preset settle")
+    free = free_frequencies(corner, [codes])[0]
+    print(f"# settled free run at DAC {codes[2]}: {free / 1e9:.5f} GHz", flush=True)
+    move = int(round((F_TARGET - free) / per_code))
+    if move and 0 <= codes[2] + move <= 127:
+        codes = (codes[0], codes[1], codes[2] + move)
+        free = free_frequencies(corner, [codes])[0]
+        print(f"# settled free run at DAC {codes[2]}: {free / 1e9:.5f} GHz", flush=True)
+    print_figure("free_settled_ghz", free / 1e9)
+    return codes, per_code
 
 
 def locate_null(corner, codes):
@@ -596,7 +684,7 @@ def main():
         fitted = pool.submit(model_fit, corner)
         sampler = in_folder(corner, "sampler")
         sampler_timing = pool.submit(timing, sampler)
-        codes, per_code = preset_codes(corner)
+        codes, per_code = settled_preset(corner)
         for name, value in zip(("preset_range", "preset_band", "preset_dac"), codes):
             print_figure(name, value)
         print_figure("kdco_mhz_per_code", per_code / 1e6)
