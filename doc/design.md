@@ -535,8 +535,21 @@ committed fits with the transfer's moves scaled.
 ## Closed loop on transistors
 
 The loop bench runs the whole core (every block on transistors, kit inverters as code drivers) with the logic
-co-simulated through d_cosim and Icarus. It first picks the band and DAC code nearest 6.0 GHz from free runs of the
-core with injection held off, then aligns the reference so that the first pulse meets the ring 30 ps late. One
-transient then holds run A (40 reference cycles), a +20 ps reference step (12 cycles) and a -20 ps step
-(12 cycles). Five fast reference edges at the start take the logic out of reset. The core has no DC operating
-point that ngspice finds, so the run starts from zero with the bias low-pass preset to its own DC level.
+co-simulated through d_cosim and Icarus and strapped into TRACK. It first picks the range, band and DAC code nearest
+6.0 GHz from free runs of the core with injection held off. Where the whole core has an operating point (tt and ff)
+every run starts from it, with the bias nodes and the ring's bias devices preset from a DC operating point of those
+alone. At ss ngspice finds none, and the first run starts from zero.
+
+The ring does not keep the frequency it has just after such a start. Once it swings, the starvers' gate leakage
+through the 80 kOhm low-pass and the rectified ripple on the bias diodes move the starver gates by about a
+millivolt, and the ring speeds up for well over 100 ns (0.7% at ff from the operating point, 5% at ss from zero). The
+injection holds only about 0.1% of frequency error, so a preset read right after the start leaves the loop slipping.
+The bench therefore runs the core free for 150 ns at the preset codes and starts every later run from that end
+state, with the bias nodes moved by what the DC operating point moves between codes. At ss the search itself runs
+from a ring settled at the guess codes. The code then moves once more by what the settled ring still needs.
+
+From the settled state the bench locates the injection null with a short phase transfer at the preset codes, aligns
+the reference so that the first pulse meets the ring 30 ps late, and runs run A (40 reference cycles). Runs B and C
+(8 cycles from the null, a +20 ps reference step for 12 cycles, then the step back) go beside it in their own deck.
+Five fast reference edges before the first regular one take the logic out of reset and load the straps, and the
+logic's reset lets go just before them.

@@ -909,3 +909,20 @@ preamble, wherever the preamble sits, and the wrapper keeps the strapped codes o
 same deck then kept inj_en high from 20.85 ns and pulsed at every edge from 21.36 ns, the first regular one at
 24.36 ns. Runs: the ss loop bench run up to first_error (`signoff sim signoff/ilcm.toml loop --corner ss`, preset
 2, 5, 109, null -1.84 ps), and its free.sp with the later reset run by hand.
+
+## The ring sped up for over 100 ns after every start (loop bench at ff and ss)
+At ff run A held no cycle. The ring ran 5.998 GHz in the first 8 ns and 6.02 GHz from 56 ns on, so the preset read
+at the start (DAC 56, 5.992 GHz) left it 0.4% fast, and it slipped every 12 cycles while the DAC dithered between 56
+and 57. The injection holds only about 0.1% (a 4.2 ps early peak a 4 ns cycle). A 240 ns free run of the loop's own
+deck with injection held off went from 5.992 to 6.033 GHz (+0.68%). itune rose 0.3 mV, vbn 0.8 mV, and vbp and vbpf
+fell 0.6 and 0.8 mV, while iref and the bias low-pass node did not move. vbn ended 0.23 mV above itune, which is the
+starvers' gate leakage through the 80 kOhm resistor, and the ring's swing changed that leakage and the rectified
+ripple on the diodes from their values at the operating point. At ss from zero the same run at the CI preset (2, 5,
+109) went from 5.97 GHz at 24 ns, where the preset search had read it, to 6.31 GHz at 112 ns and was still rising,
+because the starver low-pass was still charging from the uic start. A settle run with the filter capacitors cut to
+an eighth was tried first and does not serve: after 10 ns it ran 6.038 GHz and the same state with the full
+capacitors ran 5.985 GHz, because the larger ripple moves the levels that the run should settle. The bench now runs
+the core free for 150 ns at the preset codes (at ss from a ring settled at the guess codes, with the low-pass
+shorted from 8 to 40 ns) and starts every later run from that saved state. A restart at ss from such a state found
+its operating point without uic and ran on at 6.32 GHz. Runs: scratch decks drift_ff.sp (loop deck, injection held
+off, 240 ns) and settle.sp and restart.sp at ss (120 ns from zero at the CI preset, then 6 ns from its state).
