@@ -79,7 +79,7 @@ step for each.
 
 | command | what it does |
 |---|---|
-| `make loop` (CORNER=tt by default) | closed loop on transistors with the logic co-simulated: preset codes, run A (40 reference cycles from a 30 ps phase error), and beside it a run that starts locked and takes +20 ps and -20 ps reference steps; the model repeats the steps |
+| `make loop` (CORNER=tt by default) | closed loop on transistors with the logic co-simulated: preset codes, a 150 ns free run that settles the ring's bias at them, then from its end state run A (40 reference cycles from a 30 ps phase error), and beside it a run that starts at the null and takes +20 ps and -20 ps reference steps; the model repeats the steps |
 | `make blocks CORNER=ss` | bias, ring, converter and divider benches at one corner |
 | `make model CORNER=tt` | the logic testbench around the real-number model, then the model bench: fits the model to block runs at that corner and prints reset to lock and tracking bandwidth |
 | `make loop-behavioural` | the loop with a behavioural ring and sampler around the real logic, 2000 cycles |
