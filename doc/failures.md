@@ -729,12 +729,13 @@ ss with the same message after the null search (preset 2, 5, 109, null -1.84 ps)
 yet checked: whether the controller enables injection at all at that edge (en_logic), and whether the pulse chain
 fires at that corner from a start at zero. The cause is in "The controller restarted BAND at the preamble of a start from zero" below.
 
-## Phase step of runs B and C did not recover at tt (loop bench, open)
+## Phase step of runs B and C did not recover at tt (loop bench)
 In the CI run of c5fdf12 run A at tt held lock for 32 cycles (preset 2, 11, 37, free run 5.9956 GHz, phase error
 3.76 ps, spur -37.1 dBc, 1.90 mW), the first hold since the ranged ring, but the bench then stopped with "the phase
 step did not recover" in runs B and C, which voids every loop row at tt. The transistor step time constants were
-19.8 ns (+20 ps) and 8.0 ns (-20 ps), so one side recovered and the other was slow or slipped. Not yet read from
-the waveforms. Run: `bash .ci/run` on a clean clone of c5fdf12, loop bench at tt.
+19.8 ns (+20 ps) and 8.0 ns (-20 ps). Both transistor steps had recovered, and the message came from the model's
+run of the same steps, which is the subject of "The model's phase step did not recover at tt" below. Run: `bash
+.ci/run` on a clean clone of c5fdf12, loop bench at tt.
 
 ## No operating point for one converter seed at ff (converter bench)
 In the CI run of c5fdf12 the converter bench at ff stopped on seed 4 at 5 GHz: ngspice found a singular matrix
