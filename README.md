@@ -74,7 +74,10 @@ The ring speeds up for over 100 ns after every start of the core, by 0.7% at ff 
 injection holds only about 0.1%, so the loop bench now settles the ring for 150 ns at the preset codes and starts
 every later run from there (doc/design.md, closed loop). From that start the loop at tt holds 34 cycles with a phase
 error of 1.33 ps, a reference spur of -44.0 dBc and 1.90 mW, and recovers from the +20 and -20 ps steps in 9.42 and
-14.03 ns (`signoff sim signoff/ilcm.toml loop --corner tt` on e2496a4). LOOP_SS_FF_PLACEHOLDER The model's own run of
+14.03 ns (`signoff sim signoff/ilcm.toml loop --corner tt` on e2496a4). At ss and ff the same start pulls the ring to the null within 8 cycles, but the
+tracking loop then steps the DAC the wrong way, because the sample instant sits about 3 ps after the null, and the
+ring settles 14-15 ps late, outside the 10 ps of the lock row (scratch runs A of the loop bench from its own settled
+states). The reference spur is -44.0, -38.3 and -40.7 dBc at tt, ss and ff in those runs. The model's own run of
 the steps slips, because its tuning table is read before the ring settles, so model agreement has no figure yet.
 doc/failures.md has each miss with its cause, and signoff/pending lists every row not yet met.
 

@@ -937,3 +937,16 @@ operating point, which run about 0.1% slower than the same codes once the ring's
 now leaves model_err_pct out with a line instead of stopping, so the loop rows at tt stand. Not mended: the model
 bench's tuning runs need the same settled start. Run: `signoff sim signoff/ilcm.toml loop --corner tt --out
 /work/runs/loop2_tt` on commit e2496a4.
+
+## Tracking pushes the ring off the null at ss and ff (loop bench, open)
+From the settled start the loop at tt held 34 cycles, but at ss and ff run A held none. At ff (preset 2, 15, 54,
+free run 6.0035 GHz) the pulses pulled the ring from +30 ps to -2.7 ps in 8 cycles. The samplers decide about 3 ps
+after the null (null skew 3.21 ps), so at the null they read the ring as early, and the tracking loop stepped the DAC
+down to 53 for more cycles than up. The ring then drifted late to +14 ps, where the late side of the phase transfer
+held it, and the last 10 cycles were over the 10 ps of the lock row (mean error 5.56 ps, spur -40.7 dBc). At ss
+(preset 2, 6, 81, free run 6.0036 GHz) the same happened with the DAC stepping 81 to 79 and the ring settling at +15
+ps (mean error 9.17 ps, spur -38.3 dBc). At tt the skew is 2.94 ps but the ring's own drift pushed the other way. The
+next attempts are a sample instant on the null (review S5) and a lower tracking gain, which damps the hunting that
+the DAC's 40-50 ns settling causes at 16/256. Runs: scratch run A of the loop bench (tools/ilcm/bench_loop.py
+first_error and loop_run) from the settle states that the loop bench wrote at ss and ff on e2496a4, ss with the null
+taken as -1.84 ps because that run stopped before its null search ended.
