@@ -722,7 +722,7 @@ def main():
             return 0
         try:
             taus = model_taus(corner, fitted.result(), codes)
-        except StepNotRecovered as failure:
+        except SimulationError as failure:
             print(f"# no model_err_pct: the model's steps: {failure}", flush=True)
             return 0
         print_figure("tau_model_pos_ns", taus[0] * 1e9)
