@@ -458,3 +458,32 @@ def test_reset_lets_go_just_before_the_preamble(uic):
     release = points[-2]
     preamble = reference_edges(1, (), first_edge(corner))[0]
     assert 0 < preamble - release < 0.2e-9
+
+
+# saved settle state
+
+def test_saved_state_keeps_the_core_and_its_outputs(tmp_path):
+    from ilcm.bench_loop import read_state
+
+    path = tmp_path / "settle.ic"
+    path.write_text("* Intermediate Transient Solution\n"
+                    ".ic v(vdd) = 0.7\n.ic v(nd0_src) = 0\n.ic v(outp) = 0.01\n"
+                    ".ic v(xcore.xring.vbn) = 0.405\n.ic v(xcore.p1) = 0.3\n")
+    assert read_state(path) == {"outp": 0.01, "xcore.xring.vbn": 0.405, "xcore.p1": 0.3}
+
+
+@pytest.mark.parametrize("text", ["", ".ic v(xcore.itune) = 0.4\n", ".ic v(xcore.xring.vbn) = nan\n"])
+def test_saved_state_without_the_ring_or_with_junk_fails(tmp_path, text):
+    from ilcm.bench_loop import read_state
+
+    path = tmp_path / "settle.ic"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        read_state(path)
+
+
+def test_missing_saved_state_fails(tmp_path):
+    from ilcm.bench_loop import read_state
+
+    with pytest.raises(SimulationError):
+        read_state(tmp_path / "none.ic")
