@@ -378,7 +378,7 @@ def frequency_over(wave, start, stop):
 
 # core runs from bench sources: the preset search and the null
 
-def source_session(corner, tag, codes, runs, stop, period, before=(), after=()):
+def source_session(corner, tag, codes, runs, stop, period, after=()):
     """Transients of the core with its codes from bench sources, one ngspice session.
 
     runs: (name, values, first_edge) with values from code_bits, which may differ from codes in the
@@ -394,7 +394,7 @@ def source_session(corner, tag, codes, runs, stop, period, before=(), after=()):
             + initial_state(corner, codes)
             + start_bypass(corner)
             + ".option method=trap\n")
-    lines = list(before)
+    lines = []
     for name, values, first_edge in runs:
         lines += code_alters(corner, values)
         lines += [f"alter @vref[pulse] = [ 0 {corner.vdd} {first_edge:.6e} 20p 20p {period / 2:.6e} {period:.6e} ]",
@@ -456,7 +456,7 @@ def settle(corner, codes, stop, tag):
     finally:
         corner.settling = False
     frequency = frequency_over(wave, stop - T_REF - 0.3e-9, stop - 0.3e-9)
-    corner.state = {"nodes": read_state(path), "levels": bias_point(corner, codes), "codes": tuple(codes)}
+    corner.state = {"nodes": read_state(path), "levels": bias_point(corner, codes)}
     corner.uic = False
     print(f"# {tag}: settled at range {codes[0]}, band {codes[1]}, DAC {codes[2]}: {frequency / 1e9:.5f} GHz",
           flush=True)
