@@ -25,6 +25,7 @@ module ilcm_ctrl #(
     input  logic [1:0]  strap_range,
     input  logic [3:0]  strap_band,
     input  logic [6:0]  strap_dac,
+    input  logic [FRACTION_BITS-1:0] strap_fraction,
 
     output logic [1:0]  range_code,
     output logic [3:0]  band,
@@ -621,7 +622,7 @@ module ilcm_ctrl #(
                     window_count       <= '0;
                     edge_count         <= '0;
                     if (strap_track) begin
-                        accumulator   <= {strap_dac, FRACTION_BITS'(0)};
+                        accumulator   <= {strap_dac, strap_fraction};
                         range_value   <= strap_range;
                         band_code     <= strap_band;
                         dac_code      <= strap_dac;

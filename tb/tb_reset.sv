@@ -36,6 +36,7 @@ module tb_reset;
             .clk_ref, .rst_n(unit_rst_n[unit]), .clk_div, .bb, .rot,
             .bus_we, .bus_addr, .bus_wdata, .bus_rdata(bus_rdata[unit]),
             .strap_track(1'(unit % 2)), .strap_range(2'd1), .strap_band(4'd6), .strap_dac(7'd57),
+            .strap_fraction(8'd77),
             .range_code(range_code[unit]), .band(band[unit]), .dac(dac[unit]), .inj_en(inj_en[unit]),
             .str(str[unit]), .p(p[unit]), .lock(lock[unit]), .lor(lor[unit]), .cal_fail(cal_fail[unit]),
             .err(err[unit]), .state(state[unit])

@@ -16,6 +16,7 @@ module tb_scale;
     logic [1:0]  strap_range = 2'd2;
     logic [3:0]  strap_band = 4'd8;
     logic [6:0]  strap_dac = 7'd64;
+    logic [7:0]  strap_fraction = 8'd0;
     logic [1:0]  range_code;
     logic [3:0]  band;
     logic [6:0]  dac;

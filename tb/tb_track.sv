@@ -34,6 +34,7 @@ module tb_track;
     logic [1:0]  strap_range = 2'd0;
     logic [3:0]  strap_band = 4'd0;
     logic [6:0]  strap_dac = 7'd0;
+    logic [7:0]  strap_fraction = 8'd0;
     logic [1:0]  range_code;
     logic [3:0]  band;
     logic [6:0]  dac;
@@ -55,7 +56,7 @@ module tb_track;
     ilcm_ctrl #(.FRACTION_BITS(10)) wide (
         .clk_ref, .rst_n, .clk_div, .bb, .rot,
         .bus_we, .bus_addr, .bus_wdata, .bus_rdata(wide_rdata),
-        .strap_track, .strap_range, .strap_band, .strap_dac,
+        .strap_track, .strap_range, .strap_band, .strap_dac, .strap_fraction({strap_fraction, 2'b00}),
         .range_code(), .band(), .dac(), .inj_en(), .str(), .p(),
         .lock(), .lor(), .cal_fail(), .err(), .state()
     );
@@ -278,6 +279,7 @@ module tb_track;
         strap_range = 2'd1;
         strap_band  = 4'd5;
         strap_dac   = 7'd100;
+        strap_fraction = 8'd77;
         #1;
         check(outputs_known(), "outputs known in strapped reset");
         cycles(2);
@@ -286,6 +288,9 @@ module tb_track;
         check(outputs_known(), "outputs known after strapped reset");
         check(state == TRACK && inj_en && range_code == 2'd1 && band == 4'd5 && (dac == 7'd100 || dac == 7'd99),
               "strapped start enters TRACK with its codes");
+        check(accumulator_value() > 100.0 + (77.0 - 24.0) / 256 && accumulator_value() < 100.0 + (77.0 + 24.0) / 256,
+              $sformatf("strapped start loads the fraction (%.4f)", accumulator_value()));
+        strap_fraction = 8'd0;
 
         // The cases below run at 16/256, four times the reset gain, to keep them short.
         bus_write(ADDR_GAIN, 16'd16);

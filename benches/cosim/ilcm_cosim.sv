@@ -36,6 +36,7 @@ module ilcm_cosim (
     reg [1:0] strap_range = 2'd2;
     reg [3:0] strap_band  = 4'd0;
     reg [6:0] strap_dac   = 7'd0;
+    reg [7:0] strap_fraction = 8'd0;
     integer   value;
     integer   write_n        = -1;
     integer   write_strength = -1;
@@ -46,11 +47,13 @@ module ilcm_cosim (
         if ($value$plusargs("strap_range=%d", value)) strap_range = value[1:0];
         if ($value$plusargs("strap_band=%d", value))  strap_band  = value[3:0];
         if ($value$plusargs("strap_dac=%d", value))   strap_dac   = value[6:0];
+        if ($value$plusargs("strap_fraction=%d", value)) strap_fraction = value[7:0];
         if ($value$plusargs("n=%d", value))           write_n        = value;
         if ($value$plusargs("strength=%d", value))    write_strength = value;
         if ($value$plusargs("gain=%d", value))        write_gain     = value;
-        $display("ilcm_cosim: strap_track=%0d strap_range=%0d strap_band=%0d strap_dac=%0d n=%0d strength=%0d gain=%0d",
-                 strap_track, strap_range, strap_band, strap_dac, write_n, write_strength, write_gain);
+        $display("ilcm_cosim: strap_track=%0d strap_range=%0d strap_band=%0d strap_dac=%0d strap_fraction=%0d n=%0d strength=%0d gain=%0d",
+                 strap_track, strap_range, strap_band, strap_dac, strap_fraction, write_n, write_strength,
+                 write_gain);
     end
 
     // The writes wait until the controller's own reset release (two clk_ref edges) has passed. Gain goes first
@@ -98,7 +101,7 @@ module ilcm_cosim (
     ilcm_ctrl ctrl (
         .clk_ref, .rst_n, .clk_div, .bb, .rot,
         .bus_we, .bus_addr, .bus_wdata, .bus_rdata,
-        .strap_track, .strap_range, .strap_band, .strap_dac,
+        .strap_track, .strap_range, .strap_band, .strap_dac, .strap_fraction,
         .range_code, .band, .dac, .inj_en, .str, .p,
         .lock, .lor, .cal_fail, .err, .state
     );
