@@ -4,6 +4,7 @@ import copy
 import math
 import os
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,9 +19,11 @@ F_REF = 250e6
 T_REF = 1.0 / F_REF
 F_TARGET = N * F_REF
 STRENGTH = 7
-# Tracking gain written for the transistor runs, in 1/256 LSB a decision. At the reset gain (4/256) a preset
-# 0.4 LSB off moves less than 0.6 LSB in run A's 40 cycles, so tracking never settles inside the run.
-TRACK_GAIN = 16
+# The transistor runs track at the controller's reset gain, in 1/256 LSB a decision, and write no gain.
+RESET_GAIN = 4
+FRACTION_BITS = 8
+# The preset code and fraction put the ring's free frequency this close to N f_ref, in LSB.
+PRESET_LIMIT_LSB = 0.1
 
 CYCLES_A = 40
 CYCLES_STEP = 12
@@ -59,8 +62,14 @@ NULL_AFTER = 1.4e-9
 NULL_READ = 4
 NULL_ERRORS = (-4e-12, 0.0, 4e-12, 8e-12, 12e-12)
 
-# The model fit, run A, and runs B and C go side by side; the sampler runs fill in.
+# The model's block runs, run A, and runs B and C go side by side; the sampler runs fill in.
 WORKERS = int(os.environ.get("ILCM_LOOP_WORKERS", "3"))
+
+# Sampler A: the pair it compares and its clock (active low). The slew that turns the sampler's offset into time
+# is read on the same pair, at the sample.
+SAMPLER_PLUS = "v(xcore.p3)"
+SAMPLER_MINUS = "v(xcore.p1)"
+SAMPLE_CLOCK = "v(xcore.sampb)"
 
 KIT_CELLS = ["INVx1_ASAP7_75t_L"]
 
@@ -100,7 +109,7 @@ LOADS = ("Cloadp outp 0 20f\n"
          "Cloadn outn 0 20f\n"
          "Cloaddiv div 0 1f\n")
 
-PROBES = ("v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.sampb) v(xcore.g2) v(outp) v(outn) v(div) v(bb) "
+PROBES = (f"v(xcore.p1) v(xcore.p2) v(xcore.p3) {SAMPLE_CLOCK} v(xcore.g2) v(outp) v(outn) v(div) v(bb) "
           "v(rot) v(ref) v(en_logic) i(vsupply) " + " ".join(f"v(nd{i})" for i in range(7)))
 
 
@@ -139,14 +148,14 @@ def logic_has_range():
     return "strap_range" in (ROOT / "benches" / "cosim" / "ilcm_cosim.sv").read_text()
 
 
-def logic(corner, vvp, range_code, band, dac, inject=True):
+def logic(corner, vvp, range_code, band, dac, inject=True, fraction=0):
     """The controller through d_cosim, strapped into TRACK. Each code bit leaves it inverted, so the core's
     own kit inverter restores it; with inject=False the enable is held off at the core's input instead."""
     low, high = 0.4 * corner.vdd, 0.6 * corner.vdd
     with_range = logic_has_range()
     outputs = (["b3", "b2", "b1", "b0"] + (["r1", "r0"] if with_range else [])
                + ["d6", "d5", "d4", "d3", "d2", "d1", "d0", "en", "s2", "s1", "s0", "p3", "p2", "p1", "p0", "lock"])
-    straps = f'"+strap_track=1" "+strap_band={band}" "+strap_dac={dac}" "+gain={TRACK_GAIN}"'
+    straps = f'"+strap_track=1" "+strap_band={band}" "+strap_dac={dac}" "+strap_fraction={fraction}"'
     if with_range:
         straps += f' "+strap_range={range_code}"'
     # Reset lets go just before the preamble. From zero (uic) the preamble comes 20 ns later, and a controller
@@ -317,17 +326,18 @@ def initial_state(corner, codes):
             f"v(xcore.p1)=0 v(xcore.p2)={corner.vdd} v(xcore.p3)=0\n")
 
 
-def loop_run(corner, vvp, codes, pwl, tstop, inject, tag):
+def loop_run(corner, vvp, codes, pwl, tstop, inject, tag, fraction=0):
     range_code, band, dac = codes
     body = (supply(corner)
-            + logic(corner, vvp, range_code, band, dac, inject)
+            + logic(corner, vvp, range_code, band, dac, inject, fraction)
             + CORE_INSTANCE + LOADS
             + reference_source(pwl)
             + initial_state(corner, codes)
             + ".option method=trap\n"
             + start_bypass(corner)
             + control(f"tran {TSTEP} {tstop:.6e}{start_option(corner)}", f"wrdata {tag}.dat {PROBES}"))
-    title = f"ilcm loop {tag}: range {range_code} band {band} dac {dac}, injection {'on' if inject else 'held off'}"
+    title = (f"ilcm loop {tag}: range {range_code} band {band} dac {dac} fraction {fraction}/256, "
+             f"injection {'on' if inject else 'held off'}")
     run(corner, tag, deck(corner, title, core_includes(corner) + body))
     return read_wrdata(corner.dir / f"{tag}.dat")
 
@@ -338,7 +348,14 @@ def wrap(delay, period):
 
 def sample_instants(wave, corner, aperture):
     """The samplers decide an aperture after the falling edge of their active-low clock."""
-    return measure.crossings(wave["time"], wave["v(xcore.sampb)"], corner.vdd / 2, "fall") + aperture
+    return measure.crossings(wave["time"], wave[SAMPLE_CLOCK], corner.vdd / 2, "fall") + aperture
+
+
+def sampler_slew(wave, samples):
+    """Slope of sampler A's input difference at each sample, in V/s."""
+    t = wave["time"]
+    difference = wave[SAMPLER_PLUS] - wave[SAMPLER_MINUS]
+    return np.abs(np.interp(samples + 1e-12, t, difference) - np.interp(samples - 1e-12, t, difference)) / 2e-12
 
 
 def first_edge(corner):
@@ -399,7 +416,7 @@ def source_session(corner, tag, codes, runs, stop, period, after=()):
         lines += code_alters(corner, values)
         lines += [f"alter @vref[pulse] = [ 0 {corner.vdd} {first_edge:.6e} 20p 20p {period / 2:.6e} {period:.6e} ]",
                   f"tran {TSTEP} {stop:.6e}{start_option(corner)}",
-                  f"wrdata {name}.dat v(xcore.p1) v(xcore.p3) v(xcore.sampb) v(xcore.g2)"]
+                  f"wrdata {name}.dat v(xcore.p1) v(xcore.p2) v(xcore.p3) {SAMPLE_CLOCK} v(xcore.g2)"]
     lines += list(after)
     run(corner, tag, deck(corner, f"ilcm core from bench codes: {tag}", core_includes(corner) + body
                           + control(*lines)))
@@ -520,10 +537,24 @@ def preset_codes(corner):
     return (range_code, band, int(round(code))), per_code
 
 
+def fraction_for(target, low, high):
+    """Where target falls between the free frequencies of two adjacent DAC codes, in LSB from the lower code."""
+    if not (np.isfinite(low) and np.isfinite(high) and high > low):
+        raise SimulationError(f"adjacent DAC codes do not speed the ring up ({low:.6e} to {high:.6e} Hz)")
+    return (target - low) / (high - low)
+
+
+def fraction_code(fraction):
+    """The strapped fraction in 1/2^FRACTION_BITS LSB, held inside one code."""
+    return int(min(max(round(fraction * 2 ** FRACTION_BITS), 0), 2 ** FRACTION_BITS - 1))
+
+
 def settled_preset(corner):
-    """The preset search on a settled ring: search, settle at the codes found, and move the code once more by
-    what the settled ring still needs. From zero (uic) the search itself starts from a ring settled at the guess
-    codes, since every run from zero would otherwise spend 24 ns coming up."""
+    """The preset search on a settled ring: search, settle at the codes found, then the code and fraction from
+    free runs of the settled ring at two adjacent codes. From zero (uic) the search itself starts from a ring
+    settled at the guess codes, since every run from zero would otherwise spend 24 ns coming up.
+
+    Returns the codes, the fraction in 1/256 LSB and the (code, Hz) pairs of the settled ring."""
     if corner.uic:
         settle(corner, (RANGE_NOMINAL, BAND_GUESS, 64), SETTLE_FIRST, "first settle")
         codes, per_code = preset_codes(corner)
@@ -531,15 +562,34 @@ def settled_preset(corner):
     else:
         codes, per_code = preset_codes(corner)
         settle(corner, codes, SETTLE_FIRST, "preset settle")
-    free = free_frequencies(corner, [codes])[0]
-    print(f"# settled free run at DAC {codes[2]}: {free / 1e9:.5f} GHz", flush=True)
-    move = int(round((F_TARGET - free) / per_code))
-    if move and 0 <= codes[2] + move <= 127:
-        codes = (codes[0], codes[1], codes[2] + move)
-        free = free_frequencies(corner, [codes])[0]
-        print(f"# settled free run at DAC {codes[2]}: {free / 1e9:.5f} GHz", flush=True)
-    print_figure("free_settled_ghz", free / 1e9)
-    return codes, per_code
+
+    range_code, band, dac = codes
+    measured = {}
+
+    def free_at(code):
+        if code not in measured:
+            measured[code] = free_frequencies(corner, [(range_code, band, code)])[0]
+            print(f"# settled free run at DAC {code}: {measured[code] / 1e9:.5f} GHz", flush=True)
+        return measured[code]
+
+    for _ in range(PRESET_STEPS):
+        low = dac if free_at(dac) <= F_TARGET else dac - 1
+        low = min(max(low, 0), 126)
+        fraction = fraction_for(F_TARGET, free_at(low), free_at(low + 1))
+        dac = low
+        if 0 <= fraction < 1:
+            break
+        dac = min(max(low + int(math.floor(fraction)), 0), 126)
+    lsb = free_at(dac + 1) - free_at(dac)
+    strap = fraction_code(fraction)
+    offset = (free_at(dac) + lsb * strap / 2 ** FRACTION_BITS - F_TARGET) / lsb
+    print_figure("free_settled_ghz", free_at(dac) / 1e9)
+    print_figure("lsb_settled_mhz", lsb / 1e6)
+    print_figure("preset_fraction_256", strap)
+    print_figure("preset_offset_lsb", offset)
+    if abs(offset) > PRESET_LIMIT_LSB:
+        print(f"# the preset starts {offset:.3f} LSB from N f_ref, past {PRESET_LIMIT_LSB} LSB", flush=True)
+    return (range_code, band, dac), strap, sorted(measured.items())
 
 
 def locate_null(corner, codes):
@@ -560,7 +610,7 @@ def locate_null(corner, codes):
     free_wave, probe = first["null_free"], first["null_at_edge"]
     level = corner.vdd / 2
     centre = measure.pulse_centres(probe["time"], probe["v(xcore.g2)"], level, [edge], 0.3e-9)[0][0]
-    samp = measure.crossings(probe["time"], probe["v(xcore.sampb)"], level, "fall")
+    samp = measure.crossings(probe["time"], probe[SAMPLE_CLOCK], level, "fall")
     samp = samp[samp > edge]
     if samp.size == 0:
         raise SimulationError("no sample clock after the null run's reference edge")
@@ -629,7 +679,7 @@ def in_folder(corner, name):
     return other
 
 
-def first_error(corner, vvp, codes, null):
+def first_error(corner, vvp, codes, null, fraction=0):
     """Phase error at the first regular edge against the null, from a run of the loop's own deck.
 
     The logic enables injection during the preamble, so its last edges pulse the ring too; this run keeps
@@ -637,7 +687,7 @@ def first_error(corner, vvp, codes, null):
     """
     first = first_edge(corner)
     edges = reference_edges(1, (), first)
-    wave = loop_run(corner, vvp, codes, pwl_from_edges(edges), edges[-1] + 0.5e-9, True, "free")
+    wave = loop_run(corner, vvp, codes, pwl_from_edges(edges), edges[-1] + 0.5e-9, True, "free", fraction)
     enable = measure.crossings(wave["time"], wave["v(en_logic)"], corner.vdd / 2, "rise")
     if enable.size == 0 or enable[0] > first - 0.5e-9:
         raise SimulationError("the logic did not enable injection before the first regular edge")
@@ -653,42 +703,48 @@ def first_error(corner, vvp, codes, null):
     return error - null["null"], period
 
 
-def model_fit(corner):
-    """Model parameters fitted to block runs at this corner, in the bench's own folder."""
+def model_blocks(corner, codes):
+    """The block runs behind the model of the step runs, at the preset range and band and this corner."""
     from . import bench_model, bench_ring
     from .bench_div import kit_cells as kit_cell_text
 
     folder = in_folder(corner, "model")
     (folder.dir / "kit_cells.sp").write_text(kit_cell_text([bench_ring.DRIVER]))
-    parameters, _ = bench_model.fit(folder, f".include {folder.dir / 'kit_cells.sp'}")
-    return parameters
+    return bench_model.fit_local(folder, f".include {folder.dir / 'kit_cells.sp'}", codes, STRENGTH)
 
 
-def model_taus(corner, parameters, codes):
-    """The model's time constants for the +20 ps and -20 ps reference steps, strapped at the transistor
-    runs' own codes."""
-    from . import model_step
+def model_taus(corner, local, codes, fraction, measured):
+    """The model's time constants for the +20 ps and -20 ps reference steps, strapped at the transistor runs'
+    own codes and fraction, with its band's tuning scaled to the settled core."""
+    from . import bench_model, model_step
 
-    return model_step.step_taus(parameters, STEP, folder=corner.dir / "model" / "steps", setting=codes,
-                                gain=TRACK_GAIN)
+    folder = corner.dir / "model"
+    path = bench_model.write_local(folder, folder / "model_parameters.txt", local, measured)
+    return model_step.step_taus(path, STEP, folder=folder / "steps", setting=codes, fraction=fraction)
+
+
+def elapsed(started, step):
+    print(f"# {(time.monotonic() - started) / 60:.1f} min: {step}", flush=True)
 
 
 def main():
     from .sampler_offset import offsets_mv, timing
 
+    started = time.monotonic()
     corner = Corner()
     vvp = build_logic(corner)
     choose_start(corner)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        # The fit needs no preset, so it starts first and runs beside the preset search and run A.
-        fitted = pool.submit(model_fit, corner)
         sampler = in_folder(corner, "sampler")
         sampler_timing = pool.submit(timing, sampler)
-        codes, per_code = settled_preset(corner)
+        codes, fraction, measured = settled_preset(corner)
         for name, value in zip(("preset_range", "preset_band", "preset_dac"), codes):
             print_figure(name, value)
-        print_figure("kdco_mhz_per_code", per_code / 1e6)
-        print_figure("track_gain_256", TRACK_GAIN)
+        print_figure("track_gain_256", RESET_GAIN)
+        elapsed(started, "preset")
+
+        # The model needs the band in use only, so its block runs start once the preset is known.
+        blocks = pool.submit(model_blocks, corner, codes)
 
         null = locate_null(corner, codes)
         for error, move in zip(null["errors"], null["moves"]):
@@ -699,8 +755,9 @@ def main():
         print_figure("aperture_ps", aperture * 1e12)
         # sample instant against the null, both from the reference edge of the null run
         print_figure("null_skew_ps", (null["samp_delay"] + aperture - null["delay"] - null["null"]) * 1e12)
+        elapsed(started, "null")
 
-        error, period = first_error(corner, vvp, codes, null)
+        error, period = first_error(corner, vvp, codes, null, fraction)
         print_figure("free_ghz", 1e-9 / period)
         count = CYCLES_A + 1
         edges_a = reference_edges(count, [(0, wrap(error - START_ERROR, period))], first_edge(corner))
@@ -708,26 +765,30 @@ def main():
         edges_steps = reference_edges(count, [(0, wrap(error, period)), (CYCLES_LOCK, STEP),
                                               (CYCLES_LOCK + CYCLES_STEP, -STEP)], first_edge(corner))
         steps_corner = in_folder(corner, "steps")
-        run_a = pool.submit(loop_run, corner, vvp, codes, pwl_from_edges(edges_a), edges_a[-1] + 0.3e-9, True, "loop")
+        run_a = pool.submit(loop_run, corner, vvp, codes, pwl_from_edges(edges_a), edges_a[-1] + 0.3e-9, True,
+                            "loop", fraction)
         run_steps = pool.submit(loop_run, steps_corner, vvp, codes, pwl_from_edges(edges_steps),
-                                edges_steps[-1] + 0.3e-9, True, "steps")
+                                edges_steps[-1] + 0.3e-9, True, "steps", fraction)
         offsets = pool.submit(offsets_mv, sampler, range(SAMPLER_SEEDS))
 
         steps = evaluate_steps(steps_corner, run_steps.result(), edges_steps[len(PREAMBLE):], null, aperture)
+        elapsed(started, "runs B and C")
         evaluate(corner, run_a.result(), edges_a[len(PREAMBLE):], null, aperture, offsets.result(), steps)
+        elapsed(started, "run A")
         # A step that does not recover, on the transistors or on the model, gives no time constant; the row
         # then fails as not measured and the rows of run A still stand.
         if len(steps["tau"]) < 2:
             print("# no model_err_pct: a transistor step did not recover", flush=True)
             return 0
         try:
-            taus = model_taus(corner, fitted.result(), codes)
+            taus = model_taus(corner, blocks.result(), codes, fraction, measured)
         except SimulationError as failure:
             print(f"# no model_err_pct: the model's steps: {failure}", flush=True)
             return 0
         print_figure("tau_model_pos_ns", taus[0] * 1e9)
         print_figure("tau_model_neg_ns", taus[1] * 1e9)
         print_figure("model_err_pct", model_error_pct(taus, [steps["tau"]["pos"], steps["tau"]["neg"]]))
+        elapsed(started, "model steps")
     return 0
 
 
@@ -795,9 +856,8 @@ def evaluate(corner, wave, edges, null, aperture, offsets_mv, steps):
     at_sample = measure.extrapolated_phase_errors(t, p1, p3, samples[settled], guard=0.6 * period)
     print_figure("mean_err_sample_ps", float(np.mean(at_sample)) * 1e12)
 
-    # sampler offset as time, from the slew of p3 - p1 at the sample
-    slew = np.array([abs(np.interp(s + 1e-12, t, p3 - p1) - np.interp(s - 1e-12, t, p3 - p1)) / 2e-12
-                     for s in samples[settled]])
+    # sampler offset as time, from the slew at the sample
+    slew = sampler_slew(wave, samples[settled])
     print_figure("sampler_seeds", len(offsets_mv))
     worst_offset = abs(measure.worst(offsets_mv, "abs")) * 1e-3 / float(np.mean(slew))
     print_figure("sampler_offset_worst_ps", worst_offset * 1e12)

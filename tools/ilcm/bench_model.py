@@ -20,6 +20,7 @@ TUNING_POINTS = ([(RANGE_NOMINAL, code) for code in (0, 64, 127)] + [(0, 0), (3,
 RANGE_SPEED = (0.5, 0.7, 1.0, 1.1)
 SLOWEST = 0.6
 FASTEST = 1.4
+BAND_STEP = 1.06
 
 # DAC step for the settling of the tuning current: the step, and the run after it
 SETTLE_STEP_AT = 3e-9
@@ -31,14 +32,14 @@ TRACK_CYCLES = 1200
 STEP_SIGNS = (1, -1)
 
 
-def tuning_points(corner, include):
-    """Free-running frequency at every band and tuning point, in one session: (band, range, code, Hz)."""
-    points = [(range_code, band, code) for band in range(bench_ring.BANDS) for range_code, code in TUNING_POINTS]
+def guess(range_code, band, code):
+    nominal = RANGE_SPEED[range_code] * 9.0e9 / BAND_STEP ** band
+    return SLOWEST * nominal, FASTEST * nominal
 
-    def guess(range_code, band, code):
-        nominal = RANGE_SPEED[range_code] * 9.0e9 / 1.06 ** band
-        return SLOWEST * nominal, FASTEST * nominal
 
+def tuning_points(corner, include, bands=range(bench_ring.BANDS)):
+    """Free-running frequency at each band and tuning point, in one session: (band, range, code, Hz)."""
+    points = [(range_code, band, code) for band in bands for range_code, code in TUNING_POINTS]
     frequency, _ = bench_ring.tuning_session(corner, include, "model_tune", points, guess)
     return [(band, range_code, code, frequency[range_code, band, code]) for range_code, band, code in points]
 
@@ -133,6 +134,46 @@ def fit(corner, include):
     path = corner.dir / "model_parameters.txt"
     model_fit.write_parameters(path, title, scalars, curves, currents, tables)
     return path, (range_code, band, code)
+
+
+def fit_local(corner, include, setting, strength):
+    """The block runs behind a model of one setting: the tuning of its band, the DAC current of every range, the
+    settling after a DAC step and the phase transfer at one strength."""
+    band = setting[1]
+    points = tuning_points(corner, include, bands=[band])
+    currents = tuning_currents(corner, include)
+    rows = [(band, currents[range_code, code], hz) for _, range_code, code, hz in points]
+    settle = settling(corner, include, setting)
+    ptc, period, _ = bench_ring.phase_transfer(corner, include, setting, strengths=(strength,))
+    return {"setting": tuple(setting), "rows": rows, "currents": currents, "settle": settle,
+            "ptc": {s: model_fit.ptc_table(errors, moves, period) for s, (errors, moves) in ptc.items()}}
+
+
+def local_curves(rows, band):
+    """Tuning curves from one band's points. The other bands are that band moved by the nominal band step, so
+    that the table is whole; a run strapped at the band never reads them."""
+    others = [(other, current, hz * BAND_STEP ** (band - other))
+              for other in range(bench_ring.BANDS) for _, current, hz in rows]
+    return model_fit.fit_curves(others)
+
+
+def write_local(corner, path, local, measured=()):
+    """The parameter file of a local fit. measured holds (code, Hz) pairs of the settled core at the fit's
+    range and band; when given, the curves are scaled to their mean ratio, and the scale is printed."""
+    range_code, band, _ = local["setting"]
+    curves = local_curves(local["rows"], band)
+    print_figure("model_fit_err_pct", 100 * model_fit.fit_residual(curves, local["rows"]))
+    probe = {"curve": curves, "current": local["currents"]}
+    if measured:
+        scale = float(np.mean([hz / model_fit.frequency(probe, range_code, band, code) for code, hz in measured]))
+        print_figure("model_tuning_scale", scale)
+        curves = curves * scale
+    scalars = {"ref_hz": REF_HZ, "sampler_offset_s": 0.0, "sample_skew_s": 0.0, "rot_early": 1 / 6,
+               "rot_late": 1 / 3, "settle_s": local["settle"]}
+    title = (f"model parameters of range {range_code} band {band}, fitted at corner {corner.name or corner.process} "
+             f"({corner.process}, {corner.vdd} V, {corner.temp} C), schematic")
+    model_fit.write_parameters(path, title, scalars, curves, local["currents"], local["ptc"])
+    return path
 
 
 def model_figures(corner, parameters, setting, rtl=model_run.RTL_SOURCES):

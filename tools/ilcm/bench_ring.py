@@ -461,7 +461,7 @@ def ptc_session(corner, include, setting, runs, stop):
     return {name: read_wrdata(corner.dir / f"{name}.txt") for name, _, _ in runs}
 
 
-def phase_transfer(corner, include, setting):
+def phase_transfer(corner, include, setting, strengths=STRENGTHS):
     """PTC(e) in seconds for each strength: how far one pulse at error e moves the ring forward."""
     stop = PTC_PULSE_AT + PTC_AFTER
     late = stop + 1e-9
@@ -473,7 +473,7 @@ def phase_transfer(corner, include, setting):
     anchor = free[np.searchsorted(free, PTC_PULSE_AT)]
 
     runs = []
-    for strength in STRENGTHS:
+    for strength in strengths:
         for k, phase in enumerate(PHASES):
             # e = crossing - pulse centre, so the pulse goes at the crossing minus e
             edge = anchor - phase * period - delay
@@ -482,7 +482,7 @@ def phase_transfer(corner, include, setting):
 
     read = free[free > stop - PTC_READ * period - 1e-12][-PTC_READ:]
     ptc = {}
-    for strength in STRENGTHS:
+    for strength in strengths:
         errors, moves = [], []
         for k, phase in enumerate(PHASES):
             wave = waves[f"ptc_s{strength}_p{k}"]

@@ -19,18 +19,18 @@ START_ERROR = 0.0
 
 
 def step_errors(parameters, step_s, folder=None, setting=None, start_error_s=START_ERROR,
-                rtl=model_run.RTL_SOURCES, gain=0):
+                rtl=model_run.RTL_SOURCES, gain=0, fraction=0):
     """Phase error a reference cycle: CYCLES_BEFORE cycles from start_error_s, a reference step of step_s for
     CYCLES_STEP cycles, then the step back for CYCLES_STEP + 1 cycles. The logic is strapped into TRACK at
-    setting (range, band, code), by default the fitted setting nearest N f_ref, and a gain above zero is
-    written to the gain register first, as the transistor loop does. The ring starts settled at the strap."""
+    setting (range, band, code) and fraction (1/256 LSB), by default the fitted setting nearest N f_ref, and a
+    gain above zero is written to the gain register first. The ring starts settled at the strap."""
     fitted = model_fit.read_parameters(parameters)
     range_code, band, code = setting or model_fit.best_setting(fitted, N * REF_HZ)
     folder = Path(folder or tempfile.mkdtemp(prefix="model_step_", dir=ROOT / "build"))
     vvp = model_run.build(folder, rtl)
     record = folder / f"model_phase_step_{'up' if step_s > 0 else 'down'}.txt"
     model_run.run(vvp, parameters, "phase_step", record, strap_range=range_code, strap_band=band, strap_dac=code,
-                  step_s=step_s, start_error_s=start_error_s, step_at=CYCLES_BEFORE, step_cycles=CYCLES_STEP,
+                  strap_fraction=fraction, step_s=step_s, start_error_s=start_error_s, step_at=CYCLES_BEFORE, step_cycles=CYCLES_STEP,
                   gain=gain)
     data = model_run.read_record(record)
     errors = data["error_s"][data["cycle"] >= 0]
