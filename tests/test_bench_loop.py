@@ -1,8 +1,10 @@
 import numpy as np
 import pytest
 
-from ilcm.bench_loop import (CYCLES_STEP, FIRST_EDGE, PREAMBLE, T_REF, code_bits, code_for, code_sources, dac_codes,
-                             cycle_record, frequency_over, next_setting, pulse_corrections, ring_bias_devices, sample_instants,
+from ilcm.bench_loop import (CYCLES_STEP, FIRST_EDGE, PREAMBLE, SAMPLER_MINUS, SAMPLER_PLUS, T_REF, code_bits, code_for,
+                             code_sources, dac_codes, cycle_record, fraction_code, fraction_for, frequency_over,
+                             next_setting, pulse_corrections, ring_bias_devices, sample_instants, sampler_slew, step_pull,
+                             trailing_within,
                              pwl_from_edges, reference_edges, step_time_constant, wrap, StepNotRecovered)
 from ilcm.spice import SimulationError
 
@@ -487,3 +489,91 @@ def test_missing_saved_state_fails(tmp_path):
 
     with pytest.raises(SimulationError):
         read_state(tmp_path / "none.ic")
+
+
+# preset fraction
+
+def test_fraction_for_interpolates_between_adjacent_codes():
+    assert fraction_for(6.0e9, 5.99e9, 6.03e9) == pytest.approx(0.25)
+    # target above the upper code reads past one LSB, so the search moves on
+    assert fraction_for(6.0e9, 5.95e9, 5.97e9) == pytest.approx(2.5)
+    assert fraction_for(6.0e9, 6.02e9, 6.04e9) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("low, high", [(6.03e9, 5.99e9), (6.0e9, 6.0e9), (float("nan"), 6.0e9)])
+def test_fraction_for_refuses_codes_that_do_not_speed_the_ring_up(low, high):
+    with pytest.raises(SimulationError):
+        fraction_for(6.0e9, low, high)
+
+
+@pytest.mark.parametrize("fraction, code", [(0.0, 0), (0.25, 64), (0.5, 128), (0.999, 255), (1.2, 255), (-0.1, 0)])
+def test_fraction_code_in_256ths_held_inside_one_code(fraction, code):
+    assert fraction_code(fraction) == code
+
+
+def test_the_logic_straps_the_fraction_and_writes_no_gain():
+    from types import SimpleNamespace
+
+    from ilcm.bench_loop import logic
+
+    text = logic(SimpleNamespace(vdd=VDD, uic=False), "x.vvp", 2, 7, 64, fraction=77)
+    assert '"+strap_fraction=77"' in text and '"+strap_dac=64"' in text
+    assert "+gain=" not in text
+
+
+# sampler slew
+
+def test_sampler_slew_reads_the_pair_at_the_sample():
+    t = np.arange(0.0, 200e-12, 0.5e-12)
+    # difference ramps at 15 mV/ps up to 100 ps and at 5 mV/ps after it
+    difference = np.where(t < 100e-12, 15e9 * t, 1.5 + 5e9 * (t - 100e-12))
+    wave = {"time": t, SAMPLER_PLUS: 0.2 + difference, SAMPLER_MINUS: np.full_like(t, 0.2)}
+    assert sampler_slew(wave, np.array([50e-12, 150e-12])) == pytest.approx([15e9, 5e9], rel=1e-6)
+
+
+def test_sampler_slew_is_a_magnitude_whichever_way_the_pair_crosses():
+    t = np.arange(0.0, 100e-12, 0.5e-12)
+    wave = {"time": t, SAMPLER_PLUS: -10e9 * t, SAMPLER_MINUS: np.zeros_like(t)}
+    assert sampler_slew(wave, np.array([40e-12])) == pytest.approx([10e9], rel=1e-6)
+
+
+def test_sampler_slew_needs_both_inputs():
+    t = np.arange(0.0, 100e-12, 0.5e-12)
+    with pytest.raises(KeyError):
+        sampler_slew({"time": t, SAMPLER_PLUS: t}, np.array([40e-12]))
+
+
+# split run: lock held on the model and the first pull of a step
+
+def test_trailing_within_counts_back_from_the_end():
+    errors = np.array([30, 20, 12, 9, -4, 2, 11, 3, -2, 1]) * 1e-12
+    assert trailing_within(errors, 10e-12) == 3
+    assert trailing_within(errors[:6], 10e-12) == 3
+    assert trailing_within(errors[3:6], 10e-12) == 3
+    assert trailing_within(np.array([12e-12, -15e-12]), 10e-12) == 0
+
+
+@pytest.mark.parametrize("errors", [np.array([]), np.array([1e-12, np.nan])])
+def test_trailing_within_refuses_an_empty_or_garbled_record(errors):
+    with pytest.raises(SimulationError):
+        trailing_within(errors, 10e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_pull_reads_the_share_taken_out_by_the_first_pulse(sign):
+    # 20 ps step on a 1 ps baseline, the first pulse takes out 35% of it
+    errors = 1e-12 + sign * 1e-12 * np.array([0, 0, 0, 20, 13, 8.45, 5.5])
+    errors[:3] = 1e-12
+    assert step_pull(errors, 3) == pytest.approx(0.35, rel=1e-9)
+
+
+def test_step_pull_is_negative_for_a_pulse_that_pushes_the_wrong_way():
+    errors = np.array([0, 0, 0, -20, -27, -30]) * 1e-12
+    assert step_pull(errors, 3) == pytest.approx(-0.35, rel=1e-9)
+
+
+def test_step_pull_refuses_a_record_without_a_step_or_too_short():
+    with pytest.raises(SimulationError):
+        step_pull(np.zeros(8), 3)
+    with pytest.raises(SimulationError):
+        step_pull(np.array([0, 0, 0, 20e-12]), 3)

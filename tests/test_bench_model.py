@@ -367,11 +367,15 @@ def test_model_refuses_missing_or_garbled_parameters(tmp_path):
 def test_phase_steps_recover_both_ways(tmp_path):
     write_synthetic(tmp_path / "p.txt")
     errors = model_step.step_errors(tmp_path / "p.txt", 20e-12, tmp_path)
-    assert errors.size == 33
+    before, step = model_step.CYCLES_BEFORE, model_step.CYCLES_STEP
+    assert errors.size == before + 2 * step + 1
     assert errors[0] == pytest.approx(0.0, abs=0.5e-12)
     # the +20 ps reference step makes the ring 20 ps early against it, and the way back 20 ps late
-    assert errors[8] - errors[7] == pytest.approx(-20e-12, abs=6e-12)
-    assert errors[20] - errors[19] == pytest.approx(20e-12, abs=6e-12)
+    assert errors[before] - errors[before - 1] == pytest.approx(-20e-12, abs=6e-12)
+    assert errors[before + step] - errors[before + step - 1] == pytest.approx(20e-12, abs=6e-12)
+    # a negative step starts its own run, late
+    falling = model_step.step_errors(tmp_path / "p.txt", -20e-12, tmp_path)
+    assert falling[before] - falling[before - 1] == pytest.approx(20e-12, abs=6e-12)
     rising, falling = model_step.step_taus(tmp_path / "p.txt", 20e-12, tmp_path)
     assert 0 < rising < 40e-9 and 0 < falling < 40e-9
 
@@ -383,6 +387,24 @@ def test_phase_step_run_is_laid_out_as_runs_b_and_c():
     assert model_step.START_ERROR == 0.0
 
 
+def test_settling_run_pulls_a_late_start_to_the_null(tmp_path):
+    write_synthetic(tmp_path / "p.txt")
+    errors = model_step.settling_errors(tmp_path / "p.txt", 20, 30e-12, tmp_path)
+    assert errors.size == 21
+    assert errors[0] == pytest.approx(30e-12, abs=0.5e-12)
+    assert abs(errors[-1]) < 5e-12
+
+
+def test_settling_run_sees_the_strapped_fraction(tmp_path):
+    # Half an LSB of fraction moves the ring's drift, so the error record must move with it.
+    write_synthetic(tmp_path / "p.txt")
+    parameters = model_fit.read_parameters(tmp_path / "p.txt")
+    band, code = model_fit.setting_for(parameters, 24 * REF_HZ)
+    base = model_step.settling_errors(tmp_path / "p.txt", 6, 0.0, tmp_path, setting=(2, band, code))
+    half = model_step.settling_errors(tmp_path / "p.txt", 6, 0.0, tmp_path, setting=(2, band, code), fraction=128)
+    assert not np.allclose(base, half, atol=0.05e-12)
+
+
 def test_phase_step_starts_settled_at_the_strap(tmp_path):
     # A starver RC of 50 ns would leave the ring running off the reset codes, several LSB away, for tens of
     # cycles; strapped at a code far from them, the error must still move no more than the pull allows.
@@ -391,7 +413,7 @@ def test_phase_step_starts_settled_at_the_strap(tmp_path):
     parameters = model_fit.read_parameters(tmp_path / "p.txt")
     band, code = model_fit.setting_for(parameters, 24 * REF_HZ)
     errors = model_step.step_errors(tmp_path / "p.txt", 20e-12, tmp_path, setting=(2, band, code))
-    assert np.all(np.abs(np.diff(errors[:8])) < 8e-12)
+    assert np.all(np.abs(np.diff(errors[:model_step.CYCLES_BEFORE])) < 8e-12)
     rising, falling = model_step.step_taus(tmp_path / "p.txt", 20e-12, tmp_path, setting=(2, band, code))
     assert 0 < rising < 40e-9 and 0 < falling < 40e-9
 
@@ -448,3 +470,50 @@ def test_slips_counts_wraps_of_the_error():
     assert model_run.slips(-errors, period) == 1
     with pytest.raises(SimulationError):
         model_run.slips([0.0], period)
+
+
+# local fit of one band
+
+def local_rows(band=7):
+    # f = 3 GHz + 20 MHz/uA at the band, over the currents of the five tuning points
+    return [(band, current, 3.0e9 + 20e6 * current) for current in (20.0, 60.0, 100.0, 140.0, 180.0)]
+
+
+def test_local_curves_fit_the_band_and_step_the_others():
+    from ilcm.bench_model import BAND_STEP, local_curves
+
+    curves = local_curves(local_rows(), 7)
+    at = lambda band, current: np.polynomial.polynomial.polyval(current, curves[band])
+    assert at(7, 100.0) == pytest.approx(5.0e9, rel=1e-9)
+    assert at(6, 100.0) == pytest.approx(5.0e9 * BAND_STEP, rel=1e-9)
+    assert at(9, 100.0) == pytest.approx(5.0e9 / BAND_STEP ** 2, rel=1e-9)
+
+
+def test_local_parameters_scale_to_the_settled_core(tmp_path, capsys):
+    from types import SimpleNamespace
+
+    from ilcm.bench_model import write_local
+
+    currents = np.tile(np.linspace(20.0, 180.0, model_fit.CODES), (model_fit.RANGES, 1))
+    local = {"setting": (2, 7, 64), "rows": local_rows(), "currents": currents, "settle": 20e-9,
+             "ptc": {7: model_fit.ptc_table([-50e-12, 0.0, 50e-12], [-5e-12, 0.0, 5e-12], 166e-12)}}
+    corner = SimpleNamespace(name="tt", process="tt", vdd=0.7, temp=27)
+    base = model_fit.frequency({"curve": local_curves_of(local), "current": currents}, 2, 7, 64)
+    path = write_local(corner, tmp_path / "p.txt", local, [(64, 1.002 * base)])
+    fitted = model_fit.read_parameters(path)
+    assert model_fit.frequency(fitted, 2, 7, 64) == pytest.approx(1.002 * base, rel=1e-7)
+    assert "model_tuning_scale = 1.002" in capsys.readouterr().out
+    assert sorted(fitted["ptc"]) == [7]
+
+
+def local_curves_of(local):
+    from ilcm.bench_model import local_curves
+
+    return local_curves(local["rows"], local["setting"][1])
+
+
+def test_local_curves_refuse_a_band_too_few_points():
+    from ilcm.bench_model import local_curves
+
+    with pytest.raises(SimulationError):
+        local_curves(local_rows()[:3], 7)

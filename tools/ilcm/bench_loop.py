@@ -25,12 +25,16 @@ FRACTION_BITS = 8
 # The preset code and fraction put the ring's free frequency this close to N f_ref, in LSB.
 PRESET_LIMIT_LSB = 0.1
 
+# Split run. The settling from a 30 ps error runs on the model fitted here (run A, 40 cycles), and the transistors
+# run from the null only: run L holds lock for CYCLES_HELD cycles, and runs B and C each take one 20 ps step
+# after CYCLES_LOCK cycles at the null.
 CYCLES_A = 40
-CYCLES_STEP = 12
-# Runs B and C start from the null and settle for this many cycles before the +20 ps step.
-CYCLES_LOCK = 8
-STEP = 20e-12
+SETTLED_A = 25
 START_ERROR = 30e-12
+CYCLES_HELD = 10
+CYCLES_LOCK = 3
+CYCLES_STEP = 8
+STEP = 20e-12
 # Five fast edges take the logic out of reset and load the strapped codes; pulses start at FIRST_EDGE.
 PREAMBLE = (0.3e-9, 0.8e-9, 1.3e-9, 1.8e-9, 2.3e-9)
 FIRST_EDGE = 4.3e-9
@@ -46,7 +50,6 @@ DAC_MARGIN = 12
 PRESET_STEPS = 3
 SAMPLER_SEEDS = 30
 LOCK_LIMIT = 10e-12
-SETTLED_MIN = 25
 TSTEP = "3p"
 
 # Free runs for the preset search: two reference edges one period apart, after the ring has settled.
@@ -64,6 +67,9 @@ NULL_ERRORS = (-4e-12, 0.0, 4e-12, 8e-12, 12e-12)
 
 # The model's block runs, run A, and runs B and C go side by side; the sampler runs fill in.
 WORKERS = int(os.environ.get("ILCM_LOOP_WORKERS", "3"))
+
+# The preset search runs its free runs in pairs, beside the sampler's timing runs.
+PRESET_WORKERS = 2
 
 # Sampler A: the pair it compares and its clock (active low). The slew that turns the sampler's offset into time
 # is read on the same pair, at the sample.
@@ -430,13 +436,16 @@ def free_frequencies(corner, points):
     and the period holds one sample clock, as in the loop.
     """
     edge = TUNE_EDGE_UIC if corner.uic else TUNE_EDGE
-    frequencies = []
-    for codes in points:
+
+    def one(codes):
         name = "tune_r{}_b{}_d{}".format(*codes)
         wave = source_session(corner, name, codes, [(name, code_bits(*codes, enable=0), edge)],
                               edge + T_REF + 0.35e-9, T_REF)[name]
-        frequencies.append(frequency_over(wave, edge, edge + T_REF))
-    return frequencies
+        return frequency_over(wave, edge, edge + T_REF)
+
+    # two points at a time, each in its own ngspice run
+    with ThreadPoolExecutor(max_workers=PRESET_WORKERS) as pool:
+        return list(pool.map(one, points))
 
 
 def read_state(path):
@@ -566,24 +575,28 @@ def settled_preset(corner):
     range_code, band, dac = codes
     measured = {}
 
-    def free_at(code):
-        if code not in measured:
-            measured[code] = free_frequencies(corner, [(range_code, band, code)])[0]
-            print(f"# settled free run at DAC {code}: {measured[code] / 1e9:.5f} GHz", flush=True)
-        return measured[code]
+    def free_at(*codes):
+        wanted = [code for code in codes if code not in measured]
+        for code, hz in zip(wanted, free_frequencies(corner, [(range_code, band, code) for code in wanted])):
+            measured[code] = hz
+            print(f"# settled free run at DAC {code}: {hz / 1e9:.5f} GHz", flush=True)
+        return [measured[code] for code in codes]
 
     for _ in range(PRESET_STEPS):
-        low = dac if free_at(dac) <= F_TARGET else dac - 1
-        low = min(max(low, 0), 126)
-        fraction = fraction_for(F_TARGET, free_at(low), free_at(low + 1))
+        # The code's neighbour on the side that the secant step points to is run beside it.
+        guess = dac + 1 if dac not in measured or measured[dac] <= F_TARGET else dac - 1
+        at_dac, _ = free_at(dac, min(max(guess, 0), 127))
+        low = min(max(dac if at_dac <= F_TARGET else dac - 1, 0), 126)
+        fraction = fraction_for(F_TARGET, *free_at(low, low + 1))
         dac = low
         if 0 <= fraction < 1:
             break
         dac = min(max(low + int(math.floor(fraction)), 0), 126)
-    lsb = free_at(dac + 1) - free_at(dac)
+    at_dac, above = free_at(dac, dac + 1)
+    lsb = above - at_dac
     strap = fraction_code(fraction)
-    offset = (free_at(dac) + lsb * strap / 2 ** FRACTION_BITS - F_TARGET) / lsb
-    print_figure("free_settled_ghz", free_at(dac) / 1e9)
+    offset = (at_dac + lsb * strap / 2 ** FRACTION_BITS - F_TARGET) / lsb
+    print_figure("free_settled_ghz", at_dac / 1e9)
     print_figure("lsb_settled_mhz", lsb / 1e6)
     print_figure("preset_fraction_256", strap)
     print_figure("preset_offset_lsb", offset)
@@ -713,14 +726,39 @@ def model_blocks(corner, codes):
     return bench_model.fit_local(folder, f".include {folder.dir / 'kit_cells.sp'}", codes, STRENGTH)
 
 
-def model_taus(corner, local, codes, fraction, measured):
-    """The model's time constants for the +20 ps and -20 ps reference steps, strapped at the transistor runs'
-    own codes and fraction, with its band's tuning scaled to the settled core."""
+def model_runs(corner, local, codes, fraction, measured):
+    """Run A and the two step runs on the model, strapped at the transistor runs' own codes and fraction, with its
+    band's tuning scaled to the settled core. Returns run A's errors and the two step time constants."""
     from . import bench_model, model_step
 
     folder = corner.dir / "model"
     path = bench_model.write_local(folder, folder / "model_parameters.txt", local, measured)
-    return model_step.step_taus(path, STEP, folder=folder / "steps", setting=codes, fraction=fraction)
+    options = {"setting": codes, "fraction": fraction}
+    settling = model_step.settling_errors(path, CYCLES_A, START_ERROR, folder / "runs", **options)
+    try:
+        taus = model_step.step_taus(path, STEP, folder=folder / "runs", **options)
+    except SimulationError as failure:
+        print(f"# no model_err_pct: the model's steps: {failure}", flush=True)
+        taus = None
+    return settling, taus
+
+
+def trailing_within(errors, limit):
+    """Cycles at the end of a record whose error stays inside limit."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise SimulationError("no usable error record")
+    outside = np.flatnonzero(np.abs(errors) >= limit)
+    return int(errors.size if outside.size == 0 else errors.size - 1 - outside[-1])
+
+
+def evaluate_model(errors):
+    """Run A on the model: the cycles held at its end, the cycle from which it holds, and the settled mean."""
+    errors = np.asarray(errors, dtype=float)
+    held = trailing_within(errors, LOCK_LIMIT)
+    print_figure("model_held_cycles", held)
+    print_figure("model_lock_cycle", errors.size - held)
+    print_figure("model_mean_err_ps", float(np.mean(errors[-SETTLED_A:])) * 1e12)
 
 
 def elapsed(started, step):
@@ -759,36 +797,40 @@ def main():
 
         error, period = first_error(corner, vvp, codes, null, fraction)
         print_figure("free_ghz", 1e-9 / period)
-        count = CYCLES_A + 1
-        edges_a = reference_edges(count, [(0, wrap(error - START_ERROR, period))], first_edge(corner))
-        count = CYCLES_LOCK + 2 * CYCLES_STEP + 1
-        edges_steps = reference_edges(count, [(0, wrap(error, period)), (CYCLES_LOCK, STEP),
-                                              (CYCLES_LOCK + CYCLES_STEP, -STEP)], first_edge(corner))
-        steps_corner = in_folder(corner, "steps")
-        run_a = pool.submit(loop_run, corner, vvp, codes, pwl_from_edges(edges_a), edges_a[-1] + 0.3e-9, True,
-                            "loop", fraction)
-        run_steps = pool.submit(loop_run, steps_corner, vvp, codes, pwl_from_edges(edges_steps),
-                                edges_steps[-1] + 0.3e-9, True, "steps", fraction)
+        first = first_edge(corner)
+        at_null = (0, wrap(error, period))
+        edges = {"held": reference_edges(CYCLES_HELD + 1, [at_null], first)}
+        for sign, name in ((1, "pos"), (-1, "neg")):
+            edges[name] = reference_edges(CYCLES_LOCK + CYCLES_STEP + 1, [at_null, (CYCLES_LOCK, sign * STEP)], first)
+        runs = {}
+        for name, run_edges in edges.items():
+            folder = corner if name == "held" else in_folder(corner, f"step_{name}")
+            runs[name] = (folder, pool.submit(loop_run, folder, vvp, codes, pwl_from_edges(run_edges),
+                                              run_edges[-1] + 0.3e-9, True, f"run_{name}", fraction))
         offsets = pool.submit(offsets_mv, sampler, range(SAMPLER_SEEDS))
 
-        steps = evaluate_steps(steps_corner, run_steps.result(), edges_steps[len(PREAMBLE):], null, aperture)
+        steps = {}
+        for name in ("pos", "neg"):
+            folder, wave = runs[name]
+            steps[name] = evaluate_step(folder, wave.result(), edges[name][len(PREAMBLE):], null, aperture, name)
         elapsed(started, "runs B and C")
-        evaluate(corner, run_a.result(), edges_a[len(PREAMBLE):], null, aperture, offsets.result(), steps)
-        elapsed(started, "run A")
-        # A step that does not recover, on the transistors or on the model, gives no time constant; the row
-        # then fails as not measured and the rows of run A still stand.
-        if len(steps["tau"]) < 2:
+        folder, wave = runs["held"]
+        evaluate(corner, wave.result(), edges["held"][len(PREAMBLE):], null, aperture, offsets.result(), steps)
+        elapsed(started, "run L")
+
+        # Run A on the model; a step that does not recover, on the transistors or on the model, gives no time
+        # constant, and the row then fails as not measured while the transistor rows still stand.
+        settling, taus = model_runs(corner, blocks.result(), codes, fraction, measured)
+        evaluate_model(settling)
+        elapsed(started, "model runs")
+        if any(step["tau"] is None for step in steps.values()):
             print("# no model_err_pct: a transistor step did not recover", flush=True)
             return 0
-        try:
-            taus = model_taus(corner, blocks.result(), codes, fraction, measured)
-        except SimulationError as failure:
-            print(f"# no model_err_pct: the model's steps: {failure}", flush=True)
+        if taus is None:
             return 0
         print_figure("tau_model_pos_ns", taus[0] * 1e9)
         print_figure("tau_model_neg_ns", taus[1] * 1e9)
-        print_figure("model_err_pct", model_error_pct(taus, [steps["tau"]["pos"], steps["tau"]["neg"]]))
-        elapsed(started, "model steps")
+        print_figure("model_err_pct", model_error_pct(taus, [steps["pos"]["tau"], steps["neg"]["tau"]]))
     return 0
 
 
@@ -821,49 +863,58 @@ def write_record(corner, name, errors, codes):
                delimiter=",", header="cycle,error_ps,dac", comments="", fmt=["%d", "%.4f", "%d"])
 
 
-def evaluate_steps(corner, wave, edges, null, aperture):
-    """Runs B and C: time constants of the +20 ps and -20 ps reference steps, and the pulse's own pull
-    (beta) from the first cycle of each."""
+def evaluate_step(corner, wave, edges, null, aperture, sign):
+    """Run B or C: the time constant of the step and the pulse's own pull (beta) from its first cycle."""
     _, _, errors, codes = cycle_record(corner, wave, edges, null, aperture)
-    write_record(corner, "steps_errors.csv", errors, codes)
-    first, second = CYCLES_LOCK, CYCLES_LOCK + CYCLES_STEP
-    taus = {}
-    for sign, start, stop in (("pos", first, second), ("neg", second, None)):
-        try:
-            taus[sign] = step_time_constant(errors, start, stop)
-        except StepNotRecovered as failure:
-            print(f"# no tau_step_{sign}_ns: {failure}", flush=True)
-    betas = []
-    for k in (first, second):
-        before = float(np.mean(errors[k - 3:k]))
-        betas.append(1 - (errors[k + 1] - before) / (errors[k] - before))
-    return {"tau": taus, "beta": float(np.mean(betas)), "errors": errors}
+    write_record(corner, f"step_{sign}_errors.csv", errors, codes)
+    try:
+        tau = step_time_constant(errors, CYCLES_LOCK, None)
+        print_figure(f"tau_step_{sign}_ns", tau * 1e9)
+    except StepNotRecovered as failure:
+        print(f"# no tau_step_{sign}_ns: {failure}", flush=True)
+        tau = None
+    beta = step_pull(errors, CYCLES_LOCK)
+    print_figure(f"beta_{sign}", beta)
+    return {"tau": tau, "beta": beta, "errors": errors}
+
+
+def step_pull(errors, step_at, before=3):
+    """The share of the step's error that the first pulse after it takes out, against the cycles before the step.
+    Positive when the pulse corrects with the right sign."""
+    errors = np.asarray(errors, dtype=float)
+    if step_at < 1 or errors.size < step_at + 2 or not np.all(np.isfinite(errors)):
+        raise SimulationError("no usable error record around the step")
+    baseline = float(np.mean(errors[max(0, step_at - before):step_at]))
+    if abs(errors[step_at] - baseline) < 1e-13:
+        raise SimulationError("no phase step seen")
+    return 1 - (errors[step_at + 1] - baseline) / (errors[step_at] - baseline)
 
 
 def evaluate(corner, wave, edges, null, aperture, offsets_mv, steps):
+    """Run L: lock held from the null, the phase error, spur and power over its cycles, and the standing
+    correction of its pulses."""
     t, p1, p3 = wave["time"], wave["v(xcore.p1)"], wave["v(xcore.p3)"]
     centres, samples, errors, codes = cycle_record(corner, wave, edges, null, aperture)
-    write_record(corner, "loop_errors.csv", errors, codes)
+    write_record(corner, "held_errors.csv", errors, codes)
     period = 1.0 / F_TARGET
 
-    # run A: lock, then the phase error over the settled cycles
     outputs = measure.difference_crossings(t, wave["v(outp)"], wave["v(outn)"], "rise")
-    held = measure.held_cycles(samples, outputs, N, errors[:CYCLES_A], LOCK_LIMIT)
+    held = measure.held_cycles(samples, outputs, N, errors[:CYCLES_HELD], LOCK_LIMIT)
     print_figure("held_cycles", held)
-    settled = slice(CYCLES_A - SETTLED_MIN, CYCLES_A)
-    mean_error = float(np.mean(errors[settled]))
+    cycles = slice(0, CYCLES_HELD)
+    mean_error = float(np.mean(errors[cycles]))
     print_figure("mean_err_ps", mean_error * 1e12)
-    at_sample = measure.extrapolated_phase_errors(t, p1, p3, samples[settled], guard=0.6 * period)
+    at_sample = measure.extrapolated_phase_errors(t, p1, p3, samples[cycles], guard=0.6 * period)
     print_figure("mean_err_sample_ps", float(np.mean(at_sample)) * 1e12)
 
     # sampler offset as time, from the slew at the sample
-    slew = sampler_slew(wave, samples[settled])
+    slew = sampler_slew(wave, samples[cycles])
     print_figure("sampler_seeds", len(offsets_mv))
     worst_offset = abs(measure.worst(offsets_mv, "abs")) * 1e-3 / float(np.mean(slew))
     print_figure("sampler_offset_worst_ps", worst_offset * 1e12)
     print_figure("phase_err_ps", (abs(mean_error) + worst_offset) * 1e12)
 
-    start, end = samples[CYCLES_A - SETTLED_MIN], samples[CYCLES_A]
+    start, end = samples[0], samples[CYCLES_HELD]
     window = (t >= start) & (t <= end)
     differential = (wave["v(outp)"] - wave["v(outn)"])[window]
     print_figure("spur_dbc", measure.spur_dbc(t[window], differential, F_TARGET, F_REF))
@@ -872,17 +923,14 @@ def evaluate(corner, wave, edges, null, aperture, offsets_mv, steps):
     print_figure("inband_tone_offset_mhz", offset / 1e6)
     print_figure("power_mw", measure.mean_power_mw(t, wave["i(vsupply)"], corner.vdd, start, end))
 
-    # runs B and C
-    for sign, tau in steps["tau"].items():
-        print_figure(f"tau_step_{sign}_ns", tau * 1e9)
-
     # Where the ring sits against the null, seen from the pulses themselves: the standing correction
     # of each pulse over its own pull.
-    corrections = pulse_corrections(t, p1, p3, centres[settled], period)
-    print_figure("beta_loop", steps["beta"])
+    corrections = pulse_corrections(t, p1, p3, centres[cycles], period)
+    beta = float(np.mean([step["beta"] for step in steps.values()]))
+    print_figure("beta_loop", beta)
     standing = float(np.mean(corrections))
     print_figure("pulse_correction_ps", standing * 1e12)
-    print_figure("null_err_ps", standing / steps["beta"] * 1e12)
+    print_figure("null_err_ps", standing / beta * 1e12)
 
 
 def pulse_corrections(t, p1, p3, samples, period):
