@@ -237,7 +237,9 @@ def bias_point(corner, codes):
             + "Xbias vdd vss iref iconv ibias\nVconv_load vdd iconv 0\n"
             + "Xdac vdd vss iref r0 r1 d0 d1 d2 d3 d4 d5 d6 itune idac\n"
             + ring_bias_devices(corner))
-    log = run(corner, "bias_point", deck(corner, "ilcm bias operating point", body + control("op", "print all")))
+    # named by its codes, because the preset search runs two of these side by side in one folder
+    tag = "bias_point_r{}_b{}_d{}".format(*codes)
+    log = run(corner, tag, deck(corner, "ilcm bias operating point", body + control("op", "print all")))
     found = {}
     for line in log.splitlines():
         words = line.replace("=", " ").split()

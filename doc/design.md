@@ -362,13 +362,14 @@ outside 20 to 28 is refused and sets err.
 
 ### Straps
 
-strap_track, strap_range, strap_band and strap_dac let the transistor loop deck start in TRACK with given codes
-and injection on, because that deck is far shorter than a calibration. They are tied off in the product
+strap_track, strap_range, strap_band, strap_dac and strap_fraction let the transistor loop deck start in TRACK
+with given codes, the accumulator's fraction bits and injection on, because that deck is far shorter than a
+calibration. They are tied off in the product
 (strap_track = 0). They are read without a synchroniser in RESET, and strap_track also in TRACK, so they must be
 static. A strapped TRACK never leaves on its own. Slips, windows off N and the reference's return only affect
 lock.
 
-Before strap entry rst_n, the four strap inputs and bus_we must be held at known levels (and bus_addr and
+Before strap entry rst_n, the five strap inputs and bus_we must be held at known levels (and bus_addr and
 bus_wdata whenever bus_we is high). bb and rot must be known from the first reference edge after reset release,
 because an unknown decision stays in the accumulator for good. In the co-simulated deck the samplers' outputs must
 therefore be clear of the bridge's unknown band at every reference edge.
@@ -548,8 +549,34 @@ The bench therefore runs the core free for 150 ns at the preset codes and starts
 state, with the bias nodes moved by what the DC operating point moves between codes. At ss the search itself runs
 from a ring settled at the guess codes. The code then moves once more by what the settled ring still needs.
 
-From the settled state the bench locates the injection null with a short phase transfer at the preset codes, aligns
-the reference so that the first pulse meets the ring 30 ps late, and runs run A (40 reference cycles). Runs B and C
-(8 cycles from the null, a +20 ps reference step for 12 cycles, then the step back) go beside it in their own deck.
-Five fast reference edges before the first regular one take the logic out of reset and load the straps, and the
-logic's reset lets go just before them.
+The code and fraction come from free runs of the settled ring at two adjacent codes. The fraction is the share of
+the LSB that puts the ring's free frequency on N f_ref, in 1/256, and it is strapped into the accumulator's fraction
+bits with the code (strap_fraction), so the ring starts within 0.1 LSB of N f_ref (preset_offset_lsb). Every
+transistor run tracks at the logic's reset gain of 4/256 and writes no gain. At 16/256 a latency of about 7 cycles
+in the starver bias let the bang-bang loop swing about 0.44 LSB, which the injection held some 8 ps past the
+detector's zero, and at 4/256 the swing is about 0.11 LSB.
+
+A 40-cycle run A on transistors takes about half an hour on its own, so the bench makes the split run. Run A, from
+a 30 ps late start at the preset codes and fraction, runs on the model, and the transistor runs start from the null:
+
+| run | on | cycles | gives |
+|---|---|---|---|
+| A | model fitted at the corner | 40 from +30 ps | model_held_cycles, model_lock_cycle, model_mean_err_ps |
+| L | transistors | 10 from the null | held_cycles, phase_err_ps, spur_dbc, power_mw, pulse_correction_ps |
+| B | transistors | 3 at the null, then 8 after a +20 ps step | tau_step_pos_ns, beta_pos |
+| C | transistors | 3 at the null, then 8 after a -20 ps step | tau_step_neg_ns, beta_neg |
+
+Run L shows the count of N ring periods in each reference cycle and the error inside 10 ps, and beta_pos and
+beta_neg show that the first pulse after each step corrects with the right sign. The model repeats runs B and C as
+two runs of its own at the same codes and fraction, and model_err_pct compares the time constants. The bench locates
+the injection null first with a short phase transfer at the preset codes and aligns the reference on it. Five fast
+reference edges before the first regular one take the logic out of reset and load the straps, and the logic's reset
+lets go just before them.
+
+The model is fitted in the same bench at that corner, from block runs at the preset range and band only: the band's
+tuning at five points, the DAC's current at every range, the ring's settling after a DAC step and the phase transfer
+at strength 7. The other bands are the fitted one moved by the nominal 6% band step, so that the table the model
+reads is whole, and the strapped runs never leave their band. The fitted curves are then scaled to the settled
+core's own free runs at the preset codes (model_tuning_scale), because the ring bench reads its tuning just after the
+operating point. The sampler's input pair and clock are named once in tools/ilcm/bench_loop.py, and the sample instant
+and the slew that turns the sampler offset into time are read from them.
