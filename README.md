@@ -85,7 +85,7 @@ doc/failures.md has each miss with its cause, and signoff/pending lists every ro
 
 | command | what it does |
 |---|---|
-| `make loop` (CORNER=tt by default) | closed loop on transistors with the logic co-simulated: preset codes, a 150 ns free run that settles the ring's bias at them, then from its end state run A (40 reference cycles from a 30 ps phase error), and beside it a run that starts at the null and takes +20 ps and -20 ps reference steps; the model repeats the steps |
+| `make loop` (CORNER=tt by default) | the split run of the closed loop at the reset gain: preset code and fraction on the settled ring, then on transistors with the logic co-simulated 10 reference cycles from the null (lock, phase error, spur, power) and a +20 ps and a -20 ps reference step in runs of their own; on the model fitted at that corner, run A (40 cycles from a 30 ps error) and the same two steps |
 | `make blocks CORNER=ss` | bias, ring, converter and divider benches at one corner |
 | `make model CORNER=tt` | the logic testbench around the real-number model, then the model bench: fits the model to block runs at that corner and prints reset to lock and tracking bandwidth |
 | `make loop-behavioural` | the loop with a behavioural ring and sampler around the real logic, 2000 cycles |

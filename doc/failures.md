@@ -950,3 +950,10 @@ next attempts are a sample instant on the null (review S5) and a lower tracking 
 the DAC's 40-50 ns settling causes at 16/256. Runs: scratch run A of the loop bench (tools/ilcm/bench_loop.py
 first_error and loop_run) from the settle states that the loop bench wrote at ss and ff on e2496a4, ss with the null
 taken as -1.84 ps because that run stopped before its null search ended.
+
+## Two free runs side by side shared one operating-point deck (loop bench at tt)
+The first run of the preset search with its free runs in pairs stopped at tt with "the DAC does not speed the ring
+up at range 2, band 11". Every core run presets its bias nodes from a DC operating point of the bias generator, the
+DAC and the ring's bias devices, and that deck was always named bias_point. The runs at codes 32 and 96 wrote and
+read it at the same time, so one of them started from the other's levels. The deck is now named by its codes. Run:
+`signoff sim signoff/ilcm.toml loop --corner tt --out /work/runs/loopgain/loop_tt` on commit 3980517.
