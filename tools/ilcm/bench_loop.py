@@ -733,12 +733,12 @@ def model_runs(corner, local, codes, fraction, measured):
     band's tuning scaled to the settled core. Returns run A's errors and the two step time constants."""
     from . import bench_model, model_step
 
-    folder = corner.dir / "model"
-    path = bench_model.write_local(folder, folder / "model_parameters.txt", local, measured)
+    model = in_folder(corner, "model")
+    path = bench_model.write_local(model, model.dir / "model_parameters.txt", local, measured)
     options = {"setting": codes, "fraction": fraction}
-    settling = model_step.settling_errors(path, CYCLES_A, START_ERROR, folder / "runs", **options)
+    settling = model_step.settling_errors(path, CYCLES_A, START_ERROR, model.dir / "runs", **options)
     try:
-        taus = model_step.step_taus(path, STEP, folder=folder / "runs", **options)
+        taus = model_step.step_taus(path, STEP, folder=model.dir / "runs", **options)
     except SimulationError as failure:
         print(f"# no model_err_pct: the model's steps: {failure}", flush=True)
         taus = None
