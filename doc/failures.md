@@ -957,3 +957,10 @@ up at range 2, band 11". Every core run presets its bias nodes from a DC operati
 DAC and the ring's bias devices, and that deck was always named bias_point. The runs at codes 32 and 96 wrote and
 read it at the same time, so one of them started from the other's levels. The deck is now named by its codes. Run:
 `signoff sim signoff/ilcm.toml loop --corner tt --out /work/runs/loopgain/loop_tt` on commit 3980517.
+
+## The split run stopped before its model runs (loop bench at tt)
+The first whole split run at tt printed every transistor row (runs L, B and C) and then stopped with an
+AttributeError as it wrote the model's parameter file, because the file's writer was handed the model's folder where
+it needed the folder's corner. The model runs now take a corner of their own folder, and a unit test runs them on a
+synthetic fit. Run: `signoff sim signoff/ilcm.toml loop --corner tt --out /work/runs/loopgain/loop_tt` on commit
+4730e91.
