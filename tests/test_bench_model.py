@@ -517,3 +517,15 @@ def test_local_curves_refuse_a_band_too_few_points():
 
     with pytest.raises(SimulationError):
         local_curves(local_rows()[:3], 7)
+
+
+def test_a_late_sample_parks_the_model_late(tmp_path):
+    # The decision's zero sits skew after the null, so the settled error moves late by about the skew.
+    parks = []
+    for skew in (0.0, 4e-12):
+        path = tmp_path / f"p{skew * 1e12:g}.txt"
+        model_fit.write_parameters(path, "skewed sample", {**SCALARS, "sample_skew_s": skew}, synthetic_curves(),
+                                   synthetic_currents(), synthetic_ptc())
+        errors = model_step.settling_errors(path, 60, 0.0, tmp_path / f"run{skew * 1e12:g}")
+        parks.append(float(np.mean(errors[-30:])))
+    assert 2e-12 < parks[1] - parks[0] < 6e-12

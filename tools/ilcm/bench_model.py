@@ -157,9 +157,10 @@ def local_curves(rows, band):
     return model_fit.fit_curves(others)
 
 
-def write_local(corner, path, local, measured=()):
+def write_local(corner, path, local, measured=(), skew=0.0):
     """The parameter file of a local fit. measured holds (code, Hz) pairs of the settled core at the fit's
-    range and band; when given, the curves are scaled to their mean ratio, and the scale is printed."""
+    range and band; when given, the curves are scaled to their mean ratio, and the scale is printed. skew is the
+    sample instant against the injection null (s, positive when the sample comes after it)."""
     range_code, band, _ = local["setting"]
     curves = local_curves(local["rows"], band)
     print_figure("model_fit_err_pct", 100 * model_fit.fit_residual(curves, local["rows"]))
@@ -168,7 +169,7 @@ def write_local(corner, path, local, measured=()):
         scale = float(np.mean([hz / model_fit.frequency(probe, range_code, band, code) for code, hz in measured]))
         print_figure("model_tuning_scale", scale)
         curves = curves * scale
-    scalars = {"ref_hz": REF_HZ, "sampler_offset_s": 0.0, "sample_skew_s": 0.0, "rot_early": 1 / 6,
+    scalars = {"ref_hz": REF_HZ, "sampler_offset_s": 0.0, "sample_skew_s": skew, "rot_early": 1 / 6,
                "rot_late": 1 / 3, "settle_s": local["settle"]}
     title = (f"model parameters of range {range_code} band {band}, fitted at corner {corner.name or corner.process} "
              f"({corner.process}, {corner.vdd} V, {corner.temp} C), schematic")
