@@ -70,16 +70,18 @@ us at tt, 8.44 us at ss and 8.30 us at ff (CI run of c5fdf12 at tt and ff, `sign
 --corner ss` on 6674e5d). The logic passes its reset test and 29 of its 30 cases around the model; the 2-LSB step
 still leaves TRACK (`bash tb/run_logic.sh`).
 
-The ring speeds up for over 100 ns after every start of the core, by 0.7% at ff and by 5% at ss from zero, while the
-injection holds only about 0.1%, so the loop bench now settles the ring for 150 ns at the preset codes and starts
-every later run from there (doc/design.md, closed loop). From that start the loop at tt holds 34 cycles with a phase
-error of 1.33 ps, a reference spur of -44.0 dBc and 1.90 mW, and recovers from the +20 and -20 ps steps in 9.42 and
-14.03 ns (`signoff sim signoff/ilcm.toml loop --corner tt` on e2496a4). At ss and ff the same start pulls the ring to the null within 8 cycles, but the
-tracking loop then steps the DAC the wrong way, because the sample instant sits about 3 ps after the null, and the
-ring settles 14-15 ps late, outside the 10 ps of the lock row (scratch runs A of the loop bench from its own settled
-states). The reference spur is -44.0, -38.3 and -40.7 dBc at tt, ss and ff in those runs. The model's own run of
-the steps slips, because its tuning table is read before the ring settles, so model agreement has no figure yet.
-doc/failures.md has each miss with its cause, and signoff/pending lists every row not yet met.
+The loop bench now tracks at the logic's reset gain of 4/256 and straps the accumulator's fraction with the preset
+code, and it makes the split run (doc/design.md, closed loop): run A from a 30 ps error on the model fitted at the
+corner, and 10 cycles from the null and the two 20 ps steps on transistors. On the present ring it still settles the
+ring for 150 ns first, because the starver bias drifts for over 100 ns. At tt (`signoff sim signoff/ilcm.toml loop
+--corner tt` on b199376) the preset is range 2, band 11, DAC 36 and 110/256, 0.001 LSB from 6.0 GHz. Run L holds
+all 10 cycles with a phase error of 3.91 ps (mean 3.34 ps from the null plus 0.57 ps of sampler offset), a reference
+spur of -45.6 dBc and 1.90 mW, and runs B and C recover in 8.91 and 15.97 ns (schematic). The ring parks about 3 ps
+late because the sample instant sits 2.94 ps after the null (review D1 and D2). On the
+model, run A locks from +30 ps at cycle 8 and holds the last 33 of
+its 41 cycles, and the model's step time constants of 10.40 and 18.73 ns agree with the transistors' within 17.2%. The
+bench took 28.4 minutes beside two other benches, 17.6 of them in the preset search and its settle run. The split
+run has not yet been run at ss and ff. doc/failures.md has each miss with its cause, and signoff/pending lists every row not yet met.
 
 ## Using it
 

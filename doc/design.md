@@ -566,6 +566,9 @@ a 30 ps late start at the preset codes and fraction, runs on the model, and the 
 | B | transistors | 3 at the null, then 8 after a +20 ps step | tau_step_pos_ns, beta_pos |
 | C | transistors | 3 at the null, then 8 after a -20 ps step | tau_step_neg_ns, beta_neg |
 
+At tt the split run took 28.4 minutes beside two other benches, 17.6 of them in the preset search and its 150 ns
+settle run, which goes once the starver bias settles fast. doc/lock_transient.png shows its four runs.
+
 Run L shows the count of N ring periods in each reference cycle and the error inside 10 ps, and beta_pos and
 beta_neg show that the first pulse after each step corrects with the right sign. The model repeats runs B and C as
 two runs of its own at the same codes and fraction, and model_err_pct compares the time constants. The bench locates

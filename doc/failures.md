@@ -964,3 +964,15 @@ AttributeError as it wrote the model's parameter file, because the file's writer
 it needed the folder's corner. The model runs now take a corner of their own folder, and a unit test runs them on a
 synthetic fit. Run: `signoff sim signoff/ilcm.toml loop --corner tt --out /work/runs/loopgain/loop_tt` on commit
 4730e91.
+
+## Model agreement missed on the fast starver bias (loop bench at tt, scratch, open)
+With branch bias merged (1 kOhm to the starver gates, commit 7ccce54) and the settle runs removed, the split run at
+tt took 16.1 minutes and met lock (10 cycles), spur (-40.4 dBc) and power (1.95 mW), but the phase error read 5.35 ps
+(mean 4.83 ps from the null, the sample instant 3.07 ps after it) and model_err_pct 125%: the transistors recovered
+from the +20 and -20 ps steps in 8.72 and 15.13 ns and the model in 19.64 and 11.55 ns. The model then had no sample
+skew. Rerun offline with the core's skew in its parameter file, it parked about 3 ps later but kept both time
+constants, so the skew is not the cause. The ring there also ran 5.987 GHz in the 1.2 ns before the first regular
+edge against 6.000 GHz from its preset free runs, which suggests the free runs start before the ring settles (about
+4 ns from the operating point on that bias). Not mended. Run: `signoff sim signoff/ilcm.toml loop --corner tt --out
+/work/runs/loopgain/loop_tt_bias` in the scratch clone /work/runs/loopgain/scratch, commit 6ce841e (loopgain 701926e
+with bias 7ccce54 merged and the settle runs removed).
