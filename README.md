@@ -74,14 +74,14 @@ The loop bench now tracks at the logic's reset gain of 4/256 and straps the accu
 code, and it makes the split run (doc/design.md, closed loop): run A from a 30 ps error on the model fitted at the
 corner, and 10 cycles from the null and the two 20 ps steps on transistors. On the present ring it still settles the
 ring for 150 ns first, because the starver bias drifts for over 100 ns. At tt (`signoff sim signoff/ilcm.toml loop
---corner tt` on b199376) the preset is range 2, band 11, DAC 36 and 110/256, 0.001 LSB from 6.0 GHz. Run L holds
-all 10 cycles with a phase error of 3.91 ps (mean 3.34 ps from the null plus 0.57 ps of sampler offset), a reference
+--corner tt` on b199376) the preset is range 2, band 11, DAC 36 and 110/256, 0.001 LSB from 6.0 GHz. Run L holds all
+10 cycles with a phase error of 3.91 ps (mean 3.34 ps from the null plus 0.57 ps of sampler offset), a reference
 spur of -45.6 dBc and 1.90 mW, and runs B and C recover in 8.91 and 15.97 ns (schematic). The ring parks about 3 ps
-late because the sample instant sits 2.94 ps after the null (review D1 and D2). On the
-model, run A locks from +30 ps at cycle 8 and holds the last 33 of
-its 41 cycles, and the model's step time constants of 10.40 and 18.73 ns agree with the transistors' within 17.2%. The
-bench took 28.4 minutes beside two other benches, 17.6 of them in the preset search and its settle run. The split
-run has not yet been run at ss and ff. doc/failures.md has each miss with its cause, and signoff/pending lists every row not yet met.
+late because the sample instant sits 2.94 ps after the null (review D1 and D2). On the model, run A locks from +30
+ps at cycle 8 and holds the last 33 of its 41 cycles, and the model's step time constants of 10.40 and 18.73 ns
+agree with the transistors' within 17.2%. The bench took 28.4 minutes beside two other benches, 17.6 of them in the
+preset search and its settle run. The split run has not yet been run at ss and ff. doc/failures.md has each miss
+with its cause, and signoff/pending lists every row not yet met.
 
 ## Using it
 
