@@ -528,3 +528,84 @@ F8 to F12 were found by a later reading of the rebuilt controller. At this revis
      - Not run in this review. The CI run of c5fdf12 printed null_skew_ps of +3.11, +2.87 and +3.30 ps at tt,
        ss and ff on these samplers, over the 1.0 ps allowance (review_S5_null_skew on the pending list). The
        crossings were not run.
+
+Third review: the corners on transistors
+----------------------------------------
+
+The loop held lock at tt but not at ss or ff. This review read what was built, with short runs of the whole core at
+tt and ss and with the logic's own benches, and then read the revised plan against the specification. D marks the
+detector and circuits and P the revised plan. The tracking logic and the model (T1 to T6, P9, P10) are taken up with
+the relock work and are not listed here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - sampb and the pulse start on the same reference edge, so sampler A integrates and resolves while the switch
+       shorts p1 to p3. On the whole core the zero of bb moved 1.9 ps later at ss and 1.7 ps at tt than with the
+       pulse held off, and the shift follows the strength code.
+     - high
+     - open: sample T/3 before the pulse on p2 against p1, with the pulse fired through replica ring stages. A
+       first attempt (a gated three-stage replica) put the zero 13.5 ps from the null at 6.0 GHz and found no null
+       at 5.0 GHz, so it was not merged (doc/failures.md).
+     - Not covered: the detector's zero on the whole core at 5.0, 6.0 and 7.0 GHz at every corner comes with the
+       rebuilt detector (detector_before_pulse on the pending list). The loop bench prints null_skew_ps.
+   * - D2
+     - The skew figure is read on ideal ramps and leaves the pulse out, so the zero sits about 4 ps after the ss
+       null against 1.0 ps allowed.
+     - high
+     - open: as D1.
+     - phase_error from the located null (loop bench, run L); detector_before_pulse on the pending list.
+   * - D3
+     - Run A tracked at 16/256, four times the product's gain. With about 7 cycles of bias latency the loop swung
+       0.44 LSB, which the injection held about 8 ps past the detector's zero.
+     - high
+     - Every transistor run tracks at the reset gain of 4/256 and writes no gain. The preset code and the
+       accumulator's fraction (strap_fraction) put the ring within 0.1 LSB of N f_ref.
+     - preset_offset_lsb, held_cycles and phase_err_ps of the loop bench at every corner; tb_track's check of the
+       strapped fraction.
+   * - D4
+     - The starver gates sit behind 80 kOhm. Gate leakage and the diodes' rectified ripple move them by about a
+       millivolt once the ring swings, and the ring speeds up by 0.7% at ff and 5% at ss over more than 100 ns.
+     - medium
+     - open: starver gates from a low impedance. A first attempt (1 kOhm in place of 80 kOhm) settled from the
+       operating point in 3.9 ns at tt and 2.5 ns at ss, but DAC steps and a start from zero stayed slow because of
+       idac's reference line and the bias generator, and the ring bench stopped at ff, so it was not merged.
+     - Not covered: settle_ns rows come with the rebuilt bias (starver_bias_settling on the pending list). The loop
+       bench keeps its settling runs until then.
+   * - D5
+     - The three ring nodes carry unequal loads. p1 carries two clocked sampler pairs, p3 the limiters' channels and
+       p2 only unclocked dummies, and the sample clock alone moved the crossing 0.16 to 0.45 ps.
+     - medium
+     - open: equal loads in both clock phases, which the T/3 detector needs. The first detector attempt clocked the
+       balance sampler and mirrored the switch and limiter junctions on every node (stage delays within 1 ps at tt).
+     - Not covered: comes with the rebuilt detector (ring_node_loads on the pending list).
+   * - P7
+     - Random mismatch in the ring and the replica breaks the T/3 symmetry, about 0.5 ps a millivolt at 5 GHz. A
+       16-fin starver gives 2.5 ps sigma.
+     - high
+     - open: size the ring's and the replica's starvers and inverters from this relation and put every one of them
+       in the detector's mismatch run.
+     - Not covered: comes with the rebuilt detector.
+   * - P8
+     - The pulse centre trails the sample by the NAND, half the pulse width and the driver more than two replica
+       stages, at least 12.5 ps, and the first replica stage sees the reference's sharp edge.
+     - high
+     - open: one shaping replica stage starts both paths, and the sample clock goes through copies of the NAND and
+       driver. The first attempt found that the aperture and the pulse logic scale differently over corners (zero
+       +2.9 ps at tt and -4.0 ps at ss from the null in scratch runs).
+     - Not covered: comes with the rebuilt detector.
+   * - P11
+     - A 40-cycle run A on transistors takes about half an hour a corner, and the loop bench with its settling runs
+       and a whole model fit took 45 to 51 minutes a corner.
+     - medium
+     - The loop bench makes the specification's split run: run A on the model fitted in the same bench at that
+       corner, and ten cycles on transistors from the null (run L) with the +20 ps and -20 ps steps in runs of their
+       own. The model is fitted at the band in use only.
+     - runs/ci-times.md from the clean-clone CI run; loop_time on the pending list while a corner exceeds 30 minutes.

@@ -80,8 +80,12 @@ spur of -45.6 dBc and 1.90 mW, and runs B and C recover in 8.91 and 15.97 ns (sc
 late because the sample instant sits 2.94 ps after the null (review D1 and D2). On the model, run A locks from +30
 ps at cycle 8 and holds the last 33 of its 41 cycles, and the model's step time constants of 10.40 and 18.73 ns
 agree with the transistors' within 17.2%. The bench took 28.4 minutes beside two other benches, 17.6 of them in the
-preset search and its settle run. The split run has not yet been run at ss and ff. doc/failures.md has each miss
-with its cause, and signoff/pending lists every row not yet met.
+preset search and its settle run. At ss run L holds 10 cycles with a phase error of 4.13 ps, a spur of -51.6 dBc and 1.54 mW, and the model's
+steps differ from the transistors' by 29.4%. At ff it holds none, because the ring sits about 10 ps late of the
+null, with a spur of -33.0 dBc and 2.37 mW, and the -20 ps step does not recover (`signoff sim signoff/ilcm.toml
+loop --corner ss` and `--corner ff` on 809f903, 43.9 and 38.4 minutes). First attempts at the detector before the
+pulse and at a starver bias that settles were not merged, and doc/failures.md says why. doc/failures.md has each
+miss with its cause, and signoff/pending lists every row not yet met.
 
 ## Using it
 

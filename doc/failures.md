@@ -976,3 +976,123 @@ edge against 6.000 GHz from its preset free runs, which suggests the free runs s
 4 ns from the operating point on that bias). Not mended. Run: `signoff sim signoff/ilcm.toml loop --corner tt --out
 /work/runs/loopgain/loop_tt_bias` in the scratch clone /work/runs/loopgain/scratch, commit 6ce841e (loopgain 701926e
 with bias 7ccce54 merged and the settle runs removed).
+
+## The detector before the pulse, first attempt (ring bench at tt, not merged)
+The first attempt at sampling T/3 before the pulse (sampler A on p1 against p2, a gated three-stage replica of the
+ring on the ring's own starver gates starting both the sample clock and the pulse, every node loaded by two clocked
+sampler inputs) made the detector worse than the one it was meant to replace, so it was not merged. At tt the
+detector's zero sat +13.5 ps (6.0 GHz) and +8.3 ps (7.0 GHz) from the located null, at 5.0 GHz no null was found
+and the ring bench stopped, and the early side of the phase transfer at strength 7 fell from 3.8 to 0.7 ps. ss and
+ff were run only as scratch points of the zero search. The circuit stays on the local branch detector (3691051) for
+the next attempt, and the notes below are its steps. Run: `signoff sim signoff/ilcm.toml ring --corner tt --out
+/work/runs/detector/ring_tt_first` on commit 99ea363 of that branch.
+
+## A chain of replica stages ran 18% slow (detector attempt, scratch at tt)
+Two ring-stage copies between the sample and pulse paths took 67.7 ps from rs to rp against T/3 = 57.3 ps at 5.8
+GHz, +7.5 ps at 4.2 GHz and +10.9 ps at 7.0 GHz. The chain's nodes rest at the rails for most of the reference
+period, while a ring node's rise is cut off near 0.64 V, so the falling copy had 0.07 V more to cover and the extra
+charge also slowed its tail, which slowed the next stage. Clocking or removing the replica's sampler loads and
+doubling its converter resistors moved the error by under 1.6 ps. The replica is now a gated three-stage copy of the
+ring that runs one period from the reference edge, so the measured transitions start from ring-like levels: -0.8 to
+-5.2 ps over 4.2-7.0 GHz. A weak keeper holding rs at the supply between runs, meant to give rs and rp the same
+start, changed this by under 0.7 ps. Runs: scratch decks of the ring bench's body with one
+reference edge (/work/runs/detector/s1.py), tt, range 0, bands 1, 6 and 12.
+
+## Seven sampler clocks on the old sample NAND (detector attempt, scratch at tt)
+With the replica's sampler loads on sampb, the sample NAND (6 and 3 fins) pulled sampb down 62 ps after rs, against
+25 ps from rp to the pulse. The sample path now has its own buffer for the six sampler clocks. Run: as above.
+
+## The zero search stalled at a 0.18 ps bracket (ring bench, scratch at tt)
+Each round's pulses landed about 0.1 ps from where the probe run's delay aimed them, all on one side of the bracket,
+so eight rounds left it at 0.175 ps. Each round now aims less the mean miss of the earlier rounds. Run: scratch
+detector_point at tt, range 0, band 6, code 53 (/work/runs/detector/s2.py).
+
+## Runs side by side lost their start-up file (ring bench)
+One of three null runs started together stopped with "incomplete or empty netlist": each run rewrote .spiceinit in
+the shared folder while another ngspice read it, so the OSDI models were not loaded. The file is now replaced whole
+and only when it differs. Run: as above.
+
+## A null bracket of +-T/32 missed the null (ring bench, scratch at tt)
+After the pulse path changed, every pulse within T/32 of the crossing still moved the ring late (-4.5, -2.4 and -0.1
+ps), so the null lay outside the three points. The null runs now take e = 0, +-T/32 and +-T/16, which are also points
+of the ring bench's phase transfer. Run: as above.
+
+## The detector's zero drifts between corners (ring bench, open)
+With the sample NAND alone (16 and 8 fins) driving sampb, the zero sat +4.0, -5.9 and +7.2 ps from the null at tt, ss
+and ff near 5.8 GHz. The pulse path's logic (two inverters, the segment driver and half the pulse width, about 30 ps
+at tt) slows 1.4 times at ss, while the samplers' aperture slows 1.19 times (16.4 to 19.5 ps on ideal ramps). The
+sample path now copies the pulse NAND and the segment driver, so only a buffer and the aperture stand against two
+inverters and half the width, and the zero sits +2.9 ps (tt) and -4.0 ps (ss) from the null. This is still over
+the 1 ps allowance. The next step is a pulse-side delay that scales as the aperture does (a copy of the samplers'
+tail switch), or a trim from the measured zero. Runs: scratch detector_point (/work/runs/detector/s2.py) at tt, range
+0, band 6, code 53; ss, range 3, band 6, code 61; ff, range 0, band 9, code 39.
+
+## The ring bench's operating point failed with rs floating (ring bench at tt)
+One tuning point (band 4, code 64) stopped with "Transient op failed, timestep too small" and a singular matrix at
+a replica sampler's balance device. Between runs rs had no path to either rail (R1's PMOS off with rp high, its NMOS
+path off with ren low). A 2-fin keeper now holds rs at the supply outside the sample window. Run: `signoff sim
+signoff/ilcm.toml ring --corner tt --out /work/runs/detector/ring_tt`, first attempt.
+
+## The replica and the early sample clock move the ring wherever the pulse falls (ring bench at tt, open)
+The ring bench's phase transfer at strength 7 (6.0 GHz) moved the ring +2.6 ps on average at e = +-T/2, against
+-0.6 ps before the replica, and the early side's largest pull-back fell from 3.8 ps to 0.7 ps. Strengths 1 and 3 no
+longer cross zero. The replica's three full-size stages switch on the ring's own starver gates, which sit behind
+80 kOhm, and the samplers now clock T/3 before the pulse, at another ring phase. Either kicks the ring once a
+reference cycle at a fixed time, which moves the null: -5.1 ps at 6.0 GHz and +0.7 ps at 7.0 GHz, while at 5.0 GHz
+no point within T/16 had a negative move. The detector's zero sat +13.5 ps (6.0 GHz) and +8.3 ps (7.0 GHz) from
+these nulls. Not mended: the next step is to find which of the two kicks it is (a run with the pulse held off but
+the replica and the sample clock running, against the free run) and to give the replica's starver gates their own
+low-pass from vbn and vbpf, or a lower-impedance bias. Run: `signoff sim signoff/ilcm.toml ring --corner tt --out
+/work/runs/detector/ring_tt_first` on commit 99ea363, which stopped at the 5.0 GHz null.
+
+## The starver bias on its diodes through 1 kOhm, first attempt (ring bench at tt and ss, not merged)
+The first attempt at a starver bias that settles put the starver gates on the bias diodes through 1 kOhm instead of
+80 kOhm (a pole near 600 MHz with the 250 fF capacitors), with the NMOS mirror copying all of itune. From the
+operating point the ring settled within 0.05% in 3.9 ns at tt and 2.5 ns at ss, against more than 100 ns before, and
+the tuning rows held at tt and ss. It was not merged, because the ring bench stopped at ff (below), a DAC step and a
+start from zero still settle in 20 ns and 40 ns or more (held by idac's reference line and the bias generator's
+start-up, below), and the loop bench on it, with its settling runs taken out, read a phase error of 5.35 ps and a
+model agreement of 125% at tt (scratch clone of the loop bench with this bias, /work/runs/loopgain/scratch), where
+the present circuit meets both. The circuit stays on the local branch bias (e620d7b) for the next attempt. Runs:
+`signoff sim signoff/ilcm.toml ring --corner tt --out /work/runs/bias/ring2_tt` on 6901329 and `--corner ss` on
+adc8590 of that branch.
+
+## DAC steps still settle slowly with the starver RC gone (ring bench)
+With the starver gates on the diodes through 1 kOhm, the ring settled within 0.05% 3.9 ns after a start from the
+operating point at tt, but after each DAC step at the 6 GHz band (range 0, band 6: 51 to 32, 32 to 96, 96 to 104)
+it still drifted 3-17% in 100 ns at the end of a 20 ns segment, so settle_step reads 20.3 ns. The cause is in
+idac. A DAC-only deck at range 2 (ibias, idac and a copy of Nbias) stepped from 32 to 96 left itune 3.5% low 8 ns
+after the step. Each element switched on moves its source's drain from the dump at ground to itune's level, which
+kicks the reference line iref by about 2 mV through the sources' gate-drain capacitance, and iref comes back through
+its weak-inversion diode with a time constant near 5 ns. Holding itune at a fixed voltage did not remove the kick.
+Not mended: the reference line needs a buffer or a far lower impedance, which is idac's design. Runs: scratch
+dacstep.py at tt (range 2) and ff (range 0), and `signoff sim signoff/ilcm.toml ring --corner tt` on ff7ac00.
+
+## A stiffer DAC reference helped at range 2 only (scratch)
+Two changes to idac were tried in the DAC-only deck. Returning the off current of every switched source to a copy
+of Nbias instead of ground cut the kick on iref from 2.1 to 1.3 mV but left itune 2.3% low 8 ns after the step.
+Eight times the reference current (ibias's output device and idac's reference diodes both eight times the fins,
+Rref an eighth) with the same dump left it 0.28% low, and sixteen times 0.20%. In the ring deck at range 0, the
+6 GHz range at tt and ff, the frequency still settled with a time constant near 3.7 ns and the 32 to 96 step read
+19 ns, because there the reference diode's own gate capacitance (18920 fins) grows with its fins as fast as its
+gm does. Neither change was kept. Runs: scratch dacstep.py with idac_dump.sp, idac_x8d.sp and idac_x16d.sp, and
+run_settle.py at tt and ff (range 0) with idac_x8d.sp.
+
+## The start from zero is held by the bias generator and the DAC (ring bench)
+From zero (uic) with only the bias generator's 4 pF filter node preset, the ring ran 7.4 GHz at 3 ns and fell
+towards 6.07 GHz, still 1.4% in 100 ns at 40 ns, so settle_zero read 40 ns at tt. The DAC's reference line iref
+starts near 1.0 V and comes down only as fast as the 30 uA from ibias can discharge it. Presetting every node of
+ibias and idac from the operating point made it worse. With uic the OSDI devices' charges start from zero, so only
+a node with a linear capacitor keeps its preset, iref still starts near 1.0 V, and the bias core restarts from a
+mixed state. The ring then fell to 4.80 GHz at 40 ns at tt and was still falling 26% in 100 ns, and at ss it was
+still rising 33% in 100 ns. Not mended: a start from zero needs the bias generator and the DAC to come up on their
+own first, which is their design and not the starver bias's. Runs: `signoff sim signoff/ilcm.toml ring --corner tt`
+on ff7ac00 (filter preset only) and on 6901329 (every node preset), `signoff sim signoff/ilcm.toml ring --corner
+ss` on adc8590, and scratch zero_only.py at tt.
+
+## The ring bench stops at ff in its tuning grid (ring bench at ff, open)
+With the starver gates through 1 kOhm, the ring bench at ff reached the 45th point of its tuning grid (band 14,
+DAC code 127 at the chosen range) and stopped there: "Transient op failed, timestep too small". The points before it
+ran, and the bench at tt and ss ran through. The cause is not found yet, so ff has no settling figures. A first
+step is an operating point of that point alone with the old and the new bias section. Run: `signoff sim
+signoff/ilcm.toml ring --corner ff --out /work/runs/bias/ring3_ff` on 6901329.
