@@ -5,7 +5,8 @@ import pytest
 
 from ilcm.bench_ring import (BANDS, CODES, RANGES, TUNING_CODES, bits, code_levels, free_frequency, load_includes,
                              DAC_SOURCES, code_currents, dac_copies, nearest_setting, sensed_idac, source_on, pick_range, ptc_null, pulse_error, ptc_peaks, ptc_slopes, pulse_centre,
-                             setting_for, tuning_figures, worst_step)
+                             setting_for, tuning_figures, worst_step, decision_bit, largest_signed, zero_bracket,
+                             zero_search)
 from ilcm.spice import SimulationError
 
 VDD = 0.7
@@ -518,3 +519,82 @@ def test_code_currents_refuse_missing_or_garbled_sources(sources):
 def test_load_cells_come_from_the_netlist_when_there(tmp_path):
     lines = load_includes(NetlistCorner(tmp_path, CELLS)).splitlines()
     assert [line.rsplit("/", 1)[1] for line in lines] == ["sampler.sp"]
+
+
+# detector zero
+
+def sampler_at(zero, landing=0.0):
+    """A sampler that reads late (bb = 1) above zero; every pulse lands landing from where it was aimed."""
+    def decide(error):
+        landed = error + landing
+        return landed, int(landed > zero)
+    return decide
+
+
+@pytest.mark.parametrize("zero", [-9.7e-12, 0.0, 3.85e-12, 14.2e-12])
+def test_zero_search_finds_a_known_zero(zero):
+    found, runs = zero_search(sampler_at(zero), -18e-12, 18e-12, 0.1e-12, 12)
+    assert found == pytest.approx(zero, abs=0.05e-12)
+    # 36 ps halved to 0.1 ps takes nine rounds after the two ends
+    assert runs <= 11
+
+
+def test_zero_search_corrects_for_where_the_pulses_land():
+    found, _ = zero_search(sampler_at(2.0e-12, landing=0.6e-12), -18e-12, 18e-12, 0.1e-12, 12)
+    assert found == pytest.approx(2.0e-12, abs=0.05e-12)
+
+
+def test_zero_search_fails_without_a_zero_in_its_span():
+    with pytest.raises(SimulationError, match="no zero"):
+        zero_search(sampler_at(25e-12), -18e-12, 18e-12, 0.1e-12, 12)
+
+
+def test_zero_search_fails_on_a_swapped_sampler():
+    with pytest.raises(SimulationError, match="no zero"):
+        zero_search(lambda error: (error, int(error < 1e-12)), -18e-12, 18e-12, 0.1e-12, 12)
+
+
+def test_zero_search_stops_at_its_round_count():
+    # pulses land on a 1 ps grid, so the bracket never closes below 1 ps
+    def stuck(error):
+        landed = round(error / 1e-12) * 1e-12
+        return landed, int(landed > 0.5e-12)
+    with pytest.raises(SimulationError, match="rounds"):
+        zero_search(stuck, -18e-12, 18e-12, 0.1e-12, 4)
+
+
+def test_zero_bracket_sorts_first():
+    assert zero_bracket([3e-12, -1e-12, 1e-12], [1, 0, 0]) == (1e-12, 3e-12)
+
+
+@pytest.mark.parametrize("decisions", [[0, 1, 0, 1], [1, 1, 1, 1], [0, 0, 0, 0], [0, 2, 1, 1]])
+def test_zero_bracket_refuses_no_flip_or_several(decisions):
+    with pytest.raises(SimulationError):
+        zero_bracket([0.0, 1e-12, 2e-12, 3e-12], decisions)
+
+
+def test_zero_bracket_refuses_a_gap():
+    with pytest.raises(SimulationError):
+        zero_bracket([0.0, np.nan, 2e-12], [0, 1, 1])
+
+
+def test_decision_bit_reads_both_levels():
+    assert decision_bit(0.69, 0.7, VDD) == 1
+    assert decision_bit(0.01, 0.7, VDD) == 0
+
+
+@pytest.mark.parametrize("level, latch", [(0.35, 0.7), (0.69, 0.3), (float("nan"), 0.7)])
+def test_decision_bit_refuses_no_decision(level, latch):
+    with pytest.raises(SimulationError):
+        decision_bit(level, latch, VDD)
+
+
+@pytest.mark.parametrize("values, largest", [([0.2, -4.1, 3.9], -4.1), ([1.0, 4.2, -0.5], 4.2), ([-0.3], -0.3)])
+def test_largest_signed_keeps_the_sign(values, largest):
+    assert largest_signed(values) == pytest.approx(largest)
+
+
+@pytest.mark.parametrize("values", [[], [0.1, float("nan")]])
+def test_largest_signed_refuses_gaps(values):
+    with pytest.raises(SimulationError):
+        largest_signed(values)

@@ -3,6 +3,7 @@
 import re
 import resource
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +31,15 @@ LOAD_CELLS = ("s2d", "sampler")
 
 # Phases of the pulse against the ring, as fractions of its period. Closer near the null for the slopes.
 PHASES = (-0.5, -0.25, -0.125, -0.0625, 0.0, 0.0625, 0.125, 0.25, 0.5)
+
+# Detector zero: one pulse a run at strength 7, bb read once the latch has set
+DETECTOR_HZ = (5.0e9, 6.0e9, 7.0e9)
+ZERO_SPAN = 1 / 8
+ZERO_RESOLUTION = 0.1e-12
+ZERO_ROUNDS = 12
+ZERO_AFTER = 0.3e-9
+DECISION_PROBES = "v(bb) v(xsampa.op) v(xsampa.on)"
+DETECTOR_WORKERS = 2
 
 # Tuning runs: a kicked start, then whole periods.
 TUNING_SETTLE_PERIODS = 1.0
@@ -441,7 +451,7 @@ def ptc_slopes(errors, moves, null_index):
     return early, late
 
 
-def ptc_session(corner, include, setting, runs, stop):
+def ptc_session(corner, include, setting, runs, stop, probes="", tag=None):
     """Transients that differ only in the reference edge time and strength. runs: (name, strength, edge)."""
     vdd = corner.vdd
     range_code, band, code = setting
@@ -452,40 +462,50 @@ def ptc_session(corner, include, setting, runs, stop):
                   if line.split()[1].startswith("vlevel_s")]
         lines += [f"alter @vref[pulse] = [ 0 {vdd} {edge:.6g} 20p 20p 1 2 ]",
                   f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                  f"wrdata {name}.txt v(p1) v(p3) v(g_all)"]
+                  f"wrdata {name}.txt v(p1) v(p3) v(g_all) {probes}".rstrip()]
     kick = f".ic v(p1)=0 v(p2)={vdd} v(p3)=0\n"
     # the three segment gates OR-ed only for reading the pulse; the B-source loads nothing
     probe = "Bg_all g_all 0 v = max(max(v(g0), v(g1)), v(g2))\n"
     body = bench_body(corner, include) + probe + kick + control(*lines)
-    run(corner, runs[0][0].split("_")[0], deck(corner, "phase transfer of one injection", body))
+    run(corner, tag or runs[0][0].split("_")[0], deck(corner, "phase transfer of one injection", body))
     return {name: read_wrdata(corner.dir / f"{name}.txt") for name, _, _ in runs}
 
 
-def phase_transfer(corner, include, setting, strengths=STRENGTHS):
-    """PTC(e) in seconds for each strength: how far one pulse at error e moves the ring forward."""
+def free_timing(corner, include, setting, prefix=""):
+    """Free-running crossings at a setting, the ring period, and the delay from the reference edge to the pulse."""
     stop = PTC_PULSE_AT + PTC_AFTER
     late = stop + 1e-9
-    first = ptc_session(corner, include, setting, [("free_none", 7, late), ("free_probe", 7, PTC_PULSE_AT)], stop)
-    free = lower_crossings(first["free_none"])
-    centre, width = pulse_centre(first["free_probe"], corner.vdd)
-    delay = centre - PTC_PULSE_AT
-    period = float(np.mean(np.diff(free[free > PTC_PULSE_AT - 4e-10][:4])))
-    anchor = free[np.searchsorted(free, PTC_PULSE_AT)]
+    first = ptc_session(corner, include, setting, [(f"{prefix}free_none", 7, late),
+                                                   (f"{prefix}free_probe", 7, PTC_PULSE_AT)], stop,
+                        tag=f"{prefix}free")
+    free = lower_crossings(first[f"{prefix}free_none"])
+    centre, width = pulse_centre(first[f"{prefix}free_probe"], corner.vdd)
+    return {"free": free, "width": width, "delay": centre - PTC_PULSE_AT,
+            "period": float(np.mean(np.diff(free[free > PTC_PULSE_AT - 4e-10][:4]))),
+            "anchor": free[np.searchsorted(free, PTC_PULSE_AT)]}
+
+
+def phase_transfer(corner, include, setting, strengths=STRENGTHS, timing=None, prefix=""):
+    """PTC(e) in seconds for each strength: how far one pulse at error e moves the ring forward."""
+    stop = PTC_PULSE_AT + PTC_AFTER
+    timing = timing or free_timing(corner, include, setting, prefix)
+    free, width, delay = timing["free"], timing["width"], timing["delay"]
+    period, anchor = timing["period"], timing["anchor"]
 
     runs = []
     for strength in strengths:
         for k, phase in enumerate(PHASES):
             # e = crossing - pulse centre, so the pulse goes at the crossing minus e
             edge = anchor - phase * period - delay
-            runs.append((f"ptc_s{strength}_p{k}", strength, edge))
-    waves = ptc_session(corner, include, setting, runs, stop)
+            runs.append((f"{prefix}ptc_s{strength}_p{k}", strength, edge))
+    waves = ptc_session(corner, include, setting, runs, stop, tag=f"{prefix}ptc")
 
     read = free[free > stop - PTC_READ * period - 1e-12][-PTC_READ:]
     ptc = {}
     for strength in strengths:
         errors, moves = [], []
         for k, phase in enumerate(PHASES):
-            wave = waves[f"ptc_s{strength}_p{k}"]
+            wave = waves[f"{prefix}ptc_s{strength}_p{k}"]
             centre_k, _ = pulse_centre(wave, corner.vdd)
             errors.append(pulse_error(free, centre_k, phase * period))
             shifted = lower_crossings(wave)
@@ -495,6 +515,143 @@ def phase_transfer(corner, include, setting, strengths=STRENGTHS):
             moves.append(-shift)
         ptc[strength] = (np.array(errors), np.array(moves))
     return ptc, period, width
+
+
+# detector zero
+
+def decision_bit(level, latch_peak, vdd):
+    """Sampler A's bb as 0 (early) or 1 (late), once its latch has regenerated.
+
+    latch_peak is the higher of the latch nodes op and on after the reference edge. A latch that never reached
+    two thirds of the supply made no decision, and bb then still holds the operating point's state.
+    """
+    level, latch_peak = float(level), float(latch_peak)
+    if not (np.isfinite(level) and np.isfinite(latch_peak)):
+        raise SimulationError("sampler A's bb or latch is not a number")
+    if latch_peak < 2 * vdd / 3:
+        raise SimulationError(f"sampler A did not decide: its latch peaked at {latch_peak:.3f} V")
+    if level > 2 * vdd / 3:
+        return 1
+    if level < vdd / 3:
+        return 0
+    raise SimulationError(f"bb ends at {level:.3f} V, between the logic levels")
+
+
+def zero_bracket(errors, decisions):
+    """The largest error read early (bb = 0) and the smallest read late (bb = 1), as (low, high).
+
+    Sorted by error, the decisions must be a run of 0 followed by a run of 1; anything else is no single zero.
+    """
+    errors, decisions = np.asarray(errors, dtype=float), np.asarray(decisions)
+    if errors.shape != decisions.shape or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise SimulationError("the zero search has missing or unequal points")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise SimulationError("a decision of the zero search is neither 0 nor 1")
+    order = np.argsort(errors, kind="stable")
+    errors, decisions = errors[order], decisions[order]
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise SimulationError(f"bb reads {decisions[0]} at e = {errors[0] * 1e12:.2f} ps and {decisions[-1]} at "
+                              f"e = {errors[-1] * 1e12:.2f} ps, so there is no zero between them")
+    flips = int(np.count_nonzero(np.diff(decisions)))
+    if flips != 1:
+        marks = ", ".join(f"{e * 1e12:.2f}:{d}" for e, d in zip(errors, decisions))
+        raise SimulationError(f"bb flips {flips} times over the zero search, not once (e in ps: bb {marks})")
+    k = int(np.flatnonzero(np.diff(decisions))[0])
+    return float(errors[k]), float(errors[k + 1])
+
+
+def zero_search(decide, low, high, resolution, rounds):
+    """The error at which bb flips from 0 to 1, as the middle of a bracket no wider than resolution.
+
+    decide(e) runs one pulse aimed at error e and returns the error it landed at and bb. The two ends run first,
+    then one pulse a round halves the bracket. Each aim is moved by the mean landing offset so far, so that a
+    pulse which lands a little off still falls inside the bracket. Returns the zero and the number of runs.
+    """
+    if not high > low:
+        raise SimulationError("the zero search needs its low end below its high end")
+    errors, decisions, misses = [], [], []
+
+    def one(wanted):
+        aimed = wanted - (float(np.mean(misses)) if misses else 0.0)
+        landed, bit = decide(aimed)
+        errors.append(float(landed))
+        decisions.append(bit)
+        misses.append(float(landed) - aimed)
+
+    one(low)
+    one(high)
+    for _ in range(rounds):
+        below, above = zero_bracket(errors, decisions)
+        if above - below <= resolution:
+            return 0.5 * (below + above), len(errors)
+        one(0.5 * (below + above))
+    below, above = zero_bracket(errors, decisions)
+    if above - below <= resolution:
+        return 0.5 * (below + above), len(errors)
+    raise SimulationError(f"the zero search ended after {rounds} rounds with a bracket of "
+                          f"{(above - below) * 1e12:.3f} ps, wider than {resolution * 1e12:.2f} ps")
+
+
+def largest_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise SimulationError("no values, or a value that is not a number, to take the largest from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def detector_zero(corner, include, setting, timing, null, tag):
+    """Zero of sampler A on the ring bench's deck with the pulse present, searched from null - T/8 to null + T/8."""
+    free, delay, period, anchor = timing["free"], timing["delay"], timing["period"], timing["anchor"]
+    strength = max(STRENGTHS)
+    count = [0]
+
+    def decide(error):
+        count[0] += 1
+        name = f"zero{tag}_{count[0]}"
+        edge = anchor - error - delay
+        wave = ptc_session(corner, include, setting, [(name, strength, edge)], anchor + ZERO_AFTER,
+                           probes=DECISION_PROBES, tag=name)[name]
+        centre, _ = pulse_centre(wave, corner.vdd)
+        kept = wave["time"] > edge
+        latch = np.maximum(wave["v(xsampa.op)"][kept], wave["v(xsampa.on)"][kept])
+        if latch.size == 0:
+            raise SimulationError(f"{name}: the run ends before the reference edge")
+        bit = decision_bit(wave["v(bb)"][-1], latch.max(), corner.vdd)
+        landed = pulse_error(free, centre, error)
+        print(f"# zero search {tag}: e = {landed * 1e12:.3f} ps, bb = {bit}", flush=True)
+        return landed, bit
+
+    low, high = null - ZERO_SPAN * period, null + ZERO_SPAN * period
+    return zero_search(decide, low, high, ZERO_RESOLUTION, ZERO_ROUNDS)
+
+
+def detector_setting(curve, range_code, hz):
+    try:
+        band, code = setting_for(curve, hz)
+    except SimulationError as missed:
+        print(f"# {missed}; the detector runs at the nearest band", flush=True)
+        band, code = nearest_setting(curve, hz)
+    return range_code, band, code
+
+
+def detector_point(corner, include, curve, range_code, hz, located=None):
+    """Setting, timing, null and zero at one frequency; located holds the first three where the bench has them."""
+    tag = f"{round(hz / 1e9)}g"
+    try:
+        if located is None:
+            setting = detector_setting(curve, range_code, hz)
+            timing = free_timing(corner, include, setting, prefix=f"det{tag}_")
+            strongest = max(STRENGTHS)
+            transfer, _, _ = phase_transfer(corner, include, setting, strengths=(strongest,), timing=timing,
+                                            prefix=f"det{tag}_")
+            null = ptc_null(*transfer[strongest])
+        else:
+            setting, timing, null = located
+        zero, runs = detector_zero(corner, include, setting, timing, null, tag)
+    except SimulationError as missed:
+        raise SimulationError(f"detector at {hz / 1e9:.1f} GHz: {missed}")
+    return setting, timing, null, zero, runs
 
 
 # the bench
@@ -580,7 +737,8 @@ def main():
     print_figure("dac_seeds", len(seeds))
     print_figure("dac_dnl_min_lsb", worst_step(figures["fits"][band], seeds))
 
-    ptc, period, width = phase_transfer(corner, include, (chosen, band, code))
+    timing = free_timing(corner, include, (chosen, band, code))
+    ptc, period, width = phase_transfer(corner, include, (chosen, band, code), timing=timing)
     print_figure("ptc_period_ps", period * 1e12)
     print_figure("pulse_width_ps", width * 1e12)
     centre = PHASES.index(0.0)
@@ -619,6 +777,30 @@ def main():
         raise SimulationError(f"phase-transfer slope at the null is {beta:.3f}, outside (0, 1)")
     print_figure("ptc_beta", beta)
     print_figure("ilo_bw_mhz", -np.log(1 - beta) * REF_HZ / (2 * np.pi) / 1e6)
+
+    # Detector zero against the null at each frequency, both as e = free crossing - pulse centre. Zero minus null
+    # is positive when bb flips at a later ring than the null, the sign of the loop bench's null_skew_ps.
+    detector_started = time.monotonic()
+    with ThreadPoolExecutor(DETECTOR_WORKERS) as pool:
+        points = {hz: pool.submit(detector_point, corner, include, curve, chosen, hz) for hz in DETECTOR_HZ
+                  if hz != TARGET_HZ}
+        points[TARGET_HZ] = pool.submit(detector_point, corner, include, curve, chosen, TARGET_HZ,
+                                        ((chosen, band, code), timing, null))
+        points = {hz: points[hz].result() for hz in DETECTOR_HZ}
+    skews, zero_runs = [], 0
+    for hz in DETECTOR_HZ:
+        tag = f"{round(hz / 1e9)}g"
+        setting, point_timing, point_null, zero, runs = points[hz]
+        zero_runs += runs
+        print(f"# detector {tag}: range {setting[0]}, band {setting[1]}, code {setting[2]}, "
+              f"zero {zero * 1e12:.2f} ps, null {point_null * 1e12:.2f} ps", flush=True)
+        print_figure(f"detector_f_ghz_{tag}", 1e-9 / point_timing["period"])
+        print_figure(f"detector_null_ps_{tag}", point_null * 1e12)
+        print_figure(f"detector_zero_ps_{tag}", (zero - point_null) * 1e12)
+        skews.append((zero - point_null) * 1e12)
+    print_figure("detector_zero_ps", largest_signed(skews))
+    print_figure("detector_zero_runs", zero_runs)
+    print_figure("detector_minutes", (time.monotonic() - detector_started) / 60)
     print_figure("bench_minutes", (time.monotonic() - started) / 60)
     # the simulators' own CPU time, near what the bench takes on an idle machine
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -46,7 +47,15 @@ class Corner:
 def write_spiceinit(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    text = f"set num_threads=1\nosdi {OSDI}\n"
+    path = folder / ".spiceinit"
+    # Runs side by side in one folder read this file as it is written, so it is replaced whole, and only when it
+    # differs.
+    if path.is_file() and path.read_text() == text:
+        return
+    spare = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    spare.write_text(text)
+    os.replace(spare, path)
 
 
 def deck(corner, title, body, netlist=None, shunt=True):
