@@ -78,6 +78,40 @@ moved from -0.06 to +0.20 ps at ff, from -1.78 to +0.84 ps at tt and from about 
 nulls from runs with the sample clock held in reset, at the old settings). We estimate the sample instant now
 sits about 1.4 ps later against the null at ff than before, and within 0.5 ps of where it was at tt and ss. The loop bench has not been rerun on these circuits, so null_skew_ps is not yet measured.
 
+The loop bench has since printed null_skew_ps of +2.94 ps at tt (b199376), +2.92 ps at ss and +3.20 ps at ff
+(809f903). That figure adds the sampler's aperture, read on ideal ramps, to the located null, so it leaves out what
+the pulse does to the ring while sampler A is still deciding. The ring bench therefore measures the detector's zero
+itself, on its own deck with the pulse present. At the band and code nearest 5.0, 6.0 and 7.0 GHz, chosen as for
+the 6.0 GHz phase transfer, it locates the null from the phase transfer at strength 7 and then searches for the
+error e at which bb flips. Each search run holds one pulse, and bb is read after the latch has regenerated. The ends
+at the null -T/8 and +T/8 run first, then every run halves the bracket until it is under 0.1 ps, in at most 12
+rounds. A point with no null, or with no single flip over that span, stops the bench.
+
+The bench prints the zero minus the null as detector_zero_ps_5g, _6g and _7g, and detector_zero_ps is the largest of
+the three with its sign. It is positive when bb flips on a later ring than the null, as null_skew_ps is, and the loop
+then parks the ring that much late. No row holds it yet, and the zero over the sampler mismatch seeds is not measured
+yet.
+
+| ring bench, strength 7 | 5.0 GHz | 6.0 GHz | 7.0 GHz |
+|---|---|---|---|
+| zero minus null at tt | +5.00 ps | +3.28 ps | +2.68 ps |
+| zero minus null at ss | +2.52 ps | +2.53 ps | -0.30 ps |
+| zero minus null at ff | +3.69 ps | +3.54 ps | +3.35 ps |
+| null at tt, ss, ff | -1.11, -0.78, -0.00 ps | +0.84, -0.42, +0.25 ps | +1.66, +2.62, +0.65 ps |
+| band, code at tt (range 0) | 10, 87 | 6, 53 | 2, 49 |
+| band, code at ss (range 3) | 9, 40 | 6, 61 | 2, 61 |
+| band, code at ff (range 0) | 12, 35 | 9, 39 | 6, 55 |
+
+These come from `signoff sim signoff/ilcm.toml ring --corner tt --out /work/runs/detzero/ring_tt` and the same
+with ss and ff, on commit 83c6276 (schematic). Every setting runs within 0.2% of its frequency. detector_zero_ps
+reads +5.00 ps at tt, +2.53 ps at ss and +3.69 ps at ff, so the present detector misses its 1 ps allowance at every
+corner. At ss the review expected about +4 ps from null_skew_ps and the pulse's own +1.9 ps, but the ring bench
+measures +2.5 ps. The two benches differ in their settings and in the start of the ring (the loop bench's preset
+codes on a settled bias, the ring bench's codes just after the operating point), and the ring bench's null is
+interpolated between phase-transfer points T/16 apart. The two figures are therefore not comparable term by term,
+and we take the ring bench's zero as the present figure. The search takes 33 or 34 runs a corner, two at a time, and adds 3.6, 2.8 and 4.6 minutes at
+tt, ss and ff to benches of 15.9, 9.7 and 17.3 minutes.
+
 ## Converter
 
 s2d turns the three ring phases into a differential pair with the interpolating network of Toh and McNeill
