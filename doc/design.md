@@ -71,14 +71,9 @@ The samplers have PMOS input pairs (64 fins) because an NMOS pair is nearly off 
 The samplers are clocked by sampb, an active-low copy of the pulse from a second NAND fed like the one that drives
 the segments, straight into the samplers' tails. The sample instant then follows the pulse over corners and only
 the sampler's aperture has to track the null. A stage matched to the segment drivers instead sampled 8.8 ps late.
-The sample instant sits +0.37, -0.59 and +0.49 ps from the null at tt, ss and ff (loop bench, null_skew_ps, CI run).
-The balance devices' buffers add 8 fins to each sampler's clock input. In timing runs on the ring bench's deck, the
-tail's rise moved 1.7, 2.5 and 2.2 ps later against the pulse centre at ff, tt and ss, while the ring bench's null
-moved from -0.06 to +0.20 ps at ff, from -1.78 to +0.84 ps at tt and from about -2.1 to -0.42 ps at ss (old
-nulls from runs with the sample clock held in reset, at the old settings). We estimate the sample instant now
-sits about 1.4 ps later against the null at ff than before, and within 0.5 ps of where it was at tt and ss. The loop bench has not been rerun on these circuits, so null_skew_ps is not yet measured.
+The balance devices' buffers add 8 fins to each sampler's clock input.
 
-The loop bench has since printed null_skew_ps of +2.94 ps at tt (b199376), +2.92 ps at ss and +3.20 ps at ff
+The loop bench prints null_skew_ps of +2.94 ps at tt (b199376), +2.92 ps at ss and +3.20 ps at ff
 (809f903). That figure adds the sampler's aperture, read on ideal ramps, to the located null, so it leaves out what
 the pulse does to the ring while sampler A is still deciding. The ring bench therefore measures the detector's zero
 itself, on its own deck with the pulse present. At the band and code nearest 5.0, 6.0 and 7.0 GHz, chosen as for
