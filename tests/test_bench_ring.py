@@ -5,7 +5,9 @@ import pytest
 
 from ilcm.bench_ring import (BANDS, CODES, RANGES, TUNING_CODES, bits, code_levels, free_frequency, load_includes,
                              DAC_SOURCES, code_currents, dac_copies, nearest_setting, sensed_idac, source_on, pick_range, ptc_null, pulse_error, ptc_peaks, ptc_slopes, pulse_centre,
-                             setting_for, tuning_figures, worst_step)
+                             setting_for, tuning_figures, worst_step, SETTLE_EDGE, SETTLE_HORIZON,
+                             SETTLE_STEPS, SETTLE_TOLERANCE, code_pwl, initial_solution, print_settling,
+                             settle_codes, settle_figures, settle_segments, settle_verdict, upstream_levels)
 from ilcm.spice import SimulationError
 
 VDD = 0.7
@@ -518,3 +520,154 @@ def test_code_currents_refuse_missing_or_garbled_sources(sources):
 def test_load_cells_come_from_the_netlist_when_there(tmp_path):
     lines = load_includes(NetlistCorner(tmp_path, CELLS)).splitlines()
     assert [line.rsplit("/", 1)[1] for line in lines] == ["sampler.sp"]
+
+
+# settling runs
+
+def test_settle_codes_step_from_the_6ghz_code():
+    codes = settle_codes(83)
+    assert codes[0] == 83
+    assert list(np.diff(codes)) == list(SETTLE_STEPS)
+
+
+def test_settle_codes_stay_on_the_dac():
+    codes = settle_codes(5)
+    assert min(codes) >= 0 and max(codes) < CODES
+    assert all(before != after for before, after in zip(codes, codes[1:]))
+
+
+def test_settle_segments_hold_whole_periods_of_their_own_code():
+    segments = settle_segments([6.0e9, 3.0e9], [120, 60])
+    assert segments[0] == pytest.approx((0.0, 120 / 6.0e9))
+    assert segments[1][1] - segments[1][0] == pytest.approx(60 / 3.0e9)
+    assert segments[1][0] == segments[0][1]
+
+
+@pytest.mark.parametrize("bad", [0.0, -6e9, float("nan")])
+def test_settle_segments_refuse_a_missing_frequency(bad):
+    with pytest.raises(SimulationError):
+        settle_segments([6.0e9, bad], [120, 120])
+
+
+def test_code_pwl_moves_only_the_bits_that_change():
+    starts = [0.0, 10e-9, 20e-9, 30e-9]
+    codes = [64, 32, 96, 104]
+    # bit 6: 1, 0, 1, 1, and an asserted bit drives its inverter low
+    assert code_pwl(codes, starts, 6, VDD) == (
+        f"pwl(0 0.0 1.000000e-08 0.0 {10e-9 + SETTLE_EDGE:.6e} {VDD} 2.000000e-08 {VDD} "
+        f"{20e-9 + SETTLE_EDGE:.6e} 0.0 3.000000e-08 0.0 {30e-9 + SETTLE_EDGE:.6e} 0.0)")
+    assert code_pwl(codes, starts, 3, VDD).split()[1] == str(VDD)
+    assert code_pwl(codes, starts, 3, VDD).split()[-1] == "0.0)"
+
+
+def test_a_quiet_tail_keeps_its_settling_time():
+    drift = 0.5 * SETTLE_TOLERANCE / SETTLE_HORIZON
+    assert settle_verdict(2e-9, drift, 20e-9) == (2e-9, 1)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_drifting_tail_reads_as_the_window_and_unsettled(sign):
+    drift = sign * 2 * SETTLE_TOLERANCE / SETTLE_HORIZON
+    assert settle_verdict(2e-9, drift, 20e-9) == (20e-9, 0)
+
+
+def test_a_record_outside_at_its_end_reads_as_unsettled():
+    assert settle_verdict(20e-9, 0.0, 20e-9) == (20e-9, 0)
+
+
+# as ngspice prints it in batch mode
+SOLUTION = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+vdd_ring                                   0.7
+iref                                  0.557461
+xbias.gf                              0.358476
+xdac.xe1                                  0.45
+xring.vbn                             0.378421
+vdd#branch                         -0.00169938
+
+Source  Current
+"""
+
+
+def test_initial_solution_reads_the_table():
+    levels = initial_solution("Note: gmin stepping\n" + SOLUTION)
+    assert levels["iref"] == 0.557461
+    assert levels["xring.vbn"] == 0.378421
+    assert len(levels) == 7
+
+
+def test_upstream_levels_keep_the_supplies_the_bias_generator_and_the_dac():
+    assert upstream_levels(initial_solution(SOLUTION)) == {
+        "vdd": 0.7, "vdd_ring": 0.7, "iref": 0.557461, "xbias.gf": 0.358476, "xdac.xe1": 0.45}
+
+
+@pytest.mark.parametrize("log", ["no table here", SOLUTION.replace("0.358476", "0.35x"),
+                                 SOLUTION.replace("xbias.gf", "xbias.gm")])
+def test_a_missing_or_garbled_solution_fails(log):
+    with pytest.raises(SimulationError):
+        upstream_levels(initial_solution(log))
+
+
+def settle_run(ns, within, drift=0.01):
+    return {"ns": ns, "within": within, "ghz": 6.0, "drift_pct_per_100ns": drift, "window_ns": 20.0}
+
+
+def printed_figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_settle_ns_is_the_worst_of_the_three(capsys):
+    print_settling({"op": settle_run(3.0, 1), "step_83_51": settle_run(20.0, 0, -0.4),
+                    "step_51_83": settle_run(6.0, 1, 0.02), "zero": settle_run(12.0, 1)})
+    printed = printed_figures(capsys.readouterr().out)
+    assert printed["settle_step_ns"] == 20.0
+    assert printed["settle_step_within"] == 0
+    assert printed["settle_step_drift_pct_per_100ns"] == -0.4
+    assert printed["settle_ns"] == 20.0
+    assert printed["settle_within"] == 0
+    assert printed["settle_op_ns"] == 3.0 and printed["settle_op_within"] == 1
+    assert printed["settle_zero_ns"] == 12.0
+
+
+def test_settled_runs_read_as_settled(capsys):
+    print_settling({"op": settle_run(3.0, 1), "step_83_51": settle_run(5.0, 1), "zero": settle_run(12.0, 1)})
+    printed = printed_figures(capsys.readouterr().out)
+    assert printed["settle_ns"] == 12.0
+    assert printed["settle_within"] == 1
+
+
+def test_settling_without_a_zero_start_fails():
+    with pytest.raises(SimulationError):
+        print_settling({"op": settle_run(3.0, 1), "step_83_51": settle_run(5.0, 1)})
+
+
+def ring_wave(frequency, t_end, points=100001):
+    time = np.linspace(0.0, t_end, points)
+    phase = 2 * np.pi * np.cumsum(frequency(time)) * (time[1] - time[0])
+    return {"time": time, "v(p1)": 0.35 + 0.3 * np.sin(phase), "v(p3)": 0.35 + 0.3 * np.sin(phase - 2 * np.pi / 3)}
+
+
+def test_a_steady_ring_settles_at_once():
+    run = settle_figures("op", ring_wave(lambda t: np.full(t.size, 6.0e9), 20e-9), 0.0, 20e-9)
+    assert run["ns"] == 0.0 and run["within"] == 1
+    assert run["ghz"] == pytest.approx(6.0, rel=1e-4)
+    assert abs(run["drift_pct_per_100ns"]) < 0.01
+
+
+def test_a_ring_still_speeding_up_reads_as_its_window():
+    # 1% in 100 ns, twenty times the tolerance
+    run = settle_figures("op", ring_wave(lambda t: 6.0e9 * (1 + 1e5 * t), 20e-9), 0.0, 20e-9)
+    assert run["ns"] == pytest.approx(20.0) and run["within"] == 0
+    assert run["drift_pct_per_100ns"] == pytest.approx(1.0, rel=0.05)
+
+
+def test_a_ring_that_has_not_started_reads_as_its_window():
+    stalled = ring_wave(lambda t: np.full(t.size, 6.0e9), 20e-9)
+    stalled["v(p1)"][:] = 0.6
+    stalled["v(p3)"][:] = 0.1
+    run = settle_figures("zero", stalled, 0.0, 20e-9)
+    assert run == {"ns": pytest.approx(20.0), "within": 0, "window_ns": pytest.approx(20.0)}

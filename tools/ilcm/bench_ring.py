@@ -41,6 +41,21 @@ PTC_PULSE_AT = 0.7e-9
 PTC_AFTER = 0.8e-9
 PTC_READ = 4
 
+# Settling runs at the 6 GHz setting. Each window is a whole number of periods of its own code, the frequency is
+# read over groups of SETTLE_AVERAGE periods, and the final value is the mean of the last SETTLE_TAIL_PERIODS.
+SETTLE_TOLERANCE = 5e-4
+SETTLE_AVERAGE = 4
+SETTLE_TAIL_PERIODS = 36
+SETTLE_OP_PERIODS = 96
+SETTLE_STEP_PERIODS = 72
+SETTLE_ZERO_PERIODS = 360
+SETTLE_STEPS = (-32, 32)
+SETTLE_EDGE = 20e-12
+# The time step allows for a ring this much faster than its tuning curve (a start from zero overshoots).
+SETTLE_SPEED = 1.2
+# A run whose tail would still move by the tolerance over this time has not settled.
+SETTLE_HORIZON = 100e-9
+
 
 def bits(code, width):
     return [(code >> i) & 1 for i in range(width)]
@@ -497,6 +512,180 @@ def phase_transfer(corner, include, setting, strengths=STRENGTHS):
     return ptc, period, width
 
 
+# settling of the starver bias
+
+def settle_codes(code):
+    """The DAC codes of the settling run: the 6 GHz code, then each step of SETTLE_STEPS in turn."""
+    codes = [code]
+    for step in SETTLE_STEPS:
+        codes.append(int(np.clip(codes[-1] + step, 0, CODES - 1)))
+    if any(before == after for before, after in zip(codes, codes[1:])):
+        raise SimulationError(f"the settling steps from code {code} do not move the DAC: {codes}")
+    return codes
+
+
+def settle_segments(frequencies, periods):
+    """Start and stop of each segment of a settling run, each a number of periods of its own code."""
+    if len(frequencies) != len(periods):
+        raise SimulationError(f"{len(frequencies)} frequencies for {len(periods)} segments")
+    segments, start = [], 0.0
+    for frequency, count in zip(frequencies, periods):
+        if not (np.isfinite(frequency) and frequency > 0):
+            raise SimulationError(f"no ring frequency to size a settling segment from: {frequency}")
+        segments.append((start, start + count / frequency))
+        start = segments[-1][1]
+    return segments
+
+
+def code_pwl(codes, starts, bit, vdd):
+    """A level source's pwl that takes DAC bit bit through each code from its start; a driver inverts."""
+    levels = [0.0 if (code >> bit) & 1 else vdd for code in codes]
+    points = [f"0 {levels[0]}"]
+    for start, before, after in zip(starts[1:], levels, levels[1:]):
+        points += [f"{start:.6e} {before}", f"{start + SETTLE_EDGE:.6e} {after}"]
+    return f"pwl({' '.join(points)})"
+
+
+def settle_verdict(settle, drift, length):
+    """The settling time and 1, or the window's length and 0 when the ring has not settled inside it.
+
+    The ring has not settled when it still leaves the tolerance at the window's end, or when its tail would move by
+    the tolerance within SETTLE_HORIZON. The length is then a lower bound of the settling time.
+    """
+    if settle >= length or abs(drift) * SETTLE_HORIZON >= SETTLE_TOLERANCE:
+        return length, 0
+    return settle, 1
+
+
+def settle_figures(name, wave, start, stop):
+    """Settling time, flag, final frequency and tail drift of the ring between start and stop."""
+    kept = (wave["time"] >= start) & (wave["time"] <= stop)
+    try:
+        times, frequency = measure.averaged_frequency(wave["time"][kept], wave["v(p1)"][kept], wave["v(p3)"][kept],
+                                                      SETTLE_AVERAGE)
+        period = 1.0 / float(np.median(frequency))
+        settle, final, drift = measure.settling(times, frequency, start, SETTLE_TAIL_PERIODS * period,
+                                                SETTLE_TOLERANCE)
+    except measure.MeasurementError as short:
+        # A ring that has barely started in its window has not settled in it.
+        print(f"# settle {name}: {short}, so it has not settled", flush=True)
+        return {"ns": (stop - start) * 1e9, "within": 0, "window_ns": (stop - start) * 1e9}
+    figure, within = settle_verdict(settle, drift, stop - start)
+    print(f"# settle {name}: {frequency[0] / 1e9:.5f} GHz at first, {final / 1e9:.5f} GHz at the end, inside "
+          f"{100 * SETTLE_TOLERANCE:.2f}% of it after {settle * 1e9:.2f} ns, tail drift "
+          f"{100 * drift * 100e-9:+.4f}% in 100 ns" + ("" if within else ", not settled"), flush=True)
+    return {"ns": figure * 1e9, "within": within, "ghz": final / 1e9, "drift_pct_per_100ns": 100 * drift * 100e-9,
+            "window_ns": (stop - start) * 1e9}
+
+
+def initial_solution(log):
+    """Node voltages from the 'Initial Transient Solution' table that ngspice prints in batch mode."""
+    at = log.find("Initial Transient Solution")
+    if at < 0:
+        raise SimulationError("the log holds no initial transient solution")
+    lines = log[at:].splitlines()
+    rule = next((k + 1 for k, line in enumerate(lines) if line.split()[:2] == ["Node", "Voltage"]), None)
+    if rule is None:
+        raise SimulationError("the initial transient solution has no table")
+    levels = {}
+    for line in lines[rule + 1:]:
+        words = line.split()
+        if not words or set(words[0]) == {"-"}:
+            if levels:
+                break
+            continue
+        if len(words) != 2:
+            break
+        try:
+            levels[words[0].lower()] = float(words[1])
+        except ValueError:
+            raise SimulationError(f"garbled level in the initial solution: {line.strip()}")
+    return levels
+
+
+def upstream_levels(levels):
+    """The supplies and the levels of the bias generator and the DAC (xbias.*, xdac.* and iref)."""
+    kept = {net: value for net, value in levels.items()
+            if net.startswith(("xbias.", "xdac.")) or net in ("iref", "vdd", "vdd_ring")}
+    missing = {"xbias.gf", "iref", "vdd", "vdd_ring"} - set(kept)
+    if missing:
+        raise SimulationError(f"the initial solution has no level for {', '.join(sorted(missing))}")
+    return kept
+
+
+def settle_runs(corner, include, setting, curve):
+    """Ring frequency from its operating point at the setting and after each DAC step, then from zero.
+
+    Returns {name: figures} for op, each step and zero.
+    """
+    range_code, band, code = setting
+    vdd = corner.vdd
+    codes = settle_codes(code)
+    periods = [SETTLE_OP_PERIODS] + [SETTLE_STEP_PERIODS] * len(SETTLE_STEPS)
+    segments = settle_segments([curve[band, c] for c in codes], periods)
+    step = 1.0 / (SETTLE_SPEED * max(curve[band, c] for c in codes)) / STEPS_PER_PERIOD
+
+    # from the operating point, then the DAC steps
+    body = bench_body(corner, include)
+    for bit in range(7):
+        level = f"Vlevel_d{bit} level_d{bit} 0 dc 0"
+        if level not in body:
+            raise SimulationError(f"the ring bench has no level source for DAC bit {bit}")
+        wave = code_pwl(codes, [start for start, _ in segments], bit, vdd)
+        body = body.replace(level, f"Vlevel_d{bit} level_d{bit} 0 {wave}")
+    stop = segments[-1][1]
+    lines = [line for line in code_levels(corner, band, code, range_code=range_code) if "vlevel_d" not in line]
+    lines += ["op", "print v(itune) v(xring.vbn) v(xring.vbp) v(xring.vbpf)",
+              f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "wrdata settle_op.txt v(p1) v(p3)"]
+    kick = f".ic v(p1)=0 v(p2)={vdd} v(p3)=0\n"
+    log = run(corner, "settle_op", deck(corner, "ring frequency from its operating point and after DAC steps",
+                                        body + kick + control(*lines)))
+    # the starver gates' leakage across the low-pass resistors at the operating point
+    print_figure("vbn_drop_uv", 1e6 * (read_printed(log, "v(itune)") - read_printed(log, "v(xring.vbn)")))
+    print_figure("vbpf_drop_uv", 1e6 * (read_printed(log, "v(xring.vbpf)") - read_printed(log, "v(xring.vbp)")))
+    wave = read_wrdata(corner.dir / "settle_op.txt")
+    results = {"op": settle_figures("op", wave, *segments[0])}
+    for (start, end), before, after in zip(segments[1:], codes, codes[1:]):
+        results[f"step_{before}_{after}"] = settle_figures(f"step {before} to {after}", wave, start, end)
+
+    # From zero as the loop bench starts there: the supplies, the bias generator and the DAC at their operating
+    # point, the ring, its starver bias and its loads at 0 V. With uic only nodes with a linear capacitor keep a
+    # preset (the bias generator's filter node among them), because the devices' charges start from zero.
+    preset = upstream_levels(initial_solution(log))
+    stop_zero = SETTLE_ZERO_PERIODS / curve[band, code]
+    lines = code_levels(corner, band, code, range_code=range_code)
+    lines += [f"tran {step:.4g} {stop_zero:.4g} 0 {step:.4g} uic", "wrdata settle_zero.txt v(p1) v(p3)"]
+    levels = " ".join(f"v({net})={value:.6g}" for net, value in sorted(preset.items()))
+    kick = f".ic {levels} v(p1)=0 v(p2)={vdd} v(p3)=0\n"
+    run(corner, "settle_zero", deck(corner, "ring frequency from zero", bench_body(corner, include) + kick
+                                    + control(*lines)))
+    wave = read_wrdata(corner.dir / "settle_zero.txt")
+    results["zero"] = settle_figures("zero", wave, 0.0, stop_zero)
+    return results
+
+
+def print_settling(results):
+    """Each run's figures, then the worst step (settle_step_*) and the worst of all three (settle_ns).
+
+    A settling figure whose flag (settle_*_within) is 0 is its window's length, a lower bound of the settling time.
+    """
+    steps = [figures for name, figures in results.items() if name.startswith("step_")]
+    if not steps or "op" not in results or "zero" not in results:
+        raise SimulationError(f"settling runs {sorted(results)} lack op, zero or a step")
+    for name, figures in results.items():
+        for key, value in figures.items():
+            print_figure(f"settle_{name}_{key}", value)
+    print_figure("settle_step_ns", max(figures["ns"] for figures in steps))
+    print_figure("settle_step_within", min(figures["within"] for figures in steps))
+    drifts = [figures["drift_pct_per_100ns"] for figures in steps if "drift_pct_per_100ns" in figures]
+    if drifts:
+        print_figure("settle_step_drift_pct_per_100ns", measure.worst(drifts, "abs"))
+    every = [results["op"], results["zero"], *steps]
+    print_figure("settle_ns", max(figures["ns"] for figures in every))
+    print_figure("settle_within", min(figures["within"] for figures in every))
+    print_figure("settle_runs", 2)
+
+
 # the bench
 
 def main():
@@ -619,6 +808,8 @@ def main():
         raise SimulationError(f"phase-transfer slope at the null is {beta:.3f}, outside (0, 1)")
     print_figure("ptc_beta", beta)
     print_figure("ilo_bw_mhz", -np.log(1 - beta) * REF_HZ / (2 * np.pi) / 1e6)
+
+    print_settling(settle_runs(corner, include, (chosen, band, code), curve))
     print_figure("bench_minutes", (time.monotonic() - started) / 60)
     # the simulators' own CPU time, near what the bench takes on an idle machine
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
