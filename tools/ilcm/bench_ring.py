@@ -47,9 +47,9 @@ SETTLE_TOLERANCE = 5e-4
 SETTLE_AVERAGE = 4
 SETTLE_TAIL_PERIODS = 36
 SETTLE_OP_PERIODS = 96
-SETTLE_STEP_PERIODS = 72
+SETTLE_STEP_PERIODS = 144
 SETTLE_ZERO_PERIODS = 360
-SETTLE_STEPS = (-32, 32)
+SETTLE_STEPS = (-32,)
 SETTLE_EDGE = 20e-12
 # The time step allows for a ring this much faster than its tuning curve (a start from zero overshoots).
 SETTLE_SPEED = 1.2
@@ -515,7 +515,7 @@ def phase_transfer(corner, include, setting, strengths=STRENGTHS):
 # settling of the starver bias
 
 def settle_codes(code):
-    """The DAC codes of the settling run: the 6 GHz code, then each step of SETTLE_STEPS in turn."""
+    """The DAC codes of the settling run: the 6 GHz code, then each of SETTLE_STEPS in turn."""
     codes = [code]
     for step in SETTLE_STEPS:
         codes.append(int(np.clip(codes[-1] + step, 0, CODES - 1)))
