@@ -175,6 +175,48 @@ current.
 The DAC LSB runs 0.072-0.101% over the bands at tt; at ss band 15 it reaches 0.122% (ring bench runs before the
 CI run).
 
+### Starver bias settling
+
+The ring bench measures how long the ring takes to come within 0.05% of its final frequency, with injection off,
+at the 6 GHz setting of its own tuning. The frequency is read over groups of 4 periods, and the final value is
+the mean over the last 36 periods of the window. Each window is a fixed number of ring periods, so every run has
+a fixed number of time steps.
+
+| run | start | window |
+|---|---|---|
+| settle_op | from the operating point, ring kicked | 96 periods (16 ns) |
+| settle_step | DAC 32 codes down at the end of the op run | 144 periods of the lower code (25 ns) |
+| settle_zero | from zero (uic), with the supplies and the nodes of the bias generator and the DAC preset | 360 periods (60 ns) |
+
+A figure is the time after the start from which the ring stays inside the tolerance. A run counts as settled
+(settle_op_within, settle_step_within, settle_zero_within = 1) only if the ring is inside the tolerance at the
+window's end and its tail moves by less than 0.05% in 100 ns. Otherwise the figure is the window's length, which
+is then a lower bound, and the flag is 0. settle_ns is the worst of the three and settle_within the worst flag.
+Each run also prints its tail's drift (settle_*_drift_pct_per_100ns), which shows how far the ring is from
+settled. With uic only the nodes with a linear capacitor keep their preset, so the bias generator's filter holds
+its level while the ring's own starver gates start at 0 V. No row holds these figures yet. The rows come with a
+bias that settles.
+
+On the present bias no run settles inside its window (schematic, ring bench on 9119936):
+
+| ring bench, settling | tt | ss | ff |
+|---|---|---|---|
+| from the operating point | over 16.0 ns | over 16.0 ns | over 16.0 ns |
+| its tail's drift | +1.79% in 100 ns | +0.75% in 100 ns | +0.99% in 100 ns |
+| after the DAC step (53 to 21, 61 to 29, 39 to 7) | over 24.7 ns | over 25.0 ns | over 24.8 ns |
+| its tail's drift | -3.94% in 100 ns | -3.59% in 100 ns | -7.63% in 100 ns |
+| from zero | over 60.0 ns | over 60.0 ns | over 60.0 ns |
+| ring at the end of the zero run, its drift | 3.46 GHz, +187% in 100 ns | 4.47 GHz, +42% in 100 ns | 3.83 GHz, +162% in 100 ns |
+| ring bench time | 15.7 minutes | 11.7 minutes | 17.4 minutes |
+
+The settling runs add 4.6-5.1 minutes a corner. From the operating point the ring still speeds up when its window
+ends (review D4). After the step the ring has covered only a fraction of the move, because both starver gates follow
+the DAC through their 20 ns low-pass in series (Nmirror's gate sits on the filtered vbn). At tt it is at 5.970 GHz
+24.7 ns after the step, where the tuning puts code 21 at 5.835 GHz. From zero the NMOS starver gates charge through
+80 kOhm from 0 V, so the ring swings steadily only from about 31 ns at tt and ff and 20 ns at ss, and is far from
+6 GHz when the window ends. Runs: `signoff sim signoff/ilcm.toml ring --corner tt --out /work/runs/settle/ring_tt`,
+and the same with `--corner ss` and `--corner ff` (ring_ss, ring_ff), all on 9119936.
+
 ## Logic
 
 ilcm_ctrl calibrates the ring with injection off, then turns injection on and keeps the ring's free-running
