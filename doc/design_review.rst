@@ -554,8 +554,10 @@ the relock work and are not listed here yet.
      - open: sample T/3 before the pulse on p2 against p1, with the pulse fired through replica ring stages. A
        first attempt (a gated three-stage replica) put the zero 13.5 ps from the null at 6.0 GHz and found no null
        at 5.0 GHz, so it was not merged (doc/failures.md).
-     - Not covered: the detector's zero on the whole core at 5.0, 6.0 and 7.0 GHz at every corner comes with the
-       rebuilt detector (detector_before_pulse on the pending list). The loop bench prints null_skew_ps.
+     - The ring bench prints detector_zero_ps, the zero of bb minus the located null with the pulse present, at
+       5.0, 6.0 and 7.0 GHz at every corner. On the present detector it reads +5.00, +2.53 and +3.69 ps at tt, ss
+       and ff (ring bench on 83c6276), against 1 ps. Its rows come with the rebuilt detector
+       (detector_before_pulse on the pending list).
    * - D2
      - The skew figure is read on ideal ramps and leaves the pulse out, so the zero sits about 4 ps after the ss
        null against 1.0 ps allowed.
@@ -577,8 +579,10 @@ the relock work and are not listed here yet.
      - open: starver gates from a low impedance. A first attempt (1 kOhm in place of 80 kOhm) settled from the
        operating point in 3.9 ns at tt and 2.5 ns at ss, but DAC steps and a start from zero stayed slow because of
        idac's reference line and the bias generator, and the ring bench stopped at ff, so it was not merged.
-     - Not covered: settle_ns rows come with the rebuilt bias (starver_bias_settling on the pending list). The loop
-       bench keeps its settling runs until then.
+     - The ring bench prints settle_op_ns, settle_step_ns, settle_zero_ns and settle_ns, each with a flag that says
+       whether the ring came within 0.05% inside its window. On the present bias no run settles at any corner
+       (ring bench on 9119936). The rows come with the rebuilt bias (starver_bias_settling on the pending list), and
+       the loop bench keeps its settling runs until then.
    * - D5
      - The three ring nodes carry unequal loads. p1 carries two clocked sampler pairs, p3 the limiters' channels and
        p2 only unclocked dummies, and the sample clock alone moved the crossing 0.16 to 0.45 ps.
