@@ -1096,3 +1096,67 @@ DAC code 127 at the chosen range) and stopped there: "Transient op failed, times
 ran, and the bench at tt and ss ran through. The cause is not found yet, so ff has no settling figures. A first
 step is an operating point of that point alone with the old and the new bias section. Run: `signoff sim
 signoff/ilcm.toml ring --corner ff --out /work/runs/bias/ring3_ff` on 6901329.
+
+## The starver bias that settles, second attempt (ring bench at tt, ss and ff, not merged)
+The second attempt kept the first attempt's 1 kOhm to the starver gates and ran idac's reference at four times the
+current (120 uA, ibias's Nref at 768 fins with Rref 833 Ohm, Nbias at 112 fins and the steering switches at twice
+the fins), because both slow nodes, the gate line iref and itune, sit in weak inversion, where gm follows the current.
+From the operating point the ring settled within 0.05% in 3.24, 2.53 and 3.23 ns at tt, ss and ff, and after a DAC
+step in 8.54, 7.53 and 7.10 ns, which meets the 10 ns of both. A start from zero read 20.7 ns at ss and did not
+settle inside 40 ns at tt and ff (-0.54% and -1.74% in 100 ns), and at ss the tuning rows failed: band overlap
+-1.2% against 20% and DAC span 0.98 against 1.2 band steps (notes below). The DAC and its reference also draw about
+0.33 mW at tt against 0.09 mW (estimate from itune). It was not merged. The circuit stays on the local branch bias2
+(a8c2d69). The next attempt feeds Nbias from the DAC through a current mirror whose input sits lower, or lowers the
+current density at range 3 alone, and then takes up the start from zero. Runs: `signoff sim signoff/ilcm.toml ring
+--corner tt|ss --out /work/runs/bias2/ring3_tt|ss` on a8c2d69 and `--corner ff --out /work/runs/bias2/ring2_ff` on
+b8cc200 of that branch.
+
+## A dump at itune's level leaves half the kick, and cascodes do not fit at ss (scratch)
+The DAC-only deck (ibias, idac, the ring's bias diodes and the starver gates) at range 2 stepped 32 to 96 left itune
+3.6% low 8 ns after the step, as before. With every off path returned to an ideal source that follows itune, the
+kick on iref fell only from 2.1 to 1.2 mV and itune was still 2.2% low at 8 ns. The rest of the kick comes through
+the gate-drain capacitance of every source that stays on, whose drain moves with itune itself. Cascodes on the
+sources would stop both, but vdd less itune is 0.16-0.24 V at ss and 0.19-0.26 V at range 3 at tt, where the source
+and its cascode need about 0.12 V each. With the sources' gates on an ideal copy of iref, so that no kick reached
+them at all, itune still settled with a time constant of 1.9 ns at range 2 and 3.6 ns at range 0, the 3.7 ns that
+the ring showed in the first attempt. That is the itune node itself, the DAC's drain capacitance on Nbias's 1/gm.
+Fix: the DAC and Nbias at four times the current (next note). Runs: scratch dacstep.py at tt with idac_dumpport.sp
+(ideal dump, and dump at ground), idac_ideal_line.sp (ideal gate line) and opscan.py for the headroom.
+
+## Wider range gates slowed the DAC step (scratch)
+With the reference current at four times, the 32 to 96 step at range 0 read -0.07% at 8 ns. The three switched
+diode segments reach iref through 1-fin transmission gates, and widening those to 8 fins gave -0.18% at 8 ns and
+-0.07% at 10 ns instead, because the gate's delay partly cancels the slower itune node. The gates stay at 1 fin.
+Run: scratch dacstep.py at tt, range 0, with idac_tg8.sp and ibias_x4.sp.
+
+## The tuning run's operating point fails at the top codes at ff (ring bench at ff)
+A copy of the ring bench's tuning session at ff with the first attempt's bias stopped at band 10, code 64, and
+with ngspice's state reset before every point it stopped at band 10, code 127 instead. That point fails in a deck
+of its own as well, after gmin and source stepping, with singular-matrix warnings on internal nodes of the pulse
+generator and of the divider load. So it is neither the bias nor the session's history. The operating point was
+asked with p1, p2 and p3 held at 0 V, vdd and 0 V, which the three inverters fight, and at the strongest settings
+Newton found no solution. Fix: only p2 is held. The single deck then converges, and the whole grid of 48 points ran
+at ff in 4.7 minutes (band 10, code 64 at 5.7926 GHz against 5.7921 GHz with three nodes held). The reset is not
+kept. Runs: scratch grid.py and point.py at ff with the cells of e620d7b, on the bench of 03cae5d (reset) and
+b8cc200.
+
+## The ring started too late for its tuning window (ring bench at ss)
+With the DAC at four times the current, the ring bench at ss stopped in its first session. At range 2, band 7,
+code 64 the ring first crossed 0.20 ns after the start and ran 5.5 GHz, and the window, sized from a 4.84 GHz guess,
+held only two crossings after its settling period. With only p2 held (previous note) the first crossing came at
+0.16 ns and every point of the session had three. Runs: `signoff sim signoff/ilcm.toml ring --corner ss --out
+/work/runs/bias2/ring_ss` on 03cae5d, and scratch ends.py at ss on the bench of e620d7b and b8cc200.
+
+## Four times the DAC current leaves too little DAC span at ss (ring bench at ss, open)
+With the reference at 120 uA and Nbias at 112 fins, the ring settled at every corner from the operating point and
+after DAC steps, but at ss the tuning rows failed. At range 3, the 6 GHz range at ss, itune runs 679-1078 uA and
+vdd less itune falls to about 0.12 V at the top codes, where the sources, now nearer moderate inversion, and their
+steering switches cannot all stay saturated. The upper half of the DAC then adds 0.75 of the lower half's current,
+and the base loses current as itune rises. With the old 2-fin switches the bench gave an overlap of -26.2%, a DAC
+span of 0.80 band steps and a worst step of -1.98 LSB (limits 20%, 1.2 and -0.5, against 42.6%, 1.68 and +0.31 in
+the first attempt). Twice the switch fins gave -1.2%, 0.98 and -0.20 LSB. Four times the fins gave more span in the
+DAC-only deck but kicked iref harder, and itune was still 0.10% off 10 ns after a step at ss. Not mended: the
+DAC's output node sits at vbn, so the ring's own gate voltage at ss sets the headroom. The next attempt is to feed
+Nbias from the DAC through a current mirror whose input sits lower, or to reach a lower density at range 3 alone.
+Runs: `signoff sim signoff/ilcm.toml ring --corner ss --out /work/runs/bias2/ring2_ss` on b8cc200 and the same with
+`--out /work/runs/bias2/ring3_ss` on a8c2d69, and scratch dacstep.py and lin.py at ss with idac_sw4.sp.
