@@ -83,9 +83,12 @@ agree with the transistors' within 17.2%. The bench took 28.4 minutes beside two
 preset search and its settle run. At ss run L holds 10 cycles with a phase error of 4.13 ps, a spur of -51.6 dBc and 1.54 mW, and the model's
 steps differ from the transistors' by 29.4%. At ff it holds none, because the ring sits about 10 ps late of the
 null, with a spur of -33.0 dBc and 2.37 mW, and the -20 ps step does not recover (`signoff sim signoff/ilcm.toml
-loop --corner ss` and `--corner ff` on 809f903, 43.9 and 38.4 minutes). First attempts at the detector before the
-pulse and at a starver bias that settles were not merged, and doc/failures.md says why. doc/failures.md has each
-miss with its cause, and signoff/pending lists every row not yet met.
+loop --corner ss` and `--corner ff` on 809f903, 43.9 and 38.4 minutes). A rerun at ff on 88deeac (33.1 minutes)
+gave the same figures. Between pulses its ring runs 0.11-0.13% slow. About half of that is idac, whose dithered
+code supplies only 0.17 of the strapped 0.59 LSB, and most of the rest is a slow fall of the loop deck's ring at a
+fixed code whose cause is not found yet. First attempts at the detector before the pulse and at a starver bias that
+settles were not merged, and doc/failures.md says why. doc/failures.md has each miss with its cause, and
+signoff/pending lists every row not yet met.
 
 ## Using it
 

@@ -1096,3 +1096,55 @@ DAC code 127 at the chosen range) and stopped there: "Transient op failed, times
 ran, and the bench at tt and ss ran through. The cause is not found yet, so ff has no settling figures. A first
 step is an operating point of that point alone with the old and the new bias section. Run: `signoff sim
 signoff/ilcm.toml ring --corner ff --out /work/runs/bias/ring3_ff` on 6901329.
+
+## The dithered DAC gives the ring under a third of its fraction (loop bench at ff, open)
+At ff run L held no cycle again, with the figures of 809f903 to the last digit: preset range 2, band 15, DAC 53 and
+152/256 (0.0005 LSB from 6.0 GHz on the settled free runs, 9.03 MHz an LSB), mean error 11.46 ps, pulse correction
+2.94 ps, phase_err_ps 11.89, and the -20 ps step not recovered. From cycle 2 the error walked late from -0.4 to +18.2
+ps. Between pulses the ring ran 5.9922 to 5.9933 GHz in every cycle, 0.11-0.13% under N f_ref or 4.5-5.2 ps a cycle,
+and it did not follow the DAC as the code alternated between 53 and 54. The pulses are not the cause, because the same
+deck with injection held off ran 5.9923 to 5.9939 GHz, and with the code held at 53 it ran 5.9941 GHz falling to
+5.9923 GHz. The dither therefore raised the ring by at most 1.6 MHz in 44 ns, where the free runs give 5.4 MHz for
+0.59 LSB. A deck of the bias generator and idac alone at ff, with itune held at its level and the two bits driven by
+ideal sources, shows the cause: code 53 gives 177.496 uA and code 54 gives 178.028 uA, but the logic's pattern at
+152/256 (a code change on 82% of cycles) gives 177.586 uA averaged over 160 ns, 0.17 LSB above code 53 instead of
+the pattern's 0.58. Every change between 53 and 54 steers one binary source onto itune, and that source's drain sits about 0.12 V
+lower while it is steered to the dump (0.292 V against 0.411 V in the settled state), so about 1.1 fC of its current
+goes into lifting the drain at every change. In the loop the DAC thus runs about 0.41 LSB (3.7 MHz) short of its
+accumulator. With the 1.6-3.4 MHz of the next note, this accounts for most of the 7.5 MHz that the ring runs slow, and the
+ring drifts late until the pull of the pulses matches. Not mended: idac's switched sources need their drains held at
+itune's level while steered off (a dump at a copy of itune instead of ground), so that a code change moves no charge,
+and the loop bench's preset should be read with the dither running until then. The bench took 33.1 minutes: 3.6 in the
+preset search, 14.6 in the 150 ns settle run, 1.5 in the settled free runs, 2.0 in the null runs, 0.5 in the
+first-edge run and 10.6 in runs L, B and C beside the model's block runs, which held one of the two workers until run
+C could start. Runs: `ILCM_LOOP_WORKERS=2 signoff sim signoff/ilcm.toml loop --corner ff --out
+/work/runs/ffloop/loop_ff` on 88deeac, and scratch decks made from its run_held.sp in /work/runs/ffloop/scratch
+(held_noinj, held_noinj_static and the idac deck dacdither).
+
+## The loop deck's ring slows after its own start (loop bench at ff, open)
+The rest of the shortfall comes from the loop deck itself. With injection held off and the code held at 53, the loop
+deck ran 5.9941 GHz in cycle 2 and 5.9923 GHz in cycle 11, still falling, while the preset search's deck at the same
+code and from the same state held 5.9955 to 5.9959 GHz for 100 ns (both read between the reference edges of each
+cycle). The cause is not found. It is not the shift of the bias nodes from the settle code (56) to code 53, because a
+restart from a state settled for 100 ns at code 53 fell the same way and its run L walked late to +17.6 ps as before.
+It is not the preamble, because the preset search's deck with the loop's reference held flat at 5.9947 to 5.9950 GHz,
+and the loop deck without the preamble still fell from 5.9949 to 5.9926 GHz. It is not the logic either, because the
+loop deck with the logic taken out and its code nets held by bench sources through 1 Ohm switches still fell from
+5.9953 to 5.9935 GHz. The decks then differ only in how the code nets are driven (1 Ohm switches or ideal bridges
+against 1 kOhm sources), which moves no DC level, so the time step is the next thing to compare. Not mended. Runs:
+scratch decks from the ff run above in /work/runs/ffloop/scratch (settle53, s53_static, s53_held, static_nopre,
+tune53_pre, nologic and logic_idle).
+
+## The code nets start at code 0 in the loop deck's operating point (loop bench at ff)
+The logic's outputs are low in the operating point, so every code net of the loop deck starts at the level of a zero
+bit, whatever the strap. The kit inverters then drove code 0 for about 15 ps at the start (d0 fell to 0 V and itune
+dipped 0.3 mV) before the bridges reached the strapped codes. Bench sources that hold the code nets at the strapped
+levels for the first 50 ps removed the glitch, but the ring's frequency in the first 0.5 ns moved by only 0.013%
+(5.98806 against 5.98886 GHz), so this is not the cause of the ff miss and the change was not kept. Run: scratch decks
+free_hand and free_probe from the free.sp of the ff run above.
+
+## A start at the dithered mean does not hold the ring (loop bench at ff, scratch)
+Run L was started with its bias nodes at 152/256 of the way from code 53's DC levels to code 54's, as the dither's
+mean would leave them. The ring ran 5.9994 GHz in the first cycle, then fell to 5.9940 GHz by 40 ns, and the error
+walked from -4.4 to +11.0 ps, because the dithered DAC does not supply that mean (the first note above). The start was
+not kept. Run: scratch deck held_interp from the run_held.sp of the ff run above.
