@@ -1131,7 +1131,7 @@ It is not the preamble, because the preset search's deck with the loop's referen
 and the loop deck without the preamble still fell from 5.9949 to 5.9926 GHz. It is not the logic either, because the
 loop deck with the logic taken out and its code nets held by bench sources through 1 Ohm switches still fell from
 5.9953 to 5.9935 GHz. The decks then differ only in how the code nets are driven (1 Ohm switches or ideal bridges
-against 1 kOhm sources), which moves no DC level, so the time step is the next thing to compare. Not mended. Runs:
+against 1 kOhm sources), which moves no DC level but does change the fall (the last note below). Not mended. Runs:
 scratch decks from the ff run above in /work/runs/ffloop/scratch (settle53, s53_static, s53_held, static_nopre,
 tune53_pre, nologic and logic_idle).
 
@@ -1148,3 +1148,12 @@ Run L was started with its bias nodes at 152/256 of the way from code 53's DC le
 mean would leave them. The ring ran 5.9994 GHz in the first cycle, then fell to 5.9940 GHz by 40 ns, and the error
 walked from -4.4 to +11.0 ps, because the dithered DAC does not supply that mean (the first note above). The start was
 not kept. Run: scratch deck held_interp from the run_held.sp of the ff run above.
+
+## Code nets driven through 1 kOhm in the loop deck (loop bench at ff, scratch)
+The loop deck drives the code nets differently from the preset search's deck, and that matters. With the logic taken
+out and the code nets on bench sources through 1 kOhm instead of 1 Ohm switches, the ring at code 53 fell only from
+5.9958 to 5.9952 GHz. Run L with 1 kOhm between every bridge and its code net ran 5.9931 to 5.9948 GHz between pulses,
+0.5-1.7 MHz faster than with the bridges driving the nets directly, and its error settled at 13.6-13.9 ps instead of
+walking to 18.2 ps. That is still past the 10 ps of the lock row, so the idac charge of the note above remains the
+larger part. The 1 kOhm drive is not yet in the bench, because it has had no whole bench run. Not mended. Runs:
+scratch decks nologic_r and held_r1k from the ff run above.
