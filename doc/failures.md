@@ -1221,3 +1221,42 @@ out and the code nets on bench sources through 1 kOhm instead of 1 Ohm switches,
 walking to 18.2 ps. That is still past the 10 ps of the lock row, so the idac charge of the note above remains the
 larger part. The 1 kOhm drive is not yet in the bench, because it has had no whole bench run. Not mended. Runs:
 scratch decks nologic_r and held_r1k from the ff run above.
+
+## The detector before the pulse, second attempt (ring bench at tt, not merged)
+The second attempt found the two kicks that moved the null in the first (notes below): the replica's run on the
+ring's own starver gates (4.7-4.8 ps early a reference cycle) and the samplers' clocked input charge (1.2-1.9 ps
+late). With the replica on its own starver low-pass and the samplers' balance devices at 60 fins, the ring bench at
+tt found a null at 5.0, 6.0 and 7.0 GHz (-2.28, -1.06 and -0.17 ps) with a phase-transfer offset of -0.12 ps, and
+the early peak at strength 7 came back to 2.69 ps. The detector's zero then sat +4.78, +4.43 and +4.86 ps from the
+null, against 1 ps, and only one mismatch seed was run. The offset is nearly the same at every frequency, so the next
+attempt is a pulse-side delay of about 4.7 ps at tt, then ss and ff to see how it must scale, then the mismatch
+seeds. The 60-fin balance devices also change the samplers of the converter and divider benches, which were not
+rerun. The circuit stays on the local branch det2 (ef24902). Run: `signoff sim signoff/ilcm.toml ring --corner tt
+--out /work/runs/det2/ring_tt_b` with ILCM_RING_WORKERS=1 and ILCM_DETECTOR_SEEDS=1 on 38207fe of that branch.
+
+## The replica's run kicked the ring's starver gates (ring bench at tt, open)
+Scratch runs of the ring bench's deck with one reference edge and the pulse held off (tt, range 0, band 6, code 53,
+5.78 GHz) read the ring's lower crossing 0.9 ns after the edge against a free run with the replica stopped (ren held
+low) and the samplers held in reset. Over four edge phases the replica alone moved the ring 4.65 to 4.80 ps early,
+the sample clock alone (sampb replayed from the run with both) 1.16 to 1.87 ps late, and both together 2.34 to 3.03
+ps early. The replica's run lifted vbn by 3.3 mV and pulled vbpf down by 4.7 mV, because its starvers switched on the
+ring's own starver gates behind 80 kOhm. The replica's starvers now take their gates through their own 80 kOhm, 250
+fF low-pass from vbn and vbpf, and the replica alone then moved the ring 0.1 ps. What was left came from the sample
+clock. With the edge placed so that the sample falls T/3 before the crossing (+-T/16), both together moved the ring
+1.65 to 2.14 ps late with the samplers' 45-fin balance devices and 0.39 to 0.67 ps early with 65 fins, so the balance
+devices are now 60 fins, which leave -0.24 to +0.06 ps (+0.22 ps once the low-pass was fed from vbn rather than
+itune). The ring bench then found a null at every frequency (-2.28, -1.06 and -0.17 ps at 5.0, 6.0 and 7.0 GHz,
+against none, -5.06 and +0.66 ps before) with a phase-transfer offset of -0.12 ps at 6.0 GHz (+2.59 ps before), but
+the detector's zero sat +4.78, +4.43 and +4.86 ps from the null. Not mended: the pulse centre must trail the sample
+instant by about 4.7 ps more at tt, for example a pulse-side delay, and ss and ff will show how far that delay must
+scale. Runs: scratch /work/runs/det2/diag.py on 3691051 and on the fix (14671b8, 275c085), then `signoff sim
+signoff/ilcm.toml ring --corner tt --out /work/runs/det2/ring_tt_b` with ILCM_RING_WORKERS=1 and
+ILCM_DETECTOR_SEEDS=1 on 38207fe.
+
+## A tuning point's operating point failed after the point before it (ring bench at tt)
+With one ngspice session for the whole tuning grid, the point at band 10, code 127 stopped with "Transient op
+failed, timestep too small" and singular-matrix warnings at the samplers' balance devices. Run alone from a fresh
+start, the same deck found its operating point in 15 s. ngspice starts each operating point from the solution of
+the run before it, and with three sessions the same point had followed another one. A point whose operating point
+fails in a session is now run again alone and must pass there. Run: `signoff sim signoff/ilcm.toml ring --corner tt
+--out /work/runs/det2/ring_tt` with ILCM_RING_WORKERS=1 on 275c085.
