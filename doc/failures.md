@@ -1260,3 +1260,135 @@ start, the same deck found its operating point in 15 s. ngspice starts each oper
 the run before it, and with three sessions the same point had followed another one. A point whose operating point
 fails in a session is now run again alone and must pass there. Run: `signoff sim signoff/ilcm.toml ring --corner tt
 --out /work/runs/det2/ring_tt` with ILCM_RING_WORKERS=1 on 275c085.
+
+## The detector before the pulse, third attempt (scratch at tt, ss and ff, not merged)
+The third attempt (the replica's own bias filter at 2.5 pF and a 12 fF delay capacitor on ra) brought the zero to -0.79, +0.19 and +1.46 ps from the null at 5.0, 6.0 and 7.0 GHz at tt and -0.63 ps at ss, but +4.29 ps at ff, so the 1 ps allowance is met at no corner in full. The circuit stays on the local branch det3 (f58134b). The note below gives the cause and the runs.
+
+## The detector's zero sat 4-7 ps after the null at every corner (detector, scratch at tt, ss and ff, open)
+With the replica on its own bias, scratch detector points at 6.0 GHz put sampler A's zero 4.43, 4.09 and 7.04 ps
+after the null at tt, ss and ff. One pulse run at the zero, timed at half the supply, split the 4.4 ps at tt into the
+replica's rs-to-rp interval 2.28 ps short of T/3, the null 1.06 ps before the pulse centre, and the sample path and
+the samplers' aperture (30.6 and 12.7 ps) 0.96 ps longer than the pulse path (42.4 ps). Part of the replica's
+shortfall came from its starvers kicking their own gates during the run (vbpr fell 5.5 mV). A 25 pF filter capacitor
+removed 1.4 ps of it at tt, 0.4 ps at ss and 2.8 ps at ff, and 2.5 pF removes 1.2, 0.3 and 2.4 ps. The replica's
+filter capacitors are now 2.5 pF, and a 12 fF capacitor on ra delays rp by about 3 ps at tt. The zero then sat -0.79,
++0.19 and +1.46 ps from the null at 5.0, 6.0 and 7.0 GHz at tt, -0.63 ps at ss and +4.29 ps at ff. Not mended at 7.0
+GHz and at ff, for three reasons. The bank's off elements load the ring more than the replica, so the replica's
+shortfall grows toward the low bands (with elements 6 to 15 removed at band 5 the replica's interval rose 2.8 ps
+against T/3). The samplers' aperture slows less from ff to ss than the pulse logic does, which leaves the paths'
+difference at +2.3 ps at ff and -0.8 ps at ss. The null at ff moved 1.9 ps earlier with the change. With the pulse
+held off and its centre on the free crossing, one sample now moves the ring 1.64 ps forward at ff, against 0.87 ps
+before the change and 0.29 ps at tt after it. The sample now falls about 3 ps earlier in the ring's period, and the
+balance devices were set at tt. A different capacitor on ra only shifts all points alike. A capacitor on ra switched
+in with the ring's off elements was sized from the tt points but not built, because a capacitor on ra acts 1.4 times
+as much at ss as at tt and would have moved ss by about -2.4 ps (estimate). R2's starvers cut to 75% of their fins
+gave 3.4 ps of delay at tt but 1.8 ps at ff, and at 83% the ff operating point was not found. The next steps are off
+plates held at a defined level in the ring and the replica, a pulse path that copies the samplers' front end for the
+aperture, and a charge balance that holds at ff. Runs: `.venv/bin/python /work/runs/det3/point.py OUT CORNER
+RANGE,BAND,CODE point` (and `diag E_PS` for the timing runs) at tt (range 1; bands 12, 9, 5; codes 69, 80, 60), ss
+(3, 4, 38) and ff (0, 8, 55), and /work/runs/det3/kick.py with the pulse held off at tt and ff, on ef24902 and on the
+fix, 2255e96.
+
+## The starver bias that settles, third attempt (ring bench at tt, ss and ff, not merged)
+The third attempt (Nbias's drain held below its gate through a weak-inversion level shift, Nbias at 160 fins, a start device beside the start resistor) met every tuning row at tt, ss and ff and every settling row at ss (2.54 ns from the operating point, 5.93 ns after a DAC step, 15.7 ns from zero). At tt and ff the start from zero still read 40 ns, and the bias draws 0.66 mW against 0.46 mW at tt (DAC-only deck, estimate). It was not merged in this stop, because the loop, model and converter benches have not run on it. The circuit stays on the local branch bias3 (8263eed). The notes below give the steps and runs.
+
+## Nbias's drain below its gate gives the DAC its headroom at ss (ring bench at ss)
+This is the third attempt at the note "Four times the DAC current leaves too little DAC span at ss". The DAC's
+output sat at the starvers' gate voltage, so at ss range 3 vdd less itune fell to about 0.12 V at the top codes.
+Nbias's drain now sits 0.17-0.22 V below its gate: Nshift (512 fins), from vbd down to itune, carries about a
+twentieth of itune in weak inversion, which Ncopy takes from Npbias. In the DAC-only deck at ss range 3 vdd less
+itune is then 0.32-0.39 V and the upper half of the DAC adds 0.96 of the lower half's current (0.75 before). The
+three base segments, which at range 3 were steered to the dump with their gates on iref, are now off at their
+gates too. That saves 1.5 mA at ss range 3 and halves the load on iref, and itune is within 0.005% 10 ns after a
+32 to 96 step at ss range 3 (0.055% without it) and within 0.004% at tt. The two notes below record what the
+first two ring bench runs of it found. On the final cells the ring bench meets every tuning and settling row at
+ss: band overlap 31.2%, DAC span 1.41 band steps, worst step +0.34 LSB, and 2.54 ns from the operating point, 5.93
+ns after a DAC step and 15.7 ns from zero. At tt and ff it meets every tuning row (overlap 46.5% and 46.4%, span
+1.79 and 1.77) and misses only the start from zero, 40 ns, as before. At tt the 6 GHz range is now range 1, and the
+DAC, its reference and the ring's bias draw 0.66 mW there against 0.46 mW (DAC-only deck). Runs: `signoff sim
+signoff/ilcm.toml ring --corner ss --out /work/runs/bias3/ring4_ss` on 5531648 and the same at tt and ff
+(ring4_tt, ring4_ff), and scratch dac.py at tt, ss and ff in /work/runs/bias3/scratch.
+
+## A level shift under the bias diode moved ss to range 2 (ring bench at ss)
+The first fix for the DAC's headroom kept Nbias at 112 fins and put its drain 0.2 V below its gate through Nshift
+(next note). In the DAC-only deck at ss range 3 the upper half of the DAC then added 0.92 of the lower half's
+current, but the ring bench at ss chose range 2 and gave a band overlap of -13.0% and a DAC span of 0.88 band
+steps. With its drain lower, Nbias needs more gate voltage for the same current, and the ring ran faster at every
+code (the starvers carried about 16% more current at tt), so the middle band of range 2 came nearest 6 GHz at ss
+(6.02 GHz). Range 2 gives the DAC only 0.45 of the base, and at ss the ring runs near its unstarved speed at
+6 GHz, where its frequency rises only about as the 0.2 power of its current (7.4% over the codes at band 7 for 48%
+more current). Range 3 on the same cells still gave 0.95 band steps in a scratch run of the bench's tuning deck,
+because it ran the ring faster still. Fix: Nbias at 160 fins, which puts the middle band of range 3 at 5.97 GHz,
+and the bench at ss then gives 31.2% and 1.41. Runs: `signoff sim signoff/ilcm.toml ring --corner ss --out
+/work/runs/bias3/ring_ss` on 58d99c2, scratch subtune.py at range 3 with 112 and 160 fins, and `... --out
+/work/runs/bias3/ring2_ss` on 3aa7920.
+
+## The start from zero waited on the level shift's start resistor (ring bench at ss)
+With Nbias at 160 fins the ring bench at ss met every tuning and step row, but the start from zero read 40 ns and
+was still drifting 13% in 100 ns. The ring did not swing until about 25 ns. From zero vbd starts at 0 V, so Nshift
+is off and the DAC's current charges itune to the supply, and vbd came up only through the 100 kOhm start resistor
+into about 0.5 pF. Fix: a 16-fin device from itune to vbd, gated by itune. It conducts while itune is above vbd
+and is off once itune sits below it, and in the DAC-only deck it moved the operating point by under 3 mV. The bench
+at ss then read 15.7 ns from zero. Without the resistor the DAC-only deck found no operating point at ff range 0,
+code 96, so the resistor stays beside the device. Runs: `signoff sim signoff/ilcm.toml ring
+--corner ss --out /work/runs/bias3/ring2_ss` on 3aa7920 and `... --out /work/runs/bias3/ring3_ss` on d746073,
+and scratch zero.py at ss range 3 and dac.py at ff.
+
+## Lock at ff, second attempt (loop bench at ff, scratch, open)
+The second attempt found that the loop deck's drift at a fixed code follows the solver's tolerance on the starver bias and not the code nets' drive, and that a dump at itune's level gives the dithered DAC its whole fraction. Run L at reltol 1e-5 still held 3 of 10 cycles. Nothing was merged. The notes below are on the local branch ff2 (f7a2a53).
+## The code nets' drive moved the ring only through the solver's tolerance (loop bench at ff)
+The loop deck's ring fell at a fixed code by 1.8 MHz in 44 ns with its code nets held stiffly and by 0.6 MHz through
+1 kOhm (notes above), and run L through 1 kOhm settled 13.6-13.9 ps late instead of walking to 18.2 ps. The drive is
+not the cause. The bench's supply is an ideal source, so no current of the kit inverters reaches the ring through
+it, and a charge through their gate capacitance would stay when the time step shrinks. It does not. From the same
+state at code 53 with injection held off, the stiff and the 1 kOhm drive gave 5.99528 and 5.99576 GHz in the second
+reference cycle with the bench's 3 ps step, but 5.99620 and 5.99621 GHz with a 1 ps step, and 5.99478 GHz both at
+reltol 1e-5. Run L's own deck, with the bridges on the code nets or behind 1 kOhm, was 1.12 ps apart after five
+cycles at 3 ps and 0.12 ps apart at 1 ps. At 3 ps, 1 Ohm on the DAC and range nets alone gave the 1 kOhm figure and
+1 Ohm on every net gave the switches' figure, so the result followed the matrix and not the circuit. The cause is
+the solver's error on the starver bias. At the default reltol of 1e-3 ngspice accepts node voltages within about
+0.35 mV at vbpf's level and sizes its steps from an error test as loose, while the ring moves about 33 MHz a
+millivolt of vbpf. Behind 80 kOhm the bias integrates that error, so every change to a deck (a switch, a source, the
+logic's events) moves its level. With a 1 ps step, or at reltol 1e-4 or 1e-5, the same state falls 1.6-2.7 MHz a
+reference cycle and slows as it goes (vbpf rises about 0.06 mV a cycle and vbn falls), so the bench's settled state
+is settled for the solver and not for the circuit. The drive is kept. The loop deck drives the core as the product
+does, the logic's outputs into the core's own kit inverters, and the preset search's 1 kOhm sources give the same
+ring at a fixed code once the solver converges. Not mended: every core deck of the loop bench needs reltol 1e-5 (or
+a 1 ps step). That costs about 1.7 times the run time at reltol 1e-4 and 2.5 times at 1 ps on run L's deck, and 2.2
+times on the settle run at reltol 1e-5, so the loop bench would take over an hour at ff until the starver bias
+settles and the 150 ns settle run goes. Runs: scratch decks made from the ff run's nologic, nologic_r, run_held and
+held_r1k in /work/runs/ff2/scratch (stiff_1p, r1k_1p, stiff_rt, r1k_rt, stiff_rt5, r1k_rt5, r1k_1p_rt, r1k_2p,
+r1k_05p, stiff_d, stiff_all, loop_1p, loop_r1k_1p and loop_rt) on the netlist of 88deeac.
+
+## A dump at itune's level gives the dithered DAC its whole fraction (idac at ff, scratch)
+In the DAC-only deck at ff (ibias and idac at range 2, itune held at its level of 0.405 V, the logic's pattern for
+152/256 between codes 53 and 54), the dithered code gave 177.586 uA against 177.496 and 178.028 uA at the static
+codes, 0.17 LSB of the pattern's 0.59, with a 1 ps step as with 3 ps, so this shortfall is the circuit's and not the
+solver's. With the off paths of the three binary sources and the fifteen thermometer elements returned to an ideal
+source at itune's level instead of ground, the pattern gave 177.809 uA against 177.496 and 178.028 uA static, 0.59
+LSB, because a steered source's drain then sits at 0.411 V in both states and a code change moves no charge. The
+same dump on a diode of its own does as well: a 6-fin, 80 nm NMOS diode, which carries the DAC's off current at code
+53 (74 LSB, about 39 uA) at about the current density of the ring's Nbias, sat at 0.407 V, the drains moved by 1.5
+and 2.5 mV between codes 53 and 54 (about 120 mV before), and the pattern gave 177.812 uA against 177.496 and
+178.028 uA, 0.59 LSB. The base segments keep their return to ground, since they switch only with the range and at
+range 2 would add about 118 uA to the diode's 39 uA. It draws no more current, and the off sources keep the headroom
+that the on sources already have. Not yet in idac: the diode's level at the other ranges and codes, the ring bench's
+tuning rows at every corner and the loop bench come first. Runs: scratch DAC-only decks in
+/work/runs/ff2/scratch/dacdump (dither_vss, dither_ideal, s53_ideal, s54_ideal, dither_diode, s53_diode, s54_diode,
+on idac_dump.sp and idac_dump2.sp) and dac_1p, made from the decks of /work/runs/ffloop/scratch/dacdither on the
+netlist of 88deeac.
+
+## Run L at a converged tolerance (loop bench at ff, scratch)
+The loop bench's own functions were run at ff with reltol 1e-5 in every core deck and were otherwise unchanged, with
+a 100 ns settle run at code 53. The settled ring ran 5.97375 GHz at code 53, against 5.99463 GHz in the bench at the
+default tolerance, 2.3 LSB lower, so the preset moved to DAC 55 and 227/256 (LSB 8.96 MHz) and the null to -0.68 ps
+(-0.88 ps before). Run L still held only 3 of its 10 cycles. The error walked from -0.2 to +18.2 ps by cycle 7 and
+then turned back to +16.2 ps, with a mean of 12.76 ps, while the loop held the code at 56 in all but one cycle.
+Between pulses the ring ran 5.9908 GHz rising to 5.9954 GHz at code 56, where its settled free run gives 6.0010 GHz.
+The start from the state settled at code 53, with the bias nodes moved by the DC levels to code 55, was therefore
+still settling, as was the bench's own start at the default tolerance, and the dither's 0.41 LSB shortfall (previous
+note) was still in the circuit. The run does not yet show whether the loop holds at ff once the solver converges. It
+needs a settle at the preset code itself and the DAC's dump. Not mended. Runs: scratch rt_chain.py and rt_chain2.py
+in /work/runs/ff2/scratch (folder rt_chain, 41 minutes on one or two single-thread ngspice runs), on the bench of
+a28df34's tools and 88deeac's netlist.
+
