@@ -1262,7 +1262,7 @@ fails in a session is now run again alone and must pass there. Run: `signoff sim
 --out /work/runs/det2/ring_tt` with ILCM_RING_WORKERS=1 on 275c085.
 
 ## The detector before the pulse, third attempt (scratch at tt, ss and ff, not merged)
-The third attempt (the replica's own bias filter at 2.5 pF and a 12 fF delay capacitor on ra) brought the zero to -0.79, +0.19 and +1.46 ps from the null at 5.0, 6.0 and 7.0 GHz at tt and -0.63 ps at ss, but +4.29 ps at ff, so the 1 ps allowance is met at no corner in full. The circuit stays on the local branch det3 (f58134b). The note below gives the cause and the runs.
+The third attempt (the replica's own bias filter at 2.5 pF and a 12 fF delay capacitor on ra) brought the zero to -0.79, +0.19 and +1.46 ps from the null at 5.0, 6.0 and 7.0 GHz at tt and -0.63 ps at ss, but +4.29 ps at ff, so the 1 ps allowance is met at no corner in full. The whole ring bench at tt on that circuit read the same three figures, with mismatch seed 1 at -0.12 ps from its own null (`signoff sim signoff/ilcm.toml ring --corner tt --out /work/runs/det3/ring_tt` with ILCM_RING_WORKERS=1 and ILCM_DETECTOR_SEEDS=1, 47.9 minutes). The circuit stays on the local branch det3 (83f483b). The note below gives the cause and the runs.
 
 ## The detector's zero sat 4-7 ps after the null at every corner (detector, scratch at tt, ss and ff, open)
 With the replica on its own bias, scratch detector points at 6.0 GHz put sampler A's zero 4.43, 4.09 and 7.04 ps
