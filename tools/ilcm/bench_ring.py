@@ -668,6 +668,7 @@ def detector_point(corner, include, curve, range_code, hz, located=None):
         raise SimulationError(f"detector at {hz / 1e9:.1f} GHz: {missed}")
     return setting, timing, null, zero, runs
 
+
 # settling of the starver bias
 
 def settle_codes(code):
