@@ -2,15 +2,15 @@
 .subckt ring vdd vss p1 p2 p3 b0 b1 b2 b3 itune g0 g1 g2 vdc
 
 * starving bias
+* The starver gates hang on the bias diodes through 1 kOhm. Their leakage and the charge the swing couples into
+* them then move them by microvolts, and a code reaches the ring within a few ns. The RC (about 600 MHz) keeps the
+* ring-rate ripple off the gates.
 Nbias itune itune vss vss nmos_lvt l=80n nfin=28 asej=1.89e-14 adej=1.89e-14 psej=2.912e-06 pdej=2.912e-06 $ about a tenth of a starver at twice its length, so its flicker is small against theirs
-Nmirror vbp vbn vss vss nmos_lvt l=80n nfin=14 asej=9.45e-15 adej=9.45e-15 psej=1.456e-06 pdej=1.456e-06 $ half the diode's current feeds the PMOS diode
-Npbias vbp vbp vdd vdd pmos_lvt l=80n nfin=36 asej=2.43e-14 adej=2.43e-14 psej=3.744e-06 pdej=3.744e-06 $ about a tenth of a PMOS starver at twice its length
-
-* Both starver gates sit behind an RC near 8 MHz. It keeps the ring-rate ripple of the bias and the diodes'
-* noise off the starvers; the code-change settling wait is sized from it.
-Rfn itune vbn {80k*rscale}
+Nmirror vbp vbn vss vss nmos_lvt l=80n nfin=28 asej=1.89e-14 adej=1.89e-14 psej=2.912e-06 pdej=2.912e-06 $ the whole diode current, which halves the PMOS diode's own noise against a half copy
+Npbias vbp vbp vdd vdd pmos_lvt l=80n nfin=72 asej=4.86e-14 adej=4.86e-14 psej=7.488e-06 pdej=7.488e-06 $ twice the fins for twice the current, so vbpf sits where it did
+Rfn itune vbn {1k*rscale} $ about 1.5 kOhm to the gates with the diode, against 80 kOhm before
 Cfn vbn vss {250f*cscale}
-Rfp vbp vbpf {80k*rscale}
+Rfp vbp vbpf {1k*rscale} $ as Rfn
 Cfp vbpf vdd {250f*cscale}
 Cw_vbp vbp vss {cwire}
 Cw_vbn vbn vss {cwire}

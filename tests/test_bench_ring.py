@@ -5,7 +5,8 @@ import pytest
 
 from ilcm.bench_ring import (BANDS, CODES, RANGES, TUNING_CODES, bits, code_levels, free_frequency, load_includes,
                              DAC_SOURCES, code_currents, dac_copies, nearest_setting, sensed_idac, source_on, pick_range, ptc_null, pulse_error, ptc_peaks, ptc_slopes, pulse_centre,
-                             setting_for, tuning_figures, worst_step)
+                             setting_for, tuning_figures, worst_step, settle_segments, code_pwl, settle_verdict,
+                             SETTLE_PERIODS, SETTLE_EDGE)
 from ilcm.spice import SimulationError
 
 VDD = 0.7
@@ -518,3 +519,36 @@ def test_code_currents_refuse_missing_or_garbled_sources(sources):
 def test_load_cells_come_from_the_netlist_when_there(tmp_path):
     lines = load_includes(NetlistCorner(tmp_path, CELLS)).splitlines()
     assert [line.rsplit("/", 1)[1] for line in lines] == ["sampler.sp"]
+
+
+# settling runs
+
+def test_settle_segments_hold_whole_periods_of_their_own_code():
+    segments = settle_segments([6.0e9, 3.0e9])
+    assert segments[0] == pytest.approx((0.0, SETTLE_PERIODS / 6.0e9))
+    assert segments[1][1] - segments[1][0] == pytest.approx(SETTLE_PERIODS / 3.0e9)
+    assert segments[1][0] == segments[0][1]
+
+
+@pytest.mark.parametrize("bad", [0.0, -6e9, float("nan")])
+def test_settle_segments_refuse_a_missing_frequency(bad):
+    with pytest.raises(SimulationError):
+        settle_segments([6.0e9, bad])
+
+
+def test_code_pwl_moves_only_the_bits_that_change():
+    starts = [0.0, 10e-9, 20e-9, 30e-9]
+    codes = [64, 32, 96, 104]
+    # bit 6: 1, 0, 1, 1; an asserted bit drives its inverter low
+    assert code_pwl(codes, starts, 6, VDD) == (
+        f"pwl(0 0.0 1.000000e-08 0.0 {10e-9 + SETTLE_EDGE:.6e} {VDD} 2.000000e-08 {VDD} "
+        f"{20e-9 + SETTLE_EDGE:.6e} 0.0 3.000000e-08 0.0 {30e-9 + SETTLE_EDGE:.6e} 0.0)")
+    assert code_pwl(codes, starts, 3, VDD).split()[-1] == "0.0)"
+    assert code_pwl(codes, starts, 3, VDD).split()[1] == str(VDD)
+
+
+@pytest.mark.parametrize("drift", [1e5, -1e5])
+def test_a_drifting_tail_reads_as_unsettled(drift):
+    # 1e5 a second over 10 ns is 0.1%, twice the tolerance
+    assert settle_verdict(2e-9, drift, 10e-9) == 10e-9
+    assert settle_verdict(2e-9, drift / 10, 10e-9) == 2e-9

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -649,3 +651,112 @@ def test_stable_null_refuses_garbled_points():
         measure.stable_null(errors, moves)
     with pytest.raises(MeasurementError):
         measure.stable_null([1e-12, 1e-12], [-1e-12, 1e-12])
+
+
+# frequency over groups of periods and settling
+
+def two_phases(frequency, t_end, points=200001):
+    t = np.linspace(0.0, t_end, points)
+    phase = 2 * np.pi * np.cumsum(np.full(t.size, frequency) if np.isscalar(frequency) else frequency) * (t[1] - t[0])
+    return t, 0.35 + 0.3 * np.sin(phase), 0.35 + 0.3 * np.sin(phase - 2 * np.pi / 3)
+
+
+def test_averaged_frequency_of_a_known_ring():
+    t, a, b = two_phases(6.0e9, 10e-9)
+    times, frequency = measure.averaged_frequency(t, a, b, 4)
+    assert frequency == pytest.approx(6.0e9, rel=1e-4)
+    assert np.diff(times) == pytest.approx(4 / 6.0e9, rel=1e-4)
+
+
+def test_averaged_frequency_counts_periods_not_crossings():
+    # both directions of crossing counted as periods would read twice the frequency
+    t, a, b = two_phases(3.0e9, 10e-9)
+    _, frequency = measure.averaged_frequency(t, a, b, 2)
+    assert frequency == pytest.approx(3.0e9, rel=1e-4)
+
+
+def test_averaged_frequency_follows_a_ramp():
+    t = np.linspace(0.0, 20e-9, 400001)
+    ramp = 5.0e9 + 1.0e9 * t / 20e-9
+    t, a, b = two_phases(ramp, 20e-9, t.size)
+    times, frequency = measure.averaged_frequency(t, a, b, 4)
+    assert frequency == pytest.approx(5.0e9 + 1.0e9 * times / 20e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "flat"])
+def test_averaged_frequency_refuses_garbled_input(garble):
+    t, a, b = two_phases(6.0e9, 10e-9)
+    if garble == "nan":
+        a[1000] = np.nan
+    elif garble == "short":
+        t, a, b = t[:12000], a[:12000], b[:12000]
+    else:
+        a = b.copy()
+    with pytest.raises(MeasurementError):
+        measure.averaged_frequency(t, a, b, 4)
+
+
+TAU = 2e-9
+
+
+def exponential(size=0.01, tau=TAU, final=6.0e9, t_end=40e-9, points=2001):
+    times = np.linspace(0.0, t_end, points)
+    return times, final * (1 + size * np.exp(-times / tau))
+
+
+@pytest.mark.parametrize("size", [0.01, -0.01])
+def test_settling_of_an_exponential(size):
+    times, values = exponential(size)
+    settle, final, drift = measure.settling(times, values, 0.0, 8e-9, 5e-4)
+    # |size| e^(-t / tau) = 5e-4 at t = tau ln(20)
+    assert settle == pytest.approx(TAU * math.log(20), abs=0.03e-9)
+    assert final == pytest.approx(6.0e9, rel=1e-6)
+    assert abs(drift) < 1e2
+
+
+def test_settling_scales_with_the_time_constant():
+    times, values = exponential(tau=2 * TAU)
+    settle, _, _ = measure.settling(times, values, 0.0, 8e-9, 5e-4)
+    assert settle == pytest.approx(2 * TAU * math.log(20), abs=0.06e-9)
+
+
+def test_settling_counts_from_the_start():
+    times, values = exponential()
+    settle, _, _ = measure.settling(times + 5e-9, values, 5e-9, 8e-9, 5e-4)
+    assert settle == pytest.approx(TAU * math.log(20), abs=0.03e-9)
+
+
+def test_a_record_inside_the_tolerance_settles_at_once():
+    times, values = exponential(size=1e-4)
+    assert measure.settling(times, values, 0.0, 8e-9, 5e-4)[0] == 0.0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_reads_the_tail_drift(sign):
+    times = np.linspace(0.0, 40e-9, 2001)
+    values = 6.0e9 * (1 + sign * 1e5 * times)
+    _, final, drift = measure.settling(times, values, 0.0, 8e-9, 5e-4)
+    assert drift == pytest.approx(sign * 1e5 / (1 + sign * 1e5 * 36e-9), rel=1e-6)
+    assert final == pytest.approx(6.0e9 * (1 + sign * 1e5 * 36e-9), rel=1e-9)
+
+
+def test_a_late_excursion_sets_the_settling():
+    times, values = exponential()
+    values[times > 25e-9] *= 1 + 1e-3 * (times[times > 25e-9] < 26e-9)
+    settle, _, _ = measure.settling(times, values, 0.0, 8e-9, 5e-4)
+    assert settle == pytest.approx(26e-9, abs=0.05e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "shape", "order", "short"])
+def test_settling_refuses_garbled_records(garble):
+    times, values = exponential()
+    if garble == "nan":
+        values[10] = np.nan
+    elif garble == "shape":
+        values = values[:-1]
+    elif garble == "order":
+        times = times[::-1]
+    else:
+        times, values = times[:3], values[:3]
+    with pytest.raises(MeasurementError):
+        measure.settling(times, values, 0.0, 8e-9, 5e-4)

@@ -21,9 +21,10 @@ RANGE_SPEED = (0.5, 0.7, 1.0, 1.1)
 SLOWEST = 0.6
 FASTEST = 1.4
 
-# DAC step for the settling of the tuning current: the step, and the run after it
+# DAC step for the settling of the tuning current: the step, and the time steps after it (about 25 ns at the 6 GHz
+# band, over five times what the starver bias needs to come within 0.05%)
 SETTLE_STEP_AT = 3e-9
-SETTLE_AFTER = 120e-9
+SETTLE_STEPS = 9000
 
 LOCK_CYCLES = 5000
 START_PHASES = 8
@@ -74,7 +75,7 @@ def settling(corner, include, setting, before=32, after=96):
                                f"{SETTLE_STEP_AT + 20e-12:.4e} {low})")
     lines = [line for line in bench_ring.code_levels(corner, band, before, range_code=range_code)
              if "vlevel_d6 " not in line]
-    lines += [f"tran {step:.4g} {SETTLE_STEP_AT + SETTLE_AFTER:.4g} 0 {step:.4g}",
+    lines += [f"tran {step:.4g} {SETTLE_STEP_AT + SETTLE_STEPS * step:.4g} 0 {step:.4g}",
               "wrdata model_settle.txt v(p1) v(p3)"]
     kick = f".ic v(p1)=0 v(p2)={vdd} v(p3)=0\n"
     run(corner, "model_settle", deck(corner, "ring frequency after a DAC step", body + kick + control(*lines)))

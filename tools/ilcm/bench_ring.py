@@ -41,6 +41,17 @@ PTC_PULSE_AT = 0.7e-9
 PTC_AFTER = 0.8e-9
 PTC_READ = 4
 
+# Settling runs at the 6 GHz setting: segments of whole periods, each a DAC step after the operating point, and a
+# start from zero. A frequency point averages 4 periods, and the final value is the mean over the tail.
+SETTLE_TOLERANCE = 5e-4
+SETTLE_AVERAGE = 4
+SETTLE_PERIODS = 120
+SETTLE_TAIL_PERIODS = 48
+SETTLE_ZERO_PERIODS = 240
+SETTLE_CODES = (32, 96, 104)
+SETTLE_SPEED = 1.2
+SETTLE_EDGE = 20e-12
+
 
 def bits(code, width):
     return [(code >> i) & 1 for i in range(width)]
@@ -497,6 +508,103 @@ def phase_transfer(corner, include, setting):
     return ptc, period, width
 
 
+# settling of the starver bias
+
+def settle_segments(frequencies):
+    """Start and stop of each segment of the settling run, SETTLE_PERIODS periods of its own code each."""
+    segments, start = [], 0.0
+    for frequency in frequencies:
+        if not (np.isfinite(frequency) and frequency > 0):
+            raise SimulationError(f"no ring frequency to size a settling segment from: {frequency}")
+        segments.append((start, start + SETTLE_PERIODS / frequency))
+        start = segments[-1][1]
+    return segments
+
+
+def code_pwl(codes, starts, bit, vdd):
+    """A level source's pwl that drives DAC bit bit through each code from its start; a driver inverts."""
+    levels = [0.0 if (code >> bit) & 1 else vdd for code in codes]
+    points = [f"0 {levels[0]}"]
+    for start, before, after in zip(starts[1:], levels, levels[1:]):
+        points += [f"{start:.6e} {before}", f"{start + SETTLE_EDGE:.6e} {after}"]
+    return f"pwl({' '.join(points)})"
+
+
+def settle_verdict(settle, drift, length):
+    """The settling time, or the whole segment when the tail still drifts by a tolerance within one segment."""
+    if abs(drift) * length >= SETTLE_TOLERANCE:
+        return length
+    return settle
+
+
+def settle_figures(name, wave, start, stop):
+    """Settling time and tail drift of the ring's frequency between start and stop."""
+    kept = (wave["time"] >= start) & (wave["time"] <= stop)
+    times, frequency = measure.averaged_frequency(wave["time"][kept], wave["v(p1)"][kept], wave["v(p3)"][kept],
+                                                  SETTLE_AVERAGE)
+    period = 1.0 / float(np.median(frequency))
+    settle, final, drift = measure.settling(times, frequency, start, SETTLE_TAIL_PERIODS * period, SETTLE_TOLERANCE)
+    verdict = settle_verdict(settle, drift, stop - start)
+    if verdict != settle:
+        print(f"# {name}: the tail drifts {100 * drift * 100e-9:+.4f}% in 100 ns, so it has not settled", flush=True)
+    print(f"# {name}: {final / 1e9:.5f} GHz after {settle * 1e9:.2f} ns", flush=True)
+    return verdict, final, drift
+
+
+def replica_load():
+    """The starver gates of two more ring stages on vbn and vbpf, channels on their rails.
+
+    The replica stages that will run from these nets are not in the ring yet; this stand-in gives the bias
+    their gate load in the settling runs.
+    """
+    lines = []
+    for k in (1, 2):
+        lines.append(f"Nreplica_n{k} 0 xring.vbn 0 0 nmos_lvt l=40n nfin=288 asej=1.944e-13 adej=1.944e-13 "
+                     "psej=2.995e-05 pdej=2.995e-05")
+        lines.append(f"Nreplica_p{k} vdd xring.vbpf vdd vdd pmos_lvt l=40n nfin=384 asej=2.592e-13 adej=2.592e-13 "
+                     "psej=3.994e-05 pdej=3.994e-05")
+    return "\n".join(lines) + "\n"
+
+
+def settle_runs(corner, include, setting, curve):
+    """Ring frequency from the operating point at the setting, then after each DAC step in SETTLE_CODES, and from
+    zero with only the bias generator's filter preset. Returns {name: (settle, final, drift)}."""
+    range_code, band, code = setting
+    vdd = corner.vdd
+    codes = [code, *SETTLE_CODES]
+    segments = settle_segments([curve[band, c] for c in codes])
+    step = 1.0 / max(curve[band, c] for c in codes) / STEPS_PER_PERIOD / SETTLE_SPEED
+    body = bench_body(corner, include) + replica_load()
+    for bit in range(7):
+        level = f"Vlevel_d{bit} level_d{bit} 0 dc 0"
+        if level not in body:
+            raise SimulationError(f"the ring bench has no level source for DAC bit {bit}")
+        body = body.replace(level, f"Vlevel_d{bit} level_d{bit} 0 {code_pwl(codes, [s for s, _ in segments], bit, vdd)}")
+    stop = segments[-1][1]
+    lines = [line for line in code_levels(corner, band, code, range_code=range_code) if "vlevel_d" not in line]
+    lines += ["op", "print v(xbias.gf)",
+              f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "wrdata settle_op.txt v(p1) v(p3)"]
+    kick = f".ic v(p1)=0 v(p2)={vdd} v(p3)=0\n"
+    log = run(corner, "settle_op", deck(corner, "ring frequency from its operating point and after DAC steps",
+                                        body + kick + control(*lines)))
+    wave = read_wrdata(corner.dir / "settle_op.txt")
+    results = {"op": settle_figures("op", wave, *segments[0])}
+    for (start, end), before, after in zip(segments[1:], codes, codes[1:]):
+        results[f"step_{before}_{after}"] = settle_figures(f"step {before} to {after}", wave, start, end)
+
+    # from zero, with the supply and code levels up at once and the bias generator's slow filter at its level
+    filtered = read_printed(log, "v(xbias.gf)")
+    body = bench_body(corner, include) + replica_load()
+    lines = code_levels(corner, band, code, range_code=range_code)
+    stop_zero = SETTLE_ZERO_PERIODS / curve[band, code]
+    lines += [f"tran {step:.4g} {stop_zero:.4g} 0 {step:.4g} uic", "wrdata settle_zero.txt v(p1) v(p3)"]
+    kick = f".ic v(xbias.gf)={filtered:.6g} v(p1)=0 v(p2)={vdd} v(p3)=0\n"
+    run(corner, "settle_zero", deck(corner, "ring frequency from zero", body + kick + control(*lines)))
+    wave = read_wrdata(corner.dir / "settle_zero.txt")
+    results["zero"] = settle_figures("zero", wave, 0.0, stop_zero)
+    return results
+
+
 # the bench
 
 def main():
@@ -619,6 +727,15 @@ def main():
         raise SimulationError(f"phase-transfer slope at the null is {beta:.3f}, outside (0, 1)")
     print_figure("ptc_beta", beta)
     print_figure("ilo_bw_mhz", -np.log(1 - beta) * REF_HZ / (2 * np.pi) / 1e6)
+
+    settled = settle_runs(corner, include, (chosen, band, code), curve)
+    for name, (settle, final, drift) in settled.items():
+        print_figure(f"settle_{name}_ns", settle * 1e9)
+        print_figure(f"settle_{name}_ghz", final / 1e9)
+        print_figure(f"settle_{name}_drift_pct_per_100ns", 100 * drift * 100e-9)
+    steps = [settle for name, (settle, _, _) in settled.items() if name.startswith("step_")]
+    print_figure("settle_step_ns", 1e9 * measure.worst(steps))
+    print_figure("settle_runs", 2)
     print_figure("bench_minutes", (time.monotonic() - started) / 60)
     # the simulators' own CPU time, near what the bench takes on an idle machine
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -371,3 +371,52 @@ def stable_null(errors, moves):
             f"{rising.size} stable nulls among errors {errors[0]:.4g} to {errors[-1]:.4g} s; expected exactly one")
     k = int(rising[0])
     return float(errors[k] - moves[k] * (errors[k + 1] - errors[k]) / (moves[k + 1] - moves[k]))
+
+
+def averaged_frequency(t, a, b, average=4):
+    """Frequency of a - b over consecutive groups of average whole periods between its rising crossings.
+
+    Returns (times, frequencies), each time the middle of its group.
+    """
+    if average < 1:
+        raise ValueError(f"average must be at least 1, got {average}")
+    edges = difference_crossings(t, a, b, "rise")
+    groups = (edges.size - 1) // average
+    if groups < 2:
+        raise MeasurementError(f"{edges.size} crossings make fewer than 2 groups of {average} periods")
+    bounds = edges[:groups * average + 1:average]
+    return 0.5 * (bounds[1:] + bounds[:-1]), 1.0 / (np.diff(bounds) / average)
+
+
+def settling(times, values, start, tail, tolerance):
+    """Settling of a record to within a relative tolerance of its final value.
+
+    The final value is the mean over the last tail seconds of the record, and the drift is the slope of a
+    straight line through that tail, relative to the final value, per second. Returns (settle, final, drift),
+    settle being the time after start from which every value stays inside the tolerance (0 if all do).
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise MeasurementError(f"times of shape {times.shape} against values of shape {values.shape}")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasurementError("the settling record has non-finite points")
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError("the settling record's times do not rise")
+    if not (tolerance > 0 and tail > 0):
+        raise ValueError(f"tolerance and tail must be positive, got {tolerance} and {tail}")
+    after = times >= start
+    tail_points = times >= times[-1] - tail
+    if tail_points.sum() < 3 or np.count_nonzero(after & ~tail_points) < 1:
+        raise MeasurementError(f"the record after {start:.4g} s is too short for a tail of {tail:.4g} s")
+    final = float(np.mean(values[tail_points]))
+    if final == 0:
+        raise MeasurementError("the final value is zero")
+    drift = float(np.polyfit(times[tail_points], values[tail_points], 1)[0]) / final
+    outside = np.flatnonzero(after & (np.abs(values / final - 1) > tolerance))
+    if outside.size == 0:
+        return 0.0, final, drift
+    last = outside[-1]
+    if last == times.size - 1:
+        return float(times[-1] - start), final, drift
+    return float(times[last + 1] - start), final, drift
