@@ -582,11 +582,15 @@ def settle_runs(corner, include, setting, curve):
         body = body.replace(level, f"Vlevel_d{bit} level_d{bit} 0 {code_pwl(codes, [s for s, _ in segments], bit, vdd)}")
     stop = segments[-1][1]
     lines = [line for line in code_levels(corner, band, code, range_code=range_code) if "vlevel_d" not in line]
-    lines += ["op", "print v(xbias.gf)",
+    lines += ["op", "print v(xbias.gf)", "print v(itune)", "print v(xring.vbn)", "print v(xring.vbp)",
+              "print v(xring.vbpf)",
               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "wrdata settle_op.txt v(p1) v(p3)"]
     kick = f".ic v(p1)=0 v(p2)={vdd} v(p3)=0\n"
     log = run(corner, "settle_op", deck(corner, "ring frequency from its operating point and after DAC steps",
                                         body + kick + control(*lines)))
+    # what the starver gates' leakage drops across the filter resistors at the operating point
+    print_figure("vbn_drop_uv", 1e6 * (read_printed(log, "v(itune)") - read_printed(log, "v(xring.vbn)")))
+    print_figure("vbpf_drop_uv", 1e6 * (read_printed(log, "v(xring.vbpf)") - read_printed(log, "v(xring.vbp)")))
     wave = read_wrdata(corner.dir / "settle_op.txt")
     results = {"op": settle_figures("op", wave, *segments[0])}
     for (start, end), before, after in zip(segments[1:], codes, codes[1:]):
