@@ -6,7 +6,7 @@ import pytest
 from ilcm.bench_ring import (BANDS, CODES, RANGES, TUNING_CODES, bits, code_levels, free_frequency, load_includes,
                              DAC_SOURCES, code_currents, dac_copies, nearest_setting, sensed_idac, source_on, pick_range, ptc_null, pulse_error, ptc_peaks, ptc_slopes, pulse_centre,
                              setting_for, tuning_figures, worst_step, settle_segments, code_pwl, settle_verdict,
-                             SETTLE_PERIODS, SETTLE_EDGE)
+                             SETTLE_PERIODS, SETTLE_EDGE, initial_solution, upstream_levels)
 from ilcm.spice import SimulationError
 
 VDD = 0.7
@@ -552,3 +552,34 @@ def test_a_drifting_tail_reads_as_unsettled(drift):
     # 1e5 a second over 10 ns is 0.1%, twice the tolerance
     assert settle_verdict(2e-9, drift, 10e-9) == 10e-9
     assert settle_verdict(2e-9, drift / 10, 10e-9) == 2e-9
+
+
+SOLUTION = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+iref                                  0.557461
+xbias.gf                              0.358476
+xdac.xe1                               0.45
+xring.vbn                             0.378421
+
+Source  Current
+"""
+
+
+def test_initial_solution_reads_the_table():
+    levels = initial_solution("Note: gmin stepping\n" + SOLUTION)
+    assert levels == {"vdd": 0.7, "iref": 0.557461, "xbias.gf": 0.358476, "xdac.xe1": 0.45, "xring.vbn": 0.378421}
+
+
+def test_upstream_levels_keep_the_bias_generator_and_the_dac():
+    assert upstream_levels(initial_solution(SOLUTION)) == {"iref": 0.557461, "xbias.gf": 0.358476, "xdac.xe1": 0.45}
+
+
+@pytest.mark.parametrize("log", ["no table here", SOLUTION.replace("0.358476", "0.35x"),
+                                 SOLUTION.replace("xbias.gf", "xbias.gm")])
+def test_a_missing_or_garbled_solution_fails(log):
+    with pytest.raises(SimulationError):
+        upstream_levels(initial_solution(log))

@@ -551,6 +551,35 @@ def settle_figures(name, wave, start, stop):
     return verdict, final, drift
 
 
+def initial_solution(log):
+    """Node voltages from the 'Initial Transient Solution' table that ngspice prints in batch mode."""
+    at = log.find("Initial Transient Solution")
+    if at < 0:
+        raise SimulationError("the log holds no initial transient solution")
+    lines = log[at:].splitlines()
+    rule = next((k + 1 for k, line in enumerate(lines) if line.split()[:2] == ["Node", "Voltage"]), None)
+    if rule is None:
+        raise SimulationError("the initial transient solution has no table")
+    levels = {}
+    for line in lines[rule + 1:]:
+        words = line.split()
+        if len(words) != 2:
+            break
+        try:
+            levels[words[0].lower()] = float(words[1])
+        except ValueError:
+            raise SimulationError(f"garbled level in the initial solution: {line.strip()}")
+    return levels
+
+
+def upstream_levels(levels):
+    """The levels of the bias generator and the DAC: xbias.*, xdac.* and iref."""
+    kept = {net: value for net, value in levels.items() if net.startswith(("xbias.", "xdac.")) or net == "iref"}
+    if not {"xbias.gf", "iref"} <= set(kept):
+        raise SimulationError("the initial solution has no level for xbias.gf or iref")
+    return kept
+
+
 def replica_load():
     """The starver gates of two more ring stages on vbn and vbpf, channels on their rails.
 
@@ -568,7 +597,7 @@ def replica_load():
 
 def settle_runs(corner, include, setting, curve):
     """Ring frequency from the operating point at the setting, then after each DAC step in SETTLE_CODES, and from
-    zero with only the bias generator's filter preset. Returns {name: (settle, final, drift)}."""
+    zero with the bias generator and the DAC preset. Returns {name: (settle, final, drift)}."""
     range_code, band, code = setting
     vdd = corner.vdd
     codes = [code, *SETTLE_CODES]
@@ -582,8 +611,7 @@ def settle_runs(corner, include, setting, curve):
         body = body.replace(level, f"Vlevel_d{bit} level_d{bit} 0 {code_pwl(codes, [s for s, _ in segments], bit, vdd)}")
     stop = segments[-1][1]
     lines = [line for line in code_levels(corner, band, code, range_code=range_code) if "vlevel_d" not in line]
-    lines += ["op", "print v(xbias.gf)", "print v(itune)", "print v(xring.vbn)", "print v(xring.vbp)",
-              "print v(xring.vbpf)",
+    lines += ["op", "print v(itune) v(xring.vbn) v(xring.vbp) v(xring.vbpf)",
               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "wrdata settle_op.txt v(p1) v(p3)"]
     kick = f".ic v(p1)=0 v(p2)={vdd} v(p3)=0\n"
     log = run(corner, "settle_op", deck(corner, "ring frequency from its operating point and after DAC steps",
@@ -596,13 +624,15 @@ def settle_runs(corner, include, setting, curve):
     for (start, end), before, after in zip(segments[1:], codes, codes[1:]):
         results[f"step_{before}_{after}"] = settle_figures(f"step {before} to {after}", wave, start, end)
 
-    # from zero, with the supply and code levels up at once and the bias generator's slow filter at its level
-    filtered = read_printed(log, "v(xbias.gf)")
+    # From zero, as the loop bench starts: the bias generator and the DAC at their operating point, and the ring,
+    # its starver bias and the loads at 0 V.
+    preset = upstream_levels(initial_solution(log))
     body = bench_body(corner, include) + replica_load()
     lines = code_levels(corner, band, code, range_code=range_code)
     stop_zero = SETTLE_ZERO_PERIODS / curve[band, code]
     lines += [f"tran {step:.4g} {stop_zero:.4g} 0 {step:.4g} uic", "wrdata settle_zero.txt v(p1) v(p3)"]
-    kick = f".ic v(xbias.gf)={filtered:.6g} v(p1)=0 v(p2)={vdd} v(p3)=0\n"
+    levels = " ".join(f"v({net})={value:.6g}" for net, value in sorted(preset.items()))
+    kick = f".ic {levels} v(p1)=0 v(p2)={vdd} v(p3)=0\n"
     run(corner, "settle_zero", deck(corner, "ring frequency from zero", body + kick + control(*lines)))
     wave = read_wrdata(corner.dir / "settle_zero.txt")
     results["zero"] = settle_figures("zero", wave, 0.0, stop_zero)
