@@ -160,7 +160,7 @@ idle fins leak about as much as the active ones carry. The range rows still hold
 Each ring node has a 7 fF fixed load and a bank of 15 thermometer elements, graded from about 3.2% a step at band
 0 to about 9% at band 14, switched at the bottom plate and decoded inside the ring. Every bottom plate has a
 1 MOhm path to ground. The starver gates are driven from diodes a tenth the size of the starvers at l = 80 nm
-through an 80 kOhm, 250 fF low-pass (8 MHz). Higher band codes add capacitance; higher ranges and DAC codes add
+through 1 kOhm and 250 fF (see Starver bias below). Higher band codes add capacitance; higher ranges and DAC codes add
 current.
 
 | ring bench (CI run) | tt | ss | ff |
@@ -174,6 +174,50 @@ current.
 
 The DAC LSB runs 0.072-0.101% over the bands at tt; at ss band 15 it reaches 0.122% (ring bench runs before the
 CI run).
+
+### Starver bias
+
+The DAC's current itune flows into the diode Nbias (28 fins, l = 80 nm), whose gate voltage reaches the NMOS
+starvers (vbn) through 1 kOhm with 250 fF to ground. Nmirror copies the whole of itune into the PMOS diode Npbias
+(72 fins), whose voltage reaches the PMOS starvers (vbpf) through 1 kOhm with 250 fF to the supply. At tt itune is
+86-108 uA over the DAC codes of the 6 GHz range, and each diode's 1/gm there is near 1 kOhm (a hand estimate).
+
+The gates used to sit behind 80 kOhm (8 MHz). Once the ring swung, the starvers' gate leakage and the ripple that
+the diodes rectify moved them by about a millivolt, and the ring sped up for over 100 ns (0.7% at ff, 5% at ss from
+zero) against an injection that holds about 0.1%. Behind about 2 kOhm the same currents move the
+gates by microvolts, and the bench prints the drop across each resistor at the operating point (vbn_drop_uv,
+vbpf_drop_uv). The RC still sits near 600 MHz, which keeps the 6 GHz ripple off the gates. The bias noise above the
+injection bandwidth (13-20 MHz) now reaches the ring, and no filter pole can be put below about 100 MHz if a DAC
+step is to settle to 0.05% in 10 ns. We therefore doubled the PMOS diode branch (it used to carry half of itune),
+which halves its own relative noise, and kept every bias device at l = 80 nm for flicker. The jitter this adds is
+left to the budget bench.
+
+A chain that mirrored itune up four and eight times into larger diodes settled alike in scratch decks, but it drew
+0.9-1.9 mW more and adds the noise of two more mirror stages, so the gates stay on the diodes.
+
+The replica stages that will run from vbn and vbpf add the gate load of two more stages. The ring bench's settling
+runs carry a stand-in for it (two stages' starvers with their channels on the rails, replica_load()).
+
+The ring bench reads the ring's frequency over groups of 4 periods at the 6 GHz setting and gives the time after
+which it stays within 0.05% of its final value, the mean over the last 48 periods. Each segment is 120 periods of
+its own code: the start from the operating point, then DAC steps to 32, to 96 and to 104. A start from zero (uic,
+240 periods) follows. A segment whose tail still drifts by the tolerance within one segment length reads as not
+settled, and its figure is the whole segment.
+
+| ring bench, settling | tt | ss | ff |
+|---|---|---|---|
+| from the operating point | 3.88 ns | SS_OP | FF_OP |
+| after DAC steps (worst) | 20.3 ns, not settled | SS_STEP | FF_STEP |
+| from zero | 40.0 ns, not settled | SS_ZERO | FF_ZERO |
+
+Runs: `signoff sim signoff/ilcm.toml ring --corner tt` on ff7ac00, RUNS_SS_FF.
+
+The start from the operating point meets its 10 ns with margin. The DAC steps and the start from zero do not, and
+the starver bias is not what holds them. After a step, idac's reference line iref takes a kick of about 2 mV from
+the steering and recovers through its diode (about 5 ns at range 2 and longer at range 0, where the reference
+diode's own gate capacitance is 3.3 times larger). From zero, iref starts near 1.0 V, because with uic the OSDI
+devices' charges start from zero and only nodes with a linear capacitor keep a preset, and the 30 uA from ibias
+takes over 40 ns to pull it down. doc/failures.md has the scratch runs.
 
 ## Logic
 

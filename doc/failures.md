@@ -950,3 +950,34 @@ next attempts are a sample instant on the null (review S5) and a lower tracking 
 the DAC's 40-50 ns settling causes at 16/256. Runs: scratch run A of the loop bench (tools/ilcm/bench_loop.py
 first_error and loop_run) from the settle states that the loop bench wrote at ss and ff on e2496a4, ss with the null
 taken as -1.84 ps because that run stopped before its null search ended.
+
+## DAC steps still settle slowly with the starver RC gone (ring bench)
+With the starver gates on the diodes through 1 kOhm, the ring settled within 0.05% 3.9 ns after a start from the
+operating point at tt, but after each DAC step at the 6 GHz band (range 0, band 6: 51 to 32, 32 to 96, 96 to 104)
+it still drifted 3-17% in 100 ns at the end of a 20 ns segment, so settle_step reads 20.3 ns. The cause is in
+idac. A DAC-only deck at range 2 (ibias, idac and a copy of Nbias) stepped from 32 to 96 left itune 3.5% low 8 ns
+after the step. Each element switched on moves its source's drain from the dump at ground to itune's level, which
+kicks the reference line iref by about 2 mV through the sources' gate-drain capacitance, and iref comes back through
+its weak-inversion diode with a time constant near 5 ns. Holding itune at a fixed voltage did not remove the kick.
+Not mended: the reference line needs a buffer or a far lower impedance, which is idac's design. Runs: scratch
+dacstep.py at tt (range 2) and ff (range 0), and `signoff sim signoff/ilcm.toml ring --corner tt` on ff7ac00.
+
+## A stiffer DAC reference helped at range 2 only (scratch)
+Two changes to idac were tried in the DAC-only deck. Returning the off current of every switched source to a copy
+of Nbias instead of ground cut the kick on iref from 2.1 to 1.3 mV but left itune 2.3% low 8 ns after the step.
+Eight times the reference current (ibias's output device and idac's reference diodes both eight times the fins,
+Rref an eighth) with the same dump left it 0.28% low, and sixteen times 0.20%. In the ring deck at range 0, the
+6 GHz range at tt and ff, the frequency still settled with a time constant near 3.7 ns and the 32 to 96 step read
+19 ns, because there the reference diode's own gate capacitance (18920 fins) grows with its fins as fast as its
+gm does. Neither change was kept. Runs: scratch dacstep.py with idac_dump.sp, idac_x8d.sp and idac_x16d.sp, and
+run_settle.py at tt and ff (range 0) with idac_x8d.sp.
+
+## The start from zero is held by the DAC's reference line (ring bench)
+From zero (uic, only the bias generator's 4 pF filter node preset) the ring ran 7.4 GHz at 3 ns and fell towards
+6.07 GHz, still 1.4% in 100 ns at 40 ns, so settle_zero reads 40 ns at tt. The reference line iref starts near
+1.0 V and comes down only as fast as the 30 uA from ibias can discharge it, over 40 ns. Presetting every node of
+ibias and idac with .ic did not change the run, because with uic the OSDI devices' charges start from zero and only
+a node with a linear capacitor (the 4 pF filter) keeps its preset. Not mended: the start from zero is the DAC's and
+the bias generator's. Runs: scratch zero_only.py at tt and `signoff sim signoff/ilcm.toml ring --corner tt` on
+ff7ac00.
+
