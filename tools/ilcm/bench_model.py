@@ -21,10 +21,10 @@ RANGE_SPEED = (0.5, 0.7, 1.0, 1.1)
 SLOWEST = 0.6
 FASTEST = 1.4
 
-# DAC step for the settling of the tuning current: the step, and the time steps after it (about 25 ns at the 6 GHz
-# band, over five times what the starver bias needs to come within 0.05%)
+# DAC step for the settling of the tuning current: the step, and the time steps after it. 12000 steps are 36-54 ns
+# at the 6 GHz band, about eight time constants of the DAC's reference line, which now sets the settling.
 SETTLE_STEP_AT = 3e-9
-SETTLE_STEPS = 9000
+SETTLE_STEPS = 12000
 
 LOCK_CYCLES = 5000
 START_PHASES = 8
