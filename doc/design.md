@@ -160,8 +160,8 @@ idle fins leak about as much as the active ones carry. The range rows still hold
 Each ring node has a 7 fF fixed load and a bank of 15 thermometer elements, graded from about 3.2% a step at band
 0 to about 9% at band 14, switched at the bottom plate and decoded inside the ring. Every bottom plate has a
 1 MOhm path to ground. The starver gates are driven from diodes a tenth the size of the starvers at l = 80 nm
-through 1 kOhm and 250 fF (see Starver bias below). Higher band codes add capacitance; higher ranges and DAC codes add
-current.
+through 1 kOhm and 250 fF (see Starver bias below). Higher band codes add capacitance; higher ranges and DAC
+codes add current.
 
 | ring bench (CI run) | tt | ss | ff |
 |---|---|---|---|
@@ -184,13 +184,13 @@ starvers (vbn) through 1 kOhm with 250 fF to ground. Nmirror copies the whole of
 
 The gates used to sit behind 80 kOhm (8 MHz). Once the ring swung, the starvers' gate leakage and the ripple that
 the diodes rectify moved them by about a millivolt, and the ring sped up for over 100 ns (0.7% at ff, 5% at ss from
-zero) against an injection that holds about 0.1%. Behind about 2 kOhm the same currents move the
-gates by microvolts, and the bench prints the drop across each resistor at the operating point (vbn_drop_uv,
-vbpf_drop_uv). The RC still sits near 600 MHz, which keeps the 6 GHz ripple off the gates. The bias noise above the
-injection bandwidth (13-20 MHz) now reaches the ring, and no filter pole can be put below about 100 MHz if a DAC
-step is to settle to 0.05% in 10 ns. We therefore doubled the PMOS diode branch (it used to carry half of itune),
-which halves its own relative noise, and kept every bias device at l = 80 nm for flicker. The jitter this adds is
-left to the budget bench.
+zero) against an injection that holds about 0.1%. Behind about 2 kOhm the same currents move the gates by
+microvolts, and the bench prints the drop across each resistor at the operating point (vbn_drop_uv, vbpf_drop_uv).
+The RC still sits near 600 MHz, which keeps the 6 GHz ripple off the gates. The bias noise above the injection
+bandwidth (13-20 MHz) now reaches the ring, and no filter pole can be put below about 100 MHz if a DAC step is to
+settle to 0.05% in 10 ns. We therefore doubled the PMOS diode branch (it used to carry half of itune), which halves
+its own relative noise, and kept every bias device at l = 80 nm for flicker. The jitter this adds is left to the
+budget bench.
 
 A chain that mirrored itune up four and eight times into larger diodes settled alike in scratch decks, but it drew
 0.9-1.9 mW more and adds the noise of two more mirror stages, so the gates stay on the diodes.
@@ -218,7 +218,6 @@ the steering and recovers through its diode (about 5 ns at range 2 and longer at
 diode's own gate capacitance is 3.3 times larger). From zero, iref starts near 1.0 V, because with uic the OSDI
 devices' charges start from zero and only nodes with a linear capacitor keep a preset, and the 30 uA from ibias
 takes over 40 ns to pull it down. doc/failures.md has the scratch runs.
-
 ## Logic
 
 ilcm_ctrl calibrates the ring with injection off, then turns injection on and keeps the ring's free-running
