@@ -206,18 +206,22 @@ settled, and its figure is the whole segment.
 
 | ring bench, settling | tt | ss | ff |
 |---|---|---|---|
-| from the operating point | 3.88 ns | SS_OP | FF_OP |
-| after DAC steps (worst) | 20.3 ns, not settled | SS_STEP | FF_STEP |
-| from zero | 40.0 ns, not settled | SS_ZERO | FF_ZERO |
+| from the operating point | 3.88 ns | 2.52 ns | not run |
+| its tail's drift | +0.03% in 100 ns | +0.10% in 100 ns | not run |
+| after DAC steps (worst) | 20.3 ns, not settled | 20.7 ns, not settled | not run |
+| from zero | 40.0 ns, not settled | 40.0 ns, not settled | not run |
+| leakage drop on vbn, vbpf | 0.5 uV, 1.0 uV | 1.4 uV, 3.4 uV | not run |
 
-Runs: `signoff sim signoff/ilcm.toml ring --corner tt` on ff7ac00, RUNS_SS_FF.
+Runs: `signoff sim signoff/ilcm.toml ring --corner tt` on 6901329 and `... --corner ss` on adc8590 (the ring and
+the bench are the same in both). The ff run was stopped from outside and is not repeated yet.
 
 The start from the operating point meets its 10 ns with margin. The DAC steps and the start from zero do not, and
 the starver bias is not what holds them. After a step, idac's reference line iref takes a kick of about 2 mV from
 the steering and recovers through its diode (about 5 ns at range 2 and longer at range 0, where the reference
 diode's own gate capacitance is 3.3 times larger). From zero, iref starts near 1.0 V, because with uic the OSDI
-devices' charges start from zero and only nodes with a linear capacitor keep a preset, and the 30 uA from ibias
-takes over 40 ns to pull it down. doc/failures.md has the scratch runs.
+devices' charges start from zero and only nodes with a linear capacitor keep a preset, and the bias generator
+restarts around it. doc/failures.md has the scratch runs.
+
 ## Logic
 
 ilcm_ctrl calibrates the ring with injection off, then turns injection on and keeps the ring's free-running

@@ -972,12 +972,14 @@ Rref an eighth) with the same dump left it 0.28% low, and sixteen times 0.20%. I
 gm does. Neither change was kept. Runs: scratch dacstep.py with idac_dump.sp, idac_x8d.sp and idac_x16d.sp, and
 run_settle.py at tt and ff (range 0) with idac_x8d.sp.
 
-## The start from zero is held by the DAC's reference line (ring bench)
-From zero (uic, only the bias generator's 4 pF filter node preset) the ring ran 7.4 GHz at 3 ns and fell towards
-6.07 GHz, still 1.4% in 100 ns at 40 ns, so settle_zero reads 40 ns at tt. The reference line iref starts near
-1.0 V and comes down only as fast as the 30 uA from ibias can discharge it, over 40 ns. Presetting every node of
-ibias and idac with .ic did not change the run, because with uic the OSDI devices' charges start from zero and only
-a node with a linear capacitor (the 4 pF filter) keeps its preset. Not mended: the start from zero is the DAC's and
-the bias generator's. Runs: scratch zero_only.py at tt and `signoff sim signoff/ilcm.toml ring --corner tt` on
-ff7ac00.
-
+## The start from zero is held by the bias generator and the DAC (ring bench)
+From zero (uic) with only the bias generator's 4 pF filter node preset, the ring ran 7.4 GHz at 3 ns and fell
+towards 6.07 GHz, still 1.4% in 100 ns at 40 ns, so settle_zero read 40 ns at tt. The DAC's reference line iref
+starts near 1.0 V and comes down only as fast as the 30 uA from ibias can discharge it. Presetting every node of
+ibias and idac from the operating point made it worse. With uic the OSDI devices' charges start from zero, so only
+a node with a linear capacitor keeps its preset, iref still starts near 1.0 V, and the bias core restarts from a
+mixed state. The ring then fell to 4.80 GHz at 40 ns at tt and was still falling 26% in 100 ns, and at ss it was
+still rising 33% in 100 ns. Not mended: a start from zero needs the bias generator and the DAC to come up on their
+own first, which is their design and not the starver bias's. Runs: `signoff sim signoff/ilcm.toml ring --corner tt`
+on ff7ac00 (filter preset only) and on 6901329 (every node preset), `signoff sim signoff/ilcm.toml ring --corner
+ss` on adc8590, and scratch zero_only.py at tt.
