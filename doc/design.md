@@ -213,7 +213,7 @@ settled, and its figure is the whole segment.
 | leakage drop on vbn, vbpf | 0.5 uV, 1.0 uV | 1.4 uV, 3.4 uV | not run |
 
 Runs: `signoff sim signoff/ilcm.toml ring --corner tt` on 6901329 and `... --corner ss` on adc8590 (the ring and
-the bench are the same in both). The ff run was stopped from outside and is not repeated yet.
+the bench are the same in both). At ff the bench stops in its tuning grid before the settling runs (doc/failures.md).
 
 The start from the operating point meets its 10 ns with margin. The DAC steps and the start from zero do not, and
 the starver bias is not what holds them. After a step, idac's reference line iref takes a kick of about 2 mV from

@@ -983,3 +983,11 @@ still rising 33% in 100 ns. Not mended: a start from zero needs the bias generat
 own first, which is their design and not the starver bias's. Runs: `signoff sim signoff/ilcm.toml ring --corner tt`
 on ff7ac00 (filter preset only) and on 6901329 (every node preset), `signoff sim signoff/ilcm.toml ring --corner
 ss` on adc8590, and scratch zero_only.py at tt.
+
+## The ring bench stops at ff in its tuning grid (ring bench at ff, open)
+With the starver gates through 1 kOhm, the ring bench at ff reached the 45th point of its tuning grid (band 14,
+DAC code 127 at the chosen range) and stopped there: "Transient op failed, timestep too small". The points before it
+ran, and the bench at tt and ss ran through. The cause is not found yet, so ff has no settling figures. A first
+step is an operating point of that point alone with the old and the new bias section. Run: `signoff sim
+signoff/ilcm.toml ring --corner ff --out /work/runs/bias/ring3_ff` on 88e9e8f.
+
