@@ -989,5 +989,5 @@ With the starver gates through 1 kOhm, the ring bench at ff reached the 45th poi
 DAC code 127 at the chosen range) and stopped there: "Transient op failed, timestep too small". The points before it
 ran, and the bench at tt and ss ran through. The cause is not found yet, so ff has no settling figures. A first
 step is an operating point of that point alone with the old and the new bias section. Run: `signoff sim
-signoff/ilcm.toml ring --corner ff --out /work/runs/bias/ring3_ff` on 88e9e8f.
+signoff/ilcm.toml ring --corner ff --out /work/runs/bias/ring3_ff` on 6901329.
 
