@@ -35,8 +35,8 @@ Rf gm gf {100k*rscale}
 Cf gf vss {4p*cscale} $ large against the output gates: from a uic start with gf preset, 1 pF let gf jump 14 mV
 
 * outputs
-Nref iref gf sr vss nmos_lvt l=160n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ 3 times Nmir for the 30 uA idac reference
-Rref sr vss {3.33k*rscale}
+Nref iref gf sr vss nmos_lvt l=160n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ 12 times Nmir for the 120 uA idac reference; at 30 uA a DAC step took over 20 ns to settle
+Rref sr vss {833*rscale}
 Nconv iconv gf sv vss nmos_lvt l=160n nfin=360 asej=2.43e-13 adej=2.43e-13 psej=3.744e-05 pdej=3.744e-05 $ 5.6 times Nmir for the 57 uA s2d bias; 0.1 V is left across it at ss
 Rconv sv vss {1.78k*rscale}
 

@@ -28,7 +28,7 @@ Nni_c oc nc vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e
 Npi_c oc nc vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnan_a
 
 * reference diode
-Nref iref iref vdd vdd pmos_lvt l=80n nfin=2628 asej=1.774e-12 adej=1.774e-12 psej=0.0002733 pdej=0.0002733 $ weak inversion at every range, so a source needs about 0.1 V
+Nref iref iref vdd vdd pmos_lvt l=80n nfin=2628 asej=1.774e-12 adej=1.774e-12 psej=0.0002733 pdej=0.0002733 $ near weak inversion at every range, so a source needs about 0.12 V
 * A diode segment is switched at its gate, never in its drain, so that no node floats when it is off.
 Nrefa iref gra vdd vdd pmos_lvt l=80n nfin=3092 asej=2.087e-12 adej=2.087e-12 psej=0.0003216 pdej=0.0003216 $ switched diode segment
 Ntgna gra na iref vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ gate only, so a minimum transmission gate
@@ -57,7 +57,7 @@ Nboffc vss nc xbc vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e
 
 * binary bits
 Nsrc0 x0 iref vdd vdd pmos_lvt l=80n nfin=96 asej=6.48e-14 adej=6.48e-14 psej=9.984e-06 pdej=9.984e-06 $ 96 fins an LSB, so the worst code step under mismatch stays near +0.1 LSB
-Non0 itune n0 x0 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ steered, carries under 2 uA
+Non0 itune n0 x0 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ steered, carries under 8 uA
 Noff0 vss d0 x0 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
 Ninvn0 n0 d0 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
 Ninvp0 n0 d0 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum

@@ -5,8 +5,8 @@
 * The starver gates hang on the bias diodes through 1 kOhm. Their leakage and the charge the swing couples into
 * them then move them by microvolts, and a code reaches the ring within a few ns. The RC (about 600 MHz) keeps the
 * ring-rate ripple off the gates.
-Nbias itune itune vss vss nmos_lvt l=80n nfin=28 asej=1.89e-14 adej=1.89e-14 psej=2.912e-06 pdej=2.912e-06 $ about a tenth of a starver at twice its length, so its flicker is small against theirs
-Nmirror vbp vbn vss vss nmos_lvt l=80n nfin=28 asej=1.89e-14 adej=1.89e-14 psej=2.912e-06 pdej=2.912e-06 $ the whole diode current, which halves the PMOS diode's own noise against a half copy
+Nbias itune itune vss vss nmos_lvt l=80n nfin=112 asej=7.56e-14 adej=7.56e-14 psej=1.165e-05 pdej=1.165e-05 $ four times the current of a 28-fin diode, so itune settles in about 1 ns against the DAC's drains; twice a starver's length for flicker
+Nmirror vbp vbn vss vss nmos_lvt l=80n nfin=28 asej=1.89e-14 adej=1.89e-14 psej=2.912e-06 pdej=2.912e-06 $ a quarter of Nbias, the current of the old whole copy, so vbpf sits where it did
 Npbias vbp vbp vdd vdd pmos_lvt l=80n nfin=72 asej=4.86e-14 adej=4.86e-14 psej=7.488e-06 pdej=7.488e-06 $ twice the fins for twice the current, so vbpf sits where it did
 Rfn itune vbn {1k*rscale} $ about 1.5 kOhm to the gates with the diode, against 80 kOhm before
 Cfn vbn vss {250f*cscale}
