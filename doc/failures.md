@@ -991,3 +991,21 @@ ran, and the bench at tt and ss ran through. The cause is not found yet, so ff h
 step is an operating point of that point alone with the old and the new bias section. Run: `signoff sim
 signoff/ilcm.toml ring --corner ff --out /work/runs/bias/ring3_ff` on 6901329.
 
+
+## A dump at itune's level leaves half the kick, and cascodes do not fit at ss (scratch)
+The DAC-only deck (ibias, idac, the ring's bias diodes and the starver gates) at range 2 stepped 32 to 96 left itune
+3.6% low 8 ns after the step, as before. With every off path returned to an ideal source that follows itune, the
+kick on iref fell only from 2.1 to 1.2 mV and itune was still 2.2% low at 8 ns. The rest of the kick comes through
+the gate-drain capacitance of every source that stays on, whose drain moves with itune itself. Cascodes on the
+sources would stop both, but vdd less itune is 0.16-0.24 V at ss and 0.19-0.26 V at range 3 at tt, where the source
+and its cascode need about 0.12 V each. With the sources' gates on an ideal copy of iref, so that no kick reached
+them at all, itune still settled with a time constant of 1.9 ns at range 2 and 3.6 ns at range 0, the 3.7 ns that
+the ring showed in the first attempt. That is the itune node itself, the DAC's drain capacitance on Nbias's 1/gm.
+Fix: the DAC and Nbias at four times the current (next note). Runs: scratch dacstep.py at tt with idac_dumpport.sp
+(ideal dump, and dump at ground), idac_ideal_line.sp (ideal gate line) and opscan.py for the headroom.
+
+## Wider range gates slowed the DAC step (scratch)
+With the reference current at four times, the 32 to 96 step at range 0 read -0.07% at 8 ns. The three switched
+diode segments reach iref through 1-fin transmission gates, and widening those to 8 fins gave -0.18% at 8 ns and
+-0.07% at 10 ns instead, because the gate's delay partly cancels the slower itune node. The gates stay at 1 fin.
+Run: scratch dacstep.py at tt, range 0, with idac_tg8.sp and ibias_x4.sp.
