@@ -171,13 +171,12 @@ def tuning_session(corner, include, name, points, guess):
         step = 1.0 / fast / STEPS_PER_PERIOD
         wave = f"{name}_{index}.txt"
         files[range_code, band, code] = (wave, TUNING_SETTLE_PERIODS * period)
-        # Each point's operating point starts afresh. Newton from the last point's swinging state failed at ff
-        # after dozens of points, at a point that converges on its own.
-        if index:
-            lines.append("reset")
         lines += code_levels(corner, band, code, range_code=range_code)
         lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {wave} v(p1) v(p3) i(vring)"]
-    kick = f".ic v(p1)=0 v(p2)={corner.vdd} v(p3)=0\n"
+    # Only p2 is held for the operating point. With all three nodes held against each other, Newton failed at some
+    # of the top codes at ff, each of them in a deck of its own too, and at ss the ring started late enough that a
+    # window kept only two periods.
+    kick = f".ic v(p2)={corner.vdd}\n"
     body = bench_body(corner, include) + kick + control(*lines)
     run(corner, name, deck(corner, "ring tuning over ranges, bands and DAC codes", body))
     frequency, power = {}, {}
