@@ -1009,3 +1009,21 @@ With the reference current at four times, the 32 to 96 step at range 0 read -0.0
 diode segments reach iref through 1-fin transmission gates, and widening those to 8 fins gave -0.18% at 8 ns and
 -0.07% at 10 ns instead, because the gate's delay partly cancels the slower itune node. The gates stay at 1 fin.
 Run: scratch dacstep.py at tt, range 0, with idac_tg8.sp and ibias_x4.sp.
+
+## The tuning run's operating point fails at the top codes at ff (ring bench at ff)
+A copy of the ring bench's tuning session at ff with the first attempt's bias stopped at band 10, code 64, and
+with ngspice's state reset before every point it stopped at band 10, code 127 instead. That point fails in a deck
+of its own as well, after gmin and source stepping, with singular-matrix warnings on internal nodes of the pulse
+generator and of the divider load. So it is neither the bias nor the session's history. The operating point was
+asked with p1, p2 and p3 held at 0 V, vdd and 0 V, which the three inverters fight, and at the strongest settings
+Newton found no solution. Fix: only p2 is held. The single deck then converges, and the whole grid of 48 points ran
+at ff in 4.7 minutes (band 10, code 64 at 5.7926 GHz against 5.7921 GHz with three nodes held). The reset is not
+kept. Runs: scratch grid.py and point.py at ff with the cells of e620d7b, on the bench of 03cae5d (reset) and
+b8cc200.
+
+## The ring started too late for its tuning window (ring bench at ss)
+With the DAC at four times the current, the ring bench at ss stopped in its first session. At range 2, band 7,
+code 64 the ring first crossed 0.20 ns after the start and ran 5.5 GHz, and the window, sized from a 4.84 GHz guess,
+held only two crossings after its settling period. With only p2 held (previous note) the first crossing came at
+0.16 ns and every point of the session had three. Runs: `signoff sim signoff/ilcm.toml ring --corner ss --out
+/work/runs/bias2/ring_ss` on 03cae5d, and scratch ends.py at ss on the bench of e620d7b and b8cc200.
