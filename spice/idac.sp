@@ -46,29 +46,29 @@ Nupc grc nc vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e
 * base
 Nbase itune iref vdd vdd pmos_lvt l=80n nfin=15240 asej=1.029e-11 adej=1.029e-11 psej=0.001585 pdej=0.001585 $ on at every range
 Nbasea xba iref vdd vdd pmos_lvt l=80n nfin=11852 asej=8e-12 adej=8e-12 psej=0.001233 pdej=0.001233 $ switched base segment
-Nbona itune aa xba vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ steered, not switched, so the source stays saturated
-Nboffa vss na xba vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Nbona
+Nbona itune aa xba vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ steered, not switched, so the source stays saturated
+Nboffa vss na xba vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Nbona
 Nbaseb xbb iref vdd vdd pmos_lvt l=80n nfin=9852 asej=6.65e-12 adej=6.65e-12 psej=0.001025 pdej=0.001025 $ switched base segment
-Nbonb itune r1 xbb vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ steered, not switched, so the source stays saturated
-Nboffb vss nr1 xbb vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Nbonb
+Nbonb itune r1 xbb vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ steered, not switched, so the source stays saturated
+Nboffb vss nr1 xbb vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Nbonb
 Nbasec xbc iref vdd vdd pmos_lvt l=80n nfin=11824 asej=7.981e-12 adej=7.981e-12 psej=0.00123 pdej=0.00123 $ switched base segment
-Nbonc itune oc xbc vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ steered, not switched, so the source stays saturated
-Nboffc vss nc xbc vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Nbonc
+Nbonc itune oc xbc vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ steered, not switched, so the source stays saturated
+Nboffc vss nc xbc vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Nbonc
 
 * binary bits
 Nsrc0 x0 iref vdd vdd pmos_lvt l=80n nfin=96 asej=6.48e-14 adej=6.48e-14 psej=9.984e-06 pdej=9.984e-06 $ 96 fins an LSB, so the worst code step under mismatch stays near +0.1 LSB
-Non0 itune n0 x0 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ steered, carries under 8 uA
-Noff0 vss d0 x0 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
+Non0 itune n0 x0 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ steered, carries under 8 uA, as Non_e1
+Noff0 vss d0 x0 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Non0
 Ninvn0 n0 d0 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
 Ninvp0 n0 d0 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
 Nsrc1 x1 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
-Non1 itune n1 x1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
-Noff1 vss d1 x1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
+Non1 itune n1 x1 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Non0
+Noff1 vss d1 x1 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Non0
 Ninvn1 n1 d1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
 Ninvp1 n1 d1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
 Nsrc2 x2 iref vdd vdd pmos_lvt l=80n nfin=384 asej=2.592e-13 adej=2.592e-13 psej=3.994e-05 pdej=3.994e-05 $ as the first of its group
-Non2 itune n2 x2 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
-Noff2 vss d2 x2 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
+Non2 itune n2 x2 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Non0
+Noff2 vss d2 x2 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Non0
 Ninvn2 n2 d2 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
 Ninvp2 n2 d2 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
 
@@ -186,50 +186,50 @@ Nd_pi8 nd6 d6 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.0
 
 * thermometer elements of 8 LSB
 Nsrc_e1 xe1 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ eight LSB
-Non_e1 itune ent1 xe1 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ steered
-Noff_e1 vss et1 xe1 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Non_e1
+Non_e1 itune ent1 xe1 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ steered, and 4 fins because at ss the drop across 2 fins squeezed the top codes; wider kicks iref harder
+Noff_e1 vss et1 xe1 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as Non_e1
 Nsrc_e2 xe2 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e2 itune ent2 xe2 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e2 vss et2 xe2 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e2 itune ent2 xe2 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e2 vss et2 xe2 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e3 xe3 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e3 itune ent3 xe3 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e3 vss et3 xe3 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e3 itune ent3 xe3 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e3 vss et3 xe3 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e4 xe4 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e4 itune enu1 xe4 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e4 vss eu1 xe4 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e4 itune enu1 xe4 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e4 vss eu1 xe4 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e5 xe5 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e5 itune ent5 xe5 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e5 vss et5 xe5 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e5 itune ent5 xe5 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e5 vss et5 xe5 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e6 xe6 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e6 itune ent6 xe6 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e6 vss et6 xe6 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e6 itune ent6 xe6 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e6 vss et6 xe6 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e7 xe7 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e7 itune ent7 xe7 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e7 vss et7 xe7 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e7 itune ent7 xe7 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e7 vss et7 xe7 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e8 xe8 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e8 itune nd6 xe8 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e8 vss d6 xe8 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e8 itune nd6 xe8 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e8 vss d6 xe8 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e9 xe9 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e9 itune ent9 xe9 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e9 vss et9 xe9 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e9 itune ent9 xe9 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e9 vss et9 xe9 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e10 xe10 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e10 itune ent10 xe10 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e10 vss et10 xe10 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e10 itune ent10 xe10 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e10 vss et10 xe10 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e11 xe11 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e11 itune ent11 xe11 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e11 vss et11 xe11 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e11 itune ent11 xe11 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e11 vss et11 xe11 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e12 xe12 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e12 itune enu3 xe12 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e12 vss eu3 xe12 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e12 itune enu3 xe12 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e12 vss eu3 xe12 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e13 xe13 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e13 itune ent13 xe13 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e13 vss et13 xe13 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e13 itune ent13 xe13 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e13 vss et13 xe13 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e14 xe14 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e14 itune ent14 xe14 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e14 vss et14 xe14 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e14 itune ent14 xe14 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e14 vss et14 xe14 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e15 xe15 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e15 itune ent15 xe15 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e15 vss et15 xe15 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e15 itune ent15 xe15 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e15 vss et15 xe15 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 
 * wire loads
 Cw_aa aa vss {cwire}
