@@ -1027,3 +1027,17 @@ code 64 the ring first crossed 0.20 ns after the start and ran 5.5 GHz, and the 
 held only two crossings after its settling period. With only p2 held (previous note) the first crossing came at
 0.16 ns and every point of the session had three. Runs: `signoff sim signoff/ilcm.toml ring --corner ss --out
 /work/runs/bias2/ring_ss` on 03cae5d, and scratch ends.py at ss on the bench of e620d7b and b8cc200.
+
+## Four times the DAC current leaves too little DAC span at ss (ring bench at ss, open)
+With the reference at 120 uA and Nbias at 112 fins, the ring settled at every corner from the operating point and
+after DAC steps, but at ss the tuning rows failed. At range 3, the 6 GHz range at ss, itune runs 679-1078 uA and
+vdd less itune falls to about 0.12 V at the top codes, where the sources, now nearer moderate inversion, and their
+steering switches cannot all stay saturated. The upper half of the DAC then adds 0.75 of the lower half's current,
+and the base loses current as itune rises. With the old 2-fin switches the bench gave an overlap of -26.2%, a DAC
+span of 0.80 band steps and a worst step of -1.98 LSB (limits 20%, 1.2 and -0.5, against 42.6%, 1.68 and +0.31 in
+the first attempt). Twice the switch fins gave -1.2%, 0.98 and -0.20 LSB. Four times the fins gave more span in the
+DAC-only deck but kicked iref harder, and itune was still 0.10% off 10 ns after a step at ss. Not mended: the
+DAC's output node sits at vbn, so the ring's own gate voltage at ss sets the headroom. The next attempt is to feed
+Nbias from the DAC through a current mirror whose input sits lower, or to reach a lower density at range 3 alone.
+Runs: `signoff sim signoff/ilcm.toml ring --corner ss --out /work/runs/bias2/ring2_ss` on b8cc200 and `...
+--out /work/runs/bias2/ring3_ss` on a8c2d69, and scratch dacstep.py and lin.py at ss with idac_sw4.sp.
