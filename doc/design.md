@@ -138,7 +138,8 @@ by plain Newton with gmin and source stepping off.
 | iref | 30.6 uA | 33.8 uA (x1.11) | 30.1 uA (x0.98) |
 | iconv | 56.5 uA | 61.1 uA (x1.08) | 55.9 uA (x0.99) |
 
-At tt the 30-seed mismatch sigma is 3.7% on iref and 3.3% on iconv. The current follows T/R, so at the crossings
+These iref figures predate the output that now feeds idac 120 uA, four times the current, and the bias bench
+has not been run since. At tt the 30-seed mismatch sigma is 3.7% on iref and 3.3% on iconv. The current follows T/R, so at the crossings
 that pair a hot corner with low resistors it moves further (x0.64 at ss and -40 C, x1.68 at ff, 0.665 V and 125 C).
 
 idac sets a coarse range r[1:0] and a 7-bit DAC. A higher range shrinks the reference diode and drops base fins,
@@ -159,9 +160,9 @@ idle fins leak about as much as the active ones carry. The range rows still hold
 
 Each ring node has a 7 fF fixed load and a bank of 15 thermometer elements, graded from about 3.2% a step at band
 0 to about 9% at band 14, switched at the bottom plate and decoded inside the ring. Every bottom plate has a
-1 MOhm path to ground. The starver gates are driven from diodes a tenth the size of the starvers at l = 80 nm
-through 1 kOhm and 250 fF (see Starver bias below). Higher band codes add capacitance; higher ranges and DAC
-codes add current.
+1 MOhm path to ground. The starver gates are driven from diodes at l = 80 nm (Nbias has 112 fins against a
+starver's 288 at 40 nm) through 1 kOhm and 250 fF (see Starver bias below). Higher band codes add
+capacitance; higher ranges and DAC codes add current.
 
 | ring bench (CI run) | tt | ss | ff |
 |---|---|---|---|
@@ -172,25 +173,64 @@ codes add current.
 | worst DAC step, 10 mismatch seeds | +0.11 LSB | +0.31 LSB | -0.14 LSB |
 | 6.0 GHz at range, band, code | 0, 7, 83 | 3, 6, 59 | 0, 10, 41 |
 
+That CI run predates the DAC at four times the current. With it the ring bench gives the figures below, and the
+ss column misses the overlap and span rows.
+
+| ring bench, DAC at 120 uA | tt | ss | ff |
+|---|---|---|---|
+| slowest setting | 3.09 GHz | 2.73 GHz | 3.71 GHz |
+| fastest setting | 11.01 GHz | 8.16 GHz | 13.67 GHz |
+| smallest band overlap | 34.8% | -1.2% | 45.8% |
+| smallest DAC span | 1.46 band steps | 0.98 band steps | 1.74 band steps |
+| worst DAC step, 10 mismatch seeds | +0.12 LSB | -0.20 LSB | -0.14 LSB |
+| 6.0 GHz at range, band, code | 0, 6, 59 | 3, 7, 33 | 0, 9, 63 |
+
+The tt and ss columns are from a8c2d69 and ff from b8cc200 (steering switches at their old fins), the runs named
+under Starver bias.
+
 The DAC LSB runs 0.072-0.101% over the bands at tt; at ss band 15 it reaches 0.122% (ring bench runs before the
 CI run).
 
 ### Starver bias
 
-The DAC's current itune flows into the diode Nbias (28 fins, l = 80 nm), whose gate voltage reaches the NMOS
-starvers (vbn) through 1 kOhm with 250 fF to ground. Nmirror copies the whole of itune into the PMOS diode Npbias
-(72 fins), whose voltage reaches the PMOS starvers (vbpf) through 1 kOhm with 250 fF to the supply. At tt itune is
-86-108 uA over the DAC codes of the 6 GHz range, and each diode's 1/gm there is near 1 kOhm (a hand estimate).
+The DAC's current itune flows into the diode Nbias (112 fins, l = 80 nm), whose gate voltage reaches the NMOS
+starvers (vbn) through 1 kOhm with 250 fF to ground. Nmirror (28 fins) copies a quarter of itune into the PMOS diode
+Npbias (72 fins), whose voltage reaches the PMOS starvers (vbpf) through 1 kOhm with 250 fF to the supply. ibias
+feeds idac's reference line with 120 uA. At tt itune is 333-417 uA over the DAC codes of the 6 GHz range (ring
+bench), so the starvers get about what they got when the reference was 30 uA and Nbias had 28 fins.
 
 The gates used to sit behind 80 kOhm (8 MHz). Once the ring swung, the starvers' gate leakage and the ripple that
 the diodes rectify moved them by about a millivolt, and the ring sped up for over 100 ns (0.7% at ff, 5% at ss from
 zero) against an injection that holds about 0.1%. Behind about 2 kOhm the same currents move the gates by
 microvolts, and the bench prints the drop across each resistor at the operating point (vbn_drop_uv, vbpf_drop_uv).
-The RC still sits near 600 MHz, which keeps the 6 GHz ripple off the gates. The bias noise above the injection
-bandwidth (13-20 MHz) now reaches the ring, and no filter pole can be put below about 100 MHz if a DAC step is to
-settle to 0.05% in 10 ns. We therefore doubled the PMOS diode branch (it used to carry half of itune), which halves
-its own relative noise, and kept every bias device at l = 80 nm for flicker. The jitter this adds is left to the
-budget bench.
+The RC still sits near 600 MHz, which keeps the 6 GHz ripple off the gates.
+
+A DAC step must also settle the two nodes that the DAC loads with its own large sources. The gate line iref
+carries the gates of every source (about 5 pF at range 2) and is held by the reference diode's 1/gm. The step kicks
+it by 1-2 mV through the gate-drain capacitance of the switched sources, whose drains move between the dump and
+itune, and of every source that stays on, whose drain moves with itune. The itune node carries the drains of the
+sources that are on and is held by Nbias's 1/gm. With a 30 uA reference the two recovered with time constants near
+5.6 ns and 2-3.6 ns, so the ring took about 20 ns to settle after a step. Both nodes sit in weak inversion, where gm
+follows the current and not the fins, so we run the reference line at four times the current on the same fins and
+widened Nbias by four. vbn then sits where it did, and both nodes have about four times the gm. In the DAC-only
+deck itune is within 0.07% of its final value 8 ns after a 32 to 96 step at range 0 and 0.01% at range 2 (it was
+2.1% and 3.6%). The steering switches have twice their old fins for the larger current, and with them the same
+step reads +0.01% at range 0. The DAC and its reference now draw about 0.33 mW at the 6 GHz setting at tt instead
+of about 0.09 mW (a hand estimate from the itune figures).
+
+The higher current density also suits noise and matching, since the sources' gm/I falls. It costs headroom, and
+at ss this is not yet acceptable. There range 3 is the 6 GHz range, itune runs 679-1078 uA and vdd less itune falls
+to about 0.12 V at the top codes, so the upper half of the DAC adds only 0.75 of the lower half's current (0.93
+before). At ss the ring bench's band overlap is -1.2% and its DAC span 0.98 band steps, against limits of 20% and
+1.2 (Design failures, "Four times the DAC current leaves too little DAC span at ss"). Cascoded sources would
+isolate both nodes, but they need about 0.24 V and do not fit at ss, and a dump held at itune's level removes only
+about half of the kick (Design failures, "A dump at itune's level leaves half the kick, and cascodes do not fit at
+ss").
+
+The bias noise above the injection bandwidth (13-20 MHz) reaches the ring, and no filter pole can be put below
+about 100 MHz if a DAC step is to settle to 0.05% in 10 ns. Every bias device stays at l = 80 nm for flicker, and
+the four times larger Nbias and reference carry four times the current, which lowers the relative noise of both.
+The jitter this adds is left to the budget bench.
 
 A chain that mirrored itune up four and eight times into larger diodes settled alike in scratch decks, but it drew
 0.9-1.9 mW more and adds the noise of two more mirror stages, so the gates stay on the diodes.
@@ -206,21 +246,19 @@ settled, and its figure is the whole segment.
 
 | ring bench, settling | tt | ss | ff |
 |---|---|---|---|
-| from the operating point | 3.88 ns | 2.52 ns | not run |
-| its tail's drift | +0.03% in 100 ns | +0.10% in 100 ns | not run |
-| after DAC steps (worst) | 20.3 ns, not settled | 20.7 ns, not settled | not run |
-| from zero | 40.0 ns, not settled | 40.0 ns, not settled | not run |
-| leakage drop on vbn, vbpf | 0.5 uV, 1.0 uV | 1.4 uV, 3.4 uV | not run |
+| from the operating point | 3.24 ns | 2.53 ns | 3.23 ns |
+| after DAC steps (worst) | 8.54 ns | 7.53 ns | 7.10 ns |
+| from zero | 40.0 ns, not settled | 20.7 ns | 40.0 ns, not settled |
+| its tail's drift, from zero | -0.54% in 100 ns | -0.04% in 100 ns | -1.74% in 100 ns |
+| leakage drop on vbn, vbpf | 0.5 uV, 0.9 uV | 1.6 uV, 3.4 uV | 0.3 uV, 0.2 uV |
 
-Runs: `signoff sim signoff/ilcm.toml ring --corner tt` on 6901329 and `... --corner ss` on adc8590 (the ring and
-the bench are the same in both). At ff the bench stops in its tuning grid before the settling runs (doc/failures.md).
+Runs: `signoff sim signoff/ilcm.toml ring --corner tt --out /work/runs/bias2/ring3_tt` and the same at ss
+(ring3_ss) on a8c2d69. The ff column is from ring2_ff on b8cc200, whose steering switches had their old fins.
 
-The start from the operating point meets its 10 ns with margin. The DAC steps and the start from zero do not, and
-the starver bias is not what holds them. After a step, idac's reference line iref takes a kick of about 2 mV from
-the steering and recovers through its diode (about 5 ns at range 2 and longer at range 0, where the reference
-diode's own gate capacitance is 3.3 times larger). From zero, iref starts near 1.0 V, because with uic the OSDI
+The DAC steps and the start from the operating point now meet their 10 ns at tt, ss and ff. The start from zero
+comes within 0.7 ns of its 20 ns at ss but not at tt and ff, and the starver bias is not what holds it. From zero, iref starts near 1.0 V, because with uic the OSDI
 devices' charges start from zero and only nodes with a linear capacitor keep a preset, and the bias generator
-restarts around it. doc/failures.md has the scratch runs.
+restarts around it (Design failures, "The start from zero is held by the bias generator and the DAC").
 
 ## Logic
 
