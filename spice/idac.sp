@@ -44,15 +44,26 @@ Ntgpc grc oc iref vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.0
 Nupc grc nc vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ holds the segment off
 
 * base
+* A base segment that is off at this range is off at its gate as well as steered to the dump. Steered alone, the
+* segments dumped 1.5 mA at range 3 and their gates doubled the load on iref, whose recovery set the DAC step.
 Nbase itune iref vdd vdd pmos_lvt l=80n nfin=15240 asej=1.029e-11 adej=1.029e-11 psej=0.001585 pdej=0.001585 $ on at every range
-Nbasea xba iref vdd vdd pmos_lvt l=80n nfin=11852 asej=8e-12 adej=8e-12 psej=0.001233 pdej=0.001233 $ switched base segment
-Nbona itune aa xba vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ steered, not switched, so the source stays saturated
+Nbasea xba gba vdd vdd pmos_lvt l=80n nfin=11852 asej=8e-12 adej=8e-12 psej=0.001233 pdej=0.001233 $ switched base segment, at its gate and steered
+Ntgnba gba na iref vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ 16 fins, so the segment's gate follows iref within 0.1 ns; 1 fin left a 10 ns tail after a DAC step
+Ntgpba gba aa iref vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Ntgnba
+Nupba gba na vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ holds the segment off
+Nbona itune aa xba vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ steered as well as switched, so an off source's drain sits at the dump and not at itune
 Nboffa vss na xba vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Nbona
-Nbaseb xbb iref vdd vdd pmos_lvt l=80n nfin=9852 asej=6.65e-12 adej=6.65e-12 psej=0.001025 pdej=0.001025 $ switched base segment
-Nbonb itune r1 xbb vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ steered, not switched, so the source stays saturated
+Nbaseb xbb gbb vdd vdd pmos_lvt l=80n nfin=9852 asej=6.65e-12 adej=6.65e-12 psej=0.001025 pdej=0.001025 $ switched base segment
+Ntgnbb gbb nr1 iref vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Ntgnba
+Ntgpbb gbb r1 iref vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Ntgnba
+Nupbb gbb nr1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ holds the segment off
+Nbonb itune r1 xbb vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ steered as well as switched, so an off source's drain sits at the dump and not at itune
 Nboffb vss nr1 xbb vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Nbonb
-Nbasec xbc iref vdd vdd pmos_lvt l=80n nfin=11824 asej=7.981e-12 adej=7.981e-12 psej=0.00123 pdej=0.00123 $ switched base segment
-Nbonc itune oc xbc vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ steered, not switched, so the source stays saturated
+Nbasec xbc gbc vdd vdd pmos_lvt l=80n nfin=11824 asej=7.981e-12 adej=7.981e-12 psej=0.00123 pdej=0.00123 $ switched base segment
+Ntgnbc gbc nc iref vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Ntgnba
+Ntgpbc gbc oc iref vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Ntgnba
+Nupbc gbc nc vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ holds the segment off
+Nbonc itune oc xbc vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ steered as well as switched, so an off source's drain sits at the dump and not at itune
 Nboffc vss nc xbc vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Nbonc
 
 * binary bits
@@ -290,6 +301,9 @@ Cw_eu3 eu3 vss {cwire}
 Cw_gra gra vss {cwire}
 Cw_grb grb vss {cwire}
 Cw_grc grc vss {cwire}
+Cw_gba gba vss {cwire}
+Cw_gbb gbb vss {cwire}
+Cw_gbc gbc vss {cwire}
 Cw_iref iref vss {cwire}
 Cw_itune itune vss {cwire}
 Cw_n0 n0 vss {cwire}

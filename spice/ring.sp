@@ -5,14 +5,21 @@
 * The starver gates hang on the bias diodes through 1 kOhm. Their leakage and the charge the swing couples into
 * them then move them by microvolts, and a code reaches the ring within a few ns. The RC (about 600 MHz) keeps the
 * ring-rate ripple off the gates.
-Nbias itune itune vss vss nmos_lvt l=80n nfin=112 asej=7.56e-14 adej=7.56e-14 psej=1.165e-05 pdej=1.165e-05 $ four times the current of a 28-fin diode, so itune settles in about 1 ns against the DAC's drains; twice a starver's length for flicker
+* Nbias is a diode whose drain sits below its gate. Nshift carries a sixteenth of itune at a density about 150
+* times lower, so itune sits 0.15-0.23 V below vbd and the DAC's sources keep their headroom at ss range 3. The
+* drop follows Nbias's own threshold over the corners, so Nbias stays saturated at ff.
+Nbias itune vbd vss vss nmos_lvt l=80n nfin=112 asej=7.56e-14 adej=7.56e-14 psej=1.165e-05 pdej=1.165e-05 $ four times the current of a 28-fin diode, so itune settles in about 1 ns against the DAC's drains; twice a starver's length for flicker
+Nshift vbd vbd itune vss nmos_lvt l=80n nfin=512 asej=3.456e-13 adej=3.456e-13 psej=5.325e-05 pdej=5.325e-05 $ weak inversion at every corner, so the drop grows with temperature where ss needs it
+Ncopy vbd vbp vdd vdd pmos_lvt l=80n nfin=18 asej=1.215e-14 adej=1.215e-14 psej=1.872e-06 pdej=1.872e-06 $ a quarter of Npbias, so the drop holds over the codes; the loop through Nmirror has a gain of 1/16
+Rstart itune vbd {100k*rscale} $ lifts vbd if itune ever rises with Nshift off; 2 uA in normal operation
 Nmirror vbp vbn vss vss nmos_lvt l=80n nfin=28 asej=1.89e-14 adej=1.89e-14 psej=2.912e-06 pdej=2.912e-06 $ a quarter of Nbias, the current of the old whole copy, so vbpf sits where it did
 Npbias vbp vbp vdd vdd pmos_lvt l=80n nfin=72 asej=4.86e-14 adej=4.86e-14 psej=7.488e-06 pdej=7.488e-06 $ twice the fins for twice the current, so vbpf sits where it did
-Rfn itune vbn {1k*rscale} $ about 1.5 kOhm to the gates with the diode, against 80 kOhm before
+Rfn vbd vbn {1k*rscale} $ about 1.5 kOhm to the gates with the diode, against 80 kOhm before
 Cfn vbn vss {250f*cscale}
 Rfp vbp vbpf {1k*rscale} $ as Rfn
 Cfp vbpf vdd {250f*cscale}
 Cw_vbp vbp vss {cwire}
+Cw_vbd vbd vss {cwire}
 Cw_vbn vbn vss {cwire}
 Cw_vbpf vbpf vss {cwire}
 

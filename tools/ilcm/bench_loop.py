@@ -188,7 +188,7 @@ def build_logic(corner):
     return vvp
 
 
-BIAS_NODES = ("itune", "vbn", "vbp", "vbpf")
+BIAS_NODES = ("itune", "vbd", "vbn", "vbp", "vbpf")
 
 
 def ring_bias_devices(corner):
@@ -268,7 +268,7 @@ def start_bypass(corner):
     else:
         wave = f"PWL(0 {on} {START_BYPASS:.4e} {on} {START_BYPASS + 50e-12:.4e} 0)"
     return (f"Vbypass bypass 0 {wave}\n"
-            "Sbypass_n xcore.itune xcore.xring.vbn bypass 0 bypass_switch\n"
+            "Sbypass_n xcore.xring.vbd xcore.xring.vbn bypass 0 bypass_switch\n"
             "Sbypass_p xcore.xring.vbp xcore.xring.vbpf bypass 0 bypass_switch\n"
             f".model bypass_switch sw vt={on / 2:.4f} vh=0 ron={BYPASS_OHMS} roff=1e12\n")
 

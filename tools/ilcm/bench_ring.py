@@ -261,7 +261,7 @@ def dac_sweeps(corner, include, range_code, seeds):
 Nload_conv_{name} iconv_{name} iconv_{name} vdd vdd pmos_lvt l=40n nfin=12
 Xdac_{name} vdd 0 iref_{name} r0 r1 {dac} itune_{name} idac_{name}
 Vtotal_{name} itune_{name} load_{name} dc 0
-{ring_diode(corner, f"Nbias_load_{name}", f"load_{name}")}""")
+{ring_bias_load(corner, f"load_{name}", f"load_{name}")}""")
     body = f"""{include}
 .include {corner.dir / "dac_copies.spice"}
 
@@ -306,18 +306,30 @@ def code_currents(full_scale, sources):
     return full_scale - (1 - on) @ sources
 
 
-def ring_diode(corner, name="Nbias_load", node="itune_load"):
-    """The ring's bias diode (device Nbias of subcircuit ring) as a bench load on node."""
-    inside = False
+RING_BIAS_NETS = ("itune", "vbd", "vbn", "vbp", "vbpf")
+
+
+def ring_bias_load(corner, suffix, node):
+    """The ring's own starving bias (every device of subcircuit ring on its bias nets alone) as a bench load on
+    node, its inner nets named with suffix. The DAC then sees the voltage that the ring holds itune at."""
+    inside, lines = False, []
     for line in Path(corner.netlist).read_text().splitlines():
-        words = line.split()
+        words = line.split("$", 1)[0].split()
         if words[:2] == [".subckt", "ring"]:
             inside = True
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and words[0].lower() == "nbias":
-            return " ".join([name, node, node, "0", "0", *words[5:]])
-    raise SimulationError("the ring has no device Nbias to load the DAC with")
+            continue
+        if inside and words[:1] == [".ends"]:
+            break
+        if not inside or not words or words[0][0].upper() not in "NRC":
+            continue
+        count = 4 if words[0][0].upper() == "N" else 2
+        terminals = words[1:count + 1]
+        if set(terminals) <= set(RING_BIAS_NETS) | {"vdd", "vss"} and set(terminals) & set(RING_BIAS_NETS):
+            renamed = [{"vdd": "vdd", "vss": "0", "itune": node}.get(net, f"{net}_{suffix}") for net in terminals]
+            lines.append(" ".join([f"{words[0]}_{suffix}", *renamed, *words[count + 1:]]))
+    if not any(line.split()[0].lower() == f"nbias_{suffix}".lower() for line in lines):
+        raise SimulationError("the ring has no device Nbias to load the DAC with")
+    return "\n".join(lines)
 
 
 def tuning_figures(frequency, current):
@@ -614,13 +626,14 @@ def settle_runs(corner, include, setting, curve):
         body = body.replace(level, f"Vlevel_d{bit} level_d{bit} 0 {code_pwl(codes, [s for s, _ in segments], bit, vdd)}")
     stop = segments[-1][1]
     lines = [line for line in code_levels(corner, band, code, range_code=range_code) if "vlevel_d" not in line]
-    lines += ["op", "print v(itune) v(xring.vbn) v(xring.vbp) v(xring.vbpf)",
+    lines += ["op", "print v(itune) v(xring.vbd) v(xring.vbn) v(xring.vbp) v(xring.vbpf)",
               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "wrdata settle_op.txt v(p1) v(p3)"]
     kick = f".ic v(p1)=0 v(p2)={vdd} v(p3)=0\n"
     log = run(corner, "settle_op", deck(corner, "ring frequency from its operating point and after DAC steps",
                                         body + kick + control(*lines)))
     # what the starver gates' leakage drops across the filter resistors at the operating point
-    print_figure("vbn_drop_uv", 1e6 * (read_printed(log, "v(itune)") - read_printed(log, "v(xring.vbn)")))
+    print_figure("vbn_drop_uv", 1e6 * (read_printed(log, "v(xring.vbd)") - read_printed(log, "v(xring.vbn)")))
+    print_figure("itune_below_vbd_mv", 1e3 * (read_printed(log, "v(xring.vbd)") - read_printed(log, "v(itune)")))
     print_figure("vbpf_drop_uv", 1e6 * (read_printed(log, "v(xring.vbpf)") - read_printed(log, "v(xring.vbp)")))
     wave = read_wrdata(corner.dir / "settle_op.txt")
     results = {"op": settle_figures("op", wave, *segments[0])}
