@@ -5,11 +5,11 @@
 * The starver gates hang on the bias diodes through 1 kOhm. Their leakage and the charge the swing couples into
 * them then move them by microvolts, and a code reaches the ring within a few ns. The RC (about 600 MHz) keeps the
 * ring-rate ripple off the gates.
-* Nbias is a diode whose drain sits below its gate. Nshift carries a sixteenth of itune at a density about 150
-* times lower, so itune sits 0.15-0.23 V below vbd and the DAC's sources keep their headroom at ss range 3. The
-* drop follows Nbias's own threshold over the corners, so Nbias stays saturated at ff.
-Nbias itune vbd vss vss nmos_lvt l=80n nfin=112 asej=7.56e-14 adej=7.56e-14 psej=1.165e-05 pdej=1.165e-05 $ four times the current of a 28-fin diode, so itune settles in about 1 ns against the DAC's drains; twice a starver's length for flicker
-Nshift vbd vbd itune vss nmos_lvt l=80n nfin=512 asej=3.456e-13 adej=3.456e-13 psej=5.325e-05 pdej=5.325e-05 $ weak inversion at every corner, so the drop grows with temperature where ss needs it
+* Nbias is a diode whose drain sits below its gate. Nshift carries a sixteenth of itune in weak inversion, so
+* itune sits 0.17-0.22 V below vbd and the DAC's sources keep about 0.3 V at ss range 3. The drop follows the
+* NMOS threshold, so Nbias keeps 0.13 V or more across it at ff.
+Nbias itune vbd vss vss nmos_lvt l=80n nfin=160 asej=1.08e-13 adej=1.08e-13 psej=1.664e-05 pdej=1.664e-05 $ the ring current a DAC code gives puts the 6 GHz range of ss at range 3 with its larger DAC share; settles against the DAC in about 1 ns; twice a starver's length for flicker
+Nshift vbd vbd itune vss nmos_lvt l=80n nfin=512 asej=3.456e-13 adej=3.456e-13 psej=5.325e-05 pdej=5.325e-05 $ about 150 times Nbias's current density, deep in weak inversion at every corner
 Ncopy vbd vbp vdd vdd pmos_lvt l=80n nfin=18 asej=1.215e-14 adej=1.215e-14 psej=1.872e-06 pdej=1.872e-06 $ a quarter of Npbias, so the drop holds over the codes; the loop through Nmirror has a gain of 1/16
 Rstart itune vbd {100k*rscale} $ lifts vbd if itune ever rises with Nshift off; 2 uA in normal operation
 Nmirror vbp vbn vss vss nmos_lvt l=80n nfin=28 asej=1.89e-14 adej=1.89e-14 psej=2.912e-06 pdej=2.912e-06 $ a quarter of Nbias, the current of the old whole copy, so vbpf sits where it did
