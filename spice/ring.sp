@@ -5,14 +5,14 @@
 * The starver gates hang on the bias diodes through 1 kOhm. Their leakage and the charge the swing couples into
 * them then move them by microvolts, and a code reaches the ring within a few ns. The RC (about 600 MHz) keeps the
 * ring-rate ripple off the gates.
-* Nbias is a diode whose drain sits below its gate. Nshift carries a sixteenth of itune in weak inversion, so
+* Nbias is a diode whose drain sits below its gate. Nshift carries a twentieth of itune in weak inversion, so
 * itune sits 0.17-0.22 V below vbd and the DAC's sources keep about 0.3 V at ss range 3. The drop follows the
 * NMOS threshold, so Nbias keeps 0.13 V or more across it at ff.
 Nbias itune vbd vss vss nmos_lvt l=80n nfin=160 asej=1.08e-13 adej=1.08e-13 psej=1.664e-05 pdej=1.664e-05 $ the ring current a DAC code gives puts the 6 GHz range of ss at range 3 with its larger DAC share; settles against the DAC in about 1 ns; twice a starver's length for flicker
-Nshift vbd vbd itune vss nmos_lvt l=80n nfin=512 asej=3.456e-13 adej=3.456e-13 psej=5.325e-05 pdej=5.325e-05 $ about 150 times Nbias's current density, deep in weak inversion at every corner
-Ncopy vbd vbp vdd vdd pmos_lvt l=80n nfin=18 asej=1.215e-14 adej=1.215e-14 psej=1.872e-06 pdej=1.872e-06 $ a quarter of Npbias, so the drop holds over the codes; the loop through Nmirror has a gain of 1/16
-Rstart itune vbd {100k*rscale} $ lifts vbd if itune ever rises with Nshift off; 2 uA in normal operation
-Nmirror vbp vbn vss vss nmos_lvt l=80n nfin=28 asej=1.89e-14 adej=1.89e-14 psej=2.912e-06 pdej=2.912e-06 $ a quarter of Nbias, the current of the old whole copy, so vbpf sits where it did
+Nshift vbd vbd itune vss nmos_lvt l=80n nfin=512 asej=3.456e-13 adej=3.456e-13 psej=5.325e-05 pdej=5.325e-05 $ about 70 times below Nbias's current density, deep in weak inversion at every corner
+Ncopy vbd vbp vdd vdd pmos_lvt l=80n nfin=18 asej=1.215e-14 adej=1.215e-14 psej=1.872e-06 pdej=1.872e-06 $ a quarter of Npbias, so Nshift's current follows itune and the drop holds over the codes; the loop through Nmirror has a gain near 1/20
+Nstart itune itune vbd vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ lifts vbd while the DAC charges itune above it from a start at zero, and is off once itune sits below vbd; through 100 kOhm the start took 30 ns at ss
+Nmirror vbp vbn vss vss nmos_lvt l=80n nfin=28 asej=1.89e-14 adej=1.89e-14 psej=2.912e-06 pdej=2.912e-06 $ the same fins as the old whole copy, so the PMOS starvers follow the NMOS ones as before
 Npbias vbp vbp vdd vdd pmos_lvt l=80n nfin=72 asej=4.86e-14 adej=4.86e-14 psej=7.488e-06 pdej=7.488e-06 $ twice the fins for twice the current, so vbpf sits where it did
 Rfn vbd vbn {1k*rscale} $ about 1.5 kOhm to the gates with the diode, against 80 kOhm before
 Cfn vbn vss {250f*cscale}
