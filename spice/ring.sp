@@ -11,7 +11,8 @@
 Nbias itune vbd vss vss nmos_lvt l=80n nfin=160 asej=1.08e-13 adej=1.08e-13 psej=1.664e-05 pdej=1.664e-05 $ the ring current a DAC code gives puts the 6 GHz range of ss at range 3 with its larger DAC share; settles against the DAC in about 1 ns; twice a starver's length for flicker
 Nshift vbd vbd itune vss nmos_lvt l=80n nfin=512 asej=3.456e-13 adej=3.456e-13 psej=5.325e-05 pdej=5.325e-05 $ about 70 times below Nbias's current density, deep in weak inversion at every corner
 Ncopy vbd vbp vdd vdd pmos_lvt l=80n nfin=18 asej=1.215e-14 adej=1.215e-14 psej=1.872e-06 pdej=1.872e-06 $ a quarter of Npbias, so Nshift's current follows itune and the drop holds over the codes; the loop through Nmirror has a gain near 1/20
-Nstart itune itune vbd vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ lifts vbd while the DAC charges itune above it from a start at zero, and is off once itune sits below vbd; through 100 kOhm the start took 30 ns at ss
+Rstart itune vbd {100k*rscale} $ a DC path between the two for Newton; without it an operating point of the bias alone failed at ff, code 96
+Nstart itune itune vbd vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ lifts vbd while the DAC charges itune above it from a start at zero, and is off once itune sits below vbd; through Rstart alone the start took 30 ns at ss
 Nmirror vbp vbn vss vss nmos_lvt l=80n nfin=28 asej=1.89e-14 adej=1.89e-14 psej=2.912e-06 pdej=2.912e-06 $ the same fins as the old whole copy, so the PMOS starvers follow the NMOS ones as before
 Npbias vbp vbp vdd vdd pmos_lvt l=80n nfin=72 asej=4.86e-14 adej=4.86e-14 psej=7.488e-06 pdej=7.488e-06 $ twice the fins for twice the current, so vbpf sits where it did
 Rfn vbd vbn {1k*rscale} $ about 1.5 kOhm to the gates with the diode, against 80 kOhm before

@@ -193,11 +193,38 @@ CI run).
 
 ### Starver bias
 
-The DAC's current itune flows into the diode Nbias (112 fins, l = 80 nm), whose gate voltage reaches the NMOS
-starvers (vbn) through 1 kOhm with 250 fF to ground. Nmirror (28 fins) copies a quarter of itune into the PMOS diode
-Npbias (72 fins), whose voltage reaches the PMOS starvers (vbpf) through 1 kOhm with 250 fF to the supply. ibias
-feeds idac's reference line with 120 uA. At tt itune is 333-417 uA over the DAC codes of the 6 GHz range (ring
-bench), so the starvers get about what they got when the reference was 30 uA and Nbias had 28 fins.
+The DAC's current itune flows into Nbias (160 fins, l = 80 nm), a diode whose drain sits below its gate. Its gate
+voltage vbd reaches the NMOS starvers (vbn) through 1 kOhm with 250 fF to ground. Nmirror (28 fins) copies vbn into
+the PMOS diode Npbias (72 fins), whose voltage reaches the PMOS starvers (vbpf) through 1 kOhm with 250 fF to the
+supply. ibias feeds idac's reference line with 120 uA.
+
+Nshift (512 fins) runs from vbd down to itune and carries about a twentieth of itune, which Ncopy takes from a
+quarter of Npbias's current. At about 70 times Nbias's current density it sits deep in weak inversion, so itune
+sits 0.17-0.22 V below vbd. The DAC's output is then no longer at the starvers' gate voltage, and its sources and
+steering switches keep their headroom at ss, where the 6 GHz range carries more than a milliamp. The drop is an NMOS
+gate voltage, so it follows Nbias's threshold over the corners. It is largest at ff, where Nbias still keeps
+0.13 V across it. From a start at zero vbd is at 0 V and Nshift is off, so Nstart (16 fins, gated by itune) lifts
+vbd while the DAC charges itune above it. It is off once itune sits below vbd. The levels below come from a
+DAC-only deck (ibias, idac, the ring's bias and the gates of five starver pairs) at each corner's 6 GHz range.
+
+| DAC-only deck | tt, range 1 | ss, range 3 | ff, range FF_R |
+|---|---|---|---|
+| itune over the codes | 490-651 uA | 748-1291 uA | FF_I |
+| vbd less itune | 0.20-0.21 V | 0.17-0.18 V | FF_D |
+| vdd less itune | 0.52-0.50 V | 0.39-0.32 V | FF_H |
+| upper half of the DAC against its lower half | 0.985 | 0.964 | FF_L |
+| itune 10 ns after a step from 32 to 96 | -0.004% | -0.005% | FF_S |
+
+With Nbias's drain on its gate, vdd less itune fell to about 0.12 V at the top codes of ss range 3, the upper half
+of the DAC added only 0.75 of the lower half's current, and the ring bench at ss gave a band overlap of -1.2% and a
+DAC span of 0.98 band steps (Design failures, "Four times the DAC current leaves too little DAC span at ss").
+
+With its drain lower, Nbias needs a little more gate voltage for the same current, and at the 112 fins it had
+before, the ring ran faster at every code. At ss that moved the 6 GHz setting to range 2, whose DAC share is only
+0.45, and the DAC span fell to 0.88 band steps. At ss the ring runs near its unstarved speed at 6 GHz, where its
+frequency rises only about as the 0.2 power of its current, so it needs the share of range 3. At 160 fins the
+middle band of range 3 runs 5.97 GHz at ss (Design failures, "A level shift under the bias diode moved ss to
+range 2"). At tt the 6 GHz range is now range 1 instead of range 0.
 
 The gates used to sit behind 80 kOhm (8 MHz). Once the ring swung, the starvers' gate leakage and the ripple that
 the diodes rectify moved them by about a millivolt, and the ring sped up for over 100 ns (0.7% at ff, 5% at ss from
@@ -212,24 +239,33 @@ itune, and of every source that stays on, whose drain moves with itune. The itun
 sources that are on and is held by Nbias's 1/gm. With a 30 uA reference the two recovered with time constants near
 5.6 ns and 2-3.6 ns, so the ring took about 20 ns to settle after a step. Both nodes sit in weak inversion, where gm
 follows the current and not the fins, so we run the reference line at four times the current on the same fins and
-widened Nbias by four. vbn then sits where it did, and both nodes have about four times the gm. In the DAC-only
+widened Nbias by four (it has since grown to 160 fins, above). Both nodes then have about four times the gm. In the DAC-only
 deck itune is within 0.07% of its final value 8 ns after a 32 to 96 step at range 0 and 0.01% at range 2 (it was
 2.1% and 3.6%). The steering switches have twice their old fins for the larger current, and with them the same
-step reads +0.01% at range 0. The DAC and its reference now draw about 0.33 mW at the 6 GHz setting at tt instead
-of about 0.09 mW (a hand estimate from the itune figures).
+step reads +0.01% at range 0.
 
-The higher current density also suits noise and matching, since the sources' gm/I falls. It costs headroom, and
-at ss this is not yet acceptable. There range 3 is the 6 GHz range, itune runs 679-1078 uA and vdd less itune falls
-to about 0.12 V at the top codes, so the upper half of the DAC adds only 0.75 of the lower half's current (0.93
-before). At ss the ring bench's band overlap is -1.2% and its DAC span 0.98 band steps, against limits of 20% and
-1.2 (Design failures, "Four times the DAC current leaves too little DAC span at ss"). Cascoded sources would
-isolate both nodes, but they need about 0.24 V and do not fit at ss, and a dump held at itune's level removes only
-about half of the kick (Design failures, "A dump at itune's level leaves half the kick, and cascodes do not fit at
-ss").
+The three switched base segments used to be only steered. At range 3, where all three are off, they then dumped
+1.5 mA at ss and their gates doubled the load on iref, whose recovery set the DAC step there (itune 0.055% low
+10 ns after the step with the level shift in place). They are now also off at their gates, through 16-fin
+transmission gates to iref, and the same step reads -0.005%. Gates of 1 fin, as the diode segments have, left a
+10 ns tail at range 0, where every segment is on. A range change now swings a segment's gate between the supply
+and iref. The controller waits 36 reference cycles after one, and that transient has not been simulated yet.
+
+The DAC, its reference and the ring's bias draw 0.66 mW at the 6 GHz setting at tt (range 1, code 57), against
+0.46 mW in the DAC at four times the current with the old diode at range 0, and 1.15 mW at ss against 1.75 mW,
+which the gated base segments save (DAC-only deck, supply less the converter's bias). At ff the figure is FF_P mW
+against 0.48 mW. The tt figure rose because range 1 carries more itune for the same ring current.
+
+The higher current density also suits noise and matching, since the sources' gm/I falls. Cascoded sources would
+isolate both nodes, but they needed about 0.24 V, which did not fit at ss before the level shift, and a dump held
+at itune's level removes only about half of the kick (Design failures, "A dump at itune's level leaves half the
+kick, and cascodes do not fit at ss").
 
 The bias noise above the injection bandwidth (13-20 MHz) reaches the ring, and no filter pole can be put below
 about 100 MHz if a DAC step is to settle to 0.05% in 10 ns. Every bias device stays at l = 80 nm for flicker, and
 the four times larger Nbias and reference carry four times the current, which lowers the relative noise of both.
+Nshift's noise moves itune and not vbd, because Nbias's current is set by itune and Ncopy. Ncopy's current noise
+adds to itune's in Nbias, at about a twentieth of the current, which we estimate at 5% more noise power at most.
 The jitter this adds is left to the budget bench.
 
 A chain that mirrored itune up four and eight times into larger diodes settled alike in scratch decks, but it drew

@@ -1041,3 +1041,27 @@ DAC's output node sits at vbn, so the ring's own gate voltage at ss sets the hea
 Nbias from the DAC through a current mirror whose input sits lower, or to reach a lower density at range 3 alone.
 Runs: `signoff sim signoff/ilcm.toml ring --corner ss --out /work/runs/bias2/ring2_ss` on b8cc200 and `...
 --out /work/runs/bias2/ring3_ss` on a8c2d69, and scratch dacstep.py and lin.py at ss with idac_sw4.sp.
+
+## A level shift under the bias diode moved ss to range 2 (ring bench at ss)
+The first fix for the DAC's headroom kept Nbias at 112 fins and put its drain 0.2 V below its gate through Nshift
+(next note). In the DAC-only deck at ss range 3 the upper half of the DAC then added 0.92 of the lower half's
+current, but the ring bench at ss chose range 2 and gave a band overlap of -13.0% and a DAC span of 0.88 band
+steps. With its drain lower, Nbias needs more gate voltage for the same current, and the ring ran faster at every
+code (the starvers carried about 16% more current at tt), so the middle band of range 2 came nearest 6 GHz at ss
+(6.02 GHz). Range 2 gives the DAC only 0.45 of the base, and at ss the ring runs near its unstarved speed at
+6 GHz, where its frequency rises only about as the 0.2 power of its current (7.4% over the codes at band 7 for 48%
+more current). Range 3 on the same cells still gave 0.95 band steps in a scratch run of the bench's tuning deck,
+because it ran the ring faster still. Fix: Nbias at 160 fins, which puts the middle band of range 3 at 5.97 GHz,
+and the bench at ss then gives 31.2% and 1.41. Runs: `signoff sim signoff/ilcm.toml ring --corner ss --out
+/work/runs/bias3/ring_ss` on 58d99c2, scratch subtune.py at range 3 with 112 and 160 fins, and `... --out
+/work/runs/bias3/ring2_ss` on 3aa7920.
+
+## The start from zero waited on the level shift's start resistor (ring bench at ss)
+With Nbias at 160 fins the ring bench at ss met every tuning and step row, but the start from zero read 40 ns and
+was still drifting 13% in 100 ns. The ring did not swing until about 25 ns. From zero vbd starts at 0 V, so Nshift
+is off and the DAC's current charges itune to the supply, and vbd came up only through the 100 kOhm start resistor
+into about 0.5 pF. Fix: a 16-fin device from itune to vbd, gated by itune, in place of the resistor. It conducts
+while itune is above vbd and is off once itune sits below it, and in the DAC-only deck it moved the operating
+point by under 3 mV. The bench at ss then read 15.7 ns from zero. Runs: `signoff sim signoff/ilcm.toml ring
+--corner ss --out /work/runs/bias3/ring2_ss` on 3aa7920 and `... --out /work/runs/bias3/ring3_ss` on d746073,
+and scratch zero.py at ss range 3.
