@@ -154,13 +154,14 @@ fin's weak-inversion mismatch does not break monotonicity.
 | 2 | x1.00 | 0.45 |
 | 3 | x1.40 | 0.80 |
 
-At ss the ranges barely move the current: the reference diode has only 33-70 mV of gate drive at 0.665 V and the
-idle fins leak about as much as the active ones carry. The range rows still hold there because band 6 reaches
-6.0 GHz, but the range is not yet doing its job at ss (see doc/failures.md).
+With the reference at 30 uA the ranges barely moved the current at ss, because the reference diode had only
+33-70 mV of gate drive at 0.665 V and the idle fins leaked about as much as the active ones carried. At 120 uA they
+do their job there too: the middle band at the middle code runs 4.76, 5.24, 5.54 and 5.97 GHz at ranges 0 to 3
+(ring bench at ss on 5531648).
 
 Each ring node has a 7 fF fixed load and a bank of 15 thermometer elements, graded from about 3.2% a step at band
 0 to about 9% at band 14, switched at the bottom plate and decoded inside the ring. Every bottom plate has a
-1 MOhm path to ground. The starver gates are driven from diodes at l = 80 nm (Nbias has 112 fins against a
+1 MOhm path to ground. The starver gates are driven from diodes at l = 80 nm (Nbias has 160 fins against a
 starver's 288 at 40 nm) through 1 kOhm and 250 fF (see Starver bias below). Higher band codes add
 capacitance; higher ranges and DAC codes add current.
 
@@ -173,23 +174,22 @@ capacitance; higher ranges and DAC codes add current.
 | worst DAC step, 10 mismatch seeds | +0.11 LSB | +0.31 LSB | -0.14 LSB |
 | 6.0 GHz at range, band, code | 0, 7, 83 | 3, 6, 59 | 0, 10, 41 |
 
-That CI run predates the DAC at four times the current. With it the ring bench gives the figures below, and the
-ss column misses the overlap and span rows.
+That CI run predates the DAC at four times the current and the level-shifted bias diode. With both the ring bench
+gives the figures below, and every tuning row holds at each corner.
 
-| ring bench, DAC at 120 uA | tt | ss | ff |
+| ring bench, level-shifted bias | tt | ss | ff |
 |---|---|---|---|
-| slowest setting | 3.09 GHz | 2.73 GHz | 3.71 GHz |
-| fastest setting | 11.01 GHz | 8.16 GHz | 13.67 GHz |
-| smallest band overlap | 34.8% | -1.2% | 45.8% |
-| smallest DAC span | 1.46 band steps | 0.98 band steps | 1.74 band steps |
-| worst DAC step, 10 mismatch seeds | +0.12 LSB | -0.20 LSB | -0.14 LSB |
-| 6.0 GHz at range, band, code | 0, 6, 59 | 3, 7, 33 | 0, 9, 63 |
+| slowest setting | 2.76 GHz | 2.49 GHz | 3.36 GHz |
+| fastest setting | 10.64 GHz | 8.06 GHz | 13.11 GHz |
+| smallest band overlap | 46.5% | 31.2% | 46.4% |
+| smallest DAC span | 1.79 band steps | 1.41 band steps | 1.77 band steps |
+| worst DAC step, 10 mismatch seeds | +0.15 LSB | +0.34 LSB | -0.12 LSB |
+| 6.0 GHz at range, band, code | 1, 8, 58 | 3, 7, 71 | 0, 7, 45 |
+| DAC LSB over the bands | 0.087-0.121% | 0.082-0.102% | 0.075-0.119% |
 
-The tt and ss columns are from a8c2d69 and ff from b8cc200 (steering switches at their old fins), the runs named
-under Starver bias.
-
-The DAC LSB runs 0.072-0.101% over the bands at tt; at ss band 15 it reaches 0.122% (ring bench runs before the
-CI run).
+Runs: `signoff sim signoff/ilcm.toml ring --corner ss --out /work/runs/bias3/ring4_ss` and the same at tt and ff
+(ring4_tt, ring4_ff), all on 5531648. Before the level shift ss gave a band overlap of -1.2% and a DAC span of 0.98
+band steps (Design failures, "Four times the DAC current leaves too little DAC span at ss").
 
 ### Starver bias
 
@@ -204,16 +204,18 @@ sits 0.17-0.22 V below vbd. The DAC's output is then no longer at the starvers' 
 steering switches keep their headroom at ss, where the 6 GHz range carries more than a milliamp. The drop is an NMOS
 gate voltage, so it follows Nbias's threshold over the corners. It is largest at ff, where Nbias still keeps
 0.13 V across it. From a start at zero vbd is at 0 V and Nshift is off, so Nstart (16 fins, gated by itune) lifts
-vbd while the DAC charges itune above it. It is off once itune sits below vbd. The levels below come from a
+vbd while the DAC charges itune above it. It is off once itune sits below vbd. A 100 kOhm resistor beside it
+gives Newton a DC path between the two nets, without which an operating point of the bias alone failed at ff.
+The levels below come from a
 DAC-only deck (ibias, idac, the ring's bias and the gates of five starver pairs) at each corner's 6 GHz range.
 
-| DAC-only deck | tt, range 1 | ss, range 3 | ff, range FF_R |
+| DAC-only deck | tt, range 1 | ss, range 3 | ff, range 0 |
 |---|---|---|---|
-| itune over the codes | 490-651 uA | 748-1291 uA | FF_I |
-| vbd less itune | 0.20-0.21 V | 0.17-0.18 V | FF_D |
-| vdd less itune | 0.52-0.50 V | 0.39-0.32 V | FF_H |
-| upper half of the DAC against its lower half | 0.985 | 0.964 | FF_L |
-| itune 10 ns after a step from 32 to 96 | -0.004% | -0.005% | FF_S |
+| itune over the codes | 490-651 uA | 748-1291 uA | 341-426 uA |
+| vbd less itune | 0.20-0.21 V | 0.17-0.18 V | 0.21-0.22 V |
+| vdd less itune | 0.52-0.50 V | 0.39-0.32 V | 0.60 V |
+| upper half of the DAC against its lower half | 0.985 | 0.964 | 0.985 |
+| itune 10 ns after a step from 32 to 96 | -0.004% | -0.005% | +0.003% |
 
 With Nbias's drain on its gate, vdd less itune fell to about 0.12 V at the top codes of ss range 3, the upper half
 of the DAC added only 0.75 of the lower half's current, and the ring bench at ss gave a band overlap of -1.2% and a
@@ -229,7 +231,8 @@ range 2"). At tt the 6 GHz range is now range 1 instead of range 0.
 The gates used to sit behind 80 kOhm (8 MHz). Once the ring swung, the starvers' gate leakage and the ripple that
 the diodes rectify moved them by about a millivolt, and the ring sped up for over 100 ns (0.7% at ff, 5% at ss from
 zero) against an injection that holds about 0.1%. Behind about 2 kOhm the same currents move the gates by
-microvolts, and the bench prints the drop across each resistor at the operating point (vbn_drop_uv, vbpf_drop_uv).
+microvolts, and the bench prints the drop across each resistor at the operating point (vbn_drop_uv, vbpf_drop_uv)
+and the level shift (itune_below_vbd_mv).
 The RC still sits near 600 MHz, which keeps the 6 GHz ripple off the gates.
 
 A DAC step must also settle the two nodes that the DAC loads with its own large sources. The gate line iref
@@ -239,21 +242,21 @@ itune, and of every source that stays on, whose drain moves with itune. The itun
 sources that are on and is held by Nbias's 1/gm. With a 30 uA reference the two recovered with time constants near
 5.6 ns and 2-3.6 ns, so the ring took about 20 ns to settle after a step. Both nodes sit in weak inversion, where gm
 follows the current and not the fins, so we run the reference line at four times the current on the same fins and
-widened Nbias by four (it has since grown to 160 fins, above). Both nodes then have about four times the gm. In the DAC-only
-deck itune is within 0.07% of its final value 8 ns after a 32 to 96 step at range 0 and 0.01% at range 2 (it was
-2.1% and 3.6%). The steering switches have twice their old fins for the larger current, and with them the same
-step reads +0.01% at range 0.
+widened Nbias by four (it has since grown to 160 fins, above). Both nodes then have about four times the gm.
+In the DAC-only deck itune was then within 0.07% of its final value 8 ns after a 32 to 96 step at range 0 and
+0.01% at range 2 (it was 2.1% and 3.6%). The steering switches have twice their old fins for the larger current,
+and with them the same step read +0.01% at range 0.
 
 The three switched base segments used to be only steered. At range 3, where all three are off, they then dumped
-1.5 mA at ss and their gates doubled the load on iref, whose recovery set the DAC step there (itune 0.055% low
-10 ns after the step with the level shift in place). They are now also off at their gates, through 16-fin
+1.5 mA at ss and their gates doubled the load on iref, whose recovery set the DAC step there (itune was 0.055% low
+10 ns after the step in the first version of the level shift). They are now also off at their gates, through 16-fin
 transmission gates to iref, and the same step reads -0.005%. Gates of 1 fin, as the diode segments have, left a
 10 ns tail at range 0, where every segment is on. A range change now swings a segment's gate between the supply
 and iref. The controller waits 36 reference cycles after one, and that transient has not been simulated yet.
 
-The DAC, its reference and the ring's bias draw 0.66 mW at the 6 GHz setting at tt (range 1, code 57), against
+The DAC, its reference and the ring's bias draw 0.66 mW at the 6 GHz setting at tt (range 1, code 58), against
 0.46 mW in the DAC at four times the current with the old diode at range 0, and 1.15 mW at ss against 1.75 mW,
-which the gated base segments save (DAC-only deck, supply less the converter's bias). At ff the figure is FF_P mW
+which the gated base segments save (DAC-only deck, supply less the converter's bias). At ff it is 0.49 mW
 against 0.48 mW. The tt figure rose because range 1 carries more itune for the same ring current.
 
 The higher current density also suits noise and matching, since the sources' gm/I falls. Cascoded sources would
@@ -282,19 +285,19 @@ settled, and its figure is the whole segment.
 
 | ring bench, settling | tt | ss | ff |
 |---|---|---|---|
-| from the operating point | 3.24 ns | 2.53 ns | 3.23 ns |
-| after DAC steps (worst) | 8.54 ns | 7.53 ns | 7.10 ns |
-| from zero | 40.0 ns, not settled | 20.7 ns | 40.0 ns, not settled |
-| its tail's drift, from zero | -0.54% in 100 ns | -0.04% in 100 ns | -1.74% in 100 ns |
-| leakage drop on vbn, vbpf | 0.5 uV, 0.9 uV | 1.6 uV, 3.4 uV | 0.3 uV, 0.2 uV |
+| from the operating point | 3.22 ns | 2.54 ns | 2.55 ns |
+| after DAC steps (worst) | 5.11 ns | 5.93 ns | 3.09 ns |
+| from zero | 40.0 ns, not settled | 15.7 ns | 40.0 ns, not settled |
+| its tail's drift, from zero | -0.53% in 100 ns | -0.07% in 100 ns | -1.73% in 100 ns |
+| leakage drop on vbn, vbpf | 0.5 uV, 1.1 uV | 1.6 uV, 3.4 uV | 0.3 uV, 0.1 uV |
 
-Runs: `signoff sim signoff/ilcm.toml ring --corner tt --out /work/runs/bias2/ring3_tt` and the same at ss
-(ring3_ss) on a8c2d69. The ff column is from ring2_ff on b8cc200, whose steering switches had their old fins.
+Runs: the ring4 runs above, on 5531648.
 
-The DAC steps and the start from the operating point now meet their 10 ns at tt, ss and ff. The start from zero
-comes within 0.7 ns of its 20 ns at ss but not at tt and ff, and the starver bias is not what holds it. From zero, iref starts near 1.0 V, because with uic the OSDI
-devices' charges start from zero and only nodes with a linear capacitor keep a preset, and the bias generator
-restarts around it (Design failures, "The start from zero is held by the bias generator and the DAC").
+The DAC steps and the start from the operating point meet their 10 ns at tt, ss and ff, and the start from zero
+meets its 20 ns at ss. At tt and ff it does not, and the starver bias is not what holds it. From zero, iref starts
+near 1.0 V, because with uic the OSDI devices' charges start from zero and only nodes with a linear capacitor keep
+a preset, and the bias generator restarts around it (Design failures, "The start from zero is held by the bias
+generator and the DAC").
 
 ## Logic
 

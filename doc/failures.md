@@ -1042,6 +1042,23 @@ Nbias from the DAC through a current mirror whose input sits lower, or to reach 
 Runs: `signoff sim signoff/ilcm.toml ring --corner ss --out /work/runs/bias2/ring2_ss` on b8cc200 and `...
 --out /work/runs/bias2/ring3_ss` on a8c2d69, and scratch dacstep.py and lin.py at ss with idac_sw4.sp.
 
+## Nbias's drain below its gate gives the DAC its headroom at ss (ring bench at ss)
+This is the third attempt at the note "Four times the DAC current leaves too little DAC span at ss". The DAC's
+output sat at the starvers' gate voltage, so at ss range 3 vdd less itune fell to about 0.12 V at the top codes.
+Nbias's drain now sits 0.17-0.22 V below its gate: Nshift (512 fins), from vbd down to itune, carries about a
+twentieth of itune in weak inversion, which Ncopy takes from Npbias. In the DAC-only deck at ss range 3 vdd less
+itune is then 0.32-0.39 V and the upper half of the DAC adds 0.96 of the lower half's current (0.75 before). The
+three base segments, which at range 3 were steered to the dump with their gates on iref, are now off at their
+gates too. That saves 1.5 mA at ss range 3 and halves the load on iref, and itune is within 0.005% 10 ns after a
+32 to 96 step at ss range 3 (0.055% without it) and within 0.004% at tt. The two notes below record what the
+first two ring bench runs of it found. On the final cells the ring bench meets every tuning and settling row at
+ss: band overlap 31.2%, DAC span 1.41 band steps, worst step +0.34 LSB, and 2.54 ns from the operating point, 5.93
+ns after a DAC step and 15.7 ns from zero. At tt and ff it meets every tuning row (overlap 46.5% and 46.4%, span
+1.79 and 1.77) and misses only the start from zero, 40 ns, as before. At tt the 6 GHz range is now range 1, and the
+DAC, its reference and the ring's bias draw 0.66 mW there against 0.46 mW (DAC-only deck). Runs: `signoff sim
+signoff/ilcm.toml ring --corner ss --out /work/runs/bias3/ring4_ss` on 5531648 and the same at tt and ff
+(ring4_tt, ring4_ff), and scratch dac.py at tt, ss and ff in /work/runs/bias3/scratch.
+
 ## A level shift under the bias diode moved ss to range 2 (ring bench at ss)
 The first fix for the DAC's headroom kept Nbias at 112 fins and put its drain 0.2 V below its gate through Nshift
 (next note). In the DAC-only deck at ss range 3 the upper half of the DAC then added 0.92 of the lower half's
@@ -1060,8 +1077,9 @@ and the bench at ss then gives 31.2% and 1.41. Runs: `signoff sim signoff/ilcm.t
 With Nbias at 160 fins the ring bench at ss met every tuning and step row, but the start from zero read 40 ns and
 was still drifting 13% in 100 ns. The ring did not swing until about 25 ns. From zero vbd starts at 0 V, so Nshift
 is off and the DAC's current charges itune to the supply, and vbd came up only through the 100 kOhm start resistor
-into about 0.5 pF. Fix: a 16-fin device from itune to vbd, gated by itune, in place of the resistor. It conducts
-while itune is above vbd and is off once itune sits below it, and in the DAC-only deck it moved the operating
-point by under 3 mV. The bench at ss then read 15.7 ns from zero. Runs: `signoff sim signoff/ilcm.toml ring
+into about 0.5 pF. Fix: a 16-fin device from itune to vbd, gated by itune. It conducts while itune is above vbd
+and is off once itune sits below it, and in the DAC-only deck it moved the operating point by under 3 mV. The bench
+at ss then read 15.7 ns from zero. Without the resistor the DAC-only deck found no operating point at ff range 0,
+code 96, so the resistor stays beside the device. Runs: `signoff sim signoff/ilcm.toml ring
 --corner ss --out /work/runs/bias3/ring2_ss` on 3aa7920 and `... --out /work/runs/bias3/ring3_ss` on d746073,
-and scratch zero.py at ss range 3.
+and scratch zero.py at ss range 3 and dac.py at ff.
