@@ -28,7 +28,7 @@ Nni_c oc nc vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e
 Npi_c oc nc vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Nnan_a
 
 * reference diode
-Nref iref iref vdd vdd pmos_lvt l=80n nfin=2628 asej=1.774e-12 adej=1.774e-12 psej=0.0002733 pdej=0.0002733 $ weak inversion at every range, so a source needs about 0.1 V
+Nref iref iref vdd vdd pmos_lvt l=80n nfin=2628 asej=1.774e-12 adej=1.774e-12 psej=0.0002733 pdej=0.0002733 $ near weak inversion at every range, so a source needs about 0.12 V
 * A diode segment is switched at its gate, never in its drain, so that no node floats when it is off.
 Nrefa iref gra vdd vdd pmos_lvt l=80n nfin=3092 asej=2.087e-12 adej=2.087e-12 psej=0.0003216 pdej=0.0003216 $ switched diode segment
 Ntgna gra na iref vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ gate only, so a minimum transmission gate
@@ -44,31 +44,42 @@ Ntgpc grc oc iref vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.0
 Nupc grc nc vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ holds the segment off
 
 * base
+* A base segment that is off at this range is off at its gate as well as steered to the dump. Steered alone, the
+* segments dumped 1.5 mA at range 3 and their gates doubled the load on iref, whose recovery set the DAC step.
 Nbase itune iref vdd vdd pmos_lvt l=80n nfin=15240 asej=1.029e-11 adej=1.029e-11 psej=0.001585 pdej=0.001585 $ on at every range
-Nbasea xba iref vdd vdd pmos_lvt l=80n nfin=11852 asej=8e-12 adej=8e-12 psej=0.001233 pdej=0.001233 $ switched base segment
-Nbona itune aa xba vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ steered, not switched, so the source stays saturated
-Nboffa vss na xba vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Nbona
-Nbaseb xbb iref vdd vdd pmos_lvt l=80n nfin=9852 asej=6.65e-12 adej=6.65e-12 psej=0.001025 pdej=0.001025 $ switched base segment
-Nbonb itune r1 xbb vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ steered, not switched, so the source stays saturated
-Nboffb vss nr1 xbb vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Nbonb
-Nbasec xbc iref vdd vdd pmos_lvt l=80n nfin=11824 asej=7.981e-12 adej=7.981e-12 psej=0.00123 pdej=0.00123 $ switched base segment
-Nbonc itune oc xbc vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ steered, not switched, so the source stays saturated
-Nboffc vss nc xbc vdd pmos_lvt l=20n nfin=8 asej=5.4e-15 adej=5.4e-15 psej=8.32e-07 pdej=8.32e-07 $ as Nbonc
+Nbasea xba gba vdd vdd pmos_lvt l=80n nfin=11852 asej=8e-12 adej=8e-12 psej=0.001233 pdej=0.001233 $ switched base segment, at its gate and steered
+Ntgnba gba na iref vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ 16 fins, so the segment's gate follows iref within 0.1 ns; 1 fin left a 10 ns tail after a DAC step
+Ntgpba gba aa iref vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Ntgnba
+Nupba gba na vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ holds the segment off
+Nbona itune aa xba vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ steered as well as switched, so an off source's drain sits at the dump and not at itune
+Nboffa vss na xba vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Nbona
+Nbaseb xbb gbb vdd vdd pmos_lvt l=80n nfin=9852 asej=6.65e-12 adej=6.65e-12 psej=0.001025 pdej=0.001025 $ switched base segment
+Ntgnbb gbb nr1 iref vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Ntgnba
+Ntgpbb gbb r1 iref vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Ntgnba
+Nupbb gbb nr1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ holds the segment off
+Nbonb itune r1 xbb vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ steered as well as switched, so an off source's drain sits at the dump and not at itune
+Nboffb vss nr1 xbb vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Nbonb
+Nbasec xbc gbc vdd vdd pmos_lvt l=80n nfin=11824 asej=7.981e-12 adej=7.981e-12 psej=0.00123 pdej=0.00123 $ switched base segment
+Ntgnbc gbc nc iref vss nmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Ntgnba
+Ntgpbc gbc oc iref vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Ntgnba
+Nupbc gbc nc vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ holds the segment off
+Nbonc itune oc xbc vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ steered as well as switched, so an off source's drain sits at the dump and not at itune
+Nboffc vss nc xbc vdd pmos_lvt l=20n nfin=16 asej=1.08e-14 adej=1.08e-14 psej=1.664e-06 pdej=1.664e-06 $ as Nbonc
 
 * binary bits
 Nsrc0 x0 iref vdd vdd pmos_lvt l=80n nfin=96 asej=6.48e-14 adej=6.48e-14 psej=9.984e-06 pdej=9.984e-06 $ 96 fins an LSB, so the worst code step under mismatch stays near +0.1 LSB
-Non0 itune n0 x0 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ steered, carries under 2 uA
-Noff0 vss d0 x0 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
+Non0 itune n0 x0 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ steered, carries under 8 uA, as Non_e1
+Noff0 vss d0 x0 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Non0
 Ninvn0 n0 d0 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
 Ninvp0 n0 d0 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
 Nsrc1 x1 iref vdd vdd pmos_lvt l=80n nfin=192 asej=1.296e-13 adej=1.296e-13 psej=1.997e-05 pdej=1.997e-05 $ as the first of its group
-Non1 itune n1 x1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
-Noff1 vss d1 x1 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
+Non1 itune n1 x1 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Non0
+Noff1 vss d1 x1 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Non0
 Ninvn1 n1 d1 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
 Ninvp1 n1 d1 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
 Nsrc2 x2 iref vdd vdd pmos_lvt l=80n nfin=384 asej=2.592e-13 adej=2.592e-13 psej=3.994e-05 pdej=3.994e-05 $ as the first of its group
-Non2 itune n2 x2 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
-Noff2 vss d2 x2 vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ as Non0
+Non2 itune n2 x2 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Non0
+Noff2 vss d2 x2 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Non0
 Ninvn2 n2 d2 vss vss nmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
 Ninvp2 n2 d2 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.04e-07 pdej=1.04e-07 $ minimum
 
@@ -186,50 +197,50 @@ Nd_pi8 nd6 d6 vdd vdd pmos_lvt l=20n nfin=1 asej=6.75e-16 adej=6.75e-16 psej=1.0
 
 * thermometer elements of 8 LSB
 Nsrc_e1 xe1 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ eight LSB
-Non_e1 itune ent1 xe1 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ steered
-Noff_e1 vss et1 xe1 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as Non_e1
+Non_e1 itune ent1 xe1 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ steered, and 4 fins because at ss the drop across 2 fins squeezed the top codes; wider kicks iref harder
+Noff_e1 vss et1 xe1 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as Non_e1
 Nsrc_e2 xe2 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e2 itune ent2 xe2 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e2 vss et2 xe2 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e2 itune ent2 xe2 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e2 vss et2 xe2 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e3 xe3 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e3 itune ent3 xe3 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e3 vss et3 xe3 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e3 itune ent3 xe3 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e3 vss et3 xe3 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e4 xe4 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e4 itune enu1 xe4 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e4 vss eu1 xe4 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e4 itune enu1 xe4 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e4 vss eu1 xe4 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e5 xe5 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e5 itune ent5 xe5 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e5 vss et5 xe5 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e5 itune ent5 xe5 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e5 vss et5 xe5 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e6 xe6 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e6 itune ent6 xe6 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e6 vss et6 xe6 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e6 itune ent6 xe6 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e6 vss et6 xe6 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e7 xe7 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e7 itune ent7 xe7 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e7 vss et7 xe7 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e7 itune ent7 xe7 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e7 vss et7 xe7 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e8 xe8 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e8 itune nd6 xe8 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e8 vss d6 xe8 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e8 itune nd6 xe8 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e8 vss d6 xe8 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e9 xe9 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e9 itune ent9 xe9 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e9 vss et9 xe9 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e9 itune ent9 xe9 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e9 vss et9 xe9 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e10 xe10 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e10 itune ent10 xe10 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e10 vss et10 xe10 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e10 itune ent10 xe10 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e10 vss et10 xe10 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e11 xe11 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e11 itune ent11 xe11 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e11 vss et11 xe11 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e11 itune ent11 xe11 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e11 vss et11 xe11 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e12 xe12 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e12 itune enu3 xe12 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e12 vss eu3 xe12 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e12 itune enu3 xe12 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e12 vss eu3 xe12 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e13 xe13 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e13 itune ent13 xe13 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e13 vss et13 xe13 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e13 itune ent13 xe13 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e13 vss et13 xe13 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e14 xe14 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e14 itune ent14 xe14 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e14 vss et14 xe14 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e14 itune ent14 xe14 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e14 vss et14 xe14 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 Nsrc_e15 xe15 iref vdd vdd pmos_lvt l=80n nfin=768 asej=5.184e-13 adej=5.184e-13 psej=7.987e-05 pdej=7.987e-05 $ as the first of its group
-Non_e15 itune ent15 xe15 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
-Noff_e15 vss et15 xe15 vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ as the first of its group
+Non_e15 itune ent15 xe15 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
+Noff_e15 vss et15 xe15 vdd pmos_lvt l=20n nfin=4 asej=2.7e-15 adej=2.7e-15 psej=4.16e-07 pdej=4.16e-07 $ as the first of its group
 
 * wire loads
 Cw_aa aa vss {cwire}
@@ -290,6 +301,9 @@ Cw_eu3 eu3 vss {cwire}
 Cw_gra gra vss {cwire}
 Cw_grb grb vss {cwire}
 Cw_grc grc vss {cwire}
+Cw_gba gba vss {cwire}
+Cw_gbb gbb vss {cwire}
+Cw_gbc gbc vss {cwire}
 Cw_iref iref vss {cwire}
 Cw_itune itune vss {cwire}
 Cw_n0 n0 vss {cwire}

@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -8,7 +9,8 @@ from ilcm.bench_ring import (BANDS, CODES, RANGES, TUNING_CODES, bits, code_leve
                              setting_for, tuning_figures, worst_step, decision_bit, largest_signed, zero_bracket,
                              zero_search, SETTLE_EDGE, SETTLE_HORIZON,
                              SETTLE_STEPS, SETTLE_TOLERANCE, code_pwl, initial_solution, print_settling,
-                             settle_codes, settle_figures, settle_segments, settle_verdict, upstream_levels)
+                             settle_codes, settle_figures, settle_segments, settle_verdict, upstream_levels,
+                             ring_bias_load)
 from ilcm.spice import SimulationError
 
 VDD = 0.7
@@ -750,3 +752,26 @@ def test_a_ring_that_has_not_started_reads_as_its_window():
     stalled["v(p3)"][:] = 0.1
     run = settle_figures("zero", stalled, 0.0, 20e-9)
     assert run == {"ns": pytest.approx(20.0), "within": 0, "window_ns": pytest.approx(20.0)}
+
+
+def test_ring_bias_load_copies_the_bias_devices_only(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("""* ring
+.subckt ring p1 p2 p3 itune vdd vss
+Nbias itune vbd vss vss nmos_lvt l=80n nfin=160 $ diode
+Rfn vbd vbn 1k
+Nstarve n1 vbn vss vss nmos_lvt l=40n nfin=96
+.ends
+.subckt other itune vss
+Nbias itune itune vss vss nmos_lvt l=80n nfin=4
+.ends
+""")
+    lines = ring_bias_load(SimpleNamespace(netlist=netlist), "a", "load_a").splitlines()
+    assert lines == ["Nbias_a load_a vbd_a 0 0 nmos_lvt l=80n nfin=160", "Rfn_a vbd_a vbn_a 1k"]
+
+
+def test_ring_bias_load_needs_nbias(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring p1 itune vdd vss\nRfn vbd vbn 1k\n.ends\n")
+    with pytest.raises(SimulationError):
+        ring_bias_load(SimpleNamespace(netlist=netlist), "a", "load_a")

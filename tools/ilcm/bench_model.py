@@ -22,9 +22,10 @@ SLOWEST = 0.6
 FASTEST = 1.4
 BAND_STEP = 1.06
 
-# DAC step for the settling of the tuning current: the step, and the run after it
+# DAC step for the settling of the tuning current: the step, and the time steps after it. 12000 steps are 36-54 ns
+# at the 6 GHz band, about eight time constants of the DAC's reference line, which now sets the settling.
 SETTLE_STEP_AT = 3e-9
-SETTLE_AFTER = 120e-9
+SETTLE_STEPS = 12000
 
 LOCK_CYCLES = 5000
 START_PHASES = 8
@@ -75,7 +76,7 @@ def settling(corner, include, setting, before=32, after=96):
                                f"{SETTLE_STEP_AT + 20e-12:.4e} {low})")
     lines = [line for line in bench_ring.code_levels(corner, band, before, range_code=range_code)
              if "vlevel_d6 " not in line]
-    lines += [f"tran {step:.4g} {SETTLE_STEP_AT + SETTLE_AFTER:.4g} 0 {step:.4g}",
+    lines += [f"tran {step:.4g} {SETTLE_STEP_AT + SETTLE_STEPS * step:.4g} 0 {step:.4g}",
               "wrdata model_settle.txt v(p1) v(p3)"]
     kick = f".ic v(p1)=0 v(p2)={vdd} v(p3)=0\n"
     run(corner, "model_settle", deck(corner, "ring frequency after a DAC step", body + kick + control(*lines)))

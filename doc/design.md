@@ -167,7 +167,8 @@ by plain Newton with gmin and source stepping off.
 | iref | 30.6 uA | 33.8 uA (x1.11) | 30.1 uA (x0.98) |
 | iconv | 56.5 uA | 61.1 uA (x1.08) | 55.9 uA (x0.99) |
 
-At tt the 30-seed mismatch sigma is 3.7% on iref and 3.3% on iconv. The current follows T/R, so at the crossings
+These iref figures predate the output that now feeds idac 120 uA, four times the current, and the bias bench
+has not been run since. At tt the 30-seed mismatch sigma is 3.7% on iref and 3.3% on iconv. The current follows T/R, so at the crossings
 that pair a hot corner with low resistors it moves further (x0.64 at ss and -40 C, x1.68 at ff, 0.665 V and 125 C).
 
 idac sets a coarse range r[1:0] and a 7-bit DAC. A higher range shrinks the reference diode and drops base fins,
@@ -182,15 +183,16 @@ fin's weak-inversion mismatch does not break monotonicity.
 | 2 | x1.00 | 0.45 |
 | 3 | x1.40 | 0.80 |
 
-At ss the ranges barely move the current: the reference diode has only 33-70 mV of gate drive at 0.665 V and the
-idle fins leak about as much as the active ones carry. The range rows still hold there because band 6 reaches
-6.0 GHz, but the range is not yet doing its job at ss (see doc/failures.md).
+With the reference at 30 uA the ranges barely moved the current at ss, because the reference diode had only
+33-70 mV of gate drive at 0.665 V and the idle fins leaked about as much as the active ones carried. At 120 uA they
+do their job there too: the middle band at the middle code runs 4.76, 5.24, 5.54 and 5.97 GHz at ranges 0 to 3
+(ring bench at ss on 5531648).
 
 Each ring node has a 7 fF fixed load and a bank of 15 thermometer elements, graded from about 3.2% a step at band
 0 to about 9% at band 14, switched at the bottom plate and decoded inside the ring. Every bottom plate has a
-1 MOhm path to ground. The starver gates are driven from diodes a tenth the size of the starvers at l = 80 nm
-through an 80 kOhm, 250 fF low-pass (8 MHz). Higher band codes add capacitance; higher ranges and DAC codes add
-current.
+1 MOhm path to ground. The starver gates are driven from diodes at l = 80 nm (Nbias has 160 fins against a
+starver's 288 at 40 nm) through 1 kOhm and 250 fF (see Starver bias below). Higher band codes add
+capacitance; higher ranges and DAC codes add current.
 
 | ring bench (CI run) | tt | ss | ff |
 |---|---|---|---|
@@ -201,8 +203,130 @@ current.
 | worst DAC step, 10 mismatch seeds | +0.11 LSB | +0.31 LSB | -0.14 LSB |
 | 6.0 GHz at range, band, code | 0, 7, 83 | 3, 6, 59 | 0, 10, 41 |
 
-The DAC LSB runs 0.072-0.101% over the bands at tt; at ss band 15 it reaches 0.122% (ring bench runs before the
-CI run).
+That CI run predates the DAC at four times the current and the level-shifted bias diode. With both the ring bench
+gives the figures below, and every tuning row holds at each corner.
+
+| ring bench, level-shifted bias | tt | ss | ff |
+|---|---|---|---|
+| slowest setting | 2.76 GHz | 2.49 GHz | 3.36 GHz |
+| fastest setting | 10.64 GHz | 8.06 GHz | 13.11 GHz |
+| smallest band overlap | 46.5% | 31.2% | 46.4% |
+| smallest DAC span | 1.79 band steps | 1.41 band steps | 1.77 band steps |
+| worst DAC step, 10 mismatch seeds | +0.15 LSB | +0.34 LSB | -0.12 LSB |
+| 6.0 GHz at range, band, code | 1, 8, 58 | 3, 7, 71 | 0, 7, 45 |
+| DAC LSB over the bands | 0.087-0.121% | 0.082-0.102% | 0.075-0.119% |
+
+Runs: `signoff sim signoff/ilcm.toml ring --corner ss --out /work/runs/bias3/ring4_ss` and the same at tt and ff
+(ring4_tt, ring4_ff), all on 5531648. Before the level shift ss gave a band overlap of -1.2% and a DAC span of 0.98
+band steps (Design failures, "Four times the DAC current leaves too little DAC span at ss").
+
+### Starver bias
+
+The DAC's current itune flows into Nbias (160 fins, l = 80 nm), a diode whose drain sits below its gate. Its gate
+voltage vbd reaches the NMOS starvers (vbn) through 1 kOhm with 250 fF to ground. Nmirror (28 fins) copies vbn into
+the PMOS diode Npbias (72 fins), whose voltage reaches the PMOS starvers (vbpf) through 1 kOhm with 250 fF to the
+supply. ibias feeds idac's reference line with 120 uA.
+
+Nshift (512 fins) runs from vbd down to itune and carries about a twentieth of itune, which Ncopy takes from a
+quarter of Npbias's current. At about 70 times Nbias's current density it sits deep in weak inversion, so itune
+sits 0.17-0.22 V below vbd. The DAC's output is then no longer at the starvers' gate voltage, and its sources and
+steering switches keep their headroom at ss, where the 6 GHz range carries more than a milliamp. The drop is an NMOS
+gate voltage, so it follows Nbias's threshold over the corners. It is largest at ff, where Nbias still keeps
+0.13 V across it. From a start at zero vbd is at 0 V and Nshift is off, so Nstart (16 fins, gated by itune) lifts
+vbd while the DAC charges itune above it. It is off once itune sits below vbd. A 100 kOhm resistor beside it
+gives Newton a DC path between the two nets, without which an operating point of the bias alone failed at ff.
+The levels below come from a
+DAC-only deck (ibias, idac, the ring's bias and the gates of five starver pairs) at each corner's 6 GHz range.
+
+| DAC-only deck | tt, range 1 | ss, range 3 | ff, range 0 |
+|---|---|---|---|
+| itune over the codes | 490-651 uA | 748-1291 uA | 341-426 uA |
+| vbd less itune | 0.20-0.21 V | 0.17-0.18 V | 0.21-0.22 V |
+| vdd less itune | 0.52-0.50 V | 0.39-0.32 V | 0.60 V |
+| upper half of the DAC against its lower half | 0.985 | 0.964 | 0.985 |
+| itune 10 ns after a step from 32 to 96 | -0.004% | -0.005% | +0.003% |
+
+With Nbias's drain on its gate, vdd less itune fell to about 0.12 V at the top codes of ss range 3, the upper half
+of the DAC added only 0.75 of the lower half's current, and the ring bench at ss gave a band overlap of -1.2% and a
+DAC span of 0.98 band steps (Design failures, "Four times the DAC current leaves too little DAC span at ss").
+
+With its drain lower, Nbias needs a little more gate voltage for the same current, and at the 112 fins it had
+before, the ring ran faster at every code. At ss that moved the 6 GHz setting to range 2, whose DAC share is only
+0.45, and the DAC span fell to 0.88 band steps. At ss the ring runs near its unstarved speed at 6 GHz, where its
+frequency rises only about as the 0.2 power of its current, so it needs the share of range 3. At 160 fins the
+middle band of range 3 runs 5.97 GHz at ss (Design failures, "A level shift under the bias diode moved ss to
+range 2"). At tt the 6 GHz range is now range 1 instead of range 0.
+
+The gates used to sit behind 80 kOhm (8 MHz). Once the ring swung, the starvers' gate leakage and the ripple that
+the diodes rectify moved them by about a millivolt, and the ring sped up for over 100 ns (0.7% at ff, 5% at ss from
+zero) against an injection that holds about 0.1%. Behind about 2 kOhm the same currents move the gates by
+microvolts, and the bench prints the drop across each resistor at the operating point (vbn_drop_uv, vbpf_drop_uv)
+and the level shift (itune_below_vbd_mv).
+The RC still sits near 600 MHz, which keeps the 6 GHz ripple off the gates.
+
+A DAC step must also settle the two nodes that the DAC loads with its own large sources. The gate line iref
+carries the gates of every source (about 5 pF at range 2) and is held by the reference diode's 1/gm. The step kicks
+it by 1-2 mV through the gate-drain capacitance of the switched sources, whose drains move between the dump and
+itune, and of every source that stays on, whose drain moves with itune. The itune node carries the drains of the
+sources that are on and is held by Nbias's 1/gm. With a 30 uA reference the two recovered with time constants near
+5.6 ns and 2-3.6 ns, so the ring took about 20 ns to settle after a step. Both nodes sit in weak inversion, where gm
+follows the current and not the fins, so we run the reference line at four times the current on the same fins and
+widened Nbias by four (it has since grown to 160 fins, above). Both nodes then have about four times the gm.
+In the DAC-only deck itune was then within 0.07% of its final value 8 ns after a 32 to 96 step at range 0 and
+0.01% at range 2 (it was 2.1% and 3.6%). The steering switches have twice their old fins for the larger current,
+and with them the same step read +0.01% at range 0.
+
+The three switched base segments used to be only steered. At range 3, where all three are off, they then dumped
+1.5 mA at ss and their gates doubled the load on iref, whose recovery set the DAC step there (itune was 0.055% low
+10 ns after the step in the first version of the level shift). They are now also off at their gates, through 16-fin
+transmission gates to iref, and the same step reads -0.005%. Gates of 1 fin, as the diode segments have, left a
+10 ns tail at range 0, where every segment is on. A range change now swings a segment's gate between the supply
+and iref. The controller waits 36 reference cycles after one, and that transient has not been simulated yet.
+
+The DAC, its reference and the ring's bias draw 0.66 mW at the 6 GHz setting at tt (range 1, code 58), against
+0.46 mW in the DAC at four times the current with the old diode at range 0, and 1.15 mW at ss against 1.75 mW,
+which the gated base segments save (DAC-only deck, supply less the converter's bias). At ff it is 0.49 mW
+against 0.48 mW. The tt figure rose because range 1 carries more itune for the same ring current.
+
+The higher current density also suits noise and matching, since the sources' gm/I falls. Cascoded sources would
+isolate both nodes, but they needed about 0.24 V, which did not fit at ss before the level shift, and a dump held
+at itune's level removes only about half of the kick (Design failures, "A dump at itune's level leaves half the
+kick, and cascodes do not fit at ss").
+
+The bias noise above the injection bandwidth (13-20 MHz) reaches the ring, and no filter pole can be put below
+about 100 MHz if a DAC step is to settle to 0.05% in 10 ns. Every bias device stays at l = 80 nm for flicker, and
+the four times larger Nbias and reference carry four times the current, which lowers the relative noise of both.
+Nshift's noise moves itune and not vbd, because Nbias's current is set by itune and Ncopy. Ncopy's current noise
+adds to itune's in Nbias, at about a twentieth of the current, which we estimate at 5% more noise power at most.
+The jitter this adds is left to the budget bench.
+
+A chain that mirrored itune up four and eight times into larger diodes settled alike in scratch decks, but it drew
+0.9-1.9 mW more and adds the noise of two more mirror stages, so the gates stay on the diodes.
+
+The replica stages that will run from vbn and vbpf add the gate load of two more stages. The ring bench's settling
+runs carry a stand-in for it (two stages' starvers with their channels on the rails, replica_load()).
+
+The ring bench reads the ring's frequency over groups of 4 periods at the 6 GHz setting and gives the time after
+which it stays within 0.05% of its final value, the mean over the last 48 periods. Each segment is 120 periods of
+its own code: the start from the operating point, then DAC steps to 32, to 96 and to 104. A start from zero (uic,
+240 periods) follows. A segment whose tail still drifts by the tolerance within one segment length reads as not
+settled, and its figure is the whole segment.
+
+| ring bench, settling | tt | ss | ff |
+|---|---|---|---|
+| from the operating point | 3.22 ns | 2.54 ns | 2.55 ns |
+| after DAC steps (worst) | 5.11 ns | 5.93 ns | 3.09 ns |
+| from zero | 40.0 ns, not settled | 15.7 ns | 40.0 ns, not settled |
+| its tail's drift, from zero | -0.53% in 100 ns | -0.07% in 100 ns | -1.73% in 100 ns |
+| leakage drop on vbn, vbpf | 0.5 uV, 1.1 uV | 1.6 uV, 3.4 uV | 0.3 uV, 0.1 uV |
+
+Runs: the ring4 runs above, on 5531648.
+
+The DAC steps and the start from the operating point meet their 10 ns at tt, ss and ff, and the start from zero
+meets its 20 ns at ss. At tt and ff it does not, and the starver bias is not what holds it. From zero, iref starts
+near 1.0 V, because with uic the OSDI devices' charges start from zero and only nodes with a linear capacitor keep
+a preset, and the bias generator restarts around it (Design failures, "The start from zero is held by the bias
+generator and the DAC").
 
 ### Starver bias settling
 
