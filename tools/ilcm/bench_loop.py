@@ -52,8 +52,9 @@ SAMPLER_SEEDS = 30
 LOCK_LIMIT = 10e-12
 TSTEP = "3p"
 
-# Free runs for the preset search: two reference edges one period apart, after the ring has settled.
-TUNE_EDGE = 1.5e-9
+# Free runs for the preset search: two reference edges one period apart, after the ring has settled (it is within
+# 0.05% of its final frequency about 3 ns after a start from its operating point).
+TUNE_EDGE = 5.0e-9
 # Where the core finds no operating point, runs start from zero (uic) and the bias core and the bank's
 # floating plates settle for tens of ns, so the free runs measure later.
 TUNE_EDGE_UIC = 24.0e-9
@@ -79,21 +80,10 @@ SAMPLE_CLOCK = "v(xcore.sampb)"
 
 KIT_CELLS = ["INVx1_ASAP7_75t_L"]
 
-# Settled start. Once the ring swings, its bias moves by about a millivolt (the starvers' gate leakage through the
-# 80 kOhm low-pass and the diodes' rectified ripple) and the ring speeds up for well over 100 ns: 0.7% at ff from an
-# operating point and 5% at ss from zero. Every run after the preset search therefore starts from the end state of
-# a long free run at the preset codes. A filter sped up for the settle run does not serve, because the ripple it
-# lets through moves the very levels it should settle to.
-SETTLE_FIRST = 150e-9
-SETTLE_NEXT = 100e-9
-# From zero, the starver low-pass resistors stay shorted while the tuning current comes up.
-SETTLE_BYPASS_UIC = (8.0e-9, 40.0e-9)
+# From zero (uic), one free run of this length at the guess codes gives every later run its start state. The
+# starver bias settles within 20 ns of a start from zero at ss, the corner that starts there.
+START_UIC = 32e-9
 STATE_NETS = ("outp", "outn", "div", "bb", "rot", "ref", "ref_in")
-
-# Every core run starts with the starver low-pass resistors shorted for this long (see start_bypass()).
-BYPASS_OHMS = 100
-START_BYPASS = 1.0e-9
-UIC_BYPASS = (8.0e-9, 9.0e-9)
 
 
 def core_includes(corner):
@@ -266,30 +256,6 @@ def start_option(corner):
     return " uic" if getattr(corner, "uic", False) else ""
 
 
-def start_bypass(corner):
-    """Bench switches that short the ring's starver low-pass resistors for the first START_BYPASS seconds.
-
-    The ring's first swings pull charge through the starver gates' capacitance, and through 80 kOhm that
-    kick takes tens of ns to leave the starver gates, while the ring runs slow (0.3% at tt, band 7, 3 ns
-    after the start, settling over about 40 ns). Shorted, the kick is gone within a nanosecond. The
-    switches reach the ring's nets by their flattened names, so the cells stay as drawn.
-    """
-    # From zero (uic), the tuning current itself takes about 10 ns to come near its level, and shorting the
-    # starver gates to it earlier stalls the ring, so there the switches close later.
-    if getattr(corner, "state", None):
-        return ""
-    on = corner.vdd
-    if corner.uic:
-        start, end = SETTLE_BYPASS_UIC if getattr(corner, "settling", False) else UIC_BYPASS
-        wave = f"PWL(0 0 {start:.4e} 0 {start + 50e-12:.4e} {on} {end:.4e} {on} {end + 50e-12:.4e} 0)"
-    else:
-        wave = f"PWL(0 {on} {START_BYPASS:.4e} {on} {START_BYPASS + 50e-12:.4e} 0)"
-    return (f"Vbypass bypass 0 {wave}\n"
-            "Sbypass_n xcore.xring.vbd xcore.xring.vbn bypass 0 bypass_switch\n"
-            "Sbypass_p xcore.xring.vbp xcore.xring.vbpf bypass 0 bypass_switch\n"
-            f".model bypass_switch sw vt={on / 2:.4f} vh=0 ron={BYPASS_OHMS} roff=1e12\n")
-
-
 def choose_start(corner):
     """Start every run from an operating point where the core finds one at this corner, else from zero."""
     codes = (RANGE_NOMINAL, BAND_GUESS, 64)
@@ -342,7 +308,6 @@ def loop_run(corner, vvp, codes, pwl, tstop, inject, tag, fraction=0):
             + reference_source(pwl)
             + initial_state(corner, codes)
             + ".option method=trap\n"
-            + start_bypass(corner)
             + control(f"tran {TSTEP} {tstop:.6e}{start_option(corner)}", f"wrdata {tag}.dat {PROBES}"))
     title = (f"ilcm loop {tag}: range {range_code} band {band} dac {dac} fraction {fraction}/256, "
              f"injection {'on' if inject else 'held off'}")
@@ -417,7 +382,6 @@ def source_session(corner, tag, codes, runs, stop, period, after=()):
             + f"Vref ref_src 0 pulse(0 {corner.vdd} {runs[0][2]:.6e} 20p 20p {period / 2:.6e} {period:.6e})\n"
             + "Rref ref_src ref_in 200\n"
             + initial_state(corner, codes)
-            + start_bypass(corner)
             + ".option method=trap\n")
     lines = []
     for name, values, first_edge in runs:
@@ -453,7 +417,7 @@ def free_frequencies(corner, points):
 def read_state(path):
     """Node voltages of a saved transient state (wrnodev), the core's own nets and its outputs only."""
     if not path.is_file():
-        raise SimulationError(f"the settle run wrote no state ({path.name})")
+        raise SimulationError(f"the start-state run wrote no state ({path.name})")
     nodes = {}
     for line in path.read_text().splitlines():
         if not line.startswith(".ic"):
@@ -469,20 +433,16 @@ def read_state(path):
     return nodes
 
 
-def settle(corner, codes, stop, tag):
+def start_state(corner, codes, stop, tag):
     """Run the core free at codes (injection held off, the reference clocking the samplers as in the loop), keep
     its end state as the start of every later run, and return the ring's frequency over the last reference
     period."""
-    name = f"settle_r{codes[0]}_b{codes[1]}_d{codes[2]}"
+    name = f"start_r{codes[0]}_b{codes[1]}_d{codes[2]}"
     path = corner.dir / f"{name}.ic"
     path.unlink(missing_ok=True)
     edge = (TUNE_EDGE_UIC if corner.uic else TUNE_EDGE)
-    corner.settling = True
-    try:
-        wave = source_session(corner, name, codes, [(name, code_bits(*codes, enable=0), edge)], stop, T_REF,
-                              after=[f"wrnodev {path.name}"])[name]
-    finally:
-        corner.settling = False
+    wave = source_session(corner, name, codes, [(name, code_bits(*codes, enable=0), edge)], stop, T_REF,
+                          after=[f"wrnodev {path.name}"])[name]
     frequency = frequency_over(wave, stop - T_REF - 0.3e-9, stop - 0.3e-9)
     corner.state = {"nodes": read_state(path), "levels": bias_point(corner, codes)}
     corner.uic = False
@@ -561,18 +521,14 @@ def fraction_code(fraction):
 
 
 def settled_preset(corner):
-    """The preset search on a settled ring: search, settle at the codes found, then the code and fraction from
-    free runs of the settled ring at two adjacent codes. From zero (uic) the search itself starts from a ring
-    settled at the guess codes, since every run from zero would otherwise spend 24 ns coming up.
+    """The preset search: the codes nearest N f_ref, then the code and fraction from free runs at two adjacent
+    codes. From zero (uic) every run starts from the end state of one free run at the guess codes, since a run
+    from zero would otherwise spend 24 ns coming up.
 
     Returns the codes, the fraction in 1/256 LSB and the (code, Hz) pairs of the settled ring."""
     if corner.uic:
-        settle(corner, (RANGE_NOMINAL, BAND_GUESS, 64), SETTLE_FIRST, "first settle")
-        codes, per_code = preset_codes(corner)
-        settle(corner, codes, SETTLE_NEXT, "preset settle")
-    else:
-        codes, per_code = preset_codes(corner)
-        settle(corner, codes, SETTLE_FIRST, "preset settle")
+        start_state(corner, (RANGE_NOMINAL, BAND_GUESS, 64), START_UIC, "start state")
+    codes, per_code = preset_codes(corner)
 
     range_code, band, dac = codes
     measured = {}
