@@ -44,6 +44,7 @@ module ilcm_ctrl #(
     // tracking loop
     localparam int ACC_BITS = 7 + FRACTION_BITS;
     localparam logic [ACC_BITS-1:0] ACC_MAX = ACC_BITS'(127) << FRACTION_BITS;
+    localparam logic [ACC_BITS-1:0] ACC_LSB = ACC_BITS'(1) << FRACTION_BITS;
     localparam int GAIN_MAX = (79 * (2 ** FRACTION_BITS)) / 1000;
     localparam int GAIN_RESET = (FRACTION_BITS >= 6) ? (2 ** FRACTION_BITS) / 64 : 1;
     localparam int GAIN_BITS = $clog2(GAIN_MAX + 1);
@@ -63,7 +64,7 @@ module ilcm_ctrl #(
     localparam int UNBALANCED_LIMIT = 16;
 
     // start-up windows in reference cycles
-    localparam int RANGE_WINDOW = 128;
+    localparam int RANGE_WINDOW = 64;
     localparam int BAND_WINDOW = 128;
     localparam int FINE_WINDOW = 256;
     localparam int RECOUNT_WINDOW = 128;
@@ -71,14 +72,15 @@ module ilcm_ctrl #(
     localparam int HALF_WINDOW = 128;
     localparam int CAPTURE_WINDOW = 16;
     localparam int INJECT_WINDOW = 64;
-    localparam int ALIGN_WINDOW = 128;
+    localparam int ALIGN_WINDOW = 32;
+    localparam int NUDGED_WINDOW = 128;
     localparam int FLL_WINDOW = 256;
 
     // Range from the count at band 8, DAC 64 and r = 2. The steps of 0.5, 0.75, 1.0 and 1.25 of the base current
-    // are split at their geometric means, so a count above 209 (of 128) wants r = 0.
-    localparam int RANGE_LIMIT_0 = 209;
-    localparam int RANGE_LIMIT_1 = 148;
-    localparam int RANGE_LIMIT_3 = 115;
+    // are split at their geometric means, so a count above 104 (of 64) wants r = 0.
+    localparam int RANGE_LIMIT_0 = 104;
+    localparam int RANGE_LIMIT_1 = 73;
+    localparam int RANGE_LIMIT_3 = 58;
 
     // The band search runs at DAC 96, so the target in the chosen band lies at most one band step (about 69
     // codes at tt) below it and lands near the middle of the DAC.
@@ -86,9 +88,10 @@ module ilcm_ctrl #(
     localparam logic [6:0] FINE_LOW_DAC = 7'd32;
     localparam logic [6:0] END_MARGIN = 7'd12;
     localparam int BAND_STEP_CODES = 69;
-    localparam int ALIAS_LIMIT = 6144;
+    localparam int STEP_LIMIT = 4096;
     localparam int INJECT_RETRIES = 3;
     localparam int RESTART_LIMIT = 2;
+    localparam int SLIP_SPAN = 256;
 
     // Counters hold 3.6 divider periods a reference cycle over a FINE window, plus 10%.
     localparam int COUNT_BITS = 10;
@@ -166,6 +169,7 @@ module ilcm_ctrl #(
     logic [ACC_BITS-1:0]      accumulator;
     logic [ACC_BITS:0]        accumulator_up;
     logic [ACC_BITS-1:0]      accumulator_down;
+    logic [ACC_BITS-1:0]      accumulator_step;
     logic [ACC_BITS-1:0]      accumulator_next;
     logic [6:0]               accumulator_code;
     logic [FRACTION_BITS-1:0] residue;
@@ -200,6 +204,7 @@ module ilcm_ctrl #(
     logic                  end_retried;
     logic [3:0]            previous_band;
     logic [6:0]            previous_dac;
+    logic                  previous_searched;
     logic [1:0]            inject_retries;
     logic                  align_nudged;
     logic [6:0]            align_code;
@@ -234,6 +239,9 @@ module ilcm_ctrl #(
     logic [6:0] margin_previous;
     logic       at_low_end;
     logic       at_high_end;
+    logic       start_low_end;
+    logic       start_high_end;
+    logic       start_end;
 
     // TRACK windows
     logic [6:0] late_count;
@@ -247,6 +255,16 @@ module ilcm_ctrl #(
     logic [1:0] bad_windows;
     logic [4:0] unbalanced_windows;
     logic       slip;
+    logic       slip_start;
+    logic       slip_kick;
+    logic       slip_event;
+    logic       realign;
+    logic       rot_window;
+    logic       rot_window_total;
+    logic       rot_low_window;
+    logic       rot_low_total;
+    logic [8:0] slip_age_recent;
+    logic [8:0] slip_age_earlier;
 
     // divider domain
     logic [DIVIDER_COUNT_BITS-1:0] divider_count;
@@ -349,8 +367,25 @@ module ilcm_ctrl #(
     // The accumulator saturates at 127.0 rather than 127 + 255/256, so the dither never carries past the top code.
     assign accumulator_up   = {1'b0, accumulator} + (ACC_BITS + 1)'(gain);
     assign accumulator_down = (accumulator < ACC_BITS'(gain)) ? '0 : accumulator - ACC_BITS'(gain);
-    assign accumulator_next = !bb ? accumulator_down
+    assign accumulator_step = !bb ? accumulator_down
                             : (accumulator_up > {1'b0, ACC_MAX}) ? ACC_MAX : accumulator_up[ACC_BITS-1:0];
+
+    // A slip past the early edge of rot shows bb = 0 and one past the late edge bb = 1, so the slip's first
+    // cycle in an unstrapped TRACK moves the accumulator one LSB the way bb already points. The accumulator then
+    // holds until injection is back on.
+    assign slip_kick = slip_start && current_state == TRACK && !strap_track;
+
+    always_comb begin
+        if (current_state == TRACK && realign && !slip_kick)
+            accumulator_next = accumulator;
+        else if (!slip_kick)
+            accumulator_next = accumulator_step;
+        else if (bb)
+            accumulator_next = (accumulator_step > ACC_MAX - ACC_LSB) ? ACC_MAX : accumulator_step + ACC_LSB;
+        else
+            accumulator_next = (accumulator_step < ACC_LSB) ? '0 : accumulator_step - ACC_LSB;
+    end
+
     assign accumulator_code = accumulator_next[ACC_BITS-1:FRACTION_BITS];
 
     // first-order sigma-delta
@@ -398,6 +433,7 @@ module ilcm_ctrl #(
                                        : (step == STEP_ROTATE) ? 8'(ROTATION_WINDOW - 1)
                                        : (step == STEP_RECOUNT) ? 8'(RECOUNT_WINDOW - 1) : 8'(FINE_WINDOW - 1);
             INJECT:  window_last_index = (step == STEP_CAPTURE) ? 8'(CAPTURE_WINDOW - 1)
+                                       : (step == STEP_ALIGN && align_nudged) ? 8'(NUDGED_WINDOW - 1)
                                        : (step == STEP_ALIGN) ? 8'(ALIGN_WINDOW - 1) : 8'(INJECT_WINDOW - 1);
             TRACK:   window_last_index = 8'(LOCK_WINDOW - 1);
             FLL:     window_last_index = 8'(FLL_WINDOW - 1);
@@ -426,19 +462,17 @@ module ilcm_ctrl #(
 
     // first rotation step
     // A ring more than 1/(2N) off the target turns the rotation backwards, so the search starts with the
-    // largest of 16, 8, 4, 2 and 1 codes that stays within three quarters of that, from the measured edges
-    // per 64 codes: step x slope x N <= 0.75 x 64 x 256 / 2. At 0.085% a code and N = 24 this is 16, and at
-    // 0.17% a code 8 or 4.
+    // largest of 8, 4, 2 and 1 codes that stays within 1/(4N), from the measured edges per 64 codes:
+    // step x slope x N <= 64 x 256 / 4. At 0.085% a code and N = 24 this is 8, and at 0.12% a code and N = 28
+    // it is 4. The slope is kept through a band step, so the second search obeys the same bound.
     assign slope_ratio = 15'(divide_divisor) * 15'(divide_ratio);
 
     always_comb begin
-        if ({slope_ratio, 4'd0} <= 19'(ALIAS_LIMIT))
-            first_step = 5'd16;
-        else if ({slope_ratio, 3'd0} <= 18'(ALIAS_LIMIT))
+        if ({slope_ratio, 3'd0} <= 18'(STEP_LIMIT))
             first_step = 5'd8;
-        else if ({slope_ratio, 2'd0} <= 17'(ALIAS_LIMIT))
+        else if ({slope_ratio, 2'd0} <= 17'(STEP_LIMIT))
             first_step = 5'd4;
-        else if ({slope_ratio, 1'd0} <= 16'(ALIAS_LIMIT))
+        else if ({slope_ratio, 1'd0} <= 16'(STEP_LIMIT))
             first_step = 5'd2;
         else
             first_step = 5'd1;
@@ -451,10 +485,8 @@ module ilcm_ctrl #(
             recount_step = 5'd2;
         else if (16'(divide_divisor) * 16'd7 >= 16'(RECOUNT_WINDOW))
             recount_step = 5'd4;
-        else if (16'(divide_divisor) * 16'd15 >= 16'(RECOUNT_WINDOW))
-            recount_step = 5'd8;
         else
-            recount_step = 5'd16;
+            recount_step = 5'd8;
     end
 
     // wait before a rotation window, tau x (ln(codes moved) + 1) with the move rounded up to a power of two
@@ -507,17 +539,30 @@ module ilcm_ctrl #(
     assign end_next        = (at_low_end && band_code != 4'd15 || at_high_end && band_code != 4'd0) && !end_retried;
     assign half_next       = (search_step == 5'd0) && !half_step && !end_next
                              && (rotation_total > 0 && dac_code != 7'd0 || rotation_total < 0 && dac_code != 7'd127);
+    assign start_low_end   = (interpolated_code < END_MARGIN);
+    assign start_high_end  = (interpolated_code > 7'd127 - END_MARGIN);
+    assign start_end       = (start_low_end && band_code != 4'd15 || start_high_end && band_code != 4'd0) && !end_retried;
     assign margin_now      = (search_next < 7'd64) ? search_next : 7'd127 - search_next;
     assign margin_previous = (previous_dac < 7'd64) ? previous_dac : 7'd127 - previous_dac;
 
     // TRACK window
-    assign slip         = !rot;
-    assign late_total   = late_count + 7'(bb);
-    assign balanced     = (late_total >= 7'(BALANCE_LOW)) && (late_total <= 7'(BALANCE_HIGH));
-    assign on_frequency = (edge_total >= COUNT_BITS'(PERIODS_LOW)) && (edge_total <= COUNT_BITS'(PERIODS_HIGH));
-    assign on_rail      = (accumulator_code == 7'd0) || (accumulator_code == 7'd127);
-    assign rail_total   = rail_window && on_rail;
-    assign window_good  = balanced && on_frequency && !rail_total;
+    // A slip is counted on its first cycle, and a window with rot low throughout counts as one more, so a ring
+    // held away from the lower crossing still restarts.
+    assign slip             = !rot;
+    assign slip_start       = slip && quadrant_last[1];
+    assign rot_window_total = rot_window && rot;
+    assign rot_low_total    = rot_low_window && slip;
+    assign slip_event       = slip_start || window_last && rot_low_total;
+    assign late_total       = late_count + 7'(bb);
+    assign balanced         = (late_total >= 7'(BALANCE_LOW)) && (late_total <= 7'(BALANCE_HIGH));
+    assign on_frequency     = (edge_total >= COUNT_BITS'(PERIODS_LOW)) && (edge_total <= COUNT_BITS'(PERIODS_HIGH));
+    assign on_rail          = (accumulator_code == 7'd0) || (accumulator_code == 7'd127);
+    assign rail_total       = rail_window && on_rail;
+    assign window_good      = balanced && on_frequency && !rail_total && rot_window_total;
+
+    function automatic logic [8:0] age_step(input logic [8:0] age);
+        return (age >= 9'(SLIP_SPAN)) ? 9'(SLIP_SPAN) : age + 9'd1;
+    endfunction
 
     // sequencer
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
@@ -546,6 +591,7 @@ module ilcm_ctrl #(
             end_retried        <= 1'b0;
             previous_band      <= '0;
             previous_dac       <= '0;
+            previous_searched  <= 1'b0;
             inject_retries     <= '0;
             align_nudged       <= 1'b0;
             align_code         <= '0;
@@ -561,6 +607,11 @@ module ilcm_ctrl #(
             fine_base          <= FINE_LOW_DAC;
             late_count         <= '0;
             rail_window        <= 1'b1;
+            rot_window         <= 1'b1;
+            rot_low_window     <= 1'b1;
+            slip_age_recent    <= 9'(SLIP_SPAN);
+            slip_age_earlier   <= 9'(SLIP_SPAN);
+            realign            <= 1'b0;
             bad_windows        <= '0;
             unbalanced_windows <= '0;
         end else if (restart) begin
@@ -569,12 +620,14 @@ module ilcm_ctrl #(
             lock_flag     <= 1'b0;
         end else if (lor_ref) begin
             // Hold every code with injection off until the divider domain has seen the reference return.
-            inject_flag  <= 1'b0;
-            lock_flag    <= 1'b0;
-            window_count <= '0;
-            edge_count   <= '0;
-            late_count   <= '0;
-            rail_window  <= 1'b1;
+            inject_flag    <= 1'b0;
+            lock_flag      <= 1'b0;
+            window_count   <= '0;
+            edge_count     <= '0;
+            late_count     <= '0;
+            rail_window    <= 1'b1;
+            rot_window     <= 1'b1;
+            rot_low_window <= 1'b1;
         end else if (reference_back && !(strap_track && current_state == TRACK) && current_state != RESET
                      && current_state != FAIL) begin
             // FAIL stays put. Its cause was found with the reference running, so a dropout does not cure it, and
@@ -617,6 +670,11 @@ module ilcm_ctrl #(
                     track_restarts     <= '0;
                     late_count         <= '0;
                     rail_window        <= 1'b1;
+                    rot_window         <= 1'b1;
+                    rot_low_window     <= 1'b1;
+                    slip_age_recent    <= 9'(SLIP_SPAN);
+                    slip_age_earlier   <= 9'(SLIP_SPAN);
+                    realign            <= 1'b0;
                     bad_windows        <= '0;
                     unbalanced_windows <= '0;
                     window_count       <= '0;
@@ -705,7 +763,7 @@ module ilcm_ctrl #(
                                 if (edge_total <= count_low) begin
                                     divide_divisor <= '0;
                                     dac_code       <= 7'd64;
-                                    search_step    <= 5'd16;
+                                    search_step    <= 5'd8;
                                     half_step      <= 1'b0;
                                     settle_count   <= settle_after(dac_code, 7'd64);
                                     step           <= STEP_ROTATE;
@@ -724,6 +782,21 @@ module ilcm_ctrl #(
                                 end
                                 divide_numerator <= divide_numerator << 1;
                                 divide_count     <= divide_count - 5'd1;
+                            end else if (start_end) begin
+                                // A start inside the end margin would only walk there, so the band steps now.
+                                end_retried       <= 1'b1;
+                                previous_band     <= band_code;
+                                previous_dac      <= interpolated_code;
+                                previous_searched <= 1'b0;
+                                settle_count      <= SETTLE_BITS'(SETTLE_COUNT);
+                                step              <= STEP_RECOUNT;
+                                if (start_low_end) begin
+                                    band_code <= band_code + 4'd1;
+                                    dac_code  <= 7'(interpolated_code + 7'(BAND_STEP_CODES));
+                                end else begin
+                                    band_code <= band_code - 4'd1;
+                                    dac_code  <= 7'(interpolated_code - 7'(BAND_STEP_CODES));
+                                end
                             end else begin
                                 dac_code     <= interpolated_code;
                                 search_step  <= (recount_step < first_step) ? recount_step : first_step;
@@ -749,12 +822,13 @@ module ilcm_ctrl #(
                                     settle_count <= SETTLE_BITS'(SETTLE_TAU);
                                 end else if (end_next) begin
                                     // DAC end: search the next band from the overlap codes
-                                    half_step     <= 1'b0;
-                                    end_retried   <= 1'b1;
-                                    settle_count  <= SETTLE_BITS'(SETTLE_COUNT);
-                                    previous_band <= band_code;
-                                    previous_dac  <= search_next;
-                                    step          <= STEP_RECOUNT;
+                                    half_step         <= 1'b0;
+                                    end_retried       <= 1'b1;
+                                    settle_count      <= SETTLE_BITS'(SETTLE_COUNT);
+                                    previous_band     <= band_code;
+                                    previous_dac      <= search_next;
+                                    previous_searched <= 1'b1;
+                                    step              <= STEP_RECOUNT;
                                     if (at_low_end) begin
                                         band_code <= band_code + 4'd1;
                                         dac_code  <= 7'(search_next + 7'(BAND_STEP_CODES));
@@ -763,9 +837,11 @@ module ilcm_ctrl #(
                                         dac_code  <= 7'(search_next - 7'(BAND_STEP_CODES));
                                     end
                                 end else begin
-                                    // keep whichever result has more room on the DAC
+                                    // Keep whichever result has more room on the DAC. An interpolated start that
+                                    // stepped the band is never taken back, because it was not searched.
                                     half_step <= 1'b0;
-                                    if (end_retried && (at_low_end || at_high_end) && margin_previous > margin_now) begin
+                                    if (end_retried && previous_searched && (at_low_end || at_high_end)
+                                        && margin_previous > margin_now) begin
                                         band_code    <= previous_band;
                                         dac_code     <= previous_dac;
                                         settle_count <= SETTLE_BITS'(SETTLE_COUNT);
@@ -780,7 +856,7 @@ module ilcm_ctrl #(
                         // one count in the new band, interpolated with the slope already measured
                         STEP_RECOUNT: begin
                             if (window_last && divide_divisor == '0) begin
-                                search_step  <= 5'd16;
+                                search_step  <= 5'd8;
                                 half_step    <= 1'b0;
                                 step         <= STEP_ROTATE;
                             end else if (window_last) begin
@@ -813,7 +889,7 @@ module ilcm_ctrl #(
                 end
 
                 // injection on at the lower crossing, a capture wait, then 64 cycles with rot = 1 and the divider
-                // on N
+                // on N, tracking as in TRACK so that the window can also be the first lock window
                 INJECT: begin
                     case (step)
                         // The phase transfer has a second stable point early of the lower crossing, where rot = 0,
@@ -821,28 +897,49 @@ module ilcm_ctrl #(
                         // injection starts only once the pair shows the ring in the sixth of a period just early of
                         // the null (rot = 1, bb = 0) or crossing the null, which puts the first pulse inside the
                         // lower crossing's pull-in range. A ring that shows neither in a window is moved one code
-                        // slower, so that it drifts into view, and gets its code back as injection starts. After a
-                        // second window injection starts anyway and the capture window judges it.
+                        // further from FINE's code (slower at FINE's code itself), so that it drifts into view, and
+                        // gets its code back as injection starts. A nudge back toward FINE's code would put a
+                        // retry's ring near the target again, where it drifts slowest. After a second, longer window
+                        // injection starts anyway and the capture window judges it. A retry looks only after its
+                        // settling wait, since the ring is still at the code that slipped.
                         STEP_ALIGN: begin
                             inject_flag <= 1'b0;
-                            if (near_null || window_last && align_nudged) begin
+                            if (settle_count == '0 && (near_null || window_last && align_nudged)) begin
                                 inject_flag  <= 1'b1;
                                 window_count <= '0;
                                 edge_count   <= '0;
+                                residue      <= '0;
                                 step         <= STEP_CAPTURE;
-                                if (align_nudged)
-                                    dac_code <= align_code;
+                                if (align_nudged) begin
+                                    dac_code    <= align_code;
+                                    accumulator <= {align_code, FRACTION_BITS'(0)};
+                                end else begin
+                                    accumulator <= {dac_code, FRACTION_BITS'(0)};
+                                end
                             end else if (window_last) begin
                                 align_nudged <= 1'b1;
                                 align_code   <= dac_code;
-                                dac_code     <= (dac_code == 7'd0) ? 7'd1 : dac_code - 7'd1;
+                                if (dac_code > fine_code)
+                                    dac_code <= (dac_code == 7'd127) ? 7'd126 : dac_code + 7'd1;
+                                else
+                                    dac_code <= (dac_code == 7'd0) ? 7'd1 : dac_code - 7'd1;
                             end
                         end
 
+                        // Tracking starts with injection, so that a code a fraction of an LSB off has been taken up
+                        // before the check window counts its decisions.
                         STEP_CAPTURE: begin
                             inject_flag <= 1'b1;
-                            if (window_last)
-                                step <= STEP_WINDOW;
+                            accumulator <= accumulator_next;
+                            residue     <= residue_sum[FRACTION_BITS-1:0];
+                            dac_code    <= accumulator_code + 7'(residue_sum[FRACTION_BITS]);
+                            if (window_last) begin
+                                late_count     <= '0;
+                                rail_window    <= 1'b1;
+                                rot_window     <= 1'b1;
+                                rot_low_window <= 1'b1;
+                                step           <= STEP_WINDOW;
+                            end
                         end
 
                         STEP_WINDOW: begin
@@ -875,28 +972,41 @@ module ilcm_ctrl #(
                                     step          <= STEP_RANGE;
                                     current_state <= BAND;
                                 end
-                            end else if (window_last) begin
-                                if (on_frequency) begin
-                                    accumulator        <= {dac_code, FRACTION_BITS'(0)};
-                                    residue            <= '0;
-                                    late_count         <= '0;
-                                    rail_window        <= 1'b1;
-                                    bad_windows        <= '0;
-                                    unbalanced_windows <= '0;
-                                    current_state      <= TRACK;
-                                end else if (failures != 2'd0) begin
-                                    inject_flag   <= 1'b0;
-                                    cal_fail_flag <= 1'b1;
-                                    current_state <= FAIL;
-                                end else begin
-                                    inject_flag   <= 1'b0;
-                                    failures      <= failures + 2'd1;
-                                    settle_count  <= SETTLE_BITS'(SETTLE_RANGE);
-                                    range_value   <= 2'd2;
-                                    band_code     <= 4'd8;
-                                    dac_code      <= 7'd64;
-                                    step          <= STEP_RANGE;
-                                    current_state <= BAND;
+                            end else begin
+                                accumulator <= accumulator_next;
+                                residue     <= residue_sum[FRACTION_BITS-1:0];
+                                dac_code    <= accumulator_code + 7'(residue_sum[FRACTION_BITS]);
+                                late_count  <= window_last ? '0 : late_total;
+                                rail_window <= window_last ? 1'b1 : rail_total;
+                                if (window_last) begin
+                                    if (on_frequency) begin
+                                        lock_flag          <= window_good;
+                                        bad_windows        <= '0;
+                                        unbalanced_windows <= balanced ? 5'd0 : 5'd1;
+                                        rot_window         <= 1'b1;
+                                        rot_low_window     <= 1'b1;
+                                        slip_age_recent    <= 9'(SLIP_SPAN);
+                                        slip_age_earlier   <= 9'(SLIP_SPAN);
+                                        realign            <= 1'b0;
+                                        current_state      <= TRACK;
+                                        if (window_good) begin
+                                            failures       <= '0;
+                                            track_restarts <= '0;
+                                        end
+                                    end else if (failures != 2'd0) begin
+                                        inject_flag   <= 1'b0;
+                                        cal_fail_flag <= 1'b1;
+                                        current_state <= FAIL;
+                                    end else begin
+                                        inject_flag   <= 1'b0;
+                                        failures      <= failures + 2'd1;
+                                        settle_count  <= SETTLE_BITS'(SETTLE_RANGE);
+                                        range_value   <= 2'd2;
+                                        band_code     <= 4'd8;
+                                        dac_code      <= 7'd64;
+                                        step          <= STEP_RANGE;
+                                        current_state <= BAND;
+                                    end
                                 end
                             end
                         end
@@ -908,28 +1018,50 @@ module ilcm_ctrl #(
                     endcase
                 end
 
+                // A slip drops lock at once and moves the accumulator one LSB toward it, and tracking goes on.
+                // Injection and the accumulator then wait until the pair shows the ring near the null, as in
+                // INJECT's alignment, because a slipping ring can be held at the second stable point (rot = 0),
+                // where the decisions would walk the accumulator the wrong way. The window runs on through a slip
+                // and is judged at its end. In a strapped TRACK a slip only drops lock, so that the transistor
+                // deck and the model's strapped step runs see the tracking loop alone.
                 TRACK: begin
                     accumulator <= accumulator_next;
                     residue     <= residue_sum[FRACTION_BITS-1:0];
                     dac_code    <= accumulator_code + 7'(residue_sum[FRACTION_BITS]);
-                    inject_flag <= 1'b1;
 
-                    if (slip || window_last) begin
-                        late_count  <= '0;
-                        rail_window <= 1'b1;
+                    if (slip_kick) begin
+                        realign     <= 1'b1;
+                        inject_flag <= 1'b0;
+                    end else if (realign && !near_null) begin
+                        inject_flag <= 1'b0;
                     end else begin
-                        late_count  <= late_total;
-                        rail_window <= rail_total;
-                    end
-                    if (slip) begin
-                        window_count <= '0;
-                        edge_count   <= '0;
+                        realign     <= 1'b0;
+                        inject_flag <= 1'b1;
                     end
 
-                    if (slip) begin
-                        lock_flag   <= 1'b0;
-                        bad_windows <= '0;
-                    end else if (window_last) begin
+                    if (window_last) begin
+                        late_count     <= '0;
+                        rail_window    <= 1'b1;
+                        rot_window     <= 1'b1;
+                        rot_low_window <= 1'b1;
+                    end else begin
+                        late_count     <= late_total;
+                        rail_window    <= rail_total;
+                        rot_window     <= rot_window_total;
+                        rot_low_window <= rot_low_total;
+                    end
+
+                    if (slip_event) begin
+                        slip_age_recent  <= 9'd1;
+                        slip_age_earlier <= age_step(slip_age_recent);
+                    end else begin
+                        slip_age_recent  <= age_step(slip_age_recent);
+                        slip_age_earlier <= age_step(slip_age_earlier);
+                    end
+
+                    if (slip)
+                        lock_flag <= 1'b0;
+                    if (window_last) begin
                         if (window_good) begin
                             lock_flag      <= 1'b1;
                             bad_windows    <= '0;
@@ -952,7 +1084,8 @@ module ilcm_ctrl #(
                     if (!strap_track) begin
                         // A ring with a dead DAC inside the lock range would go round INJECT, TRACK and a rail for
                         // ever, so restarts with no good window between them are counted, and the third is a fail.
-                        if (slip || window_last && (!on_frequency || rail_total)) begin
+                        if (slip_event && slip_age_earlier < 9'(SLIP_SPAN)
+                            || window_last && (!on_frequency || rail_total)) begin
                             lock_flag   <= 1'b0;
                             inject_flag <= 1'b0;
                             if (track_restarts == 2'(RESTART_LIMIT)) begin
@@ -988,17 +1121,30 @@ module ilcm_ctrl #(
                     end
                 end
 
-                // counter loop on the DAC with injection off
+                // Counter loop on the DAC with injection off. A window with the DAC at a rail restarts BAND, so
+                // that a ring which has drifted out of the DAC's reach never sits off frequency, and such
+                // restarts are counted as in TRACK.
                 FLL: begin
                     inject_flag <= 1'b0;
                     if (window_last) begin
-                        if (edge_total == COUNT_BITS'(FLL_WINDOW + 1)) begin
-                            if (dac_code != 7'd0)
-                                dac_code <= dac_code - 7'd1;
+                        if (dac_code == 7'd0 || dac_code == 7'd127) begin
+                            if (track_restarts == 2'(RESTART_LIMIT)) begin
+                                cal_fail_flag <= 1'b1;
+                                current_state <= FAIL;
+                            end else begin
+                                track_restarts <= track_restarts + 2'd1;
+                                settle_count   <= SETTLE_BITS'(SETTLE_RANGE);
+                                range_value    <= 2'd2;
+                                band_code      <= 4'd8;
+                                dac_code       <= 7'd64;
+                                step           <= STEP_RANGE;
+                                current_state  <= BAND;
+                            end
+                        end else if (edge_total == COUNT_BITS'(FLL_WINDOW + 1)) begin
+                            dac_code     <= dac_code - 7'd1;
                             settle_count <= SETTLE_BITS'(SETTLE_COUNT);
                         end else if (edge_total == COUNT_BITS'(FLL_WINDOW - 1)) begin
-                            if (dac_code != 7'd127)
-                                dac_code <= dac_code + 7'd1;
+                            dac_code     <= dac_code + 7'd1;
                             settle_count <= SETTLE_BITS'(SETTLE_COUNT);
                         end else if (edge_total != COUNT_BITS'(FLL_WINDOW)) begin
                             settle_count  <= SETTLE_BITS'(SETTLE_RANGE);
@@ -1007,6 +1153,8 @@ module ilcm_ctrl #(
                             dac_code      <= 7'd64;
                             step          <= STEP_RANGE;
                             current_state <= BAND;
+                        end else begin
+                            track_restarts <= '0;
                         end
                     end
                 end

@@ -6,8 +6,10 @@ module tb_logic;
     localparam logic [3:0] ADDR_MODE        = 4'h1;
     localparam logic [3:0] ADDR_ACCUMULATOR = 4'h8;    // low word, the whole accumulator at 8 fraction bits
 
-    localparam logic [3:0] STATE_BAND  = 4'd1;
-    localparam logic [3:0] STATE_TRACK = 4'd4;
+    localparam logic [3:0] STATE_BAND   = 4'd1;
+    localparam logic [3:0] STATE_INJECT = 4'd3;
+    localparam logic [3:0] STATE_TRACK  = 4'd4;
+    localparam logic [3:0] STATE_FLL    = 4'd5;
 
     localparam real REF_HZ = 250.0e6;
     localparam real LOCK_LIMIT_US = 10.0;
@@ -201,12 +203,117 @@ module tb_logic;
                     unknown_outputs++;
                 end
 
-    // case bodies
-    real taken, mean_error, fast_hz, return_time;
-    bit  reached, held, locked, failed, stayed;
-    int  best_band, best_code, decisions_late, code_before, edges;
     string corner_names [3] = '{"tt", "ss", "ff"};
     int    n_values [3] = '{20, 24, 28};
+
+    // An FLL ring that drifts fast: every edge the offset is reset so that the ring at its present code runs 0.30%
+    // above N f_ref, which reads 256 or 257 a window and walks the DAC down.
+    bit drift_fast = 1'b0;
+
+    always @(ring.reference_edge)
+        if (drift_fast)
+            ring.frequency_offset_hz = 1.0030 * 24.0 * REF_HZ
+                                       - ring.frequency_scale * ring.frequency_at(range_code, band, dac);
+
+    task automatic wait_rail(input real limit_us, output bit reached);
+        real start;
+        start = $realtime;
+        while (dac != 7'd0 && dac != 7'd127 && state == STATE_FLL && ($realtime - start) < limit_us * 1.0e6)
+            wait_ns(1.0);
+        reached = (dac == 7'd0 || dac == 7'd127);
+    endtask
+
+    // Largest step of the rotation search as a fraction of the frequency. The move onto the interpolated start
+    // is not a step, so only a change between two cycles both inside the search counts.
+    bit  step_watch = 1'b0;
+    real largest_step, ratio;
+    logic [6:0] dac_seen;
+    bit  rotating_seen = 1'b0;
+
+    always @(posedge clk_ref) begin
+        if (step_watch && rotating_seen && state == 4'd2 && dut.step == 3'd3 && dac != dac_seen) begin
+            ratio = ring.frequency_at(range_code, band, dac) / ring.frequency_at(range_code, band, dac_seen);
+            ratio = (ratio > 1.0) ? ratio - 1.0 : 1.0 / ratio - 1.0;
+            if (ratio > largest_step)
+                largest_step = ratio;
+        end
+        rotating_seen = (state == 4'd2 && dut.step == 3'd3);
+        dac_seen = dac;
+    end
+
+    // The largest relative LSB, over the three fits, at any range and band whose DAC reaches the target inside
+    // its end margins, read at the code nearest the target.
+    task automatic largest_lsb(input real target, output string corner, output real largest);
+        real lsb, miss, best_miss;
+        int  best_code;
+        largest = 0.0;
+        foreach (corner_names[c]) begin
+            ring.load({cases_dir, "/model_", corner_names[c], ".txt"});
+            for (int r = 0; r < 4; r++)
+                for (int b = 0; b < 16; b++)
+                    if (ring.frequency_at(r, b, 12) <= target && ring.frequency_at(r, b, 115) >= target) begin
+                        best_miss = 1.0e30;
+                        for (int code = 12; code <= 115; code++) begin
+                            miss = ring.frequency_at(r, b, code) - target;
+                            miss = (miss < 0.0) ? -miss : miss;
+                            if (miss < best_miss) begin
+                                best_miss = miss;
+                                best_code = code;
+                            end
+                        end
+                        lsb = ring.frequency_at(r, b, best_code + 1) / ring.frequency_at(r, b, best_code) - 1.0;
+                        if (lsb > largest) begin
+                            largest = lsb;
+                            corner = corner_names[c];
+                        end
+                    end
+        end
+    endtask
+
+    // DAC current steps about code 64 scaled at every range
+    task automatic stretch_dac(input real factor);
+        real middle;
+        for (int r = 0; r < 4; r++) begin
+            middle = ring.current[r][64];
+            for (int code = 0; code < 128; code++)
+                ring.current[r][code] = middle + factor * (ring.current[r][code] - middle);
+        end
+    endtask
+
+    // Tracking through a frequency step: TRACK must hold on every edge, and the cycles until lock is back are
+    // returned (0 when it never dropped, -1 when it is not back by the end). Injection is off after a slip until
+    // the ring is back near the null, and those edges are counted.
+    task automatic track_step(input int span, output bit stayed, output int injection_off, output int slips,
+                              output int relock);
+        bit dropped, rot_before;
+        stayed = 1'b1;
+        injection_off = 0;
+        slips = 0;
+        relock = 0;
+        dropped = 1'b0;
+        rot_before = rot;
+        for (int k = 1; k <= span; k++) begin
+            @(ring.reference_edge);
+            stayed &= (state == STATE_TRACK);
+            injection_off += !inj_en;
+            slips += (rot_before && !rot);
+            rot_before = rot;
+            if (!lock && !dropped) begin
+                dropped = 1'b1;
+                relock = -1;
+            end
+            if (lock && dropped && relock < 0)
+                relock = k;
+        end
+        if (!lock)
+            relock = -1;
+    endtask
+
+    // case bodies
+    real taken, mean_error, fast_hz, return_time, lsb_largest, stretch;
+    string lsb_corner;
+    bit  reached, held, locked, failed, stayed;
+    int  best_band, best_code, decisions_late, code_before, edges, slips, relock_cycles;
 
     task automatic cold_start(input int n, output bit got, output real time_us);
         @(negedge clk_ref);
@@ -396,23 +503,96 @@ module tb_logic;
         check(locked && taken <= LOCK_LIMIT_US, $sformatf("locks again in ILCM mode (%.2f us)", taken));
         end_case();
 
-        // a 2-LSB free-running frequency step and the step back stay in TRACK
-        begin_case("step_2lsb_stays_in_track", "tt", 0.0);
-        cold_start(24, locked, taken);
-        check(locked, "locks before the steps");
-        for (int k = 0; k < 2; k++) begin
-            ring.frequency_offset_hz = (k == 0) ? 2.0 * ring.lsb_hz() : 0.0;
-            stayed = 1'b1;
-            edges = 0;
-            repeat (1000) begin
-                @(ring.reference_edge);
-                stayed &= (state == STATE_TRACK) && inj_en;
-                edges += !rot;
+        // a 2-LSB free-running frequency step and the step back relock in TRACK at every corner's fit
+        foreach (corner_names[c]) begin
+            begin_case($sformatf("step_2lsb_relock_%s", corner_names[c]), corner_names[c], 0.0);
+            cold_start(24, locked, taken);
+            check(locked, "locks before the steps");
+            hold_lock(128, held, mean_error);
+            for (int k = 0; k < 2; k++) begin
+                ring.frequency_offset_hz = (k == 0) ? 2.0 * ring.lsb_hz() : 0.0;
+                track_step(1000, stayed, edges, slips, relock_cycles);
+                check(stayed, $sformatf("stays in TRACK after the %s2-LSB step (%0d slips, %0d cycles with injection off)",
+                                        (k == 0) ? "+" : "-", slips, edges));
+                check(relock_cycles >= 0 && lock, $sformatf("locked again within 1000 cycles of the %s2-LSB step (%0d cycles)",
+                                                     (k == 0) ? "+" : "-", relock_cycles));
             end
-            check(stayed, $sformatf("stays in TRACK after the %s2-LSB step (%0d edges with rot low)",
-                                    (k == 0) ? "+" : "-", edges));
-            check(lock, $sformatf("locked 1000 cycles after the %s2-LSB step", (k == 0) ? "+" : "-"));
+            end_case();
         end
+
+        // FLL-only: a ring that drifts until the DAC sits at a rail restarts BAND and comes back on frequency
+        begin_case("fll_rail_restarts", "tt", 0.0);
+        @(negedge clk_ref);
+        rst_n = 1'b1;
+        repeat (4) @(negedge clk_ref);
+        bus_write(ADDR_MODE, 16'd1);
+        wait_state(STATE_FLL, SEARCH_LIMIT_US, reached);
+        check(reached, "reaches FLL");
+        code_before = dac;
+        drift_fast = 1'b1;
+        wait_rail(3.0 * code_before * 300.0 * 4.0e-3, reached);
+        check(reached, $sformatf("the drift walks the DAC from %0d to a rail", code_before));
+        wait_state(STATE_BAND, 4.0, reached);
+        drift_fast = 1'b0;
+        check(reached, "a window at the rail restarts BAND");
+        wait_state(STATE_FLL, SEARCH_LIMIT_US, reached);
+        repeat (600) @(ring.reference_edge);
+        check(reached && state == STATE_FLL && ring_on(24, 0.002),
+              $sformatf("FLL again with the ring within 0.2%% of N f_ref (%.4f, band %0d, DAC %0d)",
+                        ring.frequency / (24.0 * REF_HZ), band, dac));
+        end_case();
+
+        // a retry looks for the null only after its settling wait
+        begin_case("retry_alignment_waits", "tt", 0.0);
+        @(negedge clk_ref);
+        rst_n = 1'b1;
+        wait_state(STATE_INJECT, SEARCH_LIMIT_US, reached);
+        while (!(state == STATE_INJECT && dut.step == 3'd1 && inj_en))
+            @(ring.reference_edge);
+        repeat (20) @(ring.reference_edge);
+        force rot = 1'b0;
+        edges = 0;
+        while (inj_en && edges < 8) begin
+            @(ring.reference_edge);
+            #1;
+            edges++;
+        end
+        release rot;
+        check(!inj_en && state == STATE_INJECT, "a slip in the check window turns injection off for a retry");
+        edges = 0;
+        while (!inj_en && edges < 1000) begin
+            @(ring.reference_edge);
+            #1;
+            edges++;
+        end
+        check(state == STATE_INJECT && inj_en && edges > dut.SETTLE_TAU,
+              $sformatf("injection back on only after the %0d-cycle settling wait (%0d cycles)", dut.SETTLE_TAU, edges));
+        wait_lock(SEARCH_LIMIT_US, taken, locked);
+        check(locked, $sformatf("locks after the retry (%.2f us)", taken));
+        end_case();
+
+        // N = 28 with the DAC stretched to the largest LSB that any corner's fit shows at 7.0 GHz
+        begin_case("cold_start_n28_largest_lsb", "tt", 0.0);
+        largest_lsb(7.0e9, lsb_corner, lsb_largest);
+        ring.load({cases_dir, "/model_", lsb_corner, ".txt"});
+        nearest_setting(7.0e9, best_band, best_code);
+        stretch = lsb_largest / (ring.frequency_at(2, best_band, best_code + 1) / ring.frequency_at(2, best_band, best_code) - 1.0);
+        if (stretch > 1.0)
+            stretch_dac(stretch);
+        $display("  largest LSB at 7.0 GHz %.4f%% (%s fit), DAC steps stretched x%.3f", lsb_largest * 100.0, lsb_corner,
+                 (stretch > 1.0) ? stretch : 1.0);
+        step_watch = 1'b1;
+        largest_step = 0.0;
+        cold_start(28, locked, taken);
+        step_watch = 1'b0;
+        check(locked && taken <= LOCK_LIMIT_US, $sformatf("locks within %.0f us (%.2f us)", LOCK_LIMIT_US, taken));
+        check(largest_step > 0.0 && largest_step <= 1.0 / (4.0 * 28.0),
+              $sformatf("every rotation step within 1/(4N) of the frequency (largest %.3f%%, bound %.3f%%)",
+                        largest_step * 100.0, 100.0 / (4.0 * 28.0)));
+        $display("  locked at range %0d band %0d DAC %0d, LSB %.4f%%", range_code, band, dac,
+                 (ring.frequency_at(range_code, band, dac + 1) / ring.frequency_at(range_code, band, dac) - 1.0) * 100.0);
+        hold_lock(256, held, mean_error);
+        check(held, "holds lock in TRACK on N for four windows");
         end_case();
 
         // the ring injection-locked on the wrong harmonic (25 f_ref at N = 24)

@@ -138,6 +138,27 @@ module tb_start;
         end
     end
 
+    // Every retry turns injection off and must leave it off for its settling wait of SETTLE_TAU cycles.
+    int reference_cycles = 0;
+    int retry_started = 0;
+    int retries_seen = 0;
+    int retry_shortest = 1000000;
+
+    always @(posedge clk_ref)
+        reference_cycles++;
+
+    always @(negedge inj_en)
+        if (state == INJECT)
+            retry_started = reference_cycles;
+
+    always @(posedge inj_en)
+        if (state == INJECT && retry_started > 0) begin
+            retries_seen++;
+            if (reference_cycles - retry_started < retry_shortest)
+                retry_shortest = reference_cycles - retry_started;
+            retry_started = 0;
+        end
+
     // checks
     int passed = 0;
     int failed = 0;
@@ -346,6 +367,9 @@ module tb_start;
         bus_write(ADDR_MODE, 16'd0);
 
         // summary
+        check(retries_seen > 0 && retry_shortest > dut.SETTLE_TAU,
+              $sformatf("every retry waits out its %0d-cycle settling wait before injection (%0d retries, shortest %0d cycles)",
+                        dut.SETTLE_TAU, retries_seen, retry_shortest));
         check(status_differences == 0,
               $sformatf("status lock bit equals the lock pin (%0d of %0d samples differ)", status_differences,
                         status_samples));

@@ -231,6 +231,21 @@ module tb_track;
         record_periods  = 1'b1;
     endtask
 
+    // A slip of one cycle with the given decision; the accumulator is read before and after it.
+    task automatic slip_once(input bit late_side, output int value_before, output int value_after);
+        @(negedge clk_ref);
+        ring_model_on = 1'b0;
+        bb  = late_side;
+        rot = 1'b0;
+        #1;
+        value_before = bus_rdata[14:0];
+        @(negedge clk_ref);
+        #1;
+        value_after = bus_rdata[14:0];
+        rot = 1'b1;
+        ring_model_on = 1'b1;
+    endtask
+
     // Lock must stay as asked, with lor low, on every cycle of the span.
     task automatic watch_lock(input int count, input bit expected, output bit kept);
         kept = 1'b1;
@@ -246,6 +261,8 @@ module tb_track;
     int          held_edges;
     bit          held_first;
     int          accumulator_before;
+    int          accumulator_after;
+    string       side;
     int          late_decisions;
     int          code_before;
     int          code_lowest;
@@ -520,7 +537,7 @@ module tb_track;
         bus_read(ADDR_STATUS, data);
         check(!data[5], "status lor clears");
 
-        // unstrapped TRACK: a slip restarts BAND
+        // unstrapped TRACK: a slip either way drops lock, moves the accumulator one LSB toward it and stays
         restart_with(4'd5, 7'd64);
         target_code   = 64.4;
         phase_error   = 0.0;
@@ -528,11 +545,42 @@ module tb_track;
         cycles(300);
         check(lock && state == TRACK, "locked before the unstrapped cases");
         strap_track = 1'b0;
+        for (int late = 0; late < 2; late++) begin
+            side = late ? "late" : "early";
+            slip_once(1'(late), accumulator_before, accumulator_after);
+            check(state == TRACK && !lock && !inj_en
+                  && accumulator_after - accumulator_before == (late ? 1 : -1) * (256 + int'(dut.gain)),
+                  $sformatf("%s slip stays in TRACK, drops lock and injection, moves the accumulator %+.3f LSB",
+                            side, (accumulator_after - accumulator_before) / 256.0));
+            cycles(300);
+            check(lock && inj_en && state == TRACK, $sformatf("lock returns after the %s slip", side));
+        end
+
+        // unstrapped TRACK: three slips spread over more than 256 cycles stay, a third within 256 restarts BAND
+        slip_once(1'b0, accumulator_before, accumulator_after);
+        cycles(129);
+        slip_once(1'b1, accumulator_before, accumulator_after);
+        cycles(129);
+        slip_once(1'b0, accumulator_before, accumulator_after);
+        check(state == TRACK, "three slips 131 cycles apart stay in TRACK");
+        cycles(40);
+        slip_once(1'b1, accumulator_before, accumulator_after);
+        check(state == BAND && !inj_en && !lock && dut.track_restarts == 2'd1,
+              "a third slip within 256 cycles restarts BAND, counted as a restart");
+
+        // unstrapped TRACK: rot held low counts a slip for every window with rot low throughout
+        restart_with(4'd5, 7'd64);
+        cycles(300);
+        strap_track = 1'b0;
+        ring_model_on = 1'b0;
         @(negedge clk_ref);
         rot = 1'b0;
-        @(negedge clk_ref);
+        cycles(120);
+        held = (state == TRACK);
+        cycles(80);
+        check(held && state == BAND, "rot held low restarts BAND within three windows");
         rot = 1'b1;
-        check(state == BAND && !inj_en && !lock, "unstrapped slip restarts BAND");
+        ring_model_on = 1'b1;
 
         // unstrapped TRACK: a 2-LSB frequency step at the reset gain stays in TRACK
         bus_write(ADDR_GAIN, 16'd4);
