@@ -534,8 +534,8 @@ Third review: the corners on transistors
 
 The loop held lock at tt but not at ss or ff. This review read what was built, with short runs of the whole core at
 tt and ss and with the logic's own benches, and then read the revised plan against the specification. D marks the
-detector and circuits and P the revised plan. The tracking logic and the model (T1 to T6, P9, P10) are taken up with
-the relock work and are not listed here yet.
+detector and circuits, T the tracking logic and the model, and P the revised plan. The model's findings (T5, T6
+and P10) are not listed here yet.
 
 .. list-table::
    :header-rows: 1
@@ -590,6 +590,45 @@ the relock work and are not listed here yet.
      - open: equal loads in both clock phases, which the T/3 detector needs. The first detector attempt clocked the
        balance sampler and mirrored the switch and limiter junctions on every node (stage delays within 1 ps at tt).
      - Not covered: comes with the rebuilt detector (ring_node_loads on the pending list).
+   * - T1
+     - In TRACK a single rot = 0 restarts BAND. On the tt fit 2 LSB is 7.0 ps of drift a cycle against an early-side
+       peak of 2.7 ps, so the ring slips within about four cycles and the restart sends the output to the reset
+       codes (7.25 GHz at tt, 8.93 GHz at ff). The logic bench's 2-LSB case failed three checks.
+     - high
+     - A slip drops lock and moves the accumulator one LSB toward it. Injection and the accumulator then wait
+       until the pair shows the null, so that the ring is not held at the second stable point, where the early
+       decisions walked the ff case one LSB too far. BAND restarts only on three slips within 256 cycles, a window
+       off N or a rail, and a window with rot low throughout counts as a slip.
+     - Logic bench step_2lsb_relock_tt, _ss and _ff: both steps stay in TRACK and lock again within 153 to 217
+       cycles, after at most two slips (model, 6cbac31). TRACK bench slip cases (one slip either way, three slips
+       over 262 cycles, a third within 256, rot held low).
+   * - T2
+     - A DAC end is found only after a whole rotation search. In the 10.86 us start the interpolated code is 10,
+       inside the 12-code end margin, and the search runs 290 cycles before stepping the band (326 in the 11.77 us
+       case).
+     - high
+     - An interpolated start inside the margin steps the band at once. The range count is 64 cycles, the first
+       alignment window 32 cycles, and INJECT's check window tracks and doubles as the first lock window.
+     - Start-up bench (behavioural ring): the band step with three forced captures takes 8.98 us and the sweep's
+       longest 9.54 us (9.60 us over the 201-point sweep), and both cases left the listed misses. The model's
+       cold starts take 6.52 to 7.61 us and the 162 scaled starts at most 7.77 us (6cbac31). The budget by
+       arithmetic is 13.89 us when every extra falls in one start (reset_to_lock_budget on the pending list), and
+       reset_to_lock comes from the model bench at every corner.
+   * - T3
+     - FLL-only can sit at a rail off frequency with no flag. A ring that drifts until code 0 and runs 0.30% fast
+       reads 257 a window and stays there for 20,000 cycles.
+     - medium
+     - A FLL window with the DAC at a rail restarts BAND, counted as TRACK's restarts are.
+     - Logic bench fll_rail_restarts: a ring kept 0.30% fast walks the DAC from 82 to 0, the window at 0 restarts
+       BAND, and FLL returns within 0.02% of N f_ref (model, 6cbac31).
+   * - T4
+     - A retry's alignment wait ignores its settling wait. In the scale-0.800 start the retry moves to code 63 with
+       a 12-cycle wait at cycle 1802 and injection comes on at cycle 1803, with the ring still at the code that
+       slipped.
+     - medium
+     - The alignment only looks at the pair once the settling wait is over.
+     - Logic bench retry_alignment_waits (injection back after 13 cycles), and the start-up bench's check over
+       all 60 forced retries (shortest 13 cycles, against 1 on the earlier controller).
    * - P7
      - Random mismatch in the ring and the replica breaks the T/3 symmetry, about 0.5 ps a millivolt at 5 GHz. A
        16-fin starver gives 2.5 ps sigma.
@@ -605,6 +644,15 @@ the relock work and are not listed here yet.
        driver. The first attempt found that the aperture and the pulse logic scale differently over corners (zero
        +2.9 ps at tt and -4.0 ps at ss from the null in scratch runs).
      - Not covered: comes with the rebuilt detector.
+   * - P9
+     - The rotation search aliases at N = 28. At 7.0 GHz with a 0.12% LSB the first step of 16 puts the ring 1.92%
+       off, past 1/(2N) = 1.79%, the decision reverses and the search walks to about 31 LSB and cal_fail.
+     - high
+     - The search starts at 8 codes or less, and every step stays within 1/(4N) of the frequency from the
+       measured slope, which is kept through a band step. Starts without a measured slope begin at 8.
+     - Logic bench cold_start_ss_n28 and cold_start_n28_largest_lsb. The latter stretches the DAC to the largest
+       LSB that any fit shows near 7.0 GHz (0.246%, ff fit) and locks in 6.89 us with its largest step 0.466%,
+       against 0.893% allowed. The earlier controller stepped 0.948% there (model, 6cbac31).
    * - P11
      - A 40-cycle run A on transistors takes about half an hour a corner, and the loop bench with its settling runs
        and a whole model fit took 45 to 51 minutes a corner.

@@ -65,7 +65,9 @@ The ring reaches 5.0-7.0 GHz with margin at every corner (3.15-10.97 GHz at tt, 
 ff), with at least 33% band overlap, 1.44 band steps of DAC span and a worst DAC step of -0.14 LSB over 10 mismatch
 seeds, and the divider counts right to 1.1 times each corner's fastest ring. The injection bandwidth is 13.5-20.2 MHz
 and the duty is 49.60-51.29% over 30 seeds at every corner. The model locks from reset in 8.30-8.44 us. The logic
-passes its reset test and 29 of its 30 cases around the model, and the 2-LSB step still leaves TRACK.
+passed its reset test and 29 of its 30 cases around the model in that run. Since then the controller relocks in
+TRACK after a slip, and the logic bench passes all 35 of its cases, the 2-LSB relock at every corner's fit among
+them (`bash tb/run_logic.sh` on 6cbac31, model).
 
 The loop bench tracks at the logic's reset gain of 4/256 and straps the accumulator's fraction with the preset code.
 It makes the split run (doc/design.md, closed loop): run A from a 30 ps error on the model fitted at the corner, and

@@ -294,24 +294,28 @@ did not move the DAC gets no wait. The settling at ss is not measured on the pre
 bench stops there. With its resistors and capacitors both 20% high it may reach 60 ns, where the same waits leave
 about a fifth of a code of mean error.
 
-BAND first picks the current range from one 128-cycle count of divider periods at band 8 and DAC 64. A ring on N
-gives 128. Range codes 0 to 3 give 0.5, 0.75, 1.0 and 1.25 times the base current, and the count is split at
-their geometric means, so more than 209 selects code 0, more than 148 code 1, 115 or more code 2 and less than 115
-code 3. Four binary decisions on the band follow at DAC 96, each a 128-cycle count. Higher band codes are slower,
-so a count above 128 keeps the trial bit. The search ends on the slowest band that is still fast at DAC 96, which
-puts the target at most one band step (about 69 codes at tt) below 96, near the middle of the DAC.
+BAND first picks the current range from one 64-cycle count of divider periods at band 8 and DAC 64. A ring on N
+gives 64. Range codes 0 to 3 give 0.5, 0.75, 1.0 and 1.25 times the base current, and the count is split at their
+geometric means, so more than 104 selects code 0, more than 73 code 1, 58 or more code 2 and less than 58 code 3.
+One count of 64 is 1.6%, well inside the 25 to 50% between range steps. Four binary decisions on the band follow at
+DAC 96, each a 128-cycle count. Higher band codes are slower, so a count above 128 keeps the trial bit. The search
+ends on the slowest band that is still fast at DAC 96, which puts the target at most one band step (about 69 codes
+at tt) below 96, near the middle of the DAC.
 
 FINE counts 256 cycles at DAC 32 and again at DAC 96. The two counts give the divider periods per 64 codes, and a
 16-cycle serial divide interpolates the code that would give 256. For example, counts of 250 and 264 (14 periods per
 64 codes, about 0.085% a code) give 32 + 6 x 64 / 14, rounded down to code 59. The rotation search then runs from
 that code, still with injection off. As the ring's phase at the sample advances, the pair (bb, rot) steps through
 00, 10, 11 and 01, so over a 32-cycle window a fast ring's rotation counts up and a slow one's counts down. Each
-decision moves the DAC against the rotation by 16, 8, 4, 2 and 1 code, which reaches 31 codes either side of the
-start. A ring more than 1/(2N) off the target turns the rotation backwards, so the first step is cut to 8, 4, 2 or 1
-whenever step x slope x N would pass three quarters of that limit. The start is within one count of 256 cycles, so
+decision moves the DAC against the rotation by 8, 4, 2 and 1 code, which reaches 15 codes either side of the
+start. A ring more than 1/(2N) off the target turns the rotation backwards, so every step is kept within 1/(4N) of
+the frequency, which leaves a factor of two to the alias. The first step is cut to 4, 2 or 1 whenever step x slope x
+N would pass 64 x 256 / 4, with the slope in divider periods per 64 codes from the two counts. The slope is kept
+through a band step, so the second search obeys the same bound. The start is within one count of 256 cycles, so
 the first step is also cut to the smallest whose reach of 2 x step - 1 codes covers two such counts (128 / slope
 codes), the rule the recount after a band step uses. At 0.09% a code and N = 24 the first step is 8, and at 0.13% a
-code (ff) it is 4.
+code (ff) it is 4. At N = 28 and 0.12% a code a step of 8 would move the ring 0.96%, past 1/(4N) = 0.89%, so the
+search starts at 4.
 
 After the step of one code, one more 32-cycle decision tells on which side of the code the target lies. A ring that
 shows no rotation there is within about a third of an LSB and stays. Otherwise the DAC alternates every cycle
@@ -322,13 +326,16 @@ the injection on the present ring holds little more than half an LSB: the model 
 ps a cycle early and 3.0 ps late, against 4.7 ps of drift for an LSB of 0.117%. Over 81 cold starts each on the tt
 and ff fits with the ring scaled 0.8 to 1.2, the result lay -0.57 to +0.47 LSB from the target.
 
-A result of the last decision within 12 codes of either DAC end counts as an end. The band then steps once toward
-the target (up at the low end, down at the high end) and the DAC moves by 69 codes (one band step at tt) to the same
+An interpolated start within 12 codes of either DAC end counts as an end at once, before any rotation search,
+because the search would only walk to the same end (in one listed start-up case it ran 290 cycles to get there). So
+does a result of the search's last decision within 12 codes of an end. The band then steps once toward the target
+(up at the low end, down at the high end) and the DAC moves by 69 codes (one band step at tt) to the same
 frequency in the new band. We keep a 128-cycle recount there, with the same interpolation and the slope already
 measured, because a band step is 55 to 110 codes across the graded bank and the fixed 69 alone can miss by more than
 a search reaches. The recount puts the start within one count, which is 128 / slope codes (9 at tt), so the second
 search starts with the smallest step whose reach of 2 x step - 1 codes covers that, 8 at tt and 4 at the ff low
-bands. If the second result is also at an end, whichever result has more room on the DAC is kept.
+bands. If the second result is also at an end, whichever result has more room on the DAC is kept, except that an
+interpolated start is never taken back, since it was not searched.
 
 One band step is allowed per calibration, in either direction, where the architecture (How the loop works) allows
 one in each direction. The band search leaves the target below DAC 96 in the chosen band and above it in the next slower band, so after one step
@@ -341,52 +348,67 @@ on. The measured phase transfer has a second stable point about a third of a per
 target drifts too slowly to leave it once captured there. Injection therefore starts only when the pair shows the
 ring in the sixth of a period just early of the null (rot = 1, bb = 0) or crossing the null with rot = 1 on both
 decisions. Both lie inside the lower crossing's pull-in range, -0.24 to +0.24 of a period on the ff fit. A ring that
-shows neither within 128 cycles is moved one code slower so that it drifts into view, and gets its code back as
-injection starts. A second window at the slower code ends the wait in any case.
+shows neither within 32 cycles is moved one code further from FINE's code (one code slower at FINE's code itself) so
+that it drifts into view, and gets its code back as injection starts. A second window of 128 cycles at the nudged
+code ends the wait in any case. The nudge goes away from FINE's code because a retry (below) already sits one code
+off it, and a nudge back would leave the ring near the target, where it drifts slowest.
 
 After a 16-cycle capture wait INJECT needs a 64-cycle window with rot = 1 on every cycle and 63 to 65 divider
-periods. A cycle with rot = 0 means the ring slipped or was captured away from the lower crossing, so injection
-goes off and the alignment wait starts again. The slip shows which way the ring ran: rot falls with bb = 1 past the
-late edge of the rot window and with bb = 0 past the early one. FINE's code is the nearer one, but the phase
-transfer can hold less than half an LSB on one side (1.95 ps late against 3.9 ps an LSB on the tt fit), so each
-retry starts one code from FINE's toward the target, after one time constant of settling. Three such retries are
-free. A fourth such capture, or a window off N, is a failed attempt. The first failed attempt restarts BAND, and the
-second sets cal_fail and parks the controller in FAIL with injection off until a restart.
+periods. Tracking runs from the moment injection comes on, as it does in TRACK, so that a code a few tenths of an
+LSB off has been taken up by the time the window counts its decisions. The window therefore also serves as the first
+lock window. When it also has 16 to 48 late decisions and the accumulator off the rails, lock rises as TRACK is
+entered, which saves 64 cycles. Otherwise TRACK's own windows decide.
 
-The start-up times below follow from the RTL's constants (FRACTION_BITS = 8, SETTLE_TAU = 12) at tt, where the
-first rotation step is 8, with the longest wait wherever it depends on the codes.
+A cycle of the window with rot = 0 means the ring slipped or was captured away from the lower crossing, so
+injection goes off and the alignment wait starts again. The slip shows which way the ring ran: rot falls with
+bb = 1 past the late edge of the rot window and with bb = 0 past the early one. FINE's code is the nearer one, but
+the phase transfer can hold less than half an LSB on one side (1.95 ps late against 3.9 ps an LSB on the tt fit),
+so each retry starts one code from FINE's toward the target. The alignment only looks at the pair once the retry's
+settling wait of one time constant is over, because until then the ring still runs at the code that slipped and
+could slip again at once. Three such retries are free. A fourth such capture, or a window off N, is a failed
+attempt. The first failed attempt restarts BAND, and the second sets cal_fail and parks the controller in FAIL with
+injection off until a restart.
 
-| step | codes | reference cycles |
-|---|---|---|
-| reset release and RESET | range 2, band 8, DAC 64 | 3 |
-| range count | band 8, DAC 64 | 36 + 128 |
-| band search | four decisions at DAC 96 | (36 + 128) + 3 x (24 + 128) |
-| FINE counts | DAC 32, then DAC 96 | 2 x (24 + 256) |
-| start code | serial divide | 17 |
-| rotation search | steps of 8, 4, 2 and 1, the side and the half-code decisions | 70 + 5 x 32 + 36 + 28 + 20 + 12 + 12 + 128 |
-| last move | one code | 12 |
-| INJECT | alignment wait, capture wait, check window | 0 to 256 + 16 + 64 |
-| first lock window | | 64 |
-| total | | 1,986 to 2,242 (7.94 to 8.97 us) |
+#### Reset-to-lock budget
 
-The alignment wait is short when FINE leaves the ring a few tenths of a code off, since the ring then drifts through
-a period in 50 to 200 cycles. Over the 162 scaled cold starts on the tt and ff fits the whole start took 7.0 to 8.7
-us. A FINE end adds the band step's wait, the recount, the divide and a second search, 24 + 128 + 17 + 36 + 5 x 32 +
-36 + 28 + 20 + 12 + 12 + 128 = 601 cycles (2.40 us). A capture away from the lower crossing costs up to the rest of
-the check window, a settling wait for the neighbouring code, an alignment wait and the capture wait again, 93 to 348
-cycles.
+The budget below follows from the RTL's constants (FRACTION_BITS = 8, SETTLE_TAU = 12) at tt, where the first
+rotation step is 8, with the longest wait wherever a wait depends on the codes. One reference cycle is 4 ns.
 
-tb/tb_start.sv measures the same path on a behavioural ring (below). Its nominal start takes 1,866 cycles (7.46 us).
-A FINE end with three captures forced on the last cycle of the check window takes 2,715 cycles (10.86 us), and the
-longest over its sweep 2,943 cycles (11.77 us), over the 10 us of the specification's reset to lock row, which is
-measured on the model with no forced captures. Before the alignment wait and the longer settling these were 1,633
-and 2,392 cycles (6.53 and 9.57 us), but on the fits of the ring with larger injection segments that controller
-failed 16 of 81 scaled starts at tt and 7 at ff, through captures at the second stable point and FINE results more
-than a code fast.
+| state | what takes the time | cycles | us | worst case, cycles |
+|---|---|---|---|---|
+| RESET | reset synchroniser and one cycle | 3 | 0.01 | 3 |
+| BAND | range count 36 + 64, band search (36 + 128) + 3 x (24 + 128) | 720 | 2.88 | 720 |
+| FINE | counts 2 x (24 + 256), divide 17, rotation search 70 + 5 x 32 + 36 + 28 + 20 + 12 + 12 + 128, last move 12 | 1,055 | 4.22 | 1,224 with a band step from the interpolated start, 1,690 with an end that only the search finds |
+| INJECT | alignment 0 to 32 + 128, capture 16, check window 64 | 80 to 240 | 0.32 to 0.96 | 996 with three retries of up to 64 + 12 + 160 + 16 |
+| TRACK | first lock window, none when INJECT's window was balanced | 0 to 64 | 0 to 0.26 | 64 |
+| total | | 1,858 to 2,082 | 7.43 to 8.33 | 3,473 (13.89 us) |
+
+The worst-case column adds every extra at once: an end that only the search finds (a band step, 24 cycles of
+settling, a 128-cycle recount, the divide and a second search, 635 cycles), and three retries that each lose the
+whole check window and wait out both alignment windows. The sum is over the specification's 10 us, so the budget
+is not closed by arithmetic, and it stays on the pending list. The whole alignment is rare, because after a retry
+the ring sits one code off FINE's and the nudge moves it a second code away, so it drifts through a period in 20 to
+60 cycles. An interpolated start inside the end margin costs only 169 cycles, since no search runs in the first
+band.
+
+The measured starts are well inside the limit. On the model (tb/tb_logic.sv's cold starts at the tt, ss and ff fits
+and N = 20, 24 and 28) reset to lock takes 6.52 to 7.61 us, and over the 162 scaled cold starts of tb/tb_scale.sv
+the longest takes 7.73 us at tt and 7.77 us at ff (two starts needed a retry, none a band step). On the behavioural
+ring of tb/tb_start.sv the nominal start takes 1,700 cycles (6.80 us), a band step with three captures forced on the
+last cycle of the check window 2,246 cycles (8.98 us), and the longest of the bench's 17 sweep points 2,384 cycles
+(9.54 us, at 0.900 of N f_ref). With +sweep (201 points from 0.750 to 1.150) the longest is 2,400 cycles (9.60 us,
+at 1.124, a band step and three forced captures) and the shortest 2,022. Runs: `bash tb/run_logic.sh`,
+`bash tb/run_scale.sh`, `bash tb/run_start.sh` and `vvp -N tb_start.vvp +sweep` on 6cbac31 (/work/runs/relock/c1).
+
+Against the earlier controller (1,866 cycles nominal, 10.86 us for the band step with three forced captures and
+11.77 us for the sweep's longest on the same bench), the band step from the interpolated start saves the first
+search, the 64-cycle range count 64 cycles, the 32-cycle first alignment window up to 96, and the balance check in
+INJECT's window 64. Each retry also finds the null sooner with the nudge away from FINE's code.
 
 ### Tracking and lock
 
-On entry to TRACK the accumulator (7 + F bits, F = FRACTION_BITS = 8) is loaded with the DAC code. Every late
+The accumulator (7 + F bits, F = FRACTION_BITS = 8) is loaded with the DAC code when INJECT turns injection on,
+and tracking runs from then on through INJECT's check window into TRACK. Every late
 decision (bb = 1) adds the gain and every early one subtracts it. The accumulator saturates at 0 and at 127.0
 rather than 127 + 255/256, so the dither never carries past the top code. The gain register resets to 2^F / 64
 (4/256 LSB a decision) and clips writes at floor(0.079 x 2^F), which is 20 at F = 8. A first-order sigma-delta
@@ -401,16 +423,32 @@ good window, falls at the second bad window in a row, and falls at once on a sli
 ring on a neighbouring harmonic reads 61 to 62 or 66 to 67 periods at N = 28, and further out at smaller N, so it
 never shows lock.
 
-An unstrapped TRACK restarts BAND on a slip, on a window off N, and on a window with the accumulator at a rail
-throughout. Sixteen unbalanced windows in a row count as a failed attempt, as in INJECT. A restart is not a failed
-attempt, but the controller counts them, and the third restart with no good window since the last one sets cal_fail
-and parks in FAIL with injection off. Without that bound a ring with a dead DAC that still falls inside the lock
-range would go round INJECT, TRACK, a rail and BAND for ever with lock and cal_fail both low. A good window clears
-both counts. While injection is off for a lost reference the accumulator holds.
+A frequency step larger than the injection holds makes the ring slip, and that is a relock, not a restart. A 2-LSB
+step drifts 5.4 to 9.4 ps a cycle on the present fits, against an early-side peak of 3.4 ps at tt and 2.7 ps at ff,
+and at 4/256 the accumulator needs 128 cycles to follow it, so the ring leaves the rot window within a few cycles.
+On the first cycle of a slip lock drops and the accumulator moves one LSB toward the slip, down when bb = 0 (the
+ring ran out early, so it is fast) and up when bb = 1. Injection then stays off and the accumulator holds until the
+pair shows the ring near the null again, by the same test that INJECT's alignment uses, and tracking goes on from
+there. We hold injection off because a slipping ring can be captured at the phase transfer's second stable point
+(below), where rot = 0 and bb keeps one sign. In a first version that kept injection on, the ff fit's +2-LSB step
+was held there for about 57 cycles, the early decisions walked the accumulator almost one more LSB down, and the
+ring then slipped the other way. A 2-LSB step typically takes one or two slips, each worth one LSB, and the window
+that follows the last one brings lock back.
+
+An unstrapped TRACK restarts BAND on three slips within 256 cycles, on a window off N, and on a window with the
+accumulator at a rail throughout. A slip counts on its first cycle, and a window with rot = 0 on every cycle counts
+as one more, so that a ring held away from the lower crossing restarts within three windows rather than sitting
+there with lock low. Sixteen unbalanced windows in a row count as a failed attempt, as in INJECT. A restart is not
+a failed attempt, but the controller counts them, and the third restart with no good window since the last one
+sets cal_fail and parks in FAIL with injection off. Without that bound a ring with a dead DAC that still falls
+inside the lock range would go round INJECT, TRACK, a rail and BAND for ever with lock and cal_fail both low. A good
+window clears both counts. While injection is off for a lost reference the accumulator holds.
 
 FLL-only mode (MODE = 1) runs BAND and FINE as above, then counts 256-cycle windows with injection off. A count of
-257 moves the DAC down one code, 255 moves it up, 256 leaves it, and anything else restarts BAND. lock stays low
-in this mode.
+257 moves the DAC down one code, 255 moves it up, 256 leaves it, and anything else restarts BAND. A window with the
+DAC at either rail also restarts BAND, because a count resolves only 1/256. A ring that has drifted to code 0 while
+still 0.30% fast reads 256 or 257 and would otherwise sit there off frequency with no flag. These restarts are
+counted as in TRACK, and a window of exactly 256 off the rails clears the count. lock stays low in this mode.
 
 ### Loss of reference
 
@@ -438,7 +476,8 @@ with given codes, the accumulator's fraction bits and injection on, because that
 calibration. They are tied off in the product
 (strap_track = 0). They are read without a synchroniser in RESET, and strap_track also in TRACK, so they must be
 static. A strapped TRACK never leaves on its own. Slips, windows off N and the reference's return only affect
-lock.
+lock. A slip there moves no LSB and leaves injection on, so the transistor deck and the model's strapped step runs
+see the tracking loop alone.
 
 Before strap entry rst_n, the five strap inputs and bus_we must be held at known levels (and bus_addr and
 bus_wdata whenever bus_we is high). bb and rot must be known from the first reference edge after reset release,
@@ -474,29 +513,32 @@ bits, for example, the gain resets to 16/1024 and clips at 80.
 | 0 | RESET | off | loads the reset codes or the straps, one cycle | BAND, or TRACK when strapped |
 | 1 | BAND | off | range count, four band decisions | FINE |
 | 2 | FINE | off | two counts, interpolation, rotation search, one band step at a DAC end | INJECT, or FLL in FLL-only mode |
-| 3 | INJECT | off, then on | alignment wait, capture wait and check window, up to three retries | TRACK, or BAND or FAIL on a failed attempt |
-| 4 | TRACK | on | accumulator, sigma-delta, lock windows | BAND on a slip, a count off N or a rail (FAIL on the third with no good window between), and BAND or FAIL after 16 unbalanced windows |
-| 5 | FLL | off | counter loop on the DAC | BAND on a count off by more than one |
+| 3 | INJECT | off, then on | alignment wait, capture wait and check window with tracking, up to three retries | TRACK (locked when the window balanced), or BAND or FAIL on a failed attempt |
+| 4 | TRACK | on, off after a slip until the null | accumulator, sigma-delta, lock windows, one LSB toward a slip | BAND on three slips within 256 cycles, a count off N or a rail (FAIL on the third with no good window between), and BAND or FAIL after 16 unbalanced windows |
+| 5 | FLL | off | counter loop on the DAC | BAND on a count off by more than one or a window at a rail (FAIL on the third with no window on N between) |
 | 6 | FAIL | off | cal_fail set, codes held | RESET on a write of RESTART, N, MODE or STRENGTH |
 
 ### Verification
 
 tb/tb_track.sv drives the controller in TRACK and in its unstrapped exits with a behavioural phase model and a
-scheduled divider clock. tb/run_track.sh first elaborates the controller at 5, 6, 16 and 17 fraction bits through
-tb/tb_fraction.sv, and 5 and 17 must stop with the width message. tb/tb_reset.sv runs an unstrapped and a strapped
-controller through reset, an unstrapped start-up, a stopped divider, a stopped reference and a reset in mid-run,
-and counts unknown output bits on every edge of both clocks.
+scheduled divider clock. Its slip cases force one cycle of rot = 0 with bb set either way and check that lock and
+injection drop, that the accumulator moves exactly one LSB plus one gain step toward the slip, and that lock
+returns. Three slips 131 cycles apart stay in TRACK, a fourth 42 cycles later restarts BAND, and rot held low
+restarts BAND within three windows. tb/run_track.sh first elaborates the controller at 5, 6, 16 and 17 fraction bits
+through tb/tb_fraction.sv, and 5 and 17 must stop with the width message. tb/tb_reset.sv runs an unstrapped and a
+strapped controller through reset, an unstrapped start-up, a stopped divider, a stopped reference and a reset in
+mid-run, and counts unknown output bits on every edge of both clocks.
 
-tb/tb_start.sv runs whole calibrations on a behavioural ring. Its frequency is a base times the range current
-(0.5 to 1.25), a band factor with steps graded from 5% at band 0 to 9% at band 15, and 1 + 0.085% x (DAC - 64).
-With injection off, (bb, rot) follow the ring's phase at the sample through the four quadrants. With injection on
-and the ring within 0.4% of N f_ref, the phase follows e[k+1] = (1 - beta) e[k] - d with beta = 0.3 and the divider
-runs on N. An upper-crossing capture is forced on the last cycle of the check window, its costliest place. The
-bench sweeps the ring from 0.75 to 1.15 of N f_ref with three such captures in every start, runs a target at a DAC
-end, a ring whose DAC stops acting once injection is on (at gains 20/256 and 4/256), four upper-crossing
-captures in each of two attempts, the reference's return in
-BAND, FINE, INJECT, TRACK, FLL and FAIL, and compares the STATUS lock bit with the lock pin on every edge of both
-clocks.
+tb/tb_start.sv runs whole calibrations on a behavioural ring. Its frequency is a base times the range current (0.5
+to 1.25), a band factor with steps graded from 5% at band 0 to 9% at band 15, and 1 + 0.085% x (DAC - 64). With
+injection off, (bb, rot) follow the ring's phase at the sample through the four quadrants. With injection on and the
+ring within 0.4% of N f_ref, the phase follows e[k+1] = (1 - beta) e[k] - d with beta = 0.3 and the divider runs on
+N. An upper-crossing capture is forced on the last cycle of the check window, its costliest place. The bench sweeps
+the ring from 0.75 to 1.15 of N f_ref with three such captures in every start, runs a target at a DAC end, a ring
+whose DAC stops acting once injection is on (at gains 20/256 and 4/256), four upper-crossing captures in each of two
+attempts, the reference's return in BAND, FINE, INJECT, TRACK, FLL and FAIL, and compares the STATUS lock bit with
+the lock pin on every edge of both clocks. Over all its starts it also checks that injection never comes back on
+within a retry's settling wait.
 
 tb/tb_scale.sv closes the controller around the loop model (below) and makes 81 cold starts at N = 24 on each of
 the committed tt and ff fits, with the ring's frequency scaled from 0.8 to 1.2 of its fit and the starting phase
@@ -505,15 +547,15 @@ the first ring's, which cannot reach most of that span.
 
 | bench | command | result |
 |---|---|---|
-| TRACK | `bash tb/run_track.sh` | 75 passed, 0 failed, and fraction widths 4 passed, 0 failed |
+| TRACK | `bash tb/run_track.sh` | 82 passed, 0 failed, and fraction widths 4 passed, 0 failed |
 | reset | `bash tb/run_reset.sh` | unknown_outputs = 0 over 17,096 sampled edges |
-| start-up | `bash tb/run_start.sh` | 13 passed, 2 failed: a DAC end with three forced captures, 2,715 cycles (10.86 us), and the sweep's longest, 2,943 cycles (11.77 us); nominal start 1,866 cycles |
-| ring scales | `bash tb/run_scale.sh` | 0 failures in 81 starts at tt (longest 8.67 us, 5 with a retry) and 81 at ff (8.60 us) |
-| logic (model) | `bash tb/run_logic.sh` | 7 failed checks in 2 of 30 cases (Loop model, below) |
+| start-up | `bash tb/run_start.sh` | 16 passed, 0 failed, no listed miss: nominal start 1,700 cycles (6.80 us), a band step with three forced captures 2,246 cycles (8.98 us), the sweep's longest 2,384 cycles (9.54 us), 60 retries each 13 cycles or more from its slip to injection |
+| ring scales | `bash tb/run_scale.sh` | 0 failures in 81 starts at tt (longest 7.73 us) and 81 at ff (7.77 us, 2 with a retry) |
+| logic (model) | `bash tb/run_logic.sh` | 0 failed checks in 35 cases (Loop model, below) |
 
-The INJECT check window off N has no case yet. Yosys maps the module to 3,495 generic cells, 302 of them
-flip-flops, with no latch, and `check -assert` passes (`yosys -p "read_slang rtl/ilcm_ctrl.sv; synth -top
-ilcm_ctrl; check -assert; stat"`).
+These are model and behavioural figures from the runs on 6cbac31 in /work/runs/relock/c1. The INJECT check window
+off N has no case yet. Yosys maps the module to 3,922 generic cells, 323 of them flip-flops, with no latch, and
+`check -assert` passes (`yosys -p "read_slang rtl/ilcm_ctrl.sv; synth -top ilcm_ctrl; check -assert; stat"`).
 
 ## Loop model
 
@@ -563,10 +605,18 @@ step_time_constant, and the loop bench prints model_err_pct from the worse sign.
 The logic testbench (tb/tb_logic.sv) closes the real RTL around the model at the committed tt, ss and ff fits
 (tests/cases/model_*.txt) and prints each case with its checks, then failures and cases. A strapped case starts the
 model's ring settled at the strap codes (settle_codes), as the transistor deck starts from its preset voltages;
-otherwise the ring would still be running off the reset codes for several time constants. Two cases fail and stay
-in as misses. cold_start_ss_n28 runs on the ss fit of the first ring, whose fastest setting is 6.16 GHz, so the
-controller rightly ends in cal_fail. step_2lsb_stays_in_track slips the ring on the +2-LSB step (see the next
-section), and the unstrapped TRACK restarts BAND on the slip.
+otherwise the ring would still be running off the reset codes for several time constants. Every case passes on
+6cbac31. The relock cases are these:
+
+| case | what it checks | result (model, 6cbac31) |
+|---|---|---|
+| step_2lsb_relock_tt, _ss, _ff | after a cold start at N = 24, a +2-LSB step of the free-running frequency and the step back each stay in TRACK and are locked again within 1000 cycles | tt 1 and 1 slips, locked again after 193 and 153 cycles; ss 1 and 0 slips, 193 and 217; ff 2 and 1 slips, 193 and 153 |
+| fll_rail_restarts | in FLL-only mode a ring that keeps running 0.30% fast walks the DAC to code 0, the window there restarts BAND, and FLL returns on frequency | from code 82 to 0, then FLL again within 0.02% of N f_ref |
+| retry_alignment_waits | a slip forced in INJECT's check window brings injection back only after the 12-cycle settling wait, and the start then locks | 13 cycles, locked 0.32 us later |
+| cold_start_n28_largest_lsb | a cold start at N = 28 with the DAC's steps stretched so that the LSB near 7.0 GHz is the largest that any fit shows there inside the end margins (0.246%, ff fit), with every rotation step within 1/(4N) | locks in 6.89 us at an LSB of 0.233%, largest step 0.466% against 0.893% |
+
+The earlier controller fails all of them (14 failed checks), and its slip restart sent the 2-LSB steps through
+BAND at every corner. Run: `bash tb/run_logic.sh` and the same bench on the RTL of 874f0ed.
 
 ### Phase transfer and capture
 
@@ -592,17 +642,18 @@ early side corrects at most 3.38 ps a cycle and the late side 1.95 ps, against 3
 the sides give 2.73 and 2.96 ps against 4.7 ps for an LSB of 0.118%. FINE's nearer code and the retry one code toward
 the target are what keep every start inside that range.
 
-The peak corrections also set what a frequency step the injection holds while tracking catches up. At the reset
-gain of 4/256 the accumulator needs 128 cycles to follow a 2-LSB step, so the drift of 2 LSB, T_ref x 2 x LSB, must
-stay near or under the peak on the side the step pushes toward. On the tt fit the model bench's setting is range 2,
-band 12, code 81 (LSB 0.097%, 7.8 ps for 2 LSB), and both steps slip (18 and 7 times). With the early and late moves
+The peak corrections also set what a frequency step the injection holds while tracking catches up. At the reset gain
+of 4/256 the accumulator needs 128 cycles to follow a 2-LSB step, so the drift of 2 LSB, T_ref x 2 x LSB, must stay
+near or under the peak on the side the step pushes toward. On the tt fit the model bench's setting is range 2, band
+12, code 81 (LSB 0.097%, 7.8 ps for 2 LSB), and both steps slip (18 and 7 times). With the early and late moves
 scaled 2.5 times (peaks of 8.4 and 4.9 ps) both steps hold and the bandwidth is 0.46-0.49 MHz. At ff the model
-bench's setting is range 2, band 15, code 35, with an LSB of 0.165% (13.2 ps for 2 LSB), and the peaks need about 12.3
-ps early and 10.4 ps late. At range 1, band 14, code 84 (0.118%), the setting that the controller's own calibration
-picks for 6.0 GHz, 8.2 and 7.4 ps would do. Raising the tracking gain inside its limit (20/256) does not make the
-step safe, because the DAC's step reaches the ring only through its 40-50 ns settling: at gain 20 the tt steps
-still slip 26 and 32 times. These are model figures from scratch runs of model/tb_model.sv's track_step on the
-committed fits with the transfer's moves scaled.
+bench's setting is range 2, band 15, code 35, with an LSB of 0.165% (13.2 ps for 2 LSB), and the peaks need about
+12.3 ps early and 10.4 ps late. At range 1, band 14, code 84 (0.118%), the setting that the controller's own
+calibration picks for 6.0 GHz, 8.2 and 7.4 ps would do. Raising the tracking gain inside its limit (20/256) does not
+make the step safe, because the DAC's step reaches the ring only through its 40-50 ns settling: at gain 20 the tt
+steps still slip 26 and 32 times. These are model figures from scratch runs of model/tb_model.sv's track_step on the
+committed fits with the transfer's moves scaled. Those runs are strapped, so a slip there moves no LSB. The
+unstrapped controller relocks after such a slip, one LSB a slip (Tracking and lock, above).
 
 ## Closed loop on transistors
 

@@ -815,7 +815,7 @@ the peaks need to rise to about 8.4 ps early and 4.9 ps late at tt, and 12.3 and
 scratch copy without the restart on a slip kept the logic case in TRACK on these fits too (357 and 159 cycles with
 rot = 0, locked again within 1000 cycles).
 
-## Reset to lock past 10 us with three forced retries (logic, open)
+## Reset to lock past 10 us with three forced retries (logic, mended)
 The alignment wait, the longer settling waits, the half-code decision and the retry's settling lengthen the start.
 On the behavioural ring of tb/tb_start.sv the nominal start takes 1,866 cycles (7.46 us, 1,633 before), and a DAC
 end with three upper-crossing captures forced on the last cycle of the check window 2,715 cycles (10.86 us, 9.53 us
@@ -1391,4 +1391,38 @@ note) was still in the circuit. The run does not yet show whether the loop holds
 needs a settle at the preset code itself and the DAC's dump. Not mended. Runs: scratch rt_chain.py and rt_chain2.py
 in /work/runs/ff2/scratch (folder rt_chain, 41 minutes on one or two single-thread ngspice runs), on the bench of
 a28df34's tools and 88deeac's netlist.
+
+## A slip kept injection on and the ff fit slipped a third time (logic testbench at ff)
+The first relock kept injection on after a slip and only moved the accumulator one LSB toward it. The 2-LSB step
+relocked at tt and ss, but at ff the +2-LSB step slipped once, then again after the kick, and after the second kick
+the ring was held for about 57 cycles at the phase transfer's second stable point, about 73 ps early with rot = 0.
+There bb stayed 0, so the accumulator walked another 0.9 LSB down, and the ring, now slow, slipped out late for the
+third slip within 256 cycles and restarted BAND. Injection and the accumulator now wait after a slip until the pair
+shows the null, as in INJECT's alignment, and the same step relocks after two slips in 193 cycles. Run:
+`bash tb/run_logic.sh` on the uncommitted first version of 6cbac31's controller, with the model's trace
+(+model_trace) of the ff case.
+
+## Start-up sweep still past 10 us after the shorter waits (logic, start-up testbench)
+With the band step from the interpolated start, the 64-cycle range count, the 32-cycle first alignment window and
+the balance check in INJECT's window, the band step with three forced captures came to 8.98 us, but the sweep's
+longest was 2,576 cycles (10.30 us, at 1.125 of N f_ref). The check window seldom balanced, because tracking began
+only with it and a code half an LSB off kept bb on one side for 32 of its cycles, and every forced retry waited 100
+to 160 cycles for alignment, because the nudge moved the retry's ring back toward FINE's code and the target, where
+it drifts slowest. Tracking from injection on brought the listed sweep to 9.92 us but left 2,655 cycles (10.62 us,
+at 0.908) in the 201-point sweep. The nudge now moves away from FINE's code, and the longest is 9.54 us (9.60 us over
+201 points). Run: `bash tb/run_start.sh` and `vvp -N tb_start.vvp +sweep` on the uncommitted steps before 6cbac31.
+
+## Waiting for the null in a strapped TRACK broke the model's step runs (unit tests)
+With the wait for the null after a slip also in a strapped TRACK, four tests of the model's strapped step runs
+failed, among them the settling run from 30 ps late, which ended 75.6 ps off. The ring's phase before the run's
+alignment is arbitrary, so a spurious slip in the first cycles turned injection off, and a ring settled at the
+strap drifted too slowly to show the null again. A strapped TRACK now treats a slip as before, dropping lock only,
+so the transistor deck and the model's strapped runs see the tracking loop alone. Run: `.venv/bin/python -m pytest
+-q tests` before 6cbac31.
+
+## The step monitor counted the move onto the interpolated start (logic testbench)
+The first version of cold_start_n28_largest_lsb read a largest rotation step of 4.24% against 0.89% allowed. The
+monitor counted every DAC change while FINE was in its rotation step, and the jump from DAC 96 onto the
+interpolated start lands on the first cycle of that step. It now counts only changes between two cycles that are
+both inside the search, and reads 0.466%. Run: `bash tb/run_logic.sh` before 6cbac31.
 
