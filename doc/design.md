@@ -554,7 +554,7 @@ the first ring's, which cannot reach most of that span.
 | logic (model) | `bash tb/run_logic.sh` | 0 failed checks in 35 cases (Loop model, below) |
 
 These are model and behavioural figures from the runs on 6cbac31 in /work/runs/relock/c1. The INJECT check window
-off N has no case yet. Yosys maps the module to 3,922 generic cells, 323 of them flip-flops, with no latch, and
+off N has no case yet. Yosys maps the module to 3,855 generic cells, 323 of them flip-flops, with no latch, and
 `check -assert` passes (`yosys -p "read_slang rtl/ilcm_ctrl.sv; synth -top ilcm_ctrl; check -assert; stat"`).
 
 ## Loop model
