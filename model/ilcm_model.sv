@@ -45,6 +45,8 @@ module ilcm_model (
     real frequency_offset_hz = 0.0;
     real frequency_scale = 1.0;      // a ring slower or faster than its fit
     real injection_scale = 1.0;      // 0 leaves a pulse with no pull
+    real phase_noise_s = 0.0;        // rms walk of the free ring's crossing over one reference period
+    int  noise_seed = 1;
 
     // state
     real phase = 0.0;            // ring cycles at t_phase
@@ -259,6 +261,10 @@ module ilcm_model (
         bit  inject;
         int  strength;
 
+        // random phase noise, a seeded kick a reference period
+        if (phase_noise_s > 0.0)
+            phase += phase_noise_s * frequency * real'($dist_normal(noise_seed, 0, 1000000)) * 1.0e-6;
+
         period = 1.0 / frequency;
         fraction = phase - $floor(phase + 0.5);
         error_s = -fraction * period;
@@ -297,6 +303,8 @@ module ilcm_model (
             trace = $fopen(path, "w");
             $fwrite(trace, "# cycle time_s error_s correction_s range band dac bb rot\n");
         end
+        void'($value$plusargs("phase_noise_s=%f", phase_noise_s));
+        void'($value$plusargs("noise_seed=%d", noise_seed));
         if (!loaded) begin
             if (!$value$plusargs("model_parameters=%s", path))
                 fail("no +model_parameters");

@@ -588,11 +588,11 @@ def test_model_runs_write_the_local_fit_and_run_a_and_both_steps(tmp_path):
     currents = np.tile(np.linspace(20.0, 180.0, model_fit.CODES), (model_fit.RANGES, 1))
     rows = [(7, current, 4.0e9 + 20e6 * current) for current in (20.0, 60.0, 100.0, 140.0, 180.0)]
     phases = np.linspace(-0.5, 0.5, 9)
-    local = {"setting": (2, 7, 64), "rows": rows, "currents": currents, "settle": 10e-9,
+    local = {"setting": (2, 7, 64), "rows": rows, "currents": currents, "settle": 10e-9, "skew": 3e-12,
              "ptc": {7: model_fit.ptc_table(phases * RING, 0.3 * RING * np.sin(2 * np.pi * phases) / 6, RING)}}
     corner = SimpleNamespace(dir=tmp_path, name="tt", process="tt", vdd=VDD, temp=27)
     measured = [(64, 6.0e9), (65, 6.0e9 + 20e6 * (currents[2, 65] - currents[2, 64]))]
-    settling, taus = model_runs(corner, local, (2, 7, 64), 0, measured, 3e-12)
+    settling, taus = model_runs(corner, local, (2, 7, 64), 0, measured)
     assert settling.size == CYCLES_A + 1
     assert settling[0] == pytest.approx(30e-12, abs=0.5e-12)
     assert taus is None or len(taus) == 2

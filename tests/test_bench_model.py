@@ -495,7 +495,7 @@ def test_local_parameters_scale_to_the_settled_core(tmp_path, capsys):
     from ilcm.bench_model import write_local
 
     currents = np.tile(np.linspace(20.0, 180.0, model_fit.CODES), (model_fit.RANGES, 1))
-    local = {"setting": (2, 7, 64), "rows": local_rows(), "currents": currents, "settle": 20e-9,
+    local = {"setting": (2, 7, 64), "rows": local_rows(), "currents": currents, "settle": 20e-9, "skew": 1e-12,
              "ptc": {7: model_fit.ptc_table([-50e-12, 0.0, 50e-12], [-5e-12, 0.0, 5e-12], 166e-12)}}
     corner = SimpleNamespace(name="tt", process="tt", vdd=0.7, temp=27)
     base = model_fit.frequency({"curve": local_curves_of(local), "current": currents}, 2, 7, 64)

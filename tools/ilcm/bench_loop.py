@@ -684,14 +684,14 @@ def model_blocks(corner, codes):
     return bench_model.fit_local(folder, f".include {folder.dir / 'kit_cells.sp'}", codes, STRENGTH)
 
 
-def model_runs(corner, local, codes, fraction, measured, skew=0.0):
+def model_runs(corner, local, codes, fraction, measured):
     """Run A and the two step runs on the model, strapped at the transistor runs' own codes and fraction, with its
-    band's tuning scaled to the settled core and its sample instant as far from the null as the core's (skew).
+    band's tuning scaled to the settled core and sampler A's zero where the ring bench finds it at this corner.
     Returns run A's errors and the two step time constants."""
     from . import bench_model, model_step
 
     model = in_folder(corner, "model")
-    path = bench_model.write_local(model, model.dir / "model_parameters.txt", local, measured, skew)
+    path = bench_model.write_local(model, model.dir / "model_parameters.txt", local, measured)
     options = {"setting": codes, "fraction": fraction}
     settling = model_step.settling_errors(path, CYCLES_A, START_ERROR, model.dir / "runs", **options)
     try:
@@ -780,7 +780,7 @@ def main():
 
         # Run A on the model; a step that does not recover, on the transistors or on the model, gives no time
         # constant, and the row then fails as not measured while the transistor rows still stand.
-        settling, taus = model_runs(corner, blocks.result(), codes, fraction, measured, skew)
+        settling, taus = model_runs(corner, blocks.result(), codes, fraction, measured)
         evaluate_model(settling)
         elapsed(started, "model runs")
         if any(step["tau"] is None for step in steps.values()):

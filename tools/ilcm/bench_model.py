@@ -1,10 +1,15 @@
 """Model bench: the ring's tuning, DAC currents and phase transfer on transistors, the fit, and the model run."""
 
+import resource
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
 import numpy as np
 
 from . import bench_ring, measure, model_fit, model_run
 from .bench_div import kit_cells
-from .spice import Corner, SimulationError, control, deck, print_figure, read_wrdata, run
+from .spice import ROOT, Corner, SimulationError, control, deck, print_figure, read_wrdata, run
 
 N = 24
 REF_HZ = 250e6
@@ -22,15 +27,43 @@ SLOWEST = 0.6
 FASTEST = 1.4
 BAND_STEP = 1.06
 
-# DAC step for the settling of the tuning current: the step, and the time steps after it. 12000 steps are 36-54 ns
-# at the 6 GHz band, about eight time constants of the DAC's reference line, which now sets the settling.
-SETTLE_STEP_AT = 3e-9
-SETTLE_STEPS = 12000
+# Settled tuning. A tuning point is read one period after its operating-point start, while the starver bias is
+# still settling (about 3 ns), so each band's points are scaled by the settled-to-early ratio of a long run from
+# the same start, measured at a few bands and interpolated between them.
+SETTLED_AT = 4.0e-9
+SETTLED_PERIODS = 8
+CORRECTION_BANDS = (0, 5, 10, 15)
+CORRECTION_CODE = 64
+
+# DAC step for the settling of the tuning current. The baseline is read after the operating-point start has
+# settled, and 5000 time steps (15-22 ns at the 6 GHz band) cover the bias's 6 ns after a DAC step with room for
+# the final mean.
+SETTLE_SKIP = 4e-9
+SETTLE_STEP_AT = 6e-9
+SETTLE_STEPS = 5000
+
+# The tuning runs in two sessions side by side, and the runs after the fit go two at a time.
+WORKERS = 2
+
+# Detector zero against the injection null at 6.0 GHz, from the ring bench's committed table
+DETECTOR_TABLE = ROOT / "model" / "detector_zero.txt"
+DETECTOR_COLUMN = "6g"
 
 LOCK_CYCLES = 5000
 START_PHASES = 8
 TRACK_CYCLES = 1200
 STEP_SIGNS = (1, -1)
+
+# Small-signal tracking. The ring's random phase noise is an estimate until the budget bench measures it: a walk
+# of 0.75 ps rms a reference period, which the injection holds near 1.0 ps rms of phase error.
+PHASE_NOISE_S = 0.75e-12
+SMALL_STEP_LSB = 0.1
+SMALL_SEEDS = 128
+SMALL_CYCLES = 600
+SMALL_BASELINE = 100
+HALF_STEP_LSB = 0.5
+RELOCK_STEP_LSB = 2.0
+RELOCK_CYCLES = 3000
 
 
 def guess(range_code, band, code):
@@ -38,11 +71,51 @@ def guess(range_code, band, code):
     return SLOWEST * nominal, FASTEST * nominal
 
 
-def tuning_points(corner, include, bands=range(bench_ring.BANDS)):
+def tuning_points(corner, include, bands=range(bench_ring.BANDS), name="model_tune"):
     """Free-running frequency at each band and tuning point, in one session: (band, range, code, Hz)."""
     points = [(range_code, band, code) for band in bands for range_code, code in TUNING_POINTS]
-    frequency, _ = bench_ring.tuning_session(corner, include, "model_tune", points, guess)
+    frequency, _ = bench_ring.tuning_session(corner, include, name, points, guess)
     return [(band, range_code, code, frequency[range_code, band, code]) for range_code, band, code in points]
+
+
+def settled_runs(corner, include, points, name="model_settled"):
+    """Each point's frequency read as a tuning point reads it and again once the bias has settled, from one run
+    started at the operating point: {(range, band, code): (early Hz, settled Hz)}."""
+    lines, files = [], {}
+    for index, (range_code, band, code) in enumerate(points):
+        slow, fast = guess(range_code, band, code)
+        early_from = bench_ring.TUNING_SETTLE_PERIODS / slow
+        early_to = (bench_ring.TUNING_SETTLE_PERIODS + bench_ring.TUNING_PERIODS + 0.6) / slow
+        stop = SETTLED_AT + (SETTLED_PERIODS + 0.6) / slow
+        step = 1.0 / fast / bench_ring.STEPS_PER_PERIOD
+        wave = f"{name}_{index}.txt"
+        files[range_code, band, code] = (wave, early_from, early_to)
+        lines += bench_ring.code_levels(corner, band, code, range_code=range_code)
+        lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {wave} v(p1) v(p3)"]
+    # the tuning session's start, so that the early reading is the table's own
+    kick = f".ic v(p2)={corner.vdd}\n"
+    run(corner, name, deck(corner, "ring frequency early and settled after an operating-point start",
+                           bench_ring.bench_body(corner, include) + kick + control(*lines)))
+    result = {}
+    for point, (wave_name, early_from, early_to) in files.items():
+        wave = read_wrdata(corner.dir / wave_name)
+        t, p1, p3 = wave["time"], wave["v(p1)"], wave["v(p3)"]
+        early = t <= early_to
+        result[point] = (bench_ring.free_frequency(t[early], p1[early], p3[early], early_from),
+                         bench_ring.free_frequency(t, p1, p3, SETTLED_AT))
+    return result
+
+
+def band_corrections(ratios, bands=range(bench_ring.BANDS)):
+    """Settled-to-early ratio at every band, linear in band between the measured ones and held beyond them.
+    ratios: {band: ratio}."""
+    if len(ratios) < 2:
+        raise SimulationError("the tuning correction needs ratios at two bands or more")
+    measured = sorted(ratios)
+    values = np.array([ratios[band] for band in measured], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(np.abs(values - 1) > 0.05):
+        raise SimulationError(f"settled-to-early ratios out of reach: {values}")
+    return {band: float(np.interp(band, measured, values)) for band in bands}
 
 
 def tuning_currents(corner, include):
@@ -81,7 +154,7 @@ def settling(corner, include, setting, before=32, after=96):
     kick = f".ic v(p1)=0 v(p2)={vdd} v(p3)=0\n"
     run(corner, "model_settle", deck(corner, "ring frequency after a DAC step", body + kick + control(*lines)))
     wave = read_wrdata(corner.dir / "model_settle.txt")
-    return frequency_settling(wave["time"], wave["v(p1)"], wave["v(p3)"], SETTLE_STEP_AT)
+    return frequency_settling(wave["time"], wave["v(p1)"], wave["v(p3)"], SETTLE_STEP_AT, skip=SETTLE_SKIP)
 
 
 def frequency_settling(t, p1, p3, step_at, skip=1.0e-9, final_periods=50):
@@ -104,10 +177,63 @@ def frequency_settling(t, p1, p3, step_at, skip=1.0e-9, final_periods=50):
                                   final_cycles=final_periods)
 
 
+def detector_zero(corner_name, path=DETECTOR_TABLE, column=DETECTOR_COLUMN):
+    """The ring bench's detector zero against the injection null at this corner, in seconds, from the committed
+    table (a header line of names, then one line a corner, in ps)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing detector-zero table {path}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not rows or rows[0][0] != "corner" or column not in rows[0]:
+        raise SimulationError(f"{path}: no header naming the column {column}")
+    index = rows[0].index(column)
+    for words in rows[1:]:
+        if len(words) != len(rows[0]):
+            raise SimulationError(f"{path}: garbled line '{' '.join(words)}'")
+        if words[0] == corner_name:
+            try:
+                value = float(words[index])
+            except ValueError:
+                raise SimulationError(f"{path}: '{words[index]}' is not a number")
+            if not np.isfinite(value) or abs(value) > 50:
+                raise SimulationError(f"{path}: detector zero {value} ps is out of reach")
+            return value * 1e-12
+    raise SimulationError(f"{path}: no detector zero for corner '{corner_name}'")
+
+
+def sample_skew(corner, ptc, strength=max(bench_ring.STRENGTHS)):
+    """Where sampler A's decision flips, as the model's e (crossing - pulse centre): the transfer's null at the
+    strength in use plus the ring bench's zero against it."""
+    errors, moves = ptc[strength]
+    null = bench_ring.ptc_null(errors, moves)
+    zero = detector_zero(corner.name or corner.process)
+    print_figure("model_null_ps", null * 1e12)
+    print_figure("model_detector_zero_ps", zero * 1e12)
+    return null + zero
+
+
 def fit(corner, include):
-    points = tuning_points(corner, include)
-    currents = tuning_currents(corner, include)
-    rows = [(band, currents[range_code, code], hz) for band, range_code, code, hz in points]
+    corrections = {(RANGE_NOMINAL, band, CORRECTION_CODE) for band in CORRECTION_BANDS}
+    bands = list(range(bench_ring.BANDS))
+    with ThreadPoolExecutor(WORKERS) as pool:
+        halves = [pool.submit(tuning_points, corner, include, bands[k::WORKERS], f"model_tune{k}")
+                  for k in range(WORKERS)]
+        settled = pool.submit(settled_runs, corner, include, sorted(corrections))
+        currents = tuning_currents(corner, include)
+        points = [point for half in halves for point in half.result()]
+        settled = settled.result()
+
+    # settled tuning
+    ratios = {}
+    for (range_code, band, code), (early, late) in sorted(settled.items()):
+        ratios[band] = late / early
+        print(f"# settled run at range {range_code}, band {band}, code {code}: {early / 1e9:.5f} GHz one period "
+              f"after the start, {late / 1e9:.5f} GHz settled", flush=True)
+    scale = band_corrections(ratios)
+    print_figure("model_settled_pct_min", 100 * (min(ratios.values()) - 1))
+    print_figure("model_settled_pct_max", 100 * (max(ratios.values()) - 1))
+    rows = [(band, currents[range_code, code], hz * scale[band]) for band, range_code, code, hz in points]
+
     curves = model_fit.fit_curves(rows)
     print_figure("model_fit_err_pct", 100 * model_fit.fit_residual(curves, rows))
     nominal = [row for row, point in zip(rows, points) if point[1] == RANGE_NOMINAL]
@@ -121,20 +247,26 @@ def fit(corner, include):
         probe, range_code, band, min(code + 1, 127) - 1)
     print_figure("model_lsb_6g_pct", 100 * lsb / TARGET_HZ)
 
-    settle = settling(corner, include, (range_code, band, code))
+    # the setting's own settled run checks the corrected table where the loop runs
+    setting = (range_code, band, code)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        transfer = pool.submit(bench_ring.phase_transfer, corner, include, setting)
+        settle = settling(corner, include, setting)
+        check = settled_runs(corner, include, [setting], name="model_check")[setting][1]
+        ptc, period, _ = transfer.result()
     print_figure("model_settle_ns", settle * 1e9)
+    print_figure("model_settled_err_6g_pct", 100 * (model_fit.frequency(probe, *setting) / check - 1))
 
-    ptc, period, _ = bench_ring.phase_transfer(corner, include, (range_code, band, code))
     tables = {strength: model_fit.ptc_table(errors, moves, period) for strength, (errors, moves) in ptc.items()}
     # Sampler B sees p2 above p1 from a third of a period before the lower crossing to a sixth after it, for
-    # three equal phases. The samplers are taken as ideal at the pulse centre.
-    scalars = {"ref_hz": REF_HZ, "sampler_offset_s": 0.0, "sample_skew_s": 0.0, "rot_early": 1 / 6,
-               "rot_late": 1 / 3, "settle_s": settle}
+    # three equal phases.
+    scalars = {"ref_hz": REF_HZ, "sampler_offset_s": 0.0, "sample_skew_s": sample_skew(corner, ptc),
+               "rot_early": 1 / 6, "rot_late": 1 / 3, "settle_s": settle}
     title = (f"model parameters fitted by tools/ilcm/bench_model.py at corner {corner.name or corner.process} "
              f"({corner.process}, {corner.vdd} V, {corner.temp} C), schematic")
     path = corner.dir / "model_parameters.txt"
     model_fit.write_parameters(path, title, scalars, curves, currents, tables)
-    return path, (range_code, band, code)
+    return path, setting
 
 
 def fit_local(corner, include, setting, strength):
@@ -147,6 +279,7 @@ def fit_local(corner, include, setting, strength):
     settle = settling(corner, include, setting)
     ptc, period, _ = bench_ring.phase_transfer(corner, include, setting, strengths=(strength,))
     return {"setting": tuple(setting), "rows": rows, "currents": currents, "settle": settle,
+            "skew": sample_skew(corner, ptc, strength),
             "ptc": {s: model_fit.ptc_table(errors, moves, period) for s, (errors, moves) in ptc.items()}}
 
 
@@ -158,10 +291,9 @@ def local_curves(rows, band):
     return model_fit.fit_curves(others)
 
 
-def write_local(corner, path, local, measured=(), skew=0.0):
+def write_local(corner, path, local, measured=()):
     """The parameter file of a local fit. measured holds (code, Hz) pairs of the settled core at the fit's
-    range and band; when given, the curves are scaled to their mean ratio, and the scale is printed. skew is the
-    sample instant against the injection null (s, positive when the sample comes after it)."""
+    range and band; when given, the curves are scaled to their mean ratio, and the scale is printed."""
     range_code, band, _ = local["setting"]
     curves = local_curves(local["rows"], band)
     print_figure("model_fit_err_pct", 100 * model_fit.fit_residual(curves, local["rows"]))
@@ -170,7 +302,7 @@ def write_local(corner, path, local, measured=(), skew=0.0):
         scale = float(np.mean([hz / model_fit.frequency(probe, range_code, band, code) for code, hz in measured]))
         print_figure("model_tuning_scale", scale)
         curves = curves * scale
-    scalars = {"ref_hz": REF_HZ, "sampler_offset_s": 0.0, "sample_skew_s": skew, "rot_early": 1 / 6,
+    scalars = {"ref_hz": REF_HZ, "sampler_offset_s": 0.0, "sample_skew_s": local["skew"], "rot_early": 1 / 6,
                "rot_late": 1 / 3, "settle_s": local["settle"]}
     title = (f"model parameters of range {range_code} band {band}, fitted at corner {corner.name or corner.process} "
              f"({corner.process}, {corner.vdd} V, {corner.temp} C), schematic")
@@ -178,45 +310,99 @@ def write_local(corner, path, local, measured=(), skew=0.0):
     return path
 
 
+def step_run(vvp, parameters, record, setting, lsb, cycles, **options):
+    range_code, band, code = setting
+    model_run.run(vvp, parameters, "track_step", record, strap_range=range_code, strap_band=band, strap_dac=code,
+                  step_lsb=lsb, cycles=cycles, **options)
+    data = model_run.read_record(record)
+    return data, int(np.flatnonzero(data["cycle"] == 0)[0])
+
+
+def small_signal(vvp, parameters, folder, setting, noise=PHASE_NOISE_S):
+    """Tracking bandwidth from the mean accumulator response to a small frequency step over seeded runs with the
+    ring's random phase noise on, half of them stepped up and half down."""
+    records, signs, slipped = [], [], 0
+    for seed in range(1, SMALL_SEEDS + 1):
+        sign = STEP_SIGNS[seed % 2]
+        record = folder / f"model_small_{noise * 1e15:.0f}fs_{seed}.txt"
+        data, start = step_run(vvp, parameters, record, setting, sign * SMALL_STEP_LSB, SMALL_CYCLES,
+                               step_at=SMALL_BASELINE, phase_noise_s=noise, noise_seed=seed)
+        slipped += model_run.slips(data["error_s"][start:], 1 / TARGET_HZ)
+        records.append(data)
+        signs.append(sign)
+    times, mean, start = model_run.mean_step_response(records, signs)
+    tau = model_run.settling_tau(times, mean, start, times[start - 1], baseline_cycles=64, final_cycles=200)
+    return model_run.bandwidth_hz(tau), tau, slipped
+
+
 def model_figures(corner, parameters, setting, rtl=model_run.RTL_SOURCES):
-    """Tracking bandwidth and reset to lock on the model with the real logic.
+    """Tracking bandwidth, the step figures beside it and reset to lock, on the model with the real logic.
 
     A model run that fails raises. A run that ends but gives no figure (a step after which the ring slips, a
     start that never locks) leaves its figure out with a line saying why, so that signoff fails that row as
     not measured and still judges the others.
     """
-    range_code, band, code = setting
     vvp = model_run.build(corner.dir / "model_build", rtl)
     folder = corner.dir
 
-    # free-running frequency steps of 2 and 0.5 LSB, both signs, the worse (wider) bandwidth kept
-    for name, lsb in (("track_bw_mhz", 2.0), ("track_bw_half_lsb_mhz", 0.5)):
-        bandwidths, missing = [], []
-        for sign in STEP_SIGNS:
-            way = "up" if sign > 0 else "down"
-            record = folder / f"model_track_{lsb:g}_{way}.txt"
-            model_run.run(vvp, parameters, "track_step", record, strap_range=range_code, strap_band=band,
-                          strap_dac=code, step_lsb=sign * lsb, cycles=TRACK_CYCLES)
-            data = model_run.read_record(record)
-            start = int(np.flatnonzero(data["cycle"] == 0)[0])
-            slipped = model_run.slips(data["error_s"][start:], 1 / TARGET_HZ)
-            unlocked = int(np.sum(data["lock"][start:] == 0))
-            try:
-                tau = model_run.settling_tau(data["time_s"], data["accumulator"], start, data["time_s"][start - 1])
-            except SimulationError as failure:
-                missing.append(f"{lsb:g}-LSB step {way}: {failure}")
-                continue
-            print(f"# {lsb:g}-LSB step {way}: tau {tau * 1e9:.2f} ns, {slipped} slips, {unlocked} of "
-                  f"{data['lock'].size - start} cycles after it without lock", flush=True)
-            # A step that slips is not tracked, so it gives no bandwidth.
-            if slipped:
-                missing.append(f"the ring slipped {slipped} times after the {lsb:g}-LSB step {way}")
-            else:
-                bandwidths.append(model_run.bandwidth_hz(tau))
-        if missing:
-            print(f"# no {name}: {'; '.join(missing)}", flush=True)
+    # small-signal bandwidth with the estimated random phase noise, at the reset strength (7, the weakest in use)
+    print_figure("model_phase_noise_ps", PHASE_NOISE_S * 1e12)
+    try:
+        bandwidth, tau, slipped = small_signal(vvp, parameters, folder, setting)
+    except SimulationError as failure:
+        print(f"# no track_bw_mhz: {failure}", flush=True)
+    else:
+        print(f"# {SMALL_STEP_LSB:g}-LSB steps with noise: mean tau {tau * 1e9:.2f} ns over {SMALL_SEEDS} runs, "
+              f"{slipped} slips", flush=True)
+        print_figure("track_bw_mhz", bandwidth / 1e6)
+        print_figure("track_bw_slips", slipped)
+    try:
+        half, _, _ = small_signal(vvp, parameters, folder, setting, noise=PHASE_NOISE_S / 2)
+        print(f"# at half the estimated noise the small-signal bandwidth is {half / 1e6:.3f} MHz", flush=True)
+    except SimulationError as failure:
+        print(f"# at half the estimated noise: {failure}", flush=True)
+
+    # noiseless 0.5-LSB steps, both signs, the wider bandwidth kept
+    bandwidths, missing = [], []
+    for sign in STEP_SIGNS:
+        way = "up" if sign > 0 else "down"
+        data, start = step_run(vvp, parameters, folder / f"model_track_{HALF_STEP_LSB:g}_{way}.txt", setting,
+                               sign * HALF_STEP_LSB, TRACK_CYCLES)
+        slipped = model_run.slips(data["error_s"][start:], 1 / TARGET_HZ)
+        try:
+            tau = model_run.settling_tau(data["time_s"], data["accumulator"], start, data["time_s"][start - 1])
+        except SimulationError as failure:
+            missing.append(f"{way}: {failure}")
+            continue
+        print(f"# {HALF_STEP_LSB:g}-LSB step {way}: tau {tau * 1e9:.2f} ns, {slipped} slips", flush=True)
+        if slipped:
+            missing.append(f"{way}: the ring slipped {slipped} times")
         else:
-            print_figure(name, max(bandwidths) / 1e6)
+            bandwidths.append(model_run.bandwidth_hz(tau))
+    if missing:
+        print(f"# no track_bw_half_lsb_mhz: {'; '.join(missing)}", flush=True)
+    else:
+        print_figure("track_bw_half_lsb_mhz", max(bandwidths) / 1e6)
+
+    # noiseless 2-LSB steps: a relock, timed until lock is held again, the slower sign kept
+    times, missing = [], []
+    for sign in STEP_SIGNS:
+        way = "up" if sign > 0 else "down"
+        data, start = step_run(vvp, parameters, folder / f"model_relock_{RELOCK_STEP_LSB:g}_{way}.txt", setting,
+                               sign * RELOCK_STEP_LSB, RELOCK_CYCLES)
+        slipped = model_run.slips(data["error_s"][start:], 1 / TARGET_HZ)
+        left = int(np.sum(data["state"][start:] != data["state"][start - 1]))
+        try:
+            times.append(model_run.relock_time(data, start))
+        except SimulationError as failure:
+            missing.append(f"{way}: {failure}")
+            continue
+        print(f"# {RELOCK_STEP_LSB:g}-LSB step {way}: lock held again after {times[-1] * 1e6:.3f} us, {slipped} "
+              f"slips, {left} cycles outside the state it started in", flush=True)
+    if missing:
+        print(f"# no track_relock_2lsb_us: {'; '.join(missing)}", flush=True)
+    else:
+        print_figure("track_relock_2lsb_us", max(times) * 1e6)
 
     # reset to lock, N = 24, ILCM mode, the worst of the ring's starting phases
     times, missing = [], []
@@ -237,9 +423,14 @@ def model_figures(corner, parameters, setting, rtl=model_run.RTL_SOURCES):
 
 
 def main():
+    started = time.monotonic()
     corner = Corner()
     (corner.dir / "kit_cells.sp").write_text(kit_cells([bench_ring.DRIVER]))
     include = f".include {corner.dir / 'kit_cells.sp'}"
     parameters, setting = fit(corner, include)
+    print(f"# {(time.monotonic() - started) / 60:.1f} min: fit", flush=True)
     model_figures(corner, parameters, setting)
+    print_figure("bench_minutes", (time.monotonic() - started) / 60)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print_figure("bench_cpu_minutes", (used.ru_utime + used.ru_stime) / 60)
     return 0

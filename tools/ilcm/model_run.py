@@ -115,3 +115,33 @@ def bandwidth_hz(tau):
     if not tau > 0:
         raise SimulationError(f"time constant {tau} is not positive")
     return 1.0 / (2 * math.pi * tau)
+
+
+def mean_step_response(records, signs, column="accumulator"):
+    """Times and the mean of one column over several step runs, each turned by the sign of its step. Every record
+    must hold the same cycles; the mark (cycle 0) is returned as an index."""
+    if not records or len(records) != len(signs):
+        raise SimulationError("the step runs and their signs do not pair up")
+    first = records[0]
+    for data in records[1:]:
+        if data["cycle"].shape != first["cycle"].shape or np.any(data["cycle"] != first["cycle"]):
+            raise SimulationError("the step runs do not hold the same cycles")
+    marks = np.flatnonzero(first["cycle"] == 0)
+    if marks.size != 1:
+        raise SimulationError("a step run has no single mark at cycle 0")
+    mean = np.mean([sign * data[column] for data, sign in zip(records, signs)], axis=0)
+    return first["time_s"], mean, int(marks[0])
+
+
+def relock_time(data, start):
+    """Time from the step (just before record line start) until lock is held to the end of the run; 0 when lock
+    never dropped. A run that ends without lock raises."""
+    lock = np.asarray(data["lock"][start:], dtype=float)
+    if lock.size == 0 or start < 1:
+        raise SimulationError("no cycles around the step")
+    if lock[-1] != 1:
+        raise SimulationError("lock is not held at the end of the run")
+    dropped = np.flatnonzero(lock != 1)
+    if dropped.size == 0:
+        return 0.0
+    return float(data["time_s"][start + dropped[-1] + 1] - data["time_s"][start - 1])
