@@ -303,31 +303,6 @@ The jitter this adds is left to the budget bench.
 A chain that mirrored itune up four and eight times into larger diodes settled alike in scratch decks, but it drew
 0.9-1.9 mW more and adds the noise of two more mirror stages, so the gates stay on the diodes.
 
-The replica stages that will run from vbn and vbpf add the gate load of two more stages. The ring bench's settling
-runs carry a stand-in for it (two stages' starvers with their channels on the rails, replica_load()).
-
-The ring bench reads the ring's frequency over groups of 4 periods at the 6 GHz setting and gives the time after
-which it stays within 0.05% of its final value, the mean over the last 48 periods. Each segment is 120 periods of
-its own code: the start from the operating point, then DAC steps to 32, to 96 and to 104. A start from zero (uic,
-240 periods) follows. A segment whose tail still drifts by the tolerance within one segment length reads as not
-settled, and its figure is the whole segment.
-
-| ring bench, settling | tt | ss | ff |
-|---|---|---|---|
-| from the operating point | 3.22 ns | 2.54 ns | 2.55 ns |
-| after DAC steps (worst) | 5.11 ns | 5.93 ns | 3.09 ns |
-| from zero | 40.0 ns, not settled | 15.7 ns | 40.0 ns, not settled |
-| its tail's drift, from zero | -0.53% in 100 ns | -0.07% in 100 ns | -1.73% in 100 ns |
-| leakage drop on vbn, vbpf | 0.5 uV, 1.1 uV | 1.6 uV, 3.4 uV | 0.3 uV, 0.1 uV |
-
-Runs: the ring4 runs above, on 5531648.
-
-The DAC steps and the start from the operating point meet their 10 ns at tt, ss and ff, and the start from zero
-meets its 20 ns at ss. At tt and ff it does not, and the starver bias is not what holds it. From zero, iref starts
-near 1.0 V, because with uic the OSDI devices' charges start from zero and only nodes with a linear capacitor keep
-a preset, and the bias generator restarts around it (Design failures, "The start from zero is held by the bias
-generator and the DAC").
-
 ### Starver bias settling
 
 The ring bench measures how long the ring takes to come within 0.05% of its final frequency, with injection off,
@@ -345,30 +320,36 @@ A figure is the time after the start from which the ring stays inside the tolera
 (settle_op_within, settle_step_within, settle_zero_within = 1) only if the ring is inside the tolerance at the
 window's end and its tail moves by less than 0.05% in 100 ns. Otherwise the figure is the window's length, which
 is then a lower bound, and the flag is 0. settle_ns is the worst of the three and settle_within the worst flag.
-Each run also prints its tail's drift (settle_*_drift_pct_per_100ns), which shows how far the ring is from
-settled. With uic only the nodes with a linear capacitor keep their preset, so the bias generator's filter holds
-its level while the ring's own starver gates start at 0 V. No row holds these figures yet. The rows come with a
-bias that settles.
-
-On the present bias no run settles inside its window (schematic, ring bench on 9119936):
+With uic only the nodes with a linear capacitor keep their preset, so the bias generator's filter holds its level
+while the ring's own starver gates start at 0 V. Rows of the project's own hold settle_op_ns and settle_step_ns to
+10 ns and settle_zero_ns to 20 ns.
 
 | ring bench, settling | tt | ss | ff |
 |---|---|---|---|
-| from the operating point | over 16.0 ns | over 16.0 ns | over 16.0 ns |
-| its tail's drift | +1.79% in 100 ns | +0.75% in 100 ns | +0.99% in 100 ns |
-| after the DAC step (53 to 21, 61 to 29, 39 to 7) | over 24.7 ns | over 25.0 ns | over 24.8 ns |
-| its tail's drift | -3.94% in 100 ns | -3.59% in 100 ns | -7.63% in 100 ns |
-| from zero | over 60.0 ns | over 60.0 ns | over 60.0 ns |
-| ring at the end of the zero run, its drift | 3.46 GHz, +187% in 100 ns | 4.47 GHz, +42% in 100 ns | 3.83 GHz, +162% in 100 ns |
-| ring bench time | 15.7 minutes | 11.7 minutes | 17.4 minutes |
+| from the operating point, inside 0.05% after | 3.22 ns | 2.54 ns | 2.55 ns |
+| its tail's drift | +0.146% in 100 ns | +0.136% in 100 ns | +0.166% in 100 ns |
+| settle_op_ns | 16.0 ns, not settled | 16.0 ns, not settled | 16.0 ns, not settled |
+| settle_step_ns (32 codes down) | 4.56 ns | 5.17 ns | 2.54 ns |
+| settle_zero_ns | 60.0 ns, not settled | 60.0 ns, not settled | 60.0 ns, not settled |
+| its tail's drift | -0.57% in 100 ns | -0.12% in 100 ns | -1.66% in 100 ns |
+| leakage drop on vbn, vbpf at tt | 0.48 uV, 0.50 uV | | |
+| ring bench time | 23.3 minutes | 16.5 minutes | 23.4 minutes |
 
-The settling runs add 4.6-5.1 minutes a corner. From the operating point the ring still speeds up when its window
-ends (review D4). After the step the ring has covered only a fraction of the move, because both starver gates follow
-the DAC through their 20 ns low-pass in series (Nmirror's gate sits on the filtered vbn). At tt it is at 5.970 GHz
-24.7 ns after the step, where the tuning puts code 21 at 5.835 GHz. From zero the NMOS starver gates charge through
-80 kOhm from 0 V, so the ring swings steadily only from about 31 ns at tt and ff and 20 ns at ss, and is far from
-6 GHz when the window ends. Runs: `signoff sim signoff/ilcm.toml ring --corner tt --out /work/runs/settle/ring_tt`,
-and the same with `--corner ss` and `--corner ff` (ring_ss, ring_ff), all on 9119936.
+Runs: `signoff sim signoff/ilcm.toml ring --corner tt --out /work/runs/bias4/ring_tt`, and the same at ss and ff
+(ring_ss, ring_ff), on 78e45b9 (tt on a835952, whose ring bench is the same).
+
+A DAC step settles well inside its 10 ns at every corner. From the operating point the ring is inside the tolerance
+after about 3 ns, but its tail still moves 0.14-0.17% in 100 ns, so the run does not count as settled. The DAC
+step that follows in the same run shows a tail drift of 0.013% in 100 ns or less, so the slow part dies out within
+the 16 ns window. Its cause is not found yet. The bank's off plates, which reach ground through 1 MOhm, are the
+first suspect. From zero the bias generator restarts around a preset iref, and the ring is still drifting when
+the 60 ns window ends (Design failures, "The start from zero is held by the bias generator and the DAC").
+
+On the 80 kOhm gates that this bias replaced no run settled inside its window. From the operating point the tail
+moved +0.75% to +1.79% in 100 ns, and from zero the ring ran at 3.5-4.5 GHz when the window ended (ring bench on
+9119936, /work/runs/settle). The loop bench then needed a 150 ns settling run before its runs on transistors. On
+this bias it starts every run from the core's operating point, and at a corner where the core finds none (ss) from
+the end state of one 32 ns free run from zero.
 
 ## Logic
 
@@ -787,15 +768,14 @@ co-simulated through d_cosim and Icarus and strapped into TRACK. It first picks 
 every run starts from it, with the bias nodes and the ring's bias devices preset from a DC operating point of those
 alone. At ss ngspice finds none, and the first run starts from zero.
 
-The ring does not keep the frequency it has just after such a start. Once it swings, the starvers' gate leakage
-through the 80 kOhm low-pass and the rectified ripple on the bias diodes move the starver gates by about a
-millivolt, and the ring speeds up for well over 100 ns (0.7% at ff from the operating point, 5% at ss from zero). The
-injection holds only about 0.1% of frequency error, so a preset read right after the start leaves the loop slipping.
-The bench therefore runs the core free for 150 ns at the preset codes and starts every later run from that end
-state, with the bias nodes moved by what the DC operating point moves between codes. At ss the search itself runs
-from a ring settled at the guess codes. The code then moves once more by what the settled ring still needs.
+On the level-shifted starver bias the ring is within 0.05% of its frequency about 3 ns after a start from the
+operating point (Starver bias settling), so the free runs read the ring from 5 ns after the start, and runs L, B and
+C start from the operating point too. At ss every run starts from the end state of one 32 ns free run from zero at
+the guess codes, with the bias nodes moved by what the DC operating point moves between codes. On the 80 kOhm gates
+before it the ring sped up for over 100 ns after a start, and the bench had to run the core free for 150 ns at the
+preset codes first, about half of its time.
 
-The code and fraction come from free runs of the settled ring at two adjacent codes. The fraction is the share of
+The code and fraction come from free runs at two adjacent codes. The fraction is the share of
 the LSB that puts the ring's free frequency on N f_ref, in 1/256, and it is strapped into the accumulator's fraction
 bits with the code (strap_fraction), so the ring starts within 0.1 LSB of N f_ref (preset_offset_lsb). Every
 transistor run tracks at the logic's reset gain of 4/256 and writes no gain. At 16/256 a latency of about 7 cycles
@@ -812,8 +792,9 @@ a 30 ps late start at the preset codes and fraction, runs on the model, and the 
 | B | transistors | 3 at the null, then 8 after a +20 ps step | tau_step_pos_ns, beta_pos |
 | C | transistors | 3 at the null, then 8 after a -20 ps step | tau_step_neg_ns, beta_neg |
 
-At tt the split run took 28.4 minutes beside two other benches, 17.6 of them in the preset search and its 150 ns
-settle run, which goes once the starver bias settles fast. doc/lock_transient.png shows its four runs.
+On the level-shifted bias the split run took 17.5, 16.5 and 16.6 minutes at tt, ss and ff, run beside other
+benches (loop bench on 7072563, /work/runs/bias4/loop_tt|ss|ff). doc/lock_transient.png shows the four runs of an
+earlier tt run on the 80 kOhm gates.
 
 Run L shows the count of N ring periods in each reference cycle and the error inside 10 ps, and beta_pos and
 beta_neg show that the first pulse after each step corrects with the right sign. The model repeats runs B and C as

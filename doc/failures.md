@@ -1426,3 +1426,15 @@ monitor counted every DAC change while FINE was in its rotation step, and the ju
 interpolated start lands on the first cycle of that step. It now counts only changes between two cycles that are
 both inside the search, and reads 0.466%. Run: `bash tb/run_logic.sh` before 6cbac31.
 
+
+## The level-shifted starver bias under the ring bench's settling rows (ring bench at tt, ss and ff, open)
+
+With the third attempt at the starver bias merged, a DAC step of 32 codes settles in 4.56, 5.17 and 2.54 ns at tt,
+ss and ff. From the operating point the ring is inside 0.05% after 2.5-3.2 ns, but its tail still moves 0.14-0.17%
+in 100 ns, so settle_op reads its 16 ns window at every corner. A start from zero reads its 60 ns window at every
+corner, the tail moving -0.57%, -0.12% and -1.66% in 100 ns. The slow part from the operating point is gone by the
+DAC step 16 ns later. Its cause is not found, and the bank's off plates (1 MOhm to ground) are the first suspect.
+The zero start is held by the bias generator and the DAC, as in the third attempt. Not mended: three attempts are
+recorded, so settle_op and settle_zero stay pending with these figures.
+Run: `signoff sim signoff/ilcm.toml ring --corner tt|ss|ff --out /work/runs/bias4/ring_tt|ss|ff` on 78e45b9 (tt on
+a835952).
