@@ -576,13 +576,14 @@ and P10) are not listed here yet.
      - The starver gates sit behind 80 kOhm. Gate leakage and the diodes' rectified ripple move them by about a
        millivolt once the ring swings, and the ring speeds up by 0.7% at ff and 5% at ss over more than 100 ns.
      - medium
-     - open: starver gates from a low impedance. A first attempt (1 kOhm in place of 80 kOhm) settled from the
-       operating point in 3.9 ns at tt and 2.5 ns at ss, but DAC steps and a start from zero stayed slow because of
-       idac's reference line and the bias generator, and the ring bench stopped at ff, so it was not merged.
-     - The ring bench prints settle_op_ns, settle_step_ns, settle_zero_ns and settle_ns, each with a flag that says
-       whether the ring came within 0.05% inside its window. On the present bias no run settles at any corner
-       (ring bench on 9119936). The rows come with the rebuilt bias (starver_bias_settling on the pending list), and
-       the loop bench keeps its settling runs until then.
+     - partly mended: Nbias's drain sits below its gate through a level shift, the gates hang on it through 1 kOhm
+       and the DAC's reference runs at four times the current (third attempt, built). A DAC step settles in 2.5-5.2 ns
+       at every corner, and the loop bench starts every run from the operating point without its 150 ns settling
+       run. From the operating point the tail still drifts 0.14-0.17% in 100 ns, and a start from zero does not
+       settle inside 60 ns.
+     - Rows settle_op, settle_step and settle_zero of the project's own on the ring bench's settle_op_ns,
+       settle_step_ns and settle_zero_ns at every corner (CI run of 91c1c2c); settle_op and settle_zero are on the
+       pending list with their figures.
    * - D5
      - The three ring nodes carry unequal loads. p1 carries two clocked sampler pairs, p3 the limiters' channels and
        p2 only unclocked dummies, and the sample clock alone moved the crossing 0.16 to 0.45 ps.

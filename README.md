@@ -33,70 +33,81 @@ model rows come from the model fitted at that corner.
 <!-- RESULTS BEGIN -->
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| range_low | <= 5 GHz | 3.153 | 2.965 | 3.834 | schematic |
-| range_high | >= 7 GHz | 10.97 | 7.805 | 13.69 | schematic |
-| band_overlap | >= 20 % | 33.22 | 42.58 | 43.48 | schematic |
-| dac_span | >= 1.2 band steps | 1.442 | 1.675 | 1.676 | schematic |
-| dac_monotonic | >= -0.5 LSB | 0.1104 | 0.3134 | -0.1439 | schematic |
-| duty_low | >= 47 % | 49.61 | 49.61 | 49.6 | schematic |
-| duty_high | <= 53 % | 51.03 | 51.29 | 50.82 | schematic |
+| range_low | <= 5 GHz | 2.761 | 2.489 | 3.365 | schematic |
+| range_high | >= 7 GHz | 10.64 | 8.061 | 13.11 | schematic |
+| band_overlap | >= 20 % | 46.54 | 31.21 | 46.42 | schematic |
+| dac_span | >= 1.2 band steps | 1.788 | 1.41 | 1.766 | schematic |
+| dac_monotonic | >= -0.5 LSB | 0.152 | 0.3432 | -0.1198 | schematic |
+| duty_low | >= 47 % | 49.67 | 49.64 | 49.53 | schematic |
+| duty_high | <= 53 % | 50.8 | 50.93 | 50.81 | schematic |
 | divider_counts | <= 0 periods | 0 | 0 | 0 | schematic |
-| ilo_bandwidth | <= 25 MHz | 18.5 | 13.55 | 20.24 | schematic |
-| reset_to_lock | <= 10 us | 8.384 | 8.44 | 8.304 | model |
-| tracking_bandwidth | <= 2.5 MHz | no value | no value | no value | model |
+| ilo_bandwidth | <= 25 MHz | 17.62 | 13.28 | 14.88 | schematic |
+| reset_to_lock | <= 10 us | 7.356 | 7.584 | 7.348 | model |
+| tracking_bandwidth | <= 2.5 MHz | 3.16 (missed) | 2.944 (missed) | 3.09 (missed) | model |
 | lock_typical | >= 10 reference cycles | 10 |  |  | schematic |
-| lock | >= 10 reference cycles | 10 | 10 | 0 (missed) | schematic |
-| phase_error | <= 4 ps | 3.91 | 4.126 (missed) | 11.89 (missed) | schematic |
-| reference_spur | <= -30 dBc | -45.59 | -51.56 | -33.03 | schematic |
-| power | <= 12 mW | 1.896 |  |  | schematic |
-| model_agreement | <= 20 % | 17.24 | 29.43 (missed) | no value | model and schematic |
+| lock | >= 10 reference cycles | 10 | 10 | 10 | schematic |
+| phase_error | <= 4 ps | 1.968 | 1.723 | 2.8 | schematic |
+| reference_spur | <= -30 dBc | -49.74 | -42.61 | -41.6 | schematic |
+| power | <= 12 mW | 2.351 |  |  | schematic |
+| model_agreement | <= 20 % | 21.86 (missed) | 30.48 (missed) | 17.98 | model and schematic |
 | random_jitter | <= 3 ps | no bench |  |  | estimate |
 | random_jitter_7g (stretch) | <= 2.5 ps | no bench |  |  | estimate |
 | supply_jitter (stretch) | <= 8 ps | no bench | no bench | no bench | schematic |
-| logic_failures | <= 0 failures | 3 (missed) |  |  | model |
-| logic_cases | >= 6 cases | 30 |  |  | model |
+| logic_failures | <= 0 failures | 0 |  |  | model |
+| logic_cases | >= 6 cases | 35 |  |  | model |
 | reset_known | <= 0 outputs | 0 |  |  | RTL |
 | flow_routed | <= 0 violations | no bench |  |  | layout |
 | flow_setup | >= 0 ps | no bench |  |  | layout |
 | flow_hold | >= 0 ps | no bench |  |  | layout |
 <!-- RESULTS END -->
 
-The ring reaches 5.0-7.0 GHz with margin at every corner (3.15-10.97 GHz at tt, 2.97-7.81 at ss and 3.83-13.69 at
-ff), with at least 33% band overlap, 1.44 band steps of DAC span and a worst DAC step of -0.14 LSB over 10 mismatch
-seeds, and the divider counts right to 1.1 times each corner's fastest ring. The injection bandwidth is 13.5-20.2 MHz
-and the duty is 49.60-51.29% over 30 seeds at every corner. The model locks from reset in 8.30-8.44 us. The logic
-passed its reset test and 29 of its 30 cases around the model in that run. Since then the controller relocks in
-TRACK after a slip, and the logic bench passes all 35 of its cases, the 2-LSB relock at every corner's fit among
-them (`bash tb/run_logic.sh` on 6cbac31, model).
+Figures in this section come from the clean-clone CI run of 91c1c2c (schematic unless called model) unless they name
+another run. The ring reaches 5.0-7.0 GHz with margin at every corner (2.76-10.64 GHz at tt, 2.49-8.06 at ss and
+3.36-13.11 at ff) on the level-shifted starver bias, with at least 31.2% band overlap, 1.41 band steps of DAC span
+and a worst DAC step of +0.34 LSB over 10 mismatch seeds, and the divider counts right to 1.1 times each corner's
+fastest ring. The injection bandwidth is 13.3-17.6 MHz and the duty is 49.53-50.93% over 30 seeds at every corner.
+The model, with its tuning corrected to the settled ring and its detector zero taken from the ring bench, locks
+from reset in 7.35-7.58 us. The controller relocks in TRACK after a slip, and the logic bench passes all 35 of its
+cases, the 2-LSB relock at every corner's fit among them.
 
 The loop bench tracks at the logic's reset gain of 4/256 and straps the accumulator's fraction with the preset code.
 It makes the split run (doc/design.md, closed loop): run A from a 30 ps error on the model fitted at the corner, and
-10 cycles from the null and the two 20 ps steps on transistors. On the present ring it still settles the ring for
-150 ns first, because the starver bias drifts for over 100 ns. At tt the preset is range 2, band 11, DAC 36 and
-110/256, 0.001 LSB from 6.0 GHz. Run L holds all 10 cycles with a phase error of 3.91 ps (mean 3.34 ps from the null
-plus 0.57 ps of sampler offset), a reference spur of -45.6 dBc and 1.90 mW, and runs B and C recover in 8.91 and
-15.97 ns. On the model, run A holds the last 33 of its cycles, and the model's step time constants of 10.40 and
-18.73 ns agree with the transistors' within 17.2%. At ss run L holds 10 cycles with a phase error of 4.13 ps, a spur
-of -51.6 dBc and 1.54 mW, and the model's steps differ from the transistors' by 29.4%. At ff it holds none, because
-the ring sits about 10 ps late of the null (phase error 11.89 ps, spur -33.0 dBc, 2.37 mW), and the -20 ps step
-does not recover. Between pulses the ff ring runs 0.11-0.13% slow. About half of that is idac, whose dithered code
-supplies only 0.17 of the strapped 0.59 LSB, and most of the rest is a slow fall of the loop deck's ring at a fixed
-code whose cause is not found yet (doc/failures.md, loop bench at ff).
+10 cycles from the null and the two 20 ps steps on transistors. The starver bias now settles within a few ns of a
+start from the operating point, so the bench no longer runs the ring free for 150 ns first.
 
-The ring bench now measures the detector's zero with the pulse present and the ring's settling, on the present
-circuits, and no row holds either yet. The zero of bb sits +5.00, +2.53 and +3.69 ps (worst of 5.0, 6.0 and 7.0 GHz)
-after the located null at tt, ss and ff, against the 1 ps that the detector before the pulse must reach, so the
-ring parks 3-4 ps late at every corner. No settling run comes within 0.05% inside its window (16 ns from the
-operating point, 25 ns after a DAC step, 60 ns from zero) at any corner. Two attempts each at the detector before the
-pulse and at a starver bias that settles were not merged, and doc/failures.md says why. The loop bench took 30-37
-minutes a corner and the ring bench 21-32, over the 30 minutes a corner that CI allows each bench (loop_time on the
-pending list). doc/failures.md has each miss with its cause, and signoff/pending lists every row not yet met.
+| loop bench | tt | ss | ff |
+|---|---|---|---|
+| preset range, band, DAC, fraction | 2, 10, 55, 142/256 | 2, 6, 115, 247/256 | 2, 13, 28, 81/256 |
+| run L cycles held (of 10) | 10 | 10 | 10 |
+| phase error | 1.97 ps | 1.72 ps | 2.80 ps |
+| reference spur | -49.7 dBc | -42.6 dBc | -41.6 dBc |
+| power | 2.35 mW | 2.11 mW | 2.73 mW |
+| steps on transistors, +20 ps and -20 ps | 10.96, 12.62 ns | 14.39, 12.33 ns | 22.99, 11.79 ns |
+| the same on the model | 13.35, 13.69 ns | 18.78, 12.39 ns | 18.85, 11.04 ns |
+| model_err_pct | 21.9% | 30.5% | 18.0% |
+| run A on the model, cycles held (of 40) | 36 | 36 | 36 |
+
+Lock, phase error and reference spur are met at every corner. The model's step response still differs from the
+transistors' by more than 20% at tt and ss. The small-signal tracking bandwidth on the model, with an estimated
+0.75 ps rms of random phase walk a reference period on, reads 3.16, 2.94 and 3.09 MHz at tt, ss and ff, over its
+2.5 MHz, so the reset gain must come down. The 0.5-LSB step gives 1.61-1.98 MHz.
+
+The ring bench measures the detector's zero with the pulse present and the ring's settling. The zero of bb sits
++5.12, +2.45 and +4.16 ps (worst of 5.0, 6.0 and 7.0 GHz) after the located null at tt, ss and ff, against the 1 ps
+that the detector before the pulse must reach. A DAC step settles in 4.56, 5.17 and 2.54 ns. From the operating
+point the ring is inside 0.05% after about 3 ns, but its tail still drifts 0.14-0.17% in 100 ns, so the run reads
+its 16 ns window, and a start from zero reads its 60 ns window. Three attempts each at the detector before the pulse
+and at a starver bias that settles are recorded in doc/failures.md, and the third bias attempt is built.
+
+The whole CI run took 67.0 minutes, with another model bench and loop bench running beside it on the same 8 cores
+(runs/ci-times.md), over the 60 minutes allowed (loop_time on the pending list). doc/failures.md has each miss with
+its cause, and signoff/pending lists every row not yet met.
 
 ## Using it
 
 | command | what it does |
 |---|---|
-| `make loop` (CORNER=tt by default) | the split run of the closed loop at the reset gain: preset code and fraction on the settled ring, then on transistors with the logic co-simulated 10 reference cycles from the null (lock, phase error, spur, power) and a +20 ps and a -20 ps reference step in runs of their own; on the model fitted at that corner, run A (40 cycles from a 30 ps error) and the same two steps |
+| `make loop` (CORNER=tt by default) | the split run of the closed loop at the reset gain: preset code and fraction from free runs of the core, then on transistors with the logic co-simulated 10 reference cycles from the null (lock, phase error, spur, power) and a +20 ps and a -20 ps reference step in runs of their own; on the model fitted at that corner, run A (40 cycles from a 30 ps error) and the same two steps |
 | `make blocks CORNER=ss` | bias, ring, converter and divider benches at one corner |
 | `make model CORNER=tt` | the logic testbench around the real-number model, then the model bench: fits the model to block runs at that corner and prints reset to lock and tracking bandwidth |
 | `make loop-behavioural` | the loop with a behavioural ring and sampler around the real logic, 2000 cycles |
