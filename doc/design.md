@@ -684,23 +684,33 @@ measured settling time.
 
 | parameter | measured by the model bench |
 |---|---|
-| F_band, 16 cubics | free-running frequency at every band: codes 0, 64 and 127 at range 2, code 0 at range 0, code 127 at range 3 |
+| F_band, 16 cubics | free-running frequency at every band: codes 0, 64 and 127 at range 2, code 0 at range 0, code 127 at range 3, each read one period after an operating-point start and scaled to the settled ring (below) |
 | I(range, code), 4 x 128 | the operating point of the DAC's switched sources at each range |
 | PTC(e), strengths 1, 3 and 7 | the phase transfer at the 6.0 GHz setting, nine phases wrapped onto one period |
 | settling | period-by-period frequency after a 64-code DAC step |
-| sampler offset and skew | zero |
+| sampler offset | zero |
+| sample skew | the null of the fitted phase transfer plus the ring bench's detector zero at 6.0 GHz at this corner (model/detector_zero.txt) |
+
+The tuning points are read one period after an operating-point start, while the starver bias is still settling.
+Four long runs at range 2, code 64 (bands 0, 5, 10 and 15) read the ring both that early and after 4 ns, and each
+band is scaled by that ratio, interpolated between the four. On the level-shifted bias the settled ring runs
+0.18-1.26% slower than the early reading at tt, 0.14-1.85% at ss and 0.18-0.81% at ff (model bench, CI run of
+91c1c2c). The
+random walk is an estimate until the budget bench measures the ring's phase noise. It linearises the bang-bang
+detector, so track_bw_mhz is a small-signal figure.
 
 The parameters are written to a text file, one entry a line, which the model reads through +model_parameters; it
 stops on a garbled line or an incomplete table. A strength without its own table scales the nearest measured one
-below it. The model leaves out every noise source, the ring's amplitude and supply, any change of the phase
+below it. The model leaves out every noise source except a seeded random walk of the ring's phase, which only the tracking-bandwidth runs turn on, and it leaves out the ring's amplitude and supply, any change of the phase
 transfer with band, range or frequency (it is measured near 6.0 GHz only), sampler offset and metastability, and
 the divider's delay.
 
 | figure | definition |
 |---|---|
 | lock_time_us | reset to lock at N = 24 in ILCM mode, the worst of eight starting phases over one ring period |
-| track_bw_mhz | 1/(2 pi tau), tau the time for the accumulator to make 63% of its move after a 2-LSB step of the free-running frequency; the wider of both signs, and no figure when the ring slips |
-| track_bw_half_lsb_mhz | the same for a 0.5-LSB step |
+| track_bw_mhz | 1/(2 pi tau), tau the time for the mean accumulator response to make 63% of its move after a 0.1-LSB step of the free-running frequency, over 128 seeded runs (half up, half down) with a random phase walk of 0.75 ps rms a reference period on, at strength 7 |
+| track_bw_half_lsb_mhz | the same without noise for a 0.5-LSB step, the wider of both signs, and no figure when the ring slips |
+| track_relock_2lsb_us | time until lock is held again after a 2-LSB step without noise, the slower sign |
 
 tools/ilcm/model_step.py repeats the loop bench's step runs on the model. It straps the logic into TRACK at the
 transistor runs' preset codes with the model's ring settled there, writes the loop bench's tracking gain, runs 8

@@ -1438,3 +1438,20 @@ The zero start is held by the bias generator and the DAC, as in the third attemp
 recorded, so settle_op and settle_zero stay pending with these figures.
 Run: `signoff sim signoff/ilcm.toml ring --corner tt|ss|ff --out /work/runs/bias4/ring_tt|ss|ff` on 78e45b9 (tt on
 a835952).
+
+## The model's step response on the settling starver bias (loop bench at tt and ss, open)
+
+On the level-shifted starver bias, with the settling runs gone, the model's reference steps differ from the
+transistors' by 21.9% at tt and 30.5% at ss (transistor steps 10.96 and 12.62 ns at tt against the model's 13.35 and
+13.69 ns, and 14.39 and 12.33 ns at ss against 18.78 and 12.39 ns), against 20%. At ff the figure is 18.0%. At tt
+it read 17.2% on the 80 kOhm gates. The model recovers slower than the transistors at tt and ss, as if its phase
+transfer pulled less than the core's. The cause is not shown. Not mended.
+Run: the clean-clone CI of 91c1c2c (loop bench at tt, ss and ff).
+
+## The small-signal tracking bandwidth at the reset gain (model bench at tt, ss and ff, open)
+
+With an estimated random phase walk of 0.75 ps rms a reference period on, the tracking bandwidth at the reset gain
+of 4/256 reads 3.16, 2.94 and 3.09 MHz at tt, ss and ff, over its 2.5 MHz. The noise linearises the bang-bang
+detector, and its gain is then higher than the 0.5-LSB step (1.61-1.98 MHz) shows. The fix is a lower reset gain.
+Not mended in this build.
+Run: the clean-clone CI of 91c1c2c (model bench at tt, ss and ff).
