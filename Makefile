@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 CONFIG := signoff/ilcm.toml
 SIGNOFF ?= signoff
 
-.PHONY: venv loop loop-behavioural blocks model crossings budget wires2x flow datasheet rtl-test unit-test signoff test pending plots
+.PHONY: venv loop loop-behavioural blocks ring-table model crossings budget wires2x flow datasheet rtl-test unit-test signoff test pending plots
 
 venv: .venv/bin/python
 
@@ -24,6 +24,10 @@ blocks: venv
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) div --corner $(CORNER)
+
+# the ring bench on the whole 16 x 3 tuning table, recorded in runs/
+ring-table: venv
+	RING_TABLE=runs/ring_table_$(CORNER).md $(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER) --out build/ring_table_$(CORNER)
 
 model: venv
 	bash tb/run_logic.sh

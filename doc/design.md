@@ -220,6 +220,25 @@ Runs: `signoff sim signoff/ilcm.toml ring --corner ss --out /work/runs/bias3/rin
 (ring4_tt, ring4_ff), all on 5531648. Before the level shift ss gave a band overlap of -1.2% and a DAC span of 0.98
 band steps (Design failures, "Four times the DAC current leaves too little DAC span at ss").
 
+### Tuning grid in CI and the whole table
+
+In CI the ring bench tunes every band at codes 0 and 127 and runs the middle code only at the bands that the 5.0,
+6.0 and 7.0 GHz settings can use. A band's code for a target is first estimated on a straight line between its
+ends. At tt the tuned middle code sits about 4.5 codes off that line, so every band within 16 codes of the best
+one's distance from the middle is run. If a setting still falls on a band without its middle code, that band is
+run in a second session. A band without its middle code gets a straight line in place of the quadratic. The
+figures that depend only on the band ends (fmin_ghz, fmax_ghz, overlap_min_pct, dac_span_bands and the LSB and
+band-step figures) are the same as on the whole grid, and so is every figure at a setting. Only
+dac_dnl_nominal_lsb, the nominal step over every band, can move slightly. `make ring-table CORNER=tt` runs the
+bench on the whole 16 x 3 grid and writes it to runs/ring_table_tt.md. The tuning plots should be made from that
+run (`--run build/ring_table_tt/spec/ring/tt`).
+
+Every operating point of the ring bench's decks fails both gmin stepping schemes before source stepping finds it.
+The decks therefore set `.option gminsteps=0`, which goes to source stepping at once and takes about a fifth of
+the time (8.5 s against 1.7 s at tt). The node voltages agree within 30 uV, and the bench's figures agree to five
+or six digits. The two settling runs go side by side with the detector searches, and the start from zero takes its
+preset levels from a two-step copy of the run from the operating point.
+
 ### Starver bias
 
 The DAC's current itune flows into Nbias (160 fins, l = 80 nm), a diode whose drain sits below its gate. Its gate
