@@ -235,9 +235,22 @@ run (`--run build/ring_table_tt/spec/ring/tt`).
 
 Every operating point of the ring bench's decks fails both gmin stepping schemes before source stepping finds it.
 The decks therefore set `.option gminsteps=0`, which goes to source stepping at once and takes about a fifth of
-the time (8.5 s against 1.7 s at tt). The node voltages agree within 30 uV, and the bench's figures agree to five
-or six digits. The two settling runs go side by side with the detector searches, and the start from zero takes its
-preset levels from a two-step copy of the run from the operating point.
+the time (1.7 s against 8.5 s at tt). The node voltages agree within 30 uV, and the bench's figures agree to five
+or six digits. A detector zero can move by up to a few hundredths of a picosecond, inside the search's 0.1 ps
+resolution, because its pulses land a few femtoseconds apart. The two settling runs go side by side with the
+detector searches, and the start from zero takes its preset levels from a two-step copy of the run from the
+operating point.
+
+| ring bench time (minutes, CPU minutes) | tt | ss | ff |
+|---|---|---|---|
+| whole grid, gmin stepping, settling after the detector | 34.6, 39.5 | 28.3, 27.8 | 32.9, 32.6 |
+| CI grid, source stepping, settling beside the detector | 13.2, 19.1 | 12.3, 17.1 | 13.0, 19.0 |
+| tuning runs, CI grid | 48 | 42 | 43 |
+
+Runs: `signoff sim signoff/ilcm.toml ring --corner tt` and the same at ss and ff, on 14fd92f (ss and ff with one
+detector worker) and on 5d5f22f, each beside other benches on a loaded machine. The tt run on the CI grid came from
+5d5f22f before the 16-code margin, so it ran the middle code at all ten bands that reach a target. About 7 of the CPU minutes are the two settling runs, whose
+windows are fixed, and 3 more are the 27 phase-transfer runs.
 
 ### Starver bias
 
