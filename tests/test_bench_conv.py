@@ -646,6 +646,35 @@ def test_duty_runs_print_the_worst_sample(tmp_path, monkeypatch, capsys):
     assert float(figures["conv_freq_7g_ghz"]) == pytest.approx(4.2, rel=bc.SEARCH_TOLERANCE)
 
 
+def test_seed_runs_are_short_and_the_search_runs_once(tmp_path, monkeypatch, capsys):
+    calls = {}
+    for seeds in (range(1, 3), range(1, 5)):
+        ring_waves = synthetic_ring_waves(seed_duty=lambda seed, tag: 50.0)
+        seen = []
+
+        def recording(corner, runner, name, codes, stop, step, *args, **options):
+            seen.append((name, stop, step))
+            return ring_waves(corner, runner, name, codes, stop, step, *args, **options)
+        monkeypatch.setattr(bc, "ring_waves", recording)
+        monkeypatch.setattr(bc, "SEEDS", seeds)
+        monkeypatch.setattr(bc, "TARGETS", ((3.0e9, "5g"), (3.6e9, "6g"), (4.2e9, "7g")))
+        bc.duty_runs(Corner(tmp_path), Runner(), "cells.spice", "")
+        calls[len(seeds)] = seen
+
+    # every deck once, and no more search or nominal runs for more seeds
+    for seen in calls.values():
+        names = [name for name, _, _ in seen]
+        assert len(names) == len(set(names))
+    assert (sorted(name for name, _, _ in calls[2] if not name.startswith("seed"))
+            == sorted(name for name, _, _ in calls[4] if not name.startswith("seed")))
+
+    seed_runs = [(stop, step) for name, stop, step in calls[4] if name.startswith("seed")]
+    assert len(seed_runs) == 4 * 3
+    for stop, step in seed_runs:
+        assert stop / step == pytest.approx(bc.SEED_PERIODS * bc.SEED_STEPS_PER_CYCLE)
+    assert bc.SEED_SETTLE + 4 <= bc.SEED_PERIODS
+
+
 def test_duty_runs_with_an_unreachable_target_print_no_duty(tmp_path, monkeypatch, capsys):
     # the top range runs no faster than range 2, so 4.8 GHz is out of reach
     monkeypatch.setattr(bc, "ring_waves", synthetic_ring_waves(top_range_factor=1 / RANGE_STEP,

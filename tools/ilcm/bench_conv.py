@@ -4,6 +4,7 @@ import queue
 import re
 import resource
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -47,9 +48,13 @@ SEARCH_STEP = 2e-12
 # The converter's duty loop settles in about 2 ns (14 periods at 7 GHz, ss), from the nominal run's state in a
 # seed and from balanced means in the nominal run, so both settle before they measure.
 NOMINAL_PERIODS = 60
-SEED_SETTLE = 16.0
-SEED_PERIODS = 22.0
 STEPS_PER_CYCLE = 60
+# A seed starts from the nominal run's settled state and moves by its own mismatch only. At tt, periods 12 to 18 at
+# 40 steps a cycle put the worst samples within 0.03% of periods 16 to 22 at 60 steps (any one seed within 0.08%),
+# in 55% of the steps.
+SEED_SETTLE = 12.0
+SEED_PERIODS = 18.0
+SEED_STEPS_PER_CYCLE = 40
 # Seeds start from the nominal sample's end state, except the nodes below, which each seed's operating point sets:
 # vdc and the bias filter (a microsecond time constant) so that they start from the seed's own devices, and the
 # nets inside kit cells, which are static and slow the operating point down threefold when held.
@@ -80,8 +85,11 @@ LEAVES = ("ring", "ibias", "idac", "s2d", "sampler", "tspc23")
 # The decks have no operating point that one solver finds at every code and corner: with KLU and the node shunt
 # ff fails at band 0, code 0, and without the shunt tt fails at band 11, code 64. Each deck tries these in turn
 # and takes the first that converges. Each solves the same circuit; the shunt passes under 10 nA a node.
-SOLVERS = (".option method=trap klu rshunt=1e9", ".option method=trap klu rshunt=1e8", ".option method=trap klu",
-           ".option method=trap rshunt=1e9", ".option method=trap")
+# The first goes straight to source stepping. Gmin stepping fails on the ring decks anyway, after three quarters
+# of their operating point's time, and a deck that source stepping alone can't start gets it from the next.
+SOLVERS = (".option gminsteps=0 method=trap klu rshunt=1e9", ".option method=trap klu rshunt=1e9",
+           ".option method=trap klu rshunt=1e8", ".option method=trap klu", ".option method=trap rshunt=1e9",
+           ".option method=trap")
 # A start fails when ngspice finds no operating point, or finds one and then can't take the transient's first
 # step from it, as a seed's held start at ff does. Gmin stepping fails on the way to many good operating points,
 # so only source stepping's failure counts. A log that also shows a timestep failure later in the run is no
@@ -844,7 +852,7 @@ def duty_runs(corner, runner, cells_path, cells_text):
             netlist = corner.dir / f"cells_seed{seed}.spice"
             period = 1.0 / nominal[tag][0]
             wave, _ = ring_waves(corner, runner, f"seed{seed}_{tag}", codes[tag], SEED_PERIODS * period,
-                                 period / STEPS_PER_CYCLE, str(netlist), nominal[tag][3])
+                                 period / SEED_STEPS_PER_CYCLE, str(netlist), nominal[tag][3])
             return seed_sample(wave, period)
         return job
 
@@ -902,6 +910,7 @@ def seed_sample(wave, period):
 
 
 def main():
+    started = time.monotonic()
     corner = Corner()
     corner.dir.mkdir(parents=True, exist_ok=True)
     cells_text = bench_cells(corner)
@@ -916,6 +925,8 @@ def main():
     finally:
         print(f"# ngspice CPU time: {simulator_minutes():.1f} min", flush=True)
     print_figure("conv_cpu_min", simulator_minutes())
+    print_figure("bench_minutes", (time.monotonic() - started) / 60)
+    print_figure("bench_cpu_minutes", simulator_minutes())
     return 0
 
 
