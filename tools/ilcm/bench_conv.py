@@ -85,8 +85,8 @@ LEAVES = ("ring", "ibias", "idac", "s2d", "sampler", "tspc23")
 # The decks have no operating point that one solver finds at every code and corner: with KLU and the node shunt
 # ff fails at band 0, code 0, and without the shunt tt fails at band 11, code 64. Each deck tries these in turn
 # and takes the first that converges. Each solves the same circuit; the shunt passes under 10 nA a node.
-# The first goes straight to source stepping. Gmin stepping fails on the ring decks anyway, after three quarters
-# of their operating point's time, and a deck that source stepping alone can't start gets it from the next.
+# The first goes straight to source stepping. Gmin stepping failed in the seed decks we looked at, after three
+# quarters of their operating point's time, and a deck that source stepping alone can't start gets it from the next.
 SOLVERS = (".option gminsteps=0 method=trap klu rshunt=1e9", ".option method=trap klu rshunt=1e9",
            ".option method=trap klu rshunt=1e8", ".option method=trap klu", ".option method=trap rshunt=1e9",
            ".option method=trap")

@@ -147,12 +147,19 @@ its operating point with the loop open. The converter bench also holds the means
 
 | corner | nominal duty at 5, 6, 7 GHz | 30 seeds, every target | sigma | conv_power_mw |
 |---|---|---|---|---|
-| tt | 50.06, 50.03, 50.03% | 49.49-50.37% | 0.24-0.26% | 0.47 |
-| ss | 50.13, 50.09, 50.06% | 49.52-50.62% | 0.27-0.29% | 0.46 |
-| ff | 50.12, 50.01, 50.00% | 49.47-51.22% | 0.27-0.35% | 0.53 |
+| tt | 50.17, 50.18, 50.19% | 49.64-50.79% | 0.25-0.26% | 0.47 |
+| ss | 50.22, 50.22, 50.21% | 49.68-50.91% | 0.28-0.29% | 0.46 |
+| ff | 50.21, 50.13, 50.14% | 49.59-50.85% | 0.26-0.28% | 0.53 |
 
 The figures are from the schematic (converter bench, `signoff sim signoff/ilcm.toml conv --corner tt`, and the same
-at ss and ff). conv_power_mw is the converter's supply at 6 GHz.
+at ss and ff, on e1c87ee). conv_power_mw is the converter's supply at 6 GHz.
+
+Each mismatch seed starts from the nominal run's end state, with vdc and the bias nodes taken from its own operating
+point, and runs 18 periods at 40 steps a cycle. Its duty is read from period 12 on. At tt this reads the worst
+samples within 0.03% of a run of 22 periods at 60 steps read from period 16 (49.642% against 49.666%, and 50.792%
+against 50.804%), and any one seed within 0.08%, in 55% of the steps. The bench took 18.1, 17.3 and 28.3 CPU minutes
+at tt, ss and ff (9.7, 9.3 and 16.3 minutes with two runs at a time), against 39.3 CPU minutes (20.5 minutes) at tt
+before the change. About three quarters of that time is still spent on the seeds.
 
 ## Tuning
 

@@ -1455,3 +1455,19 @@ of 4/256 reads 3.16, 2.94 and 3.09 MHz at tt, ss and ff, over its 2.5 MHz. The n
 detector, and its gain is then higher than the 0.5-LSB step (1.61-1.98 MHz) shows. The fix is a lower reset gain.
 Not mended in this build.
 Run: the clean-clone CI of 91c1c2c (model bench at tt, ss and ff).
+
+## The converter bench over its share of the CI run (converter bench at tt, ss and ff)
+
+In the clean-clone CI of 91c1c2c the converter bench took 32.4, 29.0 and 45.5 minutes at tt, ss and ff beside the
+other benches, over the 30 minutes a corner. At tt outside CI it took 20.5 minutes and 39.3 CPU minutes, of which
+the 90 mismatch seeds took about 33. Each seed ran 22 periods at 60 steps a cycle, and about 3 s of its operating
+point's 4 s went to gmin stepping, which failed in every seed deck we looked at before source stepping found the
+point. The seeds now run 18 periods at 40 steps a cycle and read their duty from period 12, and the first solver
+setting goes straight to source stepping. At tt the bench then took 9.7 minutes and 18.1 CPU minutes, and at ss and
+ff 9.3 and 16.3 minutes (17.3 and 28.3 CPU minutes). Every run shared the machine with other benches. duty_min_pct
+read 49.642% against 49.666% and duty_max_pct 50.792% against 50.804%, single seeds moved by up to 0.08%, and the
+sine, frequency, swing and power figures moved by under 0.01%. At ff, 16 seeds, one search run and one sine deck
+still need a later solver setting to start, and each of those now fails once more first. The 8 CPU minutes aimed at
+is not reached, since the seeds still take about 13 CPU minutes at tt.
+Runs: `signoff sim signoff/ilcm.toml conv --corner tt` on 14fd92f and on e1c87ee, and the same at ss and ff on
+e1c87ee.
