@@ -1466,8 +1466,10 @@ point. The seeds now run 18 periods at 40 steps a cycle and read their duty from
 setting goes straight to source stepping. At tt the bench then took 9.7 minutes and 18.1 CPU minutes, and at ss and
 ff 9.3 and 16.3 minutes (17.3 and 28.3 CPU minutes). Every run shared the machine with other benches. duty_min_pct
 read 49.642% against 49.666% and duty_max_pct 50.792% against 50.804%, single seeds moved by up to 0.08%, and the
-sine, frequency, swing and power figures moved by under 0.01%. At ff, 16 seeds, one search run and one sine deck
-still need a later solver setting to start, and each of those now fails once more first. The 8 CPU minutes aimed at
-is not reached, since the seeds still take about 13 CPU minutes at tt.
-Runs: `signoff sim signoff/ilcm.toml conv --corner tt` on 14fd92f and on e1c87ee, and the same at ss and ff on
-e1c87ee.
+sine, frequency, swing and power figures moved by under 0.01%. At ss the bench took 14.3 minutes and 26.8 CPU
+minutes before the change, and duty_min_pct and duty_max_pct moved from 49.638% and 50.928% to 49.681% and 50.913%.
+At ff, 16 seeds, one search run and one sine deck still need a later solver setting to start, and each of those now
+fails once more first. The 8 CPU minutes aimed at is not reached, since the seeds still take about 13 CPU minutes at
+tt.
+Runs: `signoff sim signoff/ilcm.toml conv --corner tt` on 14fd92f and on e1c87ee, the same at ss on both, and at ff
+on e1c87ee.
