@@ -46,7 +46,7 @@ module ilcm_ctrl #(
     localparam logic [ACC_BITS-1:0] ACC_MAX = ACC_BITS'(127) << FRACTION_BITS;
     localparam logic [ACC_BITS-1:0] ACC_LSB = ACC_BITS'(1) << FRACTION_BITS;
     localparam int GAIN_MAX = (79 * (2 ** FRACTION_BITS)) / 1000;
-    localparam int GAIN_RESET = (FRACTION_BITS >= 6) ? (2 ** FRACTION_BITS) / 64 : 1;
+    localparam int GAIN_RESET = (FRACTION_BITS >= 7) ? (2 ** FRACTION_BITS) / 128 : 1;
     localparam int GAIN_BITS = $clog2(GAIN_MAX + 1);
 
     // The gain field and the two-word accumulator read are sized for 6 to 16 fraction bits.

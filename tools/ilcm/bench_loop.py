@@ -20,7 +20,7 @@ T_REF = 1.0 / F_REF
 F_TARGET = N * F_REF
 STRENGTH = 7
 # The transistor runs track at the controller's reset gain, in 1/256 LSB a decision, and write no gain.
-RESET_GAIN = 4
+RESET_GAIN = 2
 FRACTION_BITS = 8
 # The preset code and fraction put the ring's free frequency this close to N f_ref, in LSB.
 PRESET_LIMIT_LSB = 0.1
