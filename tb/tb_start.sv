@@ -205,14 +205,15 @@ module tb_start;
 
     // Reset, then count reference cycles from the release to lock, cal_fail or the limit. Any other gain is
     // written once the reset synchroniser has let go, during the range count.
-    int gain = 4;
+    localparam int RESET_GAIN = 2;
+    int gain = RESET_GAIN;
 
     task automatic start(input int limit, output int taken);
         rst_n = 1'b0;
         cycles(4);
         rst_n = 1'b1;
         taken = 0;
-        if (gain != 4) begin
+        if (gain != RESET_GAIN) begin
             cycles(3);
             bus_write(ADDR_GAIN, 16'(gain));
             taken = 5;
@@ -310,7 +311,7 @@ module tb_start;
         check(!cal_fail && state == BAND, "restart clears cal_fail");
 
         // dead DAC at the reset gain: sixteen unbalanced windows twice
-        gain = 4;
+        gain = RESET_GAIN;
         start(40 * LIMIT_CYCLES, taken);
         check(cal_fail && !lock && !inj_en && state == FAIL && dut.failures == 2'd1,
               $sformatf("dead DAC at the reset gain sets cal_fail after two failed attempts (%0d cycles)", taken));

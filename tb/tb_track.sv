@@ -288,7 +288,15 @@ module tb_track;
         check(outputs_known(), "outputs known after reset");
         check(state == BAND && !inj_en && band == 4'd8 && dac == 7'd64, "unstrapped start enters BAND");
         bus_read(ADDR_GAIN, data);
-        check(data == 16'd4, $sformatf("reset gain is 4/256 (%0d)", data));
+        check(data == 16'd2, $sformatf("reset gain is 2/256 (%0d)", data));
+
+        // Read before any gain write, because the wide controller shares the bus.
+        @(negedge clk_ref);
+        bus_addr = ADDR_GAIN;
+        #1;
+        data = wide_rdata;
+        bus_addr = ADDR_ACCUMULATOR;
+        check(data == 16'd8, $sformatf("reset gain is 8/1024 at ten fraction bits (%0d)", data));
 
         // reset, straps on
         rst_n = 1'b0;
@@ -309,7 +317,7 @@ module tb_track;
               $sformatf("strapped start loads the fraction (%.4f)", accumulator_value()));
         strap_fraction = 8'd0;
 
-        // The cases below run at 16/256, four times the reset gain, to keep them short.
+        // The cases below run at 16/256, eight times the reset gain, to keep them short.
         bus_write(ADDR_GAIN, 16'd16);
 
         // fast ring: early, bb = 0, DAC down
@@ -369,13 +377,7 @@ module tb_track;
         check(lock, "lock returns after slip");
         ring_model_on = 1'b0;
 
-        // gain limits at ten fraction bits: reset 16/1024, clip at floor(0.079 x 1024) = 80
-        @(negedge clk_ref);
-        bus_addr = ADDR_GAIN;
-        #1;
-        data = wide_rdata;
-        bus_addr = ADDR_ACCUMULATOR;
-        check(data == 16'd16, $sformatf("reset gain is 16/1024 at ten fraction bits (%0d)", data));
+        // gain limit at ten fraction bits: floor(0.079 x 1024) = 80
         bus_write(ADDR_GAIN, 16'd81);
         @(negedge clk_ref);
         bus_addr = ADDR_GAIN;
@@ -583,7 +585,7 @@ module tb_track;
         ring_model_on = 1'b1;
 
         // unstrapped TRACK: a 2-LSB frequency step at the reset gain stays in TRACK
-        bus_write(ADDR_GAIN, 16'd4);
+        bus_write(ADDR_GAIN, 16'd2);
         restart_with(4'd5, 7'd64);
         cycles(300);
         check(lock && state == TRACK, "locked before the 2-LSB step");
