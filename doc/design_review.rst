@@ -534,8 +534,7 @@ Third review: the corners on transistors
 
 The loop held lock at tt but not at ss or ff. This review read what was built, with short runs of the whole core at
 tt and ss and with the logic's own benches, and then read the revised plan against the specification. D marks the
-detector and circuits, T the tracking logic and the model, and P the revised plan. The model's findings (T5, T6
-and P10) are not listed here yet.
+detector and circuits, T the tracking logic and the model, and P the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -630,6 +629,30 @@ and P10) are not listed here yet.
      - The alignment only looks at the pair once the settling wait is over.
      - Logic bench retry_alignment_waits (injection back after 13 cycles), and the start-up bench's check over
        all 60 forced retries (shortest 13 cycles, against 1 on the earlier controller).
+   * - T5
+     - The model's tuning table is read just after the operating point, 0.1 to 0.22% slower than the settled ring,
+       so the model ring drifts 4 to 6 ps late a cycle at the loop's preset codes and slips before the first phase
+       step. Every fit also carries a sample skew of zero.
+     - high
+     - Each band's tuning points are scaled by the settled-to-early ratio of long runs at four bands, the sample
+       skew is the fitted transfer's null plus the ring bench's detector zero at 6.0 GHz (model/detector_zero.txt),
+       and the loop bench prints model_err_pct at every corner.
+     - model_agreement at every corner (loop bench, model_err_pct). At the reset gain of 2/256 it reads 34.8% at tt
+       (transistor steps 13.45 and 10.16 ns against the model's 16.78 and 13.69 ns), 52.2% at ss (12.34 and 12.42
+       ns against 18.78 and 12.39 ns) and 43.8% at ff (25.23 and 7.68 ns against 18.85 and 11.04 ns), loop bench on
+       bf4d4b1 at tt and 2455b11 at ss and ff, so the row stays on the pending list. At tt and ss the model's worse
+       step takes as long at 4/256 (scratch step runs of the same fits), so the model side does not follow the gain.
+   * - T6
+     - A 2-LSB step drifts 5.4 to 12 ps a cycle against an early side of 2.5 to 4.2 ps, and the accumulator slews at
+       gain/256 LSB a cycle, so the figure it gives is a slew (0.49 MHz at 4/256) and not a bandwidth.
+     - medium
+     - tracking_bandwidth is read from a step that the injection holds (P10), with the 0.5-LSB step's figure
+       printed beside it, and the 2-LSB step stays as the relock case of T1. The limit is unchanged.
+     - tracking_bandwidth at every corner (model bench: track_bw_mhz, track_bw_half_lsb_mhz,
+       track_relock_2lsb_us) and the logic bench's step_2lsb_relock cases. At 2/256 the logic bench relocks both
+       steps at every committed fit within 129 to 345 cycles after at most two slips, and the model bench's
+       strapped runs, where a slip moves no LSB, hold lock again 10.98 us after the slower 2-LSB step at tt
+       (bf4d4b1).
    * - P7
      - Random mismatch in the ring and the replica breaks the T/3 symmetry, about 0.5 ps a millivolt at 5 GHz. A
        16-fin starver gives 2.5 ps sigma.
@@ -654,6 +677,17 @@ and P10) are not listed here yet.
      - Logic bench cold_start_ss_n28 and cold_start_n28_largest_lsb. The latter stretches the DAC to the largest
        LSB that any fit shows near 7.0 GHz (0.246%, ff fit) and locks in 6.89 us with its largest step 0.466%,
        against 0.893% allowed. The earlier controller stepped 0.948% there (model, 6cbac31).
+   * - P10
+     - A bang-bang loop's bandwidth depends on the step. The loop slews at gain/256 LSB a cycle, so its 1/e time
+       is about 7 + 0.63 step/gain cycles, 1.5 MHz for a 0.5-LSB step and 2.6 MHz for 0.2 LSB, and a 0.5-LSB step
+       drifts 2.4 ps a cycle at a 0.12% LSB, 96% of a 2.5 ps early peak.
+     - medium
+     - tracking_bandwidth is the small-signal figure with the ring's estimated random phase noise on, at strength 7,
+       the weakest in use. At the reset gain of 4/256 it read 3.16, 2.94 and 3.09 MHz at tt, ss and ff, so the
+       reset gain is now 2/256.
+     - tracking_bandwidth at every corner (model bench). At 2/256 it reads 1.75 MHz at tt, with 1.08 MHz for the
+       0.5-LSB step and reset to lock in 7.61 us (model bench on bf4d4b1). ss and ff are not yet run on the model at 2/256
+       (tracking_bandwidth on the pending list).
    * - P11
      - A 40-cycle run A on transistors takes about half an hour a corner, and the loop bench with its settling runs
        and a whole model fit took 45 to 51 minutes a corner.

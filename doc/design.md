@@ -515,8 +515,8 @@ INJECT's window 64. Each retry also finds the null sooner with the nudge away fr
 The accumulator (7 + F bits, F = FRACTION_BITS = 8) is loaded with the DAC code when INJECT turns injection on,
 and tracking runs from then on through INJECT's check window into TRACK. Every late
 decision (bb = 1) adds the gain and every early one subtracts it. The accumulator saturates at 0 and at 127.0
-rather than 127 + 255/256, so the dither never carries past the top code. The gain register resets to 2^F / 64
-(4/256 LSB a decision) and clips writes at floor(0.079 x 2^F), which is 20 at F = 8. A first-order sigma-delta
+rather than 127 + 255/256, so the dither never carries past the top code. The gain register resets to 2^F / 128
+(2/256 LSB a decision) and clips writes at floor(0.079 x 2^F), which is 20 at F = 8. A first-order sigma-delta
 adds the fraction bits into a residue every cycle and puts the carry on the DAC, so the DAC alternates between two
 neighbouring codes and its mean equals the accumulator. An accumulator held at 64.355, for example, drives code 65
 on about 36% of cycles.
@@ -530,7 +530,7 @@ never shows lock.
 
 A frequency step larger than the injection holds makes the ring slip, and that is a relock, not a restart. A 2-LSB
 step drifts 5.4 to 9.4 ps a cycle on the present fits, against an early-side peak of 3.4 ps at tt and 2.7 ps at ff,
-and at 4/256 the accumulator needs 128 cycles to follow it, so the ring leaves the rot window within a few cycles.
+and at 2/256 the accumulator needs 256 cycles to follow it, so the ring leaves the rot window within a few cycles.
 On the first cycle of a slip lock drops and the accumulator moves one LSB toward the slip, down when bb = 0 (the
 ring ran out early, so it is fast) and up when bb = 1. Injection then stays off and the accumulator holds until the
 pair shows the ring near the null again, by the same test that INJECT's alignment uses, and tracking goes on from
@@ -599,7 +599,7 @@ bus_we high, and bus_rdata follows bus_addr combinationally. Addresses 0xB to 0x
 | 0x0 | N | [4:0] | 24 | Divide ratio, driven as p = N - 16. A write of 20 to 28 restarts, and any other value is refused and sets err. |
 | 0x1 | MODE | [0] | 0 | 1 selects FLL-only. Every write restarts. |
 | 0x2 | STRENGTH | [2:0] | 7 | Injection strength, driven on str. Every write restarts. |
-| 0x3 | GAIN | [4:0] at F = 8 | 4 | Tracking gain in 1/256 LSB a decision. Writes above 20 read back as 20. |
+| 0x3 | GAIN | [4:0] at F = 8 | 2 | Tracking gain in 1/256 LSB a decision. Writes above 20 read back as 20. |
 | 0x4 | PRESET | [3:0] band, [10:4] DAC, [12:11] range, [15] override | 8, 64, 2, 0 | With override set, the preset codes replace the codes and the accumulator on every cycle in every state. |
 | 0x5 | RESTART | [0] | 0 | Writing 1 restarts and clears err. Reads 0. |
 | 0x6 | STATUS | [3:0] state, [4] lock, [5] lor, [6] cal_fail, [7] err, [9:8] range, [15:12] band | 0x8200 | Read only. lock reads the lock pin, after the lor gate, and lor is lor_ref. |
@@ -609,7 +609,7 @@ bus_we high, and bus_rdata follows bus_addr combinationally. Addresses 0xB to 0x
 | 0xA | COUNT | [9:0] | 0 | Divider periods in the last complete window. |
 
 GAIN and the accumulator words scale with FRACTION_BITS, which elaboration accepts from 6 to 16. At ten fraction
-bits, for example, the gain resets to 16/1024 and clips at 80.
+bits, for example, the gain resets to 8/1024 and clips at 80.
 
 ### States
 
@@ -640,7 +640,7 @@ injection off, (bb, rot) follow the ring's phase at the sample through the four 
 ring within 0.4% of N f_ref, the phase follows e[k+1] = (1 - beta) e[k] - d with beta = 0.3 and the divider runs on
 N. An upper-crossing capture is forced on the last cycle of the check window, its costliest place. The bench sweeps
 the ring from 0.75 to 1.15 of N f_ref with three such captures in every start, runs a target at a DAC end, a ring
-whose DAC stops acting once injection is on (at gains 20/256 and 4/256), four upper-crossing captures in each of two
+whose DAC stops acting once injection is on (at gains 20/256 and 2/256), four upper-crossing captures in each of two
 attempts, the reference's return in BAND, FINE, INJECT, TRACK, FLL and FAIL, and compares the STATUS lock bit with
 the lock pin on every edge of both clocks. Over all its starts it also checks that injection never comes back on
 within a retry's settling wait.
@@ -712,6 +712,13 @@ the divider's delay.
 | track_bw_half_lsb_mhz | the same without noise for a 0.5-LSB step, the wider of both signs, and no figure when the ring slips |
 | track_relock_2lsb_us | time until lock is held again after a 2-LSB step without noise, the slower sign |
 
+At the reset gain of 2/256 the model bench reads 1.75 MHz at tt, 1.08 MHz for the 0.5-LSB step and reset to lock in
+7.61 us (model bench at tt on bf4d4b1). At 4/256 the small-signal figure was 3.16 MHz at tt, 2.94 at ss and 3.09 at
+ff, over the specification's 2.5 MHz, which is why the gain came down. The strapped 2-LSB steps hold lock again
+after 4.07 and 10.98 us at tt. A strapped slip moves no LSB, so these runs only slew, and the down step slips 139
+times on the way. The unstrapped controller moves one LSB a slip and relocks the same steps within 345 cycles in the
+logic testbench (below). ss and ff have not been run on the model at 2/256.
+
 tools/ilcm/model_step.py repeats the loop bench's step runs on the model. It straps the logic into TRACK at the
 transistor runs' preset codes with the model's ring settled there, writes the loop bench's tracking gain, runs 8
 cycles from the null, applies a +20 ps reference step for 12 cycles and then the step back. Both recoveries are timed with the loop bench's own
@@ -721,17 +728,18 @@ The logic testbench (tb/tb_logic.sv) closes the real RTL around the model at the
 (tests/cases/model_*.txt) and prints each case with its checks, then failures and cases. A strapped case starts the
 model's ring settled at the strap codes (settle_codes), as the transistor deck starts from its preset voltages;
 otherwise the ring would still be running off the reset codes for several time constants. Every case passes on
-6cbac31. The relock cases are these:
+2455b11, at the reset gain of 2/256. The relock cases are these:
 
-| case | what it checks | result (model, 6cbac31) |
+| case | what it checks | result (model, 2455b11) |
 |---|---|---|
-| step_2lsb_relock_tt, _ss, _ff | after a cold start at N = 24, a +2-LSB step of the free-running frequency and the step back each stay in TRACK and are locked again within 1000 cycles | tt 1 and 1 slips, locked again after 193 and 153 cycles; ss 1 and 0 slips, 193 and 217; ff 2 and 1 slips, 193 and 153 |
+| step_2lsb_relock_tt, _ss, _ff | after a cold start at N = 24, a +2-LSB step of the free-running frequency and the step back each stay in TRACK and are locked again within 1000 cycles | tt 2 and 1 slips, locked again after 257 and 217 cycles; ss 1 and 0 slips, 129 and 345; ff 2 and 2 slips, 193 and 281 |
 | fll_rail_restarts | in FLL-only mode a ring that keeps running 0.30% fast walks the DAC to code 0, the window there restarts BAND, and FLL returns on frequency | from code 82 to 0, then FLL again within 0.02% of N f_ref |
-| retry_alignment_waits | a slip forced in INJECT's check window brings injection back only after the 12-cycle settling wait, and the start then locks | 13 cycles, locked 0.32 us later |
+| retry_alignment_waits | a slip forced in INJECT's check window brings injection back only after the 12-cycle settling wait, and the start then locks | 13 cycles, locked 0.58 us later |
 | cold_start_n28_largest_lsb | a cold start at N = 28 with the DAC's steps stretched so that the LSB near 7.0 GHz is the largest that any fit shows there inside the end margins (0.246%, ff fit), with every rotation step within 1/(4N) | locks in 6.89 us at an LSB of 0.233%, largest step 0.466% against 0.893% |
 
-The earlier controller fails all of them (14 failed checks), and its slip restart sent the 2-LSB steps through
-BAND at every corner. Run: `bash tb/run_logic.sh` and the same bench on the RTL of 874f0ed.
+At the earlier reset gain of 4/256 the 2-LSB steps relocked in 153 to 217 cycles (6cbac31). The earlier controller
+fails all of them (14 failed checks), and its slip restart sent the 2-LSB steps through BAND at every corner. Run:
+`bash tb/run_logic.sh` and the same bench on the RTL of 874f0ed.
 
 ### Phase transfer and capture
 
@@ -758,7 +766,7 @@ the sides give 2.73 and 2.96 ps against 4.7 ps for an LSB of 0.118%. FINE's near
 the target are what keep every start inside that range.
 
 The peak corrections also set what a frequency step the injection holds while tracking catches up. At the reset gain
-of 4/256 the accumulator needs 128 cycles to follow a 2-LSB step, so the drift of 2 LSB, T_ref x 2 x LSB, must stay
+of 2/256 the accumulator needs 256 cycles to follow a 2-LSB step, so the drift of 2 LSB, T_ref x 2 x LSB, must stay
 near or under the peak on the side the step pushes toward. On the tt fit the model bench's setting is range 2, band
 12, code 81 (LSB 0.097%, 7.8 ps for 2 LSB), and both steps slip (18 and 7 times). With the early and late moves
 scaled 2.5 times (peaks of 8.4 and 4.9 ps) both steps hold and the bandwidth is 0.46-0.49 MHz. At ff the model
@@ -767,7 +775,7 @@ bench's setting is range 2, band 15, code 35, with an LSB of 0.165% (13.2 ps for
 calibration picks for 6.0 GHz, 8.2 and 7.4 ps would do. Raising the tracking gain inside its limit (20/256) does not
 make the step safe, because the DAC's step reaches the ring only through its 40-50 ns settling: at gain 20 the tt
 steps still slip 26 and 32 times. These are model figures from scratch runs of model/tb_model.sv's track_step on the
-committed fits with the transfer's moves scaled. Those runs are strapped, so a slip there moves no LSB. The
+committed fits with the transfer's moves scaled, made at the earlier reset gain of 4/256. Those runs are strapped, so a slip there moves no LSB. The
 unstrapped controller relocks after such a slip, one LSB a slip (Tracking and lock, above).
 
 ## Closed loop on transistors
@@ -788,9 +796,9 @@ preset codes first, about half of its time.
 The code and fraction come from free runs at two adjacent codes. The fraction is the share of
 the LSB that puts the ring's free frequency on N f_ref, in 1/256, and it is strapped into the accumulator's fraction
 bits with the code (strap_fraction), so the ring starts within 0.1 LSB of N f_ref (preset_offset_lsb). Every
-transistor run tracks at the logic's reset gain of 4/256 and writes no gain. At 16/256 a latency of about 7 cycles
+transistor run tracks at the logic's reset gain of 2/256 and writes no gain. At 16/256 a latency of about 7 cycles
 in the starver bias let the bang-bang loop swing about 0.44 LSB, which the injection held some 8 ps past the
-detector's zero, and at 4/256 the swing is about 0.11 LSB.
+detector's zero. The swing scales with the gain, so it is about 0.05 LSB at 2/256.
 
 A 40-cycle run A on transistors takes about half an hour on its own, so the bench makes the split run. Run A, from
 a 30 ps late start at the preset codes and fraction, runs on the model, and the transistor runs start from the null:
@@ -805,6 +813,21 @@ a 30 ps late start at the preset codes and fraction, runs on the model, and the 
 On the level-shifted bias the split run took 17.5, 16.5 and 16.6 minutes at tt, ss and ff, run beside other
 benches (loop bench on 7072563, /work/runs/bias4/loop_tt|ss|ff). doc/lock_transient.png shows the four runs of an
 earlier tt run on the 80 kOhm gates.
+
+At the reset gain of 2/256 the split run reads as below, with two ngspice runs at a time beside other benches
+(loop bench on bf4d4b1 at tt and on 2455b11 at ss and ff, /work/runs/gain2/loop_tt|ss|ff). Lock and phase error
+hold at every corner, and model_agreement stays on the pending list.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| held_cycles | 10 | 10 | 10 |
+| phase_err_ps | 1.59 | 2.13 | 2.61 |
+| spur_dbc | -47.4 | -43.7 | -41.6 |
+| power_mw | 2.35 | 2.11 | 2.73 |
+| tau_step_pos_ns, tau_step_neg_ns | 13.45, 10.16 | 12.34, 12.42 | 25.23, 7.68 |
+| tau_model_pos_ns, tau_model_neg_ns | 16.78, 13.69 | 18.78, 12.39 | 18.85, 11.04 |
+| model_err_pct | 34.8 | 52.2 | 43.8 |
+| bench time, minutes | 27.2 | 22.5 | 20.8 |
 
 Run L shows the count of N ring periods in each reference cycle and the error inside 10 ps, and beta_pos and
 beta_neg show that the first pulse after each step corrects with the right sign. The model repeats runs B and C as

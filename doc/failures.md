@@ -1455,3 +1455,41 @@ of 4/256 reads 3.16, 2.94 and 3.09 MHz at tt, ss and ff, over its 2.5 MHz. The n
 detector, and its gain is then higher than the 0.5-LSB step (1.61-1.98 MHz) shows. The fix is a lower reset gain.
 Not mended in this build.
 Run: the clean-clone CI of 91c1c2c (model bench at tt, ss and ff).
+
+## The reset gain of 2/256 (model bench at tt, loop bench at tt, ss and ff, logic testbenches)
+
+At the reset gain of 4/256 the small-signal tracking bandwidth read 3.16, 2.94 and 3.09 MHz at tt, ss and ff, over
+its 2.5 MHz (previous note). The reset gain is now 2/256 (2^F / 128, and 1 below seven fraction bits), and the loop
+bench's transistor runs follow it. At tt the model bench reads 1.75 MHz, with 1.08 MHz for the 0.5-LSB step and
+reset to lock in 7.61 us. Its strapped 2-LSB steps, where a slip moves no LSB, hold lock again after 4.07 us (up)
+and 10.98 us (down, 139 slips), against 5.82 us at 4/256. The unstrapped controller in the logic testbench relocks
+both steps at every committed fit in 129 to 345 cycles after at most two slips. The logic testbench passes all 35
+cases, and the start-up and reset testbenches pass. The TRACK testbench failed one check, which read the reset
+gain of its ten-fraction-bit controller after a gain write on the bus that both controllers share. At 4/256 that
+write and the reset value were both 16, so the check never saw the reset. It now reads the gain before the first
+write.
+
+On transistors the loop holds lock at every corner at 2/256, with held_cycles of 10 at tt, ss and ff, phase_err_ps
+of 1.59, 2.13 and 2.61, spur_dbc of -47.4, -43.7 and -41.6 and power_mw of 2.35, 2.11 and 2.73. model_err_pct reads
+34.8%, 52.2% and 43.8%, against 21.9%, 30.5% and 18.0% at 4/256 on 7072563. At tt and ss the model's worse step
+takes as long at 4/256 as at 2/256 in scratch step runs of the same fits. At ff the model's steps read 18.85 and
+11.04 ns on both builds, while the transistors' -20 ps step fell from 11.79 to 7.68 ns. The move is therefore on
+the transistor side, and model_agreement stays pending.
+
+A first attempt, on the controller before the relock in TRACK, read 1.49 to 1.73 MHz in the model, but its logic
+testbench failed four checks there and model_err_pct at tt moved from 21.9% to 34.8%.
+Run: `signoff sim signoff/ilcm.toml model --corner tt` on bf4d4b1, `signoff sim signoff/ilcm.toml loop --corner
+tt|ss|ff` on bf4d4b1 (tt) and 2455b11 (ss and ff), and `bash tb/run_logic.sh`, `run_track.sh`, `run_start.sh`
+and `run_reset.sh` on 2455b11, in /work/runs/gain2.
+
+## A port-order slip in idac does not reach the model (model bench at tt)
+
+A planted slip that swapped d5 and d6 in idac's port list left reset_to_lock met at tt (7.62 us) and moved
+tracking_bandwidth down to 1.32 MHz. The model bench builds its DAC table from the current of each switched
+source at code 127 and the decode that it expects, so a slip in the decoder or the port order never enters the
+table, and only the fitted tuning points at code 64 saw it (model_settled_err_6g_pct -1.51% against +0.21%
+clean). The same table stands behind the ring bench's DAC figures. A slip in the sources' sizes does reach the
+model, and the planted circuit fault is one of those. Not mended: a DAC table read code by code through the ports
+would close the gap.
+Run: `signoff sim signoff/ilcm.toml model --corner tt` on a copy of 2455b11 with the port order swapped,
+/work/runs/gain2/fault_model_tt.
