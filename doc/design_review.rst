@@ -685,9 +685,9 @@ detector and circuits, T the tracking logic and the model, and P the revised pla
      - tracking_bandwidth is the small-signal figure with the ring's estimated random phase noise on, at strength 7,
        the weakest in use. At the reset gain of 4/256 it read 3.16, 2.94 and 3.09 MHz at tt, ss and ff, so the
        reset gain is now 2/256.
-     - tracking_bandwidth at every corner (model bench). At 2/256 it reads 1.75 MHz at tt, with 1.08 MHz for the
-       0.5-LSB step and reset to lock in 7.61 us (model bench on bf4d4b1). ss and ff are not yet run on the model at 2/256
-       (tracking_bandwidth on the pending list).
+     - tracking_bandwidth at every corner (model bench). At 2/256 it reads 1.75 MHz at tt and 1.72 MHz at ss, with
+       1.08 and 0.98 MHz for the 0.5-LSB step and reset to lock in 7.61 and 7.84 us (model bench on bf4d4b1 at tt
+       and 2455b11 at ss). ff is not yet run on the model at 2/256 (tracking_bandwidth on the pending list).
    * - P11
      - A 40-cycle run A on transistors takes about half an hour a corner, and the loop bench with its settling runs
        and a whole model fit took 45 to 51 minutes a corner.

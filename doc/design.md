@@ -712,12 +712,14 @@ the divider's delay.
 | track_bw_half_lsb_mhz | the same without noise for a 0.5-LSB step, the wider of both signs, and no figure when the ring slips |
 | track_relock_2lsb_us | time until lock is held again after a 2-LSB step without noise, the slower sign |
 
-At the reset gain of 2/256 the model bench reads 1.75 MHz at tt, 1.08 MHz for the 0.5-LSB step and reset to lock in
-7.61 us (model bench at tt on bf4d4b1). At 4/256 the small-signal figure was 3.16 MHz at tt, 2.94 at ss and 3.09 at
+At the reset gain of 2/256 the model bench reads 1.75 MHz at tt and 1.72 MHz at ss, 1.08 and 0.98 MHz for the
+0.5-LSB step, and reset to lock in 7.61 and 7.84 us (model bench at tt on bf4d4b1 and at ss on 2455b11). At half
+the estimated noise the small-signal figure rises to 1.94 and 2.07 MHz, because the detector's linearised gain
+falls as the noise grows. At 4/256 the small-signal figure was 3.16 MHz at tt, 2.94 at ss and 3.09 at
 ff, over the specification's 2.5 MHz, which is why the gain came down. The strapped 2-LSB steps hold lock again
-after 4.07 and 10.98 us at tt. A strapped slip moves no LSB, so these runs only slew, and the down step slips 139
+after 4.07 and 10.98 us at tt and 3.04 and 3.81 us at ss. A strapped slip moves no LSB, so these runs only slew, and the down step slips 139
 times on the way. The unstrapped controller moves one LSB a slip and relocks the same steps within 345 cycles in the
-logic testbench (below). ss and ff have not been run on the model at 2/256.
+logic testbench (below). ff has not been run on the model at 2/256.
 
 tools/ilcm/model_step.py repeats the loop bench's step runs on the model. It straps the logic into TRACK at the
 transistor runs' preset codes with the model's ring settled there, writes the loop bench's tracking gain, runs 8

@@ -1460,8 +1460,8 @@ Run: the clean-clone CI of 91c1c2c (model bench at tt, ss and ff).
 
 At the reset gain of 4/256 the small-signal tracking bandwidth read 3.16, 2.94 and 3.09 MHz at tt, ss and ff, over
 its 2.5 MHz (previous note). The reset gain is now 2/256 (2^F / 128, and 1 below seven fraction bits), and the loop
-bench's transistor runs follow it. At tt the model bench reads 1.75 MHz, with 1.08 MHz for the 0.5-LSB step and
-reset to lock in 7.61 us. Its strapped 2-LSB steps, where a slip moves no LSB, hold lock again after 4.07 us (up)
+bench's transistor runs follow it. The model bench reads 1.75 MHz at tt and 1.72 MHz at ss, with 1.08 and 0.98 MHz
+for the 0.5-LSB step and reset to lock in 7.61 and 7.84 us. ff was not run on the model. Its strapped 2-LSB steps, where a slip moves no LSB, hold lock again after 4.07 us (up)
 and 10.98 us (down, 139 slips), against 5.82 us at 4/256. The unstrapped controller in the logic testbench relocks
 both steps at every committed fit in 129 to 345 cycles after at most two slips. The logic testbench passes all 35
 cases, and the start-up and reset testbenches pass. The TRACK testbench failed one check, which read the reset
@@ -1478,18 +1478,23 @@ the transistor side, and model_agreement stays pending.
 
 A first attempt, on the controller before the relock in TRACK, read 1.49 to 1.73 MHz in the model, but its logic
 testbench failed four checks there and model_err_pct at tt moved from 21.9% to 34.8%.
-Run: `signoff sim signoff/ilcm.toml model --corner tt` on bf4d4b1, `signoff sim signoff/ilcm.toml loop --corner
+Run: `signoff sim signoff/ilcm.toml model --corner tt|ss` on bf4d4b1 and 2455b11, `signoff sim signoff/ilcm.toml loop --corner
 tt|ss|ff` on bf4d4b1 (tt) and 2455b11 (ss and ff), and `bash tb/run_logic.sh`, `run_track.sh`, `run_start.sh`
 and `run_reset.sh` on 2455b11, in /work/runs/gain2.
 
-## A port-order slip in idac does not reach the model (model bench at tt)
+## Two DAC slips that the model's rows do not catch (model bench at tt)
 
-A planted slip that swapped d5 and d6 in idac's port list left reset_to_lock met at tt (7.62 us) and moved
-tracking_bandwidth down to 1.32 MHz. The model bench builds its DAC table from the current of each switched
-source at code 127 and the decode that it expects, so a slip in the decoder or the port order never enters the
-table, and only the fitted tuning points at code 64 saw it (model_settled_err_6g_pct -1.51% against +0.21%
-clean). The same table stands behind the ring bench's DAC figures. A slip in the sources' sizes does reach the
-model, and the planted circuit fault is one of those. Not mended: a DAC table read code by code through the ports
-would close the gap.
-Run: `signoff sim signoff/ilcm.toml model --corner tt` on a copy of 2455b11 with the port order swapped,
-/work/runs/gain2/fault_model_tt.
+We looked for a circuit slip that moves a row of the model, and two DAC slips in idac did not. With d5 and d6
+swapped in idac's port list, reset_to_lock stayed met at tt (7.62 us) and tracking_bandwidth fell to 1.32 MHz. The
+model bench builds its DAC table from the current of each switched source at code 127 and the decode it expects, so
+a slip in the decoder or the port order never enters the table. Only the tuning points at code 64 saw it
+(model_settled_err_6g_pct -1.51% against +0.21% clean). The ring bench's DAC figures come from the same table. With
+the sizes of the LSB source and the first thermometer element swapped, the table did carry the slip (odd codes
+about eight LSB above the even code below), but the controller still locked in 7.25 us, and the tracking loop
+slipped so often (1,763 slips over the 128 noise runs) that the small-signal figure fell to 0.44 MHz. Both rows
+only fail on the high side, and a DAC that the loop cannot follow reads as a slow loop, not a fast one. Neither
+patch is kept as a fault. A slip that misleads the band search, such as two band capacitors swapped in the ring,
+is the next candidate for reset_to_lock, and a DAC table read code by code through the ports would close the gap
+above.
+Run: `signoff sim signoff/ilcm.toml model --corner tt` on copies of 2455b11 with each slip planted,
+/work/runs/gain2/fault_model_tt and fault2_model_tt (17.0 and 15.8 minutes, 26.8 and 24.7 CPU-minutes).
