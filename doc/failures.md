@@ -1473,3 +1473,46 @@ fails once more first. The 8 CPU minutes aimed at is not reached, since the seed
 tt.
 Runs: `signoff sim signoff/ilcm.toml conv --corner tt` on 14fd92f and on e1c87ee, the same at ss on both, and at ff
 on e1c87ee.
+
+## The reset gain of 2/256 (model bench at tt, loop bench at tt, ss and ff, logic testbenches)
+
+At the reset gain of 4/256 the small-signal tracking bandwidth read 3.16, 2.94 and 3.09 MHz at tt, ss and ff, over
+its 2.5 MHz (previous note). The reset gain is now 2/256 (2^F / 128, and 1 below seven fraction bits), and the loop
+bench's transistor runs follow it. The model bench reads 1.75 MHz at tt and 1.72 MHz at ss, with 1.08 and 0.98 MHz
+for the 0.5-LSB step and reset to lock in 7.61 and 7.84 us. ff was not run on the model. Its strapped 2-LSB steps, where a slip moves no LSB, hold lock again after 4.07 us (up)
+and 10.98 us (down, 139 slips), against 5.82 us at 4/256. The unstrapped controller in the logic testbench relocks
+both steps at every committed fit in 129 to 345 cycles after at most two slips. The logic testbench passes all 35
+cases, and the start-up and reset testbenches pass. The TRACK testbench failed one check, which read the reset
+gain of its ten-fraction-bit controller after a gain write on the bus that both controllers share. At 4/256 that
+write and the reset value were both 16, so the check never saw the reset. It now reads the gain before the first
+write.
+
+On transistors the loop holds lock at every corner at 2/256, with held_cycles of 10 at tt, ss and ff, phase_err_ps
+of 1.59, 2.13 and 2.61, spur_dbc of -47.4, -43.7 and -41.6 and power_mw of 2.35, 2.11 and 2.73. model_err_pct reads
+34.8%, 52.2% and 43.8%, against 21.9%, 30.5% and 18.0% at 4/256 on 7072563. At tt and ss the model's worse step
+takes as long at 4/256 as at 2/256 in scratch step runs of the same fits. At ff the model's steps read 18.85 and
+11.04 ns on both builds, while the transistors' -20 ps step fell from 11.79 to 7.68 ns. The move is therefore on
+the transistor side, and model_agreement stays pending.
+
+A first attempt, on the controller before the relock in TRACK, read 1.49 to 1.73 MHz in the model, but its logic
+testbench failed four checks there and model_err_pct at tt moved from 21.9% to 34.8%.
+Run: `signoff sim signoff/ilcm.toml model --corner tt|ss` on bf4d4b1 and 2455b11, `signoff sim signoff/ilcm.toml loop --corner
+tt|ss|ff` on bf4d4b1 (tt) and 2455b11 (ss and ff), and `bash tb/run_logic.sh`, `run_track.sh`, `run_start.sh`
+and `run_reset.sh` on 2455b11, in /work/runs/gain2.
+
+## Two DAC slips that the model's rows do not catch (model bench at tt)
+
+We looked for a circuit slip that moves a row of the model, and two DAC slips in idac did not. With d5 and d6
+swapped in idac's port list, reset_to_lock stayed met at tt (7.62 us) and tracking_bandwidth fell to 1.32 MHz. The
+model bench builds its DAC table from the current of each switched source at code 127 and the decode it expects, so
+a slip in the decoder or the port order never enters the table. Only the tuning points at code 64 saw it
+(model_settled_err_6g_pct -1.51% against +0.21% clean). The ring bench's DAC figures come from the same table. With
+the sizes of the LSB source and the first thermometer element swapped, the table did carry the slip (odd codes
+about eight LSB above the even code below), but the controller still locked in 7.25 us, and the tracking loop
+slipped so often (1,763 slips over the 128 noise runs) that the small-signal figure fell to 0.44 MHz. Both rows
+only fail on the high side, and a DAC that the loop cannot follow reads as a slow loop, not a fast one. Neither
+patch is kept as a fault. A slip that misleads the band search, such as two band capacitors swapped in the ring,
+is the next candidate for reset_to_lock, and a DAC table read code by code through the ports would close the gap
+above.
+Run: `signoff sim signoff/ilcm.toml model --corner tt` on copies of 2455b11 with each slip planted,
+/work/runs/gain2/fault_model_tt and fault2_model_tt (17.0 and 15.8 minutes, 26.8 and 24.7 CPU-minutes).
