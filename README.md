@@ -70,7 +70,7 @@ The model, with its tuning corrected to the settled ring and its detector zero t
 from reset in 7.35-7.58 us. The controller relocks in TRACK after a slip, and the logic bench passes all 35 of its
 cases, the 2-LSB relock at every corner's fit among them.
 
-The loop bench tracks at the logic's reset gain of 4/256 and straps the accumulator's fraction with the preset code.
+The loop bench tracks at the logic's reset gain of 2/256 and straps the accumulator's fraction with the preset code.
 It makes the split run (doc/design.md, closed loop): run A from a 30 ps error on the model fitted at the corner, and
 10 cycles from the null and the two 20 ps steps on transistors. The starver bias now settles within a few ns of a
 start from the operating point, so the bench no longer runs the ring free for 150 ns first.

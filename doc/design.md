@@ -758,7 +758,8 @@ falls as the noise grows. At 4/256 the small-signal figure was 3.16 MHz at tt, 2
 ff, over the specification's 2.5 MHz, which is why the gain came down. The strapped 2-LSB steps hold lock again
 after 4.07 and 10.98 us at tt and 3.04 and 3.81 us at ss. A strapped slip moves no LSB, so these runs only slew, and the down step slips 139
 times on the way. The unstrapped controller moves one LSB a slip and relocks the same steps within 345 cycles in the
-logic testbench (below). ff has not been run on the model at 2/256.
+logic testbench (below). At ff the model bench reads 1.82 MHz, 1.01 MHz for the 0.5-LSB step and reset to lock in
+7.60 us, and its strapped down step is still slipping at the end of the run (model bench at ff on a568e76).
 
 tools/ilcm/model_step.py repeats the loop bench's step runs on the model. It straps the logic into TRACK at the
 transistor runs' preset codes with the model's ring settled there, writes the loop bench's tracking gain, runs 8
