@@ -694,5 +694,8 @@ detector and circuits, T the tracking logic and the model, and P the revised pla
      - medium
      - The loop bench makes the specification's split run: run A on the model fitted in the same bench at that
        corner, and ten cycles on transistors from the null (run L) with the +20 ps and -20 ps steps in runs of their
-       own. The model is fitted at the band in use only.
-     - runs/ci-times.md from the clean-clone CI run; loop_time on the pending list while a corner exceeds 30 minutes.
+       own. The model is fitted at the band in use only. The ring bench tunes about 40 points in CI with each
+       operating point found by source stepping, and `make ring-table` runs the whole table. The converter's seed
+       runs are shorter at the same seeds and targets.
+     - runs/ci-times.md from the clean-clone CI run of f393ede: 45.1 minutes on 8 cores, no bench over 24.8 minutes a
+       corner.
