@@ -1516,3 +1516,17 @@ is the next candidate for reset_to_lock, and a DAC table read code by code throu
 above.
 Run: `signoff sim signoff/ilcm.toml model --corner tt` on copies of 2455b11 with each slip planted,
 /work/runs/gain2/fault_model_tt and fault2_model_tt (17.0 and 15.8 minutes, 26.8 and 24.7 CPU-minutes).
+
+## A weak injection segment that the tracking row does not catch (model bench at tt)
+
+The third attempt at a circuit slip that moves a row of the model went after tracking_bandwidth from the other
+side. A weaker injection pulls the ring less a cycle, so a frequency error leaves a larger phase error at the
+detector, and the small-signal loop runs faster. We planted two slips in the ring's injection segments, each made
+by copying the unit segment's line into the 4x segment. With only the limiter of segment 2 left at the unit's 5
+fins (20 fins at strength 7 instead of 35), tracking_bandwidth rose from 1.75 to 1.97 MHz at tt. With the switch
+at 2 fins as well, it rose to 2.18 MHz. reset_to_lock read 7.33 us in both, against 7.61 us clean. The row moved in
+the expected direction, but stayed under its 2.5 MHz, so neither slip is kept as a fault. The margin of the
+tracking row at tt is about 0.75 MHz, and a slip that fails it needs a beta about half of today's (an injection
+segment left out whole, or the vinj mirror at a fraction of its fins) or a DAC LSB about 1.4 times today's.
+Run: `signoff sim signoff/ilcm.toml model --corner tt` on clean clones of a9337a6 with each slip planted in
+spice/ring.sp, /work/runs/fault3/model_A and model_B.
