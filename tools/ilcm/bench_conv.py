@@ -924,7 +924,6 @@ def main():
         duty_runs(corner, runner, str(cells_path), cells_text)
     finally:
         print(f"# ngspice CPU time: {simulator_minutes():.1f} min", flush=True)
-    print_figure("conv_cpu_min", simulator_minutes())
     print_figure("bench_minutes", (time.monotonic() - started) / 60)
     print_figure("bench_cpu_minutes", simulator_minutes())
     return 0

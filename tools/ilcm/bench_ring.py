@@ -411,6 +411,11 @@ def worst_step(fit, currents):
     return worst
 
 
+def grid_table(grid, range_code):
+    """Band by tuning code, NaN where a point was not run."""
+    return np.array([[grid.get((range_code, band, code), np.nan) for code in TUNING_CODES] for band in range(BANDS)])
+
+
 def middle_bands(bottom, top, current, targets, margin=MIDDLE_MARGIN):
     """The bands whose middle code a setting for one of targets may use.
 
@@ -1020,14 +1025,11 @@ def main():
             grid.update(more)
             power.update(more_power)
             grid_points += middles
-            frequency_grid = np.array([[grid.get((chosen, band, code), np.nan) for code in TUNING_CODES]
-                                       for band in range(BANDS)])
-            curve = tuning_figures(frequency_grid, current)["curve"]
+            curve = tuning_figures(grid_table(grid, chosen), current)["curve"]
             bands = sorted({setting_band(curve, hz) for hz in DETECTOR_HZ})
         if any((chosen, band, MIDDLE_CODE) not in grid for band in bands):
             raise SimulationError(f"the settings at bands {bands} still lack a middle code")
-    frequency_grid = np.array([[grid.get((chosen, band, code), np.nan) for code in TUNING_CODES]
-                               for band in range(BANDS)])
+    frequency_grid = grid_table(grid, chosen)
     figures = tuning_figures(frequency_grid, current)
     if table:
         write_table(ROOT / table, corner, chosen, frequency_grid, figures)
