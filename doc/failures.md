@@ -1530,3 +1530,15 @@ tracking row at tt is about 0.75 MHz, and a slip that fails it needs a beta abou
 segment left out whole, or the vinj mirror at a fraction of its fins) or a DAC LSB about 1.4 times today's.
 Run: `signoff sim signoff/ilcm.toml model --corner tt` on clean clones of a9337a6 with each slip planted in
 spice/ring.sp, /work/runs/fault3/model_A and model_B.
+
+## Source stepping alone in the model bench (model bench at ff)
+
+The ring bench and the converter now skip gmin stepping, which failed before source stepping found every operating
+point we looked at. The same option in the model bench's decks cut its time at tt and ss to about 9 minutes (14 CPU
+minutes) with the same figures, but at ff one tuning deck (model_tune1) stopped: source stepping failed, the
+transient's operating point was not found, and ngspice gave up on "timestep too small" at node r1. The gmin steps
+that the option skips are what start that deck. The option was taken out of the model bench again, and the ring
+bench keeps it without a fallback, since its decks started at tt, ss and ff. A deck that fails with it falls back
+only in the converter, whose solver list tries the full stepping next. The model bench would take the same list.
+Run: `signoff sim signoff/ilcm.toml model --corner tt|ss|ff --out /work/runs/integ3/model_tt|ss|ff` on a568e76 with
+the option added (not committed).
