@@ -1539,6 +1539,6 @@ minutes) with the same figures, but at ff one tuning deck (model_tune1) stopped:
 transient's operating point was not found, and ngspice gave up on "timestep too small" at node r1. The gmin steps
 that the option skips are what start that deck. The option was taken out of the model bench again, and the ring
 bench keeps it without a fallback, since its decks started at tt, ss and ff. A deck that fails with it falls back
-only in the converter, whose solver list tries the full stepping next. The model bench would take the same list.
+only in the converter, whose solver list tries the full stepping next. The model bench could use the same list.
 Run: `signoff sim signoff/ilcm.toml model --corner tt|ss|ff --out /work/runs/integ3/model_tt|ss|ff` on a568e76 with
 the option added (not committed).
