@@ -45,6 +45,7 @@ module ilcm_ctrl #(
     localparam int ACC_BITS = 7 + FRACTION_BITS;
     localparam logic [ACC_BITS-1:0] ACC_MAX = ACC_BITS'(127) << FRACTION_BITS;
     localparam logic [ACC_BITS-1:0] ACC_LSB = ACC_BITS'(1) << FRACTION_BITS;
+    localparam logic [ACC_BITS-1:0] ACC_HALF = ACC_BITS'(1) << (FRACTION_BITS - 1);
     localparam int GAIN_MAX = (79 * (2 ** FRACTION_BITS)) / 1000;
     localparam int GAIN_RESET = (FRACTION_BITS >= 7) ? (2 ** FRACTION_BITS) / 128 : 1;
     localparam int GAIN_BITS = $clog2(GAIN_MAX + 1);
@@ -75,6 +76,13 @@ module ilcm_ctrl #(
     localparam int ALIGN_WINDOW = 32;
     localparam int NUDGED_WINDOW = 128;
     localparam int FLL_WINDOW = 256;
+    localparam int RELOCK_WINDOW = 32;
+    localparam int RELOCK_NUDGES = 4;
+    localparam int RELOCK_LIMIT = 6;
+    localparam int HELD_WINDOWS = 4;
+
+    // The rotation sum runs through every window, so it holds one step a cycle over the longest.
+    localparam int ROTATION_BITS = $clog2(FLL_WINDOW + 1) + 1;
 
     // Range from the count at band 8, DAC 64 and r = 2. The steps of 0.5, 0.75, 1.0 and 1.25 of the base current
     // are split at their geometric means, so a count above 104 (of 64) wants r = 0.
@@ -190,9 +198,9 @@ module ilcm_ctrl #(
     logic [COUNT_BITS:0]    edge_sum;
     logic [COUNT_BITS-1:0]  edge_total;
     logic [COUNT_BITS-1:0]  last_count;
-    logic signed [6:0]      rotation_sum;
-    logic signed [6:0]      rotation_total;
-    logic signed [6:0]      rotation_step;
+    logic signed [ROTATION_BITS-1:0] rotation_sum;
+    logic signed [ROTATION_BITS-1:0] rotation_total;
+    logic signed [ROTATION_BITS-1:0] rotation_step;
     logic [1:0]             quadrant;
     logic [1:0]             quadrant_last;
     logic [1:0]             quadrant_change;
@@ -266,6 +274,22 @@ module ilcm_ctrl #(
     logic [8:0] slip_age_recent;
     logic [8:0] slip_age_earlier;
 
+    // relock wait
+    logic [4:0]                      relock_count;
+    logic [2:0]                      relock_nudges;
+    logic signed [ROTATION_BITS-1:0] relock_rotation;
+    logic signed [ROTATION_BITS-1:0] relock_total;
+    logic                            relock_window_end;
+    logic                            relock_nudge;
+    logic                            relock_release;
+    logic                            relock_resume;
+    logic                            nudge_down;
+    logic                            phase_nudge;
+    logic                            phase_nudged;
+    logic [ACC_BITS-1:0]             relock_base;
+    logic [2:0]                      relocks;
+    logic [1:0]                      good_run;
+
     // divider domain
     logic [DIVIDER_COUNT_BITS-1:0] divider_count;
     logic [DIVIDER_COUNT_BITS-1:0] divider_count_next;
@@ -286,6 +310,8 @@ module ilcm_ctrl #(
     logic       lor_div;
     logic       lor_ref;
     logic       lor_ref_last;
+    logic       lor_parity_div;
+    logic       lor_parity_ref;
     logic       lor_ack_ref;
     logic       lor_ack_div;
     logic       reference_back;
@@ -372,11 +398,17 @@ module ilcm_ctrl #(
 
     // A slip past the early edge of rot shows bb = 0 and one past the late edge bb = 1, so the slip's first
     // cycle in an unstrapped TRACK moves the accumulator one LSB the way bb already points. The accumulator then
-    // holds until injection is back on.
-    assign slip_kick = slip_start && current_state == TRACK && !strap_track;
+    // holds until injection is back on, apart from the relock wait's half-LSB nudges.
+    assign slip_kick = slip_start && current_state == TRACK && !strap_track && !realign;
 
     always_comb begin
-        if (current_state == TRACK && realign && !slip_kick)
+        if (current_state == TRACK && realign && relock_nudge && nudge_down)
+            accumulator_next = (accumulator < ACC_HALF) ? '0 : accumulator - ACC_HALF;
+        else if (current_state == TRACK && realign && relock_nudge)
+            accumulator_next = (accumulator > ACC_MAX - ACC_HALF) ? ACC_MAX : accumulator + ACC_HALF;
+        else if (current_state == TRACK && realign && relock_resume)
+            accumulator_next = relock_base;
+        else if (current_state == TRACK && realign)
             accumulator_next = accumulator;
         else if (!slip_kick)
             accumulator_next = accumulator_step;
@@ -423,7 +455,8 @@ module ilcm_ctrl #(
     assign quadrant_change = quadrant - quadrant_last;
     assign near_null       = (quadrant == 2'd3)
                              || quadrant[1] && quadrant_last[1] && (quadrant[0] != quadrant_last[0]);
-    assign rotation_step   = (quadrant_change == 2'd1) ? 7'sd1 : (quadrant_change == 2'd3) ? -7'sd1 : 7'sd0;
+    assign rotation_step   = (quadrant_change == 2'd1) ? ROTATION_BITS'(1)
+                           : (quadrant_change == 2'd3) ? -ROTATION_BITS'(1) : '0;
     assign rotation_total  = rotation_sum + rotation_step;
 
     always_comb begin
@@ -551,8 +584,25 @@ module ilcm_ctrl #(
     assign slip             = !rot;
     assign slip_start       = slip && quadrant_last[1];
     assign rot_window_total = rot_window && rot;
-    assign rot_low_total    = rot_low_window && slip;
-    assign slip_event       = slip_start || window_last && rot_low_total;
+    assign rot_low_total    = rot_low_window && slip && !realign;
+    assign slip_event       = slip_start && !realign || window_last && rot_low_total;
+
+    // relock wait
+    // With injection off the ring rotates, so a fall of rot is no slip and a window with rot low is no slip
+    // either. After each quiet window the accumulator moves half an LSB toward the null. A window that showed
+    // the ring rotating moves it against the rotation, and that nudge is kept, because it corrects the
+    // frequency. A window with no rotation finds the ring within a few hundredths of an LSB, so its nudge goes
+    // the shorter way round to the null as bb shows (down while early), and every later window does the same.
+    // Those nudges only bring the phase into view, so the accumulator goes back to the kept value when
+    // injection returns. The wait is bounded like INJECT's alignment: after the last nudge's window injection
+    // comes back on anyway.
+    assign relock_total      = relock_rotation + rotation_step;
+    assign relock_window_end = realign && !near_null && (relock_count == 5'(RELOCK_WINDOW - 1));
+    assign relock_nudge      = relock_window_end && (relock_nudges != 3'(RELOCK_NUDGES));
+    assign relock_release    = relock_window_end && (relock_nudges == 3'(RELOCK_NUDGES));
+    assign relock_resume     = realign && (near_null || relock_release);
+    assign phase_nudge       = phase_nudged || (relock_total == 0);
+    assign nudge_down        = phase_nudge ? !bb : (relock_total > 0);
     assign late_total       = late_count + 7'(bb);
     assign balanced         = (late_total >= 7'(BALANCE_LOW)) && (late_total <= 7'(BALANCE_HIGH));
     assign on_frequency     = (edge_total >= COUNT_BITS'(PERIODS_LOW)) && (edge_total <= COUNT_BITS'(PERIODS_HIGH));
@@ -612,6 +662,13 @@ module ilcm_ctrl #(
             slip_age_recent    <= 9'(SLIP_SPAN);
             slip_age_earlier   <= 9'(SLIP_SPAN);
             realign            <= 1'b0;
+            relock_count       <= '0;
+            relock_nudges      <= '0;
+            relock_rotation    <= '0;
+            phase_nudged       <= 1'b0;
+            relock_base        <= '0;
+            relocks            <= '0;
+            good_run           <= '0;
             bad_windows        <= '0;
             unbalanced_windows <= '0;
         end else if (restart) begin
@@ -675,6 +732,8 @@ module ilcm_ctrl #(
                     slip_age_recent    <= 9'(SLIP_SPAN);
                     slip_age_earlier   <= 9'(SLIP_SPAN);
                     realign            <= 1'b0;
+                    relocks            <= '0;
+                    good_run           <= '0;
                     bad_windows        <= '0;
                     unbalanced_windows <= '0;
                     window_count       <= '0;
@@ -988,6 +1047,8 @@ module ilcm_ctrl #(
                                         slip_age_recent    <= 9'(SLIP_SPAN);
                                         slip_age_earlier   <= 9'(SLIP_SPAN);
                                         realign            <= 1'b0;
+                                        relocks            <= '0;
+                                        good_run           <= '0;
                                         current_state      <= TRACK;
                                         if (window_good) begin
                                             failures       <= '0;
@@ -1030,10 +1091,28 @@ module ilcm_ctrl #(
                     dac_code    <= accumulator_code + 7'(residue_sum[FRACTION_BITS]);
 
                     if (slip_kick) begin
-                        realign     <= 1'b1;
+                        realign         <= 1'b1;
+                        inject_flag     <= 1'b0;
+                        relock_count    <= '0;
+                        relock_nudges   <= '0;
+                        relock_rotation <= '0;
+                        phase_nudged    <= 1'b0;
+                        relock_base     <= accumulator_next;
+                        if (relocks != 3'(RELOCK_LIMIT))
+                            relocks <= relocks + 3'd1;
+                    end else if (realign && !relock_resume) begin
                         inject_flag <= 1'b0;
-                    end else if (realign && !near_null) begin
-                        inject_flag <= 1'b0;
+                        if (relock_window_end) begin
+                            relock_count    <= '0;
+                            relock_nudges   <= relock_nudges + 3'd1;
+                            relock_rotation <= '0;
+                            phase_nudged    <= phase_nudge;
+                            if (!phase_nudge)
+                                relock_base <= accumulator_next;
+                        end else begin
+                            relock_count    <= relock_count + 5'd1;
+                            relock_rotation <= relock_total;
+                        end
                     end else begin
                         realign     <= 1'b0;
                         inject_flag <= 1'b1;
@@ -1062,12 +1141,19 @@ module ilcm_ctrl #(
                     if (slip)
                         lock_flag <= 1'b0;
                     if (window_last) begin
+                        // A ring that the pulse does not pull can still show a good window or two between
+                        // slips, so the relock count clears only after four good windows in a row.
                         if (window_good) begin
+                            if (good_run == 2'(HELD_WINDOWS - 1))
+                                relocks <= '0;
+                            else
+                                good_run <= good_run + 2'd1;
                             lock_flag      <= 1'b1;
                             bad_windows    <= '0;
                             failures       <= '0;
                             track_restarts <= '0;
                         end else begin
+                            good_run <= '0;
                             if (bad_windows != 2'd0)
                                 lock_flag <= 1'b0;
                             if (bad_windows != 2'd3)
@@ -1100,9 +1186,11 @@ module ilcm_ctrl #(
                                 step           <= STEP_RANGE;
                                 current_state  <= BAND;
                             end
-                        end else if (window_last && !balanced
-                                     && unbalanced_windows == 5'(UNBALANCED_LIMIT - 1)) begin
-                            // a TRACK that never balances is a failed attempt
+                        end else if (window_last && !balanced && unbalanced_windows == 5'(UNBALANCED_LIMIT - 1)
+                                     || slip_kick && relocks == 3'(RELOCK_LIMIT - 1)) begin
+                            // A TRACK that never balances is a failed attempt, and so is one that slips for the
+                            // sixth time without holding lock for four windows, as a pulse that does not pull
+                            // does.
                             lock_flag   <= 1'b0;
                             inject_flag <= 1'b0;
                             if (failures != 2'd0) begin
@@ -1121,13 +1209,15 @@ module ilcm_ctrl #(
                     end
                 end
 
-                // Counter loop on the DAC with injection off. A window with the DAC at a rail restarts BAND, so
-                // that a ring which has drifted out of the DAC's reach never sits off frequency, and such
-                // restarts are counted as in TRACK.
+                // Counter loop on the DAC with injection off. A window with the DAC at a rail or a count off N
+                // restarts BAND, so that a ring which has drifted out of the DAC's reach never sits off
+                // frequency, and such restarts are counted as in TRACK, so that a dead divider or a ring that no
+                // code brings to N ends in FAIL.
                 FLL: begin
                     inject_flag <= 1'b0;
                     if (window_last) begin
-                        if (dac_code == 7'd0 || dac_code == 7'd127) begin
+                        if (dac_code == 7'd0 || dac_code == 7'd127 || edge_total < COUNT_BITS'(FLL_WINDOW - 1)
+                            || edge_total > COUNT_BITS'(FLL_WINDOW + 1)) begin
                             if (track_restarts == 2'(RESTART_LIMIT)) begin
                                 cal_fail_flag <= 1'b1;
                                 current_state <= FAIL;
@@ -1146,13 +1236,6 @@ module ilcm_ctrl #(
                         end else if (edge_total == COUNT_BITS'(FLL_WINDOW - 1)) begin
                             dac_code     <= dac_code + 7'd1;
                             settle_count <= SETTLE_BITS'(SETTLE_COUNT);
-                        end else if (edge_total != COUNT_BITS'(FLL_WINDOW)) begin
-                            settle_count  <= SETTLE_BITS'(SETTLE_RANGE);
-                            range_value   <= 2'd2;
-                            band_code     <= 4'd8;
-                            dac_code      <= 7'd64;
-                            step          <= STEP_RANGE;
-                            current_state <= BAND;
                         end else begin
                             track_restarts <= '0;
                         end
@@ -1216,7 +1299,11 @@ module ilcm_ctrl #(
     // loss of reference
     // lor_div is set after eight silent divider periods and held until the reference domain has acknowledged it
     // and the reference is moving again. The reference domain turns injection off before it acknowledges, so
-    // inj_en can only rise again from its own flop.
+    // inj_en can only rise again from its own flop. A new flag flips lor_parity_div, and the acknowledge
+    // returns the parity of the flag it answers. A second dropout a few cycles after the first, which may stop
+    // the reference before its acknowledge has fallen, therefore never meets a stale acknowledge. A silence that
+    // starts again before the flag has cleared keeps the flag and its parity, since the reference domain has held
+    // injection and lock off since it saw the flag.
     assign reference_moved = (reference_gray_div != reference_gray_seen);
     assign silent          = (silent_count == 4'(SILENT_PERIODS));
 
@@ -1225,6 +1312,7 @@ module ilcm_ctrl #(
             reference_gray_seen <= '0;
             silent_count        <= '0;
             lor_div             <= 1'b0;
+            lor_parity_div      <= 1'b0;
         end else begin
             reference_gray_seen <= reference_gray_div;
             if (reference_moved)
@@ -1232,14 +1320,18 @@ module ilcm_ctrl #(
             else if (!silent)
                 silent_count <= silent_count + 4'd1;
 
-            if (!reference_moved && silent_count == 4'(SILENT_PERIODS - 1))
+            if (!reference_moved && silent_count == 4'(SILENT_PERIODS - 1)) begin
                 lor_div <= 1'b1;
-            else if (lor_ack_div && !silent)
+                if (!lor_div)
+                    lor_parity_div <= !lor_parity_div;
+            end else if (lor_ack_div == lor_parity_div && !silent) begin
                 lor_div <= 1'b0;
+            end
         end
     end
 
     ilcm_sync sync_lor (.clk(clk_ref), .rst_n(rst_ref_n), .d(lor_div), .q(lor_ref));
+    ilcm_sync sync_lor_parity (.clk(clk_ref), .rst_n(rst_ref_n), .d(lor_parity_div), .q(lor_parity_ref));
 
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
@@ -1247,7 +1339,8 @@ module ilcm_ctrl #(
             lor_ack_ref  <= 1'b0;
         end else begin
             lor_ref_last <= lor_ref;
-            lor_ack_ref  <= lor_ref;
+            if (lor_ref)
+                lor_ack_ref <= lor_parity_ref;
         end
     end
 

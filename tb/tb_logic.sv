@@ -15,6 +15,8 @@ module tb_logic;
     localparam real LOCK_LIMIT_US = 10.0;
     localparam real SEARCH_LIMIT_US = 20.0;
     localparam real CAL_FAIL_LIMIT_US = 40.0;
+    localparam real FLL_FAIL_LIMIT_US = 60.0;
+    localparam int  RELOCK_LIMIT = 1000;
 
     logic        clk_ref, clk_div, bb, rot;
     logic        rst_n;
@@ -79,6 +81,13 @@ module tb_logic;
     task automatic end_case();
         cases++;
         $display("case %s: %s", case_name, (case_failures == 0) ? "pass" : "FAIL");
+    endtask
+
+    // a further case on the running loop, without a reset
+    task automatic next_case(input string name);
+        case_name = name;
+        case_failures = 0;
+        $display("case %s", name);
     endtask
 
     // time and bus
@@ -309,11 +318,94 @@ module tb_logic;
             relock = -1;
     endtask
 
+
+    // A ring held at a fixed ratio of N f_ref whatever its codes, for FLL-only runs that cannot reach N.
+    bit  hold_ratio = 1'b0;
+    real held_ratio = 1.0;
+
+    always @(ring.reference_edge)
+        if (hold_ratio)
+            ring.frequency_offset_hz = held_ratio * n_target * REF_HZ
+                                       - ring.frequency_scale * ring.frequency_at(range_code, band, dac);
+
+    // passes through BAND, counted on entry
+    int band_entries = 0;
+    logic [3:0] state_seen = 4'd0;
+
+    always @(posedge clk_ref) begin
+        if (state == STATE_BAND && state_seen != STATE_BAND)
+            band_entries++;
+        state_seen = state;
+    end
+
+    // The sum of rotation steps over FINE's half-code window, kept here in an int beside the controller's own.
+    int  half_window_sum = 0;
+    int  half_window_seen = 0;
+    int  half_window_controller = 0;
+    int  half_window_first = 0;
+
+    always @(posedge clk_ref) begin
+        if (dut.current_state == 4'd2 && dut.step == 3'd3 && dut.half_step && dut.settle_count == '0
+            && !dut.lor_ref && rst_n) begin
+            half_window_sum = (dut.window_count == '0) ? int'(dut.rotation_step) : half_window_sum + int'(dut.rotation_step);
+            if (dut.window_last) begin
+                if (half_window_seen == 0) begin
+                    half_window_first = half_window_sum;
+                    half_window_controller = int'(dut.rotation_total);
+                end
+                half_window_seen++;
+            end
+        end
+    end
+
+    // A shift of the ring's free-running frequency as the first half-code window starts.
+    bit  shift_at_half = 1'b0;
+    real shift_lsb = 0.0;
+    real shift_hz = 0.0;
+
+    always @(posedge clk_ref)
+        if (shift_at_half && dut.current_state == 4'd2 && dut.step == 3'd3 && dut.half_step) begin
+            shift_hz = shift_lsb * ring.lsb_hz();
+            ring.frequency_offset_hz += shift_hz;
+            shift_at_half = 1'b0;
+        end
+
+    // Reference edges, counted while the reference runs.
+    int reference_edges = 0;
+
+    always @(ring.reference_edge)
+        reference_edges++;
+
+    // lor may clear only on an acknowledge that the reference domain gave after the flag was set.
+    bit acknowledged = 1'b0;
+    bit acknowledged_at_clear = 1'b0;
+
+    always @(posedge lor)
+        acknowledged = 1'b0;
+
+    always @(dut.lor_ack_ref)
+        if (lor)
+            acknowledged = 1'b1;
+
+    always @(negedge lor)
+        acknowledged_at_clear = acknowledged;
+
+    // A dropout of the given length, with lor, lock and injection read at its end.
+    task automatic dropout(input real ns, output bit set);
+        ring.reference_running = 1'b0;
+        wait_ns(ns);
+        set = lor && !lock && !inj_en;
+        ring.reference_running = 1'b1;
+    endtask
+
     // case bodies
     real taken, mean_error, fast_hz, return_time, lsb_largest, stretch;
     string lsb_corner;
     bit  reached, held, locked, failed, stayed;
     int  best_band, best_code, decisions_late, code_before, edges, slips, relock_cycles;
+    real relock_sizes [4] = '{1.0, 1.5, 2.0, 2.5};
+    string relock_name;
+    bit  set_first, set_second;
 
     task automatic cold_start(input int n, output bit got, output real time_us);
         @(negedge clk_ref);
@@ -611,6 +703,131 @@ module tb_logic;
                                                       taken, ring.frequency / (24.0 * REF_HZ)));
         check(harmonic_locks == 0, $sformatf("no lock on the harmonic (%0d edges)", harmonic_locks));
         harmonic_watch = 1'b0;
+        end_case();
+
+
+        // Relock sweep: a free-running step of 1.0 to 2.5 LSB up and back at N = 20, 24 and 28 on every fit must
+        // relock in TRACK within 1000 cycles.
+        foreach (corner_names[c])
+            foreach (n_values[k])
+                foreach (relock_sizes[j]) begin
+                    relock_name = $sformatf("relock_%s_n%0d_%0dp%0dlsb", corner_names[c], n_values[k],
+                                            int'($floor(relock_sizes[j])),
+                                            int'(10.0 * (relock_sizes[j] - $floor(relock_sizes[j]))));
+                    if (j == 0) begin
+                        begin_case(relock_name, corner_names[c], 0.0);
+                        cold_start(n_values[k], locked, taken);
+                        check(locked, $sformatf("locks before the steps (%.2f us)", taken));
+                    end else begin
+                        next_case(relock_name);
+                    end
+                    if (!(lock && state == STATE_TRACK)) begin
+                        wait_lock(SEARCH_LIMIT_US, taken, locked);
+                        check(locked, $sformatf("locks again before the steps (%.2f us)", taken));
+                    end
+                    hold_lock(128, held, mean_error);
+                    for (int sign = 0; sign < 2; sign++) begin
+                        ring.frequency_offset_hz = (sign == 0) ? relock_sizes[j] * ring.lsb_hz() : 0.0;
+                        track_step(RELOCK_LIMIT, stayed, edges, slips, relock_cycles);
+                        $display("  figure %s %s%.1f LSB: relock %0d cycles, %0d slips, %0d cycles with injection off, state %0d",
+                                 case_name, (sign == 0) ? "+" : "-", relock_sizes[j], relock_cycles, slips, edges, state);
+                        check(stayed && relock_cycles >= 0 && lock,
+                              $sformatf("relocks in TRACK within %0d cycles of the %s%.1f-LSB step (%0d cycles, state %0d)",
+                                        RELOCK_LIMIT, (sign == 0) ? "+" : "-", relock_sizes[j], relock_cycles, state));
+                    end
+                    end_case();
+                end
+
+        // FLL-only with a dead divider: every window reads no period, so BAND restarts and cal_fail follows
+        begin_case("fll_dead_divider", "tt", 0.0);
+        @(negedge clk_ref);
+        rst_n = 1'b1;
+        repeat (4) @(negedge clk_ref);
+        force clk_div = 1'b0;
+        bus_write(ADDR_MODE, 16'd1);
+        band_entries = 0;
+        wait_cal_fail(FLL_FAIL_LIMIT_US, taken, failed);
+        $display("  figure %s: cal_fail after %.2f us, %0d passes through BAND, state %0d", case_name, taken,
+                 band_entries, state);
+        check(failed, $sformatf("cal_fail within %.0f us (%.2f us, %0d passes through BAND)", FLL_FAIL_LIMIT_US,
+                                taken, band_entries));
+        check(band_entries == 3, $sformatf("three passes through BAND before cal_fail (%0d)", band_entries));
+        stayed = 1'b1;
+        repeat (500) begin
+            @(ring.reference_edge);
+            stayed &= cal_fail && !inj_en && !lock;
+        end
+        check(stayed, "cal_fail holds with injection off and no lock");
+        release clk_div;
+        end_case();
+
+        // FLL-only with the ring held 2% off N f_ref at every code, fast and slow
+        for (int k = 0; k < 2; k++) begin
+            begin_case((k == 0) ? "fll_ring_2pct_fast" : "fll_ring_2pct_slow", "tt", 0.0);
+            held_ratio = (k == 0) ? 1.02 : 0.98;
+            hold_ratio = 1'b1;
+            @(negedge clk_ref);
+            rst_n = 1'b1;
+            repeat (4) @(negedge clk_ref);
+            bus_write(ADDR_MODE, 16'd1);
+            band_entries = 0;
+            wait_cal_fail(FLL_FAIL_LIMIT_US, taken, failed);
+            $display("  figure %s: cal_fail after %.2f us, %0d passes through BAND, last count %0d, state %0d",
+                     case_name, taken, band_entries, dut.last_count, state);
+            check(failed, $sformatf("cal_fail within %.0f us (%.2f us, %0d passes through BAND)", FLL_FAIL_LIMIT_US,
+                                    taken, band_entries));
+            check(band_entries == 3, $sformatf("three passes through BAND before cal_fail (%0d)", band_entries));
+            repeat (8) @(ring.reference_edge);
+            check(!inj_en && !lock, "injection off and no lock after cal_fail");
+            hold_ratio = 1'b0;
+            end_case();
+        end
+
+        // A ring 6 LSB fast through FINE's 128-cycle half-code window: the rotation sum must not wrap, and the
+        // start must still lock.
+        begin_case("start_6lsb_off", "tt", 0.0);
+        half_window_seen = 0;
+        shift_lsb = 6.0;
+        shift_at_half = 1'b1;
+        cold_start(28, locked, taken);
+        shift_at_half = 1'b0;
+        $display("  figure %s: half-code window sum %0d (controller %0d), shift %.1f MHz, lock after %.2f us, state %0d",
+                 case_name, half_window_first, half_window_controller, shift_hz * 1.0e-6, taken, state);
+        check(half_window_seen > 0, $sformatf("a half-code window ran with the ring shifted (%0d)", half_window_seen));
+        check(half_window_seen > 0 && half_window_controller == half_window_first && half_window_first > 0,
+              $sformatf("the window's rotation sum reads the ring's rotation (%0d against %0d)",
+                        half_window_controller, half_window_first));
+        check(locked, $sformatf("locks (%.2f us)", taken));
+        hold_lock(256, held, mean_error);
+        check(held, "holds lock in TRACK on N for four windows");
+        end_case();
+
+        // Two reference dropouts with 1 to 10 reference cycles between them, so that the second can stop the
+        // reference while the first one's acknowledge is still on its way back. lor must be set by each, the
+        // last flag must clear on an acknowledge given after it was set, and the loop must lock again.
+        begin_case("lor_two_dropouts", "tt", 0.0);
+        cold_start(24, locked, taken);
+        check(locked, $sformatf("locks before the dropouts (%.2f us)", taken));
+        for (int apart = 1; apart <= 10; apart++) begin
+            if (!lock) begin
+                wait_lock(SEARCH_LIMIT_US, taken, locked);
+                check(locked, $sformatf("locks before the dropouts %0d cycles apart (%.2f us)", apart, taken));
+            end
+            dropout(200.0, set_first);
+            repeat (apart) @(ring.reference_edge);
+            dropout(200.0, set_second);
+            edges = reference_edges;
+            while (lor && reference_edges - edges < 100)
+                wait_ns(1.0);
+            edges = lor ? -1 : reference_edges - edges;
+            wait_lock(SEARCH_LIMIT_US, taken, locked);
+            $display("  figure %s %0d cycles apart: lor cleared %0d edges after the second return, acknowledged afresh %b, lock after %.2f us",
+                     case_name, apart, edges, acknowledged_at_clear, taken);
+            check(set_first && set_second, $sformatf("lor set, lock and injection off in both dropouts %0d cycles apart", apart));
+            check(edges > 0 && acknowledged_at_clear,
+                  $sformatf("lor clears on a fresh acknowledge, %0d cycles apart (%0d edges)", apart, edges));
+            check(locked && taken <= LOCK_LIMIT_US, $sformatf("locks again, %0d cycles apart (%.2f us)", apart, taken));
+        end
         end_case();
 
         // a long locked run for the dither's mean error

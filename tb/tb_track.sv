@@ -570,17 +570,29 @@ module tb_track;
         check(state == BAND && !inj_en && !lock && dut.track_restarts == 2'd1,
               "a third slip within 256 cycles restarts BAND, counted as a restart");
 
-        // unstrapped TRACK: rot held low counts a slip for every window with rot low throughout
+        // unstrapped TRACK: rot held low waits out the bounded relock wait with injection off, and then counts a
+        // slip for every window with injection on and rot low throughout
         restart_with(4'd5, 7'd64);
         cycles(300);
         strap_track = 1'b0;
         ring_model_on = 1'b0;
         @(negedge clk_ref);
         rot = 1'b0;
-        cycles(120);
-        held = (state == TRACK);
-        cycles(80);
-        check(held && state == BAND, "rot held low restarts BAND within three windows");
+        held = 1'b1;
+        repeat ((dut.RELOCK_NUDGES + 1) * dut.RELOCK_WINDOW) begin
+            cycles(1);
+            held &= (state == TRACK) && !inj_en;
+        end
+        cycles(2);
+        check(held && state == TRACK && inj_en, $sformatf("rot held low keeps injection off for the %0d-cycle relock wait",
+                                                          (dut.RELOCK_NUDGES + 1) * dut.RELOCK_WINDOW));
+        held = 1'b1;
+        repeat (3 * 64 - 4) begin
+            cycles(1);
+            held &= (state == TRACK);
+        end
+        cycles(64 + 8);
+        check(held && state == BAND, "rot held low then restarts BAND within four windows");
         rot = 1'b1;
         ring_model_on = 1'b1;
 

@@ -405,7 +405,8 @@ Every signal that changes domain goes through a named two-flop synchroniser (ilc
   back into binary and differenced every cycle. A window's count is therefore the difference of two samples.
 - sync_reference_gray carries a 3-bit Gray count of reference cycles into the divider domain. A change between
   divider edges means the reference is moving.
-- sync_lor and sync_lor_ack carry the loss-of-reference flag and its acknowledgement.
+- sync_lor and sync_lor_parity carry the loss-of-reference flag and its parity bit, and sync_lor_ack carries the
+  acknowledgement, which returns the parity of the flag it answers.
 
 Both Gray counts are registered straight from their own flops, so a sample taken mid-change reads one neighbour
 or the other and never a third value. A single toggle would not do, because a divider edge that keeps landing in
@@ -576,23 +577,43 @@ pair shows the ring near the null again, by the same test that INJECT's alignmen
 there. We hold injection off because a slipping ring can be captured at the phase transfer's second stable point
 (below), where rot = 0 and bb keeps one sign. In a first version that kept injection on, the ff fit's +2-LSB step
 was held there for about 57 cycles, the early decisions walked the accumulator almost one more LSB down, and the
-ring then slipped the other way. A 2-LSB step typically takes one or two slips, each worth one LSB, and the window
-that follows the last one brings lock back.
+ring then slipped the other way.
+
+The wait with injection off is bounded like INJECT's alignment. It runs in 32-cycle windows, and after each window
+in which the pair has not shown the null the accumulator moves half an LSB. A window that saw the ring rotate moves
+it against the rotation (down for a fast ring, whose pair counts up), and that nudge is kept, because it corrects
+the frequency that the kick left. A window with no rotation means the ring is within a few hundredths of an LSB of
+N f_ref, so it would take hundreds of cycles to drift into view. Its nudge goes the shorter way round to the null
+as bb shows (down while the ring sits early, up while late), every later window of the same wait does the same,
+and the accumulator returns to the kept value when injection comes back. After four nudges the fifth window turns
+injection on anyway, so the wait lasts at most 160 cycles. With injection off a fall of rot is rotation rather
+than a slip, so neither it nor a window with rot low counts toward the slip limit. In an earlier version every
+wait window with rot low counted as a slip, and a kick that left a few hundredths of an LSB made three of them and
+restarted BAND. A 2-LSB step typically takes one or two slips, each worth one LSB, and the window that follows the
+last one brings lock back. On the present fits the relock sweep (1.0 to 2.5 LSB up and down at N = 20, 24 and 28)
+relocks in 129 to 593 cycles.
 
 An unstrapped TRACK restarts BAND on three slips within 256 cycles, on a window off N, and on a window with the
-accumulator at a rail throughout. A slip counts on its first cycle, and a window with rot = 0 on every cycle counts
-as one more, so that a ring held away from the lower crossing restarts within three windows rather than sitting
-there with lock low. Sixteen unbalanced windows in a row count as a failed attempt, as in INJECT. A restart is not
+accumulator at a rail throughout. A slip counts on its first cycle with injection on, and a window with injection
+on and rot = 0 on every cycle counts as one more, so that a ring held away from the lower crossing restarts within
+four windows of the end of the relock wait rather than sitting there with lock low. Sixteen unbalanced windows in
+a row count as a failed attempt, as in INJECT, and so does a sixth slip without four good windows in a row since
+INJECT. A pulse that does not pull the ring leaves the tracking loop alone to hold it, and it does, for a good
+window or two between slips, so a single good window does not clear that count. A restart is not
 a failed attempt, but the controller counts them, and the third restart with no good window since the last one
 sets cal_fail and parks in FAIL with injection off. Without that bound a ring with a dead DAC that still falls
 inside the lock range would go round INJECT, TRACK, a rail and BAND for ever with lock and cal_fail both low. A good
 window clears both counts. While injection is off for a lost reference the accumulator holds.
 
 FLL-only mode (MODE = 1) runs BAND and FINE as above, then counts 256-cycle windows with injection off. A count of
-257 moves the DAC down one code, 255 moves it up, 256 leaves it, and anything else restarts BAND. A window with the
-DAC at either rail also restarts BAND, because a count resolves only 1/256. A ring that has drifted to code 0 while
-still 0.30% fast reads 256 or 257 and would otherwise sit there off frequency with no flag. These restarts are
-counted as in TRACK, and a window of exactly 256 off the rails clears the count. lock stays low in this mode.
+257 moves the DAC down one code, 255 moves it up and 256 leaves it. Any other count restarts BAND, and so does a
+window with the DAC at either rail, because a count resolves only 1/256. A ring that has drifted to code 0 while
+still 0.30% fast reads 256 or 257 and would otherwise sit there off frequency with no flag. Both kinds of restart
+are counted as in TRACK, and a window of exactly 256 off the rails clears the count, so the third restart without
+one sets cal_fail. A dead divider, which reads no period, and a ring that no code brings within 2% of N f_ref
+(261 or 251 a window) therefore end in FAIL after three passes through BAND, 24 us on the tt fit. In an earlier
+version a count off N restarted BAND without counting, and such a ring went round BAND and FINE with no flag.
+lock stays low in this mode.
 
 ### Loss of reference
 
@@ -602,6 +623,13 @@ until the reference is moving again and the reference domain has acknowledged it
 reference domain sees the synchronised flag (lor_ref), clears its injection and lock flops, holds every code and
 window, and only then sends the acknowledgement back. With the divider near the reference rate the handshake
 takes about nine reference cycles from the first returning edge.
+
+Each new flag flips a parity bit that crosses beside it, and the acknowledgement is the parity of the last flag
+that the reference domain has seen. The divider domain clears the flag only on an acknowledgement of its own
+parity. Before this, the acknowledgement was the level of lor_ref, and a second dropout that stopped the reference
+within a cycle or two of the first flag clearing froze that level high, so the second flag cleared at once on the
+return on the first flag's acknowledgement. A silence that starts again before the flag has cleared keeps the flag
+and its parity, since the reference domain has held injection and lock low since it saw it.
 
 inj_en and lock are the reference-domain flops gated by lor_div. The gate ends injection and lock without a
 reference edge, which matters because there may be none, but it can never start them, since both flops are
@@ -658,8 +686,8 @@ bits, for example, the gain resets to 8/1024 and clips at 80.
 | 1 | BAND | off | range count, four band decisions | FINE |
 | 2 | FINE | off | two counts, interpolation, rotation search, one band step at a DAC end | INJECT, or FLL in FLL-only mode |
 | 3 | INJECT | off, then on | alignment wait, capture wait and check window with tracking, up to three retries | TRACK (locked when the window balanced), or BAND or FAIL on a failed attempt |
-| 4 | TRACK | on, off after a slip until the null | accumulator, sigma-delta, lock windows, one LSB toward a slip | BAND on three slips within 256 cycles, a count off N or a rail (FAIL on the third with no good window between), and BAND or FAIL after 16 unbalanced windows |
-| 5 | FLL | off | counter loop on the DAC | BAND on a count off by more than one or a window at a rail (FAIL on the third with no window on N between) |
+| 4 | TRACK | on, off after a slip until the null or for at most 160 cycles | accumulator, sigma-delta, lock windows, one LSB toward a slip, half-LSB nudges while waiting | BAND on three slips within 256 cycles, a count off N or a rail (FAIL on the third with no good window between), and BAND or FAIL after 16 unbalanced windows or six slips without four good windows in a row |
+| 5 | FLL | off | counter loop on the DAC | BAND on a count off by more than one or a window at a rail, both counted (FAIL on the third with no window on N between) |
 | 6 | FAIL | off | cal_fail set, codes held | RESET on a write of RESTART, N, MODE or STRENGTH |
 
 ### Verification
