@@ -204,6 +204,7 @@ module ilcm_ctrl #(
     logic [1:0]             quadrant;
     logic [1:0]             quadrant_last;
     logic [1:0]             quadrant_change;
+    logic                   null_crossing;
 
     // start-up search
     logic [3:0]            band_bit;
@@ -453,8 +454,8 @@ module ilcm_ctrl #(
     // and a slow one down. A jump of two quadrants has no sign and counts as nothing.
     assign quadrant        = {rot, bb ^ rot};
     assign quadrant_change = quadrant - quadrant_last;
-    assign near_null       = (quadrant == 2'd3)
-                             || quadrant[1] && quadrant_last[1] && (quadrant[0] != quadrant_last[0]);
+    assign null_crossing   = quadrant[1] && quadrant_last[1] && (quadrant[0] != quadrant_last[0]);
+    assign near_null       = (quadrant == 2'd3) || null_crossing;
     assign rotation_step   = (quadrant_change == 2'd1) ? ROTATION_BITS'(1)
                            : (quadrant_change == 2'd3) ? -ROTATION_BITS'(1) : '0;
     assign rotation_total  = rotation_sum + rotation_step;
@@ -594,13 +595,15 @@ module ilcm_ctrl #(
     // frequency. A window with no rotation finds the ring within a few hundredths of an LSB, so its nudge goes
     // the shorter way round to the null as bb shows (down while early), and every later window does the same.
     // Those nudges only bring the phase into view, so the accumulator goes back to the kept value when
-    // injection returns. The wait is bounded like INJECT's alignment: after the last nudge's window injection
-    // comes back on anyway.
+    // injection returns. Injection returns only as the pair shows the null crossed, not on entry to the early
+    // sixth as in INJECT, because a slow ring enters that sixth at its early edge, where the pulse can push it on
+    // to the second stable point and slip it the wrong way. The wait is bounded like INJECT's alignment: after
+    // the last nudge's window injection comes back on anyway.
     assign relock_total      = relock_rotation + rotation_step;
-    assign relock_window_end = realign && !near_null && (relock_count == 5'(RELOCK_WINDOW - 1));
+    assign relock_window_end = realign && !null_crossing && (relock_count == 5'(RELOCK_WINDOW - 1));
     assign relock_nudge      = relock_window_end && (relock_nudges != 3'(RELOCK_NUDGES));
     assign relock_release    = relock_window_end && (relock_nudges == 3'(RELOCK_NUDGES));
-    assign relock_resume     = realign && (near_null || relock_release);
+    assign relock_resume     = realign && (null_crossing || relock_release);
     assign phase_nudge       = phase_nudged || (relock_total == 0);
     assign nudge_down        = phase_nudge ? !bb : (relock_total > 0);
     assign late_total       = late_count + 7'(bb);
