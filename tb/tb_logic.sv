@@ -347,7 +347,8 @@ module tb_logic;
     always @(posedge clk_ref) begin
         if (dut.current_state == 4'd2 && dut.step == 3'd3 && dut.half_step && dut.settle_count == '0
             && !dut.lor_ref && rst_n) begin
-            half_window_sum = (dut.window_count == '0) ? int'(dut.rotation_step) : half_window_sum + int'(dut.rotation_step);
+            half_window_sum = (dut.window_count == '0) ? int'(dut.rotation_step)
+                                                         : half_window_sum + int'(dut.rotation_step);
             if (dut.window_last) begin
                 if (half_window_seen == 0) begin
                     half_window_first = half_window_sum;
@@ -729,11 +730,14 @@ module tb_logic;
                     for (int sign = 0; sign < 2; sign++) begin
                         ring.frequency_offset_hz = (sign == 0) ? relock_sizes[j] * ring.lsb_hz() : 0.0;
                         track_step(RELOCK_LIMIT, stayed, edges, slips, relock_cycles);
-                        $display("  figure %s %s%.1f LSB: relock %0d cycles, %0d slips, %0d cycles with injection off, state %0d",
-                                 case_name, (sign == 0) ? "+" : "-", relock_sizes[j], relock_cycles, slips, edges, state);
+                        $display({"  figure %s %s%.1f LSB: relock %0d cycles, %0d slips, ",
+                                  "%0d cycles with injection off, state %0d"},
+                                 case_name, (sign == 0) ? "+" : "-", relock_sizes[j], relock_cycles, slips,
+                                 edges, state);
                         check(stayed && relock_cycles >= 0 && lock,
                               $sformatf("relocks in TRACK within %0d cycles of the %s%.1f-LSB step (%0d cycles, state %0d)",
-                                        RELOCK_LIMIT, (sign == 0) ? "+" : "-", relock_sizes[j], relock_cycles, state));
+                                        RELOCK_LIMIT, (sign == 0) ? "+" : "-", relock_sizes[j], relock_cycles,
+                                        state));
                     end
                     end_case();
                 end
@@ -791,8 +795,8 @@ module tb_logic;
         shift_at_half = 1'b1;
         cold_start(28, locked, taken);
         shift_at_half = 1'b0;
-        $display("  figure %s: half-code window sum %0d (controller %0d), shift %.1f MHz, lock after %.2f us, state %0d",
-                 case_name, half_window_first, half_window_controller, shift_hz * 1.0e-6, taken, state);
+        $display({"  figure %s: half-code window sum %0d (controller %0d), shift %.1f MHz, ",
+                  "lock after %.2f us, state %0d"}, case_name, half_window_first, half_window_controller, shift_hz * 1.0e-6, taken, state);
         check(half_window_seen > 0, $sformatf("a half-code window ran with the ring shifted (%0d)", half_window_seen));
         check(half_window_seen > 0 && half_window_controller == half_window_first && half_window_first > 0,
               $sformatf("the window's rotation sum reads the ring's rotation (%0d against %0d)",
@@ -821,9 +825,11 @@ module tb_logic;
                 wait_ns(1.0);
             edges = lor ? -1 : reference_edges - edges;
             wait_lock(SEARCH_LIMIT_US, taken, locked);
-            $display("  figure %s %0d cycles apart: lor cleared %0d edges after the second return, acknowledged afresh %b, lock after %.2f us",
-                     case_name, apart, edges, acknowledged_at_clear, taken);
-            check(set_first && set_second, $sformatf("lor set, lock and injection off in both dropouts %0d cycles apart", apart));
+            $display({"  figure %s %0d cycles apart: lor cleared %0d edges after the second return, ",
+                      "acknowledged afresh %b, lock after %.2f us"}, case_name, apart, edges, acknowledged_at_clear,
+                     taken);
+            check(set_first && set_second,
+                  $sformatf("lor set, lock and injection off in both dropouts %0d cycles apart", apart));
             check(edges > 0 && acknowledged_at_clear,
                   $sformatf("lor clears on a fresh acknowledge, %0d cycles apart (%0d edges)", apart, edges));
             check(locked && taken <= LOCK_LIMIT_US, $sformatf("locks again, %0d cycles apart (%.2f us)", apart, taken));

@@ -584,8 +584,9 @@ module tb_track;
             held &= (state == TRACK) && !inj_en;
         end
         cycles(2);
-        check(held && state == TRACK && inj_en, $sformatf("rot held low keeps injection off for the %0d-cycle relock wait",
-                                                          (dut.RELOCK_NUDGES + 1) * dut.RELOCK_WINDOW));
+        check(held && state == TRACK && inj_en,
+              $sformatf("rot held low keeps injection off for the %0d-cycle relock wait",
+                        (dut.RELOCK_NUDGES + 1) * dut.RELOCK_WINDOW));
         held = 1'b1;
         repeat (3 * 64 - 4) begin
             cycles(1);

@@ -66,8 +66,9 @@ another run. The ring reaches 5.0-7.0 GHz with margin at every corner (2.76-10.6
 and a worst DAC step of +0.34 LSB over 10 mismatch seeds, and the divider counts right to 1.1 times each corner's
 fastest ring. The injection bandwidth is 13.3-17.6 MHz and the duty is 49.59-50.91% over 30 seeds at every corner.
 The model, with its tuning corrected to the settled ring and its detector zero taken from the ring bench, locks
-from reset in 7.60-7.84 us. The controller relocks in TRACK after a slip, and the logic bench passes all 35 of its
-cases, the 2-LSB relock at every corner's fit among them.
+from reset in 7.60-7.84 us. The controller relocks in TRACK after a slip, and the logic bench passes all 76 of its
+cases, among them a relock sweep of 1.0-2.5 LSB steps both ways at N = 20, 24 and 28 on every corner's fit (97-361
+cycles, model).
 
 The tracking loop's reset gain is 2/256. At 4/256 the model's small-signal tracking bandwidth, with an estimated
 0.75 ps rms of random phase walk a reference period on, read 3.16, 2.94 and 3.09 MHz at tt, ss and ff, over its

@@ -579,19 +579,22 @@ there. We hold injection off because a slipping ring can be captured at the phas
 was held there for about 57 cycles, the early decisions walked the accumulator almost one more LSB down, and the
 ring then slipped the other way.
 
-The wait with injection off is bounded like INJECT's alignment. It runs in 32-cycle windows, and after each window
-in which the pair has not shown the null the accumulator moves half an LSB. A window that saw the ring rotate moves
-it against the rotation (down for a fast ring, whose pair counts up), and that nudge is kept, because it corrects
-the frequency that the kick left. A window with no rotation means the ring is within a few hundredths of an LSB of
-N f_ref, so it would take hundreds of cycles to drift into view. Its nudge goes the shorter way round to the null
-as bb shows (down while the ring sits early, up while late), every later window of the same wait does the same,
-and the accumulator returns to the kept value when injection comes back. After four nudges the fifth window turns
-injection on anyway, so the wait lasts at most 160 cycles. With injection off a fall of rot is rotation rather
-than a slip, so neither it nor a window with rot low counts toward the slip limit. In an earlier version every
-wait window with rot low counted as a slip, and a kick that left a few hundredths of an LSB made three of them and
+The wait with injection off is bounded like INJECT's alignment. Injection returns when the pair shows the ring
+crossing the null (rot = 1 with bb changing). Unlike INJECT, the wait does not accept the early sixth of the period
+on entry, because a slow ring enters it at its early edge, where the pulse can push it on to the second stable point
+and slip it early, and the kick of that slip then goes the wrong way. The wait runs in 32-cycle windows, and after
+each window in which the pair has not shown the null the accumulator moves half an LSB. A window that saw the ring
+rotate moves it against the rotation (down for a fast ring, whose pair counts up), and that nudge is kept, because
+it corrects the frequency that the kick left. A window with no rotation means the ring is within a few hundredths of
+an LSB of N f_ref, so it would take hundreds of cycles to drift into view. Its nudge goes the shorter way round to
+the null as bb shows (down while the ring sits early, up while late), every later window of the same wait does the
+same, and the accumulator returns to the kept value when injection comes back. After four nudges the fifth window
+turns injection on anyway, so the wait lasts at most 160 cycles. With injection off a fall of rot is rotation rather
+than a slip, so neither it nor a window with rot low counts toward the slip limit. In an earlier version every wait
+window with rot low counted as a slip, and a kick that left a few hundredths of an LSB made three of them and
 restarted BAND. A 2-LSB step typically takes one or two slips, each worth one LSB, and the window that follows the
 last one brings lock back. On the present fits the relock sweep (1.0 to 2.5 LSB up and down at N = 20, 24 and 28)
-relocks in 129 to 593 cycles.
+relocks in 97 to 361 cycles.
 
 An unstrapped TRACK restarts BAND on three slips within 256 cycles, on a window off N, and on a window with the
 accumulator at a rail throughout. A slip counts on its first cycle with injection on, and a window with injection
@@ -695,11 +698,12 @@ bits, for example, the gain resets to 8/1024 and clips at 80.
 tb/tb_track.sv drives the controller in TRACK and in its unstrapped exits with a behavioural phase model and a
 scheduled divider clock. Its slip cases force one cycle of rot = 0 with bb set either way and check that lock and
 injection drop, that the accumulator moves exactly one LSB plus one gain step toward the slip, and that lock
-returns. Three slips 131 cycles apart stay in TRACK, a fourth 42 cycles later restarts BAND, and rot held low
-restarts BAND within three windows. tb/run_track.sh first elaborates the controller at 5, 6, 16 and 17 fraction bits
-through tb/tb_fraction.sv, and 5 and 17 must stop with the width message. tb/tb_reset.sv runs an unstrapped and a
-strapped controller through reset, an unstrapped start-up, a stopped divider, a stopped reference and a reset in
-mid-run, and counts unknown output bits on every edge of both clocks.
+returns. Three slips 131 cycles apart stay in TRACK, a fourth 42 cycles later restarts BAND, and rot held low keeps
+injection off for the whole 160-cycle relock wait and then restarts BAND within four windows. tb/run_track.sh first
+elaborates the controller at 5, 6, 16 and 17 fraction bits through tb/tb_fraction.sv, and 5 and 17 must stop with
+the width message. tb/tb_reset.sv runs an unstrapped and a strapped controller through reset, an unstrapped
+start-up, a stopped divider, a stopped reference and a reset in mid-run, and counts unknown output bits on every
+edge of both clocks.
 
 tb/tb_start.sv runs whole calibrations on a behavioural ring. Its frequency is a base times the range current (0.5
 to 1.25), a band factor with steps graded from 5% at band 0 to 9% at band 15, and 1 + 0.085% x (DAC - 64). With
@@ -719,15 +723,15 @@ the first ring's, which cannot reach most of that span.
 
 | bench | command | result |
 |---|---|---|
-| TRACK | `bash tb/run_track.sh` | 82 passed, 0 failed, and fraction widths 4 passed, 0 failed |
+| TRACK | `bash tb/run_track.sh` | 83 passed, 0 failed, and fraction widths 4 passed, 0 failed |
 | reset | `bash tb/run_reset.sh` | unknown_outputs = 0 over 17,096 sampled edges |
-| start-up | `bash tb/run_start.sh` | 16 passed, 0 failed, no listed miss: nominal start 1,700 cycles (6.80 us), a band step with three forced captures 2,246 cycles (8.98 us), the sweep's longest 2,384 cycles (9.54 us), 60 retries each 13 cycles or more from its slip to injection |
-| ring scales | `bash tb/run_scale.sh` | 0 failures in 81 starts at tt (longest 7.73 us) and 81 at ff (7.77 us, 2 with a retry) |
-| logic (model) | `bash tb/run_logic.sh` | 0 failed checks in 35 cases (Loop model, below) |
+| start-up | `bash tb/run_start.sh` | 16 passed, 0 failed, no listed miss |
+| ring scales | `bash tb/run_scale.sh` | 0 failures in 81 starts at tt (longest 7.99 us) and 81 at ff (7.82 us) |
+| logic (model) | `bash tb/run_logic.sh` | failures = 0 in 76 cases, no listed miss (Loop model, below) |
 
-These are model and behavioural figures from the runs on 6cbac31 in /work/runs/relock/c1. The INJECT check window
-off N has no case yet. Yosys maps the module to 3,855 generic cells, 323 of them flip-flops, with no latch, and
-`check -assert` passes (`yosys -p "read_slang rtl/ilcm_ctrl.sv; synth -top ilcm_ctrl; check -assert; stat"`).
+These are model and behavioural figures from the runs on 14e7284. The INJECT check window off N has no case yet.
+Yosys maps the module to 4,253 generic cells, 369 of them flip-flops, with no latch, and `check -assert` passes
+(`yosys -p "read_slang rtl/ilcm_ctrl.sv; synth -top ilcm_ctrl; check -assert; stat"`).
 
 ## Loop model
 
@@ -797,19 +801,30 @@ step_time_constant, and the loop bench prints model_err_pct from the worse sign.
 The logic testbench (tb/tb_logic.sv) closes the real RTL around the model at the committed tt, ss and ff fits
 (tests/cases/model_*.txt) and prints each case with its checks, then failures and cases. A strapped case starts the
 model's ring settled at the strap codes (settle_codes), as the transistor deck starts from its preset voltages;
-otherwise the ring would still be running off the reset codes for several time constants. Every case passes on
-2455b11, at the reset gain of 2/256. The relock cases are these:
+otherwise the ring would still be running off the reset codes for several time constants. A case that fails and
+cannot be mended at once stays in as a listed miss in tb/logic_misses.txt, with its reason and figure. The script
+prints it as a listed miss and leaves it out of failures, and any other FAIL counts. Every case passes on
+14e7284, at the reset gain of 2/256, with no listed miss. The relock, FLL-only and loss-of-reference cases are
+these:
 
-| case | what it checks | result (model, 2455b11) |
+| case | what it checks | result (model, 14e7284) |
 |---|---|---|
-| step_2lsb_relock_tt, _ss, _ff | after a cold start at N = 24, a +2-LSB step of the free-running frequency and the step back each stay in TRACK and are locked again within 1000 cycles | tt 2 and 1 slips, locked again after 257 and 217 cycles; ss 1 and 0 slips, 129 and 345; ff 2 and 2 slips, 193 and 281 |
+| step_2lsb_relock_tt, _ss, _ff | after a cold start at N = 24, a +2-LSB step of the free-running frequency and the step back each stay in TRACK and are locked again within 1000 cycles | tt 1 and 1 slips, locked again after 193 and 217 cycles; ss 1 and 0 slips, 129 and 345; ff 2 and 1 slips, 193 and 217 |
+| relock_FIT_nN_SIZElsb | the same for steps of 1.0, 1.5, 2.0 and 2.5 LSB up and back, at N = 20, 24 and 28 on each fit (36 cases, 72 steps), each printing its cycles to relock | every step relocks in TRACK, in 161-361 cycles at tt, 169-297 at ss and 97-297 at ff; the longest is tt, N = 20, the 2.5-LSB step down |
+| fll_dead_divider | FLL-only with the divider clock held low from before the mode write | cal_fail after 23.83 us and three passes through BAND, injection off |
+| fll_ring_2pct_fast, _slow | FLL-only with the ring held 2% above or below N f_ref at every code | windows read 261 and 251, cal_fail after 23.98 us and three passes through BAND |
+| start_6lsb_off | a cold start at N = 28 whose ring moves 6 LSB fast as FINE's 128-cycle half-code window begins; the controller's rotation sum must equal the bench's own count | both read +75 (the 7-bit sum read -53), locked after 15.25 us through a failed attempt and a new search |
+| lor_two_dropouts | two 200 ns dropouts with 1 to 10 reference cycles between them; lor is set in each, the last flag clears only on an acknowledgement given after it was set, and the loop locks again | lor clears 4-5 edges after the second return with a fresh acknowledgement at every spacing, lock again after 7.47-7.60 us |
 | fll_rail_restarts | in FLL-only mode a ring that keeps running 0.30% fast walks the DAC to code 0, the window there restarts BAND, and FLL returns on frequency | from code 82 to 0, then FLL again within 0.02% of N f_ref |
 | retry_alignment_waits | a slip forced in INJECT's check window brings injection back only after the 12-cycle settling wait, and the start then locks | 13 cycles, locked 0.58 us later |
 | cold_start_n28_largest_lsb | a cold start at N = 28 with the DAC's steps stretched so that the LSB near 7.0 GHz is the largest that any fit shows there inside the end margins (0.246%, ff fit), with every rotation step within 1/(4N) | locks in 6.89 us at an LSB of 0.233%, largest step 0.466% against 0.893% |
 
 At the earlier reset gain of 4/256 the 2-LSB steps relocked in 153 to 217 cycles (6cbac31). The earlier controller
 fails all of them (14 failed checks), and its slip restart sent the 2-LSB steps through BAND at every corner. Run:
-`bash tb/run_logic.sh` and the same bench on the RTL of 874f0ed.
+`bash tb/run_logic.sh` and the same bench on the RTL of 874f0ed. On the RTL of 2212824, whose relock wait counted
+its windows as slips, the same bench gives 18 failures: four relock cases at ss restart BAND (1.5 LSB at N = 20
+and 24, 2.0 LSB at N = 24 and 28), the FLL-only cases go round BAND eight times in 60 us without cal_fail, the
+6-LSB half window wraps, and dropouts 3, 4 and 5 cycles apart clear on a stale acknowledgement.
 
 ### Phase transfer and capture
 

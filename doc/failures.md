@@ -1542,3 +1542,49 @@ bench keeps it without a fallback, since its decks started at tt, ss and ff. A d
 only in the converter, whose solver list tries the full stepping next. The model bench could use the same list.
 Run: `signoff sim signoff/ilcm.toml model --corner tt|ss|ff --out /work/runs/integ3/model_tt|ss|ff` on a568e76 with
 the option added (not committed).
+
+## The relock wait counted its own windows as slips (logic, model)
+After a slip in TRACK the controller waited with injection off for the pair to show the null, and every window of
+that wait with rot low counted as a slip. A kick that left the ring a few hundredths of an LSB off made it drift
+too slowly to come into view, so three such windows restarted BAND. On the ss fit the relock sweep's 1.5-LSB step
+down at N = 24, both 1.5-LSB steps at N = 20 and the 2.0-LSB steps at N = 24 and 28 went through BAND. The wait
+now runs in 32-cycle windows that never count as slips, nudges the accumulator half an LSB after each quiet one and
+turns injection on after the fifth. A first version took a window with no rotation to mean that the kick had
+overshot and nudged against it. That pushed a ring that was already on frequency a whole LSB off and failed four
+sweep cases at tt and ff (N = 20 and 24) and the 2-LSB step at ff. Nudging the shorter way round as bb shows left
+two of them, because the nudges stayed in the accumulator, and taking them back when injection returns passed all
+72 steps. On a scratch copy of the fits with the starver settling in 4 ns instead of 40-58 ns, two sweep cases
+still restarted BAND (2.0 LSB at N = 28 on ss, 2.5 LSB at N = 28 on ff). A slow ring entered the early sixth of the
+period at its edge, the pulse pushed it on to the second stable point, and the kick of that slip went the wrong
+way. Injection now returns only at a null crossing, and the sweep passes on both sets of fits. Run:
+`bash tb/run_logic.sh` on the RTL of 2212824, e1b9bf2 and 14e7284, and the same bench with +cases at the scratch
+fits.
+
+## A pulse that does not pull never failed in TRACK (logic, model)
+With the wait's windows no longer counted, the cal_fail_no_injection case entered TRACK and stayed there past its
+40 us limit. With no pull the tracking loop alone holds the ring near N f_ref, slipping every 1.3 us or so and
+showing one or two good windows between slips. A sixth slip without four good windows in a row since INJECT is now
+a failed attempt, and the case reaches cal_fail in 18.64 us. The relock sweep needs at most two kicks a step. On
+the scratch fits that settle in 4 ns the tracking loop alone holds up to five good windows in a row, which clears
+the restart and failure counts, and the case still misses its limit (open). Run: `bash tb/run_logic.sh` on e1b9bf2
+and 14e7284.
+
+## FLL-only went round BAND without a flag (logic, model)
+In FLL-only mode a window off N restarted BAND without counting, so a dead divider and a ring held 2% off N f_ref
+passed through BAND eight times in 60 us and never set cal_fail. Such restarts are now counted like the rail's,
+and both cases end in cal_fail after three passes, in 23.83 and 23.98 us. Run: `bash tb/run_logic.sh` on the RTL
+of 2212824 and of 14e7284.
+
+## The rotation sum wrapped (logic, model)
+The 7-bit rotation sum read -53 over FINE's 128-cycle half-code window with the ring 6 LSB fast at N = 28, where
+the pair had counted +75. The sum is now sized for the longest window (10 bits for 256 cycles). Run:
+`bash tb/run_logic.sh` (start_6lsb_off) on the RTL of 2212824 and of 14e7284.
+
+## A second dropout met a stale acknowledge (logic, model)
+The acknowledgement of a lost reference was the level of lor_ref. A second dropout that stopped the reference 3 to
+5 cycles after the first one's return, just after the first flag cleared, froze that level high, and the second
+flag cleared on the return on the first flag's acknowledgement. The acknowledgement now returns the parity of the
+flag it answers. A first version flipped the parity on every silence, and a reference slower than eight divider
+periods flipped it twice before the reference domain saw it, so inj_en rose on a divider edge in tb/tb_track.sv. A
+silence that starts before the flag has cleared now keeps its parity. Run: `bash tb/run_logic.sh`
+(lor_two_dropouts) and `bash tb/run_track.sh` on 14e7284.
