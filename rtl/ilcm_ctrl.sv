@@ -79,7 +79,7 @@ module ilcm_ctrl #(
     localparam int RELOCK_WINDOW = 32;
     localparam int RELOCK_NUDGES = 4;
     localparam int RELOCK_LIMIT = 6;
-    localparam int HELD_WINDOWS = 4;
+    localparam int HELD_WINDOWS = 8;
 
     // The rotation sum runs through every window, so it holds one step a cycle over the longest.
     localparam int ROTATION_BITS = $clog2(FLL_WINDOW + 1) + 1;
@@ -289,7 +289,7 @@ module ilcm_ctrl #(
     logic                            phase_nudged;
     logic [ACC_BITS-1:0]             relock_base;
     logic [2:0]                      relocks;
-    logic [1:0]                      good_run;
+    logic [2:0]                      good_run;
 
     // divider domain
     logic [DIVIDER_COUNT_BITS-1:0] divider_count;
@@ -1053,10 +1053,6 @@ module ilcm_ctrl #(
                                         relocks            <= '0;
                                         good_run           <= '0;
                                         current_state      <= TRACK;
-                                        if (window_good) begin
-                                            failures       <= '0;
-                                            track_restarts <= '0;
-                                        end
                                     end else if (failures != 2'd0) begin
                                         inject_flag   <= 1'b0;
                                         cal_fail_flag <= 1'b1;
@@ -1144,17 +1140,19 @@ module ilcm_ctrl #(
                     if (slip)
                         lock_flag <= 1'b0;
                     if (window_last) begin
-                        // A ring that the pulse does not pull can still show a good window or two between
-                        // slips, so the relock count clears only after four good windows in a row.
+                        // A ring that the pulse does not pull is held by the tracking loop alone for up to five
+                        // good windows between slips on a fast-settling ring, so the relock, restart and failure
+                        // counts clear only after eight good windows in a row.
                         if (window_good) begin
-                            if (good_run == 2'(HELD_WINDOWS - 1))
-                                relocks <= '0;
-                            else
-                                good_run <= good_run + 2'd1;
-                            lock_flag      <= 1'b1;
-                            bad_windows    <= '0;
-                            failures       <= '0;
-                            track_restarts <= '0;
+                            if (good_run == 3'(HELD_WINDOWS - 1)) begin
+                                relocks        <= '0;
+                                failures       <= '0;
+                                track_restarts <= '0;
+                            end else begin
+                                good_run <= good_run + 3'd1;
+                            end
+                            lock_flag   <= 1'b1;
+                            bad_windows <= '0;
                         end else begin
                             good_run <= '0;
                             if (bad_windows != 2'd0)
@@ -1192,7 +1190,7 @@ module ilcm_ctrl #(
                         end else if (window_last && !balanced && unbalanced_windows == 5'(UNBALANCED_LIMIT - 1)
                                      || slip_kick && relocks == 3'(RELOCK_LIMIT - 1)) begin
                             // A TRACK that never balances is a failed attempt, and so is one that slips for the
-                            // sixth time without holding lock for four windows, as a pulse that does not pull
+                            // sixth time without holding lock for eight windows, as a pulse that does not pull
                             // does.
                             lock_flag   <= 1'b0;
                             inject_flag <= 1'b0;
