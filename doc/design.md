@@ -597,16 +597,17 @@ last one brings lock back. On the present fits the relock sweep (1.0 to 2.5 LSB 
 relocks in 97 to 361 cycles.
 
 An unstrapped TRACK restarts BAND on three slips within 256 cycles, on a window off N, and on a window with the
-accumulator at a rail throughout. A slip counts on its first cycle with injection on, and a window with injection
-on and rot = 0 on every cycle counts as one more, so that a ring held away from the lower crossing restarts within
-four windows of the end of the relock wait rather than sitting there with lock low. Sixteen unbalanced windows in
-a row count as a failed attempt, as in INJECT, and so does a sixth slip without four good windows in a row since
-INJECT. A pulse that does not pull the ring leaves the tracking loop alone to hold it, and it does, for a good
-window or two between slips, so a single good window does not clear that count. A restart is not
-a failed attempt, but the controller counts them, and the third restart with no good window since the last one
-sets cal_fail and parks in FAIL with injection off. Without that bound a ring with a dead DAC that still falls
-inside the lock range would go round INJECT, TRACK, a rail and BAND for ever with lock and cal_fail both low. A good
-window clears both counts. While injection is off for a lost reference the accumulator holds.
+accumulator at a rail throughout. A slip counts on its first cycle with injection on, and a window with injection on
+and rot = 0 on every cycle counts as one more, so that a ring held away from the lower crossing restarts within four
+windows of the end of the relock wait rather than sitting there with lock low. Sixteen unbalanced windows in a row
+count as a failed attempt, as in INJECT, and so does a sixth slip without eight good windows in a row since INJECT.
+A pulse that does not pull the ring leaves the tracking loop alone to hold it, and it does, for one to five good
+windows between slips, so only lock held for eight windows clears that count. A restart is not a failed attempt, but
+the controller counts them, and the third restart without eight good windows in a row since the last one sets
+cal_fail and parks in FAIL with injection off. Without that bound a ring with a dead DAC that still falls inside the
+lock range would go round INJECT, TRACK, a rail and BAND for ever with lock and cal_fail both low. Eight good
+windows in a row clear both counts, and INJECT's check window no longer clears them. While injection is off for a
+lost reference the accumulator holds.
 
 FLL-only mode (MODE = 1) runs BAND and FINE as above, then counts 256-cycle windows with injection off. A count of
 257 moves the DAC down one code, 255 moves it up and 256 leaves it. Any other count restarts BAND, and so does a
@@ -689,7 +690,7 @@ bits, for example, the gain resets to 8/1024 and clips at 80.
 | 1 | BAND | off | range count, four band decisions | FINE |
 | 2 | FINE | off | two counts, interpolation, rotation search, one band step at a DAC end | INJECT, or FLL in FLL-only mode |
 | 3 | INJECT | off, then on | alignment wait, capture wait and check window with tracking, up to three retries | TRACK (locked when the window balanced), or BAND or FAIL on a failed attempt |
-| 4 | TRACK | on, off after a slip until the null or for at most 160 cycles | accumulator, sigma-delta, lock windows, one LSB toward a slip, half-LSB nudges while waiting | BAND on three slips within 256 cycles, a count off N or a rail (FAIL on the third with no good window between), and BAND or FAIL after 16 unbalanced windows or six slips without four good windows in a row |
+| 4 | TRACK | on, off after a slip until the null or for at most 160 cycles | accumulator, sigma-delta, lock windows, one LSB toward a slip, half-LSB nudges while waiting | BAND on three slips within 256 cycles, a count off N or a rail (FAIL on the third without eight good windows in a row between), and BAND or FAIL after 16 unbalanced windows or six slips without eight good windows in a row |
 | 5 | FLL | off | counter loop on the DAC | BAND on a count off by more than one or a window at a rail, both counted (FAIL on the third with no window on N between) |
 | 6 | FAIL | off | cal_fail set, codes held | RESET on a write of RESTART, N, MODE or STRENGTH |
 
@@ -729,8 +730,8 @@ the first ring's, which cannot reach most of that span.
 | ring scales | `bash tb/run_scale.sh` | 0 failures in 81 starts at tt (longest 7.99 us) and 81 at ff (7.82 us) |
 | logic (model) | `bash tb/run_logic.sh` | failures = 0 in 76 cases, no listed miss (Loop model, below) |
 
-These are model and behavioural figures from the runs on 14e7284. The INJECT check window off N has no case yet.
-Yosys maps the module to 4,253 generic cells, 369 of them flip-flops, with no latch, and `check -assert` passes
+These are model and behavioural figures from the runs on c66a360. The INJECT check window off N has no case yet.
+Yosys maps the module to 4,268 generic cells, 370 of them flip-flops, with no latch, and `check -assert` passes
 (`yosys -p "read_slang rtl/ilcm_ctrl.sv; synth -top ilcm_ctrl; check -assert; stat"`).
 
 ## Loop model
@@ -804,10 +805,10 @@ model's ring settled at the strap codes (settle_codes), as the transistor deck s
 otherwise the ring would still be running off the reset codes for several time constants. A case that fails and
 cannot be mended at once stays in as a listed miss in tb/logic_misses.txt, with its reason and figure. The script
 prints it as a listed miss and leaves it out of failures, and any other FAIL counts. Every case passes on
-14e7284, at the reset gain of 2/256, with no listed miss. The relock, FLL-only and loss-of-reference cases are
+c66a360, at the reset gain of 2/256, with no listed miss. The relock, FLL-only and loss-of-reference cases are
 these:
 
-| case | what it checks | result (model, 14e7284) |
+| case | what it checks | result (model, c66a360) |
 |---|---|---|
 | step_2lsb_relock_tt, _ss, _ff | after a cold start at N = 24, a +2-LSB step of the free-running frequency and the step back each stay in TRACK and are locked again within 1000 cycles | tt 1 and 1 slips, locked again after 193 and 217 cycles; ss 1 and 0 slips, 129 and 345; ff 2 and 1 slips, 193 and 217 |
 | relock_FIT_nN_SIZElsb | the same for steps of 1.0, 1.5, 2.0 and 2.5 LSB up and back, at N = 20, 24 and 28 on each fit (36 cases, 72 steps), each printing its cycles to relock | every step relocks in TRACK, in 161-361 cycles at tt, 169-297 at ss and 97-297 at ff; the longest is tt, N = 20, the 2.5-LSB step down |

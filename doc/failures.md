@@ -1563,11 +1563,12 @@ fits.
 ## A pulse that does not pull never failed in TRACK (logic, model)
 With the wait's windows no longer counted, the cal_fail_no_injection case entered TRACK and stayed there past its
 40 us limit. With no pull the tracking loop alone holds the ring near N f_ref, slipping every 1.3 us or so and
-showing one or two good windows between slips. A sixth slip without four good windows in a row since INJECT is now
-a failed attempt, and the case reaches cal_fail in 18.64 us. The relock sweep needs at most two kicks a step. On
-the scratch fits that settle in 4 ns the tracking loop alone holds up to five good windows in a row, which clears
-the restart and failure counts, and the case still misses its limit (open). Run: `bash tb/run_logic.sh` on e1b9bf2
-and 14e7284.
+showing a few good windows between slips, and each good window cleared the failure and restart counts (INJECT's
+check window did too). A sixth slip without eight good windows in a row since INJECT is now a failed attempt, and
+only eight good windows in a row clear the counts. The case reaches cal_fail in 32.72 us, and the relock sweep
+needs at most two kicks a step. On a scratch copy of the fits with the starver settling in 4 ns the tracking loop
+alone holds up to five good windows in a row, and cal_fail comes after 45.95 us, over the case's 40 us (open).
+Run: `bash tb/run_logic.sh` on c66a360, and the same bench with +cases at the scratch fits.
 
 ## FLL-only went round BAND without a flag (logic, model)
 In FLL-only mode a window off N restarted BAND without counting, so a dead divider and a ring held 2% off N f_ref
