@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 CONFIG := signoff/ilcm.toml
 SIGNOFF ?= signoff
 
-.PHONY: venv loop loop-behavioural blocks ring-table model crossings budget wires2x flow datasheet rtl-test unit-test signoff test pending plots
+.PHONY: venv loop loop-behavioural blocks logic-fits ring-table model crossings budget wires2x flow datasheet rtl-test unit-test signoff test pending plots
 
 venv: .venv/bin/python
 
@@ -19,11 +19,20 @@ loop: venv
 loop-behavioural: venv
 	$(PYTHON) benches/loop_behavioural.py
 
+# the block benches and the model fit at one corner, each in its own run folder; no bench reads another's
+BLOCKS := build/blocks_$(CORNER)
+FITTED := $(BLOCKS)/model/spec/model/$(CORNER)/model_parameters.txt
+
 blocks: venv
-	$(SIGNOFF) sim $(CONFIG) bias --corner $(CORNER)
-	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
-	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNER)
-	$(SIGNOFF) sim $(CONFIG) div --corner $(CORNER)
+	for bench in bias ring conv div model; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --out $(BLOCKS)/$$bench; \
+	done
+	test -f $(FITTED)
+	@echo "make blocks: the model's parameters fitted at $(CORNER) are in $(FITTED)"
+
+# the logic bench's fits at tt, ss and ff, from the model bench on the committed circuits
+logic-fits: venv
+	$(PYTHON) tools/logic_fits.py
 
 # the ring bench on the whole 16 x 3 tuning table, recorded in runs/
 ring-table: venv

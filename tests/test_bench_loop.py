@@ -592,8 +592,10 @@ def test_model_runs_write_the_local_fit_and_run_a_and_both_steps(tmp_path):
              "ptc": {7: model_fit.ptc_table(phases * RING, 0.3 * RING * np.sin(2 * np.pi * phases) / 6, RING)}}
     corner = SimpleNamespace(dir=tmp_path, name="tt", process="tt", vdd=VDD, temp=27)
     measured = [(64, 6.0e9), (65, 6.0e9 + 20e6 * (currents[2, 65] - currents[2, 64]))]
-    settling, taus = model_runs(corner, local, (2, 7, 64), 0, measured)
+    settling, taus, pulls = model_runs(corner, local, (2, 7, 64), 0, measured)
     assert settling.size == CYCLES_A + 1
+    # the transfer's slope is 0.31 at the null and its chord about 0.28 at 20 ps
+    assert len(pulls) == 2 and all(0.15 < pull < 0.45 for pull in pulls)
     assert settling[0] == pytest.approx(30e-12, abs=0.5e-12)
     assert taus is None or len(taus) == 2
     fitted = model_fit.read_parameters(tmp_path / "model" / "model_parameters.txt")

@@ -529,3 +529,63 @@ def test_a_late_sample_parks_the_model_late(tmp_path):
         errors = model_step.settling_errors(path, 60, 0.0, tmp_path / f"run{skew * 1e12:g}")
         parks.append(float(np.mean(errors[-30:])))
     assert 2e-12 < parks[1] - parks[0] < 6e-12
+
+
+# sampler A's zero, searched by the bench itself
+
+def skew_case(zero, null=-2e-12, period=1 / 6e9, runs=11):
+    """sample_skew on a transfer whose null is at null and a search that finds zero; returns the skew, the runs
+    and what the search was handed."""
+    from ilcm import bench_model
+
+    errors = np.array([-20e-12, 0.0, 20e-12]) + null
+    moves = 0.3 * (errors - null)
+    handed = {}
+
+    def search(corner, include, setting, timing, located_null, tag):
+        handed.update(setting=setting, null=located_null, timing=timing)
+        return zero, runs
+
+    skew, count = bench_model.sample_skew(None, "", (2, 7, 60), {"period": period}, {7: (errors, moves)}, 7,
+                                          search=search)
+    return skew, count, handed
+
+
+def test_sample_skew_is_the_searched_zero_and_prints_it_against_the_null(capsys):
+    skew, runs, handed = skew_case(zero=1.5e-12, null=-2e-12)
+    assert skew == pytest.approx(1.5e-12)
+    assert runs == 11
+    assert handed["null"] == pytest.approx(-2e-12)
+    assert handed["setting"] == (2, 7, 60)
+    out = capsys.readouterr().out
+    assert "model_null_ps = -2" in out
+    assert "model_detector_zero_ps = 3.5" in out
+
+
+def test_sample_skew_keeps_the_sign_of_a_zero_before_the_null(capsys):
+    skew, _, _ = skew_case(zero=-5e-12, null=-2e-12)
+    assert skew == pytest.approx(-5e-12)
+    assert "model_detector_zero_ps = -3" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("zero", [float("nan"), 40e-12, -40e-12])
+def test_sample_skew_refuses_a_zero_out_of_reach(zero):
+    with pytest.raises(SimulationError):
+        skew_case(zero=zero)
+
+
+def test_the_model_reads_no_committed_zero():
+    from ilcm import bench_model
+
+    assert not (ROOT / "model" / "detector_zero.txt").exists()
+    source = Path(bench_model.__file__).read_text()
+    assert "detector_zero.txt" not in source
+
+
+def test_step_pulls_read_the_first_pull_of_each_step_in_both_orders():
+    up = np.array([1e-12, 1e-12, 1e-12, 21e-12, 15e-12, 10e-12])
+    down = np.array([1e-12, 1e-12, 1e-12, -19e-12, -9e-12, -4e-12])
+    assert model_step.step_pulls((up, down)) == pytest.approx((0.3, 0.5))
+    assert model_step.step_pulls((down, up)) == pytest.approx((0.5, 0.3))
+    with pytest.raises(SimulationError):
+        model_step.step_pulls((up[:3], down))

@@ -685,21 +685,24 @@ def model_blocks(corner, codes):
 
 
 def model_runs(corner, local, codes, fraction, measured):
-    """Run A and the two step runs on the model, strapped at the transistor runs' own codes and fraction, with its
-    band's tuning scaled to the settled core and sampler A's zero where the ring bench finds it at this corner.
-    Returns run A's errors and the two step time constants."""
+    """Run A and the two step runs on the model fitted from block runs at the preset range and band, strapped at
+    the transistor runs' own codes and fraction, with its band's tuning scaled to the settled core and sampler A's
+    zero searched on the ring bench's deck at the preset setting. Returns run A's errors, the two step time
+    constants and the two first-cycle pulls."""
     from . import bench_model, model_step
 
     model = in_folder(corner, "model")
     path = bench_model.write_local(model, model.dir / "model_parameters.txt", local, measured)
     options = {"setting": codes, "fraction": fraction}
     settling = model_step.settling_errors(path, CYCLES_A, START_ERROR, model.dir / "runs", **options)
+    records = model_step.step_records(path, STEP, folder=model.dir / "runs", **options)
+    pulls = model_step.step_pulls(records)
     try:
-        taus = model_step.step_taus(path, STEP, folder=model.dir / "runs", **options)
+        taus = model_step.step_taus(path, STEP, records=records)
     except SimulationError as failure:
         print(f"# no model_err_pct: the model's steps: {failure}", flush=True)
         taus = None
-    return settling, taus
+    return settling, taus, pulls
 
 
 def trailing_within(errors, limit):
@@ -780,8 +783,11 @@ def main():
 
         # Run A on the model; a step that does not recover, on the transistors or on the model, gives no time
         # constant, and the row then fails as not measured while the transistor rows still stand.
-        settling, taus = model_runs(corner, blocks.result(), codes, fraction, measured)
+        settling, taus, pulls = model_runs(corner, blocks.result(), codes, fraction, measured)
         evaluate_model(settling)
+        # the model's first pull beside the transistors' beta_pos and beta_neg
+        print_figure("beta_model_pos", pulls[0])
+        print_figure("beta_model_neg", pulls[1])
         elapsed(started, "model runs")
         if any(step["tau"] is None for step in steps.values()):
             print("# no model_err_pct: a transistor step did not recover", flush=True)

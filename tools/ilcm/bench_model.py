@@ -45,10 +45,6 @@ SETTLE_STEPS = 5000
 # The tuning runs in two sessions side by side, and the runs after the fit go two at a time.
 WORKERS = 2
 
-# Detector zero against the injection null at 6.0 GHz, from the ring bench's committed table
-DETECTOR_TABLE = ROOT / "model" / "detector_zero.txt"
-DETECTOR_COLUMN = "6g"
-
 LOCK_CYCLES = 5000
 START_PHASES = 8
 TRACK_CYCLES = 1200
@@ -177,39 +173,39 @@ def frequency_settling(t, p1, p3, step_at, skip=1.0e-9, final_periods=50):
                                   final_cycles=final_periods)
 
 
-def detector_zero(corner_name, path=DETECTOR_TABLE, column=DETECTOR_COLUMN):
-    """The ring bench's detector zero against the injection null at this corner, in seconds, from the committed
-    table (a header line of names, then one line a corner, in ps)."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"missing detector-zero table {path}")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if not rows or rows[0][0] != "corner" or column not in rows[0]:
-        raise SimulationError(f"{path}: no header naming the column {column}")
-    index = rows[0].index(column)
-    for words in rows[1:]:
-        if len(words) != len(rows[0]):
-            raise SimulationError(f"{path}: garbled line '{' '.join(words)}'")
-        if words[0] == corner_name:
-            try:
-                value = float(words[index])
-            except ValueError:
-                raise SimulationError(f"{path}: '{words[index]}' is not a number")
-            if not np.isfinite(value) or abs(value) > 50:
-                raise SimulationError(f"{path}: detector zero {value} ps is out of reach")
-            return value * 1e-12
-    raise SimulationError(f"{path}: no detector zero for corner '{corner_name}'")
-
-
-def sample_skew(corner, ptc, strength=max(bench_ring.STRENGTHS)):
-    """Where sampler A's decision flips, as the model's e (crossing - pulse centre): the transfer's null at the
-    strength in use plus the ring bench's zero against it."""
+def sample_skew(corner, include, setting, timing, ptc, strength=max(bench_ring.STRENGTHS),
+                search=bench_ring.detector_zero):
+    """Where sampler A's decision flips, as the model's e (crossing - pulse centre): its zero searched on the ring
+    bench's deck at the setting with the pulse present, from the null of the phase transfer at the strength in use.
+    Returns the zero and the number of zero runs."""
     errors, moves = ptc[strength]
     null = bench_ring.ptc_null(errors, moves)
-    zero = detector_zero(corner.name or corner.process)
+    zero, runs = search(corner, include, setting, timing, null, "6g")
+    period = timing["period"]
+    if not (np.isfinite(zero) and abs(zero - null) <= bench_ring.ZERO_SPAN * period):
+        raise SimulationError(f"sampler A's zero {zero * 1e12:.2f} ps is not within T/8 of the null "
+                              f"{null * 1e12:.2f} ps")
     print_figure("model_null_ps", null * 1e12)
-    print_figure("model_detector_zero_ps", zero * 1e12)
-    return null + zero
+    print_figure("model_detector_zero_ps", (zero - null) * 1e12)
+    print_figure("model_detector_zero_runs", runs)
+    return zero, runs
+
+
+def located_transfer(corner, include, setting, strengths=bench_ring.STRENGTHS):
+    """The phase transfer at the setting, then sampler A's zero from its null at the strongest setting, in one
+    worker: (ptc, period, zero, runs)."""
+    timing = bench_ring.free_timing(corner, include, setting)
+    ptc, period, _ = bench_ring.phase_transfer(corner, include, setting, strengths=strengths, timing=timing)
+    zero, runs = sample_skew(corner, include, setting, timing, ptc, max(strengths))
+    return ptc, period, zero, runs
+
+
+def print_inputs(corner, inputs):
+    """The block runs the model was fitted from, all of this bench's own run at this corner."""
+    print(f"# model inputs, each run by this bench at corner {corner.name or corner.process} "
+          f"({corner.process}, {corner.vdd} V, {corner.temp} C):", flush=True)
+    for name, source in inputs:
+        print(f"#   {name}: {source}", flush=True)
 
 
 def fit(corner, include):
@@ -247,21 +243,34 @@ def fit(corner, include):
         probe, range_code, band, min(code + 1, 127) - 1)
     print_figure("model_lsb_6g_pct", 100 * lsb / TARGET_HZ)
 
-    # the setting's own settled run checks the corrected table where the loop runs
+    # The phase transfer and the zero search after it run in one worker, the settling and check runs in the other.
+    # The setting's own settled run checks the corrected table where the loop runs.
     setting = (range_code, band, code)
     with ThreadPoolExecutor(WORKERS) as pool:
-        transfer = pool.submit(bench_ring.phase_transfer, corner, include, setting)
+        transfer = pool.submit(located_transfer, corner, include, setting)
         settle = settling(corner, include, setting)
         check = settled_runs(corner, include, [setting], name="model_check")[setting][1]
-        ptc, period, _ = transfer.result()
+        ptc, period, zero, zero_runs = transfer.result()
     print_figure("model_settle_ns", settle * 1e9)
     print_figure("model_settled_err_6g_pct", 100 * (model_fit.frequency(probe, *setting) / check - 1))
 
     tables = {strength: model_fit.ptc_table(errors, moves, period) for strength, (errors, moves) in ptc.items()}
     # Sampler B sees p2 above p1 from a third of a period before the lower crossing to a sixth after it, for
     # three equal phases.
-    scalars = {"ref_hz": REF_HZ, "sampler_offset_s": 0.0, "sample_skew_s": sample_skew(corner, ptc),
+    scalars = {"ref_hz": REF_HZ, "sampler_offset_s": 0.0, "sample_skew_s": zero,
                "rot_early": 1 / 6, "rot_late": 1 / 3, "settle_s": settle}
+    print_inputs(corner, [
+        ("tuning", f"{len(points)} free-running points over {len(bands)} bands (decks model_tune0, model_tune1)"),
+        ("settled tuning", f"bands {', '.join(map(str, CORRECTION_BANDS))} at code {CORRECTION_CODE} "
+                           f"(deck model_settled) and the setting's own check (deck model_check)"),
+        ("DAC currents", "itune at every range and code from the DAC's operating point (deck dac_sources, "
+                         "once a range)"),
+        ("settling", f"DAC step of bit 6 at range {range_code}, band {band} (deck model_settle)"),
+        ("phase transfer", f"strengths {', '.join(map(str, sorted(ptc)))} at {len(bench_ring.PHASES)} errors, "
+                           f"range {range_code}, band {band}, code {code} (decks free, ptc)"),
+        ("sampler A's zero", f"{zero_runs} pulses at strength {max(bench_ring.STRENGTHS)} from the null "
+                             f"(decks zero6g_*)"),
+    ])
     title = (f"model parameters fitted by tools/ilcm/bench_model.py at corner {corner.name or corner.process} "
              f"({corner.process}, {corner.vdd} V, {corner.temp} C), schematic")
     path = corner.dir / "model_parameters.txt"
@@ -277,9 +286,19 @@ def fit_local(corner, include, setting, strength):
     currents = tuning_currents(corner, include)
     rows = [(band, currents[range_code, code], hz) for _, range_code, code, hz in points]
     settle = settling(corner, include, setting)
-    ptc, period, _ = bench_ring.phase_transfer(corner, include, setting, strengths=(strength,))
-    return {"setting": tuple(setting), "rows": rows, "currents": currents, "settle": settle,
-            "skew": sample_skew(corner, ptc, strength),
+    ptc, period, zero, zero_runs = located_transfer(corner, include, setting, strengths=(strength,))
+    range_code, band, code = setting
+    print_inputs(corner, [
+        ("tuning", f"{len(points)} free-running points at band {band} (deck model_tune)"),
+        ("DAC currents", "itune at every range and code from the DAC's operating point (deck dac_sources, "
+                         "once a range)"),
+        ("settling", f"DAC step of bit 6 at range {range_code}, band {band} (deck model_settle)"),
+        ("phase transfer", f"strength {strength} at {len(bench_ring.PHASES)} errors, range {range_code}, band "
+                           f"{band}, code {code} (decks free, ptc)"),
+        ("sampler A's zero", f"{zero_runs} pulses at strength {max(bench_ring.STRENGTHS)} from the null "
+                             f"(decks zero6g_*)"),
+    ])
+    return {"setting": tuple(setting), "rows": rows, "currents": currents, "settle": settle, "skew": zero,
             "ptc": {s: model_fit.ptc_table(errors, moves, period) for s, (errors, moves) in ptc.items()}}
 
 
@@ -318,15 +337,24 @@ def step_run(vvp, parameters, record, setting, lsb, cycles, **options):
     return data, int(np.flatnonzero(data["cycle"] == 0)[0])
 
 
-def small_signal(vvp, parameters, folder, setting, noise=PHASE_NOISE_S):
-    """Tracking bandwidth from the mean accumulator response to a small frequency step over seeded runs with the
-    ring's random phase noise on, half of them stepped up and half down."""
-    records, signs, slipped = [], [], 0
+def small_signal_runs(pool, vvp, parameters, folder, setting, noise=PHASE_NOISE_S):
+    """The seeded small-step runs with the ring's random phase noise on, half of them stepped up and half down,
+    queued on the pool: [(sign, future of (record, start))]."""
+    runs = []
     for seed in range(1, SMALL_SEEDS + 1):
         sign = STEP_SIGNS[seed % 2]
         record = folder / f"model_small_{noise * 1e15:.0f}fs_{seed}.txt"
-        data, start = step_run(vvp, parameters, record, setting, sign * SMALL_STEP_LSB, SMALL_CYCLES,
-                               step_at=SMALL_BASELINE, phase_noise_s=noise, noise_seed=seed)
+        runs.append((sign, pool.submit(step_run, vvp, parameters, record, setting, sign * SMALL_STEP_LSB,
+                                       SMALL_CYCLES, step_at=SMALL_BASELINE, phase_noise_s=noise, noise_seed=seed)))
+    return runs
+
+
+def small_signal(runs):
+    """Tracking bandwidth from the mean accumulator response to the small frequency steps of small_signal_runs:
+    (bandwidth, tau, slips)."""
+    records, signs, slipped = [], [], 0
+    for sign, run_done in runs:
+        data, start = run_done.result()
         slipped += model_run.slips(data["error_s"][start:], 1 / TARGET_HZ)
         records.append(data)
         signs.append(sign)
@@ -335,20 +363,46 @@ def small_signal(vvp, parameters, folder, setting, noise=PHASE_NOISE_S):
     return model_run.bandwidth_hz(tau), tau, slipped
 
 
-def model_figures(corner, parameters, setting, rtl=model_run.RTL_SOURCES):
+def model_figures(corner, parameters, setting, rtl=model_run.RTL_SOURCES, workers=WORKERS):
     """Tracking bandwidth, the step figures beside it and reset to lock, on the model with the real logic.
 
-    A model run that fails raises. A run that ends but gives no figure (a step after which the ring slips, a
-    start that never locks) leaves its figure out with a line saying why, so that signoff fails that row as
-    not measured and still judges the others.
+    Every run is queued first and goes on the workers side by side; the figures are read in order. A model run
+    that fails raises. A run that ends but gives no figure (a step after which the ring slips, a start that never
+    locks) leaves its figure out with a line saying why, so that signoff fails that row as not measured and still
+    judges the others.
     """
     vvp = model_run.build(corner.dir / "model_build", rtl)
     folder = corner.dir
+    with ThreadPoolExecutor(workers) as pool:
+        small = small_signal_runs(pool, vvp, parameters, folder, setting)
+        half = small_signal_runs(pool, vvp, parameters, folder, setting, noise=PHASE_NOISE_S / 2)
+        tracks, relocks, locks = {}, {}, []
+        for sign in STEP_SIGNS:
+            way = "up" if sign > 0 else "down"
+            tracks[way] = pool.submit(step_run, vvp, parameters, folder / f"model_track_{HALF_STEP_LSB:g}_{way}.txt",
+                                      setting, sign * HALF_STEP_LSB, TRACK_CYCLES)
+            relocks[way] = pool.submit(step_run, vvp, parameters,
+                                       folder / f"model_relock_{RELOCK_STEP_LSB:g}_{way}.txt", setting,
+                                       sign * RELOCK_STEP_LSB, RELOCK_CYCLES)
+        for k in range(START_PHASES):
+            start = (k / START_PHASES - 0.5) / TARGET_HZ
+            locks.append((start, pool.submit(model_run.run, vvp, parameters, "lock_time",
+                                             folder / f"model_lock_{k}.txt", n=N, cycles=LOCK_CYCLES,
+                                             start_error_s=start)))
+        try:
+            step_figures(small, half, tracks, relocks)
+            lock_figure(locks)
+        except BaseException:
+            # the runs still queued would only delay the failure
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
 
+
+def step_figures(small, half, tracks, relocks):
     # small-signal bandwidth with the estimated random phase noise, at the reset strength (7, the weakest in use)
     print_figure("model_phase_noise_ps", PHASE_NOISE_S * 1e12)
     try:
-        bandwidth, tau, slipped = small_signal(vvp, parameters, folder, setting)
+        bandwidth, tau, slipped = small_signal(small)
     except SimulationError as failure:
         print(f"# no track_bw_mhz: {failure}", flush=True)
     else:
@@ -357,17 +411,15 @@ def model_figures(corner, parameters, setting, rtl=model_run.RTL_SOURCES):
         print_figure("track_bw_mhz", bandwidth / 1e6)
         print_figure("track_bw_slips", slipped)
     try:
-        half, _, _ = small_signal(vvp, parameters, folder, setting, noise=PHASE_NOISE_S / 2)
-        print(f"# at half the estimated noise the small-signal bandwidth is {half / 1e6:.3f} MHz", flush=True)
+        bandwidth, _, _ = small_signal(half)
+        print(f"# at half the estimated noise the small-signal bandwidth is {bandwidth / 1e6:.3f} MHz", flush=True)
     except SimulationError as failure:
         print(f"# at half the estimated noise: {failure}", flush=True)
 
     # noiseless 0.5-LSB steps, both signs, the wider bandwidth kept
     bandwidths, missing = [], []
-    for sign in STEP_SIGNS:
-        way = "up" if sign > 0 else "down"
-        data, start = step_run(vvp, parameters, folder / f"model_track_{HALF_STEP_LSB:g}_{way}.txt", setting,
-                               sign * HALF_STEP_LSB, TRACK_CYCLES)
+    for way, run_done in tracks.items():
+        data, start = run_done.result()
         slipped = model_run.slips(data["error_s"][start:], 1 / TARGET_HZ)
         try:
             tau = model_run.settling_tau(data["time_s"], data["accumulator"], start, data["time_s"][start - 1])
@@ -386,10 +438,8 @@ def model_figures(corner, parameters, setting, rtl=model_run.RTL_SOURCES):
 
     # noiseless 2-LSB steps: a relock, timed until lock is held again, the slower sign kept
     times, missing = [], []
-    for sign in STEP_SIGNS:
-        way = "up" if sign > 0 else "down"
-        data, start = step_run(vvp, parameters, folder / f"model_relock_{RELOCK_STEP_LSB:g}_{way}.txt", setting,
-                               sign * RELOCK_STEP_LSB, RELOCK_CYCLES)
+    for way, run_done in relocks.items():
+        data, start = run_done.result()
         slipped = model_run.slips(data["error_s"][start:], 1 / TARGET_HZ)
         left = int(np.sum(data["state"][start:] != data["state"][start - 1]))
         try:
@@ -404,12 +454,12 @@ def model_figures(corner, parameters, setting, rtl=model_run.RTL_SOURCES):
     else:
         print_figure("track_relock_2lsb_us", max(times) * 1e6)
 
+
+def lock_figure(locks):
     # reset to lock, N = 24, ILCM mode, the worst of the ring's starting phases
     times, missing = [], []
-    for k in range(START_PHASES):
-        start = (k / START_PHASES - 0.5) / TARGET_HZ
-        record = folder / f"model_lock_{k}.txt"
-        text = model_run.run(vvp, parameters, "lock_time", record, n=N, cycles=LOCK_CYCLES, start_error_s=start)
+    for start, run_done in locks:
+        text = run_done.result()
         try:
             times.append(model_run.lock_time(text))
         except SimulationError as failure:
@@ -430,6 +480,7 @@ def main():
     parameters, setting = fit(corner, include)
     print(f"# {(time.monotonic() - started) / 60:.1f} min: fit", flush=True)
     model_figures(corner, parameters, setting)
+    print(f"# {(time.monotonic() - started) / 60:.1f} min: model runs", flush=True)
     print_figure("bench_minutes", (time.monotonic() - started) / 60)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print_figure("bench_cpu_minutes", (used.ru_utime + used.ru_stime) / 60)

@@ -50,16 +50,31 @@ def settling_errors(parameters, cycles, start_error_s, folder=None, **options):
                      **options)
 
 
-def step_taus(parameters, step_s=20e-12, folder=None, **options):
-    """Time constants to 1/e of the model's recovery from a reference step of +step_s and of -step_s, each in a
-    run of its own from the null as the loop bench's runs B and C, and measured by its own step_time_constant."""
-    from .bench_loop import step_time_constant
-
+def step_records(parameters, step_s=20e-12, folder=None, **options):
+    """The phase errors of the model's runs B and C: a reference step of +step_s and one of -step_s, each in a run
+    of its own from the start error."""
     if not step_s > 0:
         raise SimulationError("the first phase step must be positive")
+    return tuple(step_errors(parameters, sign * step_s, folder, **options) for sign in (1, -1))
+
+
+def step_taus(parameters, step_s=20e-12, folder=None, records=None, **options):
+    """Time constants to 1/e of the model's recovery from a reference step of +step_s and of -step_s, each in a
+    run of its own from the null as the loop bench's runs B and C, and measured by its own step_time_constant.
+    records: the two runs' errors where step_records has them already."""
+    from .bench_loop import step_time_constant
+
+    records = records or step_records(parameters, step_s, folder, **options)
     window = (CYCLES_BEFORE, CYCLES_BEFORE + CYCLES_STEP)
-    return tuple(step_time_constant(step_errors(parameters, sign * step_s, folder, **options), *window)
-                 for sign in (1, -1))
+    return tuple(step_time_constant(errors, *window) for errors in records)
+
+
+def step_pulls(records):
+    """The share of each step that the model's first pulse after it takes out, as the loop bench's step_pull
+    reads beta_pos and beta_neg from runs B and C."""
+    from .bench_loop import step_pull
+
+    return tuple(step_pull(errors, CYCLES_BEFORE) for errors in records)
 
 
 def step_tau(parameters, step_s, folder=None, **options):
