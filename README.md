@@ -100,7 +100,8 @@ targets. doc/failures.md has each miss with its cause, and signoff/pending lists
 | command | what it does |
 |---|---|
 | `make loop` (CORNER=tt by default) | the split run of the closed loop at the reset gain: preset code and fraction from free runs of the core, then on transistors with the logic co-simulated 10 reference cycles from the null (lock, phase error, spur, power) and a +20 ps and a -20 ps reference step in runs of their own; on the model fitted at that corner, run A (40 cycles from a 30 ps error) and the same two steps |
-| `make blocks CORNER=ss` | bias, ring, converter and divider benches at one corner |
+| `make blocks CORNER=ss` | bias, ring, converter and divider benches and the model bench at one corner, each in its own folder under build/blocks_ss, leaving the fitted model parameters in build/blocks_ss/model/spec/model/ss/model_parameters.txt for reading (no bench reads them) |
+| `make logic-fits` | the model bench at tt, ss and ff on the committed circuits, writing the logic testbench's fits tests/cases/model_tt.txt, model_ss.txt and model_ff.txt, each headed by the command and commit it came from |
 | `make model CORNER=tt` | the logic testbench around the real-number model, then the model bench: fits the model to block runs at that corner and prints reset to lock and tracking bandwidth |
 | `make loop-behavioural` | the loop with a behavioural ring and sampler around the real logic, 2000 cycles |
 | `make rtl-test` | the logic's TRACK, start-up and reset testbenches in Icarus and the d_cosim smoke test |

@@ -728,7 +728,11 @@ measured settling time.
 | PTC(e), strengths 1, 3 and 7 | the phase transfer at the 6.0 GHz setting, nine phases wrapped onto one period |
 | settling | period-by-period frequency after a 64-code DAC step |
 | sampler offset | zero |
-| sample skew | the null of the fitted phase transfer plus the ring bench's detector zero at 6.0 GHz at this corner (model/detector_zero.txt) |
+| sample skew | sampler A's zero, searched as the ring bench searches it (on its deck, with the pulse present, at strength 7) at the model's own 6.0 GHz setting, from the null of the phase transfer just measured there |
+
+Every parameter comes from runs that the model bench makes itself at that corner, and none from a table that an
+earlier run left in the project. The bench's log lists these inputs with the decks that made them, and it prints the
+null and the zero against it as model_null_ps and model_detector_zero_ps.
 
 The tuning points are read one period after an operating-point start, while the starver bias is still settling.
 Four long runs at range 2, code 64 (bands 0, 5, 10 and 15) read the ring both that early and after 4 ns, and each
@@ -880,7 +884,8 @@ lets go just before them.
 
 The model is fitted in the same bench at that corner, from block runs at the preset range and band only: the band's
 tuning at five points, the DAC's current at every range, the ring's settling after a DAC step and the phase transfer
-at strength 7. The other bands are the fitted one moved by the nominal 6% band step, so that the table the model
+at strength 7, with sampler A's zero searched from that transfer's null as the model bench searches it. The other
+bands are the fitted one moved by the nominal 6% band step, so that the table the model
 reads is whole, and the strapped runs never leave their band. The fitted curves are then scaled to the settled
 core's own free runs at the preset codes (model_tuning_scale), because the ring bench reads its tuning just after the
 operating point. The sampler's input pair and clock are named once in tools/ilcm/bench_loop.py, and the sample instant
