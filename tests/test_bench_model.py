@@ -589,3 +589,26 @@ def test_step_pulls_read_the_first_pull_of_each_step_in_both_orders():
     assert model_step.step_pulls((down, up)) == pytest.approx((0.5, 0.3))
     with pytest.raises(SimulationError):
         model_step.step_pulls((up[:3], down))
+
+
+def test_quick_first_skips_gmin_stepping_and_falls_back_once(capsys):
+    from ilcm.bench_model import QUICK_START, quick_first
+
+    seen = []
+
+    def deck(corner, include, value, failing=0):
+        seen.append(include)
+        if len(seen) <= failing:
+            raise SimulationError("timestep too small")
+        return value
+
+    assert quick_first(deck, None, ".include cells", 3) == 3
+    assert seen == [".include cells" + QUICK_START]
+    assert "gminsteps=0" in QUICK_START
+    seen.clear()
+    assert quick_first(deck, None, ".include cells", 4, failing=1) == 4
+    assert seen == [".include cells" + QUICK_START, ".include cells"]
+    assert "run again with it" in capsys.readouterr().out
+    seen.clear()
+    with pytest.raises(SimulationError):
+        quick_first(deck, None, ".include cells", 5, failing=2)

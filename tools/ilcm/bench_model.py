@@ -45,6 +45,11 @@ SETTLE_STEPS = 5000
 # The tuning runs in two sessions side by side, and the runs after the fit go two at a time.
 WORKERS = 2
 
+# Source stepping alone finds these decks' operating points, as in the ring bench, in a fraction of the time that
+# gmin stepping spends failing first. At ff one tuning session needs the gmin steps, so a deck that fails without
+# them is run once more with them.
+QUICK_START = "\n.option gminsteps=0"
+
 LOCK_CYCLES = 5000
 START_PHASES = 8
 TRACK_CYCLES = 1200
@@ -60,6 +65,15 @@ SMALL_BASELINE = 100
 HALF_STEP_LSB = 0.5
 RELOCK_STEP_LSB = 2.0
 RELOCK_CYCLES = 3000
+
+
+def quick_first(step, corner, include, *args, **options):
+    """step(corner, include, ...) with source stepping alone, and again with gmin stepping if that fails."""
+    try:
+        return step(corner, include + QUICK_START, *args, **options)
+    except SimulationError as failure:
+        print(f"# {step.__name__} without gmin stepping: {failure}; run again with it", flush=True)
+        return step(corner, include, *args, **options)
 
 
 def guess(range_code, band, code):
@@ -191,10 +205,10 @@ def sample_skew(corner, include, setting, timing, ptc, strength=max(bench_ring.S
     return zero, runs
 
 
-def located_transfer(corner, include, setting, strengths=bench_ring.STRENGTHS):
+def located_transfer(corner, include, setting, strengths=bench_ring.STRENGTHS, timing=None):
     """The phase transfer at the setting, then sampler A's zero from its null at the strongest setting, in one
     worker: (ptc, period, zero, runs)."""
-    timing = bench_ring.free_timing(corner, include, setting)
+    timing = timing or bench_ring.free_timing(corner, include, setting)
     ptc, period, _ = bench_ring.phase_transfer(corner, include, setting, strengths=strengths, timing=timing)
     zero, runs = sample_skew(corner, include, setting, timing, ptc, max(strengths))
     return ptc, period, zero, runs
@@ -212,10 +226,10 @@ def fit(corner, include):
     corrections = {(RANGE_NOMINAL, band, CORRECTION_CODE) for band in CORRECTION_BANDS}
     bands = list(range(bench_ring.BANDS))
     with ThreadPoolExecutor(WORKERS) as pool:
-        halves = [pool.submit(tuning_points, corner, include, bands[k::WORKERS], f"model_tune{k}")
+        halves = [pool.submit(quick_first, tuning_points, corner, include, bands[k::WORKERS], f"model_tune{k}")
                   for k in range(WORKERS)]
-        settled = pool.submit(settled_runs, corner, include, sorted(corrections))
-        currents = tuning_currents(corner, include)
+        settled = pool.submit(quick_first, settled_runs, corner, include, sorted(corrections))
+        currents = quick_first(tuning_currents, corner, include)
         points = [point for half in halves for point in half.result()]
         settled = settled.result()
 
@@ -243,14 +257,21 @@ def fit(corner, include):
         probe, range_code, band, min(code + 1, 127) - 1)
     print_figure("model_lsb_6g_pct", 100 * lsb / TARGET_HZ)
 
-    # The phase transfer and the zero search after it run in one worker, the settling and check runs in the other.
-    # The setting's own settled run checks the corrected table where the loop runs.
+    # The strongest transfer and the zero search from its null run in one worker, and the settling run, the check
+    # and the weaker transfers in the other, all from one free-running timing. The setting's own settled run
+    # checks the corrected table where the loop runs.
     setting = (range_code, band, code)
+    strongest = max(bench_ring.STRENGTHS)
+    weaker = tuple(strength for strength in bench_ring.STRENGTHS if strength != strongest)
+    timing = quick_first(bench_ring.free_timing, corner, include, setting)
     with ThreadPoolExecutor(WORKERS) as pool:
-        transfer = pool.submit(located_transfer, corner, include, setting)
-        settle = settling(corner, include, setting)
-        check = settled_runs(corner, include, [setting], name="model_check")[setting][1]
-        ptc, period, zero, zero_runs = transfer.result()
+        transfer = pool.submit(quick_first, located_transfer, corner, include, setting, (strongest,), timing)
+        settle = quick_first(settling, corner, include, setting)
+        check = quick_first(settled_runs, corner, include, [setting], name="model_check")[setting][1]
+        ptc, period, _ = quick_first(bench_ring.phase_transfer, corner, include, setting, strengths=weaker,
+                                     timing=timing, prefix="weak_")
+        strong, _, zero, zero_runs = transfer.result()
+        ptc.update(strong)
     print_figure("model_settle_ns", settle * 1e9)
     print_figure("model_settled_err_6g_pct", 100 * (model_fit.frequency(probe, *setting) / check - 1))
 
@@ -267,7 +288,7 @@ def fit(corner, include):
                          "once a range)"),
         ("settling", f"DAC step of bit 6 at range {range_code}, band {band} (deck model_settle)"),
         ("phase transfer", f"strengths {', '.join(map(str, sorted(ptc)))} at {len(bench_ring.PHASES)} errors, "
-                           f"range {range_code}, band {band}, code {code} (decks free, ptc)"),
+                           f"range {range_code}, band {band}, code {code} (decks free, ptc, weak_ptc)"),
         ("sampler A's zero", f"{zero_runs} pulses at strength {max(bench_ring.STRENGTHS)} from the null "
                              f"(decks zero6g_*)"),
     ])
