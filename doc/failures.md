@@ -1542,3 +1542,16 @@ bench keeps it without a fallback, since its decks started at tt, ss and ff. A d
 only in the converter, whose solver list tries the full stepping next. The model bench could use the same list.
 Run: `signoff sim signoff/ilcm.toml model --corner tt|ss|ff --out /work/runs/integ3/model_tt|ss|ff` on a568e76 with
 the option added (not committed).
+
+## The DAC's sources at twice their ratio to the reference diode (model bench at tt, not caught)
+
+The fourth attempt at a circuit slip that moves a row of the model doubled every switched source of idac against
+the reference diode (192 fins an LSB in place of 96), so each code carries twice its current. We expected the LSB,
+and with it tracking_bandwidth, to grow past 2.5 MHz. The model bench's DAC table carried the slip, but the fit
+then reached 6.0 GHz at range 2, band 12, code 89 in place of band 9, code 14, where the ring carries more current
+and its current authority is lower. model_lsb_6g_pct read 0.144% against 0.156% clean, and tracking_bandwidth fell
+to 1.63 MHz. reset_to_lock read 7.51 us. The row follows the LSB at the setting the fit picks, and the fit picks the
+band whose nearest code misses 6.0 GHz least, so a slip that widens the DAC's span lets the setting move to a band
+where the LSB is no larger. The patch is not kept as a fault.
+Run: `signoff sim signoff/ilcm.toml model --corner tt` on a clone of 96a96e7 with the slip planted (19.7 minutes,
+26.9 CPU-minutes, beside a second model bench).
