@@ -301,13 +301,13 @@ def fit(corner, include):
 
 def fit_local(corner, include, setting, strength):
     """The block runs behind a model of one setting: the tuning of its band, the DAC current of every range, the
-    settling after a DAC step and the phase transfer at one strength."""
+    settling after a DAC step, the phase transfer at one strength and sampler A's zero from its null."""
     band = setting[1]
-    points = tuning_points(corner, include, bands=[band])
-    currents = tuning_currents(corner, include)
+    points = quick_first(tuning_points, corner, include, bands=[band])
+    currents = quick_first(tuning_currents, corner, include)
     rows = [(band, currents[range_code, code], hz) for _, range_code, code, hz in points]
-    settle = settling(corner, include, setting)
-    ptc, period, zero, zero_runs = located_transfer(corner, include, setting, strengths=(strength,))
+    settle = quick_first(settling, corner, include, setting)
+    ptc, period, zero, zero_runs = quick_first(located_transfer, corner, include, setting, strengths=(strength,))
     range_code, band, code = setting
     print_inputs(corner, [
         ("tuning", f"{len(points)} free-running points at band {band} (deck model_tune)"),
