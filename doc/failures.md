@@ -1555,3 +1555,17 @@ band whose nearest code misses 6.0 GHz least, so a slip that widens the DAC's sp
 where the LSB is no larger. The patch is not kept as a fault.
 Run: `signoff sim signoff/ilcm.toml model --corner tt` on a clone of 96a96e7 with the slip planted (19.7 minutes,
 26.9 CPU-minutes, beside a second model bench).
+
+## A band element ten times its size (model bench at tt, not caught)
+
+The fifth attempt went after reset_to_lock with a slip that should open a gap between bands: band element 9's
+three capacitors at 55 fF in place of 5.5 fF, a decimal point dropped from the element's value. In scratch runs of
+the tt fit with bands 9 to 15 slowed by the capacitance alone, no start locked. On transistors the element's 8-fin
+switch, sized for 5.5 fF, holds most of the larger capacitor off the ring, so the bands moved far less. The model
+bench still reached 6.0 GHz at range 2, band 12, code 95, reset_to_lock read 7.68 us against 7.61 us clean, and
+tracking_bandwidth 1.52 MHz. The slip would not have been caught at ss either: there 6.0 GHz sits at band 4, which
+element 9 never enters, and scratch runs of the ss fit with bands 9 to 15 slowed locked every start in 7.61-7.84
+us. In the same scratch runs with any one element at ten times its capacitance, only elements 4 to 6 stop every
+start at ss and only 7 to 9 at tt, so no single band element opens a gap at every corner. The patch is not kept as a fault.
+Run: `signoff sim signoff/ilcm.toml model --corner tt` on a clone of 0f5f255 with the slip planted (9.7 minutes,
+14.8 CPU-minutes, beside a second model bench), and scratch lock runs of tb_model on the tt and ss fits of bad14bd.
