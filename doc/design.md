@@ -734,6 +734,13 @@ Every parameter comes from runs that the model bench makes itself at that corner
 earlier run left in the project. The bench's log lists these inputs with the decks that made them, and it prints the
 null and the zero against it as model_null_ps and model_detector_zero_ps.
 
+The bench starts its decks by source stepping alone, as the ring bench does, and a deck that fails so runs once
+more with gmin stepping. At ff one tuning session needs that. The phase transfer at strength 7 and the zero search
+from its null run in one worker, while the settling run, the check and the weaker transfers run in the other, and
+the Icarus runs after the fit go two at a time. At tt the bench took 11.1 minutes and 17.0 CPU minutes against 18.5
+and 27.7 before, with the fit's figures the same to five digits, each run beside a second model bench (`signoff sim
+signoff/ilcm.toml model --corner tt` on bad14bd and on 2212824). The fit takes all but half a minute of it.
+
 The tuning points are read one period after an operating-point start, while the starver bias is still settling.
 Four long runs at range 2, code 64 (bands 0, 5, 10 and 15) read the ring both that early and after 4 ns, and each
 band is scaled by that ratio, interpolated between the four. On the level-shifted bias the settled ring runs
@@ -765,6 +772,25 @@ times on the way. The unstrapped controller moves one LSB a slip and relocks the
 logic testbench (below). At ff the model bench reads 1.82 MHz, 1.01 MHz for the 0.5-LSB step and reset to lock in
 7.60 us, and its strapped down step is still slipping at the end of the run (model bench at ff on a568e76).
 
+With sampler A's zero searched by the bench itself, it reads as below (`make logic-fits` on bad14bd, model). Before,
+the zero came from the ring bench's committed table, +3.28 ps at tt (model bench at tt on 2212824: 1.75 MHz,
+7.61 us).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| model_detector_zero_ps (zero minus null) | +3.81 | +2.62 | +4.65 |
+| model_null_ps | +0.25 | -0.39 | -0.81 |
+| setting (range, band, code) | 2, 9, 14 | 2, 4, 17 | 2, 14, 68 |
+| track_bw_mhz | 1.77 | 1.75 | 1.77 |
+| track_bw_half_lsb_mhz | 1.11 | 0.95 | 0.92 |
+| lock_time_us | 7.61 | 7.84 | 7.60 |
+| track_relock_2lsb_us | 10.72 | 3.56 | none, the down step still slipping |
+| bench_minutes (CPU minutes) | 11.1 (17.0) | 10.6 (15.8) | 15.4 (22.7) |
+
+make logic-fits runs the model bench at the three corners on a clean checkout and writes each fit into
+tests/cases/model_*.txt under a first line that names the command and the commit. It is run again whenever a block
+that the fits describe changes.
+
 tools/ilcm/model_step.py repeats the loop bench's step runs on the model. It straps the logic into TRACK at the
 transistor runs' preset codes with the model's ring settled there, writes the loop bench's tracking gain, runs 8
 cycles from the null, applies a +20 ps reference step for 12 cycles and then the step back. Both recoveries are timed with the loop bench's own
@@ -774,7 +800,10 @@ The logic testbench (tb/tb_logic.sv) closes the real RTL around the model at the
 (tests/cases/model_*.txt) and prints each case with its checks, then failures and cases. A strapped case starts the
 model's ring settled at the strap codes (settle_codes), as the transistor deck starts from its preset voltages;
 otherwise the ring would still be running off the reset codes for several time constants. Every case passes on
-2455b11, at the reset gain of 2/256. The relock cases are these:
+2455b11, at the reset gain of 2/256, on the fits of that time. On the fits regenerated on bad14bd, which carry
+sampler A's zero, six checks fail in four cases: the long run and the cold start at N = 28 at ff settle 2.93 and
+4.01 ps from the null, where the loop sits at the zero, and the -2-LSB relock at the tt and ff fits leaves TRACK
+(signoff/pending, logic_failures). The relock cases are these:
 
 | case | what it checks | result (model, 2455b11) |
 |---|---|---|

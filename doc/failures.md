@@ -1569,3 +1569,17 @@ us. In the same scratch runs with any one element at ten times its capacitance, 
 start at ss and only 7 to 9 at tt, so no single band element opens a gap at every corner. The patch is not kept as a fault.
 Run: `signoff sim signoff/ilcm.toml model --corner tt` on a clone of 0f5f255 with the slip planted (9.7 minutes,
 14.8 CPU-minutes, beside a second model bench), and scratch lock runs of tb_model on the tt and ss fits of bad14bd.
+
+## The model bench's time with three fault reruns in CI (model bench at tt, ss and ff)
+
+A fault aimed at a row of the model reruns the model bench at every corner, and in the clean-clone CI of 2212824
+the bench took 23.3, 15.9 and 22.4 minutes at tt, ss and ff. At tt, beside a second model bench, the tuning sessions
+took 7.7 minutes, the phase transfer 6.3, and the Icarus runs after the fit only 0.6. The decks now start by source
+stepping alone, with gmin stepping only for a deck that fails without it, the weaker phase transfers run beside the
+strongest one and the zero search, and the Icarus runs go two at a time. The bench then took 11.1 minutes and 17.0
+CPU minutes at tt against 18.5 and 27.7 before, with the same fit, and 10.6 and 15.4 minutes at ss and ff. At ff
+one tuning session of 40 points fails without gmin stepping and runs again whole, which costs about 4 minutes; the
+tuning split into more sessions would make that rerun shorter. No circuit fault is kept yet, so CI does not carry
+the three reruns.
+Run: `signoff sim signoff/ilcm.toml model --corner tt` on clones of 2212824 and bad14bd, and `make logic-fits` on
+bad14bd, each beside a second model bench.
