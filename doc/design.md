@@ -803,7 +803,7 @@ otherwise the ring would still be running off the reset codes for several time c
 2455b11, at the reset gain of 2/256, on the fits of that time. On the fits regenerated on bad14bd, which carry
 sampler A's zero, six checks fail in four cases: the long run and the cold start at N = 28 at ff settle 2.93 and
 4.01 ps from the null, where the loop sits at the zero, and the -2-LSB relock at the tt and ff fits leaves TRACK
-(signoff/pending, logic_failures). The relock cases are these:
+(logic_failures on the pending list). The relock cases are these:
 
 | case | what it checks | result (model, 2455b11) |
 |---|---|---|

@@ -1583,3 +1583,27 @@ tuning split into more sessions would make that rerun shorter. No circuit fault 
 the three reruns.
 Run: `signoff sim signoff/ilcm.toml model --corner tt` on clones of 2212824 and bad14bd, and `make logic-fits` on
 bad14bd, each beside a second model bench.
+
+## The model's steps against the transistors', second attempt (loop bench at tt, open)
+
+The model in the comparison is now the one fitted from block runs at the loop's preset setting (range 2, band 10,
+code 55 at tt), with sampler A's zero searched on the ring bench's deck there (+3.88 ps from the null, against
++3.28 ps from the committed table before). model_agreement still reads 34.8% at tt: the transistors' steps take
+13.45 and 10.16 ns and the model's 16.78 and 13.69 ns, the same figures as in the clean-clone CI of f393ede, so the
+zero does not move them. The first pulls show why. On transistors the pulse after the +20 ps step takes out 0.153 of
+it and after the -20 ps step 0.315, and on the model 0.244 and 0.136 (beta_pos, beta_neg, beta_model_pos and
+beta_model_neg), so the two sides are unequal in opposite directions. At the strapped fraction of 142/256 the DAC
+toggles between codes 55 and 56 every cycle, one LSB of 0.122% or about 4.9 ps of phase a cycle, and both records
+show the same code sequence, but the error's saw-tooth has the opposite sign: 0.20, 1.67, 0.83 ps before the step on
+transistors and 0.0, -1.9, 1.0 ps on the model. The dither's swing is a cycle out of phase between the two, either
+because a code reaches the ring a cycle later on transistors or because the model's modulator starts a cycle off,
+and a single-cycle pull carries that swing either way. In scratch runs of
+the bench's own local fit with the step one cycle later, so that the model's swing falls as the transistors' does,
+the pulls read 0.053 and 0.320 and the steps 15.02 and 11.44 ns, 11.7% and 12.6% from the transistors. On the full
+tt fit, three times the settling time or a zero of 0 moves a step only where it moves one toggle of the dither (by
+2.1 and 4.5 ns), and the phase transfer scaled by 1.25 shortens both steps by about 2-4 ns. The fix is the code's
+timing in the model measured against the transistors, not a shift of the step, so the row stays missed. It is not
+built here, because it changes every model figure and the logic bench, which then need their runs again. The local fit's zero search found no bracket of 0.1 ps without gmin
+stepping (four pulses landed within 0.03 ps of 3.93 ps) and ran again with it, about 3 minutes of the bench's 20.0.
+Run: `signoff sim signoff/ilcm.toml loop --corner tt` on a clone of f988d15 (20.0 minutes, 36.2 CPU minutes), and
+scratch phase_step runs of tb_model on its model_parameters.txt.
