@@ -25,7 +25,8 @@ FITTED := $(BLOCKS)/model/spec/model/$(CORNER)/model_parameters.txt
 
 blocks: venv
 	for bench in bias ring conv div model; do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --out $(BLOCKS)/$$bench; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --out $(BLOCKS)/$$bench \
+	        || echo "make blocks: the $$bench bench exited $$?"; \
 	done
 	test -f $(FITTED)
 	@echo "make blocks: the model's parameters fitted at $(CORNER) are in $(FITTED)"

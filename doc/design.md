@@ -905,7 +905,10 @@ hold at every corner, and model_agreement stays on the pending list.
 | bench time, minutes | 27.2 | 22.5 | 20.8 |
 
 Run L shows the count of N ring periods in each reference cycle and the error inside 10 ps, and beta_pos and
-beta_neg show that the first pulse after each step corrects with the right sign. The model repeats runs B and C as
+beta_neg show that the first pulse after each step corrects with the right sign. The model section prints its own first pulls
+beside them as beta_model_pos and beta_model_neg. At tt on f988d15 they read 0.244 and 0.136 against 0.153 and
+0.315 on transistors, because the DAC's dither swings a cycle out of phase between the two (Design failures,
+"The model's steps against the transistors', second attempt"). The model repeats runs B and C as
 two runs of its own at the same codes and fraction, and model_err_pct compares the time constants. The bench locates
 the injection null first with a short phase transfer at the preset codes and aligns the reference on it. Five fast
 reference edges before the first regular one take the logic out of reset and load the straps, and the logic's reset
