@@ -761,7 +761,18 @@ measured settling time.
 | PTC(e), strengths 1, 3 and 7 | the phase transfer at the 6.0 GHz setting, nine phases wrapped onto one period |
 | settling | period-by-period frequency after a 64-code DAC step |
 | sampler offset | zero |
-| sample skew | the null of the fitted phase transfer plus the ring bench's detector zero at 6.0 GHz at this corner (model/detector_zero.txt) |
+| sample skew | sampler A's zero, searched as the ring bench searches it (on its deck, with the pulse present, at strength 7) at the model's own 6.0 GHz setting, from the null of the phase transfer just measured there |
+
+Every parameter comes from runs that the model bench makes itself at that corner, and none from a table that an
+earlier run left in the project. The bench's log lists these inputs with the decks that made them, and it prints the
+null and the zero against it as model_null_ps and model_detector_zero_ps.
+
+The bench starts its decks by source stepping alone, as the ring bench does, and a deck that fails so runs once
+more with gmin stepping. At ff one tuning session needs that. The phase transfer at strength 7 and the zero search
+from its null run in one worker, while the settling run, the check and the weaker transfers run in the other, and
+the Icarus runs after the fit go two at a time. At tt the bench took 11.1 minutes and 17.0 CPU minutes against 18.5
+and 27.7 before, with the fit's figures the same to five digits, each run beside a second model bench (`signoff sim
+signoff/ilcm.toml model --corner tt` on bad14bd and on 2212824). The fit takes all but half a minute of it.
 
 The tuning points are read one period after an operating-point start, while the starver bias is still settling.
 Four long runs at range 2, code 64 (bands 0, 5, 10 and 15) read the ring both that early and after 4 ns, and each
@@ -793,6 +804,25 @@ after 4.07 and 10.98 us at tt and 3.04 and 3.81 us at ss. A strapped slip moves 
 times on the way. The unstrapped controller moves one LSB a slip and relocks the same steps within 345 cycles in the
 logic testbench (below). At ff the model bench reads 1.82 MHz, 1.01 MHz for the 0.5-LSB step and reset to lock in
 7.60 us, and its strapped down step is still slipping at the end of the run (model bench at ff on a568e76).
+
+With sampler A's zero searched by the bench itself, it reads as below (`make logic-fits` on bad14bd, model). Before,
+the zero came from the ring bench's committed table, +3.28 ps at tt (model bench at tt on 2212824: 1.75 MHz,
+7.61 us).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| model_detector_zero_ps (zero minus null) | +3.81 | +2.62 | +4.65 |
+| model_null_ps | +0.25 | -0.39 | -0.81 |
+| setting (range, band, code) | 2, 9, 14 | 2, 4, 17 | 2, 14, 68 |
+| track_bw_mhz | 1.77 | 1.75 | 1.77 |
+| track_bw_half_lsb_mhz | 1.11 | 0.95 | 0.92 |
+| lock_time_us | 7.61 | 7.84 | 7.60 |
+| track_relock_2lsb_us | 10.72 | 3.56 | none, the down step still slipping |
+| bench_minutes (CPU minutes) | 11.1 (17.0) | 10.6 (15.8) | 15.4 (22.7) |
+
+make logic-fits runs the model bench at the three corners on a clean checkout and writes each fit into
+tests/cases/model_*.txt under a first line that names the command and the commit. It is run again whenever a block
+that the fits describe changes.
 
 tools/ilcm/model_step.py repeats the loop bench's step runs on the model. It straps the logic into TRACK at the
 transistor runs' preset codes with the model's ring settled there, writes the loop bench's tracking gain, runs 8
@@ -916,7 +946,10 @@ hold at every corner, and model_agreement stays on the pending list.
 | bench time, minutes | 27.2 | 22.5 | 20.8 |
 
 Run L shows the count of N ring periods in each reference cycle and the error inside 10 ps, and beta_pos and
-beta_neg show that the first pulse after each step corrects with the right sign. The model repeats runs B and C as
+beta_neg show that the first pulse after each step corrects with the right sign. The model section prints its own first pulls
+beside them as beta_model_pos and beta_model_neg. At tt on f988d15 they read 0.244 and 0.136 against 0.153 and
+0.315 on transistors, because the DAC's dither swings a cycle out of phase between the two (Design failures,
+"The model's steps against the transistors', second attempt"). The model repeats runs B and C as
 two runs of its own at the same codes and fraction, and model_err_pct compares the time constants. The bench locates
 the injection null first with a short phase transfer at the preset codes and aligns the reference on it. Five fast
 reference edges before the first regular one take the logic out of reset and load the straps, and the logic's reset
@@ -924,7 +957,8 @@ lets go just before them.
 
 The model is fitted in the same bench at that corner, from block runs at the preset range and band only: the band's
 tuning at five points, the DAC's current at every range, the ring's settling after a DAC step and the phase transfer
-at strength 7. The other bands are the fitted one moved by the nominal 6% band step, so that the table the model
+at strength 7, with sampler A's zero searched from that transfer's null as the model bench searches it. The other
+bands are the fitted one moved by the nominal 6% band step, so that the table the model
 reads is whole, and the strapped runs never leave their band. The fitted curves are then scaled to the settled
 core's own free runs at the preset codes (model_tuning_scale), because the ring bench reads its tuning just after the
 operating point. The sampler's input pair and clock are named once in tools/ilcm/bench_loop.py, and the sample instant

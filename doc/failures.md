@@ -1589,3 +1589,68 @@ flag it answers. A first version flipped the parity on every silence, and a refe
 periods flipped it twice before the reference domain saw it, so inj_en rose on a divider edge in tb/tb_track.sv. A
 silence that starts before the flag has cleared now keeps its parity. Run: `bash tb/run_logic.sh`
 (lor_two_dropouts) and `bash tb/run_track.sh` on 14e7284.
+
+## The DAC's sources at twice their ratio to the reference diode (model bench at tt, not caught)
+
+The fourth attempt at a circuit slip that moves a row of the model doubled every switched source of idac against
+the reference diode (192 fins an LSB in place of 96), so each code carries twice its current. We expected the LSB,
+and with it tracking_bandwidth, to grow past 2.5 MHz. The model bench's DAC table carried the slip, but the fit
+then reached 6.0 GHz at range 2, band 12, code 89 in place of band 9, code 14, where the ring carries more current
+and its current authority is lower. model_lsb_6g_pct read 0.144% against 0.156% clean, and tracking_bandwidth fell
+to 1.63 MHz. reset_to_lock read 7.51 us. The row follows the LSB at the setting the fit picks, and the fit picks the
+band whose nearest code misses 6.0 GHz least, so a slip that widens the DAC's span lets the setting move to a band
+where the LSB is no larger. The patch is not kept as a fault.
+Run: `signoff sim signoff/ilcm.toml model --corner tt` on a clone of 96a96e7 with the slip planted (19.7 minutes,
+26.9 CPU-minutes, beside a second model bench).
+
+## A band element ten times its size (model bench at tt, not caught)
+
+The fifth attempt went after reset_to_lock with a slip that should open a gap between bands: band element 9's
+three capacitors at 55 fF in place of 5.5 fF, a decimal point dropped from the element's value. In scratch runs of
+the tt fit with bands 9 to 15 slowed by the capacitance alone, no start locked. On transistors the element's 8-fin
+switch, sized for 5.5 fF, holds most of the larger capacitor off the ring, so the bands moved far less. The model
+bench still reached 6.0 GHz at range 2, band 12, code 95, reset_to_lock read 7.68 us against 7.61 us clean, and
+tracking_bandwidth 1.52 MHz. The slip would not have been caught at ss either: there 6.0 GHz sits at band 4, which
+element 9 never enters, and scratch runs of the ss fit with bands 9 to 15 slowed locked every start in 7.61-7.84
+us. In the same scratch runs with any one element at ten times its capacitance, only elements 4 to 6 stop every
+start at ss and only 7 to 9 at tt, so no single band element opens a gap at every corner. The patch is not kept as a fault.
+Run: `signoff sim signoff/ilcm.toml model --corner tt` on a clone of 0f5f255 with the slip planted (9.7 minutes,
+14.8 CPU-minutes, beside a second model bench), and scratch lock runs of tb_model on the tt and ss fits of bad14bd.
+
+## The model bench's time with three fault reruns in CI (model bench at tt, ss and ff)
+
+A fault aimed at a row of the model reruns the model bench at every corner, and in the clean-clone CI of 2212824
+the bench took 23.3, 15.9 and 22.4 minutes at tt, ss and ff. At tt, beside a second model bench, the tuning sessions
+took 7.7 minutes, the phase transfer 6.3, and the Icarus runs after the fit only 0.6. The decks now start by source
+stepping alone, with gmin stepping only for a deck that fails without it, the weaker phase transfers run beside the
+strongest one and the zero search, and the Icarus runs go two at a time. The bench then took 11.1 minutes and 17.0
+CPU minutes at tt against 18.5 and 27.7 before, with the same fit, and 10.6 and 15.4 minutes at ss and ff. At ff
+one tuning session of 40 points fails without gmin stepping and runs again whole, which costs about 4 minutes; the
+tuning split into more sessions would make that rerun shorter. No circuit fault is kept yet, so CI does not carry
+the three reruns.
+Run: `signoff sim signoff/ilcm.toml model --corner tt` on clones of 2212824 and bad14bd, and `make logic-fits` on
+bad14bd, each beside a second model bench.
+
+## The model's steps against the transistors', second attempt (loop bench at tt, open)
+
+The model in the comparison is now the one fitted from block runs at the loop's preset setting (range 2, band 10,
+code 55 at tt), with sampler A's zero searched on the ring bench's deck there (+3.88 ps from the null, against
++3.28 ps from the committed table before). model_agreement still reads 34.8% at tt: the transistors' steps take
+13.45 and 10.16 ns and the model's 16.78 and 13.69 ns, the same figures as in the clean-clone CI of f393ede, so the
+zero does not move them. The first pulls show why. On transistors the pulse after the +20 ps step takes out 0.153 of
+it and after the -20 ps step 0.315, and on the model 0.244 and 0.136 (beta_pos, beta_neg, beta_model_pos and
+beta_model_neg), so the two sides are unequal in opposite directions. At the strapped fraction of 142/256 the DAC
+toggles between codes 55 and 56 every cycle, one LSB of 0.122% or about 4.9 ps of phase a cycle, and both records
+show the same code sequence, but the error's saw-tooth has the opposite sign: 0.20, 1.67, 0.83 ps before the step on
+transistors and 0.0, -1.9, 1.0 ps on the model. The dither's swing is a cycle out of phase between the two, either
+because a code reaches the ring a cycle later on transistors or because the model's modulator starts a cycle off,
+and a single-cycle pull carries that swing either way. In scratch runs of
+the bench's own local fit with the step one cycle later, so that the model's swing falls as the transistors' does,
+the pulls read 0.053 and 0.320 and the steps 15.02 and 11.44 ns, 11.7% and 12.6% from the transistors. On the full
+tt fit, three times the settling time or a zero of 0 moves a step only where it moves one toggle of the dither (by
+2.1 and 4.5 ns), and the phase transfer scaled by 1.25 shortens both steps by about 2-4 ns. The fix is the code's
+timing in the model measured against the transistors, not a shift of the step, so the row stays missed. It is not
+built here, because it changes every model figure and the logic bench, which then need their runs again. The local fit's zero search found no bracket of 0.1 ps without gmin
+stepping (four pulses landed within 0.03 ps of 3.93 ps) and ran again with it, about 3 minutes of the bench's 20.0.
+Run: `signoff sim signoff/ilcm.toml loop --corner tt` on a clone of f988d15 (20.0 minutes, 36.2 CPU minutes), and
+scratch phase_step runs of tb_model on its model_parameters.txt.
