@@ -1,11 +1,10 @@
 import numpy as np
 import pytest
 
-from ilcm.bench_loop import (CYCLES_STEP, FIRST_EDGE, PREAMBLE, SAMPLER_MINUS, SAMPLER_PLUS, T_REF, code_bits, code_for,
-                             code_sources, dac_codes, cycle_record, fraction_code, fraction_for, frequency_over,
-                             next_setting, pulse_corrections, ring_bias_devices, sample_instants, sampler_slew, step_pull,
-                             trailing_within,
-                             pwl_from_edges, reference_edges, step_time_constant, wrap, StepNotRecovered)
+from ilcm.bench_loop import (CYCLES_STEP, FIRST_EDGE, PREAMBLE, T_REF, code_bits, code_for, code_sources, dac_codes,
+                             cycle_record, fraction_code, fraction_for, frequency_over, next_setting, pulse_corrections,
+                             ring_bias_devices, sample_instants, step_pull, trailing_within, pwl_from_edges,
+                             reference_edges, step_time_constant, wrap, StepNotRecovered)
 from ilcm.spice import SimulationError
 
 VDD = 0.7
@@ -14,6 +13,10 @@ RING = 1 / 6.0e9
 
 class FakeCorner:
     vdd = VDD
+    uic = False
+
+    def __init__(self, folder=None):
+        self.dir = folder
 
 
 # wrap
@@ -449,13 +452,14 @@ def test_cycle_record_refuses_a_missing_pulse():
 # reset release against the preamble
 
 @pytest.mark.parametrize("uic", [False, True])
-def test_reset_lets_go_just_before_the_preamble(uic):
+def test_reset_lets_go_just_before_the_preamble(uic, tmp_path):
     from types import SimpleNamespace
 
     from ilcm.bench_loop import first_edge, logic
 
-    corner = SimpleNamespace(vdd=VDD, uic=uic)
-    line = next(line for line in logic(corner, "x.vvp", 2, 7, 64).splitlines() if line.startswith("Vrst"))
+    corner = SimpleNamespace(vdd=VDD, uic=uic, dir=tmp_path)
+    text = logic(corner, tmp_path / "cosim" / "x.vvp", 2, 7, 64)
+    line = next(line for line in text.splitlines() if line.startswith("Vrst"))
     points = [float(word) for word in line.split("PWL(")[1].rstrip(")").split()]
     release = points[-2]
     preamble = reference_edges(1, (), first_edge(corner))[0]
@@ -511,36 +515,15 @@ def test_fraction_code_in_256ths_held_inside_one_code(fraction, code):
     assert fraction_code(fraction) == code
 
 
-def test_the_logic_straps_the_fraction_and_writes_no_gain():
+def test_the_logic_straps_the_fraction_and_writes_no_gain(tmp_path):
     from types import SimpleNamespace
 
     from ilcm.bench_loop import logic
 
-    text = logic(SimpleNamespace(vdd=VDD, uic=False), "x.vvp", 2, 7, 64, fraction=77)
+    text = logic(SimpleNamespace(vdd=VDD, uic=False, dir=tmp_path), tmp_path / "cosim" / "x.vvp", 2, 7, 64,
+                 fraction=77)
     assert '"+strap_fraction=77"' in text and '"+strap_dac=64"' in text
     assert "+gain=" not in text
-
-
-# sampler slew
-
-def test_sampler_slew_reads_the_pair_at_the_sample():
-    t = np.arange(0.0, 200e-12, 0.5e-12)
-    # difference ramps at 15 mV/ps up to 100 ps and at 5 mV/ps after it
-    difference = np.where(t < 100e-12, 15e9 * t, 1.5 + 5e9 * (t - 100e-12))
-    wave = {"time": t, SAMPLER_PLUS: 0.2 + difference, SAMPLER_MINUS: np.full_like(t, 0.2)}
-    assert sampler_slew(wave, np.array([50e-12, 150e-12])) == pytest.approx([15e9, 5e9], rel=1e-6)
-
-
-def test_sampler_slew_is_a_magnitude_whichever_way_the_pair_crosses():
-    t = np.arange(0.0, 100e-12, 0.5e-12)
-    wave = {"time": t, SAMPLER_PLUS: -10e9 * t, SAMPLER_MINUS: np.zeros_like(t)}
-    assert sampler_slew(wave, np.array([40e-12])) == pytest.approx([10e9], rel=1e-6)
-
-
-def test_sampler_slew_needs_both_inputs():
-    t = np.arange(0.0, 100e-12, 0.5e-12)
-    with pytest.raises(KeyError):
-        sampler_slew({"time": t, SAMPLER_PLUS: t}, np.array([40e-12]))
 
 
 # split run: lock held on the model and the first pull of a step
@@ -598,3 +581,302 @@ def test_model_runs_write_the_local_fit_and_run_a_and_both_steps(tmp_path):
     assert taus is None or len(taus) == 2
     fitted = model_fit.read_parameters(tmp_path / "model" / "model_parameters.txt")
     assert fitted["scalars"]["sample_skew_s"] == pytest.approx(3e-12)
+
+
+# the logic's vvp file from the run folder
+
+def test_the_vvp_is_reached_from_the_run_folder_by_a_relative_path(tmp_path):
+    from ilcm.bench_loop import vvp_argument
+
+    run = tmp_path / "Project With Caps" / "build" / "loop_tt"
+    vvp = run / "cosim" / "ilcm_cosim.vvp"
+    vvp.parent.mkdir(parents=True)
+    vvp.write_text("")
+    assert vvp_argument(vvp, run) == "cosim/ilcm_cosim.vvp"
+    step = run / "step_pos"
+    step.mkdir()
+    argument = vvp_argument(vvp, step)
+    assert argument == "../cosim/ilcm_cosim.vvp"
+    assert (step / argument).resolve() == vvp.resolve()
+
+
+def test_a_vvp_path_with_capitals_below_the_run_folder_fails(tmp_path):
+    from ilcm.bench_loop import vvp_argument
+
+    with pytest.raises(SimulationError):
+        vvp_argument(tmp_path / "Cosim" / "ilcm_cosim.vvp", tmp_path)
+
+
+def test_the_logic_names_the_vvp_relative_to_its_corner_folder(tmp_path):
+    from ilcm.bench_loop import logic
+
+    run = tmp_path / "Caps" / "loop_tt"
+    text = logic(FakeCorner(run / "step_neg"), run / "cosim" / "ilcm_cosim.vvp", 2, 7, 64)
+    model = next(line for line in text.splitlines() if line.startswith(".model ilcm"))
+    assert 'sim_args=["../cosim/ilcm_cosim.vvp" ' in model
+    assert str(tmp_path) not in text
+
+
+# sampler A's zero on the core
+
+def latch_wave(edge, bit, peak=VDD, stop=2e-9):
+    t = np.arange(0.0, stop, 0.5e-12)
+    regenerated = np.clip((t - edge - 100e-12) / 20e-12, 0.0, 1.0) * peak
+    quiet = np.zeros_like(t)
+    plus, minus = (regenerated, quiet) if bit else (quiet, regenerated)
+    bb = np.where(t > edge + 150e-12, VDD * bit, VDD * (1 - bit))
+    return {"time": t, "v(bb)": bb, "v(xcore.xsampa.op)": plus, "v(xcore.xsampa.on)": minus}
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_zero_decision_reads_bb_once_the_latch_has_set(bit):
+    from ilcm.bench_loop import zero_decision
+
+    assert zero_decision(latch_wave(1.0e-9, bit), 1.0e-9, VDD) == bit
+
+
+def test_zero_decision_refuses_a_latch_that_never_set():
+    from ilcm.bench_loop import zero_decision
+
+    with pytest.raises(SimulationError):
+        zero_decision(latch_wave(1.0e-9, 1, peak=0.3), 1.0e-9, VDD)
+
+
+def test_zero_decision_refuses_a_latch_that_set_before_the_edge_only():
+    from ilcm.bench_loop import zero_decision
+
+    wave = latch_wave(1.0e-9, 1)
+    with pytest.raises(SimulationError):
+        zero_decision(wave, 2.5e-9, VDD)
+
+
+@pytest.mark.parametrize("missing", ["v(bb)", "v(xcore.xsampa.on)"])
+def test_zero_decision_refuses_a_run_without_bb_or_the_latch(missing):
+    from ilcm.bench_loop import zero_decision
+
+    wave = latch_wave(1.0e-9, 1)
+    del wave[missing]
+    with pytest.raises(SimulationError):
+        zero_decision(wave, 1.0e-9, VDD)
+
+
+def fake_core(monkeypatch, zero, delay=60e-12, late_is=1):
+    """source_session stood in by a core whose sampler A reads late (bb = late_is) for e above zero. The free
+    crossings sit every ring period; e is the crossing minus the pulse centre, placed delay after the edge."""
+    from ilcm import bench_loop
+
+    free = np.arange(1, 40) * RING
+    anchor = free[12]
+    calls = []
+
+    def session(corner, tag, codes, runs, stop, period, after=(), probes=""):
+        (name, values, edge), = runs
+        calls.append((codes, values["en"], probes, stop))
+        centre = edge + delay
+        wave = latch_wave(edge, late_is if anchor - centre > zero else 1 - late_is, stop=stop)
+        t = wave["time"]
+        wave["v(xcore.g2)"] = pulse_train(t, [centre])
+        return {name: wave}
+
+    monkeypatch.setattr(bench_loop, "source_session", session)
+    null = {"null": 0.8e-12, "free": free, "anchor": anchor, "delay": delay, "period": RING}
+    return null, calls
+
+
+@pytest.mark.parametrize("zero", [3.71e-12, -2.45e-12])
+def test_core_zero_finds_a_known_zero_from_the_null_runs_timing(monkeypatch, zero):
+    from ilcm.bench_loop import core_zero
+
+    null, calls = fake_core(monkeypatch, zero)
+    found, runs = core_zero(FakeCorner(), (2, 7, 64), null)
+    assert found == pytest.approx(zero, abs=0.1e-12)
+    assert runs == len(calls) and 3 <= runs <= 14
+    # every run injects at the preset codes and probes bb and the latch
+    assert {call[:3] for call in calls} == {((2, 7, 64), 1, "v(bb) v(xcore.xsampa.op) v(xcore.xsampa.on)")}
+
+
+def test_core_zero_refuses_a_sampler_that_reads_the_wrong_way(monkeypatch):
+    from ilcm.bench_loop import core_zero
+
+    null, _ = fake_core(monkeypatch, 3.71e-12, late_is=0)
+    with pytest.raises(SimulationError):
+        core_zero(FakeCorner(), (2, 7, 64), null)
+
+
+# the pull at the zero and the fraction that holds the ring there
+
+TRANSFER_ERRORS = np.array([-4e-12, 0.0, 4e-12, 8e-12, 12e-12])
+TRANSFER_MOVES = np.array([-1.2e-12, -0.2e-12, 0.8e-12, 1.6e-12, 2.0e-12])
+
+
+def test_pull_at_interpolates_the_transfer_in_any_order():
+    from ilcm.bench_loop import pull_at
+
+    assert pull_at(TRANSFER_ERRORS, TRANSFER_MOVES, 2e-12) == pytest.approx(0.3e-12)
+    order = [3, 0, 4, 2, 1]
+    assert pull_at(TRANSFER_ERRORS[order], TRANSFER_MOVES[order], 10e-12) == pytest.approx(1.8e-12)
+    assert pull_at(TRANSFER_ERRORS, TRANSFER_MOVES, -2e-12) == pytest.approx(-0.7e-12)
+
+
+@pytest.mark.parametrize("error", [-5e-12, 13e-12, float("nan")])
+def test_pull_at_refuses_an_error_outside_the_transfer(error):
+    from ilcm.bench_loop import pull_at
+
+    with pytest.raises(SimulationError):
+        pull_at(TRANSFER_ERRORS, TRANSFER_MOVES, error)
+
+
+@pytest.mark.parametrize("errors, moves", [
+    (TRANSFER_ERRORS, TRANSFER_MOVES[:4]),
+    (TRANSFER_ERRORS[:1], TRANSFER_MOVES[:1]),
+    (np.array([0.0, 4e-12, 4e-12]), np.array([0.0, 1e-12, 2e-12])),
+    (TRANSFER_ERRORS, np.array([-1e-12, np.nan, 1e-12, 2e-12, 3e-12])),
+])
+def test_pull_at_refuses_a_garbled_transfer(errors, moves):
+    from ilcm.bench_loop import pull_at
+
+    with pytest.raises(SimulationError):
+        pull_at(errors, moves, 2e-12)
+
+
+@pytest.mark.parametrize("pull", [1.1e-12, -0.6e-12, 0.0])
+def test_held_frequency_drifts_by_minus_the_pull(pull):
+    from ilcm.bench_loop import F_TARGET, held_frequency
+
+    free = held_frequency(pull)
+    drift = T_REF * (free - F_TARGET) / free
+    assert drift == pytest.approx(-pull, abs=1e-18)
+    # a pulse that pulls a late ring earlier is balanced by a ring that runs slow
+    assert np.sign(F_TARGET - free) == np.sign(pull)
+
+
+def test_held_frequency_of_a_known_pull():
+    from ilcm.bench_loop import F_TARGET, held_frequency
+
+    assert held_frequency(1e-12) == pytest.approx(F_TARGET / 1.00025, rel=1e-12)
+    assert F_TARGET - held_frequency(1e-12) == pytest.approx(1.4996e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("pull", [float("nan"), 3e-9])
+def test_held_frequency_refuses_a_pull_that_is_not_one(pull):
+    from ilcm.bench_loop import held_frequency
+
+    with pytest.raises(SimulationError):
+        held_frequency(pull)
+
+
+def linear_ring(monkeypatch, lsb=5.4e6, at_64=6.0e9):
+    from ilcm import bench_loop
+
+    asked = []
+
+    def free(corner, points):
+        asked.extend(points)
+        return [at_64 + lsb * (code - 64) for _, _, code in points]
+
+    monkeypatch.setattr(bench_loop, "free_frequencies", free)
+    return asked
+
+
+def test_held_preset_straps_the_fraction_inside_the_preset_code(monkeypatch):
+    from ilcm.bench_loop import held_preset
+
+    asked = linear_ring(monkeypatch)
+    measured = [(64, 6.0e9), (65, 6.0054e9)]
+    codes, strap, offset = held_preset(None, (2, 7, 64), measured, 6.0e9 + 0.25 * 5.4e6)
+    assert codes == (2, 7, 64) and strap == 64 and offset == pytest.approx(0.0, abs=1e-9)
+    assert asked == []
+
+
+def test_held_preset_moves_down_a_code_for_a_slower_target(monkeypatch):
+    from ilcm.bench_loop import held_preset
+
+    asked = linear_ring(monkeypatch)
+    measured = [(64, 6.0e9), (65, 6.0054e9)]
+    codes, strap, offset = held_preset(None, (2, 7, 64), measured, 6.0e9 - 0.3 * 5.4e6)
+    assert codes == (2, 7, 63) and strap == round(0.7 * 256)
+    assert abs(offset) < 0.5 / 256
+    assert asked == [(2, 7, 63)]
+
+
+def test_held_preset_fails_where_no_code_reaches_the_target(monkeypatch):
+    from ilcm.bench_loop import held_preset
+
+    linear_ring(monkeypatch)
+    with pytest.raises(SimulationError):
+        held_preset(None, (2, 7, 64), [(64, 6.0e9), (65, 6.0054e9)], 6.5e9)
+
+
+# phase error from the zero and its mismatch seeds, and run L's mean against the zero
+
+def test_phase_error_adds_the_zero_and_the_worst_offset():
+    from ilcm.bench_loop import phase_error
+
+    worst, phase = phase_error(3.71e-12, [0.2e-12, -0.6e-12, 0.4e-12], range(3))
+    assert worst == pytest.approx(-0.6e-12)
+    assert phase == pytest.approx(4.31e-12)
+
+
+@pytest.mark.parametrize("offsets, worst", [([0.9e-12, -0.3e-12], 0.9e-12), ([-0.3e-12, 0.9e-12], 0.9e-12),
+                                            ([-0.9e-12, 0.3e-12], -0.9e-12), ([0.3e-12, -0.9e-12], -0.9e-12)])
+def test_phase_error_picks_the_worst_offset_in_either_order(offsets, worst):
+    from ilcm.bench_loop import phase_error
+
+    found, phase = phase_error(-2.45e-12, offsets, range(2))
+    assert found == pytest.approx(worst)
+    assert phase == pytest.approx(2.45e-12 + 0.9e-12)
+
+
+@pytest.mark.parametrize("zero, offsets, seeds", [
+    (3e-12, [], range(30)),
+    (3e-12, [0.1e-12] * 29, range(30)),
+    (3e-12, [0.1e-12, float("nan")], range(2)),
+    (float("nan"), [0.1e-12, 0.2e-12], range(2)),
+])
+def test_phase_error_refuses_missing_or_garbled_offsets(zero, offsets, seeds):
+    from ilcm.bench_loop import phase_error
+
+    with pytest.raises(SimulationError):
+        phase_error(zero, offsets, seeds)
+
+
+def test_held_from_zero_reads_the_mean_against_the_null_less_the_zero():
+    from ilcm.bench_loop import CYCLES_HELD, held_from_zero
+
+    errors = np.linspace(3.0e-12, 4.0e-12, CYCLES_HELD)
+    mean, from_zero = held_from_zero(errors, 3.71e-12)
+    assert mean == pytest.approx(3.5e-12)
+    assert from_zero == pytest.approx(-0.21e-12)
+
+
+@pytest.mark.parametrize("errors, zero", [(np.zeros(9), 0.0), (np.full(10, np.nan), 0.0), (np.zeros(10), np.nan)])
+def test_held_from_zero_refuses_a_short_or_garbled_record(errors, zero):
+    from ilcm.bench_loop import held_from_zero
+
+    with pytest.raises(SimulationError):
+        held_from_zero(errors, zero)
+
+
+def test_zero_mismatch_asks_for_thirty_seeds_on_the_ring_decks_include(tmp_path, monkeypatch):
+    import sys
+    import types
+
+    from ilcm import bench_loop
+
+    seen = {}
+
+    def zero_offsets(corner, include, setting, seeds, workers=2):
+        seen.update(folder=corner.dir, include=include, setting=setting, seeds=list(seeds), workers=workers)
+        return 3.7e-12, [0.1e-12] * len(seeds)
+
+    fake = types.ModuleType("ilcm.zero_offset")
+    fake.zero_offsets = zero_offsets
+    monkeypatch.setitem(sys.modules, "ilcm.zero_offset", fake)
+    monkeypatch.setattr(bench_loop, "kit_cell_text", lambda cells: f"* {' '.join(cells)}\n")
+    nominal, offsets = bench_loop.zero_mismatch(FakeCorner(tmp_path), (2, 7, 64))
+    assert seen["folder"] == tmp_path / "zero_offset"
+    assert seen["include"] == f".include {tmp_path / 'zero_offset' / 'kit_cells.sp'}\n.option gminsteps=0"
+    assert (tmp_path / "zero_offset" / "kit_cells.sp").read_text() == "* INVx1_ASAP7_75t_L\n"
+    assert seen["setting"] == (2, 7, 64) and seen["seeds"] == list(range(30))
+    assert 1 <= seen["workers"] <= 2
+    assert len(offsets) == 30

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import bench_ring, measure
+from .bench_div import kit_cells as kit_cell_text
 from .model_step import model_error_pct
 from .spice import ROOT, Corner, SimulationError, control, deck, kit_cells, print_figure, read_wrdata, run
 
@@ -48,7 +49,7 @@ BANDS = 16
 BAND_GUESS = 7
 DAC_MARGIN = 12
 PRESET_STEPS = 3
-SAMPLER_SEEDS = 30
+ZERO_SEEDS = 30
 LOCK_LIMIT = 10e-12
 TSTEP = "3p"
 
@@ -72,11 +73,14 @@ WORKERS = int(os.environ.get("ILCM_LOOP_WORKERS", "3"))
 # The preset search runs its free runs in pairs, beside the sampler's timing runs.
 PRESET_WORKERS = 2
 
-# Sampler A: the pair it compares and its clock (active low). The slew that turns the sampler's offset into time
-# is read on the same pair, at the sample.
-SAMPLER_PLUS = "v(xcore.p3)"
-SAMPLER_MINUS = "v(xcore.p1)"
+# Sampler A's clock (active low), and its latch nodes and output for the zero search.
 SAMPLE_CLOCK = "v(xcore.sampb)"
+LATCH_PLUS = "v(xcore.xsampa.op)"
+LATCH_MINUS = "v(xcore.xsampa.on)"
+ZERO_PROBES = f"v(bb) {LATCH_PLUS} {LATCH_MINUS}"
+
+# The zero's mismatch runs share the bench's budget of ngspice runs with the two that go beside them.
+ZERO_WORKERS = max(1, WORKERS - 2)
 
 KIT_CELLS = ["INVx1_ASAP7_75t_L"]
 
@@ -144,9 +148,23 @@ def logic_has_range():
     return "strap_range" in (ROOT / "benches" / "cosim" / "ilcm_cosim.sv").read_text()
 
 
+def vvp_argument(vvp, folder):
+    """The logic's vvp file as d_cosim is to open it: relative to the run folder that ngspice runs in.
+
+    ngspice lower-cases the model's sim_args, so an absolute path through a folder with capitals names a file
+    that is not there. Inside the run's own output folder every name is the bench's own, in lower case.
+    """
+    relative = os.path.relpath(Path(vvp).resolve(), Path(folder).resolve())
+    if relative != relative.lower():
+        raise SimulationError(f"the logic's vvp file ({relative} from {folder}) has capitals that ngspice would "
+                              "lower-case")
+    return relative
+
+
 def logic(corner, vvp, range_code, band, dac, inject=True, fraction=0):
     """The controller through d_cosim, strapped into TRACK. Each code bit leaves it inverted, so the core's
     own kit inverter restores it; with inject=False the enable is held off at the core's input instead."""
+    vvp = vvp_argument(vvp, corner.dir)
     low, high = 0.4 * corner.vdd, 0.6 * corner.vdd
     with_range = logic_has_range()
     outputs = (["b3", "b2", "b1", "b0"] + (["r1", "r0"] if with_range else [])
@@ -324,13 +342,6 @@ def sample_instants(wave, corner, aperture):
     return measure.crossings(wave["time"], wave[SAMPLE_CLOCK], corner.vdd / 2, "fall") + aperture
 
 
-def sampler_slew(wave, samples):
-    """Slope of sampler A's input difference at each sample, in V/s."""
-    t = wave["time"]
-    difference = wave[SAMPLER_PLUS] - wave[SAMPLER_MINUS]
-    return np.abs(np.interp(samples + 1e-12, t, difference) - np.interp(samples - 1e-12, t, difference)) / 2e-12
-
-
 def first_edge(corner):
     return FIRST_EDGE_UIC if corner.uic else FIRST_EDGE
 
@@ -368,7 +379,7 @@ def frequency_over(wave, start, stop):
 
 # core runs from bench sources: the preset search and the null
 
-def source_session(corner, tag, codes, runs, stop, period, after=()):
+def source_session(corner, tag, codes, runs, stop, period, after=(), probes=""):
     """Transients of the core with its codes from bench sources, one ngspice session.
 
     runs: (name, values, first_edge) with values from code_bits, which may differ from codes in the
@@ -388,7 +399,7 @@ def source_session(corner, tag, codes, runs, stop, period, after=()):
         lines += code_alters(corner, values)
         lines += [f"alter @vref[pulse] = [ 0 {corner.vdd} {first_edge:.6e} 20p 20p {period / 2:.6e} {period:.6e} ]",
                   f"tran {TSTEP} {stop:.6e}{start_option(corner)}",
-                  f"wrdata {name}.dat v(xcore.p1) v(xcore.p2) v(xcore.p3) {SAMPLE_CLOCK} v(xcore.g2)"]
+                  f"wrdata {name}.dat v(xcore.p1) v(xcore.p2) v(xcore.p3) {SAMPLE_CLOCK} v(xcore.g2) {probes}".rstrip()]
     lines += list(after)
     run(corner, tag, deck(corner, f"ilcm core from bench codes: {tag}", core_includes(corner) + body
                           + control(*lines)))
@@ -570,8 +581,8 @@ def locate_null(corner, codes):
     Each run holds one reference edge. The free run has injection held off but the same sample
     clock, so the samplers' load on the ring cancels. e is the free crossing minus the pulse centre
     (g2), and the move is how far the pulse pulled the ring earlier once the disturbance has died out.
-    Returns the null (s, as e), the phase transfer, and the delays of the pulse centre and of the
-    falling sampb edge from the reference source's edge.
+    Returns the null (s, as e), the phase transfer, the delays of the pulse centre and of the falling sampb
+    edge from the reference source's edge, and the free run's crossings, anchor and period for the zero search.
     """
     edge = NULL_EDGE_UIC if corner.uic else NULL_EDGE
     stop = edge + NULL_AFTER
@@ -613,7 +624,118 @@ def locate_null(corner, codes):
         moves.append(-wrap(shift, period))
     null = measure.stable_null(errors, moves)
     return {"null": null, "errors": np.array(errors), "moves": np.array(moves), "delay": delay,
-            "samp_delay": samp[0] - edge}
+            "samp_delay": samp[0] - edge, "free": free, "anchor": anchor, "period": period}
+
+
+# sampler A's zero on the core
+
+def zero_decision(wave, edge, vdd):
+    """Sampler A's bb after one reference edge, once its latch has regenerated."""
+    missing = [name for name in ("time", "v(bb)", LATCH_PLUS, LATCH_MINUS) if name not in wave]
+    if missing:
+        raise SimulationError(f"the zero run lacks {missing}")
+    kept = wave["time"] > edge
+    latch = np.maximum(wave[LATCH_PLUS][kept], wave[LATCH_MINUS][kept])
+    if latch.size == 0:
+        raise SimulationError("the zero run ends before its reference edge")
+    return bench_ring.decision_bit(wave["v(bb)"][-1], latch.max(), vdd)
+
+
+def core_zero(corner, codes, null):
+    """Sampler A's zero on the whole core at these codes with the pulse present, as e (free crossing minus pulse
+    centre), searched from null - T/8 to null + T/8 with one reference edge a run. Returns the zero and the
+    number of runs."""
+    free, anchor, delay, period = null["free"], null["anchor"], null["delay"], null["period"]
+    values = code_bits(*codes, enable=1)
+    stop = anchor + bench_ring.ZERO_AFTER
+    count = [0]
+
+    def decide(error):
+        count[0] += 1
+        name = f"zero_{count[0]}"
+        edge = anchor - error - delay
+        wave = source_session(corner, name, codes, [(name, values, edge)], stop, 4 * stop,
+                              probes=ZERO_PROBES)[name]
+        centre = measure.pulse_centres(wave["time"], wave["v(xcore.g2)"], corner.vdd / 2, [edge], 0.3e-9)[0][0]
+        bit = zero_decision(wave, edge, corner.vdd)
+        landed = bench_ring.pulse_error(free, centre, error)
+        print(f"# zero search: e = {landed * 1e12:.3f} ps, bb = {bit}", flush=True)
+        return landed, bit
+
+    span = bench_ring.ZERO_SPAN * period
+    return bench_ring.zero_search(decide, null["null"] - span, null["null"] + span, bench_ring.ZERO_RESOLUTION,
+                                  bench_ring.ZERO_ROUNDS)
+
+
+def pull_at(errors, moves, error):
+    """The pulse's pull PTC(e) at one error, interpolated on the null runs' transfer (positive pulls the ring
+    earlier). An error outside the runs fails rather than extrapolating."""
+    errors, moves = np.asarray(errors, dtype=float), np.asarray(moves, dtype=float)
+    if errors.shape != moves.shape or errors.size < 2 or not np.all(np.isfinite(errors) & np.isfinite(moves)):
+        raise SimulationError("the phase transfer has missing or unequal points")
+    order = np.argsort(errors)
+    errors, moves = errors[order], moves[order]
+    if np.any(np.diff(errors) <= 0):
+        raise SimulationError("two phase-transfer points at the same error")
+    if not (np.isfinite(error) and errors[0] <= error <= errors[-1]):
+        raise SimulationError(f"e = {error * 1e12:.2f} ps lies outside the phase transfer's "
+                              f"{errors[0] * 1e12:.2f} to {errors[-1] * 1e12:.2f} ps")
+    return float(np.interp(error, errors, moves))
+
+
+def held_frequency(pull):
+    """The free frequency whose drift a reference cycle, d = T_ref (f_free - N f_ref) / f_free, is -pull, so
+    that e[k+1] = e[k] - PTC(e) - d holds e where the pulse pulls by pull."""
+    if not (np.isfinite(pull) and abs(pull) < T_REF / 2):
+        raise SimulationError(f"no held frequency for a pull of {pull!r} s a cycle")
+    return F_TARGET / (1 + pull / T_REF)
+
+
+def held_preset(corner, codes, measured, target):
+    """The DAC code and strapped fraction whose mean free frequency is target, on the settled free runs' Hz per
+    code, with a free run of each neighbour that has none yet. Returns the codes, fraction in 1/256 and offset
+    from target in LSB."""
+    range_code, band, dac = codes
+    hz = dict(measured)
+    for _ in range(PRESET_STEPS):
+        wanted = [code for code in (dac, dac + 1) if code not in hz]
+        for code, value in zip(wanted, free_frequencies(corner, [(range_code, band, code) for code in wanted])):
+            hz[code] = value
+            print(f"# settled free run at DAC {code}: {value / 1e9:.5f} GHz", flush=True)
+        fraction = fraction_for(target, hz[dac], hz[dac + 1])
+        if 0 <= fraction < 1:
+            strap = fraction_code(fraction)
+            offset = (hz[dac] + (hz[dac + 1] - hz[dac]) * strap / 2 ** FRACTION_BITS - target) / (hz[dac + 1] - hz[dac])
+            return (range_code, band, dac), strap, offset
+        dac = min(max(dac + int(math.floor(fraction)), 0), 126)
+    raise SimulationError(f"no DAC code within {PRESET_STEPS} steps holds the ring at {target / 1e9:.6f} GHz")
+
+
+def phase_error(zero, offsets, seeds):
+    """|zero| plus the worst |offset| of the zero's mismatch seeds, one offset for each seed asked for.
+    Returns the worst offset (sign kept) and the phase error, in s."""
+    offsets = np.asarray(list(offsets), dtype=float)
+    if offsets.ndim != 1 or offsets.size != len(seeds):
+        raise SimulationError(f"the zero's mismatch run gave {offsets.size} offsets for {len(seeds)} seeds")
+    if not np.isfinite(zero):
+        raise SimulationError("the zero is not a number")
+    worst = measure.worst(offsets, "abs")
+    return worst, abs(zero) + abs(worst)
+
+
+def zero_include(corner):
+    """The kit-cell include that the ring bench builds for its decks."""
+    path = corner.dir / "kit_cells.sp"
+    path.write_text(kit_cell_text([bench_ring.DRIVER]))
+    return f".include {path}\n.option gminsteps=0"
+
+
+def zero_mismatch(corner, codes):
+    """The zero's offsets over the mismatch seeds, on the ring bench's deck at the preset codes."""
+    from .zero_offset import zero_offsets
+
+    folder = in_folder(corner, "zero_offset")
+    return zero_offsets(folder, zero_include(folder), codes, range(ZERO_SEEDS), workers=ZERO_WORKERS)
 
 
 class StepNotRecovered(SimulationError):
@@ -725,7 +847,7 @@ def elapsed(started, step):
 
 
 def main():
-    from .sampler_offset import offsets_mv, timing
+    from .sampler_offset import timing
 
     started = time.monotonic()
     corner = Corner()
@@ -742,6 +864,7 @@ def main():
 
         # The model needs the band in use only, so its block runs start once the preset is known.
         blocks = pool.submit(model_blocks, corner, codes)
+        offsets = pool.submit(zero_mismatch, corner, codes)
 
         null = locate_null(corner, codes)
         for error, move in zip(null["errors"], null["moves"]):
@@ -755,19 +878,33 @@ def main():
         print_figure("null_skew_ps", skew * 1e12)
         elapsed(started, "null")
 
-        error, period = first_error(corner, vvp, codes, null, fraction)
+        zero, zero_runs = core_zero(in_folder(corner, "zero"), codes, null)
+        zero_from_null = zero - null["null"]
+        print_figure("zero_ps", zero_from_null * 1e12)
+        print_figure("zero_runs", zero_runs)
+        elapsed(started, "zero")
+
+        # The loop settles where sampler A's decisions balance, so runs L, B and C start there, with the ring
+        # strapped slow or fast by exactly the pulse's pull at the zero.
+        pull = pull_at(null["errors"], null["moves"], zero)
+        print_figure("held_pull_ps", pull * 1e12)
+        held_codes, held_fraction, held_offset = held_preset(corner, codes, measured, held_frequency(pull))
+        print_figure("held_dac", held_codes[2])
+        print_figure("held_fraction_256", held_fraction)
+        print_figure("held_offset_lsb", held_offset)
+
+        error, period = first_error(corner, vvp, held_codes, null, held_fraction)
         print_figure("free_ghz", 1e-9 / period)
         first = first_edge(corner)
-        at_null = (0, wrap(error, period))
-        edges = {"held": reference_edges(CYCLES_HELD + 1, [at_null], first)}
+        at_zero = (0, wrap(error - zero_from_null, period))
+        edges = {"held": reference_edges(CYCLES_HELD + 1, [at_zero], first)}
         for sign, name in ((1, "pos"), (-1, "neg")):
-            edges[name] = reference_edges(CYCLES_LOCK + CYCLES_STEP + 1, [at_null, (CYCLES_LOCK, sign * STEP)], first)
+            edges[name] = reference_edges(CYCLES_LOCK + CYCLES_STEP + 1, [at_zero, (CYCLES_LOCK, sign * STEP)], first)
         runs = {}
         for name, run_edges in edges.items():
             folder = corner if name == "held" else in_folder(corner, f"step_{name}")
-            runs[name] = (folder, pool.submit(loop_run, folder, vvp, codes, pwl_from_edges(run_edges),
-                                              run_edges[-1] + 0.3e-9, True, f"run_{name}", fraction))
-        offsets = pool.submit(offsets_mv, sampler, range(SAMPLER_SEEDS))
+            runs[name] = (folder, pool.submit(loop_run, folder, vvp, held_codes, pwl_from_edges(run_edges),
+                                              run_edges[-1] + 0.3e-9, True, f"run_{name}", held_fraction))
 
         steps = {}
         for name in ("pos", "neg"):
@@ -775,8 +912,20 @@ def main():
             steps[name] = evaluate_step(folder, wave.result(), edges[name][len(PREAMBLE):], null, aperture, name)
         elapsed(started, "runs B and C")
         folder, wave = runs["held"]
-        evaluate(corner, wave.result(), edges["held"][len(PREAMBLE):], null, aperture, offsets.result(), steps)
+        evaluate(corner, wave.result(), edges["held"][len(PREAMBLE):], null, aperture, zero_from_null, steps)
         elapsed(started, "run L")
+
+        # The phase error is the zero plus its worst offset over the mismatch seeds. Without the zero's
+        # mismatch module the row is left unmeasured, so it fails, while the other rows still stand.
+        try:
+            worst, phase = phase_error(zero_from_null, offsets.result(), range(ZERO_SEEDS))
+        except ImportError as missing:
+            print(f"# no phase_err_ps: no zero mismatch run ({missing})", flush=True)
+        else:
+            print_figure("zero_seeds", ZERO_SEEDS)
+            print_figure("zero_offset_worst_ps", worst * 1e12)
+            print_figure("phase_err_ps", phase * 1e12)
+        elapsed(started, "zero offsets")
 
         # Run A on the model; a step that does not recover, on the transistors or on the model, gives no time
         # constant, and the row then fails as not measured while the transistor rows still stand.
@@ -850,9 +999,9 @@ def step_pull(errors, step_at, before=3):
     return 1 - (errors[step_at + 1] - baseline) / (errors[step_at] - baseline)
 
 
-def evaluate(corner, wave, edges, null, aperture, offsets_mv, steps):
-    """Run L: lock held from the null, the phase error, spur and power over its cycles, and the standing
-    correction of its pulses."""
+def evaluate(corner, wave, edges, null, aperture, zero, steps):
+    """Run L: lock held from sampler A's zero, the mean error against that zero, spur and power over its cycles,
+    and the standing correction of its pulses. zero is against the null."""
     t, p1, p3 = wave["time"], wave["v(xcore.p1)"], wave["v(xcore.p3)"]
     centres, samples, errors, codes = cycle_record(corner, wave, edges, null, aperture)
     write_record(corner, "held_errors.csv", errors, codes)
@@ -862,17 +1011,12 @@ def evaluate(corner, wave, edges, null, aperture, offsets_mv, steps):
     held = measure.held_cycles(samples, outputs, N, errors[:CYCLES_HELD], LOCK_LIMIT)
     print_figure("held_cycles", held)
     cycles = slice(0, CYCLES_HELD)
-    mean_error = float(np.mean(errors[cycles]))
-    print_figure("mean_err_ps", mean_error * 1e12)
+    held_mean, from_zero = held_from_zero(errors[cycles], zero)
+    print_figure("held_mean_ps", held_mean * 1e12)
+    print_figure("held_from_zero_ps", from_zero * 1e12)
+    print_figure("held_from_zero_abs_ps", abs(from_zero) * 1e12)
     at_sample = measure.extrapolated_phase_errors(t, p1, p3, samples[cycles], guard=0.6 * period)
     print_figure("mean_err_sample_ps", float(np.mean(at_sample)) * 1e12)
-
-    # sampler offset as time, from the slew at the sample
-    slew = sampler_slew(wave, samples[cycles])
-    print_figure("sampler_seeds", len(offsets_mv))
-    worst_offset = abs(measure.worst(offsets_mv, "abs")) * 1e-3 / float(np.mean(slew))
-    print_figure("sampler_offset_worst_ps", worst_offset * 1e12)
-    print_figure("phase_err_ps", (abs(mean_error) + worst_offset) * 1e12)
 
     start, end = samples[0], samples[CYCLES_HELD]
     window = (t >= start) & (t <= end)
@@ -891,6 +1035,15 @@ def evaluate(corner, wave, edges, null, aperture, offsets_mv, steps):
     standing = float(np.mean(corrections))
     print_figure("pulse_correction_ps", standing * 1e12)
     print_figure("null_err_ps", standing / beta * 1e12)
+
+
+def held_from_zero(errors, zero):
+    """Mean error of the held cycles against the null, and that mean less the zero, in s."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size != CYCLES_HELD or not np.all(np.isfinite(errors)) or not np.isfinite(zero):
+        raise SimulationError(f"no usable record of {CYCLES_HELD} held cycles and a zero")
+    mean = float(np.mean(errors))
+    return mean, mean - zero
 
 
 def pulse_corrections(t, p1, p3, samples, period):
