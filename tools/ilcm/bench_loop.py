@@ -3,6 +3,7 @@
 import copy
 import math
 import os
+import resource
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -847,9 +848,19 @@ def elapsed(started, step):
 
 
 def main():
+    started = time.monotonic()
+    try:
+        return split_run(started)
+    finally:
+        print_figure("bench_minutes", (time.monotonic() - started) / 60)
+        # the simulators' own CPU time, near what the bench takes on an idle machine
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print_figure("bench_cpu_minutes", (used.ru_utime + used.ru_stime) / 60)
+
+
+def split_run(started):
     from .sampler_offset import timing
 
-    started = time.monotonic()
     corner = Corner()
     vvp = build_logic(corner)
     choose_start(corner)
