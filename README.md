@@ -45,7 +45,7 @@ model rows come from the model fitted at that corner.
 | tracking_bandwidth | <= 2.5 MHz | 1.752 | 1.72 | 1.819 | model |
 | lock_typical | >= 10 reference cycles | 10 |  |  | schematic |
 | lock | >= 10 reference cycles | 10 | 10 | 10 | schematic |
-| phase_error | <= 4 ps | 1.59 | 2.125 | 2.614 | schematic |
+| phase_error | <= 4 ps | withdrawn | withdrawn | withdrawn | schematic |
 | reference_spur | <= -30 dBc | -47.4 | -43.74 | -41.56 | schematic |
 | power | <= 12 mW | 2.352 |  |  | schematic |
 | model_agreement | <= 20 % | 34.78 (missed) | 52.23 (missed) | 43.77 (missed) | model and schematic |
@@ -77,9 +77,13 @@ bf4d4b1), while the controller itself relocks the same steps within 345 cycles i
 
 The loop bench tracks at the same reset gain and straps the accumulator's fraction with the preset code. It makes
 the split run (doc/design.md, closed loop): run A from a 30 ps error on the model fitted at the corner, and 10
-cycles from the null and the two 20 ps steps on transistors. Lock is held for all 10 cycles at every corner, with
-phase errors of 1.59, 2.13 and 2.61 ps, reference spurs of -47.4, -43.7 and -41.6 dBc and 2.35, 2.11 and 2.73 mW
-at tt, ss and ff. The model's step response differs from the transistors' by 34.8%, 52.2% and 43.8%, over the 20%
+cycles and the two 20 ps steps on transistors. Lock is held for all 10 cycles at every corner, with reference spurs
+of -47.4, -43.7 and -41.6 dBc and 2.35, 2.11 and 2.73 mW at tt, ss and ff. The phase errors that this CI run printed
+(1.59, 2.13 and 2.61 ps) were read from a start at the injection null, where the loop does not settle, and are
+withdrawn. The bench now searches sampler A's zero on the whole core and starts the transistor runs there, with the
+fraction strapped so that the ring's drift equals the pulse's pull. At tt the zero sits +4.50 ps after the null and
+run L holds its mean 0.16 ps from it (loop bench on f66ab58, schematic), so the phase error, the zero plus its worst
+mismatch offset, is over 4 ps at tt. The zero's mismatch run is not yet in the bench. The model's step response differs from the transistors' by 34.8%, 52.2% and 43.8%, over the 20%
 allowed at every corner, and more than at 4/256 (21.9%, 30.5% and 18.0%), because the transistor steps got faster
 while the model's did not.
 
@@ -99,7 +103,7 @@ targets. doc/failures.md has each miss with its cause, and signoff/pending lists
 
 | command | what it does |
 |---|---|
-| `make loop` (CORNER=tt by default) | the split run of the closed loop at the reset gain: preset code and fraction from free runs of the core, then on transistors with the logic co-simulated 10 reference cycles from the null (lock, phase error, spur, power) and a +20 ps and a -20 ps reference step in runs of their own; on the model fitted at that corner, run A (40 cycles from a 30 ps error) and the same two steps |
+| `make loop` (CORNER=tt by default) | the split run of the closed loop at the reset gain: preset code and fraction from free runs of the core, then sampler A's zero on the whole core and, on transistors with the logic co-simulated, 10 reference cycles from the zero (lock, mean error against the zero, spur, power) and a +20 ps and a -20 ps reference step in runs of their own; on the model fitted at that corner, run A (40 cycles from a 30 ps error) and the same two steps |
 | `make blocks CORNER=ss` | bias, ring, converter and divider benches at one corner |
 | `make model CORNER=tt` | the logic testbench around the real-number model, then the model bench: fits the model to block runs at that corner and prints reset to lock and tracking bandwidth |
 | `make loop-behavioural` | the loop with a behavioural ring and sampler around the real logic, 2000 cycles |

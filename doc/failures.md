@@ -1542,3 +1542,24 @@ bench keeps it without a fallback, since its decks started at tt, ss and ff. A d
 only in the converter, whose solver list tries the full stepping next. The model bench could use the same list.
 Run: `signoff sim signoff/ilcm.toml model --corner tt|ss|ff --out /work/runs/integ3/model_tt|ss|ff` on a568e76 with
 the option added (not committed).
+
+## The phase error was read at the injection null (loop bench at tt)
+
+The loop bench printed phase_err_ps as the mean error of run L plus the worst sampler offset, and at 2/256 it read
+1.59, 2.13 and 2.61 ps at tt, ss and ff, all under 4 ps. Run L started at the injection null, but a bang-bang loop
+settles where sampler A's decisions balance. Each pulse pulls a ring started at the null back toward it, so ten
+cycles read about a quarter of the zero, and at ss the run was still walking from the null toward +3.5 ps in its
+last cycles. The bench now searches the zero on the whole core at its preset codes, starts runs L, B and C there
+with the fraction strapped so that the ring's drift equals the pulse's pull at the zero, and takes the phase error
+as |zero| plus the zero's worst mismatch offset. At tt the zero sits +4.50 ps after the null (11 search runs), and
+run L holds ten cycles with its mean 0.16 ps from it, so the detector alone is past the 4 ps allowed.
+Run: `signoff sim signoff/ilcm.toml loop --corner tt --out build/loop_tt` on f66ab58.
+
+## The logic's image was not found under a path with capitals (loop bench at tt)
+
+A clean clone of the project under a path with capital letters failed the loop bench at tt with 'Unable to open
+input file' in free.log. ngspice lower-cases the d_cosim model's sim_args, so the absolute path to the logic's vvp
+file named a folder that did not exist. The vvp is now named relative to the run folder that ngspice runs in (for
+example ../cosim/ilcm_cosim.vvp from a step run's folder), and a path that would still hold capitals fails before
+ngspice starts. Run: `signoff sim signoff/ilcm.toml loop --corner tt --out build/loop_tt` on f66ab58, from a clone
+under a path with capitals, which ran to its end.
