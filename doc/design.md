@@ -843,27 +843,76 @@ in the starver bias let the bang-bang loop swing about 0.44 LSB, which the injec
 detector's zero. The swing scales with the gain, so it is about 0.05 LSB at 2/256.
 
 A 40-cycle run A on transistors takes about half an hour on its own, so the bench makes the split run. Run A, from
-a 30 ps late start at the preset codes and fraction, runs on the model, and the transistor runs start from the null:
+a 30 ps late start at the preset codes and fraction, runs on the model, and the transistor runs start where the
+loop settles:
 
 | run | on | cycles | gives |
 |---|---|---|---|
 | A | model fitted at the corner | 40 from +30 ps | model_held_cycles, model_lock_cycle, model_mean_err_ps |
-| L | transistors | 10 from the null | held_cycles, phase_err_ps, spur_dbc, power_mw, pulse_correction_ps |
-| B | transistors | 3 at the null, then 8 after a +20 ps step | tau_step_pos_ns, beta_pos |
-| C | transistors | 3 at the null, then 8 after a -20 ps step | tau_step_neg_ns, beta_neg |
+| L | transistors | 10 from sampler A's zero | held_cycles, held_mean_ps, held_from_zero_ps, spur_dbc, power_mw, pulse_correction_ps |
+| B | transistors | 3 at the zero, then 8 after a +20 ps step | tau_step_pos_ns, beta_pos |
+| C | transistors | 3 at the zero, then 8 after a -20 ps step | tau_step_neg_ns, beta_neg |
+
+A bang-bang loop settles where its detector's decisions balance, which is sampler A's zero z and not the injection
+null. A run started at the null with the ring on N f_ref is pulled back toward the null by every pulse, and in ten
+cycles it reads about a quarter of z. The bench therefore finds z itself on the whole core, at the preset codes with
+the pulse present. It uses the null runs' deck with one reference edge a run and reads bb once sampler A's latch has
+regenerated, with the ring bench's search (ends at the null -T/8 and +T/8, then halving to under 0.1 ps). It prints
+zero_ps (z minus the null, as e) and zero_runs.
+
+At z the pulse pulls the ring by PTC(z) every cycle, read on the null runs' own phase transfer. The ring's drift a
+cycle is d = T_ref (f_free - N f_ref) / f_free, and e[k+1] = e[k] - PTC(e) - d stays at z when d = -PTC(z). The
+bench turns that drift into a free frequency and then, on the settled free runs' Hz per code, into the code and
+fraction that it straps (held_pull_ps, held_dac, held_fraction_256). Runs L, B and C start with the ring's error at
+z and that fraction, so the steps start from the settled point. Run L prints held_mean_ps, its mean error against
+the null over ten cycles, and held_from_zero_ps, that mean less z, which the project's own row holds within 0.5 ps
+(held_from_zero, as the absolute value).
+
+The phase error is |z| plus the worst |offset| of the zero over 30 fixed mismatch seeds of the samplers, the pulse
+path and the ring, on the ring bench's deck at the preset codes (phase_err_ps, zero_offset_worst_ps, zero_seeds).
+The sampler-only offset run is no longer part of the loop bench. Until the zero's mismatch run is in the bench,
+phase_err_ps is not printed and the phase_error row fails as not measured.
 
 On the level-shifted bias the split run took 17.5, 16.5 and 16.6 minutes at tt, ss and ff, run beside other
-benches (loop bench on 7072563, /work/runs/bias4/loop_tt|ss|ff). doc/lock_transient.png shows the four runs of an
-earlier tt run on the 80 kOhm gates.
+benches (loop bench on 7072563). doc/lock_transient.png shows the four runs of an earlier tt run on the 80 kOhm
+gates.
 
-At the reset gain of 2/256 the split run reads as below, with two ngspice runs at a time beside other benches
-(loop bench on bf4d4b1 at tt and on 2455b11 at ss and ff, /work/runs/gain2/loop_tt|ss|ff). Lock and phase error
-hold at every corner, and model_agreement stays on the pending list.
+With the runs started at the zero, the split run reads as below (schematic, model where named). tt comes from
+`signoff sim signoff/ilcm.toml loop --corner tt --out build/loop_tt` on f66ab58, run from a clone under a path with
+capitals, and ss from the same command with ss on b2916aa, each with three ngspice runs at a time beside other
+benches.
+
+| figure | tt | ss |
+|---|---|---|
+| preset range, band, DAC, fraction | 2, 10, 55, 142/256 | 2, 6, 115, 247/256 |
+| null_ps | -0.37 | -1.83 |
+| zero_ps (zero_runs) | +4.50 (11) | +3.61 (11) |
+| held_pull_ps, held DAC and fraction | 1.91, 55 and 42/256 | 1.23, 115 and 108/256 |
+| held_cycles | 10 | 10 |
+| held_mean_ps, held_from_zero_ps | 4.66, +0.16 | 3.40, -0.21 |
+| spur_dbc | -43.2 | -45.9 |
+| power_mw | 2.35 | 2.11 |
+| tau_step_pos_ns, tau_step_neg_ns | 12.77, 10.53 | 13.10, 10.09 |
+| beta_pos, beta_neg | 0.35, 0.18 | 0.14, 0.31 |
+| tau_model_pos_ns, tau_model_neg_ns (model) | 16.78, 13.69 | 18.78, 12.39 |
+| model_err_pct | 31.4 | 43.4 |
+| bench time, minutes | 21.6 (its own log) | 20.9 (35.6 CPU) |
+
+The zero on the whole core sits +4.50 ps after the null at tt and +3.61 ps at ss, where the ring bench's deck put it
++3.28 to +3.71 ps and +2.45 to +2.53 ps. At tt |z| alone is over the 4 ps that the phase error allows before any
+offset is added, and at ss it leaves 0.39 ps for the offset. Run L holds all ten cycles at both corners and its mean
+lies 0.16 and 0.21 ps from z. The first-order dither swings the error from 2.7 to 6.0 ps at tt (codes 55 and 56) and
+from 1.1 to 7.9 ps at ss (codes 115 and 116), and ten cycles hold about one period of that swing, so the mean against
+z depends on where the window falls in it. The pulls of the first pulse after a step (beta_pos, beta_neg) differ by
+about two to one, and which of them is the larger changes between tt and ss, because the cycles before the step still move
+with the dither.
+
+At the reset gain of 2/256, with the runs started at the null, the split run read as below (loop bench on bf4d4b1
+at tt and on 2455b11 at ss and ff). The mean error of those runs is left out, because it was read at the null.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | held_cycles | 10 | 10 | 10 |
-| phase_err_ps | 1.59 | 2.13 | 2.61 |
 | spur_dbc | -47.4 | -43.7 | -41.6 |
 | power_mw | 2.35 | 2.11 | 2.73 |
 | tau_step_pos_ns, tau_step_neg_ns | 13.45, 10.16 | 12.34, 12.42 | 25.23, 7.68 |
@@ -873,8 +922,9 @@ hold at every corner, and model_agreement stays on the pending list.
 
 Run L shows the count of N ring periods in each reference cycle and the error inside 10 ps, and beta_pos and
 beta_neg show that the first pulse after each step corrects with the right sign. The model repeats runs B and C as
-two runs of its own at the same codes and fraction, and model_err_pct compares the time constants. The bench locates
-the injection null first with a short phase transfer at the preset codes and aligns the reference on it. Five fast
+two runs of its own at the preset codes and fraction, started at the null, and model_err_pct compares the time
+constants. The bench locates the injection null first with a short phase transfer at the preset codes, then the
+zero, and aligns the reference on the zero. Five fast
 reference edges before the first regular one take the logic out of reset and load the straps, and the logic's reset
 lets go just before them.
 
@@ -883,5 +933,5 @@ tuning at five points, the DAC's current at every range, the ring's settling aft
 at strength 7. The other bands are the fitted one moved by the nominal 6% band step, so that the table the model
 reads is whole, and the strapped runs never leave their band. The fitted curves are then scaled to the settled
 core's own free runs at the preset codes (model_tuning_scale), because the ring bench reads its tuning just after the
-operating point. The sampler's input pair and clock are named once in tools/ilcm/bench_loop.py, and the sample instant
-and the slew that turns the sampler offset into time are read from them.
+operating point. Sampler A's clock and latch nodes are named once in tools/ilcm/bench_loop.py, and the sample instant
+and the zero's decisions are read from them.
