@@ -81,9 +81,10 @@ cycles and the two 20 ps steps on transistors. Lock is held for all 10 cycles at
 of -47.4, -43.7 and -41.6 dBc and 2.35, 2.11 and 2.73 mW at tt, ss and ff. The phase errors that this CI run printed
 (1.59, 2.13 and 2.61 ps) were read from a start at the injection null, where the loop does not settle, and are
 withdrawn. The bench now searches sampler A's zero on the whole core and starts the transistor runs there, with the
-fraction strapped so that the ring's drift equals the pulse's pull. At tt the zero sits +4.50 ps after the null and
-run L holds its mean 0.16 ps from it (loop bench on f66ab58, schematic), so the phase error, the zero plus its worst
-mismatch offset, is over 4 ps at tt. The zero's mismatch run is not yet in the bench. The model's step response differs from the transistors' by 34.8%, 52.2% and 43.8%, over the 20%
+fraction strapped so that the ring's drift equals the pulse's pull. The zero sits +4.50, +3.61 and +4.63 ps after
+the null at tt, ss and ff, and run L holds its mean 0.16, 0.21 and 1.27 ps from it (loop bench on f66ab58 at tt and
+b2916aa and fe42b6c at ss and ff, schematic), so the phase error, the zero plus its worst mismatch offset, is over 4
+ps at tt and ff. The zero's mismatch run is not yet in the bench. The model's step response differs from the transistors' by 34.8%, 52.2% and 43.8%, over the 20%
 allowed at every corner, and more than at 4/256 (21.9%, 30.5% and 18.0%), because the transistor steps got faster
 while the model's did not.
 

@@ -879,33 +879,39 @@ gates.
 
 With the runs started at the zero, the split run reads as below (schematic, model where named). tt comes from
 `signoff sim signoff/ilcm.toml loop --corner tt --out build/loop_tt` on f66ab58, run from a clone under a path with
-capitals, and ss from the same command with ss on b2916aa, each with three ngspice runs at a time beside other
-benches.
+capitals, and ss and ff from the same command with ss and ff on b2916aa and fe42b6c (the same bench), each with
+three ngspice runs at a time beside other benches.
 
-| figure | tt | ss |
-|---|---|---|
-| preset range, band, DAC, fraction | 2, 10, 55, 142/256 | 2, 6, 115, 247/256 |
-| null_ps | -0.37 | -1.83 |
-| zero_ps (zero_runs) | +4.50 (11) | +3.61 (11) |
-| held_pull_ps, held DAC and fraction | 1.91, 55 and 42/256 | 1.23, 115 and 108/256 |
-| held_cycles | 10 | 10 |
-| held_mean_ps, held_from_zero_ps | 4.66, +0.16 | 3.40, -0.21 |
-| spur_dbc | -43.2 | -45.9 |
-| power_mw | 2.35 | 2.11 |
-| tau_step_pos_ns, tau_step_neg_ns | 12.77, 10.53 | 13.10, 10.09 |
-| beta_pos, beta_neg | 0.35, 0.18 | 0.14, 0.31 |
-| tau_model_pos_ns, tau_model_neg_ns (model) | 16.78, 13.69 | 18.78, 12.39 |
-| model_err_pct | 31.4 | 43.4 |
-| bench time, minutes | 21.6 (its own log) | 20.9 (35.6 CPU) |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| preset range, band, DAC, fraction | 2, 10, 55, 142/256 | 2, 6, 115, 247/256 | 2, 13, 28, 81/256 |
+| null_ps | -0.37 | -1.83 | -0.78 |
+| zero_ps (zero_runs) | +4.50 (11) | +3.61 (11) | +4.63 (11) |
+| held_pull_ps, held DAC and fraction | 1.91, 55 and 42/256 | 1.23, 115 and 108/256 | 1.93, 28 and 12/256 |
+| held_cycles | 10 | 10 | 10 |
+| held_mean_ps, held_from_zero_ps | 4.66, +0.16 | 3.40, -0.21 | 3.36, -1.27 |
+| spur_dbc | -43.2 | -45.9 | -45.2 |
+| power_mw | 2.35 | 2.11 | 2.72 |
+| tau_step_pos_ns, tau_step_neg_ns | 12.77, 10.53 | 13.10, 10.09 | 11.24, 14.35 |
+| beta_pos, beta_neg | 0.35, 0.18 | 0.14, 0.31 | 0.25, 0.18 |
+| tau_model_pos_ns, tau_model_neg_ns (model) | 16.78, 13.69 | 18.78, 12.39 | 18.85, 11.04 |
+| model_err_pct | 31.4 | 43.4 | 67.7 |
+| bench time, minutes | 21.6 (its own log) | 20.9 (35.6 CPU) | 18.6 (35.5 CPU) |
 
-The zero on the whole core sits +4.50 ps after the null at tt and +3.61 ps at ss, where the ring bench's deck put it
-+3.28 to +3.71 ps and +2.45 to +2.53 ps. At tt |z| alone is over the 4 ps that the phase error allows before any
-offset is added, and at ss it leaves 0.39 ps for the offset. Run L holds all ten cycles at both corners and its mean
-lies 0.16 and 0.21 ps from z. The first-order dither swings the error from 2.7 to 6.0 ps at tt (codes 55 and 56) and
-from 1.1 to 7.9 ps at ss (codes 115 and 116), and ten cycles hold about one period of that swing, so the mean against
-z depends on where the window falls in it. The pulls of the first pulse after a step (beta_pos, beta_neg) differ by
-about two to one, and which of them is the larger changes between tt and ss, because the cycles before the step still move
-with the dither.
+The zero on the whole core sits +4.50, +3.61 and +4.63 ps after the null at tt, ss and ff, where the ring bench's
+deck put it +3.28 to +3.71, +2.45 to +2.53 and +3.54 to +4.16 ps. At tt and ff |z| alone is over the 4 ps that the
+phase error allows before any offset is added, and at ss it leaves 0.39 ps for the offset. Run L holds all ten
+cycles at every corner and its mean lies 0.16 and 0.21 ps from z at tt and ss, but 1.27 ps early at ff.
+
+The first-order dither swings the error from 2.7 to 6.0 ps at tt (codes 55 and 56) and from 1.1 to 7.9 ps at ss
+(codes 115 and 116), and ten cycles hold about one period of that swing, so the mean against z depends on where the
+window falls in it. At ff the ring walks from +4.69 to +3.55 ps over the first eight cycles at code 28, so the drift
+and the pull balance about 1.1 ps before z there, and the one cycle at code 29 in the window then takes the error to
+-2.0 ps. One LSB at ff is 10.7 MHz, 7.1 ps a cycle. Either the pull of a pulse in a running loop differs from the
+single pulse of the null runs by about 0.25 ps a cycle, with beta near 0.2, or sampler A balances earlier in a
+running loop than in a single-edge run. The held_from_zero row is missed at ff. The pulls of the first pulse after
+a step (beta_pos, beta_neg) differ by up to two to one, and which of them is the larger changes between corners,
+because the cycles before the step still move with the dither.
 
 At the reset gain of 2/256, with the runs started at the null, the split run read as below (loop bench on bf4d4b1
 at tt and on 2455b11 at ss and ff). The mean error of those runs is left out, because it was read at the null.

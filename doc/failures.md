@@ -1552,8 +1552,12 @@ cycles read about a quarter of the zero, and at ss the run was still walking fro
 last cycles. The bench now searches the zero on the whole core at its preset codes, starts runs L, B and C there
 with the fraction strapped so that the ring's drift equals the pulse's pull at the zero, and takes the phase error
 as |zero| plus the zero's worst mismatch offset. At tt the zero sits +4.50 ps after the null (11 search runs), and
-run L holds ten cycles with its mean 0.16 ps from it, so the detector alone is past the 4 ps allowed.
-Run: `signoff sim signoff/ilcm.toml loop --corner tt --out build/loop_tt` on f66ab58.
+run L holds ten cycles with its mean 0.16 ps from it, so the detector alone is past the 4 ps allowed. At ss the
+zero is +3.61 ps and run L's mean 0.21 ps before it. At ff the zero is +4.63 ps, and run L's mean lies 1.27 ps before
+it, because the ring walks from +4.69 to +3.55 ps at code 28 and one cycle at code 29 falls in the ten, so the
+held_from_zero row is missed at ff (open).
+Run: `signoff sim signoff/ilcm.toml loop --corner tt|ss|ff --out build/loop_tt|ss|ff` on f66ab58 (tt), b2916aa (ss)
+and fe42b6c (ff).
 
 ## The logic's image was not found under a path with capitals (loop bench at tt)
 
