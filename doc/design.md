@@ -907,9 +907,10 @@ The first-order dither swings the error from 2.7 to 6.0 ps at tt (codes 55 and 5
 (codes 115 and 116), and ten cycles hold about one period of that swing, so the mean against z depends on where the
 window falls in it. At ff the ring walks from +4.69 to +3.55 ps over the first eight cycles at code 28, so the drift
 and the pull balance about 1.1 ps before z there, and the one cycle at code 29 in the window then takes the error to
--2.0 ps. One LSB at ff is 10.7 MHz, 7.1 ps a cycle. Either the pull of a pulse in a running loop differs from the
-single pulse of the null runs by about 0.25 ps a cycle, with beta near 0.2, or sampler A balances earlier in a
-running loop than in a single-edge run. The held_from_zero row is missed at ff. The pulls of the first pulse after
+-2.0 ps. One LSB at ff is 10.7 MHz, 7.1 ps a cycle. A read of bb in run L's waveform shows the second cause. At ff
+sampler A reads late in each of the first nine cycles, down to +3.55 ps, so in the running loop it balances at least
+1.1 ps before the zero of the single-edge search, while at ss it flips between +3.22 and +3.66 ps, around the
+searched +3.61 ps. The held_from_zero row is missed at ff. The pulls of the first pulse after
 a step (beta_pos, beta_neg) differ by up to two to one, and which of them is the larger changes between corners,
 because the cycles before the step still move with the dither.
 
