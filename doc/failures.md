@@ -1554,8 +1554,9 @@ with the fraction strapped so that the ring's drift equals the pulse's pull at t
 as |zero| plus the zero's worst mismatch offset. At tt the zero sits +4.50 ps after the null (11 search runs), and
 run L holds ten cycles with its mean 0.16 ps from it, so the detector alone is past the 4 ps allowed. At ss the
 zero is +3.61 ps and run L's mean 0.21 ps before it. At ff the zero is +4.63 ps, and run L's mean lies 1.27 ps before
-it, because the ring walks from +4.69 to +3.55 ps at code 28 and one cycle at code 29 falls in the ten, so the
-held_from_zero row is missed at ff (open).
+it. There sampler A reads late in each of the first nine cycles of run L down to +3.55 ps, so in the running loop it
+balances at least 1.1 ps before the single-edge search's zero, and the tracking then takes one cycle to code 29
+(7.1 ps an LSB). The held_from_zero row is missed at ff (open).
 Run: `signoff sim signoff/ilcm.toml loop --corner tt|ss|ff --out build/loop_tt|ss|ff` on f66ab58 (tt), b2916aa (ss)
 and fe42b6c (ff).
 
