@@ -1654,3 +1654,29 @@ built here, because it changes every model figure and the logic bench, which the
 stepping (four pulses landed within 0.03 ps of 3.93 ps) and ran again with it, about 3 minutes of the bench's 20.0.
 Run: `signoff sim signoff/ilcm.toml loop --corner tt` on a clone of f988d15 (20.0 minutes, 36.2 CPU minutes), and
 scratch phase_step runs of tb_model on its model_parameters.txt.
+
+## The phase error was read at the injection null (loop bench at tt)
+
+The loop bench printed phase_err_ps as the mean error of run L plus the worst sampler offset, and at 2/256 it read
+1.59, 2.13 and 2.61 ps at tt, ss and ff, all under 4 ps. Run L started at the injection null, but a bang-bang loop
+settles where sampler A's decisions balance. Each pulse pulls a ring started at the null back toward it, so ten
+cycles read about a quarter of the zero, and at ss the run was still walking from the null toward +3.5 ps in its
+last cycles. The bench now searches the zero on the whole core at its preset codes, starts runs L, B and C there
+with the fraction strapped so that the ring's drift equals the pulse's pull at the zero, and takes the phase error
+as |zero| plus the zero's worst mismatch offset. At tt the zero sits +4.50 ps after the null (11 search runs), and
+run L holds ten cycles with its mean 0.16 ps from it, so the detector alone is past the 4 ps allowed. At ss the
+zero is +3.61 ps and run L's mean 0.21 ps before it. At ff the zero is +4.63 ps, and run L's mean lies 1.27 ps before
+it. There sampler A reads late in each of the first nine cycles of run L down to +3.55 ps, so in the running loop it
+balances at least 1.1 ps before the single-edge search's zero, and the tracking then takes one cycle to code 29
+(7.1 ps an LSB). The held_from_zero row is missed at ff (open).
+Run: `signoff sim signoff/ilcm.toml loop --corner tt|ss|ff --out build/loop_tt|ss|ff` on f66ab58 (tt), b2916aa (ss)
+and fe42b6c (ff).
+
+## The logic's image was not found under a path with capitals (loop bench at tt)
+
+A clean clone of the project under a path with capital letters failed the loop bench at tt with 'Unable to open
+input file' in free.log. ngspice lower-cases the d_cosim model's sim_args, so the absolute path to the logic's vvp
+file named a folder that did not exist. The vvp is now named relative to the run folder that ngspice runs in (for
+example ../cosim/ilcm_cosim.vvp from a step run's folder), and a path that would still hold capitals fails before
+ngspice starts. Run: `signoff sim signoff/ilcm.toml loop --corner tt --out build/loop_tt` on f66ab58, from a clone
+under a path with capitals, which ran to its end.
