@@ -32,9 +32,9 @@ Npw6 xb x vdd vdd pmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-0
 * the samplers' tails directly, follows pb and the g drivers over the corners. Keep samp short rather
 * than a copy of ref: the sampler input pairs load the ring harder while their tails conduct, and a 2 ns
 * clock slowed the ring by 1.8% for half of every reference period (core schematic at tt, injection off).
-Nsn1 sampb ref ns vss nmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-07 pdej=6.24e-07 $ the pulse NAND's stack, sized so the sample lands on the null at tt
-Nsn2 ns xb vss vss nmos_lvt l=20n nfin=6 asej=4.05e-15 adej=4.05e-15 psej=6.24e-07 pdej=6.24e-07 $ as Nsn1
-Nsp1 sampb ref vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=3.12e-07 pdej=3.12e-07 $ as Nsn1
+Nsn1 sampb ref ns vss nmos_lvt l=20n nfin=7 asej=4.725e-15 adej=4.725e-15 psej=7.28e-07 pdej=7.28e-07 $ 7 fins centre the detector's zero at 6.0 GHz over tt, ss and ff; 6 left it 2.5 to 4.2 ps late, 8 up to 4.0 ps early
+Nsn2 ns xb vss vss nmos_lvt l=20n nfin=7 asej=4.725e-15 adej=4.725e-15 psej=7.28e-07 pdej=7.28e-07 $ as Nsn1
+Nsp1 sampb ref vdd vdd pmos_lvt l=20n nfin=2 asej=1.35e-15 adej=1.35e-15 psej=2.08e-07 pdej=2.08e-07 $ holds sampb while ref is low; at 2 fins it fights the falling edge less, which takes the last 0.3 ps of the centring
 Nsp2 sampb xb vdd vdd pmos_lvt l=20n nfin=3 asej=2.025e-15 adej=2.025e-15 psej=3.12e-07 pdej=3.12e-07 $ ends the sample clock about 120 ps after it starts
 
 * pulse NAND

@@ -1,0 +1,275 @@
+"""The detector's zero under threshold mismatch of the samplers, the pulse path and the ring."""
+
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import bench_ring as ring
+from .spice import R_SIGMA, RESISTOR_LINE, SimulationError, apply_mismatch, control, deck, read_wrdata, run
+
+# Cells whose every device gets a threshold shift, and the interpolator resistors that get 0.5%. Each cell draws
+# from its own stream of the seed, so a device added to one cell leaves the other cells' samples as they were.
+DRAWN_CELLS = ("sampler", "injpulse", "refbuf", "ring")
+INTERPOLATOR_CELL = "s2d"
+INTERPOLATOR_RESISTORS = ("R1", "R2", "R3", "R4")
+
+STRENGTH = 7
+
+# Seed search: a bracket about the nominal zero, halved in the same session until it is under the resolution.
+# Offsets of a few tenths of a ps are expected, so 3 ps either side holds several sigma. A seed outside it is
+# searched once more over WIDENED and then fails.
+BRACKET = 3e-12
+WIDENED = 9e-12
+RESOLUTION = 0.1e-12
+# The seed's decisions are aimed at the nominal pulse delay, so a seed whose pulse path is slower lands each run a
+# little off its aim. The landed bracket may then be this much wider than the aimed one.
+LANDED_SLACK = 0.05e-12
+
+DECISION_PROBES = "v(p1) v(p3) v(g_all) v(bb) v(xsampa.op) v(xsampa.on)"
+ANCHOR_MARK = "ZERO_ANCHOR"
+
+
+def split_cells(netlist_text):
+    """The netlist as a list of (subcircuit name or None, text) chunks, in order."""
+    chunks, lines, current = [], [], None
+    for line in netlist_text.splitlines():
+        words = line.split()
+        low = [word.lower() for word in words[:2]]
+        if low[:1] == [".subckt"] and len(words) > 1:
+            if lines:
+                chunks.append((None, "\n".join(lines)))
+            lines, current = [line], words[1].lower()
+            continue
+        lines.append(line)
+        if low[:1] == [".ends"] and current is not None:
+            chunks.append((current, "\n".join(lines)))
+            lines, current = [], None
+    if current is not None:
+        raise SimulationError(f"subcircuit {current} has no .ends")
+    if lines:
+        chunks.append((None, "\n".join(lines)))
+    return chunks
+
+
+def drawn_resistors(text, rng, names=INTERPOLATOR_RESISTORS):
+    """The named resistors of one subcircuit, each scaled by 1 + N(0, R_SIGMA)."""
+    wanted = {name.upper() for name in names}
+    out, found = [], set()
+    for line in text.splitlines():
+        body = line.split(" $", 1)[0]
+        hit = RESISTOR_LINE.match(body)
+        if hit and hit.group(1).upper() in wanted:
+            value = hit.group(4).strip()
+            if value.startswith("{") and value.endswith("}"):
+                value = value[1:-1]
+            error = rng.normal(0.0, R_SIGMA)
+            line = f"{hit.group(1)} {hit.group(2)} {hit.group(3)} {{({value})*{1 + error:.8f}}}"
+            found.add(hit.group(1).upper())
+        out.append(line)
+    if found != wanted:
+        raise SimulationError(f"the interpolator lacks {', '.join(sorted(wanted - found))}")
+    return "\n".join(out)
+
+
+def drawn_cells(netlist_text, seed):
+    """The cells with a fixed-seed sample: delvtrand on every device of DRAWN_CELLS, 0.5% on R1-R4 of s2d."""
+    out, seen = [], set()
+    for name, text in split_cells(netlist_text):
+        if name in DRAWN_CELLS:
+            text = apply_mismatch(text, [seed, DRAWN_CELLS.index(name)], resistors=(), in_subckts=()).rstrip("\n")
+            if "delvtrand" not in text:
+                raise SimulationError(f"subcircuit {name} has no device to draw")
+        elif name == INTERPOLATOR_CELL:
+            text = drawn_resistors(text, np.random.default_rng([seed, len(DRAWN_CELLS)]))
+        if name:
+            seen.add(name)
+        out.append(text)
+    missing = set(DRAWN_CELLS) | {INTERPOLATOR_CELL}
+    missing -= seen
+    if missing:
+        raise SimulationError(f"the netlist has no subcircuit {', '.join(sorted(missing))}")
+    return "\n".join(out) + "\n"
+
+
+def rounds_for(width, resolution=RESOLUTION):
+    """Halvings that take a bracket of width under resolution."""
+    if not (width > 0 and resolution > 0):
+        raise SimulationError(f"a bracket of {width} s cannot be searched to {resolution} s")
+    return max(0, int(np.ceil(np.log2(width / resolution))))
+
+
+def bracket_side(low_decision, high_decision):
+    """Where the zero lies against a bracket from the decisions at its two ends.
+
+    0 inside (bb reads 0 at the low end and 1 at the high end), -1 below it (1 at both), +1 above it (0 at both).
+    bb reading 1 below and 0 above is no zero at all, and fails.
+    """
+    if low_decision not in (0, 1) or high_decision not in (0, 1):
+        raise SimulationError(f"bracket ends read {low_decision} and {high_decision}, not bits")
+    if (low_decision, high_decision) == (0, 1):
+        return 0
+    if (low_decision, high_decision) == (1, 1):
+        return -1
+    if (low_decision, high_decision) == (0, 0):
+        return 1
+    raise SimulationError("bb reads late at the bracket's low end and early at its high end")
+
+
+def read_anchor(log):
+    """The seed's own first free crossing after the pulse time, as its session echoed it."""
+    hits = re.findall(rf"^{ANCHOR_MARK}\s+(\S+)\s*$", log, re.M)
+    if len(hits) != 1:
+        raise SimulationError(f"the session echoed {len(hits)} anchors, not one")
+    try:
+        value = float(hits[0])
+    except ValueError:
+        raise SimulationError(f"garbled anchor: {hits[0]}")
+    if not np.isfinite(value) or value <= 0:
+        raise SimulationError(f"the anchor is {value}")
+    return value
+
+
+def worst_offset(offsets):
+    """The offset of largest magnitude, with its sign."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise SimulationError("no offsets, or an offset that is not a number, to take the worst from")
+    return float(offsets[np.argmax(np.abs(offsets))])
+
+
+def phase_error(skew, offsets):
+    """|zero - null| plus the worst |offset|: the settled error of the loop with its worst mismatch sample."""
+    if not np.isfinite(skew):
+        raise SimulationError(f"the zero minus the null is {skew}")
+    return abs(float(skew)) + abs(worst_offset(offsets))
+
+
+def seed_lines(corner, setting, timing, centre, half_width, name):
+    """Control lines of one seed: a free run, then the bracket's ends and its halvings, each a pulse run.
+
+    The bisection runs inside ngspice, so its state is kept in shell variables, which outlive the plot of each
+    run. A pulse is aimed from the seed's own first free crossing after PTC_PULSE_AT and the nominal pulse delay.
+    """
+    vdd = corner.vdd
+    range_code, band, code = setting
+    step = 1.0 / ring.TARGET_HZ / ring.STEPS_PER_PERIOD
+    stop = timing["anchor"] + ring.ZERO_AFTER
+    delay = timing["delay"]
+    middle = vdd / 2
+    late = stop + 1e-9
+
+    lines = ring.code_levels(corner, band, code, strength=STRENGTH, enable=1, range_code=range_code)
+    lines += [f"alter @vref[pulse] = [ 0 {vdd} {late:.6g} 20p 20p 1 2 ]",
+              f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+              f"wrdata {name}_free.txt v(p1) v(p3)",
+              "let lower = v(p1) - v(p3)",
+              f"meas tran anchor_free when lower=0 rise=1 td={ring.PTC_PULSE_AT:.6g}",
+              'set anchor = "$&anchor_free"',
+              f"echo {ANCHOR_MARK} $anchor",
+              f"set low = {centre - half_width:.6e}",
+              f"set high = {centre + half_width:.6e}"]
+
+    def pulse(aim, wave):
+        return [f"let edge = $anchor - ({aim}) - ({delay:.6e})",
+                f"alter @vref[pulse] = [ 0 {vdd} $&edge 20p 20p 1 2 ]",
+                f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                f"wrdata {wave} {DECISION_PROBES}",
+                "let bit = v(bb)[length(v(bb)) - 1]"]
+
+    lines += pulse("$low", f"{name}_low.txt") + ['set bit_low = "$&bit"']
+    lines += pulse("$high", f"{name}_high.txt") + ['set bit_high = "$&bit"']
+
+    # halvings only when the ends hold the zero
+    lines.append(f"if $bit_high - $bit_low > {middle:.6g}")
+    for k in range(rounds_for(2 * half_width)):
+        lines += ["let aim = ($low + $high) / 2", 'set aim = "$&aim"']
+        lines += pulse("$aim", f"{name}_r{k}.txt")
+        lines += [f"if bit > {middle:.6g}", "set high = $aim", "else", "set low = $aim", "end"]
+    lines.append("end")
+    return lines
+
+
+def seed_waves(folder, name, rounds):
+    """The decision runs that a seed's session wrote: the two ends, then whichever halvings ran."""
+    folder = Path(folder)
+    waves = [read_wrdata(folder / f"{name}_low.txt"), read_wrdata(folder / f"{name}_high.txt")]
+    for k in range(rounds):
+        path = folder / f"{name}_r{k}.txt"
+        if not path.is_file():
+            break
+        waves.append(read_wrdata(path))
+    return waves
+
+
+def seed_result(folder, name, log, centre, half_width, vdd):
+    """(side, zero) from the files and log of one seed's session: side as bracket_side gives it, and zero (s) only
+    when side is 0. Every decision is read again from its waveform, so a latch that did not decide fails here."""
+    folder = Path(folder)
+    free = ring.lower_crossings(read_wrdata(folder / f"{name}_free.txt"))
+    anchor = read_anchor(log)
+    after = free[free >= ring.PTC_PULSE_AT]
+    if after.size == 0 or abs(after[0] - anchor) > 0.05e-12:
+        raise SimulationError(f"{name}: the session's anchor at {anchor * 1e9:.6f} ns is not the free run's first "
+                              f"crossing after the pulse time")
+
+    rounds = rounds_for(2 * half_width)
+    errors, decisions = [], []
+    for wave in seed_waves(folder, name, rounds):
+        pulse_at, _ = ring.pulse_centre(wave, vdd)
+        kept = wave["time"] > pulse_at - 0.1e-9
+        latch = np.maximum(wave["v(xsampa.op)"][kept], wave["v(xsampa.on)"][kept])
+        decisions.append(ring.decision_bit(wave["v(bb)"][-1], latch.max(), vdd))
+        errors.append(ring.pulse_error(free, pulse_at, centre))
+    side = bracket_side(decisions[0], decisions[1])
+    if side:
+        return side, None
+    if len(errors) != rounds + 2:
+        raise SimulationError(f"{name}: {len(errors) - 2} of {rounds} halvings ran")
+    below, above = ring.zero_bracket(errors, decisions)
+    if above - below > RESOLUTION + LANDED_SLACK:
+        raise SimulationError(f"{name}: the landed bracket is {(above - below) * 1e12:.3f} ps wide")
+    return 0, 0.5 * (below + above)
+
+
+def seed_search(corner, include, netlist, setting, timing, centre, half_width, name):
+    """One seed's session over centre +- half_width, and its result as seed_result gives it."""
+    body = ring.bench_body(corner, include)
+    body += "Bg_all g_all 0 v = max(max(v(g0), v(g1)), v(g2))\n"
+    body += f".ic v(p1)=0 v(p2)={corner.vdd} v(p3)=0\n"
+    body += control(*seed_lines(corner, setting, timing, centre, half_width, name))
+    log = run(corner, name, deck(corner, "detector zero under mismatch", body, netlist=netlist))
+    return seed_result(corner.dir, name, log, centre, half_width, corner.vdd)
+
+
+def seed_zero(corner, include, setting, timing, nominal, seed):
+    """The zero of one seed, widened once if it lies outside the first bracket."""
+    netlist = corner.dir / f"cells_zero_seed{seed}.spice"
+    netlist.write_text(drawn_cells(Path(corner.netlist).read_text(), seed))
+    for half_width in (BRACKET, WIDENED):
+        name = f"zoff_seed{seed}_{round(half_width * 1e12)}ps"
+        side, zero = seed_search(corner, include, str(netlist), setting, timing, nominal, half_width, name)
+        if side == 0:
+            print(f"# zero offset seed {seed}: {(zero - nominal) * 1e12:+.3f} ps", flush=True)
+            return zero
+        print(f"# zero offset seed {seed}: outside +-{half_width * 1e12:.0f} ps, "
+              f"{'below' if side < 0 else 'above'} it", flush=True)
+    raise SimulationError(f"seed {seed}: the zero lies more than {WIDENED * 1e12:.0f} ps "
+                          f"{'below' if side < 0 else 'above'} the nominal zero")
+
+
+def zero_offsets(corner, include, setting, seeds, workers=2):
+    """The nominal zero of sampler A and each seed's zero minus it (s), at setting, strength 7, pulse present.
+
+    Both are e = free crossing - pulse centre, each seed with its own free-running crossings. The nominal search
+    is the ring bench's own, over T/8 either side of the pulse centre, since the null lies within a few ps of it.
+    """
+    seeds = list(seeds)
+    if not seeds:
+        raise SimulationError("no seeds for the zero's mismatch run")
+    timing = ring.free_timing(corner, include, setting, prefix="zoff_")
+    nominal, _ = ring.detector_zero(corner, include, setting, timing, 0.0, "_offset")
+    with ThreadPoolExecutor(workers) as pool:
+        zeros = list(pool.map(lambda seed: seed_zero(corner, include, setting, timing, nominal, seed), seeds))
+    return nominal, [zero - nominal for zero in zeros]
