@@ -11,7 +11,7 @@ from ilcm.bench_ring import (BANDS, CODES, RANGES, TUNING_CODES, bits, code_leve
                              zero_search, SETTLE_EDGE, SETTLE_HORIZON,
                              SETTLE_STEPS, SETTLE_TOLERANCE, code_pwl, initial_solution, print_settling,
                              settle_codes, settle_figures, settle_segments, settle_verdict, upstream_levels,
-                             ring_bias_load, middle_bands, setting_band, write_table)
+                             ring_bias_load, middle_bands, setting_band, write_table, tuning_session)
 from ilcm.spice import SimulationError
 
 VDD = 0.7
@@ -848,3 +848,86 @@ def test_the_table_names_its_maker_and_holds_every_band(tmp_path):
     rows = [line for line in lines if re.match(r"\| \d+ \|", line)]
     assert len(rows) == BANDS
     assert f"{grid[0, -1] / 1e9:.4f}" in rows[0]
+
+
+# a tuning point that fails in the session is run again alone
+
+def tuning_corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tspc23 vdd vss fin modin p fo modout\n"
+                       "Nclk a fin vss vss nmos_lvt l=20n nfin=2\n.ends tspc23\n"
+                       + "".join(f".subckt {cell} a\n.ends {cell}\n" for cell in ("s2d", "sampler")))
+    return SimpleNamespace(dir=tmp_path, netlist=str(netlist), vdd=VDD, header="header.spice", cwire="0.15f")
+
+
+def tuning_wave(path, stop, frequency=6.0e9):
+    t = np.linspace(0, stop, 2000)
+    swing = 0.3 * np.sin(2 * np.pi * frequency * t)
+    rows = "\n".join(f"{a:.9e} {0.35 + b:.9e} {0.35 - b:.9e} 1e-3" for a, b in zip(t, swing))
+    path.write_text("time v(p1) v(p3) i(vring)\n" + rows + "\n")
+
+
+def tuning_run(calls, fail_first, short=()):
+    def run(corner, name, text):
+        calls.append(name)
+        for stop, wave in re.findall(r"tran \S+ (\S+) 0 \S+\nwrdata (\S+)", text):
+            index = int(wave.split("_")[-1].split(".")[0])
+            if len(calls) == 1 and index in fail_first:
+                continue
+            tuning_wave(corner.dir / wave, float(stop) * (0.5 if len(calls) == 1 and index in short else 1.0))
+        if len(calls) == 1 and (fail_first or short):
+            raise SimulationError("Transient op failed")
+        return ""
+    return run
+
+
+def tuning_guess(range_code, band, code):
+    return 5.0e9, 7.0e9
+
+
+TUNING_POINTS = [(0, band, 0) for band in range(4)]
+
+
+def test_a_tuning_session_that_passes_runs_once(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr("ilcm.bench_ring.run", tuning_run(calls, ()))
+    frequency, _ = tuning_session(tuning_corner(tmp_path), "", "tune", TUNING_POINTS, tuning_guess)
+    assert calls == ["tune"]
+    assert all(value == pytest.approx(6.0e9, rel=2e-3) for value in frequency.values())
+
+
+@pytest.mark.parametrize("lost, short", [((2,), ()), ((), (1,)), ((0, 3), (2,))])
+def test_a_failed_or_short_point_runs_again_alone(tmp_path, monkeypatch, lost, short):
+    calls = []
+    monkeypatch.setattr("ilcm.bench_ring.run", tuning_run(calls, lost, short))
+    frequency, _ = tuning_session(tuning_corner(tmp_path), "", "tune", TUNING_POINTS, tuning_guess)
+    assert calls == ["tune"] + [f"tune_{k}_alone" for k in sorted(set(lost) | set(short))]
+    assert len(frequency) == len(TUNING_POINTS)
+
+
+def test_a_point_that_fails_alone_too_fails_the_bench(tmp_path, monkeypatch):
+    calls = []
+
+    def run(corner, name, text):
+        calls.append(name)
+        raise SimulationError("Transient op failed")
+
+    monkeypatch.setattr("ilcm.bench_ring.run", run)
+    with pytest.raises(SimulationError, match="Transient op failed"):
+        tuning_session(tuning_corner(tmp_path), "", "tune", TUNING_POINTS, tuning_guess)
+    assert calls == ["tune", "tune_0_alone"]
+
+
+def test_a_failed_session_that_wrote_every_point_still_fails(tmp_path, monkeypatch):
+    calls = []
+
+    def run(corner, name, text):
+        calls.append(name)
+        for stop, wave in re.findall(r"tran \S+ (\S+) 0 \S+\nwrdata (\S+)", text):
+            tuning_wave(corner.dir / wave, float(stop))
+        raise SimulationError("an error after every run")
+
+    monkeypatch.setattr("ilcm.bench_ring.run", run)
+    with pytest.raises(SimulationError, match="after every run"):
+        tuning_session(tuning_corner(tmp_path), "", "tune", TUNING_POINTS, tuning_guess)
+    assert calls == ["tune"]

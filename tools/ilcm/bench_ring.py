@@ -188,7 +188,7 @@ def free_frequency(t, p1, p3, settle):
 
 def tuning_session(corner, include, name, points, guess):
     """Free-running frequency and ring power at each (range, band, code), all in one session."""
-    lines, files = [], {}
+    blocks, ends, files = [], [], {}
     for index, (range_code, band, code) in enumerate(points):
         # the slowest the ring may run sets the length, the fastest the step
         slow, fast = guess(range_code, band, code)
@@ -197,14 +197,30 @@ def tuning_session(corner, include, name, points, guess):
         step = 1.0 / fast / STEPS_PER_PERIOD
         wave = f"{name}_{index}.txt"
         files[range_code, band, code] = (wave, TUNING_SETTLE_PERIODS * period)
-        lines += code_levels(corner, band, code, range_code=range_code)
-        lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {wave} v(p1) v(p3) i(vring)"]
+        ends.append((wave, stop))
+        blocks.append(code_levels(corner, band, code, range_code=range_code)
+                      + [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {wave} v(p1) v(p3) i(vring)"])
     # Only p2 is held for the operating point. With all three nodes held against each other, Newton failed at some
     # of the top codes at ff, each of them in a deck of its own too, and at ss the ring started late enough that a
     # window kept only two periods.
     kick = f".ic v(p2)={corner.vdd}\n"
-    body = bench_body(corner, include) + kick + control(*lines)
-    run(corner, name, deck(corner, "ring tuning over ranges, bands and DAC codes", body))
+
+    def session(tag, chosen):
+        body = bench_body(corner, include) + kick + control(*[line for k in chosen for line in blocks[k]])
+        run(corner, tag, deck(corner, "ring tuning over ranges, bands and DAC codes", body))
+
+    try:
+        session(name, range(len(blocks)))
+    except SimulationError as failed:
+        # ngspice starts each operating point from the solution of the run before it, and at ff a point whose
+        # operating point is found on its own failed after another one. A point that the session left unwritten or
+        # short is run again alone and must pass there.
+        again = [k for k, (wave, stop) in enumerate(ends) if not wave_reaches(corner.dir / wave, stop)]
+        if not again:
+            raise
+        print(f"# {name}: {failed}; points {again} run again alone", flush=True)
+        for k in again:
+            session(f"{name}_{k}_alone", [k])
     frequency, power = {}, {}
     for point, (wave_name, settle) in files.items():
         wave = read_wrdata(corner.dir / wave_name)
@@ -212,6 +228,15 @@ def tuning_session(corner, include, name, points, guess):
         kept = wave["time"] >= settle
         power[point] = corner.vdd * float(np.mean(wave["i(vring)"][kept])) * 1e3
     return frequency, power
+
+
+def wave_reaches(path, stop):
+    """Whether a tuning run's waveform file is there and runs to within a step of its stop time."""
+    try:
+        wave = read_wrdata(path)
+    except SimulationError:
+        return False
+    return wave["time"].size > 1 and wave["time"][-1] >= stop * (1 - 1e-3)
 
 
 def pick_range(middle):

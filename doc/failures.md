@@ -1542,3 +1542,32 @@ bench keeps it without a fallback, since its decks started at tt, ss and ff. A d
 only in the converter, whose solver list tries the full stepping next. The model bench could use the same list.
 Run: `signoff sim signoff/ilcm.toml model --corner tt|ss|ff --out /work/runs/integ3/model_tt|ss|ff` on a568e76 with
 the option added (not committed).
+
+## Centring the sample instant over the corners (detector, scratch at tt, ss and ff)
+
+The detector samples at the injection, and the loop settles at its zero, so the settled error at 6.0 GHz and
+strength 7 is z = zero - null. On the sample NAND of 6 and 3 fins z read +3.71, +2.45 and +4.16 ps at tt, ss and ff
+in the clean-clone CI of 2212824, all late. We sized the sample NAND's stack (Nsn1, Nsn2) to move the sample earlier
+against the pulse. The figures below are z at 6.0 GHz from scratch detector points (the ring bench's free_timing,
+phase_transfer at strength 7 and detector_point through a bench of a scratch copy of signoff/ilcm.toml, at the
+settings 1, 8, 59 at tt, 3, 7, 73 at ss and 0, 7, 45 at ff), on 2212824 with each change, schematic. The predictor
+is the delay from ref to the centre of g2 less the delay from ref to the fall of sampb.
+
+| stack (Nsn1, Nsn2), pull-up Nsp1 | predictor tt, ss, ff | z tt | z ss | z ff | largest |z| |
+|---|---|---|---|---|---|
+| 6, 6 and 3 fins (before) | 13.63, 18.65, 9.97 ps | +3.70 | +2.45 | +4.16 | 4.16 ps |
+| 9, 9 and 3 | 17.53, 23.86, 13.12 ps | not run | not run | not run | |
+| 12, 12 and 3 | 19.47, 26.54, 14.64 ps | not run | not run | not run | |
+| 8, 8 and 3 | 16.55, 22.61, 12.27 ps | -1.44 | -3.99 | +0.61 | 3.99 ps |
+| 7, 7 and 3 | 15.36, 20.87, 11.25 ps | +0.78 | -1.31 | +2.15 | 2.15 ps |
+| 8, 8 and 3, 16-fin gate load on sampb | 14.78 ps at tt | +1.03 | stopped | stopped | |
+| 7, 7 and 2 (built) | 15.57, 21.17, 11.40 ps | +0.46 | -1.71 | +1.89 | 1.89 ps |
+
+The zero moves about 1.7 times as far as the predictor, because the faster edge of sampb also shortens the
+samplers' aperture, and the move scales about x1.25 at ss and x0.69 at ff against tt. So no single delay brings
+ss and ff together. With 7 and 7 fins ff is still the late corner and ss the early one, and a pull-up of 2 fins
+takes 0.3 ps more out of ff without costing ss more than it gains. The balance of ss and ff by linear interpolation
+between 7 and 8 fins is +-1.84 ps, so the built sizing is within 0.05 ps of the best a single delay gives here.
+Pulse width and injection bandwidth barely move (26.2, 36.1 and 19.5 ps, 16.6, 13.1 and 15.8 MHz against 26.2,
+36.1 and 19.5 ps, 17.6, 13.3 and 14.9 MHz before). The predictor runs alone were made with DET_PREDICT_ONLY set in
+the same scratch driver.
