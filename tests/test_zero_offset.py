@@ -1,12 +1,16 @@
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ilcm.bench_ring import PTC_PULSE_AT
 from ilcm.spice import SimulationError
-from ilcm.zero_offset import (BRACKET, RESOLUTION, WIDENED, bracket_side, drawn_cells, phase_error, read_anchor,
-                              rounds_for, seed_result, worst_offset)
+from ilcm.zero_offset import (BRACKET, LANDING_SCATTER, RESOLUTION, WIDENED, aimed_zero, bisection_aims,
+                              bracket_side, drawn_cells, phase_error, read_anchor, rounds_for, seed_result,
+                              worst_offset)
 
 VDD = 0.7
 PERIOD = 1 / 6.0e9
@@ -46,18 +50,20 @@ def pulse_run(path, error, zero, landing=0.0, late_high=True, latch=VDD):
     return bit
 
 
-def session(folder, name, zero, half_width=BRACKET, centre=NOMINAL, **options):
-    """The files and log of one seed's session, its bisection run as the deck's control block runs it."""
+def session(folder, name, zero, half_width=BRACKET, centre=NOMINAL, scatter=0.0, **options):
+    """The files and log of one seed's session, its bisection run as the deck's control block runs it. Each run
+    lands scatter later or earlier than the last, in turn."""
     t = np.arange(0, 1.1e-9, 0.5e-12)
     p1, p3 = ring_nodes(t)
     write_wave(folder / f"{name}_free.txt", t, {"v(p1)": p1, "v(p3)": p3})
     low, high = centre - half_width, centre + half_width
-    bit_low = pulse_run(folder / f"{name}_low.txt", low, zero, **options)
-    bit_high = pulse_run(folder / f"{name}_high.txt", high, zero, **options)
+    landing = options.pop("landing", 0.0)
+    bit_low = pulse_run(folder / f"{name}_low.txt", low, zero, landing + scatter, **options)
+    bit_high = pulse_run(folder / f"{name}_high.txt", high, zero, landing - scatter, **options)
     if bit_high and not bit_low:
         for k in range(rounds_for(2 * half_width)):
             aim = 0.5 * (low + high)
-            if pulse_run(folder / f"{name}_r{k}.txt", aim, zero, **options):
+            if pulse_run(folder / f"{name}_r{k}.txt", aim, zero, landing + scatter * (-1) ** k, **options):
                 high = aim
             else:
                 low = aim
@@ -80,6 +86,20 @@ def test_a_late_landing_pulse_is_read_where_it_landed(tmp_path):
     side, found = seed_result(tmp_path, "s", log, NOMINAL, BRACKET, VDD)
     assert side == 0
     assert found == pytest.approx(zero, abs=RESOLUTION / 2 + 0.06e-12)
+
+
+def test_scattered_landings_are_averaged(tmp_path):
+    zero = NOMINAL - 0.83e-12
+    log = session(tmp_path, "s", zero, scatter=0.09e-12)
+    side, found = seed_result(tmp_path, "s", log, NOMINAL, BRACKET, VDD)
+    assert side == 0
+    assert found == pytest.approx(zero, abs=RESOLUTION / 2 + 0.09e-12)
+
+
+def test_landings_scattered_past_the_limit_fail(tmp_path):
+    log = session(tmp_path, "s", NOMINAL, scatter=0.6 * LANDING_SCATTER)
+    with pytest.raises(SimulationError, match="landed"):
+        seed_result(tmp_path, "s", log, NOMINAL, BRACKET, VDD)
 
 
 @pytest.mark.parametrize("zero, side", [(NOMINAL + 4e-12, 1), (NOMINAL - 4e-12, -1)])
@@ -134,6 +154,24 @@ def test_an_anchor_off_the_free_run_fails(tmp_path):
 
 
 # pure parts
+
+def test_bisection_aims_follow_the_decisions():
+    aims = bisection_aims(-4.0, 4.0, [0, 1, 1, 0, 1])
+    assert aims == [-4.0, 4.0, 0.0, -2.0, -1.0]
+
+
+def test_aimed_zero_is_the_middle_of_the_last_bracket_moved_by_the_mean_miss():
+    aims = [-3.0e-12, 3.0e-12, 0.0, 1.5e-12, 0.75e-12, 0.375e-12, 0.1875e-12, 0.28125e-12]
+    decisions = [0, 1, 0, 1, 1, 1, 0, 0]
+    landed = [aim + 0.2e-12 + (0.01e-12 if k % 2 else -0.01e-12) for k, aim in enumerate(aims)]
+    assert aimed_zero(aims, landed, decisions) == pytest.approx(0.328125e-12 + 0.2e-12, abs=1e-18)
+
+
+def test_aimed_zero_refuses_a_wide_bracket_or_a_gap():
+    with pytest.raises(SimulationError, match="aimed bracket"):
+        aimed_zero([-3e-12, 3e-12, 0.0], [-3e-12, 3e-12, 0.0], [0, 1, 1])
+    with pytest.raises(SimulationError):
+        aimed_zero([-3e-12, 3e-12], [-3e-12, np.nan], [0, 1])
 
 def test_rounds_take_the_bracket_under_the_resolution():
     assert rounds_for(2 * BRACKET) == 6
@@ -279,3 +317,10 @@ def test_an_interpolator_without_its_resistors_fails():
 def test_an_unterminated_cell_fails():
     with pytest.raises(SimulationError, match=".ends"):
         drawn_cells(netlist() + "\n.subckt sampler vdd vss\nNx a b c d nmos_lvt nfin=2", 1)
+
+
+@pytest.mark.parametrize("first", ["ilcm.zero_offset", "ilcm.bench_ring"])
+def test_either_module_imports_first(first):
+    tools = Path(__file__).resolve().parents[1] / "tools"
+    code = f"import sys; sys.path.insert(0, {str(tools)!r}); import {first}; import ilcm.bench_ring, ilcm.zero_offset"
+    subprocess.run([sys.executable, "-c", code], check=True)

@@ -12,7 +12,7 @@ import numpy as np
 from . import measure
 from .bench_div import kit_cells
 from .spice import ROOT, Corner, SimulationError, apply_mismatch, control, deck, print_figure, read_wrdata, run
-from .zero_offset import phase_error, worst_offset, zero_offsets
+from . import zero_offset
 
 DRIVER = "INVx1_ASAP7_75t_L"
 RANGES = 4
@@ -1178,15 +1178,15 @@ def main():
 
     # zero under mismatch of the samplers, the pulse path and the ring
     offset_started = time.monotonic()
-    nominal, offsets = zero_offsets(corner, include, (chosen, band, code), ZERO_SEEDS)
+    nominal, offsets = zero_offset.zero_offsets(corner, include, (chosen, band, code), ZERO_SEEDS)
     print_figure("zero_offset_nominal_ps", nominal * 1e12)
-    print_figure("zero_offset_worst_ps", worst_offset(offsets) * 1e12)
+    print_figure("zero_offset_worst_ps", zero_offset.worst_offset(offsets) * 1e12)
     print_figure("zero_offset_sigma_ps", float(np.std(offsets, ddof=1)) * 1e12)
     print_figure("zero_seeds", len(offsets))
     print_figure("zero_offset_minutes", (time.monotonic() - offset_started) / 60)
     # The offsets are measured at 6.0 GHz only, and every frequency's phase error takes the same worst one.
     for hz, skew in zip(DETECTOR_HZ, skews):
-        print_figure(f"phase_err_{round(hz / 1e9)}g_ps", phase_error(skew * 1e-12, offsets) * 1e12)
+        print_figure(f"phase_err_{round(hz / 1e9)}g_ps", zero_offset.phase_error(skew * 1e-12, offsets) * 1e12)
     print_settling(settled)
     print_figure("bench_minutes", (time.monotonic() - started) / 60)
     # the simulators' own CPU time, near what the bench takes on an idle machine

@@ -23,9 +23,9 @@ STRENGTH = 7
 BRACKET = 3e-12
 WIDENED = 9e-12
 RESOLUTION = 0.1e-12
-# The seed's decisions are aimed at the nominal pulse delay, so a seed whose pulse path is slower lands each run a
-# little off its aim. The landed bracket may then be this much wider than the aimed one.
-LANDED_SLACK = 0.05e-12
+# A seed's pulses are aimed with the nominal pulse delay, so they land off their aims by the seed's own delay. The
+# runs of one seed may land this far apart against their aims before the session counts as broken.
+LANDING_SCATTER = 0.3e-12
 
 DECISION_PROBES = "v(p1) v(p3) v(g_all) v(bb) v(xsampa.op) v(xsampa.on)"
 ANCHOR_MARK = "ZERO_ANCHOR"
@@ -215,22 +215,50 @@ def seed_result(folder, name, log, centre, half_width, vdd):
                               f"crossing after the pulse time")
 
     rounds = rounds_for(2 * half_width)
-    errors, decisions = [], []
+    landed, decisions = [], []
     for wave in seed_waves(folder, name, rounds):
         pulse_at, _ = ring.pulse_centre(wave, vdd)
         kept = wave["time"] > pulse_at - 0.1e-9
         latch = np.maximum(wave["v(xsampa.op)"][kept], wave["v(xsampa.on)"][kept])
         decisions.append(ring.decision_bit(wave["v(bb)"][-1], latch.max(), vdd))
-        errors.append(ring.pulse_error(free, pulse_at, centre))
+        landed.append(ring.pulse_error(free, pulse_at, centre))
     side = bracket_side(decisions[0], decisions[1])
     if side:
         return side, None
-    if len(errors) != rounds + 2:
-        raise SimulationError(f"{name}: {len(errors) - 2} of {rounds} halvings ran")
-    below, above = ring.zero_bracket(errors, decisions)
-    if above - below > RESOLUTION + LANDED_SLACK:
-        raise SimulationError(f"{name}: the landed bracket is {(above - below) * 1e12:.3f} ps wide")
-    return 0, 0.5 * (below + above)
+    if len(landed) != rounds + 2:
+        raise SimulationError(f"{name}: {len(landed) - 2} of {rounds} halvings ran")
+    aims = bisection_aims(centre - half_width, centre + half_width, decisions)
+    return 0, aimed_zero(aims, landed, decisions, name)
+
+
+def bisection_aims(low, high, decisions):
+    """The errors that the session aimed at: its two ends, then each halving as the decisions before it chose."""
+    aims = [low, high]
+    for bit in decisions[2:]:
+        aims.append(0.5 * (low + high))
+        if bit:
+            high = aims[-1]
+        else:
+            low = aims[-1]
+    return aims
+
+
+def aimed_zero(aims, landed, decisions, name="seed"):
+    """The zero from a bisection in aimed errors, moved by the mean of where the pulses landed against their aims.
+
+    The pulse centre is read between time steps, so single landings scatter by several hundredths of a ps while the
+    aims are exact. The mean offset of all the runs carries the seed's own pulse delay.
+    """
+    aims, landed = np.asarray(aims, dtype=float), np.asarray(landed, dtype=float)
+    if aims.shape != landed.shape or not np.all(np.isfinite(landed)):
+        raise SimulationError(f"{name}: {aims.size} aims for {landed.size} landed pulses, or a gap")
+    below, above = ring.zero_bracket(aims, decisions)
+    if above - below > RESOLUTION * (1 + 1e-6):
+        raise SimulationError(f"{name}: the aimed bracket is {(above - below) * 1e12:.3f} ps wide")
+    misses = landed - aims
+    if np.ptp(misses) > LANDING_SCATTER:
+        raise SimulationError(f"{name}: the pulses landed {np.ptp(misses) * 1e12:.3f} ps apart against their aims")
+    return 0.5 * (below + above) + float(np.mean(misses))
 
 
 def seed_search(corner, include, netlist, setting, timing, centre, half_width, name):
