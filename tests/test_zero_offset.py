@@ -146,9 +146,18 @@ def test_a_garbled_run_fails(tmp_path):
         seed_result(tmp_path, "s", log, NOMINAL, BRACKET, VDD)
 
 
-def test_an_anchor_off_the_free_run_fails(tmp_path):
+def test_an_anchor_a_little_off_the_free_run_cancels_in_the_landing(tmp_path):
+    zero = NOMINAL + 0.5e-12
+    session(tmp_path, "s", zero, landing=-0.16e-12)
+    log = f"ZERO_ANCHOR {ANCHOR - 0.16e-12:.6E}\n"
+    side, found = seed_result(tmp_path, "s", log, NOMINAL, BRACKET, VDD)
+    assert side == 0
+    assert found == pytest.approx(zero, abs=RESOLUTION / 2 + 0.01e-12)
+
+
+def test_an_anchor_on_another_crossing_fails(tmp_path):
     session(tmp_path, "s", NOMINAL)
-    log = f"ZERO_ANCHOR {ANCHOR + 1e-12:.5E}\n"
+    log = f"ZERO_ANCHOR {ANCHOR + PERIOD:.5E}\n"
     with pytest.raises(SimulationError, match="anchor"):
         seed_result(tmp_path, "s", log, NOMINAL, BRACKET, VDD)
 

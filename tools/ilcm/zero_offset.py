@@ -27,6 +27,10 @@ RESOLUTION = 0.1e-12
 # runs of one seed may land this far apart against their aims before the session counts as broken.
 LANDING_SCATTER = 0.3e-12
 
+# ngspice's meas places the anchor up to a few tenths of a ps from our reading of the same free run. The pulses are
+# aimed from it and its offset cancels in the mean landing, so the check only catches a wrong crossing.
+ANCHOR_TOLERANCE = 1e-12
+
 DECISION_PROBES = "v(p1) v(p3) v(g_all) v(bb) v(xsampa.op) v(xsampa.on)"
 ANCHOR_MARK = "ZERO_ANCHOR"
 
@@ -210,7 +214,7 @@ def seed_result(folder, name, log, centre, half_width, vdd):
     free = ring.lower_crossings(read_wrdata(folder / f"{name}_free.txt"))
     anchor = read_anchor(log)
     after = free[free >= ring.PTC_PULSE_AT]
-    if after.size == 0 or abs(after[0] - anchor) > 0.05e-12:
+    if after.size == 0 or abs(after[0] - anchor) > ANCHOR_TOLERANCE:
         raise SimulationError(f"{name}: the session's anchor at {anchor * 1e9:.6f} ns is not the free run's first "
                               f"crossing after the pulse time")
 

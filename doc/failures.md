@@ -1564,10 +1564,27 @@ is the delay from ref to the centre of g2 less the delay from ref to the fall of
 | 7, 7 and 2 (built) | 15.57, 21.17, 11.40 ps | +0.46 | -1.71 | +1.89 | 1.89 ps |
 
 The zero moves about 1.7 times as far as the predictor, because the faster edge of sampb also shortens the
-samplers' aperture, and the move scales about x1.25 at ss and x0.69 at ff against tt. So no single delay brings
-ss and ff together. With 7 and 7 fins ff is still the late corner and ss the early one, and a pull-up of 2 fins
-takes 0.3 ps more out of ff without costing ss more than it gains. The balance of ss and ff by linear interpolation
-between 7 and 8 fins is +-1.84 ps, so the built sizing is within 0.05 ps of the best a single delay gives here.
-Pulse width and injection bandwidth barely move (26.2, 36.1 and 19.5 ps, 16.6, 13.1 and 15.8 MHz against 26.2,
-36.1 and 19.5 ps, 17.6, 13.3 and 14.9 MHz before). The predictor runs alone were made with DET_PREDICT_ONLY set in
-the same scratch driver.
+samplers' aperture, and the move scales about x1.25 at ss and x0.69 at ff against tt. No single delay brings ss
+and ff together. With 7 and 7 fins ff is still the late corner and ss the early one. A pull-up of 2 fins takes
+0.26 ps off ff and adds 0.40 ps to ss, which is still the smaller of the two. Interpolated between 7 and 8 fins,
+the best balance of ss and ff is about +-1.84 ps, so the built sizing is within 0.05 ps of what a single delay
+gives here. The gate load on sampb was a finer step from 8 fins, but it slowed the sample more than the step
+wanted, and its ss and ff points were stopped. Pulse width and injection bandwidth barely move (26.2, 36.1 and
+19.5 ps and 16.6, 13.1 and 15.8 MHz at tt, ss and ff, against 26.2, 36.1 and 19.5 ps and 17.6, 13.3 and 14.9 MHz
+before).
+
+## A tuning point failed at ff after the point before it (ring bench at ff)
+With the sample NAND at 7 fins and its pull-up at 2, the ring bench at ff stopped in its tuning grid at band 13,
+code 0, with "Transient op failed, timestep too small" and a singular matrix at the held sampler's balance device.
+The same point found its operating point alone, and failed again after band 12, code 127, because ngspice starts
+each operating point from the run before it. A point that its session leaves unwritten or short now runs again
+alone and must pass there. Runs: `signoff sim signoff/ilcm.toml ring --corner ff --out build/ring_ff` on ed67437,
+then the two points cut from its tuning deck, alone and in order.
+
+## A seed's pulses landed too far apart for its bracket (zero mismatch run at tt)
+The first zero mismatch run at tt stopped at seed 8, whose landed bracket was 0.179 ps wide after six halvings
+against 0.1 ps. Each run's landing is read from the pulse centre between time steps and scatters by several
+hundredths of a ps, while the aims are exact. A seed's zero now comes from its bisection in aimed errors, moved by
+the mean of its runs' landings against their aims. Seeds 0, 1 and 9 read the same within 0.01 ps, and seed 8 reads
++1.01 ps. Run: `signoff sim signoff/ilcm.toml ring --corner tt --out build/ring_tt` on ed67437, and its seed files
+read again on 13a1466.
