@@ -18,8 +18,8 @@ INTERPOLATOR_RESISTORS = ("R1", "R2", "R3", "R4")
 STRENGTH = 7
 
 # Seed search: a bracket about the nominal zero, halved in the same session until it is under the resolution.
-# Offsets of a few tenths of a ps are expected, so 3 ps either side holds several sigma. A seed outside it is
-# searched once more over WIDENED and then fails.
+# The offsets' sigma is under 1 ps, so 3 ps either side holds over three sigma. A seed outside it is searched once
+# more over WIDENED and then fails.
 BRACKET = 3e-12
 WIDENED = 9e-12
 RESOLUTION = 0.1e-12

@@ -69,43 +69,75 @@ A third sampler, held in reset, puts one more input on p2 and p3, so every ring 
 The samplers have PMOS input pairs (64 fins) because an NMOS pair is nearly off near the lower crossing.
 
 The samplers are clocked by sampb, an active-low copy of the pulse from a second NAND fed like the one that drives
-the segments, straight into the samplers' tails. The sample instant then follows the pulse over corners and only
-the sampler's aperture has to track the null. A stage matched to the segment drivers instead sampled 8.8 ps late.
-The balance devices' buffers add 8 fins to each sampler's clock input.
+the segments, straight into the samplers' tails. The sample instant then follows the pulse over corners. A stage
+matched to the segment drivers instead sampled 8.8 ps late. The balance devices' buffers add 8 fins to each
+sampler's clock input.
 
-The loop bench prints null_skew_ps of +2.94 ps at tt (b199376), +2.92 ps at ss and +3.20 ps at ff
-(809f903). That figure adds the sampler's aperture, read on ideal ramps, to the located null, so it leaves out what
-the pulse does to the ring while sampler A is still deciding. The ring bench therefore measures the detector's zero
-itself, on its own deck with the pulse present. At the band and code nearest 5.0, 6.0 and 7.0 GHz, chosen as for
-the 6.0 GHz phase transfer, it locates the null from the phase transfer at strength 7 and then searches for the
-error e at which bb flips. Each search run holds one pulse, and bb is read after the latch has regenerated. The ends
-at the null -T/8 and +T/8 run first, then every run halves the bracket until it is under 0.1 ps, in at most 12
-rounds. A point with no null, or with no single flip over that span, stops the bench.
+### Sample instant
 
-The bench prints the zero minus the null as detector_zero_ps_5g, _6g and _7g, and detector_zero_ps is the largest of
-the three with its sign. It is positive when bb flips on a later ring than the null, as null_skew_ps is, and the loop
-then parks the ring that much late. No row holds it yet, and the zero over the sampler mismatch seeds is not measured
-yet.
+Sampler A samples at the injection, not just before it. Its tail opens on the fall of sampb, about 15 ps before the
+pulse centre at tt, and its latch is still regenerating while the switch closes, so the pulse's pull on p1 and p3
+enters the decision. This departs from the specification's sample just before each injection. A bang-bang loop
+settles where its decisions balance, so the loop parks the ring at the detector's zero and not at the injection
+null. The settled phase error is therefore z, the zero minus the null, both taken as e, and we keep z small by
+timing the sample against the pulse.
 
-| ring bench, strength 7 | 5.0 GHz | 6.0 GHz | 7.0 GHz |
+That timing is set once, with no trim. The sample NAND's stack (Nsn1, Nsn2) has 7 fins and its pull-up on ref
+(Nsp1) 2 fins, and together they place the fall of sampb. The zero moves about 1.7 times as far as the delay from
+ref to that fall, because a faster edge also shortens the samplers' aperture, and the move scales about x1.25 at ss
+and x0.69 at ff against tt. One sizing can't hold the zero on the null at every corner, so we centre z at 6.0 GHz
+and strength 7 over tt, ss and ff, which leaves ss early and ff late by about the same amount. The attempts are in
+Design failures ("Centring the sample instant over the corners").
+
+The ring bench measures the zero on its own deck with the pulse present. At the band and code nearest 5.0, 6.0 and
+7.0 GHz it locates the null from the phase transfer at strength 7 and then searches for the error e at which bb
+flips. Each search run holds one pulse, and bb is read after the latch has regenerated. The ends at the null -T/8
+and +T/8 run first, then every run halves the bracket until it is under 0.1 ps. A point with no null, or with no
+single flip over that span, stops the bench. The bench prints the zero minus the null as detector_zero_ps_5g, _6g
+and _7g. It is positive when bb flips on a later ring than the null, and the loop then parks the ring that much
+late.
+
+The zero also moves with mismatch: the samplers' offset, the sample NAND against the pulse NAND, and the ring with
+its limiters, which set the null. The zero's mismatch run (tools/ilcm/zero_offset.py) draws a threshold shift on
+every device of the samplers, injpulse, refbuf and the ring (sigma 20 mV / sqrt(nfin)) and 0.5% on the
+interpolator's R1 to R4, each cell from its own stream of the seed. It finds the nominal zero with the search above,
+over T/8 either side of the pulse centre, and then each seed's zero on the same deck and setting. Each seed runs in
+one ngspice session. A free run gives the seed's own crossings, since the ring's mismatch moves them, and then the
+two ends of a bracket 3 ps either side of the nominal zero and six halvings, decided inside ngspice, take the
+bracket under 0.1 ps. Every decision is read again from its waveform afterwards. A seed whose zero lies outside
+the bracket is searched once more over 9 ps either side, and then fails. The ring bench runs seeds 0 to 29 at its
+6.0 GHz setting and prints the worst offset with its sign (zero_offset_worst_ps) and, for 5.0, 6.0 and 7.0 GHz,
+phase_err_5g_ps, _6g and _7g, the magnitude of the zero minus the null plus that of the worst offset. The offsets
+are measured at 6.0 GHz only, and each frequency takes the same worst one. The loop bench calls the same function
+at its own setting.
+
+| ring bench, strength 7 | tt | ss | ff |
 |---|---|---|---|
-| zero minus null at tt | +5.00 ps | +3.28 ps | +2.68 ps |
-| zero minus null at ss | +2.52 ps | +2.53 ps | -0.30 ps |
-| zero minus null at ff | +3.69 ps | +3.54 ps | +3.35 ps |
-| null at tt, ss, ff | -1.11, -0.78, -0.00 ps | +0.84, -0.42, +0.25 ps | +1.66, +2.62, +0.65 ps |
-| band, code at tt (range 0) | 10, 87 | 6, 53 | 2, 49 |
-| band, code at ss (range 3) | 9, 40 | 6, 61 | 2, 61 |
-| band, code at ff (range 0) | 12, 35 | 9, 39 | 6, 55 |
+| z at 5.0, 6.0, 7.0 GHz, before (6, 6 and 3 fins) | +5.12, +3.71, +2.83 ps | +2.31, +2.45, -0.28 ps | +3.56, +4.16, +3.43 ps |
+| z at 5.0, 6.0, 7.0 GHz | +1.85, +0.46, -0.51 ps | -1.52, -1.72, -4.64 ps | +1.02, +1.89, +0.27 ps |
+| null at 5.0, 6.0, 7.0 GHz | -1.17, +0.46, +1.60 ps | -0.67, -0.10, +3.10 ps | +0.14, -0.60, +1.25 ps |
+| range; band, code at 5.0, 6.0, 7.0 GHz | 1; 11 and 52, 8 and 58, 5 and 74 | 3; 10 and 59, 7 and 71, 3 and 53 | 0; 11 and 82, 7 and 45, 4 and 73 |
+| worst zero offset of 30 seeds (sigma) | -1.60 ps (0.66 ps) | -2.14 ps (0.87 ps) | -1.17 ps (0.51 ps) |
+| phase error at 5.0, 6.0, 7.0 GHz | 3.45, 2.06, 2.11 ps | 3.66, 3.85, 6.78 ps | 2.19, 3.06, 1.45 ps |
+| pulse width, injection-locked bandwidth | 26.2 ps, 16.6 MHz | 36.1 ps, 13.1 MHz | 19.5 ps, 15.8 MHz |
+| bench minutes (CPU minutes), of them the mismatch run | 42.6 (43.3), 21.4 | 38.2 (39.2), 23.7 | 43.1 (47.6), 26.4 |
 
-These come from `signoff sim signoff/ilcm.toml ring --corner tt --out /work/runs/detzero/ring_tt` and the same
-with ss and ff, on commit 83c6276 (schematic). Every setting runs within 0.2% of its frequency. detector_zero_ps
-reads +5.00 ps at tt, +2.53 ps at ss and +3.69 ps at ff, so the present detector misses its 1 ps allowance at every
-corner. At ss the review expected about +4 ps from null_skew_ps and the pulse's own +1.9 ps, but the ring bench
-measures +2.5 ps. The two benches differ in their settings and in the start of the ring (the loop bench's preset
-codes on a settled bias, the ring bench's codes just after the operating point), and the ring bench's null is
-interpolated between phase-transfer points T/16 apart. The two figures are therefore not comparable term by term,
-and we take the ring bench's zero as the present figure. The search takes 33 or 34 runs a corner, two at a time, and adds 3.6, 2.8 and 4.6 minutes at
-tt, ss and ff to benches of 15.9, 9.7 and 17.3 minutes.
+These come from `signoff sim signoff/ilcm.toml ring --corner tt|ss|ff` on commit d11e1f8 (schematic), the three
+corners side by side with at most three ngspice runs at once between them on a loaded machine, so the minutes
+are long. A seed's session took about 22 s at tt on an idle machine (4 seeds, scratch), so 30 seeds on two workers
+take about 6 to 7 minutes, estimated, and the bench's time in CI was not measured. The rows before come from the
+clean-clone CI of 2212824. At 6.0 GHz the largest |z| falls from 4.16 to 1.89 ps. At
+5.0 and 7.0 GHz the null moves with the band while the sample delay does not, so the zero spreads over the range.
+At ss the null at 7.0 GHz sits +3.10 ps after the pulse centre and z reads -4.64 ps there. phase_error_5g and
+phase_error_7g are rows of the project's own, and they stay on the pending list where they miss, until a sample
+delay that follows the band takes over. The specification's phase_error row is the loop bench's, at its own
+setting.
+
+A sample before the pulse is the later route. It needs a delay of about a third of the ring's period that follows
+the ring over bands and corners. Three attempts at it are recorded in Design failures ("The detector before the
+pulse", first, second and third attempts): a gated three-stage replica of the ring starting both paths, the same
+replica on its own starver low-pass, and its filter and delay resized. None held the zero within 1 ps of the null
+at every corner, and the third left +4.29 ps at ff.
 
 ## Converter
 

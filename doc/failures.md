@@ -1571,7 +1571,16 @@ the best balance of ss and ff is about +-1.84 ps, so the built sizing is within 
 gives here. The gate load on sampb was a finer step from 8 fins, but it slowed the sample more than the step
 wanted, and its ss and ff points were stopped. Pulse width and injection bandwidth barely move (26.2, 36.1 and
 19.5 ps and 16.6, 13.1 and 15.8 MHz at tt, ss and ff, against 26.2, 36.1 and 19.5 ps and 17.6, 13.3 and 14.9 MHz
-before).
+before). The whole ring bench on the built sizing read the same z at 6.0 GHz (+0.46, -1.72 and +1.89 ps), with
+`signoff sim signoff/ilcm.toml ring --corner tt|ss|ff` on d11e1f8.
+
+## The phase error at 7.0 GHz at ss (ring bench at ss, open)
+With the sample centred at 6.0 GHz, the zero at 7.0 GHz at ss sits 4.64 ps before the null, and with the worst
+zero offset of 30 seeds (-2.14 ps at 6.0 GHz) phase_err_7g_ps reads 6.78 ps against 4 ps. The null there lies
++3.10 ps after the pulse centre, while at 6.0 GHz it lies -0.10 ps from it, and the sample delay does not follow the
+band. The other five points of the two rows are met (3.45 and 2.11 ps at tt, 3.66 ps at 5.0 GHz at ss, 2.19 and
+1.45 ps at ff). Not mended: a sample delay that follows the band, or the sample before the pulse, is the next step.
+Run: `signoff sim signoff/ilcm.toml ring --corner ss` on d11e1f8.
 
 ## A tuning point failed at ff after the point before it (ring bench at ff)
 With the sample NAND at 7 fins and its pull-up at 2, the ring bench at ff stopped in its tuning grid at band 13,
