@@ -1680,3 +1680,58 @@ file named a folder that did not exist. The vvp is now named relative to the run
 example ../cosim/ilcm_cosim.vvp from a step run's folder), and a path that would still hold capitals fails before
 ngspice starts. Run: `signoff sim signoff/ilcm.toml loop --corner tt --out build/loop_tt` on f66ab58, from a clone
 under a path with capitals, which ran to its end.
+
+## Centring the sample instant over the corners (detector, scratch at tt, ss and ff)
+
+The detector samples at the injection, and the loop settles at its zero, so the settled error at 6.0 GHz and
+strength 7 is z = zero - null. On the sample NAND of 6 and 3 fins z read +3.71, +2.45 and +4.16 ps at tt, ss and ff
+in the clean-clone CI of 2212824, all late. We sized the sample NAND's stack (Nsn1, Nsn2) to move the sample earlier
+against the pulse. The figures below are z at 6.0 GHz from scratch detector points (the ring bench's free_timing,
+phase_transfer at strength 7 and detector_point through a bench of a scratch copy of signoff/ilcm.toml, at the
+settings 1, 8, 59 at tt, 3, 7, 73 at ss and 0, 7, 45 at ff), on 2212824 with each change, schematic. The predictor
+is the delay from ref to the centre of g2 less the delay from ref to the fall of sampb.
+
+| stack (Nsn1, Nsn2), pull-up Nsp1 | predictor tt, ss, ff | z tt | z ss | z ff | largest |z| |
+|---|---|---|---|---|---|
+| 6, 6 and 3 fins (before) | 13.63, 18.65, 9.97 ps | +3.70 | +2.45 | +4.16 | 4.16 ps |
+| 9, 9 and 3 | 17.53, 23.86, 13.12 ps | not run | not run | not run | |
+| 12, 12 and 3 | 19.47, 26.54, 14.64 ps | not run | not run | not run | |
+| 8, 8 and 3 | 16.55, 22.61, 12.27 ps | -1.44 | -3.99 | +0.61 | 3.99 ps |
+| 7, 7 and 3 | 15.36, 20.87, 11.25 ps | +0.78 | -1.31 | +2.15 | 2.15 ps |
+| 8, 8 and 3, 16-fin gate load on sampb | 14.78 ps at tt | +1.03 | stopped | stopped | |
+| 7, 7 and 2 (built) | 15.57, 21.17, 11.40 ps | +0.46 | -1.71 | +1.89 | 1.89 ps |
+
+The zero moves about 1.7 times as far as the predictor, because the faster edge of sampb also shortens the
+samplers' aperture, and the move scales about x1.25 at ss and x0.69 at ff against tt. No single delay brings ss
+and ff together. With 7 and 7 fins ff is still the late corner and ss the early one. A pull-up of 2 fins takes
+0.26 ps off ff and adds 0.40 ps to ss, which is still the smaller of the two. Interpolated between 7 and 8 fins,
+the best balance of ss and ff is about +-1.84 ps, so the built sizing is within 0.05 ps of what a single delay
+gives here. The gate load on sampb was a finer step from 8 fins, but it slowed the sample more than the step
+wanted, and its ss and ff points were stopped. Pulse width and injection bandwidth barely move (26.2, 36.1 and
+19.5 ps and 16.6, 13.1 and 15.8 MHz at tt, ss and ff, against 26.2, 36.1 and 19.5 ps and 17.6, 13.3 and 14.9 MHz
+before). The whole ring bench on the built sizing read the same z at 6.0 GHz (+0.46, -1.72 and +1.89 ps), with
+`signoff sim signoff/ilcm.toml ring --corner tt|ss|ff` on d11e1f8.
+
+## The phase error at 7.0 GHz at ss (ring bench at ss, open)
+With the sample centred at 6.0 GHz, the zero at 7.0 GHz at ss sits 4.64 ps before the null, and with the worst
+zero offset of 30 seeds (-2.14 ps at 6.0 GHz) phase_err_7g_ps reads 6.78 ps against 4 ps. The null there lies
++3.10 ps after the pulse centre, while at 6.0 GHz it lies -0.10 ps from it, and the sample delay does not follow the
+band. The other five points of the two rows are met (3.45 and 2.11 ps at tt, 3.66 ps at 5.0 GHz at ss, 2.19 and
+1.45 ps at ff). Not mended: a sample delay that follows the band, or the sample before the pulse, is the next step.
+Run: `signoff sim signoff/ilcm.toml ring --corner ss` on d11e1f8.
+
+## A tuning point failed at ff after the point before it (ring bench at ff)
+With the sample NAND at 7 fins and its pull-up at 2, the ring bench at ff stopped in its tuning grid at band 13,
+code 0, with "Transient op failed, timestep too small" and a singular matrix at the held sampler's balance device.
+The same point found its operating point alone, and failed again after band 12, code 127, because ngspice starts
+each operating point from the run before it. A point that its session leaves unwritten or short now runs again
+alone and must pass there. Runs: `signoff sim signoff/ilcm.toml ring --corner ff --out build/ring_ff` on ed67437,
+then the two points cut from its tuning deck, alone and in order.
+
+## A seed's pulses landed too far apart for its bracket (zero mismatch run at tt)
+The first zero mismatch run at tt stopped at seed 8, whose landed bracket was 0.179 ps wide after six halvings
+against 0.1 ps. Each run's landing is read from the pulse centre between time steps and scatters by several
+hundredths of a ps, while the aims are exact. A seed's zero now comes from its bisection in aimed errors, moved by
+the mean of its runs' landings against their aims. Seeds 0, 1 and 9 read the same within 0.01 ps, and seed 8 reads
++1.01 ps. Run: `signoff sim signoff/ilcm.toml ring --corner tt --out build/ring_tt` on ed67437, and its seed files
+read again on 13a1466.
