@@ -567,7 +567,8 @@ detector and circuits, T the tracking logic and the model, and P the revised pla
      - Run A tracked at 16/256, four times the product's gain. With about 7 cycles of bias latency the loop swung
        0.44 LSB, which the injection held about 8 ps past the detector's zero.
      - high
-     - Every transistor run tracks at the reset gain of 4/256 and writes no gain. The preset code and the
+     - Every transistor run tracks at the reset gain of 2/256 (4/256 when this row was written) and writes no
+       gain. The preset code and the
        accumulator's fraction (strap_fraction) put the ring within 0.1 LSB of N f_ref.
      - preset_offset_lsb, held_cycles and phase_err_ps of the loop bench at every corner; tb_track's check of the
        strapped fraction.
@@ -699,3 +700,124 @@ detector and circuits, T the tracking logic and the model, and P the revised pla
        runs are shorter at the same seeds and targets.
      - runs/ci-times.md from the clean-clone CI run of f393ede: 45.1 minutes on 8 cores, no bench over 24.8 minutes a
        corner.
+
+Fourth review: what the settled loop shows
+------------------------------------------
+
+The loop held ten cycles on transistors at every corner and tracking_bandwidth was met at 2/256 when three passes
+read what was built (the loop bench's code and figures, the logic with its own and scratch Icarus benches, and the
+revised plan against the specification). E marks benches and figures, L the logic and Q the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - phase_err_ps was read from run L, which started at the injection null and lasted ten cycles, plus the
+       sampler-only offset. A bang-bang loop settles at sampler A's zero, +3.71, +2.45 and +4.16 ps after the null
+       at 6.0 GHz at tt, ss and ff, so the settled error was about 4.3, 3.1 and 4.8 ps against the 1.59, 2.13 and
+       2.61 ps printed.
+     - high
+     - The loop bench finds the zero z on the whole core at its preset codes with the pulse present, and
+       phase_err_ps is |z| plus the worst zero offset over 30 mismatch seeds. Run L starts at z with the fraction
+       that holds it there.
+     - phase_error at every corner, with zero_ps, zero_offset_worst_ps and held_from_zero_ps beside it.
+   * - E2
+     - The model read its detector zero from a table that a ring bench run of an older commit had committed, so
+       a change to the detector left the model on a circuit that no longer existed.
+     - high
+     - The model bench and the loop bench's local fit search the zero themselves on the ring bench's deck at the
+       corner. The committed table is gone.
+     - model_detector_zero_ps in the model bench's log; no bench reads a committed result.
+   * - E3
+     - The fits that the logic bench closes around carried a 48.8 ns bias settling from before the starver bias
+       was rebuilt.
+     - medium
+     - `make logic-fits` regenerates tests/cases/model_tt.txt, model_ss.txt and model_ff.txt from the model
+       bench's fit, and each file's first line names the command and commit.
+     - The logic bench on the regenerated fits.
+   * - E4
+     - The model recovered from the 20 ps steps slower than the transistors (34.8%, 52.2% and 43.8%), and its worse
+       step took as long at 4/256 as at 2/256.
+     - medium
+     - Second recorded attempt: the model fitted from block benches at the loop's preset setting, with its
+       first-cycle pull printed beside the transistors' (beta_model_pos and beta_model_neg beside beta_pos and
+       beta_neg).
+     - model_agreement at every corner (pending while missed).
+   * - E5
+     - Figures in the pending list and the documents named scratch folders outside the project.
+     - low
+     - A figure names the command and the commit that made it.
+     - Reading the records.
+   * - E6
+     - ngspice lower-cases the d_cosim model's path to the logic's vvp file, so a clone under a path with capitals
+       failed at the loop bench.
+     - medium
+     - The vvp is reached by a path relative to the run folder, and the unit tests' stand-in corner has a run
+       folder.
+     - The clean-clone CI, run under a path with capitals.
+   * - E7
+     - The DAC's first-order dither makes a tone inside the random-jitter band (-34.8 dBc at ff in the loop bench),
+       which nothing reported.
+     - medium
+     - open: the budget bench prints the dither's deterministic jitter beside the random estimate, and the
+       datasheet states it. A finer dither step or a modulator that moves the tone toward f_ref/2 is the next step.
+     - inband_tone_dbc of the loop bench; the budget bench comes with the jitter budget (review_R3_dither_spur on
+       the pending list).
+   * - L1
+     - After a slip the wait with injection off counted its own quiet windows as slips, so steps of +1.2 to +3.0 LSB
+       restarted BAND.
+     - high
+     - The wait nudges the accumulator half an LSB toward the null after each quiet window, by the sign the pair
+       shows, is bounded at four nudges, and its windows never count as slips.
+     - The logic bench's relock sweep (1.0, 1.5, 2.0 and 2.5 LSB, both signs, N = 20, 24 and 28, on each fit).
+   * - L2
+     - In FLL-only a period count off N restarted BAND without counting, so a dead divider cycled through BAND with
+       no flag.
+     - high
+     - A window off N restarts BAND and counts toward cal_fail, as a rail does.
+     - Logic bench cases fll_dead_divider, fll_ring_2pct_fast and fll_ring_2pct_slow.
+   * - L3
+     - The 7-bit rotation sum could wrap over a 128-cycle window for a ring about 5 LSB off.
+     - low
+     - The sum is 10 bits, wide enough for the 256-cycle window.
+     - Logic bench case start_6lsb_off.
+   * - L4
+     - A second loss of reference within about four cycles of the first could meet a stale acknowledge.
+     - low
+     - Each new flag flips a parity bit that the acknowledge returns through its own synchroniser.
+     - Logic bench case lor_two_dropouts, spacings of 1 to 10 cycles.
+   * - Q1
+     - A run started at the null reads about a quarter of the zero in ten cycles.
+     - high
+     - As E1.
+     - phase_error and held_from_zero at every corner.
+   * - Q2
+     - One sample delay can't centre the zero over 5.0-7.0 GHz, because the zeros spread 5.3 ps over the range.
+     - high
+     - The phase errors at 5.0 and 7.0 GHz are rows of the project's own (phase_error_5g, phase_error_7g), printed
+       at every corner and pending where they miss.
+     - phase_error_5g and phase_error_7g of the ring bench.
+   * - Q3
+     - The centred zero still moves with corner and strength, because the sample delay scales about x1.35 at ss and
+       x0.82 at ff.
+     - medium
+     - The sample NAND is sized once so that the zero at 6.0 GHz and strength 7 is centred over tt, ss and ff, and
+       the design document says that the detector samples at the injection.
+     - The ring bench's detector_zero_ps_6g at every corner.
+   * - Q4
+     - A phase transfer read from the closed core at the loop's own codes makes the model agree with the
+       transistors by construction.
+     - medium
+     - The comparison uses the model fitted from block benches at the loop's preset setting.
+     - model_agreement at every corner.
+   * - Q5
+     - A half-LSB nudge in the slip's direction can overshoot the null.
+     - low
+     - The nudge follows the sign the pair shows.
+     - The logic bench's relock sweep.

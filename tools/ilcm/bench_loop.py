@@ -69,7 +69,7 @@ NULL_READ = 4
 NULL_ERRORS = (-4e-12, 0.0, 4e-12, 8e-12, 12e-12)
 
 # The model's block runs, run A, and runs B and C go side by side; the sampler runs fill in.
-WORKERS = int(os.environ.get("ILCM_LOOP_WORKERS", "3"))
+WORKERS = int(os.environ.get("ILCM_LOOP_WORKERS", "4"))
 
 # The preset search runs its free runs in pairs, beside the sampler's timing runs.
 PRESET_WORKERS = 2
@@ -929,21 +929,18 @@ def split_run(started):
         evaluate(corner, wave.result(), edges["held"][len(PREAMBLE):], null, aperture, zero_from_null, steps)
         elapsed(started, "run L")
 
-        # The phase error is the zero plus its worst offset over the mismatch seeds. Without the zero's
-        # mismatch module the row is left unmeasured, so it fails, while the other rows still stand.
-        try:
-            worst, phase = phase_error(zero_from_null, offsets.result(), range(ZERO_SEEDS))
-        except ImportError as missing:
-            print(f"# no phase_err_ps: no zero mismatch run ({missing})", flush=True)
-        else:
-            print_figure("zero_seeds", ZERO_SEEDS)
-            print_figure("zero_offset_worst_ps", worst * 1e12)
-            print_figure("phase_err_ps", phase * 1e12)
+        # phase error: the zero plus its worst offset over the mismatch seeds
+        nominal, seed_offsets = offsets.result()
+        print_figure("zero_ring_deck_ps", nominal * 1e12)
+        worst, phase = phase_error(zero_from_null, seed_offsets, range(ZERO_SEEDS))
+        print_figure("zero_seeds", ZERO_SEEDS)
+        print_figure("zero_offset_worst_ps", worst * 1e12)
+        print_figure("phase_err_ps", phase * 1e12)
         elapsed(started, "zero offsets")
 
         # Run A on the model; a step that does not recover, on the transistors or on the model, gives no time
         # constant, and the row then fails as not measured while the transistor rows still stand.
-        settling, taus, pulls = model_runs(corner, blocks.result(), codes, fraction, measured)
+        settling, taus, pulls = model_runs(corner, blocks.result(), held_codes, held_fraction, measured)
         evaluate_model(settling)
         # the model's first pull beside the transistors' beta_pos and beta_neg
         print_figure("beta_model_pos", pulls[0])
