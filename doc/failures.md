@@ -1735,3 +1735,15 @@ hundredths of a ps, while the aims are exact. A seed's zero now comes from its b
 the mean of its runs' landings against their aims. Seeds 0, 1 and 9 read the same within 0.01 ps, and seed 8 reads
 +1.01 ps. Run: `signoff sim signoff/ilcm.toml ring --corner tt --out build/ring_tt` on ed67437, and its seed files
 read again on 13a1466.
+
+## The vinj replica diode at the 2x limiter's width (model bench at tt, ss and ff, not caught)
+
+A sixth attempt at a circuit slip that a model row catches drew the vinj diode (Nrep) at the 10 fins of the 2x
+limiter instead of one. vinj then sits lower and every limiter conducts less. On the sample NAND of 6 fins it read
+reset_to_lock 15.05 us at tt (tracking_bandwidth 2.31 MHz, 28 slips in the small-signal runs), which is a catch,
+but at ss and ff the phase transfer has no stable null, so the bench stops, and a stopped bench is no catch. On
+the centred sample NAND (bd8ee4c) the bench stopped at tt too, because bb no longer flips inside the zero search's
+span. A 5-fin diode left a null at tt but moved nothing past its limit (reset_to_lock 7.34 us, tracking_bandwidth
+2.37 MHz). The slip weakens the injection too far for the benches to measure it, so it is not kept. Runs:
+`signoff sim signoff/ilcm.toml model --corner tt|ss|ff` on copies of 24aafde with the slip, and `signoff run
+signoff/ilcm.toml --only faults` on a copy of the centred core with the fault as its only entry.
