@@ -1747,3 +1747,13 @@ span. A 5-fin diode left a null at tt but moved nothing past its limit (reset_to
 2.37 MHz). The slip weakens the injection too far for the benches to measure it, so it is not kept. Runs:
 `signoff sim signoff/ilcm.toml model --corner tt|ss|ff` on copies of 24aafde with the slip, and `signoff run
 signoff/ilcm.toml --only faults` on a copy of the centred core with the fault as its only entry.
+
+## The DAC's binary sources at twice their weights (model bench at tt, ss and ff, not caught)
+
+A seventh attempt drew the three binary sources at 192, 384 and 768 fins, weights counted from two instead of one,
+so each binary step is twice an LSB and each thermometer boundary steps back by six. The fit's LSB at the 6 GHz
+setting grew to 0.192%, 0.161% and 0.363% at tt, ss and ff, but tracking_bandwidth read only 1.97, 2.24 and
+2.21 MHz and reset_to_lock 7.32, 7.40 and 7.51 us, all inside their limits. The small-signal bandwidth of a
+bang-bang loop with the ring's noise on grows far more slowly than the LSB. The half-LSB and 2-LSB step figures
+failed (slips, lock not held again), but no row holds them. Runs: `signoff sim signoff/ilcm.toml model --corner
+tt|ss|ff` on a copy of 718b51e with the slip.
