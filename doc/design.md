@@ -854,7 +854,8 @@ the zero came from the ring bench's committed table, +3.28 ps at tt (model bench
 
 make logic-fits runs the model bench at the three corners on a clean checkout and writes each fit into
 tests/cases/model_*.txt under a first line that names the command and the commit. It is run again whenever a block
-that the fits describe changes.
+that the fits describe changes. The committed fits come from `make logic-fits` on bd8ee4c, the centred sample NAND,
+and all 76 cases of the logic testbench pass on them with no listed miss (`bash tb/run_logic.sh` on 718b51e).
 
 tools/ilcm/model_step.py repeats the loop bench's step runs on the model. It straps the logic into TRACK at the
 transistor runs' preset codes with the model's ring settled there, writes the loop bench's tracking gain, runs 8
