@@ -50,8 +50,10 @@ ZERO_AFTER = 0.3e-9
 DECISION_PROBES = "v(bb) v(xsampa.op) v(xsampa.on)"
 DETECTOR_WORKERS = 2
 
-# Mismatch seeds of the detector's zero, at the 6 GHz setting
+# Mismatch seeds of the detector's zero, at the 6 GHz setting. Nothing else of the bench runs beside them, so they
+# take four runs at a time; on two the bench came within 5 minutes of its time-out at ff.
 ZERO_SEEDS = tuple(range(30))
+ZERO_WORKERS = 4
 
 # Tuning runs: a kicked start, then whole periods.
 TUNING_SETTLE_PERIODS = 1.0
@@ -1178,7 +1180,8 @@ def main():
 
     # zero under mismatch of the samplers, the pulse path and the ring
     offset_started = time.monotonic()
-    nominal, offsets = zero_offset.zero_offsets(corner, include, (chosen, band, code), ZERO_SEEDS)
+    nominal, offsets = zero_offset.zero_offsets(corner, include, (chosen, band, code), ZERO_SEEDS,
+                                                workers=ZERO_WORKERS)
     print_figure("zero_offset_nominal_ps", nominal * 1e12)
     print_figure("zero_offset_worst_ps", zero_offset.worst_offset(offsets) * 1e12)
     print_figure("zero_offset_sigma_ps", float(np.std(offsets, ddof=1)) * 1e12)
