@@ -726,7 +726,8 @@ revised plan against the specification). E marks benches and figures, L the logi
      - The loop bench finds the zero z on the whole core at its preset codes with the pulse present, and
        phase_err_ps is |z| plus the worst zero offset over 30 mismatch seeds. Run L starts at z with the fraction
        that holds it there.
-     - phase_error at every corner, with zero_ps, zero_offset_worst_ps and held_from_zero_ps beside it.
+     - phase_error at every corner, with zero_ps, zero_offset_worst_ps and held_from_zero_ps beside it. In the
+       clean-clone CI of de5d290 it reads 3.14, 2.34 and 3.49 ps at tt, ss and ff (schematic).
    * - E2
      - The model read its detector zero from a table that a ring bench run of an older commit had committed, so
        a change to the detector left the model on a circuit that no longer existed.
@@ -740,7 +741,7 @@ revised plan against the specification). E marks benches and figures, L the logi
      - medium
      - `make logic-fits` regenerates tests/cases/model_tt.txt, model_ss.txt and model_ff.txt from the model
        bench's fit, and each file's first line names the command and commit.
-     - The logic bench on the regenerated fits.
+     - The logic bench on the fits regenerated on bd8ee4c: 76 cases, no failure and no listed miss.
    * - E4
      - The model recovered from the 20 ps steps slower than the transistors (34.8%, 52.2% and 43.8%), and its worse
        step took as long at 4/256 as at 2/256.
@@ -748,7 +749,8 @@ revised plan against the specification). E marks benches and figures, L the logi
      - Second recorded attempt: the model fitted from block benches at the loop's preset setting, with its
        first-cycle pull printed beside the transistors' (beta_model_pos and beta_model_neg beside beta_pos and
        beta_neg).
-     - model_agreement at every corner (pending while missed).
+     - model_agreement at every corner: 12.4%, 25.8% and 69.5% at tt, ss and ff (clean-clone CI of de5d290), so it
+       stays pending.
    * - E5
      - Figures in the pending list and the documents named scratch folders outside the project.
      - low
@@ -760,7 +762,7 @@ revised plan against the specification). E marks benches and figures, L the logi
      - medium
      - The vvp is reached by a path relative to the run folder, and the unit tests' stand-in corner has a run
        folder.
-     - The clean-clone CI, run under a path with capitals.
+     - The clean-clone CI of de5d290, run from a clone under a path with capital letters.
    * - E7
      - The DAC's first-order dither makes a tone inside the random-jitter band (-34.8 dBc at ff in the loop bench),
        which nothing reported.
@@ -802,14 +804,16 @@ revised plan against the specification). E marks benches and figures, L the logi
      - high
      - The phase errors at 5.0 and 7.0 GHz are rows of the project's own (phase_error_5g, phase_error_7g), printed
        at every corner and pending where they miss.
-     - phase_error_5g and phase_error_7g of the ring bench.
+     - phase_error_5g and phase_error_7g of the ring bench. 5.0 GHz is met at every corner (3.45, 3.66 and 2.19 ps)
+       and 7.0 GHz misses at ss (6.78 ps), clean-clone CI of de5d290.
    * - Q3
      - The centred zero still moves with corner and strength, because the sample delay scales about x1.35 at ss and
        x0.82 at ff.
      - medium
      - The sample NAND is sized once so that the zero at 6.0 GHz and strength 7 is centred over tt, ss and ff, and
        the design document says that the detector samples at the injection.
-     - The ring bench's detector_zero_ps_6g at every corner.
+     - The ring bench's detector_zero_ps_6g at every corner: +0.46, -1.72 and +1.89 ps at tt, ss and ff, where it
+       was +3.71, +2.45 and +4.16 ps (clean-clone CI of de5d290).
    * - Q4
      - A phase transfer read from the closed core at the loop's own codes makes the model agree with the
        transistors by construction.

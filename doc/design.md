@@ -837,20 +837,20 @@ times on the way. The unstrapped controller moves one LSB a slip and relocks the
 logic testbench (below). At ff the model bench reads 1.82 MHz, 1.01 MHz for the 0.5-LSB step and reset to lock in
 7.60 us, and its strapped down step is still slipping at the end of the run (model bench at ff on a568e76).
 
-With sampler A's zero searched by the bench itself, it reads as below (`make logic-fits` on bad14bd, model). Before,
-the zero came from the ring bench's committed table, +3.28 ps at tt (model bench at tt on 2212824: 1.75 MHz,
-7.61 us).
+With sampler A's zero searched by the bench itself, on the centred sample NAND, it reads as below (model, the
+clean-clone CI of de5d290, with the other benches beside it). Before, the zero came from the ring bench's committed
+table, +3.28 ps at tt (model bench at tt on 2212824: 1.75 MHz, 7.61 us).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| model_detector_zero_ps (zero minus null) | +3.81 | +2.62 | +4.65 |
-| model_null_ps | +0.25 | -0.39 | -0.81 |
+| model_detector_zero_ps (zero minus null) | +0.62 | -1.66 | +2.10 |
+| model_null_ps | +0.26 | +0.04 | -0.92 |
 | setting (range, band, code) | 2, 9, 14 | 2, 4, 17 | 2, 14, 68 |
-| track_bw_mhz | 1.77 | 1.75 | 1.77 |
-| track_bw_half_lsb_mhz | 1.11 | 0.95 | 0.92 |
-| lock_time_us | 7.61 | 7.84 | 7.60 |
-| track_relock_2lsb_us | 10.72 | 3.56 | none, the down step still slipping |
-| bench_minutes (CPU minutes) | 11.1 (17.0) | 10.6 (15.8) | 15.4 (22.7) |
+| track_bw_mhz | 1.81 | 1.76 | 1.88 |
+| track_bw_half_lsb_mhz | 0.98 | 1.01 | 0.95 |
+| lock_time_us | 7.36 | 7.84 | 7.59 |
+| track_relock_2lsb_us | 6.63 | 5.35 | none, lock not held again |
+| bench_minutes (CPU minutes) | 20.0 (18.3) | 20.4 (19.2) | 22.7 (22.2) |
 
 make logic-fits runs the model bench at the three corners on a clean checkout and writes each fit into
 tests/cases/model_*.txt under a first line that names the command and the commit. It is run again whenever a block

@@ -1757,3 +1757,17 @@ setting grew to 0.192%, 0.161% and 0.363% at tt, ss and ff, but tracking_bandwid
 bang-bang loop with the ring's noise on grows far more slowly than the LSB. The half-LSB and 2-LSB step figures
 failed (slips, lock not held again), but no row holds them. Runs: `signoff sim signoff/ilcm.toml model --corner
 tt|ss|ff` on a copy of 718b51e with the slip.
+
+## The settled loop on the centred sample NAND (clean-clone CI of de5d290)
+
+This is the first reading of phase_error as |zero| plus the worst zero offset, on the sample NAND of 7 fins. The
+zero on the whole core sat +1.50, -0.21 and +2.26 ps from the null at tt, ss and ff, and the worst offsets of 30
+seeds were -1.64, -2.13 and -1.23 ps, so the phase error read 3.14, 2.34 and 3.49 ps and is met at every corner.
+The whole core puts the zero 0.4-1.5 ps later than the ring bench's deck at tt and ff and 1.5 ps earlier at ss.
+held_from_zero missed at ss and ff: run L's mean sat +0.62 and -2.07 ps from the searched zero. As at ff on the old
+sizing, the running loop's sampler balances away from the single-edge search's zero, and the DAC dither swings the
+error by several ps inside ten cycles. The next attempt is a zero search with the sample clock running for a few
+cycles before the searched edge. model_agreement read 12.4%, 25.8% and 69.5%, met at tt only, with the model now
+strapped at the held codes and fraction. At ff the transistors' first pulls (0.08 up, 0.34 down) and the model's
+(0.30 up, 0.06 down) lean opposite ways, which fits the dither's phase being a cycle apart between the two.
+Run: `bash .ci/run` on a clean clone of de5d290.
