@@ -255,7 +255,7 @@ gives the figures below, and every tuning row holds at each corner.
 | 6.0 GHz at range, band, code | 1, 8, 58 | 3, 7, 71 | 0, 7, 45 |
 | DAC LSB over the bands | 0.087-0.121% | 0.082-0.102% | 0.075-0.119% |
 
-Runs: `signoff sim signoff/ilcm.toml ring --corner ss --out /work/runs/bias3/ring4_ss` and the same at tt and ff
+Runs: `signoff sim signoff/ilcm.toml ring --corner ss` and the same at tt and ff
 (ring4_tt, ring4_ff), all on 5531648. Before the level shift ss gave a band overlap of -1.2% and a DAC span of 0.98
 band steps (Design failures, "Four times the DAC current leaves too little DAC span at ss").
 
@@ -406,7 +406,7 @@ while the ring's own starver gates start at 0 V. Rows of the project's own hold 
 | leakage drop on vbn, vbpf at tt | 0.48 uV, 0.50 uV | | |
 | ring bench time | 23.3 minutes | 16.5 minutes | 23.4 minutes |
 
-Runs: `signoff sim signoff/ilcm.toml ring --corner tt --out /work/runs/bias4/ring_tt`, and the same at ss and ff
+Runs: `signoff sim signoff/ilcm.toml ring --corner tt`, and the same at ss and ff
 (ring_ss, ring_ff), on 78e45b9 (tt on a835952, whose ring bench is the same).
 
 A DAC step settles well inside its 10 ns at every corner. From the operating point the ring is inside the tolerance
@@ -418,7 +418,7 @@ the 60 ns window ends (Design failures, "The start from zero is held by the bias
 
 On the 80 kOhm gates that this bias replaced no run settled inside its window. From the operating point the tail
 moved +0.75% to +1.79% in 100 ns, and from zero the ring ran at 3.5-4.5 GHz when the window ended (ring bench on
-9119936, /work/runs/settle). The loop bench then needed a 150 ns settling run before its runs on transistors. On
+9119936, scratch runs). The loop bench then needed a 150 ns settling run before its runs on transistors. On
 this bias it starts every run from the core's operating point, and at a corner where the core finds none (ss) from
 the end state of one 32 ns free run from zero.
 
@@ -575,7 +575,7 @@ ring of tb/tb_start.sv the nominal start takes 1,700 cycles (6.80 us), a band st
 last cycle of the check window 2,246 cycles (8.98 us), and the longest of the bench's 17 sweep points 2,384 cycles
 (9.54 us, at 0.900 of N f_ref). With +sweep (201 points from 0.750 to 1.150) the longest is 2,400 cycles (9.60 us,
 at 1.124, a band step and three forced captures) and the shortest 2,022. Runs: `bash tb/run_logic.sh`,
-`bash tb/run_scale.sh`, `bash tb/run_start.sh` and `vvp -N tb_start.vvp +sweep` on 6cbac31 (/work/runs/relock/c1).
+`bash tb/run_scale.sh`, `bash tb/run_start.sh` and `vvp -N tb_start.vvp +sweep` on 6cbac31 (a scratch run, not kept).
 
 Against the earlier controller (1,866 cycles nominal, 10.86 us for the band step with three forced captures and
 11.77 us for the sweep's longest on the same bench), the band step from the interpolated start saves the first

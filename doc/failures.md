@@ -636,15 +636,14 @@ kept only for a deck whose held operating point fails, and it is then named on t
 range 3, band 0, code 127, the ring now runs 7.80 GHz 0.4 ns after the start and 7.76 GHz at 2.7 ns. The bench
 found all three targets at ss in range 2 (bands 9, 6 and 2) and every nominal run landed within 0.2% of its target,
 so the bench ran to the end for the first time: 44.0-54.5% over 30 seeds, sigma 1.5, 1.9 and 2.5% at 5, 6 and
-7 GHz. Run: a scratch search deck at ss, and `signoff sim signoff/ilcm.toml conv --corner ss --out
-/tmp/conv/conv_ss_a1`.
+7 GHz. Run: a scratch search deck at ss, and `signoff sim signoff/ilcm.toml conv --corner ss`.
 
 ## Sine decks read 38% duty from the settled start (converter bench)
 Moved to the settled start, the sine decks at ss gave conv_sine_duty_pct = 38.09 where the uic start had given
 49.97. The mean of vp - vn started at -166 mV and decayed over about 3 ns, because the op analysis sees the sines'
 values at 0 s and the input network and mean node take that long to forget them. The uic start hid this by dropping
 its first 3 ns. The sine decks now drop START_DELAY from the settled start as well (49.66% at tt). Run: `signoff
-sim signoff/ilcm.toml conv --corner ss --out /tmp/conv/conv_ss_a1`, and the same at tt (conv_tt_b2).
+sim signoff/ilcm.toml conv --corner ss`, and the same at tt (conv_tt_b2).
 
 ## Converter seeds spread 45.8-54.3% at ss with the input low-pass (s2d)
 With the mean network, the 2 kOhm loads and 20 fF on vp and vn, the outputs swing 656-668 mV at ss and the nominal
@@ -663,7 +662,7 @@ nominal run now lasts 60 periods and starts with the means at mid-rail, and a se
 duty is taken over 6. The bench then gave 49.49-50.37% at tt, 49.52-50.62% at ss and 49.47-51.22% at ff over 30
 seeds at 5, 6 and 7 GHz (sigma 0.24-0.35%), with the converter at 0.46-0.53 mW. At ff, seed 4 at 7 GHz was still
 moving by 0.04% every two periods at the end of its run. Run: scratch decks of the bench's ring deck at ss, range
-2, band 2, code 89, ten seeds, and `signoff sim signoff/ilcm.toml conv --corner tt --out /tmp/conv/conv_tt_b2`
+2, band 2, code 89, ten seeds, and `signoff sim signoff/ilcm.toml conv --corner tt`
 (and ss, conv_ss_b4, and ff, conv_ff_b3).
 
 ## Duty loop with a PMOS error pair corrected a third of the error (s2d)
@@ -681,7 +680,7 @@ balanced solution, and Newton does not find the saturated one. The same deck con
 correction pair or with the means held. The bench now holds the means at mid-rail with sources in its op analyses,
 and s2d carries an .ic at mid-rail on both means, so that every transient, in every bench, takes its operating point
 with the loop open (4.6 s against a failure without it). A saved state's own .ic lines take over from it. Run:
-`signoff sim signoff/ilcm.toml conv --corner tt --out /tmp/conv/conv_tt_b1`, and scratch op and transient decks of
+`signoff sim signoff/ilcm.toml conv --corner tt`, and scratch op and transient decks of
 its band 14 search at tt.
 
 ## Loop at tt no longer holds on the ranged ring (loop bench, open)
@@ -868,7 +867,7 @@ operating point after source stepping, or a transient that can't take its first 
 failure later in the run still raises. Seed 4 and seed 5 at 5 GHz now both run on the second solver setting. Seed
 5's operating point fails outright on the first, which the old list already caught. Over 30 seeds at ff the duty
 spans 49.60-50.82%, with a sigma of 0.26, 0.23 and 0.24% at 5, 6 and 7 GHz (schematic). The bench took 31.5 minutes
-on a shared machine. Run: `signoff sim signoff/ilcm.toml conv --corner ff --out /work/runs/h_conv/ff`.
+on a shared machine. Run: `signoff sim signoff/ilcm.toml conv --corner ff`.
 
 ## Model bench stopped at ss on coarse ranges that add no current (model bench at ss)
 The model bench at ss stopped in the fit with "the tuning current does not rise with the range at every code". At
@@ -880,8 +879,7 @@ and keeps its own checks of positive currents and of each band's frequency risin
 to the end at ss on the schematic fit (range 2, band 6, DAC 85, LSB 0.068%). Reset to lock took 7.77-8.44 us over
 the eight phases (lock_time_us = 8.44) and track_bw_half_lsb_mhz = 2.17. No track_bw_mhz was printed, because the
 ring slipped twice after the +2-LSB step, whose 5.4 ps a cycle of early drift is more than the 3.0 ps early peak of
-the ss phase transfer until tracking catches up. Run: `signoff sim signoff/ilcm.toml model --corner ss --out
-/work/runs/h_model/ss`.
+the ss phase transfer until tracking catches up. Run: `signoff sim signoff/ilcm.toml model --corner ss`.
 
 ## The model's phase step did not recover at tt (loop bench at tt)
 After transistor runs B and C recovered (tau 19.8 and 8.0 ns), the model's run of the same steps raised "the phase
@@ -897,8 +895,8 @@ before the step. On the loop bench's tt fit the model gives 11.55 ns for +20 ps 
 19.77 and 7.97 ns on the transistors (model_err_pct 81.6, limit 20). After the +20 ps step the transistor ring
 settles near -1 ps where the model returns to +7 ps. The model's pull near the null is 0.32 against 0.42 in the
 loop bench's null runs, and its samplers decide at the null where the loop bench puts the sample 3.1 ps from it.
-Run: tools/ilcm/model_step.py step_taus on /work/runs/loop_tt/spec/loop/tt/model/model_parameters.txt at (2, 11,
-37) with gain 16, records in /work/runs/h_model/tt_steps.
+Run: tools/ilcm/model_step.py step_taus on the loop bench's model parameters at (2, 11,
+37) with gain 16, records not kept.
 
 ## The controller restarted BAND at the preamble of a start from zero (loop bench at ss)
 The first pulse at ss was still missing after the preamble moved with the later first edge. In the run's own deck
@@ -935,8 +933,7 @@ run of the same steps at those codes still did not recover. Its ring drifts 4-6 
 slips before the first step, because the model bench fits its tuning table to free runs read just after the
 operating point, which run about 0.1% slower than the same codes once the ring's bias has settled. The loop bench
 now leaves model_err_pct out with a line instead of stopping, so the loop rows at tt stand. Not mended: the model
-bench's tuning runs need the same settled start. Run: `signoff sim signoff/ilcm.toml loop --corner tt --out
-/work/runs/loop2_tt` on commit e2496a4.
+bench's tuning runs need the same settled start. Run: `signoff sim signoff/ilcm.toml loop --corner tt` on commit e2496a4.
 
 ## Tracking pushes the ring off the null at ss and ff (loop bench, open)
 From the settled start the loop at tt held 34 cycles, but at ss and ff run A held none. At ff (preset 2, 15, 54,
@@ -956,13 +953,13 @@ The first run of the preset search with its free runs in pairs stopped at tt wit
 up at range 2, band 11". Every core run presets its bias nodes from a DC operating point of the bias generator, the
 DAC and the ring's bias devices, and that deck was always named bias_point. The runs at codes 32 and 96 wrote and
 read it at the same time, so one of them started from the other's levels. The deck is now named by its codes. Run:
-`signoff sim signoff/ilcm.toml loop --corner tt --out /work/runs/loopgain/loop_tt` on commit 3980517.
+`signoff sim signoff/ilcm.toml loop --corner tt` on commit 3980517.
 
 ## The split run stopped before its model runs (loop bench at tt)
 The first whole split run at tt printed every transistor row (runs L, B and C) and then stopped with an
 AttributeError as it wrote the model's parameter file, because the file's writer was handed the model's folder where
 it needed the folder's corner. The model runs now take a corner of their own folder, and a unit test runs them on a
-synthetic fit. Run: `signoff sim signoff/ilcm.toml loop --corner tt --out /work/runs/loopgain/loop_tt` on commit
+synthetic fit. Run: `signoff sim signoff/ilcm.toml loop --corner tt` on commit
 4730e91.
 
 ## Model agreement missed on the fast starver bias (loop bench at tt, scratch, open)
@@ -973,8 +970,7 @@ from the +20 and -20 ps steps in 8.72 and 15.13 ns and the model in 19.64 and 11
 skew. Rerun offline with the core's skew in its parameter file, it parked about 3 ps later but kept both time
 constants, so the skew is not the cause. The ring there also ran 5.987 GHz in the 1.2 ns before the first regular
 edge against 6.000 GHz from its preset free runs, which suggests the free runs start before the ring settles (about
-4 ns from the operating point on that bias). Not mended. Run: `signoff sim signoff/ilcm.toml loop --corner tt --out
-/work/runs/loopgain/loop_tt_bias` in the scratch clone /work/runs/loopgain/scratch, commit 6ce841e (loopgain 701926e
+4 ns from the operating point on that bias). Not mended. Run: `signoff sim signoff/ilcm.toml loop --corner tt` in a scratch clone, commit 6ce841e (loopgain 701926e
 with bias 7ccce54 merged and the settle runs removed).
 
 ## The detector before the pulse, first attempt (ring bench at tt, not merged)
@@ -984,8 +980,7 @@ sampler inputs) made the detector worse than the one it was meant to replace, so
 detector's zero sat +13.5 ps (6.0 GHz) and +8.3 ps (7.0 GHz) from the located null, at 5.0 GHz no null was found
 and the ring bench stopped, and the early side of the phase transfer at strength 7 fell from 3.8 to 0.7 ps. ss and
 ff were run only as scratch points of the zero search. The circuit stays on the local branch detector (3691051) for
-the next attempt, and the notes below are its steps. Run: `signoff sim signoff/ilcm.toml ring --corner tt --out
-/work/runs/detector/ring_tt_first` on commit 99ea363 of that branch.
+the next attempt, and the notes below are its steps. Run: `signoff sim signoff/ilcm.toml ring --corner tt` on commit 99ea363 of that branch.
 
 ## A chain of replica stages ran 18% slow (detector attempt, scratch at tt)
 Two ring-stage copies between the sample and pulse paths took 67.7 ps from rs to rp against T/3 = 57.3 ps at 5.8
@@ -996,7 +991,7 @@ doubling its converter resistors moved the error by under 1.6 ps. The replica is
 ring that runs one period from the reference edge, so the measured transitions start from ring-like levels: -0.8 to
 -5.2 ps over 4.2-7.0 GHz. A weak keeper holding rs at the supply between runs, meant to give rs and rp the same
 start, changed this by under 0.7 ps. Runs: scratch decks of the ring bench's body with one
-reference edge (/work/runs/detector/s1.py), tt, range 0, bands 1, 6 and 12.
+reference edge (a scratch run, not kept), tt, range 0, bands 1, 6 and 12.
 
 ## Seven sampler clocks on the old sample NAND (detector attempt, scratch at tt)
 With the replica's sampler loads on sampb, the sample NAND (6 and 3 fins) pulled sampb down 62 ps after rs, against
@@ -1005,7 +1000,7 @@ With the replica's sampler loads on sampb, the sample NAND (6 and 3 fins) pulled
 ## The zero search stalled at a 0.18 ps bracket (ring bench, scratch at tt)
 Each round's pulses landed about 0.1 ps from where the probe run's delay aimed them, all on one side of the bracket,
 so eight rounds left it at 0.175 ps. Each round now aims less the mean miss of the earlier rounds. Run: scratch
-detector_point at tt, range 0, band 6, code 53 (/work/runs/detector/s2.py).
+detector_point at tt, range 0, band 6, code 53 (a scratch run, not kept).
 
 ## Runs side by side lost their start-up file (ring bench)
 One of three null runs started together stopped with "incomplete or empty netlist": each run rewrote .spiceinit in
@@ -1024,14 +1019,14 @@ at tt) slows 1.4 times at ss, while the samplers' aperture slows 1.19 times (16.
 sample path now copies the pulse NAND and the segment driver, so only a buffer and the aperture stand against two
 inverters and half the width, and the zero sits +2.9 ps (tt) and -4.0 ps (ss) from the null. This is still over
 the 1 ps allowance. The next step is a pulse-side delay that scales as the aperture does (a copy of the samplers'
-tail switch), or a trim from the measured zero. Runs: scratch detector_point (/work/runs/detector/s2.py) at tt, range
+tail switch), or a trim from the measured zero. Runs: scratch detector_point (a scratch run, not kept) at tt, range
 0, band 6, code 53; ss, range 3, band 6, code 61; ff, range 0, band 9, code 39.
 
 ## The ring bench's operating point failed with rs floating (ring bench at tt)
 One tuning point (band 4, code 64) stopped with "Transient op failed, timestep too small" and a singular matrix at
 a replica sampler's balance device. Between runs rs had no path to either rail (R1's PMOS off with rp high, its NMOS
 path off with ren low). A 2-fin keeper now holds rs at the supply outside the sample window. Run: `signoff sim
-signoff/ilcm.toml ring --corner tt --out /work/runs/detector/ring_tt`, first attempt.
+signoff/ilcm.toml ring --corner tt`, first attempt.
 
 ## The replica and the early sample clock move the ring wherever the pulse falls (ring bench at tt, open)
 The ring bench's phase transfer at strength 7 (6.0 GHz) moved the ring +2.6 ps on average at e = +-T/2, against
@@ -1042,8 +1037,7 @@ reference cycle at a fixed time, which moves the null: -5.1 ps at 6.0 GHz and +0
 no point within T/16 had a negative move. The detector's zero sat +13.5 ps (6.0 GHz) and +8.3 ps (7.0 GHz) from
 these nulls. Not mended: the next step is to find which of the two kicks it is (a run with the pulse held off but
 the replica and the sample clock running, against the free run) and to give the replica's starver gates their own
-low-pass from vbn and vbpf, or a lower-impedance bias. Run: `signoff sim signoff/ilcm.toml ring --corner tt --out
-/work/runs/detector/ring_tt_first` on commit 99ea363, which stopped at the 5.0 GHz null.
+low-pass from vbn and vbpf, or a lower-impedance bias. Run: `signoff sim signoff/ilcm.toml ring --corner tt` on commit 99ea363, which stopped at the 5.0 GHz null.
 
 ## The starver bias on its diodes through 1 kOhm, first attempt (ring bench at tt and ss, not merged)
 The first attempt at a starver bias that settles put the starver gates on the bias diodes through 1 kOhm instead of
@@ -1052,9 +1046,9 @@ operating point the ring settled within 0.05% in 3.9 ns at tt and 2.5 ns at ss, 
 the tuning rows held at tt and ss. It was not merged, because the ring bench stopped at ff (below), a DAC step and a
 start from zero still settle in 20 ns and 40 ns or more (held by idac's reference line and the bias generator's
 start-up, below), and the loop bench on it, with its settling runs taken out, read a phase error of 5.35 ps and a
-model agreement of 125% at tt (scratch clone of the loop bench with this bias, /work/runs/loopgain/scratch), where
+model agreement of 125% at tt (a scratch clone of the loop bench with this bias), where
 the present circuit meets both. The circuit stays on the local branch bias (e620d7b) for the next attempt. Runs:
-`signoff sim signoff/ilcm.toml ring --corner tt --out /work/runs/bias/ring2_tt` on 6901329 and `--corner ss` on
+`signoff sim signoff/ilcm.toml ring --corner tt` on 6901329 and `--corner ss` on
 adc8590 of that branch.
 
 ## DAC steps still settle slowly with the starver RC gone (ring bench)
@@ -1095,7 +1089,7 @@ With the starver gates through 1 kOhm, the ring bench at ff reached the 45th poi
 DAC code 127 at the chosen range) and stopped there: "Transient op failed, timestep too small". The points before it
 ran, and the bench at tt and ss ran through. The cause is not found yet, so ff has no settling figures. A first
 step is an operating point of that point alone with the old and the new bias section. Run: `signoff sim
-signoff/ilcm.toml ring --corner ff --out /work/runs/bias/ring3_ff` on 6901329.
+signoff/ilcm.toml ring --corner ff` on 6901329.
 
 ## The starver bias that settles, second attempt (ring bench at tt, ss and ff, not merged)
 The second attempt kept the first attempt's 1 kOhm to the starver gates and ran idac's reference at four times the
@@ -1108,7 +1102,7 @@ settle inside 40 ns at tt and ff (-0.54% and -1.74% in 100 ns), and at ss the tu
 0.33 mW at tt against 0.09 mW (estimate from itune). It was not merged. The circuit stays on the local branch bias2
 (a8c2d69). The next attempt feeds Nbias from the DAC through a current mirror whose input sits lower, or lowers the
 current density at range 3 alone, and then takes up the start from zero. Runs: `signoff sim signoff/ilcm.toml ring
---corner tt|ss --out /work/runs/bias2/ring3_tt|ss` on a8c2d69 and `--corner ff --out /work/runs/bias2/ring2_ff` on
+--corner tt|ss` on a8c2d69 and `--corner ff` on
 b8cc200 of that branch.
 
 ## A dump at itune's level leaves half the kick, and cascodes do not fit at ss (scratch)
@@ -1144,8 +1138,7 @@ b8cc200.
 With the DAC at four times the current, the ring bench at ss stopped in its first session. At range 2, band 7,
 code 64 the ring first crossed 0.20 ns after the start and ran 5.5 GHz, and the window, sized from a 4.84 GHz guess,
 held only two crossings after its settling period. With only p2 held (previous note) the first crossing came at
-0.16 ns and every point of the session had three. Runs: `signoff sim signoff/ilcm.toml ring --corner ss --out
-/work/runs/bias2/ring_ss` on 03cae5d, and scratch ends.py at ss on the bench of e620d7b and b8cc200.
+0.16 ns and every point of the session had three. Runs: `signoff sim signoff/ilcm.toml ring --corner ss` on 03cae5d, and scratch ends.py at ss on the bench of e620d7b and b8cc200.
 
 ## Four times the DAC current leaves too little DAC span at ss (ring bench at ss, open)
 With the reference at 120 uA and Nbias at 112 fins, the ring settled at every corner from the operating point and
@@ -1158,8 +1151,7 @@ the first attempt). Twice the switch fins gave -1.2%, 0.98 and -0.20 LSB. Four t
 DAC-only deck but kicked iref harder, and itune was still 0.10% off 10 ns after a step at ss. Not mended: the
 DAC's output node sits at vbn, so the ring's own gate voltage at ss sets the headroom. The next attempt is to feed
 Nbias from the DAC through a current mirror whose input sits lower, or to reach a lower density at range 3 alone.
-Runs: `signoff sim signoff/ilcm.toml ring --corner ss --out /work/runs/bias2/ring2_ss` on b8cc200 and the same with
-`--out /work/runs/bias2/ring3_ss` on a8c2d69, and scratch dacstep.py and lin.py at ss with idac_sw4.sp.
+Runs: `signoff sim signoff/ilcm.toml ring --corner ss` on b8cc200 and the same command on a8c2d69, and scratch dacstep.py and lin.py at ss with idac_sw4.sp.
 
 ## The dithered DAC gives the ring under a third of its fraction (loop bench at ff, open)
 At ff run L held no cycle again, with the figures of 809f903 to the last digit: preset range 2, band 15, DAC 53 and
@@ -1181,8 +1173,7 @@ itune's level while steered off (a dump at a copy of itune instead of ground), s
 and the loop bench's preset should be read with the dither running until then. The bench took 33.1 minutes: 3.6 in the
 preset search, 14.6 in the 150 ns settle run, 1.5 in the settled free runs, 2.0 in the null runs, 0.5 in the
 first-edge run and 10.6 in runs L, B and C beside the model's block runs, which held one of the two workers until run
-C could start. Runs: `ILCM_LOOP_WORKERS=2 signoff sim signoff/ilcm.toml loop --corner ff --out
-/work/runs/ffloop/loop_ff` on 88deeac, and scratch decks made from its run_held.sp in /work/runs/ffloop/scratch
+C could start. Runs: `ILCM_LOOP_WORKERS=2 signoff sim signoff/ilcm.toml loop --corner ff` on 88deeac, and scratch decks made from its run_held.sp in a scratch folder
 (held_noinj, held_noinj_static and the idac deck dacdither).
 
 ## The loop deck's ring slows after its own start (loop bench at ff, open)
@@ -1196,7 +1187,7 @@ and the loop deck without the preamble still fell from 5.9949 to 5.9926 GHz. It 
 loop deck with the logic taken out and its code nets held by bench sources through 1 Ohm switches still fell from
 5.9953 to 5.9935 GHz. The decks then differ only in how the code nets are driven (1 Ohm switches or ideal bridges
 against 1 kOhm sources), which moves no DC level but does change the fall (the last note below). Not mended. Runs:
-scratch decks from the ff run above in /work/runs/ffloop/scratch (settle53, s53_static, s53_held, static_nopre,
+scratch decks from the ff run above in a scratch folder (settle53, s53_static, s53_held, static_nopre,
 tune53_pre, nologic and logic_idle).
 
 ## The code nets start at code 0 in the loop deck's operating point (loop bench at ff)
@@ -1231,8 +1222,7 @@ the early peak at strength 7 came back to 2.69 ps. The detector's zero then sat 
 null, against 1 ps, and only one mismatch seed was run. The offset is nearly the same at every frequency, so the next
 attempt is a pulse-side delay of about 4.7 ps at tt, then ss and ff to see how it must scale, then the mismatch
 seeds. The 60-fin balance devices also change the samplers of the converter and divider benches, which were not
-rerun. The circuit stays on the local branch det2 (ef24902). Run: `signoff sim signoff/ilcm.toml ring --corner tt
---out /work/runs/det2/ring_tt_b` with ILCM_RING_WORKERS=1 and ILCM_DETECTOR_SEEDS=1 on 38207fe of that branch.
+rerun. The circuit stays on the local branch det2 (ef24902). Run: `signoff sim signoff/ilcm.toml ring --corner tt` with ILCM_RING_WORKERS=1 and ILCM_DETECTOR_SEEDS=1 on 38207fe of that branch.
 
 ## The replica's run kicked the ring's starver gates (ring bench at tt, open)
 Scratch runs of the ring bench's deck with one reference edge and the pulse held off (tt, range 0, band 6, code 53,
@@ -1249,8 +1239,8 @@ itune). The ring bench then found a null at every frequency (-2.28, -1.06 and -0
 against none, -5.06 and +0.66 ps before) with a phase-transfer offset of -0.12 ps at 6.0 GHz (+2.59 ps before), but
 the detector's zero sat +4.78, +4.43 and +4.86 ps from the null. Not mended: the pulse centre must trail the sample
 instant by about 4.7 ps more at tt, for example a pulse-side delay, and ss and ff will show how far that delay must
-scale. Runs: scratch /work/runs/det2/diag.py on 3691051 and on the fix (14671b8, 275c085), then `signoff sim
-signoff/ilcm.toml ring --corner tt --out /work/runs/det2/ring_tt_b` with ILCM_RING_WORKERS=1 and
+scale. Runs: a scratch diagnostic script on 3691051 and on the fix (14671b8, 275c085), then `signoff sim
+signoff/ilcm.toml ring --corner tt` with ILCM_RING_WORKERS=1 and
 ILCM_DETECTOR_SEEDS=1 on 38207fe.
 
 ## A tuning point's operating point failed after the point before it (ring bench at tt)
@@ -1258,11 +1248,10 @@ With one ngspice session for the whole tuning grid, the point at band 10, code 1
 failed, timestep too small" and singular-matrix warnings at the samplers' balance devices. Run alone from a fresh
 start, the same deck found its operating point in 15 s. ngspice starts each operating point from the solution of
 the run before it, and with three sessions the same point had followed another one. A point whose operating point
-fails in a session is now run again alone and must pass there. Run: `signoff sim signoff/ilcm.toml ring --corner tt
---out /work/runs/det2/ring_tt` with ILCM_RING_WORKERS=1 on 275c085.
+fails in a session is now run again alone and must pass there. Run: `signoff sim signoff/ilcm.toml ring --corner tt` with ILCM_RING_WORKERS=1 on 275c085.
 
 ## The detector before the pulse, third attempt (scratch at tt, ss and ff, not merged)
-The third attempt (the replica's own bias filter at 2.5 pF and a 12 fF delay capacitor on ra) brought the zero to -0.79, +0.19 and +1.46 ps from the null at 5.0, 6.0 and 7.0 GHz at tt and -0.63 ps at ss, but +4.29 ps at ff, so the 1 ps allowance is met at no corner in full. The whole ring bench at tt on that circuit read the same three figures, with mismatch seed 1 at -0.12 ps from its own null (`signoff sim signoff/ilcm.toml ring --corner tt --out /work/runs/det3/ring_tt` with ILCM_RING_WORKERS=1 and ILCM_DETECTOR_SEEDS=1, 47.9 minutes). The circuit stays on the local branch det3 (83f483b). The note below gives the cause and the runs.
+The third attempt (the replica's own bias filter at 2.5 pF and a 12 fF delay capacitor on ra) brought the zero to -0.79, +0.19 and +1.46 ps from the null at 5.0, 6.0 and 7.0 GHz at tt and -0.63 ps at ss, but +4.29 ps at ff, so the 1 ps allowance is met at no corner in full. The whole ring bench at tt on that circuit read the same three figures, with mismatch seed 1 at -0.12 ps from its own null (`signoff sim signoff/ilcm.toml ring --corner tt` with ILCM_RING_WORKERS=1 and ILCM_DETECTOR_SEEDS=1, 47.9 minutes). The circuit stays on the local branch det3 (83f483b). The note below gives the cause and the runs.
 
 ## The detector's zero sat 4-7 ps after the null at every corner (detector, scratch at tt, ss and ff, open)
 With the replica on its own bias, scratch detector points at 6.0 GHz put sampler A's zero 4.43, 4.09 and 7.04 ps
@@ -1284,9 +1273,9 @@ in with the ring's off elements was sized from the tt points but not built, beca
 as much at ss as at tt and would have moved ss by about -2.4 ps (estimate). R2's starvers cut to 75% of their fins
 gave 3.4 ps of delay at tt but 1.8 ps at ff, and at 83% the ff operating point was not found. The next steps are off
 plates held at a defined level in the ring and the replica, a pulse path that copies the samplers' front end for the
-aperture, and a charge balance that holds at ff. Runs: `.venv/bin/python /work/runs/det3/point.py OUT CORNER
+aperture, and a charge balance that holds at ff. Runs: `.venv/bin/python point.py OUT CORNER
 RANGE,BAND,CODE point` (and `diag E_PS` for the timing runs) at tt (range 1; bands 12, 9, 5; codes 69, 80, 60), ss
-(3, 4, 38) and ff (0, 8, 55), and /work/runs/det3/kick.py with the pulse held off at tt and ff, on ef24902 and on the
+(3, 4, 38) and ff (0, 8, 55), and a scratch kick script with the pulse held off at tt and ff, on ef24902 and on the
 fix, 2255e96.
 
 ## The starver bias that settles, third attempt (ring bench at tt, ss and ff, not merged)
@@ -1306,8 +1295,8 @@ ss: band overlap 31.2%, DAC span 1.41 band steps, worst step +0.34 LSB, and 2.54
 ns after a DAC step and 15.7 ns from zero. At tt and ff it meets every tuning row (overlap 46.5% and 46.4%, span
 1.79 and 1.77) and misses only the start from zero, 40 ns, as before. At tt the 6 GHz range is now range 1, and the
 DAC, its reference and the ring's bias draw 0.66 mW there against 0.46 mW (DAC-only deck). Runs: `signoff sim
-signoff/ilcm.toml ring --corner ss --out /work/runs/bias3/ring4_ss` on 5531648 and the same at tt and ff
-(ring4_tt, ring4_ff), and scratch dac.py at tt, ss and ff in /work/runs/bias3/scratch.
+signoff/ilcm.toml ring --corner ss` on 5531648 and the same at tt and ff
+(ring4_tt, ring4_ff), and scratch dac.py at tt, ss and ff in a scratch folder.
 
 ## A level shift under the bias diode moved ss to range 2 (ring bench at ss)
 The first fix for the DAC's headroom kept Nbias at 112 fins and put its drain 0.2 V below its gate through Nshift
@@ -1319,9 +1308,7 @@ code (the starvers carried about 16% more current at tt), so the middle band of 
 6 GHz, where its frequency rises only about as the 0.2 power of its current (7.4% over the codes at band 7 for 48%
 more current). Range 3 on the same cells still gave 0.95 band steps in a scratch run of the bench's tuning deck,
 because it ran the ring faster still. Fix: Nbias at 160 fins, which puts the middle band of range 3 at 5.97 GHz,
-and the bench at ss then gives 31.2% and 1.41. Runs: `signoff sim signoff/ilcm.toml ring --corner ss --out
-/work/runs/bias3/ring_ss` on 58d99c2, scratch subtune.py at range 3 with 112 and 160 fins, and `... --out
-/work/runs/bias3/ring2_ss` on 3aa7920.
+and the bench at ss then gives 31.2% and 1.41. Runs: `signoff sim signoff/ilcm.toml ring --corner ss` on 58d99c2, scratch subtune.py at range 3 with 112 and 160 fins, and the same command on 3aa7920.
 
 ## The start from zero waited on the level shift's start resistor (ring bench at ss)
 With Nbias at 160 fins the ring bench at ss met every tuning and step row, but the start from zero read 40 ns and
@@ -1331,7 +1318,7 @@ into about 0.5 pF. Fix: a 16-fin device from itune to vbd, gated by itune. It co
 and is off once itune sits below it, and in the DAC-only deck it moved the operating point by under 3 mV. The bench
 at ss then read 15.7 ns from zero. Without the resistor the DAC-only deck found no operating point at ff range 0,
 code 96, so the resistor stays beside the device. Runs: `signoff sim signoff/ilcm.toml ring
---corner ss --out /work/runs/bias3/ring2_ss` on 3aa7920 and `... --out /work/runs/bias3/ring3_ss` on d746073,
+--corner ss` on 3aa7920 and the same command on d746073,
 and scratch zero.py at ss range 3 and dac.py at ff.
 
 ## Lock at ff, second attempt (loop bench at ff, scratch, open)
@@ -1357,7 +1344,7 @@ ring at a fixed code once the solver converges. Not mended: every core deck of t
 a 1 ps step). That costs about 1.7 times the run time at reltol 1e-4 and 2.5 times at 1 ps on run L's deck, and 2.2
 times on the settle run at reltol 1e-5, so the loop bench would take over an hour at ff until the starver bias
 settles and the 150 ns settle run goes. Runs: scratch decks made from the ff run's nologic, nologic_r, run_held and
-held_r1k in /work/runs/ff2/scratch (stiff_1p, r1k_1p, stiff_rt, r1k_rt, stiff_rt5, r1k_rt5, r1k_1p_rt, r1k_2p,
+held_r1k in a scratch folder (stiff_1p, r1k_1p, stiff_rt, r1k_rt, stiff_rt5, r1k_rt5, r1k_1p_rt, r1k_2p,
 r1k_05p, stiff_d, stiff_all, loop_1p, loop_r1k_1p and loop_rt) on the netlist of 88deeac.
 
 ## A dump at itune's level gives the dithered DAC its whole fraction (idac at ff, scratch)
@@ -1374,8 +1361,8 @@ and 2.5 mV between codes 53 and 54 (about 120 mV before), and the pattern gave 1
 range 2 would add about 118 uA to the diode's 39 uA. It draws no more current, and the off sources keep the headroom
 that the on sources already have. Not yet in idac: the diode's level at the other ranges and codes, the ring bench's
 tuning rows at every corner and the loop bench come first. Runs: scratch DAC-only decks in
-/work/runs/ff2/scratch/dacdump (dither_vss, dither_ideal, s53_ideal, s54_ideal, dither_diode, s53_diode, s54_diode,
-on idac_dump.sp and idac_dump2.sp) and dac_1p, made from the decks of /work/runs/ffloop/scratch/dacdither on the
+a scratch folder (dither_vss, dither_ideal, s53_ideal, s54_ideal, dither_diode, s53_diode, s54_diode,
+on idac_dump.sp and idac_dump2.sp) and dac_1p, made from the decks of a scratch folder on the
 netlist of 88deeac.
 
 ## Run L at a converged tolerance (loop bench at ff, scratch)
@@ -1389,7 +1376,7 @@ The start from the state settled at code 53, with the bias nodes moved by the DC
 still settling, as was the bench's own start at the default tolerance, and the dither's 0.41 LSB shortfall (previous
 note) was still in the circuit. The run does not yet show whether the loop holds at ff once the solver converges. It
 needs a settle at the preset code itself and the DAC's dump. Not mended. Runs: scratch rt_chain.py and rt_chain2.py
-in /work/runs/ff2/scratch (folder rt_chain, 41 minutes on one or two single-thread ngspice runs), on the bench of
+in a scratch folder (folder rt_chain, 41 minutes on one or two single-thread ngspice runs), on the bench of
 a28df34's tools and 88deeac's netlist.
 
 ## A slip kept injection on and the ff fit slipped a third time (logic testbench at ff)
@@ -1436,7 +1423,7 @@ corner, the tail moving -0.57%, -0.12% and -1.66% in 100 ns. The slow part from 
 DAC step 16 ns later. Its cause is not found, and the bank's off plates (1 MOhm to ground) are the first suspect.
 The zero start is held by the bias generator and the DAC, as in the third attempt. Not mended: three attempts are
 recorded, so settle_op and settle_zero stay pending with these figures.
-Run: `signoff sim signoff/ilcm.toml ring --corner tt|ss|ff --out /work/runs/bias4/ring_tt|ss|ff` on 78e45b9 (tt on
+Run: `signoff sim signoff/ilcm.toml ring --corner tt|ss|ff` on 78e45b9 (tt on
 a835952).
 
 ## The model's step response on the settling starver bias (loop bench at tt and ss, open)
@@ -1498,7 +1485,7 @@ A first attempt, on the controller before the relock in TRACK, read 1.49 to 1.73
 testbench failed four checks there and model_err_pct at tt moved from 21.9% to 34.8%.
 Run: `signoff sim signoff/ilcm.toml model --corner tt|ss` on bf4d4b1 and 2455b11, `signoff sim signoff/ilcm.toml loop --corner
 tt|ss|ff` on bf4d4b1 (tt) and 2455b11 (ss and ff), and `bash tb/run_logic.sh`, `run_track.sh`, `run_start.sh`
-and `run_reset.sh` on 2455b11, in /work/runs/gain2.
+and `run_reset.sh` on 2455b11, in a scratch folder.
 
 ## Two DAC slips that the model's rows do not catch (model bench at tt)
 
@@ -1515,7 +1502,7 @@ patch is kept as a fault. A slip that misleads the band search, such as two band
 is the next candidate for reset_to_lock, and a DAC table read code by code through the ports would close the gap
 above.
 Run: `signoff sim signoff/ilcm.toml model --corner tt` on copies of 2455b11 with each slip planted,
-/work/runs/gain2/fault_model_tt and fault2_model_tt (17.0 and 15.8 minutes, 26.8 and 24.7 CPU-minutes).
+two scratch runs (17.0 and 15.8 minutes, 26.8 and 24.7 CPU-minutes).
 
 ## A weak injection segment that the tracking row does not catch (model bench at tt)
 
@@ -1529,7 +1516,7 @@ the expected direction, but stayed under its 2.5 MHz, so neither slip is kept as
 tracking row at tt is about 0.75 MHz, and a slip that fails it needs a beta about half of today's (an injection
 segment left out whole, or the vinj mirror at a fraction of its fins) or a DAC LSB about 1.4 times today's.
 Run: `signoff sim signoff/ilcm.toml model --corner tt` on clean clones of a9337a6 with each slip planted in
-spice/ring.sp, /work/runs/fault3/model_A and model_B.
+spice/ring.sp, two scratch runs.
 
 ## Source stepping alone in the model bench (model bench at ff)
 
@@ -1540,7 +1527,7 @@ transient's operating point was not found, and ngspice gave up on "timestep too 
 that the option skips are what start that deck. The option was taken out of the model bench again, and the ring
 bench keeps it without a fallback, since its decks started at tt, ss and ff. A deck that fails with it falls back
 only in the converter, whose solver list tries the full stepping next. The model bench could use the same list.
-Run: `signoff sim signoff/ilcm.toml model --corner tt|ss|ff --out /work/runs/integ3/model_tt|ss|ff` on a568e76 with
+Run: `signoff sim signoff/ilcm.toml model --corner tt|ss|ff` on a568e76 with
 the option added (not committed).
 
 ## The relock wait counted its own windows as slips (logic, model)
