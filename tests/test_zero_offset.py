@@ -333,3 +333,23 @@ def test_either_module_imports_first(first):
     tools = Path(__file__).resolve().parents[1] / "tools"
     code = f"import sys; sys.path.insert(0, {str(tools)!r}); import {first}; import ilcm.bench_ring, ilcm.zero_offset"
     subprocess.run([sys.executable, "-c", code], check=True)
+
+
+def test_interpolator_without_its_four_resistors_fails():
+    from ilcm import zero_offset
+    from ilcm.spice import SimulationError
+
+    with pytest.raises(SimulationError, match="lacks R2, R3, R4"):
+        zero_offset.drawn_resistors(".subckt s2d a b\nR1 a b {1k*rscale}\n.ends", [1, 4])
+
+
+def test_interpolator_resistors_drawn_alone():
+    from ilcm import zero_offset
+
+    text = ".subckt s2d a b\nN1 a b 0 0 nmos_lvt l=20n nfin=4\n" + "".join(
+        f"R{k} a b {{5k*rscale}}\n" for k in range(1, 5)) + ".ends"
+    drawn = zero_offset.drawn_resistors(text, [3, 4])
+    assert "delvtrand" not in drawn
+    assert drawn.count(")*") == 4
+    assert drawn == zero_offset.drawn_resistors(text, [3, 4])
+    assert drawn != zero_offset.drawn_resistors(text, [4, 4])

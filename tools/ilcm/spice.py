@@ -162,8 +162,8 @@ def _split_comment(line):
     return (line, "") if at < 0 else (line[:at], line[at:])
 
 
-def apply_mismatch(netlist_text, seed, resistors=("R1", "R2", "R3", "R4"), in_subckts=("s2d",)):
-    """Return the netlist with a fixed-seed random threshold shift on every device.
+def apply_mismatch(netlist_text, seed, resistors=("R1", "R2", "R3", "R4"), in_subckts=("s2d",), thresholds=True):
+    """Return the netlist with a fixed-seed random threshold shift on every device (unless thresholds is False).
 
     The interpolator resistors (by name, inside in_subckts only, because the kit cells' parasitic
     resistors carry the same names) get a 0.5% sigma relative error. The same seed always gives
@@ -182,7 +182,7 @@ def apply_mismatch(netlist_text, seed, resistors=("R1", "R2", "R3", "R4"), in_su
         body, comment = _split_comment(line)
         device = DEVICE_LINE.match(body)
         resistor = RESISTOR_LINE.match(body)
-        if device and "delvtrand" not in low:
+        if device and thresholds and "delvtrand" not in low:
             nfin = int(device.group(2))
             shift = rng.normal(0.0, VT_SIGMA_ONE_FIN / np.sqrt(nfin))
             line = f"{body.rstrip()} delvtrand={shift:.6g}{comment}"

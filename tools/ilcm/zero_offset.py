@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench_ring as ring
-from .spice import R_SIGMA, RESISTOR_LINE, SimulationError, apply_mismatch, control, deck, read_wrdata, run
+from .spice import SimulationError, apply_mismatch, control, deck, read_wrdata, run
 
 # Cells whose every device gets a threshold shift, and the interpolator resistors that get 0.5%. Each cell draws
 # from its own stream of the seed, so a device added to one cell leaves the other cells' samples as they were.
@@ -57,24 +57,14 @@ def split_cells(netlist_text):
     return chunks
 
 
-def drawn_resistors(text, rng, names=INTERPOLATOR_RESISTORS):
-    """The named resistors of one subcircuit, each scaled by 1 + N(0, R_SIGMA)."""
-    wanted = {name.upper() for name in names}
-    out, found = [], set()
-    for line in text.splitlines():
-        body = line.split(" $", 1)[0]
-        hit = RESISTOR_LINE.match(body)
-        if hit and hit.group(1).upper() in wanted:
-            value = hit.group(4).strip()
-            if value.startswith("{") and value.endswith("}"):
-                value = value[1:-1]
-            error = rng.normal(0.0, R_SIGMA)
-            line = f"{hit.group(1)} {hit.group(2)} {hit.group(3)} {{({value})*{1 + error:.8f}}}"
-            found.add(hit.group(1).upper())
-        out.append(line)
-    if found != wanted:
-        raise SimulationError(f"the interpolator lacks {', '.join(sorted(wanted - found))}")
-    return "\n".join(out)
+def drawn_resistors(text, seed, names=INTERPOLATOR_RESISTORS):
+    """The named resistors of one subcircuit, each scaled by 1 + N(0, 0.5%), its devices left as they are."""
+    drawn = apply_mismatch(text, seed, resistors=names, in_subckts=None, thresholds=False)
+    missing = [name for name in names
+               if not re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{.*\)\*[\d.]+\}}", drawn)]
+    if missing:
+        raise SimulationError(f"the interpolator lacks {', '.join(missing)}")
+    return drawn.rstrip("\n")
 
 
 def drawn_cells(netlist_text, seed):
@@ -86,7 +76,7 @@ def drawn_cells(netlist_text, seed):
             if "delvtrand" not in text:
                 raise SimulationError(f"subcircuit {name} has no device to draw")
         elif name == INTERPOLATOR_CELL:
-            text = drawn_resistors(text, np.random.default_rng([seed, len(DRAWN_CELLS)]))
+            text = drawn_resistors(text, [seed, len(DRAWN_CELLS)])
         if name:
             seen.add(name)
         out.append(text)
