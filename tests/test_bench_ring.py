@@ -931,3 +931,56 @@ def test_a_failed_session_that_wrote_every_point_still_fails(tmp_path, monkeypat
     with pytest.raises(SimulationError, match="after every run"):
         tuning_session(tuning_corner(tmp_path), "", "tune", TUNING_POINTS, tuning_guess)
     assert calls == ["tune"]
+
+
+# settings at the range's ends
+
+from ilcm.bench_ring import band_for, setting_near
+
+
+def band_ends(span=SPAN):
+    bottoms = [F0 / RATIO ** band for band in range(BANDS)]
+    return bottoms, [low * RATIO ** span for low in bottoms]
+
+
+def test_band_for_picks_the_band_that_holds_the_target_nearest_its_middle():
+    bottoms, tops = band_ends()
+    target = bottoms[5] * RATIO ** 0.75
+    # band 5 holds it at its middle, band 4 near its bottom
+    assert band_for(bottoms, tops, target) == (5, round(0.5 * (CODES - 1)))
+    target = bottoms[5] * RATIO ** 0.3
+    band, code = band_for(bottoms, tops, target)
+    assert (band, code) == (5, round(0.2 * (CODES - 1)))
+
+
+def test_band_for_gives_none_in_a_gap_and_fails_a_band_that_does_not_speed_up():
+    bottoms, tops = band_ends(span=0.5)
+    assert band_for(bottoms, tops, bottoms[5] * RATIO ** 0.75) is None
+    tops[3] = bottoms[3]
+    with pytest.raises(SimulationError, match="band 3"):
+        band_for(bottoms, tops, 6e9)
+    tops[3] = float("nan")
+    with pytest.raises(SimulationError, match="band 3"):
+        band_for(bottoms, tops, 6e9)
+
+
+def linear_ring(range_code, band, code):
+    """A ring whose bands are RATIO apart, each spanning SPAN steps over the codes, exponentially in the code."""
+    return F0 * 1.2 ** (range_code - 2) / RATIO ** band * RATIO ** (SPAN * code / (CODES - 1))
+
+
+def test_setting_near_lands_on_the_target_code_and_falls_back_to_the_next_range(tmp_path, monkeypatch):
+    sessions = []
+
+    def session(corner, include, name, points, guess):
+        sessions.append(name)
+        return {point: linear_ring(*point) for point in points}, {}
+
+    monkeypatch.setattr("ilcm.bench_ring.tuning_session", session)
+    low = linear_ring(2, BANDS - 1, 0)
+    settings = setting_near(SimpleNamespace(dir=tmp_path), "", 2, (6.0e9, low / 1.1))
+    range_code, band, code = settings[6.0e9]
+    assert range_code == 2 and abs(linear_ring(range_code, band, code) / 6.0e9 - 1) < 0.003
+    # below range 2's slowest band, the search moves to range 1
+    assert settings[low / 1.1][0] == 1
+    assert sessions == ["near_r2", "near_r1", "near_code"]

@@ -51,6 +51,7 @@ BAND_GUESS = 7
 DAC_MARGIN = 12
 PRESET_STEPS = 3
 ZERO_SEEDS = 30
+ENDS_HZ = (5.0e9, 7.0e9)
 LOCK_LIMIT = 10e-12
 TSTEP = "3p"
 
@@ -739,6 +740,17 @@ def zero_mismatch(corner, codes):
     return zero_offsets(folder, zero_include(folder), codes, range(ZERO_SEEDS), workers=ZERO_WORKERS)
 
 
+def range_ends(corner, codes):
+    """Setting, timing, null and zero on the ring bench's deck at the settings nearest 5.0 and 7.0 GHz, from the
+    loop's own range, for the phase error at the range's ends."""
+    folder = in_folder(corner, "range_ends")
+    include = zero_include(folder)
+    settings = bench_ring.setting_near(folder, include, codes[0], ENDS_HZ)
+    with ThreadPoolExecutor(max_workers=len(ENDS_HZ)) as pool:
+        points = {hz: pool.submit(bench_ring.detector_at, folder, include, settings[hz], hz) for hz in ENDS_HZ}
+        return {hz: point.result() for hz, point in points.items()}
+
+
 class StepNotRecovered(SimulationError):
     """A phase step after which the error never fell to 1/e of its first value."""
 
@@ -867,7 +879,8 @@ def split_run(started):
     corner = Corner()
     vvp = build_logic(corner)
     choose_start(corner)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    # the model's blocks, the seeds, the range's ends and runs L, B and C all go side by side
+    with ThreadPoolExecutor(max_workers=WORKERS + 2) as pool:
         sampler = in_folder(corner, "sampler")
         sampler_timing = pool.submit(timing, sampler)
         codes, fraction, measured = settled_preset(corner)
@@ -879,6 +892,7 @@ def split_run(started):
         # The model needs the band in use only, so its block runs start once the preset is known.
         blocks = pool.submit(model_blocks, corner, codes)
         offsets = pool.submit(zero_mismatch, corner, codes)
+        ends = pool.submit(range_ends, corner, codes)
 
         null = locate_null(corner, codes)
         for error, move in zip(null["errors"], null["moves"]):
@@ -937,6 +951,17 @@ def split_run(started):
         print_figure("zero_offset_worst_ps", worst * 1e12)
         print_figure("phase_err_ps", phase * 1e12)
         elapsed(started, "zero offsets")
+
+        # the range's ends take the same worst offset, which is measured at 6.0 GHz only
+        for hz, (setting, end_timing, end_null, end_zero, runs) in ends.result().items():
+            tag = f"{round(hz / 1e9)}g"
+            print(f"# detector {tag}: range {setting[0]}, band {setting[1]}, code {setting[2]}, zero "
+                  f"{end_zero * 1e12:.2f} ps, null {end_null * 1e12:.2f} ps, {runs} zero runs", flush=True)
+            print_figure(f"end_f_ghz_{tag}", 1e-9 / end_timing["period"])
+            print_figure(f"end_zero_ps_{tag}", (end_zero - end_null) * 1e12)
+            _, end_phase = phase_error(end_zero - end_null, seed_offsets, range(ZERO_SEEDS))
+            print_figure(f"phase_err_{tag}_ps", end_phase * 1e12)
+        elapsed(started, "range ends")
 
         # Run A on the model; a step that does not recover, on the transistors or on the model, gives no time
         # constant, and the row then fails as not measured while the transistor rows still stand.

@@ -12,7 +12,6 @@ import numpy as np
 from . import measure
 from .bench_div import kit_cells
 from .spice import ROOT, Corner, SimulationError, apply_mismatch, control, deck, print_figure, read_wrdata, run
-from . import zero_offset
 
 DRIVER = "INVx1_ASAP7_75t_L"
 RANGES = 4
@@ -49,11 +48,6 @@ ZERO_ROUNDS = 12
 ZERO_AFTER = 0.3e-9
 DECISION_PROBES = "v(bb) v(xsampa.op) v(xsampa.on)"
 DETECTOR_WORKERS = 2
-
-# Mismatch seeds of the detector's zero, at the 6 GHz setting. Nothing else of the bench runs beside them, so they
-# take four runs at a time; on two the bench came within 5 minutes of its time-out at ff.
-ZERO_SEEDS = tuple(range(30))
-ZERO_WORKERS = 4
 
 # Tuning runs: a kicked start, then whole periods.
 TUNING_SETTLE_PERIODS = 1.0
@@ -775,21 +769,91 @@ def detector_setting(curve, range_code, hz):
 
 def detector_point(corner, include, curve, range_code, hz, located=None):
     """Setting, timing, null and zero at one frequency; located holds the first three where the bench has them."""
+    if located is None:
+        return detector_at(corner, include, detector_setting(curve, range_code, hz), hz)
+    setting, timing, null = located
+    try:
+        zero, runs = detector_zero(corner, include, setting, timing, null, f"{round(hz / 1e9)}g")
+    except SimulationError as missed:
+        raise SimulationError(f"detector at {hz / 1e9:.1f} GHz: {missed}")
+    return setting, timing, null, zero, runs
+
+
+def detector_at(corner, include, setting, hz):
+    """Timing, null at the strongest setting and zero at a setting chosen for the frequency hz."""
     tag = f"{round(hz / 1e9)}g"
     try:
-        if located is None:
-            setting = detector_setting(curve, range_code, hz)
-            timing = free_timing(corner, include, setting, prefix=f"det{tag}_")
-            strongest = max(STRENGTHS)
-            transfer, _, _ = phase_transfer(corner, include, setting, strengths=(strongest,), timing=timing,
-                                            prefix=f"det{tag}_")
-            null = ptc_null(*transfer[strongest])
-        else:
-            setting, timing, null = located
+        timing = free_timing(corner, include, setting, prefix=f"det{tag}_")
+        strongest = max(STRENGTHS)
+        transfer, _, _ = phase_transfer(corner, include, setting, strengths=(strongest,), timing=timing,
+                                        prefix=f"det{tag}_")
+        null = ptc_null(*transfer[strongest])
         zero, runs = detector_zero(corner, include, setting, timing, null, tag)
     except SimulationError as missed:
         raise SimulationError(f"detector at {hz / 1e9:.1f} GHz: {missed}")
     return setting, timing, null, zero, runs
+
+
+def band_for(bottoms, tops, target):
+    """The band whose DAC span holds target nearest its middle in log frequency, and the code there by linear
+    interpolation between the span's ends; None where no band holds it."""
+    best = None
+    for band, (low, high) in enumerate(zip(bottoms, tops)):
+        if not (np.isfinite(low) and np.isfinite(high) and high > low):
+            raise SimulationError(f"band {band} does not speed up over the DAC ({low:.4g} to {high:.4g} Hz)")
+        if low <= target <= high:
+            share = np.log(target / low) / np.log(high / low)
+            if best is None or abs(share - 0.5) < abs(best[2] - 0.5):
+                best = (band, int(round(share * (CODES - 1))), share)
+    return None if best is None else best[:2]
+
+
+def setting_near(corner, include, range_code, targets, name="near"):
+    """(range, band, code) on this deck for each target: every band at the DAC's ends at range_code, the band that
+    holds the target nearest its middle, then one secant step on the code. A target that no band at range_code
+    holds is looked for at the neighbouring ranges, and failing those at the nearest band end."""
+    def guess(_range, _band, _code):
+        return 2.5e9, 12.0e9
+
+    grids = {}
+
+    def ends_at(rng):
+        if rng not in grids:
+            points = [(rng, band, code) for band in range(BANDS) for code in (0, CODES - 1)]
+            grids[rng], _ = tuning_session(corner, include, f"{name}_r{rng}", points, guess)
+        grid = grids[rng]
+        return ([grid[rng, band, 0] for band in range(BANDS)], [grid[rng, band, CODES - 1] for band in range(BANDS)])
+
+    first = {}
+    for target in targets:
+        for rng in (range_code, range_code - 1, range_code + 1):
+            if rng not in range(RANGES):
+                continue
+            found = band_for(*ends_at(rng), target)
+            if found:
+                first[target] = (rng, *found)
+                break
+        else:
+            distance = {(rng, band, code): abs(np.log(hz / target)) for rng, grid in grids.items()
+                        for (_, band, code), hz in grid.items()}
+            first[target] = min(distance, key=distance.get)
+            print(f"# no band reaches {target / 1e9:.2f} GHz; the nearest band end is used", flush=True)
+
+    measured, _ = tuning_session(corner, include, f"{name}_code", sorted(set(first.values())), guess)
+    settings = {}
+    for target, (rng, band, code) in first.items():
+        if code in (0, CODES - 1):
+            settings[target] = (rng, band, code)
+            continue
+        hz = measured[rng, band, code]
+        low, high = grids[rng][rng, band, 0], grids[rng][rng, band, CODES - 1]
+        # secant on the nearer span end
+        end, end_hz = (0, low) if target < hz else (CODES - 1, high)
+        step = (np.log(hz) - np.log(end_hz)) / (code - end) if code != end else 0.0
+        if step > 0:
+            code = int(round(code + (np.log(target) - np.log(hz)) / step))
+        settings[target] = (rng, band, int(min(max(code, 0), CODES - 1)))
+    return settings
 
 
 # settling of the starver bias
@@ -1178,18 +1242,6 @@ def main():
     print_figure("detector_zero_runs", zero_runs)
     print_figure("detector_minutes", detector_minutes)
 
-    # zero under mismatch of the samplers, the pulse path and the ring
-    offset_started = time.monotonic()
-    nominal, offsets = zero_offset.zero_offsets(corner, include, (chosen, band, code), ZERO_SEEDS,
-                                                workers=ZERO_WORKERS)
-    print_figure("zero_offset_nominal_ps", nominal * 1e12)
-    print_figure("zero_offset_worst_ps", zero_offset.worst_offset(offsets) * 1e12)
-    print_figure("zero_offset_sigma_ps", float(np.std(offsets, ddof=1)) * 1e12)
-    print_figure("zero_seeds", len(offsets))
-    print_figure("zero_offset_minutes", (time.monotonic() - offset_started) / 60)
-    # The offsets are measured at 6.0 GHz only, and every frequency's phase error takes the same worst one.
-    for hz, skew in zip(DETECTOR_HZ, skews):
-        print_figure(f"phase_err_{round(hz / 1e9)}g_ps", zero_offset.phase_error(skew * 1e-12, offsets) * 1e12)
     print_settling(settled)
     print_figure("bench_minutes", (time.monotonic() - started) / 60)
     # the simulators' own CPU time, near what the bench takes on an idle machine
