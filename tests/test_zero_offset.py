@@ -58,8 +58,11 @@ def session(folder, name, zero, half_width=BRACKET, centre=NOMINAL, scatter=0.0,
     write_wave(folder / f"{name}_free.txt", t, {"v(p1)": p1, "v(p3)": p3})
     low, high = centre - half_width, centre + half_width
     landing = options.pop("landing", 0.0)
-    bit_low = pulse_run(folder / f"{name}_low.txt", low, zero, landing + scatter, **options)
-    bit_high = pulse_run(folder / f"{name}_high.txt", high, zero, landing - scatter, **options)
+    if options.pop("ends", True):
+        bit_low = pulse_run(folder / f"{name}_low.txt", low, zero, landing + scatter, **options)
+        bit_high = pulse_run(folder / f"{name}_high.txt", high, zero, landing - scatter, **options)
+    else:
+        bit_low, bit_high = False, True
     if bit_high and not bit_low:
         for k in range(rounds_for(2 * half_width)):
             aim = 0.5 * (low + high)
@@ -162,10 +165,50 @@ def test_an_anchor_on_another_crossing_fails(tmp_path):
         seed_result(tmp_path, "s", log, NOMINAL, BRACKET, VDD)
 
 
+# first bracket, its ends not run
+
+@pytest.mark.parametrize("zero", [NOMINAL + 0.37e-12, NOMINAL - 1.9e-12, NOMINAL + 2.85e-12, NOMINAL - 2.85e-12])
+def test_a_seed_without_the_ends_finds_its_known_zero(tmp_path, zero):
+    log = session(tmp_path, "s", zero, ends=False)
+    assert not (tmp_path / "s_low.txt").exists()
+    side, found = seed_result(tmp_path, "s", log, NOMINAL, BRACKET, VDD, ends=False)
+    assert side == 0
+    assert found == pytest.approx(zero, abs=RESOLUTION / 2 + 0.01e-12)
+
+
+def test_without_the_ends_scattered_landings_are_still_averaged(tmp_path):
+    zero = NOMINAL + 1.21e-12
+    log = session(tmp_path, "s", zero, scatter=0.09e-12, ends=False)
+    side, found = seed_result(tmp_path, "s", log, NOMINAL, BRACKET, VDD, ends=False)
+    assert side == 0
+    assert found == pytest.approx(zero, abs=RESOLUTION / 2 + 0.09e-12)
+
+
+# within the last halving of an end, the zero is searched again over the widened bracket
+@pytest.mark.parametrize("zero, side", [(NOMINAL + 4e-12, 1), (NOMINAL - 4e-12, -1), (NOMINAL + 2.95e-12, 1),
+                                        (NOMINAL - 2.95e-12, -1)])
+def test_halvings_that_all_read_alike_put_the_zero_outside(tmp_path, zero, side):
+    log = session(tmp_path, "s", zero, ends=False)
+    assert seed_result(tmp_path, "s", log, NOMINAL, BRACKET, VDD, ends=False) == (side, None)
+
+
+def test_without_the_ends_a_missing_halving_fails(tmp_path):
+    log = session(tmp_path, "s", NOMINAL + 0.2e-12, ends=False)
+    (tmp_path / f"s_r{rounds_for(2 * BRACKET) - 1}.txt").unlink()
+    with pytest.raises(SimulationError, match="halvings ran"):
+        seed_result(tmp_path, "s", log, NOMINAL, BRACKET, VDD, ends=False)
+
+
+def test_without_the_ends_a_latch_that_did_not_decide_fails(tmp_path):
+    log = session(tmp_path, "s", NOMINAL, latch=0.3, ends=False)
+    with pytest.raises(SimulationError, match="did not decide"):
+        seed_result(tmp_path, "s", log, NOMINAL, BRACKET, VDD, ends=False)
+
+
 # pure parts
 
 def test_bisection_aims_follow_the_decisions():
-    aims = bisection_aims(-4.0, 4.0, [0, 1, 1, 0, 1])
+    aims = bisection_aims(-4.0, 4.0, [1, 0, 1])
     assert aims == [-4.0, 4.0, 0.0, -2.0, -1.0]
 
 
@@ -353,3 +396,18 @@ def test_interpolator_resistors_drawn_alone():
     assert drawn.count(")*") == 4
     assert drawn == zero_offset.drawn_resistors(text, [3, 4])
     assert drawn != zero_offset.drawn_resistors(text, [4, 4])
+
+
+def test_a_session_without_the_ends_runs_only_the_free_run_and_the_halvings():
+    from types import SimpleNamespace
+
+    from ilcm.zero_offset import seed_lines
+
+    corner = SimpleNamespace(vdd=VDD, name="tt", process="tt")
+    timing = {"anchor": ANCHOR, "delay": 30e-12}
+    lines = "\n".join(seed_lines(corner, (2, 7, 64), timing, NOMINAL, BRACKET, "s", ends=False))
+    assert "s_low.txt" not in lines and "s_high.txt" not in lines and "bit_high" not in lines
+    assert lines.count("wrdata s_r") == rounds_for(2 * BRACKET)
+    assert len(re.findall(r"(?m)^tran ", lines)) == rounds_for(2 * BRACKET) + 1
+    with_ends = "\n".join(seed_lines(corner, (2, 7, 64), timing, NOMINAL, BRACKET, "s"))
+    assert len(re.findall(r"(?m)^tran ", with_ends)) == rounds_for(2 * BRACKET) + 3 and "if $bit_high" in with_ends

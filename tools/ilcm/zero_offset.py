@@ -18,8 +18,9 @@ INTERPOLATOR_RESISTORS = ("R1", "R2", "R3", "R4")
 STRENGTH = 7
 
 # Seed search: a bracket about the nominal zero, halved in the same session until it is under the resolution.
-# The offsets' sigma is under 1 ps, so 3 ps either side holds over three sigma. A seed outside it is searched once
-# more over WIDENED and then fails.
+# The offsets' sigma is under 1 ps, so 3 ps either side holds over three sigma, and the first bracket's ends are
+# not run: halvings that all read the same way put the zero outside it. Such a seed is searched once more over
+# WIDENED, whose ends are run, and then fails.
 BRACKET = 3e-12
 WIDENED = 9e-12
 RESOLUTION = 0.1e-12
@@ -140,8 +141,9 @@ def phase_error(skew, offsets):
     return abs(float(skew)) + abs(worst_offset(offsets))
 
 
-def seed_lines(corner, setting, timing, centre, half_width, name):
-    """Control lines of one seed: a free run, then the bracket's ends and its halvings, each a pulse run.
+def seed_lines(corner, setting, timing, centre, half_width, name, ends=True):
+    """Control lines of one seed: a free run, then the bracket's ends (where asked) and its halvings, each a pulse
+    run.
 
     The bisection runs inside ngspice, so its state is kept in shell variables, which outlive the plot of each
     run. A pulse is aimed from the seed's own first free crossing after PTC_PULSE_AT and the nominal pulse delay.
@@ -172,23 +174,24 @@ def seed_lines(corner, setting, timing, centre, half_width, name):
                 f"wrdata {wave} {DECISION_PROBES}",
                 "let bit = v(bb)[length(v(bb)) - 1]"]
 
-    lines += pulse("$low", f"{name}_low.txt") + ['set bit_low = "$&bit"']
-    lines += pulse("$high", f"{name}_high.txt") + ['set bit_high = "$&bit"']
+    halvings = []
+    for k in range(rounds_for(2 * half_width)):
+        halvings += ["let aim = ($low + $high) / 2", 'set aim = "$&aim"']
+        halvings += pulse("$aim", f"{name}_r{k}.txt")
+        halvings += [f"if bit > {middle:.6g}", "set high = $aim", "else", "set low = $aim", "end"]
+    if not ends:
+        return lines + halvings
 
     # halvings only when the ends hold the zero
-    lines.append(f"if $bit_high - $bit_low > {middle:.6g}")
-    for k in range(rounds_for(2 * half_width)):
-        lines += ["let aim = ($low + $high) / 2", 'set aim = "$&aim"']
-        lines += pulse("$aim", f"{name}_r{k}.txt")
-        lines += [f"if bit > {middle:.6g}", "set high = $aim", "else", "set low = $aim", "end"]
-    lines.append("end")
-    return lines
+    lines += pulse("$low", f"{name}_low.txt") + ['set bit_low = "$&bit"']
+    lines += pulse("$high", f"{name}_high.txt") + ['set bit_high = "$&bit"']
+    return lines + [f"if $bit_high - $bit_low > {middle:.6g}"] + halvings + ["end"]
 
 
-def seed_waves(folder, name, rounds):
-    """The decision runs that a seed's session wrote: the two ends, then whichever halvings ran."""
+def seed_waves(folder, name, rounds, ends=True):
+    """The decision runs that a seed's session wrote: the two ends where asked, then whichever halvings ran."""
     folder = Path(folder)
-    waves = [read_wrdata(folder / f"{name}_low.txt"), read_wrdata(folder / f"{name}_high.txt")]
+    waves = [read_wrdata(folder / f"{name}_low.txt"), read_wrdata(folder / f"{name}_high.txt")] if ends else []
     for k in range(rounds):
         path = folder / f"{name}_r{k}.txt"
         if not path.is_file():
@@ -197,9 +200,10 @@ def seed_waves(folder, name, rounds):
     return waves
 
 
-def seed_result(folder, name, log, centre, half_width, vdd):
+def seed_result(folder, name, log, centre, half_width, vdd, ends=True):
     """(side, zero) from the files and log of one seed's session: side as bracket_side gives it, and zero (s) only
-    when side is 0. Every decision is read again from its waveform, so a latch that did not decide fails here."""
+    when side is 0. Every decision is read again from its waveform, so a latch that did not decide fails here.
+    Without the ends, halvings that all read 1 put the zero below the bracket and all 0 above it."""
     folder = Path(folder)
     free = ring.lower_crossings(read_wrdata(folder / f"{name}_free.txt"))
     anchor = read_anchor(log)
@@ -210,25 +214,31 @@ def seed_result(folder, name, log, centre, half_width, vdd):
 
     rounds = rounds_for(2 * half_width)
     landed, decisions = [], []
-    for wave in seed_waves(folder, name, rounds):
+    for wave in seed_waves(folder, name, rounds, ends):
         pulse_at, _ = ring.pulse_centre(wave, vdd)
         kept = wave["time"] > pulse_at - 0.1e-9
         latch = np.maximum(wave["v(xsampa.op)"][kept], wave["v(xsampa.on)"][kept])
         decisions.append(ring.decision_bit(wave["v(bb)"][-1], latch.max(), vdd))
         landed.append(ring.pulse_error(free, pulse_at, centre))
+    low, high = centre - half_width, centre + half_width
+    if not ends:
+        if len(landed) != rounds:
+            raise SimulationError(f"{name}: {len(landed)} of {rounds} halvings ran")
+        if len(set(decisions)) == 1:
+            return (-1 if decisions[0] else 1), None
+        return 0, aimed_zero(bisection_aims(low, high, decisions)[2:], landed, decisions, name)
     side = bracket_side(decisions[0], decisions[1])
     if side:
         return side, None
     if len(landed) != rounds + 2:
         raise SimulationError(f"{name}: {len(landed) - 2} of {rounds} halvings ran")
-    aims = bisection_aims(centre - half_width, centre + half_width, decisions)
-    return 0, aimed_zero(aims, landed, decisions, name)
+    return 0, aimed_zero(bisection_aims(low, high, decisions[2:]), landed, decisions, name)
 
 
-def bisection_aims(low, high, decisions):
+def bisection_aims(low, high, halvings):
     """The errors that the session aimed at: its two ends, then each halving as the decisions before it chose."""
     aims = [low, high]
-    for bit in decisions[2:]:
+    for bit in halvings:
         aims.append(0.5 * (low + high))
         if bit:
             high = aims[-1]
@@ -255,23 +265,23 @@ def aimed_zero(aims, landed, decisions, name="seed"):
     return 0.5 * (below + above) + float(np.mean(misses))
 
 
-def seed_search(corner, include, netlist, setting, timing, centre, half_width, name):
+def seed_search(corner, include, netlist, setting, timing, centre, half_width, name, ends=True):
     """One seed's session over centre +- half_width, and its result as seed_result gives it."""
     body = ring.bench_body(corner, include)
     body += "Bg_all g_all 0 v = max(max(v(g0), v(g1)), v(g2))\n"
     body += f".ic v(p1)=0 v(p2)={corner.vdd} v(p3)=0\n"
-    body += control(*seed_lines(corner, setting, timing, centre, half_width, name))
+    body += control(*seed_lines(corner, setting, timing, centre, half_width, name, ends))
     log = run(corner, name, deck(corner, "detector zero under mismatch", body, netlist=netlist))
-    return seed_result(corner.dir, name, log, centre, half_width, corner.vdd)
+    return seed_result(corner.dir, name, log, centre, half_width, corner.vdd, ends)
 
 
 def seed_zero(corner, include, setting, timing, nominal, seed):
     """The zero of one seed, widened once if it lies outside the first bracket."""
     netlist = corner.dir / f"cells_zero_seed{seed}.spice"
     netlist.write_text(drawn_cells(Path(corner.netlist).read_text(), seed))
-    for half_width in (BRACKET, WIDENED):
+    for half_width, ends in ((BRACKET, False), (WIDENED, True)):
         name = f"zoff_seed{seed}_{round(half_width * 1e12)}ps"
-        side, zero = seed_search(corner, include, str(netlist), setting, timing, nominal, half_width, name)
+        side, zero = seed_search(corner, include, str(netlist), setting, timing, nominal, half_width, name, ends)
         if side == 0:
             print(f"# zero offset seed {seed}: {(zero - nominal) * 1e12:+.3f} ps", flush=True)
             return zero
