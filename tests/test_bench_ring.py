@@ -7,7 +7,7 @@ import pytest
 
 from ilcm.bench_ring import (BANDS, CODES, RANGES, TUNING_CODES, bits, code_levels, free_frequency, load_includes,
                              DAC_SOURCES, code_currents, dac_copies, nearest_setting, sensed_idac, source_on, pick_range, ptc_null, pulse_error, ptc_peaks, ptc_slopes, pulse_centre,
-                             setting_for, tuning_figures, worst_step, decision_bit, largest_signed, zero_bracket,
+                             setting_for, tuning_figures, worst_step, decision_bit, zero_bracket,
                              zero_search, SETTLE_EDGE, SETTLE_HORIZON,
                              SETTLE_STEPS, SETTLE_TOLERANCE, code_pwl, initial_solution, print_settling,
                              settle_codes, settle_figures, settle_segments, settle_verdict, upstream_levels,
@@ -593,23 +593,6 @@ def test_decision_bit_refuses_no_decision(level, latch):
     with pytest.raises(SimulationError):
         decision_bit(level, latch, VDD)
 
-
-@pytest.mark.parametrize("values, largest", [([0.2, -4.1, 3.9], -4.1), ([1.0, 4.2, -0.5], 4.2), ([-0.3], -0.3)])
-def test_largest_signed_keeps_the_sign(values, largest):
-    assert largest_signed(values) == pytest.approx(largest)
-
-
-@pytest.mark.parametrize("values", [[], [0.1, float("nan")]])
-def test_largest_signed_refuses_gaps(values):
-    with pytest.raises(SimulationError):
-        largest_signed(values)
-
-# settling runs
-
-def test_settle_codes_step_from_the_6ghz_code():
-    codes = settle_codes(83)
-    assert codes[0] == 83
-    assert list(np.diff(codes)) == list(SETTLE_STEPS)
 
 
 def test_settle_codes_stay_on_the_dac():

@@ -52,6 +52,9 @@ DAC_MARGIN = 12
 PRESET_STEPS = 3
 ZERO_SEEDS = 30
 ENDS_HZ = (5.0e9, 7.0e9)
+# rough tuning steps, for the length and step of the ends' tuning runs
+BAND_RATIO = 1.06
+RANGE_RATIO = 1.3
 LOCK_LIMIT = 10e-12
 TSTEP = "3p"
 
@@ -745,7 +748,12 @@ def range_ends(corner, codes):
     loop's own range, for the phase error at the range's ends."""
     folder = in_folder(corner, "range_ends")
     include = zero_include(folder)
-    settings = bench_ring.setting_near(folder, include, codes[0], ENDS_HZ)
+    preset_range, preset_band, _ = codes
+
+    def estimate(range_code, band):
+        return F_TARGET * BAND_RATIO ** (preset_band - band) * RANGE_RATIO ** (range_code - preset_range)
+
+    settings = bench_ring.setting_near(folder, include, preset_range, ENDS_HZ, estimate)
     with ThreadPoolExecutor(max_workers=len(ENDS_HZ)) as pool:
         points = {hz: pool.submit(bench_ring.detector_at, folder, include, settings[hz], hz) for hz in ENDS_HZ}
         return {hz: point.result() for hz, point in points.items()}

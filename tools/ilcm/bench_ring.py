@@ -40,8 +40,10 @@ LOAD_CELLS = ("s2d", "sampler")
 # Phases of the pulse against the ring, as fractions of its period. Closer near the null for the slopes.
 PHASES = (-0.5, -0.25, -0.125, -0.0625, 0.0, 0.0625, 0.125, 0.25, 0.5)
 
-# Detector zero: one pulse a run at strength 7, bb read once the latch has set
+# The tuning grid runs the middle code of every band that these reach
 DETECTOR_HZ = (5.0e9, 6.0e9, 7.0e9)
+
+# Detector zero: one pulse a run at strength 7, bb read once the latch has set
 ZERO_SPAN = 1 / 8
 ZERO_RESOLUTION = 0.1e-12
 ZERO_ROUNDS = 12
@@ -724,14 +726,6 @@ def zero_search(decide, low, high, resolution, rounds):
                           f"{(above - below) * 1e12:.3f} ps, wider than {resolution * 1e12:.2f} ps")
 
 
-def largest_signed(values):
-    """The value of largest magnitude, with its sign."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise SimulationError("no values, or a value that is not a number, to take the largest from")
-    return float(values[np.argmax(np.abs(values))])
-
-
 def detector_zero(corner, include, setting, timing, null, tag):
     """Zero of sampler A on the ring bench's deck with the pulse present, searched from null - T/8 to null + T/8."""
     free, delay, period, anchor = timing["free"], timing["delay"], timing["period"], timing["anchor"]
@@ -756,27 +750,6 @@ def detector_zero(corner, include, setting, timing, null, tag):
 
     low, high = null - ZERO_SPAN * period, null + ZERO_SPAN * period
     return zero_search(decide, low, high, ZERO_RESOLUTION, ZERO_ROUNDS)
-
-
-def detector_setting(curve, range_code, hz):
-    try:
-        band, code = setting_for(curve, hz)
-    except SimulationError as missed:
-        print(f"# {missed}; the detector runs at the nearest band", flush=True)
-        band, code = nearest_setting(curve, hz)
-    return range_code, band, code
-
-
-def detector_point(corner, include, curve, range_code, hz, located=None):
-    """Setting, timing, null and zero at one frequency; located holds the first three where the bench has them."""
-    if located is None:
-        return detector_at(corner, include, detector_setting(curve, range_code, hz), hz)
-    setting, timing, null = located
-    try:
-        zero, runs = detector_zero(corner, include, setting, timing, null, f"{round(hz / 1e9)}g")
-    except SimulationError as missed:
-        raise SimulationError(f"detector at {hz / 1e9:.1f} GHz: {missed}")
-    return setting, timing, null, zero, runs
 
 
 def detector_at(corner, include, setting, hz):
@@ -808,12 +781,16 @@ def band_for(bottoms, tops, target):
     return None if best is None else best[:2]
 
 
-def setting_near(corner, include, range_code, targets, name="near"):
+def setting_near(corner, include, range_code, targets, estimate=None, name="near"):
     """(range, band, code) on this deck for each target: every band at the DAC's ends at range_code, the band that
     holds the target nearest its middle, then one secant step on the code. A target that no band at range_code
-    holds is looked for at the neighbouring ranges, and failing those at the nearest band end."""
-    def guess(_range, _band, _code):
-        return 2.5e9, 12.0e9
+    holds is looked for at the neighbouring ranges, and failing those at the nearest band end. estimate(range,
+    band) gives a rough frequency that sets each run's length and step."""
+    def guess(range_code, band, code):
+        if estimate is None:
+            return 2.5e9, 12.0e9
+        rough = estimate(range_code, band)
+        return rough / 1.6, rough * 1.5
 
     grids = {}
 
@@ -1215,30 +1192,19 @@ def main():
     print_figure("ptc_beta", beta)
     print_figure("ilo_bw_mhz", -np.log(1 - beta) * REF_HZ / (2 * np.pi) / 1e6)
 
-    # Detector zero against the null at each frequency, both as e = free crossing - pulse centre. Zero minus null
-    # is positive when bb flips at a later ring than the null, the sign of the loop bench's null_skew_ps.
+    # Detector zero against the null at 6.0 GHz, both as e = free crossing - pulse centre. Zero minus null is
+    # positive when bb flips at a later ring than the null, the sign of the loop bench's null_skew_ps. The range's
+    # ends are the loop bench's, beside its mismatch seeds.
     detector_started = time.monotonic()
     with ThreadPoolExecutor(DETECTOR_WORKERS) as pool:
-        points = {hz: pool.submit(detector_point, corner, include, curve, chosen, hz) for hz in DETECTOR_HZ
-                  if hz != TARGET_HZ}
-        points[TARGET_HZ] = pool.submit(detector_point, corner, include, curve, chosen, TARGET_HZ,
-                                        ((chosen, band, code), timing, null))
+        point = pool.submit(detector_zero, corner, include, (chosen, band, code), timing, null, "6g")
         settling = settle_runs(corner, include, (chosen, band, code), curve, pool)
-        points = {hz: points[hz].result() for hz in DETECTOR_HZ}
+        zero, zero_runs = point.result()
         detector_minutes = (time.monotonic() - detector_started) / 60
         settled = settling()
-    skews, zero_runs = [], 0
-    for hz in DETECTOR_HZ:
-        tag = f"{round(hz / 1e9)}g"
-        setting, point_timing, point_null, zero, runs = points[hz]
-        zero_runs += runs
-        print(f"# detector {tag}: range {setting[0]}, band {setting[1]}, code {setting[2]}, "
-              f"zero {zero * 1e12:.2f} ps, null {point_null * 1e12:.2f} ps", flush=True)
-        print_figure(f"detector_f_ghz_{tag}", 1e-9 / point_timing["period"])
-        print_figure(f"detector_null_ps_{tag}", point_null * 1e12)
-        print_figure(f"detector_zero_ps_{tag}", (zero - point_null) * 1e12)
-        skews.append((zero - point_null) * 1e12)
-    print_figure("detector_zero_ps", largest_signed(skews))
+    print(f"# detector 6g: range {chosen}, band {band}, code {code}, zero {zero * 1e12:.2f} ps, "
+          f"null {null * 1e12:.2f} ps", flush=True)
+    print_figure("detector_zero_ps_6g", (zero - null) * 1e12)
     print_figure("detector_zero_runs", zero_runs)
     print_figure("detector_minutes", detector_minutes)
 

@@ -102,14 +102,17 @@ its limiters, which set the null. The zero's mismatch run (tools/ilcm/zero_offse
 every device of the samplers, injpulse, refbuf and the ring (sigma 20 mV / sqrt(nfin)) and 0.5% on the
 interpolator's R1 to R4, each cell from its own stream of the seed. It finds the nominal zero with the search above,
 over T/8 either side of the pulse centre, and then each seed's zero on the same deck and setting. Each seed runs in
-one ngspice session. A free run gives the seed's own crossings, since the ring's mismatch moves them, and then the
-two ends of a bracket 3 ps either side of the nominal zero and six halvings, decided inside ngspice, take the
-bracket under 0.1 ps. Every decision is read again from its waveform afterwards. A seed whose zero lies outside
-the bracket is searched once more over 9 ps either side, and then fails. The ring bench runs seeds 0 to 29 at its
-6.0 GHz setting and prints the worst offset with its sign (zero_offset_worst_ps) and, for 5.0, 6.0 and 7.0 GHz,
-phase_err_5g_ps, _6g and _7g, the magnitude of the zero minus the null plus that of the worst offset. The offsets
-are measured at 6.0 GHz only, and each frequency takes the same worst one. The loop bench calls the same function
-at its own setting.
+one ngspice session. A free run gives the seed's own crossings, since the ring's mismatch moves them, and then six
+halvings of a bracket 3 ps either side of the nominal zero, decided inside ngspice, take it under 0.1 ps. The
+bracket's ends are not run, because halvings that all read the same way already show a zero outside it. Every
+decision is read again from its waveform afterwards. A seed whose zero lies outside the bracket, or within the last
+halving of its end, is searched once more over 9 ps either side with both ends run, and then fails. The loop bench
+runs seeds 0 to 29 at its preset codes and prints the worst offset with its sign (zero_offset_worst_ps). It also
+finds, on the ring bench's deck in its own range, the settings nearest 5.0 and 7.0 GHz (every band at the DAC's two
+ends, then one secant step on the code) and the null and zero there, and prints phase_err_5g_ps and phase_err_7g_ps,
+the magnitude of the zero minus the null plus that of the worst offset. The offsets are measured at 6.0 GHz only,
+and each frequency takes the same worst one. The ring bench prints the zero against the null at its own settings
+(detector_zero_ps_5g, _6g and _7g) but runs no seeds, so that the 30-seed run is made once a corner.
 
 | ring bench, strength 7 | tt | ss | ff |
 |---|---|---|---|
