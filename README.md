@@ -104,8 +104,9 @@ met at tt only, and its first pulls lean the other way from the transistors' (do
 
 A DAC step settles in 3.86, 5.17 and 2.54 ns. From the operating point the ring is inside 0.05% after about 3 ns,
 but its tail still drifts 0.14-0.17% in 100 ns, so settle_op reads its 16 ns window, and a start from zero reads
-its 60 ns window. No circuit slip that a model row catches has been found in seven recorded attempts
-(doc/failures.md), so that fault is still on the pending list.
+its 60 ns window. The circuit fault on a model row is the DAC's sources at an eighth of their fins,
+which reset_to_lock catches at ss (10.144 us, model bench on a patched copy of 28b9ac5), so CI reruns the model
+bench at every corner for it.
 
 The whole CI run took 80.4 minutes on 8 cores, over the 60 minutes it aims at (runs/ci-times.md). The ring
 bench took 43.8-55.1 minutes a corner and the loop bench 41.3-44.9, most of it in the two zero mismatch runs of 30

@@ -1745,6 +1745,37 @@ bang-bang loop with the ring's noise on grows far more slowly than the LSB. The 
 failed (slips, lock not held again), but no row holds them. Runs: `signoff sim signoff/ilcm.toml model --corner
 tt|ss|ff` on a copy of 718b51e with the slip.
 
+## The DAC's sources at an eighth of their fins (model bench at tt, ss and ff, caught at ss)
+
+The eighth attempt at a circuit slip that a model row catches draws idac's 8-LSB thermometer elements at 96 fins,
+the LSB's size, and the binary sources at 12, 24 and 48 fins, so every switched source carries an eighth of its
+current against the reference diode. Near 6.0 GHz the DAC then spans about half a band step on the bench's own fits
+(0.45 at tt, range 2, band 9, 0.6 at ss, range 3, band 5, and 0.44 at ff, range 1, band 10), and adjacent bands
+there no longer overlap. At ss the logic's range count picks range 3, where band 5 runs from 5.986 to 6.143 GHz and
+band 6 stops at 5.877 GHz, so 6.0 GHz lies 12 codes above band 5's lowest code. The search's result in band 5 (code
+11) counts as an end, the band steps to band 6, whose search ends at code 127 about 2% short, and band 5's code is
+taken back. The detour through band 6 takes 390 cycles, and the start from 0 ps locks only after 10.144 us. The
+fit's own setting at ss is range 2, band 4, code 127, 0.22% under 6.0 GHz, where the strapped tracking runs sit on
+the DAC's rail, so track_bw_mhz is left out at ss too.
+
+| corner | fit's setting (range, band, code) | reset_to_lock | tracking_bandwidth | bench minutes, CPU minutes |
+|---|---|---|---|---|
+| tt | 2, 9, 125 | 9.516 us | 0.332 MHz | 10.6, 17.0 |
+| ss | 2, 4, 127 | 10.144 us (missed) | not measured | 11.4, 17.9 |
+| ff | 1, 10, 37 | 8.14 us | 0.546 MHz | 12.4, 20.2 |
+
+We chose the ratio before simulating, from the logic testbench's committed fits with every DAC current scaled toward
+code 0 and the start-up run on them in Icarus. With a quarter of the fins 6.0 GHz stays inside a band of the logic's
+range at tt and ff, and at ss it sits 0.04% from the edge of band 5, so a catch would rest on the fit's last digits.
+With an eighth it also sits at the top of band 9 at tt. A tenth or less fails tt as well, but a fit moved by under
+2% (at tt for a sixteenth, at ff for a tenth) then finds no range within 0.5% of 6.0 GHz, and the bench stops, which
+is no catch. On the bench's own ss fit with its tuning scaled from -0.2% to +1% every scale still fails
+reset_to_lock, most of them with no lock at all, while a fit 0.3% lower would lock in 8.26 us. The patch is kept as
+the fault dac_sources_eighth on reset_to_lock, and CI reruns the model bench at tt, ss and ff for it.
+Runs: `signoff sim signoff/ilcm.toml model --corner tt|ss|ff --out build/model_tt|ss|ff` on a copy of 28b9ac5 with
+tests/faults/dac_sources_eighth.patch of c1dfc59 applied (ss and ff side by side), and scratch lock_time runs of
+tb_model on the three model_parameters.txt files with the tuning scaled.
+
 ## The settled loop on the centred sample NAND (clean-clone CI of de5d290)
 
 This is the first reading of phase_error as |zero| plus the worst zero offset, on the sample NAND of 7 fins. The
