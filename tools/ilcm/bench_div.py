@@ -3,6 +3,7 @@
 import math
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -337,17 +338,22 @@ def main():
     print_figure("f_ring_top_ghz", ring / 1e9)
     print_figure("f_top_ghz", top / 1e9)
 
-    miscounts = {}
-    passed = {}
-    for frequency, tag in ((F_LOW, "low"), (top, "top")):
-        wrong, seen = sweep(corner, frequency, tag)
-        for n, counts in seen.items():
-            print(f"# {frequency / 1e9:.4g} GHz N = {n}: counts {counts.tolist()}", flush=True)
-        miscounts[tag] = wrong
-        passed[tag] = seen[FMAX_N].tolist() == [FMAX_N] * COUNTED_PERIODS
+    # the two sweeps and the power run go side by side, each in decks of its own
+    with ThreadPoolExecutor(3) as pool:
+        sweeps = {tag: (frequency, pool.submit(sweep, corner, frequency, tag))
+                  for frequency, tag in ((F_LOW, "low"), (top, "top"))}
+        powered = pool.submit(power, corner)
+        miscounts = {}
+        passed = {}
+        for tag, (frequency, done) in sweeps.items():
+            wrong, seen = done.result()
+            for n, counts in seen.items():
+                print(f"# {frequency / 1e9:.4g} GHz N = {n}: counts {counts.tolist()}", flush=True)
+            miscounts[tag] = wrong
+            passed[tag] = seen[FMAX_N].tolist() == [FMAX_N] * COUNTED_PERIODS
 
-    # A miscount in the power run counts too, so that a wrong divider shows as a figure and never as a crash.
-    used, wrong = power(corner)
+        # A miscount in the power run counts too, so that a wrong divider shows as a figure and never as a crash.
+        used, wrong = powered.result()
     print_figure("miscounts_low", miscounts["low"])
     print_figure("miscounts_top", miscounts["top"])
     print_figure("miscounts", miscounts["low"] + miscounts["top"] + wrong)

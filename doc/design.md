@@ -89,12 +89,12 @@ and x0.69 at ff against tt. One sizing can't hold the zero on the null at every 
 and strength 7 over tt, ss and ff, which leaves ss early and ff late by about the same amount. The attempts are in
 Design failures ("Centring the sample instant over the corners").
 
-The ring bench measures the zero on its own deck with the pulse present. At the band and code nearest 5.0, 6.0 and
-7.0 GHz it locates the null from the phase transfer at strength 7 and then searches for the error e at which bb
-flips. Each search run holds one pulse, and bb is read after the latch has regenerated. The ends at the null -T/8
+The zero is measured on the ring bench's deck with the pulse present. At a band and code it locates the null from
+the phase transfer at strength 7 and then searches for the error e at which bb flips. The ring bench does this at
+its 6.0 GHz setting, and the loop bench at the settings nearest 5.0 and 7.0 GHz in its own range. Each search run holds one pulse, and bb is read after the latch has regenerated. The ends at the null -T/8
 and +T/8 run first, then every run halves the bracket until it is under 0.1 ps. A point with no null, or with no
-single flip over that span, stops the bench. The bench prints the zero minus the null as detector_zero_ps_5g, _6g
-and _7g. It is positive when bb flips on a later ring than the null, and the loop then parks the ring that much
+single flip over that span, stops the bench. The zero minus the null is printed as detector_zero_ps_6g (ring bench)
+and end_zero_ps_5g and end_zero_ps_7g (loop bench). It is positive when bb flips on a later ring than the null, and the loop then parks the ring that much
 late.
 
 The zero also moves with mismatch: the samplers' offset, the sample NAND against the pulse NAND, and the ring with
