@@ -1789,3 +1789,29 @@ cycles before the searched edge. model_agreement read 12.4%, 25.8% and 69.5%, me
 strapped at the held codes and fraction. At ff the transistors' first pulls (0.08 up, 0.34 down) and the model's
 (0.30 up, 0.06 down) lean opposite ways, which fits the dither's phase being a cycle apart between the two.
 Run: `bash .ci/run` on a clean clone of de5d290.
+
+## The zero's mismatch run made twice a corner (CI time)
+
+The whole CI took 80.4 minutes on 8 cores against its 60-minute aim. The ring bench and the loop bench each ran the
+zero's 30-seed mismatch run, at settings a few codes apart, and read the same worst offsets within 0.05 ps (-1.60
+and -1.64 ps at tt, -2.14 and -2.13 at ss, -1.17 and -1.23 at ff). Together these runs were about half of the two
+benches' 210 CPU minutes a corner. The seeds now run once a corner, in the loop bench, which also finds the settings
+nearest 5.0 and 7.0 GHz on the ring bench's deck in its own range and reads the null and the zero there, so
+phase_error_5g and phase_error_7g come from the loop bench. A seed's first bracket no longer runs its two ends:
+six halvings that all read alike show a zero outside the bracket, and such a seed goes to the widened search, whose
+ends are run. The offsets moved by at most 0.012 ps at ff, through the mean landing of fewer pulses. The divider
+bench runs its two count sweeps and its power run side by side, with the same figures at tt.
+
+| bench, corner | before: minutes (CPU minutes) | after |
+|---|---|---|
+| ring, tt | 49.9 (53.6) | 11.5 (15.9) |
+| loop, tt | 44.9 (84.0) | 22.1 (65.6) |
+| loop, ss | 41.3 (73.0) | 21.5 (62.1) |
+| loop, ff | 41.6 (90.4) | 26.0 (87.8) |
+| divider, tt | 7.7 | 3.9 |
+
+The figures before are from the clean-clone CI of de5d290, with every bench side by side, and those after are from
+`signoff sim signoff/ilcm.toml ring|div --corner tt` on e2dba1c and fc7bd67 and `signoff sim signoff/ilcm.toml loop
+--corner tt|ss|ff` on 6b471e0, e2dba1c and fea6bac, one to three benches side by side. At 7.0 GHz at ss the loop's
+range puts the setting at band 1, code 59, and phase_error_7g reads 6.89 ps there (6.78 ps at the ring bench's
+range 3 before), so it stays missed. The other ring figures at tt are unchanged to the last digit.
