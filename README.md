@@ -58,7 +58,7 @@ The project's own rows on the detector read as follows in the same run.
 | tracking_bandwidth | <= 2.5 MHz | 1.81 | 1.756 | 1.881 | model |
 | lock_typical | >= 10 reference cycles | 10 |  |  | schematic |
 | lock | >= 10 reference cycles | 10 | 10 | 10 | schematic |
-| phase_error | <= 4 ps | 3.136 | 2.337 | 3.491 | schematic |
+| phase_error | <= 4 ps | 3.135 | 2.336 | 3.495 | schematic |
 | reference_spur | <= -30 dBc | -47.76 | -40.7 | -48.27 | schematic |
 | power | <= 12 mW | 2.352 |  |  | schematic |
 | model_agreement | <= 20 % | 12.36 | 25.79 (missed) | 69.54 (missed) | model and schematic |
@@ -73,7 +73,7 @@ The project's own rows on the detector read as follows in the same run.
 | flow_hold | >= 0 ps | no bench |  |  | layout |
 <!-- RESULTS END -->
 
-Figures in this section come from the clean-clone CI run of de5d290 (schematic unless called model) unless they name
+Figures in this section come from the clean-clone CI run of 8d37491 (schematic unless called model) unless they name
 another run. The ring reaches 5.0-7.0 GHz with margin at every corner (2.76-10.64 GHz at tt, 2.49-8.06 at ss and
 3.36-13.11 at ff), with at least 31.2% band overlap, 1.41 band steps of DAC span and a worst DAC step of +0.34 LSB
 over 10 mismatch seeds, and the divider counts right to 1.1 times each corner's fastest ring. The injection
@@ -86,17 +86,18 @@ and with a ring held 2% off (both end in cal_fail), a start 6 LSB off and two re
 
 The detector samples at the injection, so the loop settles at sampler A's zero and not at the injection null. The
 sample NAND is sized once so that the zero at 6.0 GHz and strength 7 is centred over the corners. On the ring
-bench's deck it sits +0.46, -1.72 and +1.89 ps from the null at tt, ss and ff (it was +3.71, +2.45 and +4.16 ps),
-and at 5.0 and 7.0 GHz +1.85 and -0.51 ps at tt, -1.52 and -4.64 ps at ss and +1.02 and +0.27 ps at ff. Over 30
-mismatch seeds of the samplers, the pulse path and the ring the zero moves by at most -1.60, -2.14 and -1.17 ps. The
-phase errors at 5.0 and 7.0 GHz, the zero plus that worst offset, are 3.45 and 2.11 ps at tt, 3.66 and 6.78 ps at ss
-and 2.19 and 1.45 ps at ff (rows of the project's own, phase_error_5g and phase_error_7g). 7.0 GHz at ss misses,
-because the null there sits +3.1 ps after the pulse centre and one fixed sample delay does not follow it.
+bench's deck it sits +0.46, -1.72 and +1.89 ps from the null at tt, ss and ff (it was +3.71, +2.45 and +4.16 ps).
+At the settings nearest 5.0 and 7.0 GHz in the loop's range it sits +1.69 and -0.28 ps from the null at tt, -1.46
+and -4.76 ps at ss and +1.28 and +0.75 ps at ff. Over 30 mismatch seeds of the samplers, the pulse path and the
+ring the zero moves by at most -1.64, -2.13 and -1.24 ps. The phase errors at 5.0 and 7.0 GHz, the zero plus that
+worst offset, are 3.33 and 1.92 ps at tt, 3.59 and 6.89 ps at ss and 2.52 and 1.99 ps at ff (rows of the project's
+own, phase_error_5g and phase_error_7g, from the loop bench). 7.0 GHz at ss misses, because the null there sits
++3.2 ps after the pulse centre and one fixed sample delay does not follow it.
 
 The loop bench finds sampler A's zero itself on the whole core at its preset codes, with the pulse present, and
 starts the transistor runs there, with the fraction strapped so that the ring's drift equals the pulse's pull. The
 zero sits +1.50, -0.21 and +2.26 ps from the null at tt, ss and ff, and with the worst zero offset of its own 30
-mismatch seeds (-1.64, -2.13 and -1.23 ps) the phase error is 3.14, 2.34 and 3.49 ps, met at every corner. Lock is
+mismatch seeds (-1.64, -2.13 and -1.24 ps) the phase error is 3.14, 2.34 and 3.50 ps, met at every corner. Lock is
 held for all 10 cycles of run L at every corner, with reference spurs of -47.8, -40.7 and -48.3 dBc and 2.35, 2.11
 and 2.73 mW. Run L's mean sits -0.31, +0.62 and -2.07 ps from the zero, so the project's own held_from_zero row
 (0.5 ps) is met at tt only. The model's step response differs from the transistors' by 12.4%, 25.8% and 69.5%,
@@ -108,10 +109,11 @@ its 60 ns window. The circuit fault on a model row is the DAC's sources at an ei
 which reset_to_lock catches at ss (10.144 us, model bench on a patched copy of 28b9ac5), so CI reruns the model
 bench at every corner for it.
 
-The whole CI run took 80.4 minutes on 8 cores, over the 60 minutes it aims at (runs/ci-times.md). The ring
-bench took 43.8-55.1 minutes a corner and the loop bench 41.3-44.9, most of it in the two zero mismatch runs of 30
-seeds each, since benches share no results. The ring bench's seeds now run four at a time (not yet timed in a whole
-run), and its time-out is 90 minutes. doc/failures.md has each miss with its cause, and signoff/pending lists every
+The whole CI run took 81.1 minutes on 8 cores, over the 60 minutes it aims at (runs/ci-times.md). Its sign-off
+spent 56.5 minutes on the rows and 23.8 on the three faults, which signoff runs one after another. The zero's 30-seed
+mismatch run is now made once a corner, in the loop bench, so the ring bench took 17.6-21.3 minutes a corner (43.8-55.1
+before) and the loop bench 35.3-39.1 (41.3-44.9). The time this saved went to the circuit fault, which reruns the
+model bench at every corner (11.9-12.2 minutes). doc/failures.md has each miss with its cause, and signoff/pending lists every
 row not yet met.
 
 ## Using it

@@ -136,6 +136,16 @@ phase_error_7g are rows of the project's own, and they stay on the pending list 
 delay that follows the band takes over. The specification's phase_error row is the loop bench's, at its own
 setting.
 
+The two rows now come from the loop bench, at the settings nearest 5.0 and 7.0 GHz in its own range 2, with the
+worst offset of its own seeds. In the clean-clone CI of 8d37491 they read as below (schematic).
+
+| loop bench, strength 7 | tt | ss | ff |
+|---|---|---|---|
+| band, code at 5.0 and 7.0 GHz | 13 and 61, 7 and 51 | 9 and 81, 1 and 59 | 15 and 4, 11 and 45 |
+| z at 5.0 and 7.0 GHz | +1.69, -0.28 ps | -1.46, -4.76 ps | +1.28, +0.75 ps |
+| worst zero offset of 30 seeds | -1.64 ps | -2.13 ps | -1.24 ps |
+| phase error at 5.0 and 7.0 GHz | 3.33, 1.92 ps | 3.59, 6.89 ps | 2.52, 1.99 ps |
+
 A sample before the pulse is the later route. It needs a delay of about a third of the ring's period that follows
 the ring over bands and corners. Three attempts at it are recorded in Design failures ("The detector before the
 pulse", first, second and third attempts): a gated three-stage replica of the ring starting both paths, the same
