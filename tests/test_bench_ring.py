@@ -967,3 +967,16 @@ def test_setting_near_lands_on_the_target_code_and_falls_back_to_the_next_range(
     # below range 2's slowest band, the search moves to range 1
     assert settings[low / 1.1][0] == 1
     assert sessions == ["near_r2", "near_r1", "near_code"]
+
+
+def test_setting_near_sizes_its_runs_from_the_estimate(tmp_path, monkeypatch):
+    bounds = []
+
+    def session(corner, include, name, points, guess):
+        bounds.extend(guess(*point) for point in points)
+        return {point: linear_ring(*point) for point in points}, {}
+
+    monkeypatch.setattr("ilcm.bench_ring.tuning_session", session)
+    setting_near(SimpleNamespace(dir=tmp_path), "", 2, (6.0e9,), estimate=lambda rng, band: 6.0e9 / RATIO ** band)
+    assert bounds[0] == pytest.approx((6.0e9 / 1.6, 6.0e9 * 1.5))
+    assert bounds[2] == pytest.approx((6.0e9 / RATIO / 1.6, 6.0e9 / RATIO * 1.5))

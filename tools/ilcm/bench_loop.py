@@ -52,9 +52,6 @@ DAC_MARGIN = 12
 PRESET_STEPS = 3
 ZERO_SEEDS = 30
 ENDS_HZ = (5.0e9, 7.0e9)
-# rough tuning steps, for the length and step of the ends' tuning runs
-BAND_RATIO = 1.06
-RANGE_RATIO = 1.3
 LOCK_LIMIT = 10e-12
 TSTEP = "3p"
 
@@ -746,12 +743,15 @@ def zero_mismatch(corner, codes):
 def range_ends(corner, codes):
     """Setting, timing, null and zero on the ring bench's deck at the settings nearest 5.0 and 7.0 GHz, from the
     loop's own range, for the phase error at the range's ends."""
+    from .bench_model import BAND_STEP, RANGE_SPEED
+
     folder = in_folder(corner, "range_ends")
     include = zero_include(folder)
     preset_range, preset_band, _ = codes
 
+    # the model bench's rough tuning steps, which size each tuning run's length and step
     def estimate(range_code, band):
-        return F_TARGET * BAND_RATIO ** (preset_band - band) * RANGE_RATIO ** (range_code - preset_range)
+        return F_TARGET * BAND_STEP ** (preset_band - band) * RANGE_SPEED[range_code] / RANGE_SPEED[preset_range]
 
     settings = bench_ring.setting_near(folder, include, preset_range, ENDS_HZ, estimate)
     with ThreadPoolExecutor(max_workers=len(ENDS_HZ)) as pool:

@@ -786,10 +786,10 @@ def setting_near(corner, include, range_code, targets, estimate=None, name="near
     holds the target nearest its middle, then one secant step on the code. A target that no band at range_code
     holds is looked for at the neighbouring ranges, and failing those at the nearest band end. estimate(range,
     band) gives a rough frequency that sets each run's length and step."""
-    def guess(range_code, band, code):
+    def guess(rng, band, _code):
         if estimate is None:
             return 2.5e9, 12.0e9
-        rough = estimate(range_code, band)
+        rough = estimate(rng, band)
         return rough / 1.6, rough * 1.5
 
     grids = {}

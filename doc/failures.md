@@ -1815,3 +1815,17 @@ The figures before are from the clean-clone CI of de5d290, with every bench side
 --corner tt|ss|ff` on 6b471e0, e2dba1c and fea6bac, one to three benches side by side. At 7.0 GHz at ss the loop's
 range puts the setting at band 1, code 59, and phase_error_7g reads 6.89 ps there (6.78 ps at the ring bench's
 range 3 before), so it stays missed. The other ring figures at tt are unchanged to the last digit.
+
+## The crossings on the circuits as built (ring, converter and divider benches)
+
+The crossings had last run on the 80 kOhm starver gates. On the circuits as built the divider counts right at all
+four, and the converter holds its duty at three (49.44-51.70%). At slow and cold the converter gives no whole period
+of its differential signal, the duty loop's dead state of the third review. The ring bench stops at slow and cold
+and at fast devices with slow passives. The slowest point of its range search (range 0, band 15, code 0) runs in a
+window sized for 2.0 GHz and shows only two crossings there. That is the bench's window and not yet a finding about
+the ring, which must be widened before those crossings have ring figures. With slow devices and fast passives the
+bands no longer overlap (-3.2%, a DAC span of 0.96 band steps), because the fast passives shrink the band steps'
+capacitance less than the slow devices shrink the DAC's current authority. That is a design finding and stays open.
+settle_zero reads its 60 ns window at both crossings that the ring bench finished. Nothing is mended yet, and the
+findings stand in the crossings row of the pending list.
+Run: `make crossings` on 152f3e0 (runs/crossings.md).
