@@ -1824,8 +1824,8 @@ of its differential signal, the duty loop's dead state of the third review. The 
 and at fast devices with slow passives. The slowest point of its range search (range 0, band 15, code 0) runs in a
 window sized for 2.0 GHz and shows only two crossings there. That is the bench's window and not yet a finding about
 the ring, which must be widened before those crossings have ring figures. With slow devices and fast passives the
-bands no longer overlap (-3.2%, a DAC span of 0.96 band steps), because the fast passives shrink the band steps'
-capacitance less than the slow devices shrink the DAC's current authority. That is a design finding and stays open.
+bands no longer overlap (-3.2%, a DAC span of 0.96 band steps). That is a design finding whose cause is not yet
+analysed, and it stays open.
 settle_zero reads its 60 ns window at both crossings that the ring bench finished. Nothing is mended yet, and the
 findings stand in the crossings row of the pending list.
 Run: `make crossings` on 152f3e0 (runs/crossings.md).
