@@ -106,15 +106,15 @@ met at tt only, and its first pulls lean the other way from the transistors' (do
 A DAC step settles in 3.86, 5.17 and 2.54 ns. From the operating point the ring is inside 0.05% after about 3 ns,
 but its tail still drifts 0.14-0.17% in 100 ns, so settle_op reads its 16 ns window, and a start from zero reads
 its 60 ns window. The circuit fault on a model row is the DAC's sources at an eighth of their fins,
-which reset_to_lock catches at ss (10.144 us, model bench on a patched copy of 28b9ac5), so CI reruns the model
-bench at every corner for it.
+which reset_to_lock catches at ss (10.144 us against 10 us, model, in the fault run of the same CI), so CI reruns
+the model bench at every corner for it. The catch is narrow: a fit 0.3% lower would lock in 8.26 us.
 
 The whole CI run took 81.1 minutes on 8 cores, over the 60 minutes it aims at (runs/ci-times.md). Its sign-off
 spent 56.5 minutes on the rows and 23.8 on the three faults, which signoff runs one after another. The zero's 30-seed
 mismatch run is now made once a corner, in the loop bench, so the ring bench took 17.6-21.3 minutes a corner (43.8-55.1
 before) and the loop bench 35.3-39.1 (41.3-44.9). The time this saved went to the circuit fault, which reruns the
-model bench at every corner (11.9-12.2 minutes). doc/failures.md has each miss with its cause, and signoff/pending lists every
-row not yet met.
+model bench at every corner (11.9-12.2 minutes). doc/failures.md has each miss with its cause, and signoff/pending
+lists every row not yet met.
 
 ## Using it
 
