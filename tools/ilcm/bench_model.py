@@ -42,8 +42,11 @@ SETTLE_SKIP = 4e-9
 SETTLE_STEP_AT = 6e-9
 SETTLE_STEPS = 5000
 
-# The tuning runs in two sessions side by side, and the runs after the fit go two at a time.
+# The runs after the fit go two at a time. The tuning runs in four sessions side by side with the settled runs
+# beside them, and after the fit the transfers, the settling run and the check all go side by side: the fit is the
+# bench's longest chain, and in the fault run, where this bench runs alone, it sets the CI's time.
 WORKERS = 2
+TUNE_SESSIONS = 4
 
 # Source stepping alone finds these decks' operating points, as in the ring bench, in a fraction of the time that
 # gmin stepping spends failing first. At ff one tuning session needs the gmin steps, so a deck that fails without
@@ -225,12 +228,12 @@ def print_inputs(corner, inputs):
 def fit(corner, include):
     corrections = {(RANGE_NOMINAL, band, CORRECTION_CODE) for band in CORRECTION_BANDS}
     bands = list(range(bench_ring.BANDS))
-    with ThreadPoolExecutor(WORKERS) as pool:
-        halves = [pool.submit(quick_first, tuning_points, corner, include, bands[k::WORKERS], f"model_tune{k}")
-                  for k in range(WORKERS)]
+    with ThreadPoolExecutor(TUNE_SESSIONS + 1) as pool:
+        parts = [pool.submit(quick_first, tuning_points, corner, include, bands[k::TUNE_SESSIONS],
+                             f"model_tune{k}") for k in range(TUNE_SESSIONS)]
         settled = pool.submit(quick_first, settled_runs, corner, include, sorted(corrections))
         currents = quick_first(tuning_currents, corner, include)
-        points = [point for half in halves for point in half.result()]
+        points = sorted((point for part in parts for point in part.result()), key=lambda point: point[0])
         settled = settled.result()
 
     # settled tuning
@@ -257,21 +260,24 @@ def fit(corner, include):
         probe, range_code, band, min(code + 1, 127) - 1)
     print_figure("model_lsb_6g_pct", 100 * lsb / TARGET_HZ)
 
-    # The strongest transfer and the zero search from its null run in one worker, and the settling run, the check
-    # and the weaker transfers in the other, all from one free-running timing. The setting's own settled run
+    # The strongest transfer and the zero search from its null run, the weaker transfers, the settling run and the
+    # check each in a worker of its own, the transfers from one free-running timing. The setting's own settled run
     # checks the corrected table where the loop runs.
     setting = (range_code, band, code)
     strongest = max(bench_ring.STRENGTHS)
     weaker = tuple(strength for strength in bench_ring.STRENGTHS if strength != strongest)
     timing = quick_first(bench_ring.free_timing, corner, include, setting)
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(4) as pool:
         transfer = pool.submit(quick_first, located_transfer, corner, include, setting, (strongest,), timing)
-        settle = quick_first(settling, corner, include, setting)
-        check = quick_first(settled_runs, corner, include, [setting], name="model_check")[setting][1]
-        ptc, period, _ = quick_first(bench_ring.phase_transfer, corner, include, setting, strengths=weaker,
-                                     timing=timing, prefix="weak_")
+        weak = pool.submit(quick_first, bench_ring.phase_transfer, corner, include, setting, strengths=weaker,
+                           timing=timing, prefix="weak_")
+        settle = pool.submit(quick_first, settling, corner, include, setting)
+        check = pool.submit(quick_first, settled_runs, corner, include, [setting], name="model_check")
+        ptc, period, _ = weak.result()
         strong, _, zero, zero_runs = transfer.result()
         ptc.update(strong)
+        settle = settle.result()
+        check = check.result()[setting][1]
     print_figure("model_settle_ns", settle * 1e9)
     print_figure("model_settled_err_6g_pct", 100 * (model_fit.frequency(probe, *setting) / check - 1))
 
@@ -281,7 +287,8 @@ def fit(corner, include):
     scalars = {"ref_hz": REF_HZ, "sampler_offset_s": 0.0, "sample_skew_s": zero,
                "rot_early": 1 / 6, "rot_late": 1 / 3, "settle_s": settle}
     print_inputs(corner, [
-        ("tuning", f"{len(points)} free-running points over {len(bands)} bands (decks model_tune0, model_tune1)"),
+        ("tuning", f"{len(points)} free-running points over {len(bands)} bands (decks model_tune0 to "
+                   f"model_tune{TUNE_SESSIONS - 1})"),
         ("settled tuning", f"bands {', '.join(map(str, CORRECTION_BANDS))} at code {CORRECTION_CODE} "
                            f"(deck model_settled) and the setting's own check (deck model_check)"),
         ("DAC currents", "itune at every range and code from the DAC's operating point (deck dac_sources, "

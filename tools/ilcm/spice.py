@@ -58,7 +58,7 @@ def write_spiceinit(folder):
     os.replace(spare, path)
 
 
-def deck(corner, title, body, netlist=None, shunt=True):
+def deck(corner, title, body, netlist=None, shunt=True, klu=True):
     """A whole deck: the corner's header, the cells, the wire load, then the bench body."""
     netlist = netlist or corner.netlist
     return (
@@ -69,6 +69,11 @@ def deck(corner, title, body, netlist=None, shunt=True):
         # 1 GOhm from every node to ground (under 1 nA a node). At ff and -40 C the divider's operating
         # point is not found without it, but the converter's ring decks at tt lose theirs with it.
         + (".option rshunt=1e9\n" if shunt else "")
+        # KLU, ngspice's built-in sparse solver, takes a fifth to a quarter less time than the default one on
+        # these decks, with the same time points and node voltages within 2 uV (scratch runs of a detector seed,
+        # a converter seed and a ring zero deck of the clean-clone CI of 8d37491). It breaks .noise, so a noise
+        # deck passes klu=False.
+        + (".option klu\n" if klu else "")
         + f"{body.rstrip()}\n"
         ".end\n"
     )
