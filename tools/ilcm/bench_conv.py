@@ -607,6 +607,8 @@ Vlevel_high level_high 0 dc {corner.vdd}
 Vlevel_low level_low 0 dc 0
 Xcode_0 0 vdd level_high code_0 {DRIVER}
 Xcode_1 0 vdd level_low code_1 {DRIVER}
+Cw_code_0 code_0 0 {{cwire}}
+Cw_code_1 code_1 0 {{cwire}}
 
 Xbias vdd 0 iref iconv ibias
 Xdac vdd 0 iref {' '.join(ranges)} {' '.join(dac)} itune idac

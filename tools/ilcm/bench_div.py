@@ -96,7 +96,8 @@ def bench_body(corner, frequency, program):
     edge = min(EDGE, period / 4)
     bits = "\n".join(
         f"Vnp{k} np{k} 0 dc {0 if (program >> k) & 1 else corner.vdd}\n"
-        f"Xp{k} 0 vdrv np{k} p{k} INVx1_ASAP7_75t_L"
+        f"Xp{k} 0 vdrv np{k} p{k} INVx1_ASAP7_75t_L\n"
+        f"Cw_p{k} p{k} 0 {{cwire}}"
         for k in range(4)
     )
     return f"""
@@ -114,6 +115,8 @@ Rsrc src edge 1k
 Csrc edge 0 {{1f*cscale}}
 Xin1 0 vdrv edge fin_c INVx1_ASAP7_75t_L
 Xin2 0 vdrv fin_c fin_b INVx2_ASAP7_75t_L
+Cw_fin_c fin_c 0 {{cwire}}
+Cw_fin_b fin_b 0 {{cwire}}
 
 * the converter's divider tap, its input loaded like firstp there
 * Without the second buffer's gates on fin_b, the 5 GHz run at ff stopped on "timestep too small" at the
@@ -131,6 +134,7 @@ Xdut vdd 0 fin p0 p1 p2 p3 div divider
 
 * logic clock input
 Xload 0 vdrv div div_b INVx2_ASAP7_75t_L
+Cw_div_b div_b 0 {{cwire}}
 """
 
 
@@ -235,7 +239,8 @@ def ring_body(corner, range_code, band, dac):
     levels.update({f"g{i}": 0 for i in range(3)})
     drivers = "\n".join(
         f"Vlevel_{name} level_{name} 0 dc {0 if bit else vdd}\n"
-        f"Xdrive_{name} 0 vdd level_{name} {name} INVx1_ASAP7_75t_L"
+        f"Xdrive_{name} 0 vdd level_{name} {name} INVx1_ASAP7_75t_L\n"
+        f"Cw_{name} {name} 0 {{cwire}}"
         for name, bit in levels.items()
     )
     return f"""

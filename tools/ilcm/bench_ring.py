@@ -123,6 +123,7 @@ def bench_body(corner, include):
     for name in [f"b{i}" for i in range(4)] + ["r0", "r1"] + [f"d{i}" for i in range(7)] + ["en", "s0", "s1", "s2"]:
         drivers.append(f"Vlevel_{name} level_{name} 0 dc 0")
         drivers.append(f"Xdrive_{name} 0 vdd level_{name} {name} {DRIVER}")
+        drivers.append(f"Cw_{name} {name} 0 {{cwire}}")
     drivers = "\n".join(drivers)
     return f"""{include}
 {load_includes(corner)}
@@ -299,9 +300,11 @@ def dac_sweeps(corner, include, range_code, seeds):
     for i in range(7):
         drivers.append(f"Vlevel_d{i} level_d{i} 0 dc 0")
         drivers.append(f"Xdrive_d{i} 0 vdd level_d{i} d{i} {DRIVER}")
+        drivers.append(f"Cw_d{i} d{i} 0 {{cwire}}")
     for i, bit in enumerate(bits(range_code, 2)):
         drivers.append(f"Vlevel_r{i} level_r{i} 0 dc {0.0 if bit else vdd}")
         drivers.append(f"Xdrive_r{i} 0 vdd level_r{i} r{i} {DRIVER}")
+        drivers.append(f"Cw_r{i} r{i} 0 {{cwire}}")
     dac = " ".join(f"d{i}" for i in range(7))
     names = ["nominal"] + [f"seed{seed}" for seed in seeds]
     blocks = []
