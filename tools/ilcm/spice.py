@@ -58,6 +58,9 @@ def write_spiceinit(folder):
     os.replace(spare, path)
 
 
+KLU_OPTION = ".option klu\n"
+
+
 def deck(corner, title, body, netlist=None, shunt=True, klu=True):
     """A whole deck: the corner's header, the cells, the wire load, then the bench body."""
     netlist = netlist or corner.netlist
@@ -73,7 +76,7 @@ def deck(corner, title, body, netlist=None, shunt=True, klu=True):
         # these decks, with the same time points and node voltages within 2 uV (scratch runs of a detector seed,
         # a converter seed and a ring zero deck of the clean-clone CI of 8d37491). It breaks .noise, so a noise
         # deck passes klu=False.
-        + (".option klu\n" if klu else "")
+        + (KLU_OPTION if klu else "")
         + f"{body.rstrip()}\n"
         ".end\n"
     )
@@ -99,6 +102,19 @@ def run(corner_or_dir, name, text, done_marker="ILCM_RUN_DONE"):
     """
     folder = Path(getattr(corner_or_dir, "dir", corner_or_dir))
     write_spiceinit(folder)
+    try:
+        return run_once(folder, name, text, done_marker)
+    except SimulationError as failure:
+        if KLU_OPTION not in text:
+            raise
+        # KLU stops on some operating points that the default solver pivots past (the ring bench's phase-transfer
+        # deck at tt), so such a deck runs once more without it. The failed log is kept beside the new one.
+        (folder / f"{name}.log").replace(folder / f"{name}_klu.log")
+        print(f"# {name}: {failure}; run again with the default solver", flush=True)
+        return run_once(folder, name, text.replace(KLU_OPTION, ""), done_marker)
+
+
+def run_once(folder, name, text, done_marker):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(text)
