@@ -47,7 +47,11 @@ model: venv
 crossings: venv
 	$(PYTHON) tools/crossings.py
 
-budget wires2x flow datasheet:
+# every analog bench at tt, ss and ff with the wire loads doubled, into runs/wires2x.md (outside CI)
+wires2x: venv
+	$(PYTHON) tools/wires2x.py $(WIRES2X_ARGS)
+
+budget flow datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 rtl-test:

@@ -128,10 +128,20 @@ lists every row not yet met.
 | `make rtl-test` | the logic's TRACK, start-up and reset testbenches in Icarus and the d_cosim smoke test |
 | `make unit-test` | the measurement tests (pytest) |
 | `make crossings` | each block's short bench at slow-cold, fast-hot at low supply and passives against transistors; writes runs/crossings.md (outside CI) |
+| `make wires2x` | every analog bench at tt, ss and ff with the wire load on every local net doubled to 0.30 fF; writes runs/wires2x.md (outside CI) |
 | `make plots` | tuning curves and the lock transient from the last `make test` |
 | `make test` | all of CI: unit tests, logic tests, `signoff run signoff/ilcm.toml` whole, then the pending list |
 
-`make budget`, `make wires2x`, `make flow` and `make datasheet` are not built yet and say so.
+`make wires2x` stands in for the layout step, since no analog block is drawn on ASAP7. It runs the ring, conv,
+div, model and loop benches at tt, ss and ff with CWIRE=0.30f, and by default runs them again at 0.15 fF for the
+baseline, at most four runs side by side (`WIRES2X_ARGS="--jobs N"` changes that). The baseline can instead be read
+from the spec folder of a finished `signoff run`, for example `make wires2x WIRES2X_ARGS="--base
+build/signoff/ilcm/spec --base-command 'bash .ci/run' --base-commit 8d37491"`, which halves the study's time. The
+report has each row's margin at both loads and how it moved, and the target fails when a run failed or a row has
+no figure at 0.30 fF. A row missed at 0.30 fF is listed in the report but does not fail the target. The logic
+bench is digital and has no wire load, so it is not part of the study.
+
+`make budget`, `make flow` and `make datasheet` are not built yet and say so.
 
 ## Tools
 
