@@ -49,7 +49,7 @@ ZERO_RESOLUTION = 0.1e-12
 ZERO_ROUNDS = 12
 ZERO_AFTER = 0.3e-9
 DECISION_PROBES = "v(bb) v(xsampa.op) v(xsampa.on)"
-DETECTOR_WORKERS = 2
+DETECTOR_WORKERS = 3
 
 # Tuning runs: a kicked start, then whole periods.
 TUNING_SETTLE_PERIODS = 1.0
@@ -1154,6 +1154,17 @@ def main():
     print_figure("dac_seeds", len(seeds))
     print_figure("dac_dnl_min_lsb", worst_step(figures["fits"][band], seeds))
 
+    # The two settling runs need only the setting, so they run beside the phase transfer and the zero search.
+    pool = ThreadPoolExecutor(DETECTOR_WORKERS)
+    settling = settle_runs(corner, include, (chosen, band, code), curve, pool)
+    try:
+        return transfer_and_zero(corner, include, started, chosen, band, code, pool, settling)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+def transfer_and_zero(corner, include, started, chosen, band, code, pool, settling):
+    """Phase transfer and detector zero at the 6 GHz setting, then the settling figures that ran beside them."""
     timing = free_timing(corner, include, (chosen, band, code))
     ptc, period, width = phase_transfer(corner, include, (chosen, band, code), timing=timing)
     print_figure("ptc_period_ps", period * 1e12)
@@ -1199,12 +1210,10 @@ def main():
     # positive when bb flips at a later ring than the null, the sign of the loop bench's null_skew_ps. The range's
     # ends are the loop bench's, beside its mismatch seeds.
     detector_started = time.monotonic()
-    with ThreadPoolExecutor(DETECTOR_WORKERS) as pool:
-        point = pool.submit(detector_zero, corner, include, (chosen, band, code), timing, null, "6g")
-        settling = settle_runs(corner, include, (chosen, band, code), curve, pool)
-        zero, zero_runs = point.result()
-        detector_minutes = (time.monotonic() - detector_started) / 60
-        settled = settling()
+    point = pool.submit(detector_zero, corner, include, (chosen, band, code), timing, null, "6g")
+    zero, zero_runs = point.result()
+    detector_minutes = (time.monotonic() - detector_started) / 60
+    settled = settling()
     print(f"# detector 6g: range {chosen}, band {band}, code {code}, zero {zero * 1e12:.2f} ps, "
           f"null {null * 1e12:.2f} ps", flush=True)
     print_figure("detector_zero_ps_6g", (zero - null) * 1e12)
