@@ -1829,3 +1829,15 @@ analysed, and it stays open.
 settle_zero reads its 60 ns window at both crossings that the ring bench finished. Nothing is mended yet, and the
 findings stand in the crossings row of the pending list.
 Run: `make crossings` on 152f3e0 (runs/crossings.md).
+
+## The ring bench's phase-transfer deck under KLU (ring bench at tt)
+
+To cut CI time every deck was given `.option klu`, which runs the detector, converter and ring decks a fifth to a
+quarter faster with the same time points. The ring bench then stopped at tt: its phase-transfer deck gave "singular
+matrix" warnings at the internal drain nodes of devices whose drain, source and bulk share one net (the divider-tap
+load and a sampler's dummy), and the operating point of its second run failed with "timestep too small". The default
+solver pivots past the same nodes. A deck that fails under KLU is now run once more without it, and its failed log
+is kept as NAME_klu.log. The divider bench's figures at tt were unchanged to the last digit under KLU, and the model
+bench's moved in the fifth or sixth digit, except the relock time after a 2-LSB step (6.628 to 6.884 us), which
+follows discrete slips of the model.
+Run: `signoff sim signoff/ilcm.toml ring|div|model --corner tt` on 799876d.
