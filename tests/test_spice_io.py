@@ -174,3 +174,15 @@ def test_run_fails_when_both_solvers_fail(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, ["Error: singular matrix\n", "no end marker\n"])
     with pytest.raises(SimulationError, match="did not reach its end"):
         run(tmp_path, "probe", f"* probe\n{KLU_OPTION}R1 a 0 1k\n.end\n")
+
+
+def test_deck_leaves_klu_out_where_the_corner_or_the_caller_says(tmp_path):
+    from types import SimpleNamespace
+
+    from ilcm.spice import KLU_OPTION, deck
+
+    corner = SimpleNamespace(header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", cwire="0.15f", klu=True)
+    assert KLU_OPTION in deck(corner, "probe", "R1 a 0 1k")
+    assert KLU_OPTION not in deck(corner, "probe", "R1 a 0 1k", klu=False)
+    corner.klu = False
+    assert KLU_OPTION not in deck(corner, "probe", "R1 a 0 1k")

@@ -39,6 +39,7 @@ class Corner:
         seed = env.get("SIGNOFF_SEED", "")
         self.seed = int(seed) if seed else None
         self.cwire = env.get("CWIRE", CWIRE_DEFAULT)
+        self.klu = True
         for path in (self.header, self.netlist):
             if not Path(path).is_file():
                 raise SimulationError(f"missing file from signoff: {path}")
@@ -75,8 +76,8 @@ def deck(corner, title, body, netlist=None, shunt=True, klu=True):
         # KLU, ngspice's built-in sparse solver, takes a fifth to a quarter less time than the default one on
         # these decks, with the same time points and node voltages within 2 uV (scratch runs of a detector seed,
         # a converter seed and a ring zero deck of the clean-clone CI of 8d37491). It breaks .noise, so a noise
-        # deck passes klu=False.
-        + (KLU_OPTION if klu else "")
+        # deck passes klu=False, and a bench whose long sessions KLU stops late sets corner.klu to False.
+        + (KLU_OPTION if klu and getattr(corner, "klu", True) else "")
         + f"{body.rstrip()}\n"
         ".end\n"
     )

@@ -1837,7 +1837,10 @@ quarter faster with the same time points. The ring bench then stopped at tt: its
 matrix" warnings at the internal drain nodes of devices whose drain, source and bulk share one net (the divider-tap
 load and a sampler's dummy), and the operating point of its second run failed with "timestep too small". The default
 solver pivots past the same nodes. A deck that fails under KLU is now run once more without it, and its failed log
-is kept as NAME_klu.log. The divider bench's figures at tt were unchanged to the last digit under KLU, and the model
+is kept as NAME_klu.log. At ff KLU also stopped the ring bench's range search and tuning session, each after most of
+its runs, so the retry cost more than KLU saved, and the ring bench's own decks keep the default solver. The
+converter bench at ff lost only two operating-point decks to it, and the loop bench at tt and the model bench at tt
+and ss none. The divider bench's figures at tt were unchanged to the last digit under KLU, and the model
 bench's moved in the fifth or sixth digit, except the relock time after a 2-LSB step (6.628 to 6.884 us), which
 follows discrete slips of the model.
 Run: `signoff sim signoff/ilcm.toml ring|div|model --corner tt` on 799876d.
