@@ -39,7 +39,9 @@ class Corner:
         seed = env.get("SIGNOFF_SEED", "")
         self.seed = int(seed) if seed else None
         self.cwire = env.get("CWIRE", CWIRE_DEFAULT)
-        self.klu = True
+        # At ff KLU fails operating points that the default solver finds, late in a session as often as not (a
+        # detector seed after five of its seven runs), so the retry costs more there than KLU saves.
+        self.klu = self.process != "ff"
         for path in (self.header, self.netlist):
             if not Path(path).is_file():
                 raise SimulationError(f"missing file from signoff: {path}")

@@ -1839,8 +1839,12 @@ load and a sampler's dummy), and the operating point of its second run failed wi
 solver pivots past the same nodes. A deck that fails under KLU is now run once more without it, and its failed log
 is kept as NAME_klu.log. At ff KLU also stopped the ring bench's range search and tuning session, each after most of
 its runs, so the retry cost more than KLU saved, and the ring bench's own decks keep the default solver. The
-converter bench at ff lost only two operating-point decks to it, and the loop bench at tt and the model bench at tt
-and ss none. The divider bench's figures at tt were unchanged to the last digit under KLU, and the model
-bench's moved in the fifth or sixth digit, except the relock time after a 2-LSB step (6.628 to 6.884 us), which
-follows discrete slips of the model.
-Run: `signoff sim signoff/ilcm.toml ring|div|model --corner tt` on 799876d.
+converter bench at ff lost four decks to it, and one of three detector seeds of the loop bench at ff failed under it
+after five of its seven runs, while three seeds and the null's transfer at ss ran clean. Every deck at ff therefore
+keeps the default solver too, and KLU runs at tt and ss in the loop, converter, divider and model benches. The
+converter's figures at tt were unchanged to the last digit under KLU. The divider bench's figures at tt were
+unchanged to the last digit under KLU, and the model bench's moved in the fifth or sixth digit, except the relock
+time after a 2-LSB step (6.628 to 6.884 us), which follows discrete slips of the model.
+Run: `signoff sim signoff/ilcm.toml ring|conv|div|model --corner tt` on 799876d, `signoff sim signoff/ilcm.toml ring
+--corner ss|ff` and `conv --corner ff` on b2531df, and scratch runs under KLU of the loop bench's seed decks 0, 7
+and 19 and its null-transfer deck at ss and ff from the clean-clone CI of 8d37491.
