@@ -1,5 +1,4 @@
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -131,58 +130,3 @@ def test_mismatch_lands_before_the_inline_comment(cases):
     for line in shifted:
         active = line.split(" $ ")[0]
         assert "delvtrand=" in active, line
-
-
-def fake_ngspice(monkeypatch, outcomes):
-    """ngspice stand-in: each call writes the next log text and records the deck it was given."""
-    import subprocess
-
-    decks = []
-
-    def call(argv, cwd, stdout, stderr):
-        decks.append((Path(cwd) / argv[-1]).read_text())
-        stdout.write(outcomes[len(decks) - 1])
-        stdout.flush()
-        return 0
-
-    monkeypatch.setattr(subprocess, "call", call)
-    return decks
-
-
-def test_run_falls_back_to_the_default_solver_when_klu_fails(tmp_path, monkeypatch):
-    from ilcm.spice import KLU_OPTION, run
-
-    decks = fake_ngspice(monkeypatch, ["Error: Transient op failed, timestep too small\n", "ILCM_RUN_DONE\n"])
-    log = run(tmp_path, "probe", f"* probe\n{KLU_OPTION}R1 a 0 1k\n.end\n")
-    assert "ILCM_RUN_DONE" in log
-    assert KLU_OPTION in decks[0] and KLU_OPTION not in decks[1]
-    assert "timestep too small" in (tmp_path / "probe_klu.log").read_text()
-
-
-def test_run_without_klu_fails_at_once(tmp_path, monkeypatch):
-    from ilcm.spice import run
-
-    decks = fake_ngspice(monkeypatch, ["Error: Transient op failed, timestep too small\n", "ILCM_RUN_DONE\n"])
-    with pytest.raises(SimulationError):
-        run(tmp_path, "probe", "* probe\nR1 a 0 1k\n.end\n")
-    assert len(decks) == 1
-
-
-def test_run_fails_when_both_solvers_fail(tmp_path, monkeypatch):
-    from ilcm.spice import KLU_OPTION, run
-
-    fake_ngspice(monkeypatch, ["Error: singular matrix\n", "no end marker\n"])
-    with pytest.raises(SimulationError, match="did not reach its end"):
-        run(tmp_path, "probe", f"* probe\n{KLU_OPTION}R1 a 0 1k\n.end\n")
-
-
-def test_deck_leaves_klu_out_where_the_corner_or_the_caller_says(tmp_path):
-    from types import SimpleNamespace
-
-    from ilcm.spice import KLU_OPTION, deck
-
-    corner = SimpleNamespace(header=tmp_path / "h.spice", netlist=tmp_path / "n.spice", cwire="0.15f", klu=True)
-    assert KLU_OPTION in deck(corner, "probe", "R1 a 0 1k")
-    assert KLU_OPTION not in deck(corner, "probe", "R1 a 0 1k", klu=False)
-    corner.klu = False
-    assert KLU_OPTION not in deck(corner, "probe", "R1 a 0 1k")

@@ -1052,9 +1052,6 @@ def print_settling(results):
 def main():
     started = time.monotonic()
     corner = Corner()
-    # KLU stopped this bench's range search and tuning sessions at ff and its phase transfer at tt after most of
-    # their runs, so its own decks keep the default solver.
-    corner.klu = False
     (corner.dir / "kit_cells.sp").write_text(kit_cells([DRIVER]))
     # Every operating point of these decks fails both gmin stepping schemes before source stepping finds it, so we
     # go to source stepping at once. It finds the same point (within 30 uV) in a fifth of the time.

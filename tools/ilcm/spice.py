@@ -39,9 +39,6 @@ class Corner:
         seed = env.get("SIGNOFF_SEED", "")
         self.seed = int(seed) if seed else None
         self.cwire = env.get("CWIRE", CWIRE_DEFAULT)
-        # At ff KLU fails operating points that the default solver finds, late in a session as often as not (a
-        # detector seed after five of its seven runs), so the retry costs more there than KLU saves.
-        self.klu = self.process != "ff"
         for path in (self.header, self.netlist):
             if not Path(path).is_file():
                 raise SimulationError(f"missing file from signoff: {path}")
@@ -61,10 +58,7 @@ def write_spiceinit(folder):
     os.replace(spare, path)
 
 
-KLU_OPTION = ".option klu\n"
-
-
-def deck(corner, title, body, netlist=None, shunt=True, klu=True):
+def deck(corner, title, body, netlist=None, shunt=True):
     """A whole deck: the corner's header, the cells, the wire load, then the bench body."""
     netlist = netlist or corner.netlist
     return (
@@ -75,11 +69,6 @@ def deck(corner, title, body, netlist=None, shunt=True, klu=True):
         # 1 GOhm from every node to ground (under 1 nA a node). At ff and -40 C the divider's operating
         # point is not found without it, but the converter's ring decks at tt lose theirs with it.
         + (".option rshunt=1e9\n" if shunt else "")
-        # KLU, ngspice's built-in sparse solver, takes a fifth to a quarter less time than the default one on
-        # these decks, with the same time points and node voltages within 2 uV (scratch runs of a detector seed,
-        # a converter seed and a ring zero deck of the clean-clone CI of 8d37491). It breaks .noise, so a noise
-        # deck passes klu=False, and a bench whose long sessions KLU stops late sets corner.klu to False.
-        + (KLU_OPTION if klu and getattr(corner, "klu", True) else "")
         + f"{body.rstrip()}\n"
         ".end\n"
     )
@@ -105,19 +94,6 @@ def run(corner_or_dir, name, text, done_marker="ILCM_RUN_DONE"):
     """
     folder = Path(getattr(corner_or_dir, "dir", corner_or_dir))
     write_spiceinit(folder)
-    try:
-        return run_once(folder, name, text, done_marker)
-    except SimulationError as failure:
-        if KLU_OPTION not in text:
-            raise
-        # KLU stops on some operating points that the default solver pivots past (the ring bench's phase-transfer
-        # deck at tt), so such a deck runs once more without it. The failed log is kept beside the new one.
-        (folder / f"{name}.log").replace(folder / f"{name}_klu.log")
-        print(f"# {name}: {failure}; run again with the default solver", flush=True)
-        return run_once(folder, name, text.replace(KLU_OPTION, ""), done_marker)
-
-
-def run_once(folder, name, text, done_marker):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(text)

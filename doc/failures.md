@@ -1830,21 +1830,19 @@ settle_zero reads its 60 ns window at both crossings that the ring bench finishe
 findings stand in the crossings row of the pending list.
 Run: `make crossings` on 152f3e0 (runs/crossings.md).
 
-## The ring bench's phase-transfer deck under KLU (ring bench at tt)
+## KLU as the solver of every deck (CI time, not kept)
 
-To cut CI time every deck was given `.option klu`, which runs the detector, converter and ring decks a fifth to a
-quarter faster with the same time points. The ring bench then stopped at tt: its phase-transfer deck gave "singular
-matrix" warnings at the internal drain nodes of devices whose drain, source and bulk share one net (the divider-tap
-load and a sampler's dummy), and the operating point of its second run failed with "timestep too small". The default
-solver pivots past the same nodes. A deck that fails under KLU is now run once more without it, and its failed log
-is kept as NAME_klu.log. At ff KLU also stopped the ring bench's range search and tuning session, each after most of
-its runs, so the retry cost more than KLU saved, and the ring bench's own decks keep the default solver. The
-converter bench at ff lost four decks to it, and one of three detector seeds of the loop bench at ff failed under it
-after five of its seven runs, while three seeds and the null's transfer at ss ran clean. Every deck at ff therefore
-keeps the default solver too, and KLU runs at tt and ss in the loop, converter, divider and model benches. The
-converter's figures at tt were unchanged to the last digit under KLU. The divider bench's figures at tt were
-unchanged to the last digit under KLU, and the model bench's moved in the fifth or sixth digit, except the relock
-time after a 2-LSB step (6.628 to 6.884 us), which follows discrete slips of the model.
-Run: `signoff sim signoff/ilcm.toml ring|conv|div|model --corner tt` on 799876d, `signoff sim signoff/ilcm.toml ring
---corner ss|ff` and `conv --corner ff` on b2531df, and scratch runs under KLU of the loop bench's seed decks 0, 7
+To cut CI time every deck was given `.option klu`. It ran a detector seed, a converter seed and a ring zero deck a
+fifth to a quarter faster with the same time points and node voltages within 2 uV. It did not hold up on whole
+benches. The ring bench's phase-transfer deck at tt gave "singular matrix" warnings at the internal drain nodes of
+devices whose drain, source and bulk share one net (the divider-tap load and a sampler's dummy), and the operating
+point of a late run failed with "timestep too small", where the default solver pivots past the same nodes. At ff it
+stopped the ring bench's range search and tuning session after most of their runs, four converter decks, and one of
+three detector seeds after five of its seven runs. At tt two of 26 detector seeds and a range-end deck of the loop
+bench failed late too. A retry without KLU would have cost more than KLU saved on those decks, and a late failure of
+run L, B or C would lengthen the loop bench's longest chain, so every deck keeps the default solver. Under KLU the
+converter's and divider's figures at tt were unchanged to the last digit, while the loop's zero moved by 0.03 ps
+and its held fraction by one step, at the level of the simulator's own tolerance.
+Run: `signoff sim signoff/ilcm.toml ring|conv|div|model|loop --corner tt` on 799876d, `signoff sim signoff/ilcm.toml
+ring --corner ss|ff` and `conv --corner ff` on b2531df, and scratch runs under KLU of the loop bench's seed decks 0, 7
 and 19 and its null-transfer deck at ss and ff from the clean-clone CI of 8d37491.
