@@ -1846,3 +1846,14 @@ and its held fraction by one step, at the level of the simulator's own tolerance
 Run: `signoff sim signoff/ilcm.toml ring|conv|div|model|loop --corner tt` on 799876d, `signoff sim signoff/ilcm.toml
 ring --corner ss|ff` and `conv --corner ff` on b2531df, and scratch runs under KLU of the loop bench's seed decks 0, 7
 and 19 and its null-transfer deck at ss and ff from the clean-clone CI of 8d37491.
+
+## The circuit fault on a model row no longer caught (model bench at ss)
+
+With every kit inverter's output carrying its wire load, the DAC's sources at an eighth of their fins lock in
+9.892 us at ss, under the 10 us of reset_to_lock, against 10.144 us before. The fitted parameters moved by 0.05% at
+most (the DAC step's settling from 1.92786 to 1.92887 ns, through the bit driver's new load). The catch had been
+within 1.5% of its limit and depended on which retry the model's start took, so it was never a margin of the
+fault's own. The fault stays in as a listed miss on the pending list. The next attempt is a slip whose effect on a
+model row does not hang on one retry.
+Run: `signoff sim signoff/ilcm.toml model --corner ss` on a copy of e5ed505 with tests/faults/dac_sources_eighth.patch
+applied.
