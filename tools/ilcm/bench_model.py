@@ -1,5 +1,6 @@
 """Model bench: the ring's tuning, DAC currents and phase transfer on transistors, the fit, and the model run."""
 
+import os
 import resource
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -47,6 +48,7 @@ SETTLE_STEPS = 5000
 # bench's longest chain, and in the fault run, where this bench runs alone, it sets the CI's time.
 WORKERS = 2
 TUNE_SESSIONS = 4
+MODEL_NICENESS = 10
 
 # Source stepping alone finds these decks' operating points, as in the ring bench, in a fraction of the time that
 # gmin stepping spends failing first. At ff one tuning session needs the gmin steps, so a deck that fails without
@@ -501,6 +503,9 @@ def lock_figure(locks):
 
 
 def main():
+    # Off the loop bench's chain in the sign-off's spec run, so this bench's side-by-side sessions yield to the
+    # benches that hold the loop bench back and to the loop bench itself.
+    os.nice(MODEL_NICENESS)
     started = time.monotonic()
     corner = Corner()
     (corner.dir / "kit_cells.sp").write_text(kit_cells([bench_ring.DRIVER]))
