@@ -130,3 +130,24 @@ def test_mismatch_lands_before_the_inline_comment(cases):
     for line in shifted:
         active = line.split(" $ ")[0]
         assert "delvtrand=" in active, line
+
+
+def test_run_lowers_the_priority_only_where_the_corner_asks(tmp_path, monkeypatch):
+    import subprocess
+    from types import SimpleNamespace
+
+    from ilcm.spice import run
+
+    commands = []
+
+    def call(argv, cwd, stdout, stderr):
+        commands.append(argv)
+        stdout.write("ILCM_RUN_DONE\n")
+        stdout.flush()
+        return 0
+
+    monkeypatch.setattr(subprocess, "call", call)
+    run(SimpleNamespace(dir=tmp_path, niceness=5), "side", "* side\n.end\n")
+    run(SimpleNamespace(dir=tmp_path), "chain", "* chain\n.end\n")
+    assert commands[0][:3] == ["nice", "-n", "5"] and commands[0][3:5] == ["ngspice", "-b"]
+    assert commands[1][:2] == ["ngspice", "-b"]

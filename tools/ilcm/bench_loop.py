@@ -74,6 +74,9 @@ WORKERS = int(os.environ.get("ILCM_LOOP_WORKERS", "4"))
 
 # The preset search runs its free runs in pairs, beside the sampler's timing runs.
 PRESET_WORKERS = 2
+# The seeds, the range's ends and the model's blocks run beside the chain of preset, null, zero and runs L, B and C,
+# which sets the bench's time, so their simulations go at a lower priority.
+SIDE_NICENESS = 5
 
 # Sampler A's clock (active low), and its latch nodes and output for the zero search.
 SAMPLE_CLOCK = "v(xcore.sampb)"
@@ -737,6 +740,7 @@ def zero_mismatch(corner, codes):
     from .zero_offset import zero_offsets
 
     folder = in_folder(corner, "zero_offset")
+    folder.niceness = SIDE_NICENESS
     return zero_offsets(folder, zero_include(folder), codes, range(ZERO_SEEDS), workers=ZERO_WORKERS)
 
 
@@ -746,6 +750,7 @@ def range_ends(corner, codes):
     from .bench_model import BAND_STEP, RANGE_SPEED
 
     folder = in_folder(corner, "range_ends")
+    folder.niceness = SIDE_NICENESS
     include = zero_include(folder)
     preset_range, preset_band, _ = codes
 
@@ -823,6 +828,7 @@ def model_blocks(corner, codes):
     from .bench_div import kit_cells as kit_cell_text
 
     folder = in_folder(corner, "model")
+    folder.niceness = SIDE_NICENESS
     (folder.dir / "kit_cells.sp").write_text(kit_cell_text([bench_ring.DRIVER]))
     return bench_model.fit_local(folder, f".include {folder.dir / 'kit_cells.sp'}", codes, STRENGTH)
 

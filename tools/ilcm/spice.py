@@ -97,10 +97,13 @@ def run(corner_or_dir, name, text, done_marker="ILCM_RUN_DONE"):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(text)
+    # a run off its bench's longest chain goes at a lower priority (corner.niceness)
+    niceness = int(getattr(corner_or_dir, "niceness", 0))
+    command = ["ngspice", "-b", deck_path.name]
+    if niceness:
+        command = ["nice", "-n", str(niceness), *command]
     with open(log_path, "w") as log:
-        code = subprocess.call(
-            ["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT
-        )
+        code = subprocess.call(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     log_text = log_path.read_text(errors="replace")
     if code != 0:
         raise SimulationError(f"ngspice exited {code} on {deck_path}; see {log_path}")
