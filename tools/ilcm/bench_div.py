@@ -115,6 +115,8 @@ Rsrc src edge 1k
 Csrc edge 0 {{1f*cscale}}
 Xin1 0 vdrv edge fin_c INVx1_ASAP7_75t_L
 Xin2 0 vdrv fin_c fin_b INVx2_ASAP7_75t_L
+Cw_fin_c fin_c 0 {{cwire}}
+Cw_fin_b fin_b 0 {{cwire}}
 
 * the converter's divider tap, its input loaded like firstp there
 * Without the second buffer's gates on fin_b, the 5 GHz run at ff stopped on "timestep too small" at the
