@@ -1857,3 +1857,16 @@ fault's own. The fault stays in as a listed miss on the pending list. The next a
 model row does not hang on one retry.
 Run: `signoff sim signoff/ilcm.toml model --corner ss` on a copy of e5ed505 with tests/faults/dac_sources_eighth.patch
 applied.
+
+## Lower priority for the runs off the loop's chain (CI time)
+
+The clean-clone CI of 9caedb6 was stopped after 59 minutes, once its rows were seen to run later than before. The
+model bench's fit in four sessions side by side put the machine at a load of 19-20 while the ring benches ran, so
+they took 22-29 minutes instead of 18-21, and the loop benches started 22-27 minutes in. The model bench then ran at
+a lower priority (niceness 10), and so did the loop bench's seeds, range ends and model blocks (niceness 5). In the
+clean-clone CI of 5726bab the ring benches took 17.7-19.8 minutes and the loops started 19-21 minutes in, but each
+loop then waited on its own side runs: run L was done at 33-37 minutes and the bench at 46.3-47.7. The whole CI took
+84.5 minutes (81.1 on 8d37491). Priorities only reorder the work, and 430-520 CPU minutes of rows (the benches' own
+counts in the CIs of 8d37491 and 5726bab) on 8 cores cannot end much before 55 minutes, so the work itself has to
+shrink.
+Run: the clean-clone CIs of 9caedb6 (stopped) and 5726bab (runs/ci-times.md).
