@@ -45,7 +45,8 @@ SETTLE_STEPS = 5000
 
 # The runs after the fit go two at a time. The tuning runs in four sessions side by side with the settled runs
 # beside them, and after the fit the transfers, the settling run and the check all go side by side: the fit is the
-# bench's longest chain, and in the fault run, where this bench runs alone, it sets the CI's time.
+# bench's longest chain, and in the circuit fault's run, beside only the divider and logic faults, it sets the
+# faults' time.
 WORKERS = 2
 TUNE_SESSIONS = 4
 MODEL_NICENESS = 10

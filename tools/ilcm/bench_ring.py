@@ -1155,12 +1155,9 @@ def main():
     print_figure("dac_dnl_min_lsb", worst_step(figures["fits"][band], seeds))
 
     # The two settling runs need only the setting, so they run beside the phase transfer and the zero search.
-    pool = ThreadPoolExecutor(DETECTOR_WORKERS)
-    settling = settle_runs(corner, include, (chosen, band, code), curve, pool)
-    try:
+    with ThreadPoolExecutor(DETECTOR_WORKERS) as pool:
+        settling = settle_runs(corner, include, (chosen, band, code), curve, pool)
         return transfer_and_zero(corner, include, started, chosen, band, code, pool, settling)
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
 
 
 def transfer_and_zero(corner, include, started, chosen, band, code, pool, settling):
