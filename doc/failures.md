@@ -1844,8 +1844,9 @@ run L, B or C would lengthen the loop bench's longest chain, so every deck keeps
 converter's and divider's figures at tt were unchanged to the last digit, while the loop's zero moved by 0.03 ps
 and its held fraction by one step, at the level of the simulator's own tolerance.
 Run: `signoff sim signoff/ilcm.toml ring|conv|div|model|loop --corner tt` on 799876d, `signoff sim signoff/ilcm.toml
-ring --corner ss|ff` and `conv --corner ff` on b2531df, and scratch runs under KLU of the loop bench's seed decks 0, 7
-and 19 and its null-transfer deck at ss and ff from the clean-clone CI of 8d37491.
+ring --corner ss|ff` and `conv --corner ff` on b2531df (these three stopped by hand once their failures under KLU
+were seen), and scratch runs under KLU of the loop bench's seed decks 0, 7 and 19 and its null-transfer deck at ss
+and ff from the clean-clone CI of 8d37491.
 
 ## The circuit fault on a model row no longer caught (model bench at ss)
 
