@@ -30,7 +30,8 @@ the kit inverters' outputs in the benches included) and junction areas from fin 
 bench is not built. No figure here comes from a layout, and no random jitter has been estimated yet. The model rows
 come from the model fitted at that corner.
 
-The project's own rows on the detector read as follows in the same run.
+The project's own rows on the detector read as follows in the same run. phase_error_5g and phase_error_7g are read
+against the ring bench's null and held_from_zero against the loop bench's zero (the two nulls are set out below).
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -75,32 +76,41 @@ The project's own rows on the detector read as follows in the same run.
 Figures in this section come from the clean-clone CI run of 5726bab (schematic unless called model) unless they name
 another run. The ring reaches 5.0-7.0 GHz with margin at every corner (2.76-10.64 GHz at tt, 2.49-8.06 at ss and
 3.36-13.11 at ff), with at least 31.2% band overlap, 1.41 band steps of DAC span and a worst DAC step of +0.34 LSB
-over 10 mismatch seeds, and the divider counts right to 1.1 times each corner's fastest ring. The injection
-bandwidth is 13.1-16.6 MHz and the duty is 49.43-50.91% over 30 seeds at every corner. The model, fitted at each
-corner from block runs of the same bench with sampler A's zero searched by the bench itself, locks from reset in
-7.36-7.84 us and tracks with a small-signal bandwidth of 1.77-1.85 MHz at the reset gain of 2/256. The logic bench
-passes all 76 of its cases on fits regenerated from today's circuits (`make logic-fits` on bd8ee4c), among them a
-relock sweep of 1.0-2.5 LSB steps both ways at N = 20, 24 and 28 on every corner's fit, FLL-only with a dead divider
-and with a ring held 2% off (both end in cal_fail), a start 6 LSB off and two reference dropouts 1-10 cycles apart.
+over 10 mismatch seeds, and the divider counts right to 1.1 times each corner's fastest ring. The injection-locked
+bandwidth is 13.1-16.6 MHz, with beta taken as the secant of the phase transfer over a sixteenth of a period from the
+crossing, which reads below the slope at the null. The duty is 49.43-50.91% over 30 seeds at every corner. The model,
+fitted at each corner from block runs of the same bench with sampler A's zero searched by the bench itself against
+the ring bench's null, locks from reset in 7.36-7.84 us and tracks with a small-signal bandwidth of 1.77-1.85 MHz at
+the reset gain of 2/256. The logic bench passes all 76 of its cases on fits regenerated from today's circuits
+(`make logic-fits` on bd8ee4c), among them a relock sweep of 1.0-2.5 LSB steps both ways at N = 20, 24 and 28 on every
+corner's fit, FLL-only with a dead divider and with a ring held 2% off (both end in cal_fail), a start 6 LSB off and
+two reference dropouts 1-10 cycles apart.
 
-The detector samples at the injection, so the loop settles at sampler A's zero and not at the injection null. The
-sample NAND is sized once so that the zero at 6.0 GHz and strength 7 is centred over the corners. On the ring
-bench's deck it sits +0.46, -1.72 and +1.89 ps from the null at tt, ss and ff (it was +3.71, +2.45 and +4.16 ps).
-At the settings nearest 5.0 and 7.0 GHz in the loop's range it sits +1.69 and -0.28 ps from the null at tt, -1.46
-and -4.76 ps at ss and +1.28 and +0.75 ps at ff. Over 30 mismatch seeds of the samplers, the pulse path and the
-ring the zero moves by at most -1.56, -2.13 and -1.24 ps. The phase errors at 5.0 and 7.0 GHz, the zero plus that
-worst offset, are 3.24 and 1.84 ps at tt, 3.59 and 6.89 ps at ss and 2.52 and 2.00 ps at ff (rows of the project's
-own, phase_error_5g and phase_error_7g, from the loop bench). 7.0 GHz at ss misses, because the null there sits
-+3.2 ps after the pulse centre and one fixed sample delay does not follow it.
+The detector samples at the injection, so the loop settles at sampler A's zero and not at the injection null. Two
+benches locate that null against different free runs. The ring bench's null compares each pulse with a free run that
+has no sample clock, so the sample clock's own pull on the ring counts as injection and the null is where the pulse
+cancels it. The loop bench's null compares each pulse with a run that has the same sample clock and injection held
+off, so that pull counts as part of the free ring. The two lie apart by about that pull over the transfer's slope,
+and a figure read against one is not on the same footing as one read against the other.
 
-The loop bench finds sampler A's zero itself on the whole core at its preset codes, with the pulse present, and
-starts the transistor runs there, with the fraction strapped so that the ring's drift equals the pulse's pull. The
-zero sits +1.50, -0.21 and +2.26 ps from the null at tt, ss and ff, and with the worst zero offset of its own 30
-mismatch seeds (-1.56, -2.13 and -1.24 ps) the phase error is 3.05, 2.34 and 3.49 ps, met at every corner. Lock is
-held for all 10 cycles of run L at every corner, with reference spurs of -47.8, -40.7 and -48.3 dBc and 2.35, 2.11
-and 2.73 mW. Run L's mean sits -0.31, +0.62 and -2.07 ps from the zero, so the project's own held_from_zero row
-(0.5 ps) is met at tt only. The model's step response differs from the transistors' by 12.4%, 25.8% and 69.6%,
-met at tt only, and its first pulls lean the other way from the transistors' (doc/failures.md).
+The sample NAND is sized once so that the zero at 6.0 GHz and strength 7 is centred over the corners. On the ring
+bench's deck it sits +0.46, -1.72 and +1.89 ps from the ring bench's null at tt, ss and ff (it was +3.71, +2.45 and
++4.16 ps). At the settings nearest 5.0 and 7.0 GHz in the loop's range, also on the ring bench's deck and against its
+null, it sits +1.69 and -0.28 ps from the null at tt, -1.46 and -4.76 ps at ss and +1.28 and +0.75 ps at ff. Over 30
+mismatch seeds of the samplers, the pulse path and the ring the zero moves by at most -1.56, -2.13 and -1.24 ps. The
+phase errors at 5.0 and 7.0 GHz, the zero plus that worst offset, are 3.24 and 1.84 ps at tt, 3.59 and 6.89 ps at ss
+and 2.52 and 2.00 ps at ff (rows of the project's own, phase_error_5g and phase_error_7g, from the loop bench against
+the ring bench's null). 7.0 GHz at ss misses, because the ring bench's null there sits +3.2 ps after the pulse centre
+and one fixed sample delay does not follow it.
+
+The loop bench finds its own null and sampler A's zero itself on the whole core at its preset codes, with the pulse
+present, and starts the transistor runs there, with the fraction strapped so that the ring's drift equals the pulse's
+pull. The zero sits +1.50, -0.21 and +2.26 ps from the loop bench's null at tt, ss and ff, and with the worst zero
+offset of its own 30 mismatch seeds (-1.56, -2.13 and -1.24 ps) the phase error is 3.05, 2.34 and 3.49 ps, met at
+every corner. Lock is held for all 10 cycles of run L at every corner, with reference spurs of -47.8, -40.7 and -48.3
+dBc and 2.35, 2.11 and 2.73 mW. Run L's mean sits -0.31, +0.62 and -2.07 ps from that zero, so the project's own
+held_from_zero row (0.5 ps) is met at tt only. The model's step response differs from the transistors' by 12.4%,
+25.8% and 69.6%, met at tt only, and its first pulls lean the other way from the transistors' (doc/failures.md).
 
 A DAC step settles in 4.56, 5.17 and 2.54 ns. From the operating point the ring is inside 0.05% after about 3 ns,
 but its tail still drifts 0.14-0.17% in 100 ns, so settle_op reads its 16 ns window, and a start from zero reads
@@ -130,7 +140,7 @@ with its cause, and signoff/pending lists every row not yet met.
 
 | command | what it does |
 |---|---|
-| `make loop` (CORNER=tt by default) | the split run of the closed loop at the reset gain: preset code and fraction from free runs of the core, then sampler A's zero on the whole core and, on transistors with the logic co-simulated, 10 reference cycles from the zero (lock, mean error against the zero, spur, power) and a +20 ps and a -20 ps reference step in runs of their own; on the model fitted at that corner, run A (40 cycles from a 30 ps error) and the same two steps |
+| `make loop` (CORNER=tt by default) | the split run of the closed loop at the reset gain: preset code and fraction from free runs of the core, then the loop bench's own null and sampler A's zero against it on the whole core and, on transistors with the logic co-simulated, 10 reference cycles from the zero (lock, mean error against the zero, spur, power) and a +20 ps and a -20 ps reference step in runs of their own; on the model fitted at that corner, run A (40 cycles from a 30 ps error) and the same two steps |
 | `make blocks CORNER=ss` | bias, ring, converter and divider benches and the model bench at one corner, each in its own folder under build/blocks_ss, leaving the fitted model parameters in build/blocks_ss/model/spec/model/ss/model_parameters.txt for reading (no bench reads them) |
 | `make logic-fits` | the model bench at tt, ss and ff on the committed circuits, writing the logic testbench's fits tests/cases/model_tt.txt, model_ss.txt and model_ff.txt, each headed by the command and commit it came from |
 | `make model CORNER=tt` | the logic testbench around the real-number model, then the model bench: fits the model to block runs at that corner and prints reset to lock and tracking bandwidth |

@@ -51,18 +51,32 @@ balance devices and limiters add about 5 fF a node, and the fixed load fell from
 |---|---|---|---|
 | 6.0 GHz at range, band, code | 0, 6, 53 | 3, 6, 61 | 0, 9, 39 |
 | slope early, late | 0.33, 0.37 | 0.27, 0.29 | 0.40, 0.36 |
-| injection-locked bandwidth | 18.5 MHz | 13.5 MHz | 20.2 MHz |
-| null against the pulse centre | 0.84 ps | -0.42 ps | 0.20 ps |
+| injection-locked bandwidth (secant beta) | 18.5 MHz | 13.5 MHz | 20.2 MHz |
+| ring bench's null against the pulse centre | 0.84 ps | -0.42 ps | 0.20 ps |
 | early peak, late peak | 3.8, 5.6 ps | 3.0, 5.0 ps | 4.2, 4.8 ps |
 | shift at half a period (offset) | -0.60 ps | -0.67 ps | -1.08 ps |
 
-These come from `signoff sim signoff/ilcm.toml ring` at each corner on commit 880c22c. The early side still
+These come from `signoff sim signoff/ilcm.toml ring` at each corner on commit 880c22c. The injection-locked
+bandwidth is -ln(1 - beta) f_ref / 2 pi, and the ring bench takes beta as the steeper of the two secants of the
+phase transfer between the pulse on the crossing (e = 0) and a sixteenth of a period either side (the slopes early
+and late above). The transfer already bends toward its peaks there, so beta reads below the slope at the null, and
+the bandwidth with it. The early side still
 corrects less than the 7.8 ps a reference cycle that a 2-LSB step needs, and strengths 1 and 3 are far weaker
 than 1/7 and 3/7 of strength 7 (see doc/failures.md).
 
 The phase error e is the ring's free-running lower crossing, extrapolated from the crossings before the pulse,
-minus the injection null: the pulse position at which the measured phase transfer gives no correction. The loop
-bench locates that null itself, with a short phase transfer of the whole core at its preset codes. A late ring has
+minus the injection null: the pulse position at which the measured phase transfer gives no correction. Two benches
+measure that transfer against different free runs, so there are two nulls, and each figure below names its own:
+
+- The ring bench's null compares each pulse with a free run that has no sample clock at all. The sample clock's own
+  pull on the ring then counts as injection, and the null is where the pulse cancels that pull. The ring bench, the
+  model bench and the loop bench's runs on the ring bench's deck at 5.0 and 7.0 GHz read against this one.
+- The loop bench's null compares each pulse with a run that has the same sample clock and injection held off. The
+  sample clock's pull then counts as part of the free ring, and the pulse does no net work at the null. The loop
+  bench locates it itself, with a short phase transfer of the whole core at its preset codes.
+
+The two lie apart by about the sample clock's pull a cycle over the transfer's slope, so a zero or a phase error read
+against one is not on the same footing as one read against the other. A late ring has
 e > 0 and a fast ring drifts early. Sampler A compares p3 (its + input) with p1, so bb = 1 means late and the DAC
 steps up. Sampler B compares p2 with p1. At the lower crossing p2 is high, so rot = 1 marks the intended crossing.
 A third sampler, held in reset, puts one more input on p2 and p3, so every ring node sees the same sampler load.
@@ -80,41 +94,43 @@ pulse centre at tt, and its latch is still regenerating while the switch closes,
 enters the decision. This departs from the specification's sample just before each injection. A bang-bang loop
 settles where its decisions balance, so the loop parks the ring at the detector's zero and not at the injection
 null. The settled phase error is therefore z, the zero minus the null, both taken as e, and we keep z small by
-timing the sample against the pulse.
+timing the sample against the pulse. The phase_error row at 6.0 GHz takes z against the loop bench's null, and the
+project's phase_error_5g and phase_error_7g rows against the ring bench's.
 
-That timing is set once, with no trim. The sample NAND's stack (Nsn1, Nsn2) has 7 fins and its pull-up on ref
-(Nsp1) 2 fins, and together they place the fall of sampb. The zero moves about 1.7 times as far as the delay from
-ref to that fall, because a faster edge also shortens the samplers' aperture, and the move scales about x1.25 at ss
-and x0.69 at ff against tt. One sizing can't hold the zero on the null at every corner, so we centre z at 6.0 GHz
-and strength 7 over tt, ss and ff, which leaves ss early and ff late by about the same amount. The attempts are in
-Design failures ("Centring the sample instant over the corners").
+That timing is set once, with no trim. The sample NAND's stack (Nsn1, Nsn2) has 7 fins and its pull-up on ref (Nsp1)
+2 fins, and together they place the fall of sampb. The zero moves about 1.7 times as far as the delay from ref to
+that fall, because a faster edge also shortens the samplers' aperture, and the move scales about x1.25 at ss and
+x0.69 at ff against tt. One sizing can't hold the zero on the ring bench's null at every corner, so we centre z at
+6.0 GHz and strength 7 over tt, ss and ff, which leaves ss early and ff late by about the same amount. The attempts
+are in Design failures ("Centring the sample instant over the corners").
 
-The zero is measured on the ring bench's deck with the pulse present. At a band and code it locates the null from
-the phase transfer at strength 7 and then searches for the error e at which bb flips. The ring bench does this at
-its 6.0 GHz setting, and the loop bench at the settings nearest 5.0 and 7.0 GHz in its own range. Each search run holds one pulse, and bb is read after the latch has regenerated. The ends at the null -T/8
-and +T/8 run first, then every run halves the bracket until it is under 0.1 ps. A point with no null, or with no
-single flip over that span, stops the bench. The zero minus the null is printed as detector_zero_ps_6g (ring bench)
-and end_zero_ps_5g and end_zero_ps_7g (loop bench). It is positive when bb flips on a later ring than the null, and the loop then parks the ring that much
-late.
+The zero is measured on the ring bench's deck with the pulse present. At a band and code it locates the ring bench's
+null from the phase transfer at strength 7 and then searches for the error e at which bb flips. The ring bench does
+this at its 6.0 GHz setting, and the loop bench at the settings nearest 5.0 and 7.0 GHz in its own range. Each search
+run holds one pulse, and bb is read after the latch has regenerated. The ends at the null -T/8 and +T/8 run first,
+then every run halves the bracket until it is under 0.1 ps. A point with no null, or with no single flip over that
+span, stops the bench. The zero minus the ring bench's null is printed as detector_zero_ps_6g (ring bench) and
+end_zero_ps_5g and end_zero_ps_7g (loop bench, on the ring bench's deck). It is positive when bb flips on a later
+ring than the null, and the loop then parks the ring that much late.
 
 The zero also moves with mismatch: the samplers' offset, the sample NAND against the pulse NAND, and the ring with
 its limiters, which set the null. The zero's mismatch run (tools/ilcm/zero_offset.py) draws a threshold shift on
-every device of the samplers, injpulse, refbuf and the ring (sigma 20 mV / sqrt(nfin)) and 0.5% on the
-interpolator's R1 to R4, each cell from its own stream of the seed. It finds the nominal zero with the search above,
-over T/8 either side of the pulse centre, and then each seed's zero on the same deck and setting. Each seed runs in
-one ngspice session. A free run gives the seed's own crossings, since the ring's mismatch moves them, and then six
-halvings of a bracket 3 ps either side of the nominal zero, decided inside ngspice, take it under 0.1 ps. The
-bracket's ends are not run, because halvings that all read the same way already show a zero outside it. Every
-decision is read again from its waveform afterwards. A seed whose zero lies outside the bracket, or within the last
-halving of its end, is searched once more over 9 ps either side with both ends run, and then fails. The loop bench
-runs seeds 0 to 29 at its preset codes and prints the worst offset with its sign (zero_offset_worst_ps). It also
-finds, on the ring bench's deck in its own range, the settings nearest 5.0 and 7.0 GHz (every band at the DAC's two
-ends, then one secant step on the code) and the null and zero there, and prints phase_err_5g_ps and phase_err_7g_ps,
-the magnitude of the zero minus the null plus that of the worst offset. The offsets are measured at 6.0 GHz only,
-and each frequency takes the same worst one. The ring bench prints the zero against the null at its own settings
+every device of the samplers, injpulse, refbuf and the ring (sigma 20 mV / sqrt(nfin)) and 0.5% on the interpolator's
+R1 to R4, each cell from its own stream of the seed. It finds the nominal zero with the search above, over T/8 either
+side of the pulse centre, and then each seed's zero on the same deck and setting. Each seed runs in one ngspice
+session. A free run gives the seed's own crossings, since the ring's mismatch moves them, and then six halvings of a
+bracket 3 ps either side of the nominal zero, decided inside ngspice, take it under 0.1 ps. The bracket's ends are
+not run, because halvings that all read the same way already show a zero outside it. Every decision is read again
+from its waveform afterwards. A seed whose zero lies outside the bracket, or within the last halving of its end, is
+searched once more over 9 ps either side with both ends run, and then fails. The loop bench runs seeds 0 to 29 at its
+preset codes and prints the worst offset with its sign (zero_offset_worst_ps). It also finds, on the ring bench's
+deck in its own range, the settings nearest 5.0 and 7.0 GHz (every band at the DAC's two ends, then one secant step
+on the code) and the ring bench's null and the zero there, and prints phase_err_5g_ps and phase_err_7g_ps, the
+magnitude of the zero minus that null plus that of the worst offset. The offsets are measured at 6.0 GHz only, and
+each frequency takes the same worst one. The ring bench prints the zero against its null at its own settings
 (detector_zero_ps_5g, _6g and _7g) but runs no seeds, so that the 30-seed run is made once a corner.
 
-| ring bench, strength 7 | tt | ss | ff |
+| ring bench, strength 7, against the ring bench's null | tt | ss | ff |
 |---|---|---|---|
 | z at 5.0, 6.0, 7.0 GHz, before (6, 6 and 3 fins) | +5.12, +3.71, +2.83 ps | +2.31, +2.45, -0.28 ps | +3.56, +4.16, +3.43 ps |
 | z at 5.0, 6.0, 7.0 GHz | +1.85, +0.46, -0.51 ps | -1.52, -1.72, -4.64 ps | +1.02, +1.89, +0.27 ps |
@@ -122,24 +138,26 @@ and each frequency takes the same worst one. The ring bench prints the zero agai
 | range; band, code at 5.0, 6.0, 7.0 GHz | 1; 11 and 52, 8 and 58, 5 and 74 | 3; 10 and 59, 7 and 71, 3 and 53 | 0; 11 and 82, 7 and 45, 4 and 73 |
 | worst zero offset of 30 seeds (sigma) | -1.60 ps (0.66 ps) | -2.14 ps (0.87 ps) | -1.17 ps (0.51 ps) |
 | phase error at 5.0, 6.0, 7.0 GHz | 3.45, 2.06, 2.11 ps | 3.66, 3.85, 6.78 ps | 2.19, 3.06, 1.45 ps |
-| pulse width, injection-locked bandwidth | 26.2 ps, 16.6 MHz | 36.1 ps, 13.1 MHz | 19.5 ps, 15.8 MHz |
+| pulse width, injection-locked bandwidth (secant beta) | 26.2 ps, 16.6 MHz | 36.1 ps, 13.1 MHz | 19.5 ps, 15.8 MHz |
 | bench minutes (CPU minutes), of them the mismatch run | 42.6 (43.3), 21.4 | 38.2 (39.2), 23.7 | 43.1 (47.6), 26.4 |
 
 These come from `signoff sim signoff/ilcm.toml ring --corner tt|ss|ff` on commit d11e1f8 (schematic), the three
 corners side by side with at most three ngspice runs at once between them on a loaded machine, so the minutes
 are long. A seed's session took about 22 s at tt on an idle machine (4 seeds, scratch), so 30 seeds on two workers
 take about 6 to 7 minutes, estimated, and the bench's time in CI was not measured. The rows before come from the
-clean-clone CI of 2212824. At 6.0 GHz the largest |z| falls from 4.16 to 1.89 ps. At
-5.0 and 7.0 GHz the null moves with the band while the sample delay does not, so the zero spreads over the range.
-At ss the null at 7.0 GHz sits +3.10 ps after the pulse centre and z reads -4.64 ps there. phase_error_5g and
+clean-clone CI of 2212824. Every null, z and phase error in the table is read against the ring bench's null. At
+6.0 GHz the largest |z| falls from 4.16 to 1.89 ps. At 5.0 and 7.0 GHz the null moves with the band while the sample
+delay does not, so the zero spreads over the range. At ss the ring bench's null at 7.0 GHz sits +3.10 ps after the
+pulse centre and z reads -4.64 ps there. phase_error_5g and
 phase_error_7g are rows of the project's own, and they stay on the pending list where they miss, until a sample
 delay that follows the band takes over. The specification's phase_error row is the loop bench's, at its own
-setting.
+setting and against its own null.
 
 The two rows now come from the loop bench, at the settings nearest 5.0 and 7.0 GHz in its own range 2, with the
-worst offset of its own seeds. In the clean-clone CI of 8d37491 they read as below (schematic).
+worst offset of its own seeds. Its null and zero there are taken on the ring bench's deck, so z and the phase errors
+are read against the ring bench's null. In the clean-clone CI of 8d37491 they read as below (schematic).
 
-| loop bench, strength 7 | tt | ss | ff |
+| loop bench on the ring bench's deck, strength 7, against the ring bench's null | tt | ss | ff |
 |---|---|---|---|
 | band, code at 5.0 and 7.0 GHz | 13 and 61, 7 and 51 | 9 and 81, 1 and 59 | 15 and 4, 11 and 45 |
 | z at 5.0 and 7.0 GHz | +1.69, -0.28 ps | -1.46, -4.76 ps | +1.28, +0.75 ps |
@@ -149,8 +167,8 @@ worst offset of its own seeds. In the clean-clone CI of 8d37491 they read as bel
 A sample before the pulse is the later route. It needs a delay of about a third of the ring's period that follows
 the ring over bands and corners. Three attempts at it are recorded in Design failures ("The detector before the
 pulse", first, second and third attempts): a gated three-stage replica of the ring starting both paths, the same
-replica on its own starver low-pass, and its filter and delay resized. None held the zero within 1 ps of the null
-at every corner, and the third left +4.29 ps at ff.
+replica on its own starver low-pass, and its filter and delay resized. None held the zero within 1 ps of the ring
+bench's null at every corner, and the third left +4.29 ps at ff.
 
 ## Converter
 
@@ -377,7 +395,8 @@ isolate both nodes, but they needed about 0.24 V, which did not fit at ss before
 at itune's level removes only about half of the kick (Design failures, "A dump at itune's level leaves half the
 kick, and cascodes do not fit at ss").
 
-The bias noise above the injection bandwidth (13-20 MHz) reaches the ring, and no filter pole can be put below
+The bias noise above the injection-locked bandwidth (13-20 MHz, from the ring bench's secant beta, which reads below
+the slope at the null) reaches the ring, and no filter pole can be put below
 about 100 MHz if a DAC step is to settle to 0.05% in 10 ns. Every bias device stays at l = 80 nm for flicker, and
 the four times larger Nbias and reference carry four times the current, which lowers the relative noise of both.
 Nshift's noise moves itune and not vbd, because Nbias's current is set by itune and Ncopy. Ncopy's current noise
@@ -806,11 +825,13 @@ measured settling time.
 | PTC(e), strengths 1, 3 and 7 | the phase transfer at the 6.0 GHz setting, nine phases wrapped onto one period |
 | settling | period-by-period frequency after a 64-code DAC step |
 | sampler offset | zero |
-| sample skew | sampler A's zero, searched as the ring bench searches it (on its deck, with the pulse present, at strength 7) at the model's own 6.0 GHz setting, from the null of the phase transfer just measured there |
+| sample skew | sampler A's zero, searched as the ring bench searches it (on its deck, with the pulse present, at strength 7) at the model's own 6.0 GHz setting, from the null of the phase transfer just measured there, which is the ring bench's null |
 
 Every parameter comes from runs that the model bench makes itself at that corner, and none from a table that an
 earlier run left in the project. The bench's log lists these inputs with the decks that made them, and it prints the
-null and the zero against it as model_null_ps and model_detector_zero_ps.
+null and the zero against it as model_null_ps and model_detector_zero_ps. Its phase transfer is the ring bench's,
+against a free run with no sample clock, so the model's null is the ring bench's null and its transfer counts the
+sample clock's pull as injection.
 
 The bench starts its decks by source stepping alone, as the ring bench does, and a deck that fails so runs once
 more with gmin stepping. At ff one tuning session needs that. The phase transfer at strength 7 and the zero search
@@ -856,8 +877,8 @@ table, +3.28 ps at tt (model bench at tt on 2212824: 1.75 MHz, 7.61 us).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| model_detector_zero_ps (zero minus null) | +0.62 | -1.66 | +2.10 |
-| model_null_ps | +0.26 | +0.04 | -0.92 |
+| model_detector_zero_ps (zero minus the ring bench's null) | +0.62 | -1.66 | +2.10 |
+| model_null_ps (the ring bench's null) | +0.26 | +0.04 | -0.92 |
 | setting (range, band, code) | 2, 9, 14 | 2, 4, 17 | 2, 14, 68 |
 | track_bw_mhz | 1.81 | 1.76 | 1.88 |
 | track_bw_half_lsb_mhz | 0.98 | 1.01 | 0.95 |
@@ -906,7 +927,8 @@ and 24, 2.0 LSB at N = 24 and 28), the FLL-only cases go round BAND eight times 
 ### Phase transfer and capture
 
 The fitted phase transfer at strength 7 (moves in ps, positive pulls the crossing earlier) reads, on the present
-ring's tt and ff fits and on the earlier ff fit taken before the injection segments were shrunk:
+ring's tt and ff fits and on the earlier ff fit taken before the injection segments were shrunk, as below. It is
+measured as the ring bench measures it, so its nulls are the ring bench's kind:
 
 | e / T | -0.5 | -0.25 | -0.125 | -0.0625 | 0 | 0.0625 | 0.125 | 0.25 |
 |---|---|---|---|---|---|---|---|---|
@@ -974,24 +996,24 @@ loop settles:
 | C | transistors | 3 at the zero, then 8 after a -20 ps step | tau_step_neg_ns, beta_neg |
 
 A bang-bang loop settles where its detector's decisions balance, which is sampler A's zero z and not the injection
-null. A run started at the null with the ring on N f_ref is pulled back toward the null by every pulse, and in ten
-cycles it reads about a quarter of z. The bench therefore finds z itself on the whole core, at the preset codes with
-the pulse present. It uses the null runs' deck with one reference edge a run and reads bb once sampler A's latch has
-regenerated, with the ring bench's search (ends at the null -T/8 and +T/8, then halving to under 0.1 ps). It prints
-zero_ps (z minus the null, as e) and zero_runs.
+null. A run started at the loop bench's null with the ring on N f_ref is pulled back toward it by every pulse, and in
+ten cycles it reads about a quarter of z. The bench therefore finds z itself on the whole core, at the preset codes
+with the pulse present. It uses the null runs' deck with one reference edge a run and reads bb once sampler A's latch
+has regenerated, with the ring bench's search (ends at the null -T/8 and +T/8, then halving to under 0.1 ps), from
+the loop bench's own null. It prints zero_ps (z minus the loop bench's null, as e) and zero_runs.
 
 At z the pulse pulls the ring by PTC(z) every cycle, read on the null runs' own phase transfer. The ring's drift a
-cycle is d = T_ref (f_free - N f_ref) / f_free, and e[k+1] = e[k] - PTC(e) - d stays at z when d = -PTC(z). The
-bench turns that drift into a free frequency and then, on the settled free runs' Hz per code, into the code and
-fraction that it straps (held_pull_ps, held_dac, held_fraction_256). Runs L, B and C start with the ring's error at
-z and that fraction, so the steps start from the settled point. Run L prints held_mean_ps, its mean error against
-the null over ten cycles, and held_from_zero_ps, that mean less z, which the project's own row holds within 0.5 ps
-(held_from_zero, as the absolute value).
+cycle is d = T_ref (f_free - N f_ref) / f_free, and e[k+1] = e[k] - PTC(e) - d stays at z when d = -PTC(z). The bench
+turns that drift into a free frequency and then, on the settled free runs' Hz per code, into the code and fraction
+that it straps (held_pull_ps, held_dac, held_fraction_256). Runs L, B and C start with the ring's error at z and that
+fraction, so the steps start from the settled point. Run L prints held_mean_ps, its mean error against the loop
+bench's null over ten cycles, and held_from_zero_ps, that mean less z, which the project's own row holds within 0.5
+ps (held_from_zero, as the absolute value).
 
-The phase error is |z| plus the worst |offset| of the zero over 30 fixed mismatch seeds of the samplers, the pulse
-path and the ring, on the ring bench's deck at the preset codes (phase_err_ps, zero_offset_worst_ps, zero_seeds).
-The sampler-only offset run is no longer part of the loop bench. Until the zero's mismatch run is in the bench,
-phase_err_ps is not printed and the phase_error row fails as not measured.
+The phase error is |z|, against the loop bench's null, plus the worst |offset| of the zero over 30 fixed mismatch
+seeds of the samplers, the pulse path and the ring, on the ring bench's deck at the preset codes (phase_err_ps,
+zero_offset_worst_ps, zero_seeds). The sampler-only offset run is no longer part of the loop bench. Until the zero's
+mismatch run is in the bench, phase_err_ps is not printed and the phase_error row fails as not measured.
 
 On the level-shifted bias the split run took 17.5, 16.5 and 16.6 minutes at tt, ss and ff, run beside other
 benches (loop bench on 7072563). doc/lock_transient.png shows the four runs of an earlier tt run on the 80 kOhm
@@ -1005,11 +1027,11 @@ three ngspice runs at a time beside other benches.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | preset range, band, DAC, fraction | 2, 10, 55, 142/256 | 2, 6, 115, 247/256 | 2, 13, 28, 81/256 |
-| null_ps | -0.37 | -1.83 | -0.78 |
-| zero_ps (zero_runs) | +4.50 (11) | +3.61 (11) | +4.63 (11) |
+| null_ps (the loop bench's null) | -0.37 | -1.83 | -0.78 |
+| zero_ps against the loop bench's null (zero_runs) | +4.50 (11) | +3.61 (11) | +4.63 (11) |
 | held_pull_ps, held DAC and fraction | 1.91, 55 and 42/256 | 1.23, 115 and 108/256 | 1.93, 28 and 12/256 |
 | held_cycles | 10 | 10 | 10 |
-| held_mean_ps, held_from_zero_ps | 4.66, +0.16 | 3.40, -0.21 | 3.36, -1.27 |
+| held_mean_ps (against the loop bench's null), held_from_zero_ps | 4.66, +0.16 | 3.40, -0.21 | 3.36, -1.27 |
 | spur_dbc | -43.2 | -45.9 | -45.2 |
 | power_mw | 2.35 | 2.11 | 2.72 |
 | tau_step_pos_ns, tau_step_neg_ns | 12.77, 10.53 | 13.10, 10.09 | 11.24, 14.35 |
@@ -1018,8 +1040,9 @@ three ngspice runs at a time beside other benches.
 | model_err_pct | 31.4 | 43.4 | 67.7 |
 | bench time, minutes | 21.6 (its own log) | 20.9 (35.6 CPU) | 18.6 (35.5 CPU) |
 
-The zero on the whole core sits +4.50, +3.61 and +4.63 ps after the null at tt, ss and ff, where the ring bench's
-deck put it +3.28 to +3.71, +2.45 to +2.53 and +3.54 to +4.16 ps. At tt and ff |z| alone is over the 4 ps that the
+The zero on the whole core sits +4.50, +3.61 and +4.63 ps after the loop bench's null at tt, ss and ff, where the
+ring bench's deck put it +3.28 to +3.71, +2.45 to +2.53 and +3.54 to +4.16 ps after the ring bench's null, so the
+two sets are not on the same footing. At tt and ff |z| alone is over the 4 ps that the
 phase error allows before any offset is added, and at ss it leaves 0.39 ps for the offset. Run L holds all ten
 cycles at every corner and its mean lies 0.16 and 0.21 ps from z at tt and ss, but 1.27 ps early at ff.
 
@@ -1034,8 +1057,9 @@ searched +3.61 ps. The held_from_zero row is missed at ff. The pulls of the firs
 a step (beta_pos, beta_neg) differ by up to two to one, and which of them is the larger changes between corners,
 because the cycles before the step still move with the dither.
 
-At the reset gain of 2/256, with the runs started at the null, the split run read as below (loop bench on bf4d4b1
-at tt and on 2455b11 at ss and ff). The mean error of those runs is left out, because it was read at the null.
+At the reset gain of 2/256, with the runs started at the loop bench's null, the split run read as below (loop bench
+on bf4d4b1 at tt and on 2455b11 at ss and ff). The mean error of those runs is left out, because it was read at the
+null.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -1047,20 +1071,20 @@ at tt and on 2455b11 at ss and ff). The mean error of those runs is left out, be
 | model_err_pct | 34.8 | 52.2 | 43.8 |
 | bench time, minutes | 27.2 | 22.5 | 20.8 |
 
-Run L shows the count of N ring periods in each reference cycle and the error inside 10 ps, and beta_pos and
-beta_neg show that the first pulse after each step corrects with the right sign. The model section prints its own first pulls
-beside them as beta_model_pos and beta_model_neg. At tt on f988d15 they read 0.244 and 0.136 against 0.153 and
-0.315 on transistors, because the DAC's dither swings a cycle out of phase between the two (Design failures,
-"The model's steps against the transistors', second attempt"). The model repeats runs B and C as
-two runs of its own at the preset codes and fraction, started at the null, and model_err_pct compares the time
-constants. The bench locates the injection null first with a short phase transfer at the preset codes, then the
-zero, and aligns the reference on the zero. Five fast
-reference edges before the first regular one take the logic out of reset and load the straps, and the logic's reset
-lets go just before them.
+Run L shows the count of N ring periods in each reference cycle and the error inside 10 ps, and beta_pos and beta_neg
+show that the first pulse after each step corrects with the right sign. The model section prints its own first pulls
+beside them as beta_model_pos and beta_model_neg. At tt on f988d15 they read 0.244 and 0.136 against 0.153 and 0.315
+on transistors, because the DAC's dither swings a cycle out of phase between the two (Design failures, "The model's
+steps against the transistors', second attempt"). The model repeats runs B and C as two runs of its own at the preset
+codes and fraction, started at the model's null (the ring bench's kind), and model_err_pct compares the time
+constants. The bench locates its own injection null first with a short phase transfer at the preset codes, then the
+zero against it, and aligns the reference on the zero. Five fast reference edges before the first regular one take
+the logic out of reset and load the straps, and the logic's reset lets go just before them.
 
 The model is fitted in the same bench at that corner, from block runs at the preset range and band only: the band's
 tuning at five points, the DAC's current at every range, the ring's settling after a DAC step and the phase transfer
-at strength 7, with sampler A's zero searched from that transfer's null as the model bench searches it. The other
+at strength 7, with sampler A's zero searched from that transfer's null (the ring bench's null) as the model bench
+searches it. The other
 bands are the fitted one moved by the nominal 6% band step, so that the table the model
 reads is whole, and the strapped runs never leave their band. The fitted curves are then scaled to the settled
 core's own free runs at the preset codes (model_tuning_scale), because the ring bench reads its tuning just after the
