@@ -142,16 +142,15 @@ each frequency takes the same worst one. The ring bench prints the zero against 
 | bench minutes (CPU minutes), of them the mismatch run | 42.6 (43.3), 21.4 | 38.2 (39.2), 23.7 | 43.1 (47.6), 26.4 |
 
 These come from `signoff sim signoff/ilcm.toml ring --corner tt|ss|ff` on commit d11e1f8 (schematic), the three
-corners side by side with at most three ngspice runs at once between them on a loaded machine, so the minutes
-are long. A seed's session took about 22 s at tt on an idle machine (4 seeds, scratch), so 30 seeds on two workers
-take about 6 to 7 minutes, estimated, and the bench's time in CI was not measured. The rows before come from the
-clean-clone CI of 2212824. Every null, z and phase error in the table is read against the ring bench's null. At
-6.0 GHz the largest |z| falls from 4.16 to 1.89 ps. At 5.0 and 7.0 GHz the null moves with the band while the sample
+corners side by side with at most three ngspice runs at once between them on a loaded machine, so the minutes are
+long. A seed's session took about 22 s at tt on an idle machine (4 seeds, scratch), so 30 seeds on two workers take
+about 6 to 7 minutes, estimated, and the bench's time in CI was not measured. The rows before come from the
+clean-clone CI of 2212824. Every null, z and phase error in the table is read against the ring bench's null. At 6.0
+GHz the largest |z| falls from 4.16 to 1.89 ps. At 5.0 and 7.0 GHz the null moves with the band while the sample
 delay does not, so the zero spreads over the range. At ss the ring bench's null at 7.0 GHz sits +3.10 ps after the
-pulse centre and z reads -4.64 ps there. phase_error_5g and
-phase_error_7g are rows of the project's own, and they stay on the pending list where they miss, until a sample
-delay that follows the band takes over. The specification's phase_error row is the loop bench's, at its own
-setting and against its own null.
+pulse centre and z reads -4.64 ps there. phase_error_5g and phase_error_7g are rows of the project's own, and they
+stay on the pending list where they miss, until a sample delay that follows the band takes over. The specification's
+phase_error row is the loop bench's, at its own setting and against its own null.
 
 The two rows now come from the loop bench, at the settings nearest 5.0 and 7.0 GHz in its own range 2, with the
 worst offset of its own seeds. Its null and zero there are taken on the ring bench's deck, so z and the phase errors
@@ -893,7 +892,7 @@ and all 76 cases of the logic testbench pass on them with no listed miss (`bash 
 
 tools/ilcm/model_step.py repeats the loop bench's step runs on the model. It straps the logic into TRACK at the
 transistor runs' preset codes with the model's ring settled there, writes the loop bench's tracking gain, runs 8
-cycles from the null, applies a +20 ps reference step for 12 cycles and then the step back. Both recoveries are timed with the loop bench's own
+cycles from the model's null (the ring bench's kind), applies a +20 ps reference step for 12 cycles and then the step back. Both recoveries are timed with the loop bench's own
 step_time_constant, and the loop bench prints model_err_pct from the worse sign.
 
 The logic testbench (tb/tb_logic.sv) closes the real RTL around the model at the committed tt, ss and ff fits
@@ -1058,7 +1057,7 @@ a step (beta_pos, beta_neg) differ by up to two to one, and which of them is the
 because the cycles before the step still move with the dither.
 
 At the reset gain of 2/256, with the runs started at the loop bench's null, the split run read as below (loop bench
-on bf4d4b1 at tt and on 2455b11 at ss and ff). The mean error of those runs is left out, because it was read at the
+on bf4d4b1 at tt and on 2455b11 at ss and ff). The mean error of those runs is left out, because it was read at that
 null.
 
 | figure | tt | ss | ff |
