@@ -86,12 +86,11 @@ the reset gain of 2/256. The logic bench passes all 76 of its cases on fits rege
 corner's fit, FLL-only with a dead divider and with a ring held 2% off (both end in cal_fail), a start 6 LSB off and
 two reference dropouts 1-10 cycles apart.
 
-The detector samples at the injection, so the loop settles at sampler A's zero and not at the injection null. Two
-benches locate that null against different free runs. The ring bench's null compares each pulse with a free run that
-has no sample clock, so the sample clock's own pull on the ring counts as injection and the null is where the pulse
-cancels it. The loop bench's null compares each pulse with a run that has the same sample clock and injection held
-off, so that pull counts as part of the free ring. The two lie apart by about that pull over the transfer's slope,
-and a figure read against one is not on the same footing as one read against the other.
+The detector samples at the injection, so the loop settles at sampler A's zero and not at the injection null. The
+ring bench's null is read against a free run with no sample clock, so the sample clock's pull on the ring counts as
+injection; the loop bench's null is read against a run with the same sample clock and injection held off. A figure
+read against one is not on the same footing as one read against the other (bodkin-ilcm design,
+"Injection and the detector").
 
 The sample NAND is sized once so that the zero at 6.0 GHz and strength 7 is centred over the corners. On the ring
 bench's deck it sits +0.46, -1.72 and +1.89 ps from the ring bench's null at tt, ss and ff (it was +3.71, +2.45 and

@@ -75,10 +75,11 @@ measure that transfer against different free runs, so there are two nulls, and e
   sample clock's pull then counts as part of the free ring, and the pulse does no net work at the null. The loop
   bench locates it itself, with a short phase transfer of the whole core at its preset codes.
 
-The two lie apart by about the sample clock's pull a cycle over the transfer's slope, so a zero or a phase error read
-against one is not on the same footing as one read against the other. A late ring has
-e > 0 and a fast ring drifts early. Sampler A compares p3 (its + input) with p1, so bb = 1 means late and the DAC
-steps up. Sampler B compares p2 with p1. At the lower crossing p2 is high, so rot = 1 marks the intended crossing.
+By these definitions the two lie apart by about the sample clock's pull a cycle over the transfer's slope, so a zero
+or a phase error read against one is not on the same footing as one read against the other.
+
+A late ring has e > 0 and a fast ring drifts early. Sampler A compares p3 (its + input) with p1, so bb = 1 means late
+and the DAC steps up. Sampler B compares p2 with p1. At the lower crossing p2 is high, so rot = 1 marks the intended crossing.
 A third sampler, held in reset, puts one more input on p2 and p3, so every ring node sees the same sampler load.
 The samplers have PMOS input pairs (64 fins) because an NMOS pair is nearly off near the lower crossing.
 
@@ -94,8 +95,7 @@ pulse centre at tt, and its latch is still regenerating while the switch closes,
 enters the decision. This departs from the specification's sample just before each injection. A bang-bang loop
 settles where its decisions balance, so the loop parks the ring at the detector's zero and not at the injection
 null. The settled phase error is therefore z, the zero minus the null, both taken as e, and we keep z small by
-timing the sample against the pulse. The phase_error row at 6.0 GHz takes z against the loop bench's null, and the
-project's phase_error_5g and phase_error_7g rows against the ring bench's.
+timing the sample against the pulse.
 
 That timing is set once, with no trim. The sample NAND's stack (Nsn1, Nsn2) has 7 fins and its pull-up on ref (Nsp1)
 2 fins, and together they place the fall of sampb. The zero moves about 1.7 times as far as the delay from ref to
@@ -145,18 +145,17 @@ These come from `signoff sim signoff/ilcm.toml ring --corner tt|ss|ff` on commit
 corners side by side with at most three ngspice runs at once between them on a loaded machine, so the minutes are
 long. A seed's session took about 22 s at tt on an idle machine (4 seeds, scratch), so 30 seeds on two workers take
 about 6 to 7 minutes, estimated, and the bench's time in CI was not measured. The rows before come from the
-clean-clone CI of 2212824. Every null, z and phase error in the table is read against the ring bench's null. At 6.0
-GHz the largest |z| falls from 4.16 to 1.89 ps. At 5.0 and 7.0 GHz the null moves with the band while the sample
-delay does not, so the zero spreads over the range. At ss the ring bench's null at 7.0 GHz sits +3.10 ps after the
-pulse centre and z reads -4.64 ps there. phase_error_5g and phase_error_7g are rows of the project's own, and they
-stay on the pending list where they miss, until a sample delay that follows the band takes over. The specification's
-phase_error row is the loop bench's, at its own setting and against its own null.
+clean-clone CI of 2212824. At 6.0 GHz the largest |z| falls from 4.16 to 1.89 ps. At 5.0 and 7.0 GHz the null moves
+with the band while the sample delay does not, so the zero spreads over the range. At ss the ring bench's null at 7.0
+GHz sits +3.10 ps after the pulse centre and z reads -4.64 ps there. phase_error_5g and phase_error_7g are rows of
+the project's own, and they stay on the pending list where they miss, until a sample delay that follows the band
+takes over. The specification's phase_error row is the loop bench's, at its own setting and against its own null.
 
 The two rows now come from the loop bench, at the settings nearest 5.0 and 7.0 GHz in its own range 2, with the
 worst offset of its own seeds. Its null and zero there are taken on the ring bench's deck, so z and the phase errors
 are read against the ring bench's null. In the clean-clone CI of 8d37491 they read as below (schematic).
 
-| loop bench on the ring bench's deck, strength 7, against the ring bench's null | tt | ss | ff |
+| loop bench on the ring bench's deck, strength 7 | tt | ss | ff |
 |---|---|---|---|
 | band, code at 5.0 and 7.0 GHz | 13 and 61, 7 and 51 | 9 and 81, 1 and 59 | 15 and 4, 11 and 45 |
 | z at 5.0 and 7.0 GHz | +1.69, -0.28 ps | -1.46, -4.76 ps | +1.28, +0.75 ps |

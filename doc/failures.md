@@ -1872,15 +1872,15 @@ counts in the CIs of 8d37491 and 5726bab) on 8 cores cannot end much before 55 m
 shrink.
 Run: the clean-clone CIs of 9caedb6 (stopped) and 5726bab (runs/ci-times.md).
 
-## Two nulls under one name, and a secant called the slope at the null (documents)
+## Two nulls under one name, and a bandwidth whose beta was not said (documents)
 
-The README and the design document gave the injection-locked bandwidth as if beta were the phase transfer's slope
-at the null, and set the ring bench's zero against its null beside the loop bench's zero against its own, as
-distances "from the null" on one footing. The ring bench takes beta as the steeper of two secants from the pulse on
-the crossing to a sixteenth of a period either side, where the transfer already bends toward its peaks, so it
-reads below the slope at the null. Its null compares each pulse with a free run that has no sample clock, so the
-sample clock's pull counts as injection; the loop bench's null compares each pulse with a run that has the same
-sample clock and injection held off. The documents and signoff/pending now say how beta is taken and which null
-each figure is read against. No figure, limit or circuit changed.
+The README and the design document gave the injection-locked bandwidth without saying how beta is taken, where the
+specification's row defines it as the phase-transfer slope at the null, and set the ring bench's zero against its
+null beside the loop bench's zero against its own, as distances "from the null" on one footing. The ring bench takes
+beta as the steeper of two secants from the pulse on the crossing to a sixteenth of a period either side, where the
+transfer already bends toward its peaks, so it reads below the slope at the null. Its null compares each pulse with a
+free run that has no sample clock, so the sample clock's pull counts as injection; the loop bench's null compares
+each pulse with a run that has the same sample clock and injection held off. The documents and signoff/pending now
+say how beta is taken and which null each figure is read against. No figure, limit or circuit changed.
 Run: none; the definitions were read in tools/ilcm/bench_ring.py (free_timing, phase_transfer, ptc_slopes,
 transfer_and_zero, detector_at) and tools/ilcm/bench_loop.py (locate_null, core_zero, range_ends).
